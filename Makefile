@@ -1,0 +1,55 @@
+# Funnel-Tank: build, hand runs, tests and sign-off.
+#   make setup      installs what the project uses (same as .ci/run's first half)
+#   make loop       the main job: the closed loop on transistors at typical, with its lock plot
+#   make test       the project's tests (what .ci/run calls), then signoff run, then the pending list
+#   make spice      start-up file and corner headers for hand runs of a deck (build/spice/)
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+PY ?= python3
+
+.PHONY: setup tools spice verilate loop test unit signoff pending clean
+
+include logic.mk
+
+# ---- set-up: Python packages, and a check that the image's EDA tools are there ----
+setup: tools
+	$(PY) -m pip install -q -r requirements.txt
+
+tools:
+	@for t in ngspice verilator iverilog signoff; do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@test -d $(KIT) || { echo "missing kit: $(KIT)" >&2; exit 1; }
+
+# ---- tests: unit tests of the measurement code and model, then the sign-off, then what is open ----
+test: unit signoff pending
+
+unit:
+	$(PY) -m pytest -q tests
+
+signoff: verilate
+	signoff run signoff/funnel_tank.toml
+
+pending:
+	@echo "---- signoff/pending: open items ----"
+	@cat signoff/pending
+
+# ---- the main job: the closed loop at typical, with its lock plot ----
+loop: verilate
+	signoff sim signoff/funnel_tank.toml loop --corner typ
+	$(PY) benches/plot_lock.py build/signoff/funnel_tank.sim.loop/spec/loop/typ doc/lock_typ.png
+
+# Hand runs: SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b DECK, with the deck including
+# build/spice/typ.spice (or slow, fast): the same model sections and parameters as the limits file.
+spice: build/spice/.spiceinit build/spice/typ.spice build/spice/slow.spice build/spice/fast.spice
+
+build/spice/.spiceinit:
+	mkdir -p $(@D)
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n' > $@
+	for f in $(KIT)/osdi/*.osdi; do echo "osdi $$f" >> $@; done
+
+build/spice/%.spice: benches/corner_header.sh signoff/funnel_tank.limits.toml
+	mkdir -p $(@D)
+	bash benches/corner_header.sh $* > $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+"""loop: the closed loop on transistors, at one corner (signoff command bench).
+
+Every analog block is on transistors (ft_top and its leaf cells from $SIGNOFF_NETLIST); the logic
+(rtl/, built by `make verilate` into build/logic/ft_logic_ng.so) runs in ngspice through d_cosim.
+The reference comes from a 0..vdd pulse with 50 ps edges through 50 ohm; clk_out drives 200 fF
+of MIM. All runs use one deck and one time step: the trapezoidal rule at no more than 1/50 of
+the DCO period, so the presets found here are right for the closed-loop run (DR11).
+
+Runs, all on the same deck:
+  trim   HOLD at band 32, fine 128: the DCO starts, level control trims the tail; gives the tail
+         code and a first frequency.
+  sweep  HOLD at the trimmed tail: band and fine codes stepped in segments around the band that
+         the first frequency points to; gives the band and fine code nearest 32 x f_ref.
+  check  HOLD at the chosen codes for the prefix that the closed-loop run will have; gives the
+         frequency error (repeated once with a corrected fine code if it is over 1.5 LSB) and the
+         divider's phase at the release, from which the reference's delay is set so that the
+         loop starts with the divider 20 ps late.
+  loop   the prefix, then hold released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low),
+         for CYCLES reference cycles.
+
+Prints settle_cycles (reference cycles from the release until |phase error| stays within 5 ps),
+hold_pp_ps (peak-to-peak phase error over the last 10 cycles), power_mw (mean power from the
+1.2 V bench supply over the last 10 cycles: both LDOs, bias, DCO, dividers, detector, receiver,
+buffer into 200 fF; the logic's power comes from the flow), and the presets, the start phase,
+and the CPU time of the runs (loop_cpu_min, first_10ns_cpu_s).
+The phase error is t(div_clk rising) - t(ref_clk rising) at the detector's inputs, each at half
+of the measured vclk rail.
+"""
+
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from ftpll.measure import MeasureError, amplitude, crossings, frequency, read_wrdata  # noqa: E402
+from ftpll.loopmeas import loop_figures  # noqa: E402
+
+F_REF = 150e6
+T_REF = 1 / F_REF
+N_DIV = 32
+F_OUT = N_DIV * F_REF
+TMAX = 1 / (F_OUT * 50)          # the loop's own step: 50 a DCO cycle (trap), every run
+PHASE0 = 20e-12                  # divider late by 20 ps at the release
+PREFIX = 5                       # reference cycles of HOLD between the DCO's start and the release
+T_JUMP = (3 + PREFIX - 2) * T_REF   # the reference's phase step, two cycles before the release
+CYCLES = 50                      # reference cycles of closed loop after the release (>= 45)
+DCO_ON_EDGE = 3                  # the logic leaves RESET at reference edge 3 (rst_n rises at T/2)
+EDGE0 = DCO_ON_EDGE + PREFIX      # reference edge 0 of the closed loop
+BAND0, FINE0, TAIL0 = 32, 128, 16
+BAND_STEP = 18e6                 # ft_dco's mean band step at typ (for the next band's guess only)
+FINE_EDGE = DCO_ON_EDGE + 4      # the fine code goes 0 -> 255 at this reference edge
+MARGIN = 0.15                    # keep the preset fine code within 15-85% of the band
+I0_TAIL, I_LSB_TAIL = 0.5e-3, 0.1125e-3   # ft_dco's tail DAC: fixed branch and LSB
+SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
+LOGIC = ROOT / "build" / "logic" / "ft_logic_ng.so"
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def pwl_code(name, width, segments, vdd):
+    """One PWL source a bit, through 100 ohm, stepping through [(t_start, code), ...] with 50 ps edges."""
+    lines = []
+    for bit in range(width):
+        shift = width - 1 - bit
+        points, last = [], None
+        for start, code in segments:
+            level = vdd * ((code >> shift) & 1)
+            if last is None:
+                points.append(f"0 {level}")
+            elif level != last:
+                points.append(f"{start:.6e} {last} {start + 50e-12:.6e} {level}")
+            last = level
+        lines.append(f"V{name}{bit} {name}{bit}s 0 pwl({' '.join(points)})")
+        lines.append(f"R{name}{bit} {name}{bit}s {name}{bit} 100")
+    return lines
+
+
+def reference_points(vdd, tstop, shift):
+    """The reference: 0..vdd with 50 ps edges, rising at k*T_REF + T_REF/4 until T_JUMP and
+    shift later from then on (a phase step while the loop is still open in HOLD), so that the
+    oscillator's start, which follows the first reference edges, is the same in every run."""
+    points, k, low = [f"0 {vdd / 2}"], 0, vdd / 2   # mid-rail until the first edge: the receiver starts settled
+    while True:
+        rise = k * T_REF + T_REF / 4 + (shift if k * T_REF >= T_JUMP else 0.0)
+        if rise > tstop:
+            break
+        points += [f"{rise:.7e} {low}", f"{rise + 50e-12:.7e} {vdd}", f"{rise + T_REF / 2:.7e} {vdd}",
+                   f"{rise + T_REF / 2 + 50e-12:.7e} 0"]
+        k, low = k + 1, 0
+    return " ".join(points)
+
+
+def deck(corner, tstop, band_segments, fine_segments, tail, ref_shift, release, table):
+    """The closed-loop deck. release: time at which hold falls (None: HOLD throughout)."""
+    vdd = float(corner["vdd"])
+    lines = [
+        "* Funnel-Tank closed loop: every analog block on transistors, the logic through d_cosim",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        f".include {ROOT / 'cells' / 'ft_top.spice'}",
+        ".options method=trap",
+        # supply: the bench source with its resistance; its current is the IP's
+        f"Vsup vsup 0 {vdd}",
+        "Rsup vsup vdd 0.1",
+        # reference: 0..vdd, 50 ps edges, through 50 ohm
+        f"Vrf refs 0 pwl({reference_points(vdd, tstop, ref_shift)})",
+        "Rrf refs ref 50",
+        # the pad load of the forwarded clock: 200 fF of MIM (about 1.5 fF/um2)
+        "Xcl clk_out 0 cap_cmim w=11.5u l=11.5u",
+        "Xtop ref clk_out ref_clk div_clk early swing_hi win b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0"
+        " ppreq pnreq t4 t3 t2 t1 t0 dco_en div_rst vdd 0 ft_top",
+        # straps and presets of the logic, through 100 ohm with 50 ps edges
+        f"Vrst rsts 0 pwl(0 0 {T_REF / 2:.6e} 0 {T_REF / 2 + 50e-12:.6e} {vdd})",
+        "Rrst rsts rst_n 100",
+    ]
+    if release is None:
+        lines.append(f"Vhold holds 0 {vdd}")
+    else:
+        lines.append(f"Vhold holds 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)")
+    lines.append("Rhold holds hold 100")
+    lines += pwl_code("pb", 6, band_segments, vdd)
+    lines += pwl_code("pf", 8, fine_segments, vdd)
+    lines += pwl_code("pt", 5, [(0, tail)], vdd)
+    lines += [
+        # logic inputs: mid-rail thresholds of the 1.0 V (vclk, vdco) and 1.2 V signals
+        ".model adcl adc_bridge(in_low=0.5 in_high=0.5 rise_delay=5p fall_delay=5p)",
+        "Ain [ref_clk rst_n hold early swing_hi pb0 pb1 pb2 pb3 pb4 pb5 pf0 pf1 pf2 pf3 pf4 pf5 pf6 pf7"
+        " pt0 pt1 pt2 pt3 pt4]"
+        " [d_ref d_rst d_hold d_early d_swing d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
+        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0] adcl",
+        f".model ftlogic d_cosim(simulation=\"{LOGIC}\" delay=1n)",
+        "Alogic [d_ref d_rst d_hold d_early d_swing d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
+        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]"
+        " [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_pp d_pn"
+        " d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s2 d_s1 d_s0 d_g1 d_g0] ftlogic",
+        # logic outputs: 0/1.2 V with 40 ps edges, the logic's output drivers
+        f".model dacl dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=40p t_fall=40p)",
+        "Aout [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_pp d_pn"
+        " d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s2 d_s1 d_s0 d_g1 d_g0]"
+        " [b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 ppreq pnreq t4 t3 t2 t1 t0 win dco_en div_rst"
+        " s2 s1 s0 g1 g0] dacl",
+        # the unused status outputs each drive a wire of about 5 fF
+        *(f"Cw{n} {n} 0 5f" for n in ("s2", "s1", "s0", "g1", "g0")),
+        f".tran 1p {tstop:.6e} 0 {TMAX:.6e}",
+        ".save v(ref_clk) v(div_clk) v(xtop.vclk) v(xtop.ta) v(xtop.tb) i(vsup) v(early) v(swing_hi)"
+        " v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
+        " v(s2) v(s1) v(s0) v(xtop.pp) v(xtop.pn)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {table} v(ref_clk) v(div_clk) v(xtop.vclk) v(xtop.ta) v(xtop.tb) i(vsup) v(early)"
+        " v(swing_hi) v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
+        " v(s2) v(s1) v(s0) v(xtop.pp) v(xtop.pn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, text, folder):
+    """Run one deck; its log stays in the folder. A failed run stops the bench."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    begin = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begin
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line.lower()]
+    if done.returncode != 0 or bad:
+        sys.exit(f"loop bench: ngspice run {name} failed ({done.returncode}): {bad[:2]}; see {log}")
+    table = folder / f"{name}.txt"
+    return read_wrdata(table), cpu
+
+
+def code_of(data, names, t):
+    """The code on the bit nodes names (MSB first) at time t, from their levels."""
+    index = min(np.searchsorted(data["time"], t), data["time"].size - 1)
+    vdd = max(float(np.max(data[names[0]])), 0.6)
+    value = 0
+    for name in names:
+        value = 2 * value + int(data[name][index] > 0.5 * vdd)
+    return value
+
+
+def dco_frequency(data, t_from, t_to):
+    diff = data["v(xtop.ta)"] - data["v(xtop.tb)"]
+    return frequency(data["time"], diff, 0.0, t_from, t_to)
+
+
+def main():
+    corner = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+              "vdd": os.environ["SIGNOFF_VDD"], "name": os.environ.get("SIGNOFF_CORNER", "?")}
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if not LOGIC.is_file():
+        sys.exit(f"loop bench: no logic model {LOGIC}: run `make verilate` first")
+    cpu_total, notes = 0.0, []
+    t_on = DCO_ON_EDGE * T_REF + T_REF / 4          # the logic leaves RESET: dco_en rises
+
+    # ---- band edges: HOLD at a band with fine 0, then fine 255 for one reference cycle. The
+    # presets change half a period before a reference edge; the logic takes them at that edge and
+    # its outputs move about 1 ns later. The band is set from the start: its switches' bias
+    # resistors need tens of ns to settle, the fine bank's MOS capacitors none. The first run
+    # also gives the swing at TAIL0, from which the tail preset is scaled. ----
+    band, tail, table = BAND0, TAIL0, {}
+    for attempt in range(3):
+        name = f"edges{attempt}"
+        change = FINE_EDGE * T_REF + T_REF / 4 - T_REF / 2
+        t_end = (FINE_EDGE + 1) * T_REF + T_REF / 4 + 1e-9
+        data, cpu = run(name, deck(corner, t_end, [(0, band)], [(0, 0), (change, 255)], tail, 0.0, None,
+                                   f"{name}.txt"), folder)
+        cpu_total += cpu
+        edge = FINE_EDGE * T_REF + T_REF / 4 + 1e-9
+        low = dco_frequency(data, edge - 2 * T_REF + 0.2e-9, edge - 0.1e-9)
+        high = dco_frequency(data, edge + 0.8e-9, edge + T_REF - 0.1e-9)
+        table[(band, 0)], table[(band, 255)] = low, high
+        notes.append(f"{name}: band {band} tail {tail}: f(fine 0) = {low / 1e9:.5f}, f(fine 255) = {high / 1e9:.5f} GHz")
+        if attempt == 0:
+            diff = data["v(xtop.ta)"] - data["v(xtop.tb)"]
+            swing = amplitude(data["time"], diff, edge - 2 * T_REF + 0.2e-9, edge - 0.1e-9)
+            tail = tail_for_swing(TAIL0, swing, SWING_TARGET)
+            notes.append(f"swing {swing:.3f} V at tail {TAIL0} -> tail {tail}")
+        share = (F_OUT - low) / (high - low)
+        if MARGIN <= share <= 1 - MARGIN:
+            break
+        band = int(np.clip(band + round((F_OUT - 0.5 * (low + high)) / BAND_STEP), 0, 63))
+    band, fine = choose_codes(table, F_OUT)
+    notes.append(f"presets: band {band} fine {fine} tail {tail}")
+
+    # ---- check: the prefix at the chosen codes; frequency error and the divider's phase ----
+    # hold falls half a period before reference edge 0, at which the logic leaves HOLD; edge 0
+    # is cycle 0 of the closed loop, with the divider PHASE0 late.
+    edge0 = EDGE0 * T_REF + T_REF / 4
+    release = edge0 - T_REF / 2
+    lsb = (table[(band, 255)] - table[(band, 0)]) / 255
+    for attempt in range(2):
+        data, cpu = run(f"check{attempt}", deck(corner, edge0 + 0.5 * T_REF, [(0, band)], [(0, fine)], tail,
+                                                0.0, None, f"check{attempt}.txt"), folder)
+        cpu_total += cpu
+        f_check = dco_frequency(data, edge0 - 3 * T_REF, edge0)
+        error_lsb = (f_check - F_OUT) / lsb
+        notes.append(f"check{attempt}: fine {fine}, f = {f_check / 1e9:.6f} GHz, {error_lsb:+.2f} LSB")
+        if abs(error_lsb) <= 1.5:
+            break
+        fine = int(np.clip(round(fine - error_lsb), 0, 255))
+    level = 0.5 * float(np.median(data["v(xtop.vclk)"]))
+    t = data["time"]
+    ref_edges = crossings(t, data["v(ref_clk)"], level, "rise", edge0 - T_REF / 2, None)
+    div_edges = crossings(t, data["v(div_clk)"], level, "rise", edge0 - T_REF, None)
+    if ref_edges.size < 1 or div_edges.size < 1:
+        raise MeasureError(f"the check run gives {ref_edges.size} reference and {div_edges.size} divider edges at the release")
+    # The reference steps by shift at T_JUMP so that its edge 0 comes PHASE0 before the divider's.
+    t_div = div_edges[np.argmin(np.abs(div_edges - ref_edges[0]))]
+    shift = (t_div - PHASE0 - ref_edges[0] + T_REF / 2) % T_REF - T_REF / 2
+    notes.append(f"unshifted start: divider {1e12 * (t_div - ref_edges[0]):+.1f} ps from the reference; "
+                 f"reference step {shift * 1e12:+.1f} ps")
+
+    # ---- the closed loop ----
+    tstop = edge0 + shift + (CYCLES + 0.6) * T_REF
+    begin = time.time()
+    data, cpu = run("loop", deck(corner, tstop, [(0, band)], [(0, fine)], tail, shift, release + shift, "loop.txt"), folder)
+    cpu_total += cpu
+    figures = loop_figures(data, edge0 + shift - T_REF / 2, T_REF, CYCLES, vdd=float(corner["vdd"]))
+    (folder / "notes.txt").write_text("\n".join(notes) + f"\nloop wall time {time.time() - begin:.0f} s\n")
+    (folder / "loop.json").write_text(json.dumps({"release": edge0 + shift - T_REF / 2, "t_ref": T_REF, "cycles": CYCLES,
+                                                  "band": band, "fine": fine, "tail": tail, "figures": figures,
+                                                  "corner": corner["name"], "notes": notes}, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {fine}")
+    print(f"preset_tail = {tail}")
+    print(f"loop_cpu_min = {cpu_total / 60:.2f}")
+    print(f"closed_loop_cpu_min = {cpu / 60:.2f}")
+
+
+def tail_for_swing(code, swing, target):
+    """The tail code that brings the swing to target, taking the swing as proportional to the tail
+    current (the current-limited regime): I(code) = I0 + code x I_LSB (ft_dco's DAC)."""
+    if not swing > 0.02:
+        raise MeasureError(f"the DCO swings {swing:.3f} V: it did not start")
+    current = (I0_TAIL + code * I_LSB_TAIL) * target / swing
+    return int(np.clip(round((current - I0_TAIL) / I_LSB_TAIL), 0, 31))
+
+
+def choose_codes(table, target):
+    """The band and fine code nearest target, from f(band, 0) and f(band, 255) of a few bands.
+
+    Prefers the band whose fine range holds the target nearest its middle (the most room for the
+    integrator either way); the fine code by linear interpolation across that band.
+    """
+    best = None
+    for band in sorted({b for b, _ in table}):
+        low, high = table.get((band, 0)), table.get((band, 255))
+        if low is None or high is None:
+            raise MeasureError(f"band {band} lacks one of its edges in the sweep")
+        if not high > low:
+            raise MeasureError(f"band {band}: fine 255 ({high:.6g}) not above fine 0 ({low:.6g}): sign of the fine bank")
+        share = (target - low) / (high - low)
+        if 0 <= share <= 1:
+            score = abs(share - 0.5)
+            if best is None or score < best[0]:
+                best = (score, band, int(round(255 * share)))
+    if best is None:
+        raise MeasureError(f"no swept band reaches {target / 1e9:.4f} GHz: {table}")
+    return best[1], best[2]
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"loop bench: {error}")

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Plots a closed-loop run of the loop bench: phase error at the detector and the fine code, a
+reference cycle each. Usage: plot_lock.py RUN_FOLDER OUT.png (the folder holds loop.txt and
+loop.json, as the loop bench leaves them)."""
+
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ftpll.loopmeas import loop_phase  # noqa: E402
+from ftpll.measure import read_wrdata  # noqa: E402
+
+FINE_BITS = [f"v(f{k})" for k in range(7, -1, -1)]
+
+
+def main(folder, out):
+    folder = Path(folder)
+    meta = json.loads((folder / "loop.json").read_text())
+    data = read_wrdata(folder / "loop.txt")
+    ref, errors = loop_phase(data, meta["release"], meta["t_ref"], meta["cycles"])
+    t = data["time"]
+    codes = []
+    for edge in ref:
+        index = min(np.searchsorted(t, edge - 0.2e-9), t.size - 1)   # the code held up to this edge
+        codes.append(sum(int(data[name][index] > 0.6) << (7 - k) for k, name in enumerate(FINE_BITS)))
+    cycles = np.arange(errors.size)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    top.plot(cycles, 1e12 * errors, "o-", ms=3)
+    top.axhspan(-5, 5, color="0.9", label="+-5 ps")
+    top.set_ylabel("phase error (ps)")
+    top.legend(loc="upper right", fontsize=8)
+    top.set_title(f"Closed loop on transistors, {meta['corner']}: settle {meta['figures']['settle_cycles']:.0f} cycles, "
+                  f"hold {meta['figures']['hold_pp_ps']:.2f} ps pp", fontsize=9)
+    bottom.step(cycles, codes, where="post")
+    bottom.set_ylabel("fine code")
+    bottom.set_xlabel("reference cycle after release (150 MHz)")
+    fig.text(0.01, 0.01, "loop bench, schematic: divider edge minus reference edge at the detector inputs", fontsize=7)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out, dpi=90)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2])

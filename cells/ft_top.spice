@@ -1,0 +1,77 @@
+* ft_top: Funnel-Tank's analog level, every analog block joined; the logic (rtl/ft_logic.sv)
+* joins it in the closed-loop deck through ngspice's d_cosim, since a co-simulated model can't
+* sit inside a SPICE subcircuit. This level is .included by the loop deck and never listed as a
+* cell, so that a drawn child's layout is not hidden by it.
+*
+* Ports (logic side at 0/1.2 V from the logic on vdd; analog outputs on their own rails):
+*   ref        reference input, 150 MHz from the link partner (0..vdd through 50 ohm)
+*   clk_out    forwarded 4.8 GHz clock into the pad load (200 fF)
+*   ref_clk    received reference (vclk levels): the logic's clock
+*   div_clk    divided clock (vclk levels), brought out for the bench's phase measurement
+*   early      bang-bang decision (vclk levels): 1 = divider edge first, lower the frequency
+*   swing_hi   level detector decision (vdco levels): 1 = swing above the selected reference
+*   win        logic: 1 = compare the swing with vsw_hi, 0 = with vsw_lo
+*   band5..0, fine7..0, tail4..0   logic: DCO codes (higher band/fine = higher frequency)
+*   ppreq pnreq  logic: P-unit requests for one reference cycle; gated here to a quarter period
+*   dco_en     logic: DCO and level detector enable
+*   div_rst    logic: divider reset (1 holds the dividers)
+*   vdd vss    1.2 V supply and ground
+*
+* Rails (architecture, Rails; DR1): ft_bias, LDO B and the reference receiver are enabled
+* whenever vdd is present, never by a logic output: the logic's clock depends on them (a dead
+* chip otherwise). LDO A (vdco) is enabled from vdd as well; the DCO itself waits for dco_en.
+.subckt ft_top ref clk_out ref_clk div_clk early swing_hi win band5 band4 band3 band2 band1 band0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ppreq pnreq tail4 tail3 tail2 tail1 tail0 dco_en
++ div_rst vdd vss
+
+* ---- bias, references and the two LDOs ----
+* vref trim code 100 (mid-scale) and swing code 100 (target 0.50 V differential peak) are tied
+* here until the register block drives them.
+Xth1 trim2 vdd vss sg13g2_tiehi
+Xtl1 trim1 vdd vss sg13g2_tielo
+Xtl2 trim0 vdd vss sg13g2_tielo
+Xth2 sw2 vdd vss sg13g2_tiehi
+Xtl3 sw1 vdd vss sg13g2_tielo
+Xtl4 sw0 vdd vss sg13g2_tielo
+Xbias vdd vref trim2 trim1 trim0 iref_dco iref_div iref_buf vsw_hi vsw_lo sw2 sw1 sw0 vdd vss ft_bias
+XldoA vdd vref vdd vdco vss ft_ldo
+XldoB vdd vref vdd vclk vss ft_ldo
+
+* ---- oscillator ----
+Xcoil ta tb vss ft_coil
+Xdco ta tb band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ pp pn tail4 tail3 tail2 tail1 tail0 dco_en iref_dco vdco vss ft_dco
+* The level detector is on whenever vdco is: its megohm bias dividers take about 100 ns to
+* settle, longer than the first level-control decision after the DCO starts.
+Xpk ta tb vsw_hi vsw_lo win ref_clk swing_hi vdco vdco vss ft_peakdet
+Cwta ta vss 8f   $ tank to divider and buffer taps: about 60 um of top metal a side
+Cwtb tb vss 8f   $ the same on tb, so the tank stays symmetric
+
+* ---- feedback divider: CML /2, CML-to-CMOS (DR7), four TSPC /2: 4.8 GHz / 32 = 150 MHz ----
+Xd1 ta tb div_rst d1p d1n iref_div vclk vss ft_div_cml
+Xcc d1p d1n c2 vclk vss ft_c2c
+Xt1 c2 q1 qb1 div_rst vclk vss ft_div_tspc
+Xt2 q1 q2 qb2 div_rst vclk vss ft_div_tspc
+Xt3 q2 q3 qb3 div_rst vclk vss ft_div_tspc
+Xt4 q3 q4 qb4 div_rst vclk vss ft_div_tspc
+* the last TSPC's q rises in about 100 ps (20-80%, typ) to keep the chain fast; a kit buffer at the
+* detector sharpens it to a few tens of ps, so the detector's decision rests on a steep edge
+Cwdiv q4 vss 15f   $ divider to detector: about 100 um of Metal2
+Xdb div_clk q4 vclk vss sg13g2_buf_2
+
+* ---- P window (DR2): the P unit acts only during the quarter reference period in which the
+* 300 MHz stage is high and the 150 MHz stage low (the third quarter after a divider edge), so
+* its correction is a quarter period of one fine LSB and its timing is away from the logic's
+* output changes, which follow ref_clk's rising edge by about 1 ns. ----
+Xgp pp ppreq q3 qb4 vclk vss sg13g2_and3_1
+Xgn pn pnreq q3 qb4 vclk vss sg13g2_and3_1
+
+* ---- reference and detector ----
+Xrx ref ref_clk vclk vss ft_refrx
+Cwref ref_clk vss 20f   $ receiver to detector, level detector and logic: about 150 um of Metal2
+Xpd ref_clk div_clk early vclk vclk vss ft_bbpd
+Cwe early vss 5f   $ detector to logic input: about 30 um
+
+* ---- forwarded clock ----
+Xbuf ta tb clk_out iref_buf vclk vss ft_buf
+.ends ft_top

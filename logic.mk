@@ -1,0 +1,56 @@
+# Funnel-Tank logic: Verilator model for ngspice's d_cosim, and the logic's tests.
+# Included by the top Makefile, or run alone from the project's root:
+#   make -f logic.mk verilate      build/logic/ft_logic_ng.so (about 10 s)
+#   make -f logic.mk logic-lint    Verilator lint of the RTL, all warnings
+#   make -f logic.mk logic-test    Icarus reset test and directed tests (benches/logic.sh)
+#   make -f logic.mk cosim-check   the d_cosim check deck (benches/cosim_check.sp) on the model
+# Parameters of ft_logic (gains, gear timers, ALC period, pipeline) can be set at build time:
+#   make -f logic.mk verilate LOGIC_GPARAMS="-GT_ACQ=8 -GT_SETTLE=24" LOGIC_NAME=ft_logic_loop
+# The model is then built with those values baked in, as build/logic/$(LOGIC_NAME).so (default
+# ft_logic_ng.so); the deck's .model line names the .so. One d_cosim instance per .so in a deck:
+# the d_cosim shim keeps its output state in the library's static data.
+
+LOGIC_DIR     := build/logic
+LOGIC_SRC     := rtl/ft_pkg.sv rtl/ft_sd1.sv rtl/ft_pi.sv rtl/ft_alc.sv rtl/ft_seq.sv \
+                 rtl/ft_logic.sv rtl/ft_logic_ng.sv
+LOGIC_GPARAMS ?=
+LOGIC_NAME    ?= ft_logic_ng
+LOGIC_SO      := $(LOGIC_DIR)/$(LOGIC_NAME).so
+LOGIC_STAMP   := $(LOGIC_DIR)/$(LOGIC_NAME).gparams
+
+.PHONY: verilate logic-lint logic-test cosim-check
+
+verilate: $(LOGIC_SO)
+
+# vlnggen names its output after the first argument ending in ".v": a link with that name to the
+# wrapper gives $(LOGIC_NAME).so (Verilator reads every file as SystemVerilog). The parameters are
+# part of the recipe, so a change of LOGIC_GPARAMS is seen through the stamp file. vlnggen exits
+# 0 even when Verilator or g++ fails: the test for the .so is the check.
+$(LOGIC_STAMP): FORCE
+	@mkdir -p $(@D)
+	@echo '$(LOGIC_GPARAMS)' | cmp -s - $@ || echo '$(LOGIC_GPARAMS)' > $@
+
+$(LOGIC_SO): $(LOGIC_SRC) $(LOGIC_STAMP)
+	@mkdir -p $(LOGIC_DIR)
+	rm -rf $(LOGIC_DIR)/$(LOGIC_NAME)_obj_dir $(LOGIC_SO)
+	ln -sf ../../rtl/ft_logic_ng.sv $(LOGIC_DIR)/$(LOGIC_NAME).v
+	cd $(LOGIC_DIR) && ngspice vlnggen -- --top-module ft_logic_ng -Wall -Wno-DECLFILENAME $(LOGIC_GPARAMS) \
+	  $(addprefix ../../,$(filter-out rtl/ft_logic_ng.sv,$(LOGIC_SRC))) $(LOGIC_NAME).v \
+	  > $(LOGIC_NAME).vlnggen.log 2>&1 || { tail -30 $(LOGIC_NAME).vlnggen.log; exit 1; }
+	@test -f $(LOGIC_SO) || { echo "vlnggen made no $(LOGIC_SO): see $(LOGIC_DIR)/$(LOGIC_NAME).vlnggen.log"; exit 1; }
+
+logic-lint:
+	verilator --lint-only -Wall --top-module ft_logic_ng $(LOGIC_SRC)
+
+logic-test:
+	bash benches/logic.sh
+
+# the check deck names build/logic/ft_logic_ng.so: build it with the default parameters
+cosim-check:
+	$(MAKE) -f logic.mk verilate LOGIC_NAME=ft_logic_ng LOGIC_GPARAMS=
+	ngspice -b benches/cosim_check.sp > $(LOGIC_DIR)/cosim_check.log 2>&1 || \
+	  { tail -30 $(LOGIC_DIR)/cosim_check.log; exit 1; }
+	grep '^cosim' $(LOGIC_DIR)/cosim_check.log
+	grep -q '^cosim_failures = 0$$' $(LOGIC_DIR)/cosim_check.log
+
+FORCE:

@@ -1,0 +1,145 @@
+// ft_pi: bang-bang proportional-integral filter of the loop, one update per reference cycle.
+//
+//   e       = early ? -1 : +1          (early = 1: DCO phase leads, lower the frequency)
+//   acc    <= sat(acc + e * KI[gear])  acc = 8-bit integer . FRAC-bit fraction, saturating 0..255.x
+//   fine   <= clamp(int(acc) + c_sd + e * KP[gear], 0, 255)
+//   pp/pn  <= e > 0 / e < 0 in low gear only: one reference cycle of P-unit request
+//
+// c_sd is the carry of a first-order sigma-delta on the fraction (ft_sd1), so the mean of the
+// fine code carries the integrator's fraction. KI is in units of 2^-FRAC fine LSB: with FRAC = 6,
+// KI_HIGH = 32 is 1/2 LSB a cycle, KI_MED = 8 is 1/8, KI_LOW = 1 is 1/64.
+//
+// Timing: early is captured on the FALLING edge of clk (half a period after the detector decided
+// on the rising edge, DR9), and used at the next rising edge; every other flop is on the rising
+// edge. A decision at rising edge k therefore moves fine at rising edge k+1 (k+2 with PIPE = 1).
+// In GEAR_OFF the integrator holds and fine shows its integer part. load (held through reset)
+// puts load_fine into the integer part with a zero fraction.
+// Later additions: band walk subtracts the measured band step from acc in the same cycle as the
+// band step (through a second load path beside load_fine).
+module ft_pi #(
+  parameter int FRAC    = 6,   // fractional bits of the integrator
+  parameter int KP_HIGH = 6,   // proportional step in high gear, fine LSB
+  parameter int KP_MED  = 2,   // proportional step in medium gear, fine LSB
+  parameter int KI_HIGH = 32,  // integral step in high gear, 2^-FRAC LSB (32 = 1/2 LSB)
+  parameter int KI_MED  = 8,   // integral step in medium gear (8 = 1/8 LSB)
+  parameter int KI_LOW  = 1,   // integral step in low gear (1 = 1/64 LSB)
+  parameter bit PIPE    = 1'b0 // one more register stage on fine/pp/pn (one more cycle of latency)
+) (
+  input  logic       clk,
+  input  logic       rst_n,      // asynchronous, active low (released synchronously)
+  input  logic       early,      // detector bit, sampled on the falling edge of clk
+  input  logic [1:0] gear,       // ft_pkg GEAR_*
+  input  logic       load,       // load the integrator from load_fine
+  input  logic [7:0] load_fine,
+  output logic [7:0] fine,       // fine bank code, higher = higher frequency
+  output logic       pp,         // P unit: faster for one reference cycle (low gear)
+  output logic       pn          // P unit: slower for one reference cycle (low gear)
+);
+  import ft_pkg::*;
+
+  localparam int AW = 8 + FRAC;                 // integrator width
+  localparam int SW = AW + 2;                   // signed working width
+  localparam logic signed [SW-1:0] ACC_MAX = (SW)'((1 << AW) - 1);
+
+  // ---- falling-edge capture of the detector bit (DR9) ----
+  logic early_f;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) early_f <= 1'b0;
+    else        early_f <= early;
+  end
+
+  // ---- gains of the present gear ----
+  logic              pi_on;
+  logic signed [SW-1:0] ki;
+  logic signed [11:0]   kp;
+  always_comb begin
+    pi_on = 1'b1;
+    ki    = '0;
+    kp    = '0;
+    case (gear)
+      GEAR_HIGH: begin ki = (SW)'(KI_HIGH); kp = 12'(KP_HIGH); end
+      GEAR_MED:  begin ki = (SW)'(KI_MED);  kp = 12'(KP_MED);  end
+      GEAR_LOW:  begin ki = (SW)'(KI_LOW);  kp = '0;           end
+      default:   pi_on = 1'b0;             // GEAR_OFF
+    endcase
+  end
+
+  // ---- integrator with saturation ----
+  logic [AW-1:0]        acc, acc_next;
+  logic signed [SW-1:0] acc_sum;
+  assign acc_sum = $signed({2'b00, acc}) + (early_f ? -ki : ki);
+  always_comb begin
+    if (acc_sum < 0)            acc_next = '0;
+    else if (acc_sum > ACC_MAX) acc_next = ACC_MAX[AW-1:0];
+    else                        acc_next = acc_sum[AW-1:0];
+  end
+
+  // Data register: no asynchronous reset, loaded on every edge while load is held (reset).
+  always_ff @(posedge clk) begin
+    if (load)       acc <= {load_fine, {FRAC{1'b0}}};
+    else if (pi_on) acc <= acc_next;
+  end
+
+  // ---- sigma-delta on the new fraction ----
+  logic c_sd;
+  ft_sd1 #(.FRAC(FRAC)) u_sd (
+    .clk(clk), .rst_n(rst_n), .en(pi_on && !load), .clr(load),
+    .frac(acc_next[FRAC-1:0]), .carry(c_sd)
+  );
+
+  // ---- fine code: integer + carry + proportional term, clamped ----
+  logic signed [11:0] fine_sum;
+  logic [7:0]         fine_d;
+  assign fine_sum = $signed({4'b0000, acc_next[AW-1:FRAC]}) + $signed({11'd0, c_sd})
+                  + (early_f ? -kp : kp);
+  always_comb begin
+    if (fine_sum < 0)         fine_d = 8'd0;
+    else if (fine_sum > 255)  fine_d = 8'd255;
+    else                      fine_d = fine_sum[7:0];
+  end
+
+  logic [7:0] fine_q;
+  logic       pp_q, pn_q;
+  always_ff @(posedge clk) begin
+    if (load)       fine_q <= load_fine;
+    else if (pi_on) fine_q <= fine_d;
+    else            fine_q <= acc[AW-1:FRAC];
+  end
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pp_q <= 1'b0;
+      pn_q <= 1'b0;
+    end else begin
+      pp_q <= (gear == GEAR_LOW) && !early_f && !load;
+      pn_q <= (gear == GEAR_LOW) &&  early_f && !load;
+    end
+  end
+
+  // ---- optional pipeline stage ----
+  generate
+    if (PIPE) begin : g_pipe
+      logic [7:0] fine_p;
+      logic       pp_p, pn_p;
+      always_ff @(posedge clk) begin
+        if (load) fine_p <= load_fine;
+        else      fine_p <= fine_q;
+      end
+      always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+          pp_p <= 1'b0;
+          pn_p <= 1'b0;
+        end else begin
+          pp_p <= pp_q;
+          pn_p <= pn_q;
+        end
+      end
+      assign fine = fine_p;
+      assign pp   = pp_p;
+      assign pn   = pn_p;
+    end else begin : g_nopipe
+      assign fine = fine_q;
+      assign pp   = pp_q;
+      assign pn   = pn_q;
+    end
+  endgenerate
+endmodule

@@ -1,0 +1,173 @@
+"""Tests of the ldo bench's measurement code (benches/ldo.py)."""
+import importlib.util
+
+import os
+
+import pytest
+
+_spec = importlib.util.spec_from_file_location(
+    "ldo_bench", os.path.join(os.path.dirname(__file__), "..", "benches", "ldo.py"))
+ldo = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ldo)
+
+
+def test_parse_measures_reads_meas_and_echo_lines():
+    log = ("Circuit: x\nvin_a_1mhz          =  1.000000e+00\n"
+           "vouta = 1.0012\nv(vref) = 4.99e-01\n")
+    m = ldo.parse_measures(log, ["vin_a_1mhz", "vouta"])
+    assert m["vin_a_1mhz"] == 1.0
+    assert m["vouta"] == pytest.approx(1.0012)
+
+
+def test_parse_measures_does_not_take_a_longer_name():
+    # 'vouta' must not be read from 'vouta_b = ...'
+    with pytest.raises(ldo.BenchError, match="vouta missing"):
+        ldo.parse_measures("vouta_b = 2.0\n", ["vouta"])
+
+
+def test_parse_measures_missing_or_garbled_fails():
+    with pytest.raises(ldo.BenchError, match="missing"):
+        ldo.parse_measures("vouta = 1.0\n", ["voutb"])
+    with pytest.raises(ldo.BenchError, match="missing"):
+        ldo.parse_measures("voutb = failed\n", ["voutb"])
+    with pytest.raises(ldo.BenchError, match="different values"):
+        ldo.parse_measures("voutb = 1.0\nvoutb = 0.5\n", ["voutb"])
+
+
+def test_psrr_known_answer_and_direction():
+    # 60 mV in, 1.9 mV out: 20 log10(31.6) = 30.0 dB; swapping the arguments flips the sign
+    assert ldo.psrr_db(0.06, 0.06 / 31.6227766) == pytest.approx(30.0, abs=1e-6)
+    assert ldo.psrr_db(1.0, 0.5) == pytest.approx(6.0206, abs=1e-3)
+    assert ldo.psrr_db(0.5, 1.0) == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_psrr_rejects_zero_or_missing_ripple():
+    with pytest.raises(ldo.BenchError):
+        ldo.psrr_db(1.0, 0.0)
+    with pytest.raises(ldo.BenchError):
+        ldo.psrr_db(float("nan"), 1.0)
+
+
+def test_worst_picks_the_lowest_in_both_orders():
+    a = {"psrr_a_1mhz_db": 25.0, "psrr_b_1mhz_db": 18.0}
+    b = {"psrr_b_1mhz_db": 18.0, "psrr_a_1mhz_db": 25.0}
+    assert ldo.worst(a) == ("psrr_b_1mhz_db", 18.0)
+    assert ldo.worst(b) == ("psrr_b_1mhz_db", 18.0)
+    with pytest.raises(ldo.BenchError):
+        ldo.worst({})
+
+
+def test_pick_trim_nearest_code_and_step():
+    vrefs = [0.4850 + 0.0035 * c for c in range(8)]   # code 4 gives 0.4990, code 5 0.5025
+    code, v, step = ldo.pick_trim(vrefs)
+    assert code == 4
+    assert v == pytest.approx(0.4990)
+    assert step == pytest.approx(0.0035)
+    # the same values 2.5 mV lower: code 5 (0.5000 V) is nearest
+    code, _, _ = ldo.pick_trim([x - 0.0025 for x in vrefs])
+    assert code == 5
+
+
+def test_pick_trim_rejects_reversed_short_or_flat_trim():
+    with pytest.raises(ldo.BenchError, match="does not raise"):
+        ldo.pick_trim([0.51 - 0.003 * c for c in range(8)])
+    with pytest.raises(ldo.BenchError, match="does not raise"):
+        ldo.pick_trim([0.5] * 8)
+    with pytest.raises(ldo.BenchError, match="8 trim codes"):
+        ldo.pick_trim([0.5, 0.503])
+
+
+def test_decks_hold_the_signoff_includes_and_the_cells():
+    d = ldo.main_deck("H.spice", "N.spice", 1.14, 4, tran=False)
+    assert d.startswith("*")
+    assert ".include H.spice" in d and ".include N.spice" in d
+    assert "ft_bias" in d and d.count("ft_ldo") == 2
+    assert "alter Vsup dc = 1.08\n" in d          # AC at the corner's vdd minus 60 mV
+    t = ldo.trim_deck("H.spice", "N.spice", 1.2)
+    assert all(f"trimvref{c}" in t for c in range(8))
+
+
+def _ideal_levels(scale_hi=1.0, scale_lo=1.0):
+    his = [1.06 * (0.30 + 0.05 * c) * scale_hi for c in range(8)]
+    los = [0.94 * (0.30 + 0.05 * c) * scale_lo for c in range(8)]
+    return his, los
+
+
+def test_swing_target_known_values():
+    assert ldo.swing_target(0) == pytest.approx(0.30)
+    assert ldo.swing_target(4) == pytest.approx(0.50)
+    assert ldo.swing_target(7) == pytest.approx(0.65)
+    with pytest.raises(ldo.BenchError):
+        ldo.swing_target(8)
+
+
+def test_vsw_worst_exact_levels_give_zero():
+    his, los = _ideal_levels()
+    _, err = ldo.vsw_worst(his, los)
+    assert err == pytest.approx(0.0, abs=1e-9)
+
+
+def test_vsw_worst_known_answer_and_sign():
+    his, los = _ideal_levels()
+    his[4] = 0.530 * 1.01          # vsw_hi 1 % high at code 4
+    los[2] = 0.94 * 0.40 * 0.995   # vsw_lo 0.5 % low at code 2
+    assert ldo.vsw_worst(his, los) == ("hi4", pytest.approx(1.0, abs=1e-9))
+    his, los = _ideal_levels()
+    los[7] = 0.94 * 0.65 * 0.98    # 2 % low: the sign is kept
+    his[0] = 1.06 * 0.30 * 1.015
+    assert ldo.vsw_worst(his, los) == ("lo7", pytest.approx(-2.0, abs=1e-9))
+
+
+def test_vsw_worst_catches_swapped_outputs_and_factor_two():
+    his, los = _ideal_levels()
+    label, err = ldo.vsw_worst(los, his)           # hi and lo swapped: 11 % off
+    assert abs(err) > 10.0
+    label, err = ldo.vsw_worst([2 * v for v in his], los)
+    assert label.startswith("hi") and err == pytest.approx(100.0, abs=1e-6)
+
+
+def test_vsw_worst_picks_the_largest_in_both_orders():
+    his, los = _ideal_levels()
+    his[1] *= 1.003
+    los[6] *= 0.996
+    assert ldo.vsw_worst(his, los) == ("lo6", pytest.approx(-0.4, abs=1e-9))
+    his, los = _ideal_levels()
+    his[1] *= 0.996
+    los[6] *= 1.003
+    assert ldo.vsw_worst(his, los) == ("hi1", pytest.approx(-0.4, abs=1e-9))
+
+
+def test_vsw_worst_rejects_missing_or_garbled_levels():
+    his, los = _ideal_levels()
+    with pytest.raises(ldo.BenchError, match="8 swing codes"):
+        ldo.vsw_worst(his[:7], los)
+    with pytest.raises(ldo.BenchError, match="not a positive number"):
+        ldo.vsw_worst(his[:3] + [float("nan")] + his[4:], los)
+    with pytest.raises(ldo.BenchError, match="not a positive number"):
+        ldo.vsw_worst(his, los[:5] + [0.0] + los[6:])
+    with pytest.raises(ldo.BenchError, match="not a positive number"):
+        ldo.vsw_worst(his, los[:5] + ["0.56"] + los[6:])
+
+
+def test_vsw_deck_sweeps_every_swing_code_at_the_trim_code():
+    for loaded in (True, False):
+        d = ldo.vsw_deck("H.spice", "N.spice", 1.2, 5, loaded)
+        assert d.startswith("*")
+        assert ".include H.spice" in d and ".include N.spice" in d
+        assert all(f"vswhi{c}" in d and f"vswlo{c}" in d for c in range(8))
+        assert "Vt0 t0a 0 1.2\n" in d and "Vt1 t1a 0 0\n" in d and "Vt2 t2a 0 1.2\n" in d
+        assert "ft_ldo" not in d
+
+
+def test_vsw_deck_detector_load_only_when_asked():
+    loaded = ldo.vsw_deck("H.spice", "N.spice", 1.2, 4, True)
+    open_ = ldo.vsw_deck("H.spice", "N.spice", 1.2, 4, False)
+    assert loaded.count("rhigh w=") == 4 and "gh vhi" in loaded and "gl vlo" in loaded
+    assert "rhigh" not in open_
+
+
+def test_main_deck_senses_the_bias_currents():
+    d = ldo.main_deck("H.spice", "N.spice", 1.2, 4, tran=False)
+    for name in ("idco", "idiv", "ibuf"):
+        assert f"echo {name} = $&{name}" in d
+    assert "let idco = -i(Vmdco)" in d      # sunk current counted positive

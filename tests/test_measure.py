@@ -1,0 +1,115 @@
+"""Known answers for the shared waveform measurements, and failures on bad input."""
+
+import numpy as np
+import pytest
+
+from ftpll.measure import (MeasureError, crossings, duty, frequency, mean_power, peak_to_peak,
+                           phase_errors, read_wrdata, settle_cycles, worst_abs)
+
+
+def square(f, duty_cycle, t_end, dt=1e-12, delay=0.0):
+    t = np.arange(0, t_end, dt)
+    phase = ((t - delay) * f) % 1.0
+    return t, np.where(phase < duty_cycle, 1.0, 0.0)
+
+
+def test_frequency_of_a_sine_is_exact_not_double_or_half():
+    t = np.linspace(0, 10e-9, 20001)
+    v = np.sin(2 * np.pi * 4.8e9 * t)
+    assert frequency(t, v, 0.0) == pytest.approx(4.8e9, rel=1e-5)
+
+
+def test_crossings_rise_and_fall_are_not_swapped():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.clip((t - 0.2e-9) / 0.1e-9, 0, 1) - np.clip((t - 0.6e-9) / 0.1e-9, 0, 1)
+    assert crossings(t, v, 0.5, "rise") == pytest.approx([0.25e-9], abs=1e-13)
+    assert crossings(t, v, 0.5, "fall") == pytest.approx([0.65e-9], abs=1e-13)
+    with pytest.raises(MeasureError):
+        crossings(t, v, 0.5, "both")
+
+
+def test_duty_of_a_known_square():
+    t, v = square(1e9, 0.3, 20e-9, dt=1e-12, delay=0.1e-9)
+    v = np.convolve(v, np.ones(5) / 5, mode="same")  # finite edges
+    assert duty(t, v, 0.5, 1e-9, 19e-9) == pytest.approx(0.30, abs=0.002)
+
+
+def test_phase_error_sign_and_size():
+    ref = np.arange(10) * 6.6667e-9
+    div_late = ref + 20e-12
+    div_early = ref - 7e-12
+    assert phase_errors(ref, div_late) == pytest.approx(np.full(10, 20e-12), abs=1e-16)
+    assert phase_errors(ref, div_early) == pytest.approx(np.full(10, -7e-12), abs=1e-16)
+
+
+def test_phase_error_refuses_a_missing_edge():
+    ref = np.arange(10) * 6.6667e-9
+    div = np.delete(ref + 1e-12, 5)
+    with pytest.raises(MeasureError):
+        phase_errors(ref, div)
+
+
+def test_settle_counts_the_last_excursion():
+    err = [20, 15, 9, 6, 4, -6, 3, -2, 1, 0]
+    assert settle_cycles(err, 5) == 6
+    assert settle_cycles([1, 2, 3], 5) == 0
+    assert settle_cycles([1, 2, 9], 5) == 3
+
+
+def test_peak_to_peak_and_worst_in_both_orders():
+    assert peak_to_peak([1, -2, 3]) == 5
+    assert worst_abs([1.0, -4.0, 3.0]) == -4.0
+    assert worst_abs([3.0, -4.0, 1.0]) == -4.0
+    assert worst_abs([-1.0, 4.0, -3.0]) == 4.0
+    with pytest.raises(MeasureError):
+        worst_abs([])
+    with pytest.raises(MeasureError):
+        peak_to_peak([1.0, float("nan")])
+
+
+def test_mean_power():
+    t = np.linspace(0, 1e-6, 1001)
+    i = np.where(t < 0.5e-6, 1e-3, 3e-3)
+    assert mean_power(t, i, 1.2) == pytest.approx(2.4e-3, rel=1e-2)
+
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(a) v(b)\n 0 0 1\n 1e-9 0.5 1\n 2e-9 1 0\n")
+    data = read_wrdata(good)
+    assert list(data) == ["time", "v(a)", "v(b)"]
+    assert data["v(a)"][1] == 0.5
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n 0 0\n 1e-9\n 2e-9 1\n", " time v(a)\n 0 0\n 1e-9 x\n 2e-9 1\n",
+                                  " time v(a)\n 0 0\n 2e-9 0.5\n 1e-9 1\n", " time v(a) v(a)\n 0 0 0\n 1 1 1\n 2 2 2\n"])
+def test_read_wrdata_refuses_garbled(tmp_path, text):
+    bad = tmp_path / "bad.txt"
+    bad.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wrdata(bad)
+
+
+def test_read_wrdata_refuses_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+def test_frequency_refuses_too_few_edges():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        frequency(t, np.sin(2 * np.pi * 1e9 * t), 0.0)
+
+
+def test_amplitude_of_a_known_sine_not_its_peak_to_peak():
+    t = np.linspace(0, 5e-9, 50001)
+    v = 0.1 + 0.25 * np.sin(2 * np.pi * 4.8e9 * t)
+    from ftpll.measure import amplitude
+    assert amplitude(t, v) == pytest.approx(0.25, rel=1e-3)
+
+
+def test_amplitude_refuses_a_flat_line():
+    from ftpll.measure import amplitude
+    t = np.linspace(0, 5e-9, 1001)
+    with pytest.raises(MeasureError):
+        amplitude(t, np.zeros_like(t))

@@ -1,0 +1,150 @@
+# Design failures
+
+Each failure met while building Funnel-Tank, with its cause and its fix. Runs are schematic
+unless they say otherwise.
+
+## Logic (rtl/)
+
+- **vlnggen named its output `.so`.** With .sv sources, `ngspice vlnggen` names the shared
+  object after the first argument ending in `.v`, and exits 0 when Verilator or g++ fails. Fix:
+  a link `NAME.v` to the wrapper, and `logic.mk` tests that the .so exists.
+- **A check deck wrote stray files.** In ngspice's control language `>` inside `let` is a
+  redirect. Fix: `gt`/`lt`.
+- **Directed-test race.** The edge counter and the stimulus tasks woke on the same clock edge, so
+  checks landed one edge late. Fix: the counter moved into the model's block; tasks wait 0.1 ns
+  after the edge.
+- **Saturation went untested.** Removing the integrator's saturation was at first not caught.
+  Fix: a test at both ends of the integrator.
+- **Renamed builds stopped on a lint warning** (DECLFILENAME). Fix: `-Wno-DECLFILENAME` on the
+  vlnggen call only.
+- **HOLD could not step codes.** Presets loaded only in RESET, and the DCO is off in RESET, so an
+  open-loop sweep of codes needed the reset held with the oscillator stopped. Fix: in HOLD, band
+  and fine follow their presets on every edge (the integrator with them).
+
+## CML-to-CMOS converter and output buffer
+
+- **Self-biased inverters alone as the converter.** At vclk 1.0 V the inverter's trip point
+  (about 0.5 V) is near Vth: about 6 uA, a gain of 2 at 100 MHz and below 1 at 2.4 GHz. Fix: a
+  differential pair with a mirror load in front, the self-biased inverter after it.
+- **Cross-coupled inverters between the two input paths** held their state against the drive and
+  the output stuck. Fix: removed.
+- **Stacked diode bias on ibias** put the ibias node at 1.08 V: the bench's resistor from vdd gave
+  11 uA. Fix: one diode plus 4.2 kohm, the node at about 0.77 V.
+- **6 um mirror in ft_c2c** reached only 0.11-0.63 V at 4.8 GHz. Fix: 10 um (0.14-0.77 V at typ);
+  still short at slow for 4.8 GHz, enough at 3.1 GHz.
+- **Output taper at 4.8 GHz.** With PMOS twice the NMOS and fan-out about 2.5, each stage skewed
+  the duty by 4-5% alternating in sign and the pulse died by the third stage at typ: the kit's lv
+  inverter's fan-out-1 delay (37 ps at typ, 1.0 V) is a third of the half period. Changing the
+  ratio and fan-out did not cure it. Fix: under way (second cut of ft_buf).
+- **Feedback resistor around three taper inverters** made clk_out run at a quarter of the input
+  while a plain duty reading looked right (about 52%). Fix: removed; the bench checks clk_out's
+  period and fails on a wrong one.
+
+## Bias and LDO
+
+- **Bandgap stuck at ff/-40 C** in its degenerate state (vref 0.155 V): both transistors off,
+  where the equal R2 branches balance the amplifier at any current. Fix: the a-side mirror 10%
+  larger, which makes that state unstable.
+- **LDO unstable at first** (-2 degrees of phase margin): the amplifier's output pole sat near
+  the output pole. Fix: an Rz-Cz lag network on the amplifier output and less high-frequency gain.
+- **Supply ripple on the shared vref** through the LDO input pairs' gate capacitance cost about
+  4 dB of PSRR. Fix: a 300 kohm / 5 pF filter inside each LDO.
+- **Swing-reference buffer oscillated** between 0.3 and 1.05 V in a transient although its DC
+  operating point looked right: the 2 uA second stage put the Miller right-half-plane zero near
+  unity gain. Fix: 1.9 pF Miller capacitor with a 60 kohm nulling resistor.
+- **A bigger or longer pass device did not raise PSRR** (3000-4000 um at 0.2-0.25 um): it lowered
+  the gate pole and cost about 40 degrees of phase margin. Kept 2000/0.13 um. PSRR at 1-10 MHz is
+  still below the 30 dB of DR1 (listed in signoff/pending).
+
+## Reference receiver and bang-bang detector
+
+- **Detector reference at vclk/2.** The StrongARM's reference transistor had about 0.1 V of
+  overdrive, integration took over 150 ps, and early stuck at 1 with div_clk 150 ps late. Fix:
+  reference at 0.6 x vclk.
+- **Unequal loads on the clock and data gates.** The kit's gates take about 70 ps each at 1.0 V,
+  so unequal loads gave 10-15 ps of skew. Fix: the data path copies the clock path cell for cell,
+  with a replica of the clock's gate load.
+- **StrongARM aperture.** It samples 50-60 ps after its clock edge: offsets of -45 to -62 ps. One
+  inverter in the data path tracked badly over corners (typ -12, slow -23 ps). Fix: a
+  non-inverting pair with the tail sized so its delay matches the aperture; typ and slow centred,
+  fast still +6 ps (second cut under way).
+- **Hysteresis.** The SR latch's NAND input load depended on its state, so each decision leaned
+  to the last one. Buffers between the StrongARM and the latch and a larger reference decoupling
+  capacitor removed most of it; about 1 ps remains (second cut under way).
+- **Receiver start-up.** The self-biased receiver takes about 30 ns to settle from 0 V. The
+  bench holds ref at vdd/2 until 1 ns before its first edge.
+
+## Divider chain
+
+- **CML pairs too small.** With 2 um pairs and 840 ohm loads the ring sat at its balanced point
+  and never divided: three devices stacked on 1.0 V starved the pairs (gain about 1). Fix: 4 um
+  pairs and larger rppd loads.
+- **Clock bias too high.** At 0.8 V the clock gates swung 0.6-1.0 V, never turned off and did not
+  steer the current. Fix: a 1 um diode, 0.71 V, so the gates swing 0.5-0.9 V.
+- **Reset too weak.** One 1 um pull-down on q let the ring keep dividing under reset. Fix: 2 um
+  pull-downs on q (latch A) and on latch B's output, each stronger than the other latch's track
+  phase.
+- **Too little gain at slow.** With 1.5 kohm loads the ring collapsed below 3.7 GHz at slow, and
+  the 0.28 V swing made ft_c2c miss edges into the first TSPC at 6.2 GHz. Fix: 1.75 kohm loads
+  (3.0-8.5 GHz at slow, 0.38 V swing), and ft_c2c's output inverter doubled to 8/4 um.
+- **TSPC runt pulses.** The precharged node rose one stage later than it fell; at 3.6 GHz slow q's
+  low phase shrank to 80 ps runts and the next stage stopped. Fix: larger stack and precharge
+  devices and a 2/2 um output inverter (works to 3.6 GHz at slow).
+- **Bench values across runs.** A vector from the first transient is not visible in the next, so
+  the supply-sensitivity line failed. Fix: the value is carried in a `set` variable, and every
+  measure starts at -1 with an edge-order check, so a failed measure is never reused.
+
+## DCO and level detector
+
+- **Pair too small.** A 24 um pair did not start the oscillator (gm 8 mS against about 7 mS
+  needed with margin). Fix: 160 um.
+- **Tail drain switches too narrow.** At 1.2 um a finger they dropped 120 mV and ate the tail's
+  headroom. Fix: 2 um a finger.
+- **Band LSBs off their weights.** The step did not follow Cs^2/(Cs+Cp) (0.69 LSB, then 1.8 LSB,
+  for bit 0). Fix: Cp measured and interpolated (197 fF for bit 0); the MSB carry is now 0.75 LSB.
+- **Detector hold not tracking.** 1 um followers on a 150 fF hold at 4 uA had not settled in 2 ns
+  (a slope of 0.26). Fix: 4 um followers, 12 uA on 100 fF: settles in about 4 ns.
+- **Coupling attenuated.** The 1 Mohm gate-bias resistors' own capacitance cut the coupled swing
+  to 0.87. Fix: 200 kohm.
+- **Uneven comparator kickback.** The reference input (a few fF behind a transmission gate)
+  jumped 30 mV against 10 mV on the hold; the detector read 10% low and the trim ran the swing
+  high. Fix: 100 fF MIM on the reference input.
+- **Slow comparator at ss/125 C/0.95 V** (about 1.1 ns for 20 mV). The decision is read where the
+  logic samples it, on clk's falling edge; a double-tail comparator is the likely fix (open).
+- **Reference dividers loaded the swing references.** The replica dividers (1 Mohm a leg) drew
+  about 0.5 uA from ft_bias's resistor string and pulled vsw_hi/lo about 4% high (ldo bench).
+  Fix: 5 Mohm legs (0.4%), and the detector enabled with its rail so that these slow dividers are
+  settled before the first level-control decision.
+
+## Output buffer, second cut
+
+- **Inverters biased at their own trip point** lost swing at every stage (0.46 to 0.06 V pp over
+  four stages at typ): at 1.0 V the trip point is near Vth and both devices sit in weak inversion.
+  Fix: NMOS and PMOS gates AC-coupled apart, NMOS biased at the ibias diode's voltage, PMOS held
+  at the stage's own average output: about 50 uA per um of NMOS, swing held.
+- **CML input pair and pre-driver** gave 0.2 V a side at 1.4 mW, too little to drive a CMOS
+  stage. Dropped: at 4.8 GHz the AC-coupled chain needs no CML stage.
+- **Duty loop on the last PMOS gate** needed about 0.26 V, below the OTA's output range. Fix: the
+  loop drives the last NMOS gate (0.65-0.70 V).
+- **Duty loop rang at 60 MHz at slow** (the last stage's gain from gate DC to output average is
+  4.7 at slow against 1.9 at typ). Fix: 2.6 kohm gate feed and 1.2 pF at the OTA output.
+- **Duty read before the loop settled.** Fix: faster averaging filter and 50 ns of settling in the
+  bench.
+- **Duty read 1-1.8% high with a vclk/2 reference** (edge shapes, OTA gain about 25). Fix:
+  reference at 0.488 x vclk.
+
+## Closed loop
+
+- **The whole chip's operating point.** With extra gmin and source steps (itl1 500, 40 steps) the
+  operating point of the full deck failed or landed on the bias block's zero-current state;
+  ngspice's default homotopy found the right one. Fix: default options in the loop deck.
+- **Sweep segments out of step with the logic.** Preset codes changed every 5 ns while the logic
+  takes them at reference edges (6.7 ns) plus 1 ns: the measured band edges were scrambled (fine
+  255 below fine 0). Fix: one code a reference cycle, changed half a period before the edge, and
+  measured from edge + 1.8 ns.
+- **Supply rail of the first run.** The first closed-loop run spent 45% of its time in a 130-
+  element ft_bias. Fix: ft_bias rebuilt with 40 elements and the same function (4x faster alone).
+- **Band switches settled too slowly.** The off nodes of the band bank were pulled to vdco through
+  100 kohm; with about 0.85 pF on the MSB's node a band step settled in about 80 ns, and the DCO
+  was still drifting 0.1 MHz/ns when the closed loop was released (loop bench, typ). Fix: 10 kohm
+  (about 9 ns; the off node's Q stays near 80).
