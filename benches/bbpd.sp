@@ -1,10 +1,10 @@
 * bbpd bench: ft_refrx receives the 150 MHz reference and ft_bbpd compares div_clk with ref_clk.
 * ref: bench pulse 0..vdd, 50 ps edges, through 50 ohm (external source). div_clk: bench pulse
-* 0..vreg, 30 ps edges, through 100 ohm and a kit inverter pair on its own vreg rail into the
-* 15 fF divider-to-detector wire: an edge like ref_clk's (the offset assumes matched edges; see
-* ft_bbpd's header for the offset per ps of edge mismatch). Loads: ref_clk also drives the peak detector's
-* comparator clock (10 fF) and the logic's clock bridge (10 fF); early drives the logic's bridge
-* (10 fF). vclk from {vreg} through 1 ohm.
+* 0..vreg, 30 ps edges, through 100 ohm into a copy of ft_refrx's output inverters on its own
+* vreg rail, loaded like ref_clk: both ports see the same edge at every corner, so the offset is
+* the detector's own (the divider must deliver that edge; see ft_bbpd's header).
+* Loads: ref_clk also drives the peak detector's comparator clock (10 fF) and the logic's clock
+* bridge (10 fF); early drives the logic's bridge (10 fF). vclk from {vreg} through 1 ohm.
 * Skew = t(ref_clk) - t(div_clk), both rising through vclk/2 at the detector's ports: positive =
 * div_clk first = early should be 1. It is measured at the ports in every cycle that is judged.
 * div_clk is the series sum of two pulse sources, A for odd and B for even cycles, so a single
@@ -47,10 +47,16 @@ Vda na nb PULSE(0 {vreg} {t0+dcal-sa} 30p 30p {tref/2-30p} {pera})
 Vdb nb 0 PULSE(0 {ampb} {t0+tref+dcal-sb} 30p 30p {tref/2-30p} {2*tref})
 Vdiv vdiv 0 {vreg}
 Rd na dsrc 100
-* a kit inverter pair on the divider's vreg rail: div_clk gets a 20-80% edge of about 40 ps at
-* typ, like ref_clk's, into ft_top's divider-to-detector wire (15 fF, about 100 um of Metal2)
-Xd1 d1 dsrc vdiv 0 sg13g2_inv_2
-Xd2 div_clk d1 vdiv 0 sg13g2_inv_8
+* div_clk gets ref_clk's edge: a copy of ft_refrx's two inverters (3/6 um, 12/24 um) on the
+* divider's vreg rail, loaded like ref_clk (its 30 fF of wire inside ft_refrx and the two 10 fF
+* loads below, as 35 fF here on top of the 15 fF divider-to-detector wire). The detector's
+* offset is measured with equal edges; a divider edge that differs moves it by about 0.4 ps per
+* ps of 20-80% difference (see ft_bbpd's header).
+XMap d1 dsrc vdiv vdiv sg13_lv_pmos w=6u l=0.13u ng=2
+XMan d1 dsrc 0 0 sg13_lv_nmos w=3u l=0.13u ng=2
+XMbp div_clk d1 vdiv vdiv sg13_lv_pmos w=24u l=0.13u ng=12
+XMbn div_clk d1 0 0 sg13_lv_nmos w=12u l=0.13u ng=6
+Cdl div_clk 0 35f
 Cw_div div_clk 0 15f
 Xrx ref ref_clk vclk 0 ft_refrx
 Xpd ref_clk div_clk early en vclk 0 ft_bbpd

@@ -51,7 +51,7 @@ TMAX = 1 / (F_OUT * 50)          # the loop's own step: 50 a DCO cycle (trap), e
 PHASE0 = 20e-12                  # divider late by 20 ps at the release
 PREFIX = 5                       # reference cycles of HOLD between the DCO's start and the release
 T_JUMP = (3 + PREFIX - 2) * T_REF   # the reference's phase step, two cycles before the release
-CYCLES = 50                      # reference cycles of closed loop after the release (>= 45)
+CYCLES = 46                      # reference cycles of closed loop after the release (>= 45)
 DCO_ON_EDGE = 3                  # the logic leaves RESET at reference edge 3 (rst_n rises at T/2)
 EDGE0 = DCO_ON_EDGE + PREFIX      # reference edge 0 of the closed loop
 BAND0, FINE0, TAIL0 = 32, 128, 16
@@ -241,33 +241,39 @@ def main():
     band, fine = choose_codes(table, F_OUT)
     notes.append(f"presets: band {band} fine {fine} tail {tail}")
 
-    # ---- check: the prefix at the chosen codes; frequency error and the divider's phase ----
-    # hold falls half a period before reference edge 0, at which the logic leaves HOLD; edge 0
-    # is cycle 0 of the closed loop, with the divider PHASE0 late.
+    # ---- check: the prefix at the chosen codes, with the reference's phase step, as the closed
+    # loop will have it; up to three runs, each correcting the fine code (frequency error over
+    # 1.5 LSB), the tail code (swing off its target by more than 4%, inside level control's 6%
+    # window) and the reference's step (start phase off 20 ps by more than 1.5 ps: the receiver's
+    # AC-coupled input moves its delay for some cycles after the step). ----
     edge0 = EDGE0 * T_REF + T_REF / 4
     release = edge0 - T_REF / 2
     lsb = (table[(band, 255)] - table[(band, 0)]) / 255
-    for attempt in range(2):
-        data, cpu = run(f"check{attempt}", deck(corner, edge0 + 0.5 * T_REF, [(0, band)], [(0, fine)], tail,
-                                                0.0, None, f"check{attempt}.txt"), folder)
+    shift = 0.0
+    for attempt in range(3):
+        name = f"check{attempt}"
+        data, cpu = run(name, deck(corner, edge0 + shift + 0.5 * T_REF, [(0, band)], [(0, fine)], tail,
+                                   shift, None, f"{name}.txt"), folder)
         cpu_total += cpu
         f_check = dco_frequency(data, edge0 - 3 * T_REF, edge0)
         error_lsb = (f_check - F_OUT) / lsb
-        notes.append(f"check{attempt}: fine {fine}, f = {f_check / 1e9:.6f} GHz, {error_lsb:+.2f} LSB")
-        if abs(error_lsb) <= 1.5:
+        swing = amplitude(data["time"], data["v(xtop.ta)"] - data["v(xtop.tb)"], edge0 - 3 * T_REF, edge0)
+        phase = start_phase(data, edge0 + shift)
+        notes.append(f"{name}: fine {fine} tail {tail} step {shift * 1e12:+.1f} ps: f = {f_check / 1e9:.6f} GHz "
+                     f"({error_lsb:+.2f} LSB), swing {swing:.3f} V, start phase {phase * 1e12:+.2f} ps")
+        good_f = abs(error_lsb) <= 1.5
+        good_swing = abs(swing / SWING_TARGET - 1) <= 0.04
+        good_phase = abs(phase - PHASE0) <= 1.5e-12
+        if good_f and good_swing and good_phase:
             break
-        fine = int(np.clip(round(fine - error_lsb), 0, 255))
-    level = 0.5 * float(np.median(data["v(xtop.vclk)"]))
-    t = data["time"]
-    ref_edges = crossings(t, data["v(ref_clk)"], level, "rise", edge0 - T_REF / 2, None)
-    div_edges = crossings(t, data["v(div_clk)"], level, "rise", edge0 - T_REF, None)
-    if ref_edges.size < 1 or div_edges.size < 1:
-        raise MeasureError(f"the check run gives {ref_edges.size} reference and {div_edges.size} divider edges at the release")
-    # The reference steps by shift at T_JUMP so that its edge 0 comes PHASE0 before the divider's.
-    t_div = div_edges[np.argmin(np.abs(div_edges - ref_edges[0]))]
-    shift = (t_div - PHASE0 - ref_edges[0] + T_REF / 2) % T_REF - T_REF / 2
-    notes.append(f"unshifted start: divider {1e12 * (t_div - ref_edges[0]):+.1f} ps from the reference; "
-                 f"reference step {shift * 1e12:+.1f} ps")
+        if attempt == 2:
+            break
+        if not good_swing:
+            tail = tail_for_swing(tail, swing, SWING_TARGET)
+        if not good_f:
+            fine = int(np.clip(round(fine - error_lsb), 0, 255))
+        # the divider edge should come PHASE0 after the (stepped) reference edge
+        shift = (shift + phase - PHASE0 + T_REF / 2) % T_REF - T_REF / 2
 
     # ---- the closed loop ----
     tstop = edge0 + shift + (CYCLES + 0.6) * T_REF
@@ -286,6 +292,19 @@ def main():
     print(f"preset_tail = {tail}")
     print(f"loop_cpu_min = {cpu_total / 60:.2f}")
     print(f"closed_loop_cpu_min = {cpu / 60:.2f}")
+
+
+def start_phase(data, t_edge):
+    """t(div_clk rising) - t(ref_clk rising) at the reference edge nearest t_edge, each at half
+    the measured vclk rail."""
+    level = 0.5 * float(np.median(data["v(xtop.vclk)"]))
+    t = data["time"]
+    ref = crossings(t, data["v(ref_clk)"], level, "rise", t_edge - T_REF / 2, None)
+    div = crossings(t, data["v(div_clk)"], level, "rise", t_edge - T_REF, None)
+    if ref.size < 1 or div.size < 1:
+        raise MeasureError(f"{ref.size} reference and {div.size} divider edges near {t_edge:.4g} s")
+    edge = ref[0]
+    return float(div[np.argmin(np.abs(div - edge))] - edge)
 
 
 def tail_for_swing(code, swing, target):

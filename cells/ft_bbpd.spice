@@ -1,79 +1,119 @@
-* ft_bbpd: bang-bang phase detector on vclk (1.0 V, LDO B).
-* A StrongARM sense amplifier clocked by ref_clk samples div_clk against vref (0.6 x vclk from a
-* kit-resistor divider); an SR latch of kit NAND cells holds the decision for the whole period.
-* early = 1 when div_clk rose before ref_clk (div_clk already high when ref_clk rises).
-* Ports: ref_clk (from ft_refrx), div_clk (last TSPC stage, full swing on vclk), early (to the
-*   logic, vclk levels; the logic captures it on ref_clk's falling edge), en (0/1.2 V from the
-*   logic; 0 stops the clock and data paths and opens the vref divider), vclk, vss.
+* ft_bbpd: bang-bang phase detector on vclk (1.0 V, LDO B): a StrongARM sense amplifier used as a
+* clocked arbiter between the two clock edges, and a static latch that holds the decision.
+* early = 1 when div_clk rose before ref_clk.
+* Ports: ref_clk (from ft_refrx), div_clk (last TSPC stage), early (to the logic, vclk levels; the
+*   logic captures it on ref_clk's falling edge), en (0/1.2 V from the logic; 0 holds both edges
+*   off the input pair, so no decision is made and early keeps its last value), vclk, vss.
 * Budget: offset <= 2 ps, decided within 1 ns for a 1 ps input, detector + receiver ~0.3 mW.
-* Timing: the StrongARM decides some 20-40 ps after its clock crosses mid-rail (tail turn-on and
-*   integration). The data path copies the clock path cell for cell and load for load, then adds
-*   an inverter pair (XD1, XD2) whose delay equals that aperture, so the offset stays near zero
-*   as the corner moves both.
-* Measured (bench bbpd, benches/bbpd.sp, schematic with estimated wire loads; offset from the
-*   rising sweep, 0.25 ps a cycle):
-*   offset_signed_ps: typ -0.42, slow -2.38, fast +5.99 (limit 2: misses at slow and fast)
-*   sign_ok 1 at typ, slow, fast; pbbpd_mw (receiver + detector, vclk): typ 0.048, slow 0.045,
-*   fast 0.059
-*   decide_ns at +-1 ps about the offset: slow 1.42 (over 1 ns), fast 0.64; typ: early did not
-*   toggle at -1 ps (hysteresis of about 1 ps left after the latch buffers), so the run fails
+* How the offset is kept small at every corner: both clocks pass through identical gates into the
+*   two gates of the input pair (rp from ref_clk, dp from div_clk, ~25 mV/ps edges). ref_clk
+*   itself switches the tail on, two gate delays before rp or dp can rise, and the pair then
+*   compares the two rising edges: the side whose edge came first discharges its internal node
+*   first and wins. No delay is matched against a sampling aperture, so the corner does not
+*   move the balance point; only a difference between the two input edges does.
+* Input load: ref_clk and div_clk each see the same gates (the NAND, the tail and the four reset
+*   gates, or their replica: ~8 um of gate, ~11 fF).
+* Edge mismatch: the balance point moves with any difference between the two ports' edges,
+*   about 0.4 ps per ps of 20-80% difference (scratch runs at typ of the same front end with a
+*   separate clock chain: div_clk 31 ps against ref_clk 37 ps gave -4 ps, 50 ps gave +5 ps,
+*   90 ps gave +26 ps). div_clk must reach the detector with an edge like ref_clk's (25-50 ps
+*   over the corners). A copy of ft_div_tspc's 2/2 um q inverter with its qb inverter and 15 fF
+*   of wire gives a 119 ps edge into this load, and the balance point moved to +45 ps (typ,
+*   scratch coarse sweep; the first cut's detector gave +41 ps with the same divider edge).
+* No memory: the StrongARM resets every node while ref_clk is low, and the latch is written
+*   through inverters, so its state never loads the StrongARM's outputs (PMOS writers gated
+*   straight from those outputs made each decision lean 0.8 ps away from the previous one).
+* Measured: bench bbpd (benches/bbpd.sp, hand runs through build/spice/<corner>.spice, schematic
+*   with estimated wire loads; div_clk through a copy of ft_refrx's output stage, so both ports
+*   have the same edge):
+*                         typ     slow    fast
+*   offset_ps (signed)   +0.89   +1.34   +0.67   (limit 2; worse of the two sweeps)
+*   offset_rise_ps       +0.82   +1.30   +0.66
+*   offset_fall_ps       +0.89   +1.34   +0.67
+*   hyst_ps              -0.07   -0.04   -0.01
+*   decide_ns (+-1 ps)    0.67    0.99    0.45   (limit 1; slow has 1% of margin)
+*   sign_ok               1       1       1
+*   pbbpd_mw (with ft_refrx, vclk)  0.049  0.044  0.056
+*   signoff sim bbpd at typ, slow and fast printed the same figures.
+*   Not run: mismatch (sigma estimated only), supply ripple on the decision.
 .subckt ft_bbpd ref_clk div_clk early en vclk vss
 * enable from the logic (0/1.2 V) rebuffered on vclk; smallest cell, it switches rarely
 Xben en_b en vclk vss sg13g2_buf_1
-* clock path: gate (en) then inv_8, which drives the tail and the four reset PMOS (~8 fF) with a
-* sharp edge so that the aperture is short
-XGc ck_n ref_clk en_b vclk vss sg13g2_nand2_2
-XIc ck ck_n vclk vss sg13g2_inv_8
-* data path: the same two cells as the clock path ...
-XGd d_n div_clk en_b vclk vss sg13g2_nand2_2
-XId d0 d_n vclk vss sg13g2_inv_8
-* ... with a replica of the clock's gate load (tail 4 um NMOS, reset PMOS 4 x 0.5 um) so both
-* cells see the same load and their delays match over corners
-XMrn vss d0 vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-XMrp vclk d0 vclk vclk sg13_lv_pmos w=2u l=0.13u ng=4
-* aperture delay: inv_2 then inv_4 (fanout ~2 each, into the 4 um input gate) matched the
-* StrongARM's aperture at typ and slow (swept: inv_1 pair 45 ps late, inv_4/inv_8 pair with an
-* 8 um tail 16 ps late)
-XD1 d1 d0 vclk vss sg13g2_inv_2
-XD2 din d1 vclk vss sg13g2_inv_4
-* StrongARM. Tail 4 um: with the 4 um pair it sets the aperture equal to XD1+XD2 (8 um: 16 ps
-* shorter aperture; 2 um: slower than the data path by > 20 ps at slow)
-XM1 tl ck vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-* input pair 4 um: vref at 0.6 V leaves ~0.2 V of overdrive; sigma(Vos) ~ 5 mV -> ~0.2 ps at
-* the 25 mV/ps slope of din
-XM2 xa din tl vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM3 xb vref tl vss sg13_lv_nmos w=4u l=0.13u ng=2
-* regenerative pairs: minimum useful width, small load on xa/xb and oa/ob for a fast decision
-XM4 oa ob xa vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM5 ob oa xb vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM6 oa ob vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
-XM7 ob oa vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
-* resets of outputs and inner nodes: 0.5 um restores them within the 3.3 ns low phase and the
-* inner resets remove memory from one decision to the next
-XM8 oa ck vclk vclk sg13_lv_pmos w=0.5u l=0.13u ng=1
-XM9 ob ck vclk vclk sg13_lv_pmos w=0.5u l=0.13u ng=1
-XM10 xa ck vclk vclk sg13_lv_pmos w=0.5u l=0.13u ng=1
-XM11 xb ck vclk vclk sg13_lv_pmos w=0.5u l=0.13u ng=1
-* vref = 0.6 x vclk: rhigh 30 um (~82 kohm) over 44 um (~120 kohm), ~5 uA; 0.6 rather than 0.5
-* gives the reference transistor enough overdrive to decide quickly when din is low
-XR2 vclk vref vss rhigh w=0.5u l=30u b=0
-XR3 vref vrb vss rhigh w=0.5u l=44u b=0
-* divider switch: 2 um (~1 kohm) is 1% of the lower leg
-XMs vrb en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* vref decoupling: 20 x 20 um MIM ~ 0.6 pF holds the kickback of one decision below 1 mV, so
-* vref keeps no memory of the last decisions
-XC2 vref vss cap_cmim w=20u l=20u
-* output buffers: isolate the StrongARM outputs from the latch, whose input load depends on its
-* state (without them the detector showed hysteresis of more than 1 ps)
-XBa sa oa vclk vss sg13g2_buf_1
-XBb sb ob vclk vss sg13g2_buf_1
-* SR latch (active-low set/reset): both inputs high during reset, so early holds a full period
-XL1 q sa qb vclk vss sg13g2_nand2_1
-XL2 qb sb q vclk vss sg13g2_nand2_1
-* output: inv_2 drives the logic's bridge (~10 fF) and the wire; a dummy inv_2 on q balances
-* the latch
-XIo early qb vclk vss sg13g2_inv_2
-XIdm qdum q vclk vss sg13g2_inv_2
+
+* ---- input stage, identical for both clocks ----
+* NAND with en: 1.5 um NMOS in series against 1.7 um PMOS puts the trip point at vclk/2 (0.49 V
+* typ, 0.47 slow, 0.52 fast, DC sweep), where the port skew is measured; small, so the port load
+* stays low and the output is fast against the input edge
+XNr1 r_n ref_clk nr vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XNr2 nr en_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPr1 r_n ref_clk vclk vclk sg13_lv_pmos w=1.7u l=0.13u ng=1
+XPr2 r_n en_b vclk vclk sg13_lv_pmos w=0.5u l=0.13u ng=1
+XNd1 d_n div_clk nd vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XNd2 nd en_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPd1 d_n div_clk vclk vclk sg13_lv_pmos w=1.7u l=0.13u ng=1
+XPd2 d_n en_b vclk vclk sg13_lv_pmos w=0.5u l=0.13u ng=1
+* edge drivers 1.5/3 um: drive the 4 um pair gate (~6 fF) with a ~25 mV/ps rising edge
+XNr5 rp r_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPr5 rp r_n vclk vclk sg13_lv_pmos w=3u l=0.13u ng=2
+XNd5 dp d_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPd5 dp d_n vclk vclk sg13_lv_pmos w=3u l=0.13u ng=2
+
+* ---- tail and resets switched by ref_clk itself, a replica load on div_clk ----
+* the tail is on as soon as ref_clk crosses its threshold, two gate delays before rp can rise,
+* so the pair always sees the race with its tail on (a separate two-inverter clock chain came
+* after rp at slow and lost the race)
+XMrn vss div_clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMrp vclk div_clk vclk vclk sg13_lv_pmos w=2u l=0.13u ng=4
+
+* ---- StrongARM arbiter ----
+* tail 3 um: on before the race; strong enough that the pair, not the tail, sets the race
+XM1 tl ref_clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+* input pair 4 um: ~25 mV/ps edges give ~25 mV of difference per ps of skew on the gates;
+* sigma(Vos) ~5 mV (Pelgrom estimate, not simulated) is ~0.2 ps
+XM2 xa dp tl vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM3 xb rp tl vss sg13_lv_nmos w=4u l=0.13u ng=2
+* cross-coupled pairs 2 um: on vclk the latch resolves near its trip point, where both devices
+* sit near their 0.5 V threshold (tau ~70 ps at typ); wider did not help (self-loading)
+XM4 oa ob xa vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM5 ob oa xb vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM6 oa ob vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
+XM7 ob oa vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
+* resets of outputs and inner nodes: 0.5 um restores them within the 3.3 ns low phase, so no
+* charge is left over from the last decision
+XM8 oa ref_clk vclk vclk sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM9 ob ref_clk vclk vclk sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM10 xa ref_clk vclk vclk sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM11 xb ref_clk vclk vclk sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* ---- back end: inverters, latch, output ----
+* 2/1 um inverters: trip point below mid-rail, so a StrongARM output hanging near 0.5 V while it
+* resolves writes nothing; their loads never reach oa/ob
+XNia sa oa vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XPia sa oa vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+XNib sb ob vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XPib sb ob vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+* second inverters 1/1 um give the active-low signals for the PMOS writers
+XNsa saa sa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XPsa saa sa vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+XNsb sbb sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XPsb sbb sb vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+* writers: 3 um NMOS pull one side low and 2 um PMOS pull the other high, both against the 1 um
+* latch inverters, so the latch flips in ~40 ps (a kit-cell NAND latch took ~300 ps at typ)
+XWa qb sa vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XWb q sb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XUa q saa vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
+XUb qb sbb vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
+* latch: 1 um inverters hold the decision for the whole period
+XNq q qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XPq q qb vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+XNqb qb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XPqb qb q vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+* output inverter 1.5/3 um drives the wire and the logic's bridge (~20 fF); an equal dummy on q
+* keeps the latch's two nodes equally loaded
+XNo early qb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPo early qb vclk vclk sg13_lv_pmos w=3u l=0.13u ng=2
+XNod qd q vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPod qd q vclk vclk sg13_lv_pmos w=3u l=0.13u ng=2
 * wire: early to the logic, ~50 um of Metal2 at ~0.2 fF/um
 Cw_early early vss 10f
 .ends ft_bbpd

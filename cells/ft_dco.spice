@@ -43,27 +43,47 @@ XMr iref iref vdco vdco sg13_lv_pmos w=16u l=0.26u ng=8
 * gates (about 2.5 pF): corner near 0.4 MHz, below the 1 MHz offset where the noise counts
 XRf iref vbf vss rhigh w=0.5u l=31u b=0
 XCf vbf vdco cap_cmim w=30u l=30u
-* Fixed 0.5 mA: 40 fingers; its drain switch (2 um a finger, about 70 mV drop) opens on en = 0
+* Current steering: every branch conducts all the time, into the pair's common source cs when on
+* and into vss when off, so the tail devices never leave saturation and their gate charge does not
+* move when en or a code bit switches. With plain drain switches the en step kicked vbf and the
+* 0.4 MHz filter took about 0.4 us to recover: the swing drifted 10% and the frequency about
+* 1 MHz over the first 200 ns (hand run), which the closed loop then had to chase. The off path
+* is a PMOS into vss whose source settles near the pair's common source (about 0.5 V), so the
+* tail device's Vds is nearly the same either way. The price: with en = 0 the tail current still
+* flows, into vss (the DCO is off only during start-up).
+* Fixed 0.5 mA: 40 fingers; its steering pair 2 um a finger (about 70 mV drop)
 XMt0 nt0 vbf vdco vdco sg13_lv_pmos w=80u l=0.26u ng=40
 XMs0 cs ten nt0 vdco sg13_lv_pmos w=80u l=0.13u ng=40
+XMd0 vss enb nt0 vdco sg13_lv_pmos w=80u l=0.13u ng=40
 XIen ten en vdco vss sg13g2_inv_1
-* DAC LSB: 9 fingers = 112.5 uA, so code 31 gives 0.5 + 31 x 0.1125 = 3.99 mA. Drain switches
-* (not gate switches) keep vbf undisturbed when the code steps; 2 um a finger as above.
+XIenb enb ten vdco vss sg13g2_inv_1
+* DAC LSB: 9 fingers = 112.5 uA, so code 31 gives 0.5 + 31 x 0.1125 = 3.99 mA. Each branch is
+* steered by tk (to cs when low) and dk = not tk (to vss when low); 2 um a finger as above.
 XMt1 nt1 vbf vdco vdco sg13_lv_pmos w=18u l=0.26u ng=9
 XMs1 cs tk0 nt1 vdco sg13_lv_pmos w=18u l=0.13u ng=9
+XMd1 vss dk0 nt1 vdco sg13_lv_pmos w=18u l=0.13u ng=9
 XIt0 tk0 tail0 en vdco vss sg13g2_nand2_1
+XId0 dk0 tk0 vdco vss sg13g2_inv_1
 XMt2 nt2 vbf vdco vdco sg13_lv_pmos w=36u l=0.26u ng=18
 XMs2 cs tk1 nt2 vdco sg13_lv_pmos w=36u l=0.13u ng=18
+XMd2 vss dk1 nt2 vdco sg13_lv_pmos w=36u l=0.13u ng=18
 XIt1 tk1 tail1 en vdco vss sg13g2_nand2_1
+XId1 dk1 tk1 vdco vss sg13g2_inv_1
 XMt3 nt3 vbf vdco vdco sg13_lv_pmos w=72u l=0.26u ng=36
 XMs3 cs tk2 nt3 vdco sg13_lv_pmos w=72u l=0.13u ng=36
+XMd3 vss dk2 nt3 vdco sg13_lv_pmos w=72u l=0.13u ng=36
 XIt2 tk2 tail2 en vdco vss sg13g2_nand2_1
+XId2 dk2 tk2 vdco vss sg13g2_inv_1
 XMt4 nt4 vbf vdco vdco sg13_lv_pmos w=144u l=0.26u ng=72
 XMs4 cs tk3 nt4 vdco sg13_lv_pmos w=144u l=0.13u ng=72
+XMd4 vss dk3 nt4 vdco sg13_lv_pmos w=144u l=0.13u ng=72
 XIt3 tk3 tail3 en vdco vss sg13g2_nand2_1
+XId3 dk3 tk3 vdco vss sg13g2_inv_1
 XMt5 nt5 vbf vdco vdco sg13_lv_pmos w=288u l=0.26u ng=144
 XMs5 cs tk4 nt5 vdco sg13_lv_pmos w=288u l=0.13u ng=144
+XMd5 vss dk4 nt5 vdco sg13_lv_pmos w=288u l=0.13u ng=144
 XIt4 tk4 tail4 en vdco vss sg13g2_nand2_1
+XId4 dk4 tk4 vdco vss sg13g2_inv_1
 
 *** Fixed tank capacitance: brings the mid code to 4.8 GHz with the 1.0 nH coil
 XCxa ta vss cap_cmim w=24.2u l=24.2u

@@ -8,7 +8,14 @@
 *   clock (~10 fF) + the wire below (Cw_refclk, 30 fF): about 60 fF.
 * Input: 150 fF MIM in series with ~12 fF of gate; the self-bias settles in ~30 ns from a cold
 *   start (tau = 200 kohm x 150 fF), so a bench or the loop must let the reference run first.
-* Measured: see the figures block at the end of this header.
+* Measured: bench bbpd (benches/bbpd.sp, hand runs through build/spice/<corner>.spice, schematic
+*   with estimated wire loads, with ft_bbpd as its load):
+*                         typ     slow    fast
+*   trx_ps               95.0   127.7    73.5   (ref at vdd/2 to ref_clk at vclk/2)
+*   refclk_edge_ps       34.5    48.6    25.2   (20-80%; target <= 40 at typ)
+*   trx_ps_per_mv        0.145   0.212   0.099  (delay falls as vclk rises)
+*   power: with ft_bbpd 0.049 / 0.044 / 0.056 mW on vclk (the receiver alone ~0.026 mW at typ,
+*   scratch run)
 .subckt ft_refrx ref ref_clk vclk vss
 * AC coupling: 10x10 um MIM ~150 fF against ~12 fF of inverter gate keeps ~92% of the 1.2 V step
 XC1 ref rin cap_cmim w=10u l=10u

@@ -54,10 +54,17 @@ Xt1 c2 q1 qb1 div_rst vclk vss ft_div_tspc
 Xt2 q1 q2 qb2 div_rst vclk vss ft_div_tspc
 Xt3 q2 q3 qb3 div_rst vclk vss ft_div_tspc
 Xt4 q3 q4 qb4 div_rst vclk vss ft_div_tspc
-* the last TSPC's q rises in about 100 ps (20-80%, typ) to keep the chain fast; a kit buffer at the
-* detector sharpens it to a few tens of ps, so the detector's decision rests on a steep edge
-Cwdiv q4 vss 15f   $ divider to detector: about 100 um of Metal2
-Xdb div_clk q4 vclk vss sg13g2_buf_2
+Cwdiv q4 vss 15f   $ last TSPC to the divider's output driver: about 100 um of Metal2
+* Output driver of div_clk: a copy of ft_refrx's output stage (3/6 um then 12/24 um) with a copy of
+* ref_clk's load, so the detector's two inputs rise with the same edge at every corner: its balance
+* point moves about 0.4 ps per ps of edge difference, and the last TSPC's own q edge (about 100 ps,
+* 20-80%) would put it some 40 ps off (bbpd bench, scratch check).
+XMdn1 dd q4 vss vss sg13_lv_nmos w=3u l=0.13u ng=2       $ as ft_refrx's first inverter
+XMdp1 dd q4 vclk vclk sg13_lv_pmos w=6u l=0.13u ng=2
+XMdn2 div_clk dd vss vss sg13_lv_nmos w=12u l=0.13u ng=6  $ as ft_refrx's output inverter
+XMdp2 div_clk dd vclk vclk sg13_lv_pmos w=24u l=0.13u ng=12
+Cwdc div_clk vss 30f   $ divider to detector: routed like ref_clk (about 150 um of Metal2)
+Xdl dl_y div_clk vclk vclk vss sg13g2_nand2_1   $ dummy: the level detector's clock gate on ref_clk
 
 * ---- P window (DR2): the P unit acts only during the quarter reference period in which the
 * 300 MHz stage is high and the 150 MHz stage low (the third quarter after a divider edge), so
@@ -68,9 +75,9 @@ Xgn pn pnreq q3 qb4 vclk vss sg13g2_and3_1
 
 * ---- reference and detector ----
 Xrx ref ref_clk vclk vss ft_refrx
-Cwref ref_clk vss 20f   $ receiver to detector, level detector and logic: about 150 um of Metal2
+* (ref_clk's route, about 150 um of Metal2, is counted inside ft_refrx)
 Xpd ref_clk div_clk early vclk vclk vss ft_bbpd
-Cwe early vss 5f   $ detector to logic input: about 30 um
+* (early's route to the logic is counted inside ft_bbpd)
 
 * ---- forwarded clock ----
 Xbuf ta tb clk_out iref_buf vclk vss ft_buf

@@ -52,3 +52,44 @@ def test_tail_for_swing_scales_the_current():
     assert loop.tail_for_swing(20, 0.50, 0.50) == 20
     with pytest.raises(MeasureError):
         loop.tail_for_swing(20, 0.0, 0.50)
+
+
+def test_code_of_reads_msb_first_at_the_asked_time():
+    import numpy as np
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    data = {"time": t,
+            "v(b2)": np.array([0.0, 0.0, 1.2, 1.2]),   # MSB: 0 then 1
+            "v(b1)": np.array([1.2, 1.2, 0.0, 0.0]),
+            "v(b0)": np.array([1.2, 1.2, 1.2, 1.2])}
+    names = ["v(b2)", "v(b1)", "v(b0)"]
+    assert loop.code_of(data, names, 0.5e-9) == 0b011
+    assert loop.code_of(data, names, 2.5e-9) == 0b101
+
+
+def test_dco_frequency_uses_the_differential_tank():
+    import numpy as np
+    t = np.linspace(0, 10e-9, 40001)
+    a = 0.25 * np.sin(2 * np.pi * 4.8e9 * t)
+    data = {"time": t, "v(xtop.ta)": a, "v(xtop.tb)": -a}
+    assert loop.dco_frequency(data, 1e-9, 9e-9) == pytest.approx(4.8e9, rel=1e-5)
+
+
+def test_start_phase_sign_and_the_edge_it_picks():
+    import numpy as np
+    t = np.arange(0, 40e-9, 2e-12)
+    T = loop.T_REF
+
+    def square(rises):
+        v = np.zeros_like(t)
+        for r in rises:
+            v += np.clip((t - r) / 30e-12, 0, 1) - np.clip((t - r - T / 2) / 30e-12, 0, 1)
+        return v
+
+    ref = np.arange(5) * T + 1e-9
+    data = {"time": t, "v(xtop.vclk)": np.ones_like(t), "v(ref_clk)": square(ref),
+            "v(div_clk)": square(ref + np.array([0, 0, 0, 20e-12, -7e-12]))}
+    assert loop.start_phase(data, ref[3]) == pytest.approx(20e-12, abs=0.1e-12)
+    assert loop.start_phase(data, ref[4]) == pytest.approx(-7e-12, abs=0.1e-12)
+    data["v(div_clk)"] = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        loop.start_phase(data, ref[3])

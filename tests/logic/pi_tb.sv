@@ -89,11 +89,11 @@ module pi_tb;
     integer g, e, ki, kp, sum, carry, f;
     edge_n = rst_n ? edge_n + 1 : 0;
     // the pipelined instance shows last edge's result, or the preset while loading
-    m_fine_d = (!rst_n || m_state == 0) ? pre_fine : m_fine;
+    m_fine_d = (!rst_n || m_state == 0 || m_state == 1) ? pre_fine : m_fine;
     m_pp_d   = (!rst_n) ? 0 : m_pp;
     m_pn_d   = (!rst_n) ? 0 : m_pn;
     // filter update with the gear of the cycle that ends at this edge
-    if (!rst_n || m_state == 0) begin
+    if (!rst_n || m_state == 0 || m_state == 1) begin   // RESET loads, HOLD follows the presets
       m_acc = pre_fine * 64;  m_r = 0;  m_fine = pre_fine;  m_pp = 0;  m_pn = 0;
     end else begin
       g = gear_of(m_state);
@@ -318,6 +318,16 @@ module pi_tb;
     #2;
     check(state0 == ST_HOLD && gear0 == GEAR_OFF && fine0 == 8'd200 && pp0 == 0 && pn0 == 0,
           $sformatf("HOLD: state %0d gear %0d fine %0d", state0, gear0, fine0));
+    //    in HOLD band and fine follow their presets from edge to edge (open-loop code sweeps)
+    pre_band = 6'd33;  pre_fine = 8'd17;
+    to_edge(edge_n + 1);
+    #2;
+    check(band0 == 6'd33 && fine0 == 8'd17 && state0 == ST_HOLD,
+          $sformatf("HOLD follows presets: band %0d fine %0d, expected 33 17", band0, fine0));
+    pre_band = 6'd20;  pre_fine = 8'd200;
+    to_edge(edge_n + 1);
+    #2;
+    check(band0 == 6'd20 && fine0 == 8'd200, $sformatf("HOLD follows presets back: band %0d fine %0d", band0, fine0));
     k = edge_n;
     @(posedge ref_clk); #3 hold = 1'b0;
     to_edge(k + 2);

@@ -148,3 +148,27 @@ unless they say otherwise.
   100 kohm; with about 0.85 pF on the MSB's node a band step settled in about 80 ns, and the DCO
   was still drifting 0.1 MHz/ns when the closed loop was released (loop bench, typ). Fix: 10 kohm
   (about 9 ns; the off node's Q stays near 80).
+- **The tail filter recovered for microseconds after every tail switch.** The tail branches were
+  switched in their drains, so en (and every tail code step) moved the tail devices in and out of
+  saturation and their gate charge kicked the 0.4 MHz gate filter: after en the gate recovered
+  with about 0.4 us, the swing drifted 10% and the frequency about 1 MHz over 200 ns (hand run),
+  and the closed loop spent its medium gear chasing that drift (loop bench, typ: the code sat 3
+  LSB high and the gear shift to TRACK left a 1.1 ps a cycle drift). Fix: current steering, each
+  branch into the common source or into vss, so the tail devices stay in saturation; the gate
+  now moves under 1 mV and the frequency 0.03 LSB a cycle after en. Cost: the tail DAC's full
+  current (about 4 mA) flows whatever the code.
+- **Second cut of the detector.** Slewed edges that fell to 0 V turned the input pair off before
+  the latch decided: a dead zone of over 4 ps that looked like hysteresis; replaced by a race of
+  the two rising edges on the StrongARM's inputs, the tail switched on by ref_clk two gate delays
+  earlier. A double-tail second stage stalled for over 300 ps on 1.0 V (threshold about 0.5 V);
+  the kit NAND latch with buffers took 300 ps; a custom latch with small writers flips in about
+  40 ps. PMOS writers gated straight from the StrongARM gave -0.77 ps of hysteresis (their gate
+  capacitance depended on the latch state); gated through inverters, 0.01 ps. A separate
+  two-inverter clock chain for the tail fired after the input edges at slow (decision 1.16 ns,
+  offset 2.07 ps); the tail is now driven by ref_clk itself.
+- **Offset set by the input edges.** The detector's balance point moves about 0.4 ps per ps of
+  difference between its two input edges; the last TSPC's q edge (about 100 ps against ref_clk's
+  35 ps) would put the loop about 40 ps off. Fix: div_clk is driven by a copy of ft_refrx's
+  output stage with a copy of ref_clk's load (ft_top).
+- **Wire loads counted twice.** ft_top carried estimates for ref_clk's and early's routes that
+  ft_refrx and ft_bbpd already hold. Fix: removed from ft_top.

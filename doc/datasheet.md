@@ -1,0 +1,62 @@
+# Funnel-Tank datasheet (first loop)
+
+4.8 GHz forwarded-clock bang-bang digital PLL, IHP SG13G2 1.2 V CMOS. Every figure below names
+the run that made it and says what it is: **schematic** (transistor-level SPICE of the cells in
+`cells/`, with junction areas from the kit's models and estimated wire loads; nothing is drawn or
+extracted yet) or **model** (none yet: the loop model is not built). Runs are `signoff sim
+signoff/funnel_tank.toml BENCH --corner C` or the same benches inside `signoff run` unless they
+say "hand run" (a scratch deck with the same cells, outside signoff). Corners: typ = tt, 1.2 V,
+27 C; slow = ss, 1.14 V, 125 C, wcs R/C; fast = ff, 1.26 V, -40 C, bcs R/C.
+
+Random jitter and phase noise are not given: ngspice's transient runs are noiseless, and the
+estimate from .noise and the impulse sensitivity function belongs to the loop model (pending).
+
+## Closed loop (bench `loop`, schematic, every analog block on transistors, logic in Verilator)
+
+LOOP_TABLE
+
+The loop bench finds its preset codes in its own deck at its own time step (trapezoidal rule,
+50 steps a DCO cycle): two or three open-loop runs in HOLD (band edges at fine 0 and 255, a tail
+code scaled from the measured swing), a check run that measures the frequency error and the
+divider's phase at the release, then the closed loop from a 20 ps phase error for 50 reference
+cycles: ACQUIRE (high gear, 10 cycles), SETTLE (medium gear, 24 cycles), TRACK (low gear, P unit).
+
+![lock transient](lock_typ.png)
+
+## Blocks
+
+| Block | Figure | typ | slow | fast | Run |
+|---|---|---|---|---|---|
+| DCO (ft_dco + ft_coil + ft_peakdet) | lowest frequency, all codes | 4.304 GHz | 4.144 | 4.474 | dco bench, schematic (slow/fast: hand runs of the same bench) |
+| | highest frequency, all codes | 5.427 GHz | 5.272 | 5.583 | same |
+| | least band overlap / band step | 226% | 188% | 285% | same |
+| | swing error after trim (bands 0, 32, 63) | 4.70% | 3.28% | 5.40% | same |
+| | fine LSB at band 32 | 252.6 kHz | 216.8 | 294.6 | same |
+| | supply pushing | 7.2 MHz/V | -4.6 | -2.9 | same |
+| | frequency per tail step | 176 kHz | 227 | -966 | same |
+| | DCO power from vdco, band 32 trimmed | 2.51 mW | 2.87 | 2.44 | same |
+| Coil (ft_coil) | L, Q at 4.8 GHz | 1.011 nH, 10.99 | | | hand AC run |
+| Output buffer (ft_buf) | duty, mean +- 3 sigma of 16 mismatch samples | 49.84-51.29% | 49.79-51.73% | 49.30-50.59% | buffer bench, schematic, 16 samples |
+| | power from vclk | 2.88-3.06 mW | 2.13-2.38 | 3.46-3.62 | same |
+| | clk_out swing | 1.00 V | 0.69-0.77 V | 1.09 V | same |
+| | delay per mV of vclk | -0.15 ps/mV | -0.12 | -0.13 | same |
+| LDO (ft_ldo, A and B) + ft_bias | LDO A output | 1.001 V | 0.9998 | 1.001 | ldo bench, schematic |
+| | PSRR worst of A and B, 1-100 MHz, at vdd - 60 mV | 19.3 dB | 10.3 | 23.4 | same (first ft_bias; the lean ft_bias moved it by under 0.1 dB) |
+| | vref trimmed (code) | 0.49998 V (4) | 0.50007 (4) | 0.49935 (4) | same |
+| | bias power | 0.163 mW | 0.138 | 0.192 | same |
+| | LDO quiescent power, both | 0.42 mW | 0.39 | 0.50 | same |
+| Divider chain (CML /2, ft_c2c, 4 TSPC) | 4.8 GHz in, output | 150.00 MHz | 150.00 | 150.00 | div bench, schematic |
+| | 6.2 GHz in, output | 193.75 MHz | 193.86 | 193.75 | same |
+| | delay, input to div_clk | 848 ps | 1154 | 624 | same |
+| | delay per mV of vclk | -1.94 ps/mV | -2.84 | -1.26 | same |
+| | power from vclk | 1.26 mW | 0.95 | 1.62 | same |
+| Detector and receiver (first cut) | offset | -0.42 ps | -2.38 | +5.99 | bbpd bench, hand runs |
+| | receiver delay, per mV of vclk | 130 ps, 0.225 ps/mV | 180, 0.341 | 97, 0.146 | same |
+| Logic | outputs unknown after reset | 0 | | | logic bench (Icarus) |
+
+## Not met, not built, not run
+
+Everything open is in `signoff/pending`, which CI prints; the main items: the loop model and its
+rows (lock time, jitter, bandwidth, supply-induced jitter, model agreement), the full start-up
+logic (band search, lock detection, band walk, register block), the logic's flow, the drawn DCO,
+the planted faults, the LDO's PSRR (below the plan's 30 dB), the detector's offset at slow and fast.
