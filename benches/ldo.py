@@ -1,32 +1,41 @@
-"""Bench ldo: the bias block and both LDO instances (A: DCO rail vdco, B: clock rail vclk).
+"""Bench ldo: the bias block and both LDO instances with their real loads (A: the DCO's rail vdco;
+B: the clock path's rail vclk).
 
 Runs at one corner (signoff sets SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR). Four ngspice runs, every block on transistors (ft_bias alone in runs 1 and 4, ft_bias
-with the two ft_ldo instances in runs 2 and 3):
+SIGNOFF_DIR; the netlist holds every leaf cell). Three kinds of ngspice run, every block on
+transistors:
 
-1. trim: ft_bias alone on the corner's vdd, vref at each of the 8 trim codes; the code nearest
-   0.50 V is the trimmed code (what the register would hold after test). Prints the untrimmed
-   vref (code 4), the mean trim step and the chosen code.
-2. dc + ac: ft_bias (trimmed) and LDO A and B fed from the supply through the package (0.1 ohm,
-   1 nH). DC at the corner's vdd: vout_v (A), vout_b_v, vref_v, pbias_mw, pldo_mw (quiescent of
-   both). AC at the corner's vdd minus 60 mV (the 30 mV sine's dip, with margin): PSRR of each
-   instance at 1, 10 and 100 MHz as 20 log10(|vin ripple| / |vout ripple|), vin taken at the
-   LDOs' supply pin; psrr_db is the worst of the six.
-3. tran: the 30 mV sine at 10 MHz on the corner's vdd, 1 us; ripple_a_mv and ripple_b_mv are the
-   peak-to-peak ripple of vdco and vclk over the last 0.5 us.
-4. vsw: ft_bias alone on the corner's vdd at the chosen trim code, the swing references at each of
+1. trim: ft_bias alone on the corner's vdd, its current outputs into the diodes that take them in
+   the IP (the DCO's PMOS reference diode at 1.0 V, the divider's and buffer's NMOS diodes), vref
+   at each of the 8 trim codes; the code nearest 0.50 V is the trimmed code (what the register
+   would hold after test). Prints vref_trim_v at that code, the untrimmed vref (code 4), the mean
+   trim step and the chosen code; and, at the chosen code, pbias_mw (ft_bias's own power, the
+   sourced bias currents included) and the bias currents into the diodes: iref_dco_ua (sunk),
+   iref_div_ua and iref_buf_ua (sourced).
+2. dc + ac: the whole analog level, ft_top (cells/ft_top.spice), on the supply through the
+   package (0.1 ohm, 1 nH to the die's vdd). Inside it ft_bias, LDO A feeding the DCO with its
+   coil and the level detector, and LDO B feeding the CML divider, ft_c2c, the four TSPCs, the
+   reference receiver, the detector and the output buffer. ft_top ties the vref trim code and the
+   swing code to 4 with kit tie cells, so this run is at trim code 4 whatever run 1 chose. Logic
+   inputs at 0 / vdd through 1 kohm: band 32, fine 128, tail 18, no P-unit request, win 0,
+   dco_en 1, div_rst 0; ref at vdd/2 through 50 ohm (static: the receiver is self-biased);
+   clk_out into 200 fF of MIM. DC at the corner's vdd: vout_v (A, v(xtop.vdco)), vout_b_v
+   (B, v(xtop.vclk)), vref_v and isup_ma, the total supply current. AC at the corner's vdd
+   minus 60 mV (the 30 mV sine's dip, with margin): PSRR of A and B at 1, 10 and 100 MHz as
+   20 log10(|ripple at the die's vdd| / |ripple at the LDO output|); psrr_db is the worst of
+   the six, ac_peak_a_db and ac_peak_b_db the highest supply-to-output gain from 100 kHz to
+   1 GHz. The oscillator and the clock path sit at their operating point in this run, not
+   switching: the loads are their DC currents and small-signal impedances (the DCO at its
+   balanced point, not oscillating), not the switching currents of a running chip.
+3. vsw: ft_bias alone on the corner's vdd at the chosen trim code, the swing references at each of
    the 8 swing codes, loaded by a stand-in for the level detector's reference inputs (ft_peakdet
-   takes each reference through a 1 + 1 Mohm rhigh divider from its enabled rail, vdco): vsw_hi_v
+   takes each reference through a 5 + 5 Mohm rhigh divider from its enabled rail, vdco): vsw_hi_v
    and vsw_lo_v at code 4, and vsw_err_pct, the worst deviation of all 16 levels from 1.06 x Vt
    and 0.94 x Vt (Vt = 0.30 + 0.05 x code volts), signed, in percent. The same sweep with gate
    loads only (the load that ft_bias's interface allows) gives vsw_open_err_pct.
-The dc run also prints the bias currents into the diodes: iref_dco_ua (sunk), iref_div_ua and
-iref_buf_ua (sourced).
 
-Loads are stand-ins until the real blocks replace them: NMOS current sinks (kit devices, a 1:10
-mirror from a bench reference current) drawing 3 mA from vdco (the DCO) and 6 mA from vclk (the
-clock path), plus the bias currents into kit-device diodes as the DCO, divider and buffer present
-them (iref_dco from a PMOS diode at vdco).
+Not run here: the LDOs under a supply ripple in the time domain with the oscillator running
+(the LDO-with-DCO deck).
 
 stdout holds only "name = number" figure lines; ngspice output goes to files in SIGNOFF_DIR.
 Exits non-zero when a simulation or a measurement fails.
@@ -36,6 +45,7 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 VREF_TARGET = 0.50
 VSW_HI, VSW_LO = 1.06, 0.94      # window references as multiples of the swing target Vt
@@ -138,7 +148,8 @@ def run(deck_text, name, workdir):
                               cwd=workdir, timeout=1800)
     text = open(log).read()
     if proc.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} (exit {proc.returncode}), see {log}")
+        first = next((l.strip() for l in text.splitlines() if "error" in l.lower()), "")
+        raise BenchError(f"ngspice failed on {name} (exit {proc.returncode}): {first} (see {log})")
     for line in text.splitlines():
         low = line.lower()
         if "error" in low and "no error" not in low:
@@ -148,6 +159,16 @@ def run(deck_text, name, workdir):
 
 def head(header, netlist):
     return (f".include {header}\n.include {netlist}\n.options method=trap\n")
+
+
+# ft_bias's current outputs into the diodes that take them in the IP: the DCO's PMOS reference
+# diode at vdco (iref_dco) and the divider's and buffer's NMOS diodes (iref_div, iref_buf), each
+# through a 0 V current sense
+BIAS_LOADS = ["Vdco vdco 0 1.0",
+              "Vmdco idco idcod 0", "Vmdiv idiv idivd 0", "Vmbuf ibuf ibufd 0",
+              "XPd idcod idcod vdco vdco sg13_lv_pmos w=20u l=0.5u ng=2",
+              "XNdiv idivd idivd 0 0 sg13_lv_nmos w=10u l=0.5u ng=2",
+              "XNbuf ibufd ibufd 0 0 sg13_lv_nmos w=10u l=0.5u ng=2"]
 
 
 def trim_deck(header, netlist, vdd):
@@ -160,10 +181,7 @@ def trim_deck(header, netlist, vdd):
              "Vt0 t0a 0 0", "Rt0 t0a t0 1k",
              f"Vs2 s2a 0 {vdd}", "Rs2 s2a s2 1k", "Vs1 s1a 0 0", "Rs1 s1a s1 1k",
              "Vs0 s0a 0 0", "Rs0 s0a s0 1k",
-             "Vdco vdco 0 1.0",
-             "XPd idco idco vdco vdco sg13_lv_pmos w=20u l=0.5u ng=2",
-             "XNdiv idiv idiv 0 0 sg13_lv_nmos w=10u l=0.5u ng=2",
-             "XNbuf ibuf ibuf 0 0 sg13_lv_nmos w=10u l=0.5u ng=2",
+             *BIAS_LOADS,
              "XB en vref t2 t1 t0 idco idiv ibuf vhi vlo s2 s1 s0 vdd 0 ft_bias",
              ".control"]
     for code in range(8):
@@ -171,16 +189,21 @@ def trim_deck(header, netlist, vdd):
         for b in range(3):
             lines.append(f"alter Vt{b} dc = {vdd if bits[b] else 0}")
         lines += ["op", f"print v(vref)", f"let vr{code} = v(vref)",
-                  f"echo trimvref{code} = $&vr{code}"]
+                  f"echo trimvref{code} = $&vr{code}",
+                  # ft_bias's own power (the sourced bias currents come from vdd through it)
+                  f"let pb{code} = {vdd}*(-i(Vdd))*1e3", f"echo pbias{code} = $&pb{code}",
+                  f"let id{code} = -i(Vmdco)", f"echo idco{code} = $&id{code}",
+                  f"let iv{code} = i(Vmdiv)", f"echo idiv{code} = $&iv{code}",
+                  f"let ib{code} = i(Vmbuf)", f"echo ibuf{code} = $&ib{code}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 DETECTOR_LOAD = [
-    "* stand-in for ft_peakdet's reference inputs (dco_en = 1): a 1 + 1 Mohm rhigh divider from",
+    "* stand-in for ft_peakdet's reference inputs (enabled): a 5 + 5 Mohm rhigh divider from",
     "* its rail (vdco) to each reference, as in that cell",
-    "XRh1 vdco gh 0 rhigh w=0.5u l=300u b=0", "XRh2 gh vhi 0 rhigh w=0.5u l=300u b=0",
-    "XRl1 vdco gl 0 rhigh w=0.5u l=300u b=0", "XRl2 gl vlo 0 rhigh w=0.5u l=300u b=0"]
+    "XRh1 vdco gh 0 rhigh w=0.5u l=300u b=4", "XRh2 gh vhi 0 rhigh w=0.5u l=300u b=4",
+    "XRl1 vdco gl 0 rhigh w=0.5u l=300u b=4", "XRl2 gl vlo 0 rhigh w=0.5u l=300u b=4"]
 
 
 def vsw_deck(header, netlist, vdd, code, loaded):
@@ -197,10 +220,7 @@ def vsw_deck(header, netlist, vdd, code, loaded):
              *[f"Vt{b} t{b}a 0 {vdd if bits[b] else 0}\nRt{b} t{b}a t{b} 1k" for b in range(3)],
              "Vs2 s2a 0 0", "Rs2 s2a s2 1k", "Vs1 s1a 0 0", "Rs1 s1a s1 1k",
              "Vs0 s0a 0 0", "Rs0 s0a s0 1k",
-             "Vdco vdco 0 1.0",
-             "XPd idco idco vdco vdco sg13_lv_pmos w=20u l=0.5u ng=2",
-             "XNdiv idiv idiv 0 0 sg13_lv_nmos w=10u l=0.5u ng=2",
-             "XNbuf ibuf ibuf 0 0 sg13_lv_nmos w=10u l=0.5u ng=2",
+             *BIAS_LOADS,
              *(DETECTOR_LOAD if loaded else ["* gate loads only on vsw_hi and vsw_lo"]),
              "XB en vref t2 t1 t0 idco idiv ibuf vhi vlo s2 s1 s0 vdd 0 ft_bias",
              ".control"]
@@ -213,62 +233,58 @@ def vsw_deck(header, netlist, vdd, code, loaded):
     return "\n".join(lines)
 
 
-def main_deck(header, netlist, vdd, code, tran):
-    bits = [(code >> b) & 1 for b in range(3)]
+# ft_top's logic inputs as the bench drives them (0 / vdd through 1 kohm): band 32, fine 128,
+# tail 18, no P-unit request, win 0 (vsw_lo), DCO enabled, dividers running.
+TOP_INPUTS = {"b5": 1, "b4": 0, "b3": 0, "b2": 0, "b1": 0, "b0": 0,
+              "f7": 1, "f6": 0, "f5": 0, "f4": 0, "f3": 0, "f2": 0, "f1": 0, "f0": 0,
+              "ppreq": 0, "pnreq": 0, "t4": 1, "t3": 0, "t2": 0, "t1": 1, "t0": 0,
+              "win": 0, "dco_en": 1, "div_rst": 0}
+TOP_CELL = Path(__file__).resolve().parent.parent / "cells" / "ft_top.spice"
+
+
+def main_deck(header, netlist, vdd, top=TOP_CELL):
+    """ft_top (every analog block, both LDOs with their real loads) on the packaged supply.
+
+    DC at the corner's vdd: the LDO outputs, vref and the total supply current. AC at vdd minus
+    60 mV: the ripple at vdco and vclk for 1 V of ripple at the die's vdd node.
+    """
     ac_dc = round(vdd - 0.06, 4)
-    src = (f"Vsup sup 0 dc {vdd} ac 1 sin({vdd} 0.03 10meg)" if tran
-           else f"Vsup sup 0 dc {vdd} ac 1")
-    lines = [f"* ldo bench: ft_bias and LDO A (vdco) and B (vclk), vdd = {vdd} V",
-             head(header, netlist),
-             src,
+    lines = [f"* ldo bench: ft_top with LDO A (vdco) and B (vclk) on their real loads, "
+             f"vdd = {vdd} V",
+             f".include {header}", f".include {netlist}", f".include {top}",
+             "* rshunt: 10 Gohm from each node to ground, without which the whole chip's operating",
+             "* point fails at slow and fast; 1 Gohm pulled vdco down 5 mV (0.5%), 10 Gohm is within",
+             "* 0.5 mV of the run without it (typ: 1.0001 V)",
+             ".options method=trap rshunt=1e10",
+             f"Vsup sup 0 dc {vdd} ac 1",
              "* package and bench source: 0.1 ohm and 1 nH to the die's vdd",
              "Rpkg sup sl 0.1", "Lpkg sl vdd 1n",
-             "* logic inputs through 1 kohm, trim at the chosen code, sw_code 4",
-             f"Ven ena 0 {vdd}", "Rena ena en 1k",
-             *[f"Vt{b} t{b}a 0 {vdd if bits[b] else 0}\nRt{b} t{b}a t{b} 1k" for b in range(3)],
-             f"Vs2 s2a 0 {vdd}", "Rs2 s2a s2 1k", "Vs1 s1a 0 0", "Rs1 s1a s1 1k",
-             "Vs0 s0a 0 0", "Rs0 s0a s0 1k",
-             "* current sense (0 V) at the bias block's and each LDO's supply pin and output pin",
-             "Vib vdd vddb 0", "Via vdd vdda 0", "Vibb vdd vddl 0",
-             "XB en vref t2 t1 t0 idco idiv ibuf vhi vlo s2 s1 s0 vddb 0 ft_bias",
-             "XA vdda vref en voa 0 ft_ldo", "Voa voa vdco 0",
-             "XL vddl vref en vob 0 ft_ldo", "Vob vob vclk 0",
-             "* stand-in loads (to be replaced by ft_dco with its coil, and the clock-path blocks)",
-             "Iref_a vdco ga 300u", "XNga ga ga 0 0 sg13_lv_nmos w=4u l=0.5u",
-             "XNla vdco ga 0 0 sg13_lv_nmos w=40u l=0.5u ng=10",
-             "Iref_b vclk gb 600u", "XNgb gb gb 0 0 sg13_lv_nmos w=4u l=0.5u",
-             "XNlb vclk gb 0 0 sg13_lv_nmos w=40u l=0.5u ng=10",
-             "* bias currents into the diodes the blocks present, each through a 0 V current sense",
-             "Vmdco idco idcod 0", "Vmdiv idiv idivd 0", "Vmbuf ibuf ibufd 0",
-             "XPd idcod idcod vdco vdco sg13_lv_pmos w=20u l=0.5u ng=2",
-             "XNdiv idivd idivd 0 0 sg13_lv_nmos w=10u l=0.5u ng=2",
-             "XNbuf ibufd ibufd 0 0 sg13_lv_nmos w=10u l=0.5u ng=2",
-             ".control"]
-    if not tran:
-        lines += [
-            "op",
-            "let idco = -i(Vmdco)", "let idiv = i(Vmdiv)", "let ibuf = i(Vmbuf)",
-            "echo idco = $&idco", "echo idiv = $&idiv", "echo ibuf = $&ibuf",
-            "let vouta = v(vdco)", "let voutb = v(vclk)", "let vrefv = v(vref)",
-            f"let pbias = {vdd}*i(Vib)*1e3",
-            f"let pldo = {vdd}*(i(Via)-i(Voa)+i(Vibb)-i(Vob))*1e3",
-            "let ila = i(Voa)", "let ilb = i(Vob)",
-            "echo vouta = $&vouta", "echo voutb = $&voutb", "echo vrefv = $&vrefv",
-            "echo pbias = $&pbias", "echo pldo = $&pldo",
-            "echo ila = $&ila", "echo ilb = $&ilb",
-            f"alter Vsup dc = {ac_dc}",
-            "ac dec 20 100k 1g",
-        ]
-        for f, tag in FREQS:
-            for inst, node, vin in (("a", "vdco", "vdda"), ("b", "vclk", "vddl")):
-                lines += [f"meas ac vin_{inst}_{tag} find vm({vin}) at={f:g}",
-                          f"meas ac vout_{inst}_{tag} find vm({node}) at={f:g}"]
-        lines += ["meas ac peak_a max vdb(vdco)", "meas ac peak_b max vdb(vclk)"]
-    else:
-        lines += ["tran 0.2n 1u 0 0.2n",
-                  "meas tran ripa pp v(vdco) from=0.5u to=1u",
-                  "meas tran ripb pp v(vclk) from=0.5u to=1u"]
-    lines += [".endc", ".end", ""]
+             "* logic inputs from the logic's levels (0 / vdd) through 1 kohm"]
+    for name, bit in TOP_INPUTS.items():
+        lines += [f"V{name} {name}_s 0 {vdd if bit else 0}", f"R{name} {name}_s {name} 1k"]
+    lines += [
+        "* reference input at mid-supply through 50 ohm, static (the receiver is self-biased)",
+        f"Vref refs 0 {vdd / 2:g}", "Rref refs ref 50",
+        "* the forwarded clock's pad load: 200 fF of MIM",
+        "XCload clk_out 0 cap_cmim w=11.5u l=11.5u",
+        "Xtop ref clk_out ref_clk div_clk early swing_hi win b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 "
+        "f1 f0",
+        "+ ppreq pnreq t4 t3 t2 t1 t0 dco_en div_rst ta tb vdd 0 ft_top",
+        ".control",
+        "op",
+        "let vouta = v(xtop.vdco)", "let voutb = v(xtop.vclk)", "let vrefv = v(xtop.vref)",
+        "let isup = -i(Vsup)*1e3",
+        "echo vouta = $&vouta", "echo voutb = $&voutb", "echo vrefv = $&vrefv",
+        "echo isup = $&isup",
+        f"alter Vsup dc = {ac_dc}",
+        "ac dec 20 100k 1g",
+    ]
+    for f, tag in FREQS:
+        lines += [f"meas ac vin_{tag} find vm(vdd) at={f:g}"]
+        for inst, node in (("a", "xtop.vdco"), ("b", "xtop.vclk")):
+            lines += [f"meas ac vout_{inst}_{tag} find vm({node}) at={f:g}"]
+    lines += ["meas ac peak_a max vdb(xtop.vdco)", "meas ac peak_b max vdb(xtop.vclk)",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -284,23 +300,21 @@ def main():
     os.makedirs(workdir, exist_ok=True)
     try:
         log = run(trim_deck(header, netlist, vdd), "ldo_trim", workdir)
-        vrefs = [parse_measures(log, [f"trimvref{c}"])[f"trimvref{c}"] for c in range(8)]
+        trim = parse_measures(log, [f"{q}{c}" for q in ("trimvref", "pbias", "idco", "idiv",
+                                                         "ibuf") for c in range(8)])
+        vrefs = [trim[f"trimvref{c}"] for c in range(8)]
         code, vref_trim, step = pick_trim(vrefs)
 
-        log = run(main_deck(header, netlist, vdd, code, tran=False), "ldo_acdc", workdir)
-        names = ["vouta", "voutb", "vrefv", "pbias", "pldo", "ila", "ilb", "peak_a", "peak_b",
-                 "idco", "idiv", "ibuf"]
+        log = run(main_deck(header, netlist, vdd), "ldo_acdc", workdir)
+        names = ["vouta", "voutb", "vrefv", "isup", "peak_a", "peak_b"]
         for _, tag in FREQS:
-            names += [f"vin_{i}_{tag}" for i in "ab"] + [f"vout_{i}_{tag}" for i in "ab"]
+            names += [f"vin_{tag}"] + [f"vout_{i}_{tag}" for i in "ab"]
         m = parse_measures(log, names)
         psrr = {}
         for _, tag in FREQS:
             for i in "ab":
-                psrr[f"psrr_{i}_{tag}_db"] = psrr_db(m[f"vin_{i}_{tag}"], m[f"vout_{i}_{tag}"])
+                psrr[f"psrr_{i}_{tag}_db"] = psrr_db(m[f"vin_{tag}"], m[f"vout_{i}_{tag}"])
         _, worst_db = worst(psrr)
-
-        log = run(main_deck(header, netlist, vdd, code, tran=True), "ldo_tran", workdir)
-        t = parse_measures(log, ["ripa", "ripb"])
 
         vsw = {}
         for loaded, name in ((True, "ldo_vsw"), (False, "ldo_vsw_open")):
@@ -315,13 +329,13 @@ def main():
 
     out = [("vout_v", m["vouta"]), ("vout_b_v", m["voutb"]), ("psrr_db", worst_db)]
     out += [(k, psrr[k]) for k in sorted(psrr)]
-    out += [("vref_v", m["vrefv"]), ("vref_untrim_v", vrefs[4]), ("vref_step_mv", step * 1e3),
-            ("vref_trim_code", code), ("pbias_mw", m["pbias"]), ("pldo_mw", m["pldo"]),
-            ("iload_a_ma", m["ila"] * 1e3), ("iload_b_ma", m["ilb"] * 1e3),
-            ("ripple_a_mv", t["ripa"] * 1e3), ("ripple_b_mv", t["ripb"] * 1e3),
+    out += [("vref_v", m["vrefv"]), ("isup_ma", m["isup"]),
             ("ac_peak_a_db", m["peak_a"]), ("ac_peak_b_db", m["peak_b"]),
-            ("iref_dco_ua", m["idco"] * 1e6), ("iref_div_ua", m["idiv"] * 1e6),
-            ("iref_buf_ua", m["ibuf"] * 1e6),
+            ("vref_trim_v", vref_trim), ("vref_untrim_v", vrefs[4]),
+            ("vref_step_mv", step * 1e3), ("vref_trim_code", code),
+            ("pbias_mw", trim[f"pbias{code}"]),
+            ("iref_dco_ua", trim[f"idco{code}"] * 1e6), ("iref_div_ua", trim[f"idiv{code}"] * 1e6),
+            ("iref_buf_ua", trim[f"ibuf{code}"] * 1e6),
             ("vsw_hi_v", vsw[True][0][4]), ("vsw_lo_v", vsw[True][1][4]),
             ("vsw_err_pct", vsw[True][2]), ("vsw_open_err_pct", vsw[False][2])]
     for name, value in out:

@@ -7,23 +7,26 @@ The reference comes from a 0..vdd pulse with 50 ps edges through 50 ohm; clk_out
 of MIM. All runs use one deck and one time step: the trapezoidal rule at no more than 1/50 of
 the DCO period, so the presets found here are right for the closed-loop run (DR11).
 
-Runs, all on the same deck:
-  trim   HOLD at band 32, fine 128: the DCO starts, level control trims the tail; gives the tail
-         code and a first frequency.
-  sweep  HOLD at the trimmed tail: band and fine codes stepped in segments around the band that
-         the first frequency points to; gives the band and fine code nearest 32 x f_ref.
-  check  HOLD at the chosen codes for the prefix that the closed-loop run will have; gives the
-         frequency error (repeated once with a corrected fine code if it is over 1.5 LSB) and the
-         divider's phase at the release, from which the reference's delay is set so that the
-         loop starts with the divider 20 ps late.
-  loop   the prefix, then hold released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low),
-         for CYCLES reference cycles.
+Runs, all on the same deck (reset for half a reference period, then HOLD: the logic's open-loop
+mode, in which band and fine follow their presets; the DCO starts at reference edge 3, started by
+a 50 fC current pulse on the tank where silicon would start from noise):
+  edges  band edges: fine 0, then fine 255 for one reference cycle, at a band; the first run is
+         at band 32, the next (two at most) at the band that the measured edges point to. Each
+         also scales the tail code from the measured swing (swing proportional to tail current).
+  check  HOLD at the chosen codes for PREFIX reference cycles with the reference's phase step,
+         as the closed loop will have it; up to CHECKS runs, correcting the tail code (swing
+         within 4% of 0.5 V), the fine code (frequency error within 1.5 LSB, measured over the
+         last two cycles before the release) and the reference's step (the divider 20 ps late at
+         the release, within 1.5 ps).
+  loop   the same prefix, then hold released at reference edge 0: ACQUIRE (high gear) -> SETTLE
+         (medium) -> TRACK (low gear, P unit), for CYCLES reference cycles.
 
 Prints settle_cycles (reference cycles from the release until |phase error| stays within 5 ps),
 hold_pp_ps (peak-to-peak phase error over the last 10 cycles), power_mw (mean power from the
 1.2 V bench supply over the last 10 cycles: both LDOs, bias, DCO, dividers, detector, receiver,
 buffer into 200 fF; the logic's power comes from the flow), and the presets, the start phase,
-and the CPU time of the runs (loop_cpu_min, first_10ns_cpu_s).
+and the CPU time of the runs (loop_cpu_min for all runs, closed_loop_cpu_min for the closed-loop
+run, cpu_s_per_10ns its mean CPU time for 10 ns of simulated time).
 The phase error is t(div_clk rising) - t(ref_clk rising) at the detector's inputs, each at half
 of the measured vclk rail.
 """
@@ -49,8 +52,10 @@ N_DIV = 32
 F_OUT = N_DIV * F_REF
 TMAX = 1 / (F_OUT * 50)          # the loop's own step: 50 a DCO cycle (trap), every run
 PHASE0 = 20e-12                  # divider late by 20 ps at the release
-PREFIX = 5                       # reference cycles of HOLD between the DCO's start and the release
-T_JUMP = (3 + PREFIX - 2) * T_REF   # the reference's phase step, two cycles before the release
+PREFIX = 12                      # reference cycles of HOLD between the DCO's start and the release:
+                                 # the DCO's frequency still moves 0.4 MHz a cycle 25 ns after its start
+T_JUMP = 4 * T_REF               # the reference's phase step, one cycle after the DCO starts, so the
+                                 # receiver's AC-coupled input has ten cycles to settle before the release
 CYCLES = 46                      # reference cycles of closed loop after the release (>= 45)
 DCO_ON_EDGE = 3                  # the logic leaves RESET at reference edge 3 (rst_n rises at T/2)
 EDGE0 = DCO_ON_EDGE + PREFIX      # reference edge 0 of the closed loop
@@ -58,6 +63,7 @@ BAND0, FINE0, TAIL0 = 32, 128, 16
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (for the next band's guess only)
 FINE_EDGE = DCO_ON_EDGE + 4      # the fine code goes 0 -> 255 at this reference edge
 MARGIN = 0.15                    # keep the preset fine code within 15-85% of the band
+CHECKS = 5                       # check runs at most: the tail, then the fine code, then the phase
 I0_TAIL, I_LSB_TAIL = 0.5e-3, 0.1125e-3   # ft_dco's tail DAC: fixed branch and LSB
 SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
 LOGIC = ROOT / "build" / "logic" / "ft_logic_ng.so"
@@ -108,7 +114,10 @@ def deck(corner, tstop, band_segments, fine_segments, tail, ref_shift, release, 
         f".include {corner['header']}",
         f".include {corner['netlist']}",
         f".include {ROOT / 'cells' / 'ft_top.spice'}",
-        ".options method=trap",
+        # 1 Gohm from every node to ground lets ngspice find the whole chip's operating point at
+        # the slow and fast corners (without it gmin and source stepping fail there, and 10 Gohm
+        # still fails at slow); it moves vdco about 5 mV (0.5%) at typ (ldo bench, hand runs)
+        ".options method=trap rshunt=1e9",
         # supply: the bench source with its resistance; its current is the IP's
         f"Vsup vsup 0 {vdd}",
         "Rsup vsup vdd 0.1",
@@ -118,7 +127,10 @@ def deck(corner, tstop, band_segments, fine_segments, tail, ref_shift, release, 
         # the pad load of the forwarded clock: 200 fF of MIM (about 1.5 fF/um2)
         "Xcl clk_out 0 cap_cmim w=11.5u l=11.5u",
         "Xtop ref clk_out ref_clk div_clk early swing_hi win b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0"
-        " ppreq pnreq t4 t3 t2 t1 t0 dco_en div_rst vdd 0 ft_top",
+        " ppreq pnreq t4 t3 t2 t1 t0 dco_en div_rst ta tb vdd 0 ft_top",
+        # the tank starts from noise in silicon; ngspice has none, so a 0.5 mA, 100 ps differential
+        # current pulse (50 fC, about 45 mV on the tank) starts it 1.2 ns after dco_en rises
+        f"Ikick ta tb pulse(0 0.5m {DCO_ON_EDGE * T_REF + T_REF / 4 + 1.2e-9:.6e} 20p 20p 100p 1)",
         # straps and presets of the logic, through 100 ohm with 50 ps edges
         f"Vrst rsts 0 pwl(0 0 {T_REF / 2:.6e} 0 {T_REF / 2 + 50e-12:.6e} {vdd})",
         "Rrst rsts rst_n 100",
@@ -152,14 +164,14 @@ def deck(corner, tstop, band_segments, fine_segments, tail, ref_shift, release, 
         # the unused status outputs each drive a wire of about 5 fF
         *(f"Cw{n} {n} 0 5f" for n in ("s2", "s1", "s0", "g1", "g0")),
         f".tran 1p {tstop:.6e} 0 {TMAX:.6e}",
-        ".save v(ref_clk) v(div_clk) v(xtop.vclk) v(xtop.ta) v(xtop.tb) i(vsup) v(early) v(swing_hi)"
+        ".save v(ref_clk) v(div_clk) v(xtop.vclk) v(ta) v(tb) i(vsup) v(early) v(swing_hi)"
         " v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
         " v(s2) v(s1) v(s0) v(xtop.pp) v(xtop.pn)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        f"wrdata {table} v(ref_clk) v(div_clk) v(xtop.vclk) v(xtop.ta) v(xtop.tb) i(vsup) v(early)"
+        f"wrdata {table} v(ref_clk) v(div_clk) v(xtop.vclk) v(ta) v(tb) i(vsup) v(early)"
         " v(swing_hi) v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
         " v(s2) v(s1) v(s0) v(xtop.pp) v(xtop.pn)",
         ".endc",
@@ -198,7 +210,7 @@ def code_of(data, names, t):
 
 
 def dco_frequency(data, t_from, t_to):
-    diff = data["v(xtop.ta)"] - data["v(xtop.tb)"]
+    diff = data["v(ta)"] - data["v(tb)"]
     return frequency(data["time"], diff, 0.0, t_from, t_to)
 
 
@@ -229,11 +241,11 @@ def main():
         high = dco_frequency(data, edge + 0.8e-9, edge + T_REF - 0.1e-9)
         table[(band, 0)], table[(band, 255)] = low, high
         notes.append(f"{name}: band {band} tail {tail}: f(fine 0) = {low / 1e9:.5f}, f(fine 255) = {high / 1e9:.5f} GHz")
-        if attempt == 0:
-            diff = data["v(xtop.ta)"] - data["v(xtop.tb)"]
-            swing = amplitude(data["time"], diff, edge - 2 * T_REF + 0.2e-9, edge - 0.1e-9)
-            tail = tail_for_swing(TAIL0, swing, SWING_TARGET)
-            notes.append(f"swing {swing:.3f} V at tail {TAIL0} -> tail {tail}")
+        diff = data["v(ta)"] - data["v(tb)"]
+        swing = amplitude(data["time"], diff, edge - 2 * T_REF + 0.2e-9, edge - 0.1e-9)
+        new_tail = tail_for_swing(tail, swing, SWING_TARGET)
+        notes.append(f"swing {swing:.3f} V at tail {tail} -> tail {new_tail}")
+        tail = new_tail
         share = (F_OUT - low) / (high - low)
         if MARGIN <= share <= 1 - MARGIN:
             break
@@ -242,7 +254,7 @@ def main():
     notes.append(f"presets: band {band} fine {fine} tail {tail}")
 
     # ---- check: the prefix at the chosen codes, with the reference's phase step, as the closed
-    # loop will have it; up to three runs, each correcting the fine code (frequency error over
+    # loop will have it; up to CHECKS runs, each correcting the fine code (frequency error over
     # 1.5 LSB), the tail code (swing off its target by more than 4%, inside level control's 6%
     # window) and the reference's step (start phase off 20 ps by more than 1.5 ps: the receiver's
     # AC-coupled input moves its delay for some cycles after the step). ----
@@ -250,14 +262,14 @@ def main():
     release = edge0 - T_REF / 2
     lsb = (table[(band, 255)] - table[(band, 0)]) / 255
     shift = 0.0
-    for attempt in range(3):
+    for attempt in range(CHECKS):
         name = f"check{attempt}"
         data, cpu = run(name, deck(corner, edge0 + shift + 0.5 * T_REF, [(0, band)], [(0, fine)], tail,
                                    shift, None, f"{name}.txt"), folder)
         cpu_total += cpu
-        f_check = dco_frequency(data, edge0 - 3 * T_REF, edge0)
+        f_check = dco_frequency(data, edge0 - 2 * T_REF, edge0)   # the frequency the loop starts from
         error_lsb = (f_check - F_OUT) / lsb
-        swing = amplitude(data["time"], data["v(xtop.ta)"] - data["v(xtop.tb)"], edge0 - 3 * T_REF, edge0)
+        swing = amplitude(data["time"], data["v(ta)"] - data["v(tb)"], edge0 - 2 * T_REF, edge0)
         phase = start_phase(data, edge0 + shift)
         notes.append(f"{name}: fine {fine} tail {tail} step {shift * 1e12:+.1f} ps: f = {f_check / 1e9:.6f} GHz "
                      f"({error_lsb:+.2f} LSB), swing {swing:.3f} V, start phase {phase * 1e12:+.2f} ps")
@@ -266,7 +278,7 @@ def main():
         good_phase = abs(phase - PHASE0) <= 1.5e-12
         if good_f and good_swing and good_phase:
             break
-        if attempt == 2:
+        if attempt == CHECKS - 1:
             break
         if not good_swing:
             tail = tail_for_swing(tail, swing, SWING_TARGET)
@@ -292,6 +304,7 @@ def main():
     print(f"preset_tail = {tail}")
     print(f"loop_cpu_min = {cpu_total / 60:.2f}")
     print(f"closed_loop_cpu_min = {cpu / 60:.2f}")
+    print(f"cpu_s_per_10ns = {cpu / (tstop * 1e8):.2f}")   # the closed-loop run's mean CPU for 10 ns
 
 
 def start_phase(data, t_edge):

@@ -15,6 +15,8 @@
 *   ppreq pnreq  logic: P-unit requests for one reference cycle; gated here to a quarter period
 *   dco_en     logic: DCO and level detector enable
 *   div_rst    logic: divider reset (1 holds the dividers)
+*   ta tb      the tank, brought out for test (a bench observes it, and starts the oscillator with
+*              a small current pulse where a real tank starts from its noise)
 *   vdd vss    1.2 V supply and ground
 *
 * Rails (architecture, Rails; DR1): ft_bias, LDO B and the reference receiver are enabled
@@ -22,7 +24,7 @@
 * chip otherwise). LDO A (vdco) is enabled from vdd as well; the DCO itself waits for dco_en.
 .subckt ft_top ref clk_out ref_clk div_clk early swing_hi win band5 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ppreq pnreq tail4 tail3 tail2 tail1 tail0 dco_en
-+ div_rst vdd vss
++ div_rst ta tb vdd vss
 
 * ---- bias, references and the two LDOs ----
 * vref trim code 100 (mid-scale) and swing code 100 (target 0.50 V differential peak) are tied
@@ -58,9 +60,13 @@ Cwdiv q4 vss 15f   $ last TSPC to the divider's output driver: about 100 um of M
 * Output driver of div_clk: a copy of ft_refrx's output stage (3/6 um then 12/24 um) with a copy of
 * ref_clk's load, so the detector's two inputs rise with the same edge at every corner: its balance
 * point moves about 0.4 ps per ps of edge difference, and the last TSPC's own q edge (about 100 ps,
-* 20-80%) would put it some 40 ps off (bbpd bench, scratch check).
-XMdn1 dd q4 vss vss sg13_lv_nmos w=3u l=0.13u ng=2       $ as ft_refrx's first inverter
-XMdp1 dd q4 vclk vclk sg13_lv_pmos w=6u l=0.13u ng=2
+* 20-80%) would put it some 40 ps off (bbpd bench, scratch check). Two kit inverters first give the
+* copied stage an input edge as steep as the receiver's AC-coupled input; without them the loop
+* held its phase about 3 ps early (loop bench, typ).
+Xdi1 dq1 q4 vclk vss sg13g2_inv_2
+Xdi2 dq2 dq1 vclk vss sg13g2_inv_4
+XMdn1 dd dq2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2       $ as ft_refrx's first inverter
+XMdp1 dd dq2 vclk vclk sg13_lv_pmos w=6u l=0.13u ng=2
 XMdn2 div_clk dd vss vss sg13_lv_nmos w=12u l=0.13u ng=6  $ as ft_refrx's output inverter
 XMdp2 div_clk dd vclk vclk sg13_lv_pmos w=24u l=0.13u ng=12
 Cwdc div_clk vss 30f   $ divider to detector: routed like ref_clk (about 150 um of Metal2)

@@ -21,9 +21,10 @@ yet, the row says so and ``signoff/pending`` lists the part.
      - serious
      - Pass devices sized for at most 50 mV at 8 mA at ss/125 C; vref trimmed to 1%; PSRR at
        least 30 dB at 1.11 V in; two LDO instances, each with its real load.
-     - ``ldo`` bench at every corner (vout_v, psrr_db for A and B). Its loads are stand-ins of the
-       blocks' currents until the LDO-with-DCO deck exists (pending); row dj_supply needs the
-       model (pending).
+     - ``ldo`` bench at every corner (vout_v, psrr_db for A and B), with the real loads: ft_top at
+       its operating point (the PSRR is small-signal, the oscillator not switching). PSRR is 13-24 dB
+       at 1-10 MHz, below the 30 dB target (listed in ``signoff/pending``); the LDO-with-DCO
+       transient deck and row dj_supply need the model (pending).
    * - DR2
      - A 100 kHz fine step is below the kit's smallest switched MOS step and gives 5.9 MHz of
        bandwidth in low gear.

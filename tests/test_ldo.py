@@ -78,13 +78,57 @@ def test_pick_trim_rejects_reversed_short_or_flat_trim():
 
 
 def test_decks_hold_the_signoff_includes_and_the_cells():
-    d = ldo.main_deck("H.spice", "N.spice", 1.14, 4, tran=False)
+    d = ldo.main_deck("H.spice", "N.spice", 1.14, top="/p/cells/ft_top.spice")
     assert d.startswith("*")
-    assert ".include H.spice" in d and ".include N.spice" in d
-    assert "ft_bias" in d and d.count("ft_ldo") == 2
+    # ft_top after the header and the leaf cells it uses
+    assert d.index(".include H.spice") < d.index(".include N.spice") \
+        < d.index(".include /p/cells/ft_top.spice")
     assert "alter Vsup dc = 1.08\n" in d          # AC at the corner's vdd minus 60 mV
     t = ldo.trim_deck("H.spice", "N.spice", 1.2)
     assert all(f"trimvref{c}" in t for c in range(8))
+
+
+def test_main_deck_default_top_is_the_project_cell():
+    assert ldo.TOP_CELL.is_absolute()
+    assert ldo.TOP_CELL.parts[-2:] == ("cells", "ft_top.spice")
+    assert ldo.TOP_CELL.is_file()
+    assert f".include {ldo.TOP_CELL}\n" in ldo.main_deck("H", "N", 1.2)
+
+
+def test_main_deck_instantiates_ft_top_with_the_real_loads():
+    d = ldo.main_deck("H.spice", "N.spice", 1.2)
+    assert ("Xtop ref clk_out ref_clk div_clk early swing_hi win b5 b4 b3 b2 b1 b0 "
+            "f7 f6 f5 f4 f3 f2 f1 f0\n+ ppreq pnreq t4 t3 t2 t1 t0 dco_en div_rst ta tb vdd 0 "
+            "ft_top\n") in d
+    # no stand-in loads, no separate LDO or bias instances: the blocks are inside ft_top
+    assert "ft_ldo" not in d and "ft_bias" not in d and "Iref" not in d
+    assert "rshunt=" in d and ".options method=trap" in d
+    assert "XCload clk_out 0 cap_cmim w=11.5u l=11.5u" in d
+    assert "Vref refs 0 0.6\nRref refs ref 50" in d
+    assert "Rpkg sup sl 0.1\nLpkg sl vdd 1n" in d
+
+
+def test_main_deck_codes_band32_fine128_tail18():
+    d = ldo.main_deck("H.spice", "N.spice", 1.2)
+    high = {"b5", "f7", "t4", "t1", "dco_en"}
+    for name in ["b5", "b4", "b3", "b2", "b1", "b0", "f7", "f6", "f5", "f4", "f3", "f2", "f1",
+                 "f0", "t4", "t3", "t2", "t1", "t0", "ppreq", "pnreq", "win", "dco_en",
+                 "div_rst"]:
+        level = "1.2" if name in high else "0"
+        assert f"V{name} {name}_s 0 {level}\nR{name} {name}_s {name} 1k" in d, name
+
+
+def test_main_deck_measures_both_rails_against_the_die_supply():
+    d = ldo.main_deck("H.spice", "N.spice", 1.2)
+    assert "let vouta = v(xtop.vdco)" in d and "let voutb = v(xtop.vclk)" in d
+    assert "let vrefv = v(xtop.vref)" in d
+    assert "let isup = -i(Vsup)*1e3" in d          # supply current drawn counted positive
+    for f, tag in ldo.FREQS:
+        assert f"meas ac vin_{tag} find vm(vdd) at={f:g}" in d
+        assert f"meas ac vout_a_{tag} find vm(xtop.vdco) at={f:g}" in d
+        assert f"meas ac vout_b_{tag} find vm(xtop.vclk) at={f:g}" in d
+    # the DC run comes before the supply is lowered for the AC run
+    assert d.index("echo vouta") < d.index("alter Vsup") < d.index("ac dec")
 
 
 def _ideal_levels(scale_hi=1.0, scale_lo=1.0):
@@ -166,8 +210,12 @@ def test_vsw_deck_detector_load_only_when_asked():
     assert "rhigh" not in open_
 
 
-def test_main_deck_senses_the_bias_currents():
-    d = ldo.main_deck("H.spice", "N.spice", 1.2, 4, tran=False)
-    for name in ("idco", "idiv", "ibuf"):
-        assert f"echo {name} = $&{name}" in d
-    assert "let idco = -i(Vmdco)" in d      # sunk current counted positive
+def test_trim_deck_senses_the_bias_currents_and_power():
+    d = ldo.trim_deck("H.spice", "N.spice", 1.2)
+    for c in range(8):
+        for name in ("idco", "idiv", "ibuf", "pbias"):
+            assert f"echo {name}{c} = $&" in d
+    assert "let id4 = -i(Vmdco)" in d      # sunk current counted positive
+    assert "let iv4 = i(Vmdiv)" in d and "let ib4 = i(Vmbuf)" in d
+    assert "let pb4 = 1.2*(-i(Vdd))*1e3" in d
+    assert "Vmdco idco idcod 0" in d and "XPd idcod idcod vdco vdco" in d

@@ -70,7 +70,7 @@ def test_dco_frequency_uses_the_differential_tank():
     import numpy as np
     t = np.linspace(0, 10e-9, 40001)
     a = 0.25 * np.sin(2 * np.pi * 4.8e9 * t)
-    data = {"time": t, "v(xtop.ta)": a, "v(xtop.tb)": -a}
+    data = {"time": t, "v(ta)": a, "v(tb)": -a}
     assert loop.dco_frequency(data, 1e-9, 9e-9) == pytest.approx(4.8e9, rel=1e-5)
 
 

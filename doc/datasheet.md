@@ -40,18 +40,24 @@ cycles: ACQUIRE (high gear, 10 cycles), SETTLE (medium gear, 24 cycles), TRACK (
 | | power from vclk | 2.88-3.06 mW | 2.13-2.38 | 3.46-3.62 | same |
 | | clk_out swing | 1.00 V | 0.69-0.77 V | 1.09 V | same |
 | | delay per mV of vclk | -0.15 ps/mV | -0.12 | -0.13 | same |
-| LDO (ft_ldo, A and B) + ft_bias | LDO A output | 1.001 V | 0.9998 | 1.001 | ldo bench, schematic |
-| | PSRR worst of A and B, 1-100 MHz, at vdd - 60 mV | 19.3 dB | 10.3 | 23.4 | same (first ft_bias; the lean ft_bias moved it by under 0.1 dB) |
-| | vref trimmed (code) | 0.49998 V (4) | 0.50007 (4) | 0.49935 (4) | same |
+| LDO (ft_ldo, A and B) + ft_bias, real loads (ft_top at its operating point) | LDO A output (row ldo_out) | 0.9996 V | 0.9988 | 0.9994 | ldo bench, schematic |
+| | LDO B output | 1.0003 V | 1.0000 | 0.9999 | same |
+| | PSRR worst of A and B at 1, 10, 100 MHz, at vdd - 60 mV, small-signal | 21.1 dB | 13.4 | 24.0 | same |
+| | PSRR A at 1 / 10 / 100 MHz | 23.2 / 21.1 / 30.2 dB | 13.5 / 13.4 / 29.2 | 27.6 / 24.0 / 28.1 | same |
+| | vref trimmed (code) | 0.49998 V (4) | 0.50007 (4) | 0.49935 (4) | same, ft_bias alone |
+| | swing references at code 4, loaded by the level detector | 0.534 / 0.474 V | 0.534 / 0.474 | 0.534 / 0.473 | same |
 | | bias power | 0.163 mW | 0.138 | 0.192 | same |
-| | LDO quiescent power, both | 0.42 mW | 0.39 | 0.50 | same |
 | Divider chain (CML /2, ft_c2c, 4 TSPC) | 4.8 GHz in, output | 150.00 MHz | 150.00 | 150.00 | div bench, schematic |
 | | 6.2 GHz in, output | 193.75 MHz | 193.86 | 193.75 | same |
 | | delay, input to div_clk | 848 ps | 1154 | 624 | same |
 | | delay per mV of vclk | -1.94 ps/mV | -2.84 | -1.26 | same |
 | | power from vclk | 1.26 mW | 0.95 | 1.62 | same |
-| Detector and receiver (first cut) | offset | -0.42 ps | -2.38 | +5.99 | bbpd bench, hand runs |
-| | receiver delay, per mV of vclk | 130 ps, 0.225 ps/mV | 180, 0.341 | 97, 0.146 | same |
+| Detector and receiver | offset, worse of rising and falling skew sweeps | +0.89 ps | +1.34 | +0.67 | bbpd bench, schematic (div_clk driven with ref_clk's edge) |
+| | hysteresis | -0.07 ps | -0.04 | -0.01 | same |
+| | decision time for +-1 ps | 0.67 ns | 0.99 | 0.45 | same |
+| | receiver delay, per mV of vclk | 95 ps, 0.145 ps/mV | 128, 0.212 | 74, 0.099 | same |
+| | ref_clk edge (20-80%) | 34.5 ps | 48.6 | 25.2 | same |
+| | power, receiver and detector | 0.049 mW | 0.044 | 0.056 | same |
 | Logic | outputs unknown after reset | 0 | | | logic bench (Icarus) |
 
 ## Not met, not built, not run
@@ -59,4 +65,4 @@ cycles: ACQUIRE (high gear, 10 cycles), SETTLE (medium gear, 24 cycles), TRACK (
 Everything open is in `signoff/pending`, which CI prints; the main items: the loop model and its
 rows (lock time, jitter, bandwidth, supply-induced jitter, model agreement), the full start-up
 logic (band search, lock detection, band walk, register block), the logic's flow, the drawn DCO,
-the planted faults, the LDO's PSRR (below the plan's 30 dB), the detector's offset at slow and fast.
+the planted faults, the LDO's PSRR (below the plan's 30 dB), the divider's supply sensitivity.

@@ -172,3 +172,13 @@ unless they say otherwise.
   output stage with a copy of ref_clk's load (ft_top).
 - **Wire loads counted twice.** ft_top carried estimates for ref_clk's and early's routes that
   ft_refrx and ft_bbpd already hold. Fix: removed from ft_top.
+- **No operating point at slow and fast.** ngspice's gmin and source stepping failed on the whole
+  chip at ss/125 C and ff/-40 C (typ converged). Fix: 1 Gohm from every node to ground
+  (`rshunt`) in the loop deck; the highest-impedance nodes (the level detector's 5 Mohm replica
+  dividers) move by about 0.25%.
+- **The ldo bench could not see ft_top's own kit cells.** signoff puts in a bench's netlist only
+  the kit cells that the listed leaf cells use; ft_top's tie cells and P-window gates were
+  missing. Fix: the kit's standard-cell netlist in the configuration's `[spice] include`.
+- **1 Gohm shunts biased the LDO bench.** `rshunt=1e9` moved vdco by 5 mV (0.5%) and vref by
+  2 mV at typ. The ldo bench uses 10 Gohm (within 0.5 mV); the loop deck keeps 1 Gohm, which it
+  needs at slow, where its figures (phase, lock) do not rest on a few mV of vdco.
