@@ -21,7 +21,10 @@ tools:
 	@test -d $(KIT) || { echo "missing kit: $(KIT)" >&2; exit 1; }
 
 # ---- tests: unit tests of the measurement code and model, then the sign-off, then what is open ----
-test: unit signoff pending
+# the pending list is printed whatever the sign-off's verdict; the verdict is the exit status
+test: unit verilate
+	@status=0; signoff run signoff/funnel_tank.toml || status=$$?; \
+	  echo "---- signoff/pending: open items ----"; cat signoff/pending; exit $$status
 
 unit:
 	$(PY) -m pytest -q tests

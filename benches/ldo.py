@@ -242,7 +242,13 @@ TOP_INPUTS = {"b5": 1, "b4": 0, "b3": 0, "b2": 0, "b1": 0, "b0": 0,
 TOP_CELL = Path(__file__).resolve().parent.parent / "cells" / "ft_top.spice"
 
 
-def main_deck(header, netlist, vdd, top=TOP_CELL):
+# Shunts from every node to ground (ngspice's rshunt) tried in turn until the whole chip's operating
+# point converges: none converges at every corner (10 Gohm fails at fast, 100 Gohm at slow; hand
+# runs), and 1 Gohm pulled vref 6% low at fast, so the weakest one that converges is taken.
+RSHUNTS = (1e11, 1e10, 3e9)
+
+
+def main_deck(header, netlist, vdd, top=TOP_CELL, rshunt=RSHUNTS[0]):
     """ft_top (every analog block, both LDOs with their real loads) on the packaged supply.
 
     DC at the corner's vdd: the LDO outputs, vref and the total supply current. AC at vdd minus
@@ -252,10 +258,9 @@ def main_deck(header, netlist, vdd, top=TOP_CELL):
     lines = [f"* ldo bench: ft_top with LDO A (vdco) and B (vclk) on their real loads, "
              f"vdd = {vdd} V",
              f".include {header}", f".include {netlist}", f".include {top}",
-             "* rshunt: 10 Gohm from each node to ground, without which the whole chip's operating",
-             "* point fails at slow and fast; 1 Gohm pulled vdco down 5 mV (0.5%), 10 Gohm is within",
-             "* 0.5 mV of the run without it (typ: 1.0001 V)",
-             ".options method=trap rshunt=1e10",
+             f"* rshunt: {rshunt:g} ohm from each node to ground, the weakest of RSHUNTS with which the",
+             "* whole chip's operating point converges at this corner",
+             f".options method=trap rshunt={rshunt:g}",
              f"Vsup sup 0 dc {vdd} ac 1",
              "* package and bench source: 0.1 ohm and 1 nH to the die's vdd",
              "Rpkg sup sl 0.1", "Lpkg sl vdd 1n",
@@ -305,7 +310,13 @@ def main():
         vrefs = [trim[f"trimvref{c}"] for c in range(8)]
         code, vref_trim, step = pick_trim(vrefs)
 
-        log = run(main_deck(header, netlist, vdd), "ldo_acdc", workdir)
+        for rshunt in RSHUNTS:
+            try:
+                log = run(main_deck(header, netlist, vdd, rshunt=rshunt), "ldo_acdc", workdir)
+                break
+            except BenchError as error:
+                if rshunt == RSHUNTS[-1] or "op failed" not in str(error) and "timestep too small" not in str(error):
+                    raise
         names = ["vouta", "voutb", "vrefv", "isup", "peak_a", "peak_b"]
         for _, tag in FREQS:
             names += [f"vin_{tag}"] + [f"vout_{i}_{tag}" for i in "ab"]
@@ -328,6 +339,7 @@ def main():
         return 1
 
     out = [("vout_v", m["vouta"]), ("vout_b_v", m["voutb"]), ("psrr_db", worst_db)]
+    out.append(("rshunt_gohm", rshunt / 1e9))
     out += [(k, psrr[k]) for k in sorted(psrr)]
     out += [("vref_v", m["vrefv"]), ("isup_ma", m["isup"]),
             ("ac_peak_a_db", m["peak_a"]), ("ac_peak_b_db", m["peak_b"]),

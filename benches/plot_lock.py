@@ -18,6 +18,8 @@ from ftpll.loopmeas import loop_phase  # noqa: E402
 from ftpll.measure import read_wrdata  # noqa: E402
 
 FINE_BITS = [f"v(f{k})" for k in range(7, -1, -1)]
+STATE_BITS = ["v(s2)", "v(s1)", "v(s0)"]
+STATES = {2: "ACQUIRE", 3: "SETTLE", 4: "TRACK"}
 
 
 def main(folder, out):
@@ -26,10 +28,12 @@ def main(folder, out):
     data = read_wrdata(folder / "loop.txt")
     ref, errors = loop_phase(data, meta["release"], meta["t_ref"], meta["cycles"])
     t = data["time"]
-    codes = []
+    codes, states = [], []
     for edge in ref:
         index = min(np.searchsorted(t, edge - 0.2e-9), t.size - 1)   # the code held up to this edge
         codes.append(sum(int(data[name][index] > 0.6) << (7 - k) for k, name in enumerate(FINE_BITS)))
+        after = min(np.searchsorted(t, edge + 2e-9), t.size - 1)     # the state after this edge
+        states.append(sum(int(data[name][after] > 0.6) << (2 - k) for k, name in enumerate(STATE_BITS)))
     cycles = np.arange(errors.size)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     top.plot(cycles, 1e12 * errors, "o-", ms=3)
@@ -39,6 +43,11 @@ def main(folder, out):
     top.set_title(f"Closed loop on transistors, {meta['corner']}: settle {meta['figures']['settle_cycles']:.0f} cycles, "
                   f"hold {meta['figures']['hold_pp_ps']:.2f} ps pp", fontsize=9)
     bottom.step(cycles, codes, where="post")
+    for k in range(1, len(states)):
+        if states[k] != states[k - 1] and states[k] in STATES:
+            for axis in (top, bottom):
+                axis.axvline(k - 0.5, color="0.5", lw=0.8, ls="--")
+            top.text(k, top.get_ylim()[1], STATES[states[k]], fontsize=7, va="top")
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("reference cycle after release (150 MHz)")
     fig.text(0.01, 0.01, "loop bench, schematic: divider edge minus reference edge at the detector inputs", fontsize=7)

@@ -39,8 +39,10 @@ yet, the row says so and ``signoff/pending`` lists the part.
      - serious
      - Three gears on register timers, never on lock; presets found in the loop deck itself.
      - ``loop`` bench (rows lock_typ, lock_typ_hold; lock_corners and lock_corners_hold at every
-       corner). The gains were chosen with a noiseless recurrence over +-25% fine gain; the model's
-       sweep is pending.
+       corner): ACQUIRE 10 cycles (Kp 8, Ki 1/4 LSB), SETTLE 24 (Kp 3, Ki 1/4), TRACK (P unit,
+       Ki 1/64). The gains were chosen with a noiseless bang-bang recurrence (latency as the logic
+       has it, fine gain +-25%, preset error +-2 LSB, detector offset +-1.5 ps), which reproduced
+       the transistor run's phase trajectory to about 1 ps; the model's own sweep is pending.
    * - DR4
      - The noiseless limit cycle toggles 11-13 times in 64 cycles: lock at 24 toggles never
        asserts; loss at 8 fires after a 200 kHz step.

@@ -32,7 +32,32 @@ ngspice decks and short Python scripts in `benches/`; shared waveform measuremen
 See `doc/datasheet.md` for every figure with the run that made it. Only `signoff run`'s last
 line SIGNOFF PASS means signed off; items not met yet are in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+Figures of the last whole `signoff run` (all three corners; schematic: transistor-level cells
+with junction areas and estimated wire loads, nothing drawn yet). Rows not met or not built are
+in `signoff/pending`.
+
+| Row | Limit | typ | slow | fast | Run, source |
+|---|---|---|---|---|---|
+| lock_typ, lock_corners: cycles to stay within 5 ps from a 20 ps start | <= 30 | 18 | 17 | 15 | loop bench, schematic (logic in Verilator) |
+| lock_typ_hold, lock_corners_hold: phase pp, last 10 cycles | <= 6 ps | 0.50 | 0.38 | 0.62 | same (a noiseless run: not random jitter) |
+| power from the 1.2 V supply in lock, LDOs and buffer into 200 fF | <= 35 mW | 10.65 | 9.02 | 12.51 | same (the logic's power is not included) |
+| range_low: lowest DCO frequency | <= 4.68 GHz | 4.303 | 4.143 | 4.473 | dco bench, schematic |
+| range_high: highest DCO frequency | >= 4.92 GHz | 5.432 | 5.276 | 5.588 | same |
+| band_overlap: least overlap of adjacent bands | >= 20% | 228% | 184% | 282% | same |
+| swing: error after level-control trim (bands 0, 32, 63) | <= 10% | 5.94% | 2.81% | 5.57% | same |
+| duty: mean +- 3 sigma, 16 mismatch samples | 46-54% | 49.8-51.3% | 49.8-51.7% | 49.3-50.6% | buffer bench, schematic |
+| ldo_out: LDO A with the DCO and its neighbours as load | 0.95-1.05 V | 1.000 | 0.999 | 1.000 | ldo bench, schematic |
+| logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus (RTL) |
+| lock_time, jitter, bandwidth, dj_supply, agree_settle, agree_peak | | not built | | | the loop model is not built yet |
+| logic_bench, logic_setup/hold_slow/fast, logic_routed | | not built | | | logic bench around the model and the OpenROAD flow not built yet |
+
+![lock transient at typ](doc/lock_typ.png)
+
+CPU time: the loop bench takes 23.6 CPU-minutes at typ in that run (21.6 slow, 22.2 fast), of
+which the closed-loop run is 12.7 (about 19 CPU-seconds for 10 ns of simulated time); hand runs
+of the same bench on an idle machine took 19.1 (typ) and 18.3 (slow). The plan's budget is 20 a
+corner: over it when the machine is shared (listed in `signoff/pending`). The whole CI took
+about 30 minutes of wall time on 8 cores.
 
 ## Tools
 

@@ -13,7 +13,20 @@ estimate from .noise and the impulse sensitivity function belongs to the loop mo
 
 ## Closed loop (bench `loop`, schematic, every analog block on transistors, logic in Verilator)
 
-LOOP_TABLE
+Whole `signoff run` (loop bench at every corner):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| reference cycles until |phase error| stays within 5 ps (row limit 30) | 18 | 17 | 15 |
+| phase error pp over the last 10 cycles (limit 6 ps; noiseless run) | 0.50 ps | 0.38 | 0.62 |
+| power from the 1.2 V supply, last 10 cycles (limit 35 mW) | 10.65 mW | 9.02 | 12.51 |
+| start phase error at the release | 19.2 ps | 20.2 | 19.9 |
+| presets found in the deck: band / fine / tail | 33 / 138 / 18 | 43 / 69 / 21 | 23 / 68 / 15 |
+| CPU: all runs / closed-loop run (minutes) | 23.6 / 12.7 | 21.6 / 10.4 | 22.2 / 11.5 |
+
+The power includes both LDOs, the bias block, the DCO (its current-steered tail DAC draws its full
+current whatever the code), the dividers, detector, receiver and the output buffer into 200 fF;
+not the logic (its power belongs to the flow, not built yet).
 
 The loop bench finds its preset codes in its own deck at its own time step (trapezoidal rule,
 50 steps a DCO cycle): two or three open-loop runs in HOLD (band edges at fine 0 and 255, a tail
@@ -27,20 +40,21 @@ cycles: ACQUIRE (high gear, 10 cycles), SETTLE (medium gear, 24 cycles), TRACK (
 
 | Block | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| DCO (ft_dco + ft_coil + ft_peakdet) | lowest frequency, all codes | 4.304 GHz | 4.144 | 4.474 | dco bench, schematic (slow/fast: hand runs of the same bench) |
-| | highest frequency, all codes | 5.427 GHz | 5.272 | 5.583 | same |
-| | least band overlap / band step | 226% | 188% | 285% | same |
-| | swing error after trim (bands 0, 32, 63) | 4.70% | 3.28% | 5.40% | same |
-| | fine LSB at band 32 | 252.6 kHz | 216.8 | 294.6 | same |
-| | supply pushing | 7.2 MHz/V | -4.6 | -2.9 | same |
-| | frequency per tail step | 176 kHz | 227 | -966 | same |
-| | DCO power from vdco, band 32 trimmed | 2.51 mW | 2.87 | 2.44 | same |
+| DCO (ft_dco + ft_coil + ft_peakdet) | lowest frequency, all codes | 4.303 GHz | 4.143 | 4.473 | dco bench, schematic (whole signoff run) |
+| | highest frequency, all codes | 5.432 GHz | 5.276 | 5.588 | same |
+| | least band overlap / band step | 228% | 184% | 282% | same |
+| | swing error after trim (bands 0, 32, 63) | 5.94% | 2.81% | 5.57% | same |
+| | fine LSB at band 32 | 252.6 kHz | 216.8 | 295.2 | same |
+| | band step at band 32 | 18.8 MHz | 16.1 | 18.9 | same |
+| | supply pushing | 8.0 MHz/V | -4.7 | -1.2 | same |
+| | frequency per tail step | 196 kHz | 219 | -1013 | same |
+| | DCO power from vdco, band 32 trimmed (steered tail: full DAC current) | 3.91 mW | 3.56 | 4.36 | same |
 | Coil (ft_coil) | L, Q at 4.8 GHz | 1.011 nH, 10.99 | | | hand AC run |
-| Output buffer (ft_buf) | duty, mean +- 3 sigma of 16 mismatch samples | 49.84-51.29% | 49.79-51.73% | 49.30-50.59% | buffer bench, schematic, 16 samples |
+| Output buffer (ft_buf) | duty, mean +- 3 sigma of 16 mismatch samples | 49.84-51.29% | 49.79-51.73% | 49.30-50.59% | buffer bench, schematic, 16 samples (whole signoff run) |
 | | power from vclk | 2.88-3.06 mW | 2.13-2.38 | 3.46-3.62 | same |
 | | clk_out swing | 1.00 V | 0.69-0.77 V | 1.09 V | same |
 | | delay per mV of vclk | -0.15 ps/mV | -0.12 | -0.13 | same |
-| LDO (ft_ldo, A and B) + ft_bias, real loads (ft_top at its operating point) | LDO A output (row ldo_out) | 0.9996 V | 0.9988 | 0.9994 | ldo bench, schematic |
+| LDO (ft_ldo, A and B) + ft_bias, real loads (ft_top at its operating point) | LDO A output (row ldo_out) | 1.0001 V | 0.9988 | 0.9998 | ldo bench, schematic (signoff sim, each corner) |
 | | LDO B output | 1.0003 V | 1.0000 | 0.9999 | same |
 | | PSRR worst of A and B at 1, 10, 100 MHz, at vdd - 60 mV, small-signal | 21.1 dB | 13.4 | 24.0 | same |
 | | PSRR A at 1 / 10 / 100 MHz | 23.2 / 21.1 / 30.2 dB | 13.5 / 13.4 / 29.2 | 27.6 / 24.0 / 28.1 | same |

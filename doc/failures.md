@@ -182,3 +182,8 @@ unless they say otherwise.
 - **1 Gohm shunts biased the LDO bench.** `rshunt=1e9` moved vdco by 5 mV (0.5%) and vref by
   2 mV at typ. The ldo bench uses 10 Gohm (within 0.5 mV); the loop deck keeps 1 Gohm, which it
   needs at slow, where its figures (phase, lock) do not rest on a few mV of vdco.
+- **No shunt value served every corner.** In the ldo bench's whole-chip deck, 10 Gohm failed to
+  converge at fast, 100 Gohm at slow, and 1 Gohm pulled vref 6% low at fast (LDO outputs at
+  0.92 V). Fix: the bench tries 100, 10 and 3 Gohm in turn and prints the one used
+  (rshunt_gohm). The loop deck's 1 Gohm leaves vclk at 0.992-0.995 V at every corner (loop
+  bench), so it stays.
