@@ -8,24 +8,22 @@
 * fine-LSB unit a side for pp (raises f while high) and one for pn (lowers f while high).
 * Every code bit enters through a kit standard cell on vdco. Higher band/fine code = higher f.
 * Ports: ta tb band5..band0 fine7..fine0 pp pn tail4..tail0 en iref vdco vss
-*   codes: 0/1.2 V logic; en = 0 stops the tail; iref: 100 uA sunk by ft_bias.
+*   codes: 0/1.2 V logic; en = 0 steers the whole tail into vss (DCO stopped); iref: 100 uA sunk by ft_bias.
 * Budget: core <= 3 mW at typ, supply pushing <= 10 MHz/V, band LSB about 20 MHz, range
 *   >= 4.35-5.30 GHz at typ, fine LSB 200-250 kHz, fine range >= 50 MHz.
-* Measured (bench dco, typ: tt, 27 C, vdco 1.00 V, schematic with 20 + 20 fF load a side,
-*   trap, max step 0.9 ps): range 4.304 GHz (band 0, fine 0) to 5.427 GHz (band 63, fine 255);
-*   band step 9.3 MHz (band 3) to 23.9 MHz (band 60), 18.6 MHz at band 32; fine LSB 252.6 kHz at
-*   band 32 (fine range 51-88 MHz, low to high band); least band overlap 226% of a step;
-*   band 32 fine 0-255: 4.749-4.813 GHz. Trimmed tail code 18 at band 32 (2.41 mA, 2.51 mW
-*   from vdco, 0.504 V diff peak), 25 at band 0, 11 at band 63; 176 kHz per tail step;
-*   supply pushing 7.2 MHz/V.
-*   fast (ff, -40 C, vdco 1.05 V, bcs): 4.474-5.583 GHz, overlap 285%, fine LSB 294.6 kHz,
-*   trimmed code 15 at band 32 (2.22 mA, 2.44 mW), swing error 5.4% worst, pushing
-*   -2.9 MHz/V, -966 kHz per tail step.
-*   slow (ss, 125 C, vdco 0.95 V, wcs): 4.144-5.272 GHz, overlap 188%, fine LSB 216.8 kHz,
-*   trimmed code 24 at band 32 (2.94 mA, 2.87 mW), swing error 3.3% worst, but band 0 needs
-*   tail code 31 (the top) for 0.484 V; pushing -4.6 MHz/V, 227 kHz per tail step.
-*   (typ and fast read the comparator 1 ns after clk rose; slow just before clk falls, as the
-*   bench now does.) pp/pn (P unit) not yet measured.
+* Measured, bench dco in the whole signoff run (schematic, trap, max step 0.9 ps, 20 + 20 fF of
+*   next-stage load a side), after the tail DAC became current-steered and the band-switch bias
+*   10 kohm:
+*   typ (tt, 27 C, vdco 1.00 V): 4.303-5.432 GHz over all codes, least band overlap 228% of a
+*   step, band step 18.8 MHz and fine LSB 252.6 kHz at band 32, swing error after trim 5.9%
+*   worst (bands 0, 32, 63), pushing 8.0 MHz/V, 196 kHz per tail step, trimmed tail code 18 at
+*   band 32, 3.91 mW from vdco (the steered DAC draws its full current whatever the code).
+*   slow (ss, 125 C, vdco 0.95 V, wcs): 4.143-5.276 GHz, overlap 184%, band step 16.1 MHz, fine
+*   LSB 216.8 kHz, swing error 2.8%, pushing -4.7 MHz/V, 219 kHz per tail step, code 24, 3.56 mW;
+*   band 0 needs tail code 31 (the top) for its swing (earlier run: 0.484 V).
+*   fast (ff, -40 C, vdco 1.05 V, bcs): 4.473-5.588 GHz, overlap 282%, band step 18.9 MHz, fine
+*   LSB 295.2 kHz, swing error 5.6%, pushing -1.2 MHz/V, -1013 kHz per tail step, code 15,
+*   4.36 mW. pp/pn (P unit) not yet measured on its own.
 .subckt ft_dco ta tb band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2
 + fine1 fine0 pp pn tail4 tail3 tail2 tail1 tail0 en iref vdco vss
 

@@ -15,7 +15,7 @@ the clock path their own 1.0 V rails. A 150 MHz reference and an integer divide 
  ft_coil == ft_dco: PMOS core, tail DAC, band bank, fine bank, P unit <-- codes <-- ALC, sequencer
  (pi, Q 11)  ^ vdco        | tank                                       swing_hi
    |      ft_ldo A         +--> ft_peakdet --> windowed comparator --------+
-   +--> ft_buf: CML stage --> ft_c2c --> inverters --> clk_out --> 200 fF
+   +--> ft_buf: AC-coupled inverter chain with a duty loop --> clk_out --> 200 fF
  ft_bias: bandgap, PTAT + constant currents, trimmed vref for both LDOs, swing references
  ft_ldo B --> vclk: CML divider, ft_c2c, TSPC, detector, reference receiver, output buffer
 ```

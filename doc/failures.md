@@ -35,7 +35,7 @@ unless they say otherwise.
 - **Output taper at 4.8 GHz.** With PMOS twice the NMOS and fan-out about 2.5, each stage skewed
   the duty by 4-5% alternating in sign and the pulse died by the third stage at typ: the kit's lv
   inverter's fan-out-1 delay (37 ps at typ, 1.0 V) is a third of the half period. Changing the
-  ratio and fan-out did not cure it. Fix: under way (second cut of ft_buf).
+  ratio and fan-out did not cure it. Fix: the second cut of ft_buf (below).
 - **Feedback resistor around three taper inverters** made clk_out run at a quarter of the input
   while a plain duty reading looked right (about 52%). Fix: removed; the bench checks clk_out's
   period and fails on a wrong one.
@@ -67,10 +67,10 @@ unless they say otherwise.
 - **StrongARM aperture.** It samples 50-60 ps after its clock edge: offsets of -45 to -62 ps. One
   inverter in the data path tracked badly over corners (typ -12, slow -23 ps). Fix: a
   non-inverting pair with the tail sized so its delay matches the aperture; typ and slow centred,
-  fast still +6 ps (second cut under way).
+  fast still +6 ps (fixed by the second cut, below).
 - **Hysteresis.** The SR latch's NAND input load depended on its state, so each decision leaned
   to the last one. Buffers between the StrongARM and the latch and a larger reference decoupling
-  capacitor removed most of it; about 1 ps remains (second cut under way).
+  capacitor removed most of it; about 1 ps remained (fixed by the second cut, below).
 - **Receiver start-up.** The self-biased receiver takes about 30 ns to settle from 0 V. The
   bench holds ref at vdd/2 until 1 ns before its first edge.
 
