@@ -59,8 +59,9 @@ sign-off; `make loop` makes it anew.)
 CPU time: the loop bench takes 23.6 CPU-minutes at typ in that run (21.6 slow, 22.2 fast), of
 which the closed-loop run is 12.7 (about 19 CPU-seconds for 10 ns of simulated time); hand runs
 of the same bench on an idle machine took 19.1 (typ) and 18.3 (slow). The plan's budget is 20 a
-corner: over it when the machine is shared (listed in `signoff/pending`). The whole CI took
-about 30 minutes of wall time on 8 cores.
+corner: over it when the machine is shared (listed in `signoff/pending`). The whole CI (`.ci/run` on a clean
+clone, empty HOME) took 1610 s of wall time on 8 cores and ended SIGNOFF OPEN: every row with a
+bench is met at every corner; what fails is on the pending list.
 
 ## Tools
 
