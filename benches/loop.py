@@ -59,7 +59,7 @@ T_JUMP = 4 * T_REF               # the reference's phase step, one cycle after t
 CYCLES = 46                      # reference cycles of closed loop after the release (>= 45)
 DCO_ON_EDGE = 3                  # the logic leaves RESET at reference edge 3 (rst_n rises at T/2)
 EDGE0 = DCO_ON_EDGE + PREFIX      # reference edge 0 of the closed loop
-BAND0, FINE0, TAIL0 = 32, 128, 16
+BAND0, TAIL0 = 32, 16
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (for the next band's guess only)
 FINE_EDGE = DCO_ON_EDGE + 4      # the fine code goes 0 -> 255 at this reference edge
 MARGIN = 0.15                    # keep the preset fine code within 15-85% of the band
@@ -67,10 +67,6 @@ CHECKS = 5                       # check runs at most: the tail, then the fine c
 I0_TAIL, I_LSB_TAIL = 0.5e-3, 0.1125e-3   # ft_dco's tail DAC: fixed branch and LSB
 SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
 LOGIC = ROOT / "build" / "logic" / "ft_logic_ng.so"
-
-
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
 def pwl_code(name, width, segments, vdd):
@@ -197,16 +193,6 @@ def run(name, text, folder):
         sys.exit(f"loop bench: ngspice run {name} failed ({done.returncode}): {bad[:2]}; see {log}")
     table = folder / f"{name}.txt"
     return read_wrdata(table), cpu
-
-
-def code_of(data, names, t):
-    """The code on the bit nodes names (MSB first) at time t, from their levels."""
-    index = min(np.searchsorted(data["time"], t), data["time"].size - 1)
-    vdd = max(float(np.max(data[names[0]])), 0.6)
-    value = 0
-    for name in names:
-        value = 2 * value + int(data[name][index] > 0.5 * vdd)
-    return value
 
 
 def dco_frequency(data, t_from, t_to):

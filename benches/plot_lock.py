@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ftpll.loopmeas import loop_phase  # noqa: E402
+from ftpll.loopmeas import code_of, loop_phase  # noqa: E402
 from ftpll.measure import read_wrdata  # noqa: E402
 
 FINE_BITS = [f"v(f{k})" for k in range(7, -1, -1)]
@@ -30,10 +30,8 @@ def main(folder, out):
     t = data["time"]
     codes, states = [], []
     for edge in ref:
-        index = min(np.searchsorted(t, edge - 0.2e-9), t.size - 1)   # the code held up to this edge
-        codes.append(sum(int(data[name][index] > 0.6) << (7 - k) for k, name in enumerate(FINE_BITS)))
-        after = min(np.searchsorted(t, edge + 2e-9), t.size - 1)     # the state after this edge
-        states.append(sum(int(data[name][after] > 0.6) << (2 - k) for k, name in enumerate(STATE_BITS)))
+        codes.append(code_of(data, FINE_BITS, edge - 0.2e-9))     # the code held up to this edge
+        states.append(code_of(data, STATE_BITS, edge + 2e-9))     # the state after this edge
     cycles = np.arange(errors.size)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     top.plot(cycles, 1e12 * errors, "o-", ms=3)

@@ -72,10 +72,12 @@ XMdp2 div_clk dd vclk vclk sg13_lv_pmos w=24u l=0.13u ng=12
 Cwdc div_clk vss 30f   $ divider to detector: routed like ref_clk (about 150 um of Metal2)
 Xdl dl_y div_clk vclk vclk vss sg13g2_nand2_1   $ dummy: the level detector's clock gate on ref_clk
 
-* ---- P window (DR2): the P unit acts only during the quarter reference period in which the
-* 300 MHz stage is high and the 150 MHz stage low (the third quarter after a divider edge), so
-* its correction is a quarter period of one fine LSB and its timing is away from the logic's
-* output changes, which follow ref_clk's rising edge by about 1 ns. ----
+* ---- P window (DR2): the P unit acts only while the 300 MHz stage is high and the 150 MHz stage
+* low, the third quarter after a divider edge, away from the logic's output changes (about 1 ns
+* after ref_clk's rising edge). Measured in the loop bench's typ run (TRACK): each window pulse
+* starts 3.35 ns after the divider edge and lasts 1.37 ns, not the full 1.67 ns quarter, and a
+* 0.23 ns runt follows at the next divider edge, where q3 rises before qb4 falls (the ripple
+* divider's decode glitch). Both shrink or add to the P step: open (signoff/pending, p_window).
 Xgp pp ppreq q3 qb4 vclk vss sg13g2_and3_1
 Xgn pn pnreq q3 qb4 vclk vss sg13g2_and3_1
 

@@ -126,7 +126,9 @@ yet, the row says so and ``signoff/pending`` lists the part.
      - serious
      - The P window is a whole quarter period (two divider stages, not a 600 MHz half period);
        a transistor run of the time shift per pulse for both signs feeds the model.
-     - Window built in ``cells/ft_top.spice``; the transistor run of the P step is pending.
+     - Window built in ``cells/ft_top.spice``. In the loop bench's typ run it lasts 1.37 ns and a
+       0.23 ns runt follows at the divider edge (listed as p_window); the transistor run of the P
+       step is pending.
    * - R2-5
      - Supply ripple reaches the switched capacitors through code drivers on vdd.
      - serious

@@ -46,3 +46,13 @@ def loop_figures(data, t_release, t_ref, cycles, vdd=None):
         "start_phase_ps": 1e12 * errors[0],
         "peak_phase_ps": 1e12 * float(errors[np.argmax(np.abs(errors))]),
     }
+
+
+def code_of(data, names, t):
+    """The code on the bit nodes names (MSB first) at time t, from their levels."""
+    index = min(np.searchsorted(data["time"], t), data["time"].size - 1)
+    vdd = max(float(np.max(data[names[0]])), 0.6)
+    value = 0
+    for name in names:
+        value = 2 * value + int(data[name][index] > 0.5 * vdd)
+    return value

@@ -62,8 +62,9 @@ def test_code_of_reads_msb_first_at_the_asked_time():
             "v(b1)": np.array([1.2, 1.2, 0.0, 0.0]),
             "v(b0)": np.array([1.2, 1.2, 1.2, 1.2])}
     names = ["v(b2)", "v(b1)", "v(b0)"]
-    assert loop.code_of(data, names, 0.5e-9) == 0b011
-    assert loop.code_of(data, names, 2.5e-9) == 0b101
+    from ftpll.loopmeas import code_of
+    assert code_of(data, names, 0.5e-9) == 0b011
+    assert code_of(data, names, 2.5e-9) == 0b101
 
 
 def test_dco_frequency_uses_the_differential_tank():

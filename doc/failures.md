@@ -187,3 +187,9 @@ unless they say otherwise.
   0.92 V). Fix: the bench tries 100, 10 and 3 Gohm in turn and prints the one used
   (rshunt_gohm). The loop deck's 1 Gohm leaves vclk at 0.992-0.995 V at every corner (loop
   bench), so it stays.
+- **P window runt and short window (found, not fixed).** The P window is decoded from the ripple
+  divider's 300 and 150 MHz stages with kit AND gates. In the loop bench's typ run each window
+  pulse lasts 1.37 ns instead of the 1.67 ns quarter period, and a 0.23 ns runt follows at the
+  next divider edge, because q3 rises before qb4 falls. The P step per pulse is therefore about
+  18% short plus a small extra pulse of the same sign. Fix still to make: decode from a retimed
+  or glitch-free pair of phases, and measure the step per pulse on transistors (p_step).
