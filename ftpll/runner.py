@@ -1,0 +1,94 @@
+"""One way for every bench to run ngspice: a run whose results can't be trusted raises RunError.
+
+A run fails on a non-zero exit, on an error, fatal or abort line in its log, on "timestep too
+small", and on a table that is missing, garbled, too short or that stops before the time the
+deck asked for. There is no limit in seconds: benches are bounded by their count of runs, and
+signoff holds each bench to its minutes.
+"""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+from .measure import MeasureError, read_wrdata
+
+# Log lines that void a run, matched case-blind at the start of a line or anywhere as given.
+_BAD_START = ("error", "fatal", "abort")
+_BAD_ANYWHERE = ("timestep too small", "simulation(s) aborted", "simulation aborted", "doanalyses:")
+
+
+class RunError(RuntimeError):
+    """An ngspice run whose figures can't be used."""
+
+
+def bad_lines(log_text):
+    """The lines of an ngspice log that void its run (empty when the log is clean)."""
+    bad = []
+    for line in log_text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(_BAD_START) or any(word in low for word in _BAD_ANYWHERE):
+            bad.append(line.strip())
+    return bad
+
+
+def check_table(path, t_end=None, min_rows=16, tolerance=1e-3):
+    """Read a wrdata table and make sure it is whole: at least min_rows rows and, given t_end,
+    a scale column that reaches t_end (within tolerance of it, relative). Returns the table."""
+    try:
+        table = read_wrdata(path)
+    except MeasureError as error:
+        raise RunError(str(error)) from None
+    scale = next(iter(table.values()))
+    if scale.size < min_rows:
+        raise RunError(f"{path}: {scale.size} rows, fewer than the {min_rows} a whole run gives")
+    if t_end is not None and scale[-1] < t_end * (1 - tolerance):
+        raise RunError(f"{path}: ends at {scale[-1]:.6g}, short of the run's end {t_end:.6g}")
+    return table
+
+
+def run_deck(deck, cwd=None, tables=None, min_rows=16, env=None, ngspice="ngspice"):
+    """Run `ngspice -b deck` in cwd (default: the deck's folder), log beside the deck as NAME.log.
+
+    tables: {path: t_end or None} of wrdata tables the deck writes; each is read and checked
+    (paths relative to cwd). Returns (tables as {path: data}, log text, CPU seconds of the run).
+    """
+    deck = Path(deck).resolve()
+    cwd = Path(cwd) if cwd is not None else deck.parent
+    log_path = deck.with_suffix(".log")
+    for path in (tables or {}):          # a table left from an earlier run must not pass for this one's
+        stale = cwd / path
+        if stale.is_file():
+            stale.unlink()
+    begin = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        try:
+            done = subprocess.run([ngspice, "-b", str(deck)], cwd=cwd, stdout=log,
+                                  stderr=subprocess.STDOUT, env=env if env is not None else dict(os.environ))
+        except OSError as error:
+            raise RunError(f"could not start {ngspice}: {error}") from None
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (end.ru_utime - begin.ru_utime) + (end.ru_stime - begin.ru_stime)
+    text = log_path.read_text(errors="replace")
+    bad = bad_lines(text)
+    if done.returncode != 0:
+        raise RunError(f"{deck.name}: ngspice exited {done.returncode}; {bad[:2]}; see {log_path}")
+    if bad:
+        raise RunError(f"{deck.name}: {bad[:3]}; see {log_path}")
+    data = {}
+    for path, t_end in (tables or {}).items():
+        data[path] = check_table(cwd / path, t_end, min_rows)
+    return data, text, cpu
+
+
+def printed(log_text, name):
+    """The number that a deck printed as `name = number` (print, echo or meas), exactly once."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(log_text)
+    if len(found) != 1:
+        raise RunError(f"'{name} = ...' printed {len(found)} times, one expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise RunError(f"'{name} = {found[0]}' is not a number") from None

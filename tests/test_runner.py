@@ -1,0 +1,139 @@
+"""Tests of ftpll.runner: every way a run can go wrong fails, and a clean run passes."""
+
+import shutil
+import stat
+import textwrap
+
+import pytest
+
+from ftpll.runner import RunError, bad_lines, check_table, printed, run_deck
+
+
+def fake_ngspice(folder, log, code=0, table=None):
+    """A stand-in for ngspice: prints log, writes table (text) to out.txt, exits with code."""
+    script = folder / "fake_ngspice"
+    body = f"cat <<'LOG'\n{log}\nLOG\n"
+    if table is not None:
+        body += f"cat > out.txt <<'TAB'\n{table}\nTAB\n"
+    script.write_text(f"#!/bin/sh\n{body}exit {code}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    deck = folder / "d.sp"
+    deck.write_text("* test deck\n.end\n")
+    return str(script), deck
+
+
+def table_text(rows, t_step=1e-9):
+    lines = ["time v(a)"] + [f"{k * t_step:.6e} {0.1 * k:.6e}" for k in range(rows)]
+    return "\n".join(lines)
+
+
+def test_clean_run_passes(tmp_path):
+    ngspice, deck = fake_ngspice(tmp_path, "Circuit: test\nNo. of Data Rows : 20", table=table_text(20))
+    data, log, cpu = run_deck(deck, tables={"out.txt": 19e-9}, ngspice=ngspice)
+    assert data["out.txt"]["v(a)"][-1] == pytest.approx(1.9)
+    assert "Circuit" in log and cpu >= 0
+
+
+@pytest.mark.parametrize("log", [
+    "Error: unknown subckt: xfoo",
+    "error on line 3",
+    "Fatal error: out of memory",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"ta\"",
+    "tran simulation(s) aborted",
+    "  Aborted",
+])
+def test_bad_log_fails(tmp_path, log):
+    ngspice, deck = fake_ngspice(tmp_path, log, table=table_text(20))
+    with pytest.raises(RunError):
+        run_deck(deck, tables={"out.txt": None}, ngspice=ngspice)
+
+
+def test_nonzero_exit_fails(tmp_path):
+    ngspice, deck = fake_ngspice(tmp_path, "all fine", code=1, table=table_text(20))
+    with pytest.raises(RunError, match="exited 1"):
+        run_deck(deck, tables={"out.txt": None}, ngspice=ngspice)
+
+
+def test_missing_table_fails(tmp_path):
+    ngspice, deck = fake_ngspice(tmp_path, "all fine")
+    with pytest.raises(RunError, match="no such table"):
+        run_deck(deck, tables={"out.txt": None}, ngspice=ngspice)
+
+
+def test_stale_table_is_not_read(tmp_path):
+    (tmp_path / "out.txt").write_text(table_text(20))       # left by an earlier run
+    ngspice, deck = fake_ngspice(tmp_path, "all fine")
+    with pytest.raises(RunError, match="no such table"):
+        run_deck(deck, tables={"out.txt": None}, ngspice=ngspice)
+
+
+def test_short_table_fails(tmp_path):
+    # an aborted transient that still wrote what it had: ends at 9 ns of the 19 asked
+    ngspice, deck = fake_ngspice(tmp_path, "all fine", table=table_text(10))
+    with pytest.raises(RunError, match="short of"):
+        run_deck(deck, tables={"out.txt": 19e-9}, min_rows=5, ngspice=ngspice)
+    with pytest.raises(RunError, match="fewer than"):
+        run_deck(deck, tables={"out.txt": None}, min_rows=16, ngspice=ngspice)
+
+
+def test_garbled_table_fails(tmp_path):
+    garbled = table_text(20).replace("1.000000e-01", "1.0000#0e-01")
+    ngspice, deck = fake_ngspice(tmp_path, "all fine", table=garbled)
+    with pytest.raises(RunError, match="not a number"):
+        run_deck(deck, tables={"out.txt": None}, ngspice=ngspice)
+
+
+def test_missing_program_fails(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("* t\n.end\n")
+    with pytest.raises(RunError, match="could not start"):
+        run_deck(deck, ngspice=str(tmp_path / "no_such_ngspice"))
+
+
+def test_bad_lines_keeps_clean_lines():
+    log = "Warning: no DC path to ground\nNote: Starting dynamic gmin stepping\nvout = 1.0"
+    assert bad_lines(log) == []
+    assert bad_lines("ok\nERROR: x\n") == ["ERROR: x"]
+
+
+def test_check_table_reaches_end(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(table_text(20))
+    assert check_table(path, 19e-9)["time"].size == 20
+    with pytest.raises(RunError):
+        check_table(path, 40e-9)
+
+
+def test_printed():
+    log = "vout = 0.998\nother = 3\n"
+    assert printed(log, "vout") == pytest.approx(0.998)
+    with pytest.raises(RunError):
+        printed(log, "missing")
+    with pytest.raises(RunError):
+        printed("a = 1\na = 2\n", "a")
+    with pytest.raises(RunError):
+        printed("a = failed\n", "a")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_real_ngspice_rc(tmp_path):
+    # an RC low-pass, 1 kohm and 1 nF, stepped at 0: v(out) at one time constant is 1 - 1/e
+    deck = tmp_path / "rc.sp"
+    deck.write_text(textwrap.dedent("""\
+        * rc step
+        V1 in 0 pwl(0 0 1n 1)
+        R1 in out 1k
+        C1 out 0 1n
+        .tran 10n 5u 0 10n
+        .control
+        set wr_singlescale
+        set wr_vecnames
+        run
+        wrdata rc.txt v(out)
+        meas tran vtau find v(out) at=1.0005u
+        .endc
+        .end
+        """))
+    data, log, _ = run_deck(deck, tables={"rc.txt": 5e-6})
+    assert printed(log, "vtau") == pytest.approx(1 - 0.36788, abs=5e-3)
+    assert data["rc.txt"]["time"][-1] == pytest.approx(5e-6)
