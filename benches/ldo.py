@@ -37,15 +37,19 @@ transistors:
 Not run here: the LDOs under a supply ripple in the time domain with the oscillator running
 (the LDO-with-DCO deck).
 
-stdout holds only "name = number" figure lines; ngspice output goes to files in SIGNOFF_DIR.
-Exits non-zero when a simulation or a measurement fails.
+stdout holds only "name = number" figure lines, the last of them ldo_cpu_s (the CPU time of all
+the bench's ngspice runs); ngspice output goes to files in SIGNOFF_DIR. Every run goes through the
+project's runner (ftpll/runner.py). Exits non-zero when a simulation or a measurement fails.
 """
 import math
 import os
 import re
-import subprocess
+import resource
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ftpll.runner import RunError, run_deck  # noqa: E402
 
 VREF_TARGET = 0.50
 VSW_HI, VSW_LO = 1.06, 0.94      # window references as multiples of the swing target Vt
@@ -138,23 +142,21 @@ def worst(figures):
 
 
 def run(deck_text, name, workdir):
-    """Write and run one deck in batch mode; return its log text. Fails on any ngspice error."""
-    deck = os.path.join(workdir, name + ".sp")
-    log = os.path.join(workdir, name + ".log")
-    with open(deck, "w") as f:
-        f.write(deck_text)
-    with open(log, "w") as f:
-        proc = subprocess.run(["ngspice", "-b", deck], stdout=f, stderr=subprocess.STDOUT,
-                              cwd=workdir, timeout=1800)
-    text = open(log).read()
-    if proc.returncode != 0:
-        first = next((l.strip() for l in text.splitlines() if "error" in l.lower()), "")
-        raise BenchError(f"ngspice failed on {name} (exit {proc.returncode}): {first} (see {log})")
-    for line in text.splitlines():
-        low = line.lower()
-        if "error" in low and "no error" not in low:
-            raise BenchError(f"ngspice reported an error in {name}: {line.strip()} (see {log})")
-    return text
+    """Write and run one deck in batch mode through the project's runner; return its log text and
+    CPU seconds. A failed run raises BenchError with the runner's reason."""
+    deck = Path(workdir) / (name + ".sp")
+    deck.write_text(deck_text)
+    try:
+        _, text, cpu = run_deck(deck, cwd=workdir)
+    except RunError as error:
+        raise BenchError(f"ngspice run {name}: {error}") from None
+    return text, cpu
+
+
+def cpu_seconds():
+    """CPU seconds of every ngspice run of this bench so far, failed ones included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def head(header, netlist):
@@ -246,6 +248,8 @@ TOP_CELL = Path(__file__).resolve().parent.parent / "cells" / "ft_top.spice"
 # point converges: none converges at every corner (10 Gohm fails at fast, 100 Gohm at slow; hand
 # runs), and 1 Gohm pulled vref 6% low at fast, so the weakest one that converges is taken.
 RSHUNTS = (1e11, 1e10, 3e9)
+# how ngspice says that the operating point failed (the runner's reason quotes these lines)
+OP_FAILED = re.compile(r"operating point could not|op failed|timestep too small", re.IGNORECASE)
 
 
 def main_deck(header, netlist, vdd, top=TOP_CELL, rshunt=RSHUNTS[0]):
@@ -304,7 +308,7 @@ def main():
         return 2
     os.makedirs(workdir, exist_ok=True)
     try:
-        log = run(trim_deck(header, netlist, vdd), "ldo_trim", workdir)
+        log, _ = run(trim_deck(header, netlist, vdd), "ldo_trim", workdir)
         trim = parse_measures(log, [f"{q}{c}" for q in ("trimvref", "pbias", "idco", "idiv",
                                                          "ibuf") for c in range(8)])
         vrefs = [trim[f"trimvref{c}"] for c in range(8)]
@@ -312,10 +316,10 @@ def main():
 
         for rshunt in RSHUNTS:
             try:
-                log = run(main_deck(header, netlist, vdd, rshunt=rshunt), "ldo_acdc", workdir)
+                log, _ = run(main_deck(header, netlist, vdd, rshunt=rshunt), "ldo_acdc", workdir)
                 break
             except BenchError as error:
-                if rshunt == RSHUNTS[-1] or "op failed" not in str(error) and "timestep too small" not in str(error):
+                if rshunt == RSHUNTS[-1] or not OP_FAILED.search(str(error)):
                     raise
         names = ["vouta", "voutb", "vrefv", "isup", "peak_a", "peak_b"]
         for _, tag in FREQS:
@@ -329,12 +333,12 @@ def main():
 
         vsw = {}
         for loaded, name in ((True, "ldo_vsw"), (False, "ldo_vsw_open")):
-            log = run(vsw_deck(header, netlist, vdd, code, loaded), name, workdir)
+            log, _ = run(vsw_deck(header, netlist, vdd, code, loaded), name, workdir)
             sw = parse_measures(log, [f"vsw{tag}{c}" for tag in ("hi", "lo") for c in range(8)])
             his = [sw[f"vswhi{c}"] for c in range(8)]
             los = [sw[f"vswlo{c}"] for c in range(8)]
             vsw[loaded] = (his, los, vsw_worst(his, los)[1])
-    except (BenchError, subprocess.TimeoutExpired, OSError) as e:
+    except (BenchError, OSError) as e:
         print(f"ldo bench failed: {e}", file=sys.stderr)
         return 1
 
@@ -349,7 +353,8 @@ def main():
             ("iref_dco_ua", trim[f"idco{code}"] * 1e6), ("iref_div_ua", trim[f"idiv{code}"] * 1e6),
             ("iref_buf_ua", trim[f"ibuf{code}"] * 1e6),
             ("vsw_hi_v", vsw[True][0][4]), ("vsw_lo_v", vsw[True][1][4]),
-            ("vsw_err_pct", vsw[True][2]), ("vsw_open_err_pct", vsw[False][2])]
+            ("vsw_err_pct", vsw[True][2]), ("vsw_open_err_pct", vsw[False][2]),
+            ("ldo_cpu_s", cpu_seconds())]
     for name, value in out:
         print(f"{name} = {value:.6g}")
     return 0

@@ -3,38 +3,78 @@
 
 Every analog block is on transistors (ft_top and its leaf cells from $SIGNOFF_NETLIST); the logic
 (rtl/, built by `make verilate` into build/logic/ft_logic_ng.so) runs in ngspice through d_cosim.
-The reference comes from a 0..vdd pulse with 50 ps edges through 50 ohm; clk_out drives 200 fF
-of MIM. All runs use one deck and one time step: the trapezoidal rule at no more than 1/50 of
-the DCO period, so the presets found here are right for the closed-loop run (DR11).
+The reference comes from a 0..vdd source with 50 ps edges through 50 ohm; clk_out drives 200 fF
+of MIM. Both runs use one deck and one time step: the trapezoidal rule at no more than 1/50 of the
+DCO period, so the presets found here are right for the closed loop (DR11).
 
-Runs, all on the same deck (reset for half a reference period, then HOLD: the logic's open-loop
-mode, in which band and fine follow their presets; the DCO starts at reference edge 3, started by
-a 50 fC current pulse on the tank where silicon would start from noise):
-  edges  band edges: fine 0, then fine 255 for one reference cycle, at a band; the first run is
-         at band 32, the next (two at most) at the band that the measured edges point to. Each
-         also scales the tail code from the measured swing (swing proportional to tail current).
-  check  HOLD at the chosen codes for PREFIX reference cycles with the reference's phase step,
-         as the closed loop will have it; up to CHECKS runs, correcting the tail code (swing
-         within 4% of 0.5 V), the fine code (frequency error within 1.5 LSB, measured over the
-         last two cycles before the release) and the reference's step (the divider 20 ps late at
-         the release, within 1.5 ps).
-  loop   the same prefix, then hold released at reference edge 0: ACQUIRE (high gear) -> SETTLE
-         (medium) -> TRACK (low gear, P unit), for CYCLES reference cycles.
+Start of every run: the logic's reset is released before the first reference edge, and the first
+two reference edges come 1.5 ns apart (the logic's two-flop reset synchroniser needs them; no
+block but the logic uses the reference while the DCO is off). The third edge, HOLD_EDGE, moves
+the logic to HOLD, its open-loop mode, in which band and fine follow their presets on every edge;
+from then on the reference runs at 150 MHz and the DCO starts, started by a 50 fC current pulse
+on the tank where silicon would start from noise. Cycle n counts reference edges from HOLD_EDGE.
+The tail preset loads in reset only; level control trims it in HOLD and ACQUIRE (one step at
+most every 8 cycles).
+
+Runs:
+  edges  HOLD at band 32 and tail 16: fine 0, fine 255 in cycle 3, fine 0 again. The two fine-0
+         windows bracket the fine-255 one, so the DCO's drift after its start cancels from the
+         band's edges. Gives the band to use (the target nearest mid-range, with a nominal band
+         step for a band other than 32), a first fine code, the fine LSB (scaled to the band as
+         f^3), and the tail code from the swing (swing proportional to tail current).
+  loop   HOLD at those codes for PREFIX cycles, then hold released: ACQUIRE (high gear) ->
+         SETTLE (medium) -> TRACK (low gear, P unit) for CYCLES reference cycles. The deck stops
+         its own transient twice in HOLD (ngspice's stop and resume) and sets the presets from what
+         it measured so far:
+           cycle PREFIX-3: the DCO's frequency over the last two cycles; the fine preset that
+             brings it to 32 f_ref (the logic takes it at the next edge);
+           cycle PREFIX-1: the frequency at that code and the divider's phase; the fine preset
+             for the release (within a code or two), and the reference's phase step that makes
+             the divider 20 ps late at the release edge. The step is split between the last high
+             phase and the last low phase before the release, so the receiver's AC-coupled input
+             keeps its mean and its delay.
+         When the first stop finds that the band can't reach 32 f_ref inside 15-85% of its fine
+         range, the deck ends at the second stop without releasing the loop; the bench then
+         picks the band from the two bands measured and runs the loop again (two such retries
+         at most).
 
 Prints settle_cycles (reference cycles from the release until |phase error| stays within 5 ps),
 hold_pp_ps (peak-to-peak phase error over the last 10 cycles), power_mw (mean power from the
 1.2 V bench supply over the last 10 cycles: both LDOs, bias, DCO, dividers, detector, receiver,
-buffer into 200 fF; the logic's power comes from the flow), and the presets, the start phase,
-and the CPU time of the runs (loop_cpu_min for all runs, closed_loop_cpu_min for the closed-loop
-run, cpu_s_per_10ns its mean CPU time for 10 ns of simulated time).
+buffer into 200 fF; the logic's power comes from the flow), start_phase_ps, peak_phase_ps
+(largest error, with its sign), start_df_lsb (frequency error at the release, fine LSB), the
+presets, and the CPU time: loop_cpu_min (all runs), closed_loop_cpu_min (the last loop run) and
+cpu_s_per_10ns (its mean CPU for 10 ns of simulated time).
 The phase error is t(div_clk rising) - t(ref_clk rising) at the detector's inputs, each at half
-of the measured vclk rail.
+of the measured vclk rail; positive: the divider is late.
+
+loop.json (beside the runs), for the loop model's comparison (ftpll/agree.py) and the lock plot:
+  corner, t_ref (s), n_div, f_out (Hz), cycles, release (s: hold's fall; the first reference edge
+    after it is cycle 0 of the closed loop), edges (s: reference edges at the detector, cycles
+    0..cycles)
+  phase_s          phase error at each reference edge from the release, cycles + 1 of them (s)
+  early            the detector's decision on each of those edges (1: divider first), as the logic
+                   captures it on the falling edge that follows
+  fine, tail       codes driving the DCO during each cycle (read 2 ns after the edge)
+  state, gear      the logic's state (0 RESET, 1 HOLD, 2 ACQUIRE, 3 SETTLE, 4 TRACK) and gear
+                   (0 off, 1 high, 2 medium, 3 low) after each edge
+  pp, pn           the P unit's requests during each cycle (1: requested)
+  presets          band, tail; fine_prefix (the code through most of HOLD), fine_check (the
+                   code measured at the second stop), fine_release (the integrator's start)
+  start            phase_s (measured at cycle 0), df_hz and df_lsb (frequency error of the code
+                   at the release: measured at fine_check over the cycle before the second stop,
+                   plus (fine_release - fine_check) fine LSB), ref_step_s (the reference's step)
+  dco              f_band32_fine0_hz, f_band32_fine255_hz (edges run), lsb_band32_hz,
+                   lsb_hz (at the loop's band), band_step_hz (nominal, or measured when a retry
+                   measured two bands), f_prefix_hz (at fine_prefix), f_check_hz (at fine_check)
+  logic            the logic's parameters as built: its wrapper's defaults and the build's -G
+                   overrides (gains, gear timers, level-control period, pipeline)
+  figures          the printed figures; notes: one line a run
 """
 
 import json
 import os
-import resource
-import subprocess
+import re
 import sys
 import time
 from pathlib import Path
@@ -43,8 +83,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ftpll.measure import MeasureError, amplitude, crossings, frequency, read_wrdata  # noqa: E402
-from ftpll.loopmeas import loop_figures  # noqa: E402
+from ftpll.loopmeas import cycle_records, loop_figures  # noqa: E402
+from ftpll.measure import MeasureError, amplitude, crossings, frequency  # noqa: E402
+from ftpll.runner import RunError, check_table, printed, run_deck  # noqa: E402
 
 F_REF = 150e6
 T_REF = 1 / F_REF
@@ -52,21 +93,32 @@ N_DIV = 32
 F_OUT = N_DIV * F_REF
 TMAX = 1 / (F_OUT * 50)          # the loop's own step: 50 a DCO cycle (trap), every run
 PHASE0 = 20e-12                  # divider late by 20 ps at the release
-PREFIX = 12                      # reference cycles of HOLD between the DCO's start and the release:
-                                 # the DCO's frequency still moves 0.4 MHz a cycle 25 ns after its start
-T_JUMP = 4 * T_REF               # the reference's phase step, one cycle after the DCO starts, so the
-                                 # receiver's AC-coupled input has ten cycles to settle before the release
-CYCLES = 46                      # reference cycles of closed loop after the release (>= 45)
-DCO_ON_EDGE = 3                  # the logic leaves RESET at reference edge 3 (rst_n rises at T/2)
-EDGE0 = DCO_ON_EDGE + PREFIX      # reference edge 0 of the closed loop
-BAND0, TAIL0 = 32, 16
-BAND_STEP = 18e6                 # ft_dco's mean band step at typ (for the next band's guess only)
-FINE_EDGE = DCO_ON_EDGE + 4      # the fine code goes 0 -> 255 at this reference edge
-MARGIN = 0.15                    # keep the preset fine code within 15-85% of the band
-CHECKS = 5                       # check runs at most: the tail, then the fine code, then the phase
+RESET_EDGES = (1.0e-9, 2.5e-9)   # the reset synchroniser's two edges; rst_n rises at 0.5 ns
+HOLD_EDGE = 4.0e-9               # the third reference edge: RESET -> HOLD, dco_en 1 ns later
+PREFIX = 10                      # HOLD cycles before the release: the DCO's frequency settles with
+                                 # about 12 ns after its start (it moves some 10 MHz at typ), and
+                                 # level control's first step can come at cycle 8
+CYCLES = 45                      # closed-loop cycles: TRACK starts at cycle 34, so the last 10
+                                 # cycles (the hold) are all in low gear
+BAND0, TAIL0 = 32, 16            # the edges run's codes
+BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess of a band only)
+MARGIN = 0.15                    # the fine code stays within 15-85% of its range
+RETRIES = 2                      # loop runs that may end at the band check
 I0_TAIL, I_LSB_TAIL = 0.5e-3, 0.1125e-3   # ft_dco's tail DAC: fixed branch and LSB
 SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
+PHASE_TOL = 1.5e-12              # the start phase's tolerance about PHASE0
 LOGIC = ROOT / "build" / "logic" / "ft_logic_ng.so"
+WRAPPER = ROOT / "rtl" / "ft_logic_ng.sv"
+SAVED = ("v(ref_clk) v(div_clk) v(xtop.vclk) v(ta) v(tb) i(vsup) v(early) v(swing_hi)"
+         " v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
+         " v(s2) v(s1) v(s0) v(g1) v(g0) v(ppreq) v(pnreq) v(xtop.pp) v(xtop.pn)")
+FINE_BITS = tuple(f"v(f{k})" for k in range(7, -1, -1))
+TAIL_BITS = tuple(f"v(t{k})" for k in range(4, -1, -1))
+
+
+def edge(n):
+    """Reference edge n (counted from HOLD_EDGE) before any phase step, at the bench's source."""
+    return HOLD_EDGE + n * T_REF
 
 
 def pwl_code(name, width, segments, vdd):
@@ -87,24 +139,45 @@ def pwl_code(name, width, segments, vdd):
     return lines
 
 
-def reference_points(vdd, tstop, shift):
-    """The reference: 0..vdd with 50 ps edges, rising at k*T_REF + T_REF/4 until T_JUMP and
-    shift later from then on (a phase step while the loop is still open in HOLD), so that the
-    oscillator's start, which follows the first reference edges, is the same in every run."""
-    points, k, low = [f"0 {vdd / 2}"], 0, vdd / 2   # mid-rail until the first edge: the receiver starts settled
+def reference_corners(vdd, t_end):
+    """The reference's PWL corners [(t, v), ...]: mid-rail until its first edge (the receiver
+    starts settled), the two reset edges 1.5 ns apart with half-period pulses, then 150 MHz from
+    HOLD_EDGE, 50 ps edges; the last rising edge at or after t_end."""
+    corners, low = [(0.0, vdd / 2)], vdd / 2
+    rises = [(t, 0.75e-9) for t in RESET_EDGES]
+    n = 0
     while True:
-        rise = k * T_REF + T_REF / 4 + (shift if k * T_REF >= T_JUMP else 0.0)
-        if rise > tstop:
+        rises.append((edge(n), T_REF / 2))
+        if edge(n) >= t_end:
             break
-        points += [f"{rise:.7e} {low}", f"{rise + 50e-12:.7e} {vdd}", f"{rise + T_REF / 2:.7e} {vdd}",
-                   f"{rise + T_REF / 2 + 50e-12:.7e} 0"]
-        k, low = k + 1, 0
-    return " ".join(points)
+        n += 1
+    for rise, width in rises:
+        corners += [(rise, low), (rise + 50e-12, vdd), (rise + width, vdd), (rise + width + 50e-12, 0.0)]
+        low = 0.0
+    return corners
 
 
-def deck(corner, tstop, band_segments, fine_segments, tail, ref_shift, release, table):
-    """The closed-loop deck. release: time at which hold falls (None: HOLD throughout)."""
+def step_mask(corners, n_release):
+    """How far each corner moves with the reference's phase step: half of it for the falling edge
+    of cycle n_release - 1, all of it from the rising edge of cycle n_release on."""
+    split = edge(n_release - 1) + T_REF / 2
+    release = edge(n_release)
+    mask = []
+    for t, _ in corners:
+        if t >= release - 1e-15:
+            mask.append(1.0)
+        elif t >= split - 1e-15:
+            mask.append(0.5)
+        else:
+            mask.append(0.0)
+    return mask
+
+
+def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control):
+    """The closed-loop deck: ft_top, the bench's sources and loads, the logic through d_cosim.
+    hold_fall: the time at which hold falls (None: HOLD throughout); control: the .control lines."""
     vdd = float(corner["vdd"])
+    ref = " ".join(f"{t:.9e} {v:g}" for t, v in reference_corners(vdd, tstop))
     lines = [
         "* Funnel-Tank closed loop: every analog block on transistors, the logic through d_cosim",
         f".include {corner['header']}",
@@ -112,29 +185,32 @@ def deck(corner, tstop, band_segments, fine_segments, tail, ref_shift, release, 
         f".include {ROOT / 'cells' / 'ft_top.spice'}",
         # 1 Gohm from every node to ground lets ngspice find the whole chip's operating point at
         # the slow and fast corners (without it gmin and source stepping fail there, and 10 Gohm
-        # still fails at slow); it moves vdco about 5 mV (0.5%) at typ (ldo bench, hand runs)
-        ".options method=trap rshunt=1e9",
+        # still fails at slow); it moves vdco about 5 mV (0.5%) at typ (ldo bench, hand runs).
+        # KLU: the same operating point as ngspice's default solver, found by plain gmin stepping
+        # (6 times fewer iterations), and a quarter of its factor time in the transient.
+        ".options method=trap rshunt=1e9 klu",
         # supply: the bench source with its resistance; its current is the IP's
         f"Vsup vsup 0 {vdd}",
         "Rsup vsup vdd 0.1",
-        # reference: 0..vdd, 50 ps edges, through 50 ohm
-        f"Vrf refs 0 pwl({reference_points(vdd, tstop, ref_shift)})",
+        # reference: 0..vdd, 50 ps edges, through 50 ohm (the deck may move its later edges)
+        f"Vrf refs 0 pwl({ref})",
         "Rrf refs ref 50",
         # the pad load of the forwarded clock: 200 fF of MIM (about 1.5 fF/um2)
         "Xcl clk_out 0 cap_cmim w=11.5u l=11.5u",
         "Xtop ref clk_out ref_clk div_clk early swing_hi win b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0"
         " ppreq pnreq t4 t3 t2 t1 t0 dco_en div_rst ta tb vdd 0 ft_top",
         # the tank starts from noise in silicon; ngspice has none, so a 0.5 mA, 100 ps differential
-        # current pulse (50 fC, about 45 mV on the tank) starts it 1.2 ns after dco_en rises
-        f"Ikick ta tb pulse(0 0.5m {DCO_ON_EDGE * T_REF + T_REF / 4 + 1.2e-9:.6e} 20p 20p 100p 1)",
-        # straps and presets of the logic, through 100 ohm with 50 ps edges
-        f"Vrst rsts 0 pwl(0 0 {T_REF / 2:.6e} 0 {T_REF / 2 + 50e-12:.6e} {vdd})",
+        # current pulse (50 fC, about 45 mV on the tank) starts it 0.2 ns after dco_en rises
+        f"Ikick ta tb pulse(0 0.5m {HOLD_EDGE + 1.2e-9:.6e} 20p 20p 100p 1)",
+        # straps and presets of the logic, through 100 ohm with 50 ps edges; reset is released
+        # before the first reference edge
+        f"Vrst rsts 0 pwl(0 0 0.5e-9 0 0.55e-9 {vdd})",
         "Rrst rsts rst_n 100",
     ]
-    if release is None:
+    if hold_fall is None:
         lines.append(f"Vhold holds 0 {vdd}")
     else:
-        lines.append(f"Vhold holds 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)")
+        lines.append(f"Vhold holds 0 pwl(0 {vdd} {hold_fall:.6e} {vdd} {hold_fall + 50e-12:.6e} 0)")
     lines.append("Rhold holds hold 100")
     lines += pwl_code("pb", 6, band_segments, vdd)
     lines += pwl_code("pf", 8, fine_segments, vdd)
@@ -160,150 +236,118 @@ def deck(corner, tstop, band_segments, fine_segments, tail, ref_shift, release, 
         # the unused status outputs each drive a wire of about 5 fF
         *(f"Cw{n} {n} 0 5f" for n in ("s2", "s1", "s0", "g1", "g0")),
         f".tran 1p {tstop:.6e} 0 {TMAX:.6e}",
-        ".save v(ref_clk) v(div_clk) v(xtop.vclk) v(ta) v(tb) i(vsup) v(early) v(swing_hi)"
-        " v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
-        " v(s2) v(s1) v(s0) v(xtop.pp) v(xtop.pn)",
+        f".save {SAVED}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "run",
-        f"wrdata {table} v(ref_clk) v(div_clk) v(xtop.vclk) v(ta) v(tb) i(vsup) v(early)"
-        " v(swing_hi) v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
-        " v(s2) v(s1) v(s0) v(xtop.pp) v(xtop.pn)",
+        *control,
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run(name, text, folder):
-    """Run one deck; its log stays in the folder. A failed run stops the bench."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    begin = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begin
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        sys.exit(f"loop bench: ngspice run {name} failed ({done.returncode}): {bad[:2]}; see {log}")
-    table = folder / f"{name}.txt"
-    return read_wrdata(table), cpu
+def write_table(table):
+    return f"wrdata {table} {SAVED}"
 
 
-def dco_frequency(data, t_from, t_to):
-    diff = data["v(ta)"] - data["v(tb)"]
-    return frequency(data["time"], diff, 0.0, t_from, t_to)
+def frequency_meas(name, t_from, t_to):
+    """Control lines that measure the DCO's mean frequency over the whole cycles from t_from to
+    about t_to into the vector `name` (Hz): rising zero crossings of v(ta) - v(tb)."""
+    cycles = int((t_to - t_from) * F_OUT * 0.92)    # whole cycles that fit even 8% above f_out
+    return [
+        "let vd = v(ta) - v(tb)",
+        f"meas tran {name}_a when vd=0 rise=1 td={t_from:.9e}",
+        f"meas tran {name}_b when vd=0 rise={cycles + 1} td={t_from:.9e}",
+        f"let {name} = {cycles}/({name}_b - {name}_a)",
+        f"print {name}",
+    ]
 
 
-def main():
-    corner = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-              "vdd": os.environ["SIGNOFF_VDD"], "name": os.environ.get("SIGNOFF_CORNER", "?")}
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if not LOGIC.is_file():
-        sys.exit(f"loop bench: no logic model {LOGIC}: run `make verilate` first")
-    cpu_total, notes = 0.0, []
-    t_on = DCO_ON_EDGE * T_REF + T_REF / 4          # the logic leaves RESET: dco_en rises
-
-    # ---- band edges: HOLD at a band with fine 0, then fine 255 for one reference cycle. The
-    # presets change half a period before a reference edge; the logic takes them at that edge and
-    # its outputs move about 1 ns later. The band is set from the start: its switches' bias
-    # resistors need tens of ns to settle, the fine bank's MOS capacitors none. The first run
-    # also gives the swing at TAIL0, from which the tail preset is scaled. ----
-    band, tail, table = BAND0, TAIL0, {}
-    for attempt in range(3):
-        name = f"edges{attempt}"
-        change = FINE_EDGE * T_REF + T_REF / 4 - T_REF / 2
-        t_end = (FINE_EDGE + 1) * T_REF + T_REF / 4 + 1e-9
-        data, cpu = run(name, deck(corner, t_end, [(0, band)], [(0, 0), (change, 255)], tail, 0.0, None,
-                                   f"{name}.txt"), folder)
-        cpu_total += cpu
-        edge = FINE_EDGE * T_REF + T_REF / 4 + 1e-9
-        low = dco_frequency(data, edge - 2 * T_REF + 0.2e-9, edge - 0.1e-9)
-        high = dco_frequency(data, edge + 0.8e-9, edge + T_REF - 0.1e-9)
-        table[(band, 0)], table[(band, 255)] = low, high
-        notes.append(f"{name}: band {band} tail {tail}: f(fine 0) = {low / 1e9:.5f}, f(fine 255) = {high / 1e9:.5f} GHz")
-        diff = data["v(ta)"] - data["v(tb)"]
-        swing = amplitude(data["time"], diff, edge - 2 * T_REF + 0.2e-9, edge - 0.1e-9)
-        new_tail = tail_for_swing(tail, swing, SWING_TARGET)
-        notes.append(f"swing {swing:.3f} V at tail {tail} -> tail {new_tail}")
-        tail = new_tail
-        share = (F_OUT - low) / (high - low)
-        if MARGIN <= share <= 1 - MARGIN:
-            break
-        band = int(np.clip(band + round((F_OUT - 0.5 * (low + high)) / BAND_STEP), 0, 63))
-    band, fine = choose_codes(table, F_OUT)
-    notes.append(f"presets: band {band} fine {fine} tail {tail}")
-
-    # ---- check: the prefix at the chosen codes, with the reference's phase step, as the closed
-    # loop will have it; up to CHECKS runs, each correcting the fine code (frequency error over
-    # 1.5 LSB), the tail code (swing off its target by more than 4%, inside level control's 6%
-    # window) and the reference's step (start phase off 20 ps by more than 1.5 ps: the receiver's
-    # AC-coupled input moves its delay for some cycles after the step). ----
-    edge0 = EDGE0 * T_REF + T_REF / 4
-    release = edge0 - T_REF / 2
-    lsb = (table[(band, 255)] - table[(band, 0)]) / 255
-    shift = 0.0
-    for attempt in range(CHECKS):
-        name = f"check{attempt}"
-        data, cpu = run(name, deck(corner, edge0 + shift + 0.5 * T_REF, [(0, band)], [(0, fine)], tail,
-                                   shift, None, f"{name}.txt"), folder)
-        cpu_total += cpu
-        f_check = dco_frequency(data, edge0 - 2 * T_REF, edge0)   # the frequency the loop starts from
-        error_lsb = (f_check - F_OUT) / lsb
-        swing = amplitude(data["time"], data["v(ta)"] - data["v(tb)"], edge0 - 2 * T_REF, edge0)
-        phase = start_phase(data, edge0 + shift)
-        notes.append(f"{name}: fine {fine} tail {tail} step {shift * 1e12:+.1f} ps: f = {f_check / 1e9:.6f} GHz "
-                     f"({error_lsb:+.2f} LSB), swing {swing:.3f} V, start phase {phase * 1e12:+.2f} ps")
-        good_f = abs(error_lsb) <= 1.5
-        good_swing = abs(swing / SWING_TARGET - 1) <= 0.04
-        good_phase = abs(phase - PHASE0) <= 1.5e-12
-        if good_f and good_swing and good_phase:
-            break
-        if attempt == CHECKS - 1:
-            break
-        if not good_swing:
-            tail = tail_for_swing(tail, swing, SWING_TARGET)
-        if not good_f:
-            fine = int(np.clip(round(fine - error_lsb), 0, 255))
-        # the divider edge should come PHASE0 after the (stepped) reference edge
-        shift = (shift + phase - PHASE0 + T_REF / 2) % T_REF - T_REF / 2
-
-    # ---- the closed loop ----
-    tstop = edge0 + shift + (CYCLES + 0.6) * T_REF
-    begin = time.time()
-    data, cpu = run("loop", deck(corner, tstop, [(0, band)], [(0, fine)], tail, shift, release + shift, "loop.txt"), folder)
-    cpu_total += cpu
-    figures = loop_figures(data, edge0 + shift - T_REF / 2, T_REF, CYCLES, vdd=float(corner["vdd"]))
-    (folder / "notes.txt").write_text("\n".join(notes) + f"\nloop wall time {time.time() - begin:.0f} s\n")
-    (folder / "loop.json").write_text(json.dumps({"release": edge0 + shift - T_REF / 2, "t_ref": T_REF, "cycles": CYCLES,
-                                                  "band": band, "fine": fine, "tail": tail, "figures": figures,
-                                                  "corner": corner["name"], "notes": notes}, indent=1))
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {fine}")
-    print(f"preset_tail = {tail}")
-    print(f"loop_cpu_min = {cpu_total / 60:.2f}")
-    print(f"closed_loop_cpu_min = {cpu / 60:.2f}")
-    print(f"cpu_s_per_10ns = {cpu / (tstop * 1e8):.2f}")   # the closed-loop run's mean CPU for 10 ns
+def round_code(name, expression, low=0, high=255):
+    """Control lines: name = expression rounded to the nearest integer, clamped to low..high."""
+    return [
+        f"let {name} = floor({expression} + 0.5)",
+        f"if {name} lt {low}",
+        f"let {name} = {low}",
+        "end",
+        f"if {name} gt {high}",
+        f"let {name} = {high}",
+        "end",
+        f"print {name}",
+    ]
 
 
-def start_phase(data, t_edge):
-    """t(div_clk rising) - t(ref_clk rising) at the reference edge nearest t_edge, each at half
-    the measured vclk rail."""
-    level = 0.5 * float(np.median(data["v(xtop.vclk)"]))
-    t = data["time"]
-    ref = crossings(t, data["v(ref_clk)"], level, "rise", t_edge - T_REF / 2, None)
-    div = crossings(t, data["v(div_clk)"], level, "rise", t_edge - T_REF, None)
-    if ref.size < 1 or div.size < 1:
-        raise MeasureError(f"{ref.size} reference and {div.size} divider edges near {t_edge:.4g} s")
-    edge = ref[0]
-    return float(div[np.argmin(np.abs(div - edge))] - edge)
+def fine_alter(new, old, t_step, vdd):
+    """Control lines that move the fine preset from the code in vector `old` to the code in
+    vector `new` at t_step, with a 50 ps edge; pf0 is the code's MSB (as pwl_code writes it).
+    Vectors, not printed numbers, carry the values into the sources (printing rounds them)."""
+    lines = [f"compose fa_time values 0 0 {t_step:.9e} 0 {t_step + 50e-12:.9e} 0",
+             "compose fa_old values 0 1 0 1 0 0",
+             "compose fa_new values 0 0 0 0 0 1"]
+    for bit in range(8):
+        weight = 2 ** (7 - bit)
+        lines += [
+            f"let fa_b1 = floor({new}/{weight}) - 2*floor({new}/{2 * weight})",
+            f"let fa_b0 = floor({old}/{weight}) - 2*floor({old}/{2 * weight})",
+            f"let fa_pwl{bit} = fa_time + {vdd}*(fa_b0*fa_old + fa_b1*fa_new)",
+            f"alter @vpf{bit}[pwl] = fa_pwl{bit}",
+        ]
+    return lines
+
+
+def loop_control(vdd, fine_prefix, lsb, corners, table):
+    """The loop run's control lines: two stops in HOLD that set the fine preset and the
+    reference's phase step from what the run measured (see the module's docstring)."""
+    stop0 = edge(PREFIX - 3) + 0.2 * T_REF
+    stop1 = edge(PREFIX - 1) + 0.2 * T_REF
+    low, high = round(MARGIN * 255), round((1 - MARGIN) * 255)
+    mask = step_mask(corners, PREFIX)
+    base = " ".join(f"{t:.9e} {v:g}" for t, v in corners)
+    shift = " ".join(f"{m:g} 0" for m in mask)
+    return [
+        f"stop when time = {stop0:.9e}",
+        f"stop when time = {stop1:.9e}",
+        "run",
+        # first stop: the frequency at the prefix's code over cycles PREFIX-5..PREFIX-3
+        *frequency_meas("f_prefix", edge(PREFIX - 5) + 1.2e-9, edge(PREFIX - 3) + 1.2e-9),
+        *round_code("fine_check", f"{fine_prefix} - (f_prefix - {F_OUT:.6e})/{lsb:.6e}"),
+        f"let fine_prefix = {fine_prefix}",
+        f"if (fine_check lt {low}) or (fine_check gt {high})",
+        # the band can't hold 32 f_ref with margin: no release; the bench picks another band
+        "let band_retry = 1",
+        "print band_retry",
+        "resume",
+        write_table(table),
+        "else",
+        "let band_retry = 0",
+        "print band_retry",
+        *fine_alter("fine_check", "fine_prefix", stop0 + 0.1e-9, vdd),
+        "resume",
+        # second stop: the frequency at the checked code over cycle PREFIX-2..PREFIX-1 (after any
+        # level-control step at cycle PREFIX-2), and the divider's phase at edge PREFIX-1
+        *frequency_meas("f_check", edge(PREFIX - 2) + 1.5e-9, edge(PREFIX - 1) + 1.2e-9),
+        f"meas tran vclk_mean avg v(xtop.vclk) from={edge(PREFIX - 2):.9e} to={edge(PREFIX - 1):.9e}",
+        "let level = 0.5*vclk_mean",
+        f"meas tran t_ref when v(ref_clk)=$&level rise=1 td={edge(PREFIX - 1) - 0.5e-9:.9e}",
+        "meas tran t_div when v(div_clk)=$&level rise=last",
+        # the divider's phase now, then at the release edge without a step (one divider period
+        # against one reference period later), both wrapped to -T/2..T/2
+        f"let phase_now = (t_div - t_ref) - {T_REF:.9e}*floor((t_div - t_ref)/{T_REF:.9e} + 0.5)",
+        f"let phase_next = phase_now + {N_DIV}/f_check - {T_REF:.9e}",
+        f"let ref_step = (phase_next - {PHASE0:.6e}) - {T_REF:.9e}*floor((phase_next - {PHASE0:.6e})/{T_REF:.9e} + 0.5)",
+        "print phase_now",
+        "print ref_step",
+        *round_code("fine_release", f"fine_check - (f_check - {F_OUT:.6e})/{lsb:.6e}"),
+        *fine_alter("fine_release", "fine_check", stop1 + 0.1e-9, vdd),
+        f"compose ref_base values {base}",
+        f"compose ref_mask values {shift}",
+        "let ref_new = ref_base + ref_mask*ref_step",
+        "alter @vrf[pwl] = ref_new",
+        "resume",
+        write_table(table),
+        "end",
+    ]
 
 
 def tail_for_swing(code, swing, target):
@@ -315,27 +359,199 @@ def tail_for_swing(code, swing, target):
     return int(np.clip(round((current - I0_TAIL) / I_LSB_TAIL), 0, 31))
 
 
-def choose_codes(table, target):
-    """The band and fine code nearest target, from f(band, 0) and f(band, 255) of a few bands.
+def band_edges(windows):
+    """f(fine 0) and f(fine 255) of one band from three windows in time order, fine 0, fine 255,
+    fine 0: [(t_centre, f), ...]. The fine-0 frequency is interpolated to the fine-255 window's
+    centre, so a steady drift of the DCO cancels."""
+    if len(windows) != 3:
+        raise MeasureError(f"{len(windows)} windows, three expected (fine 0, 255, 0)")
+    (ta, fa), (tb, fb), (tc, fc) = windows
+    if not ta < tb < tc:
+        raise MeasureError("the band-edge windows are not in time order")
+    f0 = fa + (fc - fa) * (tb - ta) / (tc - ta)
+    if not fb > f0:
+        raise MeasureError(f"fine 255 ({fb:.6g} Hz) not above fine 0 ({f0:.6g} Hz): sign of the fine bank")
+    return f0, fb
 
-    Prefers the band whose fine range holds the target nearest its middle (the most room for the
-    integrator either way); the fine code by linear interpolation across that band.
+
+def choose_band(band, f_low, f_high, target, band_step=BAND_STEP, lsb_exponent=3):
+    """The band and fine code to start from, given f(fine 0) and f(fine 255) of one band.
+
+    The band stays if target lies within 15-85% of its fine range; otherwise it moves by the
+    nominal band step. The fine LSB is scaled to the new band as f^3 (df/dC of an LC tank).
+    Returns (band, fine code, LSB at that band in Hz, the band's f(fine 0) as estimated).
     """
-    best = None
-    for band in sorted({b for b, _ in table}):
-        low, high = table.get((band, 0)), table.get((band, 255))
-        if low is None or high is None:
-            raise MeasureError(f"band {band} lacks one of its edges in the sweep")
-        if not high > low:
-            raise MeasureError(f"band {band}: fine 255 ({high:.6g}) not above fine 0 ({low:.6g}): sign of the fine bank")
-        share = (target - low) / (high - low)
-        if 0 <= share <= 1:
-            score = abs(share - 0.5)
-            if best is None or score < best[0]:
-                best = (score, band, int(round(255 * share)))
-    if best is None:
-        raise MeasureError(f"no swept band reaches {target / 1e9:.4f} GHz: {table}")
-    return best[1], best[2]
+    if not f_high > f_low:
+        raise MeasureError(f"f(fine 255) {f_high:.6g} not above f(fine 0) {f_low:.6g}")
+    lsb = (f_high - f_low) / 255
+    share = (target - f_low) / (f_high - f_low)
+    if MARGIN <= share <= 1 - MARGIN:
+        return band, int(round(255 * share)), lsb, f_low
+    middle = 0.5 * (f_low + f_high)
+    new = int(np.clip(band + round((target - middle) / band_step), 0, 63))
+    f_new_low = f_low + (new - band) * band_step
+    lsb_new = lsb * (target / middle) ** lsb_exponent
+    fine = int(np.clip(round((target - f_new_low) / lsb_new), 0, 255))
+    return new, fine, lsb_new, f_new_low
+
+
+def next_band(band_a, f_low_a, band_b, f_low_b, lsb, target):
+    """The band and fine code from two bands' f(fine 0) (the second estimated at the loop's own
+    band from its measured frequency): the band step between them, then as choose_band.
+    Returns (band, fine, band step in Hz, that band's f(fine 0))."""
+    if band_a == band_b:
+        raise MeasureError("two different bands are needed for a band step")
+    step = (f_low_b - f_low_a) / (band_b - band_a)
+    if not step > 0:
+        raise MeasureError(f"band step {step:.4g} Hz: a higher band must run faster")
+    middle_b = f_low_b + 127.5 * lsb
+    new = int(np.clip(band_b + round((target - middle_b) / step), 0, 63))
+    f_new_low = f_low_b + (new - band_b) * step
+    fine = int(np.clip(round((target - f_new_low) / lsb), 0, 255))
+    return new, fine, step, f_new_low
+
+
+def logic_parameters(wrapper_text, gparams_text=""):
+    """The logic's parameters as built: `parameter int|bit NAME = value` defaults of the wrapper,
+    overridden by the build's -GNAME=value flags. Values are integers (1'b0 reads 0)."""
+    found = {}
+    for name, value in re.findall(r"parameter\s+(?:int|bit|logic)?\s*(\w+)\s*=\s*([^,\n)]+)", wrapper_text):
+        found[name] = _verilog_int(value)
+    if not found:
+        raise MeasureError("no parameters in the logic's wrapper")
+    for name, value in re.findall(r"-G(\w+)=(\S+)", gparams_text):
+        if name not in found:
+            raise MeasureError(f"-G{name}: not a parameter of the wrapper")
+        found[name] = _verilog_int(value)
+    return found
+
+
+def _verilog_int(text):
+    text = text.strip()
+    sized = re.fullmatch(r"\d*'([bdh])([0-9a-fA-F_]+)", text)
+    if sized:
+        return int(sized.group(2).replace("_", ""), {"b": 2, "d": 10, "h": 16}[sized.group(1)])
+    try:
+        return int(text)
+    except ValueError:
+        raise MeasureError(f"parameter value {text!r} is not an integer") from None
+
+
+def run(name, text, folder, tables=None, stops=0):
+    """Run one deck through the project's runner; its deck and log stay in the folder."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    try:
+        return run_deck(path, cwd=folder, tables=tables, stops=stops)
+    except RunError as error:
+        sys.exit(f"loop bench: ngspice run {name} failed: {error}")
+
+
+def dco_frequency(data, t_from, t_to):
+    return frequency(data["time"], data["v(ta)"] - data["v(tb)"], 0.0, t_from, t_to)
+
+
+def edges_run(corner, folder):
+    """The band-edge run at BAND0, TAIL0. Returns its measurements and CPU seconds."""
+    vdd = float(corner["vdd"])
+    fine_segments = [(0, 0), (edge(3) - T_REF / 2, 255), (edge(4) - T_REF / 2, 0)]
+    t_end = edge(5) + 1.0e-9
+    text = deck(corner, t_end, [(0, BAND0)], fine_segments, TAIL0, None,
+                ["run", write_table("edges.txt")])
+    data, _, cpu = run("edges", text, folder, {"edges.txt": t_end})
+    data = data["edges.txt"]
+    windows = []
+    for start, end in ((edge(2) + 1.2e-9, edge(3) + 0.9e-9), (edge(3) + 1.5e-9, edge(4) + 0.9e-9),
+                       (edge(4) + 1.5e-9, edge(5) + 0.9e-9)):
+        windows.append((0.5 * (start + end), dco_frequency(data, start, end)))
+    f_low, f_high = band_edges(windows)
+    swing = amplitude(data["time"], data["v(ta)"] - data["v(tb)"], edge(2) + 1.2e-9, edge(3) + 0.9e-9)
+    return {"f_low": f_low, "f_high": f_high, "swing": swing,
+            "tail": tail_for_swing(TAIL0, swing, SWING_TARGET)}, cpu
+
+
+def main():
+    corner = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+              "vdd": os.environ["SIGNOFF_VDD"], "name": os.environ.get("SIGNOFF_CORNER", "?")}
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if not LOGIC.is_file():
+        sys.exit(f"loop bench: no logic model {LOGIC}: run `make verilate` first")
+    stamp = LOGIC.with_suffix(".gparams")
+    logic = logic_parameters(WRAPPER.read_text(), stamp.read_text() if stamp.is_file() else "")
+    vdd = float(corner["vdd"])
+    notes, cpu_total = [], 0.0
+
+    # ---- band edges at BAND0 and the codes to start the loop from ----
+    edges, cpu = edges_run(corner, folder)
+    cpu_total += cpu
+    band, fine, lsb, f_band_low = choose_band(BAND0, edges["f_low"], edges["f_high"], F_OUT)
+    tail, band_step = edges["tail"], BAND_STEP
+    notes.append(f"edges: band {BAND0} tail {TAIL0}: f(fine 0) {edges['f_low'] / 1e9:.6f}, f(fine 255) "
+                 f"{edges['f_high'] / 1e9:.6f} GHz, swing {edges['swing']:.3f} V -> band {band} fine {fine} "
+                 f"tail {tail}, LSB {lsb / 1e3:.1f} kHz ({cpu / 60:.2f} CPU-min)")
+
+    # ---- the closed loop, its last presets set by its own stops in HOLD ----
+    hold_fall = edge(PREFIX - 1) + 0.3 * T_REF
+    tstop = edge(PREFIX + CYCLES) + 0.55 * T_REF      # the last edge, moved by up to half a period
+    for attempt in range(RETRIES + 1):
+        name = "loop" if attempt == 0 else f"loop{attempt}"
+        corners = reference_corners(vdd, tstop)
+        control = loop_control(vdd, fine, lsb, corners, f"{name}.txt")
+        text = deck(corner, tstop, [(0, band)], [(0, fine)], tail, hold_fall, control)
+        begin = time.time()
+        _, log, cpu = run(name, text, folder, stops=2)
+        cpu_total += cpu
+        retry = printed(log, "band_retry") == 1
+        f_prefix = printed(log, "f_prefix")
+        if retry:
+            data = check_table(folder / f"{name}.txt", edge(PREFIX - 1) + 0.2 * T_REF)
+            if attempt == RETRIES:
+                raise MeasureError(f"no band holds {F_OUT / 1e9:.4f} GHz within {MARGIN:.0%}-{1 - MARGIN:.0%} "
+                                   f"of its fine range after {RETRIES} retries")
+            f_low_here = f_prefix - fine * lsb
+            new_band, fine, band_step, f_band_low = next_band(
+                BAND0 if band != BAND0 else band - 1, edges["f_low"] if band != BAND0 else f_low_here - BAND_STEP,
+                band, f_low_here, lsb, F_OUT)
+            notes.append(f"{name}: band {band} fine {fine} runs at {f_prefix / 1e9:.6f} GHz: out of its "
+                         f"range's middle; band step {band_step / 1e6:.2f} MHz -> band {new_band} fine {fine} "
+                         f"({cpu / 60:.2f} CPU-min)")
+            band = new_band
+            continue
+        data = check_table(folder / f"{name}.txt", tstop)
+        break
+    fine_check, fine_release = int(printed(log, "fine_check")), int(printed(log, "fine_release"))
+    f_check, ref_step = printed(log, "f_check"), printed(log, "ref_step")
+    release = hold_fall
+    figures = loop_figures(data, release, T_REF, CYCLES, vdd=vdd)
+    records = cycle_records(data, release, T_REF, CYCLES, vdd)
+    df_hz = f_check + (fine_release - fine_check) * lsb - F_OUT
+    figures["start_df_lsb"] = df_hz / lsb
+    if abs(figures["start_phase_ps"] * 1e-12 - PHASE0) > PHASE_TOL:
+        raise MeasureError(f"the start phase is {figures['start_phase_ps']:.2f} ps, not "
+                           f"{PHASE0 * 1e12:.0f} +- {PHASE_TOL * 1e12:.1f} ps")
+    notes.append(f"{name}: band {band} tail {tail}: fine {fine} at {f_prefix / 1e9:.6f} GHz, checked "
+                 f"{fine_check} at {f_check / 1e9:.6f} GHz, released at {fine_release}; reference step "
+                 f"{ref_step * 1e12:+.1f} ps; wall {time.time() - begin:.0f} s, {cpu / 60:.2f} CPU-min")
+    (folder / "notes.txt").write_text("\n".join(notes) + "\n")
+    (folder / "loop.json").write_text(json.dumps({
+        "corner": corner["name"], "t_ref": T_REF, "n_div": N_DIV, "f_out": F_OUT, "cycles": CYCLES,
+        "release": release, **records,
+        "presets": {"band": band, "tail": tail, "fine_prefix": fine, "fine_check": fine_check,
+                    "fine_release": fine_release},
+        "start": {"phase_s": figures["start_phase_ps"] * 1e-12, "df_hz": df_hz, "df_lsb": df_hz / lsb,
+                  "ref_step_s": ref_step},
+        "dco": {"f_band32_fine0_hz": edges["f_low"], "f_band32_fine255_hz": edges["f_high"],
+                "lsb_band32_hz": (edges["f_high"] - edges["f_low"]) / 255, "lsb_hz": lsb,
+                "band_step_hz": band_step, "f_prefix_hz": f_prefix, "f_check_hz": f_check},
+        "logic": logic, "figures": figures, "notes": notes}, indent=1))
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {fine_release}")
+    print(f"preset_tail = {tail}")
+    print(f"loop_cpu_min = {cpu_total / 60:.2f}")
+    print(f"closed_loop_cpu_min = {cpu / 60:.2f}")
+    print(f"cpu_s_per_10ns = {cpu / (tstop * 1e8):.2f}")   # the closed-loop run's mean CPU for 10 ns
 
 
 if __name__ == "__main__":

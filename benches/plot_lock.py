@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plots a closed-loop run of the loop bench: phase error at the detector and the fine code, a
-reference cycle each. Usage: plot_lock.py RUN_FOLDER OUT.png (the folder holds loop.txt and
-loop.json, as the loop bench leaves them)."""
+reference cycle each. Usage: plot_lock.py RUN_FOLDER OUT.png (the folder holds loop.json, as the
+loop bench leaves it)."""
 
 import json
 import sys
@@ -13,25 +13,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ftpll.loopmeas import code_of, loop_phase  # noqa: E402
-from ftpll.measure import read_wrdata  # noqa: E402
-
-FINE_BITS = [f"v(f{k})" for k in range(7, -1, -1)]
-STATE_BITS = ["v(s2)", "v(s1)", "v(s0)"]
 STATES = {2: "ACQUIRE", 3: "SETTLE", 4: "TRACK"}
 
 
 def main(folder, out):
-    folder = Path(folder)
-    meta = json.loads((folder / "loop.json").read_text())
-    data = read_wrdata(folder / "loop.txt")
-    ref, errors = loop_phase(data, meta["release"], meta["t_ref"], meta["cycles"])
-    t = data["time"]
-    codes, states = [], []
-    for edge in ref:
-        codes.append(code_of(data, FINE_BITS, edge - 0.2e-9))     # the code held up to this edge
-        states.append(code_of(data, STATE_BITS, edge + 2e-9))     # the state after this edge
+    meta = json.loads((Path(folder) / "loop.json").read_text())
+    errors = np.array(meta["phase_s"])
+    codes, states = meta["fine"], meta["state"]
+    if not len(codes) == len(states) == errors.size:
+        sys.exit(f"{folder}/loop.json: {errors.size} phases, {len(codes)} codes, {len(states)} states")
     cycles = np.arange(errors.size)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     top.plot(cycles, 1e12 * errors, "o-", ms=3)
@@ -48,7 +38,8 @@ def main(folder, out):
             top.text(k, top.get_ylim()[1], STATES[states[k]], fontsize=7, va="top")
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("reference cycle after release (150 MHz)")
-    fig.text(0.01, 0.01, "loop bench, schematic: divider edge minus reference edge at the detector inputs", fontsize=7)
+    fig.text(0.01, 0.01, "loop bench, schematic: divider edge minus reference edge at the detector inputs; "
+             "fine code after each edge", fontsize=7)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(out, dpi=90)
 

@@ -1,4 +1,5 @@
-"""Figures of a closed-loop run: phase error a reference cycle, settling, hold and power."""
+"""Figures of a closed-loop run: phase error a reference cycle, settling, hold and power, and the
+logic's codes and states a cycle."""
 
 import numpy as np
 
@@ -48,11 +49,52 @@ def loop_figures(data, t_release, t_ref, cycles, vdd=None):
     }
 
 
-def code_of(data, names, t):
-    """The code on the bit nodes names (MSB first) at time t, from their levels."""
-    index = min(np.searchsorted(data["time"], t), data["time"].size - 1)
-    vdd = max(float(np.max(data[names[0]])), 0.6)
-    value = 0
+FINE_BITS = tuple(f"v(f{k})" for k in range(7, -1, -1))
+TAIL_BITS = tuple(f"v(t{k})" for k in range(4, -1, -1))
+STATE_BITS = ("v(s2)", "v(s1)", "v(s0)")
+GEAR_BITS = ("v(g1)", "v(g0)")
+READ_DELAY = 2e-9        # the logic's outputs move 1 ns after its clock edge (d_cosim), 40 ps edges
+
+
+def codes_at(data, names, times, high):
+    """The code on the bit nodes names (MSB first) at each of times, reading each bit against
+    high / 2 (high: the bits' logic-high level). A bit caught between 20% and 80% of high (an
+    edge in progress, or a node that is not a logic level) is an error, never a guess."""
+    t = data["time"]
+    times = np.asarray(times, float)
+    if times.size == 0 or times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("code read outside the run")
+    codes = np.zeros(times.size, int)
     for name in names:
-        value = 2 * value + int(data[name][index] > 0.5 * vdd)
-    return value
+        if name not in data:
+            raise MeasureError(f"no {name} in the run's table")
+        level = np.interp(times, t, data[name]) / high
+        if np.any((level > 0.2) & (level < 0.8)):
+            raise MeasureError(f"{name} is between logic levels at a read")
+        codes = 2 * codes + (level >= 0.5)
+    return codes
+
+
+def cycle_records(data, t_release, t_ref, cycles, vdd):
+    """The closed loop a reference cycle: edges (s, at the detector), phase_s, early (the
+    detector's decision on each edge, as the logic captures it on the next falling edge of
+    ref_clk), and fine, tail, state, gear, pp, pn as the logic drives them after each edge
+    (READ_DELAY later). vdd: the logic's output level. Lists, cycles + 1 entries at most."""
+    ref, errors = loop_phase(data, t_release, t_ref, cycles)
+    t = data["time"]
+    vclk = float(np.median(data["v(xtop.vclk)"]))
+    falls = crossings(t, data["v(ref_clk)"], 0.5 * vclk, "fall", ref[0], None)
+    capture = []
+    for edge in ref:
+        later = falls[falls > edge]
+        if later.size == 0 or later[0] - edge > t_ref:
+            raise MeasureError(f"no falling edge of ref_clk within a period after {edge:.6g} s")
+        capture.append(later[0])
+    after = ref + READ_DELAY
+    records = {"edges": ref, "phase_s": errors,
+               "early": codes_at(data, ("v(early)",), capture, vclk),
+               "fine": codes_at(data, FINE_BITS, after, vdd), "tail": codes_at(data, TAIL_BITS, after, vdd),
+               "state": codes_at(data, STATE_BITS, after, vdd), "gear": codes_at(data, GEAR_BITS, after, vdd),
+               "pp": codes_at(data, ("v(ppreq)",), after, vdd), "pn": codes_at(data, ("v(pnreq)",), after, vdd)}
+    return {key: [float(x) if key in ("edges", "phase_s") else int(x) for x in value]
+            for key, value in records.items()}

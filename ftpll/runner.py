@@ -2,7 +2,12 @@
 
 A run fails on a non-zero exit, on an error, fatal or abort line in its log, on "timestep too
 small", and on a table that is missing, garbled, too short or that stops before the time the
-deck asked for. There is no limit in seconds: benches are bounded by their count of runs, and
+deck asked for. A deck that pauses its own transient (ngspice's `stop`, then `resume`) logs two
+lines at each stop: "doAnalyses: ..." and "... simulation interrupted". The first reads "pause
+requested", unless an earlier failure that ngspice recovered from (an operating point found by
+gmin stepping) left its message behind, which ngspice prints there instead. The caller says how
+many stops the deck sets; the run passes only with exactly that many of both lines, and never
+with an "aborted" line, which marks a real failure. There is no limit in seconds: benches are bounded by their count of runs, and
 signoff holds each bench to its minutes.
 """
 
@@ -17,19 +22,32 @@ from .measure import MeasureError, read_wrdata
 # Log lines that void a run, matched case-blind at the start of a line or anywhere as given.
 _BAD_START = ("error", "fatal", "abort")
 _BAD_ANYWHERE = ("timestep too small", "simulation(s) aborted", "simulation aborted", "doanalyses:")
+_STOPPED = "simulation interrupted"          # ngspice's line for an analysis paused by `stop`
 
 
 class RunError(RuntimeError):
     """An ngspice run whose figures can't be used."""
 
 
-def bad_lines(log_text):
-    """The lines of an ngspice log that void its run (empty when the log is clean)."""
-    bad = []
+def bad_lines(log_text, stops=0):
+    """The lines of an ngspice log that void its run (empty when the log is clean).
+
+    stops: how many times the deck pauses its own transient. Its "doAnalyses:" reports are clean
+    when there are exactly that many of them and that many "simulation interrupted" lines.
+    """
+    bad, reports, stopped = [], [], 0
     for line in log_text.splitlines():
         low = line.strip().lower()
-        if low.startswith(_BAD_START) or any(word in low for word in _BAD_ANYWHERE):
+        if low.endswith(_STOPPED):
+            stopped += 1
+        elif low.startswith("doanalyses:") and not any(word in low for word in _BAD_ANYWHERE[:-1]):
+            reports.append(line.strip())      # a stop's report, or a failure of its own
+        elif low.startswith(_BAD_START) or any(word in low for word in _BAD_ANYWHERE):
             bad.append(line.strip())
+    if len(reports) != stops or stopped != stops:
+        bad += reports
+        if stops:
+            bad.append(f"{stopped} stops reached, {len(reports)} reported, {stops} set")
     return bad
 
 
@@ -48,11 +66,12 @@ def check_table(path, t_end=None, min_rows=16, tolerance=1e-3):
     return table
 
 
-def run_deck(deck, cwd=None, tables=None, min_rows=16, env=None, ngspice="ngspice"):
+def run_deck(deck, cwd=None, tables=None, min_rows=16, env=None, ngspice="ngspice", stops=0):
     """Run `ngspice -b deck` in cwd (default: the deck's folder), log beside the deck as NAME.log.
 
     tables: {path: t_end or None} of wrdata tables the deck writes; each is read and checked
-    (paths relative to cwd). Returns (tables as {path: data}, log text, CPU seconds of the run).
+    (paths relative to cwd). stops: the number of times the deck pauses its own transient.
+    Returns (tables as {path: data}, log text, CPU seconds of the run).
     """
     deck = Path(deck).resolve()
     cwd = Path(cwd) if cwd is not None else deck.parent
@@ -71,7 +90,7 @@ def run_deck(deck, cwd=None, tables=None, min_rows=16, env=None, ngspice="ngspic
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (end.ru_utime - begin.ru_utime) + (end.ru_stime - begin.ru_stime)
     text = log_path.read_text(errors="replace")
-    bad = bad_lines(text)
+    bad = bad_lines(text, stops)
     if done.returncode != 0:
         raise RunError(f"{deck.name}: ngspice exited {done.returncode}; {bad[:2]}; see {log_path}")
     if bad:

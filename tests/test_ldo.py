@@ -219,3 +219,27 @@ def test_trim_deck_senses_the_bias_currents_and_power():
     assert "let iv4 = i(Vmdiv)" in d and "let ib4 = i(Vmbuf)" in d
     assert "let pb4 = 1.2*(-i(Vdd))*1e3" in d
     assert "Vmdco idco idcod 0" in d and "XPd idcod idcod vdco vdco" in d
+
+
+def test_op_failure_is_told_from_other_failures():
+    # what the runner quotes when the whole chip's operating point fails (ldo bench, slow, 100 Gohm)
+    failed = ("ngspice run ldo_acdc: ldo_acdc.sp: ['Error: Transient op failed, timestep too small', "
+              "'Error: The operating point could not be simulated successfully.']")
+    assert ldo.OP_FAILED.search(failed)
+    for other in ("ngspice run ldo_acdc: ldo_acdc.sp: ngspice exited 1; ['Error: unknown subckt: ft_top']",
+                  "ngspice run ldo_acdc: out.txt: ends at 1e-09, short of the run's end 2e-09"):
+        assert not ldo.OP_FAILED.search(other)
+
+
+def test_run_goes_through_the_runner_and_fails_loudly(tmp_path, monkeypatch):
+    from ftpll import runner
+    calls = []
+
+    def fake_run_deck(deck, cwd=None, **kw):
+        calls.append((deck, cwd))
+        raise runner.RunError("d.sp: ['Error: no such model']")
+
+    monkeypatch.setattr(ldo, "run_deck", fake_run_deck)
+    with pytest.raises(ldo.BenchError, match="no such model"):
+        ldo.run("* deck\n.end\n", "ldo_trim", str(tmp_path))
+    assert calls and calls[0][0].name == "ldo_trim.sp" and (tmp_path / "ldo_trim.sp").is_file()

@@ -1,8 +1,10 @@
-"""The loop bench's choice of preset codes from a swept table of band edges."""
+"""The loop bench's presets: band edges, band and fine choice, tail, the reference's phase step,
+the logic's parameters as built."""
 
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ftpll.measure import MeasureError
@@ -11,37 +13,78 @@ spec = importlib.util.spec_from_file_location("loop_bench", Path(__file__).paren
 loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop)
 
-
-def table(bands, f0=4.70e9, step=20e6, span=50e6):
-    return {**{(b, 0): f0 + (b - 30) * step for b in bands}, **{(b, 255): f0 + (b - 30) * step + span for b in bands}}
+F = 4.8e9
 
 
-def test_picks_the_band_that_holds_the_target_nearest_its_middle():
-    t = table([34, 35, 36])           # band 35 spans 4.80-4.85 GHz, band 34 4.78-4.83
-    band, fine = loop.choose_codes(t, 4.805e9)
-    assert band == 34                 # 4.805 is 50% into band 34, 10% into band 35
-    assert fine == round(255 * 0.5)
+def test_band_edges_cancel_a_steady_drift():
+    # the DCO drifts up 1 MHz/ns; fine 255 is 64 MHz above fine 0
+    drift = 1e15
+    windows = [(20e-9, 4.70e9 + drift * 20e-9), (27e-9, 4.764e9 + drift * 27e-9), (33e-9, 4.70e9 + drift * 33e-9)]
+    low, high = loop.band_edges(windows)
+    assert high - low == pytest.approx(64e6, rel=1e-6)
+    assert low == pytest.approx(4.70e9 + drift * 27e-9, rel=1e-9)
+    # unequal spacing: the interpolation is to the fine-255 window's centre, not the midpoint
+    windows = [(20e-9, 4.70e9 + drift * 20e-9), (30e-9, 4.764e9 + drift * 30e-9), (33e-9, 4.70e9 + drift * 33e-9)]
+    low, high = loop.band_edges(windows)
+    assert high - low == pytest.approx(64e6, rel=1e-6)
 
 
-def test_order_of_the_table_does_not_matter():
-    t = table([34, 35, 36])
-    reordered = dict(reversed(list(t.items())))
-    assert loop.choose_codes(reordered, 4.805e9) == loop.choose_codes(t, 4.805e9)
+def test_band_edges_fail_on_a_reversed_bank_or_order():
+    with pytest.raises(MeasureError, match="sign of the fine bank"):
+        loop.band_edges([(1.0, 4.8e9), (2.0, 4.75e9), (3.0, 4.8e9)])
+    with pytest.raises(MeasureError, match="time order"):
+        loop.band_edges([(2.0, 4.8e9), (1.0, 4.85e9), (3.0, 4.8e9)])
+    with pytest.raises(MeasureError, match="three"):
+        loop.band_edges([(1.0, 4.8e9), (2.0, 4.85e9)])
 
 
-def test_fine_code_interpolates():
-    band, fine = loop.choose_codes(table([30]), 4.70e9 + 12.5e6)
-    assert (band, fine) == (30, round(255 * 0.25))
+def test_choose_band_keeps_a_band_that_holds_the_target():
+    # 4.77-4.834 GHz: 4.8 GHz at 47% of the range
+    band, fine, lsb, low = loop.choose_band(32, 4.770e9, 4.834e9, F)
+    assert band == 32
+    assert fine == round(255 * 30e6 / 64e6)
+    assert lsb == pytest.approx(64e6 / 255)
+    assert low == 4.770e9
 
 
-def test_unreached_target_or_inverted_bank_fails():
+def test_choose_band_moves_by_the_nominal_step_both_ways():
+    # target 90% up the range: the range's middle is 4.768 GHz, 32 MHz below: two bands up
+    band, fine, lsb, low = loop.choose_band(32, 4.7424e9, 4.8064e9, F, band_step=16e6)
+    assert band == 34
+    assert low == pytest.approx(4.7424e9 + 32e6)
+    assert lsb == pytest.approx(64e6 / 255 * (F / 4.7744e9) ** 3)
+    assert fine == round((F - low) / lsb)
+    # and down: the middle 36 MHz above the target
+    band, _, lsb_down, _ = loop.choose_band(32, 4.804e9, 4.868e9, F, band_step=18e6)
+    assert band == 30
+    assert lsb_down < 64e6 / 255          # a slower band has a smaller LSB (f^3)
+
+
+def test_choose_band_stays_in_the_code_range():
+    band, _, _, _ = loop.choose_band(60, 4.0e9, 4.064e9, F, band_step=18e6)
+    assert band == 63
+    band, _, _, _ = loop.choose_band(3, 5.5e9, 5.564e9, F, band_step=18e6)
+    assert band == 0
     with pytest.raises(MeasureError):
-        loop.choose_codes(table([30, 31]), 5.5e9)
-    inverted = {(30, 0): 4.75e9, (30, 255): 4.70e9}
+        loop.choose_band(32, 4.83e9, 4.77e9, F)
+
+
+def test_next_band_from_two_measured_bands():
+    # band 32 at 4.70 GHz (fine 0), band 40 at 4.84 GHz: 17.5 MHz a band; the target's middle is
+    # then band 38 (4.805 - 32 MHz of half range ... )
+    lsb = 0.25e6
+    band, fine, step, low = loop.next_band(32, 4.70e9, 40, 4.84e9, lsb, F)
+    assert step == pytest.approx(17.5e6)
+    middle_40 = 4.84e9 + 127.5 * lsb
+    assert band == 40 + round((F - middle_40) / step)
+    assert low == pytest.approx(4.84e9 + (band - 40) * step)
+    assert fine == round((F - low) / lsb)
+    # the same two bands in the other order give the same answer
+    assert loop.next_band(40, 4.84e9, 32, 4.70e9, lsb, F)[2] == pytest.approx(17.5e6)
     with pytest.raises(MeasureError):
-        loop.choose_codes(inverted, 4.72e9)
+        loop.next_band(32, 4.84e9, 40, 4.70e9, lsb, F)     # higher band slower: wrong sign
     with pytest.raises(MeasureError):
-        loop.choose_codes({(30, 0): 4.70e9}, 4.72e9)
+        loop.next_band(32, 4.70e9, 32, 4.71e9, lsb, F)
 
 
 def test_tail_for_swing_scales_the_current():
@@ -54,43 +97,50 @@ def test_tail_for_swing_scales_the_current():
         loop.tail_for_swing(20, 0.0, 0.50)
 
 
-def test_code_of_reads_msb_first_at_the_asked_time():
-    import numpy as np
-    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
-    data = {"time": t,
-            "v(b2)": np.array([0.0, 0.0, 1.2, 1.2]),   # MSB: 0 then 1
-            "v(b1)": np.array([1.2, 1.2, 0.0, 0.0]),
-            "v(b0)": np.array([1.2, 1.2, 1.2, 1.2])}
-    names = ["v(b2)", "v(b1)", "v(b0)"]
-    from ftpll.loopmeas import code_of
-    assert code_of(data, names, 0.5e-9) == 0b011
-    assert code_of(data, names, 2.5e-9) == 0b101
+def test_reference_corners_and_the_step_mask():
+    corners = loop.reference_corners(1.2, loop.edge(12))
+    times = [t for t, _ in corners]
+    assert times == sorted(times)
+    assert corners[0] == (0.0, 0.6)                      # mid-rail until the first edge
+    rises = [t for (t, v), (_, before) in zip(corners[1:], corners[:-1]) if v == 1.2 and before != 1.2]
+    assert rises[0] == pytest.approx(loop.RESET_EDGES[0] + 50e-12)
+    assert rises[2] == pytest.approx(loop.HOLD_EDGE + 50e-12)
+    assert rises[3] - rises[2] == pytest.approx(loop.T_REF)
+    mask = loop.step_mask(corners, 10)
+    for (t, _), m in zip(corners, mask):
+        if t < loop.edge(9) + loop.T_REF / 2 - 1e-13:
+            assert m == 0.0
+        elif t < loop.edge(10) - 1e-13:
+            assert m == 0.5                              # the last falling edge before the release
+        else:
+            assert m == 1.0
+    assert mask.count(0.5) == 2                          # both corners of that falling edge
+
+
+def test_logic_parameters_defaults_and_overrides():
+    wrapper = """module ft_logic_ng #(
+  parameter int FRAC       = 6,
+  parameter int KP_HIGH    = 8,
+  parameter int T_ACQ      = 10,
+  parameter bit PIPE       = 1'b0
+) ("""
+    assert loop.logic_parameters(wrapper) == {"FRAC": 6, "KP_HIGH": 8, "T_ACQ": 10, "PIPE": 0}
+    built = loop.logic_parameters(wrapper, "-GT_ACQ=8 -GPIPE=1'b1\n")
+    assert built["T_ACQ"] == 8 and built["PIPE"] == 1 and built["KP_HIGH"] == 8
+    with pytest.raises(MeasureError):
+        loop.logic_parameters(wrapper, "-GT_NOPE=3")
+    with pytest.raises(MeasureError):
+        loop.logic_parameters("module x; endmodule")
+
+
+def test_logic_parameters_of_the_project_wrapper():
+    found = loop.logic_parameters(loop.WRAPPER.read_text())
+    for name in ("KP_HIGH", "KI_HIGH", "T_ACQ", "T_SETTLE"):
+        assert name in found
 
 
 def test_dco_frequency_uses_the_differential_tank():
-    import numpy as np
     t = np.linspace(0, 10e-9, 40001)
     a = 0.25 * np.sin(2 * np.pi * 4.8e9 * t)
     data = {"time": t, "v(ta)": a, "v(tb)": -a}
     assert loop.dco_frequency(data, 1e-9, 9e-9) == pytest.approx(4.8e9, rel=1e-5)
-
-
-def test_start_phase_sign_and_the_edge_it_picks():
-    import numpy as np
-    t = np.arange(0, 40e-9, 2e-12)
-    T = loop.T_REF
-
-    def square(rises):
-        v = np.zeros_like(t)
-        for r in rises:
-            v += np.clip((t - r) / 30e-12, 0, 1) - np.clip((t - r - T / 2) / 30e-12, 0, 1)
-        return v
-
-    ref = np.arange(5) * T + 1e-9
-    data = {"time": t, "v(xtop.vclk)": np.ones_like(t), "v(ref_clk)": square(ref),
-            "v(div_clk)": square(ref + np.array([0, 0, 0, 20e-12, -7e-12]))}
-    assert loop.start_phase(data, ref[3]) == pytest.approx(20e-12, abs=0.1e-12)
-    assert loop.start_phase(data, ref[4]) == pytest.approx(-7e-12, abs=0.1e-12)
-    data["v(div_clk)"] = np.zeros_like(t)
-    with pytest.raises(MeasureError):
-        loop.start_phase(data, ref[3])

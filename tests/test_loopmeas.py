@@ -63,3 +63,73 @@ def test_a_dead_clock_rail_fails():
 def test_too_short_a_run_fails():
     with pytest.raises(MeasureError):
         loop_figures(clocks([0.0] * 12), 0.0, T, 45, vdd=1.2)
+
+
+# ---- the logic's codes and states a cycle ----
+
+from ftpll.loopmeas import codes_at, cycle_records  # noqa: E402
+
+
+def bits(t, changes, width, vdd=1.2, edge=40e-12):
+    """Bit waveforms (MSB first) of a code that takes the values changes = [(t0, code), ...]."""
+    waves = []
+    for bit in range(width - 1, -1, -1):
+        v = np.zeros_like(t)
+        last = 0
+        for start, code in changes:
+            level = (code >> bit) & 1
+            v += (level - last) * np.clip((t - start) / edge, 0, 1)
+            last = level
+        waves.append(vdd * v)
+    return waves
+
+
+def test_codes_at_reads_msb_first():
+    t = np.arange(0, 10e-9, 10e-12)
+    names = ("v(b2)", "v(b1)", "v(b0)")
+    data = {"time": t, **dict(zip(names, bits(t, [(0, 0b011), (5e-9, 0b101)], 3)))}
+    assert list(codes_at(data, names, [1e-9, 6e-9], 1.2)) == [0b011, 0b101]
+    # the same waveforms read LSB first give the reversed code: the order matters
+    assert list(codes_at(data, names[::-1], [1e-9], 1.2)) == [0b110]
+
+
+def test_codes_at_refuses_a_read_on_an_edge_or_a_missing_bit():
+    t = np.arange(0, 10e-9, 10e-12)
+    names = ("v(b1)", "v(b0)")
+    data = {"time": t, **dict(zip(names, bits(t, [(0, 1), (5e-9, 2)], 2, edge=200e-12)))}
+    with pytest.raises(MeasureError, match="between logic levels"):
+        codes_at(data, names, [5.1e-9], 1.2)
+    with pytest.raises(MeasureError, match="no v\\(b9\\)"):
+        codes_at(data, ("v(b9)",), [1e-9], 1.2)
+    with pytest.raises(MeasureError, match="outside"):
+        codes_at(data, names, [11e-9], 1.2)
+
+
+def test_cycle_records_follow_the_logic_a_cycle():
+    errors = [20e-12, 15e-12, -5e-12, 3e-12, 0.0, 1e-12]
+    data = clocks(errors)
+    t = data["time"]
+    ref = np.arange(len(errors)) * T + T / 4
+    # the logic's outputs move 1 ns after each edge: fine 100 + k, state 2 then 3 from edge 3
+    data.update(zip(FINE, bits(t, [(0, 99)] + [(r + 1e-9, 100 + k) for k, r in enumerate(ref)], 8)))
+    data.update(zip(TAILS, bits(t, [(0, 18)], 5)))
+    data.update(zip(("v(s2)", "v(s1)", "v(s0)"), bits(t, [(0, 1), (ref[0] + 1e-9, 2), (ref[3] + 1e-9, 3)], 3)))
+    data.update(zip(("v(g1)", "v(g0)"), bits(t, [(0, 0), (ref[0] + 1e-9, 1), (ref[3] + 1e-9, 2)], 2)))
+    data["v(ppreq)"], data["v(pnreq)"] = np.zeros_like(t), np.zeros_like(t)
+    # early is high (divider first) after the edges 1 and 4 only, until the next edge
+    early = np.zeros_like(t)
+    for k in (1, 4):
+        early[(t > ref[k] + 0.5e-9) & (t < ref[k] + T - 0.5e-9)] = 1.0
+    data["v(early)"] = early
+    rec = cycle_records(data, 0.0, T, len(errors) - 1, 1.2)
+    assert rec["phase_s"] == pytest.approx(errors, abs=0.05e-12)
+    assert rec["fine"] == [100 + k for k in range(len(errors))]
+    assert rec["state"] == [2, 2, 2, 3, 3, 3]
+    assert rec["gear"] == [1, 1, 1, 2, 2, 2]
+    assert rec["tail"] == [18] * len(errors)
+    assert rec["early"] == [0, 1, 0, 0, 1, 0]
+    assert rec["edges"] == pytest.approx(list(ref + 25e-12), abs=0.1e-12)   # mid-rail of a 50 ps edge
+
+
+FINE = tuple(f"v(f{k})" for k in range(7, -1, -1))
+TAILS = tuple(f"v(t{k})" for k in range(4, -1, -1))

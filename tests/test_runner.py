@@ -137,3 +137,32 @@ def test_real_ngspice_rc(tmp_path):
     data, log, _ = run_deck(deck, tables={"rc.txt": 5e-6})
     assert printed(log, "vtau") == pytest.approx(1 - 0.36788, abs=5e-3)
     assert data["rc.txt"]["time"][-1] == pytest.approx(5e-6)
+
+
+def test_a_deck_that_stops_itself(tmp_path):
+    # two stops set and reached: ngspice reports each as doAnalyses + "simulation interrupted";
+    # the first report repeats a message that the operating point's gmin stepping left behind
+    stop1 = "doAnalyses: Too many iterations without convergence\n\nrun simulation interrupted"
+    stop2 = "doAnalyses: pause requested\nsimulation interrupted"
+    log = f"Circuit: test\n{stop1}\nf0 = 4.8e9\n{stop2}\nNo. of Data Rows : 20"
+    ngspice, deck = fake_ngspice(tmp_path, log, table=table_text(20))
+    data, _, _ = run_deck(deck, tables={"out.txt": 19e-9}, ngspice=ngspice, stops=2)
+    assert data["out.txt"]["time"].size == 20
+    # a deck that sets no stop, or fewer or more than it paused, fails
+    for stops in (0, 1, 3):
+        with pytest.raises(RunError, match="doAnalyses"):
+            run_deck(deck, tables={"out.txt": 19e-9}, ngspice=ngspice, stops=stops)
+
+
+def test_stops_do_not_excuse_a_failure():
+    stop = "doAnalyses: pause requested\nrun simulation interrupted"
+    # a run that stopped once and then failed its transient
+    failed = f"{stop}\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\ntran simulation(s) aborted"
+    assert bad_lines(failed, stops=1) == ["doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+                                          "tran simulation(s) aborted"]
+    # an analysis that failed on its own (no stop) is not a stop, even with a stop set
+    aborted = "doAnalyses: Too many iterations without convergence\nop simulation(s) aborted"
+    assert "op simulation(s) aborted" in bad_lines(aborted, stops=1)
+    assert bad_lines("all fine", stops=1) == ["0 stops reached, 0 reported, 1 set"]
+    assert bad_lines(stop, stops=1) == []
+    assert bad_lines(stop) == ["doAnalyses: pause requested"]
