@@ -247,8 +247,8 @@ def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control):
     return "\n".join(lines) + "\n"
 
 
-def write_table(table):
-    return f"wrdata {table} {SAVED}"
+def write_table(table, saved=SAVED):
+    return f"wrdata {table} {saved}"
 
 
 def frequency_meas(name, t_from, t_to):
@@ -296,7 +296,7 @@ def fine_alter(new, old, t_step, vdd):
     return lines
 
 
-def loop_control(vdd, fine_prefix, lsb, corners, table):
+def loop_control(vdd, fine_prefix, lsb, corners, table, saved=SAVED):
     """The loop run's control lines: two stops in HOLD that set the fine preset and the
     reference's phase step from what the run measured (see the module's docstring)."""
     stop0 = edge(PREFIX - 3) + 0.2 * T_REF
@@ -318,7 +318,7 @@ def loop_control(vdd, fine_prefix, lsb, corners, table):
         "let band_retry = 1",
         "print band_retry",
         "resume",
-        write_table(table),
+        write_table(table, saved),
         "else",
         "let band_retry = 0",
         "print band_retry",
@@ -331,12 +331,13 @@ def loop_control(vdd, fine_prefix, lsb, corners, table):
         "let level = 0.5*vclk_mean",
         f"meas tran t_ref when v(ref_clk)=$&level rise=1 td={edge(PREFIX - 1) - 0.5e-9:.9e}",
         "meas tran t_div when v(div_clk)=$&level rise=last",
-        # the divider's phase now, then at the release edge without a step (one divider period
-        # against one reference period later), both wrapped to -T/2..T/2
-        f"let phase_now = (t_div - t_ref) - {T_REF:.9e}*floor((t_div - t_ref)/{T_REF:.9e} + 0.5)",
-        f"let phase_next = phase_now + {N_DIV}/f_check - {T_REF:.9e}",
+        # the release edge without a step comes one period after t_ref; the divider's edge nearest
+        # to it is a whole number of its own periods after t_div. The step (wrapped to -T/2..T/2)
+        # moves the reference so that this edge is PHASE0 late.
+        f"let period = {N_DIV}/f_check",
+        f"let phase_next = t_div - t_ref - {T_REF:.9e} + period*floor((t_ref + {T_REF:.9e} - t_div)/period + 0.5)",
         f"let ref_step = (phase_next - {PHASE0:.6e}) - {T_REF:.9e}*floor((phase_next - {PHASE0:.6e})/{T_REF:.9e} + 0.5)",
-        "print phase_now",
+        "print phase_next",
         "print ref_step",
         *round_code("fine_release", f"fine_check - (f_check - {F_OUT:.6e})/{lsb:.6e}"),
         *fine_alter("fine_release", "fine_check", stop1 + 0.1e-9, vdd),
@@ -345,7 +346,7 @@ def loop_control(vdd, fine_prefix, lsb, corners, table):
         "let ref_new = ref_base + ref_mask*ref_step",
         "alter @vrf[pwl] = ref_new",
         "resume",
-        write_table(table),
+        write_table(table, saved),
         "end",
     ]
 
@@ -484,7 +485,7 @@ def main():
     # ---- band edges at BAND0 and the codes to start the loop from ----
     edges, cpu = edges_run(corner, folder)
     cpu_total += cpu
-    band, fine, lsb, f_band_low = choose_band(BAND0, edges["f_low"], edges["f_high"], F_OUT)
+    band, fine, lsb, _ = choose_band(BAND0, edges["f_low"], edges["f_high"], F_OUT)
     tail, band_step = edges["tail"], BAND_STEP
     notes.append(f"edges: band {BAND0} tail {TAIL0}: f(fine 0) {edges['f_low'] / 1e9:.6f}, f(fine 255) "
                  f"{edges['f_high'] / 1e9:.6f} GHz, swing {edges['swing']:.3f} V -> band {band} fine {fine} "
@@ -504,18 +505,19 @@ def main():
         retry = printed(log, "band_retry") == 1
         f_prefix = printed(log, "f_prefix")
         if retry:
-            data = check_table(folder / f"{name}.txt", edge(PREFIX - 1) + 0.2 * T_REF)
+            check_table(folder / f"{name}.txt", edge(PREFIX - 1) + 0.2 * T_REF)
             if attempt == RETRIES:
                 raise MeasureError(f"no band holds {F_OUT / 1e9:.4f} GHz within {MARGIN:.0%}-{1 - MARGIN:.0%} "
                                    f"of its fine range after {RETRIES} retries")
-            f_low_here = f_prefix - fine * lsb
-            new_band, fine, band_step, f_band_low = next_band(
-                BAND0 if band != BAND0 else band - 1, edges["f_low"] if band != BAND0 else f_low_here - BAND_STEP,
-                band, f_low_here, lsb, F_OUT)
-            notes.append(f"{name}: band {band} fine {fine} runs at {f_prefix / 1e9:.6f} GHz: out of its "
-                         f"range's middle; band step {band_step / 1e6:.2f} MHz -> band {new_band} fine {fine} "
-                         f"({cpu / 60:.2f} CPU-min)")
-            band = new_band
+            f_low_here = f_prefix - fine * lsb        # this band's f(fine 0), as the loop measured it
+            if band == BAND0:
+                new_band, new_fine, new_lsb, _ = choose_band(band, f_low_here, f_low_here + 255 * lsb, F_OUT)
+            else:
+                new_band, new_fine, band_step, _ = next_band(BAND0, edges["f_low"], band, f_low_here, lsb, F_OUT)
+                new_lsb = lsb * (F_OUT / (f_low_here + 127.5 * lsb)) ** 3
+            notes.append(f"{name}: band {band} fine {fine} runs at {f_prefix / 1e9:.6f} GHz, outside the middle "
+                         f"of its range -> band {new_band} fine {new_fine} ({cpu / 60:.2f} CPU-min)")
+            band, fine, lsb = new_band, new_fine, new_lsb
             continue
         data = check_table(folder / f"{name}.txt", tstop)
         break
