@@ -14,35 +14,38 @@ the logic to HOLD, its open-loop mode, in which band and fine follow their prese
 from then on the reference runs at 150 MHz and the DCO starts, started by a 50 fC current pulse
 on the tank where silicon would start from noise. Cycle n counts reference edges from HOLD_EDGE.
 The tail preset loads in reset only; level control trims it in HOLD and ACQUIRE (one step at
-most every 8 cycles).
+most every 8 cycles, the first at cycle 8), so the tail must be right before the run.
 
 Runs:
   edges  HOLD at band 32 and tail 16: fine 0, fine 255 in cycle 3, fine 0 again. The two fine-0
          windows bracket the fine-255 one, so the DCO's drift after its start cancels from the
          band's edges. Gives the band to use (the target nearest mid-range, with a nominal band
          step for a band other than 32), a first fine code, the fine LSB (scaled to the band as
-         f^3), and the tail code from the swing (swing proportional to tail current).
+         f^3), and the tail code from the settled swing (swing proportional to the tail current
+         above the pair's threshold I_ON).
   loop   HOLD at those codes for PREFIX cycles, then hold released: ACQUIRE (high gear) ->
          SETTLE (medium) -> TRACK (low gear, P unit) for CYCLES reference cycles. The deck stops
          its own transient twice in HOLD (ngspice's stop and resume) and sets the presets from what
          it measured so far:
-           cycle PREFIX-3: the DCO's frequency over the last two cycles; the fine preset that
-             brings it to 32 f_ref (the logic takes it at the next edge);
+           cycle PREFIX-3: the DCO's frequency and swing over the last two cycles; the fine
+             preset that brings it to 32 f_ref (the logic takes it at the next edge);
            cycle PREFIX-1: the frequency at that code and the divider's phase; the fine preset
              for the release (within a code or two), and the reference's phase step that makes
              the divider 20 ps late at the release edge. The step is split between the last high
              phase and the last low phase before the release, so the receiver's AC-coupled input
              keeps its mean and its delay.
          When the first stop finds that the band can't reach 32 f_ref inside 15-85% of its fine
-         range, the deck ends at the second stop without releasing the loop; the bench then
-         picks the band from the two bands measured and runs the loop again (two such retries
-         at most).
+         range, or that the swing is more than 4% off its target (level control would then step
+         the tail during the closed loop), the deck ends at the second stop without releasing the
+         loop; the bench picks the band (from the two bands measured) and the tail (from the
+         swing it measured) again and runs the loop again, twice at most.
 
 Prints settle_cycles (reference cycles from the release until |phase error| stays within 5 ps),
 hold_pp_ps (peak-to-peak phase error over the last 10 cycles), power_mw (mean power from the
 1.2 V bench supply over the last 10 cycles: both LDOs, bias, DCO, dividers, detector, receiver,
 buffer into 200 fF; the logic's power comes from the flow), start_phase_ps, peak_phase_ps
-(largest error, with its sign), start_df_lsb (frequency error at the release, fine LSB), the
+(largest error, with its sign), start_df_lsb (frequency error at the release, fine LSB),
+tail_steps (level control's steps after the release: 0 when the presets were right), the
 presets, and the CPU time: loop_cpu_min (all runs), closed_loop_cpu_min (the last loop run) and
 cpu_s_per_10ns (its mean CPU for 10 ns of simulated time).
 The phase error is t(div_clk rising) - t(ref_clk rising) at the detector's inputs, each at half
@@ -66,7 +69,8 @@ loop.json (beside the runs), for the loop model's comparison (ftpll/agree.py) an
                    plus (fine_release - fine_check) fine LSB), ref_step_s (the reference's step)
   dco              f_band32_fine0_hz, f_band32_fine255_hz (edges run), lsb_band32_hz,
                    lsb_hz (at the loop's band), band_step_hz (nominal, or measured when a retry
-                   measured two bands), f_prefix_hz (at fine_prefix), f_check_hz (at fine_check)
+                   measured two bands), f_prefix_hz (at fine_prefix), f_check_hz (at fine_check),
+                   swing_prefix_v (differential peak before the first stop)
   logic            the logic's parameters as built: its wrapper's defaults and the build's -G
                    overrides (gains, gear timers, level-control period, pipeline)
   figures          the printed figures; notes: one line a run
@@ -95,6 +99,7 @@ TMAX = 1 / (F_OUT * 50)          # the loop's own step: 50 a DCO cycle (trap), e
 PHASE0 = 20e-12                  # divider late by 20 ps at the release
 RESET_EDGES = (1.0e-9, 2.5e-9)   # the reset synchroniser's two edges; rst_n rises at 0.5 ns
 HOLD_EDGE = 4.0e-9               # the third reference edge: RESET -> HOLD, dco_en 1 ns later
+KICK_DELAY = 3.0e-9              # the tank's start pulse after HOLD_EDGE
 PREFIX = 10                      # HOLD cycles before the release: the DCO's frequency settles with
                                  # about 12 ns after its start (it moves some 10 MHz at typ), and
                                  # level control's first step can come at cycle 8
@@ -105,6 +110,12 @@ BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess o
 MARGIN = 0.15                    # the fine code stays within 15-85% of its range
 RETRIES = 2                      # loop runs that may end at the band check
 I0_TAIL, I_LSB_TAIL = 0.5e-3, 0.1125e-3   # ft_dco's tail DAC: fixed branch and LSB
+I_ON = 1.0e-3                    # tail current below which the pair does not swing: 0.9 mA at typ
+                                 # and 1.1 mA at slow (band 32: the swing at code 16 and the trimmed
+                                 # codes of the dco bench); with none, the slow corner's code came
+                                 # out 7 above its trim
+SWING_TOL = 0.04                 # the swing within 4% of target at the release: inside level
+                                 # control's 6% window with room for its comparator's offset
 SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
 PHASE_TOL = 1.5e-12              # the start phase's tolerance about PHASE0
 LOGIC = ROOT / "build" / "logic" / "ft_logic_ng.so"
@@ -200,8 +211,9 @@ def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control):
         "Xtop ref clk_out ref_clk div_clk early swing_hi win b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0"
         " ppreq pnreq t4 t3 t2 t1 t0 dco_en div_rst ta tb vdd 0 ft_top",
         # the tank starts from noise in silicon; ngspice has none, so a 0.5 mA, 100 ps differential
-        # current pulse (50 fC, about 45 mV on the tank) starts it 0.2 ns after dco_en rises
-        f"Ikick ta tb pulse(0 0.5m {HOLD_EDGE + 1.2e-9:.6e} 20p 20p 100p 1)",
+        # current pulse (50 fC, about 45 mV on the tank) starts it 2 ns after dco_en rises, when
+        # the tail current has reached the pair (0.2 ns after, the kick decayed for some ns first)
+        f"Ikick ta tb pulse(0 0.5m {HOLD_EDGE + KICK_DELAY:.6e} 20p 20p 100p 1)",
         # straps and presets of the logic, through 100 ohm with 50 ps edges; reset is released
         # before the first reference edge
         f"Vrst rsts 0 pwl(0 0 0.5e-9 0 0.55e-9 {vdd})",
@@ -309,19 +321,26 @@ def loop_control(vdd, fine_prefix, lsb, corners, table, saved=SAVED):
         f"stop when time = {stop0:.9e}",
         f"stop when time = {stop1:.9e}",
         "run",
-        # first stop: the frequency at the prefix's code over cycles PREFIX-5..PREFIX-3
+        # first stop: the frequency at the prefix's code and the swing over cycles PREFIX-5..PREFIX-3,
+        # before level control's first decision (cycle 8)
         *frequency_meas("f_prefix", edge(PREFIX - 5) + 1.2e-9, edge(PREFIX - 3) + 1.2e-9),
+        f"meas tran swing_max max vd from={edge(PREFIX - 4):.9e} to={edge(PREFIX - 3):.9e}",
+        f"meas tran swing_min min vd from={edge(PREFIX - 4):.9e} to={edge(PREFIX - 3):.9e}",
+        "let swing_prefix = (swing_max - swing_min)/2",
+        "print swing_prefix",
         *round_code("fine_check", f"{fine_prefix} - (f_prefix - {F_OUT:.6e})/{lsb:.6e}"),
         f"let fine_prefix = {fine_prefix}",
-        f"if (fine_check lt {low}) or (fine_check gt {high})",
-        # the band can't hold 32 f_ref with margin: no release; the bench picks another band
-        "let band_retry = 1",
-        "print band_retry",
+        f"let swing_error = swing_prefix/{SWING_TARGET} - 1",
+        f"if (fine_check lt {low}) or (fine_check gt {high}) or (abs(swing_error) gt {SWING_TOL})",
+        # the band can't hold 32 f_ref with margin, or the tail is off: no release; the bench
+        # picks the band and tail again from what this run measured
+        "let retry = 1",
+        "print retry",
         "resume",
         write_table(table, saved),
         "else",
-        "let band_retry = 0",
-        "print band_retry",
+        "let retry = 0",
+        "print retry",
         *fine_alter("fine_check", "fine_prefix", stop0 + 0.1e-9, vdd),
         "resume",
         # second stop: the frequency at the checked code over cycle PREFIX-2..PREFIX-1 (after any
@@ -352,11 +371,12 @@ def loop_control(vdd, fine_prefix, lsb, corners, table, saved=SAVED):
 
 
 def tail_for_swing(code, swing, target):
-    """The tail code that brings the swing to target, taking the swing as proportional to the tail
-    current (the current-limited regime): I(code) = I0 + code x I_LSB (ft_dco's DAC)."""
+    """The tail code that brings the swing to target. The swing grows in proportion to the tail
+    current above I_ON, the current that the pair needs before it swings at all:
+    swing = k (I - I_ON), I(code) = I0 + code x I_LSB (ft_dco's DAC)."""
     if not swing > 0.02:
         raise MeasureError(f"the DCO swings {swing:.3f} V: it did not start")
-    current = (I0_TAIL + code * I_LSB_TAIL) * target / swing
+    current = I_ON + (I0_TAIL + code * I_LSB_TAIL - I_ON) * target / swing
     return int(np.clip(round((current - I0_TAIL) / I_LSB_TAIL), 0, 31))
 
 
@@ -466,7 +486,8 @@ def edges_run(corner, folder):
                        (edge(4) + 1.5e-9, edge(5) + 0.9e-9)):
         windows.append((0.5 * (start + end), dco_frequency(data, start, end)))
     f_low, f_high = band_edges(windows)
-    swing = amplitude(data["time"], data["v(ta)"] - data["v(tb)"], edge(2) + 1.2e-9, edge(3) + 0.9e-9)
+    # the swing in the last window, at fine 0 as in the first: the amplitude has settled by then
+    swing = amplitude(data["time"], data["v(ta)"] - data["v(tb)"], edge(4) + 1.5e-9, edge(5) + 0.9e-9)
     return {"f_low": f_low, "f_high": f_high, "swing": swing,
             "tail": tail_for_swing(TAIL0, swing, SWING_TARGET)}, cpu
 
@@ -502,22 +523,31 @@ def main():
         begin = time.time()
         _, log, cpu = run(name, text, folder, stops=2)
         cpu_total += cpu
-        retry = printed(log, "band_retry") == 1
-        f_prefix = printed(log, "f_prefix")
+        retry = printed(log, "retry") == 1
+        f_prefix, swing_prefix = printed(log, "f_prefix"), printed(log, "swing_prefix")
         if retry:
             check_table(folder / f"{name}.txt", edge(PREFIX - 1) + 0.2 * T_REF)
             if attempt == RETRIES:
-                raise MeasureError(f"no band holds {F_OUT / 1e9:.4f} GHz within {MARGIN:.0%}-{1 - MARGIN:.0%} "
-                                   f"of its fine range after {RETRIES} retries")
-            f_low_here = f_prefix - fine * lsb        # this band's f(fine 0), as the loop measured it
-            if band == BAND0:
-                new_band, new_fine, new_lsb, _ = choose_band(band, f_low_here, f_low_here + 255 * lsb, F_OUT)
-            else:
-                new_band, new_fine, band_step, _ = next_band(BAND0, edges["f_low"], band, f_low_here, lsb, F_OUT)
-                new_lsb = lsb * (F_OUT / (f_low_here + 127.5 * lsb)) ** 3
-            notes.append(f"{name}: band {band} fine {fine} runs at {f_prefix / 1e9:.6f} GHz, outside the middle "
-                         f"of its range -> band {new_band} fine {new_fine} ({cpu / 60:.2f} CPU-min)")
-            band, fine, lsb = new_band, new_fine, new_lsb
+                raise MeasureError(f"after {RETRIES} retries, band {band} tail {tail} gives {f_prefix / 1e9:.6f} GHz "
+                                   f"at fine {fine} and a {swing_prefix:.3f} V swing")
+            new_band, new_fine, new_lsb = band, fine, lsb
+            share = (fine + (F_OUT - f_prefix) / lsb) / 255
+            if not MARGIN <= share <= 1 - MARGIN:
+                f_low_here = f_prefix - fine * lsb        # this band's f(fine 0), as the loop measured it
+                if band == BAND0:
+                    new_band, new_fine, new_lsb, _ = choose_band(band, f_low_here, f_low_here + 255 * lsb, F_OUT)
+                else:
+                    new_band, new_fine, band_step, _ = next_band(BAND0, edges["f_low"], band, f_low_here, lsb, F_OUT)
+                    new_lsb = lsb * (F_OUT / (f_low_here + 127.5 * lsb)) ** 3
+            new_tail = tail
+            if abs(swing_prefix / SWING_TARGET - 1) > SWING_TOL:
+                new_tail = tail_for_swing(tail, swing_prefix, SWING_TARGET)
+            notes.append(f"{name}: band {band} fine {fine} tail {tail} runs at {f_prefix / 1e9:.6f} GHz with a "
+                         f"{swing_prefix:.3f} V swing -> band {new_band} fine {new_fine} tail {new_tail} "
+                         f"({cpu / 60:.2f} CPU-min)")
+            if (new_band, new_tail) == (band, tail):
+                raise MeasureError(f"{name}: a retry that changes nothing")
+            band, fine, lsb, tail = new_band, new_fine, new_lsb, new_tail
             continue
         data = check_table(folder / f"{name}.txt", tstop)
         break
@@ -528,10 +558,12 @@ def main():
     records = cycle_records(data, release, T_REF, CYCLES, vdd)
     df_hz = f_check + (fine_release - fine_check) * lsb - F_OUT
     figures["start_df_lsb"] = df_hz / lsb
+    figures["tail_steps"] = sum(a != b for a, b in zip(records["tail"], records["tail"][1:]))
     if abs(figures["start_phase_ps"] * 1e-12 - PHASE0) > PHASE_TOL:
         raise MeasureError(f"the start phase is {figures['start_phase_ps']:.2f} ps, not "
                            f"{PHASE0 * 1e12:.0f} +- {PHASE_TOL * 1e12:.1f} ps")
-    notes.append(f"{name}: band {band} tail {tail}: fine {fine} at {f_prefix / 1e9:.6f} GHz, checked "
+    notes.append(f"{name}: band {band} tail {tail}: fine {fine} at {f_prefix / 1e9:.6f} GHz, swing "
+                 f"{swing_prefix:.3f} V, checked "
                  f"{fine_check} at {f_check / 1e9:.6f} GHz, released at {fine_release}; reference step "
                  f"{ref_step * 1e12:+.1f} ps; wall {time.time() - begin:.0f} s, {cpu / 60:.2f} CPU-min")
     (folder / "notes.txt").write_text("\n".join(notes) + "\n")
@@ -544,7 +576,8 @@ def main():
                   "ref_step_s": ref_step},
         "dco": {"f_band32_fine0_hz": edges["f_low"], "f_band32_fine255_hz": edges["f_high"],
                 "lsb_band32_hz": (edges["f_high"] - edges["f_low"]) / 255, "lsb_hz": lsb,
-                "band_step_hz": band_step, "f_prefix_hz": f_prefix, "f_check_hz": f_check},
+                "band_step_hz": band_step, "f_prefix_hz": f_prefix, "f_check_hz": f_check,
+                "swing_prefix_v": swing_prefix},
         "logic": logic, "figures": figures, "notes": notes}, indent=1))
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")

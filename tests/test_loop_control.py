@@ -27,7 +27,7 @@ SAVED = "v(refs) " + " ".join(f"v(pf{b}s)" for b in range(8))
 T_END = loop.edge(loop.PREFIX + 2)
 
 
-def stand_in(folder, f_dco, phase):
+def stand_in(folder, f_dco, phase, swing=0.5):
     """Deck: the tank at f_dco, ref_clk 95 ps after each reference edge, the divider's edges
     phase after ref_clk's at edge PREFIX-1 and 32/f_dco apart; vclk 1.0 V inside xtop."""
     t_div = loop.edge(loop.PREFIX - 1) + 95e-12 + phase
@@ -35,7 +35,7 @@ def stand_in(folder, f_dco, phase):
     t_div -= period * np.floor((t_div - 1e-9) / period)        # its first edge, early in the run
     corners = loop.reference_corners(VDD, T_END)
     lines = ["* stand-in for the loop deck's stops",
-             f"Vta ta 0 sin(0 0.25 {f_dco:.9e})", f"Vtb tb 0 sin(0 -0.25 {f_dco:.9e})",
+             f"Vta ta 0 sin(0 {swing / 2} {f_dco:.9e})", f"Vtb tb 0 sin(0 {-swing / 2} {f_dco:.9e})",
              ".subckt rail gnd", "Vc vclk gnd 1.0", "Rc vclk gnd 1k", ".ends rail", "xtop 0 rail",
              f"Vref ref_clk 0 pulse(0 1 {loop.HOLD_EDGE + 95e-12:.9e} 30p 30p {T / 2 - 30e-12:.9e} {T:.9e})",
              f"Vdiv div_clk 0 pulse(0 1 {t_div:.9e} 30p 30p {period / 2 - 30e-12:.9e} {period:.9e})",
@@ -61,7 +61,8 @@ def test_stops_set_the_fine_code_and_the_reference_step(tmp_path, df_lsb, phase)
     f_dco = loop.F_OUT + df_lsb * LSB
     _, log, _ = run_deck(stand_in(tmp_path, f_dco, phase), stops=2)
     data = check_table(tmp_path / "out.txt", T_END)
-    assert printed(log, "band_retry") == 0
+    assert printed(log, "retry") == 0
+    assert printed(log, "swing_prefix") == pytest.approx(0.5, rel=2e-3)
     assert printed(log, "f_prefix") == pytest.approx(f_dco, rel=1e-5)        # a tenth of an LSB
     check = FINE_PREFIX - round(df_lsb)
     assert printed(log, "fine_check") == check
@@ -87,11 +88,16 @@ def test_stops_set_the_fine_code_and_the_reference_step(tmp_path, df_lsb, phase)
     assert last_fall == pytest.approx(loop.edge(loop.PREFIX - 1) + T / 2 + 25e-12 + step / 2, abs=0.1e-12)
 
 
-def test_a_band_that_cannot_reach_ends_the_run_at_the_second_stop(tmp_path):
-    f_dco = loop.F_OUT - 140 * LSB          # the fine code would need 290: past the range
-    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12), stops=2)
-    assert printed(log, "band_retry") == 1
-    assert printed(log, "fine_check") == 255
+@pytest.mark.parametrize("df_lsb, swing, check", [(-140, 0.5, 255), (0, 0.46, FINE_PREFIX), (0, 0.54, FINE_PREFIX),
+                                                  (120, 0.5, 30)])
+def test_a_band_or_tail_that_misses_ends_the_run_at_the_second_stop(tmp_path, df_lsb, swing, check):
+    # -140 LSB: the fine code would need 290, past the range; +120: code 30, below 15% (38);
+    # swing 8% low or high: outside 4%
+    f_dco = loop.F_OUT + df_lsb * LSB
+    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12, swing), stops=2)
+    assert printed(log, "retry") == 1
+    assert printed(log, "fine_check") == check
+    assert printed(log, "swing_prefix") == pytest.approx(swing, rel=2e-3)
     data = check_table(tmp_path / "out.txt", loop.edge(loop.PREFIX - 1) + 0.2 * T)
     assert data["time"][-1] < loop.edge(loop.PREFIX)
     assert fine_code(data, data["time"][-1]) == FINE_PREFIX      # presets untouched

@@ -87,12 +87,19 @@ def test_next_band_from_two_measured_bands():
         loop.next_band(32, 4.70e9, 32, 4.71e9, lsb, F)
 
 
-def test_tail_for_swing_scales_the_current():
-    # code 20: 0.5 + 20 x 0.1125 = 2.75 mA; half the target swing wants 5.5 mA -> clipped at 31
+def test_tail_for_swing_scales_the_current_above_the_pairs_threshold():
+    # code 20: 0.5 + 20 x 0.1125 = 2.75 mA, 1.75 mA above I_ON; half the target swing wants 3.5 mA
+    # above it, 4.5 mA in all -> clipped at 31
+    assert loop.I_ON == pytest.approx(1.0e-3)
     assert loop.tail_for_swing(20, 0.25, 0.50) == 31
-    # swing 10% high at code 20: 2.5 mA -> code 17.8 -> 18
-    assert loop.tail_for_swing(20, 0.55, 0.50) == 18
+    # swing 10% high at code 20: 1.75 / 1.1 + 1 = 2.59 mA -> code 18.6 -> 19
+    assert loop.tail_for_swing(20, 0.55, 0.50) == 19
     assert loop.tail_for_swing(20, 0.50, 0.50) == 20
+    # the slow corner's 0.285 V at code 16: 1.3 x 0.5 / 0.285 + 1 = 3.28 mA -> code 24.7 -> 25
+    # (a current proportional to the swing, with no threshold, would give 31)
+    assert loop.tail_for_swing(16, 0.285, 0.50) == 25
+    # 10% low at code 20: code 21.5 -> 22, and 10% high the other way
+    assert loop.tail_for_swing(20, 0.45, 0.50) == 22
     with pytest.raises(MeasureError):
         loop.tail_for_swing(20, 0.0, 0.50)
 

@@ -193,3 +193,24 @@ unless they say otherwise.
   next divider edge, because q3 rises before qb4 falls. The P step per pulse is therefore about
   18% short plus a small extra pulse of the same sign. Fix still to make: decode from a retimed
   or glitch-free pair of phases, and measure the step per pulse on transistors (p_step).
+- **Check runs repeated the loop's own prefix.** The presets were confirmed by up to five separate
+  check runs, each a copy of the closed loop's HOLD prefix, and the band by up to three band-edge
+  runs: about half of the loop bench's CPU. Fix: one band-edge run, then the loop deck stops its
+  own transient twice in HOLD (ngspice's stop and resume) and sets the fine preset and the
+  reference's phase step from what it measured so far.
+- **A stop reported a failure that had not happened.** The loop deck's first stop logged
+  "doAnalyses: Too many iterations without convergence": ngspice prints there the last message
+  that the operating point's gmin stepping left behind (the waveforms match a run without the
+  stop to interpolation). Fix: the runner counts a stop by its "simulation interrupted" line and
+  passes exactly the stops that the deck sets; an "aborted" line still fails the run.
+- **Printed values lost digits in the deck's own arithmetic.** `$&vector` expands to six
+  significant digits: 1 ps at 400 ns for the reference's edges. Fix: `alter` takes the vector
+  itself.
+- **Wrapped phase paired the wrong divider edge.** The divider's phase at the last stop, wrapped
+  to half a period, paired a divider edge more than half a period early with the next reference
+  edge; the predicted start was off by one cycle's drift (1 ps at 3 LSB). Fix: the edge nearest
+  the release edge by whole divider periods (found by the stand-in deck test).
+- **The DCO drifts for some 50 ns after its start.** At typ, band 32, the frequency rises about
+  10 MHz with a time constant near 12 ns after the oscillation builds up (hand runs: the same with
+  the output buffer, level detector, detector or dividers removed). The loop bench's HOLD prefix
+  (10 cycles) waits for it; a faster-settling DCO would shorten every loop run.
