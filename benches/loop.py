@@ -17,12 +17,12 @@ The tail preset loads in reset only; level control trims it in HOLD and ACQUIRE 
 most every 8 cycles, the first at cycle 8), so the tail must be right before the run.
 
 Runs:
-  edges  HOLD at band 32 and tail 16: fine 0, fine 255 in cycle 3, fine 0 again. The two fine-0
-         windows bracket the fine-255 one, so the DCO's drift after its start cancels from the
-         band's edges. Gives the band to use (the target nearest mid-range, with a nominal band
-         step for a band other than 32), a first fine code, the fine LSB (scaled to the band as
-         f^3), and the tail code from the settled swing (swing proportional to the tail current
-         above the pair's threshold I_ON).
+  edges  HOLD at band 32, fine 128 and tail 16; the deck stops once, in cycle 2, and moves to
+         the band nearest 32 f_ref by the nominal band step. That band's f(fine 0) in cycle 6 and
+         f(fine 255) in cycle 7, and its swing, before level control's first step. Gives the band
+         to use (the target nearest mid-range; a nominal band step when it lies outside 15-85%),
+         a first fine code, the fine LSB (scaled to another band as f^3), and the tail code (swing
+         proportional to the tail current above the pair's threshold I_ON).
   loop   HOLD at those codes for PREFIX cycles, then hold released: ACQUIRE (high gear) ->
          SETTLE (medium) -> TRACK (low gear, P unit) for CYCLES reference cycles. The deck stops
          its own transient twice in HOLD (ngspice's stop and resume) and sets the presets from what
@@ -67,9 +67,10 @@ loop.json (beside the runs), for the loop model's comparison (ftpll/agree.py) an
   start            phase_s (measured at cycle 0), df_hz and df_lsb (frequency error of the code
                    at the release: measured at fine_check over the cycle before the second stop,
                    plus (fine_release - fine_check) fine LSB), ref_step_s (the reference's step)
-  dco              f_band32_fine0_hz, f_band32_fine255_hz (edges run), lsb_band32_hz,
-                   lsb_hz (at the loop's band), band_step_hz (nominal, or measured when a retry
-                   measured two bands), f_prefix_hz (at fine_prefix), f_check_hz (at fine_check),
+  dco              f_start_hz (band 32, fine 128, the edges run's first cycles), edges_band,
+                   f_fine0_hz, f_fine255_hz, lsb_edges_hz (that band, edges run), lsb_hz (at the
+                   loop's band), band_step_hz (nominal, or measured when a retry measured two
+                   bands), f_prefix_hz (at fine_prefix), f_check_hz (at fine_check),
                    swing_prefix_v (differential peak before the first stop)
   logic            the logic's parameters as built: its wrapper's defaults and the build's -G
                    overrides (gains, gear timers, level-control period, pipeline)
@@ -105,7 +106,11 @@ PREFIX = 10                      # HOLD cycles before the release: the DCO's fre
                                  # level control's first step can come at cycle 8
 CYCLES = 45                      # closed-loop cycles: TRACK starts at cycle 34, so the last 10
                                  # cycles (the hold) are all in low gear
-BAND0, TAIL0 = 32, 16            # the edges run's codes
+BAND0, TAIL0 = 32, 16            # the edges run's first band, and its tail
+EDGES_START = (HOLD_EDGE + T_REF + 1.5e-9, HOLD_EDGE + 2 * T_REF + 1.0e-9)  # the frequency at
+                                 # BAND0 and fine 128, early: within a third of a band step is enough
+EDGES_SWITCH = 3                 # the edges run moves to its second band at this edge; the band
+                                 # switches and the swing settle for 3 cycles before its windows
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess of a band only)
 MARGIN = 0.15                    # the fine code stays within 15-85% of its range
 RETRIES = 2                      # loop runs that may end at the band check
@@ -266,7 +271,7 @@ def write_table(table, saved=SAVED):
 def frequency_meas(name, t_from, t_to):
     """Control lines that measure the DCO's mean frequency over the whole cycles from t_from to
     about t_to into the vector `name` (Hz): rising zero crossings of v(ta) - v(tb)."""
-    cycles = int((t_to - t_from) * F_OUT * 0.92)    # whole cycles that fit even 8% above f_out
+    cycles = int((t_to - t_from) * F_OUT * 0.85)    # whole cycles that fit down to 0.85 f_out
     return [
         "let vd = v(ta) - v(tb)",
         f"meas tran {name}_a when vd=0 rise=1 td={t_from:.9e}",
@@ -290,22 +295,40 @@ def round_code(name, expression, low=0, high=255):
     ]
 
 
-def fine_alter(new, old, t_step, vdd):
-    """Control lines that move the fine preset from the code in vector `old` to the code in
-    vector `new` at t_step, with a 50 ps edge; pf0 is the code's MSB (as pwl_code writes it).
-    Vectors, not printed numbers, carry the values into the sources (printing rounds them)."""
-    lines = [f"compose fa_time values 0 0 {t_step:.9e} 0 {t_step + 50e-12:.9e} 0",
-             "compose fa_old values 0 1 0 1 0 0",
-             "compose fa_new values 0 0 0 0 0 1"]
-    for bit in range(8):
-        weight = 2 ** (7 - bit)
+def code_alter(source, width, new, old, t_step, vdd):
+    """Control lines that move a preset (sources V<source>0.., bit 0 the code's MSB, as pwl_code
+    writes them) from the code in vector `old` to the code in vector `new` at t_step, with a
+    50 ps edge. Vectors, not printed numbers, carry the values into the sources (printing rounds
+    them)."""
+    lines = [f"compose ca_time values 0 0 {t_step:.9e} 0 {t_step + 50e-12:.9e} 0",
+             "compose ca_old values 0 1 0 1 0 0",
+             "compose ca_new values 0 0 0 0 0 1"]
+    for bit in range(width):
+        weight = 2 ** (width - 1 - bit)
         lines += [
-            f"let fa_b1 = floor({new}/{weight}) - 2*floor({new}/{2 * weight})",
-            f"let fa_b0 = floor({old}/{weight}) - 2*floor({old}/{2 * weight})",
-            f"let fa_pwl{bit} = fa_time + {vdd}*(fa_b0*fa_old + fa_b1*fa_new)",
-            f"alter @vpf{bit}[pwl] = fa_pwl{bit}",
+            f"let ca_b1 = floor({new}/{weight}) - 2*floor({new}/{2 * weight})",
+            f"let ca_b0 = floor({old}/{weight}) - 2*floor({old}/{2 * weight})",
+            f"let ca_pwl{bit} = ca_time + {vdd}*(ca_b0*ca_old + ca_b1*ca_new)",
+            f"alter @v{source}{bit}[pwl] = ca_pwl{bit}",
         ]
     return lines
+
+
+def edges_control(vdd, table, saved=SAVED):
+    """The edges run's control lines: one stop, after the first cycles at BAND0 and fine 128,
+    that moves the band to the one nearest 32 f_ref by the nominal band step (the logic takes it
+    at edge EDGES_SWITCH)."""
+    stop = edge(EDGES_SWITCH - 1) + 0.2 * T_REF
+    return [
+        f"stop when time = {stop:.9e}",
+        "run",
+        *frequency_meas("f_start", *EDGES_START),
+        *round_code("band_next", f"{BAND0} + ({F_OUT:.6e} - f_start)/{BAND_STEP:.6e}", 0, 63),
+        f"let band_start = {BAND0}",
+        *code_alter("pb", 6, "band_next", "band_start", stop + 0.1e-9, vdd),
+        "resume",
+        write_table(table, saved),
+    ]
 
 
 def loop_control(vdd, fine_prefix, lsb, corners, table, saved=SAVED):
@@ -341,7 +364,7 @@ def loop_control(vdd, fine_prefix, lsb, corners, table, saved=SAVED):
         "else",
         "let retry = 0",
         "print retry",
-        *fine_alter("fine_check", "fine_prefix", stop0 + 0.1e-9, vdd),
+        *code_alter("pf", 8, "fine_check", "fine_prefix", stop0 + 0.1e-9, vdd),
         "resume",
         # second stop: the frequency at the checked code over cycle PREFIX-2..PREFIX-1 (after any
         # level-control step at cycle PREFIX-2), and the divider's phase at edge PREFIX-1
@@ -359,7 +382,7 @@ def loop_control(vdd, fine_prefix, lsb, corners, table, saved=SAVED):
         "print phase_next",
         "print ref_step",
         *round_code("fine_release", f"fine_check - (f_check - {F_OUT:.6e})/{lsb:.6e}"),
-        *fine_alter("fine_release", "fine_check", stop1 + 0.1e-9, vdd),
+        *code_alter("pf", 8, "fine_release", "fine_check", stop1 + 0.1e-9, vdd),
         f"compose ref_base values {base}",
         f"compose ref_mask values {shift}",
         "let ref_new = ref_base + ref_mask*ref_step",
@@ -378,21 +401,6 @@ def tail_for_swing(code, swing, target):
         raise MeasureError(f"the DCO swings {swing:.3f} V: it did not start")
     current = I_ON + (I0_TAIL + code * I_LSB_TAIL - I_ON) * target / swing
     return int(np.clip(round((current - I0_TAIL) / I_LSB_TAIL), 0, 31))
-
-
-def band_edges(windows):
-    """f(fine 0) and f(fine 255) of one band from three windows in time order, fine 0, fine 255,
-    fine 0: [(t_centre, f), ...]. The fine-0 frequency is interpolated to the fine-255 window's
-    centre, so a steady drift of the DCO cancels."""
-    if len(windows) != 3:
-        raise MeasureError(f"{len(windows)} windows, three expected (fine 0, 255, 0)")
-    (ta, fa), (tb, fb), (tc, fc) = windows
-    if not ta < tb < tc:
-        raise MeasureError("the band-edge windows are not in time order")
-    f0 = fa + (fc - fa) * (tb - ta) / (tc - ta)
-    if not fb > f0:
-        raise MeasureError(f"fine 255 ({fb:.6g} Hz) not above fine 0 ({f0:.6g} Hz): sign of the fine bank")
-    return f0, fb
 
 
 def choose_band(band, f_low, f_high, target, band_step=BAND_STEP, lsb_exponent=3):
@@ -473,22 +481,25 @@ def dco_frequency(data, t_from, t_to):
 
 
 def edges_run(corner, folder):
-    """The band-edge run at BAND0, TAIL0. Returns its measurements and CPU seconds."""
+    """The band-edge run: BAND0 first, then the band nearest 32 f_ref by the nominal step, whose
+    f(fine 0), f(fine 255) and swing it measures before level control's first step (cycle 8).
+    Returns its measurements and CPU seconds."""
     vdd = float(corner["vdd"])
-    fine_segments = [(0, 0), (edge(3) - T_REF / 2, 255), (edge(4) - T_REF / 2, 0)]
-    t_end = edge(5) + 1.0e-9
-    text = deck(corner, t_end, [(0, BAND0)], fine_segments, TAIL0, None,
-                ["run", write_table("edges.txt")])
-    data, _, cpu = run("edges", text, folder, {"edges.txt": t_end})
+    fine_segments = [(0, 128), (edge(EDGES_SWITCH) - T_REF / 2, 0), (edge(7) - T_REF / 2, 255)]
+    t_end = edge(8) + 1.0e-9
+    text = deck(corner, t_end, [(0, BAND0)], fine_segments, TAIL0, None, edges_control(vdd, "edges.txt"))
+    data, log, cpu = run("edges", text, folder, {"edges.txt": t_end}, stops=1)
     data = data["edges.txt"]
-    windows = []
-    for start, end in ((edge(2) + 1.2e-9, edge(3) + 0.9e-9), (edge(3) + 1.5e-9, edge(4) + 0.9e-9),
-                       (edge(4) + 1.5e-9, edge(5) + 0.9e-9)):
-        windows.append((0.5 * (start + end), dco_frequency(data, start, end)))
-    f_low, f_high = band_edges(windows)
-    # the swing in the last window, at fine 0 as in the first: the amplitude has settled by then
-    swing = amplitude(data["time"], data["v(ta)"] - data["v(tb)"], edge(4) + 1.5e-9, edge(5) + 0.9e-9)
-    return {"f_low": f_low, "f_high": f_high, "swing": swing,
+    f_start, band = printed(log, "f_start"), int(printed(log, "band_next"))
+    wanted = np.clip(BAND0 + (F_OUT - dco_frequency(data, *EDGES_START)) / BAND_STEP, 0, 63)
+    if abs(band - wanted) > 0.51:
+        raise MeasureError(f"the edges deck moved to band {band}; its own table points to {wanted:.2f}")
+    low_window, high_window = (edge(6) + 1.2e-9, edge(7) + 0.9e-9), (edge(7) + 1.5e-9, edge(8) + 0.9e-9)
+    f_low, f_high = dco_frequency(data, *low_window), dco_frequency(data, *high_window)
+    if not f_high > f_low:
+        raise MeasureError(f"fine 255 ({f_high:.6g} Hz) not above fine 0 ({f_low:.6g} Hz): sign of the fine bank")
+    swing = amplitude(data["time"], data["v(ta)"] - data["v(tb)"], *low_window)
+    return {"f_start": f_start, "band": band, "f_low": f_low, "f_high": f_high, "swing": swing,
             "tail": tail_for_swing(TAIL0, swing, SWING_TARGET)}, cpu
 
 
@@ -503,14 +514,15 @@ def main():
     vdd = float(corner["vdd"])
     notes, cpu_total = [], 0.0
 
-    # ---- band edges at BAND0 and the codes to start the loop from ----
+    # ---- band edges near 32 f_ref and the codes to start the loop from ----
     edges, cpu = edges_run(corner, folder)
     cpu_total += cpu
-    band, fine, lsb, _ = choose_band(BAND0, edges["f_low"], edges["f_high"], F_OUT)
+    band, fine, lsb, _ = choose_band(edges["band"], edges["f_low"], edges["f_high"], F_OUT)
     tail, band_step = edges["tail"], BAND_STEP
-    notes.append(f"edges: band {BAND0} tail {TAIL0}: f(fine 0) {edges['f_low'] / 1e9:.6f}, f(fine 255) "
-                 f"{edges['f_high'] / 1e9:.6f} GHz, swing {edges['swing']:.3f} V -> band {band} fine {fine} "
-                 f"tail {tail}, LSB {lsb / 1e3:.1f} kHz ({cpu / 60:.2f} CPU-min)")
+    notes.append(f"edges: band {BAND0} at {edges['f_start'] / 1e9:.5f} GHz (fine 128, early) -> band "
+                 f"{edges['band']}: f(fine 0) {edges['f_low'] / 1e9:.6f}, f(fine 255) {edges['f_high'] / 1e9:.6f} "
+                 f"GHz, swing {edges['swing']:.3f} V at tail {TAIL0} -> band {band} fine {fine} tail {tail}, "
+                 f"LSB {lsb / 1e3:.1f} kHz ({cpu / 60:.2f} CPU-min)")
 
     # ---- the closed loop, its last presets set by its own stops in HOLD ----
     hold_fall = edge(PREFIX - 1) + 0.3 * T_REF
@@ -534,10 +546,11 @@ def main():
             share = (fine + (F_OUT - f_prefix) / lsb) / 255
             if not MARGIN <= share <= 1 - MARGIN:
                 f_low_here = f_prefix - fine * lsb        # this band's f(fine 0), as the loop measured it
-                if band == BAND0:
+                if band == edges["band"]:
                     new_band, new_fine, new_lsb, _ = choose_band(band, f_low_here, f_low_here + 255 * lsb, F_OUT)
                 else:
-                    new_band, new_fine, band_step, _ = next_band(BAND0, edges["f_low"], band, f_low_here, lsb, F_OUT)
+                    new_band, new_fine, band_step, _ = next_band(edges["band"], edges["f_low"], band, f_low_here,
+                                                                 lsb, F_OUT)
                     new_lsb = lsb * (F_OUT / (f_low_here + 127.5 * lsb)) ** 3
             new_tail = tail
             if abs(swing_prefix / SWING_TARGET - 1) > SWING_TOL:
@@ -574,8 +587,9 @@ def main():
                     "fine_release": fine_release},
         "start": {"phase_s": figures["start_phase_ps"] * 1e-12, "df_hz": df_hz, "df_lsb": df_hz / lsb,
                   "ref_step_s": ref_step},
-        "dco": {"f_band32_fine0_hz": edges["f_low"], "f_band32_fine255_hz": edges["f_high"],
-                "lsb_band32_hz": (edges["f_high"] - edges["f_low"]) / 255, "lsb_hz": lsb,
+        "dco": {"f_start_hz": edges["f_start"], "edges_band": edges["band"], "f_fine0_hz": edges["f_low"],
+                "f_fine255_hz": edges["f_high"], "lsb_edges_hz": (edges["f_high"] - edges["f_low"]) / 255,
+                "lsb_hz": lsb,
                 "band_step_hz": band_step, "f_prefix_hz": f_prefix, "f_check_hz": f_check,
                 "swing_prefix_v": swing_prefix},
         "logic": logic, "figures": figures, "notes": notes}, indent=1))

@@ -101,3 +101,25 @@ def test_a_band_or_tail_that_misses_ends_the_run_at_the_second_stop(tmp_path, df
     data = check_table(tmp_path / "out.txt", loop.edge(loop.PREFIX - 1) + 0.2 * T)
     assert data["time"][-1] < loop.edge(loop.PREFIX)
     assert fine_code(data, data["time"][-1]) == FINE_PREFIX      # presets untouched
+
+
+@pytest.mark.parametrize("f_start, band", [(4.80e9, 32), (4.59e9, 44), (4.95e9, 24), (4.2e9, 63), (5.5e9, 0)])
+def test_edges_stop_moves_to_the_band_nearest_the_target(tmp_path, f_start, band):
+    # a higher band runs faster: 210 MHz low is 11.7 nominal band steps up -> 44
+    t_end = loop.edge(4)
+    lines = ["* stand-in for the edges deck's stop",
+             f"Vta ta 0 sin(0 0.25 {f_start:.9e})", f"Vtb tb 0 sin(0 -0.25 {f_start:.9e})",
+             *loop.pwl_code("pb", 6, [(0, loop.BAND0)], VDD), *(f"Rb{b} pb{b} 0 1k" for b in range(6)),
+             f".tran 1p {t_end:.9e} 0 {loop.TMAX:.9e}",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             *loop.edges_control(VDD, "out.txt", " ".join(f"v(pb{b}s)" for b in range(6))),
+             ".endc", ".end"]
+    deck = tmp_path / "edges_in.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    _, log, _ = run_deck(deck, tables={"out.txt": t_end}, stops=1)
+    assert printed(log, "f_start") == pytest.approx(f_start, rel=1e-5)
+    assert printed(log, "band_next") == band
+    data = check_table(tmp_path / "out.txt", t_end)
+    index = np.searchsorted(data["time"], [loop.edge(1), t_end - 1e-10])
+    codes = [sum((data[f"v(pb{b}s)"][i] > VDD / 2) << (5 - b) for b in range(6)) for i in index]
+    assert codes == [loop.BAND0, band]

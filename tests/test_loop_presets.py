@@ -1,5 +1,5 @@
-"""The loop bench's presets: band edges, band and fine choice, tail, the reference's phase step,
-the logic's parameters as built."""
+"""The loop bench's presets: band and fine choice, tail, the reference's phase step, the logic's
+parameters as built."""
 
 import importlib.util
 from pathlib import Path
@@ -14,28 +14,6 @@ loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop)
 
 F = 4.8e9
-
-
-def test_band_edges_cancel_a_steady_drift():
-    # the DCO drifts up 1 MHz/ns; fine 255 is 64 MHz above fine 0
-    drift = 1e15
-    windows = [(20e-9, 4.70e9 + drift * 20e-9), (27e-9, 4.764e9 + drift * 27e-9), (33e-9, 4.70e9 + drift * 33e-9)]
-    low, high = loop.band_edges(windows)
-    assert high - low == pytest.approx(64e6, rel=1e-6)
-    assert low == pytest.approx(4.70e9 + drift * 27e-9, rel=1e-9)
-    # unequal spacing: the interpolation is to the fine-255 window's centre, not the midpoint
-    windows = [(20e-9, 4.70e9 + drift * 20e-9), (30e-9, 4.764e9 + drift * 30e-9), (33e-9, 4.70e9 + drift * 33e-9)]
-    low, high = loop.band_edges(windows)
-    assert high - low == pytest.approx(64e6, rel=1e-6)
-
-
-def test_band_edges_fail_on_a_reversed_bank_or_order():
-    with pytest.raises(MeasureError, match="sign of the fine bank"):
-        loop.band_edges([(1.0, 4.8e9), (2.0, 4.75e9), (3.0, 4.8e9)])
-    with pytest.raises(MeasureError, match="time order"):
-        loop.band_edges([(2.0, 4.8e9), (1.0, 4.85e9), (3.0, 4.8e9)])
-    with pytest.raises(MeasureError, match="three"):
-        loop.band_edges([(1.0, 4.8e9), (2.0, 4.85e9)])
 
 
 def test_choose_band_keeps_a_band_that_holds_the_target():
