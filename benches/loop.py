@@ -18,8 +18,9 @@ most every 8 cycles, the first at cycle 8), so the tail must be right before the
 
 Runs:
   edges  HOLD at band 32, fine 128 and tail 16; the deck stops once, in cycle 2, and moves to
-         the band nearest 32 f_ref by the nominal band step. That band's f(fine 0) in cycle 6 and
-         f(fine 255) in cycle 7, and its swing, before level control's first step. Gives the band
+         the band nearest 32 f_ref by the nominal band step. That band's swing at fine 128 in
+         cycle 5, f(fine 0) in cycle 6 and f(fine 255) in cycle 7, before level control's first
+         step. Gives the band
          to use (the target nearest mid-range; a nominal band step when it lies outside 15-85%),
          a first fine code, the fine LSB (scaled to another band as f^3), and the tail code (swing
          proportional to the tail current above the pair's threshold I_ON).
@@ -89,7 +90,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ftpll.loopmeas import cycle_records, loop_figures  # noqa: E402
-from ftpll.measure import MeasureError, amplitude, crossings, frequency  # noqa: E402
+from ftpll.measure import MeasureError, amplitude, frequency  # noqa: E402
 from ftpll.runner import RunError, check_table, printed, run_deck  # noqa: E402
 
 F_REF = 150e6
@@ -101,9 +102,9 @@ PHASE0 = 20e-12                  # divider late by 20 ps at the release
 RESET_EDGES = (1.0e-9, 2.5e-9)   # the reset synchroniser's two edges; rst_n rises at 0.5 ns
 HOLD_EDGE = 4.0e-9               # the third reference edge: RESET -> HOLD, dco_en 1 ns later
 KICK_DELAY = 3.0e-9              # the tank's start pulse after HOLD_EDGE
-PREFIX = 10                      # HOLD cycles before the release: the DCO's frequency settles with
-                                 # about 12 ns after its start (it moves some 10 MHz at typ), and
-                                 # level control's first step can come at cycle 8
+PREFIX = 10                      # HOLD cycles before the release: the DCO's frequency rises some
+                                 # 10 MHz for about 50 ns after its start (typ), and level
+                                 # control's first step can come at cycle 8
 CYCLES = 45                      # closed-loop cycles: TRACK starts at cycle 34, so the last 10
                                  # cycles (the hold) are all in low gear
 BAND0, TAIL0 = 32, 16            # the edges run's first band, and its tail
@@ -113,7 +114,7 @@ EDGES_SWITCH = 3                 # the edges run moves to its second band at thi
                                  # switches and the swing settle for 3 cycles before its windows
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess of a band only)
 MARGIN = 0.15                    # the fine code stays within 15-85% of its range
-RETRIES = 2                      # loop runs that may end at the band check
+RETRIES = 2                      # loop runs that may end at the band and swing check
 I0_TAIL, I_LSB_TAIL = 0.5e-3, 0.1125e-3   # ft_dco's tail DAC: fixed branch and LSB
 I_ON = 1.0e-3                    # tail current below which the pair does not swing: 0.9 mA at typ
                                  # and 1.1 mA at slow (band 32: the swing at code 16 and the trimmed
@@ -128,8 +129,6 @@ WRAPPER = ROOT / "rtl" / "ft_logic_ng.sv"
 SAVED = ("v(ref_clk) v(div_clk) v(xtop.vclk) v(ta) v(tb) i(vsup) v(early) v(swing_hi)"
          " v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
          " v(s2) v(s1) v(s0) v(g1) v(g0) v(ppreq) v(pnreq) v(xtop.pp) v(xtop.pn)")
-FINE_BITS = tuple(f"v(f{k})" for k in range(7, -1, -1))
-TAIL_BITS = tuple(f"v(t{k})" for k in range(4, -1, -1))
 
 
 def edge(n):
@@ -485,7 +484,7 @@ def edges_run(corner, folder):
     f(fine 0), f(fine 255) and swing it measures before level control's first step (cycle 8).
     Returns its measurements and CPU seconds."""
     vdd = float(corner["vdd"])
-    fine_segments = [(0, 128), (edge(EDGES_SWITCH) - T_REF / 2, 0), (edge(7) - T_REF / 2, 255)]
+    fine_segments = [(0, 128), (edge(6) - T_REF / 2, 0), (edge(7) - T_REF / 2, 255)]
     t_end = edge(8) + 1.0e-9
     text = deck(corner, t_end, [(0, BAND0)], fine_segments, TAIL0, None, edges_control(vdd, "edges.txt"))
     data, log, cpu = run("edges", text, folder, {"edges.txt": t_end}, stops=1)
@@ -498,7 +497,9 @@ def edges_run(corner, folder):
     f_low, f_high = dco_frequency(data, *low_window), dco_frequency(data, *high_window)
     if not f_high > f_low:
         raise MeasureError(f"fine 255 ({f_high:.6g} Hz) not above fine 0 ({f_low:.6g} Hz): sign of the fine bank")
-    swing = amplitude(data["time"], data["v(ta)"] - data["v(tb)"], *low_window)
+    # the swing at mid-range (it rises with the fine code: about 6% from fine 0 to mid-range at
+    # fast), once the band's switches have settled
+    swing = amplitude(data["time"], data["v(ta)"] - data["v(tb)"], edge(5) + 1.0e-9, edge(6) + 0.9e-9)
     return {"f_start": f_start, "band": band, "f_low": f_low, "f_high": f_high, "swing": swing,
             "tail": tail_for_swing(TAIL0, swing, SWING_TARGET)}, cpu
 
