@@ -497,7 +497,7 @@ def edges_run(corner, folder):
     f_low, f_high = dco_frequency(data, *low_window), dco_frequency(data, *high_window)
     if not f_high > f_low:
         raise MeasureError(f"fine 255 ({f_high:.6g} Hz) not above fine 0 ({f_low:.6g} Hz): sign of the fine bank")
-    # the swing at mid-range (it rises with the fine code: about 6% from fine 0 to mid-range at
+    # the swing at mid-range (it rises with the fine code: 4% from fine 0 to 255 at band 24,
     # fast), once the band's switches have settled
     swing = amplitude(data["time"], data["v(ta)"] - data["v(tb)"], edge(5) + 1.0e-9, edge(6) + 0.9e-9)
     return {"f_start": f_start, "band": band, "f_low": f_low, "f_high": f_high, "swing": swing,
