@@ -195,9 +195,19 @@ unless they say otherwise.
   or glitch-free pair of phases, and measure the step per pulse on transistors (p_step).
 - **Check runs repeated the loop's own prefix.** The presets were confirmed by up to five separate
   check runs, each a copy of the closed loop's HOLD prefix, and the band by up to three band-edge
-  runs: about half of the loop bench's CPU. Fix: one band-edge run, then the loop deck stops its
-  own transient twice in HOLD (ngspice's stop and resume) and sets the fine preset and the
-  reference's phase step from what it measured so far.
+  runs: about half of the loop bench's CPU. Fix: one band-edge run that moves to the band nearest
+  the target after its first cycles, then the loop deck stops its own transient twice in HOLD
+  (ngspice's stop and resume) and sets the fine preset and the reference's phase step from what
+  it measured so far.
+- **Tail code seven above its trim at slow.** Taking the swing as proportional to the tail current
+  gave code 31 at slow (the swing was 0.29 V at code 16, read while the oscillation still grew),
+  and level control then stepped the tail down during the closed loop: no lock in 45 cycles
+  (loop bench, slow). Causes: the swing grows only with the current above about 1 mA, the start
+  kick came before the tail current reached the pair (the oscillation died down for some ns and
+  grew late at slow), and the band moves the swing by several percent. Fix: the swing model with
+  that threshold, the kick 2 ns after dco_en, the swing read at the loop's band, and a check of
+  the swing at the loop's first stop (more than 4% off: the tail is picked again and the loop run
+  again).
 - **A stop reported a failure that had not happened.** The loop deck's first stop logged
   "doAnalyses: Too many iterations without convergence": ngspice prints there the last message
   that the operating point's gmin stepping left behind (the waveforms match a run without the
