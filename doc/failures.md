@@ -205,7 +205,7 @@ unless they say otherwise.
   (loop bench, slow). Causes: the swing grows only with the current above about 1 mA, the start
   kick came before the tail current reached the pair (the oscillation died down for some ns and
   grew late at slow), and the band moves the swing by several percent. Fix: the swing model with
-  that threshold, the kick 2 ns after dco_en, the swing read at the loop's band, and a check of
+  that threshold, the kick 2 ns after dco_en, the swing read at the band nearest the target, and a check of
   the swing at the loop's first stop (more than 4% off: the tail is picked again and the loop run
   again).
 - **A stop reported a failure that had not happened.** The loop deck's first stop logged
