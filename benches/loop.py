@@ -36,7 +36,7 @@ Runs:
              phase and the last low phase before the release, so the receiver's AC-coupled input
              keeps its mean and its delay.
          When the first stop finds that the band can't reach 32 f_ref inside 15-85% of its fine
-         range, or that the swing is more than 4% off its target (level control would then step
+         range, or that the swing is more than 7% off its target (level control might then step
          the tail during the closed loop), the deck ends at the second stop without releasing the
          loop; the bench picks the band (from the two bands measured) and the tail (from the
          swing it measured) again and runs the loop again, twice at most.
@@ -120,8 +120,10 @@ I_ON = 1.0e-3                    # tail current below which the pair does not sw
                                  # and 1.1 mA at slow (band 32: the swing at code 16 and the trimmed
                                  # codes of the dco bench); with none, the slow corner's code came
                                  # out 7 above its trim
-SWING_TOL = 0.04                 # the swing within 4% of target at the release: inside level
-                                 # control's 6% window with room for its comparator's offset
+SWING_TOL = 0.07                 # the swing within 7% of target before level control's first
+                                 # decision (cycle 8): with its 6% window, a comparator offset up to
+                                 # 3% and 4.5% a tail step, it then steps once at most, inside HOLD;
+                                 # further off, a second step could fall in the closed loop
 SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
 PHASE_TOL = 1.5e-12              # the start phase's tolerance about PHASE0
 LOGIC = ROOT / "build" / "logic" / "ft_logic_ng.so"

@@ -92,7 +92,7 @@ def test_stops_set_the_fine_code_and_the_reference_step(tmp_path, df_lsb, phase)
                                                   (120, 0.5, 30)])
 def test_a_band_or_tail_that_misses_ends_the_run_at_the_second_stop(tmp_path, df_lsb, swing, check):
     # -140 LSB: the fine code would need 290, past the range; +120: code 30, below 15% (38);
-    # swing 8% low or high: outside 4%
+    # swing 8% low or high: outside 7%
     f_dco = loop.F_OUT + df_lsb * LSB
     _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12, swing), stops=2)
     assert printed(log, "retry") == 1

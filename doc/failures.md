@@ -206,7 +206,7 @@ unless they say otherwise.
   kick came before the tail current reached the pair (the oscillation died down for some ns and
   grew late at slow), and the band moves the swing by several percent. Fix: the swing model with
   that threshold, the kick 2 ns after dco_en, the swing read at the band nearest the target, and a check of
-  the swing at the loop's first stop (more than 4% off: the tail is picked again and the loop run
+  the swing at the loop's first stop (more than 7% off: the tail is picked again and the loop run
   again).
 - **A stop reported a failure that had not happened.** The loop deck's first stop logged
   "doAnalyses: Too many iterations without convergence": ngspice prints there the last message
