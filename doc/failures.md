@@ -200,14 +200,13 @@ unless they say otherwise.
   (ngspice's stop and resume) and sets the fine preset and the reference's phase step from what
   it measured so far.
 - **Tail code seven above its trim at slow.** Taking the swing as proportional to the tail current
-  gave code 31 at slow (the swing was 0.29 V at code 16, read while the oscillation still grew),
-  and level control then stepped the tail down during the closed loop: no lock in 45 cycles
-  (loop bench, slow). Causes: the swing grows only with the current above about 1 mA, the start
-  kick came before the tail current reached the pair (the oscillation died down for some ns and
-  grew late at slow), and the band moves the swing by several percent. Fix: the swing model with
-  that threshold, the kick 2 ns after dco_en, the swing read at the band nearest the target, and a check of
-  the swing at the loop's first stop (more than 7% off: the tail is picked again and the loop run
-  again).
+  gave code 31 at slow (the swing was 0.29 V at code 16, read while the oscillation still grew), and
+  level control then stepped the tail down during the closed loop: no lock in 45 cycles (loop bench,
+  slow). Causes: the swing grows only with the current above about 1 mA, the start kick came before
+  the tail current reached the pair (the oscillation died down for some ns and grew late at slow),
+  and the band moves the swing by several percent. Fix: the swing model with that threshold, the
+  kick 2 ns after dco_en, the swing read at the band nearest the target, and a check of the swing at
+  the loop's first stop (more than 7% off: the tail is picked again and the loop run again).
 - **A stop reported a failure that had not happened.** The loop deck's first stop logged
   "doAnalyses: Too many iterations without convergence": ngspice prints there the last message
   that the operating point's gmin stepping left behind (the waveforms match a run without the
