@@ -199,9 +199,10 @@ unless they say otherwise.
   the target after its first cycles, then the loop deck stops its own transient twice in HOLD
   (ngspice's stop and resume) and sets the fine preset and the reference's phase step from what
   it measured so far.
-- **Tail code seven above its trim at slow.** Taking the swing as proportional to the tail current
-  gave code 31 at slow (the swing was 0.29 V at code 16, read while the oscillation still grew), and
-  level control then stepped the tail down during the closed loop: no lock in 45 cycles (loop bench,
+- **Tail code ten above its trim at slow.** Taking the swing as proportional to the tail current
+  gave code 31 at slow, where level control settles at 21: the swing at code 16 was read as 0.11 V
+  while the oscillation still grew (0.29 V once grown, still code 31 by that rule), and level
+  control then stepped the tail down during the closed loop: no lock in 45 cycles (loop bench,
   slow). Causes: the swing grows only with the current above about 1 mA, the start kick came before
   the tail current reached the pair (the oscillation died down for some ns and grew late at slow),
   and the band moves the swing by several percent. Fix: the swing model with that threshold, the
