@@ -27,8 +27,8 @@ function here raises ModelError on a key it needs and does not find; nothing is 
   clk_path_jitter_s   rms white jitter that the divider, retimer, receiver and detector add at the
                       detector's inputs (from .noise; an estimate)
   div_release_phase_s phi of the divider's first edge after its reset, against the reference edge
-                      that follows the one on which div_rst falls, at f = n_div f_ref, for the DCO
-                      phase that gives the earliest edge
+                      after the one on which div_rst falls, at f = n_div f_ref, for the DCO phase
+                      that gives the earliest edge
   div_release_span_s  how far that phase spreads over the DCO's phase at the release (one period of
                       the clock that resamples the release)
   tdiv_s_per_v        retimed divider edge delay per volt of vclk (signed)
@@ -85,33 +85,44 @@ def need(params, *keys):
     return [params[key] for key in keys]
 
 
-# ---- the logic's registers: names and defaults as in rtl/ (tests hold them equal) ----
-# Gains: KP in fine LSB; KI in 2^-FRAC fine LSB a cycle. Timers in reference cycles.
+# the parameters each figure rests on (each figure checks them all before it runs)
+PLANT_KEYS = ("f_ref", "n_div", "kfine_hz", "band_step_hz", "tail_step_hz", "p_step_pos_s",
+              "p_step_neg_s", "bbpd_offset_s", "bbpd_window_s", "code_delay_s", "latency_cycles")
+NOISE_KEYS = ("ref_floor_dbc_hz", "dco_pn", "clk_path_jitter_s")
+LOCK_KEYS = PLANT_KEYS + NOISE_KEYS + ("div_release_phase_s", "div_release_span_s")
+JITTER_KEYS = ("f_ref", "n_div", "kfine_hz", "p_step_pos_s", "p_step_neg_s", "code_delay_s",
+               "latency_cycles") + NOISE_KEYS
+DJ_KEYS = PLANT_KEYS + NOISE_KEYS + ("tdiv_s_per_v", "tref_s_per_v", "tbuf_s_per_v",
+                                     "kpush_hz_per_v", "psrr_a_db", "psrr_b_db")
+SPUR_KEYS = ("f_ref", "n_div", "kfine_hz", "p_step_pos_s", "p_step_neg_s", "dco_ripple_hz")
+
+
+# ---- the logic's registers: names, units and defaults as in rtl/ (tests hold them equal) ----
 REGISTERS = {
     "FRAC": 6,            # integrator fraction bits
-    "KP_HIGH": 8,         # high gear (ACQUIRE) proportional step, LSB
-    "KP_MED": 3,          # medium gear (SETTLE, STEP_CAL, after a walk) proportional step, LSB
-    "KI_HIGH": 16,        # high gear integral step
-    "KI_MED": 16,         # medium gear integral step
-    "KI_LOW": 1,          # low gear (TRACK) integral step; the proportional path is the P unit
     "PIPE": 0,            # one more register stage on fine, pp, pn
-    "T_ACQ": 10,          # high gear cycles after the divider's release
-    "T_SETTLE": 24,       # medium gear cycles
+    "KP_HIGH": 8,         # high gear (ACQUIRE) proportional step, fine LSB
+    "KP_MED": 3,          # medium gear (SETTLE, STEP_CAL, spells in TRACK), fine LSB
+    "KI_HIGH": 16,        # integral steps, 2^-FRAC fine LSB a cycle
+    "KI_MED": 16,
+    "KI_LOW": 1,          # low gear (TRACK); its proportional path is the P unit
+    "D_RST": 2,           # cycles of divider reset in ACQUIRE
+    "T_ACQ": 10,          # cycles of high gear
+    "T_SET": 24,          # cycles of medium gear in SETTLE
+    "T_WALK": 32,         # cycles of medium gear after a band walk or tail step in TRACK
+    "T_CAL8": 4,          # STEP_CAL's settling after each trial step, units of 8 cycles
+    "W_LOG2": 4,          # STEP_CAL's and the spells' averages over 2^W_LOG2 cycles
+    "BSTEP": 74,          # nominal band step, fine LSB
+    "TSTEP": 12,          # nominal tail step, 1/16 fine LSB (signed)
+    "BAL2": 8,            # lock: |#early - #late| <= 2 BAL2 in a window
+    "RUN8": 12,           # loss: a run of 8 RUN8 equal decisions
+    "LOCKINT": 2,         # lock: int(acc) steady within this many LSB a window
+    "SLIP": 0,            # lock and loss: divider edges 64 +- SLIP a window
     "ALC_PERIOD": 8,      # level control: cycles a measurement
-    "D_RST": 2,           # cycles that ACQUIRE holds the divider in reset
-    "D_REL": 2,           # cycles after the release before the gear engages (no edge seen yet)
-    "W_CAL": 16,          # STEP_CAL: cycles over which the integrator is averaged
-    "T_CAL": 32,          # STEP_CAL: cycles of settling after each step
-    "BAND_STEP_NOM": 74 * 64,   # STEP_CAL: band step subtracted from acc with the trial step
-    "TAIL_STEP_NOM": 50,        # STEP_CAL: tail step subtracted from acc with the trial step
-    "T_WALK": 32,         # medium gear cycles after a band walk or an ALC step in TRACK
-    "WALK_HI": 217,       # band walk when int(acc) is above this ...
-    "WALK_LO": 38,        # ... or below this (85% of the fine range)
-    "LOCK_BAL": 16,       # lock: |#early - #late| in a 64-cycle window at most this
-    "LOCK_INT": 2,        # lock: int(acc) within this of its value a window earlier
-    "LOSS_RUN": 32,       # loss: a run of this many equal decisions
 }
 LOCK_WINDOW = 64          # cycles a lock-detector window
+WALK_HI, WALK_LO = 217, 38      # band walk beyond 85% of the fine range
+QUART_HI, QUART_LO = 191, 64    # SETTLE: a settled integer part in the outer quarter steps the band
 FINE_MAX = 255
 BAND_MAX = 63
 TAIL_MAX = 31
@@ -250,7 +261,8 @@ class Plant:
             self.div_on, self.theta0, self.m_last = False, 0.0, 0
         else:                                  # running, its nearest edge phi0 after reference edge 0
             self.div_on, self.theta0 = True, self.f_dco * phi0 - self.n_div
-            self.m_last = math.floor((self.theta - self.theta0) / self.n_div)
+            # edges before the first step (which starts when the codes arrive) are not its own
+            self.m_last = math.floor((self.f_dco * self.t_code - self.theta0) / self.n_div)
         self.t_start = None                    # a pending divider release (count origin)
         self.div_rst_last = phi0 is None
         self.slips = 0
@@ -328,12 +340,15 @@ class Plant:
         self.theta = self._theta(t0) if self.dco_on else self.theta
         self.t = t0
         self.dco_on = bool(dco_en)
-        self.freq = (self.f_dco + (band - self.band0) * self.band_step + (fine - self.fine0) * self.kfine
-                     + (tail - self.tail0) * self.tail_step + self.drift_hz_per_s * t0)
+        self.freq = self.f_dco + (fine - self.fine0) * self.kfine + self.drift_hz_per_s * t0
+        if band != self.band0:                  # (a step whose size the parameters lack raises)
+            self.freq += (band - self.band0) * self.band_step
+        if tail != self.tail0:
+            self.freq += (tail - self.tail0) * self.tail_step
         if not self.dco_on:
             self.freq = 0.0
-        elif self.freq <= 0:
-            raise ModelError(f"DCO frequency {self.freq:.4g} Hz: codes far outside the model's range")
+        elif not self.freq > 0:
+            raise ModelError(f"DCO frequency {self.freq:.4g} Hz at band {band}, fine {fine}, tail {tail}")
         if self.dco_on:
             if pp:
                 self.theta -= self.p_pos * self.freq
@@ -341,21 +356,25 @@ class Plant:
                 self.theta -= self.p_neg * self.freq
             if self.rng is not None:
                 self.theta += self.freq * self.rng.normal(0.0, self.sigma_dco)
-        # the divider's reset and release (the count restarts release_fraction of the span later)
+        # the divider's reset and release: the divider's clock resamples the release
+        # release_fraction of div_release_span_s after the codes arrive, and counts n_first DCO
+        # cycles to its first edge (at n_div f_ref that edge lands div_release_phase_s after the
+        # next reference edge, at release_fraction 0)
         if div_rst:
             self.div_on, self.t_start = False, None
         elif self.div_rst_last:
             phase, span = need(self.params, "div_release_phase_s", "div_release_span_s")
-            self.t_start = self.t_ideal + phase + self.release_fraction * span
-            if self.t_start < t0:
-                raise ModelError("divider release before the codes arrive: div_release_phase_s too small")
+            self.t_start = t0 + self.release_fraction * span
+            self.n_first = self.f_nom * (1 / self.f_ref + phase - self.t_code)
+            if self.n_first <= 0:
+                raise ModelError("div_release_phase_s puts the first divider edge before the release")
         self.div_rst_last = bool(div_rst)
         # the next reference edge
         self.t_ideal += 1.0 / self.f_ref
         t_next = self._ref_noise(self.t_ideal)
         t1 = t_next + self.t_code
         if self.dco_on and self.t_start is not None and self.t_start <= t1:
-            self.theta0, self.m_last = self._theta(self.t_start), 0
+            self.theta0, self.m_last = self._theta(self.t_start) + self.n_first - self.n_div, 0
             self.div_on, self.t_start = True, None
         edges = []
         if self.dco_on and self.div_on:
@@ -406,146 +425,155 @@ class Logic:
     """The logic's twin, one rising edge of ref_clk a call to edge().
 
     early and swing_hi are captured on the falling edge (DR9): edge() takes the values captured
-    on the falling edge before it, that is the decisions made at the rising edge before. Every
-    register takes its next value from the present values, as the RTL's flops do.
+    on the falling edge before it, the decisions made at the rising edge before. Every register
+    takes its next value from the present values, as the RTL's flops do.
 
-    ft_pi: e = early ? -1 : +1;  acc <= sat(acc + e KI[gear] - adjust)  (8.FRAC bits);
-           fine <= clamp(int(acc') + carry + e KP[gear], 0, 255);  low gear: KP = 0, pp/pn = e > 0 / e < 0;
-           adjust: a band or tail step's measured (or nominal) size, in the same cycle as the step.
-    ft_sd1: carry = (r + frac(acc')) >> FRAC, r <= (r + frac(acc')) mod 2^FRAC.
-    ft_seq: ACQUIRE (div_rst held D_RST cycles, then D_REL cycles before the first decision on a
-           divider edge, then high gear T_ACQ) -> SETTLE (medium, T_SETTLE) -> STEP_CAL (medium) ->
-           TRACK (low; band walk and ALC step each followed by T_WALK cycles of medium gear).
-    STEP_CAL: average acc over W_CAL cycles (A0); band + 1 and acc -= BAND_STEP_NOM; T_CAL cycles;
-           average (A1); S_band = A0 - A1; band back and acc += S_band; the same with the tail.
-    Lock detector: 64-cycle windows from the divider's release; a window is good when
-           |#early - #late| <= LOCK_BAL, int(acc) moved <= LOCK_INT since the last window's end,
-           divider edges - 64 within +-1, and the whole window is in TRACK; lock after two good
-           windows in a row. Loss in TRACK: LOSS_RUN equal decisions, fine at a rail, or a window's
-           edge count off by more than 1; ignored through the window of an ALC step, gear shift
-           or band walk and the two windows after it. Loss leaves TRACK for the band search
-           (state SEARCH, where the twin stops).
-    start: "ACQUIRE" (from the preset codes after the search, with the divider reset), "HOLD"
-    (the transistor deck's open-loop start: hold released before the first edge, no divider
-    reset), "TRACK" (locked: for the supply and spur runs; s_band and s_tail as given).
+    ft_pi:  e = early ? -1 : +1;  acc <= sat(acc + e KI[gear] + adj)  (8.FRAC bits, 0 .. 255.x);
+            fine <= clamp(int(acc') + carry + e KP[gear], 0, 255); low gear: KP = 0, pp/pn = e > 0 / e < 0;
+            an integrator load (acc <= a value) replaces the sum in the cycle it happens.
+    ft_sd1: carry = (r + frac(acc')) >> FRAC;  r <= (r + frac(acc')) mod 2^FRAC.
+    ft_seq: ACQUIRE: div_rst held D_RST cycles, released on a reference edge, one cycle for the
+            first divided edge, then T_ACQ cycles of high gear -> SETTLE: T_SET of medium gear (a
+            settled integer part beyond QUART_LO/HI steps the band and re-acquires, twice at most)
+            -> STEP_CAL -> TRACK (low gear). From HOLD: ACQUIRE (high gear at once, no divider
+            reset) -> SETTLE -> TRACK.
+    STEP_CAL (medium gear): A0 = the integrator averaged over 2^W_LOG2 cycles; band + 1 (- 1 at 63)
+            with acc <= A0 - BSTEP; T_CAL cycles; A1; S_band = A0 - A1; band back and tail + 1
+            (- 1 at 31) with acc <= A0 - TSTEP; T_CAL cycles; A1; S_tail = A0 - A1; tail back
+            with acc <= A0, and TRACK. (Each step starts from A0, the settled integrator, rather
+            than from the running acc: in medium gear the running acc rides a limit cycle of a
+            few KI_MED, far more than the low gear's P step can hold at the shift.)
+    TRACK:  past WALK_HI (below WALK_LO) the band steps up (down) with acc - S_band (+ S_band) in
+            the same cycle; a level-control tail step moves acc by -+S_tail the same way. Each is
+            followed by T_WALK cycles of medium gear and 2^W_LOG2 more whose average loads acc at
+            the shift back to low gear (and refreshes S_band after a walk).
+    Lock detector: 64-cycle windows from three cycles after the divider's release; a window is
+            good when |#early - #late| <= 2 BAL2, int(acc) moved <= LOCKINT since the last
+            window's end, divider edges 64 +- SLIP, and the state TRACK throughout; lock after two
+            good windows in a row. Loss, in TRACK: RUN8 x 8 equal decisions, int(acc) at 0 or 255,
+            or a window's slip; ignored until two window ends after an event (gear shift, tail
+            step, band walk). Loss leaves TRACK for the band search (state SEARCH: the twin stops).
+    start: "ACQUIRE" (preset codes after the search and the trim), "HOLD" (the transistor deck's
+    open-loop start, hold released before the first edge), "TRACK" (locked: supply and spur runs).
     """
 
     def __init__(self, regs, *, band, fine, tail, start="ACQUIRE", s_band=None, s_tail=None):
-        self.r = dict(regs)
-        r = self.r
+        self.r = r = dict(regs)
+        missing = set(REGISTERS) - set(r)
+        if missing:
+            raise ModelError(f"registers missing: {sorted(missing)}")
         self.frac = r["FRAC"]
         self.one = 1 << self.frac
         self.acc_max = (1 << (8 + self.frac)) - 1
-        if r["W_CAL"] & (r["W_CAL"] - 1) or r["W_CAL"] < 1:
-            raise ModelError("W_CAL must be a power of two (the average is a shift)")
+        self.w = 1 << r["W_LOG2"]
+        self.t_cal = 8 * r["T_CAL8"]
+        self.d_rst = max(r["D_RST"], 1)
         if start not in ("ACQUIRE", "HOLD", "TRACK"):
             raise ModelError(f"start {start!r}: ACQUIRE, HOLD or TRACK")
-        self.state, self.cnt = start, 0
-        self.no_reset = start != "ACQUIRE"         # HOLD -> ACQUIRE keeps the dividers running
+        self.state, self.tm = start, 0
+        self.from_hold = start != "ACQUIRE"
+        self.requires = 0
         self.acc, self.res = fine * self.one, 0
-        self.fine_q, self.pp_q, self.pn_q = fine, 0, 0
-        self.pipe = [fine, 0, 0]
+        self.fine_q, self.pipe = fine, [fine, 0, 0]
         self.band, self.tail = band, tail
-        self.dco_en = 1
-        self.div_rst = 0
+        self.dco_en, self.div_rst = 1, int(start == "ACQUIRE")
         # level control (ft_alc)
-        self.alc_cnt, self.win, self.below_lo, self.alc_done, self.alc_fail = 0, 0, 0, 0, 0
-        # STEP_CAL and walk
-        self.cal_sum, self.cal_a0 = 0, 0
-        self.s_band = r["BAND_STEP_NOM"] if s_band is None else s_band
-        self.s_tail = r["TAIL_STEP_NOM"] if s_tail is None else s_tail
-        self.spell, self.walk_dir, self.walk_ref, self.walk_sum = 0, 0, 0, 0
+        self.alc_cnt, self.win, self.below_lo, self.alc_done = 0, 0, 0, 0
+        # STEP_CAL and the spells in TRACK
+        self.asum, self.a0 = 0, 0
+        self.band_dir = self.tail_dir = 1
+        self.s_band = r["BSTEP"] * self.one if s_band is None else s_band
+        self.s_tail = (r["TSTEP"] * self.one) // 16 if s_tail is None else s_tail
+        self.spell, self.spell_avg, self.walk_dir, self.walk_ref = 0, 0, 0, 0
         # lock detector
-        self.released = start in ("HOLD", "TRACK")
-        self.wcnt, self.n_early, self.n_edges = 0, 0, 0
-        self.acc_prev = self.acc >> self.frac
-        self.good_prev, self.all_track = False, start == "TRACK"
-        self.run_val, self.run_len = -1, 0
-        self.ignore = 3 if start == "TRACK" else 0
-        self.lock = 0
-        self.loss_reason = ""
+        self.ld_pend = 3 if start != "ACQUIRE" else -1   # cycles to the first window
+        self.ld_on = False
+        self.wcnt = self.n_early = self.n_edges = 0
+        self.acc_prev, self.all_track, self.good_n = 0, False, 0
+        self.run_val, self.run_len, self.ignore = -1, 0, 0
+        self.lock, self.loss_reason = 0, ""
+        self.gear_q = self.gear()
 
-    # the gear of the present state (combinational in the RTL)
     def gear(self):
-        r = self.r
+        """The gear of the present state (the RTL decodes it from the state register)."""
         if self.state == "ACQUIRE":
-            return GEAR_HIGH if self.no_reset or self.cnt > r["D_RST"] + r["D_REL"] else GEAR_OFF
+            return GEAR_HIGH if self.from_hold or self.tm > self.d_rst else GEAR_OFF
         if self.state in ("SETTLE", "STEP_CAL"):
             return GEAR_MED
         if self.state == "TRACK":
-            return GEAR_MED if self.spell > 0 else GEAR_LOW
+            return GEAR_MED if self.spell else GEAR_LOW
         return GEAR_OFF
-
-    def alc_mode(self):
-        if self.state in ("HOLD", "ACQUIRE"):
-            return "TRIM"
-        if self.state == "TRACK":
-            return "TRACK"
-        return "FREEZE"
 
     def edge(self, early_f, swing_f, div_edges=0):
         """One rising edge: early_f and swing_f as captured on the falling edge before it,
         div_edges the divider's rising edges over the cycle that ends here."""
-        r, one = self.r, self.one
-        state, cnt = self.state, self.cnt
+        r, one, w = self.r, self.one, self.w
+        state, tm = self.state, self.tm
         gear = self.gear()
         e = -1 if early_f else 1
-        new_state, new_cnt = state, cnt + 1
+        new_state, new_tm = state, tm + 1
         band, tail = self.band, self.tail
-        adjust = 0                                  # subtracted from acc with a step this cycle
-        event = False                               # ALC step, band walk or gear shift (lock detector)
+        adj, acc_set = 0, None                      # integrator move, or load, with a step
+        walked = False
+        acc_int = self.acc >> self.frac
 
-        # -- sequencer --
+        # -- sequencer (ft_seq) --
         if state == "HOLD":                         # hold released before this edge
-            new_state, new_cnt = "ACQUIRE", 0
+            new_state, new_tm = "ACQUIRE", 0
         elif state == "ACQUIRE":
-            n_off = 0 if self.no_reset else r["D_RST"] + r["D_REL"] + 1
-            if cnt == n_off + r["T_ACQ"] - 1:
-                new_state, new_cnt = "SETTLE", 0
+            if not self.from_hold and tm == self.d_rst - 1:
+                self.div_rst = 0                    # the release edge
+                self.ld_pend = 3
+            if (tm + 1 >= r["T_ACQ"]) if self.from_hold else (tm >= self.d_rst + r["T_ACQ"]):
+                new_state, new_tm = "SETTLE", 0
         elif state == "SETTLE":
-            if cnt == r["T_SETTLE"] - 1:
-                new_state, new_cnt = "STEP_CAL", 0
+            if tm + 1 >= r["T_SET"]:
+                new_tm = 0
+                step = (1 if acc_int > QUART_HI and band < BAND_MAX else
+                        -1 if acc_int < QUART_LO and band > 0 else 0)
+                if self.from_hold:
+                    new_state = "TRACK"
+                elif step and self.requires < 2:    # outer quarter: step the band, re-acquire
+                    band += step
+                    adj -= step * r["BSTEP"] * one
+                    new_state, self.div_rst, self.ld_on, self.ld_pend = "ACQUIRE", 1, False, -1
+                    self.requires += 1
+                else:
+                    new_state, self.asum = "STEP_CAL", 0
         elif state == "STEP_CAL":
-            w, t = r["W_CAL"], r["T_CAL"]
-            part, j = divmod(cnt, 2 * w + t)
-            if j < w or j >= w + t:
-                self.cal_sum += self.acc
-            if j == w - 1:                          # A0 done: trial step
-                self.cal_a0, self.cal_sum = self.cal_sum, 0
-                if part == 0:
-                    self.cal_dir = 1 if band < BAND_MAX else -1
-                    band += self.cal_dir
-                    adjust += self.cal_dir * r["BAND_STEP_NOM"]
-                else:
-                    self.cal_dir = 1 if tail < TAIL_MAX else -1
-                    tail += self.cal_dir
-                    adjust += self.cal_dir * r["TAIL_STEP_NOM"]
-            elif j == 2 * w + t - 1:                # A1 done: step back by the measured step
-                s = (self.cal_a0 - self.cal_sum) // w
-                self.cal_sum = 0
-                if part == 0:
-                    band -= self.cal_dir
-                    self.s_band = self.cal_dir * s
-                else:
-                    tail -= self.cal_dir
-                    self.s_tail = self.cal_dir * s
-                adjust -= s
-                if part == 1:
-                    new_state, new_cnt = "TRACK", 0
+            t = self.t_cal
+            if tm < w or w + t <= tm < 2 * w + t or tm >= 2 * w + 2 * t:
+                self.asum += self.acc
+            if tm == w - 1:                                 # A0: band trial
+                self.a0, self.asum = self.asum // w, 0
+                self.band_dir = 1 if band < BAND_MAX else -1
+                band += self.band_dir
+                acc_set = self.a0 - self.band_dir * r["BSTEP"] * one
+            elif tm == 2 * w + t - 1:                       # band measured; back; tail trial
+                self.s_band = self.band_dir * (self.a0 - self.asum // w)
+                self.asum = 0
+                band -= self.band_dir
+                self.tail_dir = 1 if tail < TAIL_MAX else -1
+                tail += self.tail_dir
+                acc_set = self.a0 - self.tail_dir * (r["TSTEP"] * one) // 16
+            elif tm == 3 * w + 2 * t - 1:                   # tail measured; back; TRACK
+                self.s_tail = self.tail_dir * (self.a0 - self.asum // w)
+                self.asum = 0
+                tail -= self.tail_dir
+                acc_set = self.a0
+                new_state, new_tm = "TRACK", 0
         elif state == "TRACK":
-            new_cnt = 0
+            new_tm = 0
 
         # -- level control (ft_alc) --
-        mode = self.alc_mode()
+        mode = ("TRIM" if state in ("HOLD", "ACQUIRE") else
+                "TRACK" if state == "TRACK" and not self.spell else "FREEZE")
         meas_on = (mode == "TRIM" and not self.alc_done) or mode == "TRACK"
         period = r["ALC_PERIOD"]
         last = meas_on and self.alc_cnt == period - 1
         up_req = last and self.below_lo and not swing_f
         dn_req = last and not self.below_lo and swing_f
-        step_up = up_req and tail < TAIL_MAX
-        step_dn = dn_req and tail > 0
-        if (up_req and tail == TAIL_MAX) or (dn_req and tail == 0):
-            self.alc_fail = 1
+        step_up, step_dn = up_req and tail < TAIL_MAX, dn_req and tail > 0
         if not meas_on:
             self.alc_cnt, self.win = 0, 0
         else:
@@ -555,109 +583,111 @@ class Logic:
                 self.alc_done = 1
             self.win = int(self.alc_cnt in (period - 4, period - 3))
             self.alc_cnt = 0 if last else self.alc_cnt + 1
-        if step_up or step_dn:
-            step = 1 if step_up else -1
-            tail += step
-            if state == "TRACK":                    # the measured tail step leaves acc in the same cycle
-                adjust += step * self.s_tail
-                self.spell, self.walk_dir = r["T_WALK"], 0
-                event = True
+        tail_step = 1 if step_up else -1 if step_dn else 0
+        tail += tail_step
 
-        # -- band walk in TRACK, and the medium-gear spell after it --
+        # -- TRACK: tail step, band walk, and the medium-gear spell after either --
         if state == "TRACK":
-            if self.spell > 0:
-                if self.walk_dir and self.spell <= r["W_CAL"]:
-                    self.walk_sum += self.acc
+            if self.spell:
                 self.spell -= 1
-                if self.spell == 0 and self.walk_dir:  # refresh the band step from the settled acc
-                    settled = self.walk_sum // r["W_CAL"]
-                    self.s_band = self.walk_dir * (self.walk_ref - settled)
-                    self.walk_dir = 0
-            elif not event:
-                level = self.acc >> self.frac
-                step = 1 if level > r["WALK_HI"] and band < BAND_MAX else (
-                    -1 if level < r["WALK_LO"] and band > 0 else 0)
+                if self.spell < w:                          # the spell's averaging part
+                    self.asum += self.acc
+                if self.spell == 0:
+                    settled = self.asum // w
+                    if self.walk_dir:                       # refresh the band step
+                        self.s_band = self.walk_dir * (self.walk_ref - settled)
+                    acc_set, self.walk_dir, self.asum = settled, 0, 0
+            elif tail_step:
+                adj -= tail_step * self.s_tail
+                self.spell, self.walk_dir, self.asum = r["T_WALK"] + w, 0, 0
+            else:
+                step = (1 if acc_int > WALK_HI and band < BAND_MAX else
+                        -1 if acc_int < WALK_LO and band > 0 else 0)
                 if step:
                     band += step
-                    adjust += step * self.s_band
-                    self.spell, self.walk_dir, self.walk_ref, self.walk_sum = r["T_WALK"], step, self.acc, 0
-                    event = True
+                    adj -= step * self.s_band
+                    self.spell, self.walk_dir, self.walk_ref, self.asum = r["T_WALK"] + w, step, self.acc, 0
+                    walked = True
 
         # -- PI filter (ft_pi) and sigma-delta (ft_sd1) --
         load = state == "HOLD"
         kp, ki = {GEAR_HIGH: (r["KP_HIGH"], r["KI_HIGH"]), GEAR_MED: (r["KP_MED"], r["KI_MED"]),
                   GEAR_LOW: (0, r["KI_LOW"])}.get(gear, (0, 0))
         pi_on = gear != GEAR_OFF
-        acc_next = min(max(self.acc + e * ki - adjust, 0), self.acc_max)
+        acc_next = self.acc + e * ki + adj if acc_set is None else acc_set
+        acc_next = min(max(acc_next, 0), self.acc_max)
         frac_next = acc_next & (one - 1)
         carry = (self.res + frac_next) >> self.frac
         if load:
-            fine_d = self.fine_q
-            self.res = 0
+            fine_d, acc_next, self.res = self.fine_q, self.acc, 0
         elif pi_on:
             fine_d = min(max((acc_next >> self.frac) + carry + e * kp, 0), FINE_MAX)
             self.res = (self.res + frac_next) & (one - 1)
         else:
-            fine_d = self.acc >> self.frac
-            acc_next = self.acc - adjust if adjust else self.acc
+            fine_d = acc_next >> self.frac
         pp_d = int(gear == GEAR_LOW and not early_f and not load)
         pn_d = int(gear == GEAR_LOW and early_f and not load)
-        out_fine, out_pp, out_pn = (self.pipe if r["PIPE"] else (fine_d, pp_d, pn_d))
+        out_fine, out_pp, out_pn = self.pipe if r["PIPE"] else (fine_d, pp_d, pn_d)
         self.pipe = [fine_d, pp_d, pn_d]
-        self.acc, self.fine_q, self.pp_q, self.pn_q = acc_next, fine_d, pp_d, pn_d
+        self.acc, self.fine_q = acc_next, fine_d
         self.band, self.tail = band, tail
+        self.state, self.tm = new_state, new_tm
 
-        # -- divider reset --
-        # (held after edges 0 .. D_RST - 1 of ACQUIRE, released on edge D_RST)
-        self.div_rst = int(state == "ACQUIRE" and not self.no_reset and cnt < r["D_RST"])
-        if state == "ACQUIRE" and not self.no_reset and cnt == r["D_RST"]:
-            self.released, self.wcnt = True, 0
-
-        # -- lock detector --
-        self.state, self.cnt = new_state, new_cnt
-        gear_after = self.gear()
-        if new_state == "TRACK" and gear_after != gear:
-            event = True
-        if event:
-            self.ignore = 3
-        if self.released:
-            self._lock_detector(early_f, div_edges, state, out_fine)
+        # -- lock detector (ft_lockdet) --
+        event = gear != self.gear_q or tail_step != 0 or walked
+        self.gear_q = gear
+        self._lock_detector(early_f, div_edges, state == "TRACK", event)
         return Outputs(self.band, out_fine, self.tail, out_pp, out_pn, self.win, self.dco_en,
                        self.div_rst, self.state, self.gear(), self.lock, self.acc)
 
-    def _lock_detector(self, early_f, div_edges, state, fine):
+    def _lock_detector(self, early_f, div_edges, track, event):
         r = self.r
+        if self.ld_pend > 0:
+            self.ld_pend -= 1
+            if self.ld_pend == 0:
+                self.ld_on, self.wcnt, self.n_early, self.n_edges = True, 0, 0, 0
+                self.acc_prev, self.all_track, self.good_n = self.acc >> self.frac, track, 0
+                self.run_val, self.run_len = early_f, 1
+            return
+        if not self.ld_on:
+            return
         self.n_early += early_f
         self.n_edges += div_edges
-        self.all_track = self.all_track and state == "TRACK" if self.wcnt else state == "TRACK"
-        if early_f == self.run_val:
+        self.all_track = self.all_track and track
+        if event:
+            self.run_val, self.run_len = early_f, 0
+        elif early_f == self.run_val:
             self.run_len += 1
         else:
             self.run_val, self.run_len = early_f, 1
+        level = self.acc >> self.frac
         loss = ""
+        if self.run_len >= 8 * r["RUN8"]:
+            loss = "run"
+        elif level in (0, FINE_MAX):
+            loss = "rail"
         if self.wcnt == LOCK_WINDOW - 1:
             balance = abs(2 * self.n_early - LOCK_WINDOW)
-            level = self.acc >> self.frac
-            steady = abs(level - self.acc_prev) <= r["LOCK_INT"]
-            no_slip = abs(self.n_edges - LOCK_WINDOW) <= 1
-            good = balance <= r["LOCK_BAL"] and steady and no_slip and self.all_track
-            if good and self.good_prev and self.state == "TRACK":
+            steady = abs(level - self.acc_prev) <= r["LOCKINT"]
+            no_slip = abs(self.n_edges - LOCK_WINDOW) <= r["SLIP"]
+            good = balance <= 2 * r["BAL2"] and steady and no_slip and self.all_track and track
+            if good and self.good_n and track:
                 self.lock = 1
-            if not no_slip:
+            self.good_n = self.good_n + 1 if good else 0
+            if not no_slip and not loss:
                 loss = "slip"
-            self.good_prev = good
-            self.acc_prev = level
             self.wcnt, self.n_early, self.n_edges = 0, 0, 0
-            if self.ignore:
+            self.acc_prev, self.all_track = level, track
+            if self.ignore and not event:
                 self.ignore -= 1
         else:
             self.wcnt += 1
-        if not loss and self.run_len >= r["LOSS_RUN"]:
-            loss = "run"
-        if not loss and fine in (0, FINE_MAX):
-            loss = "rail"
-        if loss and state == "TRACK" and self.state == "TRACK" and not self.ignore:
+        if event:
+            self.ignore = 2
+        if loss and track and self.state == "TRACK" and not self.ignore and not event:
             self.state, self.lock, self.loss_reason = "SEARCH", 0, loss
+        if not track:
+            self.lock = 0
 
 
 # ---- the closed loop: plant and logic, cycle by cycle ----
@@ -688,20 +718,11 @@ def check_latency(params, regs):
                          f"{1 + regs['PIPE']}")
 
 
-def simulate(params, regs, *, cycles, f_dco, band, fine, tail, start="ACQUIRE", phi0=None,
-             rng=None, swing=None, ripple=None, release_fraction=0.0, stop_at_lock=False,
-             s_band=None, s_tail=None, each_cycle=None):
-    """Run plant and logic for up to `cycles` reference edges. f_dco is the DCO's frequency at
-    the codes (band, fine, tail); phi0 the phase error at edge 0 when the divider runs (start
-    HOLD or TRACK); ACQUIRE starts with it in reset. each_cycle(k, plant, outputs) is called after
-    each step (for figures that read the plant within the cycle)."""
-    check_latency(params, regs)
-    if start != "ACQUIRE" and phi0 is None:
-        raise ModelError(f"start {start} needs the divider's phase phi0")
-    plant = Plant(params, f_dco=f_dco, band=band, fine=fine, tail=tail,
-                  phi0=None if start == "ACQUIRE" else phi0, rng=rng, swing=swing, ripple=ripple,
-                  release_fraction=release_fraction)
-    logic = Logic(regs, band=band, fine=fine, tail=tail, start=start, s_band=s_band, s_tail=s_tail)
+def run(plant, logic, cycles, *, stop_at_lock=False, each_cycle=None):
+    """Close the loop for up to `cycles` reference edges: at rising edge k the logic takes the
+    decisions captured on the falling edge before (made at edge k - 1), the plant runs the cycle
+    with the logic's new codes and decides at edge k + 1. Stops at the band search (loss of lock)
+    or, if asked, at lock. each_cycle(k, plant, outputs) is called after each step."""
     rows = {name: [] for name in ("phi", "early", "fine", "band", "tail", "gear", "acc")}
     states = []
     early_f, swing_f, edges = plant.early, plant.swing_hi, 0
@@ -725,3 +746,390 @@ def simulate(params, regs, *, cycles, f_dco, band, fine, tail, start="ACQUIRE", 
             break
     return Trace(**{name: np.asarray(values, float) for name, values in rows.items()}, state=states,
                  lock_cycle=lock_cycle, loss=logic.loss_reason, plant=plant, logic=logic)
+
+
+def simulate(params, regs, *, cycles, f_dco, band, fine, tail, start="ACQUIRE", phi0=None,
+             rng=None, swing=None, ripple=None, release_fraction=0.0, stop_at_lock=False,
+             s_band=None, s_tail=None, each_cycle=None):
+    """Plant and logic from one start, for up to `cycles` reference edges. f_dco is the DCO's
+    frequency at the codes (band, fine, tail); phi0 the phase error at edge 0 when the divider
+    runs (start HOLD or TRACK); ACQUIRE starts with it in reset."""
+    check_latency(params, regs)
+    if start != "ACQUIRE" and phi0 is None:
+        raise ModelError(f"start {start} needs the divider's phase phi0")
+    plant = Plant(params, f_dco=f_dco, band=band, fine=fine, tail=tail,
+                  phi0=None if start == "ACQUIRE" else phi0, rng=rng, swing=swing, ripple=ripple,
+                  release_fraction=release_fraction)
+    logic = Logic(regs, band=band, fine=fine, tail=tail, start=start, s_band=s_band, s_tail=s_tail)
+    return run(plant, logic, cycles, stop_at_lock=stop_at_lock, each_cycle=each_cycle)
+
+
+# ---- the linearised low-gear loop (TRACK) ----
+#
+# Time errors in seconds at reference edges. The DCO's time error x moves each cycle by the code
+# in force (a fine LSB held a cycle moves it by a = T kfine / f0) and by the P step (+-dp):
+#     x[k+1] - x[k] = -a ((1 - d) F[k] + d F[k-1]) - dp u[k] + noise,  u[k] = e[k - L]
+#     F[k] = acc[k] + sd[k],  acc[k] = acc[k-1] + KI' u[k]   (KI' = KI_LOW / 2^FRAC)
+# with d = code_delay / T (the part of a cycle the new code misses) and L the latency. The
+# detector is linearised (Bussgang): e = K_bb phi + q, K_bb = sqrt(2/pi) / sigma_in, q white with
+# variance 1 - 2/pi, sigma_in the rms phase error at the detector. So x = -D e with
+#     D(z) = z^-(L+1) / (1 - z^-1) [dp + a KI' ((1 - d) + d z^-1) / (1 - z^-1)],
+# open loop G = K_bb D, closed loop H = G / (1 + G) (reference and clock path to the output),
+# E = 1 / (1 + G) (DCO and sigma-delta to the output).
+
+@dataclass
+class LinearLoop:
+    f_ref: float
+    f0: float
+    a: float            # s a cycle for one fine LSB
+    dp: float           # P step a pulse, s (> 0 for a correcting loop)
+    ki: float           # integral step, LSB a cycle
+    d: float            # code delay / T
+    latency: int
+    k_bb: float
+
+    def z(self, f):
+        return np.exp(2j * np.pi * np.asarray(f, float) / self.f_ref)
+
+    def d_of(self, f):
+        w = 1 / self.z(f)
+        return w ** (self.latency + 1) / (1 - w) * (self.dp + self.a * self.ki * ((1 - self.d) + self.d * w) / (1 - w))
+
+    def gain(self, f):
+        return self.k_bb * self.d_of(f)
+
+    def h(self, f):
+        g = self.gain(f)
+        return g / (1 + g)
+
+    def e(self, f):
+        return 1 / (1 + self.gain(f))
+
+    def stable(self):
+        """All closed-loop poles inside the unit circle: the roots of
+        (z - 1)^2 z^(L+1) + K_bb [dp (z - 1) z + a KI' ((1 - d) z + d)] = 0."""
+        poly = np.polymul(np.polymul([1, -1], [1, -1]), [1] + [0] * (self.latency + 1))
+        tail = np.polyadd(self.k_bb * self.dp * np.array([1, -1, 0]),
+                          self.k_bb * self.a * self.ki * np.array([1 - self.d, self.d]))
+        poly = np.polyadd(poly, tail)
+        return bool(np.max(np.abs(np.roots(poly))) < 1)
+
+
+def linear_loop(params, regs, k_bb):
+    """The low gear's linearised loop at detector gain k_bb (1/s)."""
+    f_ref, n_div, kfine, p_pos, p_neg, t_code = need(
+        params, "f_ref", "n_div", "kfine_hz", "p_step_pos_s", "p_step_neg_s", "code_delay_s")
+    check_latency(params, regs)
+    dp = (p_neg - p_pos) / 2
+    if not kfine > 0:
+        raise ModelError(f"kfine_hz = {kfine:.4g}: a higher code must raise the frequency")
+    if not dp > 0:
+        raise ModelError(f"P steps {p_pos:.3g} / {p_neg:.3g} s: pp must move the divider edge earlier than pn")
+    f0 = n_div * f_ref
+    return LinearLoop(f_ref, f0, kfine / (f_ref * f0), dp, regs["KI_LOW"] / 2 ** regs["FRAC"],
+                      t_code * f_ref, 1 + regs["PIPE"], k_bb)
+
+
+def bandwidth_hz(loop):
+    """The lowest frequency at which |H| falls below 1/sqrt(2) (after any peaking)."""
+    f = np.geomspace(1e3, loop.f_ref / 2, 4000)
+    mag = np.abs(loop.h(f))
+    below = np.nonzero(mag < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ModelError("no -3 dB point of the closed loop between 1 kHz and f_ref/2")
+    i = below[0]                                  # interpolate in log f between i-1 and i
+    x0, x1 = math.log(f[i - 1]), math.log(f[i])
+    y0, y1 = mag[i - 1] - 1 / math.sqrt(2), mag[i] - 1 / math.sqrt(2)
+    return math.exp(x0 + (x1 - x0) * y0 / (y0 - y1))
+
+
+def _integrate(f, s):
+    return float(np.trapezoid(s, f)) if hasattr(np, "trapezoid") else float(np.trapz(s, f))
+
+
+def _dco_sx(params, f):
+    """The free-running DCO's time-error PSD (one-sided, s^2/Hz) at offsets f."""
+    f_ref, n_div, dco_pn = need(params, "f_ref", "n_div", "dco_pn")
+    return 2 * 10 ** (pn_at(dco_pn, f) / 10) / (2 * np.pi * n_div * f_ref) ** 2
+
+
+def _dco_sx_folded(params, f):
+    """The DCO's time-error PSD as the reference edges sample it: every alias f + m f_ref that the
+    curve covers, folded into 0 .. f_ref/2 (nothing beyond the curve's last offset)."""
+    f_ref, dco_pn = need(params, "f_ref", "dco_pn")
+    lo, hi = float(dco_pn["offset_hz"][0]), float(dco_pn["offset_hz"][-1])
+    total = np.zeros_like(f)
+    for m in range(-int(hi // f_ref) - 1, int(hi // f_ref) + 2):
+        g = np.abs(f + m * f_ref)
+        inside = (g >= lo) & (g <= hi)
+        if np.any(inside):
+            total[inside] += _dco_sx(params, g[inside])
+    return total
+
+
+JITTER_BAND = (10e3, 75e6)
+
+
+def noise_sources(params, regs, loop, f):
+    """One-sided time-error PSDs (s^2/Hz) at the output by source, for the loop `loop`."""
+    f_ref = need(params, "f_ref")[0]
+    sigma_ref, sigma_path = ref_jitter_s(params), need(params, "clk_path_jitter_s")[0]
+    h2, e2 = np.abs(loop.h(f)) ** 2, np.abs(loop.e(f)) ** 2
+    hold = np.abs((1 - loop.d) + loop.d / loop.z(f)) ** 2
+    white = 2 / f_ref                             # a white sequence of unit variance, one-sided
+    return {
+        "reference": h2 * sigma_ref ** 2 * white,
+        "clock path": h2 * sigma_path ** 2 * white,
+        "bang-bang": h2 / loop.k_bb ** 2 * (1 - 2 / np.pi) * white,
+        "sigma-delta": e2 * hold * loop.a ** 2 / 12 * white,
+        "DCO": e2 * _dco_sx(params, f),
+    }
+
+
+def _sigma_in(params, regs, sigma):
+    """The rms phase error at the detector that a detector gain sqrt(2/pi)/sigma gives."""
+    loop = linear_loop(params, regs, math.sqrt(2 / math.pi) / sigma)
+    if not loop.stable():
+        return math.inf, loop
+    f_ref = params["f_ref"]
+    lo = float(params["dco_pn"]["offset_hz"][0])
+    f = np.geomspace(lo, f_ref / 2, 3000)
+    sigma_ref, sigma_path = ref_jitter_s(params), need(params, "clk_path_jitter_s")[0]
+    white = 2 / f_ref
+    e2, hk2 = np.abs(loop.e(f)) ** 2, np.abs(loop.h(f) / loop.k_bb) ** 2
+    hold = np.abs((1 - loop.d) + loop.d / loop.z(f)) ** 2
+    s = (e2 * ((sigma_ref ** 2 + sigma_path ** 2) * white + hold * loop.a ** 2 / 12 * white
+               + _dco_sx_folded(params, f)) + hk2 * (1 - 2 / np.pi) * white)
+    return math.sqrt(_integrate(f, s)), loop
+
+
+def consistent_loop(params, regs=None):
+    """The low gear's linearised loop with K_bb = sqrt(2/pi)/sigma_in and sigma_in the rms phase
+    error that loop leaves at the detector: the largest fixed point, by bisection in log sigma."""
+    regs = REGISTERS if regs is None else regs
+    need(params, *JITTER_KEYS)
+    hi = 100e-12
+    if not _sigma_in(params, regs, hi)[0] < hi:
+        raise ModelError("sigma_in above 100 ps: the linearised loop does not apply")
+    lo = hi
+    while True:
+        lo /= 1.5
+        if lo < 1e-16:
+            raise ModelError("no consistent sigma_in above 0.1 fs")
+        if not _sigma_in(params, regs, lo)[0] < lo:
+            break
+    for _ in range(60):
+        mid = math.sqrt(lo * hi)
+        if _sigma_in(params, regs, mid)[0] < mid:
+            hi = mid
+        else:
+            lo = mid
+    sigma, loop = _sigma_in(params, regs, hi)
+    return loop, hi
+
+
+def phase_noise(params, regs=None):
+    """The output's phase noise by source over the jitter band (an estimate: the linearised
+    loop, the DCO's curve from the impulse sensitivity function and .noise, the reference floor).
+    Returns offset_hz, dbc_hz {source: array, "total": array}, jitter_ps {source: rms}, and the
+    loop's sigma_in_ps, k_bb, bw_hz."""
+    regs = REGISTERS if regs is None else regs
+    loop, sigma_in = consistent_loop(params, regs)
+    f = np.geomspace(*JITTER_BAND, 600)
+    sources = noise_sources(params, regs, loop, f)
+    sources["total"] = sum(sources.values())
+    scale = (2 * np.pi * loop.f0) ** 2 / 2          # time-error PSD -> L(f) at f_out
+    return {
+        "offset_hz": f,
+        "dbc_hz": {name: 10 * np.log10(s * scale) for name, s in sources.items()},
+        "jitter_ps": {name: 1e12 * math.sqrt(_integrate(f, s)) for name, s in sources.items()},
+        "sigma_in_ps": 1e12 * sigma_in,
+        "k_bb": loop.k_bb,
+        "bw_hz": bandwidth_hz(loop),
+        "limit_cycle_ps": 1e12 * (2 * loop.latency + 1) * loop.dp,
+    }
+
+
+def jitter_ps(params, regs=None):
+    """Integrated output jitter, 10 kHz - 75 MHz (rms ps): an estimate from the linearised loop
+    (K_bb from a consistent sigma_in), the reference floor, the DCO's phase noise estimate, the
+    clock path's jitter, the bang-bang detector's quantisation and the sigma-delta's."""
+    return phase_noise(params, regs)["jitter_ps"]["total"]
+
+
+def bw_mhz(params, regs=None):
+    """The low gear's -3 dB bandwidth (MHz) of the same linearised loop (an estimate)."""
+    regs = REGISTERS if regs is None else regs
+    return bandwidth_hz(consistent_loop(params, regs)[0]) / 1e6
+
+
+# ---- lock time: the sequence from the preset band, over frequency error and start phase ----
+
+LOCK_ERRORS_HZ = tuple(np.linspace(-10e6, 10e6, 9))
+LOCK_PHASES = 16
+LOCK_HORIZON = 1500                    # reference cycles (10 us): a run not locked by then fails
+PRESET = {"band": 32, "fine": 128, "tail": 16}
+
+
+def lock_sweep(params, regs=None, *, seed=1, errors_hz=LOCK_ERRORS_HZ, phases=LOCK_PHASES,
+               horizon=LOCK_HORIZON):
+    """Lock time (s) of each start: the DCO off by err at the preset codes (the band search and
+    level control done), ACQUIRE with the divider reset, released at phase (j + 1/2)/phases of
+    div_release_span_s, SETTLE, STEP_CAL, TRACK, until the lock detector asserts lock. Noise on,
+    from numpy Generators seeded by (seed, i, j). Returns {(err, j): seconds or inf}."""
+    regs = REGISTERS if regs is None else regs
+    need(params, *LOCK_KEYS)
+    f_ref, n_div = need(params, "f_ref", "n_div")
+    times = {}
+    for i, err in enumerate(errors_hz):
+        for j in range(phases):
+            rng = np.random.default_rng([seed, i, j])
+            trace = simulate(params, regs, cycles=horizon, f_dco=n_div * f_ref + err, **PRESET,
+                             start="ACQUIRE", rng=rng, release_fraction=(j + 0.5) / phases,
+                             stop_at_lock=True)
+            times[(err, j)] = trace.lock_cycle / f_ref if trace.lock_cycle >= 0 else math.inf
+    return times
+
+
+def lock_us(params, regs=None, *, seed=1):
+    """Worst lock time (us) over +-10 MHz of preset error and 16 start phases (model); inf when a
+    start does not lock within 10 us or loses lock on the way."""
+    return 1e6 * max(lock_sweep(params, regs, seed=seed).values())
+
+
+# ---- deterministic jitter from a sine on the 1.2 V supply ----
+
+DJ_RIPPLE_V = 0.030                        # the specification's sine on vdd, amplitude
+DJ_FREQS = tuple(np.geomspace(1e6, 100e6, 17))
+DJ_SETTLE = 300                            # cycles before the output is read
+DJ_READ = 3000                             # cycles read, at least (noise averages out)
+DJ_POINTS = 8                              # output samples a reference cycle
+DJ_HARMONICS = 3                           # harmonics of the sine fitted to the output
+
+
+def psrr_db(table, f_hz):
+    """An LDO's PSRR (dB, > 0: attenuation) at f_hz, linear in log frequency between the
+    measured points {"1e6": dB, ...}; only inside their range."""
+    try:
+        points = sorted((float(f), float(db)) for f, db in table.items())
+    except (AttributeError, TypeError, ValueError):
+        raise ModelError("a PSRR table is {frequency in Hz as text: dB}") from None
+    f = np.array([p[0] for p in points])
+    db = np.array([p[1] for p in points])
+    if f.size < 2 or not np.all(np.isfinite(db)):
+        raise ModelError("a PSRR table needs two or more finite points")
+    if not f[0] * (1 - 1e-9) <= f_hz <= f[-1] * (1 + 1e-9):
+        raise ModelError(f"PSRR measured over {f[0]:.3g}-{f[-1]:.3g} Hz, not at {f_hz:.3g} Hz")
+    return float(np.interp(math.log10(f_hz), np.log10(f), db))
+
+
+def dj_run(params, regs, ripple, *, seed=1, with_buffer=True, settle=DJ_SETTLE, read=DJ_READ):
+    """Peak-to-peak (s) of the output's deterministic time error under one ripple (Ripple): the
+    loop locked in TRACK, noise on, the output (DCO time error plus the output buffer's delay
+    tbuf x vclk when with_buffer) sampled DJ_POINTS times a cycle, and its part at the ripple's
+    frequency and harmonics fitted by least squares (a line for the wander). inf when the lock
+    detector leaves TRACK: under that ripple the loop loses lock."""
+    f_ref, n_div, offset = need(params, "f_ref", "n_div", "bbpd_offset_s")
+    tbuf = need(params, "tbuf_s_per_v")[0] if with_buffer else 0.0
+    cycles = settle + max(read, int(math.ceil(4 * f_ref / ripple.f_hz)))
+    times, errors = [], []
+
+    def sample(k, plant, out):
+        if k >= settle:
+            t = np.linspace(plant.t, plant.t_ref + plant.t_code, DJ_POINTS, endpoint=False)
+            times.append(t)
+            errors.append(plant.dco_time_error(t) + tbuf * ripple.vclk(t))
+
+    rng = np.random.default_rng(seed)
+    trace = simulate(params, regs, cycles=cycles, f_dco=n_div * f_ref, **PRESET, start="TRACK",
+                     phi0=offset, rng=rng, ripple=ripple, each_cycle=sample)
+    if trace.loss or len(trace.phi) < cycles:
+        return math.inf
+    t, x = np.concatenate(times), np.concatenate(errors)
+    w = 2 * np.pi * ripple.f_hz
+    columns = [np.ones_like(t), t - t.mean()]
+    for h in range(1, DJ_HARMONICS + 1):
+        columns += [np.cos(h * w * t), np.sin(h * w * t)]
+    coef = np.linalg.lstsq(np.array(columns).T, x, rcond=None)[0]
+    grid = np.linspace(0, 1 / ripple.f_hz, 400, endpoint=False)
+    wave = sum(coef[2 * h] * np.cos(h * w * grid) + coef[2 * h + 1] * np.sin(h * w * grid)
+               for h in range(1, DJ_HARMONICS + 1))
+    return float(wave.max() - wave.min())
+
+
+def dj_sweep(params, regs=None, *, seed=1, freqs=DJ_FREQS):
+    """Deterministic jitter (s, peak-to-peak) at each ripple frequency: 30 mV on vdd reaches vclk
+    through LDO B's PSRR and vdco through LDO A's. On vclk: the detector's inputs move apart by
+    (tdiv - tref) x vclk, which the loop follows within its bandwidth (with the low gear's slew
+    limit), and the output buffer's delay moves by tbuf x vclk outside the loop. On vdco: the DCO
+    moves by kpush x vdco, which the loop suppresses within its bandwidth. The LDOs' ripple phases
+    are not measured, so the two rails' peak-to-peak values are added: a bound.
+    Returns {f: (total, vclk part, vdco part)}."""
+    regs = REGISTERS if regs is None else regs
+    need(params, *DJ_KEYS)
+    result = {}
+    for i, f in enumerate(freqs):
+        vclk = DJ_RIPPLE_V * 10 ** (-psrr_db(params["psrr_b_db"], f) / 20)
+        vdco = DJ_RIPPLE_V * 10 ** (-psrr_db(params["psrr_a_db"], f) / 20)
+        on_clk = dj_run(params, regs, Ripple(f, vclk_v=vclk), seed=seed + 2 * i)
+        on_dco = dj_run(params, regs, Ripple(f, vdco_v=vdco), seed=seed + 2 * i + 1, with_buffer=False)
+        result[f] = (on_clk + on_dco, on_clk, on_dco)
+    return result
+
+
+def dj_pp_ps(params, regs=None, *, seed=1):
+    """Worst deterministic jitter (ps peak-to-peak) over the 1-100 MHz sweep of a 30 mV sine on
+    the supply (model); inf when the loop loses lock under the ripple."""
+    return 1e12 * max(total for total, _, _ in dj_sweep(params, regs, seed=seed).values())
+
+
+# ---- the reference spur ----
+
+def spur_dbc(params):
+    """The reference spur (dBc, model): the DCO's frequency modulation at f_ref, as sidebands
+    beta/2 of a modulation index beta = (its f_ref component) / f_ref. Sources: the P unit (one
+    fine unit switched for its window each cycle, pp or pn; in lock they come equally often, so
+    what repeats every cycle is their mean, nonzero when the two steps differ in size) and the
+    measured ripple at f_ref from the code drivers and logic on vdco (dco_ripple_hz, peak). The
+    window's width follows from the step: |p_step| f0 / kfine. The fine code's own moves are
+    held a whole reference period and have no component at f_ref. Their phases are not known,
+    so the two are added."""
+    f_ref, n_div, kfine, p_pos, p_neg, ripple = need(params, *SPUR_KEYS)
+    f0 = n_div * f_ref
+    window = (abs(p_pos) + abs(p_neg)) / 2 * f0 / abs(kfine)
+    if not 0 < window < 1 / f_ref:
+        raise ModelError(f"the P window {window:.3g} s from the P steps does not fit a reference period")
+    mean_dev = -(p_pos + p_neg) / 2 * f0 / window          # Hz during the window, pp and pn alike
+    fundamental = 2 * abs(mean_dev) / np.pi * math.sin(np.pi * window * f_ref)
+    beta = fundamental / f_ref + abs(ripple) / f_ref
+    return 20 * math.log10(beta / 2) if beta > 0 else -math.inf
+
+
+# ---- phase noise plot ----
+
+def plot_phase_noise(params, path, *, source, regs=None):
+    """Write the output's phase noise by source (model estimate) to a small PNG at path; source
+    names the run whose parameters it uses (for the caption)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    pn = phase_noise(params, regs)
+    fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=100)
+    for name, level in pn["dbc_hz"].items():
+        ax.semilogx(pn["offset_hz"], level, lw=2.2 if name == "total" else 1.3,
+                    color="k" if name == "total" else None, label=f"{name}: {pn['jitter_ps'][name]:.3f} ps")
+    ax.set_xlim(*JITTER_BAND)
+    top = max(float(np.max(level)) for level in pn["dbc_hz"].values())
+    ax.set_ylim(top - 80, top + 5)
+    ax.set_xlabel("offset from 4.8 GHz (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(f"Output phase noise by source, rms jitter 10 kHz-75 MHz; bandwidth "
+                 f"{pn['bw_hz'] / 1e6:.2f} MHz", fontsize=9)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    fig.text(0.01, 0.01, f"loop model estimate (linearised low gear, sigma_in {pn['sigma_in_ps']:.2f} ps); "
+             f"parameters: {source}", fontsize=6.5)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path)
+    plt.close(fig)
+    return pn

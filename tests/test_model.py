@@ -1,0 +1,362 @@
+"""Known answers for the loop model: closed forms, hand-worked limit cycles, the RTL's timing."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ftpll import model as m
+
+ROOT = Path(__file__).resolve().parent.parent
+DT = 0.1e-12                     # P step of the made-up loops below
+
+
+def typ():
+    """First-loop typ figures where measured (datasheet), made-up values for the rest (test
+    inputs only: they give the figures something to compute)."""
+    return {
+        "f_ref": 150e6, "n_div": 32, "kfine_hz": 252.6e3, "band_step_hz": 18.8e6,
+        "tail_step_hz": 196e3, "kpush_hz_per_v": 8.0e6, "p_step_pos_s": -0.044e-12,
+        "p_step_neg_s": 0.044e-12, "bbpd_offset_s": 0.89e-12, "bbpd_window_s": 0.05e-12,
+        "latency_cycles": 1, "code_delay_s": 1.0e-9,
+        "dco_pn": {"offset_hz": [1e4, 1e5, 1e6, 1e7, 1e8], "dbc_hz": [-55, -85, -112, -132, -148]},
+        "ref_floor_dbc_hz": -150, "clk_path_jitter_s": 0.05e-12,
+        "div_release_phase_s": -0.2e-9, "div_release_span_s": 0.417e-9,
+        "tdiv_s_per_v": -0.1e-9, "tref_s_per_v": 0.145e-9, "tbuf_s_per_v": -0.15e-9,
+        "psrr_a_db": {"1e6": 23.2, "1e7": 21.1, "1e8": 30.2},
+        "psrr_b_db": {"1e6": 23.2, "1e7": 21.1, "1e8": 30.2}, "dco_ripple_hz": 10e3,
+    }
+
+
+def p_only(latency=1, offset=0.0):
+    """A loop whose low gear is the P unit alone (+-DT a cycle): no integral, no noise."""
+    params = typ()
+    params.update(p_step_pos_s=-DT, p_step_neg_s=DT, bbpd_offset_s=offset, bbpd_window_s=0.0,
+                  latency_cycles=latency)
+    return params, m.registers(KI_LOW=0, PIPE=latency - 1)
+
+
+# ---- the linear loop's bandwidth against its closed form ----
+
+def closed_form_bw(g, latency, f_ref):
+    """-3 dB of H = g z^-(L+1) / (1 - z^-1 + g z^-(L+1)), by hand:
+    L = 0: |z - 1 + g|^2 = 2 g^2  ->  cos w = (1 + (1-g)^2 - 2 g^2) / (2 (1-g));
+    L = 1: |z^2 - z + g|^2 = 2 g^2  ->  4 g c^2 - 2 (1+g) c + (2 - 2g - g^2) = 0, c = cos w."""
+    if latency == 0:
+        c = (1 + (1 - g) ** 2 - 2 * g ** 2) / (2 * (1 - g))
+    else:
+        c = (2 * (1 + g) - math.sqrt(4 * (1 + g) ** 2 - 16 * g * (2 - 2 * g - g ** 2))) / (8 * g)
+    return math.acos(c) * f_ref / (2 * math.pi)
+
+
+@pytest.mark.parametrize("latency", [0, 1])
+@pytest.mark.parametrize("g", [0.05, 0.15])
+def test_bandwidth_closed_form(latency, g):
+    dp = 0.1e-12
+    loop = m.LinearLoop(f_ref=150e6, f0=4.8e9, a=0.35e-12, dp=dp, ki=0.0, d=0.0,
+                        latency=latency, k_bb=g / dp)
+    assert m.bandwidth_hz(loop) == pytest.approx(closed_form_bw(g, latency, 150e6), rel=2e-3)
+
+
+def test_bandwidth_from_parameters():
+    # the P steps' half difference is the loop's step: g = K_bb (p_neg - p_pos) / 2
+    params, regs = p_only(latency=1)
+    loop = m.linear_loop(params, regs, k_bb=0.15 / DT)
+    assert loop.dp == pytest.approx(DT)
+    assert loop.a == pytest.approx(252.6e3 / (150e6 * 4.8e9))
+    assert m.bandwidth_hz(loop) == pytest.approx(closed_form_bw(0.15, 1, 150e6), rel=2e-3)
+
+
+def test_consistent_sigma_in():
+    params = typ()
+    regs = m.registers(FRAC=7)
+    loop, sigma = m.consistent_loop(params, regs)
+    again, _ = m._sigma_in(params, regs, sigma)
+    assert again == pytest.approx(sigma, rel=1e-6)
+    assert loop.k_bb == pytest.approx(math.sqrt(2 / math.pi) / sigma)
+    # the reference floor alone puts sqrt(L f_ref) / (2 pi f_ref) = 0.41 ps at the detector
+    assert m.ref_jitter_s(params) == pytest.approx(0.4109e-12, rel=1e-3)
+    assert sigma > m.ref_jitter_s(params)
+
+
+def test_phase_noise_known_levels():
+    params = typ()
+    pn = m.phase_noise(params, m.registers(FRAC=7))
+    # in band the reference reaches the output at its floor + 20 log N; far out the DCO is free
+    assert pn["dbc_hz"]["reference"][0] == pytest.approx(-150 + 20 * math.log10(32), abs=0.2)
+    assert pn["dbc_hz"]["DCO"][-1] == pytest.approx(float(m.pn_at(params["dco_pn"], 75e6)), abs=0.5)
+    total = math.sqrt(sum(v ** 2 for k, v in pn["jitter_ps"].items() if k != "total"))
+    assert pn["jitter_ps"]["total"] == pytest.approx(total, rel=1e-6)
+
+
+def test_pn_interpolation():
+    curve = {"offset_hz": [1e4, 1e6], "dbc_hz": [-60, -120]}
+    assert float(m.pn_at(curve, 1e5)) == pytest.approx(-90)
+    with pytest.raises(m.ModelError):
+        m.pn_at(curve, 2e6)
+    with pytest.raises(m.ModelError):
+        m.pn_at({"offset_hz": [1e6, 1e4], "dbc_hz": [-120, -60]}, 1e5)
+
+
+# ---- the noiseless bang-bang limit cycle, by hand ----
+# x[n+1] = x[n] - DT sign(x[n-L]) (a decision at edge n moves the code at edge n+L and the phase
+# at edge n+L+1). From 0 < x0 < DT after L+1 decisions of one sign, latency 1 gives
+# x0, x0+DT, x0, x0-DT, x0-2DT, x0-DT, x0 ...: period 6, peak-to-peak 3 DT; latency 2 gives
+# period 10, peak-to-peak 5 DT. In general 2(2L+1) cycles and (2L+1) DT.
+
+@pytest.mark.parametrize("latency, period, pp", [(1, 6, 3), (2, 10, 5)])
+def test_limit_cycle(latency, period, pp):
+    params, regs = p_only(latency)
+    trace = m.simulate(params, regs, cycles=200, f_dco=4.8e9, band=32, fine=128, tail=16,
+                       start="TRACK", phi0=0.3 * DT)
+    x = trace.phi[100:]
+    assert np.ptp(x) == pytest.approx(pp * DT, rel=1e-3)
+    found = next(p for p in range(1, 30) if np.allclose(x[p:], x[:-p], atol=1e-3 * DT))
+    assert found == period
+
+
+# ---- latency as ft_pi.sv has it ----
+
+class ScriptedPlant:
+    """A plant whose detector decides 0 up to edge `flip` and 1 from there; it records the codes
+    it is given after each edge."""
+
+    def __init__(self, flip):
+        self.flip, self.k = flip, 0
+        self.early, self.swing_hi, self.phi = 0, 0, 0.0
+        self.fine = []
+
+    def step(self, band, fine, tail, pp=0, pn=0, win=0, dco_en=1, div_rst=0):
+        self.fine.append(fine)
+        self.k += 1
+        self.early = int(self.k >= self.flip)
+        return m.Cycle(self.early, 0, 0.0, 0.0, [0.0])
+
+
+@pytest.mark.parametrize("pipe", [0, 1])
+def test_decision_moves_fine_on_the_next_edge(pipe):
+    # high gear from HOLD: fine = int(acc) + e KP, so the decision shows at once in the code
+    regs = m.registers(PIPE=pipe, KI_HIGH=0, T_ACQ=100)
+    plant = ScriptedPlant(flip=6)
+    m.run(plant, m.Logic(regs, band=32, fine=128, tail=16, start="HOLD"), 12)
+    fine = plant.fine                    # codes after edges 0 .. 11
+    late, early = 128 + regs["KP_HIGH"], 128 - regs["KP_HIGH"]
+    moved = 6 + 1 + pipe                 # decision at edge 6, captured at 6.5, code at edge 7 (8)
+    assert fine[moved - 1] == late and fine[moved] == early
+
+
+# ---- a sign swap runs away ----
+
+def test_fine_sign_swap_runs_away():
+    params = typ()
+    regs = m.REGISTERS
+    good = m.simulate(params, regs, cycles=80, f_dco=4.8e9, band=32, fine=128, tail=16,
+                      start="HOLD", phi0=5e-12)
+    assert np.nanmax(np.abs(good.phi)) < 25e-12
+    params["kfine_hz"] = -params["kfine_hz"]
+    bad = m.simulate(params, regs, cycles=80, f_dco=4.8e9, band=32, fine=128, tail=16,
+                     start="HOLD", phi0=5e-12)
+    assert np.nanmax(np.abs(bad.phi)) > 100e-12
+    with pytest.raises(m.ModelError):
+        m.linear_loop(params, regs, k_bb=1e12)
+
+
+class InvertedDetector:
+    """The plant with its detector's sign swapped (a test harness around the product's plant)."""
+
+    def __init__(self, plant):
+        self.plant = plant
+
+    @property
+    def early(self):
+        return 1 - self.plant.early
+
+    def __getattr__(self, name):
+        return getattr(self.plant, name)
+
+    def step(self, *args, **kwargs):
+        cycle = self.plant.step(*args, **kwargs)
+        cycle.early = 1 - cycle.early
+        return cycle
+
+
+def test_detector_sign_swap_runs_away():
+    params = typ()
+    plant = m.Plant(params, f_dco=4.8e9, band=32, fine=128, tail=16, phi0=5e-12)
+    logic = m.Logic(m.REGISTERS, band=32, fine=128, tail=16, start="HOLD")
+    trace = m.run(InvertedDetector(plant), logic, 80)
+    assert np.nanmax(np.abs(trace.phi)) > 100e-12
+    params["p_step_pos_s"], params["p_step_neg_s"] = 0.044e-12, -0.044e-12
+    with pytest.raises(m.ModelError):
+        m.linear_loop(params, m.REGISTERS, k_bb=1e12)
+
+
+# ---- the sigma-delta's mean ----
+
+@pytest.mark.parametrize("frac", [0, 1, 23, 63])
+def test_sigma_delta_mean(frac):
+    regs = m.registers(KI_LOW=0)
+    logic = m.Logic(regs, band=32, fine=100, tail=16, start="TRACK")
+    logic.acc = 100 * 64 + frac          # low gear, no integral step: acc holds
+    fine = []
+    for k in range(64 * 3):              # the swing inside the level detector's window
+        fine.append(logic.edge(k % 2, int(logic.win == 0), div_edges=1).fine)
+    assert np.mean(fine) == pytest.approx(100 + frac / 64, abs=1e-12)
+    assert set(fine) <= {100, 101}
+
+
+# ---- the plant's API ----
+
+def test_divider_release_phase():
+    params = typ()
+    params.update(bbpd_window_s=0.0, div_release_phase_s=0.3e-9, div_release_span_s=0.4e-9)
+    for fraction, expect in ((0.0, 0.3e-9), (0.5, 0.5e-9)):
+        plant = m.Plant(params, f_dco=4.8e9, band=32, fine=128, tail=16, release_fraction=fraction)
+        plant.step(32, 128, 16, div_rst=1)                        # edge 0: held
+        cycle = plant.step(32, 128, 16)                           # edge 1: released
+        edges = cycle.div_edges + plant.step(32, 128, 16).div_edges
+        assert edges[0] - 2 / 150e6 == pytest.approx(expect, abs=1e-15)
+
+
+def test_slip_reference_jump_and_decision():
+    params = typ()
+    params["bbpd_window_s"] = 0.0
+    plant = m.Plant(params, f_dco=4.8e9, band=32, fine=128, tail=16, phi0=2e-12)
+    assert plant.early == 0 and plant.phi == pytest.approx(2e-12)        # late: early = 0
+    plant = m.Plant(params, f_dco=4.8e9, band=32, fine=128, tail=16, phi0=0.5e-12)
+    assert plant.early == 1                                              # below the 0.89 ps offset
+    counts = [len(plant.step(32, 128, 16).div_edges) for _ in range(4)]
+    plant.slip(1)
+    counts.append(len(plant.step(32, 128, 16).div_edges))
+    plant.slip(-1)
+    counts.append(len(plant.step(32, 128, 16).div_edges))
+    assert counts == [1, 1, 1, 1, 2, 0]
+    plant.f_ref = 150e6 * 1.03
+    t0 = plant.t_ref
+    assert plant.step(32, 128, 16).t_ref - t0 == pytest.approx(1 / (150e6 * 1.03))
+
+
+def test_lock_detector_locks_a_steady_loop_and_a_slip_loses_it():
+    params = typ()
+    plant = m.Plant(params, f_dco=4.8e9, band=32, fine=128, tail=16, phi0=0.89e-12,
+                    rng=np.random.default_rng(3))
+    logic = m.Logic(m.REGISTERS, band=32, fine=128, tail=16, start="TRACK")
+
+    def slip_once(k, plant, out):
+        if k == 150:
+            plant.slip(1)
+
+    trace = m.run(plant, logic, 400, each_cycle=slip_once)
+    assert trace.lock_cycle == 3 + 2 * 64 - 1          # windows start three cycles in
+    assert trace.loss == "slip" and logic.state == "SEARCH"
+    assert len(trace.phi) == 3 + 3 * 64                # at the end of the window with the slip
+
+
+# ---- supply and spur figures with hand answers ----
+
+def test_spur_known():
+    params = typ()
+    # ripple alone: beta = 10 kHz / 150 MHz, sidebands beta/2
+    assert m.spur_dbc(params) == pytest.approx(20 * math.log10(10e3 / 150e6 / 2), abs=0.01)
+    # P steps -0.05 / +0.03 ps: window 0.04 ps x f0 / kfine, mean deviation 0.01 ps x f0 / window
+    params.update(dco_ripple_hz=0.0, p_step_pos_s=-0.05e-12, p_step_neg_s=0.03e-12)
+    f0, window = 4.8e9, 0.04e-12 * 4.8e9 / 252.6e3
+    dev = 0.01e-12 * f0 / window
+    beta = 2 * dev / math.pi * math.sin(math.pi * window * 150e6) / 150e6
+    assert m.spur_dbc(params) == pytest.approx(20 * math.log10(beta / 2), abs=0.01)
+
+
+def test_dj_known_paths():
+    params = typ()
+    params.update(tdiv_s_per_v=0.145e-9)                  # detector inputs matched: S_clk = 0
+    regs = m.registers(FRAC=7)
+    # the buffer alone, outside the loop: 2 |tbuf| v
+    pp = m.dj_run(params, regs, m.Ripple(20e6, vclk_v=2e-3), read=1500)
+    assert pp == pytest.approx(2 * 0.15e-9 * 2e-3, rel=0.1)
+    # the DCO far above the bandwidth: free-running 2 kpush v / (2 pi f f0)
+    pp = m.dj_run(params, regs, m.Ripple(50e6, vdco_v=2e-3), with_buffer=False, read=1500)
+    assert pp == pytest.approx(2 * 8e6 * 2e-3 / (2 * math.pi * 50e6 * 4.8e9), rel=0.15)
+    # the clock path far inside the bandwidth: the output follows -S_clk vclk
+    params.update(tdiv_s_per_v=-0.5e-9, tref_s_per_v=0.0, tbuf_s_per_v=0.0)
+    pp = m.dj_run(params, regs, m.Ripple(0.2e6, vclk_v=1e-3), read=1500)
+    assert pp == pytest.approx(2 * 0.5e-9 * 1e-3, rel=0.15)
+
+
+def test_psrr_interpolation():
+    table = {"1e6": 20.0, "1e8": 40.0}
+    assert m.psrr_db(table, 1e7) == pytest.approx(30.0)
+    with pytest.raises(m.ModelError):
+        m.psrr_db(table, 2e8)
+    with pytest.raises(m.ModelError):
+        m.psrr_db({"a": 1}, 1e7)
+
+
+# ---- a missing parameter fails ----
+
+@pytest.mark.parametrize("figure, keys", [
+    (m.lock_us, m.LOCK_KEYS), (m.jitter_ps, m.JITTER_KEYS), (m.bw_mhz, m.JITTER_KEYS),
+    (m.dj_pp_ps, m.DJ_KEYS), (m.spur_dbc, m.SPUR_KEYS)])
+def test_missing_parameter_fails(figure, keys):
+    for key in keys:
+        params = typ()
+        del params[key]
+        with pytest.raises(m.ModelError, match=key):
+            figure(params)
+    params = typ()
+    params[keys[0]] = None
+    with pytest.raises(m.ModelError):
+        figure(params)
+
+
+def test_latency_must_be_the_logics():
+    params = typ()
+    params["latency_cycles"] = 2
+    with pytest.raises(m.ModelError, match="PIPE"):
+        m.simulate(params, m.REGISTERS, cycles=5, f_dco=4.8e9, band=32, fine=128, tail=16,
+                   start="HOLD", phi0=0.0)
+
+
+# ---- the model's registers are the RTL's defaults ----
+
+DECLARATION = re.compile(r"\b(?:parameter|localparam)\s+(?:int|integer|bit|logic\s*(?:\[[^\]]*\])?)"
+                         r"\s+(\w+)\s*=\s*([0-9]+'[sS]?[bdhBDH][0-9a-fA-F_]+|-?[0-9]+)\s*[;,)]")
+CONSTANTS = {"WALK_HI": m.WALK_HI, "WALK_LO": m.WALK_LO, "QUART_HI": m.QUART_HI,
+             "QUART_LO": m.QUART_LO, "WIN": m.LOCK_WINDOW, "FINE_MID": m.PRESET["fine"]}
+
+
+def verilog_int(text):
+    if "'" in text:
+        width, value = text.split("'")
+        value = value.lstrip("sS")
+        return int(value[1:].replace("_", ""), {"b": 2, "d": 10, "h": 16}[value[0].lower()])
+    return int(text)
+
+
+def rtl_defaults(folder):
+    """{name: set of values} of every integer parameter or localparam in folder/*.sv; a
+    DEF_NAME localparam (the register block's reset values) counts as NAME."""
+    found = {}
+    for path in sorted(Path(folder).glob("*.sv")):
+        text = re.sub(r"//[^\n]*", "", path.read_text())
+        for name, value in DECLARATION.findall(text):
+            name = name[4:] if name.startswith("DEF_") else name
+            found.setdefault(name, set()).add(verilog_int(value))
+    return found
+
+
+def test_verilog_literals():
+    assert [verilog_int(t) for t in ("12", "1'b0", "8'd74", "4'hA", "-3")] == [12, 0, 74, 10, -3]
+    text = "localparam int DEF_KP_HIGH = 8; // x\nparameter bit PIPE = 1'b0,\n"
+    assert {n: verilog_int(v) for n, v in DECLARATION.findall(text)} == {"DEF_KP_HIGH": 8, "PIPE": 0}
+
+
+def test_registers_are_the_rtl_defaults():
+    found = rtl_defaults(ROOT / "rtl")
+    wrong = []
+    for name, value in list(m.REGISTERS.items()) + list(CONSTANTS.items()):
+        values = found.get(name)
+        if values != {value}:
+            wrong.append(f"{name}: model {value}, rtl {sorted(values) if values else 'not declared'}")
+    assert not wrong, "model and rtl/ differ: " + "; ".join(wrong)
