@@ -42,7 +42,7 @@ The plant (class Plant) is the analog side: DCO, divider with its reset, detecto
 detector. Another program (the logic bench, around the RTL) can step it one reference cycle at a
 time:
 
-    plant = Plant(params, f_dco=..., band=b, fine=f, tail=t, phi0=20e-12, rng=None)
+    plant = Plant(params, f_dco=4.8e9, band=32, fine=128, tail=16, phi0=20e-12, rng=None)
     plant.early, plant.swing_hi          # the decisions at reference edge 0
     for each rising edge k of ref_clk:
         codes = the logic's outputs after edge k (band, fine, tail, pp, pn, win, dco_en, div_rst)
@@ -51,20 +51,36 @@ time:
         cycle = plant.step(**codes)      # advances to edge k + 1; cycle.early, cycle.swing_hi
                                          # are the decisions at edge k + 1
 
-Cycle (step's result): early, swing_hi (decided at the next reference edge), phi (the phase error
-there, seconds; nan while the divider is held in reset), t_ref (that edge's time),
-div_edges (the divider's rising edges in the step, seconds). Between steps the program may call
-Plant.slip(n) (the divider gains n whole cycles: n edges more or fewer), set Plant.f_ref (a
-reference frequency jump from the next cycle) and Plant.drift_hz_per_s (a temperature ramp of the
-DCO's frequency). Noise (reference floor, the DCO's noise as white FM at 1 MHz offset, the clock
-path's jitter, the detector's undecided window) is on when an rng (numpy Generator, seeded by the
-caller) is given, and off without one (the undecided window then resolves by the sign alone).
+  f_dco       the DCO's frequency at (band, fine, tail); code steps move it from there
+  phi0        the running divider's phase error at edge 0, or None: the divider is held in reset
+              until a step with div_rst = 0 releases it; its first edge then lands as
+              div_release_phase_s and _span_s say, release_fraction (0..1) picking the DCO's phase
+  rng         a numpy Generator seeded by the caller: noise on (reference floor, the DCO's noise as
+              white FM fitted at 1 MHz offset, the clock path's jitter, the detector's undecided
+              window drawn 50/50); None: noiseless, the window resolved by the sign alone
+  swing       a Swing (tank swing against tail and band, for the level detector) or None: the swing
+              stays inside the detector's window (swing_hi = 1 against the low reference, 0 against
+              the high one)
+  ripple      a Ripple (a sine on vclk and vdco) or None
+  dco_en = 0  stops the DCO: no divider edges, swing 0
 
-The logic's twin (class Logic) follows rtl/ cycle for cycle: ft_pi (falling-edge capture of early,
-saturating integrator in 2^-FRAC LSB, first-order sigma-delta, KP/KI per gear, P-unit requests in
-low gear, optional pipeline stage), ft_alc (windowed level control), ft_seq (ACQUIRE with the
-divider reset, SETTLE, STEP_CAL, TRACK with band walk and the ALC step), and the lock detector.
-Register values are REGISTERS (the RTL's parameter defaults; tests/test_model.py holds them to rtl/).
+Cycle (step's result): early, swing_hi (decided at the next reference edge), phi (the phase error
+there, seconds; nan while the divider is held in reset), t_ref (that edge's time), div_edges (the
+divider's rising edges in the step, seconds). Between steps the program may call Plant.slip(n) (the
+divider gains n whole cycles: n edges more or fewer, the same phase), set Plant.f_ref (a reference
+frequency jump from the next cycle) and Plant.drift_hz_per_s (a temperature ramp of the DCO's
+frequency, from time 0).
+
+The logic's twin (class Logic) follows the logic cycle for cycle (its docstring lists what it
+does, where it goes beyond the RTL as built and why); run() closes the loop between a plant and a
+logic, simulate() builds both from one start. Register values are REGISTERS (held to rtl/'s
+defaults by tests/test_model.py).
+
+Figures, each a function of the parameter dict (and optionally the registers): lock_us (the
+sequence from the preset band, worst over +-10 MHz and 16 start phases), jitter_ps and bw_mhz (the
+linearised low-gear loop, an estimate; phase_noise gives the noise by source and
+plot_phase_noise draws it), dj_pp_ps (a 30 mV sine on the supply, 1-100 MHz; dj_sweep per
+frequency), spur_dbc (the reference spur).
 """
 
 import math
@@ -98,24 +114,28 @@ SPUR_KEYS = ("f_ref", "n_div", "kfine_hz", "p_step_pos_s", "p_step_neg_s", "dco_
 
 
 # ---- the logic's registers: names, units and defaults as in rtl/ (tests hold them equal) ----
+# Values from the lock sweep (lock_sweep over +-10 MHz, 16 start phases, fine gain 0.75-1.25 of
+# typ, band step 64-74.4 LSB, two seeds): a strong high gear pulls in the release's phase spread
+# and the frequency error, a medium gear weak enough that the low gear can take over from its
+# averages, and a low-gear integral small enough for a 2-5 MHz bandwidth.
 REGISTERS = {
-    "FRAC": 6,            # integrator fraction bits
+    "FRAC": 7,            # integrator fraction bits: KI_LOW = 1 is 1/128 LSB a cycle
     "PIPE": 0,            # one more register stage on fine, pp, pn
-    "KP_HIGH": 8,         # high gear (ACQUIRE) proportional step, fine LSB
-    "KP_MED": 3,          # medium gear (SETTLE, STEP_CAL, spells in TRACK), fine LSB
-    "KI_HIGH": 16,        # integral steps, 2^-FRAC fine LSB a cycle
-    "KI_MED": 16,
-    "KI_LOW": 1,          # low gear (TRACK); its proportional path is the P unit
+    "KP_HIGH": 28,        # high gear (ACQUIRE), fine LSB: pulls in +-200 ps of release phase
+    "KP_MED": 3,          # medium gear (SETTLE, STEP_CAL, spells in TRACK): 1 ps a cycle
+    "KI_HIGH": 192,       # 1.5 LSB a cycle: +-10 MHz (40-53 LSB) in about 30 cycles
+    "KI_MED": 24,         # 3/16 LSB a cycle: KP_MED / KI_MED well above 2 (the loop delay) damps it
+    "KI_LOW": 1,          # low gear (TRACK): its proportional path is the P unit
     "D_RST": 2,           # cycles of divider reset in ACQUIRE
-    "T_ACQ": 10,          # cycles of high gear
-    "T_SET": 24,          # cycles of medium gear in SETTLE
+    "T_ACQ": 90,          # cycles of high gear
+    "T_SET": 87,          # cycles of medium gear in SETTLE; TRACK then starts on a lock window
     "T_WALK": 32,         # cycles of medium gear after a band walk or tail step in TRACK
-    "T_CAL8": 4,          # STEP_CAL's settling after each trial step, units of 8 cycles
+    "T_CAL8": 2,          # STEP_CAL's settling after each trial step, units of 8 cycles
     "W_LOG2": 4,          # STEP_CAL's and the spells' averages over 2^W_LOG2 cycles
-    "BSTEP": 74,          # nominal band step, fine LSB
-    "TSTEP": 12,          # nominal tail step, 1/16 fine LSB (signed)
-    "BAL2": 8,            # lock: |#early - #late| <= 2 BAL2 in a window
-    "RUN8": 12,           # loss: a run of 8 RUN8 equal decisions
+    "BSTEP": 69,          # nominal band step, fine LSB: between fast's 64 and typ's 74.4
+    "TSTEP": 12,          # nominal tail step, 1/16 fine LSB (signed): typ's 0.78 LSB
+    "BAL2": 12,           # lock: |#early - #late| <= 24 in a window (the entry transient fits)
+    "RUN8": 12,           # loss: a run of 96 equal decisions
     "LOCKINT": 2,         # lock: int(acc) steady within this many LSB a window
     "SLIP": 0,            # lock and loss: divider edges 64 +- SLIP a window
     "ALC_PERIOD": 8,      # level control: cycles a measurement
@@ -455,6 +475,11 @@ class Logic:
             step, band walk). Loss leaves TRACK for the band search (state SEARCH: the twin stops).
     start: "ACQUIRE" (preset codes after the search and the trim), "HOLD" (the transistor deck's
     open-loop start, hold released before the first edge), "TRACK" (locked: supply and spur runs).
+    Not twinned: the states before ACQUIRE (bias wait, level-control trims, band search) and
+    CAL_FAIL; the band search is where a loss of lock ends the twin's run.
+    Beyond the RTL as first built, and why (the lock sweep needs them): STEP_CAL measures A0
+    once and starts every trial and step back from it (3 averages and 2 waits, not 4 and 4);
+    the spells in TRACK end on their average; a lock window counts TRACK over its own 64 edges.
     """
 
     def __init__(self, regs, *, band, fine, tail, start="ACQUIRE", s_band=None, s_tail=None):
@@ -646,7 +671,7 @@ class Logic:
             self.ld_pend -= 1
             if self.ld_pend == 0:
                 self.ld_on, self.wcnt, self.n_early, self.n_edges = True, 0, 0, 0
-                self.acc_prev, self.all_track, self.good_n = self.acc >> self.frac, track, 0
+                self.acc_prev, self.all_track, self.good_n = self.acc >> self.frac, True, 0
                 self.run_val, self.run_len = early_f, 1
             return
         if not self.ld_on:
@@ -677,7 +702,7 @@ class Logic:
             if not no_slip and not loss:
                 loss = "slip"
             self.wcnt, self.n_early, self.n_edges = 0, 0, 0
-            self.acc_prev, self.all_track = level, track
+            self.acc_prev, self.all_track = level, True     # the next window's own edges decide
             if self.ignore and not event:
                 self.ignore -= 1
         else:

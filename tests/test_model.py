@@ -195,15 +195,18 @@ def test_detector_sign_swap_runs_away():
 
 # ---- the sigma-delta's mean ----
 
-@pytest.mark.parametrize("frac", [0, 1, 23, 63])
-def test_sigma_delta_mean(frac):
-    regs = m.registers(KI_LOW=0)
+@pytest.mark.parametrize("frac_bits", [6, 7])
+@pytest.mark.parametrize("share", [0, 1, 23, -1])
+def test_sigma_delta_mean(frac_bits, share):
+    one = 1 << frac_bits
+    frac = share % one                   # -1: the largest fraction
+    regs = m.registers(KI_LOW=0, FRAC=frac_bits)
     logic = m.Logic(regs, band=32, fine=100, tail=16, start="TRACK")
-    logic.acc = 100 * 64 + frac          # low gear, no integral step: acc holds
+    logic.acc = 100 * one + frac         # low gear, no integral step: acc holds
     fine = []
-    for k in range(64 * 3):              # the swing inside the level detector's window
+    for k in range(one * 3):             # the swing inside the level detector's window
         fine.append(logic.edge(k % 2, int(logic.win == 0), div_edges=1).fine)
-    assert np.mean(fine) == pytest.approx(100 + frac / 64, abs=1e-12)
+    assert np.mean(fine) == pytest.approx(100 + frac / one, abs=1e-12)
     assert set(fine) <= {100, 101}
 
 
@@ -360,3 +363,28 @@ def test_registers_are_the_rtl_defaults():
         if values != {value}:
             wrong.append(f"{name}: model {value}, rtl {sorted(values) if values else 'not declared'}")
     assert not wrong, "model and rtl/ differ: " + "; ".join(wrong)
+
+
+# ---- the registers lock the sequence from the preset band ----
+
+@pytest.mark.parametrize("kf, err, fraction", [(0.75, -10e6, 0.03), (1.0, 10e6, 0.97), (1.25, -10e6, 0.5)])
+def test_registers_lock_a_hard_start(kf, err, fraction):
+    # the release phase spread's ends, the frequency error's ends, fine gain 0.75-1.25 of typ
+    params = typ()
+    for key in ("kfine_hz", "p_step_pos_s", "p_step_neg_s"):
+        params[key] *= kf
+    trace = m.simulate(params, m.REGISTERS, cycles=m.LOCK_HORIZON, f_dco=4.8e9 + err, **m.PRESET,
+                       start="ACQUIRE", rng=np.random.default_rng(1), release_fraction=fraction,
+                       stop_at_lock=True)
+    assert 0 < trace.lock_cycle / 150e6 < 3.5e-6
+    assert trace.state[-1] == "TRACK"
+
+
+def test_lock_sweep_reports_each_start():
+    params = typ()
+    times = m.lock_sweep(params, errors_hz=(-10e6, 10e6), phases=2)
+    assert sorted(times) == [(-10e6, 0), (-10e6, 1), (10e6, 0), (10e6, 1)]
+    assert all(2e-6 < t < 4e-6 for t in times.values())
+    # a loop that can't lock reads inf, never a number
+    params["kfine_hz"] = -params["kfine_hz"]
+    assert m.lock_sweep(params, errors_hz=(0.0,), phases=1, horizon=600) == {(0.0, 0): math.inf}
