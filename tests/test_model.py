@@ -370,8 +370,9 @@ def test_registers_are_the_rtl_defaults():
 @pytest.mark.parametrize("kf, err, fraction", [(0.75, -10e6, 0.03), (1.0, 10e6, 0.97), (1.25, -10e6, 0.5)])
 def test_registers_lock_a_hard_start(kf, err, fraction):
     # the release phase spread's ends, the frequency error's ends, fine gain 0.75-1.25 of typ
+    # (the band step with it: STEP_CAL's nominal band step holds to about +-8% in fine LSB)
     params = typ()
-    for key in ("kfine_hz", "p_step_pos_s", "p_step_neg_s"):
+    for key in ("kfine_hz", "band_step_hz", "p_step_pos_s", "p_step_neg_s"):
         params[key] *= kf
     trace = m.simulate(params, m.REGISTERS, cycles=m.LOCK_HORIZON, f_dco=4.8e9 + err, **m.PRESET,
                        start="ACQUIRE", rng=np.random.default_rng(1), release_fraction=fraction,
