@@ -78,7 +78,7 @@ defaults by tests/test_model.py).
 
 Figures, each a function of the parameter dict (and optionally the registers): lock_us (the
 sequence from the preset band, worst over +-10 MHz and 16 start phases), jitter_ps and bw_mhz (the
-linearised low-gear loop, an estimate; phase_noise gives the noise by source and
+linearised low-gear loop, an estimate; phase_noise_estimate gives the noise by source and
 plot_phase_noise draws it), dj_pp_ps (a 30 mV sine on the supply, 1-100 MHz; dj_sweep per
 frequency), spur_dbc (the reference spur).
 """
@@ -471,8 +471,8 @@ class Logic:
             good when |#early - #late| <= 2 BAL2, int(acc) moved <= LOCKINT since the last
             window's end, divider edges 64 +- SLIP, and the state TRACK throughout; lock after two
             good windows in a row. Loss, in TRACK: RUN8 x 8 equal decisions, int(acc) at 0 or 255,
-            or a window's slip; ignored until two window ends after an event (gear shift, tail
-            step, band walk). Loss leaves TRACK for the band search (state SEARCH: the twin stops).
+            or a window's slip; ignored through the window of an event (gear shift, tail step,
+            band walk) and the two windows after it. Loss leaves TRACK for the band search (state SEARCH: the twin stops).
     start: "ACQUIRE" (preset codes after the search and the trim), "HOLD" (the transistor deck's
     open-loop start, hold released before the first edge), "TRACK" (locked: supply and spur runs).
     Not twinned: the states before ACQUIRE (bias wait, level-control trims, band search) and
@@ -686,6 +686,9 @@ class Logic:
         else:
             self.run_val, self.run_len = early_f, 1
         level = self.acc >> self.frac
+        ignored = self.ignore > 0 or event
+        if event:                                   # the event's window and two more
+            self.ignore = 3
         loss = ""
         if self.run_len >= 8 * r["RUN8"]:
             loss = "run"
@@ -707,9 +710,7 @@ class Logic:
                 self.ignore -= 1
         else:
             self.wcnt += 1
-        if event:
-            self.ignore = 2
-        if loss and track and self.state == "TRACK" and not self.ignore and not event:
+        if loss and track and self.state == "TRACK" and not ignored:
             self.state, self.lock, self.loss_reason = "SEARCH", 0, loss
         if not track:
             self.lock = 0
@@ -953,11 +954,12 @@ def consistent_loop(params, regs=None):
     return loop, hi
 
 
-def phase_noise(params, regs=None):
+def phase_noise_estimate(params, regs=None):
     """The output's phase noise by source over the jitter band (an estimate: the linearised
     loop, the DCO's curve from the impulse sensitivity function and .noise, the reference floor).
-    Returns offset_hz, dbc_hz {source: array, "total": array}, jitter_ps {source: rms}, and the
-    loop's sigma_in_ps, k_bb, bw_hz."""
+    Returns offset_hz, dbc_hz {source: array, "total": array}, jitter_estimate_ps {source: rms},
+    and the loop's sigma_in_ps, k_bb, bw_hz and its noiseless limit cycle's peak-to-peak
+    (limit_cycle_ps: the linearisation holds while sigma_in is well above it)."""
     regs = REGISTERS if regs is None else regs
     loop, sigma_in = consistent_loop(params, regs)
     f = np.geomspace(*JITTER_BAND, 600)
@@ -967,7 +969,7 @@ def phase_noise(params, regs=None):
     return {
         "offset_hz": f,
         "dbc_hz": {name: 10 * np.log10(s * scale) for name, s in sources.items()},
-        "jitter_ps": {name: 1e12 * math.sqrt(_integrate(f, s)) for name, s in sources.items()},
+        "jitter_estimate_ps": {name: 1e12 * math.sqrt(_integrate(f, s)) for name, s in sources.items()},
         "sigma_in_ps": 1e12 * sigma_in,
         "k_bb": loop.k_bb,
         "bw_hz": bandwidth_hz(loop),
@@ -979,7 +981,7 @@ def jitter_ps(params, regs=None):
     """Integrated output jitter, 10 kHz - 75 MHz (rms ps): an estimate from the linearised loop
     (K_bb from a consistent sigma_in), the reference floor, the DCO's phase noise estimate, the
     clock path's jitter, the bang-bang detector's quantisation and the sigma-delta's."""
-    return phase_noise(params, regs)["jitter_ps"]["total"]
+    return phase_noise_estimate(params, regs)["jitter_estimate_ps"]["total"]
 
 
 def bw_mhz(params, regs=None):
@@ -1138,11 +1140,11 @@ def plot_phase_noise(params, path, *, source, regs=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    pn = phase_noise(params, regs)
+    pn = phase_noise_estimate(params, regs)
     fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=100)
     for name, level in pn["dbc_hz"].items():
         ax.semilogx(pn["offset_hz"], level, lw=2.2 if name == "total" else 1.3,
-                    color="k" if name == "total" else None, label=f"{name}: {pn['jitter_ps'][name]:.3f} ps")
+                    color="k" if name == "total" else None, label=f"{name}: {pn['jitter_estimate_ps'][name]:.3f} ps")
     ax.set_xlim(*JITTER_BAND)
     top = max(float(np.max(level)) for level in pn["dbc_hz"].values())
     ax.set_ylim(top - 80, top + 5)

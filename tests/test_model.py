@@ -83,12 +83,24 @@ def test_consistent_sigma_in():
 
 def test_phase_noise_known_levels():
     params = typ()
-    pn = m.phase_noise(params, m.registers(FRAC=7))
+    pn = m.phase_noise_estimate(params, m.registers(FRAC=7))
     # in band the reference reaches the output at its floor + 20 log N; far out the DCO is free
     assert pn["dbc_hz"]["reference"][0] == pytest.approx(-150 + 20 * math.log10(32), abs=0.2)
     assert pn["dbc_hz"]["DCO"][-1] == pytest.approx(float(m.pn_at(params["dco_pn"], 75e6)), abs=0.5)
-    total = math.sqrt(sum(v ** 2 for k, v in pn["jitter_ps"].items() if k != "total"))
-    assert pn["jitter_ps"]["total"] == pytest.approx(total, rel=1e-6)
+    total = math.sqrt(sum(v ** 2 for k, v in pn["jitter_estimate_ps"].items() if k != "total"))
+    assert pn["jitter_estimate_ps"]["total"] == pytest.approx(total, rel=1e-6)
+
+
+def test_phase_noise_plot(tmp_path):
+    path = tmp_path / "pn.png"
+    m.plot_phase_noise(typ(), path, source="test figures")
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n" and 5e3 < len(data) < 150e3
+    with pytest.raises(m.ModelError):
+        params = typ()
+        del params["dco_pn"]
+        m.plot_phase_noise(params, tmp_path / "no.png", source="test figures")
+    assert not (tmp_path / "no.png").exists()
 
 
 def test_pn_interpolation():
