@@ -115,7 +115,7 @@ SPUR_KEYS = ("f_ref", "n_div", "kfine_hz", "p_step_pos_s", "p_step_neg_s", "dco_
 
 # ---- the logic's registers: names, units and defaults as in rtl/ (tests hold them equal) ----
 # Values from the lock sweep (lock_sweep over +-10 MHz, 16 start phases, fine gain 0.75-1.25 of
-# typ, band step 64-74.4 LSB, two seeds): a strong high gear pulls in the release's phase spread
+# typ, band step 64-74.4 LSB, three seeds): a strong high gear pulls in the release's phase spread
 # and the frequency error, a medium gear weak enough that the low gear can take over from its
 # averages, and a low-gear integral small enough for a 2-5 MHz bandwidth.
 REGISTERS = {
