@@ -11,7 +11,8 @@
 # the d_cosim shim keeps its output state in the library's static data.
 
 LOGIC_DIR     := build/logic
-LOGIC_SRC     := rtl/ft_pkg.sv rtl/ft_sd1.sv rtl/ft_pi.sv rtl/ft_alc.sv rtl/ft_seq.sv \
+LOGIC_SRC     := rtl/ft_pkg.sv rtl/ft_regs.sv rtl/ft_sd1.sv rtl/ft_pi.sv rtl/ft_alc.sv \
+                 rtl/ft_freqcnt.sv rtl/ft_bandsearch.sv rtl/ft_lockdet.sv rtl/ft_seq.sv \
                  rtl/ft_logic.sv rtl/ft_logic_ng.sv
 LOGIC_GPARAMS ?=
 LOGIC_NAME    ?= ft_logic_ng

@@ -14,7 +14,8 @@ set -uo pipefail
 cd "$(dirname "$0")/.." || exit 1
 out=build/logic
 mkdir -p "$out" || exit 1
-src=(rtl/ft_pkg.sv rtl/ft_sd1.sv rtl/ft_pi.sv rtl/ft_alc.sv rtl/ft_seq.sv rtl/ft_logic.sv)
+src=(rtl/ft_pkg.sv rtl/ft_regs.sv rtl/ft_sd1.sv rtl/ft_pi.sv rtl/ft_alc.sv rtl/ft_freqcnt.sv
+     rtl/ft_bandsearch.sv rtl/ft_lockdet.sv rtl/ft_seq.sv rtl/ft_logic.sv)
 
 stop() { echo "logic bench stopped: $*" >&2; exit 1; }
 

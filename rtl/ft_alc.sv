@@ -14,22 +14,30 @@
 // decision.
 // Modes (from ft_seq): TRIM steps until a measurement needs no step, then sets done and stops
 // measuring; FREEZE holds; TRACK measures every period and steps only when the swing has left
-// the window (DR10). A step needed with the tail at 0 or 31 sets alc_fail (sticky until reset;
-// the sequencer's CAL_FAIL state will read it).
+// the window (DR10). A step needed with the tail at 31 sets fail_top, at 0 fail_bot (sticky until
+// restart or reset; the sequencer reads them). restart (one cycle) clears done and both flags for
+// a new trim. force_up / force_dn step the tail at once whatever the mode (STEP_CAL).
+// step_up / step_dn say that the tail moves at this edge, so that the PI filter can move its
+// integrator in the same cycle.
 module ft_alc #(
   parameter int PERIOD = 16     // cycles per measurement and at most one step; >= 4
 ) (
   input  logic       clk,
   input  logic       rst_n,     // asynchronous, active low (released synchronously)
   input  logic [1:0] mode,      // ft_pkg ALC_*
+  input  logic       restart,   // clear done and the fail flags (a new trim)
+  input  logic       force_up,  // step the tail up at this edge (STEP_CAL)
+  input  logic       force_dn,  // step the tail down at this edge (STEP_CAL)
   input  logic       load,      // load the tail from load_tail (held through reset)
   input  logic [4:0] load_tail,
   input  logic       swing_hi,  // peak detector's comparator, sampled on the falling edge
   output logic [4:0] tail,      // tail DAC code
   output logic       win,       // 1: compare with vsw_hi, 0: with vsw_lo
   output logic       done,      // trim found the swing inside the window
-  output logic       alc_fail,  // a step was needed at a rail of the tail DAC
-  output logic       stepped    // one-cycle pulse after each tail step (lock detector, later)
+  output logic       fail_top,  // a step up was needed with the tail at 31
+  output logic       fail_bot,  // a step down was needed with the tail at 0
+  output logic       step_up,   // the tail steps up at this edge
+  output logic       step_dn    // the tail steps down at this edge
 );
   import ft_pkg::*;
 
@@ -45,15 +53,14 @@ module ft_alc #(
   logic          meas_on;
   logic [CW-1:0] cnt;
   logic          below_lo;
-  logic          last, up_req, dn_req, step_up, step_dn, at_rail;
+  logic          last, up_req, dn_req;
 
   assign meas_on = ((mode == ALC_TRIM) && !done) || (mode == ALC_TRACK);
   assign last    = meas_on && (cnt == CW'(PERIOD - 1));
-  assign up_req  = last &&  below_lo && !swing_f;   // below vsw_lo, and not above vsw_hi
-  assign dn_req  = last && !below_lo &&  swing_f;   // above vsw_hi, and not below vsw_lo
-  assign at_rail = (up_req && (tail == 5'd31)) || (dn_req && (tail == 5'd0));
-  assign step_up = up_req && (tail != 5'd31);
-  assign step_dn = dn_req && (tail != 5'd0);
+  assign up_req  = (last &&  below_lo && !swing_f) || force_up;  // below vsw_lo, not above vsw_hi
+  assign dn_req  = (last && !below_lo &&  swing_f) || force_dn;  // above vsw_hi, not below vsw_lo
+  assign step_up = up_req && !dn_req && (tail != 5'd31);
+  assign step_dn = dn_req && !up_req && (tail != 5'd0);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -61,11 +68,17 @@ module ft_alc #(
       win      <= 1'b0;
       below_lo <= 1'b0;
       done     <= 1'b0;
-      alc_fail <= 1'b0;
-      stepped  <= 1'b0;
+      fail_top <= 1'b0;
+      fail_bot <= 1'b0;
+    end else if (restart) begin
+      cnt      <= '0;
+      win      <= 1'b0;
+      done     <= 1'b0;
+      fail_top <= 1'b0;
+      fail_bot <= 1'b0;
     end else begin
-      stepped <= step_up || step_dn;
-      if (at_rail) alc_fail <= 1'b1;
+      if (up_req && !dn_req && (tail == 5'd31)) fail_top <= 1'b1;
+      if (dn_req && !up_req && (tail == 5'd0))  fail_bot <= 1'b1;
       if (!meas_on) begin
         cnt <= '0;
         win <= 1'b0;

@@ -1,44 +1,49 @@
 // ft_pi: bang-bang proportional-integral filter of the loop, one update per reference cycle.
 //
 //   e       = early ? -1 : +1          (early = 1: DCO phase leads, lower the frequency)
-//   acc    <= sat(acc + e * KI[gear])  acc = 8-bit integer . FRAC-bit fraction, saturating 0..255.x
+//   acc    <= sat(acc + e * KI[gear] + adj)   acc = 8-bit integer . FRAC-bit fraction, 0..255.x
 //   fine   <= clamp(int(acc) + c_sd + e * KP[gear], 0, 255)
 //   pp/pn  <= e > 0 / e < 0 in low gear only: one reference cycle of P-unit request
 //
 // c_sd is the carry of a first-order sigma-delta on the fraction (ft_sd1), so the mean of the
 // fine code carries the integrator's fraction. KI is in units of 2^-FRAC fine LSB: with FRAC = 6,
-// KI_HIGH = 32 is 1/2 LSB a cycle, KI_MED = 8 is 1/8, KI_LOW = 1 is 1/64.
+// KI = 16 is 1/4 LSB a cycle, KI = 1 is 1/64. The gains come from the register block.
+// adj (signed, 2^-FRAC LSB, with adj_en) moves the integrator in the same cycle as a band or
+// tail step, so that the fine code takes over the step's frequency at once (band walk, level
+// control in TRACK, STEP_CAL); it acts in every gear, GEAR_OFF included.
 //
 // Timing: early is captured on the FALLING edge of clk (half a period after the detector decided
 // on the rising edge, DR9), and used at the next rising edge; every other flop is on the rising
 // edge. A decision at rising edge k therefore moves fine at rising edge k+1 (k+2 with PIPE = 1).
-// In GEAR_OFF the integrator holds and fine shows its integer part. load (held through reset)
-// puts load_fine into the integer part with a zero fraction.
-// Later additions: band walk subtracts the measured band step from acc in the same cycle as the
-// band step (through a second load path beside load_fine).
+// In GEAR_OFF the integrator holds and fine shows its integer part. load puts load_fine into the
+// integer part with a zero fraction.
 module ft_pi #(
-  parameter int FRAC    = 6,   // fractional bits of the integrator
-  parameter int KP_HIGH = 6,   // proportional step in high gear, fine LSB
-  parameter int KP_MED  = 2,   // proportional step in medium gear, fine LSB
-  parameter int KI_HIGH = 32,  // integral step in high gear, 2^-FRAC LSB (32 = 1/2 LSB)
-  parameter int KI_MED  = 8,   // integral step in medium gear (8 = 1/8 LSB)
-  parameter int KI_LOW  = 1,   // integral step in low gear (1 = 1/64 LSB)
-  parameter bit PIPE    = 1'b0 // one more register stage on fine/pp/pn (one more cycle of latency)
+  parameter int FRAC    = ft_pkg::FRAC,  // fractional bits of the integrator
+  parameter bit PIPE    = 1'b0           // one more register stage on fine/pp/pn (one more cycle of latency)
 ) (
-  input  logic       clk,
-  input  logic       rst_n,      // asynchronous, active low (released synchronously)
-  input  logic       early,      // detector bit, sampled on the falling edge of clk
-  input  logic [1:0] gear,       // ft_pkg GEAR_*
-  input  logic       load,       // load the integrator from load_fine
-  input  logic [7:0] load_fine,
-  output logic [7:0] fine,       // fine bank code, higher = higher frequency
-  output logic       pp,         // P unit: faster for one reference cycle (low gear)
-  output logic       pn          // P unit: slower for one reference cycle (low gear)
+  input  logic              clk,
+  input  logic              rst_n,      // asynchronous, active low (released synchronously)
+  input  logic              early,      // detector bit, sampled on the falling edge of clk
+  input  logic [1:0]        gear,       // ft_pkg GEAR_*
+  input  logic [3:0]        kp_high,    // fine LSB
+  input  logic [3:0]        kp_med,     // fine LSB
+  input  logic [7:0]        ki_high,    // 2^-FRAC LSB
+  input  logic [7:0]        ki_med,
+  input  logic [2:0]        ki_low,
+  input  logic              load,       // load the integrator from load_fine
+  input  logic [7:0]        load_fine,
+  input  logic              adj_en,     // add adj to the integrator this cycle
+  input  logic signed [16:0] adj,       // 2^-FRAC LSB
+  output logic [7:0]        fine,       // fine bank code, higher = higher frequency
+  output logic              pp,         // P unit: faster for one reference cycle (low gear)
+  output logic              pn,         // P unit: slower for one reference cycle (low gear)
+  output logic [8+FRAC-1:0] acc,        // the integrator (for STEP_CAL, band walk, lock)
+  output logic              e_bit       // the captured detector bit (for the lock detector)
 );
-  import ft_pkg::*;
+  import ft_pkg::GEAR_HIGH, ft_pkg::GEAR_MED, ft_pkg::GEAR_LOW;
 
   localparam int AW = 8 + FRAC;                 // integrator width
-  localparam int SW = AW + 2;                   // signed working width
+  localparam int SW = 17;                       // signed working width: acc + KI + adj
   localparam logic signed [SW-1:0] ACC_MAX = (SW)'((1 << AW) - 1);
 
   // ---- falling-edge capture of the detector bit (DR9) ----
@@ -57,17 +62,18 @@ module ft_pi #(
     ki    = '0;
     kp    = '0;
     case (gear)
-      GEAR_HIGH: begin ki = (SW)'(KI_HIGH); kp = 12'(KP_HIGH); end
-      GEAR_MED:  begin ki = (SW)'(KI_MED);  kp = 12'(KP_MED);  end
-      GEAR_LOW:  begin ki = (SW)'(KI_LOW);  kp = '0;           end
+      GEAR_HIGH: begin ki = (SW)'(ki_high); kp = 12'(kp_high); end
+      GEAR_MED:  begin ki = (SW)'(ki_med);  kp = 12'(kp_med);  end
+      GEAR_LOW:  begin ki = (SW)'(ki_low);  kp = '0;           end
       default:   pi_on = 1'b0;             // GEAR_OFF
     endcase
   end
 
   // ---- integrator with saturation ----
-  logic [AW-1:0]        acc, acc_next;
-  logic signed [SW-1:0] acc_sum;
-  assign acc_sum = $signed({2'b00, acc}) + (early_f ? -ki : ki);
+  logic [AW-1:0]        acc_next;
+  logic signed [SW-1:0] acc_sum, ki_e;
+  assign ki_e    = pi_on ? (early_f ? -ki : ki) : '0;
+  assign acc_sum = $signed({{(SW-AW){1'b0}}, acc}) + ki_e + (adj_en ? adj : '0);
   always_comb begin
     if (acc_sum < 0)            acc_next = '0;
     else if (acc_sum > ACC_MAX) acc_next = ACC_MAX[AW-1:0];
@@ -76,8 +82,8 @@ module ft_pi #(
 
   // Data register: no asynchronous reset, loaded on every edge while load is held (reset).
   always_ff @(posedge clk) begin
-    if (load)       acc <= {load_fine, {FRAC{1'b0}}};
-    else if (pi_on) acc <= acc_next;
+    if (load)                 acc <= {load_fine, {FRAC{1'b0}}};
+    else if (pi_on || adj_en) acc <= acc_next;
   end
 
   // ---- sigma-delta on the new fraction ----
@@ -92,6 +98,7 @@ module ft_pi #(
   logic [7:0]         fine_d;
   assign fine_sum = $signed({4'b0000, acc_next[AW-1:FRAC]}) + $signed({11'd0, c_sd})
                   + (early_f ? -kp : kp);
+  assign e_bit    = early_f;
   always_comb begin
     if (fine_sum < 0)         fine_d = 8'd0;
     else if (fine_sum > 255)  fine_d = 8'd255;
@@ -103,7 +110,7 @@ module ft_pi #(
   always_ff @(posedge clk) begin
     if (load)       fine_q <= load_fine;
     else if (pi_on) fine_q <= fine_d;
-    else            fine_q <= acc[AW-1:FRAC];
+    else            fine_q <= acc_next[AW-1:FRAC];   // GEAR_OFF: the integer part (with any adj)
   end
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

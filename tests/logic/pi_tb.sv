@@ -1,13 +1,18 @@
-// pi_tb: directed self-checking test of ft_logic (Icarus). Two instances share the inputs:
+// pi_tb: directed self-checking test of ft_logic's filter and level control (Icarus), on the
+// HOLD path (straps, no search). Two instances share the inputs:
 // dut0 with the default parameters, dut1 with the pipeline stage (PIPE = 1). A reference model
 // written from the specification of the loop filter (integer arithmetic in 1/64 LSB) runs beside
 // them and is compared with dut0's fine, pp, pn, state and gear after every rising edge, and with
 // dut1's fine, pp and pn one edge later. The peak detector is a behavioural comparator: swing
 // = 70 + 3 * tail + s_off (per cent of target), window 94..106, decided on each rising edge
 // against the window that win selected during the cycle before.
+// Every case starts in HOLD and releases hold after the third edge, so ACQUIRE runs from edge 4.
+// Relock is off (CTRL[4] = 0), so that the lock detector's loss, which these open stimuli give,
+// leaves the state alone; div_clk runs at the reference's rate.
 // Cases: gear timers (ACQUIRE, SETTLE, TRACK at the right edges), sign of the fine code and of
 // pp/pn, sigma-delta mean (ft_sd1 alone and inside ft_pi), hold and its release, level-control
-// trim up and down (step edges, win pattern, done), tracking after SETTLE, alc_fail at both rails,
+// trim up and down (step edges, win pattern, done), tracking after SETTLE with the tail step's
+// nominal integrator move and its spell of medium gear, the fail flags at both rails,
 // saturation of the integrator and the fine code at both ends.
 // Prints "FAIL ..." for each failed check and "DIRECTED_FAILURES <n>" at the end.
 `timescale 1ns/1ps
@@ -19,35 +24,49 @@ module pi_tb;
   localparam int PERIOD   = 16;
   localparam int KP_HIGH  = 6, KP_MED = 2;
   localparam int KI_HIGH  = 32, KI_MED = 8, KI_LOW = 1;   // 1/64 LSB
+  localparam int T_WALK   = 32;
+  localparam int S_TAIL   = 4 * ft_pkg::DEF_TSTEP;        // nominal tail step, 1/64 LSB
+  localparam logic [7:0] CTRL = ft_pkg::DEF_CTRL & ~8'h10;  // relock off
 
-  logic       ref_clk = 1'b0;
-  logic       rst_n = 1'b1, hold = 1'b0, early = 1'b0, swing_hi = 1'b0;
+  logic       ref_clk = 1'b0, div_clk = 1'b0;
+  logic       rst_n = 1'b1, hold = 1'b1, early = 1'b0, swing_hi = 1'b0;
   logic [5:0] pre_band = 6'd0;
   logic [7:0] pre_fine = 8'd128;
   logic [4:0] pre_tail = 5'd9;
 
   always #3.3333 ref_clk = ~ref_clk;   // 150 MHz
+  always @(ref_clk) div_clk <= #0.4 ref_clk;   // the divider near lock
+
+  logic [7:0] rdata0, rdata1;
+  logic [2:0] trim0, trim1, sw0, sw1;
+  logic       lock0, lock1;
 
   logic [5:0] band0, band1;
   logic [7:0] fine0, fine1;
   logic       pp0, pn0, pp1, pn1, win0, win1, en0, en1, dr0, dr1;
   logic [4:0] tail0, tail1;
-  logic [2:0] state0, state1;
+  logic [3:0] state0, state1;
   logic [1:0] gear0, gear1;
 
   ft_logic #(.T_ACQ(T_ACQ), .T_SETTLE(T_SETTLE), .ALC_PERIOD(PERIOD), .PIPE(1'b0),
-             .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED), .KI_LOW(KI_LOW)) dut0 (
+             .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED), .KI_LOW(KI_LOW),
+             .T_WALK(T_WALK), .CTRL(CTRL)) dut0 (
     .ref_clk(ref_clk), .rst_n(rst_n), .hold(hold), .early(early), .swing_hi(swing_hi),
-    .pre_band(pre_band), .pre_fine(pre_fine), .pre_tail(pre_tail),
+    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_tail(pre_tail),
+    .reg_addr(4'h0), .reg_wdata(8'h00), .reg_we(1'b0), .reg_rdata(rdata0),
     .band(band0), .fine(fine0), .pp(pp0), .pn(pn0), .tail(tail0), .win(win0), .dco_en(en0),
-    .div_rst(dr0), .state(state0), .gear(gear0));
+    .div_rst(dr0), .state(state0), .gear(gear0), .lock(lock0), .vref_trim(trim0),
+    .swing_sel(sw0));
 
   ft_logic #(.T_ACQ(T_ACQ), .T_SETTLE(T_SETTLE), .ALC_PERIOD(PERIOD), .PIPE(1'b1),
-             .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED), .KI_LOW(KI_LOW)) dut1 (
+             .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED), .KI_LOW(KI_LOW),
+             .T_WALK(T_WALK), .CTRL(CTRL)) dut1 (
     .ref_clk(ref_clk), .rst_n(rst_n), .hold(hold), .early(early), .swing_hi(swing_hi),
-    .pre_band(pre_band), .pre_fine(pre_fine), .pre_tail(pre_tail),
+    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_tail(pre_tail),
+    .reg_addr(4'h0), .reg_wdata(8'h00), .reg_we(1'b0), .reg_rdata(rdata1),
     .band(band1), .fine(fine1), .pp(pp1), .pn(pn1), .tail(tail1), .win(win1), .dco_en(en1),
-    .div_rst(dr1), .state(state1), .gear(gear1));
+    .div_rst(dr1), .state(state1), .gear(gear1), .lock(lock1), .vref_trim(trim1),
+    .swing_sel(sw1));
 
   // ---- bookkeeping ----
   integer failures = 0;
@@ -75,19 +94,25 @@ module pi_tb;
 
   // ---- reference model of the sequencer and loop filter ----
   logic   early_neg = 1'b0;
-  integer m_state = 0, m_t = 0, m_acc = 0, m_r = 0, m_fine = 0, m_fine_d = 0;
-  bit     m_pp = 0, m_pn = 0, m_pp_d = 0, m_pn_d = 0, m_valid = 0;
+  integer m_state = 0, m_t = 0, m_acc = 0, m_r = 0, m_fine = 0, m_fine_d = 0, m_sp_t = 0;
+  bit     m_pp = 0, m_pn = 0, m_pp_d = 0, m_pn_d = 0, m_valid = 0, m_sp = 0;
   always @(negedge ref_clk) early_neg = early;
 
-  function automatic integer gear_of(input integer st);
+  // gear of a state; TRACK runs in medium gear during the spell after a tail step
+  function automatic integer gear_of(input integer st, input bit spell);
     case (st)
-      2: gear_of = 1;  3: gear_of = 2;  4: gear_of = 3;  default: gear_of = 0;
+      2: gear_of = 1;  3: gear_of = 2;  4: gear_of = spell ? 2 : 3;  default: gear_of = 0;
     endcase
   endfunction
 
   always @(posedge ref_clk) begin : model
-    integer g, e, ki, kp, sum, carry, f;
+    integer g, e, ki, kp, sum, carry, f, adj;
+    bit     stepped;
     edge_n = rst_n ? edge_n + 1 : 0;
+    // a tail step of the level control at this edge (read before the edge's updates): in TRACK
+    // the integrator takes the nominal step off (step up) or back (step down) in the same cycle
+    stepped = (m_state == 4) && !m_sp && (dut0.u_alc.step_up || dut0.u_alc.step_dn);
+    adj = !stepped ? 0 : dut0.u_alc.step_up ? -S_TAIL : S_TAIL;
     // the pipelined instance shows last edge's result, or the preset while loading
     m_fine_d = (!rst_n || m_state == 0 || m_state == 1) ? pre_fine : m_fine;
     m_pp_d   = (!rst_n) ? 0 : m_pp;
@@ -96,14 +121,14 @@ module pi_tb;
     if (!rst_n || m_state == 0 || m_state == 1) begin   // RESET loads, HOLD follows the presets
       m_acc = pre_fine * 64;  m_r = 0;  m_fine = pre_fine;  m_pp = 0;  m_pn = 0;
     end else begin
-      g = gear_of(m_state);
+      g = gear_of(m_state, m_sp);
       if (g == 0) begin
         m_fine = m_acc / 64;  m_pp = 0;  m_pn = 0;
       end else begin
         e  = early_neg ? -1 : 1;
         ki = (g == 1) ? KI_HIGH : (g == 2) ? KI_MED : KI_LOW;
         kp = (g == 1) ? KP_HIGH : (g == 2) ? KP_MED : 0;
-        m_acc = m_acc + e * ki;
+        m_acc = m_acc + e * ki + adj;
         if (m_acc < 0) m_acc = 0;
         if (m_acc > 256 * 64 - 1) m_acc = 256 * 64 - 1;
         sum   = m_r + (m_acc % 64);
@@ -125,7 +150,13 @@ module pi_tb;
         0: begin m_state = hold ? 1 : 2; m_t = 0; end
         1: if (!hold) begin m_state = 2; m_t = 0; end
         2: begin m_t = m_t + 1; if (m_t == T_ACQ) begin m_state = 3; m_t = 0; end end
-        3: begin m_t = m_t + 1; if (m_t == T_SETTLE) begin m_state = 4; m_t = 0; end end
+        3: begin m_t = m_t + 1; if (m_t == T_SETTLE) begin m_state = 4; m_t = 0; m_sp = 0; end end
+        4: if (stepped) begin
+             m_sp = 1;  m_sp_t = 0;
+           end else if (m_sp) begin
+             m_sp_t = m_sp_t + 1;
+             if (m_sp_t == T_WALK) m_sp = 0;
+           end
         default: ;
       endcase
     end
@@ -136,8 +167,8 @@ module pi_tb;
   always @(posedge ref_clk) begin
     #2;
     if (m_valid) begin
-      if (fine0 !== m_fine[7:0] || pp0 !== m_pp || pn0 !== m_pn || state0 !== m_state[2:0] ||
-          gear0 !== gear_of(m_state)) begin
+      if (fine0 !== m_fine[7:0] || pp0 !== m_pp || pn0 !== m_pn || state0 !== m_state[3:0] ||
+          gear0 !== gear_of(m_state, m_sp)) begin
         model_mismatches = model_mismatches + 1;
         if (mism_printed < 10) begin
           mism_printed = mism_printed + 1;
@@ -157,13 +188,20 @@ module pi_tb;
   end
 
   // ---- stimulus tasks ----
+  // reset with hold strapped; h = 0 releases hold after edge 3 (HOLD from edge 3, ACQUIRE from 4)
   task automatic do_reset(input bit h, input logic [5:0] b, input logic [7:0] f,
                           input logic [4:0] t, input integer off);
     @(posedge ref_clk);
     #3 rst_n = 1'b0;
-    hold = h;  pre_band = b;  pre_fine = f;  pre_tail = t;  s_off = off;  early = 1'b0;
+    hold = 1'b1;  pre_band = b;  pre_fine = f;  pre_tail = t;  s_off = off;  early = 1'b0;
     repeat (3) @(posedge ref_clk);
     #3 rst_n = 1'b1;
+    if (!h) fork
+      begin
+        to_edge(3);
+        hold = 1'b0;
+      end
+    join_none
   endtask
 
   // wait until just after rising edge number n since the release (outputs settled)
@@ -240,17 +278,17 @@ module pi_tb;
         end
       end
     join
-    check(e_acq == 3, $sformatf("ACQUIRE from edge %0d, expected 3", e_acq));
-    check(e_set == 3 + T_ACQ, $sformatf("SETTLE from edge %0d, expected %0d", e_set, 3 + T_ACQ));
-    check(e_trk == 3 + T_ACQ + T_SETTLE,
-          $sformatf("TRACK from edge %0d, expected %0d", e_trk, 3 + T_ACQ + T_SETTLE));
+    check(e_acq == 4, $sformatf("ACQUIRE from edge %0d, expected 4", e_acq));
+    check(e_set == 4 + T_ACQ, $sformatf("SETTLE from edge %0d, expected %0d", e_set, 4 + T_ACQ));
+    check(e_trk == 4 + T_ACQ + T_SETTLE,
+          $sformatf("TRACK from edge %0d, expected %0d", e_trk, 4 + T_ACQ + T_SETTLE));
     check(band0 == 6'd33 && dr0 == 1'b0 && en0 == 1'b1, "band preset, div_rst 0, dco_en 1");
 
     // 2. sign of the fine code in each gear, and of pp/pn in low gear
     do_reset(1'b0, 6'd10, 8'd128, 5'd9, 0);
-    to_edge(2);                                     // ACQUIRE from edge 3
-    drive_early(1, 1);                              // early = 1 for the first update (edge 4)
-    to_edge(4);
+    to_edge(3);                                     // ACQUIRE from edge 4
+    drive_early(1, 1);                              // early = 1 for the first update (edge 5)
+    to_edge(5);
     check(fine0 == 8'd121, $sformatf("high gear, early=1: fine %0d, expected 121", fine0));
     drive_early(1, 8);
     f_a = fine0;
@@ -258,14 +296,14 @@ module pi_tb;
     drive_early(0, 6);
     check(fine0 > f_a + 2 * KP_HIGH, $sformatf("high gear, early=0: fine %0d rises from %0d",
                                                fine0, f_a));
-    to_edge(3 + T_ACQ + 2);                         // SETTLE
+    to_edge(4 + T_ACQ + 2);                         // SETTLE
     drive_early(1, 1);
-    to_edge(3 + T_ACQ + 4);
+    to_edge(4 + T_ACQ + 4);
     f_a = fine0;
     drive_early(1, 16);
     check(fine0 == f_a - 2, $sformatf("medium gear, early=1 x16: fine %0d, expected %0d",
                                       fine0, f_a - 2));
-    to_edge(3 + T_ACQ + T_SETTLE + 2);              // TRACK
+    to_edge(4 + T_ACQ + T_SETTLE + 2);              // TRACK
     drive_early(1, 2);
     #2;
     check(pn0 == 1'b1 && pp0 == 1'b0, "low gear, early=1: pn");
@@ -299,7 +337,7 @@ module pi_tb;
     sd_en = 1'b0;
     //    and inside ft_pi: low gear, early alternating, mean fine = mean integrator
     do_reset(1'b0, 6'd10, 8'd77, 5'd9, 0);
-    to_edge(3 + T_ACQ + T_SETTLE + 1);
+    to_edge(4 + T_ACQ + T_SETTLE + 1);
     drive_early(2, 21);                            // leave a fraction in the integrator
     sum_f = 0.0;  sum_a = 0.0;
     for (k = 0; k < 1024; k = k + 1) begin
@@ -352,7 +390,7 @@ module pi_tb;
     check(n_steps == 4 && step_edges[0] == 19 && step_edges[1] == 35 && step_edges[2] == 51 &&
           step_edges[3] == 67, $sformatf("trim up: %0d steps, first at %0d", n_steps,
           step_edges[0]));
-    check(tail0 == 5'd9 && dut0.u_alc.done == 1'b1 && dut0.u_alc.alc_fail == 1'b0,
+    check(tail0 == 5'd9 && dut0.u_alc.done == 1'b1 && !dut0.u_alc.fail_top,
           $sformatf("trim up: tail %0d done %0d", tail0, dut0.u_alc.done));
     check(win0 == 1'b0, "trim done: win back to 0");
 
@@ -363,7 +401,9 @@ module pi_tb;
           $sformatf("trim down: %0d steps, tail %0d", n_steps, tail0));
 
     // 7. tracking: in window at ACQUIRE, swing pushed up 15% during SETTLE: no step in SETTLE,
-    //    two steps down in TRACK (edges 67 and 83), then inside the window again
+    //    a step down in TRACK (edge 68, a period after TRACK began at 52), level control frozen
+    //    for the T_WALK spell of medium gear, the second step a period after it (edge 116), then
+    //    inside the window again; the model follows the integrator's move and the gears
     do_reset(1'b0, 6'd0, 8'd128, 5'd9, 0);
     fork
       drive_early(2, 140);
@@ -373,23 +413,26 @@ module pi_tb;
       end
       watch_tail(3, 140);
     join
-    check(n_steps == 2 && step_edges[0] == 67 && step_edges[1] == 83 && tail0 == 5'd7,
-          $sformatf("track: %0d steps, first at %0d, tail %0d", n_steps, step_edges[0], tail0));
-    check(dut0.u_alc.alc_fail == 1'b0, "track: no alc_fail");
+    check(n_steps == 2 && step_edges[0] == 68 && step_edges[1] == 116 && tail0 == 5'd7,
+          $sformatf("track: %0d steps, at %0d and %0d, tail %0d", n_steps, step_edges[0],
+                    step_edges[1], tail0));
+    check(!dut0.u_alc.fail_top && !dut0.u_alc.fail_bot, "track: no fail flag");
 
-    // 8. alc_fail at the top rail: swing far below, tail 29 -> 31, fail at edge 51
+    // 8. fail_top at the top rail: swing far below, tail 29 -> 31, fail at edge 51
     do_reset(1'b1, 6'd0, 8'd128, 5'd29, -100);
     to_edge(50);
-    check(tail0 == 5'd31 && dut0.u_alc.alc_fail == 1'b0, "top rail reached, no fail yet");
+    check(tail0 == 5'd31 && dut0.u_alc.fail_top == 1'b0, "top rail reached, no fail yet");
     to_edge(52);
-    check(tail0 == 5'd31 && dut0.u_alc.alc_fail == 1'b1, "alc_fail at the top rail");
+    check(tail0 == 5'd31 && dut0.u_alc.fail_top == 1'b1 && !dut0.u_alc.fail_bot,
+          "fail_top at the top rail");
 
-    // 9. alc_fail at the bottom rail: swing far above, tail 2 -> 0, fail at edge 51
+    // 9. fail_bot at the bottom rail: swing far above, tail 2 -> 0, fail at edge 51
     do_reset(1'b1, 6'd0, 8'd128, 5'd2, 100);
     to_edge(50);
-    check(tail0 == 5'd0 && dut0.u_alc.alc_fail == 1'b0, "bottom rail reached, no fail yet");
+    check(tail0 == 5'd0 && dut0.u_alc.fail_bot == 1'b0, "bottom rail reached, no fail yet");
     to_edge(52);
-    check(tail0 == 5'd0 && dut0.u_alc.alc_fail == 1'b1, "alc_fail at the bottom rail");
+    check(tail0 == 5'd0 && dut0.u_alc.fail_bot == 1'b1 && !dut0.u_alc.fail_top,
+          "fail_bot at the bottom rail");
 
     // 10. integrator and fine code saturate at both ends (high gear)
     do_reset(1'b0, 6'd0, 8'd2, 5'd9, 0);

@@ -1,0 +1,135 @@
+// ft_lockdet: lock and loss of lock from the detector's signs, the integrator and the slip count.
+// Windows of 64 reference cycles run back to back from the divider's release: the first starts
+// on the count sampled 1.5 cycles after the release edge (restart, then three cycles for the
+// capture and the synchroniser of ft_freqcnt). A window is good when |#early - #late| <= lock_bal,
+// the integrator's integer part moved by at most lock_int since the previous window's end, the
+// divider gave 64 +- slip_tol edges, and the state was TRACK throughout. Two good windows in a
+// row set lock; it holds until a loss or the end of TRACK. Loss, in TRACK: a run of loss_run
+// equal signs, the integrator at 0 or 255, or a window with a slip; all ignored until two
+// windows have ended after an event (level-control step, gear shift, band walk).
+module ft_lockdet #(
+  parameter int CW = 12
+) (
+  input  logic          clk,
+  input  logic          rst_n,      // asynchronous, active low
+  input  logic          run,        // windows run (divider released and the loop closed)
+  input  logic          restart,    // one cycle: the divider was released at the last edge
+  input  logic          e_bit,      // detector bit as captured by the PI filter (1 = early)
+  input  logic [7:0]    acc_int,    // integer part of the integrator
+  input  logic [CW-1:0] dcnt,       // ft_freqcnt's synchronised divider count
+  input  logic          track,      // state is TRACK
+  input  logic          event_in,   // level-control step, gear shift or band walk this cycle
+  input  logic [5:0]    lock_bal,
+  input  logic [1:0]    lock_int,
+  input  logic [5:0]    loss_run,
+  input  logic [1:0]    slip_tol,
+  output logic          lock,
+  output logic          loss        // one cycle
+);
+  import ft_pkg::*;
+
+  localparam int WW = $clog2(WIN);
+
+  logic [2:0]    pend;              // restart delayed to the window's first base sample
+  logic          on;                // a window is running
+  logic [WW-1:0] wcnt;
+  logic [CW-1:0] base;
+  logic [7:0]    acc_prev;
+  logic [WW:0]   n_early;
+  logic          all_track;
+  logic [1:0]    good_n;
+  logic [1:0]    ign;
+  logic [5:0]    run_n;             // length of the run of equal signs ending with e_last
+  logic          e_last;
+
+  // ---- window end figures (combinational) ----
+  logic                 w_end;
+  logic signed [CW-1:0] diff;
+  logic [WW:0]          n_e;
+  logic signed [WW+2:0] bal;
+  logic [8:0]           dacc;
+  logic                 bal_ok, steady, slip_ok, good;
+  always_comb begin
+    w_end   = on && (wcnt == WW'(WIN - 1));
+    diff    = $signed(dcnt - base - CW'(WIN));
+    n_e     = n_early + (WW+1)'(e_bit);
+    bal     = $signed({1'b0, n_e, 1'b0}) - (WW+3)'(WIN);
+    if (bal < 0) bal = -bal;
+    dacc    = (acc_int >= acc_prev) ? {1'b0, acc_int - acc_prev} : {1'b0, acc_prev - acc_int};
+    bal_ok  = (bal <= $signed({3'b000, lock_bal}));
+    steady  = (dacc <= {7'd0, lock_int});
+    slip_ok = (diff <= $signed({{(CW-2){1'b0}}, slip_tol})) &&
+              (diff >= -$signed({{(CW-2){1'b0}}, slip_tol}));
+    good    = bal_ok && steady && slip_ok && all_track && track;
+  end
+
+  // ---- loss (combinational, registered below) ----
+  logic run_hit, rail, loss_now;
+  always_comb begin
+    run_hit  = on && (loss_run != 6'd0) && (((e_bit == e_last) ? run_n + 6'd1 : 6'd1) >= loss_run);
+    rail     = on && ((acc_int == 8'd0) || (acc_int == 8'd255));
+    loss_now = track && (ign == 2'd0) && !event_in && (run_hit || rail || (w_end && !slip_ok));
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pend      <= '0;
+      on        <= 1'b0;
+      wcnt      <= '0;
+      base      <= '0;
+      acc_prev  <= '0;
+      n_early   <= '0;
+      all_track <= 1'b0;
+      good_n    <= '0;
+      ign       <= '0;
+      run_n     <= '0;
+      e_last    <= 1'b0;
+      lock      <= 1'b0;
+      loss      <= 1'b0;
+    end else if (!run) begin
+      pend   <= '0;
+      on     <= 1'b0;
+      good_n <= '0;
+      ign    <= '0;
+      run_n  <= '0;
+      lock   <= 1'b0;
+      loss   <= 1'b0;
+    end else begin
+      loss <= loss_now;
+      pend <= {pend[1:0], restart};
+      // run of equal signs: run_n is the length of the run that ends with e_last
+      e_last <= e_bit;
+      if (event_in || !on)      run_n <= '0;
+      else if (e_bit == e_last) run_n <= (run_n == 6'd63) ? run_n : run_n + 6'd1;
+      else                      run_n <= 6'd1;
+      // windows
+      if (pend[2]) begin
+        on        <= 1'b1;
+        wcnt      <= '0;
+        base      <= dcnt;
+        acc_prev  <= acc_int;
+        n_early   <= '0;
+        all_track <= track;
+        good_n    <= '0;
+      end else if (on) begin
+        if (w_end) begin
+          wcnt      <= '0;
+          base      <= dcnt;
+          acc_prev  <= acc_int;
+          n_early   <= '0;
+          all_track <= track;
+          good_n    <= good ? ((good_n == 2'd2) ? 2'd2 : good_n + 2'd1) : 2'd0;
+          if (good && (good_n != 2'd0) && track) lock <= 1'b1;
+        end else begin
+          wcnt      <= wcnt + 1'b1;
+          n_early   <= n_e;
+          all_track <= all_track && track;
+        end
+      end
+      // ignore period: two window ends after the last event
+      if (event_in)             ign <= 2'd2;
+      else if (w_end && ign != 0) ign <= ign - 2'd1;
+      if (!track || loss_now) lock <= 1'b0;
+    end
+  end
+endmodule
