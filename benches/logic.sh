@@ -49,4 +49,7 @@ echo "reset_unknowns = $((n1 + n2))"
 run_tb pi_tb pi_tb
 n3=$(count DIRECTED_FAILURES pi_tb) || exit 1
 count DIRECTED_CHECKS pi_tb > /dev/null || exit 1
-echo "directed_failures = $n3"
+run_tb seq_tb seq_tb
+n4=$(count DIRECTED_FAILURES seq_tb) || exit 1
+count DIRECTED_CHECKS seq_tb > /dev/null || exit 1
+echo "directed_failures = $((n3 + n4))"

@@ -1,0 +1,416 @@
+// seq_tb: directed self-checking test of the start-up sequencer, band search, lock detector,
+// band walk, STEP_CAL and register block of ft_logic (Icarus), with the loop left open: the
+// bench drives early itself, and div_clk comes either from a behavioural DCO whose frequency is
+// a straight line in band and fine (for the frequency counts), or from a copy of ref_clk 0.3 ns
+// late from which single edges can be dropped (a divider in lock, and a slip).
+// Cases: register reset values, write and read back, read-only addresses, restart; start-up
+// order, BIAS_WAIT length, dco_en, search result and counts, divider reset width and release on
+// a reference edge; CAL_FAIL with its cause for a target above and below the bands and for the
+// tail at either rail; lock after two good windows in TRACK, loss on a slip and on a run of equal
+// signs, both returning to the search; a slip ignored after a tail step and caught after the
+// ignore period; band walk up with the nominal step and a refreshed one, the walk at band 63;
+// STEP_CAL's schedule and the steps it measures (both signs); the settled-integrator check
+// re-acquiring a band up, twice at most.
+// Prints "FAIL ..." for each failed check and "DIRECTED_FAILURES <n>" at the end.
+`timescale 1ns/1fs
+module seq_tb;
+  import ft_pkg::*;
+
+  localparam real T_REF  = 6.6666;           // ns
+  localparam real F_REF  = 1.0e9 / T_REF;    // Hz
+  localparam real F_TGT  = 32.0 * F_REF;
+  localparam real BS_HZ  = 18.8e6;           // band step of the behavioural DCO
+  localparam real FL_HZ  = 252.6e3;          // fine LSB
+  localparam logic [7:0] CTRL_DEF = ft_pkg::DEF_CTRL;
+
+  logic       ref_clk = 1'b0;
+  logic       rst_n = 1'b1, hold = 1'b1, early = 1'b0, swing_hi = 1'b0;
+  logic [5:0] pre_band = 6'd20;
+  logic [7:0] pre_fine = 8'd128;
+  logic [4:0] pre_tail = 5'd9;
+  logic [3:0] reg_addr = 4'h0;
+  logic [7:0] reg_wdata = 8'h00;
+  logic       reg_we = 1'b0;
+
+  logic [7:0] rdata;
+  logic [5:0] band;
+  logic [7:0] fine;
+  logic       pp, pn, win, dco_en, div_rst, lock;
+  logic [4:0] tail;
+  logic [3:0] state;
+  logic [1:0] gear;
+  logic [2:0] vref_trim, swing_sel;
+
+  always #(T_REF / 2) ref_clk = ~ref_clk;
+
+  // ---- div_clk: behavioural DCO (div_mode 0) or a copy of ref_clk (div_mode 1) ----
+  logic div_clk, div_free = 1'b0, div_lock = 1'b0;
+  integer div_mode = 1;
+  integer skip_n = 0;
+  real    f0 = F_TGT - 20.3 * BS_HZ;         // band 20 + 0.3 at fine 128 holds the target
+  real    f_dco;
+  always @* f_dco = f0 + band * BS_HZ + (fine - 128.0) * FL_HZ;
+  always begin
+    #((f_dco > 1.0e9) ? 16.0e9 / f_dco : T_REF / 2);
+    if (dco_en && !div_rst) div_free = ~div_free;
+    else                    div_free = 1'b0;
+  end
+  always @(posedge ref_clk) begin
+    #0.3;
+    if (skip_n > 0) skip_n = skip_n - 1;
+    else begin
+      div_lock = 1'b1;
+      #(T_REF / 2) div_lock = 1'b0;
+    end
+  end
+  assign div_clk = (div_mode == 0) ? div_free : div_lock;
+
+  // ---- swing comparator: swing = 70 + 3 tail + s_off (% of target), window 94..106 ----
+  integer s_off = 0;
+  integer swing;                                  // signed arithmetic: a plain integer
+  always @(posedge ref_clk) begin
+    swing = 70 + 3 * integer'(tail) + s_off;
+    swing_hi <= #0.2 (win ? (swing > 106) : (swing > 94));
+  end
+
+  // ---- early: 0 alternating, 1 zeros, 2 ones, 3 seeded random; 0.5 ns after each edge. The
+  //      alternation runs on underneath, so a spell of zeros or ones leaves its phase alone ----
+  integer e_mode = 0, seed = 77;
+  logic   alt = 1'b0;
+  always @(posedge ref_clk) begin
+    #0.5;
+    alt = ~alt;
+    case (e_mode)
+      0: early = alt;
+      1: early = 1'b0;
+      2: early = 1'b1;
+      default: early = $random(seed);
+    endcase
+  end
+
+  ft_logic dut (
+    .ref_clk(ref_clk), .rst_n(rst_n), .hold(hold), .early(early), .swing_hi(swing_hi),
+    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_tail(pre_tail),
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(rdata),
+    .band(band), .fine(fine), .pp(pp), .pn(pn), .tail(tail), .win(win), .dco_en(dco_en),
+    .div_rst(div_rst), .state(state), .gear(gear), .lock(lock), .vref_trim(vref_trim),
+    .swing_sel(swing_sel)
+  );
+
+  // ---- bookkeeping ----
+  integer failures = 0, checks = 0;
+  task automatic check(input bit ok, input string what);
+    checks = checks + 1;
+    if (!ok) begin
+      failures = failures + 1;
+      $display("FAIL t=%0t %s", $time, what);
+    end
+  endtask
+
+  integer edge_n = 0;   // rising edges since the reset release
+  realtime t_rise = 0;  // time of the last rising edge
+  always @(posedge ref_clk) begin
+    edge_n = rst_n ? edge_n + 1 : 0;
+    t_rise = $realtime;
+  end
+
+  // wait until just after rising edge n since the release (outputs settled)
+  task automatic to_edge(input integer n);
+    while (edge_n < n) begin
+      @(posedge ref_clk);
+      #0.1;
+    end
+    #1.9;
+  endtask
+
+  // the edge (since the release) at which state first equals st, waiting at most n edges; -1 if not
+  task automatic wait_state(input logic [3:0] st, input integer n, output integer e);
+    integer k;
+    e = -1;
+    for (k = 0; k < n && e < 0; k = k + 1) begin
+      if (state == st) e = edge_n;
+      else to_edge(edge_n + 1);
+    end
+    if (e < 0 && state == st) e = edge_n;
+  endtask
+
+  task automatic do_reset(input bit h, input logic [5:0] b, input logic [7:0] f,
+                          input logic [4:0] t, input integer off, input integer dm);
+    @(posedge ref_clk);
+    #3 rst_n = 1'b0;
+    hold = h;  pre_band = b;  pre_fine = f;  pre_tail = t;  s_off = off;  div_mode = dm;
+    e_mode = 0;  skip_n = 0;  reg_we = 1'b0;
+    repeat (3) @(posedge ref_clk);
+    #3 rst_n = 1'b1;
+  endtask
+
+  // HOLD path: reset with hold strapped, released after edge 3 (ACQUIRE from edge 4)
+  task automatic hold_start(input logic [5:0] b, input logic [7:0] f);
+    do_reset(1'b1, b, f, 5'd9, 0, 1);
+    to_edge(3);
+    hold = 1'b0;
+  endtask
+
+  task automatic reg_write(input logic [3:0] a, input logic [7:0] d);
+    @(posedge ref_clk);
+    #1 reg_addr = a;  reg_wdata = d;  reg_we = 1'b1;
+    @(posedge ref_clk);
+    #1 reg_we = 1'b0;
+  endtask
+
+  // combinational read: the value shows once the address has settled
+  task automatic reg_rd(input logic [3:0] a, output logic [7:0] d);
+    reg_addr = a;
+    #0.01;
+    d = rdata;
+  endtask
+
+  // ---- the cases ----
+  integer e1, e2, e3, k, n, f_a, b_a, t_a;
+  logic [7:0] v, w;
+  logic [7:0] defaults [0:12];
+
+  initial begin
+    defaults[0]  = CTRL_DEF;
+    defaults[1]  = {4'(DEF_KP_MED), 4'(DEF_KP_HIGH)};
+    defaults[2]  = 8'(DEF_KI_HIGH);
+    defaults[3]  = 8'(DEF_KI_MED);
+    defaults[4]  = {2'(DEF_SLIP), 3'(DEF_D_RST), 3'(DEF_KI_LOW)};
+    defaults[5]  = 8'(DEF_T_ACQ);
+    defaults[6]  = 8'(DEF_T_SET);
+    defaults[7]  = 8'(DEF_T_WALK);
+    defaults[8]  = {1'b0, 3'(DEF_W_LOG2), 4'(DEF_T_CAL8)};
+    defaults[9]  = 8'(DEF_BSTEP);
+    defaults[10] = 8'(DEF_TSTEP);
+    defaults[11] = {4'(DEF_RUN4), 4'(DEF_BAL2)};
+    defaults[12] = {3'(DEF_SWING), 3'(DEF_TRIM), 2'(DEF_LOCKINT)};
+
+    // 1. registers: reset values, write and read back, read-only addresses, restart
+    do_reset(1'b1, 6'd20, 8'd128, 5'd9, 0, 1);
+    to_edge(5);
+    for (k = 0; k < 13; k = k + 1) begin
+      reg_rd(4'(k), v);
+      check(v == defaults[k], $sformatf("register %0h reads %02h after reset, expected %02h",
+                                        k, v, defaults[k]));
+    end
+    reg_rd(A_STATUS, v);
+    check(v == {CAUSE_NONE, 1'b0, ST_HOLD}, $sformatf("STATUS %02h in HOLD", v));
+    reg_rd(A_SBAND, v);
+    reg_rd(A_STAIL, w);
+    check(v == 8'(DEF_BSTEP) && w == 8'(DEF_TSTEP),
+          "band and tail steps in use read their nominal values");
+    check(vref_trim == 3'(DEF_TRIM) && swing_sel == 3'(DEF_SWING), "trim outputs at reset");
+    for (k = 1; k < 13; k = k + 1) reg_write(4'(k), 8'(8'h5A ^ (k * 8'h11)));
+    for (k = 1; k < 13; k = k + 1) begin
+      reg_rd(4'(k), v);
+      check(v == 8'(8'h5A ^ (k * 8'h11)), $sformatf("register %0h reads %02h after a write", k, v));
+    end
+    check(vref_trim == 3'((8'h5A ^ 8'hCC) >> 2) && swing_sel == 3'((8'h5A ^ 8'hCC) >> 5),
+          "trim outputs follow register C");
+    for (k = 13; k < 16; k = k + 1) begin
+      reg_rd(4'(k), v);
+      reg_write(4'(k), ~v);
+      reg_rd(4'(k), w);
+      check(w == v, $sformatf("read-only register %0h took a write", k));
+    end
+    reg_write(A_CTRL, CTRL_DEF | 8'h20);                  // restart
+    reg_rd(A_CTRL, v);
+    check(v == CTRL_DEF, "CTRL's restart bit reads 0");
+    to_edge(edge_n + 1);
+    check(state == ST_BIAS_WAIT && dco_en == 1'b0, $sformatf("restart: state %0d", state));
+
+    // 2. start-up: BIAS_WAIT 256 cycles, ALC_MID at band 32, search to band 20, ALC_BAND,
+    //    ACQUIRE with the divider held two cycles and released on a reference edge
+    do_reset(1'b0, 6'd5, 8'd128, 5'd9, 0, 0);
+    to_edge(3);
+    check(state == ST_BIAS_WAIT && dco_en == 1'b0, $sformatf("edge 3: state %0d dco_en %0d",
+                                                        state, dco_en));
+    wait_state(ST_ALC_MID, 300, e1);
+    check(e1 == 3 + 256, $sformatf("ALC_MID from edge %0d, expected %0d", e1, 3 + 256));
+    check(dco_en && band == 6'd32 && fine == 8'd128, $sformatf("ALC_MID: dco_en %0d band %0d fine %0d",
+                                                          dco_en, band, fine));
+    wait_state(ST_SEARCH, 300, e2);
+    check(e2 > e1 + 16, $sformatf("search from edge %0d", e2));
+    wait_state(ST_ALC_BAND, 8000, e3);
+    check(e3 > 0 && band == 6'd20, $sformatf("search: band %0d at edge %0d, expected 20", band, e3));
+    // seven counts (bits 5..0 and the chosen band), each 16 cycles of settling, one to start the
+    // counter, 1024 counted and one to hand over the result; one more at either end
+    check(e3 - e2 == 7 * (16 + 1 + 1024 + 1) + 2, $sformatf("search took %0d cycles", e3 - e2));
+    wait_state(ST_ACQUIRE, 400, e1);
+    check(e1 > 0 && div_rst == 1'b1, $sformatf("ACQUIRE at %0d with div_rst %0d", e1, div_rst));
+    @(negedge div_rst);
+    check(edge_n == e1 + 2, $sformatf("div_rst released at edge %0d, expected %0d", edge_n, e1 + 2));
+    check($realtime - t_rise < 0.001 && ref_clk == 1'b1, "div_rst falls on a rising reference edge");
+
+    // 3. CAL_FAIL: target above band 63 (band 63 at fine 128 is 30 MHz low), below band 0, and
+    //    the tail at either rail; STATUS shows the cause
+    f0 = F_TGT - 30.0e6 - 63.0 * BS_HZ;
+    do_reset(1'b0, 6'd5, 8'd128, 5'd9, 0, 0);
+    wait_state(ST_CAL_FAIL, 9000, e1);
+    reg_rd(A_STATUS, v);
+    check(e1 > 0 && band == 6'd63 && v == {CAUSE_ABOVE, 1'b0, ST_CAL_FAIL},
+          $sformatf("above: CAL_FAIL at %0d, band %0d, STATUS %02h", e1, band, v));
+    f0 = F_TGT + 30.0e6;
+    do_reset(1'b0, 6'd5, 8'd128, 5'd9, 0, 0);
+    wait_state(ST_CAL_FAIL, 9000, e1);
+    reg_rd(A_STATUS, v);
+    check(e1 > 0 && band == 6'd0 && v == {CAUSE_BELOW, 1'b0, ST_CAL_FAIL},
+          $sformatf("below: CAL_FAIL at %0d, band %0d, STATUS %02h", e1, band, v));
+    f0 = F_TGT - 20.3 * BS_HZ;
+    do_reset(1'b0, 6'd5, 8'd128, 5'd13, -200, 0);
+    wait_state(ST_CAL_FAIL, 1000, e1);
+    reg_rd(A_STATUS, v);
+    check(e1 > 0 && tail == 5'd31 && v == {CAUSE_TAIL_TOP, 1'b0, ST_CAL_FAIL},
+          $sformatf("swing low: CAL_FAIL at %0d, tail %0d, STATUS %02h", e1, tail, v));
+    do_reset(1'b0, 6'd5, 8'd128, 5'd3, 200, 0);
+    wait_state(ST_CAL_FAIL, 1000, e1);
+    reg_rd(A_STATUS, v);
+    check(e1 > 0 && tail == 5'd0 && v == {CAUSE_TAIL_BOT, 1'b0, ST_CAL_FAIL},
+          $sformatf("swing high: CAL_FAIL at %0d, tail %0d, STATUS %02h", e1, tail, v));
+    reg_write(A_CTRL, CTRL_DEF | 8'h20);
+    to_edge(edge_n + 1);
+    reg_rd(A_STATUS, v);
+    check(state == ST_BIAS_WAIT && v == {CAUSE_NONE, 1'b0, ST_BIAS_WAIT},
+          "restart leaves CAL_FAIL and clears the cause");
+
+    // 4. lock on the HOLD path (divider in lock, signs alternating): TRACK from edge 38, windows
+    //    from edge 8; the windows ending at 136 and 200 are wholly in TRACK: lock at 200
+    hold_start(6'd20, 8'd128);
+    wait_state(ST_TRACK, 100, e1);
+    check(e1 == 38, $sformatf("TRACK from edge %0d, expected 38", e1));
+    to_edge(199);
+    check(lock == 1'b0, "no lock before the second good window in TRACK");
+    to_edge(201);
+    check(lock == 1'b1, "lock after two good windows in TRACK");
+    //    a slip (one divider edge dropped) gives loss at the window's end, and the search
+    to_edge(230);
+    skip_n = 1;
+    wait_state(ST_SEARCH, 80, e2);
+    check(e2 == 265, $sformatf("slip at edge 231: search from edge %0d, expected 265", e2));
+    check(lock == 1'b0, "lock cleared by the loss");
+
+    // 5. a run of 32 equal signs gives loss
+    hold_start(6'd20, 8'd128);
+    to_edge(210);
+    check(lock == 1'b1, "locked before the run");
+    e_mode = 2;
+    wait_state(ST_SEARCH, 80, e2);
+    check(e2 >= 210 + 32 && e2 <= 210 + 35, $sformatf("run from edge 211: search from %0d", e2));
+
+    // 6. after a tail step (swing pushed above the window) loss is ignored for two windows:
+    //    a slip inside them passes, one after them gives loss
+    hold_start(6'd20, 8'd128);
+    to_edge(205);
+    t_a = tail;
+    s_off = 15;
+    wait_state(ST_TRACK, 1, e1);
+    k = 0;
+    while (tail == t_a && k < 40) begin
+      to_edge(edge_n + 1);
+      k = k + 1;
+    end
+    e1 = edge_n;
+    check(tail == t_a - 1 && gear == GEAR_MED, $sformatf("tail step at %0d: tail %0d gear %0d",
+                                                        e1, tail, gear));
+    s_off = 12;                                  // back inside the window after one step
+    to_edge(e1 + 32 + 5);
+    check(gear == GEAR_LOW, "low gear after the spell");
+    skip_n = 1;                                  // within the ignore period
+    to_edge(e1 + 32 + 5 + 70);
+    check(state == ST_TRACK, $sformatf("slip after a tail step: state %0d, expected TRACK", state));
+    to_edge(e1 + 32 + 5 + 200);
+    skip_n = 1;                                  // after it
+    wait_state(ST_SEARCH, 80, e2);
+    check(e2 > 0, "slip after the ignore period gives loss");
+
+    // 7. band walk: fine preset 230 (past 217): at TRACK's first edge the band steps up and the
+    //    integrator loses the nominal step in the same cycle; medium gear for T_WALK + 16 cycles,
+    //    then the band step is refreshed from the settled integrator
+    hold_start(6'd20, 8'd230);
+    wait_state(ST_TRACK, 100, e1);
+    f_a = fine;
+    to_edge(e1 + 1);
+    check(band == 6'd21 && $signed({1'b0, fine}) - $signed({1'b0, 8'(f_a)}) <= -65 && gear == GEAR_MED,
+          $sformatf("walk: band %0d fine %0d -> %0d gear %0d", band, f_a, fine, gear));
+    to_edge(e1 + DEF_T_WALK + 16);
+    check(gear == GEAR_MED, "medium gear through the spell and its average");
+    to_edge(e1 + 1 + DEF_T_WALK + 16);
+    reg_rd(A_SBAND, v);
+    check(gear == GEAR_LOW && v == 8'(DEF_BSTEP),
+          $sformatf("after the walk: gear %0d, band step %0d", gear, v));
+    //    again, with the integrator driven up 4 LSB during the spell: the refresh gives 70
+    hold_start(6'd20, 8'd230);
+    wait_state(ST_TRACK, 100, e1);
+    to_edge(e1 + 3);
+    e_mode = 1;
+    to_edge(e1 + 3 + 16);
+    e_mode = 0;
+    to_edge(e1 + 2 + DEF_T_WALK + 16);
+    reg_rd(A_SBAND, v);
+    check(v == 8'd70, $sformatf("refreshed band step %0d, expected 70", v));
+    //    at band 63 there is no band to walk to: a warning in STATUS
+    hold_start(6'd63, 8'd230);
+    wait_state(ST_TRACK, 100, e1);
+    to_edge(e1 + 3);
+    reg_rd(A_STATUS, v);
+    check(band == 6'd63 && v[7:5] == CAUSE_WALK_EDGE, $sformatf("walk at band 63: STATUS %02h", v));
+
+    // 8. STEP_CAL on the normal path with the search bypassed: schedule and measured steps
+    //    (band step 2 LSB smaller, tail step 1 LSB larger than nominal, by driving the signs)
+    do_reset(1'b0, 6'd40, 8'd128, 5'd9, 0, 1);
+    reg_write(A_CTRL, CTRL_DEF | 8'h01);
+    reg_write(A_CTRL, CTRL_DEF | 8'h21);                  // restart with the bypass
+    wait_state(ST_STEP_CAL, 800, e1);
+    b_a = band;  t_a = tail;
+    check(e1 > 0 && b_a == 40, $sformatf("STEP_CAL at %0d, band %0d", e1, b_a));
+    to_edge(e1 + 15);
+    check(band == b_a, "band held through the first average");
+    to_edge(e1 + 16);
+    check(band == b_a + 1, $sformatf("band + 1 at STEP_CAL + 16: %0d", band));
+    to_edge(e1 + 20);
+    e_mode = 1;                                           // + 8 x 1/4 LSB
+    to_edge(e1 + 28);
+    e_mode = 0;
+    to_edge(e1 + 64);
+    check(band == b_a && tail == t_a, $sformatf("band back at + 64: %0d", band));
+    to_edge(e1 + 112);
+    check(tail == t_a + 1, $sformatf("tail + 1 at + 112: %0d", tail));
+    to_edge(e1 + 120);
+    e_mode = 2;                                           // - 4 x 1/4 LSB
+    to_edge(e1 + 124);
+    e_mode = 0;
+    to_edge(e1 + 160);
+    check(tail == t_a, $sformatf("tail back at + 160: %0d", tail));
+    to_edge(e1 + 191);
+    check(state == ST_STEP_CAL, "STEP_CAL lasts 192 cycles");
+    to_edge(e1 + 192);
+    check(state == ST_TRACK, $sformatf("TRACK at + 192: state %0d", state));
+    reg_rd(A_SBAND, v);
+    reg_rd(A_STAIL, w);
+    check(v == 8'd72 && w == 8'd28,
+          $sformatf("measured steps: band %0d (72), tail %0d (28)", v, w));
+
+    // 9. settled integrator in the outer quarter: step the band up and re-acquire, twice at most
+    do_reset(1'b0, 6'd40, 8'd128, 5'd9, 0, 1);
+    reg_write(A_CTRL, CTRL_DEF | 8'h01);
+    reg_write(A_KI_HIGH, 8'd255);
+    reg_write(A_KI_MED, 8'd200);
+    reg_write(A_CTRL, CTRL_DEF | 8'h21);
+    wait_state(ST_ACQUIRE, 800, e1);
+    e_mode = 1;                                           // drive the integrator up
+    n = 0;
+    f_a = 1;                                              // div_rst of the last edge
+    for (k = 0; k < 300; k = k + 1) begin
+      to_edge(edge_n + 1);
+      if (div_rst && f_a == 0) n = n + 1;                 // a new divider reset
+      f_a = div_rst;
+    end
+    check(n == 2 && band == 6'd42, $sformatf("re-acquisitions %0d band %0d, expected 2 and 42",
+                                             n, band));
+    check(state == ST_STEP_CAL || state == ST_TRACK, $sformatf("then on: state %0d", state));
+
+    $display("DIRECTED_CHECKS %0d", checks);
+    $display("DIRECTED_FAILURES %0d", failures);
+    $finish;
+  end
+endmodule
