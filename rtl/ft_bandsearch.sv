@@ -1,7 +1,9 @@
 // ft_bandsearch: binary search of the band on the divider count, and the final band's check.
 // From start, bits 5..0 are tried in turn: the trial band (bits above decided, this bit set)
 // settles for T_BS cycles, ft_freqcnt counts 1024 reference cycles, and the bit stays set only
-// if the count is at most the target (1024, f = 32 f_ref; a higher band is a higher frequency).
+// if the count is at most the target (1024, f = 32 f_ref; a higher band is a higher frequency)
+// plus half a band step (HALF counts), so that the search ends in the band nearest the target
+// rather than the one below it.
 // A last count at the chosen band tells whether the target lies past the ends of the range:
 // band 63 still more than C_OOB counts low, or band 0 more than C_OOB counts high (one count is
 // 4.7 MHz). After SETTLE the sequencer asks where the settled integrator lies (DR6): in the
@@ -11,6 +13,7 @@ module ft_bandsearch #(
   parameter int CW     = 12,
   parameter int TARGET = 1024,   // divider edges in 1024 reference cycles at f = 32 f_ref
   parameter int T_BS   = 16,     // cycles for the band bank and the DCO to settle after a change
+  parameter int HALF   = 2,      // half a band step in counts (16.1-18.9 MHz a band, 4.7 MHz a count)
   parameter int C_OOB  = 5       // counts past the end band's centre that the fine bank can't reach
 ) (
   input  logic          clk,
@@ -37,7 +40,7 @@ module ft_bandsearch #(
   logic       last;            // the count in progress is the final band's
 
   wire  [CW-1:0] tgt  = CW'(TARGET);
-  wire           high = (count > tgt);
+  wire           high = (count > tgt + CW'(HALF));
 
   // the band after the bit under trial is decided: cleared when the count was high, and the next
   // bit down set for its trial

@@ -52,7 +52,7 @@ package ft_pkg;
   localparam logic [3:0] A_CAL     = 4'h8;  // [3:0] T_CAL in units of 8 cycles, [6:4] log2 W_CAL
   localparam logic [3:0] A_BSTEP   = 4'h9;  // nominal band step (fine LSB)
   localparam logic [3:0] A_TSTEP   = 4'hA;  // nominal tail step (signed, 1/16 fine LSB)
-  localparam logic [3:0] A_LOCK    = 4'hB;  // [3:0] LOCK_BAL / 2, [7:4] LOSS_RUN / 4
+  localparam logic [3:0] A_LOCK    = 4'hB;  // [3:0] LOCK_BAL / 2, [7:4] LOSS_RUN / 8
   localparam logic [3:0] A_ANALOG  = 4'hC;  // [1:0] LOCK_INT, [4:2] vref trim, [7:5] swing target
   localparam logic [3:0] A_STATUS  = 4'hD;  // [3:0] state, [4] lock, [7:5] cause
   localparam logic [3:0] A_SBAND   = 4'hE;  // band step in use (fine LSB, rounded, saturated)
@@ -75,7 +75,8 @@ package ft_pkg;
   localparam int         DEF_BSTEP   = 74;   // band step at typ: 18.8 MHz / 252.6 kHz
   localparam int         DEF_TSTEP   = 12;   // tail step at typ: 196 kHz, 0.78 LSB ~ 12/16
   localparam int         DEF_BAL2    = 8;    // sign balance |early - late| <= 16 of 64
-  localparam int         DEF_RUN4    = 8;    // loss on a run of 32 equal signs
+  localparam int         DEF_RUN8    = 8;    // loss on a run of 64 equal signs (a 200 kHz step in
+                                             // low gear gives runs of about 55)
   localparam int         DEF_LOCKINT = 2;    // integrator steady within +-2 LSB
   localparam int         DEF_TRIM    = 4;    // vref trim, mid-scale
   localparam int         DEF_SWING   = 4;    // swing target code 4: 0.50 V differential peak

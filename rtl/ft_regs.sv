@@ -21,7 +21,7 @@ module ft_regs #(
   parameter int         R_BSTEP   = ft_pkg::DEF_BSTEP,
   parameter int         R_TSTEP   = ft_pkg::DEF_TSTEP,
   parameter int         R_BAL2    = ft_pkg::DEF_BAL2,
-  parameter int         R_RUN4    = ft_pkg::DEF_RUN4,
+  parameter int         R_RUN8    = ft_pkg::DEF_RUN8,
   parameter int         R_LOCKINT = ft_pkg::DEF_LOCKINT,
   parameter int         R_TRIM    = ft_pkg::DEF_TRIM,
   parameter int         R_SWING   = ft_pkg::DEF_SWING
@@ -61,7 +61,7 @@ module ft_regs #(
   output logic [7:0]        bstep_nom,   // fine LSB
   output logic signed [7:0] tstep_nom,   // 1/16 fine LSB
   output logic [5:0]        lock_bal,
-  output logic [5:0]        loss_run,
+  output logic [6:0]        loss_run,
   output logic [1:0]        lock_int,
   output logic [2:0]        vref_trim,
   output logic [2:0]        swing_sel
@@ -84,7 +84,7 @@ module ft_regs #(
       r[A_CAL]     <= {1'b0, 3'(R_W_LOG2), 4'(R_T_CAL8)};
       r[A_BSTEP]   <= 8'(R_BSTEP);
       r[A_TSTEP]   <= 8'(R_TSTEP);
-      r[A_LOCK]    <= {4'(R_RUN4), 4'(R_BAL2)};
+      r[A_LOCK]    <= {4'(R_RUN8), 4'(R_BAL2)};
       r[A_ANALOG]  <= {3'(R_SWING), 3'(R_TRIM), 2'(R_LOCKINT)};
       restart_q    <= 1'b0;
     end else begin
@@ -142,7 +142,7 @@ module ft_regs #(
   assign bstep_nom  = r[A_BSTEP];
   assign tstep_nom  = r[A_TSTEP];
   assign lock_bal   = {1'b0, r[A_LOCK][3:0], 1'b0};
-  assign loss_run   = {r[A_LOCK][7:4], 2'b00};
+  assign loss_run   = {r[A_LOCK][7:4], 3'b000};
   assign lock_int   = r[A_ANALOG][1:0];
   assign vref_trim  = r[A_ANALOG][4:2];
   assign swing_sel  = r[A_ANALOG][7:5];

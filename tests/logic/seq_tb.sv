@@ -182,7 +182,7 @@ module seq_tb;
     defaults[8]  = {1'b0, 3'(DEF_W_LOG2), 4'(DEF_T_CAL8)};
     defaults[9]  = 8'(DEF_BSTEP);
     defaults[10] = 8'(DEF_TSTEP);
-    defaults[11] = {4'(DEF_RUN4), 4'(DEF_BAL2)};
+    defaults[11] = {4'(DEF_RUN8), 4'(DEF_BAL2)};
     defaults[12] = {3'(DEF_SWING), 3'(DEF_TRIM), 2'(DEF_LOCKINT)};
 
     // 1. registers: reset values, write and read back, read-only addresses, restart
@@ -289,13 +289,13 @@ module seq_tb;
     check(e2 == 265, $sformatf("slip at edge 231: search from edge %0d, expected 265", e2));
     check(lock == 1'b0, "lock cleared by the loss");
 
-    // 5. a run of 32 equal signs gives loss
+    // 5. a run of 64 equal signs gives loss
     hold_start(6'd20, 8'd128);
     to_edge(210);
     check(lock == 1'b1, "locked before the run");
     e_mode = 2;
     wait_state(ST_SEARCH, 80, e2);
-    check(e2 >= 210 + 32 && e2 <= 210 + 35, $sformatf("run from edge 211: search from %0d", e2));
+    check(e2 >= 210 + 64 && e2 <= 210 + 67, $sformatf("run from edge 211: search from %0d", e2));
 
     // 6. after a tail step (swing pushed above the window) loss is ignored for two windows:
     //    a slip inside them passes, one after them gives loss

@@ -1,0 +1,579 @@
+"""The logic bench's cases: ft_logic (RTL, Icarus) in a closed loop around the loop model's plant.
+
+Each reference cycle the bench reads the logic's outputs after the rising edge, drives the
+plant's decisions at that edge (early, swing_hi; the logic captures them on the falling edge),
+steps ftpll.model.Plant with the codes, and renders the divider's rising edges of the coming
+cycle on div_clk (tb_logic.sv). Noise is on (reference floor, DCO, clock path) from a seeded
+generator per case, so every run is the same.
+
+The plant's DCO is a straight line in the codes, F = fc + (band - 32) band_step + (fine - 128)
+kfine + (tail - 16) tail_step, with the steps of one corner (typ or fast, from the dco bench's
+figures in the datasheet), and its tank swing follows the tail current. The plant is made when
+the logic first enables the DCO (and again after each restart), with the divider held in reset
+until then, as the silicon's divider has no edges before its oscillator runs.
+
+Start-up registers: the reset values of the gains and gear timers serve the transistor loop
+bench's start from presets 20 ps off; a start from the divider's reset (0.2-0.6 ns off, up to
+10 MHz off) needs a stronger and longer high gear, which the cases write through the register bus
+before ACQUIRE, as firmware would (START_REGS).
+"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+
+from ftpll.model import Plant, Swing
+
+ROOT = Path(__file__).resolve().parents[2]
+T_FS = 6_666_666                 # the bench's reference period in fs (tb_logic.sv)
+LEAD_FS = 100_000                # the bench acts 0.1 ns after each rising edge
+
+
+def package_constants(path=ROOT / "rtl" / "ft_pkg.sv"):
+    """State codes, register addresses and defaults as ft_pkg defines them (one place)."""
+    text = path.read_text()
+    found = {}
+    for name, value in re.findall(r"localparam\s+(?:logic\s*\[\d+:0\]|int)\s+(\w+)\s*=\s*([^;]+);", text):
+        value = value.strip().replace("_", "")
+        m = re.fullmatch(r"\d*'([dhb])([0-9a-fA-F]+)", value)
+        if m:
+            found[name] = int(m.group(2), {"d": 10, "h": 16, "b": 2}[m.group(1)])
+        elif re.fullmatch(r"\d+", value):
+            found[name] = int(value)
+    needed = ["ST_RESET", "ST_HOLD", "ST_ACQUIRE", "ST_SETTLE", "ST_TRACK", "ST_BIAS_WAIT", "ST_ALC_MID",
+              "ST_SEARCH", "ST_ALC_BAND", "ST_STEP_CAL", "ST_CAL_FAIL", "A_CTRL", "A_KP", "A_KI_HIGH", "A_T_ACQ", "A_T_SET",
+              "A_STATUS", "A_SBAND", "A_STAIL", "DEF_CTRL", "CAUSE_ABOVE", "CAUSE_BELOW",
+              "CAUSE_TAIL_TOP", "CAUSE_TAIL_BOT", "CAUSE_NONE", "GEAR_LOW", "WALK_HI", "WALK_LO"]
+    missing = [n for n in needed if n not in found]
+    if missing:
+        raise RuntimeError(f"ft_pkg.sv: no value read for {missing}")
+    return found
+
+
+K = package_constants()
+STATE_NAMES = {K[n]: n[3:] for n in K if n.startswith("ST_")}
+
+# ---- plant parameters: the dco bench's typ and fast figures (datasheet), the detector's offset
+# (bbpd bench, typ), the P unit's step from the plan's budget (0.088 ps), noise levels of the
+# plan (reference floor -150 dBc/Hz, clock path 0.15 ps rms) and an estimate of the DCO's phase
+# noise (-110 dBc/Hz at 1 MHz). code_delay: the logic's clock to output and the code drivers
+# (silicon, not d_cosim's 1 ns); the divider's first edge after its release lands between
+# 0.21 and 0.63 ns after the next reference edge (one 2.4 GHz period of resampling).
+PARAMS_TYP = dict(
+    f_ref=150e6, n_div=32, kfine_hz=252.6e3, band_step_hz=18.8e6, tail_step_hz=196e3,
+    kpush_hz_per_v=8.0e6, p_step_pos_s=-0.088e-12, p_step_neg_s=0.088e-12, bbpd_offset_s=0.89e-12,
+    bbpd_window_s=0.0, latency_cycles=1, code_delay_s=0.2e-9,
+    dco_pn={"offset_hz": [1e4, 1e6, 1e8], "dbc_hz": [-50.0, -110.0, -150.0]},
+    ref_floor_dbc_hz=-150.0, clk_path_jitter_s=0.15e-12,
+    div_release_phase_s=0.21e-9, div_release_span_s=1 / 2.4e9)
+PARAMS_FAST = dict(PARAMS_TYP, kfine_hz=295.2e3, band_step_hz=18.9e6, tail_step_hz=-1013e3)
+
+# start-up gains and timers for the cases: high gear KP 15 and KI 1 LSB a cycle for 255 cycles,
+# medium gear (reset values) for 64: among the settings with the smallest phase error at SETTLE's
+# end over +-14 MHz (half a band step and a count) and the whole span of the divider's release, in
+# a sweep of the model's twin
+START_REGS = [(K["A_KP"], 0x3F), (K["A_KI_HIGH"], 64), (K["A_T_ACQ"], 255), (K["A_T_SET"], 64)]
+I0_LSB = 0.5e-3 / 0.1125e-3      # ft_dco's tail DAC: fixed branch over LSB
+
+
+def f_target(params):
+    return params["n_div"] * params["f_ref"]
+
+
+class Checks:
+    """Collects a case's checks; a failed one is logged and the case fails at its end."""
+
+    def __init__(self, log):
+        self.log, self.failed = log, []
+
+    def __call__(self, ok, what):
+        if ok:
+            self.log.info("ok: %s", what)
+        else:
+            self.log.error("FAILED: %s", what)
+            self.failed.append(what)
+
+    def done(self):
+        assert not self.failed, "; ".join(self.failed)
+
+
+class Loop:
+    """The logic and the plant, one reference cycle a call to cycle()."""
+
+    def __init__(self, dut, params, *, fc, seed, tail_trim=16, rel_per_band=-0.004):
+        self.dut, self.p = dut, dict(params)
+        self.fc = fc                                    # DCO frequency at band 32, fine 128, tail 16
+        self.rng = np.random.default_rng(seed)
+        self.swing = Swing(target_v=0.5, tail_trim=tail_trim, band_trim=32, i0_lsb=I0_LSB,
+                           rel_per_band=rel_per_band)
+        self.plant = None
+        self.k = 0                                      # cycles run
+        self.bank = 0
+        self.writes = []                                # pending register writes
+        self.read_addr = K["A_STATUS"]
+        self.log = dut._log
+        self.hist = {n: [] for n in ("state", "band", "fine", "tail", "gear", "lock", "phi", "acc",
+                                     "rdata", "div_rst", "dco_en")}
+        self.dco_was = 0
+        self.drift = 0.0
+        self.slip_at = {}                               # cycle -> divider cycles gained
+
+    def f_of(self, band, fine, tail):
+        p = self.p
+        return (self.fc + (band - 32) * p["band_step_hz"] + (fine - 128) * p["kfine_hz"]
+                + (tail - 16) * p["tail_step_hz"])
+
+    async def reset(self, *, hold=0, pre=(32, 128, 16), regs=START_REGS, ctrl=None):
+        """rst_n low for four cycles with the clock running, then released; register writes
+        queued for the first cycles."""
+        d = self.dut
+        d.hold.value, d.pre_band.value, d.pre_fine.value, d.pre_tail.value = hold, *pre
+        d.rst_n.value = 0
+        d.reg_we.value = 0
+        d.es.value = 0
+        if not int(d.ref_run.value):
+            d.ref_run.value = 1
+        await RisingEdge(d.ref_clk)
+        for _ in range(3):
+            await RisingEdge(d.ref_clk)
+        await Timer(1, "ns")
+        d.rst_n.value = 1
+        for _ in range(3):                      # the logic's reset synchroniser lets go
+            await RisingEdge(d.ref_clk)
+        await Timer(LEAD_FS, "fs")
+        self.plant, self.dco_was = None, 0
+        self.writes = list(regs) + ([(K["A_CTRL"], ctrl)] if ctrl is not None else [])
+
+    def write(self, addr, data):
+        self.writes.append((addr, data))
+
+    def _outs(self):
+        o = int(self.dut.outs.value)
+        field = lambda lo, n: (o >> lo) & ((1 << n) - 1)   # noqa: E731
+        return dict(band=field(41, 6), fine=field(33, 8), pp=field(32, 1), pn=field(31, 1),
+                    tail=field(26, 5), win=field(25, 1), dco_en=field(24, 1), div_rst=field(23, 1),
+                    state=field(19, 4), gear=field(17, 2), lock=field(16, 1), rdata=field(8, 8),
+                    acc=field(0, 8))
+
+    async def cycle(self):
+        """One reference cycle, from 0.1 ns after rising edge k to the same point after k + 1."""
+        d = self.dut
+        o = self._outs()
+        # a new DCO start: the plant is made here, its divider held until ACQUIRE or released now
+        if o["dco_en"] and not self.dco_was:
+            b, f, t = o["band"], o["fine"], o["tail"]
+            self.plant = Plant(self.p, f_dco=self.f_of(b, f, t), band=b, fine=f, tail=t, phi0=None,
+                               rng=self.rng, swing=self.swing)
+            self.plant.drift_hz_per_s = 0.0
+        self.dco_was = o["dco_en"]
+        for name in self.hist:
+            if name == "phi":
+                self.hist[name].append(self.plant.phi if self.plant is not None else math.nan)
+            else:
+                self.hist[name].append(o[name])
+        # register bus: one write a cycle, else the read address
+        if self.writes:
+            a, v = self.writes.pop(0)
+            d.reg_addr.value, d.reg_wdata.value, d.reg_we.value = a, v, 1
+        else:
+            d.reg_addr.value, d.reg_we.value = self.read_addr, 0
+        # the decisions at this edge, and the plant's cycle with the codes after it
+        dn, d0, d1 = 0, 0, 0
+        if self.plant is None:
+            d.es.value = 0
+        else:
+            pl = self.plant
+            d.es.value = (pl.early << 1) | pl.swing_hi
+            if self.k in self.slip_at:
+                pl.slip(self.slip_at[self.k])
+            t_k = pl.t_ref
+            cyc = pl.step(o["band"], o["fine"], o["tail"], o["pp"], o["pn"], o["win"], o["dco_en"],
+                          o["div_rst"])
+            scale = T_FS / (cyc.t_ref - t_k)            # fs of the bench a second of the plant
+            fs = [round((t - t_k) * scale) - LEAD_FS for t in cyc.div_edges]
+            if len(fs) > 2 or any(x <= 0 for x in fs):
+                raise RuntimeError(f"cycle {self.k}: divider edges {fs} fs cannot be drawn")
+            dn = len(fs)
+            d0, d1 = (fs + [0, 0])[:2]
+        d.div.value = (self.bank << 66) | (dn << 64) | (d1 << 32) | d0
+        self.bank ^= 1
+        self.k += 1
+        await Timer(T_FS, "fs")
+
+    async def run(self, n, until=None):
+        """Up to n cycles; stops early when until(self) is true after a cycle. Returns the
+        cycles run."""
+        for i in range(n):
+            await self.cycle()
+            if until is not None and until(self):
+                return i + 1
+        return n
+
+    # -- reading the history --
+    def now(self, name):
+        return self.hist[name][-1]
+
+    def first(self, name, value, since=0):
+        """First cycle index >= since at which hist[name] == value (-1 if none)."""
+        h = self.hist[name]
+        for i in range(since, len(h)):
+            if h[i] == value:
+                return i
+        return -1
+
+    def states_seen(self, since=0):
+        seen = []
+        for s in self.hist["state"][since:]:
+            if not seen or seen[-1] != s:
+                seen.append(s)
+        return [STATE_NAMES.get(s, str(s)) for s in seen]
+
+    def phi_pp(self, a, b):
+        ph = np.asarray(self.hist["phi"][a:b], float)
+        ph = ph[np.isfinite(ph)]
+        return float(np.ptp(ph)) if ph.size else math.nan
+
+    def phi_max(self, a, b):
+        ph = np.asarray(self.hist["phi"][a:b], float)
+        ph = ph[np.isfinite(ph)]
+        return float(np.max(np.abs(ph))) if ph.size else math.nan
+
+    async def read_reg(self, addr):
+        """The register's value, read over one cycle (the plant keeps running)."""
+        self.read_addr = addr
+        await self.cycle()
+        await self.cycle()
+        value = self.hist["rdata"][-1]
+        self.read_addr = K["A_STATUS"]
+        return value
+
+    async def to_lock(self, n):
+        return await self.run(n, until=lambda lp: lp.now("lock") == 1)
+
+    def set_drift(self, hz_per_s):
+        """A linear drift of the DCO's frequency from now (the plant's drift term is rate times
+        its absolute time: the offset it would add at once is taken back from f_dco)."""
+        pl = self.plant
+        t_now = pl.t_ref + pl.t_code
+        pl.f_dco -= (hz_per_s - pl.drift_hz_per_s) * t_now
+        pl.drift_hz_per_s = hz_per_s
+
+
+def centred(params, band, share):
+    """fc (the DCO at band 32, fine 128, tail 16) such that the target lies `share` of a band
+    step above band `band`'s centre (fine 128)."""
+    return f_target(params) - (band - 32 + share) * params["band_step_hz"]
+
+
+async def lock_from_cold(lp, checks, what, n=12000):
+    """Reset, start-up to lock; returns the cycle of the last ACQUIRE entry and of lock."""
+    await lp.reset()
+    await lp.to_lock(n)
+    st = lp.hist["state"]
+    acq = max((i for i in range(1, len(st)) if st[i] == K["ST_ACQUIRE"] and st[i - 1] != K["ST_ACQUIRE"]),
+              default=-1)
+    lk = lp.first("lock", 1)
+    checks(lk > 0, f"{what}: lock (states {' '.join(lp.states_seen())})")
+    return acq, lk
+
+
+def report(lp, name, **figures):
+    """Log the case's figures and leave its trace, a row a cycle, in build/logic/cocotb/NAME.csv."""
+    lp.log.info("figures %s: %s", name, ", ".join(f"{k} = {v}" for k, v in figures.items()))
+    names = ["state", "band", "fine", "tail", "gear", "lock", "acc", "div_rst", "dco_en"]
+    rows = ["cycle,phi_ps," + ",".join(names)]
+    for i in range(len(lp.hist["state"])):
+        phi = lp.hist["phi"][i]
+        rows.append(f"{i},{phi * 1e12:.3f}," + ",".join(str(lp.hist[n][i]) for n in names))
+    out = ROOT / "build" / "logic" / "cocotb" / f"{name}.csv"
+    out.write_text("\n".join(rows) + "\n")
+
+
+# ------------------------------------------------------------------------------------------------
+@cocotb.test()
+async def cold_start_lock(dut):
+    """Cold start: BIAS_WAIT, ALC_MID, search, ALC_BAND, ACQUIRE, SETTLE, STEP_CAL, TRACK, lock;
+    the target 0.4 band steps above band 41's centre."""
+    ch = Checks(dut._log)
+    lp = Loop(dut, PARAMS_TYP, fc=centred(PARAMS_TYP, 41, 0.4), seed=1)
+    acq, lk = await lock_from_cold(lp, ch, "cold start")
+    order = ["BIAS_WAIT", "ALC_MID", "SEARCH", "ALC_BAND", "ACQUIRE", "SETTLE", "STEP_CAL", "TRACK"]
+    ch(lp.states_seen() == order, f"state order {lp.states_seen()}")
+    ch(lp.now("band") == 41, f"band {lp.now('band')}, expected 41")
+    ch(80 <= lp.now("acc") <= 176, f"integrator {lp.now('acc')} in the fine range's middle")
+    sband = await lp.read_reg(K["A_SBAND"])
+    stail = await lp.read_reg(K["A_STAIL"])
+    stail = stail - 256 if stail > 127 else stail
+    true_b = PARAMS_TYP["band_step_hz"] / PARAMS_TYP["kfine_hz"]
+    true_t = 16 * PARAMS_TYP["tail_step_hz"] / PARAMS_TYP["kfine_hz"]
+    ch(abs(sband - true_b) <= 2, f"measured band step {sband} LSB, plant {true_b:.1f}")
+    ch(abs(stail - true_t) <= 6, f"measured tail step {stail}/16 LSB, plant {true_t:.1f}")
+    await lp.run(300)
+    pp = lp.phi_pp(len(lp.hist["phi"]) - 200, len(lp.hist["phi"]))
+    ch(pp < 12e-12, f"phase pp over 200 cycles in lock {pp * 1e12:.2f} ps")
+    ch(lp.now("lock") == 1 and lp.now("state") == K["ST_TRACK"], "still locked")
+    report(lp, "cold_start_lock", lock_us_from_acquire=f"{(lk - acq) / 150:.2f}",
+           lock_us_from_reset=f"{lk / 150:.2f}", sband_lsb=sband, stail_16th=stail,
+           phase_pp_ps=f"{pp * 1e12:.2f}")
+    ch.done()
+
+
+@cocotb.test()
+async def cal_fail_out_of_bands(dut):
+    """Target above every band (band 63 at fine 128 is 40 MHz low): CAL_FAIL, cause 'above'."""
+    ch = Checks(dut._log)
+    lp = Loop(dut, PARAMS_TYP, fc=f_target(PARAMS_TYP) - 40e6 - 31 * PARAMS_TYP["band_step_hz"], seed=2)
+    await lp.reset()
+    await lp.run(9500, until=lambda l: l.now("state") == K["ST_CAL_FAIL"])
+    status = await lp.read_reg(K["A_STATUS"])
+    ch(lp.now("state") == K["ST_CAL_FAIL"], f"state {STATE_NAMES.get(lp.now('state'))}")
+    ch(status >> 5 == K["CAUSE_ABOVE"] and status & 15 == K["ST_CAL_FAIL"],
+       f"STATUS {status:02x}: cause {status >> 5}, expected {K['CAUSE_ABOVE']}")
+    ch(lp.now("band") == 63, f"band {lp.now('band')}")
+    report(lp, "cal_fail_out_of_bands", status=f"{status:02x}", cycles=lp.k)
+    ch.done()
+
+
+@cocotb.test()
+async def cal_fail_tail_rail(dut):
+    """Swing short of its window even at tail code 31 (a tank that needs code 40): CAL_FAIL
+    during the trim at mid band, cause 'tail at the top'."""
+    ch = Checks(dut._log)
+    lp = Loop(dut, PARAMS_TYP, fc=centred(PARAMS_TYP, 32, 0.0), seed=3, tail_trim=40)
+    await lp.reset()
+    await lp.run(2000, until=lambda l: l.now("state") == K["ST_CAL_FAIL"])
+    status = await lp.read_reg(K["A_STATUS"])
+    ch(lp.now("state") == K["ST_CAL_FAIL"], f"state {STATE_NAMES.get(lp.now('state'))}")
+    ch(status >> 5 == K["CAUSE_TAIL_TOP"], f"STATUS {status:02x}: cause {status >> 5}, expected {K['CAUSE_TAIL_TOP']}")
+    ch(lp.now("tail") == 31, f"tail {lp.now('tail')}")
+    ch("SEARCH" not in lp.states_seen(), f"no search after the failed trim: {lp.states_seen()}")
+    report(lp, "cal_fail_tail_rail", status=f"{status:02x}", cycles=lp.k)
+    ch.done()
+
+
+@cocotb.test()
+async def ref_clock_withheld(dut):
+    """rst_n released with ref_clk withheld (the receiver's bias and LDO B not up): the logic
+    waits in reset with the DCO off and starts, to lock, when the clock starts (R2-1)."""
+    ch = Checks(dut._log)
+    lp = Loop(dut, PARAMS_TYP, fc=centred(PARAMS_TYP, 25, -0.2), seed=4)
+    d = dut
+    d.ref_run.value = 0
+    d.rst_n.value = 0
+    await Timer(20, "ns")
+    d.rst_n.value = 1
+    await Timer(2, "us")
+    o = lp._outs()
+    ch(o["dco_en"] == 0 and o["state"] == K["ST_RESET"] and o["div_rst"] == 0,
+       f"clock withheld: dco_en {o['dco_en']} state {o['state']}")
+    d.ref_run.value = 1
+    await RisingEdge(d.ref_clk)
+    await Timer(LEAD_FS, "fs")
+    lp.writes = list(START_REGS)
+    await lp.to_lock(12000)
+    ch(lp.first("lock", 1) > 0, f"lock after the clock starts (states {' '.join(lp.states_seen())})")
+    ch(lp.now("band") == 25, f"band {lp.now('band')}, expected 25")
+    report(lp, "ref_clock_withheld", lock_us_after_clock=f"{lp.first('lock', 1) / 150:.2f}")
+    ch.done()
+
+
+async def count_error(dut, n, share, seed):
+    """Each of the search's counts one edge off (n = +1 or -1), with the target `share` band
+    steps from band 30's centre. +1 with the target 0.1 above: a count one high can reject band 30
+    and end the search a band low, where the settled integrator lies in the outer quarter and the
+    check steps the band back. -1 with the target 0.2 below: a count one low keeps band 30 where
+    an exact count could reject it. Either way the loop must lock in band 30."""
+    ch = Checks(dut._log)
+    lp = Loop(dut, PARAMS_TYP, fc=centred(PARAMS_TYP, 30, share), seed=seed)
+    await lp.reset()
+    # a slip in the middle of every count (the counts start 18 cycles after each band change)
+    await lp.run(400, until=lambda l: l.now("state") == K["ST_SEARCH"])
+    s0 = lp.k
+    for j in range(7):
+        lp.slip_at[s0 + 2 + j * 1042 + 500] = n
+    await lp.run(8000, until=lambda l: l.now("state") == K["ST_ALC_BAND"])
+    found = lp.now("band")
+    await lp.to_lock(4000)
+    ch(lp.first("lock", 1) > 0, f"count {n:+d}: lock (states {' '.join(lp.states_seen())})")
+    ch(lp.now("band") == 30, f"count {n:+d}: search gave band {found}, locked in band {lp.now('band')}, expected 30")
+    ch(64 <= lp.now("acc") <= 191, f"count {n:+d}: integrator {lp.now('acc')} in the middle half")
+    report(lp, f"count_error_{'plus' if n > 0 else 'minus'}", search_band=found, final_band=lp.now("band"),
+           acquisitions=lp.states_seen().count("ACQUIRE"))
+    return ch
+
+
+@cocotb.test()
+async def count_error_plus(dut):
+    """+1 count error in every count of the search (DR6)."""
+    (await count_error(dut, +1, 0.1, 5)).done()
+
+
+@cocotb.test()
+async def count_error_minus(dut):
+    """-1 count error in every count of the search (DR6)."""
+    (await count_error(dut, -1, -0.2, 6)).done()
+
+
+@cocotb.test()
+async def settled_check_reacquires(dut):
+    """The DCO runs one band step fast while the search counts (a tank that moved between the
+    search and the acquisition): the search ends a band low, the settled integrator lies in the
+    outer quarter, and the check steps the band up and re-acquires; lock in the right band (DR6)."""
+    ch = Checks(dut._log)
+    lp = Loop(dut, PARAMS_TYP, fc=centred(PARAMS_TYP, 34, 0.1), seed=13)
+    await lp.reset()
+    await lp.run(400, until=lambda l: l.plant is not None)
+    lp.plant.f_dco += PARAMS_TYP["band_step_hz"]
+    await lp.run(8000, until=lambda l: l.now("state") == K["ST_ALC_BAND"])
+    found = lp.now("band")
+    lp.plant.f_dco -= PARAMS_TYP["band_step_hz"]
+    await lp.to_lock(4000)
+    ch(found == 33, f"search gave band {found}, expected 33 (one low)")
+    ch(lp.states_seen().count("ACQUIRE") == 2, f"one re-acquisition: {' '.join(lp.states_seen())}")
+    ch(lp.now("lock") == 1 and lp.now("band") == 34, f"lock in band {lp.now('band')}, expected 34")
+    ch(64 <= lp.now("acc") <= 191, f"integrator {lp.now('acc')} in the middle half")
+    report(lp, "settled_check", search_band=found, final_band=lp.now("band"))
+    ch.done()
+
+
+async def preset_lock(dut, params, *, band, share, seed, tail_trim=16):
+    """Start-up with the search bypassed (CTRL[0], band from the pre_band strap): ALC_BAND,
+    ACQUIRE, SETTLE, STEP_CAL, TRACK, to lock."""
+    lp = Loop(dut, params, fc=centred(params, band, share), seed=seed, tail_trim=tail_trim)
+    await lp.reset(pre=(band, 128, 16), ctrl=K["DEF_CTRL"] | 1)
+    await lp.to_lock(3000)
+    return lp
+
+
+@cocotb.test()
+async def step_200k_no_false_loss(dut):
+    """A 200 kHz step of the DCO in TRACK: no loss of lock (DR4)."""
+    ch = Checks(dut._log)
+    lp = await preset_lock(dut, PARAMS_TYP, band=36, share=0.2, seed=7)
+    ch(lp.now("lock") == 1, f"locked before the step (states {' '.join(lp.states_seen())})")
+    await lp.run(200)
+    k0 = lp.k
+    lp.plant.f_dco += 200e3
+    await lp.run(1500)
+    ch(min(lp.hist["lock"][k0:]) == 1 and lp.states_seen(k0) == ["TRACK"],
+       f"lock held through the step: states {lp.states_seen(k0)}")
+    peak = lp.phi_max(k0, lp.k)
+    report(lp, "step_200k", peak_phase_ps=f"{peak * 1e12:.2f}")
+    ch.done()
+
+
+@cocotb.test()
+async def ref_jump_3pct(dut):
+    """The reference 3% higher in TRACK: loss (the divider slips), a new search, lock at the new
+    frequency (R2-3, R4-2)."""
+    ch = Checks(dut._log)
+    lp = await preset_lock(dut, PARAMS_TYP, band=30, share=0.0, seed=8)
+    ch(lp.now("lock") == 1, "locked before the jump")
+    await lp.run(100)
+    k0 = lp.k
+    lp.plant.f_ref *= 1.03
+    await lp.run(400, until=lambda l: l.now("state") == K["ST_SEARCH"])
+    k_loss = lp.k
+    ch(lp.now("state") == K["ST_SEARCH"], f"search after the jump (states {lp.states_seen(k0)})")
+    await lp.run(12000, until=lambda l: l.now("lock") == 1)
+    expect = 30 + 0.03 * f_target(PARAMS_TYP) / PARAMS_TYP["band_step_hz"]
+    ch(lp.now("lock") == 1, f"lock again (states {' '.join(lp.states_seen(k0))})")
+    ch(abs(lp.now("band") - expect) <= 1.5, f"new band {lp.now('band')}, about {expect:.1f}")
+    report(lp, "ref_jump_3pct", cycles_to_loss=k_loss - k0, relock_us=f"{(lp.k - k_loss) / 150:.1f}",
+           new_band=lp.now("band"))
+    ch.done()
+
+
+@cocotb.test()
+async def cycle_slip(dut):
+    """One cycle slip of the divider in TRACK: loss at the window's end and a new search, then
+    lock again (R4-2)."""
+    ch = Checks(dut._log)
+    lp = await preset_lock(dut, PARAMS_TYP, band=33, share=-0.1, seed=9)
+    ch(lp.now("lock") == 1, "locked before the slip")
+    await lp.run(100)
+    k0 = lp.k
+    lp.slip_at[k0 + 5] = 1
+    await lp.run(200, until=lambda l: l.now("state") == K["ST_SEARCH"])
+    ch(lp.now("state") == K["ST_SEARCH"] and lp.k - k0 <= 5 + 64 + 3,
+       f"search {lp.k - k0} cycles after a slip (within one window): states {lp.states_seen(k0)}")
+    await lp.run(12000, until=lambda l: l.now("lock") == 1)
+    ch(lp.now("lock") == 1 and lp.now("band") == 33, f"lock again in band {lp.now('band')}")
+    report(lp, "cycle_slip", cycles_to_loss=lp.first("state", K["ST_SEARCH"], k0) - k0)
+    ch.done()
+
+
+@cocotb.test()
+async def alc_step_track_fast(dut):
+    """Fast corner's steps (tail step -1013 kHz, 3.4 LSB the other way from the nominal): the
+    swing falls 10% in TRACK, level control steps the tail up, and the integrator takes the step
+    that STEP_CAL measured in the same cycle; lock holds (R2-2, R4-4)."""
+    ch = Checks(dut._log)
+    lp = await preset_lock(dut, PARAMS_FAST, band=35, share=0.1, seed=10)
+    ch(lp.now("lock") == 1, f"locked before the step (states {' '.join(lp.states_seen())})")
+    await lp.run(200)
+    k0, t0 = lp.k, lp.now("tail")
+    lp.swing.tail_trim += 2.5
+    await lp.run(1200)
+    t1 = max(lp.hist["tail"][k0:])
+    ch(t1 >= t0 + 1, f"tail stepped {t0} -> {t1}")
+    ch(min(lp.hist["lock"][k0:]) == 1 and lp.states_seen(k0) == ["TRACK"],
+       f"lock held through the tail steps: states {lp.states_seen(k0)}")
+    peak = lp.phi_max(k0, lp.k)
+    ch(peak < 30e-12, f"peak phase error {peak * 1e12:.1f} ps after the tail steps")
+    report(lp, "alc_step_track_fast", tail_from=t0, tail_to=t1, peak_phase_ps=f"{peak * 1e12:.2f}")
+    ch.done()
+
+
+@cocotb.test()
+async def band_walk_track_fast(dut):
+    """Fast corner's steps (band step 18.9 MHz = 64 LSB against the nominal 74): the DCO drifts
+    down 0.3 MHz/us in TRACK until the integrator passes 217; the band walks up with the measured
+    step taken off the integrator in the same cycle; lock holds (R2-2, R4-4). The target starts
+    0.85 band steps above the band's centre (fine code about 182) to keep the run short."""
+    ch = Checks(dut._log)
+    lp = await preset_lock(dut, PARAMS_FAST, band=35, share=0.85, seed=11)
+    ch(lp.now("lock") == 1, f"locked before the drift (states {' '.join(lp.states_seen())})")
+    await lp.run(100)
+    k0, b0 = lp.k, lp.now("band")
+    lp.set_drift(-0.3e6 / 1e-6)
+    await lp.run(12000, until=lambda l: l.now("band") != b0)
+    kw = lp.k
+    lp.set_drift(0.0)
+    await lp.run(1000)
+    ch(lp.now("band") == b0 + 1, f"band {b0} -> {lp.now('band')}")
+    ch(min(lp.hist["lock"][k0:]) == 1 and lp.states_seen(k0) == ["TRACK"],
+       f"lock held through the walk: states {lp.states_seen(k0)}")
+    peak = lp.phi_max(kw - 10, lp.k)
+    ch(peak < 30e-12, f"peak phase error {peak * 1e12:.1f} ps after the walk")
+    report(lp, "band_walk_track_fast", walk_after_us=f"{(kw - k0) / 150:.1f}", peak_phase_ps=f"{peak * 1e12:.2f}")
+    ch.done()
+
+
+@cocotb.test()
+async def drift_ramp_temperature(dut):
+    """A -40 to 125 C ramp of the tank (-60 ppm/K: -47.5 MHz, two and a half band steps), pressed
+    into 150 us so that the low gear's slew (0.59 MHz/us) follows it with margin; band walks hold
+    lock throughout (DR6)."""
+    ch = Checks(dut._log)
+    lp = await preset_lock(dut, PARAMS_TYP, band=28, share=-0.1, seed=12)
+    ch(lp.now("lock") == 1, f"locked at -40 C (states {' '.join(lp.states_seen())})")
+    k0, b0 = lp.k, lp.now("band")
+    span = -60e-6 * 165 * f_target(PARAMS_TYP)
+    lp.set_drift(span / 150e-6)
+    await lp.run(22500)
+    lp.set_drift(0.0)
+    await lp.run(500)
+    walks = lp.now("band") - b0
+    ch(walks >= 2, f"band {b0} -> {lp.now('band')}: {walks} walks")
+    ch(min(lp.hist["lock"][k0:]) == 1 and lp.states_seen(k0) == ["TRACK"],
+       f"lock held through the ramp: states {lp.states_seen(k0)}")
+    peak = lp.phi_max(k0, lp.k)
+    ch(peak < 30e-12, f"peak phase error {peak * 1e12:.1f} ps over the ramp")
+    report(lp, "drift_ramp", walks=walks, peak_phase_ps=f"{peak * 1e12:.2f}")
+    ch.done()
