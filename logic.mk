@@ -2,7 +2,10 @@
 # Included by the top Makefile, or run alone from the project's root:
 #   make -f logic.mk verilate      build/logic/ft_logic_ng.so (about 10 s)
 #   make -f logic.mk logic-lint    Verilator lint of the RTL, all warnings
-#   make -f logic.mk logic-test    Icarus reset test and directed tests (benches/logic.sh)
+#   make -f logic.mk logic-test    the logic bench (benches/logic.sh): lint, Icarus reset test,
+#                                  directed tests, closed-loop cases around the loop model (cocotb)
+#   make -f logic.mk logic-synth   Yosys reads and synthesises ft_logic (generic cells): no latch,
+#                                  no error; cell counts in build/logic/yosys_stat.txt
 #   make -f logic.mk cosim-check   the d_cosim check deck (benches/cosim_check.sp) on the model
 # Parameters of ft_logic (gains, gear timers, ALC period, pipeline) can be set at build time:
 #   make -f logic.mk verilate LOGIC_GPARAMS="-GT_ACQ=8 -GT_SETTLE=24" LOGIC_NAME=ft_logic_loop
@@ -19,7 +22,7 @@ LOGIC_NAME    ?= ft_logic_ng
 LOGIC_SO      := $(LOGIC_DIR)/$(LOGIC_NAME).so
 LOGIC_STAMP   := $(LOGIC_DIR)/$(LOGIC_NAME).gparams
 
-.PHONY: verilate logic-lint logic-test cosim-check
+.PHONY: verilate logic-lint logic-test logic-synth cosim-check
 
 verilate: $(LOGIC_SO)
 
@@ -45,6 +48,16 @@ logic-lint:
 
 logic-test:
 	bash benches/logic.sh
+
+# no latch of any kind may come out of synthesis, and the check pass must find no problem
+YOSYS_SCRIPT := read_slang $(filter-out rtl/ft_logic_ng.sv,$(LOGIC_SRC)); synth -top ft_logic; \
+  check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_*; \
+  tee -o $(LOGIC_DIR)/yosys_stat.txt stat
+
+logic-synth:
+	@mkdir -p $(LOGIC_DIR)
+	yosys -p '$(YOSYS_SCRIPT)' > $(LOGIC_DIR)/yosys.log 2>&1 || { tail -30 $(LOGIC_DIR)/yosys.log; exit 1; }
+	@grep ' cells$$' $(LOGIC_DIR)/yosys_stat.txt
 
 # the check deck names build/logic/ft_logic_ng.so: build it with the default parameters
 cosim-check:

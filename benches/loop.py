@@ -142,23 +142,23 @@ def deck(corner, tstop, band_segments, fine_segments, tail, ref_shift, release, 
     lines += [
         # logic inputs: mid-rail thresholds of the 1.0 V (vclk, vdco) and 1.2 V signals
         ".model adcl adc_bridge(in_low=0.5 in_high=0.5 rise_delay=5p fall_delay=5p)",
-        "Ain [ref_clk rst_n hold early swing_hi pb0 pb1 pb2 pb3 pb4 pb5 pf0 pf1 pf2 pf3 pf4 pf5 pf6 pf7"
-        " pt0 pt1 pt2 pt3 pt4]"
-        " [d_ref d_rst d_hold d_early d_swing d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
+        "Ain [ref_clk rst_n hold early swing_hi div_clk pb0 pb1 pb2 pb3 pb4 pb5 pf0 pf1 pf2 pf3 pf4 pf5"
+        " pf6 pf7 pt0 pt1 pt2 pt3 pt4]"
+        " [d_ref d_rst d_hold d_early d_swing d_div d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
         " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0] adcl",
         f".model ftlogic d_cosim(simulation=\"{LOGIC}\" delay=1n)",
-        "Alogic [d_ref d_rst d_hold d_early d_swing d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
+        "Alogic [d_ref d_rst d_hold d_early d_swing d_div d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
         " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]"
         " [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_pp d_pn"
-        " d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s2 d_s1 d_s0 d_g1 d_g0] ftlogic",
+        " d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s3 d_s2 d_s1 d_s0 d_g1 d_g0 d_lock] ftlogic",
         # logic outputs: 0/1.2 V with 40 ps edges, the logic's output drivers
         f".model dacl dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=40p t_fall=40p)",
         "Aout [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_pp d_pn"
-        " d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s2 d_s1 d_s0 d_g1 d_g0]"
+        " d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s3 d_s2 d_s1 d_s0 d_g1 d_g0 d_lock]"
         " [b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 ppreq pnreq t4 t3 t2 t1 t0 win dco_en div_rst"
-        " s2 s1 s0 g1 g0] dacl",
+        " s3 s2 s1 s0 g1 g0 lock] dacl",
         # the unused status outputs each drive a wire of about 5 fF
-        *(f"Cw{n} {n} 0 5f" for n in ("s2", "s1", "s0", "g1", "g0")),
+        *(f"Cw{n} {n} 0 5f" for n in ("s3", "s2", "s1", "s0", "g1", "g0", "lock")),
         f".tran 1p {tstop:.6e} 0 {TMAX:.6e}",
         ".save v(ref_clk) v(div_clk) v(xtop.vclk) v(ta) v(tb) i(vsup) v(early) v(swing_hi)"
         " v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"

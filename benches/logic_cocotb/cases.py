@@ -81,6 +81,24 @@ START_REGS = [(K["A_KP"], 0x3F), (K["A_KI_HIGH"], 64), (K["A_T_ACQ"], 255), (K["
 I0_LSB = 0.5e-3 / 0.1125e-3      # ft_dco's tail DAC: fixed branch over LSB
 
 
+def peak_abs(values):
+    """Largest |value| over the finite values (nan while the divider is held); ValueError if none."""
+    v = np.asarray(values, float)
+    v = v[np.isfinite(v)]
+    if v.size == 0:
+        raise ValueError("no finite phase in the span")
+    return float(np.max(np.abs(v)))
+
+
+def peak_to_peak(values):
+    """Largest minus smallest of the finite values; ValueError if none."""
+    v = np.asarray(values, float)
+    v = v[np.isfinite(v)]
+    if v.size == 0:
+        raise ValueError("no finite phase in the span")
+    return float(np.max(v) - np.min(v))
+
+
 def f_target(params):
     return params["n_div"] * params["f_ref"]
 
@@ -234,14 +252,10 @@ class Loop:
         return [STATE_NAMES.get(s, str(s)) for s in seen]
 
     def phi_pp(self, a, b):
-        ph = np.asarray(self.hist["phi"][a:b], float)
-        ph = ph[np.isfinite(ph)]
-        return float(np.ptp(ph)) if ph.size else math.nan
+        return peak_to_peak(self.hist["phi"][a:b])
 
     def phi_max(self, a, b):
-        ph = np.asarray(self.hist["phi"][a:b], float)
-        ph = ph[np.isfinite(ph)]
-        return float(np.max(np.abs(ph))) if ph.size else math.nan
+        return peak_abs(self.hist["phi"][a:b])
 
     async def read_reg(self, addr):
         """The register's value, read over one cycle (the plant keeps running)."""

@@ -31,19 +31,31 @@ def main():
     runner.test(test_module="cases", hdl_toplevel="tb_logic", build_dir=build, seed=1,
                 extra_env={"PYTHONPATH": f"{HERE}:{ROOT}"}, results_xml=str(results),
                 log_file=build / "cases.log")
-    if not results.is_file():
-        sys.exit("logic bench: cocotb wrote no results")
-    cases = ET.parse(results).getroot().iter("testcase")
-    n, failed = 0, 0
-    for case in cases:
-        n += 1
-        bad = case.find("failure") is not None or case.find("error") is not None
-        failed += bad
-        print(f"case {case.get('name')} {'FAIL' if bad else 'pass'}")
-    if n == 0:
-        sys.exit("logic bench: the results name no case")
-    print(f"cocotb_cases = {n}")
-    print(f"cocotb_failures = {failed}")
+    try:
+        cases = read_results(results)
+    except ValueError as error:
+        sys.exit(f"logic bench: {error}")
+    for name, ok in cases:
+        print(f"case {name} {'pass' if ok else 'FAIL'}")
+    print(f"cocotb_cases = {len(cases)}")
+    print(f"cocotb_failures = {sum(not ok for _, ok in cases)}")
+
+
+def read_results(path):
+    """[(case name, passed)] from cocotb's xUnit results file; ValueError when the file is
+    missing, can't be parsed, or names no case. A case with a failure or an error failed."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no results file {path}")
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as error:
+        raise ValueError(f"{path}: {error}") from None
+    cases = [(case.get("name"), case.find("failure") is None and case.find("error") is None)
+             for case in root.iter("testcase")]
+    if not cases or any(not name for name, _ in cases):
+        raise ValueError(f"{path}: no case, or a case without a name")
+    return cases
 
 
 if __name__ == "__main__":

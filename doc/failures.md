@@ -20,6 +20,26 @@ unless they say otherwise.
 - **HOLD could not step codes.** Presets loaded only in RESET, and the DCO is off in RESET, so an
   open-loop sweep of codes needed the reset held with the oscillator stopped. Fix: in HOLD, band
   and fine follow their presets on every edge (the integrator with them).
+- **Icarus read a comparison in a port connection as X.** `.load(state == ST_RESET)` on ft_alc's
+  port gave X in Icarus 13 (a package constant in a port expression), so the tail never loaded its
+  preset (directed test); Verilator was right. Fix: named wires for every such expression.
+- **The search ended a band low.** The binary search kept a bit while the count was at most the
+  target, so it found the band below the target: up to one band step and one count off (23 MHz),
+  and an acquisition from there did not settle (logic bench, withheld-clock case). Fix: the
+  threshold is the target plus half a band step (2 counts): the nearest band, within half a band
+  and a count.
+- **A 200 kHz step in TRACK gave loss of lock.** The low gear's integral moves 1/64 LSB a cycle,
+  so it needs about 51 cycles to take a 0.8 LSB step; the detector gave runs of about 55 equal
+  signs, and the run rule at 32 fired (logic bench, DR4's case). Fix: loss on a run of 64 (the
+  register now counts in eights); a real slip is caught by the window's edge count.
+- **The reset gains did not acquire from the divider's reset.** KP_HIGH 8 and 1/4 LSB a cycle for
+  10 cycles suit the loop bench's 20 ps start; from a release 0.2-0.6 ns off and up to 14 MHz off
+  the phase was still 300 ps off at SETTLE's end and STEP_CAL measured a moving loop (logic bench,
+  cold start). The bench writes KP_HIGH 15, KI_HIGH 1 LSB a cycle, T_ACQ 255, T_SETTLE 64 (from a
+  sweep of the model's twin); the reset values are for the model's sweep to set (open).
+- **A slip vanished in the bench's divider.** The bench drew each divider edge as a 1 ns pulse;
+  the extra edge of a slipped cycle lies 0.2 ns after the regular one, the pulses merged and the
+  count did not move. Fix: 50 ps pulses.
 
 ## CML-to-CMOS converter and output buffer
 
