@@ -14,7 +14,7 @@
 // decision.
 // Modes (from ft_seq): TRIM steps until a measurement needs no step, then sets done and stops
 // measuring; FREEZE holds; TRACK measures every period and steps only when the swing has left
-// the window (DR10). A step needed with the tail at 31 sets fail_top, at 0 fail_bot (sticky until
+// the window (a step a period would put a tone in the loop band). A step needed with the tail at 31 sets fail_top, at 0 fail_bot (sticky until
 // restart or reset; the sequencer reads them). restart (one cycle) clears done and both flags for
 // a new trim. force_up / force_dn step the tail at once whatever the mode (STEP_CAL).
 // step_up / step_dn say that the tail moves at this edge, so that the PI filter can move its

@@ -6,7 +6,7 @@
 // rather than the one below it.
 // A last count at the chosen band tells whether the target lies past the ends of the range:
 // band 63 still more than C_OOB counts low, or band 0 more than C_OOB counts high (one count is
-// 4.7 MHz). After SETTLE the sequencer asks where the settled integrator lies (DR6): in the
+// 4.7 MHz). After SETTLE the sequencer asks where the settled integrator lies: in the
 // outer quarter of the fine range, the band is stepped toward the middle and the loop
 // re-acquires; this module only decodes that (qstep).
 module ft_bandsearch #(

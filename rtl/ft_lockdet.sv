@@ -5,8 +5,8 @@
 // the integrator's integer part moved by at most lock_int since the previous window's end, the
 // divider gave 64 +- slip_tol edges, and the state was TRACK throughout. Two good windows in a
 // row set lock; it holds until a loss or the end of TRACK. Loss, in TRACK: a run of loss_run
-// equal signs, the integrator at 0 or 255, or a window with a slip; all ignored until two
-// windows have ended after an event (level-control step, gear shift, band walk).
+// equal signs, the integrator at 0 or 255, or a window with a slip; all ignored through the window
+// of an event (level-control step, gear shift, band walk) and the two windows after it.
 module ft_lockdet #(
   parameter int CW = 12
 ) (
@@ -126,8 +126,8 @@ module ft_lockdet #(
           all_track <= all_track && track;
         end
       end
-      // ignore period: two window ends after the last event
-      if (event_in)             ign <= 2'd2;
+      // ignore period: the event's window and two more
+      if (event_in)               ign <= 2'd3;
       else if (w_end && ign != 0) ign <= ign - 2'd1;
       if (!track || loss_now) lock <= 1'b0;
     end

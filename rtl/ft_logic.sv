@@ -8,7 +8,7 @@
 // edge, so the logic starts on the reference's first edges whenever they come (ref_clk is
 // withheld until the bias, LDO B and the receiver are up). Presets load on every edge while reset
 // is held and on the two edges of its release. early and swing_hi are sampled on ref_clk's falling
-// edge (DR9), div_clk's count on its falling edge too (ft_freqcnt); all else on the rising edge.
+// edge (a fixed latency, away from the detector's decision), div_clk's count on its falling edge too (ft_freqcnt); all else on the rising edge.
 // hold and pre_* are straps.
 //
 // Outputs (registered, except gear and state's decode, which are status):

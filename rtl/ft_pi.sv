@@ -13,7 +13,7 @@
 // control in TRACK, STEP_CAL); it acts in every gear, GEAR_OFF included.
 //
 // Timing: early is captured on the FALLING edge of clk (half a period after the detector decided
-// on the rising edge, DR9), and used at the next rising edge; every other flop is on the rising
+// on the rising edge, so the latency is fixed), and used at the next rising edge; every other flop is on the rising
 // edge. A decision at rising edge k therefore moves fine at rising edge k+1 (k+2 with PIPE = 1).
 // In GEAR_OFF the integrator holds and fine shows its integer part. load puts load_fine into the
 // integer part with a zero fraction.
@@ -46,7 +46,7 @@ module ft_pi #(
   localparam int SW = 17;                       // signed working width: acc + KI + adj
   localparam logic signed [SW-1:0] ACC_MAX = (SW)'((1 << AW) - 1);
 
-  // ---- falling-edge capture of the detector bit (DR9) ----
+  // ---- falling-edge capture of the detector bit ----
   logic early_f;
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) early_f <= 1'b0;

@@ -75,8 +75,9 @@ package ft_pkg;
   localparam int         DEF_BSTEP   = 74;   // band step at typ: 18.8 MHz / 252.6 kHz
   localparam int         DEF_TSTEP   = 12;   // tail step at typ: 196 kHz, 0.78 LSB ~ 12/16
   localparam int         DEF_BAL2    = 8;    // sign balance |early - late| <= 16 of 64
-  localparam int         DEF_RUN8    = 8;    // loss on a run of 64 equal signs (a 200 kHz step in
-                                             // low gear gives runs of about 55)
+  localparam int         DEF_RUN8    = 12;   // loss on a run of 96 equal signs: a 200 kHz step in
+                                             // low gear gives runs of 60 at typ (logic bench), more
+                                             // where the fine LSB is smaller (slow)
   localparam int         DEF_LOCKINT = 2;    // integrator steady within +-2 LSB
   localparam int         DEF_TRIM    = 4;    // vref trim, mid-scale
   localparam int         DEF_SWING   = 4;    // swing target code 4: 0.50 V differential peak

@@ -1,25 +1,12 @@
-// ft_seq: start-up sequencer and the band and tail steps of the loop, one step per reference edge.
-// From reset: BIAS_WAIT (DCO off, T_BIAS cycles) -> ALC_MID (level-control trim at band 32) ->
-// BAND_SEARCH (ft_bandsearch) -> ALC_BAND (trim at the chosen band) -> ACQUIRE (divider reset
-// for D_RST cycles, released on a reference edge, one cycle for the first divided edge, then
-// T_ACQ of high gear) -> SETTLE (T_SET of medium gear; a settled integrator in the outer quarter
-// steps the band and re-acquires, twice at most) -> STEP_CAL (band and tail steps measured in
-// medium gear) -> TRACK (low gear, band walk, level control in its window); loss of lock goes back
-// to BAND_SEARCH, a failed search or trim to CAL_FAIL. Gears shift on timers, never on lock.
-//
-// HOLD (strap hold = 1 at reset) is the open-loop test mode from presets: band and fine follow
-// pre_band and pre_fine, the tail trims; its release runs ACQUIRE (high gear at once, no divider
-// reset) -> SETTLE -> TRACK with the nominal steps, as the first closed loop did.
-//
-// STEP_CAL (phases 0..7, medium gear): average the integrator over 2^W cycles (A0); band +1
-// (-1 at 63) with the nominal band step taken off the integrator in the same cycle; wait T_CAL;
-// average (A1); S_band = d (A0 - A1), band back with d S_band put back on the integrator; wait
-// T_CAL; the same for the tail (+1, -1 at 31) with the nominal tail step: S_tail; wait T_CAL.
-// S_band and S_tail are the fine-code equivalents of a step up, in 2^-FRAC LSB.
-// TRACK: past WALK_HI (below WALK_LO) the band steps up (down) and S_band leaves (joins) the
-// integrator in the same cycle; a tail step of the level control moves it by S_tail the same
-// way. Each is followed by T_WALK cycles of medium gear; after a walk the integrator is averaged
-// over 2^W more cycles of medium gear and S_band is refreshed from it.
+// ft_seq: start-up sequencer of the loop, and the band and tail steps it makes with the integrator.
+// From reset it waits for the bias with the DCO off, trims the swing at band 32, searches the
+// band, trims again, acquires from a divider reset, settles, measures the band and tail steps
+// (STEP_CAL) and tracks, its gears shifted on timers and never on lock; loss of lock returns to the
+// search, and a search or trim that runs out of codes ends in CAL_FAIL. HOLD (strap) is the
+// open-loop test mode from presets, released straight into ACQUIRE, SETTLE and TRACK with the
+// nominal steps, as the first closed loop ran. In TRACK the band walks when the integrator passes
+// 85% of the fine range, and the level control may step the tail, each with its measured step
+// moved onto the integrator in the same cycle and a spell of medium gear after it.
 module ft_seq #(
   parameter int AW    = 14,     // integrator width (8 + FRAC)
   parameter int T_BS  = 16,     // cycles for the DCO to start or the band bank to settle
@@ -357,6 +344,10 @@ module ft_seq #(
             end
           end
 
+          // ACQUIRE: the divider held D_RST cycles and released on a reference edge, so that its
+          // first edge comes near the next one; the PI off for one more cycle (no divided edge
+          // reached the detector yet), then T_ACQ cycles of high gear. From HOLD the divider runs
+          // on and high gear starts at once.
           ST_ACQUIRE: begin
             if (!from_hold && tm == 16'(d_eff) - 16'd1) div_rst <= 1'b0;   // release edge
             if (from_hold ? ends(tm, 16'(t_acq)) : (tm >= 16'(d_eff) + 16'(t_acq))) begin
@@ -365,6 +356,10 @@ module ft_seq #(
             end
           end
 
+          // SETTLE: T_SET cycles of medium gear; then a settled integrator in the outer quarter of
+          // the fine range steps the band toward the middle (the nominal step moved onto the
+          // integrator) and re-acquires, MAXRQ times at most, so that the band is the one the
+          // settled loop needs rather than the search's count, which is one count (4.7 MHz) loose.
           ST_SETTLE: begin
             if (ends(tm, 16'(t_set))) begin
               tm <= '0;
@@ -386,8 +381,12 @@ module ft_seq #(
             end
           end
 
+          // STEP_CAL, phases 0-7 in medium gear, even phases averaging the integrator over 2^W
+          // cycles and odd ones waiting T_CAL: A0; band + 1 (- 1 at 63) with the nominal step taken
+          // off the integrator; wait; A1, S_band = d (A0 - A1) and the band back with A0 - A1 put
+          // back; wait; the same for the tail (+ 1, - 1 at 31) with the nominal tail step: S_tail;
+          // wait. S_band and S_tail are the fine-code equivalents of a step up, 2^-FRAC LSB.
           ST_STEP_CAL: begin
-            // even phases average over 2^W cycles, odd phases wait T_CAL cycles
             if (!ph[0]) begin
               asum <= asum_all;
               if (tm == 16'(w_len)) begin
@@ -412,6 +411,10 @@ module ft_seq #(
             end
           end
 
+          // TRACK: past WALK_HI (below WALK_LO) the band steps up (down) and S_band leaves (joins)
+          // the integrator in the same cycle; a tail step of the level control moves it by S_tail
+          // the same way. Each starts T_WALK cycles of medium gear; after a walk, 2^W more cycles
+          // average the integrator and S_band is refreshed from the move it settled to.
           ST_TRACK: begin
             if (alc_fail_top || alc_fail_bot || at_edge_hi || at_edge_lo) begin
               if (cause == CAUSE_NONE)

@@ -53,6 +53,12 @@ def test_peak_to_peak_skips_nan_and_is_order_blind():
     assert cases.peak_to_peak([1e-12, -2e-12, 4e-12]) == pytest.approx(6e-12)
 
 
+def test_longest_run_counts_equal_neighbours():
+    assert cases.longest_run([0, 1, 1, 1, 0, 0]) == 3
+    assert cases.longest_run([1, 1, 0, 0, 0, 0]) == 4
+    assert cases.longest_run([]) == 0
+
+
 def test_phase_figures_fail_without_a_finite_value():
     with pytest.raises(ValueError):
         cases.peak_abs([math.nan, math.nan])

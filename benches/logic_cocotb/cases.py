@@ -99,6 +99,16 @@ def peak_to_peak(values):
     return float(np.max(v) - np.min(v))
 
 
+def longest_run(bits):
+    """Length of the longest run of equal values (0 for none)."""
+    best, run, last = 0, 0, None
+    for b in bits:
+        run = run + 1 if b == last else 1
+        last = b
+        best = max(best, run)
+    return best
+
+
 def f_target(params):
     return params["n_div"] * params["f_ref"]
 
@@ -136,7 +146,7 @@ class Loop:
         self.read_addr = K["A_STATUS"]
         self.log = dut._log
         self.hist = {n: [] for n in ("state", "band", "fine", "tail", "gear", "lock", "phi", "acc",
-                                     "rdata", "div_rst", "dco_en")}
+                                     "rdata", "div_rst", "dco_en", "early")}
         self.dco_was = 0
         self.drift = 0.0
         self.slip_at = {}                               # cycle -> divider cycles gained
@@ -192,6 +202,8 @@ class Loop:
         for name in self.hist:
             if name == "phi":
                 self.hist[name].append(self.plant.phi if self.plant is not None else math.nan)
+            elif name == "early":
+                self.hist[name].append(self.plant.early if self.plant is not None else 0)
             else:
                 self.hist[name].append(o[name])
         # register bus: one write a cycle, else the read address
@@ -299,7 +311,7 @@ async def lock_from_cold(lp, checks, what, n=12000):
 def report(lp, name, **figures):
     """Log the case's figures and leave its trace, a row a cycle, in build/logic/cocotb/NAME.csv."""
     lp.log.info("figures %s: %s", name, ", ".join(f"{k} = {v}" for k, v in figures.items()))
-    names = ["state", "band", "fine", "tail", "gear", "lock", "acc", "div_rst", "dco_en"]
+    names = ["state", "band", "fine", "tail", "gear", "lock", "acc", "div_rst", "dco_en", "early"]
     rows = ["cycle,phi_ps," + ",".join(names)]
     for i in range(len(lp.hist["state"])):
         phi = lp.hist["phi"][i]
@@ -373,7 +385,7 @@ async def cal_fail_tail_rail(dut):
 @cocotb.test()
 async def ref_clock_withheld(dut):
     """rst_n released with ref_clk withheld (the receiver's bias and LDO B not up): the logic
-    waits in reset with the DCO off and starts, to lock, when the clock starts (R2-1)."""
+    waits in reset with the DCO off and starts, to lock, when the clock starts."""
     ch = Checks(dut._log)
     lp = Loop(dut, PARAMS_TYP, fc=centred(PARAMS_TYP, 25, -0.2), seed=4)
     d = dut
@@ -423,13 +435,13 @@ async def count_error(dut, n, share, seed):
 
 @cocotb.test()
 async def count_error_plus(dut):
-    """+1 count error in every count of the search (DR6)."""
+    """+1 count error in every count of the search."""
     (await count_error(dut, +1, 0.1, 5)).done()
 
 
 @cocotb.test()
 async def count_error_minus(dut):
-    """-1 count error in every count of the search (DR6)."""
+    """-1 count error in every count of the search."""
     (await count_error(dut, -1, -0.2, 6)).done()
 
 
@@ -437,7 +449,7 @@ async def count_error_minus(dut):
 async def settled_check_reacquires(dut):
     """The DCO runs one band step fast while the search counts (a tank that moved between the
     search and the acquisition): the search ends a band low, the settled integrator lies in the
-    outer quarter, and the check steps the band up and re-acquires; lock in the right band (DR6)."""
+    outer quarter, and the check steps the band up and re-acquires; lock in the right band."""
     ch = Checks(dut._log)
     lp = Loop(dut, PARAMS_TYP, fc=centred(PARAMS_TYP, 34, 0.1), seed=13)
     await lp.reset()
@@ -466,7 +478,8 @@ async def preset_lock(dut, params, *, band, share, seed, tail_trim=16):
 
 @cocotb.test()
 async def step_200k_no_false_loss(dut):
-    """A 200 kHz step of the DCO in TRACK: no loss of lock (DR4)."""
+    """A 200 kHz step of the DCO in TRACK: no loss of lock: the run of equal signs that it causes
+    (the low gear's integral takes about 50 cycles to follow) stays under the loss rule's 96."""
     ch = Checks(dut._log)
     lp = await preset_lock(dut, PARAMS_TYP, band=36, share=0.2, seed=7)
     ch(lp.now("lock") == 1, f"locked before the step (states {' '.join(lp.states_seen())})")
@@ -477,14 +490,15 @@ async def step_200k_no_false_loss(dut):
     ch(min(lp.hist["lock"][k0:]) == 1 and lp.states_seen(k0) == ["TRACK"],
        f"lock held through the step: states {lp.states_seen(k0)}")
     peak = lp.phi_max(k0, lp.k)
-    report(lp, "step_200k", peak_phase_ps=f"{peak * 1e12:.2f}")
+    run = longest_run(lp.hist["early"][k0:])
+    report(lp, "step_200k", peak_phase_ps=f"{peak * 1e12:.2f}", longest_run=run)
     ch.done()
 
 
 @cocotb.test()
 async def ref_jump_3pct(dut):
     """The reference 3% higher in TRACK: loss (the divider slips), a new search, lock at the new
-    frequency (R2-3, R4-2)."""
+    frequency."""
     ch = Checks(dut._log)
     lp = await preset_lock(dut, PARAMS_TYP, band=30, share=0.0, seed=8)
     ch(lp.now("lock") == 1, "locked before the jump")
@@ -506,7 +520,7 @@ async def ref_jump_3pct(dut):
 @cocotb.test()
 async def cycle_slip(dut):
     """One cycle slip of the divider in TRACK: loss at the window's end and a new search, then
-    lock again (R4-2)."""
+    lock again."""
     ch = Checks(dut._log)
     lp = await preset_lock(dut, PARAMS_TYP, band=33, share=-0.1, seed=9)
     ch(lp.now("lock") == 1, "locked before the slip")
@@ -526,7 +540,7 @@ async def cycle_slip(dut):
 async def alc_step_track_fast(dut):
     """Fast corner's steps (tail step -1013 kHz, 3.4 LSB the other way from the nominal): the
     swing falls 10% in TRACK, level control steps the tail up, and the integrator takes the step
-    that STEP_CAL measured in the same cycle; lock holds (R2-2, R4-4)."""
+    that STEP_CAL measured in the same cycle; lock holds."""
     ch = Checks(dut._log)
     lp = await preset_lock(dut, PARAMS_FAST, band=35, share=0.1, seed=10)
     ch(lp.now("lock") == 1, f"locked before the step (states {' '.join(lp.states_seen())})")
@@ -548,7 +562,7 @@ async def alc_step_track_fast(dut):
 async def band_walk_track_fast(dut):
     """Fast corner's steps (band step 18.9 MHz = 64 LSB against the nominal 74): the DCO drifts
     down 0.3 MHz/us in TRACK until the integrator passes 217; the band walks up with the measured
-    step taken off the integrator in the same cycle; lock holds (R2-2, R4-4). The target starts
+    step taken off the integrator in the same cycle; lock holds. The target starts
     0.85 band steps above the band's centre (fine code about 182) to keep the run short."""
     ch = Checks(dut._log)
     lp = await preset_lock(dut, PARAMS_FAST, band=35, share=0.85, seed=11)
@@ -573,7 +587,7 @@ async def band_walk_track_fast(dut):
 async def drift_ramp_temperature(dut):
     """A -40 to 125 C ramp of the tank (-60 ppm/K: -47.5 MHz, two and a half band steps), pressed
     into 150 us so that the low gear's slew (0.59 MHz/us) follows it with margin; band walks hold
-    lock throughout (DR6)."""
+    lock throughout."""
     ch = Checks(dut._log)
     lp = await preset_lock(dut, PARAMS_TYP, band=28, share=-0.1, seed=12)
     ch(lp.now("lock") == 1, f"locked at -40 C (states {' '.join(lp.states_seen())})")

@@ -289,13 +289,13 @@ module seq_tb;
     check(e2 == 265, $sformatf("slip at edge 231: search from edge %0d, expected 265", e2));
     check(lock == 1'b0, "lock cleared by the loss");
 
-    // 5. a run of 64 equal signs gives loss
+    // 5. a run of 96 equal signs gives loss
     hold_start(6'd20, 8'd128);
     to_edge(210);
     check(lock == 1'b1, "locked before the run");
     e_mode = 2;
-    wait_state(ST_SEARCH, 80, e2);
-    check(e2 >= 210 + 64 && e2 <= 210 + 67, $sformatf("run from edge 211: search from %0d", e2));
+    wait_state(ST_SEARCH, 120, e2);
+    check(e2 >= 210 + 96 && e2 <= 210 + 99, $sformatf("run from edge 211: search from %0d", e2));
 
     // 6. after a tail step (swing pushed above the window) loss is ignored for two windows:
     //    a slip inside them passes, one after them gives loss
