@@ -21,7 +21,7 @@ module ft_lockdet #(
   input  logic          event_in,   // level-control step, gear shift or band walk this cycle
   input  logic [5:0]    lock_bal,
   input  logic [1:0]    lock_int,
-  input  logic [6:0]    loss_run,
+  input  logic [7:0]    loss_run,
   input  logic [1:0]    slip_tol,
   output logic          lock,
   output logic          loss        // one cycle
@@ -39,7 +39,7 @@ module ft_lockdet #(
   logic          all_track;
   logic [1:0]    good_n;
   logic [1:0]    ign;
-  logic [6:0]    run_n;             // length of the run of equal signs ending with e_last
+  logic [7:0]    run_n;             // length of the run of equal signs ending with e_last
   logic          e_last;
 
   // ---- window end figures (combinational) ----
@@ -66,7 +66,7 @@ module ft_lockdet #(
   // ---- loss (combinational, registered below) ----
   logic run_hit, rail, loss_now;
   always_comb begin
-    run_hit  = on && (loss_run != 7'd0) && (((e_bit == e_last) ? run_n + 7'd1 : 7'd1) >= loss_run);
+    run_hit  = on && (loss_run != 8'd0) && (((e_bit == e_last) ? run_n + 8'd1 : 8'd1) >= loss_run);
     rail     = on && ((acc_int == 8'd0) || (acc_int == 8'd255));
     loss_now = track && (ign == 2'd0) && !event_in && (run_hit || rail || (w_end && !slip_ok));
   end
@@ -100,8 +100,8 @@ module ft_lockdet #(
       // run of equal signs: run_n is the length of the run that ends with e_last
       e_last <= e_bit;
       if (event_in || !on)      run_n <= '0;
-      else if (e_bit == e_last) run_n <= (run_n == 7'd127) ? run_n : run_n + 7'd1;
-      else                      run_n <= 7'd1;
+      else if (e_bit == e_last) run_n <= (run_n == 8'd255) ? run_n : run_n + 8'd1;
+      else                      run_n <= 8'd1;
       // windows
       if (pend[2]) begin
         on        <= 1'b1;

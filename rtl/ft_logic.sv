@@ -38,7 +38,7 @@ module ft_logic #(
   parameter int         BSTEP    = ft_pkg::DEF_BSTEP,
   parameter int         TSTEP    = ft_pkg::DEF_TSTEP,
   parameter int         BAL2     = ft_pkg::DEF_BAL2,
-  parameter int         RUN8     = ft_pkg::DEF_RUN8,
+  parameter int         RUN16    = ft_pkg::DEF_RUN16,
   parameter int         LOCKINT  = ft_pkg::DEF_LOCKINT,
   parameter int         TRIM     = ft_pkg::DEF_TRIM,
   parameter int         SWING    = ft_pkg::DEF_SWING,
@@ -89,14 +89,15 @@ module ft_logic #(
   // ---- register block ----
   logic        search_byp, cal_byp, walk_en, alc_trk_en, relock_en, restart;
   logic [9:0]  t_bias;
-  logic [3:0]  kp_high, kp_med;
+  logic [4:0]  kp_high;
+  logic [2:0]  kp_med;
   logic [7:0]  ki_high, ki_med;
   logic [2:0]  ki_low, d_rst, w_log2;
   logic [1:0]  slip_tol, lock_int;
   logic [7:0]  t_acq, t_set, t_walk, t_cal, bstep_nom;
   logic signed [7:0] tstep_nom;
   logic [5:0]  lock_bal;
-  logic [6:0]  loss_run;
+  logic [7:0]  loss_run;
   logic signed [15:0] sband, stail;
   logic [2:0]  cause;
 
@@ -104,7 +105,7 @@ module ft_logic #(
     .R_CTRL(CTRL), .R_KP_HIGH(KP_HIGH), .R_KP_MED(KP_MED), .R_KI_HIGH(KI_HIGH),
     .R_KI_MED(KI_MED), .R_KI_LOW(KI_LOW), .R_D_RST(D_RST), .R_SLIP(SLIP_TOL), .R_T_ACQ(T_ACQ),
     .R_T_SET(T_SETTLE), .R_T_WALK(T_WALK), .R_T_CAL8(T_CAL8), .R_W_LOG2(W_LOG2),
-    .R_BSTEP(BSTEP), .R_TSTEP(TSTEP), .R_BAL2(BAL2), .R_RUN8(RUN8), .R_LOCKINT(LOCKINT),
+    .R_BSTEP(BSTEP), .R_TSTEP(TSTEP), .R_BAL2(BAL2), .R_RUN16(RUN16), .R_LOCKINT(LOCKINT),
     .R_TRIM(TRIM), .R_SWING(SWING)
   ) u_regs (
     .clk(ref_clk), .rst_n(rst_s_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),

@@ -29,7 +29,7 @@ module ft_logic_ng #(
   parameter int         BSTEP    = ft_pkg::DEF_BSTEP,
   parameter int         TSTEP    = ft_pkg::DEF_TSTEP,
   parameter int         BAL2     = ft_pkg::DEF_BAL2,
-  parameter int         RUN8     = ft_pkg::DEF_RUN8,
+  parameter int         RUN16    = ft_pkg::DEF_RUN16,
   parameter int         LOCKINT  = ft_pkg::DEF_LOCKINT,
   parameter int         ALC_PERIOD = ft_pkg::ALC_PERIOD,
   parameter bit         PIPE     = 1'b0
@@ -46,7 +46,7 @@ module ft_logic_ng #(
     .CTRL(CTRL), .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED),
     .KI_LOW(KI_LOW), .D_RST(D_RST), .SLIP_TOL(SLIP_TOL), .T_ACQ(T_ACQ), .T_SETTLE(T_SETTLE),
     .T_WALK(T_WALK), .T_CAL8(T_CAL8), .W_LOG2(W_LOG2), .BSTEP(BSTEP), .TSTEP(TSTEP),
-    .BAL2(BAL2), .RUN8(RUN8), .LOCKINT(LOCKINT), .ALC_PERIOD(ALC_PERIOD), .PIPE(PIPE)
+    .BAL2(BAL2), .RUN16(RUN16), .LOCKINT(LOCKINT), .ALC_PERIOD(ALC_PERIOD), .PIPE(PIPE)
   ) u_logic (
     .ref_clk   (in_vec[24]),
     .rst_n     (in_vec[23]),

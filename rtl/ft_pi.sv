@@ -25,8 +25,8 @@ module ft_pi #(
   input  logic              rst_n,      // asynchronous, active low (released synchronously)
   input  logic              early,      // detector bit, sampled on the falling edge of clk
   input  logic [1:0]        gear,       // ft_pkg GEAR_*
-  input  logic [3:0]        kp_high,    // fine LSB
-  input  logic [3:0]        kp_med,     // fine LSB
+  input  logic [4:0]        kp_high,    // fine LSB
+  input  logic [2:0]        kp_med,     // fine LSB
   input  logic [7:0]        ki_high,    // 2^-FRAC LSB
   input  logic [7:0]        ki_med,
   input  logic [2:0]        ki_low,
@@ -43,7 +43,7 @@ module ft_pi #(
   import ft_pkg::GEAR_HIGH, ft_pkg::GEAR_MED, ft_pkg::GEAR_LOW;
 
   localparam int AW = 8 + FRAC;                 // integrator width
-  localparam int SW = 17;                       // signed working width: acc + KI + adj
+  localparam int SW = AW + 3;                   // signed working width: acc + KI + adj
   localparam logic signed [SW-1:0] ACC_MAX = (SW)'((1 << AW) - 1);
 
   // ---- falling-edge capture of the detector bit ----
@@ -73,7 +73,7 @@ module ft_pi #(
   logic [AW-1:0]        acc_next;
   logic signed [SW-1:0] acc_sum, ki_e;
   assign ki_e    = pi_on ? (early_f ? -ki : ki) : '0;
-  assign acc_sum = $signed({{(SW-AW){1'b0}}, acc}) + ki_e + (adj_en ? adj : '0);
+  assign acc_sum = $signed({{(SW-AW){1'b0}}, acc}) + ki_e + (adj_en ? (SW)'(adj) : '0);
   always_comb begin
     if (acc_sum < 0)            acc_next = '0;
     else if (acc_sum > ACC_MAX) acc_next = ACC_MAX[AW-1:0];

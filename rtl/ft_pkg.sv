@@ -42,7 +42,7 @@ package ft_pkg;
                                             // bypass (nominal steps), [2] band walk on, [3] level
                                             // control in TRACK on, [4] relock on loss on,
                                             // [5] restart (write 1; reads 0), [7:6] T_BIAS select
-  localparam logic [3:0] A_KP      = 4'h1;  // [3:0] KP_HIGH, [7:4] KP_MED (fine LSB)
+  localparam logic [3:0] A_KP      = 4'h1;  // [4:0] KP_HIGH, [7:5] KP_MED (fine LSB)
   localparam logic [3:0] A_KI_HIGH = 4'h2;  // KI_HIGH (2^-FRAC LSB)
   localparam logic [3:0] A_KI_MED  = 4'h3;  // KI_MED  (2^-FRAC LSB)
   localparam logic [3:0] A_MISC    = 4'h4;  // [2:0] KI_LOW, [5:3] D_RST (cycles), [7:6] SLIP_TOL
@@ -52,7 +52,7 @@ package ft_pkg;
   localparam logic [3:0] A_CAL     = 4'h8;  // [3:0] T_CAL in units of 8 cycles, [6:4] log2 W_CAL
   localparam logic [3:0] A_BSTEP   = 4'h9;  // nominal band step (fine LSB)
   localparam logic [3:0] A_TSTEP   = 4'hA;  // nominal tail step (signed, 1/16 fine LSB)
-  localparam logic [3:0] A_LOCK    = 4'hB;  // [3:0] LOCK_BAL / 2, [7:4] LOSS_RUN / 8
+  localparam logic [3:0] A_LOCK    = 4'hB;  // [3:0] LOCK_BAL / 2, [7:4] LOSS_RUN / 16
   localparam logic [3:0] A_ANALOG  = 4'hC;  // [1:0] LOCK_INT, [4:2] vref trim, [7:5] swing target
   localparam logic [3:0] A_STATUS  = 4'hD;  // [3:0] state, [4] lock, [7:5] cause
   localparam logic [3:0] A_SBAND   = 4'hE;  // band step in use (fine LSB, rounded, saturated)
@@ -75,7 +75,7 @@ package ft_pkg;
   localparam int         DEF_BSTEP   = 74;   // band step at typ: 18.8 MHz / 252.6 kHz
   localparam int         DEF_TSTEP   = 12;   // tail step at typ: 196 kHz, 0.78 LSB ~ 12/16
   localparam int         DEF_BAL2    = 8;    // sign balance |early - late| <= 16 of 64
-  localparam int         DEF_RUN8    = 12;   // loss on a run of 96 equal signs: a 200 kHz step in
+  localparam int         DEF_RUN16   = 6;    // loss on a run of 96 equal signs: a 200 kHz step in
                                              // low gear gives runs of 60 at typ (logic bench), more
                                              // where the fine LSB is smaller (slow)
   localparam int         DEF_LOCKINT = 2;    // integrator steady within +-2 LSB

@@ -21,7 +21,7 @@ module ft_regs #(
   parameter int         R_BSTEP   = ft_pkg::DEF_BSTEP,
   parameter int         R_TSTEP   = ft_pkg::DEF_TSTEP,
   parameter int         R_BAL2    = ft_pkg::DEF_BAL2,
-  parameter int         R_RUN8    = ft_pkg::DEF_RUN8,
+  parameter int         R_RUN16   = ft_pkg::DEF_RUN16,
   parameter int         R_LOCKINT = ft_pkg::DEF_LOCKINT,
   parameter int         R_TRIM    = ft_pkg::DEF_TRIM,
   parameter int         R_SWING   = ft_pkg::DEF_SWING
@@ -46,8 +46,8 @@ module ft_regs #(
   output logic              relock_en,
   output logic              restart,     // one-cycle pulse
   output logic [9:0]        t_bias,      // cycles
-  output logic [3:0]        kp_high,
-  output logic [3:0]        kp_med,
+  output logic [4:0]        kp_high,
+  output logic [2:0]        kp_med,
   output logic [7:0]        ki_high,
   output logic [7:0]        ki_med,
   output logic [2:0]        ki_low,
@@ -61,7 +61,7 @@ module ft_regs #(
   output logic [7:0]        bstep_nom,   // fine LSB
   output logic signed [7:0] tstep_nom,   // 1/16 fine LSB
   output logic [5:0]        lock_bal,
-  output logic [6:0]        loss_run,
+  output logic [7:0]        loss_run,
   output logic [1:0]        lock_int,
   output logic [2:0]        vref_trim,
   output logic [2:0]        swing_sel
@@ -74,7 +74,7 @@ module ft_regs #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       r[A_CTRL]    <= R_CTRL & 8'hDF;
-      r[A_KP]      <= {4'(R_KP_MED), 4'(R_KP_HIGH)};
+      r[A_KP]      <= {3'(R_KP_MED), 5'(R_KP_HIGH)};
       r[A_KI_HIGH] <= 8'(R_KI_HIGH);
       r[A_KI_MED]  <= 8'(R_KI_MED);
       r[A_MISC]    <= {2'(R_SLIP), 3'(R_D_RST), 3'(R_KI_LOW)};
@@ -84,7 +84,7 @@ module ft_regs #(
       r[A_CAL]     <= {1'b0, 3'(R_W_LOG2), 4'(R_T_CAL8)};
       r[A_BSTEP]   <= 8'(R_BSTEP);
       r[A_TSTEP]   <= 8'(R_TSTEP);
-      r[A_LOCK]    <= {4'(R_RUN8), 4'(R_BAL2)};
+      r[A_LOCK]    <= {4'(R_RUN16), 4'(R_BAL2)};
       r[A_ANALOG]  <= {3'(R_SWING), 3'(R_TRIM), 2'(R_LOCKINT)};
       restart_q    <= 1'b0;
     end else begin
@@ -99,12 +99,12 @@ module ft_regs #(
     // band step: fine LSB, rounded, 0..255
     logic signed [15:0] b;
     logic signed [15:0] t;
-    b = (st_sband + 16'sd32) >>> FRAC;
+    b = (st_sband + 16'(1 << (FRAC - 1))) >>> FRAC;
     if (b < 0)        sband_rd = 8'd0;
     else if (b > 255) sband_rd = 8'd255;
     else              sband_rd = b[7:0];
     // tail step: 1/16 LSB, rounded, -128..127
-    t = (st_stail + 16'sd2) >>> (FRAC - 4);
+    t = (st_stail + 16'(1 << (FRAC - 5))) >>> (FRAC - 4);
     if (t < -128)     stail_rd = 8'h80;
     else if (t > 127) stail_rd = 8'h7F;
     else              stail_rd = t[7:0];
@@ -127,8 +127,8 @@ module ft_regs #(
   assign relock_en  = r[A_CTRL][4];
   assign restart    = restart_q;
   assign t_bias     = 10'd64 << r[A_CTRL][7:6];
-  assign kp_high    = r[A_KP][3:0];
-  assign kp_med     = r[A_KP][7:4];
+  assign kp_high    = r[A_KP][4:0];
+  assign kp_med     = r[A_KP][7:5];
   assign ki_high    = r[A_KI_HIGH];
   assign ki_med     = r[A_KI_MED];
   assign ki_low     = r[A_MISC][2:0];
@@ -142,7 +142,7 @@ module ft_regs #(
   assign bstep_nom  = r[A_BSTEP];
   assign tstep_nom  = r[A_TSTEP];
   assign lock_bal   = {1'b0, r[A_LOCK][3:0], 1'b0};
-  assign loss_run   = {r[A_LOCK][7:4], 3'b000};
+  assign loss_run   = {r[A_LOCK][7:4], 4'b0000};
   assign lock_int   = r[A_ANALOG][1:0];
   assign vref_trim  = r[A_ANALOG][4:2];
   assign swing_sel  = r[A_ANALOG][7:5];

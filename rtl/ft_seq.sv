@@ -98,8 +98,8 @@ module ft_seq #(
   logic [7:0]           w_len;     // 2^W - 1
   assign acc_int  = acc[AW-1:AW-8];
   assign d_eff    = (d_rst == 3'd0) ? 3'd1 : d_rst;
-  assign nom_b    = $signed({3'b000, bstep_nom, 6'b000000});
-  assign nom_t    = 17'(tstep_nom) <<< 2;                        // 1/16 LSB to 1/64 LSB
+  assign nom_b    = 17'(bstep_nom) <<< FRAC;                     // fine LSB to 2^-FRAC LSB
+  assign nom_t    = 17'(tstep_nom) <<< (FRAC - 4);               // 1/16 LSB to 2^-FRAC LSB
   assign asum_all = asum + SUMW'(acc);
   assign avg      = $signed({1'b0, 16'(asum_all >> w_log2)});
   assign w_len    = 8'((9'd1 << w_log2) - 9'd1);
@@ -431,7 +431,7 @@ module ft_seq #(
                 sp_ref <= walk;
                 sp_avg <= 1'b0;
                 dir    <= walk_dn;
-                a0     <= $signed({3'b000, acc});
+                a0     <= 17'(acc);
                 asum   <= '0;
                 tm     <= '0;
               end

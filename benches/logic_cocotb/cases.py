@@ -77,7 +77,7 @@ PARAMS_FAST = dict(PARAMS_TYP, kfine_hz=295.2e3, band_step_hz=18.9e6, tail_step_
 # medium gear (reset values) for 64: among the settings with the smallest phase error at SETTLE's
 # end over +-14 MHz (half a band step and a count) and the whole span of the divider's release, in
 # a sweep of the model's twin
-START_REGS = [(K["A_KP"], 0x3F), (K["A_KI_HIGH"], 64), (K["A_T_ACQ"], 255), (K["A_T_SET"], 64)]
+START_REGS = [(K["A_KP"], (3 << 5) | 15), (K["A_KI_HIGH"], 64), (K["A_T_ACQ"], 255), (K["A_T_SET"], 64)]
 I0_LSB = 0.5e-3 / 0.1125e-3      # ft_dco's tail DAC: fixed branch over LSB
 
 
@@ -561,7 +561,7 @@ async def alc_step_track_fast(dut):
 @cocotb.test()
 async def band_walk_track_fast(dut):
     """Fast corner's steps (band step 18.9 MHz = 64 LSB against the nominal 74): the DCO drifts
-    down 0.3 MHz/us in TRACK until the integrator passes 217; the band walks up with the measured
+    down 0.15 MHz/us in TRACK until the integrator passes 217; the band walks up with the measured
     step taken off the integrator in the same cycle; lock holds. The target starts
     0.85 band steps above the band's centre (fine code about 182) to keep the run short."""
     ch = Checks(dut._log)
@@ -569,8 +569,8 @@ async def band_walk_track_fast(dut):
     ch(lp.now("lock") == 1, f"locked before the drift (states {' '.join(lp.states_seen())})")
     await lp.run(100)
     k0, b0 = lp.k, lp.now("band")
-    lp.set_drift(-0.3e6 / 1e-6)
-    await lp.run(12000, until=lambda l: l.now("band") != b0)
+    lp.set_drift(-0.15e6 / 1e-6)
+    await lp.run(15000, until=lambda l: l.now("band") != b0)
     kw = lp.k
     lp.set_drift(0.0)
     await lp.run(1000)
@@ -586,15 +586,15 @@ async def band_walk_track_fast(dut):
 @cocotb.test()
 async def drift_ramp_temperature(dut):
     """A -40 to 125 C ramp of the tank (-60 ppm/K: -47.5 MHz, two and a half band steps), pressed
-    into 150 us so that the low gear's slew (0.59 MHz/us) follows it with margin; band walks hold
-    lock throughout."""
+    into 300 us, half the low gear's slew (0.59 MHz/us at typ with 1/64 LSB a cycle; half that
+    with 1/128); band walks hold lock throughout."""
     ch = Checks(dut._log)
     lp = await preset_lock(dut, PARAMS_TYP, band=28, share=-0.1, seed=12)
     ch(lp.now("lock") == 1, f"locked at -40 C (states {' '.join(lp.states_seen())})")
     k0, b0 = lp.k, lp.now("band")
     span = -60e-6 * 165 * f_target(PARAMS_TYP)
-    lp.set_drift(span / 150e-6)
-    await lp.run(22500)
+    lp.set_drift(span / 300e-6)
+    await lp.run(45000)
     lp.set_drift(0.0)
     await lp.run(500)
     walks = lp.now("band") - b0

@@ -65,5 +65,5 @@ module tb_logic;
   // div_rst 23, state 22..19, gear 18..17, lock 16, reg_rdata 15..8, acc's integer part 7..0
   // (the integrator is read for the figures only, never fed back)
   wire [46:0] outs = {band, fine, pp, pn, tail, win, dco_en, div_rst, state, gear, lock,
-                      reg_rdata, dut.u_pi.acc[13:6]};
+                      reg_rdata, dut.u_pi.acc[ft_pkg::FRAC +: 8]};
 endmodule

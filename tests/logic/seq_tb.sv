@@ -172,7 +172,7 @@ module seq_tb;
 
   initial begin
     defaults[0]  = CTRL_DEF;
-    defaults[1]  = {4'(DEF_KP_MED), 4'(DEF_KP_HIGH)};
+    defaults[1]  = {3'(DEF_KP_MED), 5'(DEF_KP_HIGH)};
     defaults[2]  = 8'(DEF_KI_HIGH);
     defaults[3]  = 8'(DEF_KI_MED);
     defaults[4]  = {2'(DEF_SLIP), 3'(DEF_D_RST), 3'(DEF_KI_LOW)};
@@ -182,7 +182,7 @@ module seq_tb;
     defaults[8]  = {1'b0, 3'(DEF_W_LOG2), 4'(DEF_T_CAL8)};
     defaults[9]  = 8'(DEF_BSTEP);
     defaults[10] = 8'(DEF_TSTEP);
-    defaults[11] = {4'(DEF_RUN8), 4'(DEF_BAL2)};
+    defaults[11] = {4'(DEF_RUN16), 4'(DEF_BAL2)};
     defaults[12] = {3'(DEF_SWING), 3'(DEF_TRIM), 2'(DEF_LOCKINT)};
 
     // 1. registers: reset values, write and read back, read-only addresses, restart

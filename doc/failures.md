@@ -31,8 +31,8 @@ unless they say otherwise.
 - **A 200 kHz step in TRACK gave loss of lock.** The low gear's integral moves 1/64 LSB a cycle,
   so it needs about 51 cycles to take a 0.8 LSB step; the detector gave runs of up to 60 equal
   signs, and the run rule at 32 fired (logic bench, typ steps). Fix: loss on a run of 96 (the
-  register now counts in eights), margin for the slow corner's smaller LSB; a real slip is caught
-  by the window's edge count.
+  register now counts in sixteens, up to 240), margin for the slow corner's smaller LSB; a real
+  slip is caught by the window's edge count.
 - **The reset gains did not acquire from the divider's reset.** KP_HIGH 8 and 1/4 LSB a cycle for
   10 cycles suit the loop bench's 20 ps start; from a release 0.2-0.6 ns off and up to 14 MHz off
   the phase was still 300 ps off at SETTLE's end and STEP_CAL measured a moving loop (logic bench,
