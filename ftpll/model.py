@@ -114,13 +114,14 @@ SPUR_KEYS = ("f_ref", "n_div", "kfine_hz", "p_step_pos_s", "p_step_neg_s", "dco_
 
 
 # ---- the logic's registers: names, units and defaults as in rtl/ (tests hold them equal) ----
-# Values from the lock sweep (lock_sweep over +-10 MHz, 16 start phases, fine gain 0.75-1.25 of
-# typ, band step 64-74.4 LSB, three seeds): a strong high gear pulls in the release's phase spread
-# and the frequency error, a medium gear weak enough that the low gear can take over from its
-# averages, and a low-gear integral small enough for a 2-5 MHz bandwidth.
+# Reset values from the lock sweep (lock_sweep over +-10 MHz, 16 start phases, fine gain
+# 0.75-1.25 of typ, band step 64-75 LSB): a strong high gear pulls in the release's phase spread
+# and the frequency error, a medium gear weak enough that the low gear takes over from its
+# settled averages, and a low-gear integral small enough for a 2-5 MHz bandwidth.
 REGISTERS = {
+    "CTRL": 0x9C,         # T_BIAS 256 cycles; band walk, level control in TRACK, relock on
     "FRAC": 7,            # integrator fraction bits: KI_LOW = 1 is 1/128 LSB a cycle
-    "PIPE": 0,            # one more register stage on fine, pp, pn
+    "PIPE": 0,            # one more register stage on the codes
     "KP_HIGH": 28,        # high gear (ACQUIRE), fine LSB: pulls in +-200 ps of release phase
     "KP_MED": 3,          # medium gear (SETTLE, STEP_CAL, spells in TRACK): 1 ps a cycle
     "KI_HIGH": 192,       # 1.5 LSB a cycle: +-10 MHz (40-53 LSB) in about 30 cycles
@@ -128,14 +129,14 @@ REGISTERS = {
     "KI_LOW": 1,          # low gear (TRACK): its proportional path is the P unit
     "D_RST": 2,           # cycles of divider reset in ACQUIRE
     "T_ACQ": 90,          # cycles of high gear
-    "T_SET": 87,          # cycles of medium gear in SETTLE; TRACK then starts on a lock window
-    "T_WALK": 32,         # cycles of medium gear after a band walk or tail step in TRACK
+    "T_SET": 87,          # cycles of medium gear in SETTLE
+    "T_WALK": 32,         # cycles of medium gear in a spell of TRACK, before its average
     "T_CAL8": 2,          # STEP_CAL's settling after each trial step, units of 8 cycles
     "W_LOG2": 4,          # STEP_CAL's and the spells' averages over 2^W_LOG2 cycles
     "BSTEP": 69,          # nominal band step, fine LSB: between fast's 64 and typ's 74.4
     "TSTEP": 12,          # nominal tail step, 1/16 fine LSB (signed): typ's 0.78 LSB
     "BAL2": 12,           # lock: |#early - #late| <= 24 in a window (the entry transient fits)
-    "RUN8": 12,           # loss: a run of 96 equal decisions
+    "RUN8": 6,            # a run of 48 equal decisions starts a spell; loss if it outlasts it
     "LOCKINT": 2,         # lock: int(acc) steady within this many LSB a window
     "SLIP": 0,            # lock and loss: divider edges 64 +- SLIP a window
     "ALC_PERIOD": 8,      # level control: cycles a measurement
@@ -143,12 +144,21 @@ REGISTERS = {
 LOCK_WINDOW = 64          # cycles a lock-detector window
 WALK_HI, WALK_LO = 217, 38      # band walk beyond 85% of the fine range
 QUART_HI, QUART_LO = 191, 64    # SETTLE: a settled integer part in the outer quarter steps the band
+FINE_MID = 128            # fine code during the search and at each acquisition start
+T_BS = 16                 # cycles for the DCO to start or a band to settle before a trim or count
+MAXRQ = 2                 # re-acquisitions at most after SETTLE's settled-integrator check
+NREF = 1024               # reference cycles of a frequency count (1024 edges at 32 f_ref)
+HALF = 2                  # search: a count above 1024 + HALF clears the bit (nearest band)
+C_OOB = 5                 # search: counts past the end band that the fine bank can't reach
+CNT_MOD = 1 << 12         # the divider counter's range (12 bits)
 FINE_MAX = 255
 BAND_MAX = 63
 TAIL_MAX = 31
 
-# gears as ft_pkg encodes them
+# gears and states as ft_pkg encodes them
 GEAR_OFF, GEAR_HIGH, GEAR_MED, GEAR_LOW = 0, 1, 2, 3
+STATES = {"RESET": 0, "HOLD": 1, "ACQUIRE": 2, "SETTLE": 3, "TRACK": 4, "BIAS_WAIT": 5,
+          "ALC_MID": 6, "SEARCH": 7, "ALC_BAND": 8, "STEP_CAL": 9, "CAL_FAIL": 10}
 
 
 def registers(**changes):
@@ -281,8 +291,13 @@ class Plant:
             self.div_on, self.theta0, self.m_last = False, 0.0, 0
         else:                                  # running, its nearest edge phi0 after reference edge 0
             self.div_on, self.theta0 = True, self.f_dco * phi0 - self.n_div
-            # edges before the first step (which starts when the codes arrive) are not its own
+            # edges before the first step (which starts when the codes arrive) are not its own;
+            # those after the falling edge before reference edge 0 are counted there (unreported)
             self.m_last = math.floor((self.f_dco * self.t_code - self.theta0) / self.n_div)
+            self.unreported = sum(1 for m in range(self.m_last - 2, self.m_last + 1)
+                                  if (self.theta0 + m * self.n_div) / self.f_dco > self.t_ref - 0.5 / self.f_ref)
+        if phi0 is None:
+            self.unreported = 0
         self.t_start = None                    # a pending divider release (count origin)
         self.div_rst_last = phi0 is None
         self.slips = 0
@@ -441,287 +456,486 @@ class Outputs:
     acc: int           # integrator, 2^-FRAC LSB
 
 
+def _clamp(value, lo, hi):
+    return lo if value < lo else hi if value > hi else value
+
+
 class Logic:
-    """The logic's twin, one rising edge of ref_clk a call to edge().
+    """The logic's twin: rtl/ft_logic (without its register bus), one rising edge of ref_clk a call
+    to edge(). Every register takes its next value from the present values and the inputs, as the
+    RTL's flops do; the blocks below are ft_seq, ft_alc, ft_pi with ft_sd1, ft_freqcnt,
+    ft_bandsearch and ft_lockdet, each written as its equations (the RTL's comments give the
+    reasons). The register block holds regs (REGISTERS: the reset values).
 
-    early and swing_hi are captured on the falling edge (DR9): edge() takes the values captured
-    on the falling edge before it, the decisions made at the rising edge before. Every register
-    takes its next value from the present values, as the RTL's flops do.
+    Inputs of edge(): early_f and swing_f as captured on the falling edge before it (the
+    decisions made at the rising edge before), and count, the divider's rising edges from the
+    start up to that falling edge (the logic's counter samples there).
 
-    ft_pi:  e = early ? -1 : +1;  acc <= sat(acc + e KI[gear] + adj)  (8.FRAC bits, 0 .. 255.x);
-            fine <= clamp(int(acc') + carry + e KP[gear], 0, 255); low gear: KP = 0, pp/pn = e > 0 / e < 0;
-            an integrator load (acc <= a value) replaces the sum in the cycle it happens.
-    ft_sd1: carry = (r + frac(acc')) >> FRAC;  r <= (r + frac(acc')) mod 2^FRAC.
-    ft_seq: ACQUIRE: div_rst held D_RST cycles, released on a reference edge, one cycle for the
-            first divided edge, then T_ACQ cycles of high gear -> SETTLE: T_SET of medium gear (a
-            settled integer part beyond QUART_LO/HI steps the band and re-acquires, twice at most)
-            -> STEP_CAL -> TRACK (low gear). From HOLD: ACQUIRE (high gear at once, no divider
-            reset) -> SETTLE -> TRACK.
-    STEP_CAL (medium gear): A0 = the integrator averaged over 2^W_LOG2 cycles; band + 1 (- 1 at 63)
-            with acc <= A0 - BSTEP; T_CAL cycles; A1; S_band = A0 - A1; band back and tail + 1
-            (- 1 at 31) with acc <= A0 - TSTEP; T_CAL cycles; A1; S_tail = A0 - A1; tail back
-            with acc <= A0, and TRACK. (Each step starts from A0, the settled integrator, rather
-            than from the running acc: in medium gear the running acc rides a limit cycle of a
-            few KI_MED, far more than the low gear's P step can hold at the shift.)
+    ft_pi:  e = early ? -1 : +1;  acc <= sat(acc + e KI[gear] + adj), or a value set whole;
+            fine <= clamp(int(acc') + carry + e KP[gear], 0, 255); low gear: KP = 0 and
+            pp/pn = e > 0 / e < 0.  ft_sd1: carry = (r + frac(acc')) >> FRAC, r <= its remainder.
+    ft_seq: RESET -> BIAS_WAIT -> ALC_MID -> SEARCH -> ALC_BAND -> ACQUIRE (div_rst D_RST cycles,
+            gear off one more, T_ACQ of high gear) -> SETTLE (T_SET of medium gear; a settled
+            integer part in the outer quarter steps the band and re-acquires, twice at most) ->
+            STEP_CAL -> TRACK; CAL_FAIL when a trim or the search runs out of codes; HOLD (strap)
+            released into ACQUIRE (high gear at once, no divider reset) -> SETTLE -> TRACK.
+    STEP_CAL (medium gear): A0 = the integrator averaged over 2^W_LOG2 cycles; band + 1 (- 1 at
+            63) with acc <= A0 - BSTEP; T_CAL cycles; A1; S_band = A0 - A1 (kept if 0..2 BSTEP);
+            band back and tail + 1 (- 1 at 31) with acc <= A0 - TSTEP; T_CAL cycles; A1; S_tail;
+            tail back with acc <= A0; TRACK.
     TRACK:  past WALK_HI (below WALK_LO) the band steps up (down) with acc - S_band (+ S_band) in
-            the same cycle; a level-control tail step moves acc by -+S_tail the same way. Each is
-            followed by T_WALK cycles of medium gear and 2^W_LOG2 more whose average loads acc at
-            the shift back to low gear (and refreshes S_band after a walk).
-    Lock detector: 64-cycle windows from three cycles after the divider's release; a window is
-            good when |#early - #late| <= 2 BAL2, int(acc) moved <= LOCKINT since the last
-            window's end, divider edges 64 +- SLIP, and the state TRACK throughout; lock after two
-            good windows in a row. Loss, in TRACK: RUN8 x 8 equal decisions, int(acc) at 0 or 255,
-            or a window's slip; ignored through the window of an event (gear shift, tail step,
-            band walk) and the two windows after it. Loss leaves TRACK for the band search (state SEARCH: the twin stops).
-    start: "ACQUIRE" (preset codes after the search and the trim), "HOLD" (the transistor deck's
-    open-loop start, hold released before the first edge), "TRACK" (locked: supply and spur runs).
-    Not twinned: the states before ACQUIRE (bias wait, level-control trims, band search) and
-    CAL_FAIL; the band search is where a loss of lock ends the twin's run.
-    Beyond the RTL as first built, and why (the lock sweep needs them): STEP_CAL measures A0
-    once and starts every trial and step back from it (3 averages and 2 waits, not 4 and 4);
-    the spells in TRACK end on their average; a lock window counts TRACK over its own 64 edges.
+            the same cycle; a level-control tail step moves acc by -+S_tail the same way; a run
+            of 8 RUN8 equal decisions does nothing at once. Each starts T_WALK + 2^W_LOG2 cycles
+            of medium gear whose last 2^W_LOG2 are averaged and loaded into acc at its end (and
+            refresh S_band after a walk).
+    Lock detector: 64-cycle windows from three cycles after the divider's release, again from
+            TRACK's first cycle; good when |#early - #late| <= 2 BAL2, int(acc) moved <= LOCKINT
+            since the last window's end, the divider count moved 64 +- SLIP, and TRACK at each of
+            its edges; lock after two good windows in a row. Loss, in TRACK: a run of equal
+            decisions past 8 RUN8 + T_WALK, int(acc) at 0 or 255, or a window's slip; ignored
+            through the window of an event (gear shift other than a run's spell, tail step, band
+            walk) and the two windows after it. Loss returns to SEARCH (relock on).
+    start: "RESET" (the whole start-up from reset, straps pre_band/fine/tail and hold), "ACQUIRE"
+    (preset codes after the search and the trim: ACQUIRE's first cycle), "HOLD" (the transistor
+    deck's open-loop start, hold released before the first edge), "TRACK" (locked: supply and
+    spur runs; the windows start at the first edge).
     """
 
-    def __init__(self, regs, *, band, fine, tail, start="ACQUIRE", s_band=None, s_tail=None):
+    def __init__(self, regs, *, band, fine, tail, start="ACQUIRE", hold=0, s_band=None, s_tail=None):
         self.r = r = dict(regs)
         missing = set(REGISTERS) - set(r)
         if missing:
             raise ModelError(f"registers missing: {sorted(missing)}")
-        self.frac = r["FRAC"]
-        self.one = 1 << self.frac
-        self.acc_max = (1 << (8 + self.frac)) - 1
+        if start not in ("RESET", "ACQUIRE", "HOLD", "TRACK"):
+            raise ModelError(f"start {start!r}: RESET, ACQUIRE, HOLD or TRACK")
+        self.frac = f = r["FRAC"]
+        self.one = 1 << f
+        self.acc_max = (1 << (8 + f)) - 1
         self.w = 1 << r["W_LOG2"]
         self.t_cal = 8 * r["T_CAL8"]
-        self.d_rst = max(r["D_RST"], 1)
-        if start not in ("ACQUIRE", "HOLD", "TRACK"):
-            raise ModelError(f"start {start!r}: ACQUIRE, HOLD or TRACK")
-        self.state, self.tm = start, 0
-        self.from_hold = start != "ACQUIRE"
-        self.requires = 0
-        self.acc, self.res = fine * self.one, 0
-        self.fine_q, self.pipe = fine, [fine, 0, 0]
-        self.band, self.tail = band, tail
-        self.dco_en, self.div_rst = 1, int(start == "ACQUIRE")
-        # level control (ft_alc)
-        self.alc_cnt, self.win, self.below_lo, self.alc_done = 0, 0, 0, 0
-        # STEP_CAL and the spells in TRACK
-        self.asum, self.a0 = 0, 0
-        self.band_dir = self.tail_dir = 1
-        self.s_band = r["BSTEP"] * self.one if s_band is None else s_band
-        self.s_tail = (r["TSTEP"] * self.one) // 16 if s_tail is None else s_tail
-        self.spell, self.spell_avg, self.walk_dir, self.walk_ref = 0, 0, 0, 0
-        # lock detector
-        self.ld_pend = 3 if start != "ACQUIRE" else -1   # cycles to the first window
-        self.ld_on = False
-        self.wcnt = self.n_early = self.n_edges = 0
-        self.acc_prev, self.all_track, self.good_n = 0, False, 0
-        self.run_val, self.run_len, self.ignore = -1, 0, 0
-        self.lock, self.loss_reason = 0, ""
+        self.d_eff = max(r["D_RST"], 1)
+        self.nom_b = r["BSTEP"] << f
+        self.nom_t = r["TSTEP"] * (1 << f) // 16          # exact: TSTEP << (FRAC - 4)
+        ctrl = r["CTRL"]
+        self.search_byp, self.cal_byp, self.walk_en = ctrl & 1, (ctrl >> 1) & 1, (ctrl >> 2) & 1
+        self.alc_trk_en, self.relock_en = (ctrl >> 3) & 1, (ctrl >> 4) & 1
+        self.t_bias = 64 << (ctrl >> 6)
+        self.pre_band, self.pre_fine, self.pre_tail, self.hold = band, fine, tail, hold
+        # ft_seq
+        self.state, self.tm = {"RESET": "RESET", "ACQUIRE": "ACQUIRE", "HOLD": "HOLD",
+                               "TRACK": "TRACK"}[start], 0
+        self.from_hold = int(start in ("HOLD", "TRACK"))
+        self.rq, self.asum, self.a0, self.dir_b, self.dir_t = 0, 0, 0, 0, 0
+        self.sp_n, self.sp_ref, self.run_sp = 0, 0, 0
+        self.trk_first = int(start == "TRACK")
+        self.dco_en = int(start != "RESET")
+        self.div_rst = int(start == "ACQUIRE")
+        self.bs_start = 0
+        self.sband = self.nom_b if s_band is None else s_band
+        self.stail = self.nom_t if s_tail is None else s_tail
+        self.cause = 0
+        self.band = band
+        # ft_alc: a start after the trims finds it done
+        self.alc_cnt, self.win, self.below_lo = 0, 0, 0
+        self.alc_done = int(start in ("ACQUIRE", "TRACK"))
+        self.fail_top = self.fail_bot = 0
+        self.tail = tail
+        # ft_pi and ft_sd1, and the pipeline stage
+        self.acc, self.res, self.fine_q, self.pp_q, self.pn_q = fine << f, 0, fine, 0, 0
+        self.fine_p, self.pp_p, self.pn_p, self.band_p, self.tail_p = fine, 0, 0, band, tail
+        # ft_freqcnt (counts modulo CNT_MOD; a divider that already runs gave an edge a cycle,
+        # the count at the falling edge before the first one being 0) and ft_bandsearch
+        self.g1, self.g2 = (CNT_MOD - 1, CNT_MOD - 2) if start in ("HOLD", "TRACK") else (0, 0)
+        self.fc_busy, self.fc_done, self.fc_t, self.fc_base, self.fc_count = 0, 0, 0, 0, 0
+        self.bs_s, self.bs_bitn, self.bs_t, self.bs_last = "IDLE", 5, 0, 0
+        self.bs_band, self.oob_lo, self.oob_hi, self.bs_done, self.cnt_start = 32, 0, 0, 0, 0
+        # ft_lockdet
+        self.pend, self.ld_on, self.wcnt, self.ld_base, self.acc_prev = 0, 0, 0, 0, 0
+        self.n_early, self.all_track, self.good_n, self.ign = 0, 0, 0, 0
+        self.run_n, self.e_last, self.lock, self.loss, self.run_hit = 0, 0, 0, 0, 0
+        self.loss_reason, self.lost = "", False
         self.gear_q = self.gear()
 
+    # -- decoded from the state registers --
     def gear(self):
-        """The gear of the present state (the RTL decodes it from the state register)."""
-        if self.state == "ACQUIRE":
-            return GEAR_HIGH if self.from_hold or self.tm > self.d_rst else GEAR_OFF
-        if self.state in ("SETTLE", "STEP_CAL"):
+        """The gear of the present state (ft_seq decodes it from the state register)."""
+        s = self.state
+        if s == "ACQUIRE":
+            return GEAR_HIGH if self.from_hold or self.tm > self.d_eff else GEAR_OFF
+        if s in ("SETTLE", "STEP_CAL"):
             return GEAR_MED
-        if self.state == "TRACK":
-            return GEAR_MED if self.spell else GEAR_LOW
+        if s == "TRACK":
+            return GEAR_MED if self.sp_n else GEAR_LOW
         return GEAR_OFF
 
-    def edge(self, early_f, swing_f, div_edges=0):
-        """One rising edge: early_f and swing_f as captured on the falling edge before it,
-        div_edges the divider's rising edges over the cycle that ends here."""
-        r, one, w = self.r, self.one, self.w
-        state, tm = self.state, self.tm
-        gear = self.gear()
-        e = -1 if early_f else 1
-        new_state, new_tm = state, tm + 1
-        band, tail = self.band, self.tail
-        adj, acc_set = 0, None                      # integrator move, or load, with a step
-        walked = False
-        acc_int = self.acc >> self.frac
-
-        # -- sequencer (ft_seq) --
-        if state == "HOLD":                         # hold released before this edge
-            new_state, new_tm = "ACQUIRE", 0
-        elif state == "ACQUIRE":
-            if not self.from_hold and tm == self.d_rst - 1:
-                self.div_rst = 0                    # the release edge
-                self.ld_pend = 3
-            if (tm + 1 >= r["T_ACQ"]) if self.from_hold else (tm >= self.d_rst + r["T_ACQ"]):
-                new_state, new_tm = "SETTLE", 0
-        elif state == "SETTLE":
-            if tm + 1 >= r["T_SET"]:
-                new_tm = 0
-                step = (1 if acc_int > QUART_HI and band < BAND_MAX else
-                        -1 if acc_int < QUART_LO and band > 0 else 0)
-                if self.from_hold:
-                    new_state = "TRACK"
-                elif step and self.requires < 2:    # outer quarter: step the band, re-acquire
-                    band += step
-                    adj -= step * r["BSTEP"] * one
-                    new_state, self.div_rst, self.ld_on, self.ld_pend = "ACQUIRE", 1, False, -1
-                    self.requires += 1
-                else:
-                    new_state, self.asum = "STEP_CAL", 0
-        elif state == "STEP_CAL":
-            t = self.t_cal
-            if tm < w or w + t <= tm < 2 * w + t or tm >= 2 * w + 2 * t:
-                self.asum += self.acc
-            if tm == w - 1:                                 # A0: band trial
-                self.a0, self.asum = self.asum // w, 0
-                self.band_dir = 1 if band < BAND_MAX else -1
-                band += self.band_dir
-                acc_set = self.a0 - self.band_dir * r["BSTEP"] * one
-            elif tm == 2 * w + t - 1:                       # band measured; back; tail trial
-                self.s_band = self.band_dir * (self.a0 - self.asum // w)
-                self.asum = 0
-                band -= self.band_dir
-                self.tail_dir = 1 if tail < TAIL_MAX else -1
-                tail += self.tail_dir
-                acc_set = self.a0 - self.tail_dir * (r["TSTEP"] * one) // 16
-            elif tm == 3 * w + 2 * t - 1:                   # tail measured; back; TRACK
-                self.s_tail = self.tail_dir * (self.a0 - self.asum // w)
-                self.asum = 0
-                tail -= self.tail_dir
-                acc_set = self.a0
-                new_state, new_tm = "TRACK", 0
-        elif state == "TRACK":
-            new_tm = 0
-
-        # -- level control (ft_alc) --
-        mode = ("TRIM" if state in ("HOLD", "ACQUIRE") else
-                "TRACK" if state == "TRACK" and not self.spell else "FREEZE")
-        meas_on = (mode == "TRIM" and not self.alc_done) or mode == "TRACK"
-        period = r["ALC_PERIOD"]
-        last = meas_on and self.alc_cnt == period - 1
-        up_req = last and self.below_lo and not swing_f
-        dn_req = last and not self.below_lo and swing_f
-        step_up, step_dn = up_req and tail < TAIL_MAX, dn_req and tail > 0
-        if not meas_on:
-            self.alc_cnt, self.win = 0, 0
-        else:
-            if self.alc_cnt == period - 3:
-                self.below_lo = int(not swing_f)
-            if last and mode == "TRIM" and not up_req and not dn_req:
-                self.alc_done = 1
-            self.win = int(self.alc_cnt in (period - 4, period - 3))
-            self.alc_cnt = 0 if last else self.alc_cnt + 1
-        tail_step = 1 if step_up else -1 if step_dn else 0
-        tail += tail_step
-
-        # -- TRACK: tail step, band walk, and the medium-gear spell after either --
-        if state == "TRACK":
-            if self.spell:
-                self.spell -= 1
-                if self.spell < w:                          # the spell's averaging part
-                    self.asum += self.acc
-                if self.spell == 0:
-                    settled = self.asum // w
-                    if self.walk_dir:                       # refresh the band step
-                        self.s_band = self.walk_dir * (self.walk_ref - settled)
-                    acc_set, self.walk_dir, self.asum = settled, 0, 0
-            elif tail_step:
-                adj -= tail_step * self.s_tail
-                self.spell, self.walk_dir, self.asum = r["T_WALK"] + w, 0, 0
+    def _modes(self):
+        """ft_seq's level-control mode and restart, integrator load, lock-detector run/restart."""
+        s, tm = self.state, self.tm
+        mode, restart, load, load_fine, ld_run, ld_restart = "OFF", 0, 0, FINE_MID, 0, 0
+        if s in ("RESET", "HOLD"):
+            load, load_fine = 1, self.pre_fine
+            mode = "TRIM" if s == "HOLD" else "OFF"
+        elif s == "BIAS_WAIT":
+            load = 1
+        elif s in ("ALC_MID", "ALC_BAND"):
+            load = 1
+            if tm < T_BS:
+                restart = 1
             else:
-                step = (1 if acc_int > WALK_HI and band < BAND_MAX else
-                        -1 if acc_int < WALK_LO and band > 0 else 0)
-                if step:
-                    band += step
-                    adj -= step * self.s_band
-                    self.spell, self.walk_dir, self.walk_ref, self.asum = r["T_WALK"] + w, step, self.acc, 0
-                    walked = True
+                mode = "TRIM"
+        elif s == "SEARCH":
+            load, mode = 1, "FREEZE"
+        elif s == "ACQUIRE":
+            mode, ld_run = "TRIM", 1 if self.from_hold else int(not self.div_rst)
+            ld_restart = int(tm == 0) if self.from_hold else int(tm == self.d_eff)
+        elif s in ("SETTLE", "STEP_CAL"):
+            mode, ld_run = "FREEZE", 1
+        elif s == "TRACK":
+            ld_run = 1
+            mode = "FREEZE" if self.sp_n or not self.alc_trk_en else "TRACK"
+        elif s == "CAL_FAIL":
+            mode = "FREEZE"
+        return mode, restart, load, load_fine, ld_run, ld_restart
 
-        # -- PI filter (ft_pi) and sigma-delta (ft_sd1) --
-        load = state == "HOLD"
+    def edge(self, early_f, swing_f, count=0):
+        """One rising edge: early_f and swing_f as captured on the falling edge before it, count
+        the divider's rising edges up to that falling edge."""
+        r, f, w, t_cal = self.r, self.frac, self.w, self.t_cal
+        s, tm, band, tail = self.state, self.tm, self.band, self.tail
+        acc, acc_int = self.acc, self.acc >> f
+        e = -1 if early_f else 1
+        gear = self.gear()
+        mode, alc_restart, load, load_fine, ld_run, ld_restart = self._modes()
+        dcnt = self.g2
+
+        # -- ft_bandsearch's settled-integrator decode, and the freqcnt/search outputs (registers) --
+        qstep = 1 if acc_int > QUART_HI else -1 if acc_int < QUART_LO else 0
+
+        # -- ft_seq: STEP_CAL's schedule and the averages --
+        c_a0, c_b, c_t = w - 1, 2 * w + t_cal - 1, 3 * w + 2 * t_cal - 1
+        asum_all = self.asum + acc
+        avg = asum_all >> r["W_LOG2"]
+
+        def measured(down):
+            return (avg - self.a0) if down else (self.a0 - avg)
+
+        force_up = force_dn = 0
+        if s == "STEP_CAL" and tm == c_b:
+            force_up, force_dn = int(tail != TAIL_MAX), int(tail == TAIL_MAX)
+        elif s == "STEP_CAL" and tm == c_t:
+            force_up, force_dn = int(self.dir_t), int(not self.dir_t)
+
+        # -- ft_alc (combinational) --
+        period = r["ALC_PERIOD"]
+        meas_on = (mode == "TRIM" and not self.alc_done) or mode == "TRACK"
+        last = meas_on and self.alc_cnt == period - 1
+        up_req = (last and self.below_lo and not swing_f) or force_up
+        dn_req = (last and not self.below_lo and swing_f) or force_dn
+        step_up = int(up_req and not dn_req and tail != TAIL_MAX)
+        step_dn = int(dn_req and not up_req and tail != 0)
+        tail_stepped = step_up or step_dn
+
+        # -- ft_seq: band walk, and the integrator's moves --
+        in_track, free = s == "TRACK", s == "TRACK" and self.sp_n == 0
+        walk_up = free and self.walk_en and not tail_stepped and acc_int > WALK_HI and band != BAND_MAX
+        walk_dn = free and self.walk_en and not tail_stepped and acc_int < WALK_LO and band != 0
+        walk = walk_up or walk_dn
+        sp_end = in_track and self.sp_n == 1
+        settle_end = s == "SETTLE" and tm + 1 >= r["T_SET"]
+        adj, set_val = 0, None
+        requalify = (settle_end and not self.from_hold and qstep != 0 and self.rq != MAXRQ
+                     and not (qstep > 0 and band == BAND_MAX) and not (qstep < 0 and band == 0))
+        if requalify:
+            adj = -self.nom_b if qstep > 0 else self.nom_b
+        elif s == "STEP_CAL":
+            if tm == c_a0:
+                set_val = avg + self.nom_b if band == BAND_MAX else avg - self.nom_b
+            elif tm == c_b:
+                set_val = self.a0 + self.nom_t if tail == TAIL_MAX else self.a0 - self.nom_t
+            elif tm == c_t:
+                set_val = self.a0
+        elif in_track:
+            if sp_end:
+                set_val = avg
+            elif self.sp_n == 0 and tail_stepped:
+                adj = -self.stail if step_up else self.stail
+            elif walk_up:
+                adj = -self.sband
+            elif walk_dn:
+                adj = self.sband
+
+        # -- ft_pi and ft_sd1 --
         kp, ki = {GEAR_HIGH: (r["KP_HIGH"], r["KI_HIGH"]), GEAR_MED: (r["KP_MED"], r["KI_MED"]),
                   GEAR_LOW: (0, r["KI_LOW"])}.get(gear, (0, 0))
         pi_on = gear != GEAR_OFF
-        acc_next = self.acc + e * ki + adj if acc_set is None else acc_set
-        acc_next = min(max(acc_next, 0), self.acc_max)
-        frac_next = acc_next & (one - 1)
-        carry = (self.res + frac_next) >> self.frac
+        if set_val is not None:
+            acc_next = _clamp(set_val, 0, self.acc_max)
+        else:
+            acc_next = _clamp(acc + (e * ki if pi_on else 0) + adj, 0, self.acc_max)
+        frac_next = acc_next & (self.one - 1)
+        carry = (self.res + frac_next) >> f
+        fine_d = _clamp((acc_next >> f) + carry + e * kp, 0, FINE_MAX)
+
+        # -- ft_lockdet (combinational) --
+        event = (gear != self.gear_q and not self.run_sp) or tail_stepped or walk
+        w_end = self.ld_on and self.wcnt == LOCK_WINDOW - 1
+        diff = (dcnt - self.ld_base - LOCK_WINDOW) % CNT_MOD
+        diff = diff - CNT_MOD if diff >= CNT_MOD // 2 else diff
+        n_e = self.n_early + early_f
+        steady = abs(acc_int - self.acc_prev) <= r["LOCKINT"]
+        slip_ok = abs(diff) <= r["SLIP"]
+        good = (abs(2 * n_e - LOCK_WINDOW) <= 2 * r["BAL2"] and steady and slip_ok
+                and self.all_track and in_track)
+        run_len = 8 * r["RUN8"]
+        run_now = min(self.run_n + 1, 255) if early_f == self.e_last else 1
+        run_long = self.ld_on and run_len != 0 and run_now >= run_len + r["T_WALK"]
+        rail = self.ld_on and acc_int in (0, FINE_MAX)
+        slip = w_end and not slip_ok
+        loss_now = in_track and self.ign == 0 and not event and (run_long or rail or slip)
+
+        # ================= the edge: every register's next value =================
+        # -- ft_freqcnt --
+        fc = (self.fc_busy, self.fc_done, self.fc_t, self.fc_base, self.fc_count)
+        fc_done = 0
+        if not self.fc_busy:
+            if self.cnt_start:
+                fc = (1, 0, NREF - 1, dcnt, self.fc_count)
+            else:
+                fc = (0, 0) + fc[2:]
+        elif self.fc_t == 0:
+            fc = (0, 1, 0, self.fc_base, (dcnt - self.fc_base) % CNT_MOD)
+        else:
+            fc = (1, 0, self.fc_t - 1, self.fc_base, self.fc_count)
+        # -- ft_bandsearch --
+        bs = dict(s=self.bs_s, bitn=self.bs_bitn, t=self.bs_t, last=self.bs_last, band=self.bs_band,
+                  oob_lo=self.oob_lo, oob_hi=self.oob_hi, done=0, cnt_start=0)
+        if self.bs_s == "IDLE":
+            if self.bs_start:
+                bs.update(s="WAIT", bitn=5, last=0, band=32, oob_lo=0, oob_hi=0, t=T_BS - 1)
+        elif self.bs_s == "WAIT":
+            if self.bs_t == 0:
+                bs.update(s="COUNT", cnt_start=1)
+            else:
+                bs["t"] = self.bs_t - 1
+        elif self.bs_s == "COUNT" and self.fc_done:
+            count_v = self.fc_count
+            if self.bs_last:
+                bs.update(s="IDLE", done=1,
+                          oob_hi=int(self.bs_band == BAND_MAX and count_v < NREF - C_OOB),
+                          oob_lo=int(self.bs_band == 0 and count_v > NREF + C_OOB))
+            else:
+                nxt = self.bs_band
+                if count_v > NREF + HALF:
+                    nxt &= ~(1 << self.bs_bitn)
+                if self.bs_bitn != 0:
+                    nxt |= 1 << (self.bs_bitn - 1)
+                bs.update(band=nxt, s="WAIT", t=T_BS - 1)
+                if self.bs_bitn == 0:
+                    bs["last"] = 1
+                else:
+                    bs["bitn"] = self.bs_bitn - 1
+
+        # -- ft_seq --
+        ns = dict(state=s, tm=tm + 1, from_hold=self.from_hold, rq=self.rq, asum=self.asum,
+                  a0=self.a0, dir_b=self.dir_b, dir_t=self.dir_t, sp_n=self.sp_n,
+                  sp_ref=self.sp_ref, run_sp=self.run_sp, trk_first=0, dco_en=self.dco_en,
+                  div_rst=self.div_rst, bs_start=0, sband=self.sband, stail=self.stail,
+                  cause=self.cause)
+        new_band = band
+        lost = False
+        if s == "RESET":
+            ns.update(tm=0, sband=self.nom_b, stail=self.nom_t)
+            if self.hold:
+                ns.update(state="HOLD", dco_en=1)
+            else:
+                ns["state"] = "BIAS_WAIT"
+        elif s == "HOLD":
+            ns.update(tm=0, sband=self.nom_b, stail=self.nom_t)
+            if not self.hold:
+                ns.update(state="ACQUIRE", from_hold=1)
+        elif s == "BIAS_WAIT":
+            ns.update(sband=self.nom_b, stail=self.nom_t)
+            if tm + 1 >= self.t_bias:
+                ns.update(state="ALC_BAND" if self.search_byp else "ALC_MID", tm=0, dco_en=1, rq=0)
+                new_band = self.pre_band if self.search_byp else 32
+        elif s in ("ALC_MID", "ALC_BAND"):
+            if tm >= T_BS:
+                ns["tm"] = tm
+                if self.fail_top or self.fail_bot:
+                    ns.update(state="CAL_FAIL", cause=3 if self.fail_top else 4)
+                elif self.alc_done:
+                    ns["tm"] = 0
+                    if s == "ALC_MID":
+                        ns.update(state="SEARCH", bs_start=1)
+                    else:
+                        ns.update(state="ACQUIRE", from_hold=0, div_rst=1)
+        elif s == "SEARCH":
+            ns.update(sband=self.nom_b, stail=self.nom_t, rq=0, tm=0)
+            new_band = self.bs_band
+            if self.bs_done:
+                if self.oob_lo:
+                    ns.update(state="CAL_FAIL", cause=1)
+                elif self.oob_hi:
+                    ns.update(state="CAL_FAIL", cause=2)
+                else:
+                    ns["state"] = "ALC_BAND"
+        elif s == "ACQUIRE":
+            if not self.from_hold and tm == self.d_eff - 1:
+                ns["div_rst"] = 0                                  # the release edge
+            if (tm + 1 >= r["T_ACQ"]) if self.from_hold else (tm >= self.d_eff + r["T_ACQ"]):
+                ns.update(state="SETTLE", tm=0)
+        elif s == "SETTLE":
+            if settle_end:
+                ns.update(tm=0, asum=0)
+                if self.from_hold or (self.cal_byp and not requalify):
+                    ns.update(state="TRACK", trk_first=1)
+                elif requalify:
+                    ns.update(state="ACQUIRE", div_rst=1, rq=self.rq + 1)
+                    new_band = band + qstep
+                else:
+                    ns["state"] = "STEP_CAL"
+        elif s == "STEP_CAL":
+            if tm < w or w + t_cal <= tm < 2 * w + t_cal or tm >= 2 * w + 2 * t_cal:
+                ns["asum"] = asum_all
+            if tm == c_a0:
+                ns.update(a0=avg, asum=0, dir_b=int(band == BAND_MAX))
+                new_band = band - 1 if band == BAND_MAX else band + 1
+            elif tm == c_b:
+                ns.update(asum=0, dir_t=int(tail == TAIL_MAX))
+                s_meas = measured(self.dir_b)
+                if 0 < s_meas < 2 * self.nom_b:
+                    ns["sband"] = s_meas
+                new_band = band + 1 if self.dir_b else band - 1
+            elif tm == c_t:
+                ns.update(asum=0, stail=measured(self.dir_t), state="TRACK", trk_first=1, tm=0)
+        elif s == "TRACK":
+            ns["tm"] = 0
+            if (self.fail_top or self.fail_bot or (acc_int > WALK_HI and band == BAND_MAX)
+                    or (acc_int < WALK_LO and band == 0)) and self.cause == 0:
+                ns["cause"] = 6 if (self.fail_top or self.fail_bot) else 5
+            if self.loss and self.relock_en:
+                ns.update(state="SEARCH", sp_n=0, sp_ref=0, run_sp=0, asum=0, bs_start=1)
+                lost = True
+            elif self.sp_n == 0:
+                if tail_stepped or walk or self.run_hit:
+                    ns.update(sp_n=r["T_WALK"] + w, sp_ref=int(not tail_stepped and walk),
+                              run_sp=int(not tail_stepped and not walk), dir_b=int(walk_dn),
+                              a0=acc, asum=0)
+            else:
+                ns["sp_n"] = self.sp_n - 1
+                if self.sp_n <= w:
+                    ns["asum"] = asum_all
+                if self.sp_n == 1:
+                    ns.update(asum=0, sp_ref=0, run_sp=0)
+                    s_meas = measured(self.dir_b)
+                    if self.sp_ref and 0 < s_meas < 2 * self.nom_b:
+                        ns["sband"] = s_meas
+        elif s == "CAL_FAIL":
+            ns["tm"] = 0
+        if walk:                                      # the band walks whatever else happens
+            new_band = band + 1 if walk_up else band - 1
+
+        # -- ft_alc --
+        alc = dict(cnt=self.alc_cnt, win=self.win, below_lo=self.below_lo, done=self.alc_done,
+                   fail_top=self.fail_top, fail_bot=self.fail_bot)
+        if alc_restart:
+            alc.update(cnt=0, win=0, done=0, fail_top=0, fail_bot=0)
+        else:
+            if up_req and not dn_req and tail == TAIL_MAX:
+                alc["fail_top"] = 1
+            if dn_req and not up_req and tail == 0:
+                alc["fail_bot"] = 1
+            if not meas_on:
+                alc.update(cnt=0, win=0)
+            else:
+                alc["cnt"] = 0 if last else self.alc_cnt + 1
+                alc["win"] = int(self.alc_cnt in (period - 4, period - 3))
+                if self.alc_cnt == period - 3:
+                    alc["below_lo"] = int(not swing_f)
+                if last and mode == "TRIM" and not up_req and not dn_req:
+                    alc["done"] = 1
+        new_tail = self.pre_tail if s == "RESET" else tail + 1 if step_up else tail - 1 if step_dn else tail
+
+        # -- ft_pi, ft_sd1, and the pipeline stage --
         if load:
-            fine_d, acc_next, self.res = self.fine_q, self.acc, 0
-        elif pi_on:
-            fine_d = min(max((acc_next >> self.frac) + carry + e * kp, 0), FINE_MAX)
-            self.res = (self.res + frac_next) & (one - 1)
+            new_acc, new_fine, new_res = load_fine << f, load_fine, 0
         else:
-            fine_d = acc_next >> self.frac
-        pp_d = int(gear == GEAR_LOW and not early_f and not load)
-        pn_d = int(gear == GEAR_LOW and early_f and not load)
-        out_fine, out_pp, out_pn = self.pipe if r["PIPE"] else (fine_d, pp_d, pn_d)
-        self.pipe = [fine_d, pp_d, pn_d]
-        self.acc, self.fine_q = acc_next, fine_d
-        self.band, self.tail = band, tail
-        self.state, self.tm = new_state, new_tm
+            new_acc = acc_next if (pi_on or adj or set_val is not None) else acc
+            new_fine = fine_d if pi_on else acc_next >> f
+            new_res = (self.res + frac_next) & (self.one - 1) if pi_on else self.res
+        new_pp = int(gear == GEAR_LOW and not early_f and not load)
+        new_pn = int(gear == GEAR_LOW and early_f and not load)
+        pipe = (load_fine if load else self.fine_q, self.pp_q, self.pn_q, band, tail)
 
-        # -- lock detector (ft_lockdet) --
-        event = gear != self.gear_q or tail_step != 0 or walked
+        # -- ft_lockdet --
+        ld = dict(pend=self.pend, on=self.ld_on, wcnt=self.wcnt, base=self.ld_base,
+                  acc_prev=self.acc_prev, n_early=self.n_early, all_track=self.all_track,
+                  good_n=self.good_n, ign=self.ign, run_n=self.run_n, e_last=self.e_last,
+                  lock=self.lock, loss=self.loss, run_hit=self.run_hit)
+        if not ld_run:
+            ld.update(pend=0, on=0, good_n=0, ign=0, run_n=0, lock=0, loss=0, run_hit=0)
+        else:
+            ld.update(loss=int(loss_now),
+                      run_hit=int(self.ld_on and in_track and run_len != 0 and run_now == run_len),
+                      pend=((self.pend << 1) | ld_restart) & 7, e_last=early_f,
+                      run_n=0 if (event or not self.ld_on) else run_now)
+            if (self.pend >> 2) & 1 or self.trk_first:
+                ld.update(on=1, wcnt=0, base=dcnt, acc_prev=acc_int, n_early=0, all_track=1, good_n=0)
+            elif self.ld_on:
+                if w_end:
+                    ld.update(wcnt=0, base=dcnt, acc_prev=acc_int, n_early=0, all_track=1,
+                              good_n=min(self.good_n + 1, 2) if good else 0)
+                    if good and self.good_n != 0 and in_track:
+                        ld["lock"] = 1
+                else:
+                    ld.update(wcnt=self.wcnt + 1, n_early=n_e, all_track=int(self.all_track and in_track))
+            if event:
+                ld["ign"] = 3
+            elif w_end and self.ign:
+                ld["ign"] = self.ign - 1
+            if not in_track or loss_now:
+                ld["lock"] = 0
+        if loss_now and not self.loss_reason:
+            self.loss_reason = "run" if run_long else "rail" if rail else "slip"
+
+        # -- commit --
+        (self.fc_busy, self.fc_done, self.fc_t, self.fc_base, self.fc_count) = fc
+        self.g2, self.g1 = self.g1, count % CNT_MOD
+        (self.bs_s, self.bs_bitn, self.bs_t, self.bs_last, self.bs_band, self.oob_lo, self.oob_hi,
+         self.bs_done, self.cnt_start) = (bs[k] for k in ("s", "bitn", "t", "last", "band", "oob_lo",
+                                                          "oob_hi", "done", "cnt_start"))
+        for key, value in ns.items():
+            setattr(self, key, value)
+        self.band = self.pre_band if s in ("RESET", "HOLD") else new_band
+        (self.alc_cnt, self.win, self.below_lo, self.alc_done, self.fail_top, self.fail_bot) = (
+            alc[k] for k in ("cnt", "win", "below_lo", "done", "fail_top", "fail_bot"))
+        self.tail = new_tail
+        self.acc, self.fine_q, self.res, self.pp_q, self.pn_q = new_acc, new_fine, new_res, new_pp, new_pn
+        self.fine_p, self.pp_p, self.pn_p, self.band_p, self.tail_p = pipe
+        (self.pend, self.ld_on, self.wcnt, self.ld_base, self.acc_prev, self.n_early, self.all_track,
+         self.good_n, self.ign, self.run_n, self.e_last, self.lock, self.loss, self.run_hit) = (
+            ld[k] for k in ("pend", "on", "wcnt", "base", "acc_prev", "n_early", "all_track",
+                            "good_n", "ign", "run_n", "e_last", "lock", "loss", "run_hit"))
         self.gear_q = gear
-        self._lock_detector(early_f, div_edges, state == "TRACK", event)
-        return Outputs(self.band, out_fine, self.tail, out_pp, out_pn, self.win, self.dco_en,
-                       self.div_rst, self.state, self.gear(), self.lock, self.acc)
+        self.lost = self.lost or lost
+        return self.outputs()
 
-    def _lock_detector(self, early_f, div_edges, track, event):
-        r = self.r
-        if self.ld_pend > 0:
-            self.ld_pend -= 1
-            if self.ld_pend == 0:
-                self.ld_on, self.wcnt, self.n_early, self.n_edges = True, 0, 0, 0
-                self.acc_prev, self.all_track, self.good_n = self.acc >> self.frac, True, 0
-                self.run_val, self.run_len = early_f, 1
-            return
-        if not self.ld_on:
-            return
-        self.n_early += early_f
-        self.n_edges += div_edges
-        self.all_track = self.all_track and track
-        if event:
-            self.run_val, self.run_len = early_f, 0
-        elif early_f == self.run_val:
-            self.run_len += 1
+    def outputs(self):
+        """The outputs as the logic drives them now (after the last edge)."""
+        if self.r["PIPE"]:
+            fine, pp, pn, band, tail = self.fine_p, self.pp_p, self.pn_p, self.band_p, self.tail_p
         else:
-            self.run_val, self.run_len = early_f, 1
-        level = self.acc >> self.frac
-        ignored = self.ignore > 0 or event
-        if event:                                   # the event's window and two more
-            self.ignore = 3
-        loss = ""
-        if self.run_len >= 8 * r["RUN8"]:
-            loss = "run"
-        elif level in (0, FINE_MAX):
-            loss = "rail"
-        if self.wcnt == LOCK_WINDOW - 1:
-            balance = abs(2 * self.n_early - LOCK_WINDOW)
-            steady = abs(level - self.acc_prev) <= r["LOCKINT"]
-            no_slip = abs(self.n_edges - LOCK_WINDOW) <= r["SLIP"]
-            good = balance <= 2 * r["BAL2"] and steady and no_slip and self.all_track and track
-            if good and self.good_n and track:
-                self.lock = 1
-            self.good_n = self.good_n + 1 if good else 0
-            if not no_slip and not loss:
-                loss = "slip"
-            self.wcnt, self.n_early, self.n_edges = 0, 0, 0
-            self.acc_prev, self.all_track = level, True     # the next window's own edges decide
-            if self.ignore and not event:
-                self.ignore -= 1
-        else:
-            self.wcnt += 1
-        if loss and track and self.state == "TRACK" and not ignored:
-            self.state, self.lock, self.loss_reason = "SEARCH", 0, loss
-        if not track:
-            self.lock = 0
+            fine, pp, pn, band, tail = self.fine_q, self.pp_q, self.pn_q, self.band, self.tail
+        return Outputs(band, fine, tail, pp, pn, self.win, self.dco_en, self.div_rst, self.state,
+                       self.gear(), self.lock, self.acc)
 
 
 # ---- the closed loop: plant and logic, cycle by cycle ----
 
 @dataclass
 class Trace:
-    """A closed-loop run, one entry a reference edge k: phi at edge k (s), the decision made
-    there, and the logic's outputs after edge k."""
+    """A closed-loop run, one entry a reference edge k: phi at edge k (s, nan before the divider
+    runs), the decision made there, and the logic's outputs after edge k."""
     phi: np.ndarray
     early: np.ndarray
     fine: np.ndarray
@@ -744,34 +958,72 @@ def check_latency(params, regs):
                          f"{1 + regs['PIPE']}")
 
 
-def run(plant, logic, cycles, *, stop_at_lock=False, each_cycle=None):
-    """Close the loop for up to `cycles` reference edges: at rising edge k the logic takes the
-    decisions captured on the falling edge before (made at edge k - 1), the plant runs the cycle
-    with the logic's new codes and decides at edge k + 1. Stops at the band search (loss of lock)
-    or, if asked, at lock. each_cycle(k, plant, outputs) is called after each step."""
+class ClosedLoop:
+    """A plant and the logic's twin, one rising edge of ref_clk a call to step(). At rising edge k
+    the logic takes the decisions captured on the falling edge before (made at edge k - 1) and
+    the divider's count up to that falling edge; the plant runs the cycle with the logic's new
+    codes and decides at edge k + 1. The falling edge lies halfway between two reference edges.
+    make_plant(outputs), if given, makes the plant when the logic first enables the DCO (and
+    again after a restart): before that there is no oscillator, no decision and no divider edge."""
+
+    def __init__(self, logic, plant=None, *, make_plant=None):
+        self.logic, self.plant, self.make_plant = logic, plant, make_plant
+        self.early_f = self.swing_f = 0
+        self.count = 0             # divider edges up to the last falling edge
+        self.late = 0 if plant is None else plant.unreported   # edges since, not yet counted
+        self.dco_was = plant is not None
+        self.k = 0
+        self.edges = 0             # divider edges of the last step
+
+    def step(self):
+        """Rising edge k and the cycle after it; returns the logic's outputs after edge k."""
+        out = self.logic.edge(self.early_f, self.swing_f, self.count)
+        if self.make_plant is not None and out.dco_en and not self.dco_was:
+            self.plant, self.late = self.make_plant(out), 0
+        self.dco_was = bool(out.dco_en)
+        plant = self.plant
+        if plant is None:
+            self.early_f = self.swing_f = 0
+        else:
+            self.early_f, self.swing_f = plant.early, plant.swing_hi         # falling edge k + 1/2
+            t_k = plant.t_ref
+            cycle = plant.step(out.band, out.fine, out.tail, out.pp, out.pn, out.win, out.dco_en,
+                               out.div_rst)
+            t_fall = 0.5 * (t_k + cycle.t_ref)
+            before = sum(1 for t in cycle.div_edges if t < t_fall)
+            self.count += self.late + before
+            self.late = len(cycle.div_edges) - before
+            self.edges = len(cycle.div_edges)
+        self.k += 1
+        return out
+
+
+def run(plant, logic, cycles, *, stop_at_lock=False, each_cycle=None, make_plant=None):
+    """Close the loop for up to `cycles` reference edges (ClosedLoop). Stops when a loss of lock
+    sends the logic from TRACK to the search or, if asked, at lock. each_cycle(k, plant,
+    outputs) is called after each step."""
     rows = {name: [] for name in ("phi", "early", "fine", "band", "tail", "gear", "acc")}
     states = []
-    early_f, swing_f, edges = plant.early, plant.swing_hi, 0
+    loop = ClosedLoop(logic, plant, make_plant=make_plant)
     lock_cycle = -1
     for k in range(cycles):
-        out = logic.edge(early_f, swing_f, edges)             # rising edge k
-        for name, value in (("phi", plant.phi), ("early", plant.early), ("fine", out.fine),
-                            ("band", out.band), ("tail", out.tail), ("gear", out.gear), ("acc", out.acc)):
+        phi = loop.plant.phi if loop.plant is not None else math.nan
+        early = loop.plant.early if loop.plant is not None else 0
+        out = loop.step()
+        for name, value in (("phi", phi), ("early", early), ("fine", out.fine), ("band", out.band),
+                            ("tail", out.tail), ("gear", out.gear), ("acc", out.acc)):
             rows[name].append(value)
         states.append(out.state)
-        early_f, swing_f = plant.early, plant.swing_hi        # falling edge k + 1/2
-        cycle = plant.step(out.band, out.fine, out.tail, out.pp, out.pn, out.win, out.dco_en, out.div_rst)
-        edges = len(cycle.div_edges)
         if each_cycle is not None:
-            each_cycle(k, plant, out)
+            each_cycle(k, loop.plant, out)
         if out.lock and lock_cycle < 0:
             lock_cycle = k
             if stop_at_lock:
                 break
-        if logic.state == "SEARCH":
+        if logic.lost:
             break
     return Trace(**{name: np.asarray(values, float) for name, values in rows.items()}, state=states,
-                 lock_cycle=lock_cycle, loss=logic.loss_reason, plant=plant, logic=logic)
+                 lock_cycle=lock_cycle, loss=logic.loss_reason, plant=loop.plant, logic=logic)
 
 
 def simulate(params, regs, *, cycles, f_dco, band, fine, tail, start="ACQUIRE", phi0=None,
@@ -781,6 +1033,8 @@ def simulate(params, regs, *, cycles, f_dco, band, fine, tail, start="ACQUIRE", 
     frequency at the codes (band, fine, tail); phi0 the phase error at edge 0 when the divider
     runs (start HOLD or TRACK); ACQUIRE starts with it in reset."""
     check_latency(params, regs)
+    if start not in ("ACQUIRE", "HOLD", "TRACK"):
+        raise ModelError(f"simulate starts from ACQUIRE, HOLD or TRACK, not {start!r}")
     if start != "ACQUIRE" and phi0 is None:
         raise ModelError(f"start {start} needs the divider's phase phi0")
     plant = Plant(params, f_dco=f_dco, band=band, fine=fine, tail=tail,

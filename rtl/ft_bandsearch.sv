@@ -11,10 +11,10 @@
 // re-acquires; this module only decodes that (qstep).
 module ft_bandsearch #(
   parameter int CW     = 12,
-  parameter int TARGET = 1024,   // divider edges in 1024 reference cycles at f = 32 f_ref
-  parameter int T_BS   = 16,     // cycles for the band bank and the DCO to settle after a change
-  parameter int HALF   = 2,      // half a band step in counts (16.1-18.9 MHz a band, 4.7 MHz a count)
-  parameter int C_OOB  = 5       // counts past the end band's centre that the fine bank can't reach
+  parameter int TARGET = ft_pkg::NREF,   // divider edges in NREF reference cycles at f = 32 f_ref
+  parameter int T_BS   = ft_pkg::T_BS,   // cycles for the band bank and the DCO to settle
+  parameter int HALF   = ft_pkg::HALF,   // half a band step in counts (16-19 MHz, 4.7 MHz a count)
+  parameter int C_OOB  = ft_pkg::C_OOB   // counts past the end band that the fine bank can't reach
 ) (
   input  logic          clk,
   input  logic          rst_n,       // asynchronous, active low

@@ -8,7 +8,7 @@
 // reference cycles, ended by a one-cycle done with the result in count (1024 at f = 32 f_ref).
 module ft_freqcnt #(
   parameter int CW    = 12,    // counter width: 1024 +- 2047 edges are told apart
-  parameter int NREF  = 1024   // reference cycles in one count
+  parameter int NREF  = ft_pkg::NREF   // reference cycles in one count
 ) (
   input  logic          clk,       // ref_clk
   input  logic          div_clk,

@@ -1,12 +1,18 @@
 // ft_lockdet: lock and loss of lock from the detector's signs, the integrator and the slip count.
 // Windows of 64 reference cycles run back to back from the divider's release: the first starts
 // on the count sampled 1.5 cycles after the release edge (restart, then three cycles for the
-// capture and the synchroniser of ft_freqcnt). A window is good when |#early - #late| <= lock_bal,
-// the integrator's integer part moved by at most lock_int since the previous window's end, the
-// divider gave 64 +- slip_tol edges, and the state was TRACK throughout. Two good windows in a
-// row set lock; it holds until a loss or the end of TRACK. Loss, in TRACK: a run of loss_run
-// equal signs, the integrator at 0 or 255, or a window with a slip; all ignored through the window
-// of an event (level-control step, gear shift, band walk) and the two windows after it.
+// capture and the synchroniser of ft_freqcnt); they start again on TRACK's first cycle (wstart),
+// so that the first window in TRACK is wholly in it whatever the gear timers. A window is good
+// when |#early - #late| <= lock_bal, the integrator's integer part moved by at most lock_int since
+// the previous window's end, the divider gave 64 +- slip_tol edges, and the state was TRACK at
+// each of its edges. Two good windows in a row set lock; it holds until a loss or the end of TRACK.
+// A run of run_len equal signs gives run_hit, on which the sequencer starts a spell of medium
+// gear: a legitimate frequency step (the low gear's integral takes a 200 kHz step in about 100
+// cycles) is taken up by it, and loss needs the run to outlast the spell's medium gear (run_len
+// + t_walk signs). Sizing a loss run from the low gear's slew instead would need about 200 signs
+// at the smallest fine LSB and would let a real runaway go on that long. Loss, in TRACK: that
+// run, the integrator at 0 or 255, or a window with a slip; all ignored through the window of an
+// event (level-control step, gear shift, band walk) and the two windows after it.
 module ft_lockdet #(
   parameter int CW = 12
 ) (
@@ -14,6 +20,7 @@ module ft_lockdet #(
   input  logic          rst_n,      // asynchronous, active low
   input  logic          run,        // windows run (divider released and the loop closed)
   input  logic          restart,    // one cycle: the divider was released at the last edge
+  input  logic          wstart,     // one cycle: a window starts at this edge (TRACK's first)
   input  logic          e_bit,      // detector bit as captured by the PI filter (1 = early)
   input  logic [7:0]    acc_int,    // integer part of the integrator
   input  logic [CW-1:0] dcnt,       // ft_freqcnt's synchronised divider count
@@ -21,10 +28,12 @@ module ft_lockdet #(
   input  logic          event_in,   // level-control step, gear shift or band walk this cycle
   input  logic [5:0]    lock_bal,
   input  logic [1:0]    lock_int,
-  input  logic [7:0]    loss_run,
+  input  logic [6:0]    run_len,
+  input  logic [7:0]    t_walk,
   input  logic [1:0]    slip_tol,
   output logic          lock,
-  output logic          loss        // one cycle
+  output logic          loss,       // one cycle
+  output logic          run_hit     // one cycle: a run of run_len equal signs ended at the last edge
 );
   import ft_pkg::*;
 
@@ -64,11 +73,13 @@ module ft_lockdet #(
   end
 
   // ---- loss (combinational, registered below) ----
-  logic run_hit, rail, loss_now;
+  logic [7:0] run_now;
+  logic       run_long, rail, loss_now;
   always_comb begin
-    run_hit  = on && (loss_run != 8'd0) && (((e_bit == e_last) ? run_n + 8'd1 : 8'd1) >= loss_run);
+    run_now  = (e_bit == e_last) ? ((run_n == 8'd255) ? run_n : run_n + 8'd1) : 8'd1;
+    run_long = on && (run_len != 7'd0) && ({1'b0, run_now} >= {2'b00, run_len} + {1'b0, t_walk});
     rail     = on && ((acc_int == 8'd0) || (acc_int == 8'd255));
-    loss_now = track && (ign == 2'd0) && !event_in && (run_hit || rail || (w_end && !slip_ok));
+    loss_now = track && (ign == 2'd0) && !event_in && (run_long || rail || (w_end && !slip_ok));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -86,6 +97,7 @@ module ft_lockdet #(
       e_last    <= 1'b0;
       lock      <= 1'b0;
       loss      <= 1'b0;
+      run_hit   <= 1'b0;
     end else if (!run) begin
       pend   <= '0;
       on     <= 1'b0;
@@ -94,22 +106,23 @@ module ft_lockdet #(
       run_n  <= '0;
       lock   <= 1'b0;
       loss   <= 1'b0;
+      run_hit <= 1'b0;
     end else begin
-      loss <= loss_now;
+      loss    <= loss_now;
+      run_hit <= on && track && (run_len != 7'd0) && (run_now == {1'b0, run_len});
       pend <= {pend[1:0], restart};
       // run of equal signs: run_n is the length of the run that ends with e_last
       e_last <= e_bit;
       if (event_in || !on)      run_n <= '0;
-      else if (e_bit == e_last) run_n <= (run_n == 8'd255) ? run_n : run_n + 8'd1;
-      else                      run_n <= 8'd1;
+      else                      run_n <= run_now;
       // windows
-      if (pend[2]) begin
+      if (pend[2] || wstart) begin
         on        <= 1'b1;
         wcnt      <= '0;
         base      <= dcnt;
         acc_prev  <= acc_int;
         n_early   <= '0;
-        all_track <= track;
+        all_track <= 1'b1;
         good_n    <= '0;
       end else if (on) begin
         if (w_end) begin
@@ -117,7 +130,7 @@ module ft_lockdet #(
           base      <= dcnt;
           acc_prev  <= acc_int;
           n_early   <= '0;
-          all_track <= track;
+          all_track <= 1'b1;
           good_n    <= good ? ((good_n == 2'd2) ? 2'd2 : good_n + 2'd1) : 2'd0;
           if (good && (good_n != 2'd0) && track) lock <= 1'b1;
         end else begin

@@ -22,6 +22,7 @@
 //   state[3:0] ft_pkg ST_*;  gear[1:0] ft_pkg GEAR_*;  lock
 //   vref_trim[2:0], swing_sel[2:0]  ft_bias trims from the register block
 module ft_logic #(
+  parameter int         FRAC     = ft_pkg::FRAC,   // integrator fraction bits
   parameter logic [7:0] CTRL     = ft_pkg::DEF_CTRL,
   parameter int         KP_HIGH  = ft_pkg::DEF_KP_HIGH,
   parameter int         KP_MED   = ft_pkg::DEF_KP_MED,
@@ -29,16 +30,16 @@ module ft_logic #(
   parameter int         KI_MED   = ft_pkg::DEF_KI_MED,
   parameter int         KI_LOW   = ft_pkg::DEF_KI_LOW,
   parameter int         D_RST    = ft_pkg::DEF_D_RST,
-  parameter int         SLIP_TOL = ft_pkg::DEF_SLIP,
+  parameter int         SLIP     = ft_pkg::DEF_SLIP,
   parameter int         T_ACQ    = ft_pkg::DEF_T_ACQ,
-  parameter int         T_SETTLE = ft_pkg::DEF_T_SET,
+  parameter int         T_SET    = ft_pkg::DEF_T_SET,
   parameter int         T_WALK   = ft_pkg::DEF_T_WALK,
   parameter int         T_CAL8   = ft_pkg::DEF_T_CAL8,
   parameter int         W_LOG2   = ft_pkg::DEF_W_LOG2,
   parameter int         BSTEP    = ft_pkg::DEF_BSTEP,
   parameter int         TSTEP    = ft_pkg::DEF_TSTEP,
   parameter int         BAL2     = ft_pkg::DEF_BAL2,
-  parameter int         RUN16    = ft_pkg::DEF_RUN16,
+  parameter int         RUN8     = ft_pkg::DEF_RUN8,
   parameter int         LOCKINT  = ft_pkg::DEF_LOCKINT,
   parameter int         TRIM     = ft_pkg::DEF_TRIM,
   parameter int         SWING    = ft_pkg::DEF_SWING,
@@ -97,15 +98,15 @@ module ft_logic #(
   logic [7:0]  t_acq, t_set, t_walk, t_cal, bstep_nom;
   logic signed [7:0] tstep_nom;
   logic [5:0]  lock_bal;
-  logic [7:0]  loss_run;
+  logic [6:0]  run_len;
   logic signed [15:0] sband, stail;
   logic [2:0]  cause;
 
   ft_regs #(
-    .R_CTRL(CTRL), .R_KP_HIGH(KP_HIGH), .R_KP_MED(KP_MED), .R_KI_HIGH(KI_HIGH),
-    .R_KI_MED(KI_MED), .R_KI_LOW(KI_LOW), .R_D_RST(D_RST), .R_SLIP(SLIP_TOL), .R_T_ACQ(T_ACQ),
-    .R_T_SET(T_SETTLE), .R_T_WALK(T_WALK), .R_T_CAL8(T_CAL8), .R_W_LOG2(W_LOG2),
-    .R_BSTEP(BSTEP), .R_TSTEP(TSTEP), .R_BAL2(BAL2), .R_RUN16(RUN16), .R_LOCKINT(LOCKINT),
+    .FRAC(FRAC), .R_CTRL(CTRL), .R_KP_HIGH(KP_HIGH), .R_KP_MED(KP_MED), .R_KI_HIGH(KI_HIGH),
+    .R_KI_MED(KI_MED), .R_KI_LOW(KI_LOW), .R_D_RST(D_RST), .R_SLIP(SLIP), .R_T_ACQ(T_ACQ),
+    .R_T_SET(T_SET), .R_T_WALK(T_WALK), .R_T_CAL8(T_CAL8), .R_W_LOG2(W_LOG2),
+    .R_BSTEP(BSTEP), .R_TSTEP(TSTEP), .R_BAL2(BAL2), .R_RUN8(RUN8), .R_LOCKINT(LOCKINT),
     .R_TRIM(TRIM), .R_SWING(SWING)
   ) u_regs (
     .clk(ref_clk), .rst_n(rst_s_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
@@ -115,7 +116,7 @@ module ft_logic #(
     .kp_high(kp_high), .kp_med(kp_med), .ki_high(ki_high), .ki_med(ki_med), .ki_low(ki_low),
     .d_rst(d_rst), .slip_tol(slip_tol), .t_acq(t_acq), .t_set(t_set), .t_walk(t_walk),
     .t_cal(t_cal), .w_log2(w_log2), .bstep_nom(bstep_nom), .tstep_nom(tstep_nom),
-    .lock_bal(lock_bal), .loss_run(loss_run), .lock_int(lock_int), .vref_trim(vref_trim),
+    .lock_bal(lock_bal), .run_len(run_len), .lock_int(lock_int), .vref_trim(vref_trim),
     .swing_sel(swing_sel)
   );
 
@@ -141,13 +142,14 @@ module ft_logic #(
   logic [1:0]  alc_mode;
   logic        alc_restart, alc_force_up, alc_force_dn, alc_done, alc_fail_top, alc_fail_bot;
   logic        alc_step_up, alc_step_dn;
-  logic        load, adj_en, ld_run, ld_restart, walk, loss;
+  logic        load, adj_en, set, ld_run, ld_restart, ld_wstart, walk, run_sp, loss, run_hit;
+  logic [AW-1:0] set_val;
   logic [7:0]  load_fine;
   logic signed [16:0] adj;
   logic [5:0]  band_s;
   logic [4:0]  tail_s;
 
-  ft_seq #(.AW(AW)) u_seq (
+  ft_seq #(.FRAC(FRAC)) u_seq (
     .clk(ref_clk), .rst_n(rst_s_n), .hold(hold), .pre_band(pre_band), .pre_fine(pre_fine),
     .search_byp(search_byp), .cal_byp(cal_byp), .walk_en(walk_en), .alc_trk_en(alc_trk_en),
     .relock_en(relock_en), .restart(restart), .t_bias(t_bias), .d_rst(d_rst), .t_acq(t_acq),
@@ -157,8 +159,9 @@ module ft_logic #(
     .alc_restart(alc_restart), .alc_force_up(alc_force_up), .alc_force_dn(alc_force_dn),
     .alc_done(alc_done), .alc_fail_top(alc_fail_top), .alc_fail_bot(alc_fail_bot),
     .alc_step_up(alc_step_up), .alc_step_dn(alc_step_dn), .tail(tail_s), .acc(acc),
-    .gear(gear), .load(load), .load_fine(load_fine), .adj_en(adj_en), .adj(adj), .loss(loss),
-    .ld_run(ld_run), .ld_restart(ld_restart), .walk(walk), .state(state), .band(band_s),
+    .gear(gear), .load(load), .load_fine(load_fine), .adj_en(adj_en), .adj(adj), .set(set),
+    .set_val(set_val), .loss(loss), .run_hit(run_hit), .ld_run(ld_run), .ld_restart(ld_restart),
+    .ld_wstart(ld_wstart), .walk(walk), .run_sp(run_sp), .state(state), .band(band_s),
     .dco_en(dco_en), .div_rst(div_rst), .sband(sband), .stail(stail), .cause(cause)
   );
 
@@ -167,7 +170,8 @@ module ft_logic #(
   ft_pi #(.FRAC(FRAC), .PIPE(PIPE)) u_pi (
     .clk(ref_clk), .rst_n(rst_s_n), .early(early), .gear(gear), .kp_high(kp_high),
     .kp_med(kp_med), .ki_high(ki_high), .ki_med(ki_med), .ki_low(ki_low), .load(load),
-    .load_fine(load_fine), .adj_en(adj_en), .adj(adj), .fine(fine), .pp(pp), .pn(pn),
+    .load_fine(load_fine), .adj_en(adj_en), .adj(adj), .set(set), .set_val(set_val), .fine(fine),
+    .pp(pp), .pn(pn),
     .acc(acc), .e_bit(e_bit)
   );
 
@@ -185,7 +189,8 @@ module ft_logic #(
     .step_dn(alc_step_dn)
   );
 
-  // ---- lock detector: events are gear shifts, tail steps and band walks ----
+  // ---- lock detector: events are gear shifts, tail steps and band walks; a spell started by a
+  //      run of equal signs is no event, so that the run it answers can still end in loss ----
   logic [1:0] gear_q;
   always_ff @(posedge ref_clk or negedge rst_s_n) begin
     if (!rst_s_n) gear_q <= GEAR_OFF;
@@ -193,13 +198,15 @@ module ft_logic #(
   end
 
   logic ld_event;
-  assign ld_event = (gear != gear_q) || alc_step_up || alc_step_dn || walk;
+  assign ld_event = ((gear != gear_q) && !run_sp) || alc_step_up || alc_step_dn || walk;
 
   ft_lockdet #(.CW(CW)) u_ld (
-    .clk(ref_clk), .rst_n(rst_s_n), .run(ld_run), .restart(ld_restart), .e_bit(e_bit),
+    .clk(ref_clk), .rst_n(rst_s_n), .run(ld_run), .restart(ld_restart), .wstart(ld_wstart),
+    .e_bit(e_bit),
     .acc_int(acc[AW-1:AW-8]), .dcnt(dcnt), .track(in_track),
     .event_in(ld_event), .lock_bal(lock_bal),
-    .lock_int(lock_int), .loss_run(loss_run), .slip_tol(slip_tol), .lock(lock), .loss(loss)
+    .lock_int(lock_int), .run_len(run_len), .t_walk(t_walk), .slip_tol(slip_tol), .lock(lock),
+    .loss(loss), .run_hit(run_hit)
   );
 
   // ---- codes: with the pipeline stage, band and tail wait with fine ----

@@ -13,6 +13,7 @@
 //   9 win   8 dco_en   7 div_rst   6..3 state[3:0]   2..1 gear[1:0]   0 lock
 // Outputs change d_cosim's delay (default 1 ns) after the input edge that caused them.
 module ft_logic_ng #(
+  parameter int         FRAC     = ft_pkg::FRAC,
   parameter logic [7:0] CTRL     = ft_pkg::DEF_CTRL,
   parameter int         KP_HIGH  = ft_pkg::DEF_KP_HIGH,
   parameter int         KP_MED   = ft_pkg::DEF_KP_MED,
@@ -20,16 +21,16 @@ module ft_logic_ng #(
   parameter int         KI_MED   = ft_pkg::DEF_KI_MED,
   parameter int         KI_LOW   = ft_pkg::DEF_KI_LOW,
   parameter int         D_RST    = ft_pkg::DEF_D_RST,
-  parameter int         SLIP_TOL = ft_pkg::DEF_SLIP,
+  parameter int         SLIP     = ft_pkg::DEF_SLIP,
   parameter int         T_ACQ    = ft_pkg::DEF_T_ACQ,
-  parameter int         T_SETTLE = ft_pkg::DEF_T_SET,
+  parameter int         T_SET    = ft_pkg::DEF_T_SET,
   parameter int         T_WALK   = ft_pkg::DEF_T_WALK,
   parameter int         T_CAL8   = ft_pkg::DEF_T_CAL8,
   parameter int         W_LOG2   = ft_pkg::DEF_W_LOG2,
   parameter int         BSTEP    = ft_pkg::DEF_BSTEP,
   parameter int         TSTEP    = ft_pkg::DEF_TSTEP,
   parameter int         BAL2     = ft_pkg::DEF_BAL2,
-  parameter int         RUN16    = ft_pkg::DEF_RUN16,
+  parameter int         RUN8     = ft_pkg::DEF_RUN8,
   parameter int         LOCKINT  = ft_pkg::DEF_LOCKINT,
   parameter int         ALC_PERIOD = ft_pkg::ALC_PERIOD,
   parameter bit         PIPE     = 1'b0
@@ -43,10 +44,10 @@ module ft_logic_ng #(
   /* verilator lint_on UNUSEDSIGNAL */
 
   ft_logic #(
-    .CTRL(CTRL), .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED),
-    .KI_LOW(KI_LOW), .D_RST(D_RST), .SLIP_TOL(SLIP_TOL), .T_ACQ(T_ACQ), .T_SETTLE(T_SETTLE),
+    .FRAC(FRAC), .CTRL(CTRL), .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED),
+    .KI_LOW(KI_LOW), .D_RST(D_RST), .SLIP(SLIP), .T_ACQ(T_ACQ), .T_SET(T_SET),
     .T_WALK(T_WALK), .T_CAL8(T_CAL8), .W_LOG2(W_LOG2), .BSTEP(BSTEP), .TSTEP(TSTEP),
-    .BAL2(BAL2), .RUN16(RUN16), .LOCKINT(LOCKINT), .ALC_PERIOD(ALC_PERIOD), .PIPE(PIPE)
+    .BAL2(BAL2), .RUN8(RUN8), .LOCKINT(LOCKINT), .ALC_PERIOD(ALC_PERIOD), .PIPE(PIPE)
   ) u_logic (
     .ref_clk   (in_vec[24]),
     .rst_n     (in_vec[23]),

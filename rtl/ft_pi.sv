@@ -1,25 +1,27 @@
 // ft_pi: bang-bang proportional-integral filter of the loop, one update per reference cycle.
 //
 //   e       = early ? -1 : +1          (early = 1: DCO phase leads, lower the frequency)
-//   acc    <= sat(acc + e * KI[gear] + adj)   acc = 8-bit integer . FRAC-bit fraction, 0..255.x
+//   acc    <= sat(acc + e * KI[gear] + adj), or set_val when set   (8-bit integer . FRAC bits)
 //   fine   <= clamp(int(acc) + c_sd + e * KP[gear], 0, 255)
 //   pp/pn  <= e > 0 / e < 0 in low gear only: one reference cycle of P-unit request
 //
 // c_sd is the carry of a first-order sigma-delta on the fraction (ft_sd1), so the mean of the
-// fine code carries the integrator's fraction. KI is in units of 2^-FRAC fine LSB: with FRAC = 6,
-// KI = 16 is 1/4 LSB a cycle, KI = 1 is 1/64. The gains come from the register block.
+// fine code carries the integrator's fraction. KI is in units of 2^-FRAC fine LSB: with FRAC = 7,
+// KI = 32 is 1/4 LSB a cycle, KI = 1 is 1/128. The gains come from the register block.
 // adj (signed, 2^-FRAC LSB, with adj_en) moves the integrator in the same cycle as a band or
 // tail step, so that the fine code takes over the step's frequency at once (band walk, level
-// control in TRACK, STEP_CAL); it acts in every gear, GEAR_OFF included.
+// control in TRACK); it acts in every gear, GEAR_OFF included. set puts set_val, fraction and
+// all, in the integrator instead of the sum (STEP_CAL's trials start from its first average, and
+// a spell of medium gear ends on its own average), the proportional term acting as usual.
 //
 // Timing: early is captured on the FALLING edge of clk (half a period after the detector decided
-// on the rising edge, so the latency is fixed), and used at the next rising edge; every other flop is on the rising
-// edge. A decision at rising edge k therefore moves fine at rising edge k+1 (k+2 with PIPE = 1).
-// In GEAR_OFF the integrator holds and fine shows its integer part. load puts load_fine into the
-// integer part with a zero fraction.
+// on the rising edge, so the latency is fixed), and used at the next rising edge; every other
+// flop is on the rising edge. A decision at rising edge k therefore moves fine at rising edge
+// k+1 (k+2 with PIPE = 1). In GEAR_OFF the integrator holds and fine shows its integer part.
+// load puts load_fine into the integer part with a zero fraction.
 module ft_pi #(
   parameter int FRAC    = ft_pkg::FRAC,  // fractional bits of the integrator
-  parameter bit PIPE    = 1'b0           // one more register stage on fine/pp/pn (one more cycle of latency)
+  parameter bit PIPE    = 1'b0           // one more stage on fine/pp/pn: one more cycle of latency
 ) (
   input  logic              clk,
   input  logic              rst_n,      // asynchronous, active low (released synchronously)
@@ -34,6 +36,8 @@ module ft_pi #(
   input  logic [7:0]        load_fine,
   input  logic              adj_en,     // add adj to the integrator this cycle
   input  logic signed [16:0] adj,       // 2^-FRAC LSB
+  input  logic              set,        // the integrator takes set_val this cycle
+  input  logic [8+FRAC-1:0] set_val,    // 2^-FRAC LSB
   output logic [7:0]        fine,       // fine bank code, higher = higher frequency
   output logic              pp,         // P unit: faster for one reference cycle (low gear)
   output logic              pn,         // P unit: slower for one reference cycle (low gear)
@@ -75,15 +79,16 @@ module ft_pi #(
   assign ki_e    = pi_on ? (early_f ? -ki : ki) : '0;
   assign acc_sum = $signed({{(SW-AW){1'b0}}, acc}) + ki_e + (adj_en ? (SW)'(adj) : '0);
   always_comb begin
-    if (acc_sum < 0)            acc_next = '0;
+    if (set)                    acc_next = set_val;
+    else if (acc_sum < 0)       acc_next = '0;
     else if (acc_sum > ACC_MAX) acc_next = ACC_MAX[AW-1:0];
     else                        acc_next = acc_sum[AW-1:0];
   end
 
   // Data register: no asynchronous reset, loaded on every edge while load is held (reset).
   always_ff @(posedge clk) begin
-    if (load)                 acc <= {load_fine, {FRAC{1'b0}}};
-    else if (pi_on || adj_en) acc <= acc_next;
+    if (load)                         acc <= {load_fine, {FRAC{1'b0}}};
+    else if (pi_on || adj_en || set)  acc <= acc_next;
   end
 
   // ---- sigma-delta on the new fraction ----

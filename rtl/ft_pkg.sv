@@ -45,50 +45,61 @@ package ft_pkg;
   localparam logic [3:0] A_KP      = 4'h1;  // [4:0] KP_HIGH, [7:5] KP_MED (fine LSB)
   localparam logic [3:0] A_KI_HIGH = 4'h2;  // KI_HIGH (2^-FRAC LSB)
   localparam logic [3:0] A_KI_MED  = 4'h3;  // KI_MED  (2^-FRAC LSB)
-  localparam logic [3:0] A_MISC    = 4'h4;  // [2:0] KI_LOW, [5:3] D_RST (cycles), [7:6] SLIP_TOL
+  localparam logic [3:0] A_MISC    = 4'h4;  // [2:0] KI_LOW, [5:3] D_RST (cycles), [7:6] SLIP
   localparam logic [3:0] A_T_ACQ   = 4'h5;  // cycles of high gear
   localparam logic [3:0] A_T_SET   = 4'h6;  // cycles of medium gear in SETTLE
   localparam logic [3:0] A_T_WALK  = 4'h7;  // cycles of medium gear after a band walk or tail step
   localparam logic [3:0] A_CAL     = 4'h8;  // [3:0] T_CAL in units of 8 cycles, [6:4] log2 W_CAL
   localparam logic [3:0] A_BSTEP   = 4'h9;  // nominal band step (fine LSB)
   localparam logic [3:0] A_TSTEP   = 4'hA;  // nominal tail step (signed, 1/16 fine LSB)
-  localparam logic [3:0] A_LOCK    = 4'hB;  // [3:0] LOCK_BAL / 2, [7:4] LOSS_RUN / 16
+  localparam logic [3:0] A_LOCK    = 4'hB;  // [3:0] LOCK_BAL / 2, [7:4] RUN / 8
   localparam logic [3:0] A_ANALOG  = 4'hC;  // [1:0] LOCK_INT, [4:2] vref trim, [7:5] swing target
   localparam logic [3:0] A_STATUS  = 4'hD;  // [3:0] state, [4] lock, [7:5] cause
   localparam logic [3:0] A_SBAND   = 4'hE;  // band step in use (fine LSB, rounded, saturated)
   localparam logic [3:0] A_STAIL   = 4'hF;  // tail step in use (signed, 1/16 fine LSB, saturated)
 
-  // Register reset values: the one place each default is set.
+  // Register reset values: the one place each default is set. Chosen with the loop model's lock
+  // sweep (from a preset band with +-10 MHz and any start phase, fine gain 0.75-1.25 of typ, band
+  // step 64-75 LSB): a strong high gear pulls in the release's phase spread and the frequency
+  // error, a medium gear weak enough that the low gear takes over from its settled average, and a
+  // low-gear integral small enough for the 2-5 MHz bandwidth.
   localparam logic [7:0] DEF_CTRL    = 8'b10_0_111_00; // T_BIAS 256 cycles; walk, ALC, relock on
-  localparam int         DEF_KP_HIGH = 8;    // fine LSB
-  localparam int         DEF_KP_MED  = 3;    // fine LSB
-  localparam int         DEF_KI_HIGH = 16;   // 1/4 LSB a cycle
-  localparam int         DEF_KI_MED  = 16;   // 1/4 LSB a cycle
-  localparam int         DEF_KI_LOW  = 1;    // 1/64 LSB a cycle
+  localparam int         DEF_KP_HIGH = 28;   // fine LSB: 10 ps a cycle pulls in the release phase
+  localparam int         DEF_KP_MED  = 3;    // fine LSB: about 1 ps a cycle
+  localparam int         DEF_KI_HIGH = 192;  // 1.5 LSB a cycle: +-10 MHz (40-53 LSB) in about 30
+  localparam int         DEF_KI_MED  = 24;   // 3/16 LSB a cycle: KP_MED / KI_MED well above the
+                                             // loop delay's 2 cycles, so the medium gear is damped
+  localparam int         DEF_KI_LOW  = 1;    // 1/128 LSB a cycle: bandwidth 2-5 MHz with the P unit
   localparam int         DEF_D_RST   = 2;    // cycles of divider reset in ACQUIRE
   localparam int         DEF_SLIP    = 0;    // divider minus reference edges allowed in a window
-  localparam int         DEF_T_ACQ   = 10;   // cycles of high gear
-  localparam int         DEF_T_SET   = 24;   // cycles of medium gear in SETTLE
-  localparam int         DEF_T_WALK  = 32;   // cycles of medium gear after a walk or tail step
-  localparam int         DEF_T_CAL8  = 4;    // STEP_CAL wait, units of 8 cycles (32)
-  localparam int         DEF_W_LOG2  = 4;    // STEP_CAL and walk averages over 2^4 = 16 cycles
-  localparam int         DEF_BSTEP   = 74;   // band step at typ: 18.8 MHz / 252.6 kHz
-  localparam int         DEF_TSTEP   = 12;   // tail step at typ: 196 kHz, 0.78 LSB ~ 12/16
-  localparam int         DEF_BAL2    = 8;    // sign balance |early - late| <= 16 of 64
-  localparam int         DEF_RUN16   = 6;    // loss on a run of 96 equal signs: a 200 kHz step in
-                                             // low gear gives runs of 60 at typ (logic bench), more
-                                             // where the fine LSB is smaller (slow)
+  localparam int         DEF_T_ACQ   = 90;   // cycles of high gear
+  localparam int         DEF_T_SET   = 87;   // cycles of medium gear in SETTLE
+  localparam int         DEF_T_WALK  = 32;   // cycles of medium gear in a spell (walk, tail step,
+                                             // run of equal signs), before its average
+  localparam int         DEF_T_CAL8  = 2;    // STEP_CAL's settling after a trial step, units of 8
+  localparam int         DEF_W_LOG2  = 4;    // STEP_CAL and spell averages over 2^4 = 16 cycles
+  localparam int         DEF_BSTEP   = 69;   // nominal band step, fine LSB: between fast's 64 and
+                                             // typ's 74; STEP_CAL measures the true one
+  localparam int         DEF_TSTEP   = 12;   // nominal tail step at typ: 196 kHz, 0.78 LSB ~ 12/16
+  localparam int         DEF_BAL2    = 12;   // sign balance |early - late| <= 24 of 64
+  localparam int         DEF_RUN8    = 6;    // a run of 48 equal signs starts a spell of medium
+                                             // gear; loss when the run outlasts it (48 + T_WALK)
   localparam int         DEF_LOCKINT = 2;    // integrator steady within +-2 LSB
   localparam int         DEF_TRIM    = 4;    // vref trim, mid-scale
   localparam int         DEF_SWING   = 4;    // swing target code 4: 0.50 V differential peak
   localparam int         ALC_PERIOD  = 8;    // cycles per level-control measurement (not a register)
 
   // Fixed by the frequency plan and the fine bank, not registers.
-  localparam int FRAC       = 6;     // integrator fraction bits
+  localparam int FRAC       = 7;     // integrator fraction bits (a build parameter of ft_logic)
   localparam int WIN        = 64;    // lock-detector window, reference cycles
   localparam int WALK_HI    = 217;   // band walk above this integer part (85% of the range)
   localparam int WALK_LO    = 38;    // band walk below this integer part
   localparam int QUART_HI   = 191;   // settled integrator above: outer quarter, step the band up
   localparam int QUART_LO   = 64;    // settled integrator below: outer quarter, step the band down
   localparam int FINE_MID   = 128;   // fine code during the search and at each acquisition start
+  localparam int T_BS       = 16;    // cycles for the DCO to start or the band bank to settle
+  localparam int MAXRQ      = 2;     // re-acquisitions at most after the settled-integrator check
+  localparam int NREF       = 1024;  // reference cycles of a frequency count (4.7 MHz a count)
+  localparam int HALF       = 2;     // half a band step in counts (16-19 MHz a band)
+  localparam int C_OOB      = 5;     // counts past the end band that the fine bank can't reach
 endpackage

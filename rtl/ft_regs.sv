@@ -5,6 +5,7 @@
 // steps in use. Reads are combinational; writes to 0xD-0xF are ignored. CTRL[5] (restart)
 // reads 0 and gives a one-cycle pulse. Field layout: ft_pkg's A_* comments.
 module ft_regs #(
+  parameter int         FRAC      = ft_pkg::FRAC,
   parameter logic [7:0] R_CTRL    = ft_pkg::DEF_CTRL,
   parameter int         R_KP_HIGH = ft_pkg::DEF_KP_HIGH,
   parameter int         R_KP_MED  = ft_pkg::DEF_KP_MED,
@@ -21,7 +22,7 @@ module ft_regs #(
   parameter int         R_BSTEP   = ft_pkg::DEF_BSTEP,
   parameter int         R_TSTEP   = ft_pkg::DEF_TSTEP,
   parameter int         R_BAL2    = ft_pkg::DEF_BAL2,
-  parameter int         R_RUN16   = ft_pkg::DEF_RUN16,
+  parameter int         R_RUN8    = ft_pkg::DEF_RUN8,
   parameter int         R_LOCKINT = ft_pkg::DEF_LOCKINT,
   parameter int         R_TRIM    = ft_pkg::DEF_TRIM,
   parameter int         R_SWING   = ft_pkg::DEF_SWING
@@ -61,12 +62,15 @@ module ft_regs #(
   output logic [7:0]        bstep_nom,   // fine LSB
   output logic signed [7:0] tstep_nom,   // 1/16 fine LSB
   output logic [5:0]        lock_bal,
-  output logic [7:0]        loss_run,
+  output logic [6:0]        run_len,     // a run of this many equal signs starts a spell
   output logic [1:0]        lock_int,
   output logic [2:0]        vref_trim,
   output logic [2:0]        swing_sel
 );
-  import ft_pkg::*;
+  import ft_pkg::A_CTRL, ft_pkg::A_KP, ft_pkg::A_KI_HIGH, ft_pkg::A_KI_MED, ft_pkg::A_MISC,
+         ft_pkg::A_T_ACQ, ft_pkg::A_T_SET, ft_pkg::A_T_WALK, ft_pkg::A_CAL, ft_pkg::A_BSTEP,
+         ft_pkg::A_TSTEP, ft_pkg::A_LOCK, ft_pkg::A_ANALOG, ft_pkg::A_STATUS, ft_pkg::A_SBAND,
+         ft_pkg::A_STAIL;
 
   logic [7:0] r [0:12];
   logic       restart_q;
@@ -84,7 +88,7 @@ module ft_regs #(
       r[A_CAL]     <= {1'b0, 3'(R_W_LOG2), 4'(R_T_CAL8)};
       r[A_BSTEP]   <= 8'(R_BSTEP);
       r[A_TSTEP]   <= 8'(R_TSTEP);
-      r[A_LOCK]    <= {4'(R_RUN16), 4'(R_BAL2)};
+      r[A_LOCK]    <= {4'(R_RUN8), 4'(R_BAL2)};
       r[A_ANALOG]  <= {3'(R_SWING), 3'(R_TRIM), 2'(R_LOCKINT)};
       restart_q    <= 1'b0;
     end else begin
@@ -142,7 +146,7 @@ module ft_regs #(
   assign bstep_nom  = r[A_BSTEP];
   assign tstep_nom  = r[A_TSTEP];
   assign lock_bal   = {1'b0, r[A_LOCK][3:0], 1'b0};
-  assign loss_run   = {r[A_LOCK][7:4], 4'b0000};
+  assign run_len    = {r[A_LOCK][7:4], 3'b000};
   assign lock_int   = r[A_ANALOG][1:0];
   assign vref_trim  = r[A_ANALOG][4:2];
   assign swing_sel  = r[A_ANALOG][7:5];

@@ -4,7 +4,7 @@
 // cycles, so the mean fine code equals integer + frac / 2^FRAC, and the quantisation error is
 // first-order shaped to high frequency (out of the loop band).
 module ft_sd1 #(
-  parameter int FRAC = 6                 // fractional bits of the integrator
+  parameter int FRAC = ft_pkg::FRAC      // fractional bits of the integrator
 ) (
   input  logic            clk,
   input  logic            rst_n,         // asynchronous, active low (released synchronously)

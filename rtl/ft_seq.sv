@@ -4,13 +4,10 @@
 // (STEP_CAL) and tracks, its gears shifted on timers and never on lock; loss of lock returns to the
 // search, and a search or trim that runs out of codes ends in CAL_FAIL. HOLD (strap) is the
 // open-loop test mode from presets, released straight into ACQUIRE, SETTLE and TRACK with the
-// nominal steps, as the first closed loop ran. In TRACK the band walks when the integrator passes
-// 85% of the fine range, and the level control may step the tail, each with its measured step
-// moved onto the integrator in the same cycle and a spell of medium gear after it.
+// nominal steps. In TRACK a spell of medium gear follows a band walk (past 85% of the fine range),
+// a level-control tail step, or a run of equal signs, and ends by loading its settled average.
 module ft_seq #(
-  parameter int AW    = 14,     // integrator width (8 + FRAC)
-  parameter int T_BS  = 16,     // cycles for the DCO to start or the band bank to settle
-  parameter int MAXRQ = 2       // re-acquisitions at most after the settled-integrator check
+  parameter int FRAC = ft_pkg::FRAC     // integrator fraction bits
 ) (
   input  logic        clk,
   input  logic        rst_n,        // asynchronous, active low (released synchronously)
@@ -53,17 +50,22 @@ module ft_seq #(
   input  logic        alc_step_dn,
   input  logic [4:0]  tail,
   // PI filter
-  input  logic [AW-1:0] acc,
+  input  logic [8+FRAC-1:0] acc,
   output logic [1:0]  gear,
-  output logic        load,         // load the integrator from load_fine
+  output logic        load,         // load the integrator's integer part from load_fine
   output logic [7:0]  load_fine,
-  output logic        adj_en,
+  output logic        adj_en,       // move the integrator by adj
   output logic signed [16:0] adj,
+  output logic        set,          // put set_val in the integrator
+  output logic [8+FRAC-1:0] set_val,
   // lock detector
   input  logic        loss,
+  input  logic        run_hit,      // a run of RUN equal signs ended at the last edge
   output logic        ld_run,
-  output logic        ld_restart,
+  output logic        ld_restart,   // the divider was released: windows from its first edges
+  output logic        ld_wstart,    // first cycle of TRACK: a window starts here
   output logic        walk,         // a band walk at this edge
+  output logic        run_sp,       // the spell under way was started by a run of equal signs
   // outputs
   output logic [3:0]  state,
   output logic [5:0]  band,
@@ -75,43 +77,55 @@ module ft_seq #(
 );
   import ft_pkg::*;
 
+  localparam int AW   = 8 + FRAC;   // integrator width
   localparam int SUMW = AW + 8;     // sum of up to 2^7 integrator values
 
   // ---- registers ----
-  logic [15:0]          tm;        // cycles in the present state or phase
-  logic [2:0]           ph;        // phase within a state
+  logic [15:0]          tm;        // cycles in the present state
   logic                 from_hold; // ACQUIRE entered from HOLD: no divider reset, no STEP_CAL
   logic [1:0]           rq;        // re-acquisitions after the settled-integrator check
   logic [SUMW-1:0]      asum;      // running sum for the averages
-  logic signed [16:0]   a0;        // first average of a STEP_CAL pair, or the walk's start
-  logic                 dir;       // 1: the step under way is downward (band or tail - 1)
-  logic                 sp;        // TRACK: a spell of medium gear runs
-  logic                 sp_ref;    // ... that ends with a refresh of S_band
-  logic                 sp_avg;    // ... and is in its averaging part
+  logic [AW-1:0]        a0;        // STEP_CAL's first average, or the integrator at a walk
+  logic                 dir_b;     // STEP_CAL: the band trial goes down (band 63); walk: down
+  logic                 dir_t;     // STEP_CAL: the tail trial goes down (tail 31)
+  logic [8:0]           sp_n;      // TRACK: cycles left in a spell of medium gear (0: none)
+  logic                 sp_ref;    // ... a walk's spell, which refreshes S_band at its end
+  logic                 trk_first; // first cycle of TRACK
 
   // ---- decoded values ----
   logic [7:0]           acc_int;
   logic [2:0]           d_eff;
-  logic signed [16:0]   nom_b, nom_t;
+  logic signed [17:0]   nom_b, nom_t;
   logic [SUMW-1:0]      asum_all;
-  logic signed [16:0]   avg;
-  logic [7:0]           w_len;     // 2^W - 1
+  logic [AW-1:0]        avg;
+  logic [15:0]          w16;       // 2^W
+  logic [15:0]          c_a0, c_b, c_t;   // STEP_CAL: ends of the three averages
+  logic                 cal_avg;   // STEP_CAL: this cycle is averaged
   assign acc_int  = acc[AW-1:AW-8];
   assign d_eff    = (d_rst == 3'd0) ? 3'd1 : d_rst;
-  assign nom_b    = 17'(bstep_nom) <<< FRAC;                     // fine LSB to 2^-FRAC LSB
-  assign nom_t    = 17'(tstep_nom) <<< (FRAC - 4);               // 1/16 LSB to 2^-FRAC LSB
+  assign nom_b    = 18'(bstep_nom) <<< FRAC;                     // fine LSB to 2^-FRAC LSB
+  assign nom_t    = 18'(tstep_nom) <<< (FRAC - 4);               // 1/16 LSB to 2^-FRAC LSB
   assign asum_all = asum + SUMW'(acc);
-  assign avg      = $signed({1'b0, 16'(asum_all >> w_log2)});
-  assign w_len    = 8'((9'd1 << w_log2) - 9'd1);
+  assign avg      = AW'(asum_all >> w_log2);
+  assign w16      = 16'd1 << w_log2;
+  assign c_a0     = w16 - 16'd1;
+  assign c_b      = 16'd2 * w16 + 16'(t_cal) - 16'd1;
+  assign c_t      = 16'd3 * w16 + 16'd2 * 16'(t_cal) - 16'd1;
+  assign cal_avg  = (tm < w16) || (tm >= w16 + 16'(t_cal) && tm < 16'd2 * w16 + 16'(t_cal)) ||
+                    (tm >= 16'd2 * w16 + 16'd2 * 16'(t_cal));
 
-  // d S for a step up (d = +1) or down (-1) of the present direction
-  function automatic logic signed [16:0] signed_by(input logic down, input logic signed [16:0] v);
-    return down ? -v : v;
+  // a step measured as the integrator's move from a0 to the present average, signed so that it
+  // is the fine-code equivalent of a step up (2^-FRAC LSB)
+  logic signed [AW:0] s_band_meas, s_tail_meas;
+  assign s_band_meas = dir_b ? $signed({1'b0, avg}) - $signed({1'b0, a0}) : $signed({1'b0, a0}) - $signed({1'b0, avg});
+  assign s_tail_meas = dir_t ? $signed({1'b0, avg}) - $signed({1'b0, a0}) : $signed({1'b0, a0}) - $signed({1'b0, avg});
+
+  // a value for the integrator, saturated to its range
+  function automatic logic [AW-1:0] sat_acc(input logic signed [17:0] v);
+    if (v < 0)                        return '0;
+    else if (v > 18'((1 << AW) - 1))  return AW'((1 << AW) - 1);
+    else                              return v[AW-1:0];
   endfunction
-
-  // ---- STEP_CAL's measured steps, and the walk's refresh ----
-  logic signed [16:0] s_meas;       // dir-corrected a0 - avg
-  assign s_meas = signed_by(dir, a0 - avg);
 
   // ---- outputs decoded from the state ----
   always_comb begin
@@ -128,8 +142,8 @@ module ft_seq #(
       ST_BIAS_WAIT: load = 1'b1;
       ST_ALC_MID, ST_ALC_BAND: begin
         load = 1'b1;
-        if (ph == 3'd0) alc_restart = 1'b1;            // the DCO starts or the band settles
-        else            alc_mode = ALC_TRIM;
+        if (tm < 16'(T_BS)) alc_restart = 1'b1;       // the DCO starts or the band settles
+        else                alc_mode = ALC_TRIM;
       end
       ST_SEARCH:    begin load = 1'b1; alc_mode = ALC_FREEZE; end
       ST_ACQUIRE: begin
@@ -148,80 +162,75 @@ module ft_seq #(
       ST_STEP_CAL:  begin gear = GEAR_MED; alc_mode = ALC_FREEZE; ld_run = 1'b1; end
       ST_TRACK: begin
         ld_run   = 1'b1;
-        gear     = sp ? GEAR_MED : GEAR_LOW;
-        alc_mode = (sp || !alc_trk_en) ? ALC_FREEZE : ALC_TRACK;
+        gear     = (sp_n != 9'd0) ? GEAR_MED : GEAR_LOW;
+        alc_mode = (sp_n != 9'd0 || !alc_trk_en) ? ALC_FREEZE : ALC_TRACK;
       end
       ST_CAL_FAIL:  alc_mode = ALC_FREEZE;
       default: ;
     endcase
   end
+  assign ld_wstart = trk_first;
 
   // ---- the state machine ----
-  // ends(n): the present state or phase has run n cycles (at least one)
+  // ends(n): the present state has run n cycles (at least one)
   function automatic logic ends(input logic [15:0] t, input logic [15:0] n);
     return (t + 16'd1) >= n;
   endfunction
 
-  logic               walk_up, walk_dn, at_edge_hi, at_edge_lo;
-  logic               tail_stepped;
-  logic               cal_end_wait;
-
+  logic walk_up, walk_dn, at_edge_hi, at_edge_lo, tail_stepped, sp_end;
   assign tail_stepped = alc_step_up || alc_step_dn;
   assign at_edge_hi   = (acc_int > 8'(WALK_HI)) && (band == 6'd63);
   assign at_edge_lo   = (acc_int < 8'(WALK_LO)) && (band == 6'd0);
-  assign walk_up      = (state == ST_TRACK) && !sp && walk_en && !tail_stepped &&
+  assign walk_up      = (state == ST_TRACK) && (sp_n == 9'd0) && walk_en && !tail_stepped &&
                         (acc_int > 8'(WALK_HI)) && (band != 6'd63);
-  assign walk_dn      = (state == ST_TRACK) && !sp && walk_en && !tail_stepped &&
+  assign walk_dn      = (state == ST_TRACK) && (sp_n == 9'd0) && walk_en && !tail_stepped &&
                         (acc_int < 8'(WALK_LO)) && (band != 6'd0);
   assign walk         = walk_up || walk_dn;
-  assign cal_end_wait = ends(tm, 16'(t_cal));
+  assign sp_end       = (state == ST_TRACK) && (sp_n == 9'd1);
 
-  // STEP_CAL's tail steps, forced on the level control at the end of phases 4 and 6
+  // STEP_CAL's tail trial and its return, forced on the level control
   always_comb begin
     alc_force_up = 1'b0;
     alc_force_dn = 1'b0;
-    if (state == ST_STEP_CAL && tm == 16'(w_len)) begin
-      if (ph == 3'd4) begin
-        alc_force_up = (tail != 5'd31);
-        alc_force_dn = (tail == 5'd31);
-      end else if (ph == 3'd6) begin
-        alc_force_up = dir;
-        alc_force_dn = !dir;
-      end
+    if (state == ST_STEP_CAL && tm == c_b) begin
+      alc_force_up = (tail != 5'd31);
+      alc_force_dn = (tail == 5'd31);
+    end else if (state == ST_STEP_CAL && tm == c_t) begin
+      alc_force_up = dir_t;
+      alc_force_dn = !dir_t;
     end
   end
 
-  // integrator moves that go with a band or tail step
+  // integrator moves that go with a band or tail step, and the loads from averages
   always_comb begin
-    adj_en       = 1'b0;
-    adj          = '0;
+    adj_en  = 1'b0;
+    adj     = '0;
+    set     = 1'b0;
+    set_val = acc;
     case (state)
       ST_SETTLE:
         if (ends(tm, 16'(t_set)) && !from_hold && bs_qstep != 2'sd0 && rq != 2'(MAXRQ) &&
             !((bs_qstep > 0) && band == 6'd63) && !((bs_qstep < 0) && band == 6'd0)) begin
           adj_en = 1'b1;
-          adj    = (bs_qstep > 0) ? -nom_b : nom_b;
+          adj    = (bs_qstep > 0) ? 17'(-nom_b) : 17'(nom_b);
         end
       ST_STEP_CAL: begin
-        if (ph == 3'd0 && tm == 16'(w_len)) begin               // band step, nominal off
-          adj_en = 1'b1;
-          adj    = (band == 6'd63) ? nom_b : -nom_b;
-        end
-        if (ph == 3'd2 && tm == 16'(w_len)) begin               // band back: undo A0 -> A1
-          adj_en = 1'b1;
-          adj    = a0 - avg;
-        end
-        if (ph == 3'd4 && tm == 16'(w_len)) begin               // tail step, nominal off
-          adj_en = 1'b1;
-          adj    = (tail == 5'd31) ? nom_t : -nom_t;
-        end
-        if (ph == 3'd6 && tm == 16'(w_len)) begin               // tail back: undo A0 -> A1
-          adj_en = 1'b1;
-          adj    = a0 - avg;
+        if (tm == c_a0) begin                       // band trial from A0, nominal step off
+          set     = 1'b1;
+          set_val = sat_acc((band == 6'd63) ? 18'(avg) + nom_b : 18'(avg) - nom_b);
+        end else if (tm == c_b) begin               // band back; tail trial from A0
+          set     = 1'b1;
+          set_val = sat_acc((tail == 5'd31) ? 18'(a0) + nom_t : 18'(a0) - nom_t);
+        end else if (tm == c_t) begin               // tail back: A0
+          set     = 1'b1;
+          set_val = a0;
         end
       end
-      ST_TRACK: begin
-        if (tail_stepped) begin
+      ST_TRACK:
+        if (sp_end) begin                           // the spell's settled average
+          set     = 1'b1;
+          set_val = avg;
+        end else if (sp_n == 9'd0 && tail_stepped) begin
           adj_en = 1'b1;
           adj    = alc_step_up ? -17'(stail) : 17'(stail);
         end else if (walk_up) begin
@@ -231,7 +240,6 @@ module ft_seq #(
           adj_en = 1'b1;
           adj    = 17'(sband);
         end
-      end
       default: ;
     endcase
   end
@@ -240,15 +248,16 @@ module ft_seq #(
     if (!rst_n) begin
       state     <= ST_RESET;
       tm        <= '0;
-      ph        <= '0;
       from_hold <= 1'b0;
       rq        <= '0;
       asum      <= '0;
       a0        <= '0;
-      dir       <= 1'b0;
-      sp        <= 1'b0;
+      dir_b     <= 1'b0;
+      dir_t     <= 1'b0;
+      sp_n      <= '0;
       sp_ref    <= 1'b0;
-      sp_avg    <= 1'b0;
+      run_sp    <= 1'b0;
+      trk_first <= 1'b0;
       dco_en    <= 1'b0;
       div_rst   <= 1'b0;
       bs_start  <= 1'b0;
@@ -256,13 +265,15 @@ module ft_seq #(
       stail     <= '0;
       cause     <= CAUSE_NONE;
     end else begin
-      bs_start <= 1'b0;
-      tm       <= tm + 16'd1;
+      bs_start  <= 1'b0;
+      trk_first <= 1'b0;
+      tm        <= tm + 16'd1;
       if (restart) begin
         state   <= ST_BIAS_WAIT;
         tm      <= '0;
-        ph      <= '0;
-        sp      <= 1'b0;
+        sp_n    <= '0;
+        sp_ref  <= 1'b0;
+        run_sp  <= 1'b0;
         dco_en  <= 1'b0;
         div_rst <= 1'b0;
         cause   <= CAUSE_NONE;
@@ -270,8 +281,8 @@ module ft_seq #(
         case (state)
           ST_RESET: begin
             tm    <= '0;
-            sband <= nom_b[15:0];
-            stail <= nom_t[15:0];
+            sband <= 16'(nom_b);
+            stail <= 16'(nom_t);
             if (hold) begin
               state  <= ST_HOLD;
               dco_en <= 1'b1;
@@ -282,8 +293,8 @@ module ft_seq #(
 
           ST_HOLD: begin
             tm    <= '0;
-            sband <= nom_b[15:0];
-            stail <= nom_t[15:0];
+            sband <= 16'(nom_b);
+            stail <= 16'(nom_t);
             if (!hold) begin
               state     <= ST_ACQUIRE;
               from_hold <= 1'b1;
@@ -291,47 +302,44 @@ module ft_seq #(
           end
 
           ST_BIAS_WAIT: begin
-            sband <= nom_b[15:0];
-            stail <= nom_t[15:0];
+            sband <= 16'(nom_b);
+            stail <= 16'(nom_t);
             if (ends(tm, 16'(t_bias))) begin
               state  <= search_byp ? ST_ALC_BAND : ST_ALC_MID;
               tm     <= '0;
-              ph     <= '0;
               dco_en <= 1'b1;
               rq     <= '0;
             end
           end
 
+          // level-control trim: T_BS cycles for the DCO to start (or the band to settle) with
+          // the trim restarted, then the trim; a failed trim ends in CAL_FAIL
           ST_ALC_MID, ST_ALC_BAND: begin
-            if (ph == 3'd0) begin
-              if (tm == 16'(T_BS - 1)) begin
-                ph <= 3'd1;
+            if (tm >= 16'(T_BS)) begin
+              tm <= tm;
+              if (alc_fail_top || alc_fail_bot) begin
+                state <= ST_CAL_FAIL;
+                cause <= alc_fail_top ? CAUSE_TAIL_TOP : CAUSE_TAIL_BOT;
+              end else if (alc_done) begin
                 tm <= '0;
-              end
-            end else if (alc_fail_top || alc_fail_bot) begin
-              state <= ST_CAL_FAIL;
-              cause <= alc_fail_top ? CAUSE_TAIL_TOP : CAUSE_TAIL_BOT;
-            end else if (alc_done) begin
-              tm <= '0;
-              ph <= '0;
-              if (state == ST_ALC_MID) begin
-                state    <= ST_SEARCH;
-                bs_start <= 1'b1;
-              end else begin
-                state     <= ST_ACQUIRE;
-                from_hold <= 1'b0;
-                div_rst   <= 1'b1;
+                if (state == ST_ALC_MID) begin
+                  state    <= ST_SEARCH;
+                  bs_start <= 1'b1;
+                end else begin
+                  state     <= ST_ACQUIRE;
+                  from_hold <= 1'b0;
+                  div_rst   <= 1'b1;
+                end
               end
             end
           end
 
           ST_SEARCH: begin
-            sband <= nom_b[15:0];
-            stail <= nom_t[15:0];
+            sband <= 16'(nom_b);
+            stail <= 16'(nom_t);
             rq    <= '0;
+            tm    <= '0;
             if (bs_done) begin
-              tm <= '0;
-              ph <= '0;
               if (bs_oob_lo) begin
                 state <= ST_CAL_FAIL;
                 cause <= CAUSE_BELOW;
@@ -362,93 +370,85 @@ module ft_seq #(
           // settled loop needs rather than the search's count, which is one count (4.7 MHz) loose.
           ST_SETTLE: begin
             if (ends(tm, 16'(t_set))) begin
-              tm <= '0;
-              ph <= '0;
+              tm   <= '0;
               asum <= '0;
-              if (from_hold) begin
-                state <= ST_TRACK;
-                sp    <= 1'b0;
+              if (from_hold || (cal_byp && !adj_en)) begin
+                state     <= ST_TRACK;
+                trk_first <= 1'b1;
               end else if (adj_en) begin                 // outer quarter: step and re-acquire
                 state   <= ST_ACQUIRE;
                 div_rst <= 1'b1;
                 rq      <= rq + 2'd1;
-              end else if (cal_byp) begin
-                state <= ST_TRACK;
-                sp    <= 1'b0;
               end else begin
                 state <= ST_STEP_CAL;
               end
             end
           end
 
-          // STEP_CAL, phases 0-7 in medium gear, even phases averaging the integrator over 2^W
-          // cycles and odd ones waiting T_CAL: A0; band + 1 (- 1 at 63) with the nominal step taken
-          // off the integrator; wait; A1, S_band = d (A0 - A1) and the band back with A0 - A1 put
-          // back; wait; the same for the tail (+ 1, - 1 at 31) with the nominal tail step: S_tail;
-          // wait. S_band and S_tail are the fine-code equivalents of a step up, 2^-FRAC LSB.
+          // STEP_CAL in medium gear: A0, the integrator averaged over 2^W cycles; band + 1 (- 1
+          // at 63) with the integrator loaded from A0 less the nominal step; T_CAL cycles; A1 and
+          // S_band = A0 - A1; band back and tail + 1 (- 1 at 31) with the integrator loaded from
+          // A0 less the nominal tail step; T_CAL cycles; A1 and S_tail; tail back with the
+          // integrator at A0, and TRACK. Every trial starts from the settled average, not from
+          // the running integrator, which rides the medium gear's limit cycle (a few KI_MED): the
+          // low gear's P step could not hold that much at the shift. A band step outside 0..2
+          // nominal is not taken (the nominal stays).
           ST_STEP_CAL: begin
-            if (!ph[0]) begin
-              asum <= asum_all;
-              if (tm == 16'(w_len)) begin
-                tm   <= '0;
-                asum <= '0;
-                ph   <= ph + 3'd1;
-                case (ph)
-                  3'd0, 3'd4: begin a0 <= avg; dir <= (ph == 3'd0) ? (band == 6'd63) : (tail == 5'd31); end
-                  3'd2: if (s_meas > 17'sd0 && s_meas < (nom_b <<< 1)) sband <= s_meas[15:0];
-                  3'd6: stail <= s_meas[15:0];
-                  default: ;
-                endcase
-              end
-            end else if (cal_end_wait) begin
-              tm <= '0;
-              if (ph == 3'd7) begin
-                state <= ST_TRACK;
-                sp    <= 1'b0;
-              end else begin
-                ph <= ph + 3'd1;
-              end
+            if (cal_avg) asum <= asum_all;
+            if (tm == c_a0) begin
+              a0    <= avg;
+              asum  <= '0;
+              dir_b <= (band == 6'd63);
+            end else if (tm == c_b) begin
+              asum  <= '0;
+              dir_t <= (tail == 5'd31);
+              if (s_band_meas > 0 && 18'(s_band_meas) < (nom_b <<< 1)) sband <= 16'(s_band_meas);
+            end else if (tm == c_t) begin
+              asum      <= '0;
+              stail     <= 16'(s_tail_meas);
+              state     <= ST_TRACK;
+              trk_first <= 1'b1;
+              tm        <= '0;
             end
           end
 
           // TRACK: past WALK_HI (below WALK_LO) the band steps up (down) and S_band leaves (joins)
           // the integrator in the same cycle; a tail step of the level control moves it by S_tail
-          // the same way. Each starts T_WALK cycles of medium gear; after a walk, 2^W more cycles
-          // average the integrator and S_band is refreshed from the move it settled to.
+          // the same way; a run of RUN equal signs (the loop is slewing: a frequency step the low
+          // gear's integral follows too slowly) changes nothing at once. Each starts T_WALK + 2^W
+          // cycles of medium gear, whose last 2^W are averaged and loaded into the integrator at
+          // the shift back to low gear (after a walk, S_band is refreshed from that average).
           ST_TRACK: begin
+            tm <= '0;
             if (alc_fail_top || alc_fail_bot || at_edge_hi || at_edge_lo) begin
               if (cause == CAUSE_NONE)
                 cause <= (alc_fail_top || alc_fail_bot) ? CAUSE_TAIL_RAIL : CAUSE_WALK_EDGE;
             end
             if (loss && relock_en) begin
-              state <= ST_SEARCH;
-              tm    <= '0;
-              sp    <= 1'b0;
+              state    <= ST_SEARCH;
+              sp_n     <= '0;
+              sp_ref   <= 1'b0;
+              run_sp   <= 1'b0;
+              asum     <= '0;
               bs_start <= 1'b1;
-            end else if (!sp) begin
-              if (tail_stepped || walk) begin
-                sp     <= 1'b1;
-                sp_ref <= walk;
-                sp_avg <= 1'b0;
-                dir    <= walk_dn;
-                a0     <= 17'(acc);
+            end else if (sp_n == 9'd0) begin
+              if (tail_stepped || walk || run_hit) begin
+                sp_n   <= 9'(t_walk) + 9'(w16);
+                sp_ref <= !tail_stepped && walk;
+                run_sp <= !tail_stepped && !walk;
+                dir_b  <= walk_dn;
+                a0     <= acc;
                 asum   <= '0;
-                tm     <= '0;
-              end
-            end else if (!sp_avg) begin
-              if (ends(tm, 16'(t_walk))) begin
-                tm <= '0;
-                if (sp_ref) sp_avg <= 1'b1;
-                else        sp     <= 1'b0;
               end
             end else begin
-              asum <= asum_all;
-              if (tm == 16'(w_len)) begin
-                sp     <= 1'b0;
-                sp_avg <= 1'b0;
-                sp_ref <= 1'b0;
+              sp_n <= sp_n - 9'd1;
+              if (sp_n <= 9'(w16)) asum <= asum_all;
+              if (sp_n == 9'd1) begin
                 asum   <= '0;
-                if (s_meas > 17'sd0 && s_meas < (nom_b <<< 1)) sband <= s_meas[15:0];
+                sp_ref <= 1'b0;
+                run_sp <= 1'b0;
+                if (sp_ref && s_band_meas > 0 && 18'(s_band_meas) < (nom_b <<< 1))
+                  sband <= 16'(s_band_meas);
               end
             end
           end
@@ -474,10 +474,8 @@ module ft_seq #(
         ST_SEARCH:    band <= bs_band;
         ST_SETTLE:    if (adj_en) band <= (bs_qstep > 0) ? band + 6'd1 : band - 6'd1;
         ST_STEP_CAL:
-          if (!ph[0] && tm == 16'(w_len)) begin
-            if (ph == 3'd0)      band <= (band == 6'd63) ? band - 6'd1 : band + 6'd1;
-            else if (ph == 3'd2) band <= dir ? band + 6'd1 : band - 6'd1;
-          end
+          if (tm == c_a0)     band <= (band == 6'd63) ? band - 6'd1 : band + 6'd1;
+          else if (tm == c_b) band <= dir_b ? band + 6'd1 : band - 6'd1;
         ST_TRACK:
           if (walk_up)      band <= band + 6'd1;
           else if (walk_dn) band <= band - 6'd1;

@@ -132,19 +132,20 @@ def test_limit_cycle(latency, period, pp):
 # ---- latency as ft_pi.sv has it ----
 
 class ScriptedPlant:
-    """A plant whose detector decides 0 up to edge `flip` and 1 from there; it records the codes
-    it is given after each edge."""
+    """A plant whose detector decides 0 up to edge `flip` and 1 from there, its divider one edge
+    a cycle just after each reference edge; it records the codes it is given after each edge."""
 
     def __init__(self, flip):
         self.flip, self.k = flip, 0
-        self.early, self.swing_hi, self.phi = 0, 0, 0.0
+        self.early, self.swing_hi, self.phi, self.t_ref, self.unreported = 0, 0, 0.0, 0.0, 0
         self.fine = []
 
     def step(self, band, fine, tail, pp=0, pn=0, win=0, dco_en=1, div_rst=0):
         self.fine.append(fine)
         self.k += 1
         self.early = int(self.k >= self.flip)
-        return m.Cycle(self.early, 0, 0.0, 0.0, [0.0])
+        self.t_ref = self.k / 150e6
+        return m.Cycle(self.early, 0, 0.0, self.t_ref, [self.t_ref + 0.1e-9])
 
 
 @pytest.mark.parametrize("pipe", [0, 1])
@@ -217,7 +218,7 @@ def test_sigma_delta_mean(frac_bits, share):
     logic.acc = 100 * one + frac         # low gear, no integral step: acc holds
     fine = []
     for k in range(one * 3):             # the swing inside the level detector's window
-        fine.append(logic.edge(k % 2, int(logic.win == 0), div_edges=1).fine)
+        fine.append(logic.edge(k % 2, int(logic.win == 0), count=k).fine)
     assert np.mean(fine) == pytest.approx(100 + frac / one, abs=1e-12)
     assert set(fine) <= {100, 101}
 
@@ -264,9 +265,10 @@ def test_lock_detector_locks_a_steady_loop_and_a_slip_loses_it():
             plant.slip(1)
 
     trace = m.run(plant, logic, 400, each_cycle=slip_once)
-    assert trace.lock_cycle == 3 + 2 * 64 - 1          # windows start three cycles in
+    assert trace.lock_cycle == 2 * 64                  # windows from the first edge in TRACK
     assert trace.loss == "slip" and logic.state == "SEARCH"
-    assert len(trace.phi) == 3 + 3 * 64                # at the end of the window with the slip
+    assert len(trace.phi) == 3 * 64 + 2                # loss at the end of the window with the
+                                                       # slip, the search one edge later
 
 
 # ---- supply and spur figures with hand answers ----
@@ -338,7 +340,9 @@ def test_latency_must_be_the_logics():
 DECLARATION = re.compile(r"\b(?:parameter|localparam)\s+(?:int|integer|bit|logic\s*(?:\[[^\]]*\])?)"
                          r"\s+(\w+)\s*=\s*([0-9]+'[sS]?[bdhBDH][0-9a-fA-F_]+|-?[0-9]+)\s*[;,)]")
 CONSTANTS = {"WALK_HI": m.WALK_HI, "WALK_LO": m.WALK_LO, "QUART_HI": m.QUART_HI,
-             "QUART_LO": m.QUART_LO, "WIN": m.LOCK_WINDOW, "FINE_MID": m.PRESET["fine"]}
+             "QUART_LO": m.QUART_LO, "WIN": m.LOCK_WINDOW, "FINE_MID": m.FINE_MID,
+             "T_BS": m.T_BS, "MAXRQ": m.MAXRQ, "NREF": m.NREF, "HALF": m.HALF, "C_OOB": m.C_OOB,
+             **{f"ST_{name}": code for name, code in m.STATES.items()}}
 
 
 def verilog_int(text):

@@ -12,10 +12,10 @@ figures in the datasheet), and its tank swing follows the tail current. The plan
 the logic first enables the DCO (and again after each restart), with the divider held in reset
 until then, as the silicon's divider has no edges before its oscillator runs.
 
-Start-up registers: the reset values of the gains and gear timers serve the transistor loop
-bench's start from presets 20 ps off; a start from the divider's reset (0.2-0.6 ns off, up to
-10 MHz off) needs a stronger and longer high gear, which the cases write through the register bus
-before ACQUIRE, as firmware would (START_REGS).
+Registers: every case runs on the reset values (the product's, ft_pkg), as the silicon starts.
+A case writes a register only as the documented set-up of a test mode: CTRL's search bypass
+(band from the pre_band strap) for the cases that start from a known band; restart for a new
+start-up.
 """
 
 import math
@@ -27,6 +27,7 @@ import numpy as np
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
+from ftpll import model
 from ftpll.model import Plant, Swing
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -73,11 +74,6 @@ PARAMS_TYP = dict(
     div_release_phase_s=0.21e-9, div_release_span_s=1 / 2.4e9)
 PARAMS_FAST = dict(PARAMS_TYP, kfine_hz=295.2e3, band_step_hz=18.9e6, tail_step_hz=-1013e3)
 
-# start-up gains and timers for the cases: high gear KP 15 and KI 1 LSB a cycle for 255 cycles,
-# medium gear (reset values) for 64: among the settings with the smallest phase error at SETTLE's
-# end over +-14 MHz (half a band step and a count) and the whole span of the divider's release, in
-# a sweep of the model's twin
-START_REGS = [(K["A_KP"], (3 << 5) | 15), (K["A_KI_HIGH"], 64), (K["A_T_ACQ"], 255), (K["A_T_SET"], 64)]
 I0_LSB = 0.5e-3 / 0.1125e-3      # ft_dco's tail DAC: fixed branch over LSB
 
 
@@ -156,9 +152,9 @@ class Loop:
         return (self.fc + (band - 32) * p["band_step_hz"] + (fine - 128) * p["kfine_hz"]
                 + (tail - 16) * p["tail_step_hz"])
 
-    async def reset(self, *, hold=0, pre=(32, 128, 16), regs=START_REGS, ctrl=None):
-        """rst_n low for four cycles with the clock running, then released; register writes
-        queued for the first cycles."""
+    async def reset(self, *, hold=0, pre=(32, 128, 16), ctrl=None):
+        """rst_n low for four cycles with the clock running, then released; a CTRL write (a test
+        mode's set-up) queued for the first cycle."""
         d = self.dut
         d.hold.value, d.pre_band.value, d.pre_fine.value, d.pre_tail.value = hold, *pre
         d.rst_n.value = 0
@@ -175,7 +171,7 @@ class Loop:
             await RisingEdge(d.ref_clk)
         await Timer(LEAD_FS, "fs")
         self.plant, self.dco_was = None, 0
-        self.writes = list(regs) + ([(K["A_CTRL"], ctrl)] if ctrl is not None else [])
+        self.writes = [(K["A_CTRL"], ctrl)] if ctrl is not None else []
 
     def write(self, addr, data):
         self.writes.append((addr, data))
@@ -400,7 +396,6 @@ async def ref_clock_withheld(dut):
     d.ref_run.value = 1
     await RisingEdge(d.ref_clk)
     await Timer(LEAD_FS, "fs")
-    lp.writes = list(START_REGS)
     await lp.to_lock(12000)
     ch(lp.first("lock", 1) > 0, f"lock after the clock starts (states {' '.join(lp.states_seen())})")
     ch(lp.now("band") == 25, f"band {lp.now('band')}, expected 25")
@@ -604,4 +599,67 @@ async def drift_ramp_temperature(dut):
     peak = lp.phi_max(k0, lp.k)
     ch(peak < 30e-12, f"peak phase error {peak * 1e12:.1f} ps over the ramp")
     report(lp, "drift_ramp", walks=walks, peak_phase_ps=f"{peak * 1e12:.2f}")
+    ch.done()
+
+
+# ------------------------------------------------------------------------------------------------
+TWIN_FIELDS = ("band", "fine", "tail", "pp", "pn", "win", "dco_en", "div_rst", "gear", "state", "lock")
+
+
+@cocotb.test()
+async def twin_cycle_for_cycle(dut):
+    """The RTL and the loop model's twin of it (ftpll.model.Logic) side by side from reset, each
+    closing its own loop around its own plant (the same parameters, seed and start): cold start
+    through the trim, the search, ACQUIRE, SETTLE, STEP_CAL and TRACK to lock, then a drift of
+    the tank at three times the low gear's slew (1 MHz/us), taken up by spells of medium gear that
+    runs of equal signs start, until the band walks, and the spell after the walk. Their codes (band, fine, tail,
+    pp, pn, win, dco_en, div_rst, gear, state, lock) are compared after every rising edge; the
+    first difference fails the case. This keeps the model's lock time the RTL's."""
+    ch = Checks(dut._log)
+    params, seed, share, drift = PARAMS_TYP, 21, 0.4, -1e6 / 1e-6
+    lp = Loop(dut, params, fc=centred(params, 38, share), seed=seed)
+    twin_rng = np.random.default_rng(seed)
+    twin_swing = Swing(**vars(lp.swing))
+    twin = model.ClosedLoop(
+        model.Logic(model.REGISTERS, band=32, fine=128, tail=16, start="RESET"),
+        make_plant=lambda o: Plant(params, f_dco=lp.f_of(o.band, o.fine, o.tail), band=o.band,
+                                   fine=o.fine, tail=o.tail, phi0=None, rng=twin_rng, swing=twin_swing))
+    codes = {v: k for k, v in model.STATES.items()}
+    first_diff = []
+
+    def compare():
+        rtl = lp._outs()
+        mine = twin.step()
+        theirs = dict(vars(mine), state=model.STATES[mine.state])
+        wrong = [f"{n} rtl {rtl[n]} model {theirs[n]}" for n in TWIN_FIELDS if rtl[n] != theirs[n]]
+        if wrong and not first_diff:
+            first_diff.append(f"cycle {lp.k} ({codes.get(rtl['state'], rtl['state'])}): " + ", ".join(wrong))
+        return not wrong
+
+    async def both(n, until=None):
+        for _ in range(n):
+            same = compare()
+            await lp.cycle()
+            if not same or (until is not None and until()):
+                return
+
+    await lp.reset()
+    await both(12000, until=lambda: lp.now("lock") == 1)
+    ch(not first_diff, "model and RTL equal to lock: " + (first_diff[0] if first_diff else "all cycles"))
+    locked = lp.first("lock", 1)
+    ch(locked > 0, f"lock (states {' '.join(lp.states_seen())})")
+    ch(lp.states_seen()[:8] == ["BIAS_WAIT", "ALC_MID", "SEARCH", "ALC_BAND", "ACQUIRE", "SETTLE",
+                                "STEP_CAL", "TRACK"], f"state order {lp.states_seen()}")
+    if not first_diff and locked > 0:
+        k0, b0 = lp.k, lp.now("band")
+        for plant in (lp.plant, twin.plant):           # the same drift on both tanks
+            t_now = plant.t_ref + plant.t_code
+            plant.f_dco -= drift * t_now
+            plant.drift_hz_per_s = drift
+        await both(4000, until=lambda: lp.now("band") != b0)
+        ch(lp.now("band") == b0 + 1, f"band walked {b0} -> {lp.now('band')}")
+        await both(200)
+        ch(not first_diff, "model and RTL equal through the walk: " + (first_diff[0] if first_diff else "all cycles"))
+    report(lp, "twin_cycle_for_cycle", cycles_compared=lp.k, lock_cycle=locked,
+           first_difference=first_diff[0] if first_diff else "none")
     ch.done()

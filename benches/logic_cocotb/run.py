@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Runs the logic bench's closed-loop cases (cases.py) on ft_logic in Icarus through cocotb.
 
-Builds tb_logic.sv with the RTL into build/logic/cocotb, runs every case in one simulation, and
+Builds tb_logic.sv with the RTL into build/logic/cocotb, runs every case in one simulation (or,
+for a hand run, the cases whose names match the regular expression given as the argument), and
 prints one line a case (`case NAME pass` or `case NAME FAIL`), then `cocotb_cases = N` and
 `cocotb_failures = N`. Exits non-zero when the build or the simulation fails, or when the results
 file is missing or names no case.
@@ -29,6 +30,7 @@ def main():
     if results.exists():
         results.unlink()
     runner.test(test_module="cases", hdl_toplevel="tb_logic", build_dir=build, seed=1,
+                test_filter=sys.argv[1] if len(sys.argv) > 1 else None,
                 extra_env={"PYTHONPATH": f"{HERE}:{ROOT}"}, results_xml=str(results),
                 log_file=build / "cases.log")
     try:

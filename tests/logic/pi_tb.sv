@@ -1,7 +1,7 @@
 // pi_tb: directed self-checking test of ft_logic's filter and level control (Icarus), on the
 // HOLD path (straps, no search). Two instances share the inputs:
 // dut0 with the default parameters, dut1 with the pipeline stage (PIPE = 1). A reference model
-// written from the specification of the loop filter (integer arithmetic in 1/64 LSB) runs beside
+// written from the specification of the loop filter (integer arithmetic in 2^-FRAC LSB) runs beside
 // them and is compared with dut0's fine, pp, pn, state and gear after every rising edge, and with
 // dut1's fine, pp and pn one edge later. The peak detector is a behavioural comparator: swing
 // = 70 + 3 * tail + s_off (per cent of target), window 94..106, decided on each rising edge
@@ -12,7 +12,8 @@
 // Cases: gear timers (ACQUIRE, SETTLE, TRACK at the right edges), sign of the fine code and of
 // pp/pn, sigma-delta mean (ft_sd1 alone and inside ft_pi), hold and its release, level-control
 // trim up and down (step edges, win pattern, done), tracking after SETTLE with the tail step's
-// nominal integrator move and its spell of medium gear, the fail flags at both rails,
+// nominal integrator move and its spell of medium gear ending on its average, the fail flags at
+// both rails,
 // saturation of the integrator and the fine code at both ends.
 // Prints "FAIL ..." for each failed check and "DIRECTED_FAILURES <n>" at the end.
 `timescale 1ns/1ps
@@ -23,9 +24,11 @@ module pi_tb;
   localparam int T_SETTLE = 32;
   localparam int PERIOD   = 16;
   localparam int KP_HIGH  = 6, KP_MED = 2;
-  localparam int KI_HIGH  = 32, KI_MED = 8, KI_LOW = 1;   // 1/64 LSB
+  localparam int ONE      = 1 << ft_pkg::FRAC;             // one fine LSB in the integrator
+  localparam int KI_HIGH  = ONE / 2, KI_MED = ONE / 8, KI_LOW = 1;
   localparam int T_WALK   = 32;
-  localparam int S_TAIL   = 4 * ft_pkg::DEF_TSTEP;        // nominal tail step, 1/64 LSB
+  localparam int W_AVG    = 1 << ft_pkg::DEF_W_LOG2;      // cycles a spell's average takes
+  localparam int S_TAIL   = ft_pkg::DEF_TSTEP * ONE / 16;  // nominal tail step, 2^-FRAC LSB
   localparam logic [7:0] CTRL = ft_pkg::DEF_CTRL & ~8'h10;  // relock off
 
   logic       ref_clk = 1'b0, div_clk = 1'b0;
@@ -48,7 +51,7 @@ module pi_tb;
   logic [3:0] state0, state1;
   logic [1:0] gear0, gear1;
 
-  ft_logic #(.T_ACQ(T_ACQ), .T_SETTLE(T_SETTLE), .ALC_PERIOD(PERIOD), .PIPE(1'b0),
+  ft_logic #(.T_ACQ(T_ACQ), .T_SET(T_SETTLE), .ALC_PERIOD(PERIOD), .PIPE(1'b0),
              .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED), .KI_LOW(KI_LOW),
              .T_WALK(T_WALK), .CTRL(CTRL)) dut0 (
     .ref_clk(ref_clk), .rst_n(rst_n), .hold(hold), .early(early), .swing_hi(swing_hi),
@@ -58,7 +61,7 @@ module pi_tb;
     .div_rst(dr0), .state(state0), .gear(gear0), .lock(lock0), .vref_trim(trim0),
     .swing_sel(sw0));
 
-  ft_logic #(.T_ACQ(T_ACQ), .T_SETTLE(T_SETTLE), .ALC_PERIOD(PERIOD), .PIPE(1'b1),
+  ft_logic #(.T_ACQ(T_ACQ), .T_SET(T_SETTLE), .ALC_PERIOD(PERIOD), .PIPE(1'b1),
              .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED), .KI_LOW(KI_LOW),
              .T_WALK(T_WALK), .CTRL(CTRL)) dut1 (
     .ref_clk(ref_clk), .rst_n(rst_n), .hold(hold), .early(early), .swing_hi(swing_hi),
@@ -94,11 +97,12 @@ module pi_tb;
 
   // ---- reference model of the sequencer and loop filter ----
   logic   early_neg = 1'b0;
-  integer m_state = 0, m_t = 0, m_acc = 0, m_r = 0, m_fine = 0, m_fine_d = 0, m_sp_t = 0;
+  integer m_state = 0, m_t = 0, m_acc = 0, m_r = 0, m_fine = 0, m_fine_d = 0, m_sp_n = 0, m_asum = 0;
   bit     m_pp = 0, m_pn = 0, m_pp_d = 0, m_pn_d = 0, m_valid = 0, m_sp = 0;
   always @(negedge ref_clk) early_neg = early;
 
-  // gear of a state; TRACK runs in medium gear during the spell after a tail step
+  // gear of a state; TRACK runs in medium gear during the spell after a tail step (T_WALK cycles,
+  // then W_AVG more whose average the integrator takes at the spell's last edge)
   function automatic integer gear_of(input integer st, input bit spell);
     case (st)
       2: gear_of = 1;  3: gear_of = 2;  4: gear_of = spell ? 2 : 3;  default: gear_of = 0;
@@ -106,35 +110,38 @@ module pi_tb;
   endfunction
 
   always @(posedge ref_clk) begin : model
-    integer g, e, ki, kp, sum, carry, f, adj;
-    bit     stepped;
+    integer g, e, ki, kp, sum, carry, f, adj, acc_b;
+    bit     stepped, set_en;
     edge_n = rst_n ? edge_n + 1 : 0;
     // a tail step of the level control at this edge (read before the edge's updates): in TRACK
     // the integrator takes the nominal step off (step up) or back (step down) in the same cycle
     stepped = (m_state == 4) && !m_sp && (dut0.u_alc.step_up || dut0.u_alc.step_dn);
     adj = !stepped ? 0 : dut0.u_alc.step_up ? -S_TAIL : S_TAIL;
+    acc_b = m_acc;
+    set_en = (m_state == 4) && m_sp && (m_sp_n == 1);
     // the pipelined instance shows last edge's result, or the preset while loading
     m_fine_d = (!rst_n || m_state == 0 || m_state == 1) ? pre_fine : m_fine;
     m_pp_d   = (!rst_n) ? 0 : m_pp;
     m_pn_d   = (!rst_n) ? 0 : m_pn;
     // filter update with the gear of the cycle that ends at this edge
     if (!rst_n || m_state == 0 || m_state == 1) begin   // RESET loads, HOLD follows the presets
-      m_acc = pre_fine * 64;  m_r = 0;  m_fine = pre_fine;  m_pp = 0;  m_pn = 0;
+      m_acc = pre_fine * ONE;  m_r = 0;  m_fine = pre_fine;  m_pp = 0;  m_pn = 0;
     end else begin
       g = gear_of(m_state, m_sp);
       if (g == 0) begin
-        m_fine = m_acc / 64;  m_pp = 0;  m_pn = 0;
+        m_fine = m_acc / ONE;  m_pp = 0;  m_pn = 0;
       end else begin
         e  = early_neg ? -1 : 1;
         ki = (g == 1) ? KI_HIGH : (g == 2) ? KI_MED : KI_LOW;
         kp = (g == 1) ? KP_HIGH : (g == 2) ? KP_MED : 0;
-        m_acc = m_acc + e * ki + adj;
+        if (set_en) m_acc = (m_asum + m_acc) / W_AVG;
+        else        m_acc = m_acc + e * ki + adj;
         if (m_acc < 0) m_acc = 0;
-        if (m_acc > 256 * 64 - 1) m_acc = 256 * 64 - 1;
-        sum   = m_r + (m_acc % 64);
-        carry = (sum >= 64);
-        m_r   = sum % 64;
-        f = m_acc / 64 + carry + e * kp;
+        if (m_acc > 256 * ONE - 1) m_acc = 256 * ONE - 1;
+        sum   = m_r + (m_acc % ONE);
+        carry = (sum >= ONE);
+        m_r   = sum % ONE;
+        f = m_acc / ONE + carry + e * kp;
         m_fine = (f < 0) ? 0 : (f > 255) ? 255 : f;
         m_pp = (g == 3) && (e > 0);
         m_pn = (g == 3) && (e < 0);
@@ -152,10 +159,11 @@ module pi_tb;
         2: begin m_t = m_t + 1; if (m_t == T_ACQ) begin m_state = 3; m_t = 0; end end
         3: begin m_t = m_t + 1; if (m_t == T_SETTLE) begin m_state = 4; m_t = 0; m_sp = 0; end end
         4: if (stepped) begin
-             m_sp = 1;  m_sp_t = 0;
+             m_sp = 1;  m_sp_n = T_WALK + W_AVG;  m_asum = 0;
            end else if (m_sp) begin
-             m_sp_t = m_sp_t + 1;
-             if (m_sp_t == T_WALK) m_sp = 0;
+             if (m_sp_n <= W_AVG) m_asum = m_asum + acc_b;
+             m_sp_n = m_sp_n - 1;
+             if (m_sp_n == 0) begin m_sp = 0;  m_asum = 0; end
            end
         default: ;
       endcase
@@ -172,8 +180,9 @@ module pi_tb;
         model_mismatches = model_mismatches + 1;
         if (mism_printed < 10) begin
           mism_printed = mism_printed + 1;
-          $display("FAIL t=%0t model: fine %0d/%0d pp %0d/%0d pn %0d/%0d state %0d/%0d gear %0d",
-                   $time, fine0, m_fine, pp0, m_pp, pn0, m_pn, state0, m_state, gear0);
+          $display("FAIL t=%0t edge %0d model: fine %0d/%0d pp %0d/%0d pn %0d/%0d state %0d/%0d gear %0d/%0d",
+                   $time, edge_n, fine0, m_fine, pp0, m_pp, pn0, m_pn, state0, m_state, gear0,
+                   gear_of(m_state, m_sp));
         end
       end
       if (fine1 !== m_fine_d[7:0] || pp1 !== m_pp_d || pn1 !== m_pn_d) begin
@@ -230,6 +239,15 @@ module pi_tb;
       endcase
     end
   endtask
+
+  // background alternation of early while a case tests something else (ft_sd1 alone), so that
+  // the loop left running never sees a run of equal signs
+  bit bg_alt = 1'b0;
+  always @(posedge ref_clk) if (bg_alt) begin
+    #0.5;
+    alt = 1 - alt;
+    early = alt[0];
+  end
 
   // record the edges at which tail changes, from edge a to edge b
   integer step_edges[0:31];
@@ -309,18 +327,19 @@ module pi_tb;
     check(pn0 == 1'b1 && pp0 == 1'b0, "low gear, early=1: pn");
     f_a = fine0;
     f_b = dut0.u_pi.acc;
-    drive_early(1, 130);
+    drive_early(1, 40);                             // (a run of 48 would start a spell)
     #2;
-    check(dut0.u_pi.acc == f_b - 130 * KI_LOW,
-          $sformatf("low gear, early=1 x130: integrator %0d, expected %0d", dut0.u_pi.acc,
-                    f_b - 130 * KI_LOW));
-    check(fine0 < f_a, $sformatf("low gear, early=1 x130: fine %0d below %0d", fine0, f_a));
+    check(dut0.u_pi.acc == f_b - 40 * KI_LOW,
+          $sformatf("low gear, early=1 x40: integrator %0d, expected %0d", dut0.u_pi.acc,
+                    f_b - 40 * KI_LOW));
+    check(fine0 <= f_a, $sformatf("low gear, early=1 x40: fine %0d not above %0d", fine0, f_a));
     drive_early(0, 2);
     #2;
     check(pp0 == 1'b1 && pn0 == 1'b0, "low gear, early=0: pp");
 
     // 3. sigma-delta: ft_sd1 alone, carries in 64 and 640 cycles equal the fraction
     fracs[0] = 0; fracs[1] = 1; fracs[2] = 5; fracs[3] = 21; fracs[4] = 32; fracs[5] = 63;
+    bg_alt = 1'b1;
     for (k = 0; k < 6; k = k + 1) begin
       @(posedge ref_clk); #1;
       sd_frac = fracs[k][5:0];  sd_clr = 1'b1;  sd_en = 1'b0;
@@ -335,6 +354,7 @@ module pi_tb;
                                            fracs[k], cnt, 10 * fracs[k]));
     end
     sd_en = 1'b0;
+    bg_alt = 1'b0;
     //    and inside ft_pi: low gear, early alternating, mean fine = mean integrator
     do_reset(1'b0, 6'd10, 8'd77, 5'd9, 0);
     to_edge(4 + T_ACQ + T_SETTLE + 1);
@@ -344,11 +364,11 @@ module pi_tb;
       drive_early(2, 1);
       #2;
       sum_f = sum_f + fine0;
-      sum_a = sum_a + dut0.u_pi.acc / 64.0;
+      sum_a = sum_a + dut0.u_pi.acc / real'(ONE);
     end
     check((sum_f - sum_a) / 1024.0 < 0.002 && (sum_a - sum_f) / 1024.0 < 0.002,
           $sformatf("mean fine %f, mean integrator %f", sum_f / 1024.0, sum_a / 1024.0));
-    check(dut0.u_pi.acc % 64 != 0, "integrator holds a fraction during the mean test");
+    check(dut0.u_pi.acc % ONE != 0, "integrator holds a fraction during the mean test");
 
     // 4. HOLD: PI off, codes at the presets, ACQUIRE on hold's release
     do_reset(1'b1, 6'd20, 8'd200, 5'd9, 0);
@@ -402,8 +422,9 @@ module pi_tb;
 
     // 7. tracking: in window at ACQUIRE, swing pushed up 15% during SETTLE: no step in SETTLE,
     //    a step down in TRACK (edge 68, a period after TRACK began at 52), level control frozen
-    //    for the T_WALK spell of medium gear, the second step a period after it (edge 116), then
-    //    inside the window again; the model follows the integrator's move and the gears
+    //    for the spell of medium gear (T_WALK + W_AVG cycles), the second step a period after it
+    //    (edge 132), then inside the window again; the model follows the integrator's moves, the
+    //    spell's average and the gears
     do_reset(1'b0, 6'd0, 8'd128, 5'd9, 0);
     fork
       drive_early(2, 140);
@@ -413,7 +434,8 @@ module pi_tb;
       end
       watch_tail(3, 140);
     join
-    check(n_steps == 2 && step_edges[0] == 68 && step_edges[1] == 116 && tail0 == 5'd7,
+    check(n_steps == 2 && step_edges[0] == 68 && step_edges[1] == 68 + T_WALK + W_AVG + PERIOD &&
+          tail0 == 5'd7,
           $sformatf("track: %0d steps, at %0d and %0d, tail %0d", n_steps, step_edges[0],
                     step_edges[1], tail0));
     check(!dut0.u_alc.fail_top && !dut0.u_alc.fail_bot, "track: no fail flag");
@@ -445,8 +467,9 @@ module pi_tb;
     to_edge(2);
     drive_early(0, 12);
     #2;
-    check(dut0.u_pi.acc == 256 * 64 - 1 && fine0 == 8'd255,
-          $sformatf("top: integrator %0d fine %0d, expected 16383 255", dut0.u_pi.acc, fine0));
+    check(dut0.u_pi.acc == 256 * ONE - 1 && fine0 == 8'd255,
+          $sformatf("top: integrator %0d fine %0d, expected %0d 255", dut0.u_pi.acc, fine0,
+                    256 * ONE - 1));
 
     check(model_mismatches == 0, $sformatf("%0d cycles differ from the reference model",
                                            model_mismatches));

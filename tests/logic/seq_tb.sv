@@ -6,11 +6,12 @@
 // Cases: register reset values, write and read back, read-only addresses, restart; start-up
 // order, BIAS_WAIT length, dco_en, search result and counts, divider reset width and release on
 // a reference edge; CAL_FAIL with its cause for a target above and below the bands and for the
-// tail at either rail; lock after two good windows in TRACK, loss on a slip and on a run of equal
-// signs, both returning to the search; a slip ignored after a tail step and caught after the
-// ignore period; band walk up with the nominal step and a refreshed one, the walk at band 63;
-// STEP_CAL's schedule and the steps it measures (both signs); the settled-integrator check
-// re-acquiring a band up, twice at most.
+// tail at either rail; lock after two good windows in TRACK, loss on a slip returning to the
+// search; a run of equal signs starting a spell of medium gear, and a run outlasting the spell
+// giving loss; a slip ignored after a tail step and caught after the ignore period; band walk up
+// with the nominal step and a refreshed one, the walk at band 63; STEP_CAL's schedule and the
+// steps it measures (both signs); the settled-integrator check re-acquiring a band up, twice at
+// most. Timings follow the register reset values (ft_pkg's DEF_*).
 // Prints "FAIL ..." for each failed check and "DIRECTED_FAILURES <n>" at the end.
 `timescale 1ns/1fs
 module seq_tb;
@@ -166,7 +167,7 @@ module seq_tb;
   endtask
 
   // ---- the cases ----
-  integer e1, e2, e3, k, n, f_a, b_a, t_a;
+  integer e1, e2, e3, e_trk, k, n, f_a, f_b, b_a, t_a;
   logic [7:0] v, w;
   logic [7:0] defaults [0:12];
 
@@ -182,7 +183,7 @@ module seq_tb;
     defaults[8]  = {1'b0, 3'(DEF_W_LOG2), 4'(DEF_T_CAL8)};
     defaults[9]  = 8'(DEF_BSTEP);
     defaults[10] = 8'(DEF_TSTEP);
-    defaults[11] = {4'(DEF_RUN16), 4'(DEF_BAL2)};
+    defaults[11] = {4'(DEF_RUN8), 4'(DEF_BAL2)};
     defaults[12] = {3'(DEF_SWING), 3'(DEF_TRIM), 2'(DEF_LOCKINT)};
 
     // 1. registers: reset values, write and read back, read-only addresses, restart
@@ -273,37 +274,56 @@ module seq_tb;
     check(state == ST_BIAS_WAIT && v == {CAUSE_NONE, 1'b0, ST_BIAS_WAIT},
           "restart leaves CAL_FAIL and clears the cause");
 
-    // 4. lock on the HOLD path (divider in lock, signs alternating): TRACK from edge 38, windows
-    //    from edge 8; the windows ending at 136 and 200 are wholly in TRACK: lock at 200
+    // 4. lock on the HOLD path (divider in lock, signs alternating): TRACK from edge
+    //    4 + T_ACQ + T_SET; the windows start again on TRACK's first cycle (the edge after),
+    //    and two good windows later lock sets
+    e_trk = 4 + DEF_T_ACQ + DEF_T_SET;
     hold_start(6'd20, 8'd128);
-    wait_state(ST_TRACK, 100, e1);
-    check(e1 == 38, $sformatf("TRACK from edge %0d, expected 38", e1));
-    to_edge(199);
+    wait_state(ST_TRACK, e_trk + 10, e1);
+    check(e1 == e_trk, $sformatf("TRACK from edge %0d, expected %0d", e1, e_trk));
+    to_edge(e_trk + 2 * 64);
     check(lock == 1'b0, "no lock before the second good window in TRACK");
-    to_edge(201);
+    to_edge(e_trk + 1 + 2 * 64);
     check(lock == 1'b1, "lock after two good windows in TRACK");
-    //    a slip (one divider edge dropped) gives loss at the window's end, and the search
-    to_edge(230);
+    //    a slip (one divider edge dropped) after the ignore period that TRACK's entry began gives
+    //    loss at the window's end, and the search
+    to_edge(e_trk + 1 + 3 * 64 + 30);
     skip_n = 1;
     wait_state(ST_SEARCH, 80, e2);
-    check(e2 == 265, $sformatf("slip at edge 231: search from edge %0d, expected 265", e2));
+    check(e2 == e_trk + 1 + 4 * 64 + 1, $sformatf("slip: search from edge %0d, expected %0d", e2,
+                                                e_trk + 1 + 4 * 64 + 1));
     check(lock == 1'b0, "lock cleared by the loss");
 
-    // 5. a run of 96 equal signs gives loss
+    // 5. a run of RUN equal signs starts a spell of medium gear, not a loss; a run that outlasts
+    //    the spell's T_WALK cycles gives loss
+    k = 8 * DEF_RUN8;
     hold_start(6'd20, 8'd128);
-    to_edge(210);
-    check(lock == 1'b1, "locked before the run");
+    to_edge(e_trk + 1 + 3 * 64 + 5);
+    check(lock == 1'b1, "locked before the runs");
+    e1 = edge_n;
+    e_mode = 1;                                          // a run of k + 10 zeros, then alternation
+    to_edge(e1 + k + 10);
+    e_mode = 0;
+    to_edge(e1 + k + 6);
+    check(gear == GEAR_MED && state == ST_TRACK, $sformatf("a run of %0d: gear %0d state %0d",
+                                                          k + 6, gear, state));
+    to_edge(e1 + k + 2 + DEF_T_WALK + (1 << DEF_W_LOG2) + 2);
+    check(gear == GEAR_LOW && state == ST_TRACK && lock == 1'b1,
+          $sformatf("after the spell: gear %0d state %0d lock %0d", gear, state, lock));
+    to_edge(edge_n + 3 * 64 + 10);                       // past the spell's end's ignore period
+    e1 = edge_n;
     e_mode = 2;
-    wait_state(ST_SEARCH, 120, e2);
-    check(e2 >= 210 + 96 && e2 <= 210 + 99, $sformatf("run from edge 211: search from %0d", e2));
+    wait_state(ST_SEARCH, k + DEF_T_WALK + 20, e2);
+    check(e2 >= e1 + k + DEF_T_WALK && e2 <= e1 + k + DEF_T_WALK + 3,
+          $sformatf("a run from edge %0d: search from %0d, expected %0d", e1 + 1, e2,
+                    e1 + k + DEF_T_WALK + 1));
 
     // 6. after a tail step (swing pushed above the window) loss is ignored for two windows:
     //    a slip inside them passes, one after them gives loss
     hold_start(6'd20, 8'd128);
-    to_edge(205);
+    to_edge(e_trk + 1 + 3 * 64 + 5);
     t_a = tail;
     s_off = 15;
-    wait_state(ST_TRACK, 1, e1);
     k = 0;
     while (tail == t_a && k < 40) begin
       to_edge(edge_n + 1);
@@ -313,82 +333,90 @@ module seq_tb;
     check(tail == t_a - 1 && gear == GEAR_MED, $sformatf("tail step at %0d: tail %0d gear %0d",
                                                         e1, tail, gear));
     s_off = 12;                                  // back inside the window after one step
-    to_edge(e1 + 32 + 5);
+    to_edge(e1 + DEF_T_WALK + (1 << DEF_W_LOG2) + 5);
     check(gear == GEAR_LOW, "low gear after the spell");
     skip_n = 1;                                  // within the ignore period
-    to_edge(e1 + 32 + 5 + 70);
+    to_edge(e1 + DEF_T_WALK + (1 << DEF_W_LOG2) + 5 + 70);
     check(state == ST_TRACK, $sformatf("slip after a tail step: state %0d, expected TRACK", state));
-    to_edge(e1 + 32 + 5 + 200);
+    to_edge(e1 + DEF_T_WALK + (1 << DEF_W_LOG2) + 5 + 260);
     skip_n = 1;                                  // after it
     wait_state(ST_SEARCH, 80, e2);
     check(e2 > 0, "slip after the ignore period gives loss");
 
     // 7. band walk: fine preset 230 (past 217): at TRACK's first edge the band steps up and the
-    //    integrator loses the nominal step in the same cycle; medium gear for T_WALK + 16 cycles,
-    //    then the band step is refreshed from the settled integrator
+    //    integrator loses the nominal step in the same cycle; medium gear for T_WALK + 2^W
+    //    cycles, whose average loads the integrator and refreshes the band step
     hold_start(6'd20, 8'd230);
-    wait_state(ST_TRACK, 100, e1);
+    wait_state(ST_TRACK, e_trk + 10, e1);
     f_a = fine;
     to_edge(e1 + 1);
     check(band == 6'd21 && $signed({1'b0, fine}) - $signed({1'b0, 8'(f_a)}) <= -65 && gear == GEAR_MED,
           $sformatf("walk: band %0d fine %0d -> %0d gear %0d", band, f_a, fine, gear));
-    to_edge(e1 + DEF_T_WALK + 16);
+    to_edge(e1 + DEF_T_WALK + (1 << DEF_W_LOG2));
     check(gear == GEAR_MED, "medium gear through the spell and its average");
-    to_edge(e1 + 1 + DEF_T_WALK + 16);
+    to_edge(e1 + 1 + DEF_T_WALK + (1 << DEF_W_LOG2));
     reg_rd(A_SBAND, v);
     check(gear == GEAR_LOW && v == 8'(DEF_BSTEP),
           $sformatf("after the walk: gear %0d, band step %0d", gear, v));
-    //    again, with the integrator driven up 4 LSB during the spell: the refresh gives 70
+    //    again, with the integrator driven up 16 KI_MED during the spell: the refresh gives the
+    //    nominal step less that
     hold_start(6'd20, 8'd230);
-    wait_state(ST_TRACK, 100, e1);
+    wait_state(ST_TRACK, e_trk + 10, e1);
     to_edge(e1 + 3);
     e_mode = 1;
     to_edge(e1 + 3 + 16);
     e_mode = 0;
-    to_edge(e1 + 2 + DEF_T_WALK + 16);
+    to_edge(e1 + 2 + DEF_T_WALK + (1 << DEF_W_LOG2));
     reg_rd(A_SBAND, v);
-    check(v == 8'd70, $sformatf("refreshed band step %0d, expected 70", v));
+    n = DEF_BSTEP - 16 * DEF_KI_MED / (1 << FRAC);
+    check(v == 8'(n), $sformatf("refreshed band step %0d, expected %0d", v, n));
     //    at band 63 there is no band to walk to: a warning in STATUS
     hold_start(6'd63, 8'd230);
-    wait_state(ST_TRACK, 100, e1);
+    wait_state(ST_TRACK, e_trk + 10, e1);
     to_edge(e1 + 3);
     reg_rd(A_STATUS, v);
     check(band == 6'd63 && v[7:5] == CAUSE_WALK_EDGE, $sformatf("walk at band 63: STATUS %02h", v));
 
-    // 8. STEP_CAL on the normal path with the search bypassed: schedule and measured steps
-    //    (band step 2 LSB smaller, tail step 1 LSB larger than nominal, by driving the signs)
+    // 8. STEP_CAL on the normal path with the search bypassed: schedule and measured steps.
+    //    W = 2^W_LOG2 cycles of each average, T = T_CAL cycles of each wait: A0 over W; band + 1
+    //    (integrator from A0 less the nominal step); wait T; A1 over W; band back and tail + 1;
+    //    wait T; A1 over W; tail back and TRACK, 3 W + 2 T cycles in all. The signs are driven
+    //    so that the band step reads 16 KI_MED smaller and the tail step 8 KI_MED larger than
+    //    nominal.
+    k = 1 << DEF_W_LOG2;                                  // W
+    n = 8 * DEF_T_CAL8;                                   // T
     do_reset(1'b0, 6'd40, 8'd128, 5'd9, 0, 1);
     reg_write(A_CTRL, CTRL_DEF | 8'h01);
     reg_write(A_CTRL, CTRL_DEF | 8'h21);                  // restart with the bypass
     wait_state(ST_STEP_CAL, 800, e1);
     b_a = band;  t_a = tail;
     check(e1 > 0 && b_a == 40, $sformatf("STEP_CAL at %0d, band %0d", e1, b_a));
-    to_edge(e1 + 15);
+    to_edge(e1 + k - 1);
     check(band == b_a, "band held through the first average");
-    to_edge(e1 + 16);
-    check(band == b_a + 1, $sformatf("band + 1 at STEP_CAL + 16: %0d", band));
-    to_edge(e1 + 20);
-    e_mode = 1;                                           // + 8 x 1/4 LSB
-    to_edge(e1 + 28);
+    to_edge(e1 + k);
+    check(band == b_a + 1, $sformatf("band + 1 at STEP_CAL + W: %0d", band));
+    e_mode = 1;                                           // + 16 KI_MED in the wait
+    to_edge(e1 + k + 16);
     e_mode = 0;
-    to_edge(e1 + 64);
-    check(band == b_a && tail == t_a, $sformatf("band back at + 64: %0d", band));
-    to_edge(e1 + 112);
-    check(tail == t_a + 1, $sformatf("tail + 1 at + 112: %0d", tail));
-    to_edge(e1 + 120);
-    e_mode = 2;                                           // - 4 x 1/4 LSB
-    to_edge(e1 + 124);
+    to_edge(e1 + 2 * k + n - 1);
+    check(band == b_a + 1 && tail == t_a, "band trial held through its average");
+    to_edge(e1 + 2 * k + n);
+    check(band == b_a && tail == t_a + 1, $sformatf("band back and tail + 1 at + 2W + T: band %0d tail %0d",
+                                                    band, tail));
+    e_mode = 2;                                           // - 8 KI_MED in the wait
+    to_edge(e1 + 2 * k + n + 8);
     e_mode = 0;
-    to_edge(e1 + 160);
-    check(tail == t_a, $sformatf("tail back at + 160: %0d", tail));
-    to_edge(e1 + 191);
-    check(state == ST_STEP_CAL, "STEP_CAL lasts 192 cycles");
-    to_edge(e1 + 192);
-    check(state == ST_TRACK, $sformatf("TRACK at + 192: state %0d", state));
+    to_edge(e1 + 3 * k + 2 * n - 1);
+    check(state == ST_STEP_CAL && tail == t_a + 1, "STEP_CAL lasts 3 W + 2 T cycles");
+    to_edge(e1 + 3 * k + 2 * n);
+    check(state == ST_TRACK && tail == t_a, $sformatf("TRACK and tail back at + 3W + 2T: state %0d tail %0d",
+                                                      state, tail));
     reg_rd(A_SBAND, v);
     reg_rd(A_STAIL, w);
-    check(v == 8'd72 && w == 8'd28,
-          $sformatf("measured steps: band %0d (72), tail %0d (28)", v, w));
+    f_a = DEF_BSTEP - 16 * DEF_KI_MED / (1 << FRAC);      // fine LSB
+    f_b = DEF_TSTEP + 8 * DEF_KI_MED * 16 / (1 << FRAC);  // 1/16 LSB
+    check(v == 8'(f_a) && (w == 8'(f_b) || w == 8'(f_b - 1) || w == 8'(f_b + 1)),
+          $sformatf("measured steps: band %0d (%0d), tail %0d (%0d +- 1)", v, f_a, w, f_b));
 
     // 9. settled integrator in the outer quarter: step the band up and re-acquire, twice at most
     do_reset(1'b0, 6'd40, 8'd128, 5'd9, 0, 1);
@@ -400,14 +428,16 @@ module seq_tb;
     e_mode = 1;                                           // drive the integrator up
     n = 0;
     f_a = 1;                                              // div_rst of the last edge
-    for (k = 0; k < 300; k = k + 1) begin
+    k = 0;
+    while (state != ST_STEP_CAL && k < 4 * (DEF_D_RST + DEF_T_ACQ + DEF_T_SET + 8)) begin
       to_edge(edge_n + 1);
       if (div_rst && f_a == 0) n = n + 1;                 // a new divider reset
       f_a = div_rst;
+      k = k + 1;
     end
-    check(n == 2 && band == 6'd42, $sformatf("re-acquisitions %0d band %0d, expected 2 and 42",
+    check(state == ST_STEP_CAL, $sformatf("then STEP_CAL: state %0d", state));
+    check(n == 2 && band == 6'd42, $sformatf("re-acquisitions %0d, band %0d at STEP_CAL, expected 2 and 42",
                                              n, band));
-    check(state == ST_STEP_CAL || state == ST_TRACK, $sformatf("then on: state %0d", state));
 
     $display("DIRECTED_CHECKS %0d", checks);
     $display("DIRECTED_FAILURES %0d", failures);
