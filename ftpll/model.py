@@ -124,18 +124,18 @@ REGISTERS = {
     "PIPE": 0,            # one more register stage on the codes
     "KP_HIGH": 28,        # high gear (ACQUIRE), fine LSB: pulls in +-200 ps of release phase
     "KP_MED": 3,          # medium gear (SETTLE, STEP_CAL, spells in TRACK): 1 ps a cycle
-    "KI_HIGH": 192,       # 1.5 LSB a cycle: +-10 MHz (40-53 LSB) in about 30 cycles
+    "KI_HIGH": 128,       # 1 LSB a cycle: +-10 MHz (40-53 LSB) in about 50 cycles
     "KI_MED": 24,         # 3/16 LSB a cycle: KP_MED / KI_MED well above 2 (the loop delay) damps it
     "KI_LOW": 1,          # low gear (TRACK): its proportional path is the P unit
     "D_RST": 2,           # cycles of divider reset in ACQUIRE
-    "T_ACQ": 90,          # cycles of high gear
+    "T_ACQ": 130,         # cycles of high gear: it rings after a release 0.4 ns off
     "T_SET": 87,          # cycles of medium gear in SETTLE
     "T_WALK": 32,         # cycles of medium gear in a spell of TRACK, before its average
     "T_CAL8": 2,          # STEP_CAL's settling after each trial step, units of 8 cycles
     "W_LOG2": 4,          # STEP_CAL's and the spells' averages over 2^W_LOG2 cycles
     "BSTEP": 69,          # nominal band step, fine LSB: between fast's 64 and typ's 74.4
     "TSTEP": 12,          # nominal tail step, 1/16 fine LSB (signed): typ's 0.78 LSB
-    "BAL2": 12,           # lock: |#early - #late| <= 24 in a window (the entry transient fits)
+    "BAL2": 15,           # lock: |#early - #late| <= 30 in a window (weak P step at low fine gain)
     "RUN8": 6,            # a run of 48 equal decisions starts a spell; loss if it outlasts it
     "LOCKINT": 2,         # lock: int(acc) steady within this many LSB a window
     "SLIP": 0,            # lock and loss: divider edges 64 +- SLIP a window
@@ -645,8 +645,11 @@ class Logic:
         adj, set_val = 0, None
         requalify = (settle_end and not self.from_hold and qstep != 0 and self.rq != MAXRQ
                      and not (qstep > 0 and band == BAND_MAX) and not (qstep < 0 and band == 0))
+        to_track = settle_end and (self.from_hold or (self.cal_byp and not requalify))
         if requalify:
             adj = -self.nom_b if qstep > 0 else self.nom_b
+        elif to_track and r["T_SET"] >= w:            # straight to TRACK: SETTLE's own average
+            set_val = avg
         elif s == "STEP_CAL":
             if tm == c_a0:
                 set_val = avg + self.nom_b if band == BAND_MAX else avg - self.nom_b
@@ -785,9 +788,11 @@ class Logic:
             if (tm + 1 >= r["T_ACQ"]) if self.from_hold else (tm >= self.d_eff + r["T_ACQ"]):
                 ns.update(state="SETTLE", tm=0)
         elif s == "SETTLE":
+            if tm + w >= r["T_SET"]:
+                ns["asum"] = asum_all
             if settle_end:
                 ns.update(tm=0, asum=0)
-                if self.from_hold or (self.cal_byp and not requalify):
+                if to_track:
                     ns.update(state="TRACK", trk_first=1)
                 elif requalify:
                     ns.update(state="ACQUIRE", div_rst=1, rq=self.rq + 1)

@@ -66,13 +66,14 @@ package ft_pkg;
   localparam logic [7:0] DEF_CTRL    = 8'b10_0_111_00; // T_BIAS 256 cycles; walk, ALC, relock on
   localparam int         DEF_KP_HIGH = 28;   // fine LSB: 10 ps a cycle pulls in the release phase
   localparam int         DEF_KP_MED  = 3;    // fine LSB: about 1 ps a cycle
-  localparam int         DEF_KI_HIGH = 192;  // 1.5 LSB a cycle: +-10 MHz (40-53 LSB) in about 30
+  localparam int         DEF_KI_HIGH = 128;  // 1 LSB a cycle: +-10 MHz (40-53 LSB) in about 50
   localparam int         DEF_KI_MED  = 24;   // 3/16 LSB a cycle: KP_MED / KI_MED well above the
                                              // loop delay's 2 cycles, so the medium gear is damped
   localparam int         DEF_KI_LOW  = 1;    // 1/128 LSB a cycle: bandwidth 2-5 MHz with the P unit
   localparam int         DEF_D_RST   = 2;    // cycles of divider reset in ACQUIRE
   localparam int         DEF_SLIP    = 0;    // divider minus reference edges allowed in a window
-  localparam int         DEF_T_ACQ   = 90;   // cycles of high gear
+  localparam int         DEF_T_ACQ   = 130;  // cycles of high gear: the high gear rings after a
+                                             // release 0.4 ns off, and settles in this
   localparam int         DEF_T_SET   = 87;   // cycles of medium gear in SETTLE
   localparam int         DEF_T_WALK  = 32;   // cycles of medium gear in a spell (walk, tail step,
                                              // run of equal signs), before its average
@@ -81,7 +82,9 @@ package ft_pkg;
   localparam int         DEF_BSTEP   = 69;   // nominal band step, fine LSB: between fast's 64 and
                                              // typ's 74; STEP_CAL measures the true one
   localparam int         DEF_TSTEP   = 12;   // nominal tail step at typ: 196 kHz, 0.78 LSB ~ 12/16
-  localparam int         DEF_BAL2    = 12;   // sign balance |early - late| <= 24 of 64
+  localparam int         DEF_BAL2    = 15;   // sign balance |early - late| <= 30 of 64: at the
+                                             // weakest fine gain the P step is near the DCO's
+                                             // own wander a cycle, and a settled loop walks
   localparam int         DEF_RUN8    = 6;    // a run of 48 equal signs starts a spell of medium
                                              // gear; loss when the run outlasts it (48 + T_WALK)
   localparam int         DEF_LOCKINT = 2;    // integrator steady within +-2 LSB

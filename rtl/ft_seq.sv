@@ -177,7 +177,7 @@ module ft_seq #(
     return (t + 16'd1) >= n;
   endfunction
 
-  logic walk_up, walk_dn, at_edge_hi, at_edge_lo, tail_stepped, sp_end;
+  logic walk_up, walk_dn, at_edge_hi, at_edge_lo, tail_stepped, sp_end, settle_end, requal, to_track;
   assign tail_stepped = alc_step_up || alc_step_dn;
   assign at_edge_hi   = (acc_int > 8'(WALK_HI)) && (band == 6'd63);
   assign at_edge_lo   = (acc_int < 8'(WALK_LO)) && (band == 6'd0);
@@ -187,6 +187,12 @@ module ft_seq #(
                         (acc_int < 8'(WALK_LO)) && (band != 6'd0);
   assign walk         = walk_up || walk_dn;
   assign sp_end       = (state == ST_TRACK) && (sp_n == 9'd1);
+  // SETTLE's end: re-acquire a band over (requal), or go straight on to TRACK (from HOLD, or
+  // STEP_CAL bypassed) with SETTLE's own average of its last 2^W cycles in the integrator
+  assign settle_end   = (state == ST_SETTLE) && ends(tm, 16'(t_set));
+  assign requal       = settle_end && !from_hold && bs_qstep != 2'sd0 && rq != 2'(MAXRQ) &&
+                        !((bs_qstep > 0) && band == 6'd63) && !((bs_qstep < 0) && band == 6'd0);
+  assign to_track     = settle_end && (from_hold || (cal_byp && !requal));
 
   // STEP_CAL's tail trial and its return, forced on the level control
   always_comb begin
@@ -209,10 +215,12 @@ module ft_seq #(
     set_val = acc;
     case (state)
       ST_SETTLE:
-        if (ends(tm, 16'(t_set)) && !from_hold && bs_qstep != 2'sd0 && rq != 2'(MAXRQ) &&
-            !((bs_qstep > 0) && band == 6'd63) && !((bs_qstep < 0) && band == 6'd0)) begin
+        if (requal) begin
           adj_en = 1'b1;
           adj    = (bs_qstep > 0) ? 17'(-nom_b) : 17'(nom_b);
+        end else if (to_track && 16'(t_set) >= w16) begin
+          set     = 1'b1;
+          set_val = avg;
         end
       ST_STEP_CAL: begin
         if (tm == c_a0) begin                       // band trial from A0, nominal step off
@@ -368,14 +376,18 @@ module ft_seq #(
           // the fine range steps the band toward the middle (the nominal step moved onto the
           // integrator) and re-acquires, MAXRQ times at most, so that the band is the one the
           // settled loop needs rather than the search's count, which is one count (4.7 MHz) loose.
+          // Straight on to TRACK the integrator takes the average of SETTLE's last 2^W cycles (if
+          // T_SET holds them): the running value rides the medium gear's limit cycle, more than
+          // the low gear's P step can hold at the shift.
           ST_SETTLE: begin
-            if (ends(tm, 16'(t_set))) begin
+            if (tm + w16 >= 16'(t_set)) asum <= asum_all;
+            if (settle_end) begin
               tm   <= '0;
               asum <= '0;
-              if (from_hold || (cal_byp && !adj_en)) begin
+              if (to_track) begin
                 state     <= ST_TRACK;
                 trk_first <= 1'b1;
-              end else if (adj_en) begin                 // outer quarter: step and re-acquire
+              end else if (requal) begin                 // outer quarter: step and re-acquire
                 state   <= ST_ACQUIRE;
                 div_rst <= 1'b1;
                 rq      <= rq + 2'd1;
@@ -472,7 +484,7 @@ module ft_seq #(
       case (state)
         ST_BIAS_WAIT: if (ends(tm, 16'(t_bias))) band <= search_byp ? pre_band : 6'd32;
         ST_SEARCH:    band <= bs_band;
-        ST_SETTLE:    if (adj_en) band <= (bs_qstep > 0) ? band + 6'd1 : band - 6'd1;
+        ST_SETTLE:    if (requal)  band <= (bs_qstep > 0) ? band + 6'd1 : band - 6'd1;
         ST_STEP_CAL:
           if (tm == c_a0)     band <= (band == 6'd63) ? band - 6'd1 : band + 6'd1;
           else if (tm == c_b) band <= dir_b ? band + 6'd1 : band - 6'd1;

@@ -12,8 +12,8 @@
 // Cases: gear timers (ACQUIRE, SETTLE, TRACK at the right edges), sign of the fine code and of
 // pp/pn, sigma-delta mean (ft_sd1 alone and inside ft_pi), hold and its release, level-control
 // trim up and down (step edges, win pattern, done), tracking after SETTLE with the tail step's
-// nominal integrator move and its spell of medium gear ending on its average, the fail flags at
-// both rails,
+// nominal integrator move and its spell of medium gear ending on its average (and SETTLE's own
+// average loaded at TRACK's entry), the fail flags at both rails,
 // saturation of the integrator and the fine code at both ends.
 // Prints "FAIL ..." for each failed check and "DIRECTED_FAILURES <n>" at the end.
 `timescale 1ns/1ps
@@ -118,7 +118,10 @@ module pi_tb;
     stepped = (m_state == 4) && !m_sp && (dut0.u_alc.step_up || dut0.u_alc.step_dn);
     adj = !stepped ? 0 : dut0.u_alc.step_up ? -S_TAIL : S_TAIL;
     acc_b = m_acc;
-    set_en = (m_state == 4) && m_sp && (m_sp_n == 1);
+    // the integrator takes an average at the end of a spell, and at SETTLE's end (straight on to
+    // TRACK from HOLD) the average of SETTLE's last W_AVG cycles
+    set_en = ((m_state == 4) && m_sp && (m_sp_n == 1)) ||
+             ((m_state == 3) && (m_t + 1 == T_SETTLE) && (T_SETTLE >= W_AVG));
     // the pipelined instance shows last edge's result, or the preset while loading
     m_fine_d = (!rst_n || m_state == 0 || m_state == 1) ? pre_fine : m_fine;
     m_pp_d   = (!rst_n) ? 0 : m_pp;
@@ -157,7 +160,11 @@ module pi_tb;
         0: begin m_state = hold ? 1 : 2; m_t = 0; end
         1: if (!hold) begin m_state = 2; m_t = 0; end
         2: begin m_t = m_t + 1; if (m_t == T_ACQ) begin m_state = 3; m_t = 0; end end
-        3: begin m_t = m_t + 1; if (m_t == T_SETTLE) begin m_state = 4; m_t = 0; m_sp = 0; end end
+        3: begin
+             if (m_t + W_AVG >= T_SETTLE) m_asum = m_asum + acc_b;
+             m_t = m_t + 1;
+             if (m_t == T_SETTLE) begin m_state = 4; m_t = 0; m_sp = 0; m_asum = 0; end
+           end
         4: if (stepped) begin
              m_sp = 1;  m_sp_n = T_WALK + W_AVG;  m_asum = 0;
            end else if (m_sp) begin
