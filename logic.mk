@@ -1,19 +1,32 @@
 # Funnel-Tank logic: Verilator model for ngspice's d_cosim, and the logic's tests.
 # Included by the top Makefile, or run alone from the project's root:
-#   make -f logic.mk verilate      build/logic/ft_logic_ng.so (about 10 s)
+#   make -f logic.mk verilate      build/logic/ft_logic_ng.so (about 10 s): the product's registers
+#   make -f logic.mk verilate-loop build/logic/ft_logic_loop.so: the registers of the transistor
+#                                  loop bench's near-lock start (LOGIC_LOOP_GPARAMS below)
 #   make -f logic.mk logic-lint    Verilator lint of the RTL, all warnings
 #   make -f logic.mk logic-test    the logic bench (benches/logic.sh): lint, Icarus reset test,
 #                                  directed tests, closed-loop cases around the loop model (cocotb)
 #   make -f logic.mk logic-synth   Yosys reads and synthesises ft_logic (generic cells): no latch,
 #                                  no error; cell counts in build/logic/yosys_stat.txt
 #   make -f logic.mk cosim-check   the d_cosim check deck (benches/cosim_check.sp) on the model
-# Parameters of ft_logic (gains, gear timers, ALC period, pipeline) can be set at build time:
-#   make -f logic.mk verilate LOGIC_GPARAMS="-GT_ACQ=8 -GT_SETTLE=24" LOGIC_NAME=ft_logic_loop
+# The registers' reset values (ft_pkg's DEF_*, the wrapper's parameters of the same names as the
+# loop model's REGISTERS) can be set at build time:
+#   make -f logic.mk verilate LOGIC_GPARAMS="-GT_ACQ=8 -GT_SET=24" LOGIC_NAME=ft_logic_try
 # The model is then built with those values baked in, as build/logic/$(LOGIC_NAME).so (default
-# ft_logic_ng.so); the deck's .model line names the .so. One d_cosim instance per .so in a deck:
-# the d_cosim shim keeps its output state in the library's static data.
+# ft_logic_ng.so), and build/logic/$(LOGIC_NAME).gparams holds the flags (ftpll.model's
+# registers_as_built reads them); the deck's .model line names the .so. One d_cosim instance per
+# .so in a deck: the d_cosim shim keeps its output state in the library's static data.
 
 LOGIC_DIR     := build/logic
+
+# The transistor loop bench starts near lock in HOLD (presets, the divider 20 ps late) and runs
+# about 45 cycles of closed loop; the product's high gear (KP_HIGH 28, 1 LSB a cycle for 130
+# cycles) pulls in a divider release 0.35 ns off and would ring at +-15 ps there. These are the
+# registers as the bench writes them for that start: a gentle high gear for 6 cycles and SETTLE
+# up to cycle 34, so that the last ten cycles run in low gear (the P unit). Chosen with the loop
+# model over fine gain 0.86-1.17, +-1.5 LSB, detector offset -1.8..+0.9 ps and a code delay of
+# 1.6-3 ns: settles within 5 ps in 16 cycles at worst, holds within 1.8 ps.
+LOGIC_LOOP_GPARAMS := -GKP_HIGH=10 -GKI_HIGH=16 -GT_ACQ=6 -GT_SET=28
 LOGIC_SRC     := rtl/ft_pkg.sv rtl/ft_regs.sv rtl/ft_sd1.sv rtl/ft_pi.sv rtl/ft_alc.sv \
                  rtl/ft_freqcnt.sv rtl/ft_bandsearch.sv rtl/ft_lockdet.sv rtl/ft_seq.sv \
                  rtl/ft_logic.sv rtl/ft_logic_ng.sv
@@ -22,9 +35,12 @@ LOGIC_NAME    ?= ft_logic_ng
 LOGIC_SO      := $(LOGIC_DIR)/$(LOGIC_NAME).so
 LOGIC_STAMP   := $(LOGIC_DIR)/$(LOGIC_NAME).gparams
 
-.PHONY: verilate logic-lint logic-test logic-synth cosim-check
+.PHONY: verilate verilate-loop logic-lint logic-test logic-synth cosim-check
 
 verilate: $(LOGIC_SO)
+
+verilate-loop:
+	$(MAKE) -f logic.mk verilate LOGIC_NAME=ft_logic_loop LOGIC_GPARAMS="$(LOGIC_LOOP_GPARAMS)"
 
 # vlnggen names its output after the first argument ending in ".v": a link with that name to the
 # wrapper gives $(LOGIC_NAME).so (Verilator reads every file as SystemVerilog). The parameters are

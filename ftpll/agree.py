@@ -1,27 +1,50 @@
-"""Model against transistors: the loop model run from the transistor loop's own start and gains.
+"""Model against transistors: the loop model run from the transistor loop's own start and registers.
 
-The loop bench records its closed-loop run (loop.json); agreement() runs the model from the same
-start and compares the settling and the overshoot after the phase step (rows agree_settle and
-agree_peak, R4-5). The record's keys, all required (a missing or garbled one raises AgreeError):
+The loop bench records its closed-loop run (loop.json); agreement() runs the model's plant and
+the logic's twin from the same start with the same registers and compares the settling and the
+overshoot after the phase step (rows agree_settle and agree_peak, R4-5).
 
-  phase_errors_s  phi = t(div_clk rising) - t(ref_clk rising) at the detector's inputs, one a
-                  reference edge from the first edge after the release of hold (cycle 0)
-  early           the detector's decision at each of those edges (0/1, read before the logic
-                  captures it)
-  gear            the logic's gear after each of those edges (0 off, 1 high, 2 medium, 3 low)
-  presets         {"band", "fine", "tail"}: the codes the run started from
-  fine_lsb_hz     the fine LSB measured in the same deck, at the preset band
-  freq_error_hz   the DCO's frequency minus n_div f_ref at the presets, before the release
-  registers       the logic's registers as built for the run, by the model's names: at least
-                  FRAC, PIPE, KP_HIGH, KP_MED, KI_HIGH, KI_MED, KI_LOW, T_ACQ, T_SET
-  f_ref, n_div    the reference frequency and the division
-  code_delay_s    from a reference edge to the codes at the DCO in that deck (logic and drivers)
+The record's keys that agreement() reads, all required (a missing or garbled one raises
+AgreeError; other keys are ignored):
 
-What the model takes from the run itself: the detector's balance point is the threshold that
-best separates the recorded decisions by the recorded phases (the deck's own offset, with its
-real input edges); the start phase is phase_errors_s[0]. The P unit's step is one fine LSB held
-for a quarter reference period: it acts only in TRACK, after the settling and the overshoot
-compared here. The run is noiseless, as the transistor run is.
+  t_ref         the reference period (s)
+  n_div         the feedback division
+  phase_s       phi = t(div_clk rising) - t(ref_clk rising) at the detector's inputs (s), one a
+                reference edge from the release of hold: cycle 0 is the first edge after it, on
+                which the logic leaves HOLD for ACQUIRE
+  early         the detector's decision on each of those edges (0/1, as the logic captures it on
+                the falling edge that follows)
+  fine          the fine code that drives the DCO during each cycle (after the logic's outputs
+                have settled, before the next edge)
+  gear          the logic's gear after each edge (0 off, 1 high, 2 medium, 3 low)
+  pp, pn        the P unit's requests during each cycle (0/1)
+  presets       band, tail and fine_release: the codes at the release (fine_release is the
+                integrator's start)
+  dco           lsb_hz: the fine LSB measured in the same deck at the preset band
+  start         df_hz: the DCO's frequency minus n_div / t_ref at fine_release before the release,
+                as the bench measured it (reported beside the run's own figure, see below)
+  logic         the registers as built for the run, by the names of the logic's wrapper, which are
+                the loop model's REGISTERS names (model.registers_as_built of the build's -G
+                flags gives them all); at least FRAC, PIPE, KP_HIGH, KP_MED, KI_HIGH, KI_MED,
+                KI_LOW, T_ACQ, T_SET and W_LOG2. For the loop bench's near-lock start these are
+                build/logic/ft_logic_loop.so's (logic.mk's LOGIC_LOOP_GPARAMS).
+
+What the model takes from the run itself (a noiseless run, as the transistor run is), each a
+measurement of the deck's plant and never of the figures compared:
+  - the detector's balance point: the threshold that best separates the recorded decisions by
+    the recorded phases (the deck's own offset, with its real input edges);
+  - the start phase: phase_s[0];
+  - the latency in codes: the edges from a decision to the fine code's move, which must be the
+    RTL's 1 + PIPE (the logic captures early on ref_clk's falling edge and moves the codes on the
+    next rising edge);
+  - the code's effective delay within the cycle and the DCO's frequency at the presets. Over
+    cycle k the phase moves by c - a ((1 - d) F[k] + d F[k-1]), a being one fine LSB held a
+    cycle and F[k] the code after edge k: a least-squares fit over the cycles before the first P
+    request gives c and d. d t_ref is the logic's clock to output in the d_cosim deck (about
+    1.05 ns after ref_clk's rising edge), the code drivers, and the divided path from the DCO to
+    div_clk; c gives the DCO's frequency error at fine_release.
+The P unit's step is one fine LSB held for an eighth of a reference period (the product's
+window); it acts only in TRACK, after the settling and the overshoot compared here.
 
 Figures: settle_err_pct = |model settle / transistor settle - 1| x 100, settling being the cycles
 until |phi| stays within 5 ps; peak_err_pct the same for the overshoot, the largest error of
@@ -38,11 +61,13 @@ from . import model
 from .measure import MeasureError, settle_cycles
 
 SETTLE_BOUND = 5e-12
-REQUIRED = ("phase_errors_s", "early", "gear", "presets", "fine_lsb_hz", "freq_error_hz",
-            "registers", "f_ref", "n_div", "code_delay_s")
-REQUIRED_REGISTERS = ("FRAC", "PIPE", "KP_HIGH", "KP_MED", "KI_HIGH", "KI_MED", "KI_LOW",
-                      "T_ACQ", "T_SET")
+REQUIRED = ("t_ref", "n_div", "phase_s", "early", "fine", "gear", "pp", "pn", "presets", "dco",
+            "start", "logic")
+REQUIRED_REGISTERS = ("FRAC", "PIPE", "KP_HIGH", "KP_MED", "KI_HIGH", "KI_MED", "KI_LOW", "T_ACQ",
+                      "T_SET", "W_LOG2")
 MISFIT_SHARE = 0.1     # decisions the balance point may leave unexplained (edges within its noise)
+P_WINDOW = 1 / 8       # the P unit's window, in reference periods
+MIN_FIT_CYCLES = 6     # cycles before the first P request that the timing fit needs
 
 
 class AgreeError(ValueError):
@@ -57,8 +82,21 @@ def _series(record, key, size=None):
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
         raise AgreeError(f"loop record: {key} must be a list of finite numbers")
     if size is not None and values.size != size:
-        raise AgreeError(f"loop record: {key} has {values.size} entries, phase_errors_s {size}")
+        raise AgreeError(f"loop record: {key} has {values.size} entries, phase_s {size}")
     return values
+
+
+def _number(record, *path, positive=True):
+    value = record
+    try:
+        for key in path:
+            value = value[key]
+        value = float(value)
+    except (KeyError, TypeError, ValueError):
+        raise AgreeError(f"loop record: {'.'.join(path)} missing or not a number") from None
+    if not math.isfinite(value) or (positive and not value > 0):
+        raise AgreeError(f"loop record: {'.'.join(path)} = {value!r}")
+    return value
 
 
 def overshoot(errors):
@@ -100,15 +138,75 @@ def balance_point(phases, early):
     return max(gaps)[1]
 
 
-def model_params(record, offset):
+def code_latency(early, fine, gear, regs):
+    """The edges from a decision to the fine code's move that the run shows: 1 or 2, whichever
+    explains more of the proportional steps (in high and medium gear a new decision moves the
+    code by about 2 KP at once). Fails when the run has no such step."""
+    e = np.where(np.asarray(early) > 0, -1, 1)
+    fine, gear = np.asarray(fine, float), np.asarray(gear)
+    kp = {1: regs["KP_HIGH"], 2: regs["KP_MED"]}
+    votes = {1: 0, 2: 0}
+    for k in range(3, fine.size):
+        g = int(gear[k])
+        if g not in kp or gear[k - 1] != g or kp[g] < 2:
+            continue
+        step = fine[k] - fine[k - 1]
+        if abs(step) < kp[g]:
+            continue
+        for lat in votes:
+            if e[k - lat] != e[k - lat - 1] and np.sign(step) == e[k - lat]:
+                votes[lat] += 1
+    if not any(votes.values()):
+        raise AgreeError("no proportional code step in the run: its latency can't be checked")
+    return max(votes, key=votes.get)
+
+
+def code_timing(record):
+    """(d, c): the code's effective delay as a share of the reference period, and the phase the
+    DCO gains a cycle at code 0 (s), from the phase increments over the cycles before the first P
+    request (least squares; see the module's docstring)."""
+    t_ref, n_div = _number(record, "t_ref"), _number(record, "n_div")
+    lsb = _number(record, "dco", "lsb_hz")
+    phi = _series(record, "phase_s")
+    fine = _series(record, "fine", phi.size)
+    requests = _series(record, "pp", phi.size) + _series(record, "pn", phi.size)
+    a = t_ref * lsb / (n_div / t_ref)
+    first_p = int(np.argmax(requests > 0)) if np.any(requests > 0) else phi.size - 1
+    k = np.arange(1, min(first_p, phi.size - 1))
+    if k.size < MIN_FIT_CYCLES:
+        raise AgreeError(f"{k.size} cycles before the first P request: too few for the timing fit")
+    dfine = fine[k] - fine[k - 1]
+    if not np.any(dfine != 0):
+        raise AgreeError("the fine code never moves before the first P request: no timing fit")
+    y = phi[k + 1] - phi[k] + a * fine[k]
+    (c, ad), *_ = np.linalg.lstsq(np.column_stack([np.ones(k.size), a * dfine]), y, rcond=None)
+    if not 0 <= ad <= 1:
+        raise AgreeError(f"the code's effective delay comes out at {ad:.2f} of a cycle: not within it")
+    return float(ad), float(c)
+
+
+def model_params(t_ref, n_div, lsb, offset, code_delay, latency):
     """The model's parameters for the transistor deck: its own fine LSB, timing and offset."""
-    f_ref, n_div, lsb, delay = (float(record[key]) for key in ("f_ref", "n_div", "fine_lsb_hz", "code_delay_s"))
-    p_step = lsb / (4 * f_ref) / (n_div * f_ref)      # one fine LSB for a quarter period
+    f_ref = 1 / t_ref
+    p_step = lsb * P_WINDOW * t_ref / (n_div * f_ref)      # one fine LSB for the P window
     return {"f_ref": f_ref, "n_div": int(n_div), "kfine_hz": lsb,
             "band_step_hz": math.nan, "tail_step_hz": math.nan,   # no band or tail step in the run
             "p_step_pos_s": -p_step, "p_step_neg_s": p_step, "bbpd_offset_s": offset,
-            "bbpd_window_s": 0.0, "latency_cycles": 1 + int(record["registers"]["PIPE"]),
-            "code_delay_s": delay}
+            "bbpd_window_s": 0.0, "latency_cycles": latency, "code_delay_s": code_delay}
+
+
+def record_registers(record):
+    """The registers of the run: REGISTERS with the record's logic values by name."""
+    logic = record.get("logic") if isinstance(record, dict) else None
+    if not isinstance(logic, dict) or any(name not in logic for name in REQUIRED_REGISTERS):
+        raise AgreeError(f"loop record: logic must give {', '.join(REQUIRED_REGISTERS)}")
+    regs = dict(model.REGISTERS)
+    try:
+        regs.update({name: int(value) for name, value in logic.items() if name in regs})
+        model.check_fields(regs)
+    except (TypeError, ValueError) as error:
+        raise AgreeError(f"loop record: logic: {error}") from None
+    return regs
 
 
 def check_record(record):
@@ -117,33 +215,25 @@ def check_record(record):
     missing = [key for key in REQUIRED if key not in record]
     if missing:
         raise AgreeError(f"loop record: missing {', '.join(missing)}")
-    regs = record["registers"]
-    if not isinstance(regs, dict) or any(name not in regs for name in REQUIRED_REGISTERS):
-        raise AgreeError(f"loop record: registers must give {', '.join(REQUIRED_REGISTERS)}")
     presets = record["presets"]
-    if not isinstance(presets, dict) or any(name not in presets for name in ("band", "fine", "tail")):
-        raise AgreeError("loop record: presets must give band, fine and tail")
-    for key in ("fine_lsb_hz", "f_ref", "n_div", "code_delay_s", "freq_error_hz"):
-        try:
-            value = float(record[key])
-        except (TypeError, ValueError):
-            raise AgreeError(f"loop record: {key} is not a number") from None
-        if not math.isfinite(value) or (key != "freq_error_hz" and not value > 0):
-            raise AgreeError(f"loop record: {key} = {record[key]!r}")
+    if not isinstance(presets, dict) or any(name not in presets for name in ("band", "fine_release", "tail")):
+        raise AgreeError("loop record: presets must give band, fine_release and tail")
+    for path in (("t_ref",), ("n_div",), ("dco", "lsb_hz")):
+        _number(record, *path)
+    _number(record, "start", "df_hz", positive=False)
+    return record_registers(record)
 
 
-def model_run(record, offset):
+def model_run(record, regs, offset, code_delay, df):
     """The model's phase errors (s) and gears from the record's start, as many cycles."""
-    errors = _series(record, "phase_errors_s")
-    params = model_params(record, offset)
-    regs = dict(model.REGISTERS)
-    regs.update({name: int(value) for name, value in record["registers"].items() if name in regs})
+    errors = _series(record, "phase_s")
+    t_ref, n_div, lsb = (_number(record, *path) for path in (("t_ref",), ("n_div",), ("dco", "lsb_hz")))
+    params = model_params(t_ref, n_div, lsb, offset, code_delay, 1 + regs["PIPE"])
     presets = record["presets"]
-    f_dco = params["n_div"] * params["f_ref"] + float(record["freq_error_hz"])
     try:
-        trace = model.simulate(params, regs, cycles=errors.size, f_dco=f_dco, band=int(presets["band"]),
-                               fine=int(presets["fine"]), tail=int(presets["tail"]), start="HOLD",
-                               phi0=float(errors[0]))
+        trace = model.simulate(params, regs, cycles=errors.size, f_dco=n_div / t_ref + df,
+                               band=int(presets["band"]), fine=int(presets["fine_release"]),
+                               tail=int(presets["tail"]), start="HOLD", phi0=float(errors[0]))
     except model.ModelError as error:
         raise AgreeError(f"the model could not run the record's start: {error}") from None
     if trace.phi.size != errors.size:
@@ -154,12 +244,22 @@ def model_run(record, offset):
 def agreement(record):
     """settle_err_pct and peak_err_pct of the model against the recorded transistor run, with
     what they rest on. Raises AgreeError when the record can't be compared."""
-    check_record(record)
-    errors = _series(record, "phase_errors_s")
+    regs = check_record(record)
+    errors = _series(record, "phase_s")
     early = _series(record, "early", errors.size)
     gear = _series(record, "gear", errors.size)
+    fine = _series(record, "fine", errors.size)
+    latency = code_latency(early, fine, gear, regs)
+    if latency != 1 + regs["PIPE"]:
+        raise AgreeError(f"the run's codes move {latency} edges after a decision, the RTL's "
+                         f"(PIPE = {regs['PIPE']}) {1 + regs['PIPE']}")
     offset = balance_point(errors, early)
-    phi, model_gear = model_run(record, offset)
+    d, c = code_timing(record)
+    t_ref, n_div, lsb = (_number(record, *path) for path in (("t_ref",), ("n_div",), ("dco", "lsb_hz")))
+    f0 = n_div / t_ref
+    a = t_ref * lsb / f0
+    df = -(c - a * float(record["presets"]["fine_release"])) * f0 / t_ref
+    phi, model_gear = model_run(record, regs, offset, d * t_ref, df)
     # the gears on the same cycles (the record may read them one edge later): timers and latency agree
     if not any(np.array_equal(model_gear[shift:], gear[:gear.size - shift]) for shift in (0, 1)):
         first = int(np.argmax(model_gear != gear))
@@ -181,5 +281,9 @@ def agreement(record):
         "peak_ps_model": 1e12 * peak_m,
         "peak_ps_transistor": 1e12 * peak_t,
         "balance_point_ps": 1e12 * offset,
+        "latency_cycles": latency,
+        "code_delay_ns": 1e9 * d * t_ref,
+        "df_run_hz": df,
+        "df_record_hz": _number(record, "start", "df_hz", positive=False),
         "model_phase_errors_s": phi,
     }

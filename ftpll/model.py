@@ -84,6 +84,7 @@ frequency), spur_dbc (the reference spur).
 """
 
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -161,6 +162,13 @@ STATES = {"RESET": 0, "HOLD": 1, "ACQUIRE": 2, "SETTLE": 3, "TRACK": 4, "BIAS_WA
           "ALC_MID": 6, "SEARCH": 7, "ALC_BAND": 8, "STEP_CAL": 9, "CAL_FAIL": 10}
 
 
+# the register fields' widths in ft_regs (bits; TSTEP is signed): a value that does not fit is
+# truncated there, so the twin refuses it
+FIELD_BITS = {"CTRL": 8, "KP_HIGH": 5, "KP_MED": 3, "KI_HIGH": 8, "KI_MED": 8, "KI_LOW": 3,
+              "D_RST": 3, "SLIP": 2, "T_ACQ": 8, "T_SET": 8, "T_WALK": 8, "T_CAL8": 4, "W_LOG2": 3,
+              "BSTEP": 8, "TSTEP": 8, "BAL2": 4, "RUN8": 4, "LOCKINT": 2}
+
+
 def registers(**changes):
     """REGISTERS with some values changed; an unknown name is an error."""
     unknown = set(changes) - set(REGISTERS)
@@ -168,6 +176,39 @@ def registers(**changes):
         raise ModelError(f"unknown register(s): {sorted(unknown)}")
     regs = dict(REGISTERS)
     regs.update(changes)
+    return regs
+
+
+def check_fields(regs):
+    """Every register's value fits its field in ft_regs (ModelError names those that do not)."""
+    wrong = []
+    for name, bits in FIELD_BITS.items():
+        value = regs[name]
+        lo, hi = (-(1 << (bits - 1)), (1 << (bits - 1)) - 1) if name == "TSTEP" else (0, (1 << bits) - 1)
+        if not (isinstance(value, int) and lo <= value <= hi):
+            wrong.append(f"{name} = {value!r} (field {lo}..{hi})")
+    if wrong:
+        raise ModelError("registers outside their fields: " + ", ".join(wrong))
+
+
+def registers_as_built(gparams):
+    """The registers of a logic build: REGISTERS (the reset values, ft_pkg's) with the build's
+    -GNAME=value flags (logic.mk's LOGIC_GPARAMS, kept in build/logic/NAME.gparams) applied; the
+    wrapper's parameters carry the registers' names. A flag that names no register, a value that
+    is not an integer, or text that is not a flag is an error."""
+    regs = dict(REGISTERS)
+    for word in str(gparams).split():
+        found = re.fullmatch(r"-G(\w+)=(-?\d+|\d*'[bdh][0-9a-fA-F_]+)", word)
+        if not found:
+            raise ModelError(f"build flags: {word!r} is not -GNAME=integer")
+        name, value = found.groups()
+        if name not in regs:
+            raise ModelError(f"build flags: -G{name} names no register")
+        if "'" in value:
+            digits = value.split("'")[1]
+            value = int(digits[1:].replace("_", ""), {"b": 2, "d": 10, "h": 16}[digits[0]])
+        regs[name] = int(value)
+    check_fields(regs)
     return regs
 
 
@@ -506,6 +547,7 @@ class Logic:
         missing = set(REGISTERS) - set(r)
         if missing:
             raise ModelError(f"registers missing: {sorted(missing)}")
+        check_fields(r)
         if start not in ("RESET", "ACQUIRE", "HOLD", "TRACK"):
             raise ModelError(f"start {start!r}: RESET, ACQUIRE, HOLD or TRACK")
         self.frac = f = r["FRAC"]

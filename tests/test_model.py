@@ -405,3 +405,65 @@ def test_lock_sweep_reports_each_start():
     # a loop that can't lock reads inf, never a number
     params["kfine_hz"] = -params["kfine_hz"]
     assert m.lock_sweep(params, errors_hz=(0.0,), phases=1, horizon=600) == {(0.0, 0): math.inf}
+
+
+# ---- the register fields and the builds' flags ----
+
+def test_registers_fit_the_rtl_fields():
+    text = re.sub(r"//[^\n]*", "", (ROOT / "rtl" / "ft_regs.sv").read_text())
+    widths = {name: int(bits) for bits, name in re.findall(r"(\d+)'\(R_(\w+)\)", text)
+              if name not in ("TRIM", "SWING")}               # ft_bias's trims: not the loop's
+    assert widths == {name: bits for name, bits in m.FIELD_BITS.items() if name != "CTRL"}
+    m.check_fields(m.REGISTERS)
+    for name, value in (("BAL2", 16), ("KP_HIGH", 32), ("TSTEP", 128), ("TSTEP", -129), ("KI_LOW", -1)):
+        with pytest.raises(m.ModelError, match=name):
+            m.check_fields(m.registers(**{name: value}))
+    assert m.check_fields(m.registers(TSTEP=-128)) is None
+
+
+def test_wrapper_parameters_are_the_registers():
+    text = re.sub(r"//[^\n]*", "", (ROOT / "rtl" / "ft_logic_ng.sv").read_text())
+    names = set(re.findall(r"\bparameter\s+(?:int|bit|logic\s*\[[^\]]*\])\s+(\w+)\s*=", text))
+    assert names == set(m.REGISTERS)
+
+
+def test_registers_as_built_from_flags():
+    regs = m.registers_as_built("-GKP_HIGH=10 -GKI_HIGH=16\n-GT_ACQ=6 -GPIPE=1'b1 -GCTRL=8'h9D")
+    assert (regs["KP_HIGH"], regs["KI_HIGH"], regs["T_ACQ"], regs["PIPE"], regs["CTRL"]) == (10, 16, 6, 1, 0x9D)
+    assert regs["KP_MED"] == m.REGISTERS["KP_MED"] and m.registers_as_built("") == m.REGISTERS
+    for bad in ("-GNOPE=3", "-GKP_HIGH=x", "KP_HIGH=3", "-GKP_HIGH=40"):
+        with pytest.raises(m.ModelError):
+            m.registers_as_built(bad)
+
+
+# ---- a run of equal signs in TRACK: a spell of medium gear, loss only if it outlasts it ----
+
+def feed(logic, signs, count):
+    """Edges with the given decisions from divider count `count` on, one divider edge a cycle;
+    the gears and states after each, and the count reached."""
+    out = []
+    for bit in signs:
+        o = logic.edge(bit, int(logic.win == 0), count=count)
+        out.append((o.gear, o.state))
+        count += 1
+    return out, count
+
+
+@pytest.mark.parametrize("extra", [0, 40])
+def test_run_starts_a_spell_and_a_longer_run_is_a_loss(extra):
+    run = 8 * m.REGISTERS["RUN8"]
+    logic = m.Logic(m.REGISTERS, band=32, fine=128, tail=16, start="TRACK")
+    _, count = feed(logic, [(k + 1) % 2 for k in range(200)], 0)   # settled: signs alternate
+    out, _ = feed(logic, [1] * (run + extra) + [k % 2 for k in range(100)], count)
+    gears = [g for g, _ in out]
+    # the run reaches its length at edge run - 1; run_hit is registered there and the spell
+    # starts on the next edge
+    assert gears[run - 1] == m.GEAR_LOW and gears[run] == m.GEAR_MED
+    if extra == 0:                                         # the run ends inside the spell
+        spell = m.REGISTERS["T_WALK"] + (1 << m.REGISTERS["W_LOG2"])
+        assert gears[run + spell - 1] == m.GEAR_MED and gears[run + spell] == m.GEAR_LOW
+        assert all(s == "TRACK" for _, s in out) and not logic.loss_reason
+    else:                                                  # it outlasts the spell's medium gear
+        assert logic.loss_reason == "run" and logic.state == "SEARCH"
+        first = next(i for i, (_, s) in enumerate(out) if s == "SEARCH")
+        assert first == run + m.REGISTERS["T_WALK"]

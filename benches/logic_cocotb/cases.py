@@ -60,18 +60,19 @@ K = package_constants()
 STATE_NAMES = {K[n]: n[3:] for n in K if n.startswith("ST_")}
 
 # ---- plant parameters: the dco bench's typ and fast figures (datasheet), the detector's offset
-# (bbpd bench, typ), the P unit's step from the plan's budget (0.088 ps), noise levels of the
-# plan (reference floor -150 dBc/Hz, clock path 0.15 ps rms) and an estimate of the DCO's phase
-# noise (-110 dBc/Hz at 1 MHz). code_delay: the logic's clock to output and the code drivers
-# (silicon, not d_cosim's 1 ns); the divider's first edge after its release lands between
-# 0.21 and 0.63 ns after the next reference edge (one 2.4 GHz period of resampling).
+# (bbpd bench, typ), the P unit's step for an eighth-period window (0.044 ps: the low gear's
+# 2-5 MHz), noise levels of the plan (reference floor -150 dBc/Hz, clock path 0.15 ps rms) and an
+# estimate of the DCO's phase noise (-110 dBc/Hz at 1 MHz). code_delay: the logic's clock to
+# output and the code drivers (silicon, not d_cosim's 1 ns); the divider's first edge after its
+# release lands between -0.07 and +0.35 ns of the next reference edge (one 2.4 GHz period of
+# resampling, at the late end of the +-0.35 ns that the register values tolerate).
 PARAMS_TYP = dict(
     f_ref=150e6, n_div=32, kfine_hz=252.6e3, band_step_hz=18.8e6, tail_step_hz=196e3,
-    kpush_hz_per_v=8.0e6, p_step_pos_s=-0.088e-12, p_step_neg_s=0.088e-12, bbpd_offset_s=0.89e-12,
+    kpush_hz_per_v=8.0e6, p_step_pos_s=-0.044e-12, p_step_neg_s=0.044e-12, bbpd_offset_s=0.89e-12,
     bbpd_window_s=0.0, latency_cycles=1, code_delay_s=0.2e-9,
     dco_pn={"offset_hz": [1e4, 1e6, 1e8], "dbc_hz": [-50.0, -110.0, -150.0]},
     ref_floor_dbc_hz=-150.0, clk_path_jitter_s=0.15e-12,
-    div_release_phase_s=0.21e-9, div_release_span_s=1 / 2.4e9)
+    div_release_phase_s=-0.07e-9, div_release_span_s=1 / 2.4e9)
 PARAMS_FAST = dict(PARAMS_TYP, kfine_hz=295.2e3, band_step_hz=18.9e6, tail_step_hz=-1013e3)
 
 I0_LSB = 0.5e-3 / 0.1125e-3      # ft_dco's tail DAC: fixed branch over LSB
@@ -473,8 +474,9 @@ async def preset_lock(dut, params, *, band, share, seed, tail_trim=16):
 
 @cocotb.test()
 async def step_200k_no_false_loss(dut):
-    """A 200 kHz step of the DCO in TRACK: no loss of lock: the run of equal signs that it causes
-    (the low gear's integral takes about 50 cycles to follow) stays under the loss rule's 96."""
+    """A 200 kHz step of the DCO in TRACK: no loss of lock. The low gear's integral would take
+    about 100 cycles to follow it; the run of equal signs that it causes starts a spell of medium
+    gear, which takes the step up and ends the run before it outlasts the spell."""
     ch = Checks(dut._log)
     lp = await preset_lock(dut, PARAMS_TYP, band=36, share=0.2, seed=7)
     ch(lp.now("lock") == 1, f"locked before the step (states {' '.join(lp.states_seen())})")
@@ -486,7 +488,10 @@ async def step_200k_no_false_loss(dut):
        f"lock held through the step: states {lp.states_seen(k0)}")
     peak = lp.phi_max(k0, lp.k)
     run = longest_run(lp.hist["early"][k0:])
-    report(lp, "step_200k", peak_phase_ps=f"{peak * 1e12:.2f}", longest_run=run)
+    spells = sum(1 for a, b in zip(lp.hist["gear"][k0:], lp.hist["gear"][k0 + 1:])
+                 if a == K["GEAR_LOW"] and b != K["GEAR_LOW"])
+    ch(spells >= 1, f"the run started a spell of medium gear ({spells}; longest run {run})")
+    report(lp, "step_200k", peak_phase_ps=f"{peak * 1e12:.2f}", longest_run=run, spells=spells)
     ch.done()
 
 
