@@ -8,7 +8,8 @@
 #                                  directed tests, closed-loop cases around the loop model (cocotb)
 #   make -f logic.mk logic-synth   Yosys reads and synthesises ft_logic (generic cells): no latch,
 #                                  no error; cell counts in build/logic/yosys_stat.txt
-#   make -f logic.mk cosim-check   the d_cosim check deck (benches/cosim_check.sp) on the model
+#   make -f logic.mk cosim-check   the d_cosim check deck (benches/cosim_check.sp) on the near-lock
+#                                  build that the loop deck runs
 # The registers' reset values (ft_pkg's DEF_*, the wrapper's parameters of the same names as the
 # loop model's REGISTERS) can be set at build time:
 #   make -f logic.mk verilate LOGIC_GPARAMS="-GT_ACQ=8 -GT_SET=24" LOGIC_NAME=ft_logic_try
@@ -75,9 +76,8 @@ logic-synth:
 	yosys -p '$(YOSYS_SCRIPT)' > $(LOGIC_DIR)/yosys.log 2>&1 || { tail -30 $(LOGIC_DIR)/yosys.log; exit 1; }
 	@grep ' cells$$' $(LOGIC_DIR)/yosys_stat.txt
 
-# the check deck names build/logic/ft_logic_ng.so: build it with the default parameters
-cosim-check:
-	$(MAKE) -f logic.mk verilate LOGIC_NAME=ft_logic_ng LOGIC_GPARAMS=
+# the check deck names build/logic/ft_logic_loop.so (its expected codes are that build's)
+cosim-check: verilate-loop
 	ngspice -b benches/cosim_check.sp > $(LOGIC_DIR)/cosim_check.log 2>&1 || \
 	  { tail -30 $(LOGIC_DIR)/cosim_check.log; exit 1; }
 	grep '^cosim' $(LOGIC_DIR)/cosim_check.log

@@ -1,4 +1,4 @@
-* cosim_check: ft_logic (Verilator model build/logic/ft_logic_ng.so, `make -f logic.mk verilate`)
+* cosim_check: ft_logic (Verilator model build/logic/ft_logic_loop.so, `make -f logic.mk verilate-loop`)
 * run in ngspice through d_cosim, to check the wrapper's vectors (order of ports and bits) and the
 * timing. A 150 MHz reference pulse through 50 ohm and a 20 fF gate load clocks it through an
 * adc_bridge; div_clk is the same pulse 0.3 ns later (a divider in lock); rst_n, hold and early
@@ -12,10 +12,11 @@
 * ngspice -b benches/cosim_check.sp
 * Timing: rising reference edges at 0.5 ns + k * 6.667 ns; d_cosim's outputs follow the input
 * edge that caused them by its delay (1 ns, set below), plus the dac_bridge's 50 ps edge; each
-* output is read 3 ns after its edge. Registers at their reset values (T_ACQ 10, T_SETTLE 24,
-* KP_HIGH 8, KI_HIGH 1/4 LSB). rst_n rises at 20 ns: the synchroniser lets go at edge 4, HOLD from
-* edge 5; hold falls at 75 ns: ACQUIRE from edge 12, SETTLE from 22, TRACK from 46. The lock
-* detector's windows start at edge 16 and end at 80, 144 and 208: lock at edge 208.
+* output is read 3 ns after its edge. Registers of the loop bench's near-lock build (logic.mk's
+* LOGIC_LOOP_GPARAMS: KP_HIGH 10, KI_HIGH 1/8 LSB, T_ACQ 6, T_SET 28; the rest at reset values).
+* rst_n rises at 20 ns: the synchroniser lets go at edge 4, HOLD from edge 5; hold falls at 75 ns:
+* ACQUIRE from edge 12, SETTLE from 18, TRACK from 46. The lock detector's windows start at edge
+* 16, again at 47 on TRACK's first cycle, and end at 111 and 175: lock at edge 175.
 
 .options method=trap
 
@@ -50,7 +51,7 @@ Apt [hi lo lo hi hi] [d_pt4 d_pt3 d_pt2 d_pt1 d_pt0] adc12
 Ainv d_win d_swing inv1
 
 * ---- the logic: in_vec[24:0] and out_vec[30:0], first node = most significant bit ----
-.model ftlogic d_cosim(simulation="build/logic/ft_logic_ng.so" delay=1n)
+.model ftlogic d_cosim(simulation="build/logic/ft_logic_loop.so" delay=1n)
 Alogic [d_ref d_rst d_hold d_early d_swing d_div d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0
 + d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]
 + [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_pp d_pn
@@ -128,8 +129,8 @@ meas tran gear_acq find gear at=90.17n
 meas tran fine_13 find fine at=90.17n
 meas tran fine_15 find fine at=103.5n
 meas tran fine_16 find fine at=110.17n
-meas tran fine_20 find fine at=136.83n
-meas tran dr_acq find drv at=136.83n
+meas tran fine_18 find fine at=123.5n
+meas tran dr_acq find drv at=123.5n
 * SETTLE (edge 30), TRACK (edges 52 and 53: P requests follow the alternating early)
 meas tran state_set find state at=203.5n
 meas tran gear_set find gear at=203.5n
@@ -140,9 +141,9 @@ meas tran pn_52 find pnv at=350.17n
 meas tran pp_53 find ppv at=356.83n
 meas tran pn_53 find pnv at=356.83n
 meas tran tail_trk find tail at=356.83n
-* lock: not after edge 206, set after edge 210
-meas tran lock_206 find lockv at=1377.8n
-meas tran lock_210 find lockv at=1403.5n
+* lock: not after edge 174, set after edge 175
+meas tran lock_174 find lockv at=1163.5n
+meas tran lock_175 find lockv at=1170.17n
 meas tran state_end find state at=1403.5n
 * delay from the reference edge 12 (HOLD -> ACQUIRE) to state[1] at the dac_bridge's output
 meas tran tdel trig v(ref_clk) val=0.6 rise=13 targ v(s1) val=0.6 rise=1
@@ -163,7 +164,7 @@ echo cosim_gear_acquire = $&gear_acq
 echo cosim_fine_edge13 = $&fine_13
 echo cosim_fine_edge15 = $&fine_15
 echo cosim_fine_edge16 = $&fine_16
-echo cosim_fine_edge20 = $&fine_20
+echo cosim_fine_edge18 = $&fine_18
 echo cosim_div_rst_acquire = $&dr_acq
 echo cosim_state_settle = $&state_set
 echo cosim_gear_settle = $&gear_set
@@ -174,8 +175,8 @@ echo cosim_pn_edge52 = $&pn_52
 echo cosim_pp_edge53 = $&pp_53
 echo cosim_pn_edge53 = $&pn_53
 echo cosim_tail_track = $&tail_trk
-echo cosim_lock_edge206 = $&lock_206
-echo cosim_lock_edge210 = $&lock_210
+echo cosim_lock_edge174 = $&lock_174
+echo cosim_lock_edge175 = $&lock_175
 echo cosim_state_end = $&state_end
 let tdel_ps = tdel * 1e12
 echo cosim_clk_to_out_ps = $&tdel_ps
@@ -186,15 +187,15 @@ let nfail = nfail + (abs(state_hold - 1) gt 0.1) + (abs(gear_hold) gt 0.1) + (ab
 let nfail = nfail + (abs(fine_hold - 100) gt 0.1) + (abs(tail_hold - 19) gt 0.1)
 let nfail = nfail + (en_hold lt 0.9) + (dr_hold gt 0.1)
 let nfail = nfail + (abs(state_acq - 2) gt 0.1) + (abs(gear_acq - 1) gt 0.1)
-* high gear (KP 8, 1/4 LSB a cycle, sigma-delta carry) from 100: 108, 109 after three rises,
-* then 93 at the first fall and 91 after five
-let nfail = nfail + (abs(fine_13 - 108) gt 0.1) + (abs(fine_15 - 109) gt 0.1)
-let nfail = nfail + (abs(fine_16 - 93) gt 0.1) + (abs(fine_20 - 91) gt 0.1) + (dr_acq gt 0.1)
+* high gear (KP 10, 1/8 LSB a cycle, sigma-delta carry) from 100: 110 after one and three rises,
+* then 91 at the first fall (the carry of 100.25) and 90 after three falls
+let nfail = nfail + (abs(fine_13 - 110) gt 0.1) + (abs(fine_15 - 110) gt 0.1)
+let nfail = nfail + (abs(fine_16 - 91) gt 0.1) + (abs(fine_18 - 90) gt 0.1) + (dr_acq gt 0.1)
 let nfail = nfail + (abs(state_set - 3) gt 0.1) + (abs(gear_set - 2) gt 0.1)
 let nfail = nfail + (abs(state_trk - 4) gt 0.1) + (abs(gear_trk - 3) gt 0.1)
 let nfail = nfail + (pp_52 lt 0.9) + (pn_52 gt 0.1) + (pp_53 gt 0.1) + (pn_53 lt 0.9)
 let nfail = nfail + (abs(tail_trk - 19) gt 0.1)
-let nfail = nfail + (lock_206 gt 0.1) + (lock_210 lt 0.9) + (abs(state_end - 4) gt 0.1)
+let nfail = nfail + (lock_174 gt 0.1) + (lock_175 lt 0.9) + (abs(state_end - 4) gt 0.1)
 let nfail = nfail + (abs(tdel_ps - 1035) gt 30)
 echo cosim_failures = $&nfail
 .endc

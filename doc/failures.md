@@ -28,19 +28,59 @@ unless they say otherwise.
   and an acquisition from there did not settle (logic bench, withheld-clock case). Fix: the
   threshold is the target plus half a band step (2 counts): the nearest band, within half a band
   and a count.
-- **A 200 kHz step in TRACK gave loss of lock.** The low gear's integral moves 1/64 LSB a cycle,
-  so it needs about 51 cycles to take a 0.8 LSB step; the detector gave runs of up to 60 equal
-  signs, and the run rule at 32 fired (logic bench, typ steps). Fix: loss on a run of 96 (the
-  register now counts in sixteens, up to 240), margin for the slow corner's smaller LSB; a real
-  slip is caught by the window's edge count.
-- **The reset gains did not acquire from the divider's reset.** KP_HIGH 8 and 1/4 LSB a cycle for
-  10 cycles suit the loop bench's 20 ps start; from a release 0.2-0.6 ns off and up to 14 MHz off
-  the phase was still 300 ps off at SETTLE's end and STEP_CAL measured a moving loop (logic bench,
-  cold start). The bench writes KP_HIGH 15, KI_HIGH 1 LSB a cycle, T_ACQ 255, T_SETTLE 64 (from a
-  sweep of the model's twin); the reset values are for the model's sweep to set (open).
 - **A slip vanished in the bench's divider.** The bench drew each divider edge as a 1 ns pulse;
   the extra edge of a slipped cycle lies 0.2 ns after the regular one, the pulses merged and the
   count did not move. Fix: 50 ps pulses.
+- **The first gains did not acquire from the divider's reset.** KP_HIGH 8 and 1/4 LSB a cycle for
+  10 cycles suit the transistor loop bench's 20 ps start; from a release 0.2-0.6 ns off and up to
+  14 MHz off the phase was still 300 ps off at SETTLE's end and STEP_CAL measured a moving loop
+  (logic bench, cold start; the bench then wrote other gains through the bus). Fix: the reset
+  values come from the loop model's lock sweep (KP_HIGH 28, 1 LSB a cycle for 130 cycles); the
+  loop bench's near-lock start has its own build (`make verilate-loop`).
+- **The high gear rang after a late release.** With 1.5 LSB a cycle for 90 cycles, a first
+  divider edge 0.4 ns off the reference edge overshot to -330 ps and was still 6 MHz off when
+  SETTLE began; STEP_CAL then measured garbage and lock never came (model, lock sweep, 12 of 144
+  starts with the first edge 0.3-0.72 ns late at typ). Fix: 1 LSB a cycle for 130 cycles: a
+  first edge within +-0.35 ns of the reference edge locks.
+- **STEP_CAL measured a moving loop, and the hand-over to low gear ran away.** Each trial started
+  from the running integrator, which rides the medium gear's limit cycle (+-3 KI_MED), and TRACK
+  began from it: the low gear's P step holds only about 0.1 LSB of frequency error, and the phase
+  walked off until loss (model). Fix: STEP_CAL averages the integrator once (A0) and loads every
+  trial and the return from it; every spell of medium gear in TRACK ends by loading its own
+  average; SETTLE going straight on to TRACK (from HOLD) loads the average of its last 2^W cycles.
+- **The near-lock start drifted out in low gear.** On the HOLD path SETTLE handed over to TRACK
+  with the running integrator up to 0.5 LSB off, and the low gear's 1/128 LSB a cycle needed about
+  64 cycles to take it up: the phase left 5 ps at the end of the 46-cycle run (model, fine gain
+  0.86). Fix: SETTLE's own average at the shift (above), with an average of 16 cycles.
+- **A window that began at TRACK's entry never counted.** The lock detector took a window's
+  all-TRACK flag from the state at the edge where it began, one cycle before TRACK: lock waited a
+  whole window (0.43 us) longer (model). Fix: TRACK counted over the window's own edges, and the
+  windows start again on TRACK's first cycle, so that lock comes two windows after TRACK's entry
+  whatever the gear timers.
+- **A 200 kHz step in TRACK ran 136 equal signs.** With KI_LOW at 1/128 LSB the low gear's
+  integral needs about 100 cycles to take a 0.8 LSB step (runs of 60 at 1/64 and a loss rule of
+  96 before); a loss run sized for that would leave a real runaway unseen for over a
+  microsecond. Fix: a run of 48 equal signs starts a spell of medium gear that takes the step up;
+  loss only when the run outlasts the spell's 32 cycles of medium gear (logic bench: the step
+  gives a run of 56 and one spell; a slip and a 3% reference jump give loss within 29 cycles).
+- **The lock balance did not fit its field.** The lock sweep chose a balance of 32 of 64 (BAL2
+  16); the register field holds 4 bits, so the RTL read 0 and never locked in TRACK (logic bench,
+  the twin case: first difference at the lock). Fix: BAL2 15 (30 of 64), and the model refuses a
+  register outside its field.
+- **The weakest low gear missed its first windows.** With the eighth-period P window at 0.75 of
+  typ fine gain (0.033 ps a pulse, about the DCO's own wander a cycle) a settled loop still walks
+  a picosecond or two, and windows of 40-48 equal signs failed a balance of 24 of 64: lock came
+  up to four windows late (model, lock sweep). Fix: balance 30 of 64; about 1% of such starts
+  still lock a window or two late.
+- **A directed bench left the loop running with a held sign.** While pi_tb tested ft_sd1 alone,
+  the logic beside it kept tracking with early held at 0: a run of 48 started a spell that the
+  test's reference model did not have. Fix: early alternates in the background during that test.
+- **The transistor run's start and timing were not the model's.** The loop record gave the DCO
+  0.39 LSB slow at the release, while the run's own phase increments put it 0.3 LSB fast, and the
+  codes reach the divided edge 2.3 ns after the reference edge (d_cosim's 1.05 ns, the drivers
+  and the divided path), not 1 ns: model and transistors differed by 27% in settling. Fix:
+  agree.py fits the code's delay and the frequency at the presets from the run's phase increments
+  before the first P request (0% and 5% on the first loop's typ record).
 
 ## CML-to-CMOS converter and output buffer
 
