@@ -321,9 +321,10 @@ def report(lp, name, **figures):
 @cocotb.test()
 async def cold_start_lock(dut):
     """Cold start: BIAS_WAIT, ALC_MID, search, ALC_BAND, ACQUIRE, SETTLE, STEP_CAL, TRACK, lock;
-    the target 0.4 band steps above band 41's centre."""
+    the target 0.2 band steps above band 41's centre (band 42 is 3.2 counts high: the search's
+    threshold of 2 counts, with a count's own +-1, can't keep it)."""
     ch = Checks(dut._log)
-    lp = Loop(dut, PARAMS_TYP, fc=centred(PARAMS_TYP, 41, 0.4), seed=1)
+    lp = Loop(dut, PARAMS_TYP, fc=centred(PARAMS_TYP, 41, 0.2), seed=1)
     acq, lk = await lock_from_cold(lp, ch, "cold start")
     order = ["BIAS_WAIT", "ALC_MID", "SEARCH", "ALC_BAND", "ACQUIRE", "SETTLE", "STEP_CAL", "TRACK"]
     ch(lp.states_seen() == order, f"state order {lp.states_seen()}")
@@ -621,7 +622,7 @@ async def twin_cycle_for_cycle(dut):
     pp, pn, win, dco_en, div_rst, gear, state, lock) are compared after every rising edge; the
     first difference fails the case. This keeps the model's lock time the RTL's."""
     ch = Checks(dut._log)
-    params, seed, share, drift = PARAMS_TYP, 21, 0.4, -1e6 / 1e-6
+    params, seed, share, drift = PARAMS_TYP, 21, 0.2, -1e6 / 1e-6
     lp = Loop(dut, params, fc=centred(params, 38, share), seed=seed)
     twin_rng = np.random.default_rng(seed)
     twin_swing = Swing(**vars(lp.swing))
