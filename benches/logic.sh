@@ -8,7 +8,9 @@
 #      level control, against a reference model of the filter) and tests/logic/seq_tb.sv
 #      (sequencer, search, lock detector, band walk, STEP_CAL, registers, with the loop open).
 #   4. The closed-loop cases (benches/logic_cocotb/cases.py): cocotb drives the RTL in Icarus
-#      around the loop model's plant (ftpll/model.py), cycle by cycle, seeded.
+#      around the loop model's plant (ftpll/model.py), cycle by cycle, seeded, on the registers'
+#      reset values; one case runs the model's twin of the logic beside the RTL and compares
+#      their codes every cycle.
 # stdout holds only the figures:
 #   reset_unknowns = N      output bits ever unknown after reset
 #   failures = N            failed directed checks plus failed closed-loop cases

@@ -71,10 +71,11 @@ divider gains n whole cycles: n edges more or fewer, the same phase), set Plant.
 frequency jump from the next cycle) and Plant.drift_hz_per_s (a temperature ramp of the DCO's
 frequency, from time 0).
 
-The logic's twin (class Logic) follows the logic cycle for cycle (its docstring lists what it
-does, where it goes beyond the RTL as built and why); run() closes the loop between a plant and a
-logic, simulate() builds both from one start. Register values are REGISTERS (held to rtl/'s
-defaults by tests/test_model.py).
+The logic's twin (class Logic) is rtl/ft_logic cycle for cycle, from reset through the search to
+TRACK (the logic bench's twin cases run it beside the RTL and fail on the first differing code);
+ClosedLoop steps a plant and the twin together, run() closes the loop for a number of cycles and
+simulate() builds both from one start. Register values are REGISTERS (held to rtl/'s reset values
+and field widths by tests/test_model.py); registers_as_built() gives a build's.
 
 Figures, each a function of the parameter dict (and optionally the registers): lock_us (the
 sequence from the preset band, worst over +-10 MHz and 16 start phases), jitter_ps and bw_mhz (the

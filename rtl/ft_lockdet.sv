@@ -99,22 +99,21 @@ module ft_lockdet #(
       loss      <= 1'b0;
       run_hit   <= 1'b0;
     end else if (!run) begin
-      pend   <= '0;
-      on     <= 1'b0;
-      good_n <= '0;
-      ign    <= '0;
-      run_n  <= '0;
-      lock   <= 1'b0;
-      loss   <= 1'b0;
+      pend    <= '0;
+      on      <= 1'b0;
+      good_n  <= '0;
+      ign     <= '0;
+      run_n   <= '0;
+      lock    <= 1'b0;
+      loss    <= 1'b0;
       run_hit <= 1'b0;
     end else begin
       loss    <= loss_now;
       run_hit <= on && track && (run_len != 7'd0) && (run_now == {1'b0, run_len});
-      pend <= {pend[1:0], restart};
+      pend    <= {pend[1:0], restart};
       // run of equal signs: run_n is the length of the run that ends with e_last
-      e_last <= e_bit;
-      if (event_in || !on)      run_n <= '0;
-      else                      run_n <= run_now;
+      e_last  <= e_bit;
+      run_n   <= (event_in || !on) ? '0 : run_now;
       // windows
       if (pend[2] || wstart) begin
         on        <= 1'b1;

@@ -12,6 +12,10 @@ figures in the datasheet), and its tank swing follows the tail current. The plan
 the logic first enables the DCO (and again after each restart), with the divider held in reset
 until then, as the silicon's divider has no edges before its oscillator runs.
 
+One case (twin_cycle_for_cycle) runs the loop model's twin of the logic (ftpll.model.Logic) in
+its own loop beside the RTL's, from the same reset, plant parameters and seed, and fails on the
+first cycle where their codes differ: the model's lock figures rest on that twin.
+
 Registers: every case runs on the reset values (the product's, ft_pkg), as the silicon starts.
 A case writes a register only as the documented set-up of a test mode: CTRL's search bypass
 (band from the pre_band strap) for the cases that start from a known band; restart for a new
@@ -667,5 +671,50 @@ async def twin_cycle_for_cycle(dut):
         await both(200)
         ch(not first_diff, "model and RTL equal through the walk: " + (first_diff[0] if first_diff else "all cycles"))
     report(lp, "twin_cycle_for_cycle", cycles_compared=lp.k, lock_cycle=locked,
+           first_difference=first_diff[0] if first_diff else "none")
+    ch.done()
+
+
+@cocotb.test()
+async def twin_hold_path(dut):
+    """The same side-by-side comparison on the HOLD path that the transistor loop bench uses: reset
+    with hold strapped and the presets of a band whose fine code 150 holds the target, 20 cycles
+    of HOLD, hold released: ACQUIRE without a divider reset, SETTLE, TRACK from SETTLE's own
+    average, to lock; every cycle's codes compared, the first difference a failure."""
+    ch = Checks(dut._log)
+    params, seed, pre = PARAMS_TYP, 22, (36, 150, 16)
+    fc = centred(params, pre[0], (pre[1] - 128) * params["kfine_hz"] / params["band_step_hz"])
+    lp = Loop(dut, params, fc=fc, seed=seed)
+    twin_rng = np.random.default_rng(seed)
+    twin_swing = Swing(**vars(lp.swing))
+    twin = model.ClosedLoop(
+        model.Logic(model.REGISTERS, band=pre[0], fine=pre[1], tail=pre[2], start="RESET", hold=1),
+        make_plant=lambda o: Plant(params, f_dco=lp.f_of(o.band, o.fine, o.tail), band=o.band,
+                                   fine=o.fine, tail=o.tail, phi0=None, rng=twin_rng, swing=twin_swing))
+    first_diff = []
+
+    async def step():
+        rtl = lp._outs()
+        mine = twin.step()
+        theirs = dict(vars(mine), state=model.STATES[mine.state])
+        wrong = [f"{n} rtl {rtl[n]} model {theirs[n]}" for n in TWIN_FIELDS if rtl[n] != theirs[n]]
+        if wrong and not first_diff:
+            first_diff.append(f"cycle {lp.k}: " + ", ".join(wrong))
+        await lp.cycle()
+
+    await lp.reset(hold=1, pre=pre)
+    for _ in range(20):
+        await step()
+    dut.hold.value = 0                  # the RTL takes it at the next edge but one, the twin then
+    await step()
+    twin.logic.hold = 0
+    for _ in range(600):
+        await step()
+        if first_diff or lp.now("lock") == 1:
+            break
+    ch(not first_diff, "model and RTL equal on the HOLD path: " + (first_diff[0] if first_diff else "all cycles"))
+    ch(lp.now("lock") == 1 and lp.states_seen() == ["HOLD", "ACQUIRE", "SETTLE", "TRACK"],
+       f"lock from HOLD (states {' '.join(lp.states_seen())})")
+    report(lp, "twin_hold_path", cycles_compared=lp.k, lock_cycle=lp.first("lock", 1),
            first_difference=first_diff[0] if first_diff else "none")
     ch.done()
