@@ -591,8 +591,8 @@ async def band_walk_track_fast(dut):
 @cocotb.test()
 async def drift_ramp_temperature(dut):
     """A -40 to 125 C ramp of the tank (-60 ppm/K: -47.5 MHz, two and a half band steps), pressed
-    into 300 us, half the low gear's slew (0.59 MHz/us at typ with 1/64 LSB a cycle; half that
-    with 1/128); band walks hold lock throughout."""
+    into 300 us: 0.16 MHz/us, about half the low gear's slew (0.30 MHz/us at typ with 1/128 LSB a
+    cycle); band walks hold lock throughout."""
     ch = Checks(dut._log)
     lp = await preset_lock(dut, PARAMS_TYP, band=28, share=-0.1, seed=12)
     ch(lp.now("lock") == 1, f"locked at -40 C (states {' '.join(lp.states_seen())})")
