@@ -1,13 +1,14 @@
 # Funnel-Tank: build, hand runs, tests and sign-off.
 #   make setup      installs what the project uses (same as .ci/run's first half)
 #   make loop       the main job: the closed loop on transistors at typical, with its lock plot
+#   make pn-plot    the model bench at typical, then the phase noise by source (doc/phase_noise_typ.png)
 #   make test       the project's tests (what .ci/run calls), then signoff run, then the pending list
 #   make spice      start-up file and corner headers for hand runs of a deck (build/spice/)
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 PY ?= python3
 
-.PHONY: setup tools spice verilate loop test unit signoff pending clean
+.PHONY: setup tools spice verilate loop pn-plot test unit signoff pending clean
 
 include logic.mk
 
@@ -40,6 +41,11 @@ pending:
 loop: verilate
 	signoff sim signoff/funnel_tank.toml loop --corner typ
 	$(PY) benches/plot_lock.py build/signoff/funnel_tank.sim.loop/spec/loop/typ doc/lock_typ.png
+
+# ---- the phase noise by source at typical: the model bench's block runs, then the model's plot ----
+pn-plot:
+	signoff sim signoff/funnel_tank.toml model --corner typ
+	$(PY) benches/plot_pn.py build/signoff/funnel_tank.sim.model/spec/model/typ doc/phase_noise_typ.png
 
 # Hand runs: SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b DECK, with the deck including
 # build/spice/typ.spice (or slow, fast): the same model sections and parameters as the limits file.
