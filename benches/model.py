@@ -9,27 +9,28 @@ out come from bench sources through the impedances the other benches use, and th
 input load of the blocks left out as estimated capacitors and loss.
 
 Runs (trapezoidal rule throughout):
-  dco      the DCO with its coil and the next stages' load, at most T/200 a step (DR11): band 32
-           (probe: picks the preset band, the one nearest 4.8 GHz at fine 128, and the tail code
-           for a 0.50 V swing), then at the preset: fine 0 -> 255 (kfine), band + 1 (band step),
-           tail + 1 (tail step), vdco + 25 mV (pushing), a 50 uA current into the tail node
-           (the frequency per ampere of tail current that the phase-noise estimate predicts);
-  pstep    DCO, divider chain and ft_top's P-window gates at T/50 (a step the loop bench also
-           takes; the same runs at T/200 agreed within 0.3% at typ): a run with a pp request for
-           one reference cycle and a pn request the next, against the same deck with none.
-           The tank's edges give each request's phase shift (its window and any runt); the
-           divider's edges give the same shift plus the divider's delay while a request is
-           pending; the run without requests steps vclk up 10 mV at its end (divider delay per
-           volt of vclk);
-  isf      24 differential charge kicks of 5 fC at spread phases of the cycle, against the same
-           run without them (T/100, checked against T/200 at typ): the impulse sensitivity
+  dco      the DCO with its coil and the next stages' load: probes pick the preset band (the one
+           nearest 4.8 GHz at fine 128) and the tail code for a 0.50 V swing; then, at most T/200
+           a step (DR11), one run each at fine 0 and 255 (kfine), band + 1 (band step), tail + 1
+           (tail step), vdco + 25 mV (pushing) and 50 uA into the tail node (the frequency per
+           ampere there, which weighs the tail's slow noise in the phase-noise estimate);
+  isf      20 differential charge kicks of 5 fC at spread phases of the cycle, against the same
+           run without them (T/100; T/200 gave the same ISF at typ): the impulse sensitivity
            function; then `.noise` of the DCO with the tank's nodes held at 12 bias points of the
            cycle (each device's differential noise current near the carrier and at the offsets,
            and the tail node's signed transfer): the DCO's phase noise, an estimate;
-  bbpd     ft_refrx and ft_bbpd with ft_top's div_clk driver, driven from a source standing for
-           the last divider stage: the reference and divider path delays at vclk and vclk +
-           10 mV, then two sweeps of the skew: the detector's balance point and, from the
-           decision times, its regeneration time constant and metastability window;
+  pstep    DCO, divider chain and ft_top's P-window gates at T/50 (the loop bench's step; the
+           same runs at T/200 agreed within 0.3% at typ): a run with a pp request for one
+           reference cycle and a pn request the next, placed as the logic places them, against
+           the same deck with none. The tank's edges give each request's phase shift (its window
+           and the runt of the ripple decode) and the kick of each request change; the divider's
+           edges give the same plus the divider's extra delay while a request is pending. The run
+           without requests gives the delay from the divider's release to its first edge, and
+           steps vclk 10 mV at its end (divider path delay per volt);
+  bbpd     ft_refrx and ft_bbpd with ft_top's div_clk driver, fed from a kit inverter standing
+           for the last divider stage: the reference and driver delays at vclk and vclk +
+           10 mV, then eight skews: the detector's balance point and, from the decision times,
+           its regeneration time constant and metastability window;
   buffer   ft_buf on a tank-like sine into 200 fF, vclk stepped 10 mV against the same run
            without the step: output delay per volt of vclk;
   psrr     ft_top whole at its operating point, supply at vdd - 60 mV (the 30 mV sine's dip with
@@ -321,42 +322,43 @@ def tail_for_swing(code, swing):
 
 
 def dco_runs(bench, fig):
-    """Preset band and tail from a probe at band 32, then at the preset: frequency steps of the
-    tail code, the fine code and a tail-node current in one run (each after 2 ns, enough for the
-    swing to settle), the band step and the pushing in runs of their own (a band or vdco change
-    moves the band switches' bias, which settles over tens of ns). The DCO's frequency settles
-    about 3.4 ns after its start; every frequency is taken over 1.2 ns (six periods)."""
-    probe = dco_run(bench, "dco_probe", 32, 128, 16, 3.4e-9, T_OUT / 100)
-    f32 = f_of(probe, 2.2e-9, 3.4e-9)
-    band = int(min(max(32 + round((F_OUT - f32) / BAND_GUESS_HZ), 0), 62))
+    """Preset band from probes at fine 128 (band 32, then the band its frequency points to, once
+    corrected; T/100, as they only pick codes), tail code from that probe's swing; then at the
+    preset, each run from its own operating point: fine 0 and 255, band + 1, tail + 1, vdco +
+    25 mV, and 50 uA into the tail node. Separate runs, since
+    a tail step that switches several branches collapsed the swing for about 5 ns at fast, and a
+    band or vdco change moves the band switches' bias over tens of ns. The DCO's frequency
+    settles about 3 ns after its start; each is taken over 3.2-4.2 ns (five periods)."""
+    band, probes = 32, {}
+    for k in range(3):               # band 32, the band its frequency points to, one correction
+        probes[band] = dco_run(bench, f"dco_probe{k + 1}", band, 128, 16, 3.4e-9, T_OUT / 100)
+        step = round((F_OUT - f_of(probes[band], 2.2e-9, 3.4e-9)) / BAND_GUESS_HZ)
+        nearer = int(min(max(band + step, 0), 62))
+        if step == 0 or nearer in probes or k == 2:
+            break
+        band = nearer
+    probe = probes[band]
     tail = tail_for_swing(16, amplitude(probe["time"], tank_diff(probe), 2.6e-9, 3.4e-9))
     fig["dco_preset_band"] = band
     fig["dco_tail_code"] = tail
-    other = tail + 1 if tail < 31 else tail - 1
-    fine_to, cs_on = 255, 10.6e-9
-    levels = [(0, tail), (4.6e-9, other)]
-    extra = [f"Ics 0 xtop.xdco.cs pwl(0 0 {cs_on:.6e} 0 {cs_on + 50e-12:.6e} {I_CS:.6g})"]
-    seq = dco_lines(bench, "dco_steps", band, 0, tail, 13.8e-9, DCO_TMAX, fine_to=fine_to,
-                    t_step=7.6e-9, extra=extra)
-    for k in range(5):       # the tail code's step at 4.6 ns
-        seq = [f"Vtail{k} tail{k}_s 0 pwl({pwl_steps(bench.vdd, [(t, (c >> k) & 1) for t, c in levels])})"
-               if line.startswith(f"Vtail{k} ") else line for line in seq]
-    data, _ = bench.run("dco", "dco_steps", seq, {"dco_steps.txt": 13.8e-9})
-    run = data["dco_steps.txt"]
-    f_a = f_of(run, 3.4e-9, 4.6e-9)                 # band, fine 0, tail
-    f_t = f_of(run, 6.4e-9, 7.6e-9)                 # tail + 1 (or - 1)
-    f_f = f_of(run, 9.4e-9, 10.6e-9)                # fine 255
-    f_c = f_of(run, 12.6e-9, 13.8e-9)               # and 50 uA into the tail node
-    fig["dco_swing_v"] = amplitude(run["time"], tank_diff(run), 3.4e-9, 4.6e-9)
-    fig["tail_step_hz"] = (f_t - f_a) * (1 if other > tail else -1)
-    fig["kfine_hz"] = (f_f - f_t) / fine_to
-    fig["dco_hz_per_a_cs"] = (f_c - f_f) / I_CS
+    window, tstop = (3.2e-9, 4.2e-9), 4.2e-9
+
+    def f_at(name, band_, fine, tail_, **kwargs):
+        return f_of(dco_run(bench, name, band_, fine, tail_, tstop, DCO_TMAX, **kwargs), *window)
+
+    base = dco_run(bench, "dco_base", band, 0, tail, tstop, DCO_TMAX)
+    f_a = f_of(base, *window)
+    fig["dco_swing_v"] = amplitude(base["time"], tank_diff(base), *window)
+    fig["kfine_hz"] = (f_at("dco_fine", band, 255, tail) - f_a) / 255
     fig["dco_f_preset_ghz"] = (f_a + 128 * fig["kfine_hz"]) / 1e9
-    f_b = f_of(dco_run(bench, "dco_band", band + 1, 0, tail, 4.6e-9, DCO_TMAX), 3.4e-9, 4.6e-9)
-    fig["band_step_hz"] = f_b - f_a
-    f_p = f_of(dco_run(bench, "dco_push", band, 0, tail, 4.6e-9, DCO_TMAX, vdco=f"{bench.vreg + 0.025:.6g}"),
-               3.4e-9, 4.6e-9)
-    fig["kpush_hz_per_v"] = (f_p - f_a) / 0.025
+    fig["band_step_hz"] = f_at("dco_band", band + 1, 0, tail) - f_a
+    other = tail + 1 if tail < 31 else tail - 1
+    fig["tail_step_hz"] = (f_at("dco_tail", band, 0, other) - f_a) * (other - tail)
+    fig["kpush_hz_per_v"] = (f_at("dco_push", band, 0, tail, vdco=f"{bench.vreg + 0.025:.6g}") - f_a) / 0.025
+    # a steady current into the tail node: the frequency per ampere there, which weighs the slow
+    # noise of the tail and its bias in the phase-noise estimate
+    inject = [f"Ics 0 xtop.xdco.cs dc {I_CS:.6g}"]
+    fig["dco_hz_per_a_cs"] = (f_at("dco_cs", band, 0, tail, extra=inject) - f_a) / I_CS
     return band, tail
 
 
@@ -365,28 +367,27 @@ def dco_runs(bench, fig):
 P_TMAX = T_OUT / 50             # the loop bench's step; the same runs at T/200 agreed within 0.3%
 P_DROP = {"ft_bias", "ft_ldo", "ft_buf", "ft_peakdet", "ft_bbpd", "sg13g2_tiehi", "sg13g2_tielo"}
 P_RELEASE = 0.6e-9              # divider reset released (the tank swings by then)
-P_REQ = (4.0e-9, 11.0e-9, 17.67e-9)   # pp requested from the first to the second time, pn to the third
-P_END = 18.9e-9                 # the run with requests ends here; the run without goes on:
-P_VSTEP = 18.9e-9               # vclk + 10 mV here, for the divider's delay per volt
-P_BASE_END = 25.5e-9
-D_MIN, D_MAX = 0.35e-9, 1.4e-9   # bounds of the delay from a tank edge to the divider edge it makes
+P_REQ_DELAY = 1.0e-9            # a request changes this long after a divider edge (the logic's delay)
+P_VSTEP = 20.0e-9               # vclk + 10 mV here in every P deck; the run with requests ends before
+P_BASE_END = P_VSTEP + 2.5e-9 + T_REF + 0.3e-9   # a divider edge 2.5 ns or more after the step
+D_MIN, D_MAX = 0.35e-9, 1.4e-9  # bounds of the delay from a tank edge to the divider edge it makes
 
 
-def pstep_lines(bench, name, band, tail, requests, tstop):
+def pstep_lines(bench, name, band, tail, tstop, *, requests=None, resets=((0, 1), (P_RELEASE, 0))):
     """DCO, divider chain and the P-window gates as ft_top joins them (the receiver too, in case
-    a retiming stage takes ref_clk), codes from logic levels; pp and pn requests as the logic
-    makes them, one reference cycle each, about 1 ns after a divider edge (the first divider edge
-    comes 2.0-3.5 ns after the release, so each request holds one whole window and the runt that
-    the ripple decode leaves at the next divider edge)."""
+    a retiming stage takes ref_clk), codes from logic levels. requests: (start, middle, end): pp
+    requested from start to middle, pn from middle to end, as the logic makes them (one reference
+    cycle each, about 1 ns after a divider edge, so each holds one whole window and the runt that
+    the ripple decode leaves at the next divider edge). resets: div_rst's [(time, bit), ...]."""
     sub, ports = top_part("ft_p_part", drop=P_DROP, expose=RAIL_NETS)
-    pp, pn = requests
-    start, middle, end = P_REQ
     levels = {**codes(band, 128, tail), "dco_en": 1, "win": 0,
-              "div_rst": pwl_steps(bench.vdd, [(0, 1), (P_RELEASE, 0)]),
-              "ppreq": pwl_steps(bench.vdd, [(0, 0), (start, pp), (middle, 0)]),
-              "pnreq": pwl_steps(bench.vdd, [(0, 0), (middle, pn), (end, 0)])}
-    # vclk steps 10 mV up at P_VSTEP in every deck (the run with requests ends before it), so
-    # that the decks keep the same breakpoints and time steps
+              "div_rst": pwl_steps(bench.vdd, resets), "ppreq": 0, "pnreq": 0}
+    if requests is not None:
+        start, middle, end = requests
+        levels["ppreq"] = pwl_steps(bench.vdd, [(0, 0), (start, 1), (middle, 0)])
+        levels["pnreq"] = pwl_steps(bench.vdd, [(0, 0), (middle, 1), (end, 0)])
+    # vclk steps 10 mV up at P_VSTEP in every deck, so that the decks keep the same breakpoints
+    # and time steps until the run with requests ends
     vclk = (f"pwl(0 {bench.vreg:.6g} {P_VSTEP:.6e} {bench.vreg:.6g} "
             f"{P_VSTEP + 0.2e-9:.6e} {bench.vreg + 0.01:.6g})")
     lines = bench.head(f"model bench: P step run {name}") + [sub, ".options method=trap"]
@@ -397,7 +398,7 @@ def pstep_lines(bench, name, band, tail, requests, tstop):
     lines += ["Ist ta tb sin(0 3m 4.8e9 0 4e9)", top_instance("ft_p_part", ports, RAIL_NETS)]
     lines += loose_ends(ports, set(levels) | {"ta", "tb", "vdd", "ref"})
     lines += tran(P_TMAX, tstop, f"{name}.txt",
-                  ["v(ta)", "v(tb)", "v(div_clk)", "v(vclk)", "v(xtop.pp)", "v(xtop.pn)"])
+                  ["v(ta)", "v(tb)", "v(div_clk)", "v(vclk)", "v(div_rst)", "v(xtop.pp)", "v(xtop.pn)"])
     return lines
 
 
@@ -412,10 +413,19 @@ def pulses(data, node, level):
 def pstep_runs(bench, band, tail, fig):
     """P step per request for both signs, the divider's delay while a request is pending, and
     the divider path's delay per volt of vclk."""
-    base_lines = pstep_lines(bench, "p_base", band, tail, (0, 0), P_BASE_END)
-    both_lines = pstep_lines(bench, "p_both", band, tail, (1, 1), P_END)
-    base = bench.run("pstep", "p_base", base_lines, {"p_base.txt": P_BASE_END})[0]["p_base.txt"]
-    both = bench.run("pstep", "p_both", both_lines, {"p_both.txt": P_END})[0]["p_both.txt"]
+    base = bench.run("pstep", "p_base", pstep_lines(bench, "p_base", band, tail, P_BASE_END),
+                     {"p_base.txt": P_BASE_END})[0]["p_base.txt"]
+    first = crossings(base["time"], base["v(div_clk)"], 0.5 * bench.vreg, "rise", P_RELEASE)
+    if first.size < 4:
+        raise BenchError(f"{first.size} divider edges in the run without requests, four or more expected")
+    start, middle, end = (first[0] + k * T_REF + P_REQ_DELAY for k in range(3))
+    p_end = end + 1.2e-9
+    if p_end > P_VSTEP:
+        raise BenchError(f"the first divider edge came {first[0] * 1e9:.2f} ns into the run: "
+                         "too late for the requests before the vclk step")
+    both = bench.run("pstep", "p_both", pstep_lines(bench, "p_both", band, tail, p_end,
+                                                    requests=(start, middle, end)),
+                     {"p_both.txt": p_end})[0]["p_both.txt"]
     half = 0.5 * bench.vreg
     pp = pulses(both, "v(xtop.pp)", half)
     pn = pulses(both, "v(xtop.pn)", half)
@@ -432,11 +442,10 @@ def pstep_runs(bench, band, tail, fig):
     # (a change of ppreq or pnreq kicks the tank through the gates and the P unit's drivers)
     times, shift = edge_shifts(tank_edges(base), tank_edges(both), 20e-12)
     settle = 0.5e-9                  # the swing recovers from each pulse within about 0.5 ns
-    start, middle, end = P_REQ
     quiet = [(start - 0.8e-9, start - 0.02e-9),
              (start + settle, pp[0][0] - 0.02e-9), (pp[-1][1] + settle, middle - 0.02e-9),
              (middle + settle, pn[0][0] - 0.02e-9), (pn[-1][1] + settle, end - 0.02e-9),
-             (end + settle, P_END - 0.02e-9)]
+             (end + settle, p_end - 0.02e-9)]
     if level(times, shift, *quiet[0])[0] != 0.0:
         raise BenchError("the two P-step decks differ before the first request")
     fig["p_step_pos_s"], noise_pos = step(times, shift, quiet[1], quiet[2])
@@ -453,7 +462,7 @@ def pstep_runs(bench, band, tail, fig):
     extra = []
     for t_edge, s_edge in zip(d_times, d_shift):
         span = (t_edge - D_MAX, t_edge - D_MIN)
-        if span[0] < pp[0][0] or t_edge > P_END:
+        if span[0] < pp[0][0] or t_edge > p_end:
             continue
         tank_level, spread = level(times, shift, *span, min_edges=3)
         if spread < 5e-15:            # the tank's shift is steady over the span: the edge is judged
@@ -476,17 +485,25 @@ def pstep_runs(bench, band, tail, fig):
     v0 = float(np.mean(base["v(vclk)"][(t > e0 - 2e-9) & (t < P_VSTEP)]))
     v1 = float(np.mean(base["v(vclk)"][(t > e1 - 2e-9) & (t < e1)]))
     fig["tdiv_s_per_v"] = ((e1 - e0) - tank_span) / (v1 - v0)
+    # the divider's first edge after a reset held from the start (as ACQUIRE holds it for two
+    # reference cycles): from div_rst falling through half of vclk to the first div_clk edge, at
+    # this run's tank phase. A reset held only 1.2 ns gave a first edge about 1.4 ns sooner at
+    # slow (ft_c2c's coupled bias recovers from a long reset), so the delay is taken here.
+    rel = crossings(t, base["v(div_rst)"], 0.5 * bench.vreg, "fall")
+    if rel.size != 1:
+        raise BenchError(f"div_rst fell {rel.size} times in the run without requests, once expected")
+    fig["div_release_delay_s"] = first[0] - rel[0]
 
 
 # ---------------------------------------------------------------- ISF, device noise, phase noise
 
 ISF_TMAX = T_OUT / 100          # a difference of two runs: T/100 and T/200 gave the same ISF at typ
-KICKS = 24
+KICKS = 20
 KICK_Q = 5e-15                  # 1% of the tank's charge swing: small, and 50 times the runs' noise
 KICK_W = 8e-12                  # triangle, four time steps
 KICK_T0 = 2.6e-9                # the swing is within 1% of its final value by then
 BIAS_POINTS = 12
-PN_OFFSETS = "dec 4 1e3 1e8"    # offsets of the phase-noise table
+PN_OFFSETS = "dec 4 10 1e8"     # offsets of the phase-noise table (down to 10 Hz for the 1/f^3 corner)
 K_BOLTZ = 1.380649e-23
 
 
@@ -905,6 +922,7 @@ def parameters(fig, offsets, dbc):
         "tail_step_hz": fig["tail_step_hz"], "kpush_hz_per_v": fig["kpush_hz_per_v"],
         "p_step_pos_s": fig["p_step_pos_s"], "p_step_neg_s": fig["p_step_neg_s"],
         "p_req_edge_s": fig["p_req_edge_s"], "tdiv_req_s": fig["tdiv_req_s"],
+        "div_release_delay_s": fig["div_release_delay_s"],
         "bbpd_offset_s": fig["bbpd_offset_s"], "bbpd_window_s": fig["bbpd_window_s"],
         "latency_cycles": latency_cycles(),
         "dco_pn": {"offset_hz": [float(f) for f in offsets], "dbc_hz": [float(d) for d in dbc]},
@@ -927,6 +945,7 @@ PRINTED = [
     ("p_step_noise_ps", "p_step_noise_s", 1e12), ("p_req_edge_ps", "p_req_edge_s", 1e12),
     ("p_window_ns", "p_window_ns", 1), ("p_pulses_per_request", "p_pulses_per_request", 1),
     ("tdiv_req_ps", "tdiv_req_s", 1e12),
+    ("div_release_delay_ns", "div_release_delay_s", 1e9),
     ("tdiv_ps_per_mv", "tdiv_s_per_v", 1e9), ("tref_ps_per_mv", "tref_s_per_v", 1e9),
     ("s_clk_ps_per_mv", "s_clk_s_per_v", 1e9), ("tdrv_ps_per_mv", "tdrv_s_per_v", 1e9),
     ("tbuf_ps_per_mv", "tbuf_s_per_v", 1e9), ("trx_ps", "trx_s", 1e12),
@@ -935,10 +954,10 @@ PRINTED = [
     ("bbpd_window_s", "bbpd_window_s", 1),
     ("isf_rms_per_pc", "isf_rms_per_c", 1e-12), ("isf_dc_per_pc", "isf_dc_per_c", 1e-12),
     ("isf_fit_residual_pct", "isf_fit_residual_pct", 1),
-    ("dco_pn_100khz_dbc", "dco_pn_100khz_dbc", 1), ("dco_pn_1mhz_dbc", "dco_pn_1mhz_dbc", 1),
-    ("dco_pn_1mhz_pair_dbc", "dco_pn_1mhz_pair_dbc", 1), ("dco_pn_1mhz_coil_dbc", "dco_pn_1mhz_coil_dbc", 1),
-    ("dco_pn_1mhz_tail_dbc", "dco_pn_1mhz_tail_dbc", 1), ("dco_pn_corner_khz", "dco_pn_corner_hz", 1e-3),
-    ("dco_free_jitter_ps", "dco_jitter_10k_75m_s", 1e12),
+    ("dco_pn_est_100khz_dbc", "dco_pn_100khz_dbc", 1), ("dco_pn_est_1mhz_dbc", "dco_pn_1mhz_dbc", 1),
+    ("dco_pn_est_1mhz_pair_dbc", "dco_pn_1mhz_pair_dbc", 1), ("dco_pn_est_1mhz_coil_dbc", "dco_pn_1mhz_coil_dbc", 1),
+    ("dco_pn_est_1mhz_tail_dbc", "dco_pn_1mhz_tail_dbc", 1), ("dco_pn_est_corner_khz", "dco_pn_corner_hz", 1e-3),
+    ("dco_free_jitter_est_ps", "dco_jitter_10k_75m_s", 1e12),
     *[(f"psrr_{t}_{m}mhz_db", f"psrr_{t}_{m}mhz_db", 1) for t in "ab" for m in (1, 10, 100)],
     ("psrr_rshunt_gohm", "psrr_rshunt_gohm", 1),
 ]

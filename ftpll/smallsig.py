@@ -1,5 +1,7 @@
-"""Small-signal tables from ngspice: its ASCII raw files, a supply rejection from an AC table, and
-the device noise of a `.noise` run grouped by device.
+"""Small-signal tables from ngspice: ASCII raw files, supply rejection, device noise.
+
+Reads ngspice's ASCII raw files, takes a supply rejection from an AC table, and groups the device
+noise of a `.noise` run by device.
 
 Every function raises MeasureError on a file or table that is missing, garbled or too short.
 """
