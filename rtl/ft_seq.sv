@@ -1,95 +1,499 @@
-// ft_seq: start-up sequencer of the loop, built here from preset codes:
-//   RESET --hold=1--> HOLD (band and fine follow their presets, level-control trim, PI off)
-//   --hold=0--> ACQUIRE
-//   RESET --hold=0--> ACQUIRE (high gear, T_ACQ cycles, trim) -> SETTLE (medium gear, T_SETTLE
-//   cycles, level control frozen) -> TRACK (low gear, level control tracking its window).
-// Gears shift on cycle-count timers, never on a lock flag (DR3). The presets (band here; fine and
-// tail in ft_pi and ft_alc) load on every edge while reset is held, through load = (state ==
-// RESET). dco_en is 0 while reset is held and 1 from the first edge after its release.
-// Not built yet, with their state codes kept in ft_pkg: BIAS_WAIT (wait for the bias and LDOs),
-// BAND_SEARCH with ALC at mid band and at the chosen band (ft_freqcnt, ft_bandsearch), the
-// divider phase reset on entry to ACQUIRE (div_rst, DR5), CAL_FAIL on alc_fail or an exhausted
-// search, and the return to BAND_SEARCH on loss of lock. band is a register here so that the
-// search and the band walk (DR6) can drive it later.
+// ft_seq: start-up sequencer of the loop, and the band and tail steps it makes with the integrator.
+// From reset it waits for the bias with the DCO off, trims the swing at band 32, searches the
+// band, trims again, acquires from a divider reset, settles, measures the band and tail steps
+// (STEP_CAL) and tracks, its gears shifted on timers and never on lock; loss of lock returns to the
+// search, and a search or trim that runs out of codes ends in CAL_FAIL. HOLD (strap) is the
+// open-loop test mode from presets, released straight into ACQUIRE, SETTLE and TRACK with the
+// nominal steps. In TRACK a spell of medium gear follows a band walk (past 85% of the fine range),
+// a level-control tail step, or a run of equal signs, and ends by loading its settled average.
 module ft_seq #(
-  parameter int T_ACQ    = 16,  // cycles in ACQUIRE (high gear), >= 1
-  parameter int T_SETTLE = 32,  // cycles in SETTLE (medium gear), >= 1
-  parameter int TW       = 12   // timer width (up to 4095 cycles, 27 us at 150 MHz)
+  parameter int FRAC = ft_pkg::FRAC     // integrator fraction bits
 ) (
-  input  logic       clk,
-  input  logic       rst_n,     // asynchronous, active low (released synchronously)
-  input  logic       hold,      // quasi-static strap: 1 = stop in HOLD after reset
-  input  logic [5:0] pre_band,
-  output logic [2:0] state,     // ft_pkg ST_*
-  output logic [1:0] gear,      // ft_pkg GEAR_*
-  output logic [1:0] alc_mode,  // ft_pkg ALC_*
-  output logic       load,      // presets load while this is 1 (reset)
-  output logic       follow,    // HOLD: band and fine follow their presets (open-loop test mode)
-  output logic [5:0] band,
-  output logic       dco_en,
-  output logic       div_rst
+  input  logic        clk,
+  input  logic        rst_n,        // asynchronous, active low (released synchronously)
+  // straps
+  input  logic        hold,         // 1 at reset: stop in HOLD
+  input  logic [5:0]  pre_band,
+  input  logic [7:0]  pre_fine,
+  // registers
+  input  logic        search_byp,
+  input  logic        cal_byp,
+  input  logic        walk_en,
+  input  logic        alc_trk_en,
+  input  logic        relock_en,
+  input  logic        restart,
+  input  logic [9:0]  t_bias,
+  input  logic [2:0]  d_rst,
+  input  logic [7:0]  t_acq,
+  input  logic [7:0]  t_set,
+  input  logic [7:0]  t_walk,
+  input  logic [7:0]  t_cal,
+  input  logic [2:0]  w_log2,
+  input  logic [7:0]  bstep_nom,    // fine LSB
+  input  logic signed [7:0] tstep_nom,  // 1/16 fine LSB
+  // band search
+  output logic        bs_start,
+  input  logic        bs_done,
+  input  logic [5:0]  bs_band,
+  input  logic        bs_oob_lo,
+  input  logic        bs_oob_hi,
+  input  logic signed [1:0] bs_qstep,
+  // level control
+  output logic [1:0]  alc_mode,
+  output logic        alc_restart,
+  output logic        alc_force_up,
+  output logic        alc_force_dn,
+  input  logic        alc_done,
+  input  logic        alc_fail_top,
+  input  logic        alc_fail_bot,
+  input  logic        alc_step_up,
+  input  logic        alc_step_dn,
+  input  logic [4:0]  tail,
+  // PI filter
+  input  logic [8+FRAC-1:0] acc,
+  output logic [1:0]  gear,
+  output logic        load,         // load the integrator's integer part from load_fine
+  output logic [7:0]  load_fine,
+  output logic        adj_en,       // move the integrator by adj
+  output logic signed [16:0] adj,
+  output logic        set,          // put set_val in the integrator
+  output logic [8+FRAC-1:0] set_val,
+  // lock detector
+  input  logic        loss,
+  input  logic        run_hit,      // a run of RUN equal signs ended at the last edge
+  output logic        ld_run,
+  output logic        ld_restart,   // the divider was released: windows from its first edges
+  output logic        ld_wstart,    // first cycle of TRACK: a window starts here
+  output logic        walk,         // a band walk at this edge
+  output logic        run_sp,       // the spell under way was started by a run of equal signs
+  // outputs
+  output logic [3:0]  state,
+  output logic [5:0]  band,
+  output logic        dco_en,
+  output logic        div_rst,
+  output logic signed [15:0] sband,
+  output logic signed [15:0] stail,
+  output logic [2:0]  cause
 );
   import ft_pkg::*;
 
-  logic [TW-1:0] timer;
+  localparam int AW   = 8 + FRAC;   // integrator width
+  localparam int SUMW = AW + 8;     // sum of up to 2^7 integrator values
+
+  // ---- registers ----
+  logic [15:0]          tm;        // cycles in the present state
+  logic                 from_hold; // ACQUIRE entered from HOLD: no divider reset, no STEP_CAL
+  logic [1:0]           rq;        // re-acquisitions after the settled-integrator check
+  logic [SUMW-1:0]      asum;      // running sum for the averages
+  logic [AW-1:0]        a0;        // STEP_CAL's first average, or the integrator at a walk
+  logic                 dir_b;     // STEP_CAL: the band trial goes down (band 63); walk: down
+  logic                 dir_t;     // STEP_CAL: the tail trial goes down (tail 31)
+  logic [8:0]           sp_n;      // TRACK: cycles left in a spell of medium gear (0: none)
+  logic                 sp_ref;    // ... a walk's spell, which refreshes S_band at its end
+  logic                 trk_first; // first cycle of TRACK
+
+  // ---- decoded values ----
+  logic [7:0]           acc_int;
+  logic [2:0]           d_eff;
+  logic signed [17:0]   nom_b, nom_t;
+  logic [SUMW-1:0]      asum_all;
+  logic [AW-1:0]        avg;
+  logic [15:0]          w16;       // 2^W
+  logic [15:0]          c_a0, c_b, c_t;   // STEP_CAL: ends of the three averages
+  logic                 cal_avg;   // STEP_CAL: this cycle is averaged
+  assign acc_int  = acc[AW-1:AW-8];
+  assign d_eff    = (d_rst == 3'd0) ? 3'd1 : d_rst;
+  assign nom_b    = 18'(bstep_nom) <<< FRAC;                     // fine LSB to 2^-FRAC LSB
+  assign nom_t    = 18'(tstep_nom) <<< (FRAC - 4);               // 1/16 LSB to 2^-FRAC LSB
+  assign asum_all = asum + SUMW'(acc);
+  assign avg      = AW'(asum_all >> w_log2);
+  assign w16      = 16'd1 << w_log2;
+  assign c_a0     = w16 - 16'd1;
+  assign c_b      = 16'd2 * w16 + 16'(t_cal) - 16'd1;
+  assign c_t      = 16'd3 * w16 + 16'd2 * 16'(t_cal) - 16'd1;
+  assign cal_avg  = (tm < w16) || (tm >= w16 + 16'(t_cal) && tm < 16'd2 * w16 + 16'(t_cal)) ||
+                    (tm >= 16'd2 * w16 + 16'd2 * 16'(t_cal));
+
+  // a step measured as the integrator's move from a0 to the present average, signed so that it
+  // is the fine-code equivalent of a step up (2^-FRAC LSB)
+  logic signed [AW:0] s_band_meas, s_tail_meas;
+  assign s_band_meas = dir_b ? $signed({1'b0, avg}) - $signed({1'b0, a0}) : $signed({1'b0, a0}) - $signed({1'b0, avg});
+  assign s_tail_meas = dir_t ? $signed({1'b0, avg}) - $signed({1'b0, a0}) : $signed({1'b0, a0}) - $signed({1'b0, avg});
+
+  // a value for the integrator, saturated to its range
+  function automatic logic [AW-1:0] sat_acc(input logic signed [17:0] v);
+    if (v < 0)                        return '0;
+    else if (v > 18'((1 << AW) - 1))  return AW'((1 << AW) - 1);
+    else                              return v[AW-1:0];
+  endfunction
+
+  // ---- outputs decoded from the state ----
+  always_comb begin
+    gear         = GEAR_OFF;
+    alc_mode     = ALC_OFF;
+    alc_restart  = 1'b0;
+    load         = 1'b0;
+    load_fine    = 8'(FINE_MID);
+    ld_run       = 1'b0;
+    ld_restart   = 1'b0;
+    case (state)
+      ST_RESET:     begin load = 1'b1; load_fine = pre_fine; end
+      ST_HOLD:      begin load = 1'b1; load_fine = pre_fine; alc_mode = ALC_TRIM; end
+      ST_BIAS_WAIT: load = 1'b1;
+      ST_ALC_MID, ST_ALC_BAND: begin
+        load = 1'b1;
+        if (tm < 16'(T_BS)) alc_restart = 1'b1;       // the DCO starts or the band settles
+        else                alc_mode = ALC_TRIM;
+      end
+      ST_SEARCH:    begin load = 1'b1; alc_mode = ALC_FREEZE; end
+      ST_ACQUIRE: begin
+        alc_mode = ALC_TRIM;                           // finishes a trim that HOLD left undone
+        if (from_hold) begin
+          gear = GEAR_HIGH;
+          ld_run = 1'b1;
+          ld_restart = (tm == 16'd0);
+        end else begin
+          gear = (tm > 16'(d_eff)) ? GEAR_HIGH : GEAR_OFF;
+          ld_run = !div_rst;
+          ld_restart = (tm == 16'(d_eff));
+        end
+      end
+      ST_SETTLE:    begin gear = GEAR_MED; alc_mode = ALC_FREEZE; ld_run = 1'b1; end
+      ST_STEP_CAL:  begin gear = GEAR_MED; alc_mode = ALC_FREEZE; ld_run = 1'b1; end
+      ST_TRACK: begin
+        ld_run   = 1'b1;
+        gear     = (sp_n != 9'd0) ? GEAR_MED : GEAR_LOW;
+        alc_mode = (sp_n != 9'd0 || !alc_trk_en) ? ALC_FREEZE : ALC_TRACK;
+      end
+      ST_CAL_FAIL:  alc_mode = ALC_FREEZE;
+      default: ;
+    endcase
+  end
+  assign ld_wstart = trk_first;
+
+  // ---- the state machine ----
+  // ends(n): the present state has run n cycles (at least one)
+  function automatic logic ends(input logic [15:0] t, input logic [15:0] n);
+    return (t + 16'd1) >= n;
+  endfunction
+
+  logic walk_up, walk_dn, at_edge_hi, at_edge_lo, tail_stepped, sp_end, settle_end, requal, to_track;
+  assign tail_stepped = alc_step_up || alc_step_dn;
+  assign at_edge_hi   = (acc_int > 8'(WALK_HI)) && (band == 6'd63);
+  assign at_edge_lo   = (acc_int < 8'(WALK_LO)) && (band == 6'd0);
+  assign walk_up      = (state == ST_TRACK) && (sp_n == 9'd0) && walk_en && !tail_stepped &&
+                        (acc_int > 8'(WALK_HI)) && (band != 6'd63);
+  assign walk_dn      = (state == ST_TRACK) && (sp_n == 9'd0) && walk_en && !tail_stepped &&
+                        (acc_int < 8'(WALK_LO)) && (band != 6'd0);
+  assign walk         = walk_up || walk_dn;
+  assign sp_end       = (state == ST_TRACK) && (sp_n == 9'd1);
+  // SETTLE's end: re-acquire a band over (requal), or go straight on to TRACK (from HOLD, or
+  // STEP_CAL bypassed) with SETTLE's own average of its last 2^W cycles in the integrator
+  assign settle_end   = (state == ST_SETTLE) && ends(tm, 16'(t_set));
+  assign requal       = settle_end && !from_hold && bs_qstep != 2'sd0 && rq != 2'(MAXRQ) &&
+                        !((bs_qstep > 0) && band == 6'd63) && !((bs_qstep < 0) && band == 6'd0);
+  assign to_track     = settle_end && (from_hold || (cal_byp && !requal));
+
+  // STEP_CAL's tail trial and its return, forced on the level control
+  always_comb begin
+    alc_force_up = 1'b0;
+    alc_force_dn = 1'b0;
+    if (state == ST_STEP_CAL && tm == c_b) begin
+      alc_force_up = (tail != 5'd31);
+      alc_force_dn = (tail == 5'd31);
+    end else if (state == ST_STEP_CAL && tm == c_t) begin
+      alc_force_up = dir_t;
+      alc_force_dn = !dir_t;
+    end
+  end
+
+  // integrator moves that go with a band or tail step, and the loads from averages
+  always_comb begin
+    adj_en  = 1'b0;
+    adj     = '0;
+    set     = 1'b0;
+    set_val = acc;
+    case (state)
+      ST_SETTLE:
+        if (requal) begin
+          adj_en = 1'b1;
+          adj    = (bs_qstep > 0) ? 17'(-nom_b) : 17'(nom_b);
+        end else if (to_track && 16'(t_set) >= w16) begin
+          set     = 1'b1;
+          set_val = avg;
+        end
+      ST_STEP_CAL: begin
+        if (tm == c_a0) begin                       // band trial from A0, nominal step off
+          set     = 1'b1;
+          set_val = sat_acc((band == 6'd63) ? 18'(avg) + nom_b : 18'(avg) - nom_b);
+        end else if (tm == c_b) begin               // band back; tail trial from A0
+          set     = 1'b1;
+          set_val = sat_acc((tail == 5'd31) ? 18'(a0) + nom_t : 18'(a0) - nom_t);
+        end else if (tm == c_t) begin               // tail back: A0
+          set     = 1'b1;
+          set_val = a0;
+        end
+      end
+      ST_TRACK:
+        if (sp_end) begin                           // the spell's settled average
+          set     = 1'b1;
+          set_val = avg;
+        end else if (sp_n == 9'd0 && tail_stepped) begin
+          adj_en = 1'b1;
+          adj    = alc_step_up ? -17'(stail) : 17'(stail);
+        end else if (walk_up) begin
+          adj_en = 1'b1;
+          adj    = -17'(sband);
+        end else if (walk_dn) begin
+          adj_en = 1'b1;
+          adj    = 17'(sband);
+        end
+      default: ;
+    endcase
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state  <= ST_RESET;
-      timer  <= '0;
-      dco_en <= 1'b0;
+      state     <= ST_RESET;
+      tm        <= '0;
+      from_hold <= 1'b0;
+      rq        <= '0;
+      asum      <= '0;
+      a0        <= '0;
+      dir_b     <= 1'b0;
+      dir_t     <= 1'b0;
+      sp_n      <= '0;
+      sp_ref    <= 1'b0;
+      run_sp    <= 1'b0;
+      trk_first <= 1'b0;
+      dco_en    <= 1'b0;
+      div_rst   <= 1'b0;
+      bs_start  <= 1'b0;
+      sband     <= '0;
+      stail     <= '0;
+      cause     <= CAUSE_NONE;
     end else begin
-      dco_en <= 1'b1;
+      bs_start  <= 1'b0;
+      trk_first <= 1'b0;
+      tm        <= tm + 16'd1;
+      if (restart) begin
+        state   <= ST_BIAS_WAIT;
+        tm      <= '0;
+        sp_n    <= '0;
+        sp_ref  <= 1'b0;
+        run_sp  <= 1'b0;
+        dco_en  <= 1'b0;
+        div_rst <= 1'b0;
+        cause   <= CAUSE_NONE;
+      end else begin
+        case (state)
+          ST_RESET: begin
+            tm    <= '0;
+            sband <= 16'(nom_b);
+            stail <= 16'(nom_t);
+            if (hold) begin
+              state  <= ST_HOLD;
+              dco_en <= 1'b1;
+            end else begin
+              state  <= ST_BIAS_WAIT;
+            end
+          end
+
+          ST_HOLD: begin
+            tm    <= '0;
+            sband <= 16'(nom_b);
+            stail <= 16'(nom_t);
+            if (!hold) begin
+              state     <= ST_ACQUIRE;
+              from_hold <= 1'b1;
+            end
+          end
+
+          ST_BIAS_WAIT: begin
+            sband <= 16'(nom_b);
+            stail <= 16'(nom_t);
+            if (ends(tm, 16'(t_bias))) begin
+              state  <= search_byp ? ST_ALC_BAND : ST_ALC_MID;
+              tm     <= '0;
+              dco_en <= 1'b1;
+              rq     <= '0;
+            end
+          end
+
+          // level-control trim: T_BS cycles for the DCO to start (or the band to settle) with
+          // the trim restarted, then the trim; a failed trim ends in CAL_FAIL
+          ST_ALC_MID, ST_ALC_BAND: begin
+            if (tm >= 16'(T_BS)) begin
+              tm <= tm;
+              if (alc_fail_top || alc_fail_bot) begin
+                state <= ST_CAL_FAIL;
+                cause <= alc_fail_top ? CAUSE_TAIL_TOP : CAUSE_TAIL_BOT;
+              end else if (alc_done) begin
+                tm <= '0;
+                if (state == ST_ALC_MID) begin
+                  state    <= ST_SEARCH;
+                  bs_start <= 1'b1;
+                end else begin
+                  state     <= ST_ACQUIRE;
+                  from_hold <= 1'b0;
+                  div_rst   <= 1'b1;
+                end
+              end
+            end
+          end
+
+          ST_SEARCH: begin
+            sband <= 16'(nom_b);
+            stail <= 16'(nom_t);
+            rq    <= '0;
+            tm    <= '0;
+            if (bs_done) begin
+              if (bs_oob_lo) begin
+                state <= ST_CAL_FAIL;
+                cause <= CAUSE_BELOW;
+              end else if (bs_oob_hi) begin
+                state <= ST_CAL_FAIL;
+                cause <= CAUSE_ABOVE;
+              end else begin
+                state <= ST_ALC_BAND;
+              end
+            end
+          end
+
+          // ACQUIRE: the divider held D_RST cycles and released on a reference edge, so that its
+          // first edge comes near the next one; the PI off for one more cycle (no divided edge
+          // reached the detector yet), then T_ACQ cycles of high gear. From HOLD the divider runs
+          // on and high gear starts at once.
+          ST_ACQUIRE: begin
+            if (!from_hold && tm == 16'(d_eff) - 16'd1) div_rst <= 1'b0;   // release edge
+            if (from_hold ? ends(tm, 16'(t_acq)) : (tm >= 16'(d_eff) + 16'(t_acq))) begin
+              state <= ST_SETTLE;
+              tm    <= '0;
+            end
+          end
+
+          // SETTLE: T_SET cycles of medium gear; then a settled integrator in the outer quarter of
+          // the fine range steps the band toward the middle (the nominal step moved onto the
+          // integrator) and re-acquires, MAXRQ times at most, so that the band is the one the
+          // settled loop needs rather than the search's count, which is one count (4.7 MHz) loose.
+          // Straight on to TRACK the integrator takes the average of SETTLE's last 2^W cycles (if
+          // T_SET holds them): the running value rides the medium gear's limit cycle, more than
+          // the low gear's P step can hold at the shift.
+          ST_SETTLE: begin
+            if (tm + w16 >= 16'(t_set)) asum <= asum_all;
+            if (settle_end) begin
+              tm   <= '0;
+              asum <= '0;
+              if (to_track) begin
+                state     <= ST_TRACK;
+                trk_first <= 1'b1;
+              end else if (requal) begin                 // outer quarter: step and re-acquire
+                state   <= ST_ACQUIRE;
+                div_rst <= 1'b1;
+                rq      <= rq + 2'd1;
+              end else begin
+                state <= ST_STEP_CAL;
+              end
+            end
+          end
+
+          // STEP_CAL in medium gear: A0, the integrator averaged over 2^W cycles; band + 1 (- 1
+          // at 63) with the integrator loaded from A0 less the nominal step; T_CAL cycles; A1 and
+          // S_band = A0 - A1; band back and tail + 1 (- 1 at 31) with the integrator loaded from
+          // A0 less the nominal tail step; T_CAL cycles; A1 and S_tail; tail back with the
+          // integrator at A0, and TRACK. Every trial starts from the settled average, not from
+          // the running integrator, which rides the medium gear's limit cycle (a few KI_MED): the
+          // low gear's P step could not hold that much at the shift. A band step outside 0..2
+          // nominal is not taken (the nominal stays).
+          ST_STEP_CAL: begin
+            if (cal_avg) asum <= asum_all;
+            if (tm == c_a0) begin
+              a0    <= avg;
+              asum  <= '0;
+              dir_b <= (band == 6'd63);
+            end else if (tm == c_b) begin
+              asum  <= '0;
+              dir_t <= (tail == 5'd31);
+              if (s_band_meas > 0 && 18'(s_band_meas) < (nom_b <<< 1)) sband <= 16'(s_band_meas);
+            end else if (tm == c_t) begin
+              asum      <= '0;
+              stail     <= 16'(s_tail_meas);
+              state     <= ST_TRACK;
+              trk_first <= 1'b1;
+              tm        <= '0;
+            end
+          end
+
+          // TRACK: past WALK_HI (below WALK_LO) the band steps up (down) and S_band leaves (joins)
+          // the integrator in the same cycle; a tail step of the level control moves it by S_tail
+          // the same way; a run of RUN equal signs (the loop is slewing: a frequency step the low
+          // gear's integral follows too slowly) changes nothing at once. Each starts T_WALK + 2^W
+          // cycles of medium gear, whose last 2^W are averaged and loaded into the integrator at
+          // the shift back to low gear (after a walk, S_band is refreshed from that average).
+          ST_TRACK: begin
+            tm <= '0;
+            if (alc_fail_top || alc_fail_bot || at_edge_hi || at_edge_lo) begin
+              if (cause == CAUSE_NONE)
+                cause <= (alc_fail_top || alc_fail_bot) ? CAUSE_TAIL_RAIL : CAUSE_WALK_EDGE;
+            end
+            if (loss && relock_en) begin
+              state    <= ST_SEARCH;
+              sp_n     <= '0;
+              sp_ref   <= 1'b0;
+              run_sp   <= 1'b0;
+              asum     <= '0;
+              bs_start <= 1'b1;
+            end else if (sp_n == 9'd0) begin
+              if (tail_stepped || walk || run_hit) begin
+                sp_n   <= 9'(t_walk) + 9'(w16);
+                sp_ref <= !tail_stepped && walk;
+                run_sp <= !tail_stepped && !walk;
+                dir_b  <= walk_dn;
+                a0     <= acc;
+                asum   <= '0;
+              end
+            end else begin
+              sp_n <= sp_n - 9'd1;
+              if (sp_n <= 9'(w16)) asum <= asum_all;
+              if (sp_n == 9'd1) begin
+                asum   <= '0;
+                sp_ref <= 1'b0;
+                run_sp <= 1'b0;
+                if (sp_ref && s_band_meas > 0 && 18'(s_band_meas) < (nom_b <<< 1))
+                  sband <= 16'(s_band_meas);
+              end
+            end
+          end
+
+          ST_CAL_FAIL: tm <= '0;
+
+          default: begin
+            state <= ST_RESET;
+            tm    <= '0;
+          end
+        endcase
+      end
+    end
+  end
+
+  // Band register: no asynchronous reset, loaded from the preset in RESET (and followed in HOLD).
+  always_ff @(posedge clk) begin
+    if (state == ST_RESET || state == ST_HOLD) band <= pre_band;
+    else if (restart) band <= band;
+    else begin
       case (state)
-        ST_RESET: begin
-          state <= hold ? ST_HOLD : ST_ACQUIRE;
-          timer <= '0;
-        end
-        ST_HOLD: begin
-          if (!hold) state <= ST_ACQUIRE;
-          timer <= '0;
-        end
-        ST_ACQUIRE: begin
-          if (timer == TW'(T_ACQ - 1)) begin
-            state <= ST_SETTLE;
-            timer <= '0;
-          end else begin
-            timer <= timer + 1'b1;
-          end
-        end
-        ST_SETTLE: begin
-          if (timer == TW'(T_SETTLE - 1)) begin
-            state <= ST_TRACK;
-            timer <= '0;
-          end else begin
-            timer <= timer + 1'b1;
-          end
-        end
-        ST_TRACK: timer <= '0;
-        default: begin            // unused codes: restart the sequence
-          state <= ST_RESET;
-          timer <= '0;
-        end
+        ST_BIAS_WAIT: if (ends(tm, 16'(t_bias))) band <= search_byp ? pre_band : 6'd32;
+        ST_SEARCH:    band <= bs_band;
+        ST_SETTLE:    if (requal)  band <= (bs_qstep > 0) ? band + 6'd1 : band - 6'd1;
+        ST_STEP_CAL:
+          if (tm == c_a0)     band <= (band == 6'd63) ? band - 6'd1 : band + 6'd1;
+          else if (tm == c_b) band <= dir_b ? band + 6'd1 : band - 6'd1;
+        ST_TRACK:
+          if (walk_up)      band <= band + 6'd1;
+          else if (walk_dn) band <= band - 6'd1;
+        default: ;
       endcase
     end
   end
 
-  always_comb begin
-    case (state)
-      ST_HOLD:    begin gear = GEAR_OFF;  alc_mode = ALC_TRIM;   end
-      ST_ACQUIRE: begin gear = GEAR_HIGH; alc_mode = ALC_TRIM;   end
-      ST_SETTLE:  begin gear = GEAR_MED;  alc_mode = ALC_FREEZE; end
-      ST_TRACK:   begin gear = GEAR_LOW;  alc_mode = ALC_TRACK;  end
-      default:    begin gear = GEAR_OFF;  alc_mode = ALC_OFF;    end
-    endcase
-  end
-
-  assign load    = (state == ST_RESET);
-  assign follow  = (state == ST_HOLD);
-  assign div_rst = 1'b0;           // divider phase reset (DR5): later
-
-  // Data register: no asynchronous reset, loaded on every edge while load is held (reset).
-  always_ff @(posedge clk) begin
-    if (load || follow) band <= pre_band;
-  end
 endmodule
