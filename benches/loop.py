@@ -2,7 +2,8 @@
 """loop: the closed loop on transistors, at one corner (signoff command bench).
 
 Every analog block is on transistors (ft_top and its leaf cells from $SIGNOFF_NETLIST); the logic
-(rtl/, built by `make verilate` into build/logic/ft_logic_ng.so) runs in ngspice through d_cosim.
+(rtl/, built by `make verilate-loop` into build/logic/ft_logic_loop.so with the registers of this
+near-lock start, logic.mk's LOGIC_LOOP_GPARAMS) runs in ngspice through d_cosim.
 The reference comes from a 0..vdd source with 50 ps edges through 50 ohm; clk_out drives 200 fF
 of MIM. Both runs use one deck and one time step: the trapezoidal rule at no more than 1/50 of the
 DCO period, so the presets found here are right for the closed loop (DR11).
@@ -47,8 +48,11 @@ hold_pp_ps (peak-to-peak phase error over the last 10 cycles), power_mw (mean po
 buffer into 200 fF; the logic's power comes from the flow), start_phase_ps, peak_phase_ps
 (largest error, with its sign), start_df_lsb (frequency error at the release, fine LSB),
 tail_steps (level control's steps after the release: 0 when the presets were right), the
-presets, and the CPU time: loop_cpu_min (all runs), closed_loop_cpu_min (the last loop run) and
-cpu_s_per_10ns (its mean CPU for 10 ns of simulated time).
+model's agreement with this run (ftpll/agree.py from loop.json: settle_err_pct, peak_err_pct,
+settle_cycles_model, peak_ps_model, peak_ps_transistor; left out, with the reason on stderr, when
+the run can't be compared), the presets, and the CPU time: loop_cpu_min (all runs),
+closed_loop_cpu_min (the last loop run) and cpu_s_per_10ns (its mean CPU for 10 ns of simulated
+time).
 The phase error is t(div_clk rising) - t(ref_clk rising) at the detector's inputs, each at half
 of the measured vclk rail; positive: the divider is late.
 
@@ -60,8 +64,8 @@ loop.json (beside the runs), for the loop model's comparison (ftpll/agree.py) an
   early            the detector's decision on each of those edges (1: divider first), as the logic
                    captures it on the falling edge that follows
   fine, tail       codes driving the DCO during each cycle (read 2 ns after the edge)
-  state, gear      the logic's state (0 RESET, 1 HOLD, 2 ACQUIRE, 3 SETTLE, 4 TRACK) and gear
-                   (0 off, 1 high, 2 medium, 3 low) after each edge
+  state, gear      the logic's state (ft_pkg's codes: 1 HOLD, 2 ACQUIRE, 3 SETTLE, 4 TRACK) and
+                   gear (0 off, 1 high, 2 medium, 3 low) after each edge; lock: its lock flag
   pp, pn           the P unit's requests during each cycle (1: requested)
   presets          band, tail; fine_prefix (the code through most of HOLD), fine_check (the
                    code measured at the second stop), fine_release (the integrator's start)
@@ -73,9 +77,10 @@ loop.json (beside the runs), for the loop model's comparison (ftpll/agree.py) an
                    loop's band), band_step_hz (nominal, or measured when a retry measured two
                    bands), f_prefix_hz (at fine_prefix), f_check_hz (at fine_check),
                    swing_prefix_v (differential peak before the first stop)
-  logic            the logic's parameters as built: its wrapper's defaults and the build's -G
-                   overrides (gains, gear timers, level-control period, pipeline)
+  logic            the registers as built (ftpll.model.registers_as_built of the build's -G
+                   flags): gains, gear timers, pipeline and the rest, by the loop model's names
   figures          the printed figures; notes: one line a run
+  agreement        agree.agreement's figures and the model's phase errors (model_phase_s)
 """
 
 import json
@@ -89,6 +94,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from ftpll import agree, model  # noqa: E402
 from ftpll.loopmeas import cycle_records, loop_figures  # noqa: E402
 from ftpll.measure import MeasureError, amplitude, frequency  # noqa: E402
 from ftpll.runner import RunError, check_table, printed, run_deck  # noqa: E402
@@ -126,11 +132,10 @@ SWING_TOL = 0.07                 # the swing within 7% of target before level co
                                  # further off, a second step could fall in the closed loop
 SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
 PHASE_TOL = 1.5e-12              # the start phase's tolerance about PHASE0
-LOGIC = ROOT / "build" / "logic" / "ft_logic_ng.so"
-WRAPPER = ROOT / "rtl" / "ft_logic_ng.sv"
+LOGIC = ROOT / "build" / "logic" / "ft_logic_loop.so"
 SAVED = ("v(ref_clk) v(div_clk) v(xtop.vclk) v(ta) v(tb) i(vsup) v(early) v(swing_hi)"
          " v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
-         " v(s2) v(s1) v(s0) v(g1) v(g0) v(ppreq) v(pnreq) v(xtop.pp) v(xtop.pn)")
+         " v(s3) v(s2) v(s1) v(s0) v(g1) v(g0) v(lock) v(ppreq) v(pnreq) v(xtop.pp) v(xtop.pn)")
 
 
 def edge(n):
@@ -441,32 +446,6 @@ def next_band(band_a, f_low_a, band_b, f_low_b, lsb, target):
     return new, fine, step, f_new_low
 
 
-def logic_parameters(wrapper_text, gparams_text=""):
-    """The logic's parameters as built: `parameter int|bit NAME = value` defaults of the wrapper,
-    overridden by the build's -GNAME=value flags. Values are integers (1'b0 reads 0)."""
-    found = {}
-    for name, value in re.findall(r"parameter\s+(?:int|bit|logic)?\s*(\w+)\s*=\s*([^,\n)]+)", wrapper_text):
-        found[name] = _verilog_int(value)
-    if not found:
-        raise MeasureError("no parameters in the logic's wrapper")
-    for name, value in re.findall(r"-G(\w+)=(\S+)", gparams_text):
-        if name not in found:
-            raise MeasureError(f"-G{name}: not a parameter of the wrapper")
-        found[name] = _verilog_int(value)
-    return found
-
-
-def _verilog_int(text):
-    text = text.strip()
-    sized = re.fullmatch(r"\d*'([bdh])([0-9a-fA-F_]+)", text)
-    if sized:
-        return int(sized.group(2).replace("_", ""), {"b": 2, "d": 10, "h": 16}[sized.group(1)])
-    try:
-        return int(text)
-    except ValueError:
-        raise MeasureError(f"parameter value {text!r} is not an integer") from None
-
-
 def run(name, text, folder, tables=None, stops=0):
     """Run one deck through the project's runner; its deck and log stay in the folder."""
     path = folder / f"{name}.sp"
@@ -511,9 +490,12 @@ def main():
               "vdd": os.environ["SIGNOFF_VDD"], "name": os.environ.get("SIGNOFF_CORNER", "?")}
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if not LOGIC.is_file():
-        sys.exit(f"loop bench: no logic model {LOGIC}: run `make verilate` first")
+        sys.exit(f"loop bench: no logic model {LOGIC}: run `make verilate-loop` first")
     stamp = LOGIC.with_suffix(".gparams")
-    logic = logic_parameters(WRAPPER.read_text(), stamp.read_text() if stamp.is_file() else "")
+    try:
+        logic = model.registers_as_built(stamp.read_text() if stamp.is_file() else "")
+    except model.ModelError as error:
+        raise MeasureError(f"the logic's build flags {stamp}: {error}") from None
     vdd = float(corner["vdd"])
     notes, cpu_total = [], 0.0
 
@@ -583,7 +565,7 @@ def main():
                  f"{fine_check} at {f_check / 1e9:.6f} GHz, released at {fine_release}; reference step "
                  f"{ref_step * 1e12:+.1f} ps; wall {time.time() - begin:.0f} s, {cpu / 60:.2f} CPU-min")
     (folder / "notes.txt").write_text("\n".join(notes) + "\n")
-    (folder / "loop.json").write_text(json.dumps({
+    record = {
         "corner": corner["name"], "t_ref": T_REF, "n_div": N_DIV, "f_out": F_OUT, "cycles": CYCLES,
         "release": release, **records,
         "presets": {"band": band, "tail": tail, "fine_prefix": fine, "fine_check": fine_check,
@@ -592,10 +574,22 @@ def main():
                   "ref_step_s": ref_step},
         "dco": {"f_start_hz": edges["f_start"], "edges_band": edges["band"], "f_fine0_hz": edges["f_low"],
                 "f_fine255_hz": edges["f_high"], "lsb_edges_hz": (edges["f_high"] - edges["f_low"]) / 255,
-                "lsb_hz": lsb,
-                "band_step_hz": band_step, "f_prefix_hz": f_prefix, "f_check_hz": f_check,
+                "lsb_hz": lsb, "band_step_hz": band_step, "f_prefix_hz": f_prefix, "f_check_hz": f_check,
                 "swing_prefix_v": swing_prefix},
-        "logic": logic, "figures": figures, "notes": notes}, indent=1))
+        "logic": logic, "figures": figures, "notes": notes}
+    # the loop model from this run's start, with its registers (rows agree_settle, agree_peak); a
+    # record that can't be compared leaves those figures out, and their rows fail unmeasured
+    try:
+        agreed = agree.agreement(record)
+    except agree.AgreeError as error:
+        agreed = None
+        print(f"loop bench: no model agreement: {error}", file=sys.stderr)
+    if agreed is not None:
+        record["agreement"] = {key: value for key, value in agreed.items() if key != "model_phase_errors_s"}
+        record["agreement"]["model_phase_s"] = [float(x) for x in agreed["model_phase_errors_s"]]
+        for key in ("settle_err_pct", "peak_err_pct", "settle_cycles_model", "peak_ps_model", "peak_ps_transistor"):
+            figures[key] = float(agreed[key])
+    (folder / "loop.json").write_text(json.dumps(record, indent=1))
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
     print(f"preset_band = {band}")

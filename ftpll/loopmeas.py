@@ -51,7 +51,7 @@ def loop_figures(data, t_release, t_ref, cycles, vdd=None):
 
 FINE_BITS = tuple(f"v(f{k})" for k in range(7, -1, -1))
 TAIL_BITS = tuple(f"v(t{k})" for k in range(4, -1, -1))
-STATE_BITS = ("v(s2)", "v(s1)", "v(s0)")
+STATE_BITS = ("v(s3)", "v(s2)", "v(s1)", "v(s0)")
 GEAR_BITS = ("v(g1)", "v(g0)")
 READ_DELAY = 2e-9        # the logic's outputs move 1 ns after its clock edge (d_cosim), 40 ps edges
 
@@ -78,7 +78,7 @@ def codes_at(data, names, times, high):
 def cycle_records(data, t_release, t_ref, cycles, vdd):
     """The closed loop a reference cycle: edges (s, at the detector), phase_s, early (the
     detector's decision on each edge, as the logic captures it on the next falling edge of
-    ref_clk), and fine, tail, state, gear, pp, pn as the logic drives them after each edge
+    ref_clk), and fine, tail, state, gear, pp, pn, lock as the logic drives them after each edge
     (READ_DELAY later). vdd: the logic's output level. Lists, cycles + 1 entries at most."""
     ref, errors = loop_phase(data, t_release, t_ref, cycles)
     t = data["time"]
@@ -95,6 +95,7 @@ def cycle_records(data, t_release, t_ref, cycles, vdd):
                "early": codes_at(data, ("v(early)",), capture, vclk),
                "fine": codes_at(data, FINE_BITS, after, vdd), "tail": codes_at(data, TAIL_BITS, after, vdd),
                "state": codes_at(data, STATE_BITS, after, vdd), "gear": codes_at(data, GEAR_BITS, after, vdd),
-               "pp": codes_at(data, ("v(ppreq)",), after, vdd), "pn": codes_at(data, ("v(pnreq)",), after, vdd)}
+               "pp": codes_at(data, ("v(ppreq)",), after, vdd), "pn": codes_at(data, ("v(pnreq)",), after, vdd),
+               "lock": codes_at(data, ("v(lock)",), after, vdd)}
     return {key: [float(x) if key in ("edges", "phase_s") else int(x) for x in value]
             for key, value in records.items()}

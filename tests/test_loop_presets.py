@@ -1,5 +1,4 @@
-"""The loop bench's presets: band and fine choice, tail, the reference's phase step, the logic's
-parameters as built."""
+"""The loop bench's presets: band and fine choice, tail, and the reference's phase step."""
 
 import importlib.util
 from pathlib import Path
@@ -100,28 +99,6 @@ def test_reference_corners_and_the_step_mask():
         else:
             assert m == 1.0
     assert mask.count(0.5) == 2                          # both corners of that falling edge
-
-
-def test_logic_parameters_defaults_and_overrides():
-    wrapper = """module ft_logic_ng #(
-  parameter int FRAC       = 6,
-  parameter int KP_HIGH    = 8,
-  parameter int T_ACQ      = 10,
-  parameter bit PIPE       = 1'b0
-) ("""
-    assert loop.logic_parameters(wrapper) == {"FRAC": 6, "KP_HIGH": 8, "T_ACQ": 10, "PIPE": 0}
-    built = loop.logic_parameters(wrapper, "-GT_ACQ=8 -GPIPE=1'b1\n")
-    assert built["T_ACQ"] == 8 and built["PIPE"] == 1 and built["KP_HIGH"] == 8
-    with pytest.raises(MeasureError):
-        loop.logic_parameters(wrapper, "-GT_NOPE=3")
-    with pytest.raises(MeasureError):
-        loop.logic_parameters("module x; endmodule")
-
-
-def test_logic_parameters_of_the_project_wrapper():
-    found = loop.logic_parameters(loop.WRAPPER.read_text())
-    for name in ("KP_HIGH", "KI_HIGH", "T_ACQ", "T_SETTLE"):
-        assert name in found
 
 
 def test_dco_frequency_uses_the_differential_tank():

@@ -113,9 +113,10 @@ def test_cycle_records_follow_the_logic_a_cycle():
     # the logic's outputs move 1 ns after each edge: fine 100 + k, state 2 then 3 from edge 3
     data.update(zip(FINE, bits(t, [(0, 99)] + [(r + 1e-9, 100 + k) for k, r in enumerate(ref)], 8)))
     data.update(zip(TAILS, bits(t, [(0, 18)], 5)))
-    data.update(zip(("v(s2)", "v(s1)", "v(s0)"), bits(t, [(0, 1), (ref[0] + 1e-9, 2), (ref[3] + 1e-9, 3)], 3)))
+    data.update(zip(("v(s3)", "v(s2)", "v(s1)", "v(s0)"), bits(t, [(0, 1), (ref[0] + 1e-9, 2), (ref[3] + 1e-9, 9)], 4)))
     data.update(zip(("v(g1)", "v(g0)"), bits(t, [(0, 0), (ref[0] + 1e-9, 1), (ref[3] + 1e-9, 2)], 2)))
     data["v(ppreq)"], data["v(pnreq)"] = np.zeros_like(t), np.zeros_like(t)
+    data["v(lock)"] = 1.2 * np.clip((t - ref[4] - 1e-9) / 40e-12, 0, 1)     # lock from edge 4
     # early is high (divider first) after the edges 1 and 4 only, until the next edge
     early = np.zeros_like(t)
     for k in (1, 4):
@@ -124,7 +125,8 @@ def test_cycle_records_follow_the_logic_a_cycle():
     rec = cycle_records(data, 0.0, T, len(errors) - 1, 1.2)
     assert rec["phase_s"] == pytest.approx(errors, abs=0.05e-12)
     assert rec["fine"] == [100 + k for k in range(len(errors))]
-    assert rec["state"] == [2, 2, 2, 3, 3, 3]
+    assert rec["state"] == [2, 2, 2, 9, 9, 9]          # four state bits: 9 needs s3
+    assert rec["lock"] == [0, 0, 0, 0, 1, 1]
     assert rec["gear"] == [1, 1, 1, 2, 2, 2]
     assert rec["tail"] == [18] * len(errors)
     assert rec["early"] == [0, 1, 0, 0, 1, 0]
