@@ -511,7 +511,8 @@ def main():
 
     # ---- the closed loop, its last presets set by its own stops in HOLD ----
     hold_fall = edge(PREFIX - 1) + 0.3 * T_REF
-    tstop = edge(PREFIX + CYCLES) + 0.55 * T_REF      # the last edge, moved by up to half a period
+    tstop = edge(PREFIX + CYCLES) + 1.05 * T_REF      # the last edge (moved by up to half a period)
+                                                      # and the falling edge that captures its decision
     for attempt in range(RETRIES + 1):
         name = "loop" if attempt == 0 else f"loop{attempt}"
         corners = reference_corners(vdd, tstop)
