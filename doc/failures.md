@@ -285,3 +285,7 @@ unless they say otherwise.
   10 MHz with a time constant near 12 ns after the oscillation builds up (hand runs: the same with
   the output buffer, level detector, detector or dividers removed). The loop bench's HOLD prefix
   (10 cycles) waits for it; a faster-settling DCO would shorten every loop run.
+- **The last cycle's decision fell past the run's end.** With the reference stepped later, the
+  falling edge on which the logic captures the last cycle's decision came after the run's end
+  (loop bench, typ: the record could not be read). Fix: the run ends a whole period after the
+  last reference edge.
