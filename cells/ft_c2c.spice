@@ -1,21 +1,17 @@
 * ft_c2c: CML-to-CMOS converter on vclk.
 *   A differential pair with a PMOS current-mirror load turns the CML pair (inp, inn) into one
 *   single-ended swing at y; y is AC-coupled (MIM) into an inverter held at its own trip point by a
-*   feedback resistor (rppd), so neither the pair's offset nor the mirror's output level moves
-*   the threshold; a second inverter drives out. out is high while inp > inn.
+*   feedback resistor, so neither the pair's offset nor the mirror's output level moves the
+*   threshold; a second inverter drives out. out is high while inp > inn.
+* Two instances: the divider's (2.4 GHz from ft_div_cml) and the reference's (150 MHz from
+*   ft_refrx, with lf = 74u). They are the same cell so that their delays move alike with vclk:
+*   the detector's two inputs then drift together (ft_retime, ft_refrx).
 * Ports: inp inn (CML, common mode 0.7-0.9 V, >= 0.15 V peak a side), out (CMOS, 0..vclk),
 *   vclk (1.0 V clock rail, LDO B), vss.
-* Budget: >= 3.1 GHz at slow; 0.5 mW at typ (this cut draws 0.48 mW at typ, 2.4 GHz).
-* Measured (hand runs, schematic, build/buf/c2c_run.py: CML source 0.15 V peak a side at 0.8 V
-*   common mode through 400 ohm, load kit inv_1 + 5 fF; out rail to rail in each):
-*   typ 2.4 GHz: duty 49.2%, 0.48 mA from vclk, delay 133 ps, -0.18 ps/mV of vclk
-*   slow 3.1 GHz: duty 51.2%, 0.42 mA, delay 161 ps, -0.26 ps/mV; slow 3.5 GHz: duty 52.0%
-*   fast 3.1 GHz: duty 49.2%, 0.61 mA, delay 103 ps, -0.11 ps/mV
-*   typ 4.8 GHz, light load: duty 51.6%; at 4.8 GHz slow y swings only 0.14-0.61 V and the
-*   converter does not reach the rails (see ft_buf). Mismatch not yet run on this cell alone.
+* Budget: >= 3.1 GHz at slow; 0.5 mW at typ.
 * Input load: 6 um NMOS gate a side (~8 fF). Delay sensitivity is negative: a higher vclk
 *   speeds the inverters more than it slows the mirror.
-.subckt ft_c2c inp inn out vclk vss
+.subckt ft_c2c inp inn out vclk vss lf=7.4u
 * input pair: 6 um for a low Vgs so the tail resistor keeps ~0.1 V across it at 0.8 V common mode
 XM1 x inp s vss sg13_lv_nmos w=6u l=0.13u ng=6
 XM2 y inn s vss sg13_lv_nmos w=6u l=0.13u ng=6
@@ -31,10 +27,15 @@ XC1 y g cap_cmim w=7u l=7u
 * 0.65 V swing at slow still pulls a rail to rail at 3.5 GHz
 XM5 a g vclk vclk sg13_lv_pmos w=6u l=0.13u ng=6
 XM6 a g vss vss sg13_lv_nmos w=3u l=0.13u ng=3
-* feedback: 21 kohm rppd, with the 75 fF a high-pass corner near 100 MHz, far below 2.4 GHz
-XRf g a vss rppd w=0.5u l=40u b=0
-* output inverter: 8/4 um, drives a TSPC clock input (~10 fF in operation) or the buffer's next
-* inverter; 4/2 um missed edges into the first TSPC at slow and 6.2 GHz (div bench, hand runs)
+* feedback: rhigh 0.5 um by lf: 7.4 um (~20 kohm) in the divider, a high-pass corner near 100 MHz
+* with the 75 fF, so the self-bias recovers within ~2 ns when the divider is released (74 um, as
+* the reference's copy has it, took 7 ns); 74 um (~200 kohm, ~10 MHz) in the reference's copy,
+* so that the inverter's input holds its level through a 3.3 ns half period as it does at 2.4 GHz
+* (with 20 kohm it drifted back to the trip point between the reference's edges, and the copy's
+* delay moved twice as much with vclk as the divider's)
+XRf g a vss rhigh w=0.5u l={lf} b=0
+* output inverter: 8/4 um, drives a TSPC clock input and its copies in ft_retime (~20 fF); 4/2 um
+* missed edges into the first TSPC at slow and 6.2 GHz (div bench, hand runs)
 XM7 out a vclk vclk sg13_lv_pmos w=8u l=0.13u ng=4
 XM8 out a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 .ends ft_c2c

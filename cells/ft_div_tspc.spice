@@ -9,26 +9,15 @@
 *
 * Ports: ck       CMOS clock (from ft_c2c or the previous stage's q)
 *        q qb     divided outputs, full-swing CMOS on vclk
+*        z        the dynamic node itself (q's complement one gate before qb): the retimer's
+*                 select flop reads the second stage here, one inverter earlier than q
 *        rst      1 (0/1.0 V, vclk logic) holds q low
 *        vclk vss clock-path rail (LDO B, 1.0 V) and ground
 *
 * Budget: four in a row, 0.7 mW together at typ; the first at 2.4 GHz, >= 3.1 GHz at slow.
-*
-* Measured (schematic; typ / slow / fast corners of the limits file):
-*   bench div (ft_div_cml -> ft_c2c -> four of this block, /32; the last into 15 fF of wire
-*   estimate, a kit inverter and, from the third and fourth, two kit AND3 inputs as in ft_top):
-*     150.00 MHz out at 4.8 GHz in at all three corners; 193.75 / 193.86 / 193.75 MHz at 6.2 GHz
-*     delay of the four (ck rising -> last q rising) 679 / 944 / 488 ps at 4.8 GHz in
-*     delay change with vclk +10 mV: -0.35 to -0.49 ps/mV a stage at typ (-1.7 ps/mV the four)
-*   hand runs outside the bench (not a committed bench):
-*     current of the four in the chain at 4.8 GHz in: 0.144 / 0.133 / 0.156 mA from vclk
-*     two in a row clocked through two kit inv_4: divides to 3.6 GHz at slow (not at 4.0 GHz);
-*     ss at -40 C with vclk 0.95 V (a crossing): to 2.9 GHz only (the chain then divides 4.8 GHz
-*     but not 6.2 GHz)
-*     ck input ~8.7 fF (small-signal, 2.4 GHz)
-*     last stage's q in the div bench load: rise 20-80% 103 / 144 ps (typ / slow), fall 47 / 67
-*     ps, high time 56% of the period
-.subckt ft_div_tspc ck q qb rst vclk vss
+* The first stage's rising q edge is the retimed divider's timing edge (ft_retime): the
+* reference path repeats this stage's transistors, so its sizes and q's loads are kept there too.
+.subckt ft_div_tspc ck q qb z rst vclk vss
 
 * ---- stage 1: X = not z while ck is low ----
 * PMOS 1.5 um, two in series: charges X (~4 fF) within the ck-low half period at slow.
@@ -64,7 +53,7 @@ XM10 y rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * divides to 3.6 GHz at slow.
 XM11 q z vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
 XM12 q z vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* qb for the P-window gate (one AND3 input): 1.5 / 0.75 um, one inverter behind q.
+* qb, one inverter behind q: 1.5 / 0.75 um, enough for the retimer's flop clocks it drives.
 XM13 qb q vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
 XM14 qb q vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 .ends ft_div_tspc

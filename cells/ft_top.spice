@@ -1,13 +1,13 @@
-* ft_top: Funnel-Tank's analog level, every analog block joined; the logic (rtl/ft_logic.sv)
-* joins it in the closed-loop deck through ngspice's d_cosim, since a co-simulated model can't
-* sit inside a SPICE subcircuit. This level is .included by the loop deck and never listed as a
-* cell, so that a drawn child's layout is not hidden by it.
+* ft_top: Funnel-Tank's analog level, every analog block joined.
+* The logic (rtl/ft_logic.sv) joins it in the closed-loop deck through ngspice's d_cosim, since a
+* co-simulated model can't sit inside a SPICE subcircuit. This level is .included by the loop
+* deck and never listed as a cell, so that a drawn child's layout is not hidden by it.
 *
 * Ports (logic side at 0/1.2 V from the logic on vdd; analog outputs on their own rails):
 *   ref        reference input, 150 MHz from the link partner (0..vdd through 50 ohm)
 *   clk_out    forwarded 4.8 GHz clock into the pad load (200 fF)
 *   ref_clk    received reference (vclk levels): the logic's clock
-*   div_clk    divided clock (vclk levels), brought out for the bench's phase measurement
+*   div_clk    retimed divided clock (vclk levels), brought out for the bench's phase measurement
 *   early      bang-bang decision (vclk levels): 1 = divider edge first, lower the frequency
 *   swing_hi   level detector decision (vdco levels): 1 = swing above the selected reference
 *   win        logic: 1 = compare the swing with vsw_hi, 0 = with vsw_lo
@@ -50,40 +50,49 @@ Cwta ta vss 8f   $ tank to divider and buffer taps: about 60 um of top metal a s
 Cwtb tb vss 8f   $ the same on tb, so the tank stays symmetric
 
 * ---- feedback divider: CML /2, CML-to-CMOS (DR7), four TSPC /2: 4.8 GHz / 32 = 150 MHz ----
-Xd1 ta tb div_rst d1p d1n iref_div vclk vss ft_div_cml
+* div_rst holds the TSPC stages and the retimer; the CML /2 and its converter keep running, so c2
+* is whole when they are released (a converter restarted with them gave short first pulses, and
+* the first stage took the first one or not as vclk moved by 10 mV)
+Xd1 ta tb vss d1p d1n iref_div vclk vss ft_div_cml
 Xcc d1p d1n c2 vclk vss ft_c2c
-Xt1 c2 q1 qb1 div_rst vclk vss ft_div_tspc
-Xt2 q1 q2 qb2 div_rst vclk vss ft_div_tspc
-Xt3 q2 q3 qb3 div_rst vclk vss ft_div_tspc
-Xt4 q3 q4 qb4 div_rst vclk vss ft_div_tspc
-Cwdiv q4 vss 15f   $ last TSPC to the divider's output driver: about 100 um of Metal2
-* Output driver of div_clk: a copy of ft_refrx's output stage (3/6 um then 12/24 um) with a copy of
-* ref_clk's load, so the detector's two inputs rise with the same edge at every corner: its balance
-* point moves about 0.4 ps per ps of edge difference, and the last TSPC's own q edge (about 100 ps,
-* 20-80%) would put it some 40 ps off (bbpd bench, scratch check). Two kit inverters first give the
-* copied stage an input edge as steep as the receiver's AC-coupled input; without them the loop
-* held its phase about 3 ps early (loop bench, typ).
-Xdi1 dq1 q4 vclk vss sg13g2_inv_2
-Xdi2 dq2 dq1 vclk vss sg13g2_inv_4
-XMdn1 dd dq2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2       $ as ft_refrx's first inverter
-XMdp1 dd dq2 vclk vclk sg13_lv_pmos w=6u l=0.13u ng=2
-XMdn2 div_clk dd vss vss sg13_lv_nmos w=12u l=0.13u ng=6  $ as ft_refrx's output inverter
-XMdp2 div_clk dd vclk vclk sg13_lv_pmos w=24u l=0.13u ng=12
-Cwdc div_clk vss 30f   $ divider to detector: routed like ref_clk (about 150 um of Metal2)
+Xt1 c2 q1 qb1 z1 div_rst vclk vss ft_div_tspc
+Xt2 q1 q2 qb2 z2 div_rst vclk vss ft_div_tspc
+Xt3 q2 q3 qb3 z3 div_rst vclk vss ft_div_tspc
+Xt4 q3 q4 qb4 z4 div_rst vclk vss ft_div_tspc
+* routes, Metal2 at ~0.2 fF/um: c2 to the first stage and the retimer ~40 um, as rc's below;
+* q1 to the retimer ~20 um (counted inside ft_retime on the reference side's copies); the slower
+* stages' taps ~15 um each
+Cwc2 c2 vss 8f
+Cwq1 q1 vss 4f
+Cwz2 z2 vss 3f
+Cwqb2 qb2 vss 3f
+Cwq3 q3 vss 3f
+Cwqb3 qb3 vss 3f
+Cwq4 q4 vss 3f
+
+* ---- retimer: div_clk from the first stage's edge, and the P window ----
+Xrt c2 q1 z2 qb2 q3 qb3 q4 div_rst div_clk pwin vclk vss ft_retime
+
+* ---- reference: AC-coupled to CML levels, the same converter as the divider's (its input's
+* high-pass set for 150 MHz), then copies of the divided clock's last cells (ft_refrx) ----
+Xrx ref rp rn rc ref_clk vclk vss ft_refrx
+Xcr rp rn rc vclk vss ft_c2c lf=74u
+Cwrc rc vss 8f   $ as c2's route
+Cwrp rp vss 2f   $ receiver to converter, ~10 um each
+Cwrn rn vss 2f
+* the detector's two inputs: each ~150 um of Metal2 (~30 fF) from the retimer; ref_clk also clocks
+* the level detector and the logic, so div_clk carries a copy of the level detector's clock gate
+Cwdc div_clk vss 30f
+Cwrc2 ref_clk vss 30f
 Xdl dl_y div_clk vclk vclk vss sg13g2_nand2_1   $ dummy: the level detector's clock gate on ref_clk
 
-* ---- P window (DR2): the P unit acts only while the 300 MHz stage is high and the 150 MHz stage
-* low, the third quarter after a divider edge, away from the logic's output changes (about 1 ns
-* after ref_clk's rising edge). Measured in the loop bench's typ run (TRACK): each window pulse
-* starts 3.35 ns after the divider edge and lasts 1.37 ns, not the full 1.67 ns quarter, and a
-* 0.23 ns runt follows at the next divider edge, where q3 rises before qb4 falls (the ripple
-* divider's decode glitch). Both shrink or add to the P step: open (signoff/pending, p_window).
-Xgp pp ppreq q3 qb4 vclk vss sg13g2_and3_1
-Xgn pn pnreq q3 qb4 vclk vss sg13g2_and3_1
+* ---- P window (DR2): the P unit acts only while pwin is high, one quarter reference period
+* (ft_retime); pwin leaves a flop, so the gates cannot pass a runt. Route to the DCO ~100 um. ----
+Cwpw pwin vss 20f
+Xgp pp ppreq pwin vclk vss sg13g2_and2_1
+Xgn pn pnreq pwin vclk vss sg13g2_and2_1
 
-* ---- reference and detector ----
-Xrx ref ref_clk vclk vss ft_refrx
-* (ref_clk's route, about 150 um of Metal2, is counted inside ft_refrx)
+* ---- detector ----
 Xpd ref_clk div_clk early vclk vclk vss ft_bbpd
 * (early's route to the logic is counted inside ft_bbpd)
 
