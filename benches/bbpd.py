@@ -31,7 +31,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ftpll.measure import MeasureError, crossings, mean_power  # noqa: E402
-from ftpll.retime import sensitivity  # noqa: E402
+from ftpll.retime import rise_time, sensitivity  # noqa: E402
 from ftpll.runner import RunError, printed, run_deck  # noqa: E402
 
 PATHS = ROOT / "benches" / "clkpaths.sp"
@@ -48,15 +48,6 @@ def compose(path, title, lines, body):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join([title, *lines, body]))
     return path
-
-
-def rise_time(t, v, low, high, after):
-    """20-80% rise (s) of the first edge after `after`."""
-    a = crossings(t, v, low, "rise", after)
-    b = crossings(t, v, high, "rise", after)
-    if a.size == 0 or b.size == 0 or b[0] <= a[0]:
-        raise MeasureError(f"no whole rising edge after {after:.4g} s")
-    return b[0] - a[0]
 
 
 def paths_figures(data):
@@ -88,7 +79,9 @@ def main():
     cpu, runs = 0.0, {}
     for name, dv in (("low", -DV), ("high", DV)):
         deck = compose(folder / f"paths_{name}" / "paths_run.sp", f"* clkpaths: vclk {dv * 1e3:+.0f} mV",
-                       [f".include {header}", f".include {netlist}", ".options method=trap",
+                       # 10 Gohm from every node to ground: without it ngspice finds no operating
+                       # point for the two reference converters, idle at their trip points
+                       [f".include {header}", f".include {netlist}", ".options method=trap rshunt=1e10",
                         f".param dv={dv:.4f}", f".tran 1p {TSTOP:.4e} 0 4e-12"], PATHS.read_text())
         tables, _, used = run_deck(deck, tables={"paths.txt": TSTOP})
         cpu += used

@@ -9,7 +9,7 @@
 * 165 ohm) into ft_div_cml, ft_c2c, four ft_div_tspc and ft_retime; div_rst held for 2 ns.
 * Reference path, as in ft_top: a 150 MHz pulse 0..vdd with 50 ps edges through 50 ohm, held at
 * vdd/2 until 1 ns before its first edge (the receiver's AC coupling then starts where a running
-* clock leaves it), into ft_refrx and its ft_c2c (lf = 74u).
+* clock leaves it), into ft_refrx and its two ft_c2c (lf = 74u).
 * Both outputs drive ft_bbpd and the loads of ft_top: ~150 um of route each, the level
 * detector's clock gate on ref_clk and its dummy on div_clk, the logic's clock on ref_clk and
 * its stand-in on div_clk (a kit buffer each).
@@ -54,9 +54,11 @@ Rref rs ref 50
 * the reference path's own copy of the rail, so that its power is read apart
 Vvclkr vclkrs 0 {vreg+dv}
 Rvclkr vclkrs vclkr 1
-Xrx ref rp rn rc ref_clk vclkr 0 ft_refrx
-Xcr rp rn rc vclkr 0 ft_c2c lf=74u
-Cwrc rc 0 8f
+Xrx ref rp rn ra rb ref_clk vclkr 0 ft_refrx
+Xcra rp rn ra vclkr 0 ft_c2c lf=74u
+Xcrb rp rn rb vclkr 0 ft_c2c lf=74u
+Cwra ra 0 8f
+Cwrb rb 0 8f
 Cwrp rp 0 2f
 Cwrn rn 0 2f
 

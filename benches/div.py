@@ -3,8 +3,8 @@
 
 Runs benches/div.sp (the circuit) four times through ftpll.runner.run_deck, one ngspice at a
 time: 4.8 GHz at vclk, vclk - 10 mV and vclk + 10 mV, and 6.2 GHz at vclk. Trapezoidal rule,
-maximum step 4 ps (T/52 at 4.8 GHz); div_rst released at 2 ns; each run long enough for two
-div_clk edges and the P window after the first.
+maximum step 4 ps (T/52 at 4.8 GHz); div_rst released at 2 ns (8 ns at 6.2 GHz); each run long
+enough for two div_clk edges and the P window after the first.
 
 Prints ("name = number"):
   fdiv48_mhz, fdiv62_mhz   div_clk's frequency, from its rising edges after the release (a wrong
@@ -15,8 +15,11 @@ Prints ("name = number"):
                            tout_ps are its parts
   tdly_ps_per_mv           change of tdiv with vclk (+10 mV run minus -10 mV run, over 20 mV),
                            with its sign: negative = the edge comes earlier as vclk rises
-  first_edge_c2            c2 rising edges from the release to the first div_clk edge (the same
-                           in all three 4.8 GHz runs, or the bench fails)
+  first_edge_c2            which c2 rising edge, counting the first one the first TSPC stage takes
+                           after the release as 1, launches the first div_clk edge (the same in
+                           all three 4.8 GHz runs, or the bench fails)
+  c2_before_start          c2 edges after the release that the first stage let pass before it
+                           took one (0 or 1: the release is asynchronous to c2), worst of the runs
   <flop>_hold_pct, <flop>_setup_pct   worst over the three 4.8 GHz runs of each resampling flop's
                            data transitions against its clock, % of its clock period. The data is
                            the flop's own input gate (z: q4 on qb3; y: q3 & Z and w: q3 & not Z on
@@ -30,6 +33,7 @@ Prints ("name = number"):
                            minus narrowest, pulses under half a quarter period (runts)
   pp_ns                    the same width at the P-unit gate's output (pp, its request held high)
   pwin_start_ns            pwin's rise after div_clk's rise
+  pwin_per_period          P windows that start within one div_clk period (one, by design)
   pdiv_mw                  power from vclk at 4.8 GHz over one div_clk period (divider, retimer)
   div_cpu_s                CPU seconds of the four runs
 """
@@ -43,12 +47,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ftpll.measure import MeasureError, crossings, mean_power  # noqa: E402
-from ftpll.retime import (count_before, gate_margins, logic_edges, sampling_margins,  # noqa: E402
-                          sensitivity, trace_back, window_figures)
+from ftpll.retime import (count_before, divided_frequency, gate_margins, logic_edges,  # noqa: E402
+                          sampling_margins, sensitivity, trace_back, window_figures)
 from ftpll.runner import RunError, run_deck  # noqa: E402
 
 DECK = ROOT / "benches" / "div.sp"
-RELEASE = 2.05e-9          # div_rst's input ramp ends; the buffer's output is measured below
+RELEASE = 2e-9             # div_rst's release at 4.8 GHz
+RELEASE62 = 8e-9           # and at 6.2 GHz
 STEP = 4e-12              # 2 ps gave the same delays within 0.1 ps and margins within 0.1%
 DV = 0.010
 N_DIV = 32
@@ -61,7 +66,7 @@ FLOPS = {                  # flop: (clock node, data nodes, the flop's data as t
 }
 
 
-def run(folder, name, fin, dv, tstop, header, netlist):
+def run(folder, name, fin, dv, trel, tstop, header, netlist):
     """One run of the deck in its own folder; returns the table and the CPU seconds."""
     where = folder / name
     where.mkdir(parents=True, exist_ok=True)
@@ -71,7 +76,7 @@ def run(folder, name, fin, dv, tstop, header, netlist):
         f".include {header}",
         f".include {netlist}",
         ".options method=trap",
-        f".param fin={fin:.6e} dv={dv:.4f}",
+        f".param fin={fin:.6e} dv={dv:.4f} trel={trel:.4e}",
         f".tran 1p {tstop:.6e} 0 {STEP:.3e}",
         DECK.read_text(),
     ]))
@@ -86,12 +91,7 @@ def edges(data, node, level, kind="rise", after=0.0):
 def division(data, fin, level, release):
     """div_clk's frequency (Hz) from its rising edges after the release; uneven periods fail."""
     rises = edges(data, "v(div_clk)", level, "rise", release)
-    if rises.size < 2:
-        raise MeasureError(f"{rises.size} div_clk edges after the release: no division at {fin / 1e9:.1f} GHz")
-    periods = np.diff(rises)
-    if np.any(np.abs(periods * fin - N_DIV) > 0.5):
-        raise MeasureError(f"div_clk periods {periods * 1e9} ns: not {N_DIV} input periods each at {fin / 1e9:.1f} GHz")
-    return 1 / periods.mean(), rises
+    return divided_frequency(rises, fin, N_DIV), rises
 
 
 def analyse(data, fin):
@@ -111,8 +111,15 @@ def analyse(data, fin):
     q1 = edges(data, "v(q1)", half)
     chain = trace_back(rises[-1], [q1, c2, cml, tank], [0.8e-9, 0.45e-9, 0.3e-9, 0.25e-9])
     figures = {"f_div": f_div, "tdiv": chain[0] - chain[4], "tout": chain[0] - chain[1],
-               "tq1": chain[1] - chain[2], "tc2c": chain[2] - chain[3], "tcml": chain[3] - chain[4],
-               "first_edge_c2": count_before(c2, rises[0], release)}
+               "tq1": chain[1] - chain[2], "tc2c": chain[2] - chain[3], "tcml": chain[3] - chain[4]}
+    # the first div_clk edge counted in c2 edges from the first one the first stage took
+    first_q1 = q1[q1 > release]
+    if first_q1.size == 0:
+        raise MeasureError("q1 never rises after the release")
+    taken = trace_back(first_q1[0], [c2], [0.45e-9])[1]
+    launch = trace_back(rises[0], [q1, c2], [0.8e-9, 0.45e-9])[2]
+    figures["first_edge_c2"] = count_before(c2, launch + 1e-12, taken - 1e-12)
+    figures["c2_before_start"] = count_before(c2, taken, release)
     at_release = np.searchsorted(t, release)
     for flop, (clock, inputs, function) in FLOPS.items():
         clocks = edges(data, clock, half, "rise", release)
@@ -132,6 +139,7 @@ def analyse(data, fin):
     if wins.size == 0:
         raise MeasureError("no P window after the first div_clk edge")
     figures["pwin_start"] = wins[0] - rises[rises < wins[0]][-1]
+    figures["pwin_per_period"] = count_before(wins, rises[1], rises[0])
     figures["pdiv"] = mean_power(t, -data["i(vvclk)"], vclk, rises[-2], rises[-1])
     return figures
 
@@ -140,18 +148,20 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     # the first div_clk edge comes about 17 c2 periods after the release, the next one period of
-    # div_clk later; 0.5 ns more for its stages' spread over the corners
-    tstop48 = 2e-9 + 2.45 * N_DIV / 4.8e9 + 0.5e-9
-    tstop62 = 2e-9 + 2.45 * N_DIV / 6.2e9 + 0.5e-9
+    # div_clk later; 0.5 ns more for its stages' spread over the corners. At 6.2 GHz the release
+    # waits 8 ns: at slow, while ft_c2c's self-bias still settles from the run's start (about
+    # 5 ns), its output's duty keeps the first TSPC stage from taking every 3.1 GHz edge
+    tstop48 = RELEASE + 2.45 * N_DIV / 4.8e9 + 0.5e-9
+    tstop62 = RELEASE62 + 2.45 * N_DIV / 6.2e9 + 0.5e-9
     cpu, runs = 0.0, {}
     for name, dv in (("low", -DV), ("mid", 0.0), ("high", DV)):
-        data, used = run(folder, name, 4.8e9, dv, tstop48, header, netlist)
+        data, used = run(folder, name, 4.8e9, dv, RELEASE, tstop48, header, netlist)
         cpu += used
         runs[name] = analyse(data, 4.8e9)
-    data, used = run(folder, "f62", 6.2e9, 0.0, tstop62, header, netlist)
+    data, used = run(folder, "f62", 6.2e9, 0.0, RELEASE62, tstop62, header, netlist)
     cpu += used
     vclk = float(np.median(data["v(vclk)"][data["time"] > 1e-9]))
-    f62, _ = division(data, 6.2e9, vclk / 2, 2e-9)
+    f62, _ = division(data, 6.2e9, vclk / 2, RELEASE62)
 
     mid = runs["mid"]
     firsts = {runs[name]["first_edge_c2"] for name in runs}
@@ -176,11 +186,13 @@ def main():
     out["setup_min_pct"] = min(out[f"{flop}_setup_pct"] for flop in FLOPS)
     out["sel_settle_ps"] = 1e12 * min(runs[name]["sel_settle"] for name in runs)
     out["sel_after_ps"] = 1e12 * min(runs[name]["sel_after"] for name in runs)
+    out["c2_before_start"] = max(runs[name]["c2_before_start"] for name in runs)
     out["pwin_ns"] = mid["pwin"] * 1e9
     out["pwin_spread_ps"] = mid["pwin_spread"] * 1e12
     out["pwin_runts"] = max(runs[name]["pwin_runts"] for name in runs)
     out["pp_ns"] = mid["pp"] * 1e9
     out["pwin_start_ns"] = mid["pwin_start"] * 1e9
+    out["pwin_per_period"] = max(runs[name]["pwin_per_period"] for name in runs)
     out["pdiv_mw"] = mid["pdiv"] * 1e3
     out["div_cpu_s"] = cpu
     for name, value in out.items():

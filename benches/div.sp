@@ -1,15 +1,15 @@
 * div: the feedback divider with its retimer, driven like the tank and loaded like the loop.
 * benches/div.py runs this deck four times (4.8 GHz at vclk and vclk +-10 mV, 6.2 GHz at vclk)
 * after the corner's header, the cells and these lines of its own:
-*   .param fin= dv=      input frequency, and vclk's offset from vreg
+*   .param fin= dv= trel=   input frequency, vclk's offset from vreg, div_rst's release
 *   .tran                the run's step and length
 * The table div.txt holds every edge the measurements use.
 *
 * Input: a tank-like differential sine, +-0.25 V a side around 0 V, through 165 ohm a side (half
 * the tank's 330 ohm parallel resistance). ibias from a resistor off vdd sized for 50 uA, vclk
-* from vreg + dv through 1 ohm. div_rst from a kit buffer on vdd (the logic's levels), held for
-* the first 2 ns and then released, so every run starts from the same state; as in ft_top it
-* holds the TSPC stages and the retimer, not the CML /2.
+* from vreg + dv through 1 ohm. div_rst from a kit buffer on vdd (the logic's levels), held until
+* trel and then released, so every run starts from the same state; as in ft_top it holds the
+* TSPC stages and the retimer, not the CML /2 and ft_c2c, which start with the run.
 * Loads as in ft_top: the estimated routes, the detector's input (ft_bbpd, its reference input
 * held low) and the level detector's dummy gate on div_clk, the two P-unit gates on pwin.
 
@@ -25,8 +25,8 @@ Vsn sn 0 sin(0 -0.25 {fin})
 Rsp sp ckp 165
 Rsn sn ckn 165
 
-* ---- reset: kit buffer on vdd from a 50 ps ramp, released at 2 ns ----
-Vrsti rsti 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+* ---- reset: kit buffer on vdd from a 50 ps ramp, released at trel ----
+Vrsti rsti 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
 Xrst rst rsti vdd 0 sg13g2_buf_1
 
 * ---- the divider and the retimer, as in ft_top ----

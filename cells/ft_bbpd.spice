@@ -1,9 +1,9 @@
 * ft_bbpd: bang-bang phase detector on vclk (1.0 V, LDO B): a StrongARM sense amplifier used as a
 * clocked arbiter between the two clock edges, and a static latch that holds the decision.
 * early = 1 when div_clk rose before ref_clk.
-* Ports: ref_clk (from ft_refrx), div_clk (last TSPC stage), early (to the logic, vclk levels; the
-*   logic captures it on ref_clk's falling edge), en (0/1.2 V from the logic; 0 holds both edges
-*   off the input pair, so no decision is made and early keeps its last value), vclk, vss.
+* Ports: ref_clk (ft_refrx), div_clk (ft_retime), early (to the logic, vclk levels; the logic
+*   captures it on ref_clk's falling edge), en (0/1.2 V from the logic; 0 holds both edges off
+*   the input pair, so no decision is made and early keeps its last value), vclk, vss.
 * Budget: offset <= 2 ps, decided within 1 ns for a 1 ps input, detector + receiver ~0.3 mW.
 * How the offset is kept small at every corner: both clocks pass through identical gates into the
 *   two gates of the input pair (rp from ref_clk, dp from div_clk, ~25 mV/ps edges). ref_clk
@@ -15,27 +15,12 @@
 *   gates, or their replica: ~8 um of gate, ~11 fF).
 * Edge mismatch: the balance point moves with any difference between the two ports' edges,
 *   about 0.4 ps per ps of 20-80% difference (scratch runs at typ of the same front end with a
-*   separate clock chain: div_clk 31 ps against ref_clk 37 ps gave -4 ps, 50 ps gave +5 ps,
-*   90 ps gave +26 ps). div_clk must reach the detector with an edge like ref_clk's (25-50 ps
-*   over the corners). A copy of ft_div_tspc's 2/2 um q inverter with its qb inverter and 15 fF
-*   of wire gives a 119 ps edge into this load, and the balance point moved to +45 ps (typ,
-*   scratch coarse sweep; the first cut's detector gave +41 ps with the same divider edge).
+*   separate clock chain). Both ports are therefore driven by copies of the same driver into the
+*   same load (ft_retime, ft_refrx, ft_top); a TSPC stage's own q edge, about three times slower
+*   than ref_clk's, moved the balance point by some 40 ps.
 * No memory: the StrongARM resets every node while ref_clk is low, and the latch is written
 *   through inverters, so its state never loads the StrongARM's outputs (PMOS writers gated
 *   straight from those outputs made each decision lean 0.8 ps away from the previous one).
-* Measured: bench bbpd (benches/bbpd.sp, hand runs through build/spice/<corner>.spice, schematic
-*   with estimated wire loads; div_clk through a copy of ft_refrx's output stage, so both ports
-*   have the same edge):
-*                         typ     slow    fast
-*   offset_ps (signed)   +0.89   +1.34   +0.67   (limit 2; worse of the two sweeps)
-*   offset_rise_ps       +0.82   +1.30   +0.66
-*   offset_fall_ps       +0.89   +1.34   +0.67
-*   hyst_ps              -0.07   -0.04   -0.01
-*   decide_ns (+-1 ps)    0.67    0.99    0.45   (limit 1; slow has 1% of margin)
-*   sign_ok               1       1       1
-*   pbbpd_mw (with ft_refrx, vclk)  0.049  0.044  0.056
-*   signoff sim bbpd at typ, slow and fast printed the same figures.
-*   Not run: mismatch (sigma estimated only), supply ripple on the decision.
 .subckt ft_bbpd ref_clk div_clk early en vclk vss
 * enable from the logic (0/1.2 V) rebuffered on vclk; smallest cell, it switches rarely
 Xben en_b en vclk vss sg13g2_buf_1

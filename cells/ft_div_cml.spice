@@ -8,28 +8,15 @@
 * pairs. This saves one device of headroom on vclk (0.95 V at slow).
 *
 * Ports: ckp ckn  tank sides (AC-coupled inside)
-*        rst      1 (0/1.0 V, vclk logic) holds q low; released, the ring restarts from that state
-*                 on the next ckp rising edge (within one input period of the release)
+*        rst      1 (vclk logic) holds q low; released, the ring restarts from that state on the
+*                 next ckp rising edge (within one input period of the release). Tied low in
+*                 ft_top: the divider's reset holds the TSPC stages and the retimer only
 *        q qb     outputs of latch A (CML levels below vclk), into ft_c2c
 *        ibias    50 uA sourced into the block (from ft_bias), into the bias diode
 *        vclk vss clock-path rail (LDO B, 1.0 V) and ground
 *
 * Budget: 2.4 mA from vclk; divide to >= 6.2 GHz at slow, 4.5-5.3 GHz at every corner; load on
 * the tank <= 20 fF a side.
-*
-* Measured (schematic; typ / slow / fast corners of the limits file):
-*   bench div (this block -> ft_c2c -> 4 x ft_div_tspc, /32):
-*     output 150.00 / 150.00 / 150.00 MHz at 4.8 GHz in, 193.75 / 193.86 / 193.75 MHz at 6.2 GHz
-*     delay ckp rising crossing -> q-qb crossing 36.6 / 36.8 / 35.4 ps at 4.8 GHz
-*     delay change with vclk +10 mV: +0.02 ps/mV at typ (from the stage-by-stage figures)
-*   hand runs outside the bench (same drive, ft_c2c as the only load; not a committed bench):
-*     divides 3.0-8.5 GHz at slow (fails at 10 GHz), 3.0-10 GHz at typ and fast
-*     current from vclk at 4.8 GHz 0.75 / 0.57 / 0.94 mA (from the div bench netlist, per block)
-*     q-qb swing 0.98 / 0.76 / 1.14 V peak-to-peak differential at 4.5 GHz, q common mode ~0.68 V
-*     input, per side, small-signal at the bias point, 4.8 GHz: 17.8 / 16.7 / 18.7 fF
-*     in parallel with ~16 kOhm (the bias resistor through the coupling cap)
-*     ss at -40 C with vclk 0.95 V (a crossing): this block divides at 6.2 GHz; the chain stops at
-*     the first ft_div_tspc there (see that block)
 .subckt ft_div_cml ckp ckn rst q qb ibias vclk vss
 
 * ---- input coupling and clock bias ----

@@ -5,26 +5,27 @@
 * set node, keeper and driver (ft_retime); the reference passes through copies of the same:
 *   front end   the 0..vdd reference (150 MHz, 50 ohm source) AC-coupled through a capacitive
 *               divider onto rp, which rests at rn, a bias at the CML divider's common mode;
-*               rp and rn drive the reference's own ft_c2c (in ft_top, its input's high-pass set
-*               ten times lower than the divider's for 150 MHz), whose output returns as rc
-*   A, B        two copies of the first TSPC stage clocked by rc: A divides by two, B takes A's
-*               q, so their q outputs rise on alternate rc edges, each through the transistors
-*               and loads of the divider's first stage
-*   SA, SB      selects taken on rc's falling edge: SA is high through the rc period in which A's
-*               q rises (as the retimer's M is through the q1 period it lets through)
+*               rp and rn drive two copies of ft_c2c (in ft_top, their input's high-pass set
+*               ten times lower than the divider's for 150 MHz), whose outputs return as ra, rb
+*   A, B        two copies of the first TSPC stage, A clocked by ra, B by rb: A divides by two,
+*               B takes A's q, so their q outputs rise on alternate reference edges, each
+*               through the transistors and loads of the divider's first stage
+*   SA, SB      selects, latches open while the reference is low: SA is high through the period
+*               in which A's q rises (as the retimer's M is through the q1 period it lets through)
 *   set node    two stacks like the retimer's, a keeper and the same driver into ref_clk; the
-*               node is released while rc is low
-* Each ref_clk edge thus comes from rc's edge through one TSPC stage's rising q path, a stack and
-* the driver, as div_clk's edge comes from c2's. The retimer carries these copies' extra loads
-* as dummies. Sizes here are those of the originals; keep them equal.
+*               node is released while the reference is low
+* Each ref_clk edge thus comes from a converter's edge through one TSPC stage's rising q path, a
+* stack and the driver, as div_clk's edge comes from c2's. Each copy's clock carries what c2
+* carries (c2 has the small extras as dummies in ft_retime). Sizes here are those of the
+* originals; keep them equal.
 *
 * Ports: ref       external reference (0..vdd, 50 ohm source)
-*        rp rn     to the reference's ft_c2c: rp swings about +-0.25 V around rn
-*        rc        that ft_c2c's output
+*        rp rn     to the reference's two ft_c2c: rp swings about +-0.48 V around rn
+*        ra rb     their outputs
 *        ref_clk   to the detector, the level detector's clock and the logic's clock
 *        vclk vss  clock-path rail (LDO B, 1.0 V) and ground
 * Always on: the logic's clock comes through here, so nothing from the logic enables it.
-* Start-up: rp settles with ~30 ns (160 kohm x 180 fF); a bench or the loop lets the reference
+* Start-up: rp settles with ~15 ns (160 kohm x 95 fF); a bench or the loop lets the reference
 * run first, or holds it at vdd/2 until its first edge.
 
 * ---- copy of ft_div_tspc (toggle) ----
@@ -67,77 +68,76 @@ XM13 qb q vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
 XM14 qb q vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 .ends ft_refrx_df
 
-* ---- select: q = d on ck's rising edge, the retimer's TSPC flop with its second input high ----
-.subckt ft_refrx_sel ck d q vclk vss
-XM1a n1 d vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM1b n1 vclk vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM2 x ck n1 vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM3a x d n2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XM3b n2 vclk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XM4 y ck vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
-XM5 y x b2 vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM6 b2 ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM7 zq y vclk vclk sg13_lv_pmos w=3u l=0.13u ng=1
-XM8 zq ck c vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XM9 c y vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XM11 q zq vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
-XM12 q zq vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+* ---- select: q = not d while ck is low (a clocked inverter), held while ck is high ----
+* 1 um PMOS, 0.5 um NMOS: it has half a reference period to settle; its output, the stack's
+* bottom gate (~5 fF), holds its charge through the 3.3 ns high phase
+.subckt ft_refrx_sel ck ckb d q vclk vss
+XMp1 n1 d vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+XMp2 q ck n1 vclk sg13_lv_pmos w=1u l=0.13u ng=1
+XMn2 q ckb n2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMn1 n2 d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends ft_refrx_sel
 
-* ---- q1's loads in the divider other than its set stack ----
-* the second TSPC stage's clock gates (1.5 + 2 um PMOS, 2 + 1.5 um NMOS), the retimer's
-* select-clock inverter 0.75/1.5 um and behind it the select flop's clock gates (3 + 2 um PMOS,
-* 4 + 1.5 um NMOS), and q1's ~20 um route to the retimer
+* ---- q1's loads in the divider other than its set stack, as gate capacitance ----
+* the second TSPC stage's clock gates (1.5 + 2 um PMOS, 2 + 1.5 um NMOS) and the retimer's
+* select-clock inverter (0.75/1.5 um), and q1's ~20 um route to the retimer
 .subckt ft_refrx_qload q vclk vss
-XL1 vclk q vclk vclk sg13_lv_pmos w=3.5u l=0.13u ng=1
-XL2 vss q vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1
-XLn ck q vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
-XLp ck q vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
-XL3 vclk ck vclk vclk sg13_lv_pmos w=5u l=0.13u ng=2
-XL4 vss ck vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2
+XL1 vclk q vclk vclk sg13_lv_pmos w=5u l=0.13u ng=2
+XL2 vss q vss vss sg13_lv_nmos w=4.25u l=0.13u ng=2
 Cw q vss 4f
 .ends ft_refrx_qload
 
-.subckt ft_refrx ref rp rn rc ref_clk vclk vss
+.subckt ft_refrx ref rp rn ra rb ref_clk vclk vss
 
 * ---- front end ----
-* coupling 7x7 um MIM (~75 fF) into 8x8 um (~96 fF) to vss plus ~8 fF of pair gate: about 0.42 of
-* the 1.2 V step, +-0.25 V at rp, the swing ft_div_cml gives its ft_c2c a side
+* coupling 7x7 um MIM (~75 fF) against ~16 fF of the two pairs' gates: about 0.8 of the 1.2 V
+* step, +-0.48 V at rp against rn, the differential swing ft_div_cml gives its ft_c2c. With a
+* divider to half that swing the copies' delays moved 0.06-0.10 ps/mV more with vclk than the
+* divider's (clkpaths deck, hand runs)
 XC1 ref rp cap_cmim w=7u l=7u
-XC2 rp vss cap_cmim w=8u l=8u
-* rp's bias from rn: rhigh 0.5 x 60 um (~160 kohm); with ~180 fF the corner is ~5 MHz, far below
+* rp's bias from rn: rhigh 0.5 x 60 um (~160 kohm); with ~95 fF the corner is ~10 MHz, far below
 * 150 MHz, so rp's swing stays centred on rn through a half period
 XRb rp rn vss rhigh w=0.5u l=60u b=0
-* rn = 0.75 vclk (~0.75 V), the CML divider's output common mode (vclk minus half its 0.49 V
-* swing), moving with vclk as that common mode does: rppd 0.5 x 20 um over 0.5 x 60 um,
-* ~41 kohm in all, ~24 uA
+* rn = 0.7 vclk (~0.7 V), near the CML divider's output common mode (~0.75 V), and moving with
+* vclk as that does; low enough that rp's peaks stay below vdd at every corner: rppd 0.5 x 20 um
+* over 0.5 x 46 um, ~34 kohm in all, ~30 uA
 XR1 vclk rn vss rppd w=0.5u l=20u b=0
-XR2 rn vss vss rppd w=0.5u l=60u b=0
-* 20x20 um MIM (~0.6 pF) holds rn against the pair's kickback: ~4 ns with the divider's ~8 kohm
+XR2 rn vss vss rppd w=0.5u l=46u b=0
+* 20x20 um MIM (~0.6 pF) holds rn against the pairs' kickback: ~4 ns with the divider's ~7 kohm
 XCb rn vss cap_cmim w=20u l=20u
 
-* ---- two copies of the first TSPC stage, on alternate rc edges ----
-XA rc qa qba vclk vss ft_refrx_tg
-XB rc qa qb qbb vclk vss ft_refrx_df
+* ---- two copies of the first TSPC stage, on alternate reference edges, each clocked by its own
+* copy of ft_c2c (ra, rb), so that each clock carries what c2 carries: one TSPC stage's clock
+* input, a 0.5/1 um inverter and two 1 um PMOS gates ----
+XA ra qa qba vclk vss ft_refrx_tg
 XLa qa vclk vss ft_refrx_qload
+* B takes A's q through an inverter on A's qb, so that qa carries no more than q1 does
+XNd qad qba vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPd qad qba vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+XB rb qad qb qbb vclk vss ft_refrx_df
 XLb qb vclk vss ft_refrx_qload
-* qb's copy of B's first-stage input on qa
-XLb1 vclk qb vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
-XLb2 vss qb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 
-* ---- selects on rc's falling edge (rcb rising): 0.5/1 um inverter, it drives two flop clocks ----
-XNi rcb rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPi rcb rc vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
-XSA rcb qba sa vclk vss ft_refrx_sel
-XSB rcb qbb sb vclk vss ft_refrx_sel
+* ---- selects, open while the reference is low: SA is high through the period in which A's q
+* rises (it takes A's q, inverted, in the low phase before), SB likewise for B; 0.5/1 um
+* inverters give each its second clock phase, and one more gives B's q without loading it ----
+XNia rab ra vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPia rab ra vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+XNib rbb rb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPib rbb rb vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+XNe qbd qbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPe qbd qbb vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+XSA ra rab qad sa vclk vss ft_refrx_sel
+XSB rb rbb qbd sb vclk vss ft_refrx_sel
 
-* ---- set node: two stacks as the retimer's (4 um each, the copy's q on top) ----
+* ---- set node: two stacks as the retimer's (the copy's q on top) ----
 XNa1 ddr qa nda vss sg13_lv_nmos w=4u l=0.13u ng=2
 XNa2 nda sa vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XNb1 ddr qb ndb vss sg13_lv_nmos w=4u l=0.13u ng=2
 XNb2 ndb sb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* released while rc is low: off before A or B rises, as the retimer's pull-up is at its set
-XPdr ddr rc vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+* released while the reference is low, through 1 um PMOS gated by ra and rb in series: off before
+* A or B rises, as the retimer's pull-up is at its set, and one 1 um drain on ddr as there
+XPdr ddr ra ndr vclk sg13_lv_pmos w=1u l=0.13u ng=1
+XPdr2 ndr rb vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
 * keeper and driver as the retimer's
 XNkr ddr ref_clk vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XPkr ddr ref_clk vclk vclk sg13_lv_pmos w=0.3u l=0.5u ng=1

@@ -21,8 +21,8 @@
 *
 * The reference reaches the detector through copies of these cells (ft_refrx: the first TSPC
 * stage twice, the set node, keeper and driver), so both detector inputs move alike with vclk.
-* The loads that the copies carry and this side lacks are repeated here as dummies (on c2, q1
-* and dd), so that each copy sees the capacitance of its original.
+* The loads that the copies carry and this side lacks are repeated here as dummies (on c2 and
+* dd), so that each copy sees the capacitance of its original.
 *
 * Reset (div_rst = 1): every flop is cleared and dd is held high, so div_clk is low; released
 * with the dividers, the first div_clk edge comes a fixed number of c2 edges later.
@@ -142,15 +142,9 @@ XPk dd div_clk vclk vclk sg13_lv_pmos w=0.3u l=0.5u ng=1
 XNo div_clk dd vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 XPo div_clk dd vclk vclk sg13_lv_pmos w=12u l=0.13u ng=6
 
-* ---- dummies: loads of the reference's copies that this side lacks (ft_refrx) ----
-* on q1: the second copy's first-stage input on the first copy's q (1.5 um PMOS, 0.75 um NMOS)
-XLq1 vclk q1 vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
-XLq2 vss q1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
-* on c2: the second copy's clock gates (3.5 um each way), the inverter for the copies' selects
-* (0.5/1 um) and the copies' pull-up (1 um PMOS)
-XLc1 vclk c2 vclk vclk sg13_lv_pmos w=3.5u l=0.13u ng=1
-XLc2 vss c2 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1
-XLc3 vss c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLc4 vclk c2 vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
+* ---- dummies: what the reference's converter outputs carry beyond a TSPC clock (ft_refrx): a
+* 0.5/1 um inverter's gates, a select's 1 um clock PMOS and a 1 um pull-up PMOS ----
+XLc1 vss c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLc2 vclk c2 vclk vclk sg13_lv_pmos w=3u l=0.13u ng=2
 
 .ends ft_retime

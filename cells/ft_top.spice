@@ -73,11 +73,13 @@ Cwq4 q4 vss 3f
 * ---- retimer: div_clk from the first stage's edge, and the P window ----
 Xrt c2 q1 z2 qb2 q3 qb3 q4 div_rst div_clk pwin vclk vss ft_retime
 
-* ---- reference: AC-coupled to CML levels, the same converter as the divider's (its input's
+* ---- reference: AC-coupled to CML levels, two converters as the divider's (their input's
 * high-pass set for 150 MHz), then copies of the divided clock's last cells (ft_refrx) ----
-Xrx ref rp rn rc ref_clk vclk vss ft_refrx
-Xcr rp rn rc vclk vss ft_c2c lf=74u
-Cwrc rc vss 8f   $ as c2's route
+Xrx ref rp rn ra rb ref_clk vclk vss ft_refrx
+Xcra rp rn ra vclk vss ft_c2c lf=74u
+Xcrb rp rn rb vclk vss ft_c2c lf=74u
+Cwra ra vss 8f   $ as c2's route
+Cwrb rb vss 8f
 Cwrp rp vss 2f   $ receiver to converter, ~10 um each
 Cwrn rn vss 2f
 * the detector's two inputs: each ~150 um of Metal2 (~30 fF) from the retimer; ref_clk also clocks

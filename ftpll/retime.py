@@ -7,7 +7,7 @@ order, or a result outside the run.
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, crossings
 
 
 def _edges(name, edges, least=1):
@@ -182,3 +182,27 @@ def count_before(edges, first, start):
     if not first > start:
         raise MeasureError(f"the first output edge {first:.6g} s is not after the release {start:.6g} s")
     return int(np.sum((edges > start) & (edges < first)))
+
+
+def rise_time(t, v, low, high, after):
+    """Rise time (s) of the first whole rising edge after `after`: from its crossing of low to
+    its next crossing of high (pass 20% and 80% of the swing for a 20-80% figure)."""
+    if not high > low:
+        raise MeasureError(f"rise time from {low} to {high}: the upper level must be above the lower")
+    start = crossings(t, v, low, "rise", after)
+    if start.size == 0:
+        raise MeasureError(f"no crossing of {low} after {after:.4g} s")
+    end = crossings(t, v, high, "rise", start[0])
+    if end.size == 0:
+        raise MeasureError(f"the edge at {start[0]:.4g} s never reaches {high}")
+    return float(end[0] - start[0])
+
+
+def divided_frequency(rises, f_in, ratio):
+    """Frequency (Hz) of a divider output from its rising edges; every period must be ratio
+    input periods (within half an input period), or the division is wrong and this fails."""
+    rises = _edges("divider output", rises, 2)
+    periods = np.diff(rises)
+    if np.any(np.abs(periods * f_in - ratio) > 0.5):
+        raise MeasureError(f"periods {np.round(periods * 1e9, 4)} ns: not {ratio} input periods at {f_in / 1e9:.3g} GHz")
+    return float(1 / periods.mean())

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from ftpll.measure import MeasureError
-from ftpll.retime import (count_before, gate_margins, logic_edges, pulses, sampling_margins,
-                          sensitivity, trace_back, window_figures, wrapped_difference)
+from ftpll.retime import (count_before, divided_frequency, gate_margins, logic_edges, pulses,
+                          rise_time, sampling_margins, sensitivity, trace_back, window_figures,
+                          wrapped_difference)
 
 T = 833e-12
 
@@ -116,3 +117,28 @@ def test_logic_edges_mask_and_order():
     assert logic_edges([b, a], lambda x: x[0] and x[1]) == pytest.approx(both)
     with pytest.raises(MeasureError):
         logic_edges([(True, [1e-9], [])], lambda x: x[0])      # rises while already high
+
+
+def test_rise_time_known_ramp_and_refusals():
+    t = np.linspace(0, 1e-9, 10001)
+    v = np.clip((t - 0.3e-9) / 50e-12, 0, 1)          # 0 to 1 in 50 ps from 0.3 ns
+    assert rise_time(t, v, 0.2, 0.8, 0) == pytest.approx(30e-12, abs=0.2e-12)
+    assert rise_time(t, v, 0.1, 0.9, 0) == pytest.approx(40e-12, abs=0.2e-12)
+    with pytest.raises(MeasureError):
+        rise_time(t, v, 0.8, 0.2, 0)                  # levels swapped
+    with pytest.raises(MeasureError):
+        rise_time(t, v, 0.2, 0.8, 0.5e-9)             # no edge after
+    with pytest.raises(MeasureError):
+        rise_time(t, 0.5 * v, 0.2, 0.8, 0)            # never reaches 0.8
+
+
+def test_divided_frequency_divide_by_32_not_16():
+    f_in = 4.8e9
+    rises = 1e-9 + np.arange(4) * 32 / f_in
+    assert divided_frequency(rises, f_in, 32) == pytest.approx(150e6)
+    with pytest.raises(MeasureError):
+        divided_frequency(rises, f_in, 16)
+    with pytest.raises(MeasureError):
+        divided_frequency(np.delete(rises, 2), f_in, 32)   # a missing edge: one period doubles
+    with pytest.raises(MeasureError):
+        divided_frequency(rises[:1], f_in, 32)
