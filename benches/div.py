@@ -7,8 +7,10 @@ maximum step 4 ps (T/52 at 4.8 GHz); div_rst released at 2 ns (8 ns at 6.2 GHz);
 enough for two div_clk edges and the P window after the first.
 
 Prints ("name = number"):
-  fdiv48_mhz, fdiv62_mhz   div_clk's frequency, from its rising edges after the release (a wrong
-                           division shows as a wrong frequency; uneven periods fail the bench)
+  fdiv48_mhz, fdiv62_mhz   div_clk's frequency, from its rising edges after the release; every
+                           period must be 32 input periods (at 4.8 GHz the bench fails if not; at
+                           6.2 GHz a failed division prints div_clk's edges per second instead,
+                           0 when none came)
   tdiv_ps                  the retimed edge's delay: tank's rising zero crossing to div_clk at
                            vclk/2, along the edges that caused it (tank -> CML /2 -> ft_c2c ->
                            first TSPC stage -> set node and driver); tcml_ps, tc2c_ps, tq1_ps,
@@ -161,7 +163,14 @@ def main():
     data, used = run(folder, "f62", 6.2e9, 0.0, RELEASE62, tstop62, header, netlist)
     cpu += used
     vclk = float(np.median(data["v(vclk)"][data["time"] > 1e-9]))
-    f62, _ = division(data, 6.2e9, vclk / 2, RELEASE62)
+    try:
+        f62, _ = division(data, 6.2e9, vclk / 2, RELEASE62)
+    except MeasureError as error:
+        # a failed division is a figure, not a lost bench: div_clk's rising edges per second
+        # after the release (0 when none came), with the reason in the log
+        rises = edges(data, "v(div_clk)", vclk / 2, "rise", RELEASE62)
+        f62 = rises.size / (tstop62 - RELEASE62)
+        print(f"note: no division by 32 at 6.2 GHz ({error})", file=sys.stderr)
 
     mid = runs["mid"]
     firsts = {runs[name]["first_edge_c2"] for name in runs}

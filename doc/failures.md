@@ -193,3 +193,50 @@ unless they say otherwise.
   next divider edge, because q3 rises before qb4 falls. The P step per pulse is therefore about
   18% short plus a small extra pulse of the same sign. Fix still to make: decode from a retimed
   or glitch-free pair of phases, and measure the step per pulse on transistors (p_step).
+
+## Retimed divider and matched detector inputs
+
+- **No flop on c2 can resample the ripple with 30% of its period each side.** The first TSPC
+  stage's q1 edges come 0.10-0.26 ns after c2 over the corners and both edges (div bench chain,
+  hand runs), a spread of 0.16 ns, and any flop adds its own delay; 30% setup and hold leave
+  0.4 x 417 ps = 167 ps for all of it. Fix: no 2.4 GHz resampling flop. div_clk is q1's rising
+  edge (a flop on c2) let through a set stack by a select resampled at the q1 rate, where the
+  window is 333 ps and the select only has to settle while q1 is low.
+- **Kit AND gates at 1.0 V** took about 100 ps and the select's setup fell below 30% at slow.
+  Fix: the AND folded into the TSPC flops' first stage; the select reads the second stage's
+  dynamic node z2, one inverter before q2.
+- **Select taken three inverters after q1 fell** settled only after q1 had risen again at slow,
+  so M, not q1, timed the set. Fix: one inverter (cks), sized between the select's setup and its
+  settling before q1 rises.
+- **Select held high through reset.** Under div_rst q1 is static, so the select's clock never
+  moved and its stage 1 kept its power-up value. Fix: reset holds y high and m low directly.
+- **P window 3-4% wide.** A TSPC flop's q falls one stage later than it rises. Fix: the window's
+  buffer is skewed the other way; at the P-unit gate's output the window is a quarter period
+  within about 1%.
+- **ft_c2c restarting with the dividers.** Reset with div_rst, the CML /2 held the converter's
+  input at a rail; released, its AC-coupled self-bias took nanoseconds to recentre, c2's first
+  pulses were short and the first TSPC stage took the first one or not as vclk moved by 10 mV.
+  Fix: div_rst holds the TSPC stages and the retimer only; the CML /2 and ft_c2c keep running.
+- **Reference converter's self-bias at 150 MHz.** With ft_c2c's 20 kohm feedback (corner near
+  100 MHz) the inverter's input drifted back to its trip point between the reference's edges,
+  and the copy's delay moved 2.4 times as much with vclk as the divider's converter. Fix: the
+  feedback's length is a parameter, 200 kohm in the reference's copies.
+- **Static copy of the TSPC stage.** A NAND-like copy of the first stage's rising path (a stack
+  and a weak pull-up) moved 0.24 ps/mV more with vclk than the TSPC stage at slow. Fix: true
+  copies of the stage, two of them (A toggles, B takes A's q) so that one rises on every
+  reference edge.
+- **Stacks on the wrong edge.** With a stack per copy gated only by the reference, the copy
+  whose q was still high fired at the next reference edge, so ref_clk followed the converter,
+  not the TSPC copy. Fix: selects, as the retimer's M, open while the reference is low.
+- **Dummies on c2 stopped the divider at 6.2 GHz (slow).** One converter driving both copies
+  needed 10 fF of dummy gates on c2 to match; c2's slower edge left the first TSPC stage's q1 a
+  95 ps low phase and the second stage stopped. Without the dummies the detector's inputs moved
+  0.10-0.14 ps/mV apart. Fix: each copy has its own converter, so c2 carries only small dummies.
+- **Half-swing reference drive.** A capacitive divider to +-0.25 V at the converters' input made
+  the copies 0.06-0.10 ps/mV more sensitive to vclk than the divider. Fix: the full +-0.48 V
+  (the CML /2's differential swing), rn at 0.7 vclk so that rp's peaks stay below vdd.
+- **No operating point** for the clock-path deck with two idle converters at their trip points.
+  Fix: 10 Gohm from every node to ground in that deck (bbpd bench).
+- **Receiver's sign.** The old bbpd bench printed the receiver's delay change with vclk as a
+  magnitude (0.145 ps/mV at typ); its delay falls as vclk rises. The benches now print every
+  sensitivity with its sign.
