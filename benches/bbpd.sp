@@ -1,5 +1,5 @@
-* bbpd: the bang-bang detector ft_bbpd between two equal clock edges: its offset, hysteresis,
-* sign and decision time.
+* bbpd: the bang-bang detector between two equal clock edges.
+* Its offset, hysteresis, sign and decision time.
 * benches/bbpd.py runs this deck after the corner's header and the cells; the detector's inputs'
 * delays and their supply sensitivity come from benches/clkpaths.sp in the same bench.
 * Both ports are driven alike: a bench pulse 0..vreg (30 ps edges, 100 ohm) into a copy of the

@@ -1,4 +1,4 @@
-* clkpaths: the detector's two inputs through their real paths, for their delays' supply sensitivity.
+* clkpaths: the detector's two inputs through their real paths, for their supply sensitivity.
 * benches/bbpd.py runs this deck at vclk - 10 mV and vclk + 10 mV after the corner's header, the
 * cells and these lines of its own:
 *   .param dv=      vclk's offset from vreg

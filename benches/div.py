@@ -36,7 +36,8 @@ Prints ("name = number"):
   pp_ns                    the same width at the P-unit gate's output (pp, its request held high)
   pwin_start_ns            pwin's rise after div_clk's rise
   pwin_per_period          P windows that start within one div_clk period (one, by design)
-  pdiv_mw                  power from vclk at 4.8 GHz over one div_clk period (divider, retimer)
+  pdiv_mw                  power from vclk at 4.8 GHz over one div_clk period (divider, retimer
+                           and their loads)
   div_cpu_s                CPU seconds of the four runs
 """
 
@@ -56,7 +57,7 @@ from ftpll.runner import RunError, run_deck  # noqa: E402
 DECK = ROOT / "benches" / "div.sp"
 RELEASE = 2e-9             # div_rst's release at 4.8 GHz
 RELEASE62 = 8e-9           # and at 6.2 GHz
-STEP = 4e-12              # 2 ps gave the same delays within 0.1 ps and margins within 0.1%
+STEP = 4e-12               # 2 ps gave the same delays within 0.1 ps and margins within 0.1%
 DV = 0.010
 N_DIV = 32
 QUARTER = 1 / 150e6 / 4    # the P window's nominal width

@@ -1,6 +1,6 @@
-* ft_bbpd: bang-bang phase detector on vclk (1.0 V, LDO B): a StrongARM sense amplifier used as a
-* clocked arbiter between the two clock edges, and a static latch that holds the decision.
-* early = 1 when div_clk rose before ref_clk.
+* ft_bbpd: bang-bang phase detector on vclk: a StrongARM edge race and a holding latch.
+* The StrongARM sense amplifier is used as a clocked arbiter between the two clock edges, and a
+* static latch holds the decision. early = 1 when div_clk rose before ref_clk.
 * Ports: ref_clk (ft_refrx), div_clk (ft_retime), early (to the logic, vclk levels; the logic
 *   captures it on ref_clk's falling edge), en (0/1.2 V from the logic; 0 holds both edges off
 *   the input pair, so no decision is made and early keeps its last value), vclk, vss.

@@ -95,14 +95,18 @@ Cw q vss 4f
 * divider to half that swing the copies' delays moved 0.06-0.10 ps/mV more with vclk than the
 * divider's (clkpaths deck, hand runs)
 XC1 ref rp cap_cmim w=7u l=7u
-* rp's bias from rn: rhigh 0.5 x 60 um (~160 kohm); with ~95 fF the corner is ~10 MHz, far below
-* 150 MHz, so rp's swing stays centred on rn through a half period
-XRb rp rn vss rhigh w=0.5u l=60u b=0
+* rp's bias: rhigh 0.5 x 60 um (~160 kohm) from rl, a tap ~1% of vclk (~10 mV) below rn; with
+* ~95 fF the corner is ~10 MHz, far below 150 MHz, so rp's swing stays centred through a half
+* period. The 10 mV leave the converters, the copies and ref_clk in one state when no reference
+* runs, rather than at their trip points (with rp resting at rn ngspice found no operating point
+* for the whole chip at slow; 30 mV moved the copies' supply sensitivity by 0.04-0.06 ps/mV)
+XRb rp rl vss rhigh w=0.5u l=60u b=0
 * rn = 0.7 vclk (~0.7 V), near the CML divider's output common mode (~0.75 V), and moving with
 * vclk as that does; low enough that rp's peaks stay below vdd at every corner: rppd 0.5 x 20 um
-* over 0.5 x 46 um, ~34 kohm in all, ~30 uA
+* over 0.5 x (0.7 + 45.3) um, ~34 kohm in all, ~30 uA
 XR1 vclk rn vss rppd w=0.5u l=20u b=0
-XR2 rn vss vss rppd w=0.5u l=46u b=0
+XR2 rn rl vss rppd w=0.5u l=0.7u b=0
+XR3 rl vss vss rppd w=0.5u l=45.3u b=0
 * 20x20 um MIM (~0.6 pF) holds rn against the pairs' kickback: ~4 ns with the divider's ~7 kohm
 XCb rn vss cap_cmim w=20u l=20u
 

@@ -3,9 +3,10 @@
 * The divided clock's timing edge is the first TSPC stage's rising q edge (q1, a flop clocked by
 * c2): one q1 pulse in eight is let through to div_clk, so div_clk's edge is c2's edge plus that
 * flop, and the delays of the other three stages leave the loop. No flop clocked by c2 itself can
-* take the ripple with 30% of 417 ps each side: the q1, q2 and q3 edges come 0.1 to 0.4 ns after
-* their clocks and spread by more than 0.4 of a c2 period over the corners. So the choice of
-* pulse is resampled at the slower rates, each flop clocked where its data has long settled:
+* take the ripple with 30% of 417 ps each side: each stage's edge comes one to three gate delays
+* after its clock, and over the corners those delays spread by more than the 0.4 of a c2 period
+* that 30% each side leaves. So the choice of pulse is resampled at the slower rates, each flop
+* clocked where its data has long settled:
 *   Z   q4 taken on q3's falling edge (qb3): an image of q4 that changes only while q3 is low
 *   Y   q3 & Z on q2's falling edge, two inverters late (cky): high one q2 period in four,
 *       changing only while q2 is low
@@ -13,11 +14,11 @@
 *   M   q2 & Y on q1's falling edge, one inverter late (cks), read from the second stage's early
 *       node z2: high through one q1 period in eight, changing only while q1 is low
 * The set node dd falls when q1 rises while M is high; a keeper holds it until W resets it, so
-* div_clk stays high about 2 ns, long enough for the detector to decide. M settles while q1 is
-* low, so the q1 edge alone times div_clk.
+* div_clk stays high for about a third of the reference period, long enough for the detector to
+* decide. M settles while q1 is low, so the q1 edge alone times div_clk.
 * The P window is W itself, a flop output buffered (no decoding glitch), one q2 period (a quarter
-* of the reference period) wide, starting about 2 ns after div_clk's edge: away from the logic's
-* output changes, which follow ref_clk's rising edge by about 1 ns.
+* of the reference period) wide, starting more than a q2 period after div_clk's edge: away from
+* the logic's output changes, which follow ref_clk's rising edge.
 *
 * The reference reaches the detector through copies of these cells (ft_refrx: the first TSPC
 * stage twice, the set node, keeper and driver), so both detector inputs move alike with vclk.
@@ -105,7 +106,7 @@ XW cky q3 zq w wq div_rst vclk vss ft_retime_ff
 * pwin buffer into the two P-unit gates and ~100 um of route to the DCO (~25 fF): 1/2 um, then
 * 3 um NMOS against 2.5 um PMOS. W's q falls one stage later than it rises and the kit AND gate
 * shortens the pulse again; with this skew the gate's output (pp, pn: what the P unit sees)
-* comes out one quarter period wide within 0.5% at typ, slow and fast (2/4 um: 4% wide)
+* comes out one quarter period wide within 1.5% at typ, slow and fast (2/4 um: 4% wide)
 XNw1 wb w vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XPw1 wb w vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
 XNw2 pwin wb vss vss sg13_lv_nmos w=3u l=0.13u ng=2

@@ -212,7 +212,7 @@ unless they say otherwise.
   moved and its stage 1 kept its power-up value. Fix: reset holds y high and m low directly.
 - **P window 3-4% wide.** A TSPC flop's q falls one stage later than it rises. Fix: the window's
   buffer is skewed the other way; at the P-unit gate's output the window is a quarter period
-  within about 1%.
+  within 1.5% (div bench, typ, slow and fast).
 - **ft_c2c restarting with the dividers.** Reset with div_rst, the CML /2 held the converter's
   input at a rail; released, its AC-coupled self-bias took nanoseconds to recentre, c2's first
   pulses were short and the first TSPC stage took the first one or not as vclk moved by 10 mV.
