@@ -1,35 +1,45 @@
 #!/usr/bin/env python3
-"""dco bench: the LC DCO (ft_dco + ft_coil) with its peak detector (ft_peakdet) on transistors.
+"""dco bench: the LC DCO (ft_dco + ft_coil) with its level detector (ft_peakdet) on transistors.
 
-Circuit of every deck: vdco from {vreg} through 1 ohm (the DCO) and a second 1 ohm (the peak
-detector), iref sunk by 20 kohm to a -1.57 V bench source, standing for ft_bias (100 uA), vsw_hi and
-vsw_lo from bench sources through 10 kohm, clk from a 150 MHz source (50 ohm, 50 ps edges)
-through a kit inverter on a 1.0 V rail, every code bit from a source with 50 ps edges through
-100 ohm. The tank carries the next stages' estimated input capacitance (divider and buffer,
-20 fF a side each). Trapezoidal rule, maximum step 0.9 ps (T/200 at 5.55 GHz, DR11).
-Each transient starts the tank with a short decaying current burst near the band's frequency,
-so it reaches its level in about 1 ns instead of growing from noise.
+Circuit of every unit (a deck holds several units side by side, each with its own sources): vdco
+from {vreg} through 1 ohm (the DCO) and a second 1 ohm (the level detector), iref sunk by 20 kohm
+to a -1.57 V bench source, standing for ft_bias (100 uA), vsw_hi and vsw_lo from bench sources
+through 10 kohm, clk from a 150 MHz source (50 ohm, 50 ps edges) through a kit inverter on a
+1.0 V rail, every code bit from a bench source through 100 ohm. The tank carries the next stages'
+estimated input capacitance (divider and buffer, 20 fF a side each). Trapezoidal rule.
+Start-up: a bench current holds the coil's current until t = 0 and lets go in 20 ps, so that the
+tank starts ringing at about the swing it settles at (0.5 V unless said), instead of growing
+from noise; the frequency then settles within about 50 ppm in 0.6 ns.
 
-Runs, all at the corner of the environment (one ngspice at a time):
-  1. Level-control trim at the lowest, middle and highest band (fine 128): each run holds one
-     tail code and one window side (win alternating 1, 0) and reads the comparator's decision
-     where the logic samples it, just before clk falls (clk rises at 4 ns, when the hold node
-     has settled from the start; at ss, 125 C, 0.95 V the StrongARM takes about 1 ns to resolve
-     20 mV, so a read 1 ns after the rising edge can find it undecided).
-     The first run's swing only chooses the code the trim starts from (as the logic's preset
-     would); every step after it and the stop are the comparator's. Rule: swing below vsw_lo -> tail + 1, above vsw_hi -> tail - 1,
-     inside on both sides -> stop. The swing is then read from the waveform: the differential
-     peak averaged over the whole cycles of the last 1 ns before the clock edge.
-  2. Middle band at its trimmed code: vdco at vreg, vreg +- 25 mV (pushing), tail + 1 (df per
-     tail step); DCO power and tail current from the first.
-  3. Middle band, fine 0 then 255 in one run (mean fine LSB).
-  4. Band edges: one run a band, fine 0 then 255, tail at the trimmed code of the nearest
-     trimmed band; gives fmin, fmax and the least overlap of adjacent bands.
+Decks, all at the corner of the environment (one ngspice at a time):
+  1. predict  (max step T/25) the middle, lowest and highest band (32, 0, 63; fine 0) at a first
+     tail code each, and band 0 at the top code: the swing of each gives the tail code that the
+     trim starts from (as the logic's preset would), the last gives the DAC's full current.
+  2. trim     (T/25) one round a deck: each band still open runs twice at its code, once with
+     win = 1 (vsw_hi) and once with win = 0 (vsw_lo); the comparator's decision is read where
+     the logic samples it, just before clk falls (clk rises at 5 ns, when the detector's hold has
+     settled to 0.2% of the swing). Above vsw_hi -> tail - 1, below vsw_lo -> tail + 1, inside on
+     both sides -> trimmed. The swing is read from the waveform: the differential peak over the
+     whole cycles of the last 1 ns before clk rises.
+  3. window   (T/25) band 32 at its trimmed code, the reference of each side set so that the
+     comparator's input difference is about +1 mV and -1 mV: the decisions bracket the
+     comparator's offset on each side (more rounds if they do not), and a run one code higher
+     gives the hold's slope against the swing. With the hold and reference of every trimmed band,
+     that gives the swing at which each decision flips with the nominal references.
+  4. freq     (T/200: 0.9 ps at 5.55 GHz, DR11) band 0, 1, 2, 4, 8, 16, 32, 33 and 63 at fine 0,
+     bands 0, 32 and 63 at fine 255, band 32 at vreg +-25 mV (pushing) and at one tail code
+     more; the frequency over the whole cycles in 0.6-1.35 ns. Tail codes between the trimmed
+     bands follow the trimmed currents, interpolated by band.
+  5. confirm  (T/200) the band model (1/f^2 affine in the band bits, with a quadratic term and a
+     fine range that varies with it) fitted on deck 4 names the adjacent pairs of least overlap;
+     their edges are run directly. The overlap figure is the least over directly measured pairs.
 Prints only "name = number" lines; exits non-zero when a simulation or a measurement fails.
+Hand run from the project's root: python3 benches/dco.py [typ|slow|fast] [--all-bands]
+(--all-bands also runs every band at fine 0 and 255 and prints the model's worst error).
 """
 
+import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -37,15 +47,31 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ftpll.measure import MeasureError, crossings, frequency, read_wrdata  # noqa: E402
+from ftpll.measure import MeasureError, crossings, frequency  # noqa: E402
+from ftpll.runner import RunError, run_deck  # noqa: E402
 
-TSTEP = 0.9e-12        # maximum step: T/200 at 5.55 GHz
+STEP_F = 0.9e-12       # frequency decks: T/200 at 5.55 GHz (DR11)
+STEP_A = 7.2e-12       # swing and decision decks: T/25 (frequencies are not read there)
 F_REF = 150e6          # comparator clock
+T_REF = 1 / F_REF
 SW_CODE = 4            # swing target code: Vt = 0.30 + 0.05 x 4 = 0.50 V differential peak
 TARGET = 0.30 + 0.05 * SW_CODE
+HI, LO = 1.06, 0.94    # the level-control window (vsw_hi, vsw_lo) as shares of the target
+OFFSET_BUDGET = 3.0    # the comparator's random offset budget, % of the target
 BANDS, FINES, TAILS = 64, 256, 32
-TAIL_START = 20        # first trial tail code of the middle band (about 2.75 mA)
-TRIM_RUNS = 14         # limit on trim runs a band (by count)
+L_COIL = 1.0e-9        # ft_coil's differential inductance (start-up current only)
+CLK_RISE = 5.0e-9      # first rising clk edge of a decision deck
+T_READ = CLK_RISE + T_REF / 2 - 0.1e-9     # decision read just before clk falls
+T_DECIDE = T_READ + 0.07e-9                # decision deck stop
+T_PREDICT = 2.0e-9
+F_WINDOW = (0.6e-9, 1.35e-9)               # frequency decks: settled, three periods at 4 GHz
+FIRST_CODE = {32: 14, 0: 20, 63: 5}        # first tail codes of deck 1 (deck 1 corrects them)
+TRIM_ROUNDS = 5        # trim decks at most
+WINDOW_ROUNDS = 3      # window decks at most
+DELTA = 0.5e-3         # comparator input difference aimed at either side of its offset (V)
+FIT_BANDS = (0, 1, 2, 4, 8, 16, 32, 63)
+CHECK_BANDS = (33,)
+CONFIRM_PAIRS = 2      # adjacent pairs of least predicted overlap run directly
 HAND_VREG = {"typ": 1.00, "slow": 0.95, "fast": 1.05}
 # iref stand-in for ft_bias: 20 kohm from the iref node (about 0.43 V at typ) to a -1.57 V bench
 # source sinks 100 uA, and moves only 5% for 0.1 V on the node across corners
@@ -58,20 +84,48 @@ class BenchError(RuntimeError):
 
 # ---------------------------------------------------------------- measurements (tested)
 
+def _vertex(t, v, k):
+    """Extreme value of the parabola through samples k-1, k, k+1 (times need not be even)."""
+    t0, t1, t2 = t[k - 1], t[k], t[k + 1]
+    v0, v1, v2 = v[k - 1], v[k], v[k + 1]
+    d0, d2 = (v0 - v1) / (t0 - t1), (v2 - v1) / (t2 - t1)
+    a = (d2 - d0) / (t2 - t0)               # v = v1 + b (t - t1) + a (t - t1)^2
+    b = d0 - a * (t0 - t1)
+    if a == 0:
+        return v1
+    return v1 - b * b / (4 * a)
+
+
 def diff_peak(t, d, t_from, t_to):
     """Differential peak swing: the mean over whole cycles in the window of (max - min) / 2 of
-    each cycle of d = v(ta) - v(tb), cycles cut at the rising zero crossings (V)."""
+    each cycle of d = v(ta) - v(tb), cycles cut at the rising zero crossings. Each extreme is the
+    vertex of the parabola through the largest sample and its neighbours, so that a sampled peak
+    that falls between two time steps is not read low (V)."""
     edges = crossings(t, d, 0.0, "rise", t_from, t_to)
     if edges.size < 3:
         raise MeasureError(f"{edges.size} rising zero crossings in {t_from}..{t_to}: too few cycles for a swing")
     t, d = np.asarray(t, float), np.asarray(d, float)
     peaks = []
     for start, end in zip(edges[:-1], edges[1:]):
-        inside = (t >= start) & (t <= end)
-        if inside.sum() < 8:
-            raise MeasureError(f"cycle {start:.4g}..{end:.4g} s holds {inside.sum()} points: too coarse for a peak")
-        peaks.append(0.5 * (d[inside].max() - d[inside].min()))
+        index = np.nonzero((t >= start) & (t <= end))[0]
+        if index.size < 8:
+            raise MeasureError(f"cycle {start:.4g}..{end:.4g} s holds {index.size} points: too coarse for a peak")
+        k_max = index[np.argmax(d[index])]
+        k_min = index[np.argmin(d[index])]
+        top = _vertex(t, d, k_max) if 0 < k_max < t.size - 1 else d[k_max]
+        bottom = _vertex(t, d, k_min) if 0 < k_min < t.size - 1 else d[k_min]
+        peaks.append(0.5 * (top - bottom))
     return float(np.mean(peaks))
+
+
+def cycle_mean(t, d, v, t_from, t_to):
+    """Mean of v over the whole cycles of d (rising zero crossings) in the window."""
+    edges = crossings(t, d, 0.0, "rise", t_from, t_to)
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} rising zero crossings in {t_from}..{t_to}: no whole cycle to average over")
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    grid = np.linspace(edges[0], edges[-1], 2001)
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (edges[-1] - edges[0]))
 
 
 def overlap_pct(f_lo, f_hi):
@@ -81,13 +135,19 @@ def overlap_pct(f_lo, f_hi):
     f_lo, f_hi = np.asarray(f_lo, float), np.asarray(f_hi, float)
     if f_lo.ndim != 1 or f_lo.shape != f_hi.shape or f_lo.size < 2:
         raise MeasureError(f"overlap needs two equal lists of 2 or more bands (got {f_lo.shape}, {f_hi.shape})")
+    return float(np.min(pair_overlaps(f_lo, f_hi)))
+
+
+def pair_overlaps(f_lo, f_hi):
+    """Overlap of each adjacent pair (k, k+1) as a share of its band step (%), as overlap_pct."""
+    f_lo, f_hi = np.asarray(f_lo, float), np.asarray(f_hi, float)
     if not (np.all(np.isfinite(f_lo)) and np.all(np.isfinite(f_hi))):
         raise MeasureError("overlap of a band list holding nan or inf")
     step = np.diff(f_lo)
     if np.any(step <= 0):
         k = int(np.nonzero(step <= 0)[0][0])
         raise MeasureError(f"band {k + 1} at fine 0 is not above band {k}: the band code is not monotonic")
-    return float(np.min((f_hi[:-1] - f_lo[1:]) / step) * 100.0)
+    return (f_hi[:-1] - f_lo[1:]) / step * 100.0
 
 
 def swing_err_pct(swings, target):
@@ -124,23 +184,182 @@ def trim_step(win, swing_hi):
     return 0
 
 
+def trim_move(decision_hi, decision_lo):
+    """One trim round from the decision against vsw_hi (win = 1) and against vsw_lo (win = 0) at
+    the same code: -1, +1 or 0 (inside). Above vsw_hi and below vsw_lo at once is a comparator
+    fault and an error."""
+    up, down = trim_step(0, decision_lo), trim_step(1, decision_hi)
+    if up and down:
+        raise MeasureError("the swing reads above vsw_hi and below vsw_lo at the same code")
+    return up + down
+
+
+def tail_units(code):
+    """ft_dco's tail current at a code in fingers of its DAC (nominal): a lower half of 108 + 9 n
+    fingers and, with tail4, an upper half that adds 144 + 12 n (n = the code's low four bits)."""
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < TAILS):
+        raise MeasureError(f"tail code {code!r} is not one of 0..{TAILS - 1}")
+    low, upper = code & 15, code >> 4
+    return 108 + 9 * low + upper * (144 + 12 * low)
+
+
+def code_for(units):
+    """The tail code whose nominal current is nearest (by ratio) the given current in fingers."""
+    if not units > 0:
+        raise MeasureError(f"no tail code for a current of {units!r}")
+    table = np.array([tail_units(c) for c in range(TAILS)], float)
+    return int(np.argmin(np.abs(np.log(table / units))))
+
+
+def start_code(code, swing, target):
+    """The tail code whose current would give the target swing, from one run at `code`: the tank
+    is current-limited, the swing proportional to the tail current."""
+    if not (swing > 0 and target > 0):
+        raise MeasureError(f"no start code from a swing of {swing!r} at code {code!r}")
+    return code_for(tail_units(code) * target / swing)
+
+
+def spare_pct(i_trim, i_full):
+    """Share of the DAC's full current left above the trimmed code (%)."""
+    if not (i_full > 0 and 0 < i_trim):
+        raise MeasureError(f"spare current needs positive currents (got {i_trim!r}, {i_full!r})")
+    return (1.0 - i_trim / i_full) * 100.0
+
+
+def offset_bounds(differences, decisions):
+    """Bounds (low, high) on the comparator's offset from decisions at known input differences:
+    a decision 1 at difference D (hold minus reference) says the offset is below D, a 0 that it
+    is above D. Inconsistent decisions are an error."""
+    low, high = -math.inf, math.inf
+    for d, bit in zip(differences, decisions):
+        if bit not in (0, 1) or not math.isfinite(d):
+            raise MeasureError(f"decision {bit!r} at difference {d!r}")
+        if bit:
+            high = min(high, d)
+        else:
+            low = max(low, d)
+    if low >= high:
+        raise MeasureError(f"decisions disagree: the offset would lie above {low:.4g} and below {high:.4g} V")
+    return low, high
+
+
+def flip_swing(swing, hold, ref, offset, slope):
+    """The swing at which the comparator's decision flips: where hold (which moves by `slope` V a
+    volt of swing) minus the reference equals the comparator's offset."""
+    if not slope > 0:
+        raise MeasureError(f"the hold's slope against the swing must be positive (got {slope!r})")
+    return swing + (ref + offset - hold) / slope
+
+
+class BandModel:
+    """1/f^2 of band b at fine 0 as a + x + kappa x^2, x = sum of beta_j over the set bits of b
+    (the band bits add capacitance, the quadratic term takes up the coil's frequency dependence);
+    the fine range in 1/f^2 as a quadratic in x through the bands measured at both fine ends."""
+
+    def __init__(self, f_lo, f_hi):
+        needed = {0, 63} | {1 << j for j in range(6)}
+        if not needed <= set(f_lo) or len(f_hi) < 3:
+            raise MeasureError(f"the band model needs bands {sorted(needed)} at fine 0 and three at fine 255")
+        y = {b: 1.0 / f ** 2 for b, f in f_lo.items()}
+        self.a = y[0]
+        beta, kappa = [y[1 << j] - self.a for j in range(6)], 0.0
+        for _ in range(50):
+            total = sum(beta)
+            kappa = (y[63] - self.a - total) / total ** 2
+            beta = [self._root(y[1 << j] - self.a, kappa) for j in range(6)]
+        self.beta, self.kappa = beta, kappa
+        xs = [self.x(b) for b in f_hi]
+        gammas = [y[b] - 1.0 / f_hi[b] ** 2 if b in y else None for b in f_hi]
+        if None in gammas:
+            raise MeasureError("every band measured at fine 255 must be measured at fine 0 too")
+        self.fine = np.polyfit(xs, gammas, min(2, len(xs) - 1))
+
+    @staticmethod
+    def _root(value, kappa):
+        if kappa == 0:
+            return value
+        return (-1 + math.sqrt(1 + 4 * kappa * value)) / (2 * kappa)
+
+    def x(self, band):
+        return sum(beta for j, beta in enumerate(self.beta) if band >> j & 1)
+
+    def f_lo(self, band):
+        x = self.x(band)
+        return 1.0 / math.sqrt(self.a + x + self.kappa * x * x)
+
+    def f_hi(self, band):
+        x = self.x(band)
+        return 1.0 / math.sqrt(self.a + x + self.kappa * x * x - np.polyval(self.fine, x))
+
+
+def worst_pairs(model, count):
+    """The `count` adjacent pairs (k, k+1) of least overlap by the model, worst first."""
+    f_lo = [model.f_lo(b) for b in range(BANDS)]
+    f_hi = [model.f_hi(b) for b in range(BANDS)]
+    order = np.argsort(pair_overlaps(f_lo, f_hi))
+    return [int(k) for k in order[:count]]
+
+
+def f_estimate(band):
+    """Rough frequency of a band at mid fine, only for the start-up current."""
+    return 4.33e9 + band * (5.45e9 - 4.33e9) / 63
+
+
 # ---------------------------------------------------------------- decks and runs
 
-def bits(name, value, width):
-    return {f"{name}{i}": (value >> i) & 1 for i in range(width)}
+class Unit:
+    """One DCO with its coil, level detector and bench sources, side by side with others in a deck."""
+
+    def __init__(self, band, tail, fine=0, win=1, dv=0.0, hi=HI * TARGET, lo=LO * TARGET, swing=TARGET,
+                 clock=False):
+        self.band, self.tail, self.fine, self.win, self.dv = band, tail, fine, win, dv
+        self.hi, self.lo, self.swing, self.clock = hi, lo, swing, clock
+        tail_units(tail)
+        if not (0 <= band < BANDS and 0 <= fine < FINES):
+            raise BenchError(f"band {band} or fine {fine} out of range")
+
+    def lines(self, i, vreg):
+        s = f"_{i}"
+        codes = {"band": (self.band, 6), "fine": (self.fine, 8), "tail": (self.tail, 5)}
+        il0 = self.swing / (2 * math.pi * f_estimate(self.band) * L_COIL)
+        out = [f"* unit {i}: band {self.band}, fine {self.fine}, tail {self.tail}, win {self.win}, "
+               f"vdco {vreg + self.dv:.4g} V, vsw_hi {self.hi:.5g} V, vsw_lo {self.lo:.5g} V",
+               f"Vr{s} vr{s} 0 {vreg + self.dv:.6g}", f"Rd{s} vr{s} vdco{s} 1", f"Rp{s} vr{s} vdcop{s} 1",
+               f"Vn{s} nref{s} 0 {V_IREF:.6g}", f"Rn{s} iref{s} nref{s} {R_IREF:.6g}",
+               f"XL{s} ta{s} tb{s} 0 ft_coil",
+               f"Cda{s} ta{s} 0 20f", f"Cdb{s} tb{s} 0 20f", f"Cba{s} ta{s} 0 20f", f"Cbb{s} tb{s} 0 20f",
+               f"Ik{s} ta{s} tb{s} pwl(0 {il0:.5g} 20p 0)"]
+        bits = {f"{name}{k}": (value >> k) & 1 for name, (value, width) in codes.items() for k in range(width)}
+        bits.update({"pp": 0, "pn": 0, "en": 1, "win": self.win})
+        for name, bit in bits.items():
+            out += [f"V{name}{s} {name}{s}_s 0 {1.2 * bit:.3g}", f"R{name}{s} {name}{s}_s {name}{s} 100"]
+        port = " ".join(f"{n}{s}" for n in
+                        ["ta", "tb", "band5", "band4", "band3", "band2", "band1", "band0", "fine7", "fine6",
+                         "fine5", "fine4", "fine3", "fine2", "fine1", "fine0", "pp", "pn", "tail4", "tail3",
+                         "tail2", "tail1", "tail0", "en", "iref", "vdco"])
+        out += [f"XD{s} {port} 0 ft_dco",
+                f"Vhi{s} hi{s}_s 0 {self.hi:.6g}", f"Rhi{s} hi{s}_s vsw_hi{s} 10k",
+                f"Vlo{s} lo{s}_s 0 {self.lo:.6g}", f"Rlo{s} lo{s}_s vsw_lo{s} 10k"]
+        if self.clock:
+            out.append(f"Vclk{s} clk{s}_s 0 pulse(1.0 0 {CLK_RISE - 25e-12:.6g} 50p 50p "
+                       f"{T_REF / 2 - 50e-12:.6g} {T_REF:.6g})")
+        else:
+            out.append(f"Vclk{s} clk{s}_s 0 1.0")
+        out += [f"Vck{s} vck{s} 0 1.0", f"Rclk{s} clk{s}_s clk{s}_in 50", f"XIclk{s} clk{s} clk{s}_in vck{s} 0 sg13g2_inv_1",
+                f"XP{s} ta{s} tb{s} vsw_hi{s} vsw_lo{s} win{s} clk{s} swing_hi{s} en{s} vdcop{s} 0 ft_peakdet"]
+        return out
 
 
 class Bench:
-    def __init__(self):
+    def __init__(self, corner=None):
         env = os.environ
         if "SIGNOFF_HEADER" in env:
             self.header = env["SIGNOFF_HEADER"]
             self.netlist = env["SIGNOFF_NETLIST"]
             self.dir = Path(env.get("SIGNOFF_DIR", "."))
             self.vreg = float(env["SIGNOFF_VREG"])
-            self.userinit = env.get("SPICE_USERINIT_DIR")
+            self.env = dict(env)
         else:  # hand run from the project's root: python3 benches/dco.py [corner]
-            corner = sys.argv[1] if len(sys.argv) > 1 else "typ"
             self.header = str(ROOT / f"build/spice/{corner}.spice")
             self.dir = ROOT / f"build/dco/run_{corner}"
             self.dir.mkdir(parents=True, exist_ok=True)
@@ -148,188 +367,286 @@ class Bench:
             Path(self.netlist).write_text("".join(f".include {ROOT}/cells/{c}.spice\n"
                                                   for c in ("ft_coil", "ft_dco", "ft_peakdet")))
             self.vreg = HAND_VREG[corner]
-            self.userinit = str(ROOT / "build/spice")
-        self.count = 0
+            self.env = dict(env, SPICE_USERINIT_DIR=str(ROOT / "build/spice"))
+        for path in (self.header, self.netlist):
+            if not Path(path).is_file():
+                raise BenchError(f"missing {path}")
+        self.count, self.cpu, self.notes = 0, 0.0, []
 
-    def deck(self, band, tail, fine=128, fine_to=None, t_step=None, win=1, dv=0.0, f_kick=4.8e9,
-             t_stop=3.2e-9, clk_rise=4.0e-9):
-        """One transient. fine_to/t_step: fine code stepped at t_step (50 ps edges)."""
-        codes = {**bits("band", band, 6), **bits("tail", tail, 5), "pp": 0, "pn": 0, "en": 1}
-        lines = ["* dco bench run", f".include {self.header}", f".include {self.netlist}",
-                 ".options method=trap",
-                 "* supplies: vdco for the DCO and for the peak detector, each through 1 ohm",
-                 f"Vreg vr 0 {self.vreg + dv:.6g}", "Rregd vr vdco 1", "Rregp vr vdcop 1",
-                 "* stands for ft_bias sinking iref: 100 uA at typ, high compliance",
-                 f"Vnref nref 0 {V_IREF:.6g}", f"Rref iref nref {R_IREF:.6g}",
-                 "XL ta tb 0 ft_coil",
-                 "* next stages on the tank: divider input, about 20 fF a side (AC coupling + gate)",
-                 "Cwdiva ta 0 20f", "Cwdivb tb 0 20f",
-                 "* output buffer input, about 20 fF a side",
-                 "Cwbufa ta 0 20f", "Cwbufb tb 0 20f",
-                 f"* start-up burst near the band's frequency, gone after about 1 ns",
-                 f"Ik ta tb sin(0 3m {f_kick:.6g} 0 4e9)"]
-        for name, value in codes.items():
-            lines += [f"V{name} {name}_s 0 {1.2 * value:.3g}", f"R{name} {name}_s {name} 100"]
-        for i in range(8):
-            v0 = 1.2 * ((fine >> i) & 1)
-            if fine_to is None:
-                lines.append(f"Vfine{i} fine{i}_s 0 {v0:.3g}")
-            else:
-                v1 = 1.2 * ((fine_to >> i) & 1)
-                lines.append(f"Vfine{i} fine{i}_s 0 pwl(0 {v0:.3g} {t_step:.6g} {v0:.3g} "
-                             f"{t_step + 50e-12:.6g} {v1:.3g})")
-            lines.append(f"Rfine{i} fine{i}_s fine{i} 100")
-        period = 1 / F_REF
-        lines += [
-            f"XD ta tb band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 "
-            f"fine1 fine0 pp pn tail4 tail3 tail2 tail1 tail0 en iref vdco 0 ft_dco",
-            "* swing references from bench sources through 10 kohm",
-            f"Vhi hi_s 0 {1.06 * TARGET:.6g}", "Rhi hi_s vsw_hi 10k",
-            f"Vlo lo_s 0 {0.94 * TARGET:.6g}", "Rlo lo_s vsw_lo 10k",
-            f"Vwin win_s 0 {1.2 * win:.3g}", "Rwin win_s win 100",
-            "* clk: 150 MHz source, 50 ohm, 50 ps edges, through a kit inverter on a 1.0 V rail",
-            "Vck1 vck 0 1.0",
-            f"Vclk clk_s 0 pulse(1.0 0 {clk_rise - 25e-12:.6g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
-            "Rclk clk_s clk_in 50", "XIclk clk clk_in vck 0 sg13g2_inv_1",
-            "XP ta tb vsw_hi vsw_lo win clk swing_hi en vdcop 0 ft_peakdet",
-            f".tran {TSTEP:.3g} {t_stop:.6g} 0 {TSTEP:.3g}",
-            ".end"]
-        return "\n".join(lines) + "\n"
-
-    def run(self, deck, save):
-        """Runs one deck; returns its wrdata table of the saved vectors."""
+    def run(self, units, t_stop, step, extra=()):
+        """One transient of the units side by side; returns {unit index: {name: vector}} with the
+        unit's suffix taken off the names, and 'time' in each."""
         self.count += 1
-        name = f"run{self.count:03d}"
-        out = self.dir / f"{name}.txt"
-        control = [".control", "set wr_singlescale", "set wr_vecnames", "run",
-                   f"wrdata {out} " + " ".join(save), "quit", ".endc"]
-        deck = deck.replace(".end\n", "\n".join(control) + "\n.end\n")
-        path = self.dir / f"{name}.sp"
-        path.write_text(deck)
-        env = dict(os.environ)
-        if self.userinit:
-            env["SPICE_USERINIT_DIR"] = self.userinit
-        with open(self.dir / f"{name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", str(path)], stdout=log, stderr=subprocess.STDOUT,
-                                    cwd=self.dir, env=env)
-        if result.returncode != 0 or not out.is_file():
-            raise BenchError(f"ngspice failed on {path} (exit {result.returncode}); see {name}.log")
-        return read_wrdata(out)
+        name = f"d{self.count:02d}"
+        save = []
+        for i in range(len(units)):
+            save += [f"v(ta_{i})", f"v(tb_{i})", f"v(vr_{i})", f"v(vdco_{i})", f"v(iref_{i})"]
+            if units[i].clock:
+                save += [f"v(swing_hi_{i})", f"v(vdcop_{i})", f"v(xp_{i}.holdf)", f"v(xp_{i}.ref)"]
+        lines = [f"* dco bench deck {name}: {len(units)} units", f".include {self.header}",
+                 f".include {self.netlist}", ".options method=trap", *extra]
+        for i, unit in enumerate(units):
+            lines += unit.lines(i, self.vreg)
+        lines += [f".tran {step:.3g} {t_stop:.6g} 0 {step:.3g}", ".control", "set wr_singlescale",
+                  "set wr_vecnames", "save " + " ".join(save), "run",
+                  f"wrdata {name}.txt " + " ".join(save), "quit", ".endc", ".end"]
+        deck = self.dir / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        try:
+            tables, _, cpu = run_deck(deck, cwd=self.dir, tables={f"{name}.txt": t_stop}, env=self.env)
+        except RunError as error:
+            raise BenchError(str(error)) from None
+        self.cpu += cpu
+        self.notes.append(f"{name}: {len(units)} units, {t_stop * 1e9:.2f} ns at {step * 1e12:.1f} ps, "
+                          f"{cpu:.1f} CPU-s")
+        table = tables[f"{name}.txt"]
+        out = {}
+        for i in range(len(units)):
+            tag = f"_{i}"
+            out[i] = {"time": table["time"]}
+            for key, vec in table.items():
+                if key.endswith(tag + ")") or tag + "." in key:
+                    out[i][key.replace(tag, "")] = vec
+        return out
 
 
-def band_freq(data, t_from, t_to):
-    return frequency(data["time"], data["v(ta)"] - data["v(tb)"], 0.0, t_from, t_to)
+def diff(data):
+    return data["v(ta)"] - data["v(tb)"]
 
 
-def f_estimate(band):
-    """Rough frequency of a band at mid fine, only to tune the start-up burst."""
-    return 4.33e9 + band * (5.45e9 - 4.33e9) / 63
+def supply_current(data, t_from, t_to):
+    """The DCO's supply current less iref (A), over whole cycles."""
+    i_dco = data["v(vr)"] - data["v(vdco)"]
+    i_ref = (data["v(iref)"] - V_IREF) / R_IREF
+    return cycle_mean(data["time"], diff(data), i_dco - i_ref, t_from, t_to)
 
 
-def start_code(code, swing, target):
-    """The tail code whose current would give the target swing, from one run at `code`: the tank
-    is current-limited, swing proportional to the tail current 0.1125 mA x (code + 4.44)."""
-    if not (swing > 0 and target > 0) or not 0 <= code < TAILS:
-        raise MeasureError(f"no start code from a swing of {swing!r} at code {code!r}")
-    guess = round((code + 4.44) * target / swing - 4.44)
-    return int(min(max(guess, 0), TAILS - 1))
+def at(data, name, t):
+    return float(np.interp(t, data["time"], data[name]))
 
 
-def trim(bench, band, start):
-    """Level-control trim at one band. Returns (code, swing, trace)."""
-    code, win, quiet = start, 1, set()
-    trace = []
-    for _ in range(TRIM_RUNS):
-        data = bench.run(bench.deck(band, code, win=win, f_kick=f_estimate(band), t_stop=7.3e-9),
-                         ["v(ta)", "v(tb)", "v(swing_hi)", "v(vdcop)"])
-        t = data["time"]
-        read_at = 7.2e-9            # where the logic samples it: just before clk falls (7.33 ns)
-        k = int(np.searchsorted(t, read_at))
-        if k >= t.size:
-            raise BenchError("the trim run ended before its read time")
-        decision = logic_bit(data["v(swing_hi)"][k], data["v(vdcop)"][k])
-        swing = diff_peak(t, data["v(ta)"] - data["v(tb)"], 3.0e-9, 4.0e-9)
-        trace.append((code, win, decision, swing))
-        if len(trace) == 1:
-            first = start_code(code, swing, TARGET)
-            if first != code:        # start the trim from the code the first swing points at
-                code, win = first, 1
+def decision(data):
+    return logic_bit(at(data, "v(swing_hi)", T_READ), at(data, "v(vdcop)", T_READ))
+
+
+def comparator_input(data):
+    """Hold minus reference at the comparator just before clk rises (V)."""
+    t = CLK_RISE - 0.03e-9
+    return at(data, "v(xp.holdf)", t), at(data, "v(xp.ref)", t)
+
+
+def band_frequency(data):
+    return frequency(data["time"], diff(data), 0.0, *F_WINDOW)
+
+
+def trim(bench, figures):
+    """Decks 1 and 2. Returns {band: dict(code, swing, current, hold/ref of both sides)}."""
+    bands = (32, 0, 63)
+    units = [Unit(b, FIRST_CODE[b]) for b in bands] + [Unit(0, TAILS - 1, swing=1.5 * TARGET)]
+    runs = bench.run(units, T_PREDICT, STEP_A)
+    window = (T_PREDICT - 1e-9, T_PREDICT)
+    code = {b: start_code(FIRST_CODE[b], diff_peak(runs[i]["time"], diff(runs[i]), *window), TARGET)
+            for i, b in enumerate(bands)}
+    i_full = supply_current(runs[3], *window)
+    done, history = {}, {b: [] for b in bands}
+    for _ in range(TRIM_ROUNDS):
+        todo = [b for b in bands if b not in done]
+        if not todo:
+            break
+        units = [Unit(b, code[b], win=w, clock=True) for b in todo for w in (1, 0)]
+        runs = bench.run(units, T_DECIDE, STEP_A)
+        for k, b in enumerate(todo):
+            hi_run, lo_run = runs[2 * k], runs[2 * k + 1]
+            d_hi, d_lo = decision(hi_run), decision(lo_run)
+            swing = 0.5 * sum(diff_peak(r["time"], diff(r), CLK_RISE - 1e-9, CLK_RISE) for r in (hi_run, lo_run))
+            history[b].append((code[b], d_hi, d_lo, round(swing, 4)))
+            move = trim_move(d_hi, d_lo)
+            if move == 0:
+                done[b] = {"code": code[b], "swing": swing, "hold_ref": (comparator_input(hi_run), comparator_input(lo_run)),
+                           "decisions": (d_hi, d_lo),
+                           "current": supply_current(hi_run, CLK_RISE - 1e-9, CLK_RISE)}
                 continue
-        step = trim_step(win, decision)
-        if step == 0:
-            quiet.add(win)
-            if quiet == {0, 1}:
-                return code, swing, trace
-            win = 1 - win
-            continue
-        code += step
-        if not 0 <= code < TAILS:
-            raise BenchError(f"trim at band {band} ran off the tail code range: {trace}")
-        quiet = set()
-        win = 1 - win
-    raise BenchError(f"trim at band {band} did not settle in {TRIM_RUNS} runs: {trace}")
+            code[b] += move
+            if not 0 <= code[b] < TAILS:
+                raise BenchError(f"trim at band {b} ran off the tail code range: {history[b]}")
+    bench.notes.append(f"trim rounds (code, decision hi, decision lo, swing): {history}")
+    if len(done) < len(bands):
+        raise BenchError(f"trim did not settle in {TRIM_ROUNDS} rounds: {history}")
+    figures["tail_spare_pct"] = spare_pct(done[0]["current"], i_full)
+    figures["i_full_b0_ma"] = i_full * 1e3
+    return done
+
+
+def window_edges(bench, trimmed, figures):
+    """Deck 3: the swing at which each decision flips, with the comparator's offset bracketed."""
+    b32 = trimmed[32]
+    (h1, r1), (h0, r0) = b32["hold_ref"]
+    slope_ref = (r1 - r0) / ((HI - LO) * TARGET)     # reference against the bench's vsw, V/V
+    if not slope_ref > 0:
+        raise BenchError(f"the references do not rise with vsw (hold/ref {b32['hold_ref']})")
+    seen = {1: ([h1 - r1], [b32["decisions"][0]]), 0: ([h0 - r0], [b32["decisions"][1]])}
+    slope = None
+    for _ in range(WINDOW_ROUNDS):
+        aims = {}
+        for win, (hold, ref, vsw) in {1: (h1, r1, HI * TARGET), 0: (h0, r0, LO * TARGET)}.items():
+            low, high = offset_bounds(*seen[win])
+            if high - low <= 2.5 * DELTA:
+                continue
+            # differences to try: about zero offset first, kept inside what is known
+            centre = min(max(0.0, low + 2 * DELTA), high - 2 * DELTA)
+            if high - low <= 6 * DELTA:
+                centre = 0.5 * (low + high)
+            # the reference that makes hold - reference = centre + DELTA x (1, -1, -3)
+            aims[win] = [vsw + (hold - centre - sign * DELTA - ref) / slope_ref for sign in (1, -1, -3)]
+        if not aims and slope is not None:
+            break
+        units, keys = [], []
+        for win, refs in aims.items():
+            for vsw in refs:
+                units.append(Unit(32, b32["code"], win=win, clock=True,
+                                  hi=vsw if win else HI * TARGET, lo=vsw if not win else LO * TARGET))
+                keys.append(win)
+        if slope is None:
+            units.append(Unit(32, b32["code"] + 1, win=1, clock=True, swing=1.05 * TARGET))
+            keys.append("slope")
+        runs = bench.run(units, T_DECIDE, STEP_A)
+        for k, key in enumerate(keys):
+            if key == "slope":
+                hold, _ = comparator_input(runs[k])
+                swing = diff_peak(runs[k]["time"], diff(runs[k]), CLK_RISE - 1e-9, CLK_RISE)
+                slope = (hold - h1) / (swing - b32["swing"])
+                continue
+            hold, ref = comparator_input(runs[k])
+            seen[key][0].append(hold - ref)
+            seen[key][1].append(decision(runs[k]))
+    bounds = {win: offset_bounds(*seen[win]) for win in (1, 0)}
+    for win, (low, high) in bounds.items():
+        if not (math.isfinite(low) and math.isfinite(high)):
+            raise BenchError(f"the comparator's offset against {'vsw_hi' if win else 'vsw_lo'} was not bracketed "
+                             f"in {WINDOW_ROUNDS} rounds: {seen[win]}")
+    offset = {win: 0.5 * sum(bounds[win]) for win in (1, 0)}
+    bench.notes.append(f"comparator offset against vsw_hi in {bounds[1]}, against vsw_lo in {bounds[0]} V; "
+                       f"hold {slope:.4f} V per V of swing")
+    edges_hi, edges_lo = [], []
+    for band, t in trimmed.items():
+        (hh, rh), (hl, rl) = t["hold_ref"]
+        edges_hi.append(flip_swing(t["swing"], hh, rh, offset[1], slope))
+        edges_lo.append(flip_swing(t["swing"], hl, rl, offset[0], slope))
+    figures["window_hi_pct"] = 100 * max(edges_hi) / TARGET
+    figures["window_lo_pct"] = 100 * min(edges_lo) / TARGET
+    figures["window_err_pct"] = max(figures["window_hi_pct"] - 100, 100 - figures["window_lo_pct"]) + OFFSET_BUDGET
+    figures["window_tol_pct"] = 100 * max(0.5 * (h - l) for l, h in bounds.values()) / slope / TARGET
+    figures["comp_offset_mv"] = 1e3 * max(offset.values(), key=abs)
+    figures["hold_slope"] = slope
+
+
+def codes_by_band(trimmed):
+    """Tail code of every band: the trimmed currents interpolated by band, nearest code."""
+    bands = sorted(trimmed)
+    currents = [tail_units(trimmed[b]["code"]) for b in bands]
+    return {b: code_for(float(np.interp(b, bands, currents))) for b in range(BANDS)}
 
 
 def main():
-    bench = Bench()
+    args = [a for a in sys.argv[1:] if not a.startswith("--")]
+    bench = Bench(args[0] if args else "typ")
     figures = {}
-    # 1. level-control trim at the lowest, middle and highest band
-    mid, low, high = BANDS // 2, 0, BANDS - 1
-    trimmed = {}
-    code, swing, _ = trim(bench, mid, TAIL_START)
-    trimmed[mid] = (code, swing)
-    for band in (low, high):
-        trimmed[band] = trim(bench, band, trimmed[mid][0])[:2]
-    figures["swing_err_pct"] = swing_err_pct([s for _, s in trimmed.values()], TARGET)
-    cmid = trimmed[mid][0]
+    trimmed = trim(bench, figures)
+    figures["swing_err_pct"] = swing_err_pct([t["swing"] for t in trimmed.values()], TARGET)
+    window_edges(bench, trimmed, figures)
 
-    # 2. middle band at its trimmed code: power, pushing, df per tail step
-    save = ["v(ta)", "v(tb)", "v(vr)", "v(vdco)", "v(iref)"]
-    window = (1.2e-9, 3.2e-9)
-    base = bench.run(bench.deck(mid, cmid, f_kick=4.8e9), save)
-    f0 = band_freq(base, *window)
-    keep = (base["time"] >= window[0]) & (base["time"] <= window[1])
-    idco = (base["v(vr)"] - base["v(vdco)"]) / 1.0
-    tt = base["time"][keep]
-    span = tt[-1] - tt[0]
-    pdco = np.trapezoid(idco[keep] * base["v(vdco)"][keep], tt) / span
-    iref = np.trapezoid((base["v(iref)"][keep] - V_IREF) / R_IREF, tt) / span
-    figures["pdco_mw"] = pdco * 1e3
-    figures["i_tail_ma"] = (np.trapezoid(idco[keep], tt) / span - iref) * 1e3
-    up = band_freq(bench.run(bench.deck(mid, cmid, dv=+0.025), save), *window)
-    dn = band_freq(bench.run(bench.deck(mid, cmid, dv=-0.025), save), *window)
-    figures["kpush_mhz_per_v"] = (up - dn) / 0.05 / 1e6
-    if cmid + 1 < TAILS:
-        f1 = band_freq(bench.run(bench.deck(mid, cmid + 1), save), *window)
-        figures["df_per_tail_khz"] = (f1 - f0) / 1e3
-    else:
-        f1 = band_freq(bench.run(bench.deck(mid, cmid - 1), save), *window)
-        figures["df_per_tail_khz"] = (f0 - f1) / 1e3
+    # 4. frequencies: band edges for the model, the middle band's fine range, pushing, tail step
+    tail = codes_by_band(trimmed)
+    c32 = trimmed[32]["code"]
+    lo_bands = list(FIT_BANDS) + list(CHECK_BANDS)
+    hi_bands = [0, 32, 63]
+    units = [Unit(b, tail[b]) for b in lo_bands] + [Unit(b, tail[b], fine=FINES - 1) for b in hi_bands]
+    mid = FINES // 2                    # pushing, tail step and power at mid fine, where the loop locks
+    c32_next = c32 + 1 if c32 + 1 < TAILS else c32 - 1
+    units += [Unit(32, c32, fine=mid), Unit(32, c32, fine=mid, dv=+0.025), Unit(32, c32, fine=mid, dv=-0.025),
+              Unit(32, c32_next, fine=mid, swing=TARGET * tail_units(c32_next) / tail_units(c32))]
+    runs = bench.run(units, F_WINDOW[1], STEP_F)
+    f_lo = {b: band_frequency(runs[k]) for k, b in enumerate(lo_bands)}
+    f_hi = {b: band_frequency(runs[len(lo_bands) + k]) for k, b in enumerate(hi_bands)}
+    n = len(lo_bands) + len(hi_bands)
+    base = runs[n]
+    f_mid, f_up, f_dn, f_tail = (band_frequency(runs[n + k]) for k in range(4))
+    i_dco = cycle_mean(base["time"], diff(base), (base["v(vr)"] - base["v(vdco)"]) * base["v(vdco)"], *F_WINDOW)
+    figures["pdco_mw"] = i_dco * 1e3
+    figures["i_tail_ma"] = supply_current(base, *F_WINDOW) * 1e3
+    figures["kpush_mhz_per_v"] = (f_up - f_dn) / 0.05 / 1e6
+    figures["df_per_tail_khz"] = (f_tail - f_mid) / 1e3 * (1 if c32 + 1 < TAILS else -1)
+    figures["kfine_khz"] = (f_hi[32] - f_lo[32]) / (FINES - 1) / 1e3
+    figures["band_step_mhz"] = (f_lo[33] - f_lo[32]) / 1e6
 
-    # 3. mean fine LSB at the middle band
-    run = bench.run(bench.deck(mid, cmid, fine=0, fine_to=FINES - 1, t_step=3.0e-9, t_stop=5.2e-9),
-                    ["v(ta)", "v(tb)"])
-    figures["kfine_khz"] = (band_freq(run, 3.4e-9, 5.2e-9) - band_freq(run, 1.2e-9, 3.0e-9)) / (FINES - 1) / 1e3
-
-    # 4. band edges, one run a band
-    f_lo, f_hi = [], []
-    for band in range(BANDS):
-        near = min(trimmed, key=lambda b: abs(b - band))
-        run = bench.run(bench.deck(band, trimmed[near][0], fine=0, fine_to=FINES - 1, t_step=1.8e-9,
-                                   t_stop=2.9e-9, f_kick=f_estimate(band)), ["v(ta)", "v(tb)"])
-        f_lo.append(band_freq(run, 1.0e-9, 1.8e-9))
-        f_hi.append(band_freq(run, 2.1e-9, 2.9e-9))
-    np.savetxt(bench.dir / "bands.txt", np.column_stack([np.arange(BANDS), f_lo, f_hi]),
-               header="band f_fine0_hz f_fine255_hz")
-    figures["fmin_ghz"] = min(f_lo + f_hi) / 1e9
-    figures["fmax_ghz"] = max(f_lo + f_hi) / 1e9
-    figures["overlap_pct"] = overlap_pct(f_lo, f_hi)
-    figures["band_step_mhz"] = (f_lo[mid + 1] - f_lo[mid]) / 1e6
-    figures["tail_code"] = cmid
-    for name in ("fmin_ghz", "fmax_ghz", "overlap_pct", "swing_err_pct", "kfine_khz",
-                 "kpush_mhz_per_v", "df_per_tail_khz", "pdco_mw", "i_tail_ma", "band_step_mhz",
-                 "tail_code"):
+    # 5. the model, and the pairs of least predicted overlap run directly
+    model = BandModel({b: f_lo[b] for b in FIT_BANDS}, f_hi)
+    errors = [abs(model.f_lo(b) - f_lo[b]) for b in CHECK_BANDS]
+    model_lo = [model.f_lo(b) for b in range(BANDS)]
+    model_hi = [model.f_hi(b) for b in range(BANDS)]
+    figures["overlap_model_pct"] = overlap_pct(model_lo, model_hi)
+    pairs = worst_pairs(model, CONFIRM_PAIRS)
+    want = sorted({(b, 0) for k in pairs for b in (k, k + 1) if b not in f_lo}
+                  | {(k, FINES - 1) for k in pairs if k not in f_hi})
+    if want:
+        runs = bench.run([Unit(b, tail[b], fine=fine) for b, fine in want], F_WINDOW[1], STEP_F)
+        for k, (b, fine) in enumerate(want):
+            f = band_frequency(runs[k])
+            (f_hi if fine else f_lo)[b] = f
+            errors.append(abs((model.f_hi(b) if fine else model.f_lo(b)) - f))
+    direct = [k for k in range(BANDS - 1) if k in f_hi and k in f_lo and k + 1 in f_lo]
+    figures["overlap_pct"] = min(float(pair_overlaps([f_lo[k], f_lo[k + 1]], [f_hi[k], f_hi[k]])[0])
+                                 for k in direct)
+    figures["overlap_pairs"] = len(direct)
+    figures["band_model_err_mhz"] = max(errors) / 1e6
+    every = list(f_lo.values()) + list(f_hi.values())
+    figures["fmin_ghz"] = min(every) / 1e9
+    figures["fmax_ghz"] = max(every) / 1e9
+    if min(model_lo) < min(every) * (1 - 1e-3) or max(model_hi) > max(every) * (1 + 1e-3):
+        raise BenchError("the band model puts the range's ends away from bands 0 and 63")
+    for b in (0, 32, 63):
+        figures[f"tail_code_b{b}"] = trimmed[b]["code"]
+        figures[f"swing_b{b}_v"] = trimmed[b]["swing"]
+    figures["tail_code"] = c32
+    figures["transients"] = bench.count
+    figures["dco_cpu_min"] = bench.cpu / 60
+    np.savetxt(bench.dir / "bands.txt",
+               np.column_stack([np.arange(BANDS), model_lo, model_hi,
+                                [f_lo.get(b, np.nan) for b in range(BANDS)], [f_hi.get(b, np.nan) for b in range(BANDS)]]),
+               header="band model_fine0_hz model_fine255_hz run_fine0_hz run_fine255_hz")
+    bench.notes += [f"trimmed band {b}: code {t['code']}, swing {t['swing']:.4f} V" for b, t in trimmed.items()]
+    bench.notes.append(f"model's worst pairs {pairs}; direct pairs {direct}")
+    (bench.dir / "notes.txt").write_text("\n".join(bench.notes) + "\n")
+    if "--all-bands" in sys.argv:
+        all_bands(bench, model, tail, figures)
+    for name in ("fmin_ghz", "fmax_ghz", "overlap_pct", "swing_err_pct", "kfine_khz", "kpush_mhz_per_v",
+                 "df_per_tail_khz", "pdco_mw", "i_tail_ma", "band_step_mhz", "tail_code", "tail_code_b0",
+                 "tail_code_b32", "tail_code_b63", "tail_spare_pct", "i_full_b0_ma", "swing_b0_v", "swing_b32_v",
+                 "swing_b63_v", "window_hi_pct", "window_lo_pct", "window_err_pct", "window_tol_pct",
+                 "comp_offset_mv", "hold_slope", "overlap_model_pct", "overlap_pairs", "band_model_err_mhz", "transients",
+                 "dco_cpu_min") + tuple(k for k in figures if k.startswith("all_")):
         print(f"{name} = {figures[name]:.6g}")
+
+
+def all_bands(bench, model, tail, figures):
+    """Hand check of the model: every band at fine 0 and 255, 16 units a deck."""
+    units = [Unit(b, tail[b], fine=fine) for b in range(BANDS) for fine in (0, FINES - 1)]
+    f = {}
+    for start in range(0, len(units), 16):
+        chunk = units[start:start + 16]
+        runs = bench.run(chunk, F_WINDOW[1], STEP_F)
+        for k, unit in enumerate(chunk):
+            f[(unit.band, unit.fine)] = band_frequency(runs[k])
+    lo = [f[(b, 0)] for b in range(BANDS)]
+    hi = [f[(b, FINES - 1)] for b in range(BANDS)]
+    np.savetxt(bench.dir / "all_bands.txt", np.column_stack([np.arange(BANDS), lo, hi]),
+               header="band f_fine0_hz f_fine255_hz")
+    figures["all_overlap_pct"] = overlap_pct(lo, hi)
+    figures["all_fmin_ghz"] = min(lo + hi) / 1e9
+    figures["all_fmax_ghz"] = max(lo + hi) / 1e9
+    figures["all_model_err_mhz"] = max(max(abs(model.f_lo(b) - lo[b]), abs(model.f_hi(b) - hi[b]))
+                                       for b in range(BANDS)) / 1e6
+    figures["all_worst_pair"] = float(np.argmin(pair_overlaps(lo, hi)))
 
 
 if __name__ == "__main__":

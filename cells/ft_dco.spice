@@ -1,29 +1,19 @@
 * ft_dco: 4.8 GHz LC digitally controlled oscillator core (without its coil).
 * PMOS cross-coupled pair on a centre-tapped tank (ft_coil outside, ct to vss: the tank sits at
-* 0 V DC and swings about +-0.25 V a side). PMOS tail from vdco: a fixed 0.5 mA branch plus a
-* 5-bit binary DAC (0.5 to 4 mA), mirrored from a PMOS reference diode that takes iref; the mirror
-* gate is low-passed by an RC referred to vdco so the tail's flicker stays out of the tank (the
-* technique of the cited VCO with automatic level control). Band bank: 6-bit binary MIM capacitors
-* with differential NMOS switches. Fine bank: 8-bit binary switched MOS capacitors. P unit: one
-* fine-LSB unit a side for pp (raises f while high) and one for pn (lowers f while high).
-* Every code bit enters through a kit standard cell on vdco. Higher band/fine code = higher f.
+* 0 V DC and swings about +-0.25 V a side). PMOS tail DAC from vdco, 1.2 to 6.3 mA in two segments
+* of 16 codes, mirrored from a PMOS reference diode that takes iref; the mirror gate is low-passed
+* by an RC referred to vdco so the tail's flicker stays out of the tank (the technique of the cited
+* VCO with automatic level control). Band bank: 6-bit binary MIM capacitors with differential
+* NMOS switches. Fine bank: 8-bit binary switched MOS capacitors. P unit: one fine-LSB unit a side
+* for pp (raises f while high) and one for pn (lowers f while high).
+* Every code bit enters through a kit standard cell on vdco. Higher band/fine/tail code = higher
+* f / higher f / more current.
 * Ports: ta tb band5..band0 fine7..fine0 pp pn tail4..tail0 en iref vdco vss
-*   codes: 0/1.2 V logic; en = 0 steers the whole tail into vss (DCO stopped); iref: 100 uA sunk by ft_bias.
+*   codes: 0/1.2 V logic; en = 0 turns every tail branch off (DCO stopped; the branches' dummies
+*   then draw about 0.5 mA); iref: 100 uA sunk by ft_bias.
 * Budget: core <= 3 mW at typ, supply pushing <= 10 MHz/V, band LSB about 20 MHz, range
-*   >= 4.35-5.30 GHz at typ, fine LSB 200-250 kHz, fine range >= 50 MHz.
-* Measured, bench dco in the whole signoff run (schematic, trap, max step 0.9 ps, 20 + 20 fF of
-*   next-stage load a side), after the tail DAC became current-steered and the band-switch bias
-*   10 kohm:
-*   typ (tt, 27 C, vdco 1.00 V): 4.303-5.432 GHz over all codes, least band overlap 228% of a
-*   step, band step 18.8 MHz and fine LSB 252.6 kHz at band 32, swing error after trim 5.9%
-*   worst (bands 0, 32, 63), pushing 8.0 MHz/V, 196 kHz per tail step, trimmed tail code 18 at
-*   band 32, 3.91 mW from vdco (the steered DAC draws its full current whatever the code).
-*   slow (ss, 125 C, vdco 0.95 V, wcs): 4.143-5.276 GHz, overlap 184%, band step 16.1 MHz, fine
-*   LSB 216.8 kHz, swing error 2.8%, pushing -4.7 MHz/V, 219 kHz per tail step, code 24, 3.56 mW;
-*   band 0 needs tail code 31 (the top) for its swing (earlier run: 0.484 V).
-*   fast (ff, -40 C, vdco 1.05 V, bcs): 4.473-5.588 GHz, overlap 282%, band step 18.9 MHz, fine
-*   LSB 295.2 kHz, swing error 5.6%, pushing -1.2 MHz/V, -1013 kHz per tail step, code 15,
-*   4.36 mW. pp/pn (P unit) not yet measured on its own.
+*   >= 4.35-5.30 GHz at typ, fine LSB 200-250 kHz, fine range >= 50 MHz; at the lowest band at
+*   slow the trimmed tail current at most 80% of the DAC's full current.
 .subckt ft_dco ta tb band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2
 + fine1 fine0 pp pn tail4 tail3 tail2 tail1 tail0 en iref vdco vss
 
@@ -34,54 +24,97 @@
 XMca ta tb cs cs sg13_lv_pmos w=160u l=0.13u ng=32
 XMcb tb ta cs cs sg13_lv_pmos w=160u l=0.13u ng=32
 
-*** Tail mirror. Unit finger 2 um / 0.26 um (twice minimum length, for flicker) carries 12.5 uA at
-*** about 0.2 V overdrive; the reference diode is 8 fingers for the 100 uA iref.
-XMr iref iref vdco vdco sg13_lv_pmos w=16u l=0.26u ng=8
-* Gate filter referred to vdco: about 100 kohm (rhigh, 67 squares) with 1.35 pF MIM plus the tail
-* gates (about 2.5 pF): corner near 0.4 MHz, below the 1 MHz offset where the noise counts
+*** Tail DAC. Every tail finger (2 um / 0.26 um, twice minimum length for flicker) copies the
+*** reference diode, which takes the 100 uA iref in 9 fingers: 11.1 uA a finger at about 0.2 V of
+*** overdrive, so the tail keeps about 0.1 V of saturation margin under the pair's common source
+*** at slow (vdco 0.95 V).
+XMr iref iref vdco vdco sg13_lv_pmos w=18u l=0.26u ng=9
+* Gate filter referred to vdco: about 100 kohm (rhigh, 67 squares) into 1.35 pF of MIM plus the
+* tail gates (about 5 pF): corner near 0.25 MHz, below the 1 MHz offset where the noise counts
 XRf iref vbf vss rhigh w=0.5u l=31u b=0
 XCf vbf vdco cap_cmim w=30u l=30u
-* Current steering: every branch conducts all the time, into the pair's common source cs when on
-* and into vss when off, so the tail devices never leave saturation and their gate charge does not
-* move when en or a code bit switches. With plain drain switches the en step kicked vbf and the
-* 0.4 MHz filter took about 0.4 us to recover: the swing drifted 10% and the frequency about
-* 1 MHz over the first 200 ns (hand run), which the closed loop then had to chase. The off path
-* is a PMOS into vss whose source settles near the pair's common source (about 0.5 V), so the
-* tail device's Vds is nearly the same either way. The price: with en = 0 the tail current still
-* flows, into vss (the DCO is off only during start-up).
-* Fixed 0.5 mA: 40 fingers; its steering pair 2 um a finger (about 70 mV drop)
-XMt0 nt0 vbf vdco vdco sg13_lv_pmos w=80u l=0.26u ng=40
-XMs0 cs ten nt0 vdco sg13_lv_pmos w=80u l=0.13u ng=40
-XMd0 vss enb nt0 vdco sg13_lv_pmos w=80u l=0.13u ng=40
+* Two segments, so that one code step is at most 1/12 of the current anywhere on the scale (the
+* level-control window is 12% wide) while the scale spans 1.2 to 6.3 mA (5.3:1): the lowest band
+* at slow needs about 2.4 times the current of the highest band at fast, and iref itself moves with
+* the corner. Lower half (tail4 = 0): 1.2 mA + code x 0.1 mA (0.1 mA = 9 fingers). Upper half
+* (tail4 = 1): a 1.6 mA base and a copy of bits 0-3 a third larger join in, so code 16 is one step
+* above code 15 and each step is 0.233 mA: 1.2 mA at code 0, 2.7 at 15, 2.8 at 16, 6.3 at 31.
+* Branch switching without disturbing vbf: a branch that turns off in its drain leaves its tail
+* device in triode with a full channel, and the change of its gate charge kicks the filter (the
+* whole scale moved vbf by about 40 mV; hand run). So each branch has a dummy on vbf that conducts
+* into vss exactly while the branch is off, and whose gate charge makes up for the branch's: a
+* third of the width at 1.1 um (1.4 times the gate area, which balances channel and overlap
+* charge: enabling the DCO moves vbf by under 3 mV at every corner, a code step by under 1 mV;
+* hand runs). An off branch draws a twelfth of its current. Main switch into the pair's common
+* source cs: the tail device's fingers at minimum length (about 70 mV drop).
+* The gating cells are kit cells on vdco (code drivers on the DCO rail).
 XIen ten en vdco vss sg13g2_inv_1
 XIenb enb ten vdco vss sg13g2_inv_1
-* DAC LSB: 9 fingers = 112.5 uA, so code 31 gives 0.5 + 31 x 0.1125 = 3.99 mA. Each branch is
-* steered by tk (to cs when low) and dk = not tk (to vss when low); 2 um a finger as above.
-XMt1 nt1 vbf vdco vdco sg13_lv_pmos w=18u l=0.26u ng=9
-XMs1 cs tk0 nt1 vdco sg13_lv_pmos w=18u l=0.13u ng=9
-XMd1 vss dk0 nt1 vdco sg13_lv_pmos w=18u l=0.13u ng=9
+* fixed 1.2 mA, on with en
+XMtf ntf vbf vdco vdco sg13_lv_pmos w=216u l=0.26u ng=108
+XMsf cs ten ntf vdco sg13_lv_pmos w=216u l=0.13u ng=108
+XMuf nuf vbf vdco vdco sg13_lv_pmos w=72u l=1.1u ng=36
+XMdf vss enb nuf vdco sg13_lv_pmos w=54u l=0.13u ng=14
+* upper-half enable tail4 & en (dkh), and its 1.6 mA base
+XIh tkh tail4 en vdco vss sg13g2_nand2_1
+XIhd dkh tkh vdco vss sg13g2_inv_1
+* upper-half base: 144 fingers
+XMtfh ntfh vbf vdco vdco sg13_lv_pmos w=288u l=0.26u ng=144
+XMsfh cs tkh ntfh vdco sg13_lv_pmos w=288u l=0.13u ng=144
+XMufh nufh vbf vdco vdco sg13_lv_pmos w=96u l=1.1u ng=48
+XMdfh vss dkh nufh vdco sg13_lv_pmos w=72u l=0.13u ng=18
+* bit 0: 9 fingers, and 12 more in the upper half
 XIt0 tk0 tail0 en vdco vss sg13g2_nand2_1
 XId0 dk0 tk0 vdco vss sg13g2_inv_1
-XMt2 nt2 vbf vdco vdco sg13_lv_pmos w=36u l=0.26u ng=18
-XMs2 cs tk1 nt2 vdco sg13_lv_pmos w=36u l=0.13u ng=18
-XMd2 vss dk1 nt2 vdco sg13_lv_pmos w=36u l=0.13u ng=18
+XMt0 nt0 vbf vdco vdco sg13_lv_pmos w=18u l=0.26u ng=9
+XMs0 cs tk0 nt0 vdco sg13_lv_pmos w=18u l=0.13u ng=9
+XMu0 nu0 vbf vdco vdco sg13_lv_pmos w=6u l=1.1u ng=3
+XMd0 vss dk0 nu0 vdco sg13_lv_pmos w=4.5u l=0.13u ng=2
+XIht0 tkh0 tail0 dkh vdco vss sg13g2_nand2_1
+XIhd0 dkh0 tkh0 vdco vss sg13g2_inv_1
+XMth0 nth0 vbf vdco vdco sg13_lv_pmos w=24u l=0.26u ng=12
+XMsh0 cs tkh0 nth0 vdco sg13_lv_pmos w=24u l=0.13u ng=12
+XMuh0 nuh0 vbf vdco vdco sg13_lv_pmos w=8u l=1.1u ng=4
+XMdh0 vss dkh0 nuh0 vdco sg13_lv_pmos w=6u l=0.13u ng=2
+* bit 1: 18 fingers, and 24 more in the upper half
 XIt1 tk1 tail1 en vdco vss sg13g2_nand2_1
 XId1 dk1 tk1 vdco vss sg13g2_inv_1
-XMt3 nt3 vbf vdco vdco sg13_lv_pmos w=72u l=0.26u ng=36
-XMs3 cs tk2 nt3 vdco sg13_lv_pmos w=72u l=0.13u ng=36
-XMd3 vss dk2 nt3 vdco sg13_lv_pmos w=72u l=0.13u ng=36
+XMt1 nt1 vbf vdco vdco sg13_lv_pmos w=36u l=0.26u ng=18
+XMs1 cs tk1 nt1 vdco sg13_lv_pmos w=36u l=0.13u ng=18
+XMu1 nu1 vbf vdco vdco sg13_lv_pmos w=12u l=1.1u ng=6
+XMd1 vss dk1 nu1 vdco sg13_lv_pmos w=9u l=0.13u ng=3
+XIht1 tkh1 tail1 dkh vdco vss sg13g2_nand2_1
+XIhd1 dkh1 tkh1 vdco vss sg13g2_inv_1
+XMth1 nth1 vbf vdco vdco sg13_lv_pmos w=48u l=0.26u ng=24
+XMsh1 cs tkh1 nth1 vdco sg13_lv_pmos w=48u l=0.13u ng=24
+XMuh1 nuh1 vbf vdco vdco sg13_lv_pmos w=16u l=1.1u ng=8
+XMdh1 vss dkh1 nuh1 vdco sg13_lv_pmos w=12u l=0.13u ng=3
+* bit 2: 36 fingers, and 48 more in the upper half
 XIt2 tk2 tail2 en vdco vss sg13g2_nand2_1
 XId2 dk2 tk2 vdco vss sg13g2_inv_1
-XMt4 nt4 vbf vdco vdco sg13_lv_pmos w=144u l=0.26u ng=72
-XMs4 cs tk3 nt4 vdco sg13_lv_pmos w=144u l=0.13u ng=72
-XMd4 vss dk3 nt4 vdco sg13_lv_pmos w=144u l=0.13u ng=72
+XMt2 nt2 vbf vdco vdco sg13_lv_pmos w=72u l=0.26u ng=36
+XMs2 cs tk2 nt2 vdco sg13_lv_pmos w=72u l=0.13u ng=36
+XMu2 nu2 vbf vdco vdco sg13_lv_pmos w=24u l=1.1u ng=12
+XMd2 vss dk2 nu2 vdco sg13_lv_pmos w=18u l=0.13u ng=5
+XIht2 tkh2 tail2 dkh vdco vss sg13g2_nand2_1
+XIhd2 dkh2 tkh2 vdco vss sg13g2_inv_1
+XMth2 nth2 vbf vdco vdco sg13_lv_pmos w=96u l=0.26u ng=48
+XMsh2 cs tkh2 nth2 vdco sg13_lv_pmos w=96u l=0.13u ng=48
+XMuh2 nuh2 vbf vdco vdco sg13_lv_pmos w=32u l=1.1u ng=16
+XMdh2 vss dkh2 nuh2 vdco sg13_lv_pmos w=24u l=0.13u ng=6
+* bit 3: 72 fingers, and 96 more in the upper half
 XIt3 tk3 tail3 en vdco vss sg13g2_nand2_1
 XId3 dk3 tk3 vdco vss sg13g2_inv_1
-XMt5 nt5 vbf vdco vdco sg13_lv_pmos w=288u l=0.26u ng=144
-XMs5 cs tk4 nt5 vdco sg13_lv_pmos w=288u l=0.13u ng=144
-XMd5 vss dk4 nt5 vdco sg13_lv_pmos w=288u l=0.13u ng=144
-XIt4 tk4 tail4 en vdco vss sg13g2_nand2_1
-XId4 dk4 tk4 vdco vss sg13g2_inv_1
+XMt3 nt3 vbf vdco vdco sg13_lv_pmos w=144u l=0.26u ng=72
+XMs3 cs tk3 nt3 vdco sg13_lv_pmos w=144u l=0.13u ng=72
+XMu3 nu3 vbf vdco vdco sg13_lv_pmos w=48u l=1.1u ng=24
+XMd3 vss dk3 nu3 vdco sg13_lv_pmos w=36u l=0.13u ng=9
+XIht3 tkh3 tail3 dkh vdco vss sg13g2_nand2_1
+XIhd3 dkh3 tkh3 vdco vss sg13g2_inv_1
+XMth3 nth3 vbf vdco vdco sg13_lv_pmos w=192u l=0.26u ng=96
+XMsh3 cs tkh3 nth3 vdco sg13_lv_pmos w=192u l=0.13u ng=96
+XMuh3 nuh3 vbf vdco vdco sg13_lv_pmos w=64u l=1.1u ng=32
+XMdh3 vss dkh3 nuh3 vdco sg13_lv_pmos w=48u l=0.13u ng=12
 
 *** Fixed tank capacitance: brings the mid code to 4.8 GHz with the 1.0 nH coil
 XCxa ta vss cap_cmim w=24.2u l=24.2u

@@ -1,5 +1,6 @@
 """Known answers for the dco bench's own measurements, and failures on bad input."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -7,26 +8,38 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from dco import (diff_peak, logic_bit, overlap_pct, start_code, swing_err_pct,  # noqa: E402
-                 trim_step)
+from dco import (BANDS, BandModel, code_for, cycle_mean, diff_peak, flip_swing,  # noqa: E402
+                 logic_bit, offset_bounds, overlap_pct, pair_overlaps, spare_pct, start_code,
+                 swing_err_pct, tail_units, trim_move, trim_step, worst_pairs)
 from ftpll.measure import MeasureError  # noqa: E402
 
 
-def sine(amplitude, f=4.8e9, t_end=3e-9, dt=0.9e-12):
+def sine(amplitude, f=4.8e9, t_end=3e-9, dt=0.9e-12, phase=0.0):
     t = np.arange(0, t_end, dt)
-    return t, amplitude * np.sin(2 * np.pi * f * t)
+    return t, amplitude * np.sin(2 * np.pi * f * t + phase)
 
 
 def test_diff_peak_of_a_known_sine_is_its_amplitude_not_peak_to_peak():
     t, d = sine(0.5)
-    assert diff_peak(t, d, 0.5e-9, 2.5e-9) == pytest.approx(0.5, rel=2e-3)
+    assert diff_peak(t, d, 0.5e-9, 2.5e-9) == pytest.approx(0.5, rel=2e-4)
+
+
+def test_diff_peak_of_a_coarse_uneven_sampling_is_not_read_low():
+    # 25 points a cycle at 4.8 GHz with uneven steps and any phase: the plain sample maximum
+    # reads up to 0.8% low; the parabola through the top samples must not
+    rng = np.random.default_rng(7)
+    for phase in (0.0, 0.3, 1.1):
+        dt = 1 / 4.8e9 / 25 * rng.uniform(0.7, 1.3, 2000)
+        t = np.cumsum(dt)
+        d = 0.5 * np.sin(2 * np.pi * 4.8e9 * t + phase)
+        assert diff_peak(t, d, 1e-9, 5e-9) == pytest.approx(0.5, rel=5e-4)
 
 
 def test_diff_peak_follows_a_growing_swing():
     t, d = sine(1.0)
     d = d * np.where(t < 1.5e-9, 0.3, 0.6)
-    assert diff_peak(t, d, 0.2e-9, 1.4e-9) == pytest.approx(0.3, rel=2e-3)
-    assert diff_peak(t, d, 1.7e-9, 2.9e-9) == pytest.approx(0.6, rel=2e-3)
+    assert diff_peak(t, d, 0.2e-9, 1.4e-9) == pytest.approx(0.3, rel=2e-4)
+    assert diff_peak(t, d, 1.7e-9, 2.9e-9) == pytest.approx(0.6, rel=2e-4)
 
 
 def test_diff_peak_refuses_a_flat_or_short_signal():
@@ -38,11 +51,20 @@ def test_diff_peak_refuses_a_flat_or_short_signal():
         diff_peak(ts, ds, 1e-9, 1.3e-9)          # fewer than two whole cycles
 
 
+def test_cycle_mean_of_a_supply_current_over_whole_cycles():
+    t, d = sine(0.5)
+    current = 2e-3 + 0.5e-3 * np.sin(2 * np.pi * 9.6e9 * t)   # 2 mA with a ripple at 2f
+    assert cycle_mean(t, d, current, 0.3e-9, 2.9e-9) == pytest.approx(2e-3, rel=1e-3)
+    with pytest.raises(MeasureError):
+        cycle_mean(t, d, current, 1.0e-9, 1.15e-9)             # no whole cycle in the window
+
+
 def test_overlap_of_known_bands():
     # band steps 20 MHz, fine range 50 MHz: overlap (50 - 20) / 20 = 150 %
     f_lo = 4.4e9 + 20e6 * np.arange(4)
     f_hi = f_lo + 50e6
     assert overlap_pct(f_lo, f_hi) == pytest.approx(150.0)
+    assert pair_overlaps(f_lo, f_hi) == pytest.approx([150.0] * 3)
 
 
 def test_overlap_picks_the_worst_pair_in_either_order():
@@ -92,11 +114,109 @@ def test_trim_rule_direction():
         trim_step(2, 0)
 
 
+def test_trim_move_from_both_sides():
+    assert trim_move(0, 1) == 0       # below vsw_hi, above vsw_lo: inside
+    assert trim_move(1, 1) == -1      # above vsw_hi
+    assert trim_move(0, 0) == +1      # below vsw_lo
+    with pytest.raises(MeasureError):
+        trim_move(1, 0)               # above the top and below the bottom at once
+
+
+def test_tail_law_of_the_two_segment_dac():
+    assert [tail_units(c) for c in (0, 1, 15, 16, 17, 31)] == [108, 117, 243, 252, 273, 567]
+    steps = np.array([tail_units(c + 1) / tail_units(c) - 1 for c in range(31)])
+    assert np.all(steps > 0) and steps.max() == pytest.approx(1 / 12)
+    for bad in (-1, 32, 3.0):
+        with pytest.raises(MeasureError):
+            tail_units(bad)
+
+
 def test_start_code_scales_the_current():
-    # code 10 is 0.1125 x 14.44 mA; half the target swing there asks for twice the current
-    assert start_code(10, 0.25, 0.5) == 24
+    # code 4 is 144 fingers; half the target swing there asks for 288: code 18 (294) is nearest
+    assert start_code(4, 0.25, 0.5) == 18
     assert start_code(20, 0.5, 0.5) == 20
-    assert start_code(20, 1.0, 0.5) == round(12.22 - 4.44)
-    assert start_code(30, 0.1, 0.5) == 31                            # clipped to the range
+    assert start_code(20, 1.0, 0.5) == code_for(tail_units(20) / 2)
+    assert start_code(30, 0.1, 0.5) == 31                             # clipped to the range
+    assert code_for(1.0) == 0
     with pytest.raises(MeasureError):
         start_code(20, 0.0, 0.5)
+
+
+def test_spare_current():
+    assert spare_pct(3.0e-3, 5.0e-3) == pytest.approx(40.0)
+    assert spare_pct(5.0e-3, 4.0e-3) == pytest.approx(-25.0)           # short of current: negative
+    with pytest.raises(MeasureError):
+        spare_pct(3.0e-3, 0.0)
+
+
+def test_offset_bounds_in_either_order():
+    diffs, bits = [-2e-3, 1e-3, -0.5e-3, 3e-3], [0, 1, 0, 1]
+    assert offset_bounds(diffs, bits) == pytest.approx((-0.5e-3, 1e-3))
+    assert offset_bounds(diffs[::-1], bits[::-1]) == pytest.approx((-0.5e-3, 1e-3))
+    assert offset_bounds([2e-3], [0]) == (2e-3, math.inf)
+    with pytest.raises(MeasureError):
+        offset_bounds([-1e-3, 1e-3], [1, 0])      # a 1 below a 0: no offset fits
+
+
+def test_flip_swing_direction():
+    # hold 4 mV below the reference, offset 0, hold moves 0.4 V per V of swing: flips 10 mV higher
+    assert flip_swing(0.50, 0.200, 0.204, 0.0, 0.4) == pytest.approx(0.510)
+    assert flip_swing(0.50, 0.204, 0.200, 0.0, 0.4) == pytest.approx(0.490)
+    assert flip_swing(0.50, 0.200, 0.200, 1e-3, 0.4) == pytest.approx(0.5025)
+    with pytest.raises(MeasureError):
+        flip_swing(0.50, 0.2, 0.2, 0.0, 0.0)
+
+
+def synthetic_bank(widen=None):
+    """f(band, fine 0) and f(band, fine 255) of a known bank: 1/f^2 = c + u + kappa u^2, u the
+    capacitance that the clear bits leave in (binary weights), and a fine range in 1/f^2 that
+    grows 2% across the bank. widen: one bit's weight 3% too large (a poor carry into it)."""
+    beta = [3.2e-22 * 2 ** j for j in range(6)]
+    if widen is not None:
+        beta[widen] *= 1.03
+    total, c, kappa = sum(beta), 1 / 5.6e9 ** 2, 5e17
+
+    def y_lo(b):
+        u = total - sum(v for j, v in enumerate(beta) if b >> j & 1)
+        return c + u + kappa * u * u, u
+
+    def f_lo(b):
+        return 1 / math.sqrt(y_lo(b)[0])
+
+    def f_hi(b):
+        y, u = y_lo(b)
+        return 1 / math.sqrt(y - 1.1e-21 * (1 + 0.02 * u / total))
+    return f_lo, f_hi
+
+
+def model_of(f_lo, f_hi):
+    return BandModel({b: f_lo(b) for b in (0, 1, 2, 4, 8, 16, 32, 63)}, {b: f_hi(b) for b in (0, 32, 63)})
+
+
+def test_band_model_recovers_every_band_of_a_known_bank():
+    f_lo, f_hi = synthetic_bank()
+    model = model_of(f_lo, f_hi)
+    for b in range(BANDS):
+        assert model.f_lo(b) == pytest.approx(f_lo(b), rel=1e-9)
+        assert model.f_hi(b) == pytest.approx(f_hi(b), rel=1e-9)
+    lo = [f_lo(b) for b in range(BANDS)]
+    assert 4.2e9 < lo[0] < 4.4e9 and lo[-1] == pytest.approx(5.6e9)      # a bank like ft_dco's
+
+
+def test_worst_pairs_find_the_poor_carry_whichever_bit_it_is():
+    for bit in (4, 2):
+        f_lo, f_hi = synthetic_bank(widen=bit)
+        model = model_of(f_lo, f_hi)
+        worst = worst_pairs(model, 1)[0]
+        assert worst % (1 << (bit + 1)) == (1 << bit) - 1     # a carry into the widened bit
+        true = pair_overlaps([f_lo(b) for b in range(BANDS)], [f_hi(b) for b in range(BANDS)])
+        assert true[worst] == pytest.approx(true.min(), abs=0.5)
+
+
+def test_band_model_refuses_missing_bands():
+    f_lo, f_hi = synthetic_bank()
+    fit = {b: f_lo(b) for b in (0, 1, 2, 4, 16, 32, 63)}
+    with pytest.raises(MeasureError):
+        BandModel(fit, {b: f_hi(b) for b in (0, 32, 63)})
+    with pytest.raises(MeasureError):
+        BandModel({**fit, 8: f_lo(8)}, {b: f_hi(b) for b in (0, 63)})
