@@ -11,31 +11,34 @@ Start-up: a bench current holds the coil's current until t = 0 and lets go in 20
 tank starts ringing at about the swing it settles at (0.5 V unless said), instead of growing
 from noise; the frequency then settles within about 50 ppm in 0.6 ns.
 
-Decks, all at the corner of the environment (one ngspice at a time):
+Decks, all at the corner of the environment (one ngspice at a time, at most six units a deck):
   1. predict  (max step T/25) the middle, lowest and highest band (32, 0, 63; fine 0) at a first
      tail code each, and band 0 at the top code: the swing of each gives the tail code that the
      trim starts from (as the logic's preset would), the last gives the DAC's full current.
   2. trim     (T/25) one round a deck: each band still open runs twice at its code, once with
-     win = 1 (vsw_hi) and once with win = 0 (vsw_lo); the comparator's decision is read where
-     the logic samples it, just before clk falls (clk rises at 5 ns, when the detector's hold has
-     settled to 0.2% of the swing). Above vsw_hi -> tail - 1, below vsw_lo -> tail + 1, inside on
-     both sides -> trimmed. The swing is read from the waveform: the differential peak over the
-     whole cycles of the last 1 ns before clk rises.
+     win = 1 (vsw_hi) and once with win = 0 (vsw_lo). clk rises at 5 ns, when the detector's
+     hold has settled to 0.2% of the swing; the decision is read 2 ns later (the logic samples
+     it at clk's fall, 3.3 ns after the rise: a decision not made in 2 ns is an error here).
+     Above vsw_hi -> tail - 1, below vsw_lo -> tail + 1, inside on both sides -> trimmed. The
+     swing is read from the waveform: the differential peak over the whole cycles of the last
+     1 ns before clk rises.
   3. window   (T/25) band 32 at its trimmed code, the reference of each side set so that the
      comparator's input difference is about +1 mV and -1 mV: the decisions bracket the
-     comparator's offset on each side (more rounds if they do not), and a run one code higher
-     gives the hold's slope against the swing. With the hold and reference of every trimmed band,
-     that gives the swing at which each decision flips with the nominal references.
-  4. freq     (T/200: 0.9 ps at 5.55 GHz, DR11) band 0, 1, 2, 4, 8, 16, 32, 33 and 63 at fine 0,
-     bands 0, 32 and 63 at fine 255, band 32 at vreg +-25 mV (pushing) and at one tail code
-     more; the frequency over the whole cycles in 0.6-1.35 ns. Tail codes between the trimmed
-     bands follow the trimmed currents, interpolated by band.
-  5. confirm  (T/200) the band model (1/f^2 affine in the band bits, with a quadratic term and a
-     fine range that varies with it) fitted on deck 4 names the adjacent pairs of least overlap;
-     their edges are run directly. The overlap figure is the least over directly measured pairs.
+     comparator's offset on each side to 2 mV (more rounds if they do not), and a run one code
+     higher gives the hold's slope against the swing. With the hold and reference of every
+     trimmed band, that gives the swing at which each decision flips with the nominal references.
+  4. edges    (T/200: 0.9 ps at 5.55 GHz, DR11) the adjacent pairs of least overlap: the lower
+     band at fine 0 and 255, the upper at fine 0; the range's ends (band 0 at fine 0, band 63 at
+     fine 255); band 32 at both fine ends and band 33 (fine LSB, band step). The pairs: steps of
+     bit 0 at the bottom (0 -> 1, 2 -> 3) and the highest carries into bits 4 and 2 (47 -> 48,
+     59 -> 60); full sweeps of every band at typ, slow and fast (--all-bands) put the least
+     overlap there. Frequency from the zero crossings in 0.45-0.95 ns. Tail codes between the
+     trimmed bands follow the trimmed currents, interpolated by band.
+  5. steps    (T/200) band 32 at mid fine: at vreg, at vreg +-25 mV (pushing), at one tail code
+     more; frequency over 1.1-2.2 ns, when the difference has settled to a few kHz.
 Prints only "name = number" lines; exits non-zero when a simulation or a measurement fails.
 Hand run from the project's root: python3 benches/dco.py [typ|slow|fast] [--all-bands]
-(--all-bands also runs every band at fine 0 and 255 and prints the model's worst error).
+(--all-bands also runs every band at fine 0 and 255 and prints the least overlap of all pairs).
 """
 
 import math
@@ -47,7 +50,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ftpll.measure import MeasureError, crossings, frequency  # noqa: E402
+from ftpll.measure import MeasureError, crossings  # noqa: E402
 from ftpll.runner import RunError, run_deck  # noqa: E402
 
 STEP_F = 0.9e-12       # frequency decks: T/200 at 5.55 GHz (DR11)
@@ -61,17 +64,22 @@ OFFSET_BUDGET = 3.0    # the comparator's random offset budget, % of the target
 BANDS, FINES, TAILS = 64, 256, 32
 L_COIL = 1.0e-9        # ft_coil's differential inductance (start-up current only)
 CLK_RISE = 5.0e-9      # first rising clk edge of a decision deck
-T_READ = CLK_RISE + T_REF / 2 - 0.1e-9     # decision read just before clk falls
+T_READ = CLK_RISE + 2.0e-9                 # decision read 2 ns after clk rises (the logic: at its fall)
 T_DECIDE = T_READ + 0.07e-9                # decision deck stop
 T_PREDICT = 2.0e-9
-F_WINDOW = (0.6e-9, 1.35e-9)               # frequency decks: settled, three periods at 4 GHz
+EDGE_WINDOW = (0.45e-9, 0.95e-9)           # band edges: settled to about 0.2 MHz, two periods at 4 GHz
+STEP_WINDOW = (1.1e-9, 2.2e-9)             # pushing and tail step: settled to a few kHz
 FIRST_CODE = {32: 14, 0: 20, 63: 5}        # first tail codes of deck 1 (deck 1 corrects them)
 TRIM_ROUNDS = 5        # trim decks at most
 WINDOW_ROUNDS = 3      # window decks at most
-DELTA = 0.5e-3         # comparator input difference aimed at either side of its offset (V)
-FIT_BANDS = (0, 1, 2, 4, 8, 16, 32, 63)
-CHECK_BANDS = (33,)
-CONFIRM_PAIRS = 2      # adjacent pairs of least predicted overlap run directly
+DELTA = 1.0e-3         # comparator input difference aimed at either side of its offset (V)
+# Adjacent pairs whose overlap is measured: the band bits' capacitance steps shrink towards the
+# top of the range while the fine bank's stays, so the least overlap is a step of bit 0 at the
+# bottom (typ, fast) or a carry into bit 2 or 4 at its highest place (slow): full sweeps of every
+# band at the three corners (--all-bands)
+PAIRS = (0, 2, 47, 59)
+DECK_UNITS = 6         # units a deck at most: a larger deck costs more CPU a unit (every unit
+                       # waits for the slowest to converge at each time point)
 HAND_VREG = {"typ": 1.00, "slow": 0.95, "fast": 1.05}
 # iref stand-in for ft_bias: 20 kohm from the iref node (about 0.43 V at typ) to a -1.57 V bench
 # source sinks 100 uA, and moves only 5% for 0.1 V on the node across corners
@@ -251,53 +259,18 @@ def flip_swing(swing, hold, ref, offset, slope):
     return swing + (ref + offset - hold) / slope
 
 
-class BandModel:
-    """1/f^2 of band b at fine 0 as a + x + kappa x^2, x = sum of beta_j over the set bits of b
-    (the band bits add capacitance, the quadratic term takes up the coil's frequency dependence);
-    the fine range in 1/f^2 as a quadratic in x through the bands measured at both fine ends."""
-
-    def __init__(self, f_lo, f_hi):
-        needed = {0, 63} | {1 << j for j in range(6)}
-        if not needed <= set(f_lo) or len(f_hi) < 3:
-            raise MeasureError(f"the band model needs bands {sorted(needed)} at fine 0 and three at fine 255")
-        y = {b: 1.0 / f ** 2 for b, f in f_lo.items()}
-        self.a = y[0]
-        beta, kappa = [y[1 << j] - self.a for j in range(6)], 0.0
-        for _ in range(50):
-            total = sum(beta)
-            kappa = (y[63] - self.a - total) / total ** 2
-            beta = [self._root(y[1 << j] - self.a, kappa) for j in range(6)]
-        self.beta, self.kappa = beta, kappa
-        xs = [self.x(b) for b in f_hi]
-        gammas = [y[b] - 1.0 / f_hi[b] ** 2 if b in y else None for b in f_hi]
-        if None in gammas:
-            raise MeasureError("every band measured at fine 255 must be measured at fine 0 too")
-        self.fine = np.polyfit(xs, gammas, min(2, len(xs) - 1))
-
-    @staticmethod
-    def _root(value, kappa):
-        if kappa == 0:
-            return value
-        return (-1 + math.sqrt(1 + 4 * kappa * value)) / (2 * kappa)
-
-    def x(self, band):
-        return sum(beta for j, beta in enumerate(self.beta) if band >> j & 1)
-
-    def f_lo(self, band):
-        x = self.x(band)
-        return 1.0 / math.sqrt(self.a + x + self.kappa * x * x)
-
-    def f_hi(self, band):
-        x = self.x(band)
-        return 1.0 / math.sqrt(self.a + x + self.kappa * x * x - np.polyval(self.fine, x))
-
-
-def worst_pairs(model, count):
-    """The `count` adjacent pairs (k, k+1) of least overlap by the model, worst first."""
-    f_lo = [model.f_lo(b) for b in range(BANDS)]
-    f_hi = [model.f_hi(b) for b in range(BANDS)]
-    order = np.argsort(pair_overlaps(f_lo, f_hi))
-    return [int(k) for k in order[:count]]
+def tank_frequency(t, d, t_from, t_to):
+    """Mean frequency of the differential tank voltage d over the window, from its zero crossings
+    both ways: between the first and the last crossing of the same direction, so that a duty
+    error does not bias it (Hz)."""
+    rises = crossings(t, d, 0.0, "rise", t_from, t_to)
+    falls = crossings(t, d, 0.0, "fall", t_from, t_to)
+    edges = np.sort(np.concatenate([rises, falls]))
+    if edges.size < 4:
+        raise MeasureError(f"{edges.size} zero crossings in {t_from}..{t_to}: too few for a frequency")
+    if (edges.size - 1) % 2:
+        edges = edges[:-1]
+    return (edges.size - 1) / 2.0 / (edges[-1] - edges[0])
 
 
 def f_estimate(band):
@@ -435,10 +408,6 @@ def comparator_input(data):
     return at(data, "v(xp.holdf)", t), at(data, "v(xp.ref)", t)
 
 
-def band_frequency(data):
-    return frequency(data["time"], diff(data), 0.0, *F_WINDOW)
-
-
 def trim(bench, figures):
     """Decks 1 and 2. Returns {band: dict(code, swing, current, hold/ref of both sides)}."""
     bands = (32, 0, 63)
@@ -492,12 +461,12 @@ def window_edges(bench, trimmed, figures):
             low, high = offset_bounds(*seen[win])
             if high - low <= 2.5 * DELTA:
                 continue
-            # differences to try: about zero offset first, kept inside what is known
-            centre = min(max(0.0, low + 2 * DELTA), high - 2 * DELTA)
+            # differences to try: DELTA either side of zero (an ideal comparator), or of the middle
+            # of what the decisions so far allow once that is narrow
+            centre = min(max(0.0, low + DELTA), high - DELTA)
             if high - low <= 6 * DELTA:
                 centre = 0.5 * (low + high)
-            # the reference that makes hold - reference = centre + DELTA x (1, -1, -3)
-            aims[win] = [vsw + (hold - centre - sign * DELTA - ref) / slope_ref for sign in (1, -1, -3)]
+            aims[win] = [vsw + (hold - centre - sign * DELTA - ref) / slope_ref for sign in (1, -1)]
         if not aims and slope is not None:
             break
         units, keys = [], []
@@ -555,55 +524,40 @@ def main():
     figures["swing_err_pct"] = swing_err_pct([t["swing"] for t in trimmed.values()], TARGET)
     window_edges(bench, trimmed, figures)
 
-    # 4. frequencies: band edges for the model, the middle band's fine range, pushing, tail step
+    # 4. band edges: each pair's lower band at both fine ends and its upper band at fine 0; the
+    # range's ends; band 32 at both fine ends and band 33 (fine LSB, band step)
     tail = codes_by_band(trimmed)
-    c32 = trimmed[32]["code"]
-    lo_bands = list(FIT_BANDS) + list(CHECK_BANDS)
-    hi_bands = [0, 32, 63]
-    units = [Unit(b, tail[b]) for b in lo_bands] + [Unit(b, tail[b], fine=FINES - 1) for b in hi_bands]
-    mid = FINES // 2                    # pushing, tail step and power at mid fine, where the loop locks
-    c32_next = c32 + 1 if c32 + 1 < TAILS else c32 - 1
-    units += [Unit(32, c32, fine=mid), Unit(32, c32, fine=mid, dv=+0.025), Unit(32, c32, fine=mid, dv=-0.025),
-              Unit(32, c32_next, fine=mid, swing=TARGET * tail_units(c32_next) / tail_units(c32))]
-    runs = bench.run(units, F_WINDOW[1], STEP_F)
-    f_lo = {b: band_frequency(runs[k]) for k, b in enumerate(lo_bands)}
-    f_hi = {b: band_frequency(runs[len(lo_bands) + k]) for k, b in enumerate(hi_bands)}
-    n = len(lo_bands) + len(hi_bands)
-    base = runs[n]
-    f_mid, f_up, f_dn, f_tail = (band_frequency(runs[n + k]) for k in range(4))
-    i_dco = cycle_mean(base["time"], diff(base), (base["v(vr)"] - base["v(vdco)"]) * base["v(vdco)"], *F_WINDOW)
-    figures["pdco_mw"] = i_dco * 1e3
-    figures["i_tail_ma"] = supply_current(base, *F_WINDOW) * 1e3
-    figures["kpush_mhz_per_v"] = (f_up - f_dn) / 0.05 / 1e6
-    figures["df_per_tail_khz"] = (f_tail - f_mid) / 1e3 * (1 if c32 + 1 < TAILS else -1)
+    lo_bands = sorted({b for k in PAIRS for b in (k, k + 1)} | {0, 32, 33, 63})
+    hi_bands = sorted(set(PAIRS) | {32, 63})
+    wanted = [(b, 0) for b in lo_bands] + [(b, FINES - 1) for b in hi_bands]
+    f_lo, f_hi = {}, {}
+    for start in range(0, len(wanted), DECK_UNITS):
+        chunk = wanted[start:start + DECK_UNITS]
+        runs = bench.run([Unit(b, tail[b], fine=fine) for b, fine in chunk], EDGE_WINDOW[1], STEP_F)
+        for k, (b, fine) in enumerate(chunk):
+            (f_hi if fine else f_lo)[b] = tank_frequency(runs[k]["time"], diff(runs[k]), *EDGE_WINDOW)
+    figures["overlap_pct"] = min(float(pair_overlaps([f_lo[k], f_lo[k + 1]], [f_hi[k], f_hi[k]])[0])
+                                 for k in PAIRS)
     figures["kfine_khz"] = (f_hi[32] - f_lo[32]) / (FINES - 1) / 1e3
     figures["band_step_mhz"] = (f_lo[33] - f_lo[32]) / 1e6
 
-    # 5. the model, and the pairs of least predicted overlap run directly
-    model = BandModel({b: f_lo[b] for b in FIT_BANDS}, f_hi)
-    errors = [abs(model.f_lo(b) - f_lo[b]) for b in CHECK_BANDS]
-    model_lo = [model.f_lo(b) for b in range(BANDS)]
-    model_hi = [model.f_hi(b) for b in range(BANDS)]
-    figures["overlap_model_pct"] = overlap_pct(model_lo, model_hi)
-    pairs = worst_pairs(model, CONFIRM_PAIRS)
-    want = sorted({(b, 0) for k in pairs for b in (k, k + 1) if b not in f_lo}
-                  | {(k, FINES - 1) for k in pairs if k not in f_hi})
-    if want:
-        runs = bench.run([Unit(b, tail[b], fine=fine) for b, fine in want], F_WINDOW[1], STEP_F)
-        for k, (b, fine) in enumerate(want):
-            f = band_frequency(runs[k])
-            (f_hi if fine else f_lo)[b] = f
-            errors.append(abs((model.f_hi(b) if fine else model.f_lo(b)) - f))
-    direct = [k for k in range(BANDS - 1) if k in f_hi and k in f_lo and k + 1 in f_lo]
-    figures["overlap_pct"] = min(float(pair_overlaps([f_lo[k], f_lo[k + 1]], [f_hi[k], f_hi[k]])[0])
-                                 for k in direct)
-    figures["overlap_pairs"] = len(direct)
-    figures["band_model_err_mhz"] = max(errors) / 1e6
+    # 5. the middle band at mid fine (where the loop locks): power, pushing, tail step
+    c32 = trimmed[32]["code"]
+    c32_next = c32 + 1 if c32 + 1 < TAILS else c32 - 1
+    mid = FINES // 2
+    units = [Unit(32, c32, fine=mid), Unit(32, c32, fine=mid, dv=+0.025), Unit(32, c32, fine=mid, dv=-0.025),
+             Unit(32, c32_next, fine=mid, swing=TARGET * tail_units(c32_next) / tail_units(c32))]
+    runs = bench.run(units, STEP_WINDOW[1], STEP_F)
+    f_mid, f_up, f_dn, f_tail = (tank_frequency(runs[k]["time"], diff(runs[k]), *STEP_WINDOW) for k in range(4))
+    base = runs[0]
+    i_dco = cycle_mean(base["time"], diff(base), (base["v(vr)"] - base["v(vdco)"]) * base["v(vdco)"], *STEP_WINDOW)
+    figures["pdco_mw"] = i_dco * 1e3
+    figures["i_tail_ma"] = supply_current(base, *STEP_WINDOW) * 1e3
+    figures["kpush_mhz_per_v"] = (f_up - f_dn) / 0.05 / 1e6
+    figures["df_per_tail_khz"] = (f_tail - f_mid) / 1e3 * (1 if c32_next > c32 else -1)
     every = list(f_lo.values()) + list(f_hi.values())
     figures["fmin_ghz"] = min(every) / 1e9
     figures["fmax_ghz"] = max(every) / 1e9
-    if min(model_lo) < min(every) * (1 - 1e-3) or max(model_hi) > max(every) * (1 + 1e-3):
-        raise BenchError("the band model puts the range's ends away from bands 0 and 63")
     for b in (0, 32, 63):
         figures[f"tail_code_b{b}"] = trimmed[b]["code"]
         figures[f"swing_b{b}_v"] = trimmed[b]["swing"]
@@ -611,42 +565,39 @@ def main():
     figures["transients"] = bench.count
     figures["dco_cpu_min"] = bench.cpu / 60
     np.savetxt(bench.dir / "bands.txt",
-               np.column_stack([np.arange(BANDS), model_lo, model_hi,
-                                [f_lo.get(b, np.nan) for b in range(BANDS)], [f_hi.get(b, np.nan) for b in range(BANDS)]]),
-               header="band model_fine0_hz model_fine255_hz run_fine0_hz run_fine255_hz")
+               np.column_stack([np.arange(BANDS), [f_lo.get(b, np.nan) for b in range(BANDS)],
+                                [f_hi.get(b, np.nan) for b in range(BANDS)]]),
+               header="band run_fine0_hz run_fine255_hz (nan: not run)")
     bench.notes += [f"trimmed band {b}: code {t['code']}, swing {t['swing']:.4f} V" for b, t in trimmed.items()]
-    bench.notes.append(f"model's worst pairs {pairs}; direct pairs {direct}")
     (bench.dir / "notes.txt").write_text("\n".join(bench.notes) + "\n")
     if "--all-bands" in sys.argv:
-        all_bands(bench, model, tail, figures)
+        all_bands(bench, tail, figures)
     for name in ("fmin_ghz", "fmax_ghz", "overlap_pct", "swing_err_pct", "kfine_khz", "kpush_mhz_per_v",
                  "df_per_tail_khz", "pdco_mw", "i_tail_ma", "band_step_mhz", "tail_code", "tail_code_b0",
                  "tail_code_b32", "tail_code_b63", "tail_spare_pct", "i_full_b0_ma", "swing_b0_v", "swing_b32_v",
                  "swing_b63_v", "window_hi_pct", "window_lo_pct", "window_err_pct", "window_tol_pct",
-                 "comp_offset_mv", "hold_slope", "overlap_model_pct", "overlap_pairs", "band_model_err_mhz", "transients",
+                 "comp_offset_mv", "hold_slope", "transients",
                  "dco_cpu_min") + tuple(k for k in figures if k.startswith("all_")):
         print(f"{name} = {figures[name]:.6g}")
 
 
-def all_bands(bench, model, tail, figures):
-    """Hand check of the model: every band at fine 0 and 255, 16 units a deck."""
-    units = [Unit(b, tail[b], fine=fine) for b in range(BANDS) for fine in (0, FINES - 1)]
+def all_bands(bench, tail, figures):
+    """Hand check of the pairs: every band at fine 0 and 255, DECK_UNITS units a deck."""
+    units = [Unit(b, tail[b], fine=f) for b in range(BANDS) for f in (0, FINES - 1)]
     f = {}
-    for start in range(0, len(units), 16):
-        chunk = units[start:start + 16]
-        runs = bench.run(chunk, F_WINDOW[1], STEP_F)
+    for start in range(0, len(units), DECK_UNITS):
+        chunk = units[start:start + DECK_UNITS]
+        runs = bench.run(chunk, EDGE_WINDOW[1], STEP_F)
         for k, unit in enumerate(chunk):
-            f[(unit.band, unit.fine)] = band_frequency(runs[k])
+            f[(unit.band, unit.fine)] = tank_frequency(runs[k]["time"], diff(runs[k]), *EDGE_WINDOW)
     lo = [f[(b, 0)] for b in range(BANDS)]
     hi = [f[(b, FINES - 1)] for b in range(BANDS)]
     np.savetxt(bench.dir / "all_bands.txt", np.column_stack([np.arange(BANDS), lo, hi]),
                header="band f_fine0_hz f_fine255_hz")
     figures["all_overlap_pct"] = overlap_pct(lo, hi)
+    figures["all_worst_pair"] = float(np.argmin(pair_overlaps(lo, hi)))
     figures["all_fmin_ghz"] = min(lo + hi) / 1e9
     figures["all_fmax_ghz"] = max(lo + hi) / 1e9
-    figures["all_model_err_mhz"] = max(max(abs(model.f_lo(b) - lo[b]), abs(model.f_hi(b) - hi[b]))
-                                       for b in range(BANDS)) / 1e6
-    figures["all_worst_pair"] = float(np.argmin(pair_overlaps(lo, hi)))
 
 
 if __name__ == "__main__":

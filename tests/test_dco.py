@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from dco import (BANDS, BandModel, code_for, cycle_mean, diff_peak, flip_swing,  # noqa: E402
+from dco import (PAIRS, code_for, cycle_mean, diff_peak, flip_swing,  # noqa: E402
                  logic_bit, offset_bounds, overlap_pct, pair_overlaps, spare_pct, start_code,
-                 swing_err_pct, tail_units, trim_move, trim_step, worst_pairs)
+                 swing_err_pct, tail_units, tank_frequency, trim_move, trim_step)
 from ftpll.measure import MeasureError  # noqa: E402
 
 
@@ -167,56 +167,19 @@ def test_flip_swing_direction():
         flip_swing(0.50, 0.2, 0.2, 0.0, 0.0)
 
 
-def synthetic_bank(widen=None):
-    """f(band, fine 0) and f(band, fine 255) of a known bank: 1/f^2 = c + u + kappa u^2, u the
-    capacitance that the clear bits leave in (binary weights), and a fine range in 1/f^2 that
-    grows 2% across the bank. widen: one bit's weight 3% too large (a poor carry into it)."""
-    beta = [3.2e-22 * 2 ** j for j in range(6)]
-    if widen is not None:
-        beta[widen] *= 1.03
-    total, c, kappa = sum(beta), 1 / 5.6e9 ** 2, 5e17
-
-    def y_lo(b):
-        u = total - sum(v for j, v in enumerate(beta) if b >> j & 1)
-        return c + u + kappa * u * u, u
-
-    def f_lo(b):
-        return 1 / math.sqrt(y_lo(b)[0])
-
-    def f_hi(b):
-        y, u = y_lo(b)
-        return 1 / math.sqrt(y - 1.1e-21 * (1 + 0.02 * u / total))
-    return f_lo, f_hi
-
-
-def model_of(f_lo, f_hi):
-    return BandModel({b: f_lo(b) for b in (0, 1, 2, 4, 8, 16, 32, 63)}, {b: f_hi(b) for b in (0, 32, 63)})
-
-
-def test_band_model_recovers_every_band_of_a_known_bank():
-    f_lo, f_hi = synthetic_bank()
-    model = model_of(f_lo, f_hi)
-    for b in range(BANDS):
-        assert model.f_lo(b) == pytest.approx(f_lo(b), rel=1e-9)
-        assert model.f_hi(b) == pytest.approx(f_hi(b), rel=1e-9)
-    lo = [f_lo(b) for b in range(BANDS)]
-    assert 4.2e9 < lo[0] < 4.4e9 and lo[-1] == pytest.approx(5.6e9)      # a bank like ft_dco's
-
-
-def test_worst_pairs_find_the_poor_carry_whichever_bit_it_is():
-    for bit in (4, 2):
-        f_lo, f_hi = synthetic_bank(widen=bit)
-        model = model_of(f_lo, f_hi)
-        worst = worst_pairs(model, 1)[0]
-        assert worst % (1 << (bit + 1)) == (1 << bit) - 1     # a carry into the widened bit
-        true = pair_overlaps([f_lo(b) for b in range(BANDS)], [f_hi(b) for b in range(BANDS)])
-        assert true[worst] == pytest.approx(true.min(), abs=0.5)
-
-
-def test_band_model_refuses_missing_bands():
-    f_lo, f_hi = synthetic_bank()
-    fit = {b: f_lo(b) for b in (0, 1, 2, 4, 16, 32, 63)}
+def test_tank_frequency_from_crossings_both_ways():
+    t, d = sine(0.5, f=4.2e9, t_end=1.2e-9)
+    assert tank_frequency(t, d, 0.5e-9, 1.1e-9) == pytest.approx(4.2e9, rel=2e-5)
+    t, d = sine(0.5, f=5.5e9, t_end=1.2e-9, phase=1.0)
+    assert tank_frequency(t, d, 0.5e-9, 1.1e-9) == pytest.approx(5.5e9, rel=2e-5)
+    # an offset moves the crossings each way apart; same-direction spans keep it exact
+    assert tank_frequency(t, d + 0.2, 0.5e-9, 1.1e-9) == pytest.approx(5.5e9, rel=2e-5)
     with pytest.raises(MeasureError):
-        BandModel(fit, {b: f_hi(b) for b in (0, 32, 63)})
-    with pytest.raises(MeasureError):
-        BandModel({**fit, 8: f_lo(8)}, {b: f_hi(b) for b in (0, 63)})
+        tank_frequency(t, d, 0.5e-9, 0.7e-9)             # too few crossings
+
+
+def test_the_pairs_are_bottom_steps_of_bit_0_and_top_carries():
+    # 47 -> 48 carries into bit 4 and 59 -> 60 into bit 2, each at its highest place
+    assert PAIRS == (0, 2, 47, 59)
+    for k, bit in ((47, 4), (59, 2)):
+        assert k ^ (k + 1) == 2 ** (bit + 1) - 1 and k + 2 ** (bit + 1) > 63
