@@ -29,13 +29,14 @@ Decks, all at the corner of the environment (one ngspice at a time, at most six 
      trimmed band, that gives the swing at which each decision flips with the nominal references.
   4. edges    (T/200: 0.9 ps at 5.55 GHz, DR11) the adjacent pairs of least overlap: the lower
      band at fine 0 and 255, the upper at fine 0; the range's ends (band 0 at fine 0, band 63 at
-     fine 255); band 32 at both fine ends and band 33 (fine LSB, band step). The pairs: steps of
-     bit 0 at the bottom (0 -> 1, 2 -> 3) and the highest carries into bits 4 and 2 (47 -> 48,
+     fine 255); band 32 at both fine ends and band 33 (fine LSB, band step). The pairs: the
+     step of bit 0 at the bottom (0 -> 1) and the highest carries into bits 4 and 2 (47 -> 48,
      59 -> 60); full sweeps of every band at typ, slow and fast (--all-bands) put the least
      overlap there. Frequency from the zero crossings in 0.45-0.95 ns. Tail codes between the
      trimmed bands follow the trimmed currents, interpolated by band.
   5. steps    (T/200) band 32 at mid fine: at vreg, at vreg +-25 mV (pushing), at one tail code
-     more; frequency over 1.1-2.2 ns, when the difference has settled to a few kHz.
+     more; frequency over 1.1-2.2 ns (the tail step reads within about 10% of its value in
+     a run of 6 ns; hand runs at slow and fast).
 Prints only "name = number" lines; exits non-zero when a simulation or a measurement fails.
 Hand run from the project's root: python3 benches/dco.py [typ|slow|fast] [--all-bands]
 (--all-bands also runs every band at fine 0 and 255 and prints the least overlap of all pairs).
@@ -76,8 +77,10 @@ DELTA = 1.0e-3         # comparator input difference aimed at either side of its
 # Adjacent pairs whose overlap is measured: the band bits' capacitance steps shrink towards the
 # top of the range while the fine bank's stays, so the least overlap is a step of bit 0 at the
 # bottom (typ, fast) or a carry into bit 2 or 4 at its highest place (slow): full sweeps of every
-# band at the three corners (--all-bands)
-PAIRS = (0, 2, 47, 59)
+# band at the three corners (--all-bands). The steps of bit 0 at the bottom scatter by about 3%
+# of their overlap from one to the next (frequencies read to about 0.2 MHz): a full sweep's
+# least is up to that much below the figure here
+PAIRS = (0, 47, 59)
 DECK_UNITS = 6         # units a deck at most: a larger deck costs more CPU a unit (every unit
                        # waits for the slowest to converge at each time point)
 HAND_VREG = {"typ": 1.00, "slow": 0.95, "fast": 1.05}
@@ -531,8 +534,9 @@ def main():
     hi_bands = sorted(set(PAIRS) | {32, 63})
     wanted = [(b, 0) for b in lo_bands] + [(b, FINES - 1) for b in hi_bands]
     f_lo, f_hi = {}, {}
-    for start in range(0, len(wanted), DECK_UNITS):
-        chunk = wanted[start:start + DECK_UNITS]
+    size = -(-len(wanted) // -(-len(wanted) // DECK_UNITS))      # as even as the decks allow
+    for start in range(0, len(wanted), size):
+        chunk = wanted[start:start + size]
         runs = bench.run([Unit(b, tail[b], fine=fine) for b, fine in chunk], EDGE_WINDOW[1], STEP_F)
         for k, (b, fine) in enumerate(chunk):
             (f_hi if fine else f_lo)[b] = tank_frequency(runs[k]["time"], diff(runs[k]), *EDGE_WINDOW)

@@ -26,16 +26,16 @@ XIck ckb clk en vdco vss sg13g2_nand2_1
 *** string of about 40 kohm: 5 Mohm on that side (rhigh, 650 squares folded five times) draws
 *** about 0.05 uA from it, 2 mV or 0.4% of the reference; 1 Mohm legs pulled the references about
 *** 4% high (ldo bench, vsw_err_pct).
-* gh = 0.615 env + 0.385 vsw_hi (3.1 Mohm to env, 5 Mohm to vsw_hi): k = 0.385 brings the window
-* of swing to about 11% of the target at typ (0.5 gave 14.6%: the rectifier's gain is lower than
-* half the replica's), with room for the 1% that the band and the corner move it
-XRh1 env gh vss rhigh w=0.5u l=188u b=4
+* gh = 0.63 env + 0.37 vsw_hi (2.9 Mohm to env, 5 Mohm to vsw_hi): k = 0.37 makes the window of
+* swing about 10.6% of the target at typ (k = 0.5 gave 14.6%: the rectifier's gain is lower than
+* half the replica's), with room for the 1-2% that the band and the corner widen it
+XRh1 env gh vss rhigh w=0.5u l=176u b=4
 XRh2 gh vsw_hi vss rhigh w=0.5u l=300u b=4
-XRl1 env gl vss rhigh w=0.5u l=188u b=4
+XRl1 env gl vss rhigh w=0.5u l=176u b=4
 XRl2 gl vsw_lo vss rhigh w=0.5u l=300u b=4
-* vb = 0.615 env, the rectifier gates' DC (0.63 + 1 Mohm, 0.6 uA): the same share of env as the
+* vb = 0.63 env, the rectifier gates' DC (0.59 + 1 Mohm, 0.6 uA): the same share of env as the
 * replicas' gates, so that the level of vdco cancels between hold and reference
-XRv1 env vb vss rhigh w=0.5u l=188u b=0
+XRv1 env vb vss rhigh w=0.5u l=176u b=0
 XRv2 vb vss vss rhigh w=0.5u l=300u b=0
 
 *** AC coupling from the tank: 75 fF MIM (smallest) into about 6 fF of gate and resistor: 7% loss
@@ -62,12 +62,12 @@ XMbh hold nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 XRhf hold holdf vss rppd w=0.5u l=4.5u b=0
 XChf holdf vss cap_cmim w=8.2u l=8.2u
 
-*** Replicas: same bias current and hold capacitor; 2.75 um puts the window's middle at the
-*** target (within 0.5% at typ, slow and fast, with the comparator's own offset; dco bench).
-XMrh vdco gh holdh vss sg13_lv_nmos w=2.75u l=0.13u ng=1
+*** Replicas: same bias current and hold capacitor; 3 um puts the window's middle at the target
+*** (within 0.5% at typ, slow and fast, with the comparator's own offset; dco bench).
+XMrh vdco gh holdh vss sg13_lv_nmos w=3u l=0.13u ng=1
 XChh holdh vss cap_cmim w=8.2u l=8.2u
 XMbhh holdh nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XMrl vdco gl holdl vss sg13_lv_nmos w=2.75u l=0.13u ng=1
+XMrl vdco gl holdl vss sg13_lv_nmos w=3u l=0.13u ng=1
 XChl holdl vss cap_cmim w=8.2u l=8.2u
 XMbhl holdl nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 

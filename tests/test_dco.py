@@ -180,6 +180,6 @@ def test_tank_frequency_from_crossings_both_ways():
 
 def test_the_pairs_are_bottom_steps_of_bit_0_and_top_carries():
     # 47 -> 48 carries into bit 4 and 59 -> 60 into bit 2, each at its highest place
-    assert PAIRS == (0, 2, 47, 59)
+    assert PAIRS == (0, 47, 59)
     for k, bit in ((47, 4), (59, 2)):
         assert k ^ (k + 1) == 2 ** (bit + 1) - 1 and k + 2 ** (bit + 1) > 63

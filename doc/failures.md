@@ -115,6 +115,36 @@ unless they say otherwise.
   about 0.5 uA from ft_bias's resistor string and pulled vsw_hi/lo about 4% high (ldo bench).
   Fix: 5 Mohm legs (0.4%), and the detector enabled with its rail so that these slow dividers are
   settled before the first level-control decision.
+- **No tail current to spare at the lowest band at slow.** The steered 0.5-4 mA DAC needed its
+  top code for band 0 at slow, and a linear 5-bit DAC cannot serve both ends: band 0 at slow
+  needs about 2.4 times the current of band 63 at fast (ideal-source runs: 3.98 against 1.65 mA),
+  while one code step must stay under about 8% where the current is least. Wider band switches
+  would help little (twice the width: 9% less current, 4% off the top frequency). Fix: a
+  two-segment DAC, 1.2-6.3 mA, steps of at most 1/12; the dummies below make the current follow
+  the code, so the DCO also draws less (hand runs, then the dco bench).
+- **Drain-switched tail branches kicked the mirror gate.** Without steering, a branch turned off
+  in its drain leaves its device in triode with a full channel: the whole scale moved vbf by about
+  40 mV (hand run, DAC alone). Dummies of equal gate area (a quarter of the width at four times
+  the length) still left -6 mV at enable; 1.4 times the area (a third of the width at 1.1 um)
+  balances channel and overlap charge: under 3 mV at every corner, under 1 mV a code step.
+- **Detector decision moved with the tank's phase.** The hold droops about 7 mV between peaks;
+  the comparator sampled that ripple wherever clk's edge fell (+-1.5% of the swing). Fix: an RC
+  filter to the comparator. A first filter of 6.8 kohm into 50 fF settled its kickback unlike the
+  reference side (transmission gate into 100 fF): the comparator called a hold 2 mV below the
+  reference high. Fix: 2.4 kohm into 100 fF, the reference side's own values.
+- **Level-control window wider than its references and off centre.** With the replicas' gates at
+  (vdco + vsw)/2 the window of swing was 90.3-105.8% of the target at typ (the dco bench's new
+  edge measurement): the hold moves 0.35 V per volt of swing, a replica 0.41 per volt of vsw, and
+  with the 3% offset budget the ALC could leave a 12.7% error. Fix: replica gates at
+  0.615 vdco + 0.385 vsw, rectifier gates at the same share of vdco, replica width 2.75 um:
+  93.6-105.8% at typ, 93.3-106.4% at slow.
+- **Band model for the overlap (bench).** A model with 1/f^2 affine in the band bits, fitted on
+  single-bit bands, was off by up to 4 MHz at slow (the small bits' steps shrink by about 16%
+  from the bottom of the range to the top) and named the wrong pair. Fix: the pairs of least
+  overlap found by full sweeps at the three corners are run directly.
+- **Frequency differences read too early (bench).** The step for one tail code read 198 kHz over
+  0.6-1.35 ns and 251 kHz after 4 ns (hand run, typ). Fix: the tail step and pushing are read over
+  1.1-2.2 ns (224 kHz).
 
 ## Output buffer, second cut
 
