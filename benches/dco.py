@@ -17,8 +17,8 @@ Decks, all at the corner of the environment (one ngspice at a time, at most six 
      trim starts from (as the logic's preset would), the last gives the DAC's full current.
   2. trim     (T/25) one round a deck: each band still open runs twice at its code, once with
      win = 1 (vsw_hi) and once with win = 0 (vsw_lo). clk rises at 5 ns, when the detector's
-     hold has settled to 0.2% of the swing; the decision is read 2 ns later (the logic samples
-     it at clk's fall, 3.3 ns after the rise: a decision not made in 2 ns is an error here).
+     hold has settled to 0.2% of the swing; the decision is read 2 ns later, and if one is still
+     undecided the deck runs again to clk's fall and is read where the logic samples it.
      Above vsw_hi -> tail - 1, below vsw_lo -> tail + 1, inside on both sides -> trimmed. The
      swing is read from the waveform: the differential peak over the whole cycles of the last
      1 ns before clk rises.
@@ -38,7 +38,8 @@ Decks, all at the corner of the environment (one ngspice at a time, at most six 
      more; frequency over 1.1-2.2 ns (the tail step reads within about 10% of its value in
      a run of 6 ns; hand runs at slow and fast).
 Prints only "name = number" lines; exits non-zero when a simulation or a measurement fails.
-Hand run from the project's root: python3 benches/dco.py [typ|slow|fast] [--all-bands]
+Hand run from the project's root: python3 benches/dco.py [typ|slow|fast] [--all-bands]; a
+crossing with a header of its own in build/spice: python3 benches/dco.py NAME --vreg=0.95
 (--all-bands also runs every band at fine 0 and 255 and prints the least overlap of all pairs).
 """
 
@@ -65,8 +66,9 @@ OFFSET_BUDGET = 3.0    # the comparator's random offset budget, % of the target
 BANDS, FINES, TAILS = 64, 256, 32
 L_COIL = 1.0e-9        # ft_coil's differential inductance (start-up current only)
 CLK_RISE = 5.0e-9      # first rising clk edge of a decision deck
-T_READ = CLK_RISE + 2.0e-9                 # decision read 2 ns after clk rises (the logic: at its fall)
+T_READ = CLK_RISE + 2.0e-9                 # decision read 2 ns after clk rises
 T_DECIDE = T_READ + 0.07e-9                # decision deck stop
+T_LOGIC = CLK_RISE + T_REF / 2 - 0.1e-9    # where the logic samples it: just before clk falls
 T_PREDICT = 2.0e-9
 EDGE_WINDOW = (0.45e-9, 0.95e-9)           # band edges: settled to about 0.2 MHz, two periods at 4 GHz
 STEP_WINDOW = (1.1e-9, 2.2e-9)             # pushing and tail step: settled to a few kHz
@@ -342,7 +344,12 @@ class Bench:
             self.netlist = str(self.dir / "cells.spice")
             Path(self.netlist).write_text("".join(f".include {ROOT}/cells/{c}.spice\n"
                                                   for c in ("ft_coil", "ft_dco", "ft_peakdet")))
-            self.vreg = HAND_VREG[corner]
+            self.vreg = HAND_VREG.get(corner)
+            for arg in sys.argv[1:]:                  # a crossing: --vreg=0.95 with its own header
+                if arg.startswith("--vreg="):
+                    self.vreg = float(arg.split("=", 1)[1])
+            if self.vreg is None:
+                raise BenchError(f"no vdco level for corner {corner}: give --vreg=V")
             self.env = dict(env, SPICE_USERINIT_DIR=str(ROOT / "build/spice"))
         for path in (self.header, self.netlist):
             if not Path(path).is_file():
@@ -401,8 +408,21 @@ def at(data, name, t):
     return float(np.interp(t, data["time"], data[name]))
 
 
-def decision(data):
-    return logic_bit(at(data, "v(swing_hi)", T_READ), at(data, "v(vdcop)", T_READ))
+def decision(data, t_read=T_READ):
+    return logic_bit(at(data, "v(swing_hi)", t_read), at(data, "v(vdcop)", t_read))
+
+
+def decide(bench, units):
+    """A decision deck: the comparator's decision of every unit 2 ns after clk rises. If one is
+    still undecided then (a slow comparator), the deck runs again to clk's fall and every decision
+    is read where the logic samples it; undecided there too is an error. Returns (runs, bits)."""
+    runs = bench.run(units, T_DECIDE, STEP_A)
+    try:
+        return runs, [decision(runs[k]) for k in range(len(units))]
+    except MeasureError as error:
+        bench.notes.append(f"undecided 2 ns after clk rose ({error}): run again to clk's fall")
+    runs = bench.run(units, T_LOGIC + 0.07e-9, STEP_A)
+    return runs, [decision(runs[k], T_LOGIC) for k in range(len(units))]
 
 
 def comparator_input(data):
@@ -426,10 +446,10 @@ def trim(bench, figures):
         if not todo:
             break
         units = [Unit(b, code[b], win=w, clock=True) for b in todo for w in (1, 0)]
-        runs = bench.run(units, T_DECIDE, STEP_A)
+        runs, bits = decide(bench, units)
         for k, b in enumerate(todo):
             hi_run, lo_run = runs[2 * k], runs[2 * k + 1]
-            d_hi, d_lo = decision(hi_run), decision(lo_run)
+            d_hi, d_lo = bits[2 * k], bits[2 * k + 1]
             swing = 0.5 * sum(diff_peak(r["time"], diff(r), CLK_RISE - 1e-9, CLK_RISE) for r in (hi_run, lo_run))
             history[b].append((code[b], d_hi, d_lo, round(swing, 4)))
             move = trim_move(d_hi, d_lo)
@@ -481,7 +501,7 @@ def window_edges(bench, trimmed, figures):
         if slope is None:
             units.append(Unit(32, b32["code"] + 1, win=1, clock=True, swing=1.05 * TARGET))
             keys.append("slope")
-        runs = bench.run(units, T_DECIDE, STEP_A)
+        runs, bits = decide(bench, units)
         for k, key in enumerate(keys):
             if key == "slope":
                 hold, _ = comparator_input(runs[k])
@@ -490,7 +510,7 @@ def window_edges(bench, trimmed, figures):
                 continue
             hold, ref = comparator_input(runs[k])
             seen[key][0].append(hold - ref)
-            seen[key][1].append(decision(runs[k]))
+            seen[key][1].append(bits[k])
     bounds = {win: offset_bounds(*seen[win]) for win in (1, 0)}
     for win, (low, high) in bounds.items():
         if not (math.isfinite(low) and math.isfinite(high)):

@@ -62,12 +62,12 @@ XMbh hold nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 XRhf hold holdf vss rppd w=0.5u l=4.5u b=0
 XChf holdf vss cap_cmim w=8.2u l=8.2u
 
-*** Replicas: same bias current and hold capacitor; 3 um puts the window's middle at the target
+*** Replicas: same bias current and hold capacitor; 3.05 um puts the window's middle at the target
 *** (within 0.5% at typ, slow and fast, with the comparator's own offset; dco bench).
-XMrh vdco gh holdh vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMrh vdco gh holdh vss sg13_lv_nmos w=3.05u l=0.13u ng=1
 XChh holdh vss cap_cmim w=8.2u l=8.2u
 XMbhh holdh nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XMrl vdco gl holdl vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMrl vdco gl holdl vss sg13_lv_nmos w=3.05u l=0.13u ng=1
 XChl holdl vss cap_cmim w=8.2u l=8.2u
 XMbhl holdl nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 
