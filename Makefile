@@ -6,11 +6,12 @@
 #   make pn-plot    the model bench at typical, then the phase noise by source (doc/phase_noise_typ.png)
 #   make test       the project's tests (what .ci/run calls), then signoff run, then the pending list
 #   make spice      start-up file and corner headers for hand runs of a deck (build/spice/)
+#   make crossings  each block bench once at the specification's crossings (build/crossings/)
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 PY ?= python3
 
-.PHONY: setup tools spice loop pn-plot test unit signoff pending clean
+.PHONY: setup tools spice loop pn-plot test unit signoff pending crossings clean
 
 include logic.mk
 
@@ -61,6 +62,32 @@ build/spice/.spiceinit:
 build/spice/%.spice: benches/corner_header.sh signoff/funnel_tank.limits.toml
 	mkdir -p $(@D)
 	bash benches/corner_header.sh $* > $@
+
+# ---- crossings: the block benches once each, outside CI, where the ranges cross ----
+#   cold    ss, -40 C, vdd 1.14 V, vreg 0.95 V, slow's passives
+#   hot     ff, 125 C, vdd 1.14 V, vreg 0.95 V, fast's passives
+#   ss_bcs  slow's transistors, supply and temperature with the fast passives
+#   ff_wcs  fast's transistors, supply and temperature with the slow passives
+# Hand runs (benches/handrun.py: each bench as signoff runs it, with a header of
+# benches/corner_header.sh), one at a time, each bench's nominal sample, no time limit: the ldo
+# bench's whole-chip operating point takes longer than its minutes at cold. Every run is made;
+# each one's output is in build/crossings/CROSSING_BENCH.txt, and the runs that failed are listed
+# at the end and fail the target. The figures go into the datasheet's Crossings table by hand.
+CROSSINGS := cold hot ss_bcs ff_wcs
+CROSS_BENCHES := div bbpd buffer ldo
+
+crossings: build/spice/.spiceinit $(CROSSINGS:%=build/spice/%.spice)
+	@mkdir -p build/crossings; failed=; \
+	for b in $(CROSS_BENCHES); do \
+	  for c in $(CROSSINGS); do \
+	    echo "---- $$c $$b"; \
+	    if $(PY) benches/handrun.py $$b build/spice/$$c.spice build/crossings/$${c}_$$b \
+	        > build/crossings/$${c}_$$b.txt 2>&1; \
+	    then cat build/crossings/$${c}_$$b.txt; \
+	    else cat build/crossings/$${c}_$$b.txt; failed="$$failed $${c}_$$b"; fi; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build
