@@ -76,6 +76,60 @@ cycles: ACQUIRE (high gear, 10 cycles), SETTLE (medium gear, 24 cycles), TRACK (
 | | power, receiver and detector | 0.049 mW | 0.044 | 0.056 | same |
 | Logic | outputs unknown after reset | 0 | | | logic bench (Icarus) |
 
+## Crossings (block benches once each, outside CI; schematic)
+
+Hand runs of each block's bench at the crossings that the ranges allow: **cold** ss, -40 C,
+vdd 1.14 V, vreg 0.95 V, slow's passives (wcs); **hot** ff, 125 C, vdd 1.14 V, vreg 0.95 V, fast's
+passives (bcs); **ss_bcs** ss, 125 C, 1.14 V, 0.95 V with the fast passives; **ff_wcs** ff,
+-40 C, 1.26 V, 1.05 V with the slow passives (bipolar devices with the transistors). Runs:
+div and buffer at cold and hot, `signoff sim signoff/funnel_tank.toml BENCH --corner slow --at
+temp=-40` and `--corner fast --at temp=125 --at vdd=1.14 --at vreg=0.95`; all others hand runs
+through benches/handrun.py (each bench as signoff runs it, with a header from
+benches/corner_header.sh). `make crossings` reruns all of them as hand runs; at cold the bbpd
+bench gave the same figures both ways. The buffer's figures are its nominal sample unless they
+say 16 samples. Where the bbpd bench stopped (no div_clk), its detector deck (benches/bbpd.sp)
+was run alone by hand at that crossing ("detector alone"). **Bold**: a miss.
+
+| Block | Figure | Row or budget | cold | hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| Divider chain (div bench) | 4.8 GHz in, div_clk | divides by 32 | 150.01 MHz | **no division** (CML /2 settles symmetric) | **no division** (same) | 150.00 MHz |
+| | 6.2 GHz in, div_clk | divides at slow (DR7) | **no division** (first TSPC stage; divides to about 5.2 GHz, hand run) | not reached | not reached | 193.75 MHz |
+| | delay, tank to div_clk / per mV of vclk | | 753 ps / -2.47 ps/mV | | | 400 ps / -0.75 ps/mV |
+| | least flop margin, hold / setup (of the clock period) | >= 30% (ft_retime) | 46.5% / 31.9% | | | 48.9% / 40.9% |
+| | P window at the P-unit gate (a quarter period: 1.667 ns) | +-1.5% | 1.650 ns | | | 1.661 ns |
+| | c2 edges let pass before the first stage starts | 0 or 1 | 2 | | | 0 |
+| | power from vclk | | 1.03 mW | | | 1.74 mW |
+| | CPU | | 197 s | | | 208 s |
+| Detector and receiver (bbpd bench) | sign (+-20 ps) | right | right | right (detector alone) | right (detector alone) | right |
+| | offset, worse of the two sweeps / hysteresis | offset <= 2 ps | +0.42 / 0.27 ps | -0.14 / 0.00 ps (detector alone) | -0.11 / -0.01 ps (detector alone) | -0.10 / 0.00 ps |
+| | decision time for +-1 ps | <= 1 ns | **2.03 ns** | 0.51 ns (detector alone) | 0.98 ns (detector alone) | 0.44 ns |
+| | detector inputs apart per mV of vclk (S_clk) / receiver delay | \|S_clk\| v_clk <= 0.4 ps | -0.080 ps/mV / 668 ps | **bench stopped: no div_clk** | **bench stopped: no div_clk** | -0.078 ps/mV / 324 ps |
+| | CPU | | 222 s | | | 211 s |
+| Output buffer (buffer bench) | duty into 200 fF | 46-54% (row duty) | 51.09%; 16 samples, mean +-3 sigma: 50.23-51.90% | 49.93% | 50.82% | 50.04% |
+| | clk_out swing / power from vclk | | 0.83 V / 2.24 mW | 0.95 V / 2.85 mW | 0.76 V / 2.20 mW | 1.09 V / 3.74 mW |
+| | delay per mV of vclk | | -0.161 ps/mV | -0.122 ps/mV | -0.091 ps/mV | -0.141 ps/mV |
+| | CPU | | 35 s (16 samples: 9.0 min) | 35 s | 32 s | 24 s |
+| LDO A and B with ft_bias (ldo bench) | LDO A output, vref at code 4 | 0.95-1.05 V (row ldo_out) | LDO_COLD_A | 0.993 V | 0.997 V | 1.002 V |
+| | LDO B output | | LDO_COLD_B | 0.990 V | 0.996 V | 1.001 V |
+| | PSRR, worst of A and B at 1, 10, 100 MHz | >= 30 dB at 1-10 MHz (DR1) | LDO_COLD_P | **13.5 dB** | **13.3 dB** | **23.8 dB** |
+| | vref at code 4 / trimmed (code) | 0.50 V +-1% after trim | LDO_COLD_V | 0.4950 / 0.4993 V (5) | 0.4984 / 0.4984 V (4) | 0.5001 / 0.5001 V (4) |
+| | divider bias current (iref_div) | | LDO_COLD_I | 54.6 uA | 54.4 uA | 46.1 uA |
+| | swing references, worst error | | LDO_COLD_S | +3.1% | +3.0% | +1.9% |
+| | CPU | | LDO_COLD_CPU | 37 s | 64 s | 74 s |
+
+Misses, said plainly:
+- At hot and at ss_bcs the CML /2 does not divide the 4.8 GHz tank: the loop cannot lock there.
+  Its latch gain falls below one at 125 C, 0.95 V with the fast resistors; wider latch pairs
+  divided there but spoiled slow and the loop bench's start (doc/failures.md). Open.
+- At cold the first TSPC stage stops between 5.2 and 5.4 GHz at the tank: the output range
+  (4.68-4.92 GHz) divides, 6.2 GHz does not, and the DCO's top bands (about 5.3 GHz) would
+  count low in a band search. Open.
+- At cold the detector decides in 2.03 ns for 1 ps, against the 1 ns budget; the logic reads it
+  on ref_clk's falling edge, 3.33 ns after the rising edge. Open.
+- The LDOs' PSRR is 13-24 dB at the crossings against the plan's 30 dB (as at the corners).
+- Fixed: at cold ft_refrx's set node could not be released and ref_clk stayed high (no reference
+  clock at all); fixed in the cell, and the bbpd bench passes at typ, slow, fast and cold.
+
 ## Not met, not built, not run
 
 Everything open is in `signoff/pending`, which CI prints; the main items: the loop model and its
