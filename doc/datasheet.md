@@ -120,7 +120,7 @@ was run alone by hand at that crossing ("detector alone"). **Bold**: a miss.
 Misses, said plainly:
 - At hot and at ss_bcs the CML /2 does not divide the 4.8 GHz tank: the loop cannot lock there.
   Its latch gain falls below one at 125 C, 0.95 V with the fast resistors; wider latch pairs
-  divided there but spoiled slow and the loop bench's start (doc/failures.md). Open.
+  divided there but lost the 6.2 GHz division at slow (doc/failures.md). Open.
 - At cold the first TSPC stage stops between 5.2 and 5.4 GHz at the tank: the output range
   (4.68-4.92 GHz) divides, 6.2 GHz does not, and the DCO's top bands (about 5.3 GHz) would
   count low in a band search. Open.

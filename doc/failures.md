@@ -383,13 +383,10 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   0.95 V and at ss, 125 C, 0.95 V with the fast resistors the /2 ring did not divide 4.8 GHz (div
   bench: no div_clk edge; 6.2 GHz still divided, and so did 4.8 GHz with 35 uA of bias in place
   of 50): in the hold half period the 4 um latch pair's gain fell below one (less gm/I at
-  125 C, less load resistance). 6 um latch pairs divided 3.5-7 GHz there, but the loop bench
-  then read 6.15 GHz on the tank at band 32 at its first frequency reading (typ) and retried its
-  presets twice: most likely the stronger ring running free near 3.1 GHz while the tank's swing
-  was still small, and kicking back through the clock gates (not confirmed on the waveform);
-  and at slow q1's low phase lost 12 ps and 6.2 GHz no longer divided (hand runs). 5 um
-  failed at 4.2 GHz at ss with fast passives. Reverted to 4 um; a bias that holds gm*R over the
-  passives and temperature (current set against a replica of the load) is the likely fix.
+  125 C, less load resistance). 6 um latch pairs divided 3.5-7 GHz there (hand runs), but at
+  slow q1's low phase lost 12 ps and 6.2 GHz no longer divided (div bench); 5 um failed at
+  4.2 GHz at ss with fast passives. Reverted to 4 um; a bias that holds gm*R over the passives
+  and temperature (current set against a replica of the load) is the likely fix.
 - **First TSPC stage at cold (open).** At ss, -40 C, 0.95 V the first stage divides c2 up to
   about 2.6 GHz (5.2 GHz at the tank); at 2.7 GHz and above y's discharge and z's rise do not
   finish in c2's high phase, z stops near 0.7 V and the stage takes every second or third edge
