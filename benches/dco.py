@@ -27,7 +27,8 @@ Decks, all at the corner of the environment (one ngspice at a time, at most six 
      comparator's offset on each side to 2 mV (more rounds if they do not), and a run one code
      higher gives the hold's slope against the swing. With the hold and reference of every
      trimmed band, that gives the swing at which each decision flips with the nominal references.
-  4. edges    (T/200: 0.9 ps at 5.55 GHz, DR11) the adjacent pairs of least overlap: the lower
+  4. edges    (T/200: 0.9 ps at 5.55 GHz; the trapezoidal rule then lowers f by under 0.01%)
+     the adjacent pairs of least overlap: the lower
      band at fine 0 and 255, the upper at fine 0; the range's ends (band 0 at fine 0, band 63 at
      fine 255); band 32 at both fine ends and band 33 (fine LSB, band step). The pairs: the
      step of bit 0 at the bottom (0 -> 1) and the highest carries into bits 4 and 2 (47 -> 48,
@@ -55,7 +56,7 @@ sys.path.insert(0, str(ROOT))
 from ftpll.measure import MeasureError, crossings  # noqa: E402
 from ftpll.runner import RunError, run_deck  # noqa: E402
 
-STEP_F = 0.9e-12       # frequency decks: T/200 at 5.55 GHz (DR11)
+STEP_F = 0.9e-12       # frequency decks: T/200 at 5.55 GHz (trap lowers f by (wh)^2/12: under 0.01%)
 STEP_A = 7.2e-12       # swing and decision decks: T/25 (frequencies are not read there)
 F_REF = 150e6          # comparator clock
 T_REF = 1 / F_REF

@@ -6,7 +6,8 @@ Every analog block is on transistors (ft_top and its leaf cells from $SIGNOFF_NE
 near-lock start, logic.mk's LOGIC_LOOP_GPARAMS) runs in ngspice through d_cosim.
 The reference comes from a 0..vdd source with 50 ps edges through 50 ohm; clk_out drives 200 fF
 of MIM. Both runs use one deck and one time step: the trapezoidal rule at no more than 1/50 of the
-DCO period, so the presets found here are right for the closed loop (DR11).
+DCO period, so the presets found here are right for the closed loop (the trapezoidal rule lowers
+an LC oscillator's frequency by (wh)^2/12, so presets found at another step would miss).
 
 Start of every run: the logic's reset is released before the first reference edge, and the first
 two reference edges come 1.5 ns apart (the logic's two-flop reset synchroniser needs them; no

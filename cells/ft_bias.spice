@@ -25,26 +25,6 @@
 *   sw2..0        swing target code, logic levels 0/1.2 V (gates only)
 *   vdd vss       1.2 V +-5 % supply (regulates down to 1.08 V)
 * Budget about 0.2 mW from vdd.
-* Measured, schematic, bench ldo (benches/ldo.py via signoff sim, corners typ / slow / fast):
-*   vref at code 4 (untrimmed) 0.49998 / 0.50007 / 0.49935 V, trimmed code 4 at all three;
-*   trim step 3.41 / 4.33 / 2.72 mV (0.68 / 0.87 / 0.54 %, the PTAT share grows with
-*   temperature); power from vdd 0.163 / 0.138 / 0.192 mW with 50 + 50 uA sourced;
-*   iref_dco 102.2 / 90.9 / 116.6 uA, iref_div = iref_buf 50.2 / 44.7 / 56.2 uA (into the
-*   bench's diodes). vsw with gate loads only: all 16 levels within -0.44 / -0.48 / -0.54 % of
-*   1.06 Vt and 0.94 Vt (code 4 at typ: 0.5300 / 0.4700 V). With the level detector's input
-*   dividers as the load (1 + 1 Mohm from vdco to each reference, as ft_peakdet has them):
-*   code 4 at typ 0.5495 / 0.4884 V (+3.7 / +3.9 %), worst +9.6 / +10.7 / +9.7 % (code 0):
-*   that load does not fit this interface (see vsw_hi/lo above).
-* Hand runs (build/spice corner headers): start-up on vdd ramps of 1 us, 100 us and 1 ms at
-*   typ, slow, fast and at ss -40 C 1.08 V, ff 125 C 1.14 V, ff -40 C 1.08 V, ss 125 C 1.08 V:
-*   vref settles in each (untrimmed 0.4950-0.5003 V at those crossings). Loop gain at pg
-*   (Middlebrook, voltage and current injection): 24.6 / 21.6 / 27.2 dB, unity gain 0.59 /
-*   0.35 / 0.89 MHz, phase margin 92 / 94 / 91 deg. en = 0: 0.8 nA / 33 nA / 0.6 nA from vdd.
-*   vdd stepped down 50 mV: vref -1.0 mV (typ). Compliance at slow: iref_buf -1.3 % from 0.4
-*   to 0.8 V; iref_dco +3.3 % per 100 mV of its node (NMOS output conductance). A 30 ns
-*   transient of this block alone at 4.17 ps maximum step: 2.2-2.7 CPU-s (typ; 8.4-11.9 s for
-*   the previous 130-instance version with buffer, tap multiplexers and kit inverters).
-*   Not run: mismatch, noise.
 .subckt ft_bias en vref trim2 trim1 trim0 iref_dco iref_div iref_buf vsw_hi vsw_lo sw2 sw1 sw0 vdd vss
 
 * ---- bandgap core: PMOS mirror units of 5 uA (4 fingers 2u/4u); L = 4 um keeps the copies' current

@@ -18,17 +18,6 @@
 *   typ and slow, 0.69 V at fast), vclk (1.0 V clock rail, LDO B), vss. Nothing is drawn from vdd.
 * Budget: duty 50 +- 2% nominal, 46-54% as mean +- 3 sigma over 16 mismatch samples at every
 *   corner; about 3.6 mW from vclk at typ.
-* Measured (schematic, buffer bench, `signoff sim ... buffer --samples 16` at each corner; mean
-*   and sigma over the 16 samples; swing is clk_out's max - min):
-*   typ : duty 50.57%, sigma 0.24% (3 sigma 49.84-51.29); 2.88-3.06 mW; swing 1.00 V pp
-*         (-0.01..0.99 V); -0.14 ps/mV of vclk
-*   slow: duty 50.76%, sigma 0.32% (3 sigma 49.79-51.73); 2.13-2.38 mW; swing 0.69-0.77 V pp
-*         (0.08..0.85 V of 0.95 V): the kit's lv devices at ss, 125 C and 0.95 V do not pull
-*         200 fF rail to rail in half a 4.8 GHz period at this power; -0.11 ps/mV
-*   fast: duty 49.94%, sigma 0.21% (3 sigma 49.30-50.59); 3.46-3.62 mW; swing 1.09 V pp
-*         (-0.02..1.07 V); -0.13 ps/mV
-*   Tank load: AC run at the operating point, typ, 4.8 GHz: 12.5 fF on ta, 12.6 fF on tb.
-*   No mismatch sample at any corner lost an edge (the bench checks clk_out's period).
 .subckt ft_buf ta tb clk_out ibias vclk vss
 * ---- bias ----
 * diode for ibias: 1 um at 50 uA puts vbn ~0.2 V above the trip point, the split-gate boost

@@ -4,8 +4,6 @@
 * Ports: ta tb ct
 * Budget: L = 1.0 nH differential (two 0.5 nH halves), Q = 11 at 4.8 GHz (series loss plus
 *   substrate loss), substrate capacitance a few tens of fF a side.
-* Measured (ac, differential impedance, element values need no corner): at 4.8 GHz
-*   L = 1.011 nH, Q = 10.99; at 4.3 GHz Q = 9.88; at 5.3 GHz Q = 12.1 (series loss, Q ~ f).
 .subckt ft_coil ta tb ct
 * Series loss of each half: Q = w*L/R; 1.35 ohm a half with the substrate branch below gives 11.0
 L1 ta n1 0.5n

@@ -12,18 +12,9 @@
 *   en    1 = on (0/1.2 V logic level); 0 pulls the pass gate to vin and stops the amplifier
 *   vout  regulated 1.00 V      vss   ground
 * Budget: quiescent about 0.1 mW at 6 mA load (driver current is 1/50 of the load);
-* pass device drops under 50 mV at 8 mA at ss/125 C with its gate at vss (DR1).
+* pass device drops under 50 mV at 8 mA at ss/125 C with its gate at vss (so that the supply ripple at slow does not reach dropout).
 * Output decoupling inside the cell: 1.5 nF of NMOS capacitors, 120 000 um2 of thin-oxide gate
 * (0.12 mm2), plus the blocks' own decoupling.
-* Measured, schematic, bench ldo (benches/ldo.py via signoff sim; loads 3.5 mA on A, 6.6 mA on B,
-* current sinks), corners typ / slow / fast:
-*   vout A 1.001 / 0.998 / 1.004 V, B 0.997 / 0.992 / 1.001 V (at the corner's vdd);
-*   PSRR at vdd - 60 mV, 1 / 10 / 100 MHz: A 22.9 / 21.3 / 30.8 dB (typ), 13.1 / 13.4 / 29.4 dB
-*   (slow, 1.08 V in), 27.2 / 24.0 / 29.5 dB (fast); B 21.7 / 19.3 / 28.0 (typ), 11.7 / 10.3 / 25.5
-*   (slow), 26.7 / 23.4 / 26.4 (fast). Quiescent, both instances: 0.42 / 0.39 / 0.50 mW.
-*   Loop gain (hand runs, fb broken by a 0 V injection): phase margin 53-93 deg, unity gain
-*   6-21 MHz, over typ/slow/fast at 3 and 6 mA. The 30 dB PSRR target of the design review (DR1)
-*   is NOT met at 1-10 MHz: near dropout the pass device's gds (34 mS at slow) sets it.
 .subckt ft_ldo vin vref en vout vss
 
 * ---- enable, buffered on vin by kit cells ----

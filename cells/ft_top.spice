@@ -19,7 +19,7 @@
 *              a small current pulse where a real tank starts from its noise)
 *   vdd vss    1.2 V supply and ground
 *
-* Rails (architecture, Rails; DR1): ft_bias, LDO B and the reference receiver are enabled
+* Rails (architecture, section Rails): ft_bias, LDO B and the reference receiver are enabled
 * whenever vdd is present, never by a logic output: the logic's clock depends on them (a dead
 * chip otherwise). LDO A (vdco) is enabled from vdd as well; the DCO itself waits for dco_en.
 .subckt ft_top ref clk_out ref_clk div_clk early swing_hi win band5 band4 band3 band2 band1 band0
@@ -49,7 +49,7 @@ Xpk ta tb vsw_hi vsw_lo win ref_clk swing_hi vdco vdco vss ft_peakdet
 Cwta ta vss 8f   $ tank to divider and buffer taps: about 60 um of top metal a side
 Cwtb tb vss 8f   $ the same on tb, so the tank stays symmetric
 
-* ---- feedback divider: CML /2, CML-to-CMOS (DR7), four TSPC /2: 4.8 GHz / 32 = 150 MHz ----
+* ---- feedback divider: CML /2, CML-to-CMOS (the CML swing alone leaves the first TSPC on at slow), four TSPC /2: 4.8 GHz / 32 = 150 MHz ----
 * div_rst holds the TSPC stages and the retimer; the CML /2 and its converter keep running, so c2
 * is whole when they are released (a converter restarted with them gave short first pulses, and
 * the first stage took the first one or not as vclk moved by 10 mV)
@@ -88,7 +88,7 @@ Cwdc div_clk vss 30f
 Cwrc2 ref_clk vss 30f
 Xdl dl_y div_clk vclk vclk vss sg13g2_nand2_1   $ dummy: the level detector's clock gate on ref_clk
 
-* ---- P window (DR2): the P unit acts only while pwin is high, one quarter reference period
+* ---- P window: the P unit acts only while pwin is high, one quarter reference period
 * (ft_retime); pwin leaves a flop, so the gates cannot pass a runt. Route to the DCO ~100 um. ----
 Cwpw pwin vss 20f
 Xgp pp ppreq pwin vclk vss sg13g2_and2_1

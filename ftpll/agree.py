@@ -2,7 +2,8 @@
 
 The loop bench records its closed-loop run (loop.json); agreement() runs the model's plant and
 the logic's twin from the same start with the same registers and compares the settling and the
-overshoot after the phase step (rows agree_settle and agree_peak, R4-5).
+overshoot after the phase step (rows agree_settle and agree_peak; the start error, which both
+share by construction, is not the peak).
 
 The record's keys that agreement() reads, all required (a missing or garbled one raises
 AgreeError; other keys are ignored):
