@@ -93,7 +93,7 @@ was run alone by hand at that crossing ("detector alone"). **Bold**: a miss.
 | Block | Figure | Row or budget | cold | hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
 | Divider chain (div bench) | 4.8 GHz in, div_clk | divides by 32 | 150.01 MHz | **no division** (CML /2 settles symmetric) | **no division** (same) | 150.00 MHz |
-| | 6.2 GHz in, div_clk | divides at slow (DR7) | **no division** (first TSPC stage; divides to about 5.2 GHz, hand run) | not reached | not reached | 193.75 MHz |
+| | 6.2 GHz in, div_clk | divides at slow (architecture: ft_div_cml, ft_c2c) | **no division** (first TSPC stage; divides to about 5.2 GHz, hand run) | not reached | not reached | 193.75 MHz |
 | | delay, tank to div_clk / per mV of vclk | | 753 ps / -2.47 ps/mV | | | 400 ps / -0.75 ps/mV |
 | | least flop margin, hold / setup (of the clock period) | >= 30% (ft_retime) | 46.5% / 31.9% | | | 48.9% / 40.9% |
 | | P window at the P-unit gate (a quarter period: 1.667 ns) | +-1.5% | 1.650 ns | | | 1.661 ns |
@@ -111,7 +111,7 @@ was run alone by hand at that crossing ("detector alone"). **Bold**: a miss.
 | | CPU | | 35 s (16 samples: 9.0 min) | 35 s | 32 s | 24 s |
 | LDO A and B with ft_bias (ldo bench) | LDO A output, vref at code 4 | 0.95-1.05 V (row ldo_out) | LDO_COLD_A | 0.993 V | 0.997 V | 1.002 V |
 | | LDO B output | | LDO_COLD_B | 0.990 V | 0.996 V | 1.001 V |
-| | PSRR, worst of A and B at 1, 10, 100 MHz | >= 30 dB at 1-10 MHz (DR1) | LDO_COLD_P | **13.5 dB** | **13.3 dB** | **23.8 dB** |
+| | PSRR, worst of A and B at 1, 10, 100 MHz | >= 30 dB at 1-10 MHz (architecture: Rails) | LDO_COLD_P | **13.5 dB** | **13.3 dB** | **23.8 dB** |
 | | vref at code 4 / trimmed (code) | 0.50 V +-1% after trim | LDO_COLD_V | 0.4950 / 0.4993 V (5) | 0.4984 / 0.4984 V (4) | 0.5001 / 0.5001 V (4) |
 | | divider bias current (iref_div) | | LDO_COLD_I | 54.6 uA | 54.4 uA | 46.1 uA |
 | | swing references, worst error | | LDO_COLD_S | +3.1% | +3.0% | +1.9% |
