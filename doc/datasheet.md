@@ -93,18 +93,18 @@ was run alone by hand at that crossing ("detector alone"). **Bold**: a miss.
 | Block | Figure | Row or budget | cold | hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
 | Divider chain (div bench) | 4.8 GHz in, div_clk | divides by 32 | 150.01 MHz | **no division** (CML /2 settles symmetric) | **no division** (same) | 150.00 MHz |
-| | 6.2 GHz in, div_clk | divides at slow (architecture: ft_div_cml, ft_c2c) | **no division** (first TSPC stage; divides to about 5.2 GHz, hand run) | not reached | not reached | 193.75 MHz |
+| | 6.2 GHz in, div_clk | divides at slow (architecture: ft_div_cml, ft_c2c) | **no division** (first TSPC stage: 5.0 GHz divides, 5.4 GHz does not; hand runs of the chain) | not reached | not reached | 193.75 MHz |
 | | delay, tank to div_clk / per mV of vclk | | 753 ps / -2.47 ps/mV | | | 400 ps / -0.75 ps/mV |
 | | least flop margin, hold / setup (of the clock period) | >= 30% (ft_retime) | 46.5% / 31.9% | | | 48.9% / 40.9% |
 | | P window at the P-unit gate (a quarter period: 1.667 ns) | +-1.5% | 1.650 ns | | | 1.661 ns |
-| | c2 edges let pass before the first stage starts | 0 or 1 | 2 | | | 0 |
+| | c2 edges let pass after the release before the first stage starts | 0 or 1 (div bench) | **2** | | | 0 |
 | | power from vclk | | 1.03 mW | | | 1.74 mW |
-| | CPU | | 197 s | | | 208 s |
+| | CPU | | 197 s | stopped (not recorded) | 48 s, stopped | 208 s |
 | Detector and receiver (bbpd bench) | sign (+-20 ps) | right | right | right (detector alone) | right (detector alone) | right |
 | | offset, worse of the two sweeps / hysteresis | offset <= 2 ps | +0.42 / 0.27 ps | -0.14 / 0.00 ps (detector alone) | -0.11 / -0.01 ps (detector alone) | -0.10 / 0.00 ps |
 | | decision time for +-1 ps | <= 1 ns | **2.03 ns** | 0.51 ns (detector alone) | 0.98 ns (detector alone) | 0.44 ns |
 | | detector inputs apart per mV of vclk (S_clk) / receiver delay | \|S_clk\| v_clk <= 0.4 ps | -0.080 ps/mV / 668 ps | **bench stopped: no div_clk** | **bench stopped: no div_clk** | -0.078 ps/mV / 324 ps |
-| | CPU | | 222 s | | | 211 s |
+| | CPU | | 222 s | 56 s, stopped; detector alone 75 s | 55 s, stopped; detector alone 89 s | 211 s |
 | Output buffer (buffer bench) | duty into 200 fF | 46-54% (row duty) | 51.09%; 16 samples, mean +-3 sigma: 50.23-51.90% | 49.93% | 50.82% | 50.04% |
 | | clk_out swing / power from vclk | | 0.83 V / 2.24 mW | 0.95 V / 2.85 mW | 0.76 V / 2.20 mW | 1.09 V / 3.74 mW |
 | | delay per mV of vclk | | -0.161 ps/mV | -0.122 ps/mV | -0.091 ps/mV | -0.141 ps/mV |
@@ -121,9 +121,10 @@ Misses, said plainly:
 - At hot and at ss_bcs the CML /2 does not divide the 4.8 GHz tank: the loop cannot lock there.
   Its latch gain falls below one at 125 C, 0.95 V with the fast resistors; wider latch pairs
   divided there but lost the 6.2 GHz division at slow (doc/failures.md). Open.
-- At cold the first TSPC stage stops between 5.2 and 5.4 GHz at the tank: the output range
-  (4.68-4.92 GHz) divides, 6.2 GHz does not, and the DCO's top bands (about 5.3 GHz) would
-  count low in a band search. Open.
+- At cold the first TSPC stage stops between 5.0 and 5.4 GHz at the tank: the output range
+  (4.68-4.92 GHz) divides, 6.2 GHz does not, and the DCO's highest bands (5.28 GHz at slow)
+  may count low in a band search. It also lets two c2 edges pass after the divider's release
+  (0 or 1 at the corners), so the first div_clk edge comes one c2 period (0.42 ns) later. Open.
 - At cold the detector decides in 2.03 ns for 1 ps, against the 1 ns budget; the logic reads it
   on ref_clk's falling edge, 3.33 ns after the rising edge. Open.
 - The LDOs' PSRR is 13-24 dB at the crossings against the plan's 30 dB (as at the corners).
