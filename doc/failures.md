@@ -387,8 +387,9 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   slow q1's low phase lost 12 ps and 6.2 GHz no longer divided (div bench); 5 um failed at
   4.2 GHz at ss with fast passives. Reverted to 4 um; a bias that holds gm*R over the passives
   and temperature (current set against a replica of the load) is the likely fix.
-- **First TSPC stage at cold (open).** At ss, -40 C, 0.95 V the first stage divides c2 up to
-  about 2.6 GHz (5.2 GHz at the tank); at 2.7 GHz and above y's discharge and z's rise do not
-  finish in c2's high phase, z stops near 0.7 V and the stage takes every second or third edge
-  (6.2 GHz: no division by 32). Wider stage-1 PMOS (3 and 4 um), a 4 um stage-2 stack and a 4 um
+- **First TSPC stage at cold (open).** At ss, -40 C, 0.95 V the first stage divides c2 at
+  2.5 GHz (5.0 GHz at the tank) but not at 2.7 GHz: y's discharge and z's rise do not finish in
+  c2's high phase, z stops near 0.7 V and the stage takes every second or third edge (6.2 GHz:
+  no division by 32). At slow, 6.2 GHz divides with little to spare: q1's low phase is about
+  210 ps, and 10 ps less stopped the second stage (hand runs). Wider stage-1 PMOS (3 and 4 um), a 4 um stage-2 stack and a 4 um
   stage-3 PMOS did not move it (hand runs).
