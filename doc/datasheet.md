@@ -109,13 +109,13 @@ was run alone by hand at that crossing ("detector alone"). **Bold**: a miss.
 | | clk_out swing / power from vclk | | 0.83 V / 2.24 mW | 0.95 V / 2.85 mW | 0.76 V / 2.20 mW | 1.09 V / 3.74 mW |
 | | delay per mV of vclk | | -0.161 ps/mV | -0.122 ps/mV | -0.091 ps/mV | -0.141 ps/mV |
 | | CPU | | 35 s (16 samples: 9.0 min) | 35 s | 32 s | 24 s |
-| LDO A and B with ft_bias (ldo bench) | LDO A output, vref at code 4 | 0.95-1.05 V (row ldo_out) | LDO_COLD_A | 0.993 V | 0.997 V | 1.002 V |
-| | LDO B output | | LDO_COLD_B | 0.990 V | 0.996 V | 1.001 V |
-| | PSRR, worst of A and B at 1, 10, 100 MHz | >= 30 dB at 1-10 MHz (architecture: Rails) | LDO_COLD_P | **13.5 dB** | **13.3 dB** | **23.8 dB** |
-| | vref at code 4 / trimmed (code) | 0.50 V +-1% after trim | LDO_COLD_V | 0.4950 / 0.4993 V (5) | 0.4984 / 0.4984 V (4) | 0.5001 / 0.5001 V (4) |
-| | divider bias current (iref_div) | | LDO_COLD_I | 54.6 uA | 54.4 uA | 46.1 uA |
-| | swing references, worst error | | LDO_COLD_S | +3.1% | +3.0% | +1.9% |
-| | CPU | | LDO_COLD_CPU | 37 s | 64 s | 74 s |
+| LDO A and B with ft_bias (ldo bench) | LDO A output, vref at code 4 | 0.95-1.05 V (row ldo_out) | **no operating point** (below) | 0.993 V | 0.997 V | 1.002 V |
+| | LDO B output | | no figure | 0.990 V | 0.996 V | 1.001 V |
+| | PSRR, worst of A and B at 1, 10, 100 MHz | >= 30 dB at 1-10 MHz (architecture: Rails) | no figure | **13.5 dB** | **13.3 dB** | **23.8 dB** |
+| | vref at code 4 / trimmed (code) | 0.50 V +-1% after trim | 0.5034 / 0.5006 V (3), ft_bias alone | 0.4950 / 0.4993 V (5) | 0.4984 / 0.4984 V (4) | 0.5001 / 0.5001 V (4) |
+| | divider bias current (iref_div) | | 46.3 uA, ft_bias alone | 54.6 uA | 54.4 uA | 46.1 uA |
+| | swing references, worst error | | not reached | +3.1% | +3.0% | +1.9% |
+| | CPU | | about 48 min for three shunts, then stopped (signoff sim: stopped at the bench's 20 minutes) | 37 s | 64 s | 74 s |
 
 Misses, said plainly:
 - At hot and at ss_bcs the CML /2 does not divide the 4.8 GHz tank: the loop cannot lock there.
@@ -127,6 +127,11 @@ Misses, said plainly:
   (0 or 1 at the corners), so the first div_clk edge comes one c2 period (0.42 ns) later. Open.
 - At cold the detector decides in 2.03 ns for 1 ps, against the 1 ns budget; the logic reads it
   on ref_clk's falling edge, 3.33 ns after the rising edge. Open.
+- At cold the ldo bench gives no figure: ngspice finds no operating point for the whole chip
+  (ft_top) with any of the bench's three shunts (100, 10 and 3 Gohm): gmin and source stepping
+  fail, and each transient operating point runs about 15 CPU-minutes and fails, naming ft_bias's
+  npn Q1; ft_bias alone converges there. Whether the chip has a state at cold that the
+  simulator can't reach or no good state at all is not known. Open.
 - The LDOs' PSRR is 13-24 dB at the crossings against the plan's 30 dB (as at the corners).
 - Fixed: at cold ft_refrx's set node could not be released and ref_clk stayed high (no reference
   clock at all); fixed in the cell, and the bbpd bench passes at typ, slow, fast and cold.

@@ -393,3 +393,9 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   no division by 32). At slow, 6.2 GHz divides with little to spare: q1's low phase is about
   210 ps, and 10 ps less stopped the second stage (hand runs). Wider stage-1 PMOS (3 and 4 um), a 4 um stage-2 stack and a 4 um
   stage-3 PMOS did not move it (hand runs).
+- **Detector slow at cold (open).** At ss, -40 C, 0.95 V the StrongARM decides in 2.03 ns for
+  1 ps (0.98 ns at slow); the logic reads it on ref_clk's falling edge, 3.33 ns after it rises.
+- **No operating point for the whole chip at cold (open).** The ldo bench's ft_top deck at ss,
+  -40 C, 1.14 V: gmin and source stepping fail and the transient operating point fails at each
+  of the three shunts (about 15 CPU-minutes each), naming ft_bias's npn Q1; ft_bias alone
+  converges (vref 0.5034 V at code 4). signoff sim stopped the bench at its 20 minutes.
