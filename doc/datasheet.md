@@ -115,7 +115,7 @@ was run alone by hand at that crossing ("detector alone"). **Bold**: a miss.
 | | vref at code 4 / trimmed (code) | 0.50 V +-1% after trim | 0.5034 / 0.5006 V (3), ft_bias alone | 0.4950 / 0.4993 V (5) | 0.4984 / 0.4984 V (4) | 0.5001 / 0.5001 V (4) |
 | | divider bias current (iref_div) | | 46.3 uA, ft_bias alone | 54.6 uA | 54.4 uA | 46.1 uA |
 | | swing references, worst error | | not reached | +3.1% | +3.0% | +1.9% |
-| | CPU | | about 48 min for three shunts, then stopped (signoff sim: stopped at the bench's 20 minutes) | 37 s | 64 s | 74 s |
+| | CPU | | 42 CPU-min for three shunts, failed (signoff sim: stopped at the bench's 20 minutes) | 37 s | 64 s | 74 s |
 
 Misses, said plainly:
 - At hot and at ss_bcs the CML /2 does not divide the 4.8 GHz tank: the loop cannot lock there.
