@@ -10,29 +10,43 @@ input load of the blocks left out as estimated capacitors and loss.
 
 Runs (trapezoidal rule throughout):
   dco      the DCO with its coil and the next stages' load: probes pick the preset band (the one
-           nearest 4.8 GHz at fine 128) and the tail code for a 0.50 V swing; then, at most T/200
-           a step (DR11), one run each at fine 0 and 255 (kfine), band + 1 (band step), tail + 1
-           (tail step), vdco + 25 mV (pushing) and 50 uA into the tail node (the frequency per
-           ampere there, which weighs the tail's slow noise in the phase-noise estimate);
-  isf      20 differential charge kicks of 5 fC at spread phases of the cycle, against the same
-           run without them (T/100; T/200 gave the same ISF at typ): the impulse sensitivity
+           nearest 4.8 GHz at fine 128) and the tail code for a 0.50 V swing; then one run each
+           at fine 0 and 255 (kfine), band + 1 (band step), tail + 1 (tail step), vdco + 25 mV
+           (pushing) and 50 uA into the tail node (the frequency per ampere there, which weighs
+           the tail's slow noise in the phase-noise estimate). T/50 a step: the model takes
+           differences of frequencies, which T/200 (DR11) changes by 0.4% (fine step, typ);
+  isf      16 differential charge kicks of 5 fC at spread phases of the cycle, against the same
+           run without them (T/50): the impulse sensitivity
            function; then `.noise` of the DCO with the tank's nodes held at 12 bias points of the
            cycle (each device's differential noise current near the carrier and at the offsets,
            and the tail node's signed transfer): the DCO's phase noise, an estimate;
-  pstep    DCO, divider chain and ft_top's P-window gates at T/50 (the loop bench's step; the
-           same runs at T/200 agreed within 0.3% at typ): a run with a pp request for one
-           reference cycle and a pn request the next, placed as the logic places them, against
-           the same deck with none. The tank's edges give each request's phase shift (its window
-           and the runt of the ripple decode) and the kick of each request change; the divider's
-           edges give the same plus the divider's extra delay while a request is pending. The run
-           without requests gives the delay from the divider's release to its first edge, and
-           steps vclk 10 mV at its end (divider path delay per volt);
-  bbpd     ft_refrx and ft_bbpd with ft_top's div_clk driver, fed from a kit inverter standing
-           for the last divider stage: the reference and driver delays at vclk and vclk +
-           10 mV, then eight skews: the detector's balance point and, from the decision times,
-           its regeneration time constant and metastability window;
+  pstep    DCO, CML /2, ft_c2c, the TSPC stages, ft_retime (its window pwin) and ft_top's P-unit
+           gates into ft_dco at T/50 (the loop bench's step): a run with a pp request around the
+           first window after the release and a pn request around the next, one reference cycle
+           each as the logic makes them, against the same deck with none. The tank's edges give
+           each window's phase shift and the kick of each request change. Both decks step vclk
+           10 mV between the first two divider edges: the run without requests gives the retimed
+           edge's delay from the tank per volt of vclk, and its every node (p_base.raw);
+  release  the TSPC stages and ft_retime (div_clk loaded by the detector) on c2 from a 2.4 GHz
+           source; div_rst released as the logic releases it: the least delay from the release to
+           the first div_clk edge over c2's phase (bisection on the threshold of a c2 edge), and
+           with the logic's delay, the first edge's phase against the next reference edge;
+  bbpd     ft_refrx with its two ft_c2c and ft_bbpd, loaded as in ft_top: the reference's delay
+           at vclk and vclk + 10 mV (its every node in bb_cal.raw); then with the divided clock
+           through the TSPC stages and ft_retime's driver, released as in the release runs, four
+           skews: the detector's balance point and, from the decision times, its regeneration
+           time constant and metastability window;
+  noise    the clock path's random jitter, an estimate: at each stage's mid-swing instant of one
+           divider edge (p_base.raw) and one reference edge (bb_cal.raw), every node held there,
+           `.noise` gives the noise current of the devices on the stage's node and the operating
+           point its charging current (ftpll/pathnoise.py);
   buffer   ft_buf on a tank-like sine into 200 fF, vclk stepped 10 mV against the same run
            without the step: output delay per volt of vclk;
+  drivers  the DCO stopped, its coil, the level detector and the P-unit gates on vdco from ft_top's
+           LDO A: each fine bit's kit driver delay (the code delay adds the logic's clock to
+           output as the loop deck models it), and the ripple at f_ref that the drivers and the
+           level detector leave on vdco in the pattern of lock; with the pushing, the DCO's
+           frequency ripple at f_ref;
   psrr     ft_top whole at its operating point, supply at vdd - 60 mV (the 30 mV sine's dip with
            margin), AC: rejection of LDO A (vdco) and LDO B (vclk) at 1, 10 and 100 MHz.
 
@@ -48,7 +62,6 @@ import math
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -58,10 +71,14 @@ sys.path.insert(0, str(ROOT))
 from ftpll.bbpd import alternate, flip, regeneration, window  # noqa: E402
 from ftpll.edgeshift import edge_shifts, level, step  # noqa: E402
 from ftpll.measure import MeasureError, amplitude, crossings, frequency  # noqa: E402
+from ftpll.pathnoise import (at, node_voltages, path_jitter, ramp, read_binary_raw,  # noqa: E402
+                             stage_jitter)
 from ftpll.pnoise import (Isf, corner_hz, dphi_psd, isf_samples, jitter_rms, kick_phases,  # noqa: E402
                           ssb_dbc)
+from ftpll.release import narrow, release_delay  # noqa: E402
 from ftpll.runner import RunError, printed, run_deck  # noqa: E402
 from ftpll.smallsig import device_noise, psrr_db, read_raw  # noqa: E402
+from ftpll.supply import driver_delays, tone  # noqa: E402
 
 F_REF = 150e6
 T_REF = 1 / F_REF
@@ -69,8 +86,8 @@ N_DIV = 32
 F_OUT = N_DIV * F_REF
 T_OUT = 1 / F_OUT
 SWING = 0.50                   # programmed swing target, differential peak (V)
-CELLS = ["ft_coil", "ft_dco", "ft_peakdet", "ft_div_cml", "ft_c2c", "ft_div_tspc", "ft_refrx",
-         "ft_bbpd", "ft_buf", "ft_bias", "ft_ldo"]
+CELLS = ["ft_coil", "ft_dco", "ft_peakdet", "ft_div_cml", "ft_c2c", "ft_div_tspc", "ft_retime",
+         "ft_refrx", "ft_bbpd", "ft_buf", "ft_bias", "ft_ldo"]
 HAND_VREG = {"typ": 1.00, "slow": 0.95, "fast": 1.05}
 HAND_VDD = {"typ": 1.2, "slow": 1.14, "fast": 1.26}
 
@@ -102,13 +119,15 @@ def _element(line):
     return kind, words[1:3], None
 
 
-def top_part(name, keep=None, drop=(), expose=()):
+def top_part(name, keep=None, drop=(), expose=(), drop_inst=()):
     """ft_top cut down to a subcircuit `name`, with ft_top's ports plus the inner nets `expose`.
 
-    keep: cells whose instances stay (None: all but those in drop). Plain R/C/L elements stay
-    when each of their nodes other than vss reaches a kept instance or an exposed net (a wire
-    load with a node left hanging goes with the block it loaded).
+    keep: cells whose instances stay (None: all but those in drop); drop_inst: instance names
+    that go whatever their cell (the divider's converter, say, where a bench drives c2). Plain
+    R/C/L elements stay when each of their nodes other than vss reaches a kept instance or an
+    exposed net (a wire load with a node left hanging goes with the block it loaded).
     """
+    gone = {name_.lower() for name_ in drop_inst}
     lines = _logical((ROOT / "cells" / "ft_top.spice").read_text())
     try:
         start = next(k for k, l in enumerate(lines) if l.lower().startswith(".subckt ft_top "))
@@ -123,7 +142,7 @@ def top_part(name, keep=None, drop=(), expose=()):
             continue
         kind, nodes, cell = _element(text)
         if kind == "x":
-            if (keep is not None and cell not in keep) or cell in drop:
+            if (keep is not None and cell not in keep) or cell in drop or text.split()[0].lower() in gone:
                 continue
             kept.append(text)
             reached.update(nodes)
@@ -173,6 +192,7 @@ class Bench:
             self.env["SPICE_USERINIT_DIR"] = str(ROOT / "build/spice")
         self.dir.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
+        self.runs = {}                 # CPU seconds of each run, also in cpu_runs.json
 
     def head(self, title):
         return [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
@@ -186,6 +206,8 @@ class Bench:
         except RunError as error:
             raise BenchError(f"run {name}: {error}") from None
         self.cpu[group] = self.cpu.get(group, 0.0) + cpu
+        self.runs[name] = round(cpu, 2)
+        (self.dir / "cpu_runs.json").write_text(json.dumps(self.runs, indent=1))
         return data, log
 
 
@@ -220,6 +242,19 @@ def pwl_steps(vdd, points, edge=50e-12):
     return " ".join(out)
 
 
+def pwl_text(vdd, steps, edge=40e-12):
+    """PWL text of a logic level whose ramps (edge long) are centred on the step times."""
+    out, last = [], None
+    for when, bit in steps:
+        value = vdd * bit
+        if last is None:
+            out.append(f"0 {value:.4g}")
+        elif value != last:
+            out += [f"{when - edge / 2:.6e} {last:.4g}", f"{when + edge / 2:.6e} {value:.4g}"]
+        last = value
+    return " ".join(out)
+
+
 def codes(band, fine, tail):
     return {**bits("band", band, 6), **bits("fine", fine, 8), **bits("tail", tail, 5)}
 
@@ -233,15 +268,17 @@ TANK_LOADS = {"div": ["Cldiva ta 0 20f", "Cldivb tb 0 20f"],
               "pkd": ["Clpkda ta 0 6f", "Clpkdb tb 0 6f"]}
 
 
-def rails(bench, vdco=None, vclk=None):
+def rails(bench, vdco=None, vclk=None, ldo_a=False):
     """Bench stand-ins for what ft_bias and the two LDOs give the blocks kept: vdco and vclk from
-    vreg (or the PWL text given) through 1 ohm, iref_dco sunk (20 kohm to a -1.57 V source: 100 uA, as the dco bench),
+    vreg (or the PWL text given) through 1 ohm (ldo_a: vdco from ft_top's LDO A, kept in the
+    deck, on vref = vreg / 2 from a source through 10 kohm, as ft_bias gives it), iref_dco sunk (20 kohm to a -1.57 V source: 100 uA, as the dco bench),
     iref_div and iref_buf sourced from vdd (50 uA into their diodes, as the div and buffer
     benches), the swing references at 1.06 and 0.94 of the target through 10 kohm."""
     vdco = f"{bench.vreg:.6g}" if vdco is None else vdco
     vclk = f"{bench.vreg:.6g}" if vclk is None else vclk
-    return [f"Vdd vdd 0 {bench.vdd:.6g}",
-            f"Vrega vra 0 {vdco}", "Rrega vra vdco 1",
+    reg_a = ([f"Vvref vrefs 0 {bench.vreg / 2:.6g}", "Rvref vrefs vref 10k"] if ldo_a
+             else [f"Vrega vra 0 {vdco}", "Rrega vra vdco 1"])
+    return [f"Vdd vdd 0 {bench.vdd:.6g}", *reg_a,
             f"Vregb vrb 0 {vclk}", "Rregb vrb vclk 1",
             "Vnref nref 0 -1.57", "Rnref iref_dco nref 20k",
             f"Ridiv vdd iref_div {(bench.vdd - 0.7) / 50e-6:.6g}",
@@ -253,9 +290,11 @@ def rails(bench, vdco=None, vclk=None):
 RAIL_NETS = ["vdco", "vclk", "iref_dco", "iref_div", "iref_buf", "vsw_hi", "vsw_lo"]
 
 
-def tran(tmax, tstop, table, vectors):
+def tran(tmax, tstop, table, vectors, raw=None):
+    """The transient and its table; raw: also every node of the run, as a binary raw file."""
+    keep = [f"write {raw}"] if raw else []
     return [f".tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}", ".control", "set wr_singlescale",
-            "set wr_vecnames", "run", f"wrdata {table} " + " ".join(vectors), ".endc"]
+            "set wr_vecnames", "run", f"wrdata {table} " + " ".join(vectors), *keep, ".endc"]
 
 
 def tank_diff(data):
@@ -278,7 +317,12 @@ def loose_ends(ports, used):
 
 # ---------------------------------------------------------------- DCO: steps and pushing
 
-DCO_TMAX = T_OUT / 200          # DR11: DCO frequencies at no more than T/200 a step
+# The model takes differences of DCO frequencies (fine, band and tail steps, pushing): at T/50 a
+# step the trapezoidal rule's shift, -(w h)^2 / 12 = -1316 ppm, is common to both runs of each and
+# leaves the difference within 0.4% of T/200's (fine step, typ); absolute frequencies (the preset)
+# are corrected by the same factor (DR11).
+DCO_TMAX = T_OUT / 50
+TRAP = 1 + (2 * math.pi / 50) ** 2 / 12
 DCO_KEEP = {"ft_coil", "ft_dco"}
 BAND_GUESS_HZ = 18e6            # band step used only to pick the preset band from the probe
 I_CS = 50e-6                    # bench current into the tail node for the tail-current check
@@ -323,7 +367,7 @@ def tail_for_swing(code, swing):
 
 def dco_runs(bench, fig):
     """Preset band from probes at fine 128 (band 32, then the band its frequency points to, once
-    corrected; T/100, as they only pick codes), tail code from that probe's swing; then at the
+    corrected; the trapezoidal rule's shift taken off), tail code from that probe's swing; then at the
     preset, each run from its own operating point: fine 0 and 255, band + 1, tail + 1, vdco +
     25 mV, and 50 uA into the tail node. Separate runs, since
     a tail step that switches several branches collapsed the swing for about 5 ns at fast, and a
@@ -331,8 +375,8 @@ def dco_runs(bench, fig):
     settles about 3 ns after its start; each is taken over 3.2-4.2 ns (five periods)."""
     band, probes = 32, {}
     for k in range(3):               # band 32, the band its frequency points to, one correction
-        probes[band] = dco_run(bench, f"dco_probe{k + 1}", band, 128, 16, 3.4e-9, T_OUT / 100)
-        step = round((F_OUT - f_of(probes[band], 2.2e-9, 3.4e-9)) / BAND_GUESS_HZ)
+        probes[band] = dco_run(bench, f"dco_probe{k + 1}", band, 128, 16, 3.4e-9, DCO_TMAX)
+        step = round((F_OUT - TRAP * f_of(probes[band], 2.2e-9, 3.4e-9)) / BAND_GUESS_HZ)
         nearer = int(min(max(band + step, 0), 62))
         if step == 0 or nearer in probes or k == 2:
             break
@@ -350,7 +394,7 @@ def dco_runs(bench, fig):
     f_a = f_of(base, *window)
     fig["dco_swing_v"] = amplitude(base["time"], tank_diff(base), *window)
     fig["kfine_hz"] = (f_at("dco_fine", band, 255, tail) - f_a) / 255
-    fig["dco_f_preset_ghz"] = (f_a + 128 * fig["kfine_hz"]) / 1e9
+    fig["dco_f_preset_ghz"] = TRAP * (f_a + 128 * fig["kfine_hz"]) / 1e9
     fig["band_step_hz"] = f_at("dco_band", band + 1, 0, tail) - f_a
     other = tail + 1 if tail < 31 else tail - 1
     fig["tail_step_hz"] = (f_at("dco_tail", band, 0, other) - f_a) * (other - tail)
@@ -365,41 +409,45 @@ def dco_runs(bench, fig):
 # ---------------------------------------------------------------- P step, divider delay
 
 P_TMAX = T_OUT / 50             # the loop bench's step; the same runs at T/200 agreed within 0.3%
-P_DROP = {"ft_bias", "ft_ldo", "ft_buf", "ft_peakdet", "ft_bbpd", "sg13g2_tiehi", "sg13g2_tielo"}
+# the P-step decks keep the DCO, the divider chain, ft_retime and ft_top's P-unit gates; the
+# reference's receiver and converters, the detector and the rails' blocks go
+P_DROP = {"ft_bias", "ft_ldo", "ft_buf", "ft_peakdet", "ft_bbpd", "ft_refrx", "sg13g2_tiehi",
+          "sg13g2_tielo"}
+P_DROP_INST = ("xcra", "xcrb")  # the reference's two ft_c2c copies
 P_RELEASE = 0.6e-9              # divider reset released (the tank swings by then)
-P_REQ_DELAY = 1.0e-9            # a request changes this long after a divider edge (the logic's delay)
-P_VSTEP = 20.0e-9               # vclk + 10 mV here in every P deck; the run with requests ends before
-P_BASE_END = P_VSTEP + 2.5e-9 + T_REF + 0.3e-9   # a divider edge 2.5 ns or more after the step
-D_MIN, D_MAX = 0.35e-9, 1.4e-9  # bounds of the delay from a tank edge to the divider edge it makes
-
-
-def pstep_lines(bench, name, band, tail, tstop, *, requests=None, resets=((0, 1), (P_RELEASE, 0))):
-    """DCO, divider chain and the P-window gates as ft_top joins them (the receiver too, in case
-    a retiming stage takes ref_clk), codes from logic levels. requests: (start, middle, end): pp
-    requested from start to middle, pn from middle to end, as the logic makes them (one reference
-    cycle each, about 1 ns after a divider edge, so each holds one whole window and the runt that
-    the ripple decode leaves at the next divider edge). resets: div_rst's [(time, bit), ...]."""
-    sub, ports = top_part("ft_p_part", drop=P_DROP, expose=RAIL_NETS)
+P_REQ_LEAD = 1.25e-9            # a request starts this long before its window opens (in lock: the
+                                # logic's ~1 ns after a reference edge, the window ~2.25 ns after it)
+P_VSTEP = 11.2e-9               # vclk + 10 mV here in both P decks: after the first divider edge and
+                                # 2.5 ns or more before the second, so the run without requests gives
+                                # the retimed edge's delay on both sides of it
+P_BASE_END = 18.5e-9            # long enough for the requests of the first two windows and the
+                                # second divider edge
+def pstep_lines(bench, name, band, tail, *, requests=None, resets=((0, 1), (P_RELEASE, 0))):
+    """DCO, divider chain, ft_retime and the P-unit gates as ft_top joins them, codes from logic
+    levels (no analysis line). requests: (start, middle, end): pp requested from start to middle,
+    pn from middle to end, as the logic makes them (one reference cycle each, about 1 ns after a
+    divider edge; ft_retime's window opens once in each). resets: div_rst's [(time, bit), ...]."""
+    sub, ports = top_part("ft_p_part", drop=P_DROP, expose=RAIL_NETS, drop_inst=P_DROP_INST)
     levels = {**codes(band, 128, tail), "dco_en": 1, "win": 0,
               "div_rst": pwl_steps(bench.vdd, resets), "ppreq": 0, "pnreq": 0}
     if requests is not None:
         start, middle, end = requests
         levels["ppreq"] = pwl_steps(bench.vdd, [(0, 0), (start, 1), (middle, 0)])
         levels["pnreq"] = pwl_steps(bench.vdd, [(0, 0), (middle, 1), (end, 0)])
-    # vclk steps 10 mV up at P_VSTEP in every deck, so that the decks keep the same breakpoints
-    # and time steps until the run with requests ends
+    # vclk steps 10 mV up at P_VSTEP in both decks (the tank does not see vclk: the difference
+    # between the decks is the requests' alone)
     vclk = (f"pwl(0 {bench.vreg:.6g} {P_VSTEP:.6e} {bench.vreg:.6g} "
             f"{P_VSTEP + 0.2e-9:.6e} {bench.vreg + 0.01:.6g})")
     lines = bench.head(f"model bench: P step run {name}") + [sub, ".options method=trap"]
     lines += rails(bench, vclk=vclk) + logic_sources(bench.vdd, levels)
     lines += TANK_LOADS["buf"] + TANK_LOADS["pkd"]
-    lines += [f"Vref refs 0 pulse(0 {bench.vdd:.4g} 2n 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
-              "Rref refs ref 50"]
     lines += ["Ist ta tb sin(0 3m 4.8e9 0 4e9)", top_instance("ft_p_part", ports, RAIL_NETS)]
-    lines += loose_ends(ports, set(levels) | {"ta", "tb", "vdd", "ref"})
-    lines += tran(P_TMAX, tstop, f"{name}.txt",
-                  ["v(ta)", "v(tb)", "v(div_clk)", "v(vclk)", "v(div_rst)", "v(xtop.pp)", "v(xtop.pn)"])
+    lines += loose_ends(ports, set(levels) | {"ta", "tb", "vdd"})
     return lines
+
+
+P_VECTORS = ["v(ta)", "v(tb)", "v(div_clk)", "v(vclk)", "v(div_rst)", "v(xtop.pp)", "v(xtop.pn)",
+             "v(xtop.pwin)"]
 
 
 def pulses(data, node, level):
@@ -411,40 +459,42 @@ def pulses(data, node, level):
 
 
 def pstep_runs(bench, band, tail, fig):
-    """P step per request for both signs, the divider's delay while a request is pending, and
-    the divider path's delay per volt of vclk."""
-    base = bench.run("pstep", "p_base", pstep_lines(bench, "p_base", band, tail, P_BASE_END),
-                     {"p_base.txt": P_BASE_END})[0]["p_base.txt"]
-    first = crossings(base["time"], base["v(div_clk)"], 0.5 * bench.vreg, "rise", P_RELEASE)
-    if first.size < 4:
-        raise BenchError(f"{first.size} divider edges in the run without requests, four or more expected")
-    start, middle, end = (first[0] + k * T_REF + P_REQ_DELAY for k in range(3))
-    p_end = end + 1.2e-9
-    if p_end > P_VSTEP:
-        raise BenchError(f"the first divider edge came {first[0] * 1e9:.2f} ns into the run: "
-                         "too late for the requests before the vclk step")
-    both = bench.run("pstep", "p_both", pstep_lines(bench, "p_both", band, tail, p_end,
-                                                    requests=(start, middle, end)),
-                     {"p_both.txt": p_end})[0]["p_both.txt"]
+    """P step per request for both signs (one window each, on transistors), and the retimed
+    divider edge's delay per volt of vclk. The run without requests writes its every node to
+    p_base.raw (for the clock path's noise)."""
+    lines = pstep_lines(bench, "p_base", band, tail)
+    lines += tran(P_TMAX, P_BASE_END, "p_base.txt", P_VECTORS, raw="p_base.raw")
+    base = bench.run("pstep", "p_base", lines, {"p_base.txt": P_BASE_END})[0]["p_base.txt"]
     half = 0.5 * bench.vreg
-    pp = pulses(both, "v(xtop.pp)", half)
-    pn = pulses(both, "v(xtop.pn)", half)
-    if not pp or not pn:
-        raise BenchError(f"the P gates gave {len(pp)} pp and {len(pn)} pn pulses, one window each needed")
-    widths = {"pp": max(e - s for s, e in pp), "pn": max(e - s for s, e in pn)}
-    for sign, width in widths.items():
-        if width < 0.25 * T_REF * 0.5:
-            raise BenchError(f"{sign}: widest window pulse {width * 1e9:.2f} ns, no whole window in its request")
-    fig["p_window_ns"] = widths["pp"] * 1e9
-    fig["p_pulses_per_request"] = len(pp)
-    # tank: the phase every event left, from the edges of both runs. Events: the pulses of each
-    # gate (its window and the runt of the ripple decode) and the request changes themselves
-    # (a change of ppreq or pnreq kicks the tank through the gates and the P unit's drivers)
+    t = base["time"]
+    windows = [w for w in pulses(base, "v(xtop.pwin)", half) if w[0] > P_RELEASE + P_REQ_LEAD + 0.8e-9]
+    if len(windows) < 2:
+        raise BenchError(f"{len(windows)} P windows in the run without requests, two expected")
+    start = windows[0][0] - P_REQ_LEAD
+    middle, end = start + T_REF, start + 2 * T_REF
+    if not (windows[1][0] < middle + P_REQ_LEAD + 0.1e-9 and middle < windows[1][0]):
+        raise BenchError("the second P window does not follow the first by a reference period")
+    p_end = end + 1.2e-9
+    if p_end > P_BASE_END:
+        raise BenchError(f"the first P window opened at {windows[0][0] * 1e9:.2f} ns: too late for "
+                         "both requests within the run without requests")
+    lines = pstep_lines(bench, "p_both", band, tail, requests=(start, middle, end))
+    lines += tran(P_TMAX, p_end, "p_both.txt", P_VECTORS)
+    both = bench.run("pstep", "p_both", lines, {"p_both.txt": p_end})[0]["p_both.txt"]
+    pp = [w for w in pulses(both, "v(xtop.pp)", half) if start < w[0] < middle]
+    pn = [w for w in pulses(both, "v(xtop.pn)", half) if middle < w[0] < end]
+    if len(pp) != 1 or len(pn) != 1:
+        raise BenchError(f"the P gates gave {len(pp)} pp and {len(pn)} pn pulses in their requests, "
+                         "one window each expected")
+    fig["p_window_pp_ns"] = (pp[0][1] - pp[0][0]) * 1e9
+    fig["p_window_pn_ns"] = (pn[0][1] - pn[0][0]) * 1e9
+    # the tank's phase after each window against the run without requests; the request changes
+    # themselves (the gates' inputs) come before and after, away from the windows
     times, shift = edge_shifts(tank_edges(base), tank_edges(both), 20e-12)
-    settle = 0.5e-9                  # the swing recovers from each pulse within about 0.5 ns
+    settle = 0.5e-9                  # the swing recovers from each window within about 0.5 ns
     quiet = [(start - 0.8e-9, start - 0.02e-9),
-             (start + settle, pp[0][0] - 0.02e-9), (pp[-1][1] + settle, middle - 0.02e-9),
-             (middle + settle, pn[0][0] - 0.02e-9), (pn[-1][1] + settle, end - 0.02e-9),
+             (start + settle, pp[0][0] - 0.02e-9), (pp[0][1] + settle, middle - 0.02e-9),
+             (middle + settle, pn[0][0] - 0.02e-9), (pn[0][1] + settle, end - 0.02e-9),
              (end + settle, p_end - 0.02e-9)]
     if level(times, shift, *quiet[0])[0] != 0.0:
         raise BenchError("the two P-step decks differ before the first request")
@@ -453,52 +503,112 @@ def pstep_runs(bench, band, tail, fig):
     kicks = [step(times, shift, quiet[k], quiet[k + 1]) for k in (0, 2, 4)]
     fig["p_req_edge_s"] = float(np.mean([k[0] for k in kicks]))
     fig["p_step_noise_s"] = max([noise_pos, noise_neg] + [k[1] for k in kicks])
-    # divider: each edge's shift against the tank's shift over the span in which the edge's own
-    # tank edge lies; the difference is the divider's extra delay with a request pending
-    level_v = 0.5 * float(np.median(base["v(vclk)"]))
-    div_base = crossings(base["time"], base["v(div_clk)"], level_v, "rise")
-    div_both = crossings(both["time"], both["v(div_clk)"], level_v, "rise")
-    d_times, d_shift = edge_shifts(div_base, div_both, 20e-12)
-    extra = []
-    for t_edge, s_edge in zip(d_times, d_shift):
-        span = (t_edge - D_MAX, t_edge - D_MIN)
-        if span[0] < pp[0][0] or t_edge > p_end:
-            continue
-        tank_level, spread = level(times, shift, *span, min_edges=3)
-        if spread < 5e-15:            # the tank's shift is steady over the span: the edge is judged
-            extra.append(s_edge - tank_level)
-    if not extra:
-        raise BenchError("no divider edge with a steady tank shift before it: no divider check")
-    fig["tdiv_req_s"] = float(np.mean(extra))
-    # divider path per volt of vclk: the delay from the tank to the divider edge, after the step
-    # against before it (tank periods counted over the same 32 cycles)
-    rises = crossings(base["time"], tank_diff(base), 0.0, "rise")
+    # divider path per volt of vclk: the delay from the tank to the retimed divider edge after the
+    # step against before it (tank periods counted over the same 32 cycles)
+    div_base = crossings(t, base["v(div_clk)"], 0.5 * float(np.median(base["v(vclk)"])), "rise")
+    rises = crossings(t, tank_diff(base), 0.0, "rise")
+    before_ = div_base[div_base < P_VSTEP]
     after = div_base[div_base > P_VSTEP + 2.5e-9]
-    before_ = div_base[(div_base < P_VSTEP) & (div_base > P_VSTEP - T_REF)]
-    if after.size < 1 or before_.size < 1:
-        raise BenchError("the run without requests has no divider edge on both sides of the vclk step")
+    if before_.size < 1 or after.size < 1:
+        raise BenchError(f"divider edges at {np.round(div_base * 1e9, 2)} ns: none on one side of the "
+                         f"vclk step at {P_VSTEP * 1e9:.1f} ns (2.5 ns after it)")
     e0, e1 = before_[-1], after[0]
     cycles = round((e1 - e0) / T_REF) * N_DIV
     j = int(np.searchsorted(rises, e0 - 1.0e-9))
     tank_span = rises[j + cycles] - rises[j]
-    t = base["time"]
     v0 = float(np.mean(base["v(vclk)"][(t > e0 - 2e-9) & (t < P_VSTEP)]))
     v1 = float(np.mean(base["v(vclk)"][(t > e1 - 2e-9) & (t < e1)]))
     fig["tdiv_s_per_v"] = ((e1 - e0) - tank_span) / (v1 - v0)
-    # the divider's first edge after a reset held from the start (as ACQUIRE holds it for two
-    # reference cycles): from div_rst falling through half of vclk to the first div_clk edge, at
-    # this run's tank phase. A reset held only 1.2 ns gave a first edge about 1.4 ns sooner at
-    # slow (ft_c2c's coupled bias recovers from a long reset), so the delay is taken here.
-    rel = crossings(t, base["v(div_rst)"], 0.5 * bench.vreg, "fall")
+    fig["tdiv_edge_s"] = float(e1)
+
+
+# ---------------------------------------------------------------- the divider's release
+
+RT_TMAX = 4e-12                 # as the div bench (2 ps gave the same delays within 0.1 ps)
+T_C2 = 2 * T_OUT                # c2's period: the first TSPC stage's clock resamples the release
+RT_SPAN = 7.6e-9                # each release run's length after its release
+RT_FIRST = 1.0e-9               # earliest release (the divider held some two c2 periods); the
+                                # detector's sweep releases the divider here too
+RT_STEPS = 3                    # bisection steps: a T_C2 / 8 = 52 ps bracket (+-26 ps)
+# div_clk's and pwin's loads as in ft_top: the detector, the dummy gate, the P gates
+RT_KEEP = {"ft_div_tspc", "ft_retime", "ft_bbpd", "sg13g2_and2_1", "sg13g2_nand2_1"}
+# the logic's clock to output as the loop deck models it (benches/loop.py): the adc_bridge's 5 ps
+# on ref_clk, d_cosim's 1 ns, and half of the dac_bridge's 40 ps edge to its outputs' mid level
+LOGIC_DELAY = 5e-12 + 1e-9 + 20e-12
+
+
+def c2_source(bench, start=0.0):
+    """c2 as ft_c2c gives it, from a square wave at 2.4 GHz (30 ps edges, through 100 ohm) and a
+    kit inverter of about ft_c2c's output stage, on vclk."""
+    half = T_C2 / 2 - 30e-12
+    return [f"Vc2 c2s 0 pulse(0 {bench.vreg:.6g} {start:.6e} 30p 30p {half:.6e} {T_C2:.6e})",
+            "Rc2 c2s c2i 100", "Xc2 c2 c2i vclk 0 sg13g2_inv_4"]
+
+
+def release_lines(bench, name, release, tstop, detector=True):
+    """ft_top's TSPC stages, ft_retime and its loads (the P gates, div_clk's route, dummy and the
+    detector) on c2 from a source; div_rst from the logic's level (40 ps edges) falls at
+    `release`. detector = False leaves the detector out (the release's threshold is the first
+    TSPC stage's; the detector's load moves only the edge's last picoseconds)."""
+    keep = RT_KEEP if detector else RT_KEEP - {"ft_bbpd"}
+    sub, ports = top_part("ft_rt_part", keep=keep, expose=RAIL_NETS + ["c2"])
+    levels = {"div_rst": pwl_text(bench.vdd, [(0, 1), (release, 0)]), "ppreq": 0, "pnreq": 0}
+    lines = bench.head(f"model bench: divider release {name}") + [sub, ".options method=trap"]
+    lines += rails(bench) + logic_sources(bench.vdd, levels) + c2_source(bench)
+    lines += [top_instance("ft_rt_part", ports, RAIL_NETS + ["c2"])]
+    lines += loose_ends(ports, set(levels) | {"div_clk", "vdd"}) + ["Cearly early 0 10f"]
+    lines += tran(RT_TMAX, tstop, f"{name}.txt", ["v(div_clk)", "v(div_rst)", "v(c2)", "v(vclk)"])
+    return lines
+
+
+def release_run(bench, name, release, detector=True):
+    """The first div_clk edge after a release at `release` (div_rst through vdd/2); the run
+    ends RT_SPAN after it (the first edge comes some 6.2-6.6 ns after the release at typ)."""
+    tstop = release + RT_SPAN
+    data = bench.run("release", name, release_lines(bench, name, release, tstop, detector),
+                     {f"{name}.txt": tstop})[0][f"{name}.txt"]
+    t = data["time"]
+    if np.any(data["v(div_clk)"][t < release] > 0.5 * bench.vreg):
+        raise BenchError(f"{name}: div_clk high under reset")
+    rel = crossings(t, data["v(div_rst)"], 0.5 * bench.vdd, "fall")
     if rel.size != 1:
-        raise BenchError(f"div_rst fell {rel.size} times in the run without requests, once expected")
-    fig["div_release_delay_s"] = first[0] - rel[0]
+        raise BenchError(f"{name}: div_rst fell {rel.size} times, once expected")
+    first = crossings(t, data["v(div_clk)"], 0.5 * bench.vreg, "rise", rel[0])
+    if first.size == 0:
+        raise BenchError(f"{name}: no div_clk edge within a reference period and 2 ns of the release")
+    return float(rel[0]), float(first[0])
+
+
+def release_runs(bench, fig):
+    """The divider's first edge after its release, as the logic releases it (div_rst falls
+    LOGIC_DELAY after a reference edge): against the next reference edge, for the release phase
+    that gives the earliest edge, and its spread over c2's phase. c2 is periodic and the held
+    divider static, so a release one c2 period later gives its first edge one period later: the
+    releases at RT_FIRST and a period after bracket one threshold (the latest release that a c2
+    edge still takes), and bisection narrows it; each run's first edge must be one of the two."""
+    r_lo, l_lo = release_run(bench, "rt_lo", RT_FIRST)
+    fig["rt_first_edge_s"] = l_lo         # the detector's sweep takes its divider edges from here
+    lag = fig["rt_release_lag_s"] = r_lo - RT_FIRST   # div_rst's node behind its source's ramp
+    bracket = (r_lo, l_lo, r_lo + T_C2, l_lo + T_C2)
+    for k in range(RT_STEPS):
+        mid = 0.5 * (bracket[0] + bracket[2])
+        r_mid, l_mid = release_run(bench, f"rt_b{k}", mid - lag, detector=False)
+        bracket = narrow(bracket, r_mid, l_mid, T_C2)
+    # the bisection's runs leave the detector out: its load delays div_clk's edge by a few ps, so
+    # the bracket's first edges are taken from the run with it (rt_lo: the same c2 edge or the next)
+    lo, l_low, hi, _ = bracket
+    first = l_lo if abs(l_low - l_lo) < 0.5 * T_C2 else l_lo + T_C2
+    least, span, resolution = release_delay((lo, first, hi, first + T_C2), T_C2)
+    fig["div_release_delay_s"] = least
+    fig["div_release_res_s"] = resolution
+    fig["div_release_span_s"] = span
+    fig["div_release_phase_s"] = LOGIC_DELAY + least - T_REF
 
 
 # ---------------------------------------------------------------- ISF, device noise, phase noise
 
-ISF_TMAX = T_OUT / 100          # a difference of two runs: T/100 and T/200 gave the same ISF at typ
-KICKS = 20
+ISF_TMAX = T_OUT / 50           # a difference of two runs: T/50 gave the ISF of T/100 within 1% (typ)
+KICKS = 16
 KICK_Q = 5e-15                  # 1% of the tank's charge swing: small, and 50 times the runs' noise
 KICK_W = 8e-12                  # triangle, four time steps
 KICK_T0 = 2.6e-9                # the swing is within 1% of its final value by then
@@ -696,43 +806,52 @@ def phase_noise_runs(bench, band, tail, isf, base, k_cs, fig):
 
 # ---------------------------------------------------------------- detector and receiver
 
-BB_TMAX = 2e-12                 # as the detector's own bench
-BB_KEEP = {"ft_refrx", "ft_bbpd", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_nand2_1",
-           "sg13_lv_nmos", "sg13_lv_pmos"}      # receiver, detector and the div_clk driver from q4
+BB_TMAX = 4e-12                 # 4 ps at most (the edges' own steps are shorter)
+BB_KEEP = {"ft_refrx", "ft_c2c", "ft_bbpd", "sg13g2_nand2_1"}   # receiver, its converters, detector
+BB_DIVIDER = {"ft_div_tspc", "ft_retime", "sg13g2_and2_1"}      # and the divided clock's cells
+BB_DROP_INST = ("xcc",)         # the divider's converter: c2 comes from a source here
 BB_T0 = 2e-9                    # first reference edge; ref held at vdd/2 until 1 ns before it
-BB_EXPOSE = RAIL_NETS + ["q4"]
-SKEWS = np.array([-3, -1.5, -0.75, -0.25, 0.25, 0.75, 1.5, 3]) * 1e-12   # phi = t_div - t_ref swept
+BB_EXPOSE = RAIL_NETS + ["c2"]
+BB_TAIL = 0.6e-9                # a run ends this long after its last reference edge
+# phi = t_div - t_ref swept: wide enough for a balance point a few ps off (it only shifts the
+# lock point, so +-1 ps will do), each cycle's decision time read inside the StrongARM
+SKEWS = np.array([-3.0, -1.0, 1.0, 3.0]) * 1e-12
 
 
-def bbpd_lines(bench, name, div_times, cycles, vclk=None):
-    """ft_refrx and ft_bbpd with ft_top's div_clk driver: the reference from a 0..vdd source
-    (50 ohm, 50 ps edges), q4 from a kit inverter standing for the last divider stage's output
-    (its rising edges at div_times, each high for half a reference period)."""
-    sub, ports = top_part("ft_bb_part", keep=BB_KEEP, expose=BB_EXPOSE)
-    tstop = BB_T0 + cycles * T_REF
-    ref = [f"0 {bench.vdd / 2:.4g}", f"{BB_T0 - 1e-9:.6e} {bench.vdd / 2:.4g}", f"{BB_T0 - 0.95e-9:.6e} 0"]
-    for k in range(cycles):
-        t = BB_T0 + k * T_REF
-        ref += [f"{t:.6e} 0", f"{t + 50e-12:.6e} {bench.vdd:.4g}",
-                f"{t + T_REF / 2:.6e} {bench.vdd:.4g}", f"{t + T_REF / 2 + 50e-12:.6e} 0"]
-    # the inverter's input falls when q4 should rise
-    src = [f"0 {bench.vreg:.4g}"]
-    for t in div_times:
-        src += [f"{t - 60e-12:.6e} {bench.vreg:.4g}", f"{t - 20e-12:.6e} 0",
-                f"{t + T_REF / 2 - 60e-12:.6e} 0", f"{t + T_REF / 2 - 20e-12:.6e} {bench.vreg:.4g}"]
+def bbpd_lines(bench, name, ref_times, tstop, *, vclk=None, divider=False, raw=None):
+    """ft_refrx (with its two ft_c2c) and ft_bbpd with the divided clock through ft_top's TSPC
+    stages and ft_retime, c2 from a 2.4 GHz source (the tank, CML /2 and ft_c2c left out: the
+    detector sees div_clk's edge as ft_retime's driver makes it). The reference from a 0..vdd
+    source (50 ohm, 50 ps edges), its rising edges' middles at ref_times, held at vdd/2 until 1 ns
+    before the first. divider: with the divided clock, div_rst released at RT_FIRST as in the
+    release runs (else the receiver alone: div_clk static)."""
+    keep, expose = (BB_KEEP | BB_DIVIDER, BB_EXPOSE) if divider else (BB_KEEP, RAIL_NETS)
+    sub, ports = top_part("ft_bb_part", keep=keep, expose=expose, drop_inst=BB_DROP_INST)
+    ref = [f"0 {bench.vdd / 2:.4g}", f"{ref_times[0] - 1e-9:.6e} {bench.vdd / 2:.4g}",
+           f"{ref_times[0] - 0.95e-9:.6e} 0"]
+    for t in ref_times:
+        ref += [f"{t - 25e-12:.6e} 0", f"{t + 25e-12:.6e} {bench.vdd:.4g}",
+                f"{t + T_REF / 2 - 25e-12:.6e} {bench.vdd:.4g}", f"{t + T_REF / 2 + 25e-12:.6e} 0"]
+    resets = [(0, 1), (RT_FIRST, 0)] if divider else [(0, 1)]
+    levels = {"div_rst": pwl_text(bench.vdd, resets), "ppreq": 0, "pnreq": 0}
     lines = bench.head(f"model bench: detector run {name}") + [sub, ".options method=trap"]
-    lines += rails(bench, vclk=vclk)
+    lines += rails(bench, vclk=vclk) + logic_sources(bench.vdd, levels)
+    lines += c2_source(bench) if divider else []
     lines += [f"Vref refs 0 pwl({' '.join(ref)})", "Rref refs ref 50",
-              f"Vdsrc dsrc 0 pwl({' '.join(src)})", "Rdsrc dsrc dsin 100",
-              "Xq4 q4 dsin vclk 0 sg13g2_inv_2",
               "* ref_clk's other loads: the level detector's clock gate and the logic's clock input",
               "Xpkl pkl_y ref_clk vdco vdco 0 sg13g2_nand2_1", "Clogic ref_clk 0 10f",
-              f"Vdcoen dcoen_s 0 {bench.vdd:.4g}", "Rdcoen dcoen_s dco_en 1k",
-              top_instance("ft_bb_part", ports, BB_EXPOSE)]
-    lines += loose_ends(ports, {"ref", "ref_clk", "div_clk", "early", "dco_en", "vdd"})
+              top_instance("ft_bb_part", ports, expose)]
+    lines += loose_ends(ports, set(levels) | {"ref", "ref_clk", "div_clk", "early", "vdd"})
     lines += ["Cearly early 0 10f"]
-    lines += tran(BB_TMAX, tstop, f"{name}.txt", ["v(ref)", "v(ref_clk)", "v(div_clk)", "v(early)", "v(vclk)"])
-    return lines, tstop
+    inner = ["v(xtop.xpd.oa)", "v(xtop.xpd.ob)"] if divider else []
+    lines += tran(BB_TMAX, tstop, f"{name}.txt",
+                  ["v(ref)", "v(ref_clk)", "v(div_clk)", "v(early)", "v(vclk)", *inner], raw=raw)
+    return lines
+
+
+def bb_run(bench, name, ref_times, tstop, **kwargs):
+    lines = bbpd_lines(bench, name, ref_times, tstop, **kwargs)
+    return bench.run("bbpd", name, lines, {f"{name}.txt": tstop})[0][f"{name}.txt"]
 
 
 def bb_edges(data):
@@ -742,38 +861,39 @@ def bb_edges(data):
             half)
 
 
-def bb_run(bench, name, div_times, cycles, vclk=None):
-    lines, tstop = bbpd_lines(bench, name, div_times, cycles, vclk)
-    return bench.run("bbpd", name, lines, {f"{name}.txt": tstop})[0][f"{name}.txt"]
+def ref_delays(data, ref_times):
+    """Delay from each reference source edge after the first (the middle of its ramp) to the
+    ref_clk edge it makes. The receiver's AC-coupled converters settle over tens of ns after the
+    reference starts, so each edge keeps its own delay."""
+    ref_clk = bb_edges(data)[0]
+    delays = []
+    for edge in ref_times[1:]:
+        later = ref_clk[ref_clk > edge]
+        if later.size == 0 or later[0] - edge > 0.5 * T_REF:
+            raise BenchError(f"no ref_clk edge within half a period of the reference edge at {edge:.4g} s")
+        delays.append(float(later[0] - edge))
+    if not delays:
+        raise BenchError("receiver delay: no reference edge after the first")
+    return delays
 
 
-def bb_delays(data, div_times):
-    """Mean delay from the reference source's edge (the middle of its 50 ps ramp) to ref_clk, and
-    from q4's source edge to div_clk, over the cycles after the first."""
-    ref_clk, div_clk, _ = bb_edges(data)
-    d_ref, d_div = [], []
-    for k in range(1, len(div_times)):
-        edge = BB_T0 + k * T_REF + 25e-12
-        d_ref.append(ref_clk[ref_clk > edge][0] - edge)
-        d_div.append(div_clk[div_clk > div_times[k]][0] - div_times[k])
-    if not d_ref:
-        raise BenchError("detector calibration: no cycle after the first")
-    return float(np.mean(d_ref)), float(np.mean(d_div))
-
-
-def bb_sweep(bench, name, phis, lead):
-    """One run, one skew a cycle after a settling cycle; returns [(phi, early, decision time)],
-    phi measured at the detector's ports, early read where the logic captures it (ref_clk's
-    falling edge), the decision time from ref_clk's rising edge to early's change (None when
-    early kept its level)."""
+def bb_sweep(bench, name, phis, t_div0, trx):
+    """One run, one skew a cycle after a settling cycle, the reference's history as in the
+    calibration run (trx: the delay of each of its edges after the first); returns [(phi, early,
+    decision time)], phi measured at the detector's ports, early read where the logic captures it
+    (ref_clk's falling edge), the decision time from ref_clk's rising edge to the StrongARM's
+    outputs parting by half of vclk."""
     cycles = len(phis) + 1
-    targets = [BB_T0 + lead] + [BB_T0 + (k + 1) * T_REF + lead + p for k, p in enumerate(phis)]
-    data = bb_run(bench, name, targets, cycles + 1)
+    delays = [trx[0]] + list(trx)
+    ref_times = [t_div0 + k * T_REF - delays[k] - ([0.0] + list(phis))[k] for k in range(cycles)]
+    tstop = ref_times[-1] + T_REF * 0.75
+    data = bb_run(bench, name, ref_times, tstop, divider=True)
     ref_clk, div_clk, half = bb_edges(data)
     t, early = data["time"], data["v(early)"]
     out = []
     for k in range(1, cycles):
-        r = ref_clk[(ref_clk > BB_T0 + k * T_REF - 0.5 * T_REF) & (ref_clk < BB_T0 + k * T_REF + 0.5 * T_REF)]
+        centre = ref_times[k] + delays[k]
+        r = ref_clk[np.abs(ref_clk - centre) < 0.25 * T_REF]
         if r.size != 1:
             raise BenchError(f"{name}: cycle {k} has {r.size} ref_clk edges")
         d = div_clk[np.abs(div_clk - r[0]) < 0.25 * T_REF]
@@ -783,30 +903,36 @@ def bb_sweep(bench, name, phis, lead):
         if half * 0.6 < v < half * 1.4:
             raise BenchError(f"{name}: early undecided ({v:.3f} V) at the capture edge of cycle {k}")
         bit = int(v > half)
-        moves = crossings(t, early, half, "rise" if bit else "fall", r[0], r[0] + T_REF / 2)
-        out.append((float(d[0] - r[0]), bit, float(moves[0] - r[0]) if moves.size else None))
+        split = np.abs(data["v(xtop.xpd.oa)"] - data["v(xtop.xpd.ob)"])
+        parted = crossings(t, split, half, "rise", r[0], r[0] + T_REF / 2)
+        if parted.size == 0:
+            raise BenchError(f"{name}: the detector did not decide within half a period in cycle {k}")
+        out.append((float(d[0] - r[0]), bit, float(parted[0] - r[0])))
     return out
 
 
 def bbpd_runs(bench, fig):
-    """Receiver and driver delays and their change with vclk; the detector's balance point, its
-    regeneration time constant and metastability window."""
-    nominal = [BB_T0 + k * T_REF for k in range(2)]
-    cal = bb_run(bench, "bb_cal", nominal, 2)
-    d_ref, d_div = bb_delays(cal, nominal)
-    up = bb_run(bench, "bb_cal_up", nominal, 2, vclk=f"{bench.vreg + 0.01:.6g}")
-    d_ref_up, d_div_up = bb_delays(up, nominal)
+    """Receiver delay and its change with vclk (the receiver alone, div_clk static): a run of as
+    many reference edges as the sweep, its every node in bb_cal.raw for the receiver's noise, and
+    a run of two edges at vclk + 10 mV against its second edge (the same history). Then the
+    detector's balance point, regeneration time constant and metastability window, the divider
+    released as in the release runs, whose first edge places the reference's edges."""
+    cycles = len(SKEWS) + 1
+    ref_times = [BB_T0 + k * T_REF for k in range(cycles)]
+    cal = bb_run(bench, "bb_cal", ref_times, ref_times[-1] + BB_TAIL, raw="bb_cal.raw")
+    trx = ref_delays(cal, ref_times)
+    up = bb_run(bench, "bb_cal_up", ref_times[:2], ref_times[1] + BB_TAIL, vclk=f"{bench.vreg + 0.01:.6g}")
     dv = float(np.median(up["v(vclk)"])) - float(np.median(cal["v(vclk)"]))
-    fig["tref_s_per_v"] = (d_ref_up - d_ref) / dv
-    fig["tdrv_s_per_v"] = (d_div_up - d_div) / dv
-    fig["trx_s"] = d_ref
-    lead = d_ref + 25e-12 - d_div  # q4's source edge this long after the reference edge: phi = 0
-    sweep = bb_sweep(bench, "bb_sweep", alternate(SKEWS), lead)
+    fig["tref_s_per_v"] = (ref_delays(up, ref_times[:2])[0] - trx[0]) / dv
+    fig["trx_s"] = trx[-1]
+    fig["trx_drift_s"] = trx[-1] - trx[0]
+    sweep = bb_sweep(bench, "bb_sweep", alternate(SKEWS), fig["rt_first_edge_s"], trx)
+    fig["bbpd_skew_miss_s"] = max(abs(phi - want) for (phi, _, _), want in zip(sweep, alternate(SKEWS)))
     low, high = flip([(phi, bit) for phi, bit, _ in sweep])
     fig["bbpd_offset_s"] = 0.5 * (low + high)
     fig["bbpd_offset_res_s"] = 0.5 * (high - low)
-    # regeneration: the decision times of the cycles in which early moved
-    offset, tau, decide = regeneration([(phi, d) for phi, _, d in sweep if d is not None], low, high)
+    # regeneration: every cycle's decision time
+    offset, tau, decide = regeneration([(phi, d) for phi, _, d in sweep], low, high)
     fig["bbpd_offset_fit_s"] = offset
     fig["bbpd_tau_s"] = tau
     fig["bbpd_decide_1ps_s"] = decide
@@ -818,7 +944,7 @@ def bbpd_runs(bench, fig):
 # ---------------------------------------------------------------- output buffer
 
 BUF_TMAX = 2e-12
-BUF_STEP, BUF_END = 12e-9, 20e-9
+BUF_STEP, BUF_END = 7e-9, 12e-9
 
 
 def buffer_lines(bench, name, step_mv):
@@ -858,7 +984,7 @@ def buffer_runs(bench, fig):
     fig["tbuf_s_per_v"] = after / dv
 
 
-# ---------------------------------------------------------------- LDO rejection
+# ---------------------------------------------------------------- LDO rejection and output impedance
 
 RSHUNTS = (1e11, 1e10, 3e9)     # the weakest shunt with which the whole chip's operating point converges
 
@@ -867,7 +993,8 @@ def psrr_lines(bench, rshunt):
     """ft_top whole (every block on transistors, both LDOs on their real loads) on the supply
     through the package (0.1 ohm, 1 nH), logic inputs from the logic's levels through 1 kohm
     (band 32, fine 128, tail 18, no request, DCO enabled, dividers running), ref static at
-    vdd/2 (the receiver is self-biased), clk_out into 200 fF. AC at vdd - 60 mV."""
+    vdd/2 (the receiver is self-biased), clk_out into 200 fF. AC at vdd - 60 mV: the supply's
+    rejection at 1, 10 and 100 MHz."""
     levels = {**codes(32, 128, 18), "dco_en": 1, "div_rst": 0, "ppreq": 0, "pnreq": 0, "win": 0}
     vdd = round(bench.vdd - 0.06, 4)
     _, ports = top_part("unused", keep=set())
@@ -899,6 +1026,225 @@ def psrr_runs(bench, fig):
             fig[f"psrr_{tag}_{int(freq / 1e6)}mhz_db"] = psrr_db(f, data["v(vdd)"], data[node], freq)
 
 
+def ripple_figures(fig):
+    """The DCO's frequency ripple at f_ref (peak): the ripple that the drivers and the level
+    detector leave on vdco through LDO A (drivers run), times the pushing (dco runs)."""
+    fig["dco_ripple_hz"] = abs(fig["kpush_hz_per_v"]) * fig["vdco_ripple_fref_v"]
+
+
+# ---------------------------------------------------------------- code drivers on vdco
+
+DRV_TMAX = 10e-12               # the drivers' edges take their own shorter steps
+DRV_BITS = (0.5e-9, 1.5e-9)     # every fine bit up, then down (the kit drivers' delays)
+DRV_T0 = 2.5e-9                 # first reference edge of the pattern of lock
+DRV_PWIN = 2.25e-9              # pwin opens this long after a reference edge (ft_retime, in lock)
+DRV_CYCLES = 3                  # the pattern's first cycle settles, its whole period after is read
+DRV_KEEP = {"ft_coil", "ft_dco", "ft_peakdet", "sg13g2_and2_1", "ft_ldo"}
+
+
+def drivers_lines(bench, name):
+    """The DCO stopped (dco_en = 0: the core draws nothing, the tank rests at 0 V), its coil, the
+    level detector and ft_top's P-unit gates, vdco from ft_top's LDO A (at light load: at f_ref
+    its 1.5 nF output capacitance sets its impedance, not the pass device's current). The
+    codes as the loop deck's logic drives them (0..vdd, 40 ps edges). First all eight fine bits
+    up, then down (the kit drivers' delays); then, from DRV_T0, the pattern of lock that repeats
+    every two reference cycles, each change LOGIC_DELAY after a reference edge: a pp window and
+    the sigma-delta's LSB up, then a pn window and the LSB down; the level detector clocked by
+    ref_clk every cycle."""
+    sub, ports = top_part("ft_drv_part", keep=DRV_KEEP, expose=RAIL_NETS + ["pwin", "vref"],
+                          drop_inst=("xldob",))
+    edges = [DRV_T0 + k * T_REF for k in range(DRV_CYCLES)]
+    when = [e + LOGIC_DELAY for e in edges]
+    levels = {**codes(32, 0, 16), "dco_en": 0, "div_rst": 1, "win": 0}
+    for bit in range(8):
+        steps = [(0, 0), (DRV_BITS[0], 1), (DRV_BITS[1], 0)]
+        if bit == 0:
+            steps += [(w, (k + 1) % 2) for k, w in enumerate(when)]
+        levels[f"fine{bit}"] = pwl_text(bench.vdd, steps)
+    levels["ppreq"] = pwl_text(bench.vdd, [(0, 0)] + [(w, (k + 1) % 2) for k, w in enumerate(when)])
+    levels["pnreq"] = pwl_text(bench.vdd, [(0, 0)] + [(w, k % 2) for k, w in enumerate(when)])
+    # pwin as ft_retime's buffer gives it: a quarter period, from a source through a kit inverter
+    win = [f"0 {bench.vreg:.6g}"]
+    for e in edges:
+        a, b = e + DRV_PWIN, e + DRV_PWIN + T_REF / 4
+        win += [f"{a - 20e-12:.6e} {bench.vreg:.6g}", f"{a + 20e-12:.6e} 0",
+                f"{b - 20e-12:.6e} 0", f"{b + 20e-12:.6e} {bench.vreg:.6g}"]
+    ref = ["0 0"]
+    for e in edges:
+        ref += [f"{e - 20e-12:.6e} 0", f"{e + 20e-12:.6e} {bench.vreg:.6g}",
+                f"{e + T_REF / 2 - 20e-12:.6e} {bench.vreg:.6g}", f"{e + T_REF / 2 + 20e-12:.6e} 0"]
+    lines = bench.head(f"model bench: code drivers {name}") + [sub, ".options method=trap"]
+    lines += rails(bench, ldo_a=True) + logic_sources(bench.vdd, levels)
+    lines += [f"Vpw pws 0 pwl({' '.join(win)})", "Rpw pws pwi 100", "Xpw pwin pwi vclk 0 sg13g2_inv_2",
+              f"Vrc rcs 0 pwl({' '.join(ref)})", "Rrc rcs rci 100", "Xrcb rcb rci vclk 0 sg13g2_inv_2",
+              "Xrc ref_clk rcb vclk 0 sg13g2_inv_4", "Clogic ref_clk 0 10f",
+              top_instance("ft_drv_part", ports, RAIL_NETS + ["pwin", "vref"])]
+    lines += loose_ends(ports, set(levels) | {"ta", "tb", "ref_clk", "swing_hi", "vdd"})
+    vectors = ["v(vdco)"] + [f"v(fine{b})" for b in range(8)]
+    vectors += [f"v(xtop.xdco.f{b}g)" for b in range(8)]
+    tstop = edges[-1] + T_REF
+    return lines + tran(DRV_TMAX, tstop, f"{name}.txt", vectors), tstop, edges
+
+
+def drivers_runs(bench, fig):
+    """The code delay (the logic's clock to output as the loop deck models it, plus the kit
+    drivers on vdco: each fine bit's input at vdd/2 to its gate node at vdco/2, both edges) and
+    the ripple at f_ref that the drivers and the level detector leave on vdco in lock."""
+    lines, tstop, edges = drivers_lines(bench, "drv")
+    data = bench.run("drivers", "drv", lines, {"drv.txt": tstop})[0]["drv.txt"]
+    t = data["time"]
+    vdco = float(np.median(data["v(vdco)"]))
+    delays = {}
+    for bit in range(8):
+        found = []
+        for e_in, e_out in (("rise", "fall"), ("fall", "rise")):
+            found += driver_delays(t, data[f"v(fine{bit})"], data[f"v(xtop.xdco.f{bit}g)"], 0.5 * bench.vdd,
+                                   0.5 * vdco, e_in, e_out, 0.0, DRV_T0)
+        if len(found) != 2:
+            raise BenchError(f"fine bit {bit}: {len(found)} driver edges before the pattern, two expected")
+        delays[bit] = float(np.mean(found))
+    # the loop's fine code moves by its LSB (the sigma-delta) every cycle: its driver times it
+    fig["code_driver_lsb_s"] = delays[0]
+    fig["code_driver_max_s"] = max(delays.values())
+    fig["code_delay_s"] = LOGIC_DELAY + delays[0]
+    # the pattern repeats every two cycles: f_ref's component over the last two
+    fig["vdco_ripple_fref_v"] = tone(t, data["v(vdco)"], F_REF, edges[1], 2, detrend=True)
+    fig["vdco_drv_v"] = vdco
+
+
+# ---------------------------------------------------------------- clock path noise (estimate)
+
+NZ_F = 1e9                      # the devices' white noise, read well above their flicker corner
+
+
+def path_stages(data, end_node, chain, before):
+    """The stages of one rising edge of a clock path's end node (its last before `before`),
+    walking back through chain (nodes, or (a, b) pairs read as a - b; last stage first): each
+    stage's crossing is its last mid-swing crossing, either way, before the next stage's, its
+    swing the extremes of the 1.5 ns before that. Returns [(stage, t_mid, dt)], end node first."""
+    t = data["time"]
+    stages, when = [], before
+    for k, stage in enumerate([end_node] + list(chain)):
+        pair = isinstance(stage, tuple)
+        try:
+            v = data[f"v({stage[0]})"] - data[f"v({stage[1]})"] if pair else data[f"v({stage})"]
+        except KeyError as error:
+            raise BenchError(f"clock path: node {error} is not in the run") from None
+        window = (t > when - 1.5e-9) & (t <= when)
+        low, high = float(np.min(v[window])), float(np.max(v[window]))
+        best = None
+        for edge in (("rise",) if k == 0 else ("rise", "fall")):
+            try:
+                found = ramp(t, v, low, high, edge, when)
+            except MeasureError:
+                continue
+            if best is None or found[0] > best[0]:
+                best = found
+        if best is None or when - best[0] > 1.0e-9:
+            raise BenchError(f"clock path: no crossing of {stage} within 1 ns before {when:.4g} s")
+        stages.append((stage, best[0], best[1]))
+        when = best[0]
+    return stages
+
+
+def noise_deck(bench, name, circuit, data, stages):
+    """The run's circuit with every node held (voltage sources) at its value of each stage's
+    instant in turn; the holding sources of each stage's nodes read its noise current (1 ohm
+    current-controlled sources) and its charging current (the operating point)."""
+    nodes = node_voltages(data)
+    driven = set()
+    for line in circuit:
+        words = line.split()
+        if words and words[0][0].lower() == "v" and len(words) > 2:
+            driven.update(w.lower() for w in words[1:3])
+    # the coil's inner nodes stay free: its inductors are shorts at DC, and two held ends would
+    # make a loop of sources
+    held = sorted(n for n in nodes if n not in driven and n != "0" and ".xcoil." not in n)
+    index = {n: k for k, n in enumerate(held)}
+    targets = sorted({n for stage, _, _ in stages for n in (stage if isinstance(stage, tuple) else (stage,))})
+    for n in targets:
+        if n not in index:
+            raise BenchError(f"clock path noise: node {n} is not in the run")
+    end = next((k for k, l in enumerate(circuit) if l.lower().startswith(".tran")), len(circuit))
+    lines = [l for l in circuit[1:end] if not l.lower().startswith(".options")]
+    lines += [".options method=trap", "Vnzin nzin 0 dc 0 ac 1", "Rnzin nzin 0 1k"]
+    lines += [f"Vh{k} {n} 0 dc 0" for k, n in enumerate(held)]
+    lines += [f"Hn{index[n]} hn{index[n]} 0 Vh{index[n]} 1" for n in targets]
+    lines += [".control", "set sqrnoise", "set filetype=ascii"]
+    t = data["time"]
+    for j, (stage, when, _) in enumerate(stages):
+        for n in held:
+            lines.append(f"alter Vh{index[n]} dc = {at(t, nodes[n], when):.9g}")
+        pair = stage if isinstance(stage, tuple) else (stage,)
+        out = ", ".join(f"hn{index[n]}" for n in pair)
+        lines += ["op"] + [f"let ih = i(vh{index[n]})" for n in pair[:1]] + [f"echo i{j}a = $&ih"]
+        if len(pair) == 2:
+            lines += [f"let ih = i(vh{index[pair[1]]})", f"echo i{j}b = $&ih"]
+        lines += [f"noise v({out}) Vnzin lin 1 {NZ_F:.3e} {NZ_F:.3e} 1", f"write {name}_{j}.raw"]
+    lines += [".endc"]
+    return [f"* model bench: clock path noise {name}"] + lines
+
+
+def path_noise(bench, name, circuit, data, stages):
+    """rms jitter (s) of each stage and of the path: an estimate."""
+    _, log = bench.run("pathnoise", name, noise_deck(bench, name, circuit, data, stages))
+    sigmas = []
+    for j, (stage, _, dt) in enumerate(stages):
+        spectrum = read_raw(bench.dir / f"{name}_{j}.raw")
+        s_i = float(np.real(spectrum["onoise_spectrum"])[0])
+        current = printed(log, f"i{j}a")
+        if isinstance(stage, tuple):
+            current -= printed(log, f"i{j}b")
+        sigmas.append(stage_jitter(s_i, current, dt))
+    return sigmas, path_jitter(sigmas)
+
+
+# the rising edge of div_clk, last stage first: the retimer's set node, the first TSPC stage's q1
+# and its dynamic node z1, ft_c2c's output, inverter and input pair, the CML /2's outputs
+DIV_CHAIN = ["xtop.xrt.dd", "xtop.q1", "xtop.z1", "xtop.c2", "xtop.xcc.a",
+             ("xtop.xcc.y", "xtop.xcc.x"), ("xtop.d1p", "xtop.d1n")]
+
+
+def ref_chain(data):
+    """The rising edge of ref_clk, last stage first, through the copy (A or B) whose q rose last:
+    the set node, the copy's q and dynamic node, its converter's output, inverter and pair."""
+    t = data["time"]
+    last = {}
+    for copy in "ab":
+        q = data[f"v(xtop.xrx.q{copy})"]
+        rises = crossings(t, q, 0.5 * float(np.max(q)), "rise")
+        last[copy] = float(rises[-1]) if rises.size else -1.0
+    copy = max(last, key=last.get)
+    conv = {"a": "xtop.xcra", "b": "xtop.xcrb"}[copy]
+    return ["xtop.xrx.ddr", f"xtop.xrx.q{copy}", f"xtop.xrx.x{copy}.z", f"xtop.r{copy}", f"{conv}.a",
+            (f"{conv}.y", f"{conv}.x")]
+
+
+def path_noise_runs(bench, fig, band, tail):
+    """The clock path's random jitter at the detector's inputs, an estimate: the divided clock's
+    stages (tank to div_clk: the last divider edge before the vclk step in the P-step deck's run
+    without requests) and the reference's (ref to ref_clk: the second edge of the detector's first
+    run), added in power. The CML /2's and converters' resistors count where they load a stage's
+    node; the detector's own noise and the receiver's AC-coupled input (rp, rn, g) are left out."""
+    data = read_binary_raw(bench.dir / "p_base.raw")
+    cut = data["time"] <= fig["tdiv_edge_s"] + 0.2e-9
+    data = {k: v[cut] for k, v in data.items()}
+    stages = path_stages(data, "div_clk", DIV_CHAIN, fig["tdiv_edge_s"] + 0.2e-9)
+    circuit = pstep_lines(bench, "p_base", band, tail)
+    sig_div, total_div = path_noise(bench, "nz_div", circuit, data, stages)
+    data = read_binary_raw(bench.dir / "bb_cal.raw")
+    ref_times = [BB_T0 + k * T_REF for k in range(len(SKEWS) + 1)]
+    end = ref_times[-1] + BB_TAIL
+    stages = path_stages(data, "ref_clk", ref_chain(data), end)
+    circuit = bbpd_lines(bench, "bb_cal", ref_times, end)
+    sig_ref, total_ref = path_noise(bench, "nz_ref", circuit, data, stages)
+    fig["div_path_jitter_s"] = total_div
+    fig["ref_path_jitter_s"] = total_ref
+    fig["clk_path_jitter_s"] = math.hypot(total_div, total_ref)
+    fig["div_path_stage_max_s"] = max(sig_div)
+    fig["ref_path_stage_max_s"] = max(sig_ref)
+
+
 # ---------------------------------------------------------------- the model
 
 MODEL_FIGURES = ("lock_us", "jitter_ps", "bw_mhz", "dj_pp_ps", "spur_dbc")
@@ -921,16 +1267,18 @@ def parameters(fig, offsets, dbc):
         "kfine_hz": fig["kfine_hz"], "band_step_hz": fig["band_step_hz"],
         "tail_step_hz": fig["tail_step_hz"], "kpush_hz_per_v": fig["kpush_hz_per_v"],
         "p_step_pos_s": fig["p_step_pos_s"], "p_step_neg_s": fig["p_step_neg_s"],
-        "p_req_edge_s": fig["p_req_edge_s"], "tdiv_req_s": fig["tdiv_req_s"],
-        "div_release_delay_s": fig["div_release_delay_s"],
         "bbpd_offset_s": fig["bbpd_offset_s"], "bbpd_window_s": fig["bbpd_window_s"],
-        "latency_cycles": latency_cycles(),
+        "latency_cycles": latency_cycles(), "code_delay_s": fig["code_delay_s"],
         "dco_pn": {"offset_hz": [float(f) for f in offsets], "dbc_hz": [float(d) for d in dbc]},
         "ref_floor_dbc_hz": -150.0,
+        "clk_path_jitter_s": fig["clk_path_jitter_s"],
+        "div_release_phase_s": fig["div_release_phase_s"], "div_release_span_s": fig["div_release_span_s"],
         "tdiv_s_per_v": fig["tdiv_s_per_v"], "tref_s_per_v": fig["tref_s_per_v"],
         "tbuf_s_per_v": fig["tbuf_s_per_v"],
         "psrr_a_db": {k: fig[f"psrr_a_{m}mhz_db"] for k, m in (("1e6", 1), ("1e7", 10), ("1e8", 100))},
         "psrr_b_db": {k: fig[f"psrr_b_{m}mhz_db"] for k, m in (("1e6", 1), ("1e7", 10), ("1e8", 100))},
+        "dco_ripple_hz": fig["dco_ripple_hz"],
+        "p_window_s": 0.5e-9 * (fig["p_window_pp_ns"] + fig["p_window_pn_ns"]),
     }
 
 
@@ -943,15 +1291,21 @@ PRINTED = [
     ("dco_mhz_per_ma_cs", "dco_hz_per_a_cs", 1e-9), ("dco_mhz_per_ma_cs_isf", "dco_hz_per_a_cs_isf", 1e-9),
     ("p_step_pos_ps", "p_step_pos_s", 1e12), ("p_step_neg_ps", "p_step_neg_s", 1e12),
     ("p_step_noise_ps", "p_step_noise_s", 1e12), ("p_req_edge_ps", "p_req_edge_s", 1e12),
-    ("p_window_ns", "p_window_ns", 1), ("p_pulses_per_request", "p_pulses_per_request", 1),
-    ("tdiv_req_ps", "tdiv_req_s", 1e12),
-    ("div_release_delay_ns", "div_release_delay_s", 1e9),
+    ("p_window_pp_ns", "p_window_pp_ns", 1), ("p_window_pn_ns", "p_window_pn_ns", 1),
     ("tdiv_ps_per_mv", "tdiv_s_per_v", 1e9), ("tref_ps_per_mv", "tref_s_per_v", 1e9),
-    ("s_clk_ps_per_mv", "s_clk_s_per_v", 1e9), ("tdrv_ps_per_mv", "tdrv_s_per_v", 1e9),
-    ("tbuf_ps_per_mv", "tbuf_s_per_v", 1e9), ("trx_ps", "trx_s", 1e12),
+    ("s_clk_ps_per_mv", "s_clk_s_per_v", 1e9), ("tbuf_ps_per_mv", "tbuf_s_per_v", 1e9),
+    ("trx_ps", "trx_s", 1e12),
     ("bbpd_offset_ps", "bbpd_offset_s", 1e12), ("bbpd_offset_res_ps", "bbpd_offset_res_s", 1e12),
     ("bbpd_tau_ps", "bbpd_tau_s", 1e12), ("bbpd_decide_1ps_ns", "bbpd_decide_1ps_s", 1e9),
     ("bbpd_window_s", "bbpd_window_s", 1),
+    ("div_release_delay_ns", "div_release_delay_s", 1e9), ("div_release_res_ps", "div_release_res_s", 1e12),
+    ("div_release_phase_ps", "div_release_phase_s", 1e12), ("div_release_span_ps", "div_release_span_s", 1e12),
+    ("code_driver_lsb_ps", "code_driver_lsb_s", 1e12), ("code_driver_max_ps", "code_driver_max_s", 1e12),
+    ("code_delay_ns", "code_delay_s", 1e9),
+    ("vdco_drv_v", "vdco_drv_v", 1), ("vdco_ripple_fref_uv", "vdco_ripple_fref_v", 1e6),
+    ("dco_ripple_hz", "dco_ripple_hz", 1),
+    ("div_path_jitter_est_fs", "div_path_jitter_s", 1e15), ("ref_path_jitter_est_fs", "ref_path_jitter_s", 1e15),
+    ("clk_path_jitter_est_fs", "clk_path_jitter_s", 1e15),
     ("isf_rms_per_pc", "isf_rms_per_c", 1e-12), ("isf_dc_per_pc", "isf_dc_per_c", 1e-12),
     ("isf_fit_residual_pct", "isf_fit_residual_pct", 1),
     ("dco_pn_est_100khz_dbc", "dco_pn_100khz_dbc", 1), ("dco_pn_est_1mhz_dbc", "dco_pn_1mhz_dbc", 1),
@@ -994,10 +1348,14 @@ def main():
         isf, base = isf_runs(bench, band, tail, period, fig)
         offsets, dbc = phase_noise_runs(bench, band, tail, isf, base, fig["dco_hz_per_a_cs"], fig)
         pstep_runs(bench, band, tail, fig)
+        release_runs(bench, fig)
         bbpd_runs(bench, fig)
         fig["s_clk_s_per_v"] = fig["tdiv_s_per_v"] - fig["tref_s_per_v"]
+        path_noise_runs(bench, fig, band, tail)
         buffer_runs(bench, fig)
+        drivers_runs(bench, fig)
         psrr_runs(bench, fig)
+        ripple_figures(fig)
         params = parameters(fig, offsets, dbc)
         (bench.dir / "params.json").write_text(json.dumps(params, indent=1))
     except (BenchError, MeasureError, OSError, KeyError) as error:

@@ -37,6 +37,7 @@ function here raises ModelError on a key it needs and does not find; nothing is 
   psrr_a_db           LDO A (vdco): {"1e6": dB, "1e7": dB, "1e8": dB}, > 0: attenuation
   psrr_b_db           LDO B (vclk): the same
   dco_ripple_hz       DCO frequency ripple at f_ref from the code drivers and logic on vdco (peak)
+  p_window_s          the P window's width at the P-unit gates (s), as the P-step run measured it
 
 The plant (class Plant) is the analog side: DCO, divider with its reset, detector, reference, level
 detector. Another program (the logic bench, around the RTL) can step it one reference cycle at a
@@ -112,7 +113,7 @@ JITTER_KEYS = ("f_ref", "n_div", "kfine_hz", "p_step_pos_s", "p_step_neg_s", "co
                "latency_cycles") + NOISE_KEYS
 DJ_KEYS = PLANT_KEYS + NOISE_KEYS + ("tdiv_s_per_v", "tref_s_per_v", "tbuf_s_per_v",
                                      "kpush_hz_per_v", "psrr_a_db", "psrr_b_db")
-SPUR_KEYS = ("f_ref", "n_div", "kfine_hz", "p_step_pos_s", "p_step_neg_s", "dco_ripple_hz")
+SPUR_KEYS = ("f_ref", "n_div", "p_step_pos_s", "p_step_neg_s", "p_window_s", "dco_ripple_hz")
 
 
 # ---- the logic's registers: names, units and defaults as in rtl/ (tests hold them equal) ----
@@ -1420,14 +1421,13 @@ def spur_dbc(params):
     fine unit switched for its window each cycle, pp or pn; in lock they come equally often, so
     what repeats every cycle is their mean, nonzero when the two steps differ in size) and the
     measured ripple at f_ref from the code drivers and logic on vdco (dco_ripple_hz, peak). The
-    window's width follows from the step: |p_step| f0 / kfine. The fine code's own moves are
-    held a whole reference period and have no component at f_ref. Their phases are not known,
-    so the two are added."""
-    f_ref, n_div, kfine, p_pos, p_neg, ripple = need(params, *SPUR_KEYS)
+    window's width is the measured p_window_s (the P unit is half a fine LSB: its step says
+    nothing of its width). The fine code's own moves are held a whole reference period and have
+    no component at f_ref. Their phases are not known, so the two are added."""
+    f_ref, n_div, p_pos, p_neg, window, ripple = need(params, *SPUR_KEYS)
     f0 = n_div * f_ref
-    window = (abs(p_pos) + abs(p_neg)) / 2 * f0 / abs(kfine)
     if not 0 < window < 1 / f_ref:
-        raise ModelError(f"the P window {window:.3g} s from the P steps does not fit a reference period")
+        raise ModelError(f"the P window {window:.3g} s does not fit a reference period")
     mean_dev = -(p_pos + p_neg) / 2 * f0 / window          # Hz during the window, pp and pn alike
     fundamental = 2 * abs(mean_dev) / np.pi * math.sin(np.pi * window * f_ref)
     beta = fundamental / f_ref + abs(ripple) / f_ref

@@ -27,6 +27,7 @@ def typ():
         "tdiv_s_per_v": -0.1e-9, "tref_s_per_v": 0.145e-9, "tbuf_s_per_v": -0.15e-9,
         "psrr_a_db": {"1e6": 23.2, "1e7": 21.1, "1e8": 30.2},
         "psrr_b_db": {"1e6": 23.2, "1e7": 21.1, "1e8": 30.2}, "dco_ripple_hz": 10e3,
+        "p_window_s": 1.66e-9,
     }
 
 
@@ -277,12 +278,19 @@ def test_spur_known():
     params = typ()
     # ripple alone: beta = 10 kHz / 150 MHz, sidebands beta/2
     assert m.spur_dbc(params) == pytest.approx(20 * math.log10(10e3 / 150e6 / 2), abs=0.01)
-    # P steps -0.05 / +0.03 ps: window 0.04 ps x f0 / kfine, mean deviation 0.01 ps x f0 / window
+    # P steps -0.05 / +0.03 ps in a 1.66 ns window: mean deviation 0.01 ps x f0 / window
     params.update(dco_ripple_hz=0.0, p_step_pos_s=-0.05e-12, p_step_neg_s=0.03e-12)
-    f0, window = 4.8e9, 0.04e-12 * 4.8e9 / 252.6e3
+    f0, window = 4.8e9, 1.66e-9
     dev = 0.01e-12 * f0 / window
     beta = 2 * dev / math.pi * math.sin(math.pi * window * 150e6) / 150e6
     assert m.spur_dbc(params) == pytest.approx(20 * math.log10(beta / 2), abs=0.01)
+    # a window half as wide: the same mean phase step, so a nearly equal fundamental (sinc)
+    narrow = dict(params, p_window_s=0.83e-9)
+    beta_n = 2 * (dev * 2) / math.pi * math.sin(math.pi * 0.83e-9 * 150e6) / 150e6
+    assert m.spur_dbc(narrow) == pytest.approx(20 * math.log10(beta_n / 2), abs=0.01)
+    assert m.spur_dbc(narrow) > m.spur_dbc(params)
+    with pytest.raises(m.ModelError):
+        m.spur_dbc(dict(params, p_window_s=7e-9))
 
 
 def test_dj_known_paths():
