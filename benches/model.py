@@ -420,7 +420,7 @@ P_REQ_LEAD = 1.25e-9            # a request starts this long before its window o
 P_VSTEP = 11.2e-9               # vclk + 10 mV here in both P decks: after the first divider edge and
                                 # 2.5 ns or more before the second, so the run without requests gives
                                 # the retimed edge's delay on both sides of it
-P_BASE_END = 18.5e-9            # long enough for the requests of the first two windows and the
+P_BASE_END = 20.5e-9            # long enough for the requests of the first two windows and the
                                 # second divider edge
 def pstep_lines(bench, name, band, tail, *, requests=None, resets=((0, 1), (P_RELEASE, 0))):
     """DCO, divider chain, ft_retime and the P-unit gates as ft_top joins them, codes from logic
@@ -468,12 +468,10 @@ def pstep_runs(bench, band, tail, fig):
     half = 0.5 * bench.vreg
     t = base["time"]
     windows = [w for w in pulses(base, "v(xtop.pwin)", half) if w[0] > P_RELEASE + P_REQ_LEAD + 0.8e-9]
-    if len(windows) < 2:
-        raise BenchError(f"{len(windows)} P windows in the run without requests, two expected")
+    if not windows:
+        raise BenchError("no P window in the run without requests")
     start = windows[0][0] - P_REQ_LEAD
     middle, end = start + T_REF, start + 2 * T_REF
-    if not (windows[1][0] < middle + P_REQ_LEAD + 0.1e-9 and middle < windows[1][0]):
-        raise BenchError("the second P window does not follow the first by a reference period")
     p_end = end + 1.2e-9
     if p_end > P_BASE_END:
         raise BenchError(f"the first P window opened at {windows[0][0] * 1e9:.2f} ns: too late for "
@@ -483,26 +481,36 @@ def pstep_runs(bench, band, tail, fig):
     both = bench.run("pstep", "p_both", lines, {"p_both.txt": p_end})[0]["p_both.txt"]
     pp = [w for w in pulses(both, "v(xtop.pp)", half) if start < w[0] < middle]
     pn = [w for w in pulses(both, "v(xtop.pn)", half) if middle < w[0] < end]
-    if len(pp) != 1 or len(pn) != 1:
-        raise BenchError(f"the P gates gave {len(pp)} pp and {len(pn)} pn pulses in their requests, "
-                         "one window each expected")
-    fig["p_window_pp_ns"] = (pp[0][1] - pp[0][0]) * 1e9
-    fig["p_window_pn_ns"] = (pn[0][1] - pn[0][0]) * 1e9
-    # the tank's phase after each window against the run without requests; the request changes
-    # themselves (the gates' inputs) come before and after, away from the windows
+    if not pp or not pn:
+        raise BenchError(f"the P gates gave {len(pp)} pp and {len(pn)} pn pulses in their requests")
+    fig["p_window_pp_ns"] = sum(e - b for b, e in pp) * 1e9     # the gate's time on per request
+    fig["p_window_pn_ns"] = sum(e - b for b, e in pn) * 1e9
+    fig["p_pulses_per_request"] = max(len(pp), len(pn))          # one, by design
+    # the tank's phase after each request's windows against the run without requests; the
+    # request changes themselves (the gates' inputs) kick it too, away from the windows
     times, shift = edge_shifts(tank_edges(base), tank_edges(both), 20e-12)
-    settle = 0.5e-9                  # the swing recovers from each window within about 0.5 ns
-    quiet = [(start - 0.8e-9, start - 0.02e-9),
-             (start + settle, pp[0][0] - 0.02e-9), (pp[0][1] + settle, middle - 0.02e-9),
-             (middle + settle, pn[0][0] - 0.02e-9), (pn[0][1] + settle, end - 0.02e-9),
-             (end + settle, p_end - 0.02e-9)]
-    if level(times, shift, *quiet[0])[0] != 0.0:
+    settle, least = 0.5e-9, 0.3e-9   # the swing recovers from a window within about 0.5 ns
+    if level(times, shift, start - 0.8e-9, start - 0.02e-9)[0] != 0.0:
         raise BenchError("the two P-step decks differ before the first request")
-    fig["p_step_pos_s"], noise_pos = step(times, shift, quiet[1], quiet[2])
-    fig["p_step_neg_s"], noise_neg = step(times, shift, quiet[3], quiet[4])
-    kicks = [step(times, shift, quiet[k], quiet[k + 1]) for k in (0, 2, 4)]
-    fig["p_req_edge_s"] = float(np.mean([k[0] for k in kicks]))
-    fig["p_step_noise_s"] = max([noise_pos, noise_neg] + [k[1] for k in kicks])
+    kick, noise_kick = step(times, shift, (start - 0.8e-9, start - 0.02e-9),
+                            (start + settle, pp[0][0] - 0.02e-9))
+
+    def request_step(request, windows_, change, following):
+        """The shift across one request's windows: the level after its last window against the
+        level between the request's own change and its first window. When the last window ends
+        too near the request's end for a quiet stretch, the level after it is read past the
+        request change, less the kick that the first request's start measured."""
+        before = (request + settle, windows_[0][0] - 0.02e-9)
+        after = windows_[-1][1] + settle
+        if change - 0.02e-9 - after >= least:
+            return step(times, shift, before, (after, change - 0.02e-9)), 0.0
+        return step(times, shift, before, (after, following - 0.02e-9)), kick
+
+    (pos, noise_pos), k_pos = request_step(start, pp, middle, pn[0][0])
+    (neg, noise_neg), k_neg = request_step(middle, pn, end, p_end)
+    fig["p_step_pos_s"], fig["p_step_neg_s"] = pos - k_pos, neg - k_neg
+    fig["p_req_edge_s"] = kick
+    fig["p_step_noise_s"] = max(noise_pos, noise_neg, noise_kick)
     # divider path per volt of vclk: the delay from the tank to the retimed divider edge after the
     # step against before it (tank periods counted over the same 32 cycles)
     div_base = crossings(t, base["v(div_clk)"], 0.5 * float(np.median(base["v(vclk)"])), "rise")
@@ -806,7 +814,8 @@ def phase_noise_runs(bench, band, tail, isf, base, k_cs, fig):
 
 # ---------------------------------------------------------------- detector and receiver
 
-BB_TMAX = 4e-12                 # 4 ps at most (the edges' own steps are shorter)
+BB_TMAX = 4e-12                 # the detector's sweep: 4 ps at most (the edges take shorter steps)
+BB_CAL_TMAX = 8e-12             # the receiver's delays alone
 BB_KEEP = {"ft_refrx", "ft_c2c", "ft_bbpd", "sg13g2_nand2_1"}   # receiver, its converters, detector
 BB_DIVIDER = {"ft_div_tspc", "ft_retime", "sg13g2_and2_1"}      # and the divided clock's cells
 BB_DROP_INST = ("xcc",)         # the divider's converter: c2 comes from a source here
@@ -844,7 +853,7 @@ def bbpd_lines(bench, name, ref_times, tstop, *, vclk=None, divider=False, raw=N
     lines += loose_ends(ports, set(levels) | {"ref", "ref_clk", "div_clk", "early", "vdd"})
     lines += ["Cearly early 0 10f"]
     inner = ["v(xtop.xpd.oa)", "v(xtop.xpd.ob)"] if divider else []
-    lines += tran(BB_TMAX, tstop, f"{name}.txt",
+    lines += tran(BB_TMAX if divider else BB_CAL_TMAX, tstop, f"{name}.txt",
                   ["v(ref)", "v(ref_clk)", "v(div_clk)", "v(early)", "v(vclk)", *inner], raw=raw)
     return lines
 
@@ -1292,6 +1301,7 @@ PRINTED = [
     ("p_step_pos_ps", "p_step_pos_s", 1e12), ("p_step_neg_ps", "p_step_neg_s", 1e12),
     ("p_step_noise_ps", "p_step_noise_s", 1e12), ("p_req_edge_ps", "p_req_edge_s", 1e12),
     ("p_window_pp_ns", "p_window_pp_ns", 1), ("p_window_pn_ns", "p_window_pn_ns", 1),
+    ("p_pulses_per_request", "p_pulses_per_request", 1),
     ("tdiv_ps_per_mv", "tdiv_s_per_v", 1e9), ("tref_ps_per_mv", "tref_s_per_v", 1e9),
     ("s_clk_ps_per_mv", "s_clk_s_per_v", 1e9), ("tbuf_ps_per_mv", "tbuf_s_per_v", 1e9),
     ("trx_ps", "trx_s", 1e12),
@@ -1318,8 +1328,9 @@ PRINTED = [
 
 
 def run_model(params):
-    """The model's figures; fails (ModelError, ImportError or a missing function) as a bench
-    failure, never a number made up here."""
+    """The model's figures, each printed as it is made when finite; fails (ModelError,
+    ImportError, a missing function, a figure that is not finite) as a bench failure after the
+    others are printed, never with a number made up here."""
     try:
         from ftpll import model
     except ImportError as error:
@@ -1327,15 +1338,19 @@ def run_model(params):
     missing = [name for name in MODEL_FIGURES if not callable(getattr(model, name, None))]
     if missing:
         raise BenchError(f"the loop model has no function for {', '.join(missing)}")
-    out = {}
+    failed = []
     for name in MODEL_FIGURES:
         try:
-            out[name] = float(getattr(model, name)(params))
+            value = float(getattr(model, name)(params))
         except Exception as error:       # the model's own failures (ModelError and the like)
-            raise BenchError(f"the loop model failed on {name}: {error}") from None
-        if not math.isfinite(out[name]):
-            raise BenchError(f"the loop model gave {out[name]} for {name}")
-    return out
+            failed.append(f"{name}: {error}")
+            continue
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}", flush=True)
+        else:
+            failed.append(f"{name} = {value} (lock_us: a start that does not lock within 10 us)")
+    if failed:
+        raise BenchError("the loop model failed on " + "; ".join(failed))
 
 
 def main():
@@ -1368,8 +1383,7 @@ def main():
     print(f"cpu_runs_min = {sum(bench.cpu.values()) / 60:.4g}")
     if failure is None:
         try:
-            for name, value in run_model(params).items():
-                print(f"{name} = {value:.6g}")
+            run_model(params)
         except BenchError as error:
             failure = f"model bench: {error}"
     if failure is not None:

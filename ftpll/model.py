@@ -131,15 +131,15 @@ REGISTERS = {
     "KI_MED": 24,         # 3/16 LSB a cycle: KP_MED / KI_MED well above 2 (the loop delay) damps it
     "KI_LOW": 1,          # low gear (TRACK): its proportional path is the P unit
     "D_RST": 2,           # cycles of divider reset in ACQUIRE
-    "T_ACQ": 130,         # cycles of high gear: it rings after a release 0.4 ns off
+    "T_ACQ": 160,         # cycles of high gear: it rings after a release 0.6-1 ns late
     "T_SET": 87,          # cycles of medium gear in SETTLE
-    "T_WALK": 32,         # cycles of medium gear in a spell of TRACK, before its average
+    "T_WALK": 128,        # cycles of medium gear in a spell of TRACK, before its average
     "T_CAL8": 2,          # STEP_CAL's settling after each trial step, units of 8 cycles
     "W_LOG2": 4,          # STEP_CAL's and the spells' averages over 2^W_LOG2 cycles
     "BSTEP": 69,          # nominal band step, fine LSB: between fast's 64 and typ's 74.4
     "TSTEP": 12,          # nominal tail step, 1/16 fine LSB (signed): typ's 0.78 LSB
     "BAL2": 15,           # lock: |#early - #late| <= 30 in a window (weak P step at low fine gain)
-    "RUN8": 6,            # a run of 48 equal decisions starts a spell; loss if it outlasts it
+    "RUN8": 3,            # a run of 24 equal decisions starts a spell; loss if it outlasts it
     "LOCKINT": 2,         # lock: int(acc) steady within this many LSB a window
     "SLIP": 0,            # lock and loss: divider edges 64 +- SLIP a window
     "ALC_PERIOD": 8,      # level control: cycles a measurement

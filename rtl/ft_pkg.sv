@@ -72,11 +72,14 @@ package ft_pkg;
   localparam int         DEF_KI_LOW  = 1;    // 1/128 LSB a cycle: bandwidth 2-5 MHz with the P unit
   localparam int         DEF_D_RST   = 2;    // cycles of divider reset in ACQUIRE
   localparam int         DEF_SLIP    = 0;    // divider minus reference edges allowed in a window
-  localparam int         DEF_T_ACQ   = 130;  // cycles of high gear: the high gear rings after a
-                                             // release 0.4 ns off, and settles in this
+  localparam int         DEF_T_ACQ   = 160;  // cycles of high gear: the first divider edge lands
+                                             // 0.57-0.98 ns after the reference edge (model
+                                             // bench, typ); the high gear rings that out in this
   localparam int         DEF_T_SET   = 87;   // cycles of medium gear in SETTLE
-  localparam int         DEF_T_WALK  = 32;   // cycles of medium gear in a spell (walk, tail step,
-                                             // run of equal signs), before its average
+  localparam int         DEF_T_WALK  = 128;  // cycles of medium gear in a spell (walk, tail step,
+                                             // run of equal signs), before its average: with the
+                                             // half-LSB P unit the low gear holds only ~0.1 LSB
+                                             // of frequency error, so the spell settles fully
   localparam int         DEF_T_CAL8  = 2;    // STEP_CAL's settling after a trial step, units of 8
   localparam int         DEF_W_LOG2  = 4;    // STEP_CAL and spell averages over 2^4 = 16 cycles
   localparam int         DEF_BSTEP   = 69;   // nominal band step, fine LSB: between fast's 64 and
@@ -85,8 +88,9 @@ package ft_pkg;
   localparam int         DEF_BAL2    = 15;   // sign balance |early - late| <= 30 of 64: at the
                                              // weakest fine gain the P step is near the DCO's
                                              // own wander a cycle, and a settled loop walks
-  localparam int         DEF_RUN8    = 6;    // a run of 48 equal signs starts a spell of medium
-                                             // gear; loss when the run outlasts it (48 + T_WALK)
+  localparam int         DEF_RUN8    = 3;    // a run of 24 equal signs starts a spell of medium
+                                             // gear, before the phase runs far; loss when the run
+                                             // outlasts it (24 + T_WALK)
   localparam int         DEF_LOCKINT = 2;    // integrator steady within +-2 LSB
   localparam int         DEF_TRIM    = 4;    // vref trim, mid-scale
   localparam int         DEF_SWING   = 4;    // swing target code 4: 0.50 V differential peak

@@ -457,17 +457,19 @@ def feed(logic, signs, count):
     return out, count
 
 
-@pytest.mark.parametrize("extra", [0, 40])
-def test_run_starts_a_spell_and_a_longer_run_is_a_loss(extra):
+@pytest.mark.parametrize("outlast", [False, True])
+def test_run_starts_a_spell_and_a_longer_run_is_a_loss(outlast):
     run = 8 * m.REGISTERS["RUN8"]
+    extra = m.REGISTERS["T_WALK"] + 8 if outlast else 0
+    spell_len = m.REGISTERS["T_WALK"] + (1 << m.REGISTERS["W_LOG2"])
     logic = m.Logic(m.REGISTERS, band=32, fine=128, tail=16, start="TRACK")
     _, count = feed(logic, [(k + 1) % 2 for k in range(200)], 0)   # settled: signs alternate
-    out, _ = feed(logic, [1] * (run + extra) + [k % 2 for k in range(100)], count)
+    out, _ = feed(logic, [1] * (run + extra) + [k % 2 for k in range(spell_len + 60)], count)
     gears = [g for g, _ in out]
     # the run reaches its length at edge run - 1; run_hit is registered there and the spell
     # starts on the next edge
     assert gears[run - 1] == m.GEAR_LOW and gears[run] == m.GEAR_MED
-    if extra == 0:                                         # the run ends inside the spell
+    if not outlast:                                        # the run ends inside the spell
         spell = m.REGISTERS["T_WALK"] + (1 << m.REGISTERS["W_LOG2"])
         assert gears[run + spell - 1] == m.GEAR_MED and gears[run + spell] == m.GEAR_LOW
         assert all(s == "TRACK" for _, s in out) and not logic.loss_reason

@@ -27,6 +27,9 @@ module pi_tb;
   localparam int ONE      = 1 << ft_pkg::FRAC;             // one fine LSB in the integrator
   localparam int KI_HIGH  = ONE / 2, KI_MED = ONE / 8, KI_LOW = 1;
   localparam int T_WALK   = 32;
+  localparam int RUN8     = 6;      // a run of 48 equal signs starts a spell: longer than the
+                                    // equal-sign stretches these cases drive (the reference
+                                    // model here starts spells on tail steps only)
   localparam int W_AVG    = 1 << ft_pkg::DEF_W_LOG2;      // cycles a spell's average takes
   localparam int S_TAIL   = ft_pkg::DEF_TSTEP * ONE / 16;  // nominal tail step, 2^-FRAC LSB
   localparam logic [7:0] CTRL = ft_pkg::DEF_CTRL & ~8'h10;  // relock off
@@ -53,7 +56,7 @@ module pi_tb;
 
   ft_logic #(.T_ACQ(T_ACQ), .T_SET(T_SETTLE), .ALC_PERIOD(PERIOD), .PIPE(1'b0),
              .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED), .KI_LOW(KI_LOW),
-             .T_WALK(T_WALK), .CTRL(CTRL)) dut0 (
+             .T_WALK(T_WALK), .RUN8(RUN8), .CTRL(CTRL)) dut0 (
     .ref_clk(ref_clk), .rst_n(rst_n), .hold(hold), .early(early), .swing_hi(swing_hi),
     .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_tail(pre_tail),
     .reg_addr(4'h0), .reg_wdata(8'h00), .reg_we(1'b0), .reg_rdata(rdata0),
@@ -63,7 +66,7 @@ module pi_tb;
 
   ft_logic #(.T_ACQ(T_ACQ), .T_SET(T_SETTLE), .ALC_PERIOD(PERIOD), .PIPE(1'b1),
              .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED), .KI_LOW(KI_LOW),
-             .T_WALK(T_WALK), .CTRL(CTRL)) dut1 (
+             .T_WALK(T_WALK), .RUN8(RUN8), .CTRL(CTRL)) dut1 (
     .ref_clk(ref_clk), .rst_n(rst_n), .hold(hold), .early(early), .swing_hi(swing_hi),
     .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_tail(pre_tail),
     .reg_addr(4'h0), .reg_wdata(8'h00), .reg_we(1'b0), .reg_rdata(rdata1),

@@ -367,3 +367,43 @@ unless they say otherwise.
 - **Receiver's sign.** The old bbpd bench printed the receiver's delay change with vclk as a
   magnitude (0.145 ps/mV at typ); its delay falls as vclk rises. The benches now print every
   sensitivity with its sign.
+
+## Loop model's block runs (model bench) on the retimed divider
+
+- **P unit of a whole fine LSB.** With ft_retime's whole quarter-period window, one fine unit a
+  side gave the low gear about 5.7 MHz of bandwidth at typ (model), above the 2-5 MHz row. Fix:
+  one unit on one side for each of pp and pn (half the capacitance step); the P step per pulse
+  is now -0.044 ps (pp) and +0.032 ps (pn) at typ (model bench, transistors).
+- **P-step requests placed after the first divider edge.** The retimed divider's first edge
+  comes about 7.7 ns after the release (ft_c2c and the first TSPC stage start with the tank), so
+  the two requests ran into the deck's vclk step. Fix: the requests surround the first two P
+  windows (pwin runs from about 3 ns), and both decks step vclk between the first two divider
+  edges, which gives the retimed edge's delay per volt from the run without requests.
+- **The receiver's delay drifts after the reference starts.** Its converters' AC-coupled
+  self-bias settles over tens of ns: from the second to the fifth reference edge the delay grew
+  8.6 ps at typ, so a sweep placed with one edge's delay missed its skews by up to 7.5 ps and
+  early never changed. Fix: the calibration run has the sweep's history (as many edges, the same
+  start) and each sweep edge is placed with its own edge's delay.
+- **Sweep too narrow and decision times only where early moved.** The detector's balance point
+  at its ports with ft_retime's and ft_refrx's drivers lies near +3 ps at typ, and the sweep's
+  edges land about 1 ps later than the calibration predicts (the divided clock running beside
+  the receiver); +-0.5 and +-1.5 ps never bracketed it, and the decision time was read only in
+  the 2 of 4 cycles where early changed. Fix: skews of +-1 and +-3 ps, and the decision time
+  read every cycle where the StrongARM's outputs part by half of vclk.
+- **Release bisection off centre.** div_rst's node crosses vdd/2 25 ps after its source's ramp
+  (the logic level through 1 kohm into the TSPC resets), so each bisection run landed 25 ps past
+  the bracket's middle. Fix: the lag measured in the first run is taken off the next releases.
+- **MIM capacitor noise in the held-node noise runs.** Holding every node of a snapshot also
+  held cap_cmim's inner node behind its 55 mohm series resistor: its thermal noise between two
+  ideal sources (3e-19 A^2/Hz) made the converter's pair stage 10 ps of jitter. Fix: the kit
+  model subcircuits' inner nodes are left free.
+- **Two operating points of the whole chip.** An AC run for LDO A's output impedance after the
+  PSRR run repeated the whole chip's operating point (40 s). Fix: the ripple at f_ref is measured
+  in the drivers' run with LDO A itself supplying vdco.
+- **Lock time with the half-LSB P unit and the measured release.** The model's lock sweep
+  failed at typ: the first divider edge lands 0.57-0.98 ns after the reference edge (release
+  runs), beyond what 130 cycles of high gear ring out, and in TRACK the half-size P step holds
+  only about 0.1 LSB of frequency error, so a 32-cycle spell of medium gear left several LSB and
+  the loop relaxed between spells (+-70 ps, never locked: 5 of 144 starts; 28 over 4 us). Fix:
+  register reset values T_ACQ 160, T_WALK 128, RUN8 3 (a spell after 24 equal decisions, long
+  enough to settle): worst 3.05 us at typ (model).
