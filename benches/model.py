@@ -417,9 +417,11 @@ P_DROP_INST = ("xcra", "xcrb")  # the reference's two ft_c2c copies
 P_RELEASE = 0.6e-9              # divider reset released (the tank swings by then)
 P_REQ_LEAD = 1.25e-9            # a request starts this long before its window opens (in lock: the
                                 # logic's ~1 ns after a reference edge, the window ~2.25 ns after it)
-P_VSTEP = 11.2e-9               # vclk + 10 mV here in both P decks: after the first divider edge and
-                                # 2.5 ns or more before the second, so the run without requests gives
-                                # the retimed edge's delay on both sides of it
+P_VSTEP = 10.6e-9               # vclk + 10 mV here in both P decks: after the first divider edge and
+                                # 2.5 ns or more before the second at every corner (first edges at
+                                # 6.9-10.2 ns, second 13.6-16.8 ns), so the run without requests
+                                # gives the retimed edge's delay on both sides of it
+P_WIN_FIRST = 2.0e-9            # the first P window used opens after this (2.3-6.0 ns over the corners)
 P_BASE_END = 20.5e-9            # long enough for the requests of the first two windows and the
                                 # second divider edge
 def pstep_lines(bench, name, band, tail, *, requests=None, resets=((0, 1), (P_RELEASE, 0))):
@@ -467,7 +469,8 @@ def pstep_runs(bench, band, tail, fig):
     base = bench.run("pstep", "p_base", lines, {"p_base.txt": P_BASE_END})[0]["p_base.txt"]
     half = 0.5 * bench.vreg
     t = base["time"]
-    windows = [w for w in pulses(base, "v(xtop.pwin)", half) if w[0] > P_RELEASE + P_REQ_LEAD + 0.8e-9]
+    # the first window once the tank swings (2 ns; its request starts 1.25 ns before)
+    windows = [w for w in pulses(base, "v(xtop.pwin)", half) if w[0] > P_WIN_FIRST]
     if not windows:
         raise BenchError("no P window in the run without requests")
     start = windows[0][0] - P_REQ_LEAD
@@ -821,7 +824,7 @@ BB_DIVIDER = {"ft_div_tspc", "ft_retime", "sg13g2_and2_1"}      # and the divide
 BB_DROP_INST = ("xcc",)         # the divider's converter: c2 comes from a source here
 BB_T0 = 2e-9                    # first reference edge; ref held at vdd/2 until 1 ns before it
 BB_EXPOSE = RAIL_NETS + ["c2"]
-BB_TAIL = 0.6e-9                # a run ends this long after its last reference edge
+BB_TAIL = 1.2e-9                # a run ends this long after its last reference edge (slow: 0.6 ns delay)
 # phi = t_div - t_ref swept: wide enough for a balance point a few ps off (it only shifts the
 # lock point, so +-1 ps will do), each cycle's decision time read inside the StrongARM
 SKEWS = np.array([-3.0, -1.0, 1.0, 3.0]) * 1e-12

@@ -390,6 +390,13 @@ unless they say otherwise.
   the receiver); +-0.5 and +-1.5 ps never bracketed it, and the decision time was read only in
   the 2 of 4 cycles where early changed. Fix: skews of +-1 and +-3 ps, and the decision time
   read every cycle where the StrongARM's outputs part by half of vclk.
+- **Decks timed at typ.** The P windows open 2.3 ns (fast) to 6.0 ns (slow) into the P-step run
+  and the divider's first edges come 6.9 to 10.2 ns in; the receiver's delay is 0.61 ns at slow.
+  A window threshold, a run length and a vclk step placed from typ's timing left fast without a
+  usable first window and with its second divider edge 2.4 ns after the step, and slow's last
+  ref_clk edge past the calibration run's end. Fix: the first window after 2 ns, the P runs
+  20.5 ns long, the vclk step at 10.6 ns (after every corner's first edge and 2.5 ns before its
+  second), 1.2 ns after the last reference edge.
 - **Release bisection off centre.** div_rst's node crosses vdd/2 25 ps after its source's ramp
   (the logic level through 1 kohm into the TSPC resets), so each bisection run landed 25 ps past
   the bracket's middle. Fix: the lag measured in the first run is taken off the next releases.
