@@ -319,8 +319,8 @@ def loose_ends(ports, used):
 
 # The model takes differences of DCO frequencies (fine, band and tail steps, pushing): at T/50 a
 # step the trapezoidal rule's shift, -(w h)^2 / 12 = -1316 ppm, is common to both runs of each and
-# leaves the difference within 0.4% of T/200's (fine step, typ); absolute frequencies (the preset)
-# are corrected by the same factor (DR11).
+# cancels in the difference (checked against T/200 on the fine step at typ); absolute frequencies
+# (the preset) are corrected by the same factor.
 DCO_TMAX = T_OUT / 50
 TRAP = 1 + (2 * math.pi / 50) ** 2 / 12
 DCO_KEEP = {"ft_coil", "ft_dco"}
@@ -418,10 +418,9 @@ P_RELEASE = 0.6e-9              # divider reset released (the tank swings by the
 P_REQ_LEAD = 1.25e-9            # a request starts this long before its window opens (in lock: the
                                 # logic's ~1 ns after a reference edge, the window ~2.25 ns after it)
 P_VSTEP = 10.6e-9               # vclk + 10 mV here in both P decks: after the first divider edge and
-                                # 2.5 ns or more before the second at every corner (first edges at
-                                # 6.9-10.2 ns, second 13.6-16.8 ns), so the run without requests
-                                # gives the retimed edge's delay on both sides of it
-P_WIN_FIRST = 2.0e-9            # the first P window used opens after this (2.3-6.0 ns over the corners)
+                                # 2.5 ns or more before the second at every corner, so the run
+                                # without requests gives the retimed edge's delay on both sides
+P_WIN_FIRST = 2.0e-9            # the first P window used opens after this (the tank swings by then)
 P_BASE_END = 20.5e-9            # long enough for the requests of the first two windows and the
                                 # second divider edge
 def pstep_lines(bench, name, band, tail, *, requests=None, resets=((0, 1), (P_RELEASE, 0))):
@@ -618,7 +617,7 @@ def release_runs(bench, fig):
 
 # ---------------------------------------------------------------- ISF, device noise, phase noise
 
-ISF_TMAX = T_OUT / 50           # a difference of two runs: T/50 gave the ISF of T/100 within 1% (typ)
+ISF_TMAX = T_OUT / 50           # a difference of two runs: T/50 and T/100 gave the same ISF at typ
 KICKS = 16
 KICK_Q = 5e-15                  # 1% of the tank's charge swing: small, and 50 times the runs' noise
 KICK_W = 8e-12                  # triangle, four time steps
@@ -824,7 +823,7 @@ BB_DIVIDER = {"ft_div_tspc", "ft_retime", "sg13g2_and2_1"}      # and the divide
 BB_DROP_INST = ("xcc",)         # the divider's converter: c2 comes from a source here
 BB_T0 = 2e-9                    # first reference edge; ref held at vdd/2 until 1 ns before it
 BB_EXPOSE = RAIL_NETS + ["c2"]
-BB_TAIL = 1.2e-9                # a run ends this long after its last reference edge (slow: 0.6 ns delay)
+BB_TAIL = 1.2e-9                # a run ends this long after its last reference edge (twice slow's delay)
 # phi = t_div - t_ref swept: wide enough for a balance point a few ps off (it only shifts the
 # lock point, so +-1 ps will do), each cycle's decision time read inside the StrongARM
 SKEWS = np.array([-3.0, -1.0, 1.0, 3.0]) * 1e-12

@@ -72,9 +72,9 @@ package ft_pkg;
   localparam int         DEF_KI_LOW  = 1;    // 1/128 LSB a cycle: bandwidth 2-5 MHz with the P unit
   localparam int         DEF_D_RST   = 2;    // cycles of divider reset in ACQUIRE
   localparam int         DEF_SLIP    = 0;    // divider minus reference edges allowed in a window
-  localparam int         DEF_T_ACQ   = 160;  // cycles of high gear: the first divider edge lands
-                                             // 0.57-0.98 ns after the reference edge (model
-                                             // bench, typ); the high gear rings that out in this
+  localparam int         DEF_T_ACQ   = 160;  // cycles of high gear: the divider's first edge
+                                             // after its release lands well after the reference
+                                             // edge, and the high gear rings that out in this
   localparam int         DEF_T_SET   = 87;   // cycles of medium gear in SETTLE
   localparam int         DEF_T_WALK  = 128;  // cycles of medium gear in a spell (walk, tail step,
                                              // run of equal signs), before its average: with the
