@@ -45,8 +45,10 @@ loop: verilate verilate-loop
 	$(PY) benches/plot_lock.py build/signoff/funnel_tank.sim.loop/spec/loop/typ doc/lock_typ.png
 
 # ---- the phase noise by source at typical: the model bench's block runs, then the model's plot ----
+# (the plot is drawn from the block runs' parameters even when a row of the sim is missed; it fails
+# by itself when the runs left no params.json)
 pn-plot:
-	signoff sim signoff/funnel_tank.toml model --corner typ
+	-signoff sim signoff/funnel_tank.toml model --corner typ
 	$(PY) benches/plot_pn.py build/signoff/funnel_tank.sim.model/spec/model/typ doc/phase_noise_typ.png
 
 # Hand runs: SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b DECK, with the deck including

@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 def main(folder, out):
     params = json.loads((Path(folder) / "params.json").read_text())
     from ftpll.model import plot_phase_noise
-    plot_phase_noise(params, out, source=f"model bench block runs in {folder}; drawn by benches/plot_pn.py")
+    corner = Path(folder).resolve().name
+    plot_phase_noise(params, out, source=f"model bench, {corner}; drawn by benches/plot_pn.py")
 
 
 if __name__ == "__main__":

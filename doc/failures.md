@@ -407,6 +407,11 @@ unless they say otherwise.
 - **Two operating points of the whole chip.** An AC run for LDO A's output impedance after the
   PSRR run repeated the whole chip's operating point (40 s). Fix: the ripple at f_ref is measured
   in the drivers' run with LDO A itself supplying vdco.
+- **Planted P-window fault inside the bandwidth row at typ.** With the window buffer fed from q3
+  the gates open twice a request and the P step per request grows 2.5 times, but the low gear's
+  bandwidth (consistent detector gain) moves only from 2.75 to 4.64 MHz at typ; at fast it
+  reaches 5.18 MHz and leaves the row (model bench, hand runs on a patched copy). Not mended: the
+  fault is caught at fast only.
 - **Lock time with the half-LSB P unit and the measured release.** The model's lock sweep
   failed at typ: the first divider edge lands 0.57-0.98 ns after the reference edge (release
   runs), beyond what 130 cycles of high gear ring out, and in TRACK the half-size P step holds
@@ -414,3 +419,10 @@ unless they say otherwise.
   the loop relaxed between spells (+-70 ps, never locked: 5 of 144 starts; 28 over 4 us). Fix:
   register reset values T_ACQ 160, T_WALK 128, RUN8 3 (a spell after 24 equal decisions, long
   enough to settle): worst 3.05 us at typ (model).
+  Still open at slow and fast (model, 6.0 and 6.9 us): STEP_CAL's band trial steps the band by
+  one code from the preset, and the binary bank's step there is uneven (34 LSB at fast's band 23
+  across a carry, 74 at slow's band 42) against the nominal 69, so the trial leaves 150-360 ps
+  of phase for the medium spells in TRACK; register retunes (nominal step, medium gain, settling
+  times) brought the worst to 4.7 us at both but broke the logic's directed and agreement tests
+  and were not taken. A trial that flips only the band's lowest bit, and a release that puts the
+  first divider edge at the reference edge, are the fixes in the logic.
