@@ -9,12 +9,17 @@ through 10 kohm, clk from a 150 MHz source (50 ohm, 50 ps edges) through a kit i
 estimated input capacitance (divider and buffer, 20 fF a side each). Trapezoidal rule.
 Start-up: a bench current holds the coil's current until t = 0 and lets go in 20 ps, so that the
 tank starts ringing at about the swing it settles at (0.5 V unless said), instead of growing
-from noise; the frequency then settles within about 50 ppm in 0.6 ns.
+from noise; the frequency then settles within about 50 ppm in 0.6 ns. Decision decks put the
+same energy in as the tank's charge, a 20 ps pulse across it, since a coil current held before
+t = 0 leaves its drop on the coil's series resistance on the detector's coupling capacitors, and
+start the detector's hold between the replicas' holds (read in deck 1), near its level.
 
 Decks, all at the corner of the environment (one ngspice at a time, at most six units a deck):
   1. predict  (max step T/25) the middle, lowest and highest band (32, 0, 63; fine 0) at a first
      tail code each, and band 0 at the top code: the swing of each gives the tail code that the
-     trim starts from (as the logic's preset would), the last gives the DAC's full current.
+     trim starts from (as the logic's preset would), the last gives the DAC's full current, against
+     which the spare current of each trimmed band is given (supply currents, which include the off
+     branches' dummies, so the spare reads a little low).
   2. trim     (T/25) one round a deck: each band still open runs twice at its code, once with
      win = 1 (vsw_hi) and once with win = 0 (vsw_lo). clk rises at 5 ns, when the detector's
      hold has settled to 0.2% of the swing; the decision is read 2 ns later, and if one is still
@@ -26,15 +31,18 @@ Decks, all at the corner of the environment (one ngspice at a time, at most six 
      comparator's input difference is about +1 mV and -1 mV: the decisions bracket the
      comparator's offset on each side to 2 mV (more rounds if they do not), and a run one code
      higher gives the hold's slope against the swing. With the hold and reference of every
-     trimmed band, that gives the swing at which each decision flips with the nominal references.
-  4. edges    (T/200: 0.9 ps at 5.55 GHz, DR11) the adjacent pairs of least overlap: the lower
-     band at fine 0 and 255, the upper at fine 0; the range's ends (band 0 at fine 0, band 63 at
-     fine 255); band 32 at both fine ends and band 33 (fine LSB, band step). The pairs: the
-     step of bit 0 at the bottom (0 -> 1) and the highest carries into bits 4 and 2 (47 -> 48,
-     59 -> 60); full sweeps of every band at typ, slow and fast (--all-bands) put the least
+     trimmed band, that gives the swing at which each decision flips with the nominal references:
+     the window's edges. With the comparator's offset budget (3% of the target) on each edge they
+     bound the swing that trim can leave: the swing row's figure is the worse of that and the
+     trimmed swings.
+  4. edges    the range's ends (band 0 at fine 0, band 63 at fine 255) at T/200 (0.9 ps at
+     5.55 GHz, DR11); at T/50, where only differences are read, the adjacent pairs of least
+     overlap: the lower band at fine 0 and 255, the upper at fine 0; band 32 at both fine ends
+     and band 33 (fine LSB, band step). The pairs: the step of bit 0 at the bottom (0 -> 1)
+     and the highest carries into bits 4 and 2 (47 -> 48, 59 -> 60); full sweeps of every band at typ, slow and fast (--all-bands) put the least
      overlap there. Frequency from the zero crossings in 0.45-0.95 ns. Tail codes between the
      trimmed bands follow the trimmed currents, interpolated by band.
-  5. steps    (T/200) band 32 at mid fine: at vreg, at vreg +-25 mV (pushing), at one tail code
+  5. steps    (T/100) band 32 at mid fine: at vreg, at vreg +-25 mV (pushing), at one tail code
      more; frequency over 1.1-2.2 ns (the tail step reads within about 10% of its value in
      a run of 6 ns; hand runs at slow and fast).
 Prints only "name = number" lines; exits non-zero when a simulation or a measurement fails.
@@ -56,6 +64,12 @@ from ftpll.measure import MeasureError, crossings  # noqa: E402
 from ftpll.runner import RunError, run_deck  # noqa: E402
 
 STEP_F = 0.9e-12       # frequency decks: T/200 at 5.55 GHz (DR11)
+STEP_D = 1.8e-12       # decks read for frequency differences only (T/100, pushing and the tail
+                       # step): the trapezoidal rule's shift, -(wh)^2/12 (190-300 ppm here), is
+                       # common to units that share the time points, and a zero crossing read
+                       # between two samples is off by at most 0.1 fs: about 1 kHz over 1.1 ns
+STEP_E = 3.6e-12       # band-edge decks read for differences of 15 MHz or more (T/50): the shift's
+                       # difference is about 30 kHz on a band step, a crossing up to 1 fs
 STEP_A = 7.2e-12       # swing and decision decks: T/25 (frequencies are not read there)
 F_REF = 150e6          # comparator clock
 T_REF = 1 / F_REF
@@ -70,6 +84,7 @@ T_READ = CLK_RISE + 2.0e-9                 # decision read 2 ns after clk rises
 T_DECIDE = T_READ + 0.07e-9                # decision deck stop
 T_LOGIC = CLK_RISE + T_REF / 2 - 0.1e-9    # where the logic samples it: just before clk falls
 T_PREDICT = 2.0e-9
+HOLD_STEP = 0.012      # the hold's start one tail code up (7% more swing at 0.35 V/V), V
 EDGE_WINDOW = (0.45e-9, 0.95e-9)           # band edges: settled to about 0.2 MHz, two periods at 4 GHz
 STEP_WINDOW = (1.1e-9, 2.2e-9)             # pushing and tail step: settled to a few kHz
 FIRST_CODE = {32: 14, 0: 20, 63: 5}        # first tail codes of deck 1 (deck 1 corrects them)
@@ -169,6 +184,21 @@ def swing_err_pct(swings, target):
     if swings.size == 0 or not np.all(np.isfinite(swings)) or not target > 0:
         raise MeasureError("swing error needs a non-empty finite list and a positive target")
     return float(np.max(np.abs(swings / target - 1.0)) * 100.0)
+
+
+def edge_err_pct(edges_hi, edges_lo, target, budget):
+    """Worst swing error that level control can leave (%): a trimmed swing may settle anywhere
+    between the lowest lo edge and the highest hi edge of the window (the swings at which the
+    decisions flip), and a comparator offset of up to `budget` % of the target moves either edge
+    out by that much."""
+    hi, lo = np.asarray(edges_hi, float), np.asarray(edges_lo, float)
+    if hi.size == 0 or lo.size == 0 or not (np.all(np.isfinite(hi)) and np.all(np.isfinite(lo))):
+        raise MeasureError("window edges need non-empty finite lists")
+    if not (target > 0 and budget >= 0):
+        raise MeasureError(f"window error needs a positive target and a budget >= 0 (got {target!r}, {budget!r})")
+    if not hi.min() > lo.max():
+        raise MeasureError(f"a hi edge ({hi.min():.4g} V) at or below a lo edge ({lo.max():.4g} V): no window")
+    return float(max(hi.max() / target - 1, 1 - lo.min() / target) * 100 + budget)
 
 
 def logic_bit(volts, rail):
@@ -289,9 +319,9 @@ class Unit:
     """One DCO with its coil, level detector and bench sources, side by side with others in a deck."""
 
     def __init__(self, band, tail, fine=0, win=1, dv=0.0, hi=HI * TARGET, lo=LO * TARGET, swing=TARGET,
-                 clock=False):
+                 clock=False, hold_ic=None):
         self.band, self.tail, self.fine, self.win, self.dv = band, tail, fine, win, dv
-        self.hi, self.lo, self.swing, self.clock = hi, lo, swing, clock
+        self.hi, self.lo, self.swing, self.clock, self.hold_ic = hi, lo, swing, clock, hold_ic
         tail_units(tail)
         if not (0 <= band < BANDS and 0 <= fine < FINES):
             raise BenchError(f"band {band} or fine {fine} out of range")
@@ -299,14 +329,27 @@ class Unit:
     def lines(self, i, vreg):
         s = f"_{i}"
         codes = {"band": (self.band, 6), "fine": (self.fine, 8), "tail": (self.tail, 5)}
-        il0 = self.swing / (2 * math.pi * f_estimate(self.band) * L_COIL)
+        omega = 2 * math.pi * f_estimate(self.band)
+        if self.hold_ic is None:
+            # the coil's current at the swing's peak, let go at t = 0: the frequency settles fastest
+            kick = f"pwl(0 {self.swing / (omega * L_COIL):.5g} 20p 0)"
+        else:
+            # the tank's charge at the swing's peak, put in over 20 ps: a current held in the coil
+            # before t = 0 would leave its drop on the coil's series resistance (about 20 mV a side)
+            # on the detector's coupling capacitors, whose 16 ns bias network then takes some
+            # 50 ns to even the two sides out
+            kick = f"pwl(0 0 1p {-self.swing / (omega ** 2 * L_COIL * 20e-12):.5g} 21p {-self.swing / (omega ** 2 * L_COIL * 20e-12):.5g} 22p 0)"
         out = [f"* unit {i}: band {self.band}, fine {self.fine}, tail {self.tail}, win {self.win}, "
                f"vdco {vreg + self.dv:.4g} V, vsw_hi {self.hi:.5g} V, vsw_lo {self.lo:.5g} V",
                f"Vr{s} vr{s} 0 {vreg + self.dv:.6g}", f"Rd{s} vr{s} vdco{s} 1", f"Rp{s} vr{s} vdcop{s} 1",
                f"Vn{s} nref{s} 0 {V_IREF:.6g}", f"Rn{s} iref{s} nref{s} {R_IREF:.6g}",
                f"XL{s} ta{s} tb{s} 0 ft_coil",
                f"Cda{s} ta{s} 0 20f", f"Cdb{s} tb{s} 0 20f", f"Cba{s} ta{s} 0 20f", f"Cbb{s} tb{s} 0 20f",
-               f"Ik{s} ta{s} tb{s} pwl(0 {il0:.5g} 20p 0)"]
+               f"Ik{s} ta{s} tb{s} {kick}"]
+        if self.hold_ic is not None:
+            # the detector's hold starts near where it settles: from 0 V it climbs onto its level
+            # by its followers' peak conduction, and a start far off leaves 1-2 mV at 5 ns
+            out.append(f".ic v(xp{s}.hold)={self.hold_ic:.5g} v(xp{s}.holdf)={self.hold_ic:.5g}")
         bits = {f"{name}{k}": (value >> k) & 1 for name, (value, width) in codes.items() for k in range(width)}
         bits.update({"pp": 0, "pn": 0, "en": 1, "win": self.win})
         for name, bit in bits.items():
@@ -363,7 +406,8 @@ class Bench:
         name = f"d{self.count:02d}"
         save = []
         for i in range(len(units)):
-            save += [f"v(ta_{i})", f"v(tb_{i})", f"v(vr_{i})", f"v(vdco_{i})", f"v(iref_{i})"]
+            save += [f"v(ta_{i})", f"v(tb_{i})", f"v(vr_{i})", f"v(vdco_{i})", f"v(iref_{i})", f"v(xp_{i}.holdh)",
+                     f"v(xp_{i}.holdl)"]
             if units[i].clock:
                 save += [f"v(swing_hi_{i})", f"v(vdcop_{i})", f"v(xp_{i}.holdf)", f"v(xp_{i}.ref)"]
         lines = [f"* dco bench deck {name}: {len(units)} units", f".include {self.header}",
@@ -440,12 +484,15 @@ def trim(bench, figures):
     code = {b: start_code(FIRST_CODE[b], diff_peak(runs[i]["time"], diff(runs[i]), *window), TARGET)
             for i, b in enumerate(bands)}
     i_full = supply_current(runs[3], *window)
+    # where the decision decks start the detector's hold: between the replicas' holds (the levels
+    # at the window's edges), within a few mV of where a trimmed swing puts it
+    hold_ic = 0.5 * (at(runs[0], "v(xp.holdh)", T_PREDICT) + at(runs[0], "v(xp.holdl)", T_PREDICT))
     done, history = {}, {b: [] for b in bands}
     for _ in range(TRIM_ROUNDS):
         todo = [b for b in bands if b not in done]
         if not todo:
             break
-        units = [Unit(b, code[b], win=w, clock=True) for b in todo for w in (1, 0)]
+        units = [Unit(b, code[b], win=w, clock=True, hold_ic=hold_ic) for b in todo for w in (1, 0)]
         runs, bits = decide(bench, units)
         for k, b in enumerate(todo):
             hi_run, lo_run = runs[2 * k], runs[2 * k + 1]
@@ -454,7 +501,7 @@ def trim(bench, figures):
             history[b].append((code[b], d_hi, d_lo, round(swing, 4)))
             move = trim_move(d_hi, d_lo)
             if move == 0:
-                done[b] = {"code": code[b], "swing": swing, "hold_ref": (comparator_input(hi_run), comparator_input(lo_run)),
+                done[b] = {"code": code[b], "swing": swing, "hold_ic": hold_ic, "hold_ref": (comparator_input(hi_run), comparator_input(lo_run)),
                            "decisions": (d_hi, d_lo),
                            "current": supply_current(hi_run, CLK_RISE - 1e-9, CLK_RISE)}
                 continue
@@ -464,7 +511,9 @@ def trim(bench, figures):
     bench.notes.append(f"trim rounds (code, decision hi, decision lo, swing): {history}")
     if len(done) < len(bands):
         raise BenchError(f"trim did not settle in {TRIM_ROUNDS} rounds: {history}")
-    figures["tail_spare_pct"] = spare_pct(done[0]["current"], i_full)
+    for b in bands:     # against the DAC's full current at band 0 (the least headroom is there)
+        figures[f"tail_spare_b{b}_pct"] = spare_pct(done[b]["current"], i_full)
+    figures["tail_spare_pct"] = figures["tail_spare_b0_pct"]
     figures["i_full_b0_ma"] = i_full * 1e3
     return done
 
@@ -495,11 +544,12 @@ def window_edges(bench, trimmed, figures):
         units, keys = [], []
         for win, refs in aims.items():
             for vsw in refs:
-                units.append(Unit(32, b32["code"], win=win, clock=True,
+                units.append(Unit(32, b32["code"], win=win, clock=True, hold_ic=b32["hold_ic"],
                                   hi=vsw if win else HI * TARGET, lo=vsw if not win else LO * TARGET))
                 keys.append(win)
         if slope is None:
-            units.append(Unit(32, b32["code"] + 1, win=1, clock=True, swing=1.05 * TARGET))
+            units.append(Unit(32, b32["code"] + 1, win=1, clock=True, hold_ic=b32["hold_ic"] + HOLD_STEP,
+                              swing=1.05 * TARGET))
             keys.append("slope")
         runs, bits = decide(bench, units)
         for k, key in enumerate(keys):
@@ -526,7 +576,7 @@ def window_edges(bench, trimmed, figures):
         edges_lo.append(flip_swing(t["swing"], hl, rl, offset[0], slope))
     figures["window_hi_pct"] = 100 * max(edges_hi) / TARGET
     figures["window_lo_pct"] = 100 * min(edges_lo) / TARGET
-    figures["window_err_pct"] = max(figures["window_hi_pct"] - 100, 100 - figures["window_lo_pct"]) + OFFSET_BUDGET
+    figures["window_err_pct"] = edge_err_pct(edges_hi, edges_lo, TARGET, OFFSET_BUDGET)
     figures["window_tol_pct"] = 100 * max(0.5 * (h - l) for l, h in bounds.values()) / slope / TARGET
     figures["comp_offset_mv"] = 1e3 * max(offset.values(), key=abs)
     figures["hold_slope"] = slope
@@ -544,20 +594,26 @@ def main():
     bench = Bench(args[0] if args else "typ")
     figures = {}
     trimmed = trim(bench, figures)
-    figures["swing_err_pct"] = swing_err_pct([t["swing"] for t in trimmed.values()], TARGET)
+    figures["swing_trim_err_pct"] = swing_err_pct([t["swing"] for t in trimmed.values()], TARGET)
     window_edges(bench, trimmed, figures)
+    # the row: the worst that trim can leave, the window's edges with the offset budget included
+    figures["swing_err_pct"] = max(figures["swing_trim_err_pct"], figures["window_err_pct"])
 
-    # 4. band edges: each pair's lower band at both fine ends and its upper band at fine 0; the
-    # range's ends; band 32 at both fine ends and band 33 (fine LSB, band step)
+    # 4. band edges: the range's ends at T/200 (their frequencies are figures); each pair's lower
+    # band at both fine ends and its upper band at fine 0, band 32 at both fine ends and band 33
+    # (fine LSB, band step) at T/50, where only differences are read
     tail = codes_by_band(trimmed)
-    lo_bands = sorted({b for k in PAIRS for b in (k, k + 1)} | {0, 32, 33, 63})
-    hi_bands = sorted(set(PAIRS) | {32, 63})
+    ends = [(0, 0), (BANDS - 1, FINES - 1)]
+    runs = bench.run([Unit(b, tail[b], fine=fine) for b, fine in ends], EDGE_WINDOW[1], STEP_F)
+    f_end = {key: tank_frequency(runs[k]["time"], diff(runs[k]), *EDGE_WINDOW) for k, key in enumerate(ends)}
+    lo_bands = sorted({b for k in PAIRS for b in (k, k + 1)} | {32, 33})
+    hi_bands = sorted(set(PAIRS) | {32})
     wanted = [(b, 0) for b in lo_bands] + [(b, FINES - 1) for b in hi_bands]
     f_lo, f_hi = {}, {}
     size = -(-len(wanted) // -(-len(wanted) // DECK_UNITS))      # as even as the decks allow
     for start in range(0, len(wanted), size):
         chunk = wanted[start:start + size]
-        runs = bench.run([Unit(b, tail[b], fine=fine) for b, fine in chunk], EDGE_WINDOW[1], STEP_F)
+        runs = bench.run([Unit(b, tail[b], fine=fine) for b, fine in chunk], EDGE_WINDOW[1], STEP_E)
         for k, (b, fine) in enumerate(chunk):
             (f_hi if fine else f_lo)[b] = tank_frequency(runs[k]["time"], diff(runs[k]), *EDGE_WINDOW)
     figures["overlap_pct"] = min(float(pair_overlaps([f_lo[k], f_lo[k + 1]], [f_hi[k], f_hi[k]])[0])
@@ -571,7 +627,7 @@ def main():
     mid = FINES // 2
     units = [Unit(32, c32, fine=mid), Unit(32, c32, fine=mid, dv=+0.025), Unit(32, c32, fine=mid, dv=-0.025),
              Unit(32, c32_next, fine=mid, swing=TARGET * tail_units(c32_next) / tail_units(c32))]
-    runs = bench.run(units, STEP_WINDOW[1], STEP_F)
+    runs = bench.run(units, STEP_WINDOW[1], STEP_D)
     f_mid, f_up, f_dn, f_tail = (tank_frequency(runs[k]["time"], diff(runs[k]), *STEP_WINDOW) for k in range(4))
     base = runs[0]
     i_dco = cycle_mean(base["time"], diff(base), (base["v(vr)"] - base["v(vdco)"]) * base["v(vdco)"], *STEP_WINDOW)
@@ -579,9 +635,11 @@ def main():
     figures["i_tail_ma"] = supply_current(base, *STEP_WINDOW) * 1e3
     figures["kpush_mhz_per_v"] = (f_up - f_dn) / 0.05 / 1e6
     figures["df_per_tail_khz"] = (f_tail - f_mid) / 1e3 * (1 if c32_next > c32 else -1)
-    every = list(f_lo.values()) + list(f_hi.values())
-    figures["fmin_ghz"] = min(every) / 1e9
-    figures["fmax_ghz"] = max(every) / 1e9
+    figures["fmin_ghz"] = f_end[(0, 0)] / 1e9
+    figures["fmax_ghz"] = f_end[(BANDS - 1, FINES - 1)] / 1e9
+    others = [f for b, f in f_lo.items() if b] + list(f_hi.values())
+    if not (f_end[(0, 0)] < min(others) and max(others) < f_end[(BANDS - 1, FINES - 1)]):
+        raise BenchError(f"the range's ends {f_end} are not its lowest and highest frequencies ({f_lo}, {f_hi})")
     for b in (0, 32, 63):
         figures[f"tail_code_b{b}"] = trimmed[b]["code"]
         figures[f"swing_b{b}_v"] = trimmed[b]["swing"]
@@ -591,14 +649,16 @@ def main():
     np.savetxt(bench.dir / "bands.txt",
                np.column_stack([np.arange(BANDS), [f_lo.get(b, np.nan) for b in range(BANDS)],
                                 [f_hi.get(b, np.nan) for b in range(BANDS)]]),
-               header="band run_fine0_hz run_fine255_hz (nan: not run)")
+               header="band run_fine0_hz run_fine255_hz (nan: not run; T/50 runs, the range's ends "
+                      f"at T/200: band 0 fine 0 {f_end[(0, 0)]:.6e}, band 63 fine 255 {f_end[(63, 255)]:.6e})")
     bench.notes += [f"trimmed band {b}: code {t['code']}, swing {t['swing']:.4f} V" for b, t in trimmed.items()]
     (bench.dir / "notes.txt").write_text("\n".join(bench.notes) + "\n")
     if "--all-bands" in sys.argv:
         all_bands(bench, tail, figures)
     for name in ("fmin_ghz", "fmax_ghz", "overlap_pct", "swing_err_pct", "kfine_khz", "kpush_mhz_per_v",
                  "df_per_tail_khz", "pdco_mw", "i_tail_ma", "band_step_mhz", "tail_code", "tail_code_b0",
-                 "tail_code_b32", "tail_code_b63", "tail_spare_pct", "i_full_b0_ma", "swing_b0_v", "swing_b32_v",
+                 "tail_code_b32", "tail_code_b63", "tail_spare_pct", "tail_spare_b32_pct", "tail_spare_b63_pct",
+                 "i_full_b0_ma", "swing_trim_err_pct", "swing_b0_v", "swing_b32_v",
                  "swing_b63_v", "window_hi_pct", "window_lo_pct", "window_err_pct", "window_tol_pct",
                  "comp_offset_mv", "hold_slope", "transients",
                  "dco_cpu_min") + tuple(k for k in figures if k.startswith("all_")):

@@ -26,25 +26,33 @@ XIck ckb clk en vdco vss sg13g2_nand2_1
 *** string of about 40 kohm: 5 Mohm on that side (rhigh, 650 squares folded five times) draws
 *** about 0.05 uA from it, 2 mV or 0.4% of the reference; 1 Mohm legs pulled the references about
 *** 4% high (ldo bench, vsw_err_pct).
-* gh = 0.63 env + 0.37 vsw_hi (2.9 Mohm to env, 5 Mohm to vsw_hi): k = 0.37 makes the window of
-* swing about 10.6% of the target at typ (k = 0.5 gave 14.6%: the rectifier's gain is lower than
-* half the replica's), with room for the 1-2% that the band and the corner widen it
+* gh = 0.63 env + 0.37 vsw_hi (2.9 Mohm to env, 5 Mohm to vsw_hi): k = 0.37 makes each band's
+* window of swing about 10.8% of the target, wider than the tail DAC's largest step (8.3% of the
+* current); the bands' windows sit up to 1.3% apart (the hold's droop between peaks grows with the
+* period) and the corners move them by about 1.3% more. k = 0.33 (with the same vb) narrowed each
+* window but needed replicas of 4.8 um, which track the rectifier less well: 2.3% between the
+* corners, no better in all (hand runs)
 XRh1 env gh vss rhigh w=0.5u l=176u b=4
 XRh2 gh vsw_hi vss rhigh w=0.5u l=300u b=4
 XRl1 env gl vss rhigh w=0.5u l=176u b=4
 XRl2 gl vsw_lo vss rhigh w=0.5u l=300u b=4
-* vb = 0.63 env, the rectifier gates' DC (0.59 + 1 Mohm, 0.6 uA): the same share of env as the
-* replicas' gates, so that the level of vdco cancels between hold and reference
-XRv1 env vb vss rhigh w=0.5u l=176u b=0
-XRv2 vb vss vss rhigh w=0.5u l=300u b=0
+* vb = 0.63 env, the rectifier gates' DC: the same share of env as the replicas' gates, so that the
+* level of vdco cancels between hold and reference. 48 + 82 kohm (7 uA): vb also carries both
+* coupling capacitors, and the charge that the followers' gates take while the hold moves must
+* bleed off within a few ns; at 10 times the resistance it took some 60 ns, and the hold kept
+* about 1 mV (0.6% of the swing) of the start's history (hand runs)
+XRv1 env vb vss rhigh w=0.5u l=17.6u b=0
+XRv2 vb vss vss rhigh w=0.5u l=30u b=0
 
-*** AC coupling from the tank: 75 fF MIM (smallest) into about 6 fF of gate and resistor: 7% loss
-*** of swing, taken up in k; 200 kohm to vb (short, for little parasitic
-*** capacitance) gives a 10 MHz high-pass corner. Load on each tank node: about 6 fF.
+*** AC coupling from the tank: 75 fF MIM (smallest) into a few fF of gate and resistor, the loss
+*** taken up in k. 40 kohm to vb: a 3 ns bias time constant (50 MHz high-pass corner, far below
+*** the tank), so that a start or a band change is forgotten within about 10 ns; 200 kohm took
+*** some 50 ns to even out the two gates after a start (hand runs). The shorter resistor also has
+*** less parasitic capacitance. Load on each tank node: about 6 fF.
 XCca ta ga cap_cmim w=7u l=7u
 XCcb tb gb cap_cmim w=7u l=7u
-XRga ga vb vss rhigh w=0.5u l=60u b=0
-XRgb gb vb vss rhigh w=0.5u l=60u b=0
+XRga ga vb vss rhigh w=0.5u l=12u b=0
+XRgb gb vb vss rhigh w=0.5u l=12u b=0
 
 *** Rectifier: two followers on one hold node; 4 um wide: strong enough to charge the hold
 *** within a few cycles at the peaks, small enough that the gate load stays a few fF.
@@ -62,12 +70,12 @@ XMbh hold nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 XRhf hold holdf vss rppd w=0.5u l=4.5u b=0
 XChf holdf vss cap_cmim w=8.2u l=8.2u
 
-*** Replicas: same bias current and hold capacitor; 3.05 um puts the window's middle at the target
-*** (within 0.5% at typ, slow and fast, with the comparator's own offset; dco bench).
-XMrh vdco gh holdh vss sg13_lv_nmos w=3.05u l=0.13u ng=1
+*** Replicas: same bias current and hold capacitor; the width puts the middle of the bands' windows
+*** at the target, between the corners (dco bench, typ, slow and fast).
+XMrh vdco gh holdh vss sg13_lv_nmos w=3.11u l=0.13u ng=1
 XChh holdh vss cap_cmim w=8.2u l=8.2u
 XMbhh holdh nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XMrl vdco gl holdl vss sg13_lv_nmos w=3.05u l=0.13u ng=1
+XMrl vdco gl holdl vss sg13_lv_nmos w=3.11u l=0.13u ng=1
 XChl holdl vss cap_cmim w=8.2u l=8.2u
 XMbhl holdl nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from dco import (PAIRS, code_for, cycle_mean, diff_peak, flip_swing,  # noqa: E402
+from dco import (PAIRS, code_for, cycle_mean, diff_peak, edge_err_pct, flip_swing,  # noqa: E402
                  logic_bit, offset_bounds, overlap_pct, pair_overlaps, spare_pct, start_code,
                  swing_err_pct, tail_units, tank_frequency, trim_move, trim_step)
 from ftpll.measure import MeasureError  # noqa: E402
@@ -94,6 +94,21 @@ def test_swing_error_is_the_worst_in_both_orders():
     assert swing_err_pct([0.46, 0.52], 0.5) == pytest.approx(8.0)     # a low worst counts too
     with pytest.raises(MeasureError):
         swing_err_pct([], 0.5)
+
+
+def test_edge_error_takes_the_worst_edge_with_the_offset_budget():
+    # window 0.47-0.535 V about a 0.5 V target: the hi side is worse, 7% + 3% = 10%
+    assert edge_err_pct([0.535], [0.47], 0.5, 3.0) == pytest.approx(10.0)
+    # the worst edge over bands, in both orders, and on the low side
+    assert edge_err_pct([0.52, 0.53], [0.46, 0.48], 0.5, 3.0) == pytest.approx(11.0)
+    assert edge_err_pct([0.53, 0.52], [0.48, 0.46], 0.5, 3.0) == pytest.approx(11.0)
+    assert edge_err_pct([0.53], [0.47], 0.5, 0.0) == pytest.approx(6.0)      # the budget adds, once
+    with pytest.raises(MeasureError):
+        edge_err_pct([0.47], [0.53], 0.5, 3.0)        # edges swapped: no window
+    with pytest.raises(MeasureError):
+        edge_err_pct([], [0.47], 0.5, 3.0)
+    with pytest.raises(MeasureError):
+        edge_err_pct([float("nan")], [0.47], 0.5, 3.0)
 
 
 def test_logic_bit_reads_levels_and_refuses_the_middle():
