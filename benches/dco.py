@@ -29,7 +29,10 @@ Decks, all at the corner of the environment (one ngspice at a time, at most six 
      1 ns before clk rises.
   3. window   (T/25) band 32 at its trimmed code, the reference of each side set so that the
      comparator's input difference is about +1 mV and -1 mV: the decisions bracket the
-     comparator's offset on each side to 2 mV (more rounds if they do not), and a run one code
+     comparator's offset on each side to 2 mV (more rounds if they do not; an input still
+     undecided at clk's fall bounds nothing, and that side's next pair is twice as far apart, so
+     a slow comparator's undecided zone shows as a wider bracket, window_tol_pct; the logic's
+     falling-edge flop gives such a decision half a period to resolve), and a run one code
      higher gives the hold's slope against the swing. With the hold and reference of every
      trimmed band, that gives the swing at which each decision flips with the nominal references:
      the window's edges. With the comparator's offset budget (3% of the target) on each edge they
@@ -201,9 +204,10 @@ def edge_err_pct(edges_hi, edges_lo, target, budget):
     return float(max(hi.max() / target - 1, 1 - lo.min() / target) * 100 + budget)
 
 
-def logic_bit(volts, rail):
+def logic_bit(volts, rail, open_ok=False):
     """A comparator output read as a bit: above 70% of its rail is 1, below 30% is 0; anything
-    between is an undecided output and an error, never a guess."""
+    between is an undecided output: None where the caller allows it (open_ok), otherwise an
+    error, never a guess."""
     volts = float(volts)
     if not np.isfinite(volts):
         raise MeasureError("comparator output is not a number")
@@ -211,6 +215,8 @@ def logic_bit(volts, rail):
         return 1
     if volts < 0.3 * rail:
         return 0
+    if open_ok:
+        return None
     raise MeasureError(f"comparator output {volts:.3f} V is neither low nor high on a {rail:.2f} V rail")
 
 
@@ -397,7 +403,7 @@ class Bench:
         for path in (self.header, self.netlist):
             if not Path(path).is_file():
                 raise BenchError(f"missing {path}")
-        self.count, self.cpu, self.notes = 0, 0.0, []
+        self.count, self.cpu, self.notes, self.late = 0, 0.0, [], 0
 
     def run(self, units, t_stop, step, extra=()):
         """One transient of the units side by side; returns {unit index: {name: vector}} with the
@@ -452,21 +458,41 @@ def at(data, name, t):
     return float(np.interp(t, data["time"], data[name]))
 
 
-def decision(data, t_read=T_READ):
-    return logic_bit(at(data, "v(swing_hi)", t_read), at(data, "v(vdcop)", t_read))
+def decision(data, t_read=T_READ, open_ok=False):
+    return logic_bit(at(data, "v(swing_hi)", t_read), at(data, "v(vdcop)", t_read), open_ok)
 
 
-def decide(bench, units):
+def decide(bench, units, open_ok=False):
     """A decision deck: the comparator's decision of every unit 2 ns after clk rises. If one is
     still undecided then (a slow comparator), the deck runs again to clk's fall and every decision
-    is read where the logic samples it; undecided there too is an error. Returns (runs, bits)."""
+    is read where the logic samples it; undecided there too is an error, or None where the caller
+    allows it (open_ok: the window deck's inputs a mV or two apart). Returns (runs, bits)."""
     runs = bench.run(units, T_DECIDE, STEP_A)
-    try:
-        return runs, [decision(runs[k]) for k in range(len(units))]
-    except MeasureError as error:
-        bench.notes.append(f"undecided 2 ns after clk rose ({error}): run again to clk's fall")
+    bits = [decision(runs[k], T_READ, True) for k in range(len(units))]
+    if None not in bits:
+        return runs, bits
+    bench.late += bits.count(None)
+    bench.notes.append(f"{bits.count(None)} undecided 2 ns after clk rose: run again to clk's fall")
     runs = bench.run(units, T_LOGIC + 0.07e-9, STEP_A)
-    return runs, [decision(runs[k], T_LOGIC) for k in range(len(units))]
+    bits = [decision(runs[k], T_LOGIC, open_ok) for k in range(len(units))]
+    if None in bits:
+        bench.notes.append(f"{bits.count(None)} still undecided at clk's fall")
+    return runs, bits
+
+
+def next_aims(low, high, spread):
+    """The two comparator input differences (hold minus reference, V) that the next window round
+    tries on one side, given the offset's bounds so far: `spread` either side of zero (an ideal
+    comparator) while the bounds are wide, or of their middle once they are narrow. None when the
+    bounds are already within 2.5 spreads."""
+    if not spread > 0 or not low < high:
+        raise MeasureError(f"no aims from bounds {low!r}..{high!r} with spread {spread!r}")
+    if high - low <= 2.5 * spread:
+        return None
+    centre = min(max(0.0, low + spread), high - spread)
+    if high - low <= 6 * spread:
+        centre = 0.5 * (low + high)
+    return centre + spread, centre - spread
 
 
 def comparator_input(data):
@@ -526,19 +552,14 @@ def window_edges(bench, trimmed, figures):
     if not slope_ref > 0:
         raise BenchError(f"the references do not rise with vsw (hold/ref {b32['hold_ref']})")
     seen = {1: ([h1 - r1], [b32["decisions"][0]]), 0: ([h0 - r0], [b32["decisions"][1]])}
+    spread = {1: DELTA, 0: DELTA}     # doubled on a side after an input left undecided there
     slope = None
     for _ in range(WINDOW_ROUNDS):
         aims = {}
         for win, (hold, ref, vsw) in {1: (h1, r1, HI * TARGET), 0: (h0, r0, LO * TARGET)}.items():
-            low, high = offset_bounds(*seen[win])
-            if high - low <= 2.5 * DELTA:
-                continue
-            # differences to try: DELTA either side of zero (an ideal comparator), or of the middle
-            # of what the decisions so far allow once that is narrow
-            centre = min(max(0.0, low + DELTA), high - DELTA)
-            if high - low <= 6 * DELTA:
-                centre = 0.5 * (low + high)
-            aims[win] = [vsw + (hold - centre - sign * DELTA - ref) / slope_ref for sign in (1, -1)]
+            pair = next_aims(*offset_bounds(*seen[win]), spread[win])
+            if pair is not None:
+                aims[win] = [vsw + (hold - d - ref) / slope_ref for d in pair]
         if not aims and slope is not None:
             break
         units, keys = [], []
@@ -551,8 +572,14 @@ def window_edges(bench, trimmed, figures):
             units.append(Unit(32, b32["code"] + 1, win=1, clock=True, hold_ic=b32["hold_ic"] + HOLD_STEP,
                               swing=1.05 * TARGET))
             keys.append("slope")
-        runs, bits = decide(bench, units)
+        runs, bits = decide(bench, units, open_ok=True)
+        for win in {key for k, key in enumerate(keys) if key != "slope" and bits[k] is None}:
+            spread[win] *= 2
         for k, key in enumerate(keys):
+            if key != "slope" and bits[k] is None:
+                hold, ref = comparator_input(runs[k])
+                bench.notes.append(f"window side {key}: undecided at clk's fall with {1e3 * (hold - ref):+.2f} mV in")
+                continue
             if key == "slope":
                 hold, _ = comparator_input(runs[k])
                 swing = diff_peak(runs[k]["time"], diff(runs[k]), CLK_RISE - 1e-9, CLK_RISE)
@@ -645,6 +672,7 @@ def main():
         figures[f"swing_b{b}_v"] = trimmed[b]["swing"]
     figures["tail_code"] = c32
     figures["transients"] = bench.count
+    figures["late_decisions"] = bench.late
     figures["dco_cpu_min"] = bench.cpu / 60
     np.savetxt(bench.dir / "bands.txt",
                np.column_stack([np.arange(BANDS), [f_lo.get(b, np.nan) for b in range(BANDS)],
@@ -660,7 +688,7 @@ def main():
                  "tail_code_b32", "tail_code_b63", "tail_spare_pct", "tail_spare_b32_pct", "tail_spare_b63_pct",
                  "i_full_b0_ma", "swing_trim_err_pct", "swing_b0_v", "swing_b32_v",
                  "swing_b63_v", "window_hi_pct", "window_lo_pct", "window_err_pct", "window_tol_pct",
-                 "comp_offset_mv", "hold_slope", "transients",
+                 "comp_offset_mv", "hold_slope", "late_decisions", "transients",
                  "dco_cpu_min") + tuple(k for k in figures if k.startswith("all_")):
         print(f"{name} = {figures[name]:.6g}")
 

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from dco import (PAIRS, code_for, cycle_mean, diff_peak, edge_err_pct, flip_swing,  # noqa: E402
-                 logic_bit, offset_bounds, overlap_pct, pair_overlaps, spare_pct, start_code,
+                 logic_bit, next_aims, offset_bounds, overlap_pct, pair_overlaps, spare_pct, start_code,
                  swing_err_pct, tail_units, tank_frequency, trim_move, trim_step)
 from ftpll.measure import MeasureError  # noqa: E402
 
@@ -118,6 +118,25 @@ def test_logic_bit_reads_levels_and_refuses_the_middle():
         logic_bit(0.5, 1.0)
     with pytest.raises(MeasureError):
         logic_bit(float("nan"), 1.0)
+    # where the caller allows an open decision, the middle reads None and the levels still read
+    assert logic_bit(0.5, 1.0, open_ok=True) is None
+    assert logic_bit(0.98, 1.0, open_ok=True) == 1 and logic_bit(0.02, 1.0, open_ok=True) == 0
+    with pytest.raises(MeasureError):
+        logic_bit(float("nan"), 1.0, open_ok=True)
+
+
+def test_next_aims_bracket_zero_then_the_middle():
+    # wide bounds: either side of zero
+    assert next_aims(-0.02, 0.02, 1e-3) == pytest.approx((1e-3, -1e-3))
+    # bounds all above zero: the pair moves up to stay inside them
+    assert next_aims(0.002, 0.02, 1e-3) == pytest.approx((4e-3, 2e-3))
+    # narrow bounds: about their middle; a doubled spread after an undecided input steps wider
+    assert next_aims(-1e-3, 4e-3, 1e-3) == pytest.approx((2.5e-3, 0.5e-3))
+    assert next_aims(-0.02, 0.02, 2e-3) == pytest.approx((2e-3, -2e-3))
+    # bracketed to within 2.5 spreads: nothing more to run
+    assert next_aims(-1e-3, 1e-3, 1e-3) is None
+    with pytest.raises(MeasureError):
+        next_aims(1e-3, -1e-3, 1e-3)
 
 
 def test_trim_rule_direction():

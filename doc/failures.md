@@ -206,6 +206,32 @@ unless they say otherwise.
 - **Frequency differences read too early (bench).** The step for one tail code read 198 kHz over
   0.6-1.35 ns and 251 kHz after 4 ns (hand run, typ). Fix: the tail step and pushing are read over
   1.1-2.2 ns (224 kHz).
+- **The level detector remembered its start.** The bench started the tank with a coil current
+  held until t = 0, whose drop on the coil's series resistance (about 22 mV a side) charged the
+  detector's coupling capacitors unevenly; the 200 kohm gate resistors (16 ns) evened the two gates
+  out over some 50 ns, and the hold read at the decision (5 ns) was off its settled level by up to
+  about 1 mV, 0.6% of the swing (hand runs, typ). Starting the hold from an initial condition then
+  showed a second memory: the 1.3 Mohm vb divider, with both coupling capacitors on vb (about
+  60 ns), kept the charge that the followers' gates take while the hold moves, so that the hold
+  at one swing differed by 1-2.5 mV with the way it got there. Fix: 40 kohm gate resistors and a
+  48 + 82 kohm vb divider (a start is forgotten within about 10 ns); the bench's decision decks
+  start the tank with a 20 ps charge pulse and the hold between the replicas' holds.
+- **Swing at the window's edges over 10% at fast.** With the detector settled, the bands' windows
+  at fast spanned 95.2-107.4% of the target: 10.4% with the comparator's 3% offset budget (dco
+  bench, 3.17 um replicas). The bands' windows sit up to 1.3% apart (band 0 lowest: the hold droops
+  longer between the peaks of a longer period) and the corners move them by about 1.3% (fast
+  highest). A narrower window did not help: k = 0.33 with vb's share raised to match moved the
+  comparator's common mode, its offset went to about +2 mV at fast and the windows to 97.5-108.4%
+  (typ) and 99.8-110.9% (fast); k = 0.33 with vb kept (a third leg) needed 4.8 um replicas, which
+  track the rectifier less well (2.3% between corners; operating-point runs on the measured
+  holds). Fix: k = 0.37 with the replicas re-centred at 3.11 um, the corners balanced:
+  94.4-106.8% at fast, 93.3-105.2% at slow (9.8% and 9.7% with the budget). Thin: a replica biased
+  at the rectifier's peak current density, or less droop, is the next step.
+- **dco bench over its CPU budget.** With every frequency deck at T/200 it took 7.6-8.2 CPU-minutes
+  a corner, against 7 on this machine. Fix: T/200 only for the range's ends; the pushing and
+  tail-step deck at T/100 and the band-edge decks, read as differences, at T/50 (T/50 against
+  T/100 at typ: overlap 241.45% against 241.58%, fine LSB 250.75 against 251.24 kHz): 5.1-5.4
+  CPU-minutes a corner, seven transients.
 
 ## Output buffer, second cut
 
