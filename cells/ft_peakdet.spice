@@ -8,7 +8,8 @@
 * sits. A filtered copy of hold (holdf) and the reference that win selects (1: vsw_hi, 0: vsw_lo)
 * go to a PMOS StrongARM clocked by clk; a NOR latch holds the decision while the StrongARM
 * precharges (clk low), so swing_hi holds from its decision until the next rising edge. The logic
-* samples it on clk's fall (at ss, 125 C, 0.95 V the decision can take over 1 ns for 20 mV).
+* samples it on clk's fall (at ss and 0.95 V a decision of a mV can take most of clk's high
+* phase, or more when cold; the logic's falling-edge flop then has half a period to resolve it).
 * swing_hi = 1: the tank's differential peak exceeds the selected reference (vsw_hi, vsw_lo are in
 * volts of differential peak).
 * Ports: ta tb vsw_hi vsw_lo win clk swing_hi en vdco vss
@@ -27,11 +28,10 @@ XIck ckb clk en vdco vss sg13g2_nand2_1
 *** about 0.05 uA from it, 2 mV or 0.4% of the reference; 1 Mohm legs pulled the references about
 *** 4% high (ldo bench, vsw_err_pct).
 * gh = 0.63 env + 0.37 vsw_hi (2.9 Mohm to env, 5 Mohm to vsw_hi): k = 0.37 makes each band's
-* window of swing about 10.8% of the target, wider than the tail DAC's largest step (8.3% of the
-* current); the bands' windows sit up to 1.3% apart (the hold's droop between peaks grows with the
-* period) and the corners move them by about 1.3% more. k = 0.33 (with the same vb) narrowed each
-* window but needed replicas of 4.8 um, which track the rectifier less well: 2.3% between the
-* corners, no better in all (hand runs)
+* window of swing a little under the 12% of the references, wider than the tail DAC's largest
+* step (1/12 of the current); the bands' windows sit apart by about a percent (the hold's droop
+* between peaks grows with the period) and the corners move them. A smaller k (with the same vb)
+* narrows each window but needs wider replicas, which track the rectifier less well
 XRh1 env gh vss rhigh w=0.5u l=176u b=4
 XRh2 gh vsw_hi vss rhigh w=0.5u l=300u b=4
 XRl1 env gl vss rhigh w=0.5u l=176u b=4
@@ -39,16 +39,16 @@ XRl2 gl vsw_lo vss rhigh w=0.5u l=300u b=4
 * vb = 0.63 env, the rectifier gates' DC: the same share of env as the replicas' gates, so that the
 * level of vdco cancels between hold and reference. 48 + 82 kohm (7 uA): vb also carries both
 * coupling capacitors, and the charge that the followers' gates take while the hold moves must
-* bleed off within a few ns; at 10 times the resistance it took some 60 ns, and the hold kept
-* about 1 mV (0.6% of the swing) of the start's history (hand runs)
+* bleed off within a few ns; at ten times the resistance (tens of ns) the hold kept a trace of
+* how it got to its level
 XRv1 env vb vss rhigh w=0.5u l=17.6u b=0
 XRv2 vb vss vss rhigh w=0.5u l=30u b=0
 
 *** AC coupling from the tank: 75 fF MIM (smallest) into a few fF of gate and resistor, the loss
 *** taken up in k. 40 kohm to vb: a 3 ns bias time constant (50 MHz high-pass corner, far below
-*** the tank), so that a start or a band change is forgotten within about 10 ns; 200 kohm took
-*** some 50 ns to even out the two gates after a start (hand runs). The shorter resistor also has
-*** less parasitic capacitance. Load on each tank node: about 6 fF.
+*** the tank), so that a start or a band change is forgotten within a few time constants; at
+*** 200 kohm (16 ns) the two gates took tens of ns to even out after a start. The shorter resistor
+*** also has less parasitic capacitance. Load on each tank node: about 6 fF.
 XCca ta ga cap_cmim w=7u l=7u
 XCcb tb gb cap_cmim w=7u l=7u
 XRga ga vb vss rhigh w=0.5u l=12u b=0

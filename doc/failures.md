@@ -227,6 +227,29 @@ unless they say otherwise.
   holds). Fix: k = 0.37 with the replicas re-centred at 3.11 um, the corners balanced:
   94.4-106.8% at fast, 93.3-105.2% at slow (9.8% and 9.7% with the budget). Thin: a replica biased
   at the rectifier's peak current density, or less droop, is the next step.
+- **Swing at the window's edges over 10% at three of the four crossings (found, not fixed).**
+  With the 3% offset budget (dco bench, hand runs): ss at -40 C 12.0% (window 91.0-103.0%), ff at
+  125 C and 0.95 V 10.5% (95.4-107.5%), tt with the slow passives 10.0% (93.0-104.1%); tt with
+  the fast passives 9.8%. The middle of the window moves with temperature (ss: 97.0% cold against
+  99.2% hot), process (ff about 1.5% above ss) and the MIM corner (the coupling ratio: 98.5% with
+  the slow passives), while the width grows where the rectifier's gain falls (hot). Cause: the
+  replicas are DC followers at 12 uA, the rectifier a peak detector whose hold is set by brief
+  conduction at the peaks; their Vgs track only partly. Next step: a replica at the rectifier's
+  own conduction (a replica peak detector on a known swing, or the replica's current density set
+  to match), and less droop, rather than a narrower window (the tail DAC's 8.3% step sets its
+  floor).
+- **Comparator undecided at ss, -40 C, 0.95 V (found, not fixed).** A 1 mV input is still open at
+  clk's fall (3.3 ns); 2 mV decide after 2 ns. The logic's falling-edge flop gives such a decision
+  half a period to resolve, and a call within 1 mV of an edge is harmless to level control, but
+  the comparator's regeneration is slow with 0.95 V on a PMOS pair near its threshold when cold.
+  The bench now reads an open decision in the window deck as no bound (the bracket widens: 1.1%
+  tolerance there).
+- **Supply pushing at ff, 125 C, 0.95 V: -36.9 MHz/V (found, not fixed).** The tail's 0.26 um
+  devices change their current with vdco (channel-length modulation), and at ff and hot the
+  frequency moves -1.95 MHz per tail code (amplitude to frequency through the MOS capacitances),
+  against -0.9 MHz at fast and +0.24 MHz at typ; at ss, -40 C it is +14.0 MHz/V (+2.1 MHz a code).
+  A longer tail device (or a cascode) would cut the first factor; the DAC's charge-balanced
+  dummies would need their gate area matched again.
 - **dco bench over its CPU budget.** With every frequency deck at T/200 it took 7.6-8.2 CPU-minutes
   a corner, against 7 on this machine. Fix: T/200 only for the range's ends; the pushing and
   tail-step deck at T/100 and the band-edge decks, read as differences, at T/50 (T/50 against
