@@ -39,10 +39,11 @@ Decks, all at the corner of the environment (one ngspice at a time, at most six 
      bound the swing that trim can leave: the swing row's figure is the worse of that and the
      trimmed swings.
   4. edges    the range's ends (band 0 at fine 0, band 63 at fine 255) at T/200 (0.9 ps at
-     5.55 GHz, DR11); at T/50, where only differences are read, the adjacent pairs of least
-     overlap: the lower band at fine 0 and 255, the upper at fine 0; band 32 at both fine ends
-     and band 33 (fine LSB, band step). The pairs: the step of bit 0 at the bottom (0 -> 1)
-     and the highest carries into bits 4 and 2 (47 -> 48, 59 -> 60); full sweeps of every band at typ, slow and fast (--all-bands) put the least
+     5.55 GHz; the trapezoidal rule then lowers f by under 0.01%); at T/50, where only
+     differences are read, the adjacent pairs of least overlap: the lower band at fine 0 and 255,
+     the upper at fine 0; band 32 at both fine ends and band 33 (fine LSB, band step). The pairs:
+     the step of bit 0 at the bottom (0 -> 1) and the highest carries into bits 4 and 2 (47 -> 48,
+     59 -> 60); full sweeps of every band at typ, slow and fast (--all-bands) put the least
      overlap there. Frequency from the zero crossings in 0.45-0.95 ns. Tail codes between the
      trimmed bands follow the trimmed currents, interpolated by band.
   5. steps    (T/100) band 32 at mid fine: at vreg, at vreg +-25 mV (pushing), at one tail code
@@ -66,7 +67,7 @@ sys.path.insert(0, str(ROOT))
 from ftpll.measure import MeasureError, crossings  # noqa: E402
 from ftpll.runner import RunError, run_deck  # noqa: E402
 
-STEP_F = 0.9e-12       # frequency decks: T/200 at 5.55 GHz (DR11)
+STEP_F = 0.9e-12       # frequency decks: T/200 at 5.55 GHz (trap lowers f by (wh)^2/12: under 0.01%)
 STEP_D = 1.8e-12       # decks read for frequency differences only (T/100, pushing and the tail
                        # step): the trapezoidal rule's shift, -(wh)^2/12 (190-300 ppm here), is
                        # common to units that share the time points, and a zero crossing read
@@ -342,9 +343,9 @@ class Unit:
         else:
             # the tank's charge at the swing's peak, put in over 20 ps: a current held in the coil
             # before t = 0 would leave its drop on the coil's series resistance (about 20 mV a side)
-            # on the detector's coupling capacitors, whose 16 ns bias network then takes some
-            # 50 ns to even the two sides out
-            kick = f"pwl(0 0 1p {-self.swing / (omega ** 2 * L_COIL * 20e-12):.5g} 21p {-self.swing / (omega ** 2 * L_COIL * 20e-12):.5g} 22p 0)"
+            # on the detector's coupling capacitors, which its bias network then has to even out
+            pulse = -self.swing / (omega ** 2 * L_COIL * 20e-12)
+            kick = f"pwl(0 0 1p {pulse:.5g} 21p {pulse:.5g} 22p 0)"
         out = [f"* unit {i}: band {self.band}, fine {self.fine}, tail {self.tail}, win {self.win}, "
                f"vdco {vreg + self.dv:.4g} V, vsw_hi {self.hi:.5g} V, vsw_lo {self.lo:.5g} V",
                f"Vr{s} vr{s} 0 {vreg + self.dv:.6g}", f"Rd{s} vr{s} vdco{s} 1", f"Rp{s} vr{s} vdcop{s} 1",
@@ -527,7 +528,8 @@ def trim(bench, figures):
             history[b].append((code[b], d_hi, d_lo, round(swing, 4)))
             move = trim_move(d_hi, d_lo)
             if move == 0:
-                done[b] = {"code": code[b], "swing": swing, "hold_ic": hold_ic, "hold_ref": (comparator_input(hi_run), comparator_input(lo_run)),
+                done[b] = {"code": code[b], "swing": swing, "hold_ic": hold_ic,
+                           "hold_ref": (comparator_input(hi_run), comparator_input(lo_run)),
                            "decisions": (d_hi, d_lo),
                            "current": supply_current(hi_run, CLK_RISE - 1e-9, CLK_RISE)}
                 continue
