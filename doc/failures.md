@@ -253,7 +253,7 @@ unless they say otherwise.
 - **dco bench over its CPU budget.** With every frequency deck at T/200 it took 7.6-8.2 CPU-minutes
   a corner, against 7 on this machine. Fix: T/200 only for the range's ends; the pushing and
   tail-step deck at T/100 and the band-edge decks, read as differences, at T/50 (T/50 against
-  T/100 at typ: overlap 241.45% against 241.58%, fine LSB 250.75 against 251.24 kHz): 5.1-5.4
+  T/100 at typ: overlap 241.45% against 241.58%, fine LSB 250.75 against 251.24 kHz): 4.6-5.0
   CPU-minutes a corner, seven transients.
 
 ## Output buffer, second cut
