@@ -8,7 +8,8 @@
 * sits. A filtered copy of hold (holdf) and the reference that win selects (1: vsw_hi, 0: vsw_lo)
 * go to a PMOS StrongARM clocked by clk; a NOR latch holds the decision while the StrongARM
 * precharges (clk low), so swing_hi holds from its decision until the next rising edge. The logic
-* samples it on clk's fall (at ss, 125 C, 0.95 V the decision can take over 1 ns for 20 mV).
+* samples it on clk's fall (at ss and 0.95 V a decision of a mV can take most of clk's high
+* phase, or more when cold; the logic's falling-edge flop then has half a period to resolve it).
 * swing_hi = 1: the tank's differential peak exceeds the selected reference (vsw_hi, vsw_lo are in
 * volts of differential peak).
 * Ports: ta tb vsw_hi vsw_lo win clk swing_hi en vdco vss
@@ -26,25 +27,32 @@ XIck ckb clk en vdco vss sg13g2_nand2_1
 *** string of about 40 kohm: 5 Mohm on that side (rhigh, 650 squares folded five times) draws
 *** about 0.05 uA from it, 2 mV or 0.4% of the reference; 1 Mohm legs pulled the references about
 *** 4% high (ldo bench, vsw_err_pct).
-* gh = 0.63 env + 0.37 vsw_hi (2.9 Mohm to env, 5 Mohm to vsw_hi): k = 0.37 makes the window of
-* swing about 10.6% of the target at typ (k = 0.5 gave 14.6%: the rectifier's gain is lower than
-* half the replica's), with room for the 1-2% that the band and the corner widen it
+* gh = 0.63 env + 0.37 vsw_hi (2.9 Mohm to env, 5 Mohm to vsw_hi): k = 0.37 makes each band's
+* window of swing a little under the 12% of the references, wider than the tail DAC's largest
+* step (1/12 of the current); the bands' windows sit apart by about a percent (the hold's droop
+* between peaks grows with the period) and the corners move them. A smaller k (with the same vb)
+* narrows each window but needs wider replicas, which track the rectifier less well
 XRh1 env gh vss rhigh w=0.5u l=176u b=4
 XRh2 gh vsw_hi vss rhigh w=0.5u l=300u b=4
 XRl1 env gl vss rhigh w=0.5u l=176u b=4
 XRl2 gl vsw_lo vss rhigh w=0.5u l=300u b=4
-* vb = 0.63 env, the rectifier gates' DC (0.59 + 1 Mohm, 0.6 uA): the same share of env as the
-* replicas' gates, so that the level of vdco cancels between hold and reference
-XRv1 env vb vss rhigh w=0.5u l=176u b=0
-XRv2 vb vss vss rhigh w=0.5u l=300u b=0
+* vb = 0.63 env, the rectifier gates' DC: the same share of env as the replicas' gates, so that the
+* level of vdco cancels between hold and reference. 48 + 82 kohm (7 uA): vb also carries both
+* coupling capacitors, and the charge that the followers' gates take while the hold moves must
+* bleed off within a few ns; at ten times the resistance (tens of ns) the hold kept a trace of
+* how it got to its level
+XRv1 env vb vss rhigh w=0.5u l=17.6u b=0
+XRv2 vb vss vss rhigh w=0.5u l=30u b=0
 
-*** AC coupling from the tank: 75 fF MIM (smallest) into about 6 fF of gate and resistor: 7% loss
-*** of swing, taken up in k; 200 kohm to vb (short, for little parasitic
-*** capacitance) gives a 10 MHz high-pass corner. Load on each tank node: about 6 fF.
+*** AC coupling from the tank: 75 fF MIM (smallest) into a few fF of gate and resistor, the loss
+*** taken up in k. 40 kohm to vb: a 3 ns bias time constant (50 MHz high-pass corner, far below
+*** the tank), so that a start or a band change is forgotten within a few time constants; at
+*** 200 kohm (16 ns) the two gates took tens of ns to even out after a start. The shorter resistor
+*** also has less parasitic capacitance. Load on each tank node: about 6 fF.
 XCca ta ga cap_cmim w=7u l=7u
 XCcb tb gb cap_cmim w=7u l=7u
-XRga ga vb vss rhigh w=0.5u l=60u b=0
-XRgb gb vb vss rhigh w=0.5u l=60u b=0
+XRga ga vb vss rhigh w=0.5u l=12u b=0
+XRgb gb vb vss rhigh w=0.5u l=12u b=0
 
 *** Rectifier: two followers on one hold node; 4 um wide: strong enough to charge the hold
 *** within a few cycles at the peaks, small enough that the gate load stays a few fF.
@@ -62,12 +70,12 @@ XMbh hold nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 XRhf hold holdf vss rppd w=0.5u l=4.5u b=0
 XChf holdf vss cap_cmim w=8.2u l=8.2u
 
-*** Replicas: same bias current and hold capacitor; 3.05 um puts the window's middle at the target
-*** (within 0.5% at typ, slow and fast, with the comparator's own offset; dco bench).
-XMrh vdco gh holdh vss sg13_lv_nmos w=3.05u l=0.13u ng=1
+*** Replicas: same bias current and hold capacitor; the width puts the middle of the bands' windows
+*** at the target, between the corners (dco bench, typ, slow and fast).
+XMrh vdco gh holdh vss sg13_lv_nmos w=3.11u l=0.13u ng=1
 XChh holdh vss cap_cmim w=8.2u l=8.2u
 XMbhh holdh nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XMrl vdco gl holdl vss sg13_lv_nmos w=3.05u l=0.13u ng=1
+XMrl vdco gl holdl vss sg13_lv_nmos w=3.11u l=0.13u ng=1
 XChl holdl vss cap_cmim w=8.2u l=8.2u
 XMbhl holdl nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 

@@ -206,6 +206,55 @@ unless they say otherwise.
 - **Frequency differences read too early (bench).** The step for one tail code read 198 kHz over
   0.6-1.35 ns and 251 kHz after 4 ns (hand run, typ). Fix: the tail step and pushing are read over
   1.1-2.2 ns (224 kHz).
+- **The level detector remembered its start.** The bench started the tank with a coil current
+  held until t = 0, whose drop on the coil's series resistance (about 22 mV a side) charged the
+  detector's coupling capacitors unevenly; the 200 kohm gate resistors (16 ns) evened the two gates
+  out over some 50 ns, and the hold read at the decision (5 ns) was off its settled level by up to
+  about 1 mV, 0.6% of the swing (hand runs, typ). Starting the hold from an initial condition then
+  showed a second memory: the 1.3 Mohm vb divider, with both coupling capacitors on vb (about
+  60 ns), kept the charge that the followers' gates take while the hold moves, so that the hold
+  at one swing differed by 1-2.5 mV with the way it got there. Fix: 40 kohm gate resistors and a
+  48 + 82 kohm vb divider (a start is forgotten within about 10 ns); the bench's decision decks
+  start the tank with a 20 ps charge pulse and the hold between the replicas' holds.
+- **Swing at the window's edges over 10% at fast.** With the detector settled, the bands' windows
+  at fast spanned 95.2-107.4% of the target: 10.4% with the comparator's 3% offset budget (dco
+  bench, 3.17 um replicas). The bands' windows sit up to 1.3% apart (band 0 lowest: the hold droops
+  longer between the peaks of a longer period) and the corners move them by about 1.3% (fast
+  highest). A narrower window did not help: k = 0.33 with vb's share raised to match moved the
+  comparator's common mode, its offset went to about +2 mV at fast and the windows to 97.5-108.4%
+  (typ) and 99.8-110.9% (fast); k = 0.33 with vb kept (a third leg) needed 4.8 um replicas, which
+  track the rectifier less well (2.3% between corners; operating-point runs on the measured
+  holds). Fix: k = 0.37 with the replicas re-centred at 3.11 um, the corners balanced:
+  94.4-106.8% at fast, 93.3-105.2% at slow (9.8% and 9.7% with the budget). Thin: a replica biased
+  at the rectifier's peak current density, or less droop, is the next step.
+- **Swing at the window's edges over 10% at three of the four crossings (found, not fixed).**
+  With the 3% offset budget (dco bench, hand runs): ss at -40 C 12.0% (window 91.0-103.0%), ff at
+  125 C and 0.95 V 10.5% (95.4-107.5%), tt with the slow passives 10.0% (93.0-104.1%); tt with
+  the fast passives 9.8%. The middle of the window moves with temperature (ss: 97.0% cold against
+  99.2% hot), process (ff about 1.5% above ss) and the MIM corner (the coupling ratio: 98.5% with
+  the slow passives), while the width grows where the rectifier's gain falls (hot). Cause: the
+  replicas are DC followers at 12 uA, the rectifier a peak detector whose hold is set by brief
+  conduction at the peaks; their Vgs track only partly. Next step: a replica at the rectifier's
+  own conduction (a replica peak detector on a known swing, or the replica's current density set
+  to match), and less droop, rather than a narrower window (the tail DAC's 8.3% step sets its
+  floor).
+- **Comparator undecided at ss, -40 C, 0.95 V (found, not fixed).** A 1 mV input is still open at
+  clk's fall (3.3 ns); 2 mV decide after 2 ns. The logic's falling-edge flop gives such a decision
+  half a period to resolve, and a call within 1 mV of an edge is harmless to level control, but
+  the comparator's regeneration is slow with 0.95 V on a PMOS pair near its threshold when cold.
+  The bench now reads an open decision in the window deck as no bound (the bracket widens: 1.1%
+  tolerance there).
+- **Supply pushing at ff, 125 C, 0.95 V: -36.9 MHz/V (found, not fixed).** The tail's 0.26 um
+  devices change their current with vdco (channel-length modulation), and at ff and hot the
+  frequency moves -1.95 MHz per tail code (amplitude to frequency through the MOS capacitances),
+  against -0.9 MHz at fast and +0.24 MHz at typ; at ss, -40 C it is +14.0 MHz/V (+2.1 MHz a code).
+  A longer tail device (or a cascode) would cut the first factor; the DAC's charge-balanced
+  dummies would need their gate area matched again.
+- **dco bench over its CPU budget.** With every frequency deck at T/200 it took 7.6-8.2 CPU-minutes
+  a corner, against 7 on this machine. Fix: T/200 only for the range's ends; the pushing and
+  tail-step deck at T/100 and the band-edge decks, read as differences, at T/50 (T/50 against
+  T/100 at typ: overlap 241.45% against 241.58%, fine LSB 250.75 against 251.24 kHz): 4.6-5.0
+  CPU-minutes a corner, seven transients.
 
 ## Output buffer, second cut
 
