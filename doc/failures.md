@@ -206,6 +206,55 @@ unless they say otherwise.
 - **Frequency differences read too early (bench).** The step for one tail code read 198 kHz over
   0.6-1.35 ns and 251 kHz after 4 ns (hand run, typ). Fix: the tail step and pushing are read over
   1.1-2.2 ns (224 kHz).
+- **The level detector remembered its start.** The bench started the tank with a coil current
+  held until t = 0, whose drop on the coil's series resistance (about 22 mV a side) charged the
+  detector's coupling capacitors unevenly; the 200 kohm gate resistors (16 ns) evened the two gates
+  out over some 50 ns, and the hold read at the decision (5 ns) was off its settled level by up to
+  about 1 mV, 0.6% of the swing (hand runs, typ). Starting the hold from an initial condition then
+  showed a second memory: the 1.3 Mohm vb divider, with both coupling capacitors on vb (about
+  60 ns), kept the charge that the followers' gates take while the hold moves, so that the hold
+  at one swing differed by 1-2.5 mV with the way it got there. Fix: 40 kohm gate resistors and a
+  48 + 82 kohm vb divider (a start is forgotten within about 10 ns); the bench's decision decks
+  start the tank with a 20 ps charge pulse and the hold between the replicas' holds.
+- **Swing at the window's edges over 10% at fast.** With the detector settled, the bands' windows
+  at fast spanned 95.2-107.4% of the target: 10.4% with the comparator's 3% offset budget (dco
+  bench, 3.17 um replicas). The bands' windows sit up to 1.3% apart (band 0 lowest: the hold droops
+  longer between the peaks of a longer period) and the corners move them by about 1.3% (fast
+  highest). A narrower window did not help: k = 0.33 with vb's share raised to match moved the
+  comparator's common mode, its offset went to about +2 mV at fast and the windows to 97.5-108.4%
+  (typ) and 99.8-110.9% (fast); k = 0.33 with vb kept (a third leg) needed 4.8 um replicas, which
+  track the rectifier less well (2.3% between corners; operating-point runs on the measured
+  holds). Fix: k = 0.37 with the replicas re-centred at 3.11 um, the corners balanced:
+  94.4-106.8% at fast, 93.3-105.2% at slow (9.8% and 9.7% with the budget). Thin: a replica biased
+  at the rectifier's peak current density, or less droop, is the next step.
+- **Swing at the window's edges over 10% at three of the four crossings (found, not fixed).**
+  With the 3% offset budget (dco bench, hand runs): ss at -40 C 12.0% (window 91.0-103.0%), ff at
+  125 C and 0.95 V 10.5% (95.4-107.5%), tt with the slow passives 10.0% (93.0-104.1%); tt with
+  the fast passives 9.8%. The middle of the window moves with temperature (ss: 97.0% cold against
+  99.2% hot), process (ff about 1.5% above ss) and the MIM corner (the coupling ratio: 98.5% with
+  the slow passives), while the width grows where the rectifier's gain falls (hot). Cause: the
+  replicas are DC followers at 12 uA, the rectifier a peak detector whose hold is set by brief
+  conduction at the peaks; their Vgs track only partly. Next step: a replica at the rectifier's
+  own conduction (a replica peak detector on a known swing, or the replica's current density set
+  to match), and less droop, rather than a narrower window (the tail DAC's 8.3% step sets its
+  floor).
+- **Comparator undecided at ss, -40 C, 0.95 V (found, not fixed).** A 1 mV input is still open at
+  clk's fall (3.3 ns); 2 mV decide after 2 ns. The logic's falling-edge flop gives such a decision
+  half a period to resolve, and a call within 1 mV of an edge is harmless to level control, but
+  the comparator's regeneration is slow with 0.95 V on a PMOS pair near its threshold when cold.
+  The bench now reads an open decision in the window deck as no bound (the bracket widens: 1.1%
+  tolerance there).
+- **Supply pushing at ff, 125 C, 0.95 V: -36.9 MHz/V (found, not fixed).** The tail's 0.26 um
+  devices change their current with vdco (channel-length modulation), and at ff and hot the
+  frequency moves -1.95 MHz per tail code (amplitude to frequency through the MOS capacitances),
+  against -0.9 MHz at fast and +0.24 MHz at typ; at ss, -40 C it is +14.0 MHz/V (+2.1 MHz a code).
+  A longer tail device (or a cascode) would cut the first factor; the DAC's charge-balanced
+  dummies would need their gate area matched again.
+- **dco bench over its CPU budget.** With every frequency deck at T/200 it took 7.6-8.2 CPU-minutes
+  a corner, against 7 on this machine. Fix: T/200 only for the range's ends; the pushing and
+  tail-step deck at T/100 and the band-edge decks, read as differences, at T/50 (T/50 against
+  T/100 at typ: overlap 241.45% against 241.58%, fine LSB 250.75 against 251.24 kHz): 4.6-5.0
+  CPU-minutes a corner, seven transients.
 
 ## Output buffer, second cut
 
@@ -368,6 +417,65 @@ unless they say otherwise.
   magnitude (0.145 ps/mV at typ); its delay falls as vclk rises. The benches now print every
   sensitivity with its sign.
 
+## Loop model's block runs (model bench) on the retimed divider
+
+- **P unit of a whole fine LSB.** With ft_retime's whole quarter-period window, one fine unit a
+  side gave the low gear about 5.7 MHz of bandwidth at typ (model), above the 2-5 MHz row. Fix:
+  one unit on one side for each of pp and pn (half the capacitance step); the P step per pulse
+  is now -0.044 ps (pp) and +0.032 ps (pn) at typ (model bench, transistors).
+- **P-step requests placed after the first divider edge.** The retimed divider's first edge
+  comes about 7.7 ns after the release (ft_c2c and the first TSPC stage start with the tank), so
+  the two requests ran into the deck's vclk step. Fix: the requests surround the first two P
+  windows (pwin runs from about 3 ns), and both decks step vclk between the first two divider
+  edges, which gives the retimed edge's delay per volt from the run without requests.
+- **The receiver's delay drifts after the reference starts.** Its converters' AC-coupled
+  self-bias settles over tens of ns: from the second to the fifth reference edge the delay grew
+  8.6 ps at typ, so a sweep placed with one edge's delay missed its skews by up to 7.5 ps and
+  early never changed. Fix: the calibration run has the sweep's history (as many edges, the same
+  start) and each sweep edge is placed with its own edge's delay.
+- **Sweep too narrow and decision times only where early moved.** The detector's balance point
+  at its ports with ft_retime's and ft_refrx's drivers lies near +3 ps at typ, and the sweep's
+  edges land about 1 ps later than the calibration predicts (the divided clock running beside
+  the receiver); +-0.5 and +-1.5 ps never bracketed it, and the decision time was read only in
+  the 2 of 4 cycles where early changed. Fix: skews of +-1 and +-3 ps, and the decision time
+  read every cycle where the StrongARM's outputs part by half of vclk.
+- **Decks timed at typ.** The P windows open 2.3 ns (fast) to 6.0 ns (slow) into the P-step run
+  and the divider's first edges come 6.9 to 10.2 ns in; the receiver's delay is 0.61 ns at slow.
+  A window threshold, a run length and a vclk step placed from typ's timing left fast without a
+  usable first window and with its second divider edge 2.4 ns after the step, and slow's last
+  ref_clk edge past the calibration run's end. Fix: the first window after 2 ns, the P runs
+  20.5 ns long, the vclk step at 10.6 ns (after every corner's first edge and 2.5 ns before its
+  second), 1.2 ns after the last reference edge.
+- **Release bisection off centre.** div_rst's node crosses vdd/2 25 ps after its source's ramp
+  (the logic level through 1 kohm into the TSPC resets), so each bisection run landed 25 ps past
+  the bracket's middle. Fix: the lag measured in the first run is taken off the next releases.
+- **MIM capacitor noise in the held-node noise runs.** Holding every node of a snapshot also
+  held cap_cmim's inner node behind its 55 mohm series resistor: its thermal noise between two
+  ideal sources (3e-19 A^2/Hz) made the converter's pair stage 10 ps of jitter. Fix: the kit
+  model subcircuits' inner nodes are left free.
+- **Two operating points of the whole chip.** An AC run for LDO A's output impedance after the
+  PSRR run repeated the whole chip's operating point (40 s). Fix: the ripple at f_ref is measured
+  in the drivers' run with LDO A itself supplying vdco.
+- **Planted P-window fault inside the bandwidth row at typ.** With the window buffer fed from q3
+  the gates open twice a request and the P step per request grows 2.5 times, but the low gear's
+  bandwidth (consistent detector gain) moves only from 2.75 to 4.64 MHz at typ; at fast it
+  reaches 5.18 MHz and leaves the row (model bench, hand runs on a patched copy). Not mended: the
+  fault is caught at fast only.
+- **Lock time with the half-LSB P unit and the measured release.** The model's lock sweep
+  failed at typ: the first divider edge lands 0.57-0.98 ns after the reference edge (release
+  runs), beyond what 130 cycles of high gear ring out, and in TRACK the half-size P step holds
+  only about 0.1 LSB of frequency error, so a 32-cycle spell of medium gear left several LSB and
+  the loop relaxed between spells (+-70 ps, never locked: 5 of 144 starts; 28 over 4 us). Fix:
+  register reset values T_ACQ 160, T_WALK 128, RUN8 3 (a spell after 24 equal decisions, long
+  enough to settle): worst 3.05 us at typ (model).
+  Still open at slow and fast (model, 6.0 and 6.9 us): STEP_CAL's band trial steps the band by
+  one code from the preset, and the binary bank's step there is uneven (34 LSB at fast's band 23
+  across a carry, 74 at slow's band 42) against the nominal 69, so the trial leaves 150-360 ps
+  of phase for the medium spells in TRACK; register retunes (nominal step, medium gain, settling
+  times) brought the worst to 4.7 us at both but broke the logic's directed and agreement tests
+  and were not taken. A trial that flips only the band's lowest bit, and a release that puts the
+  first divider edge at the reference edge, are the fixes in the logic.
+
 ## Crossings
 
 Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; hot: ff, 125 C,
@@ -390,9 +498,9 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
 - **First TSPC stage at cold (open).** At ss, -40 C, 0.95 V the first stage divides c2 at
   2.5 GHz (5.0 GHz at the tank) but not at 2.7 GHz: y's discharge and z's rise do not finish in
   c2's high phase, z stops near 0.7 V and the stage takes every second or third edge (6.2 GHz:
-  no division by 32). At slow, 6.2 GHz divides with little to spare: q1's low phase is about
-  210 ps, and 10 ps less stopped the second stage (hand runs). Wider stage-1 PMOS (3 and 4 um), a 4 um stage-2 stack and a 4 um
-  stage-3 PMOS did not move it (hand runs).
+  no division by 32). Wider stage-1 PMOS (3 and 4 um), a 4 um stage-2 stack and a 4 um stage-3
+  PMOS did not move it (hand runs). At slow, 6.2 GHz divides with little to spare: q1's low
+  phase is about 210 ps, and about 10 ps less stopped the second stage (hand runs).
 - **Detector slow at cold (open).** At ss, -40 C, 0.95 V the StrongARM decides in 2.03 ns for
   1 ps (0.98 ns at slow); the logic reads it on ref_clk's falling edge, 3.33 ns after it rises.
 - **No operating point for the whole chip at cold (open).** The ldo bench's ft_top deck at ss,
