@@ -141,7 +141,7 @@ XNb2 ndb sb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * released while the reference is low, through PMOS gated by ra and rb in series: off before
 * A or B rises, as the retimer's pull-up is at its set, and one 1 um drain on ddr as there. The
 * lower one is 3 um so that the pair pulls up nearly as one 1 um device, as the retimer's does:
-* two of 1 um lost to the keeper at ss, -40 C, 0.95 V (ddr stuck near 0.4 V, ref_clk stuck high)
+* two of 1 um lost to the keeper at ss, -40 C and 0.95 V, and ref_clk stayed high
 XPdr ddr ra ndr vclk sg13_lv_pmos w=1u l=0.13u ng=1
 XPdr2 ndr rb vclk vclk sg13_lv_pmos w=3u l=0.13u ng=1
 * keeper and driver as the retimer's
