@@ -106,7 +106,7 @@ XW cky q3 zq w wq div_rst vclk vss ft_retime_ff
 * pwin buffer into the two P-unit gates and ~100 um of route to the DCO (~25 fF): 1/2 um, then
 * 3 um NMOS against 2.5 um PMOS. W's q falls one stage later than it rises and the kit AND gate
 * shortens the pulse again; with this skew the gate's output (pp, pn: what the P unit sees)
-* comes out one quarter period wide within 1.5% at typ, slow and fast (2/4 um: 4% wide)
+* comes out one quarter period wide at every corner (a 2/4 um second stage left it wide)
 XNw1 wb w vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XPw1 wb w vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
 XNw2 pwin wb vss vss sg13_lv_nmos w=3u l=0.13u ng=2

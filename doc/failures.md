@@ -457,10 +457,13 @@ unless they say otherwise.
   PSRR run repeated the whole chip's operating point (40 s). Fix: the ripple at f_ref is measured
   in the drivers' run with LDO A itself supplying vdco.
 - **Planted P-window fault inside the bandwidth row at typ.** With the window buffer fed from q3
-  the gates open twice a request and the P step per request grows 2.5 times, but the low gear's
-  bandwidth (consistent detector gain) moves only from 2.75 to 4.64 MHz at typ; at fast it
-  reaches 5.18 MHz and leaves the row (model bench, hand runs on a patched copy). Not mended: the
-  fault is caught at fast only.
+  the gates open twice a request and the P step per request grows about 2.5 times, but the low
+  gear's bandwidth (consistent detector gain) moves only from 2.75 to 4.64 MHz at typ, and to
+  5.18 MHz at fast (model bench, hand runs on a patched copy): caught at one corner, by a few
+  percent. Fed from M (the select) or from the reset's complement, the model bench's P-step run
+  found no usable window and stopped. Fix: the fault is now the window flop's complement output
+  (wq for w), a polarity slip: 6.20 MHz at typ and 8.64 MHz at fast (model bench, signoff sim on
+  a patched copy).
 - **Lock time with the half-LSB P unit and the measured release.** The model's lock sweep
   failed at typ: the first divider edge lands 0.57-0.98 ns after the reference edge (release
   runs), beyond what 130 cycles of high gear ring out, and in TRACK the half-size P step holds
