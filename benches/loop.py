@@ -86,6 +86,7 @@ loop.json (beside the runs), for the loop model's comparison (ftpll/agree.py) an
 import json
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -95,33 +96,36 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ftpll import agree, model  # noqa: E402
-from ftpll.loopmeas import cycle_records, loop_figures  # noqa: E402
-from ftpll.measure import MeasureError, amplitude, frequency  # noqa: E402
+from ftpll.loopmeas import STATE_BITS, codes_at, cycle_records, loop_figures  # noqa: E402
+from ftpll.measure import MeasureError  # noqa: E402
 from ftpll.runner import RunError, check_table, printed, run_deck  # noqa: E402
 
 F_REF = 150e6
 T_REF = 1 / F_REF
 N_DIV = 32
 F_OUT = N_DIV * F_REF
-TMAX = 1 / (F_OUT * 50)          # the loop's own step: 50 a DCO cycle (trap), every run
+STEPS = 50                       # time steps a DCO cycle at most (trap): the loop's own step, one
+                                 # run, presets found in it (DR11)
+TMAX = 1 / (F_OUT * STEPS)
 PHASE0 = 20e-12                  # divider late by 20 ps at the release
-RESET_EDGES = (1.0e-9, 2.5e-9)   # the reset synchroniser's two edges; rst_n rises at 0.5 ns
-HOLD_EDGE = 4.0e-9               # the third reference edge: RESET -> HOLD, dco_en 1 ns later
-KICK_DELAY = 3.0e-9              # the tank's start pulse after HOLD_EDGE
-PREFIX = 10                      # HOLD cycles before the release: the DCO's frequency rises some
-                                 # 10 MHz for about 50 ns after its start (typ), and level
-                                 # control's first step can come at cycle 8
-CYCLES = 45                      # closed-loop cycles: TRACK starts at cycle 34, so the last 10
-                                 # cycles (the hold) are all in low gear
-BAND0, TAIL0 = 32, 16            # the edges run's first band, and its tail
-EDGES_START = (HOLD_EDGE + T_REF + 1.5e-9, HOLD_EDGE + 2 * T_REF + 1.0e-9)  # the frequency at
-                                 # BAND0 and fine 128, early: within a third of a band step is enough
-EDGES_SWITCH = 3                 # the edges run moves to its second band at this edge; the band
-                                 # switches and the swing settle for 3 cycles before its windows
+PRE_EDGES = (1.0e-9, 1.0e-9 + T_REF / 2, 1.0e-9 + T_REF)   # 300 MHz before HOLD; rst_n rises at
+                                 # 0.5 ns. ft_refrx lets its first edge from rest go by (a TSPC
+                                 # copy's select opens in a low phase) and follows from the second
+                                 # one at 300 MHz, not at 600 MHz (receiver hand runs, all corners)
+HOLD_EDGE = 1.0e-9 + 1.5 * T_REF # the third edge that ft_refrx passes: the reset synchroniser's two
+                                 # before it, RESET -> HOLD on it, dco_en 1 ns later
+KICK_DELAY = 3.0e-9              # the tank's start pulse after HOLD_EDGE: 1.5-2 ns after dco_en
+PREFIX = 10                      # HOLD cycles before the release: band and fine found in cycles
+                                 # 1-4, checked in 5-9 after level control's first step (cycle 8)
+CYCLES = 34                      # closed-loop cycles: ACQUIRE 6, SETTLE 18, so that the last 10
+                                 # cycles (the hold) are all in low gear (logic.mk's near-lock build)
+BAND0, FINE0, TAIL0 = 32, 128, 15   # the first run's codes: the tail that brings typ's swing to
+                                 # target at band 32; other corners retry at the first stop
+LSB_NOM = 250e3                  # ft_dco's fine LSB, nominal: the presets' arithmetic only (each
+                                 # correction is measured again); the model takes the run's own
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess of a band only)
 MARGIN = 0.15                    # the fine code stays within 15-85% of its range
-RETRIES = 2                      # loop runs that may end at the band and swing check
-I0_TAIL, I_LSB_TAIL = 0.5e-3, 0.1125e-3   # ft_dco's tail DAC: fixed branch and LSB
+RETRIES = 2                      # loop runs that may end at a band or swing check
 I_ON = 1.0e-3                    # tail current below which the pair does not swing: 0.9 mA at typ
                                  # and 1.1 mA at slow (band 32: the swing at code 16 and the trimmed
                                  # codes of the dco bench); with none, the slow corner's code came
@@ -130,12 +134,27 @@ SWING_TOL = 0.07                 # the swing within 7% of target before level co
                                  # decision (cycle 8): with its 6% window, a comparator offset up to
                                  # 3% and 4.5% a tail step, it then steps once at most, inside HOLD;
                                  # further off, a second step could fall in the closed loop
+SWING_TOL_START = 0.12           # at the first stop (band 32): further off, no band change brings
+                                 # it within SWING_TOL (the band moves the swing a few %): retry there
 SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
 PHASE_TOL = 1.5e-12              # the start phase's tolerance about PHASE0
+RSHUNTS = (1e9, 1e10, 3e9)       # shunt from every node to ground, tried in turn until the whole
+                                 # chip's operating point converges (1 Gohm fails at typ with
+                                 # ft_retime and ft_refrx in, 10 Gohm converges there)
+OP_FAILED = re.compile(r"operating point could not|transient op failed", re.IGNORECASE)
 LOGIC = ROOT / "build" / "logic" / "ft_logic_loop.so"
-SAVED = ("v(ref_clk) v(div_clk) v(xtop.vclk) v(ta) v(tb) i(vsup) v(early) v(swing_hi)"
+# in-deck measurements need the tank; the table holds what loopmeas reads
+SAVED = ("v(ref_clk) v(div_clk) v(xtop.vclk) v(ta) v(tb) i(vsup) v(early)"
          " v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
-         " v(s3) v(s2) v(s1) v(s0) v(g1) v(g0) v(lock) v(ppreq) v(pnreq) v(xtop.pp) v(xtop.pn)")
+         " v(s3) v(s2) v(s1) v(s0) v(g1) v(g0) v(lock) v(ppreq) v(pnreq)")
+TABLE = ("v(ref_clk) v(div_clk) v(xtop.vclk) i(vsup) v(early)"
+         " v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
+         " v(s3) v(s2) v(s1) v(s0) v(g1) v(g0) v(lock) v(ppreq) v(pnreq)")
+
+
+def tail_current(code):
+    """ft_dco's tail DAC (A): 1.2 mA + 0.1 mA a code up to 15; from 16, 2.8 mA + 0.2333 mA a code."""
+    return 1.2e-3 + 0.1e-3 * code if code < 16 else 2.8e-3 + (0.7e-3 / 3) * (code - 16)
 
 
 def edge(n):
@@ -166,7 +185,7 @@ def reference_corners(vdd, t_end):
     starts settled), the two reset edges 1.5 ns apart with half-period pulses, then 150 MHz from
     HOLD_EDGE, 50 ps edges; the last rising edge at or after t_end."""
     corners, low = [(0.0, vdd / 2)], vdd / 2
-    rises = [(t, 0.75e-9) for t in RESET_EDGES]
+    rises = [(t, T_REF / 4) for t in PRE_EDGES]
     n = 0
     while True:
         rises.append((edge(n), T_REF / 2))
@@ -195,7 +214,7 @@ def step_mask(corners, n_release):
     return mask
 
 
-def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control):
+def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, rshunt=1e9):
     """The closed-loop deck: ft_top, the bench's sources and loads, the logic through d_cosim.
     hold_fall: the time at which hold falls (None: HOLD throughout); control: the .control lines."""
     vdd = float(corner["vdd"])
@@ -210,7 +229,7 @@ def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control):
         # still fails at slow); it moves vdco about 5 mV (0.5%) at typ (ldo bench, hand runs).
         # KLU: the same operating point as ngspice's default solver, found by plain gmin stepping
         # (6 times fewer iterations), and a quarter of its factor time in the transient.
-        ".options method=trap rshunt=1e9 klu",
+        f".options method=trap rshunt={rshunt:g} klu",
         # supply: the bench source with its resistance; its current is the IP's
         f"Vsup vsup 0 {vdd}",
         "Rsup vsup vdd 0.1",
@@ -270,7 +289,7 @@ def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control):
     return "\n".join(lines) + "\n"
 
 
-def write_table(table, saved=SAVED):
+def write_table(table, saved=TABLE):
     return f"wrdata {table} {saved}"
 
 
@@ -287,6 +306,17 @@ def frequency_meas(name, t_from, t_to):
     ]
 
 
+def swing_meas(name, t_from, t_to):
+    """Control lines: the tank's differential peak from t_from to t_to into the vector `name` (V)."""
+    return [
+        "let vd = v(ta) - v(tb)",
+        f"meas tran {name}_max max vd from={t_from:.9e} to={t_to:.9e}",
+        f"meas tran {name}_min min vd from={t_from:.9e} to={t_to:.9e}",
+        f"let {name} = ({name}_max - {name}_min)/2",
+        f"print {name}",
+    ]
+
+
 def round_code(name, expression, low=0, high=255):
     """Control lines: name = expression rounded to the nearest integer, clamped to low..high."""
     return [
@@ -298,6 +328,20 @@ def round_code(name, expression, low=0, high=255):
         f"let {name} = {high}",
         "end",
         f"print {name}",
+    ]
+
+
+def band_move(name, pos, step):
+    """Control lines: `name` = the band steps from the present band that bring the fine position
+    `pos` (a vector: the fine code that would give 32 f_ref, in nominal LSB, possibly outside
+    0..255) back to mid-range, 0 when it lies within MARGIN..1-MARGIN of the range; step: the band
+    step in Hz (a vector or a number)."""
+    low, high = MARGIN * 255, (1 - MARGIN) * 255
+    return [
+        f"let {name} = 0",
+        f"if ({pos} lt {low:g}) or ({pos} gt {high:g})",
+        f"let {name} = floor(({pos} - 127.5)*{LSB_NOM:.6e}/{step} + 0.5)",
+        "end",
     ]
 
 
@@ -320,60 +364,81 @@ def code_alter(source, width, new, old, t_step, vdd):
     return lines
 
 
-def edges_control(vdd, table, saved=SAVED):
-    """The edges run's control lines: one stop, after the first cycles at BAND0 and fine 128,
-    that moves the band to the one nearest 32 f_ref by the nominal band step (the logic takes it
-    at edge EDGES_SWITCH)."""
-    stop = edge(EDGES_SWITCH - 1) + 0.2 * T_REF
-    return [
-        f"stop when time = {stop:.9e}",
-        "run",
-        *frequency_meas("f_start", *EDGES_START),
-        *round_code("band_next", f"{BAND0} + ({F_OUT:.6e} - f_start)/{BAND_STEP:.6e}", 0, 63),
-        f"let band_start = {BAND0}",
-        *code_alter("pb", 6, "band_next", "band_start", stop + 0.1e-9, vdd),
-        "resume",
-        write_table(table, saved),
-    ]
+STOPS = (2, 4, PREFIX - 3, PREFIX - 1)   # the cycles in which the loop deck stops (0.2 T after the edge)
 
 
-def loop_control(vdd, fine_prefix, lsb, corners, table, saved=SAVED):
-    """The loop run's control lines: two stops in HOLD that set the fine preset and the
-    reference's phase step from what the run measured (see the module's docstring)."""
-    stop0 = edge(PREFIX - 3) + 0.2 * T_REF
-    stop1 = edge(PREFIX - 1) + 0.2 * T_REF
+def loop_control(vdd, band0, fine0, corners, table, saved=TABLE):
+    """The loop run's control lines: four stops in HOLD that find the band and fine presets and
+    the reference's phase step from what the run measured so far (see the module's docstring).
+    The deck ends at the first stop, or at the third, when it must run again with another tail
+    or band (it prints retry_stop: 0, or the stop it ended at)."""
+    stop_a, stop_b, stop_c, stop_d = (edge(n) + 0.2 * T_REF for n in STOPS)
     low, high = round(MARGIN * 255), round((1 - MARGIN) * 255)
     mask = step_mask(corners, PREFIX)
     base = " ".join(f"{t:.9e} {v:g}" for t, v in corners)
     shift = " ".join(f"{m:g} 0" for m in mask)
     return [
-        f"stop when time = {stop0:.9e}",
-        f"stop when time = {stop1:.9e}",
+        *(f"stop when time = {t:.9e}" for t in (stop_a, stop_b, stop_c, stop_d)),
         "run",
-        # first stop: the frequency at the prefix's code and the swing over cycles PREFIX-5..PREFIX-3,
-        # before level control's first decision (cycle 8)
-        *frequency_meas("f_prefix", edge(PREFIX - 5) + 1.2e-9, edge(PREFIX - 3) + 1.2e-9),
-        f"meas tran swing_max max vd from={edge(PREFIX - 4):.9e} to={edge(PREFIX - 3):.9e}",
-        f"meas tran swing_min min vd from={edge(PREFIX - 4):.9e} to={edge(PREFIX - 3):.9e}",
-        "let swing_prefix = (swing_max - swing_min)/2",
-        "print swing_prefix",
-        *round_code("fine_check", f"{fine_prefix} - (f_prefix - {F_OUT:.6e})/{lsb:.6e}"),
-        f"let fine_prefix = {fine_prefix}",
+        # A, cycle 2: the frequency and swing at the first codes, once the tank has grown; a band
+        # (by the nominal step) and fine code that bring it to 32 f_ref, taken at edge 3
+        *frequency_meas("f_start", edge(1) + 1.5e-9, edge(2) + 1.0e-9),
+        *swing_meas("swing_start", edge(1) + 1.5e-9, edge(2) + 1.0e-9),
+        f"let band0 = {band0}",
+        f"let fine0 = {fine0}",
+        f"let pos_a = fine0 + ({F_OUT:.6e} - f_start)/{LSB_NOM:.6e}",
+        *band_move("nb_a", "pos_a", f"{BAND_STEP:.6e}"),
+        *round_code("band_a", "band0 + nb_a", 0, 63),
+        "let nb_a = band_a - band0",
+        *round_code("fine_a", f"pos_a - nb_a*{BAND_STEP:.6e}/{LSB_NOM:.6e}"),
+        f"if abs(swing_start/{SWING_TARGET} - 1) gt {SWING_TOL_START}",
+        # the tail is far off: the bench runs again with a tail for this swing
+        "let retry_stop = 1",
+        "print retry_stop",
+        write_table(table, saved),
+        "else",
+        *code_alter("pb", 6, "band_a", "band0", stop_a + 0.1e-9, vdd),
+        *code_alter("pf", 8, "fine_a", "fine0", stop_a + 0.1e-9, vdd),
+        "resume",
+        # B, cycle 4: the frequency at the new codes; the band step measured when the band moved
+        # (the nominal one otherwise); the band moved again if the fine code would lie outside
+        # MARGIN, and the fine code, taken at edge 5
+        *frequency_meas("f_band", edge(3) + 1.5e-9, edge(4) + 1.2e-9),
+        f"let step_b = {BAND_STEP:.6e}",
+        "if nb_a ne 0",
+        f"let step_b = (f_band - f_start - (fine_a - fine0)*{LSB_NOM:.6e})/nb_a",
+        "end",
+        "if (step_b lt 5e6) or (step_b gt 40e6)",
+        f"let step_b = {BAND_STEP:.6e}",
+        "end",
+        "print step_b",
+        f"let pos_b = fine_a + ({F_OUT:.6e} - f_band)/{LSB_NOM:.6e}",
+        *band_move("nb_b", "pos_b", "step_b"),
+        *round_code("band_b", "band_a + nb_b", 0, 63),
+        "let nb_b = band_b - band_a",
+        *round_code("fine_b", f"pos_b - nb_b*step_b/{LSB_NOM:.6e}"),
+        *code_alter("pb", 6, "band_b", "band_a", stop_b + 0.1e-9, vdd),
+        *code_alter("pf", 8, "fine_b", "fine_a", stop_b + 0.1e-9, vdd),
+        "resume",
+        # C, cycle PREFIX-3: the frequency at fine_b and the swing, before level control's first
+        # decision (cycle 8); the fine code that brings it to 32 f_ref, taken at the next edge
+        *frequency_meas("f_prefix", edge(5) + 2.5e-9, edge(PREFIX - 3) + 1.2e-9),
+        *swing_meas("swing_prefix", edge(PREFIX - 4), edge(PREFIX - 3)),
+        *round_code("fine_check", f"fine_b - (f_prefix - {F_OUT:.6e})/{LSB_NOM:.6e}"),
         f"let swing_error = swing_prefix/{SWING_TARGET} - 1",
         f"if (fine_check lt {low}) or (fine_check gt {high}) or (abs(swing_error) gt {SWING_TOL})",
         # the band can't hold 32 f_ref with margin, or the tail is off: no release; the bench
         # picks the band and tail again from what this run measured
-        "let retry = 1",
-        "print retry",
-        "resume",
+        "let retry_stop = 3",
+        "print retry_stop",
         write_table(table, saved),
         "else",
-        "let retry = 0",
-        "print retry",
-        *code_alter("pf", 8, "fine_check", "fine_prefix", stop0 + 0.1e-9, vdd),
+        "let retry_stop = 0",
+        "print retry_stop",
+        *code_alter("pf", 8, "fine_check", "fine_b", stop_c + 0.1e-9, vdd),
         "resume",
-        # second stop: the frequency at the checked code over cycle PREFIX-2..PREFIX-1 (after any
-        # level-control step at cycle PREFIX-2), and the divider's phase at edge PREFIX-1
+        # D, cycle PREFIX-1: the frequency at the checked code over cycle PREFIX-2..PREFIX-1 (after
+        # any level-control step at cycle PREFIX-2), and the divider's phase at edge PREFIX-1
         *frequency_meas("f_check", edge(PREFIX - 2) + 1.5e-9, edge(PREFIX - 1) + 1.2e-9),
         f"meas tran vclk_mean avg v(xtop.vclk) from={edge(PREFIX - 2):.9e} to={edge(PREFIX - 1):.9e}",
         "let level = 0.5*vclk_mean",
@@ -387,8 +452,8 @@ def loop_control(vdd, fine_prefix, lsb, corners, table, saved=SAVED):
         f"let ref_step = (phase_next - {PHASE0:.6e}) - {T_REF:.9e}*floor((phase_next - {PHASE0:.6e})/{T_REF:.9e} + 0.5)",
         "print phase_next",
         "print ref_step",
-        *round_code("fine_release", f"fine_check - (f_check - {F_OUT:.6e})/{lsb:.6e}"),
-        *code_alter("pf", 8, "fine_release", "fine_check", stop1 + 0.1e-9, vdd),
+        *round_code("fine_release", f"fine_check - (f_check - {F_OUT:.6e})/{LSB_NOM:.6e}"),
+        *code_alter("pf", 8, "fine_release", "fine_check", stop_d + 0.1e-9, vdd),
         f"compose ref_base values {base}",
         f"compose ref_mask values {shift}",
         "let ref_new = ref_base + ref_mask*ref_step",
@@ -396,93 +461,62 @@ def loop_control(vdd, fine_prefix, lsb, corners, table, saved=SAVED):
         "resume",
         write_table(table, saved),
         "end",
+        "end",
     ]
 
 
 def tail_for_swing(code, swing, target):
     """The tail code that brings the swing to target. The swing grows in proportion to the tail
     current above I_ON, the current that the pair needs before it swings at all:
-    swing = k (I - I_ON), I(code) = I0 + code x I_LSB (ft_dco's DAC)."""
+    swing = k (I - I_ON), I(code) from tail_current (ft_dco's DAC). The code whose current is
+    nearest to the one wanted."""
     if not swing > 0.02:
         raise MeasureError(f"the DCO swings {swing:.3f} V: it did not start")
-    current = I_ON + (I0_TAIL + code * I_LSB_TAIL - I_ON) * target / swing
-    return int(np.clip(round((current - I0_TAIL) / I_LSB_TAIL), 0, 31))
+    wanted = I_ON + (tail_current(code) - I_ON) * target / swing
+    return min(range(32), key=lambda c: abs(tail_current(c) - wanted))
 
 
-def choose_band(band, f_low, f_high, target, band_step=BAND_STEP, lsb_exponent=3):
-    """The band and fine code to start from, given f(fine 0) and f(fine 255) of one band.
-
-    The band stays if target lies within 15-85% of its fine range; otherwise it moves by the
-    nominal band step. The fine LSB is scaled to the new band as f^3 (df/dC of an LC tank).
-    Returns (band, fine code, LSB at that band in Hz, the band's f(fine 0) as estimated).
-    """
-    if not f_high > f_low:
-        raise MeasureError(f"f(fine 255) {f_high:.6g} not above f(fine 0) {f_low:.6g}")
-    lsb = (f_high - f_low) / 255
-    share = (target - f_low) / (f_high - f_low)
-    if MARGIN <= share <= 1 - MARGIN:
-        return band, int(round(255 * share)), lsb, f_low
-    middle = 0.5 * (f_low + f_high)
-    new = int(np.clip(band + round((target - middle) / band_step), 0, 63))
-    f_new_low = f_low + (new - band) * band_step
-    lsb_new = lsb * (target / middle) ** lsb_exponent
-    fine = int(np.clip(round((target - f_new_low) / lsb_new), 0, 255))
-    return new, fine, lsb_new, f_new_low
-
-
-def next_band(band_a, f_low_a, band_b, f_low_b, lsb, target):
-    """The band and fine code from two bands' f(fine 0) (the second estimated at the loop's own
-    band from its measured frequency): the band step between them, then as choose_band.
-    Returns (band, fine, band step in Hz, that band's f(fine 0))."""
-    if band_a == band_b:
-        raise MeasureError("two different bands are needed for a band step")
-    step = (f_low_b - f_low_a) / (band_b - band_a)
-    if not step > 0:
-        raise MeasureError(f"band step {step:.4g} Hz: a higher band must run faster")
-    middle_b = f_low_b + 127.5 * lsb
-    new = int(np.clip(band_b + round((target - middle_b) / step), 0, 63))
-    f_new_low = f_low_b + (new - band_b) * step
-    fine = int(np.clip(round((target - f_new_low) / lsb), 0, 255))
-    return new, fine, step, f_new_low
+def start_codes(band, fine, f_dco, band_step=BAND_STEP):
+    """The band and fine code that bring the DCO from f_dco at (band, fine) to 32 f_ref: the band
+    stays when the fine code needed lies within MARGIN..1-MARGIN of its range (nominal LSB), and
+    moves by the band step otherwise (as the deck's own stops do)."""
+    pos = fine + (F_OUT - f_dco) / LSB_NOM
+    moves = 0
+    if not MARGIN * 255 <= pos <= (1 - MARGIN) * 255:
+        moves = int(np.floor((pos - 127.5) * LSB_NOM / band_step + 0.5))
+    new = int(np.clip(band + moves, 0, 63))
+    return new, int(np.clip(np.floor(pos - (new - band) * band_step / LSB_NOM + 0.5), 0, 255))
 
 
 def run(name, text, folder, tables=None, stops=0):
     """Run one deck through the project's runner; its deck and log stay in the folder."""
     path = folder / f"{name}.sp"
     path.write_text(text)
-    try:
-        return run_deck(path, cwd=folder, tables=tables, stops=stops)
-    except RunError as error:
-        sys.exit(f"loop bench: ngspice run {name} failed: {error}")
+    return run_deck(path, cwd=folder, tables=tables, stops=stops)
 
 
-def dco_frequency(data, t_from, t_to):
-    return frequency(data["time"], data["v(ta)"] - data["v(tb)"], 0.0, t_from, t_to)
+def children_cpu():
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
 
 
-def edges_run(corner, folder):
-    """The band-edge run: BAND0 first, then the band nearest 32 f_ref by the nominal step, whose
-    f(fine 0), f(fine 255) and swing it measures before level control's first step (cycle 8).
-    Returns its measurements and CPU seconds."""
+def loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop):
+    """One loop run from (band, fine, tail), with the weakest shunt (RSHUNTS) whose operating
+    point converges. Returns (log, CPU seconds of every attempt, the shunt)."""
     vdd = float(corner["vdd"])
-    fine_segments = [(0, 128), (edge(6) - T_REF / 2, 0), (edge(7) - T_REF / 2, 255)]
-    t_end = edge(8) + 1.0e-9
-    text = deck(corner, t_end, [(0, BAND0)], fine_segments, TAIL0, None, edges_control(vdd, "edges.txt"))
-    data, log, cpu = run("edges", text, folder, {"edges.txt": t_end}, stops=1)
-    data = data["edges.txt"]
-    f_start, band = printed(log, "f_start"), int(printed(log, "band_next"))
-    wanted = np.clip(BAND0 + (F_OUT - dco_frequency(data, *EDGES_START)) / BAND_STEP, 0, 63)
-    if abs(band - wanted) > 0.51:
-        raise MeasureError(f"the edges deck moved to band {band}; its own table points to {wanted:.2f}")
-    low_window, high_window = (edge(6) + 1.2e-9, edge(7) + 0.9e-9), (edge(7) + 1.5e-9, edge(8) + 0.9e-9)
-    f_low, f_high = dco_frequency(data, *low_window), dco_frequency(data, *high_window)
-    if not f_high > f_low:
-        raise MeasureError(f"fine 255 ({f_high:.6g} Hz) not above fine 0 ({f_low:.6g} Hz): sign of the fine bank")
-    # the swing at mid-range (it rises with the fine code: 4% from fine 0 to 255 at band 24,
-    # fast), once the band's switches have settled
-    swing = amplitude(data["time"], data["v(ta)"] - data["v(tb)"], edge(5) + 1.0e-9, edge(6) + 0.9e-9)
-    return {"f_start": f_start, "band": band, "f_low": f_low, "f_high": f_high, "swing": swing,
-            "tail": tail_for_swing(TAIL0, swing, SWING_TARGET)}, cpu
+    corners = reference_corners(vdd, tstop)
+    control = loop_control(vdd, band, fine, corners, f"{name}.txt")
+    begin = children_cpu()
+    for rshunt in RSHUNTS:
+        text = deck(corner, tstop, [(0, band)], [(0, fine)], tail, hold_fall, control, rshunt)
+        try:
+            _, log, _ = run(name, text, folder, stops=(1, 3, 4))
+            return log, children_cpu() - begin, rshunt
+        except RunError as error:
+            if rshunt == RSHUNTS[-1] or not OP_FAILED.search(str(error)):
+                sys.exit(f"loop bench: ngspice run {name} failed: {error}")
+            print(f"loop bench: {name}: no operating point with {rshunt:g} ohm shunts", file=sys.stderr)
+    raise AssertionError("unreachable")
 
 
 def main():
@@ -499,85 +533,80 @@ def main():
     vdd = float(corner["vdd"])
     notes, cpu_total = [], 0.0
 
-    # ---- band edges near 32 f_ref and the codes to start the loop from ----
-    edges, cpu = edges_run(corner, folder)
-    cpu_total += cpu
-    band, fine, lsb, _ = choose_band(edges["band"], edges["f_low"], edges["f_high"], F_OUT)
-    tail, band_step = edges["tail"], BAND_STEP
-    notes.append(f"edges: band {BAND0} at {edges['f_start'] / 1e9:.5f} GHz (fine 128, early) -> band "
-                 f"{edges['band']}: f(fine 0) {edges['f_low'] / 1e9:.6f}, f(fine 255) {edges['f_high'] / 1e9:.6f} "
-                 f"GHz, swing {edges['swing']:.3f} V at tail {TAIL0} -> band {band} fine {fine} tail {tail}, "
-                 f"LSB {lsb / 1e3:.1f} kHz ({cpu / 60:.2f} CPU-min)")
-
-    # ---- the closed loop, its last presets set by its own stops in HOLD ----
+    # ---- one run: band, fine and the reference's step found by its own stops in HOLD, then the
+    # ---- closed loop; again from other codes when a stop finds the tail or band off ----
     hold_fall = edge(PREFIX - 1) + 0.3 * T_REF
     tstop = edge(PREFIX + CYCLES) + 1.05 * T_REF      # the last edge (moved by up to half a period)
                                                       # and the falling edge that captures its decision
+    band, fine, tail = BAND0, FINE0, TAIL0
     for attempt in range(RETRIES + 1):
         name = "loop" if attempt == 0 else f"loop{attempt}"
-        corners = reference_corners(vdd, tstop)
-        control = loop_control(vdd, fine, lsb, corners, f"{name}.txt")
-        text = deck(corner, tstop, [(0, band)], [(0, fine)], tail, hold_fall, control)
         begin = time.time()
-        _, log, cpu = run(name, text, folder, stops=2)
+        log, cpu, rshunt = loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop)
         cpu_total += cpu
-        retry = printed(log, "retry") == 1
-        f_prefix, swing_prefix = printed(log, "f_prefix"), printed(log, "swing_prefix")
-        if retry:
-            check_table(folder / f"{name}.txt", edge(PREFIX - 1) + 0.2 * T_REF)
-            if attempt == RETRIES:
-                raise MeasureError(f"after {RETRIES} retries, band {band} tail {tail} gives {f_prefix / 1e9:.6f} GHz "
-                                   f"at fine {fine} and a {swing_prefix:.3f} V swing")
-            new_band, new_fine, new_lsb = band, fine, lsb
-            share = (fine + (F_OUT - f_prefix) / lsb) / 255
-            if not MARGIN <= share <= 1 - MARGIN:
-                f_low_here = f_prefix - fine * lsb        # this band's f(fine 0), as the loop measured it
-                if band == edges["band"]:
-                    new_band, new_fine, new_lsb, _ = choose_band(band, f_low_here, f_low_here + 255 * lsb, F_OUT)
-                else:
-                    new_band, new_fine, band_step, _ = next_band(edges["band"], edges["f_low"], band, f_low_here,
-                                                                 lsb, F_OUT)
-                    new_lsb = lsb * (F_OUT / (f_low_here + 127.5 * lsb)) ** 3
+        retry = int(printed(log, "retry_stop"))
+        stops = log.lower().count("simulation interrupted")
+        if stops != (retry or len(STOPS)):
+            raise MeasureError(f"{name}: {stops} stops reached with retry_stop = {retry}")
+        if retry == 1:
+            # the swing at the first codes is far off: that tail, and the band and fine found there
+            swing = printed(log, "swing_start")
+            new = (int(printed(log, "band_a")), int(printed(log, "fine_a")), tail_for_swing(tail, swing, SWING_TARGET))
+            what = f"{printed(log, 'f_start') / 1e9:.6f} GHz with a {swing:.3f} V swing at the first stop"
+        elif retry == 3:
+            band_b, fine_b = int(printed(log, "band_b")), int(printed(log, "fine_b"))
+            f_prefix, swing = printed(log, "f_prefix"), printed(log, "swing_prefix")
             new_tail = tail
-            if abs(swing_prefix / SWING_TARGET - 1) > SWING_TOL:
-                new_tail = tail_for_swing(tail, swing_prefix, SWING_TARGET)
-            notes.append(f"{name}: band {band} fine {fine} tail {tail} runs at {f_prefix / 1e9:.6f} GHz with a "
-                         f"{swing_prefix:.3f} V swing -> band {new_band} fine {new_fine} tail {new_tail} "
-                         f"({cpu / 60:.2f} CPU-min)")
-            if (new_band, new_tail) == (band, tail):
-                raise MeasureError(f"{name}: a retry that changes nothing")
-            band, fine, lsb, tail = new_band, new_fine, new_lsb, new_tail
-            continue
-        data = check_table(folder / f"{name}.txt", tstop)
-        break
-    fine_check, fine_release = int(printed(log, "fine_check")), int(printed(log, "fine_release"))
+            if abs(swing / SWING_TARGET - 1) > SWING_TOL:
+                new_tail = tail_for_swing(tail, swing, SWING_TARGET)
+            new = (*start_codes(band_b, fine_b, f_prefix, printed(log, "step_b")), new_tail)
+            what = f"{f_prefix / 1e9:.6f} GHz with a {swing:.3f} V swing at band {band_b} fine {fine_b}"
+        else:
+            data = check_table(folder / f"{name}.txt", tstop)
+            break
+        check_table(folder / f"{name}.txt", edge(STOPS[retry - 1]) + 0.2 * T_REF)
+        notes.append(f"{name}: band {band} fine {fine} tail {tail}: {what} -> band {new[0]} fine {new[1]} "
+                     f"tail {new[2]} ({cpu / 60:.2f} CPU-min)")
+        if attempt == RETRIES:
+            raise MeasureError(f"after {RETRIES} retries: {notes[-1]}")
+        if new == (band, fine, tail):
+            raise MeasureError(f"{name}: a retry that changes nothing")
+        band, fine, tail = new
+    band = int(printed(log, "band_b"))
+    fine_prefix, fine_check = int(printed(log, "fine_b")), int(printed(log, "fine_check"))
+    fine_release = int(printed(log, "fine_release"))
+    f_prefix, swing_prefix = printed(log, "f_prefix"), printed(log, "swing_prefix")
     f_check, ref_step = printed(log, "f_check"), printed(log, "ref_step")
     release = hold_fall
+    # the logic left RESET for HOLD on the reference's third edge, which every stop assumes
+    states = codes_at(data, STATE_BITS, [edge(0) + 0.2e-9, edge(0) + 0.5 * T_REF], vdd)
+    if list(states) != [0, 1]:
+        raise MeasureError(f"the logic's state is {list(states)} around edge 0, not RESET then HOLD: "
+                           f"ft_refrx passed another count of the first reference edges")
     figures = loop_figures(data, release, T_REF, CYCLES, vdd=vdd)
     records = cycle_records(data, release, T_REF, CYCLES, vdd)
-    df_hz = f_check + (fine_release - fine_check) * lsb - F_OUT
-    figures["start_df_lsb"] = df_hz / lsb
+    df_hz = f_check + (fine_release - fine_check) * LSB_NOM - F_OUT
+    figures["start_df_lsb"] = df_hz / LSB_NOM
     figures["tail_steps"] = sum(a != b for a, b in zip(records["tail"], records["tail"][1:]))
     if abs(figures["start_phase_ps"] * 1e-12 - PHASE0) > PHASE_TOL:
         raise MeasureError(f"the start phase is {figures['start_phase_ps']:.2f} ps, not "
                            f"{PHASE0 * 1e12:.0f} +- {PHASE_TOL * 1e12:.1f} ps")
-    notes.append(f"{name}: band {band} tail {tail}: fine {fine} at {f_prefix / 1e9:.6f} GHz, swing "
-                 f"{swing_prefix:.3f} V, checked "
-                 f"{fine_check} at {f_check / 1e9:.6f} GHz, released at {fine_release}; reference step "
-                 f"{ref_step * 1e12:+.1f} ps; wall {time.time() - begin:.0f} s, {cpu / 60:.2f} CPU-min")
+    notes.append(f"{name}: band {band} tail {tail}: fine {fine_prefix} at {f_prefix / 1e9:.6f} GHz, swing "
+                 f"{swing_prefix:.3f} V, checked {fine_check} at {f_check / 1e9:.6f} GHz, released at "
+                 f"{fine_release}; reference step {ref_step * 1e12:+.1f} ps; shunts {rshunt:g} ohm; "
+                 f"wall {time.time() - begin:.0f} s, {cpu / 60:.2f} CPU-min")
     (folder / "notes.txt").write_text("\n".join(notes) + "\n")
     record = {
         "corner": corner["name"], "t_ref": T_REF, "n_div": N_DIV, "f_out": F_OUT, "cycles": CYCLES,
         "release": release, **records,
-        "presets": {"band": band, "tail": tail, "fine_prefix": fine, "fine_check": fine_check,
+        "presets": {"band": band, "tail": tail, "fine_prefix": fine_prefix, "fine_check": fine_check,
                     "fine_release": fine_release},
-        "start": {"phase_s": figures["start_phase_ps"] * 1e-12, "df_hz": df_hz, "df_lsb": df_hz / lsb,
+        "start": {"phase_s": figures["start_phase_ps"] * 1e-12, "df_hz": df_hz, "df_lsb": df_hz / LSB_NOM,
                   "ref_step_s": ref_step},
-        "dco": {"f_start_hz": edges["f_start"], "edges_band": edges["band"], "f_fine0_hz": edges["f_low"],
-                "f_fine255_hz": edges["f_high"], "lsb_edges_hz": (edges["f_high"] - edges["f_low"]) / 255,
-                "lsb_hz": lsb, "band_step_hz": band_step, "f_prefix_hz": f_prefix, "f_check_hz": f_check,
-                "swing_prefix_v": swing_prefix},
-        "logic": logic, "figures": figures, "notes": notes}
+        "dco": {"f_start_hz": printed(log, "f_start"),
+                "lsb_hz": LSB_NOM, "band_step_hz": printed(log, "step_b"), "f_prefix_hz": f_prefix,
+                "f_check_hz": f_check, "swing_prefix_v": swing_prefix},
+        "logic": logic, "figures": figures, "notes": notes, "rshunt_ohm": rshunt, "steps_per_cycle": STEPS}
     # the loop model from this run's start, with its registers (rows agree_settle, agree_peak); a
     # record that can't be compared leaves those figures out, and their rows fail unmeasured
     try:
@@ -596,6 +625,7 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine_release}")
     print(f"preset_tail = {tail}")
+    print(f"rshunt_gohm = {rshunt / 1e9:g}")
     print(f"loop_cpu_min = {cpu_total / 60:.2f}")
     print(f"closed_loop_cpu_min = {cpu / 60:.2f}")
     print(f"cpu_s_per_10ns = {cpu / (tstop * 1e8):.2f}")   # the closed-loop run's mean CPU for 10 ns

@@ -20,7 +20,8 @@ AgreeError; other keys are ignored):
   pp, pn        the P unit's requests during each cycle (0/1)
   presets       band, tail and fine_release: the codes at the release (fine_release is the
                 integrator's start)
-  dco           lsb_hz: the fine LSB measured in the same deck at the preset band
+  dco           lsb_hz: the fine LSB that the bench took for its presets (nominal): the run's own
+                comes from the fit below and must lie within a factor of two of it
   start         df_hz: the DCO's frequency minus n_div / t_ref at fine_release before the release,
                 as the bench measured it (reported beside the run's own figure, see below)
   logic         the registers as built for the run, by the names of the logic's wrapper, which are
@@ -37,14 +38,17 @@ measurement of the deck's plant and never of the figures compared:
   - the latency in codes: the edges from a decision to the fine code's move, which must be the
     RTL's 1 + PIPE (the logic captures early on ref_clk's falling edge and moves the codes on the
     next rising edge);
-  - the code's effective delay within the cycle and the DCO's frequency at the presets. Over
-    cycle k the phase moves by c - a ((1 - d) F[k] + d F[k-1]), a being one fine LSB held a
-    cycle and F[k] the code after edge k: a least-squares fit over the cycles before the first P
-    request gives c and d. d t_ref is the logic's clock to output in the d_cosim deck (about
-    1.05 ns after ref_clk's rising edge), the code drivers, and the divided path from the DCO to
-    div_clk; c gives the DCO's frequency error at fine_release.
-The P unit's step is one fine LSB held for an eighth of a reference period (the product's
-window); it acts only in TRACK, after the settling and the overshoot compared here.
+  - the fine LSB, the code's effective delay within the cycle and the DCO's frequency at the
+    presets. Over cycle k the phase moves by c - a ((1 - d) F[k] + d F[k-1]), a being one fine
+    LSB held a cycle and F[k] the code after edge k: c - a F[k] + a d (F[k] - F[k-1]) is linear
+    in c, a and a d, and a least-squares fit over the cycles before the first P request gives
+    them. a gives the LSB at the run's own band and codes; d t_ref is the logic's clock to output
+    in the d_cosim deck (about 1.05 ns after ref_clk's rising edge), the code drivers, and the
+    divided path from the DCO to div_clk; c gives the DCO's frequency error at fine_release;
+  - the P unit's step: over each cycle with a P request the phase moves by the code's share (a
+    and d from that fit), by the DCO's frequency then, and by -p (pp) or +p (pn); a least-squares
+    fit over those cycles gives p, which must have the sign of a unit that raises the frequency
+    on pp. The P unit acts only in TRACK, after the settling and the overshoot compared here.
 
 Figures: settle_err_pct = |model settle / transistor settle - 1| x 100, settling being the cycles
 until |phi| stays within 5 ps; peak_err_pct the same for the overshoot, the largest error of
@@ -66,7 +70,7 @@ REQUIRED = ("t_ref", "n_div", "phase_s", "early", "fine", "gear", "pp", "pn", "p
 REQUIRED_REGISTERS = ("FRAC", "PIPE", "KP_HIGH", "KP_MED", "KI_HIGH", "KI_MED", "KI_LOW", "T_ACQ",
                       "T_SET", "W_LOG2")
 MISFIT_SHARE = 0.1     # decisions the balance point may leave unexplained (edges within its noise)
-P_WINDOW = 1 / 8       # the P unit's window, in reference periods
+P_WINDOW = 1 / 4       # the P unit's window, in reference periods (ft_retime's quarter period)
 MIN_FIT_CYCLES = 6     # cycles before the first P request that the timing fit needs
 
 
@@ -161,37 +165,69 @@ def code_latency(early, fine, gear, regs):
     return max(votes, key=votes.get)
 
 
-def code_timing(record):
-    """(d, c): the code's effective delay as a share of the reference period, and the phase the
-    DCO gains a cycle at code 0 (s), from the phase increments over the cycles before the first P
-    request (least squares; see the module's docstring)."""
+def _timing_inputs(record):
     t_ref, n_div = _number(record, "t_ref"), _number(record, "n_div")
-    lsb = _number(record, "dco", "lsb_hz")
     phi = _series(record, "phase_s")
     fine = _series(record, "fine", phi.size)
-    requests = _series(record, "pp", phi.size) + _series(record, "pn", phi.size)
-    a = t_ref * lsb / (n_div / t_ref)
+    pp, pn = _series(record, "pp", phi.size), _series(record, "pn", phi.size)
+    requests = pp + pn
     first_p = int(np.argmax(requests > 0)) if np.any(requests > 0) else phi.size - 1
+    return t_ref, n_div, phi, fine, pp, pn, first_p
+
+
+def code_timing(record):
+    """(d, c, lsb): the code's effective delay as a share of the reference period, the phase the
+    DCO gains a cycle at code 0 (s), and the fine LSB (Hz), from the phase increments over the
+    cycles before the first P request (least squares; see the module's docstring)."""
+    t_ref, n_div, phi, fine, _, _, first_p = _timing_inputs(record)
+    nominal = _number(record, "dco", "lsb_hz")
     k = np.arange(1, min(first_p, phi.size - 1))
     if k.size < MIN_FIT_CYCLES:
         raise AgreeError(f"{k.size} cycles before the first P request: too few for the timing fit")
     dfine = fine[k] - fine[k - 1]
-    if not np.any(dfine != 0):
-        raise AgreeError("the fine code never moves before the first P request: no timing fit")
-    y = phi[k + 1] - phi[k] + a * fine[k]
-    (c, ad), *_ = np.linalg.lstsq(np.column_stack([np.ones(k.size), a * dfine]), y, rcond=None)
-    if not 0 <= ad <= 1:
-        raise AgreeError(f"the code's effective delay comes out at {ad:.2f} of a cycle: not within it")
-    return float(ad), float(c)
+    if np.ptp(fine[k]) < 4 or not np.any(dfine != 0):
+        raise AgreeError("the fine code hardly moves before the first P request: no timing fit")
+    y = phi[k + 1] - phi[k]
+    (c, a, ad), *_ = np.linalg.lstsq(np.column_stack([np.ones(k.size), -fine[k], dfine]), y, rcond=None)
+    lsb = a * (n_div / t_ref) / t_ref
+    if not 0.5 * nominal < lsb < 2 * nominal:
+        raise AgreeError(f"the run's fine LSB comes out at {lsb / 1e3:.1f} kHz, the bench's is "
+                         f"{nominal / 1e3:.1f} kHz: not within a factor of two")
+    d = ad / a
+    if not 0 <= d <= 1:
+        raise AgreeError(f"the code's effective delay comes out at {d:.2f} of a cycle: not within it")
+    return float(d), float(c), float(lsb)
 
 
-def model_params(t_ref, n_div, lsb, offset, code_delay, latency):
-    """The model's parameters for the transistor deck: its own fine LSB, timing and offset."""
+def p_step(record, d, lsb):
+    """p: the divider edge's shift for one P pulse (s; a pp pulse moves it p earlier, a pn pulse p
+    later), from the cycles with a P request, given the code's timing and LSB (see the module's
+    docstring). The DCO's frequency over those cycles is fitted with it: in TRACK every cycle
+    carries one request, so only the difference of the two directions can be told from the run,
+    and the unit is taken as symmetric."""
+    t_ref, n_div, phi, fine, pp, pn, first_p = _timing_inputs(record)
+    a = t_ref * lsb / (n_div / t_ref)
+    k = np.arange(max(first_p, 1), phi.size - 1)
+    if k.size < MIN_FIT_CYCLES or pp[k].sum() < 1 or pn[k].sum() < 1:
+        raise AgreeError(f"{k.size} cycles with P requests ({int(pp[k].sum())} pp, {int(pn[k].sum())} pn): "
+                         "too few for the P step fit")
+    y = phi[k + 1] - phi[k] + a * ((1 - d) * fine[k] + d * fine[k - 1])
+    (_, p), *_ = np.linalg.lstsq(np.column_stack([np.ones(k.size), pn[k] - pp[k]]), y, rcond=None)
+    if not p > 0:
+        raise AgreeError(f"P step {p * 1e12:+.3f} ps: a pp pulse must move the divider's edge earlier "
+                         "and a pn pulse later")
+    return float(p)
+
+
+def model_params(t_ref, n_div, lsb, offset, code_delay, latency, p_pos=None, p_neg=None):
+    """The model's parameters for the transistor deck: its own fine LSB, timing, offset and P
+    steps (by default one fine LSB held for P_WINDOW, in both directions)."""
     f_ref = 1 / t_ref
     p_step = lsb * P_WINDOW * t_ref / (n_div * f_ref)      # one fine LSB for the P window
     return {"f_ref": f_ref, "n_div": int(n_div), "kfine_hz": lsb,
             "band_step_hz": math.nan, "tail_step_hz": math.nan,   # no band or tail step in the run
-            "p_step_pos_s": -p_step, "p_step_neg_s": p_step, "bbpd_offset_s": offset,
+            "p_step_pos_s": -p_step if p_pos is None else p_pos,
+            "p_step_neg_s": p_step if p_neg is None else p_neg, "bbpd_offset_s": offset,
             "bbpd_window_s": 0.0, "latency_cycles": latency, "code_delay_s": code_delay}
 
 
@@ -224,11 +260,11 @@ def check_record(record):
     return record_registers(record)
 
 
-def model_run(record, regs, offset, code_delay, df):
+def model_run(record, regs, offset, code_delay, df, lsb, p_pos, p_neg):
     """The model's phase errors (s) and gears from the record's start, as many cycles."""
     errors = _series(record, "phase_s")
-    t_ref, n_div, lsb = (_number(record, *path) for path in (("t_ref",), ("n_div",), ("dco", "lsb_hz")))
-    params = model_params(t_ref, n_div, lsb, offset, code_delay, 1 + regs["PIPE"])
+    t_ref, n_div = _number(record, "t_ref"), _number(record, "n_div")
+    params = model_params(t_ref, n_div, lsb, offset, code_delay, 1 + regs["PIPE"], p_pos, p_neg)
     presets = record["presets"]
     try:
         trace = model.simulate(params, regs, cycles=errors.size, f_dco=n_div / t_ref + df,
@@ -254,12 +290,14 @@ def agreement(record):
         raise AgreeError(f"the run's codes move {latency} edges after a decision, the RTL's "
                          f"(PIPE = {regs['PIPE']}) {1 + regs['PIPE']}")
     offset = balance_point(errors, early)
-    d, c = code_timing(record)
-    t_ref, n_div, lsb = (_number(record, *path) for path in (("t_ref",), ("n_div",), ("dco", "lsb_hz")))
+    d, c, lsb = code_timing(record)
+    p = p_step(record, d, lsb)
+    p_pos, p_neg = -p, p
+    t_ref, n_div = _number(record, "t_ref"), _number(record, "n_div")
     f0 = n_div / t_ref
     a = t_ref * lsb / f0
     df = -(c - a * float(record["presets"]["fine_release"])) * f0 / t_ref
-    phi, model_gear = model_run(record, regs, offset, d * t_ref, df)
+    phi, model_gear = model_run(record, regs, offset, d * t_ref, df, lsb, p_pos, p_neg)
     # the gears on the same cycles (the record may read them one edge later): timers and latency agree
     if not any(np.array_equal(model_gear[shift:], gear[:gear.size - shift]) for shift in (0, 1)):
         first = int(np.argmax(model_gear != gear))
@@ -283,6 +321,8 @@ def agreement(record):
         "balance_point_ps": 1e12 * offset,
         "latency_cycles": latency,
         "code_delay_ns": 1e9 * d * t_ref,
+        "lsb_run_hz": lsb,
+        "p_step_ps": 1e12 * p,
         "df_run_hz": df,
         "df_record_hz": _number(record, "start", "df_hz", positive=False),
         "model_phase_errors_s": phi,

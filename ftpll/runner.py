@@ -6,8 +6,9 @@ deck asked for. A deck that pauses its own transient (ngspice's `stop`, then `re
 lines at each stop: "doAnalyses: ..." and "... simulation interrupted". The first reads "pause
 requested", unless an earlier failure that ngspice recovered from (an operating point found by
 gmin stepping) left its message behind, which ngspice prints there instead. The caller says how
-many stops the deck sets; the run passes only with exactly that many of both lines, and never
-with an "aborted" line, which marks a real failure. There is no limit in seconds: benches are bounded by their count of runs, and
+many stops the deck sets (or, for a deck that may end at one of its stops, each count that it may
+reach); the run passes only with exactly such a count of both lines, and never with an "aborted"
+line, which marks a real failure. There is no limit in seconds: benches are bounded by their count of runs, and
 signoff holds each bench to its minutes.
 """
 
@@ -32,9 +33,11 @@ class RunError(RuntimeError):
 def bad_lines(log_text, stops=0):
     """The lines of an ngspice log that void its run (empty when the log is clean).
 
-    stops: how many times the deck pauses its own transient. Its "doAnalyses:" reports are clean
-    when there are exactly that many of them and that many "simulation interrupted" lines.
+    stops: how many times the deck pauses its own transient, or a collection of the counts that
+    a deck ending at one of its stops may reach. Its "doAnalyses:" reports are clean when there
+    are exactly such a count of them and as many "simulation interrupted" lines.
     """
+    allowed = {stops} if isinstance(stops, int) else set(stops)
     bad, reports, stopped = [], [], 0
     for line in log_text.splitlines():
         low = line.strip().lower()
@@ -44,10 +47,11 @@ def bad_lines(log_text, stops=0):
             reports.append(line.strip())      # a stop's report, or a failure of its own
         elif low.startswith(_BAD_START) or any(word in low for word in _BAD_ANYWHERE):
             bad.append(line.strip())
-    if len(reports) != stops or stopped != stops:
+    if len(reports) != stopped or stopped not in allowed:
         bad += reports
-        if stops:
-            bad.append(f"{stopped} stops reached, {len(reports)} reported, {stops} set")
+        if allowed != {0}:
+            bad.append(f"{stopped} stops reached, {len(reports)} reported, "
+                       f"{' or '.join(str(n) for n in sorted(allowed))} set")
     return bad
 
 
@@ -70,7 +74,8 @@ def run_deck(deck, cwd=None, tables=None, min_rows=16, env=None, ngspice="ngspic
     """Run `ngspice -b deck` in cwd (default: the deck's folder), log beside the deck as NAME.log.
 
     tables: {path: t_end or None} of wrdata tables the deck writes; each is read and checked
-    (paths relative to cwd). stops: the number of times the deck pauses its own transient.
+    (paths relative to cwd). stops: the number of times the deck pauses its own transient (or the
+    counts it may reach, see bad_lines).
     Returns (tables as {path: data}, log text, CPU seconds of the run).
     """
     deck = Path(deck).resolve()

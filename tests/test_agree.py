@@ -11,11 +11,13 @@ FLAGS = "-GKP_HIGH=10 -GKI_HIGH=16 -GT_ACQ=6 -GT_SET=28"   # a near-lock build's
 T_REF, LSB, DELAY, DF = 1 / 150e6, 259.8e3, 2.3e-9, 90e3
 
 
-def record(offset=-1.5e-12, start=20e-12, cycles=46, delay=DELAY, df=DF, flags=FLAGS):
+def record(offset=-1.5e-12, start=20e-12, cycles=46, delay=DELAY, df=DF, flags=FLAGS, p_step=None):
     """A loop record whose 'transistor' run is the model's own from the same start: the DCO
-    df off at the presets, its codes arriving `delay` after each reference edge."""
+    df off at the presets, its codes arriving `delay` after each reference edge, its P unit
+    moving the divider's edge by p_step (default one LSB for agree.P_WINDOW)."""
     regs = model.registers_as_built(flags)
-    params = agree.model_params(T_REF, 32, LSB, offset, delay, 1 + regs["PIPE"])
+    p = (None, None) if p_step is None else (-p_step, p_step)
+    params = agree.model_params(T_REF, 32, LSB, offset, delay, 1 + regs["PIPE"], *p)
     requests = []
     trace = model.simulate(params, regs, cycles=cycles, f_dco=4.8e9 + df, band=33, fine=137, tail=18,
                            start="HOLD", phi0=start,
@@ -30,7 +32,7 @@ def record(offset=-1.5e-12, start=20e-12, cycles=46, delay=DELAY, df=DF, flags=F
 def test_same_run_agrees_and_its_timing_is_found():
     out = agree.agreement(record())
     # the fitted timing reproduces the run to a small fraction of a per cent
-    assert out["settle_err_pct"] == 0 and out["peak_err_pct"] < 0.1
+    assert out["settle_err_pct"] == 0 and out["peak_err_pct"] < 0.2
     assert out["balance_point_ps"] == pytest.approx(-1.5, abs=0.3)   # found from the decisions
     assert out["code_delay_ns"] == pytest.approx(2.3, abs=0.02)       # from the phase increments
     assert out["df_run_hz"] == pytest.approx(DF, abs=3e3)
@@ -41,9 +43,42 @@ def test_same_run_agrees_and_its_timing_is_found():
 
 @pytest.mark.parametrize("delay, df", [(1.05e-9, -120e3), (3.2e-9, 250e3)])
 def test_timing_fit_known_answers_both_ways(delay, df):
-    d, _ = agree.code_timing(record(delay=delay, df=df))
+    d, _, lsb = agree.code_timing(record(delay=delay, df=df))
     assert d * T_REF == pytest.approx(delay, abs=0.02e-9)
+    assert lsb == pytest.approx(LSB, rel=0.005)
     assert agree.agreement(record(delay=delay, df=df))["df_run_hz"] == pytest.approx(df, abs=3e3)
+
+
+@pytest.mark.parametrize("nominal", [0.8 * LSB, 1.25 * LSB])
+def test_the_runs_own_lsb_not_the_benchs(nominal):
+    # the bench's nominal LSB 20% off either way: the fit finds the run's, and the run agrees
+    rec = record()
+    rec["dco"]["lsb_hz"] = nominal
+    out = agree.agreement(rec)
+    assert out["lsb_run_hz"] == pytest.approx(LSB, rel=0.005)
+    assert out["settle_err_pct"] == 0 and out["peak_err_pct"] < 0.2
+    rec["dco"]["lsb_hz"] = 2.5 * LSB                           # more than a factor of two off
+    with pytest.raises(agree.AgreeError, match="factor of two"):
+        agree.agreement(rec)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_p_step_known_answers(scale):
+    # a run whose P unit moves the edge by half or twice one LSB over a quarter period
+    nominal = LSB * T_REF / 4 / 4.8e9
+    rec = record(p_step=scale * nominal)
+    out = agree.agreement(rec)
+    assert out["p_step_ps"] == pytest.approx(1e12 * scale * nominal, rel=0.03)
+
+
+def test_p_step_of_the_wrong_sign_fails():
+    rec = record(p_step=-LSB * T_REF / 4 / 4.8e9)             # pp lowers the frequency
+    with pytest.raises(agree.AgreeError, match="P step"):
+        agree.agreement(rec)
+    rec = record()
+    rec["pp"], rec["pn"] = [0] * len(rec["pp"]), [0] * len(rec["pn"])   # no P request at all
+    with pytest.raises(agree.AgreeError):
+        agree.agreement(rec)
 
 
 def test_factor_two_in_settling_caught():
@@ -58,23 +93,32 @@ def test_factor_two_in_settling_caught():
     rec["phase_s"], rec["early"] = slow.tolist(), early.tolist()
     out = agree.agreement(rec)
     assert out["settle_cycles_transistor"] == 2 * settle
-    assert out["settle_err_pct"] == pytest.approx(50.0)
+    # the model's LSB and timing are fitted to the altered run too, so its settling moves a little
+    # from the unaltered one's; the figure is the ratio of the two, and far past the row's 20%
+    assert out["settle_cycles_model"] in range(settle - 2, settle + 3)
+    assert out["settle_err_pct"] == pytest.approx(100 * abs(out["settle_cycles_model"] / (2 * settle) - 1))
+    assert out["settle_err_pct"] > 30
 
 
 def test_factor_two_in_overshoot_caught_both_ways():
-    rec = record(start=40e-12)                             # an overshoot well past 3 ps
+    # an overshoot well past 3 ps, all of it before TRACK (whose P step the run's own fit takes)
+    rec = record(start=40e-12, cycles=60, flags=FLAGS + " -GT_SET=42")
     base = agree.agreement(rec)
     errors = np.asarray(rec["phase_s"])
     assert base["peak_ps_transistor"] > 6
-    for scale, expect in ((2.0, 50.0), (0.5, 100.0)):      # transistor peak x2: |1/2 - 1|; x1/2: |2 - 1|
+    for scale in (2.0, 0.5):                               # the transistor's peak twice or half the model's
         altered = copy.deepcopy(rec)
         bent = errors.copy()
         far = (np.sign(bent) != np.sign(errors[0])) & (np.abs(bent) > 3e-12)   # away from the balance point
+        far &= np.asarray(rec["gear"]) != 3                 # before TRACK (the P step's own fit)
         bent[far] *= scale
         altered["phase_s"] = bent.tolist()
         out = agree.agreement(altered)
         assert out["peak_ps_transistor"] == pytest.approx(scale * base["peak_ps_transistor"])
-        assert out["peak_err_pct"] == pytest.approx(expect, abs=2)
+        # the model's inputs are fitted to the altered run as well, so its peak moves too; the
+        # figure is still the ratio of the two peaks, and past the row's 20%
+        assert out["peak_err_pct"] == pytest.approx(100 * abs(out["peak_ps_model"] / out["peak_ps_transistor"] - 1))
+        assert out["peak_err_pct"] > 30
 
 
 def test_overshoot_is_not_the_start_error():

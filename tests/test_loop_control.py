@@ -21,9 +21,10 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs n
 
 T = loop.T_REF
 VDD = 1.2
-LSB = 250e3
+LSB = loop.LSB_NOM
 FINE_PREFIX = 150
-SAVED = "v(refs) " + " ".join(f"v(pf{b}s)" for b in range(8))
+BAND = 32
+SAVED = "v(refs) " + " ".join(f"v(pf{b}s)" for b in range(8)) + " " + " ".join(f"v(pb{b}s)" for b in range(6))
 T_END = loop.edge(loop.PREFIX + 2)
 
 
@@ -42,13 +43,20 @@ def stand_in(folder, f_dco, phase, swing=0.5):
              f"Vrf refs 0 pwl({' '.join(f'{t:.9e} {v:g}' for t, v in corners)})", "Rrf refs 0 1k",
              *loop.pwl_code("pf", 8, [(0, FINE_PREFIX)], VDD),
              *(f"Rl{b} pf{b} 0 1k" for b in range(8)),
+             *loop.pwl_code("pb", 6, [(0, BAND)], VDD),
+             *(f"Rb{b} pb{b} 0 1k" for b in range(6)),
              f".tran 1p {T_END:.9e} 0 {loop.TMAX:.9e}",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             *loop.loop_control(VDD, FINE_PREFIX, LSB, corners, "out.txt", SAVED),
+             *loop.loop_control(VDD, BAND, FINE_PREFIX, corners, "out.txt", SAVED),
              ".endc", ".end"]
     deck = folder / "stand_in.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def band_code(data, t):
+    index = np.searchsorted(data["time"], t)
+    return sum((data[f"v(pb{b}s)"][index] > VDD / 2) << (5 - b) for b in range(6))
 
 
 def fine_code(data, t):
@@ -59,14 +67,17 @@ def fine_code(data, t):
 @pytest.mark.parametrize("df_lsb, phase", [(7.0, 300e-12), (-12.0, -2.9e-9), (3.0, 3.1e-9)])
 def test_stops_set_the_fine_code_and_the_reference_step(tmp_path, df_lsb, phase):
     f_dco = loop.F_OUT + df_lsb * LSB
-    _, log, _ = run_deck(stand_in(tmp_path, f_dco, phase), stops=2)
+    _, log, _ = run_deck(stand_in(tmp_path, f_dco, phase), stops=4)
     data = check_table(tmp_path / "out.txt", T_END)
-    assert printed(log, "retry") == 0
+    assert printed(log, "retry_stop") == 0
+    assert printed(log, "swing_start") == pytest.approx(0.5, rel=2e-3)
     assert printed(log, "swing_prefix") == pytest.approx(0.5, rel=2e-3)
-    assert printed(log, "f_prefix") == pytest.approx(f_dco, rel=1e-5)        # a tenth of an LSB
-    check = FINE_PREFIX - round(df_lsb)
-    assert printed(log, "fine_check") == check
-    assert printed(log, "fine_release") == check - round(df_lsb)
+    for name in ("f_start", "f_band", "f_prefix", "f_check"):
+        assert printed(log, name) == pytest.approx(f_dco, rel=1e-5)        # a tenth of an LSB
+    # each stop takes the whole error off again (the stand-in does not follow the code)
+    codes = [FINE_PREFIX - k * round(df_lsb) for k in range(1, 5)]
+    assert [printed(log, name) for name in ("fine_a", "fine_b", "fine_check", "fine_release")] == codes
+    assert printed(log, "band_a") == printed(log, "band_b") == BAND
     # the divider's edge nearest the release edge (one reference period after edge PREFIX-1),
     # and the step that makes it 20 ps late
     period = loop.N_DIV / f_dco
@@ -74,9 +85,10 @@ def test_stops_set_the_fine_code_and_the_reference_step(tmp_path, df_lsb, phase)
     assert printed(log, "phase_next") == pytest.approx(following, abs=0.05e-12)
     step = (following - loop.PHASE0 + T / 2) % T - T / 2
     assert printed(log, "ref_step") == pytest.approx(step, abs=0.05e-12)
-    # the presets in the sources: checked code after the first stop, release code after the second
-    assert fine_code(data, loop.edge(loop.PREFIX - 2)) == check
-    assert fine_code(data, T_END - 1e-9) == check - round(df_lsb)
+    # the presets in the sources, each taken after its stop
+    for n, code in zip(loop.STOPS, codes):
+        assert fine_code(data, loop.edge(n) + 0.5 * T) == code
+    assert band_code(data, T_END - 1e-9) == BAND
     # the reference: unchanged up to the release cycle, the last falling edge moved by half the
     # step, every later rising edge by all of it
     t, v = data["time"], data["v(refs)"]
@@ -88,38 +100,42 @@ def test_stops_set_the_fine_code_and_the_reference_step(tmp_path, df_lsb, phase)
     assert last_fall == pytest.approx(loop.edge(loop.PREFIX - 1) + T / 2 + 25e-12 + step / 2, abs=0.1e-12)
 
 
-@pytest.mark.parametrize("df_lsb, swing, check", [(-140, 0.5, 255), (0, 0.46, FINE_PREFIX), (0, 0.54, FINE_PREFIX),
-                                                  (120, 0.5, 30)])
-def test_a_band_or_tail_that_misses_ends_the_run_at_the_second_stop(tmp_path, df_lsb, swing, check):
-    # -140 LSB: the fine code would need 290, past the range; +120: code 30, below 15% (38);
-    # swing 8% low or high: outside 7%
-    f_dco = loop.F_OUT + df_lsb * LSB
-    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12, swing), stops=2)
-    assert printed(log, "retry") == 1
-    assert printed(log, "fine_check") == check
-    assert printed(log, "swing_prefix") == pytest.approx(swing, rel=2e-3)
-    data = check_table(tmp_path / "out.txt", loop.edge(loop.PREFIX - 1) + 0.2 * T)
-    assert data["time"][-1] < loop.edge(loop.PREFIX)
+@pytest.mark.parametrize("swing", [0.43, 0.57])
+def test_a_swing_far_off_ends_the_run_at_the_first_stop(tmp_path, swing):
+    # 14% low or high at the first stop: past SWING_TOL_START (12%)
+    _, log, _ = run_deck(stand_in(tmp_path, loop.F_OUT, 100e-12, swing), stops=(1, 3, 4))
+    assert log.count("simulation interrupted") == 1
+    assert printed(log, "retry_stop") == 1
+    assert printed(log, "swing_start") == pytest.approx(swing, rel=2e-3)
+    data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[0]) + 0.2 * T)
+    assert data["time"][-1] < loop.edge(loop.STOPS[0] + 1)
     assert fine_code(data, data["time"][-1]) == FINE_PREFIX      # presets untouched
+    assert band_code(data, data["time"][-1]) == BAND
+
+
+@pytest.mark.parametrize("df_lsb, swing", [(0, 0.46), (0, 0.54), (-2400, 0.5), (40, 0.5)])
+def test_a_band_or_tail_that_misses_ends_the_run_at_the_third_stop(tmp_path, df_lsb, swing):
+    # swing 8% low or high: within 12% at the first stop, outside 7% at the third; +40 LSB: the
+    # stand-in stays off while each stop takes the error off again, so the checked code (150 -
+    # 120 = 30) leaves 15-85% of the range; -2400 LSB (600 MHz slow): band 63 and fine 255 can't
+    # reach it
+    f_dco = loop.F_OUT + df_lsb * LSB
+    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12, swing), stops=(1, 3, 4))
+    assert log.count("simulation interrupted") == 3
+    assert printed(log, "retry_stop") == 3
+    assert printed(log, "swing_prefix") == pytest.approx(swing, rel=2e-3)
+    data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[2]) + 0.2 * T)
+    assert data["time"][-1] < loop.edge(loop.STOPS[2] + 1)
+    assert fine_code(data, data["time"][-1]) == printed(log, "fine_b")   # the check's code not taken
 
 
 @pytest.mark.parametrize("f_start, band", [(4.80e9, 32), (4.59e9, 44), (4.95e9, 24), (4.2e9, 63), (5.5e9, 0)])
-def test_edges_stop_moves_to_the_band_nearest_the_target(tmp_path, f_start, band):
-    # a higher band runs faster: 210 MHz low is 11.7 nominal band steps up -> 44
-    t_end = loop.edge(4)
-    lines = ["* stand-in for the edges deck's stop",
-             f"Vta ta 0 sin(0 0.25 {f_start:.9e})", f"Vtb tb 0 sin(0 -0.25 {f_start:.9e})",
-             *loop.pwl_code("pb", 6, [(0, loop.BAND0)], VDD), *(f"Rb{b} pb{b} 0 1k" for b in range(6)),
-             f".tran 1p {t_end:.9e} 0 {loop.TMAX:.9e}",
-             ".control", "set wr_singlescale", "set wr_vecnames",
-             *loop.edges_control(VDD, "out.txt", " ".join(f"v(pb{b}s)" for b in range(6))),
-             ".endc", ".end"]
-    deck = tmp_path / "edges_in.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    _, log, _ = run_deck(deck, tables={"out.txt": t_end}, stops=1)
+def test_first_stop_moves_to_the_band_nearest_the_target(tmp_path, f_start, band):
+    # a higher band runs faster: 210 MHz low is 11.7 nominal band steps up -> 44; the deck's
+    # arithmetic is the bench's start_codes
+    _, log, _ = run_deck(stand_in(tmp_path, f_start, 100e-12), stops=(1, 3, 4))
     assert printed(log, "f_start") == pytest.approx(f_start, rel=1e-5)
-    assert printed(log, "band_next") == band
-    data = check_table(tmp_path / "out.txt", t_end)
-    index = np.searchsorted(data["time"], [loop.edge(1), t_end - 1e-10])
-    codes = [sum((data[f"v(pb{b}s)"][i] > VDD / 2) << (5 - b) for b in range(6)) for i in index]
-    assert codes == [loop.BAND0, band]
+    assert printed(log, "band_a") == band
+    assert (printed(log, "band_a"), printed(log, "fine_a")) == loop.start_codes(BAND, FINE_PREFIX, f_start)
+    data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[2]) + 0.2 * T)
+    assert band_code(data, loop.edge(loop.STOPS[0] + 1) + 2e-9) == band

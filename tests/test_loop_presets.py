@@ -15,68 +15,50 @@ spec.loader.exec_module(loop)
 F = 4.8e9
 
 
-def test_choose_band_keeps_a_band_that_holds_the_target():
-    # 4.77-4.834 GHz: 4.8 GHz at 47% of the range
-    band, fine, lsb, low = loop.choose_band(32, 4.770e9, 4.834e9, F)
-    assert band == 32
-    assert fine == round(255 * 30e6 / 64e6)
-    assert lsb == pytest.approx(64e6 / 255)
-    assert low == 4.770e9
+def test_start_codes_keep_a_band_that_holds_the_target():
+    # 30 LSB slow at fine 128: fine 158, inside 15-85% (38-217)
+    assert loop.start_codes(32, 128, F - 30 * loop.LSB_NOM) == (32, 158)
+    assert loop.start_codes(32, 128, F + 30 * loop.LSB_NOM) == (32, 98)
+    assert loop.start_codes(32, 128, F) == (32, 128)
 
 
-def test_choose_band_moves_by_the_nominal_step_both_ways():
-    # target 90% up the range: the range's middle is 4.768 GHz, 32 MHz below: two bands up
-    band, fine, lsb, low = loop.choose_band(32, 4.7424e9, 4.8064e9, F, band_step=16e6)
-    assert band == 34
-    assert low == pytest.approx(4.7424e9 + 32e6)
-    assert lsb == pytest.approx(64e6 / 255 * (F / 4.7744e9) ** 3)
-    assert fine == round((F - low) / lsb)
-    # and down: the middle 36 MHz above the target
-    band, _, lsb_down, _ = loop.choose_band(32, 4.804e9, 4.868e9, F, band_step=18e6)
-    assert band == 30
-    assert lsb_down < 64e6 / 255          # a slower band has a smaller LSB (f^3)
+def test_start_codes_move_by_the_band_step_both_ways():
+    # 100 LSB slow (25 MHz) at fine 150: position 250, past 217; (250 - 127.5) x 0.25 / 18 = 1.7
+    # -> two bands up, fine 250 - 2 x 72 = 106
+    assert loop.start_codes(32, 150, F - 25e6) == (34, 106)
+    # the same the other way: 100 LSB fast at fine 100: position 0 -> (0 - 127.5) / 72 = -1.77
+    assert loop.start_codes(32, 100, F + 25e6) == (30, 144)
+    # a measured band step of 16 MHz (64 LSB) instead of the nominal 18
+    assert loop.start_codes(32, 150, F - 25e6, band_step=16e6) == (34, 122)
 
 
-def test_choose_band_stays_in_the_code_range():
-    band, _, _, _ = loop.choose_band(60, 4.0e9, 4.064e9, F, band_step=18e6)
-    assert band == 63
-    band, _, _, _ = loop.choose_band(3, 5.5e9, 5.564e9, F, band_step=18e6)
-    assert band == 0
-    with pytest.raises(MeasureError):
-        loop.choose_band(32, 4.83e9, 4.77e9, F)
+def test_start_codes_stay_in_the_code_range():
+    assert loop.start_codes(60, 128, 4.0e9) == (63, 255)
+    assert loop.start_codes(3, 128, 5.6e9) == (0, 0)
 
 
-def test_next_band_from_two_measured_bands():
-    # band 32 at 4.70 GHz (fine 0), band 40 at 4.84 GHz: 17.5 MHz a band; the target's middle is
-    # then band 38 (4.805 - 32 MHz of half range ... )
-    lsb = 0.25e6
-    band, fine, step, low = loop.next_band(32, 4.70e9, 40, 4.84e9, lsb, F)
-    assert step == pytest.approx(17.5e6)
-    middle_40 = 4.84e9 + 127.5 * lsb
-    assert band == 40 + round((F - middle_40) / step)
-    assert low == pytest.approx(4.84e9 + (band - 40) * step)
-    assert fine == round((F - low) / lsb)
-    # the same two bands in the other order give the same answer
-    assert loop.next_band(40, 4.84e9, 32, 4.70e9, lsb, F)[2] == pytest.approx(17.5e6)
-    with pytest.raises(MeasureError):
-        loop.next_band(32, 4.84e9, 40, 4.70e9, lsb, F)     # higher band slower: wrong sign
-    with pytest.raises(MeasureError):
-        loop.next_band(32, 4.70e9, 32, 4.71e9, lsb, F)
+def test_tail_current_is_ft_dcos_two_segment_dac():
+    assert loop.tail_current(0) == pytest.approx(1.2e-3)
+    assert loop.tail_current(15) == pytest.approx(2.7e-3)
+    assert loop.tail_current(16) == pytest.approx(2.8e-3)
+    assert loop.tail_current(31) == pytest.approx(6.3e-3)
 
 
 def test_tail_for_swing_scales_the_current_above_the_pairs_threshold():
-    # code 20: 0.5 + 20 x 0.1125 = 2.75 mA, 1.75 mA above I_ON; half the target swing wants 3.5 mA
-    # above it, 4.5 mA in all -> clipped at 31
     assert loop.I_ON == pytest.approx(1.0e-3)
-    assert loop.tail_for_swing(20, 0.25, 0.50) == 31
-    # swing 10% high at code 20: 1.75 / 1.1 + 1 = 2.59 mA -> code 18.6 -> 19
-    assert loop.tail_for_swing(20, 0.55, 0.50) == 19
-    assert loop.tail_for_swing(20, 0.50, 0.50) == 20
-    # the slow corner's 0.285 V at code 16: 1.3 x 0.5 / 0.285 + 1 = 3.28 mA -> code 24.7 -> 25
-    # (a current proportional to the swing, with no threshold, would give 31)
-    assert loop.tail_for_swing(16, 0.285, 0.50) == 25
-    # 10% low at code 20: code 21.5 -> 22, and 10% high the other way
-    assert loop.tail_for_swing(20, 0.45, 0.50) == 22
+    # code 16 (2.8 mA, 1.8 above I_ON) at the slow corner's 0.405 V: 1.8 x 0.5 / 0.405 + 1 =
+    # 3.22 mA -> code 17.8 -> 18 (a current proportional to the swing, with no threshold, would
+    # give 3.46 mA -> 19)
+    assert loop.tail_for_swing(16, 0.405, 0.50) == 18
+    # the fast corner's 0.676 V at code 16: 2.33 mA -> code 11 (2.3 mA)
+    assert loop.tail_for_swing(16, 0.676, 0.50) == 11
+    assert loop.tail_for_swing(16, 0.50, 0.50) == 16
+    # 10% low and 10% high at code 15 (2.7 mA): 2.89 mA -> 16 (2.8; 17 is 3.03) and 2.545 -> 13 (2.5)
+    assert loop.tail_for_swing(15, 0.45, 0.50) == 16
+    assert loop.tail_for_swing(15, 0.55, 0.50) == 13
+    # half the target: 1.0 + 2 x 1.7 = 4.4 mA -> code 23 (4.43); a quarter: past the scale -> 31
+    assert loop.tail_for_swing(15, 0.25, 0.50) == 23
+    assert loop.tail_for_swing(15, 0.125, 0.50) == 31
     with pytest.raises(MeasureError):
         loop.tail_for_swing(20, 0.0, 0.50)
 
@@ -87,9 +69,11 @@ def test_reference_corners_and_the_step_mask():
     assert times == sorted(times)
     assert corners[0] == (0.0, 0.6)                      # mid-rail until the first edge
     rises = [t for (t, v), (_, before) in zip(corners[1:], corners[:-1]) if v == 1.2 and before != 1.2]
-    assert rises[0] == pytest.approx(loop.RESET_EDGES[0] + 50e-12)
-    assert rises[2] == pytest.approx(loop.HOLD_EDGE + 50e-12)
-    assert rises[3] - rises[2] == pytest.approx(loop.T_REF)
+    # 300 MHz before HOLD, the third of those edges one 150 MHz period before HOLD_EDGE
+    assert rises[:4] == pytest.approx([loop.PRE_EDGES[0] + 50e-12, loop.PRE_EDGES[0] + loop.T_REF / 2 + 50e-12,
+                                       loop.PRE_EDGES[0] + loop.T_REF + 50e-12, loop.HOLD_EDGE + 50e-12])
+    assert loop.HOLD_EDGE - loop.PRE_EDGES[-1] == pytest.approx(loop.T_REF / 2)
+    assert rises[4] - rises[3] == pytest.approx(loop.T_REF)
     mask = loop.step_mask(corners, 10)
     for (t, _), m in zip(corners, mask):
         if t < loop.edge(9) + loop.T_REF / 2 - 1e-13:
@@ -99,10 +83,3 @@ def test_reference_corners_and_the_step_mask():
         else:
             assert m == 1.0
     assert mask.count(0.5) == 2                          # both corners of that falling edge
-
-
-def test_dco_frequency_uses_the_differential_tank():
-    t = np.linspace(0, 10e-9, 40001)
-    a = 0.25 * np.sin(2 * np.pi * 4.8e9 * t)
-    data = {"time": t, "v(ta)": a, "v(tb)": -a}
-    assert loop.dco_frequency(data, 1e-9, 9e-9) == pytest.approx(4.8e9, rel=1e-5)

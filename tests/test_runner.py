@@ -166,3 +166,14 @@ def test_stops_do_not_excuse_a_failure():
     assert bad_lines("all fine", stops=1) == ["0 stops reached, 0 reported, 1 set"]
     assert bad_lines(stop, stops=1) == []
     assert bad_lines(stop) == ["doAnalyses: pause requested"]
+
+
+def test_a_deck_that_may_end_at_a_stop():
+    # a deck that ends at its first stop (a retry) or runs through all three: either count of
+    # stops passes, any other fails, and reports and stops must still match
+    stop = "doAnalyses: pause requested\nsimulation interrupted"
+    assert bad_lines(stop, stops=(1, 3)) == []
+    assert bad_lines("\n".join([stop] * 3), stops=(1, 3)) == []
+    assert bad_lines("\n".join([stop] * 2), stops=(1, 3))[-1] == "2 stops reached, 2 reported, 1 or 3 set"
+    assert bad_lines("all fine", stops=(1, 3)) == ["0 stops reached, 0 reported, 1 or 3 set"]
+    assert bad_lines(f"{stop}\nsimulation interrupted", stops=(1, 2)) != []
