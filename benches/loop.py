@@ -5,42 +5,44 @@ Every analog block is on transistors (ft_top and its leaf cells from $SIGNOFF_NE
 (rtl/, built by `make verilate-loop` into build/logic/ft_logic_loop.so with the registers of this
 near-lock start, logic.mk's LOGIC_LOOP_GPARAMS) runs in ngspice through d_cosim.
 The reference comes from a 0..vdd source with 50 ps edges through 50 ohm; clk_out drives 200 fF
-of MIM. Both runs use one deck and one time step: the trapezoidal rule at no more than 1/50 of the
-DCO period, so the presets found here are right for the closed loop (DR11).
+of MIM. One deck and one time step for the presets and the closed loop: the trapezoidal rule at
+no more than 1/STEPS of the DCO period, so the presets found in the run are right for it (DR11).
 
-Start of every run: the logic's reset is released before the first reference edge, and the first
-two reference edges come 1.5 ns apart (the logic's two-flop reset synchroniser needs them; no
-block but the logic uses the reference while the DCO is off). The third edge, HOLD_EDGE, moves
-the logic to HOLD, its open-loop mode, in which band and fine follow their presets on every edge;
-from then on the reference runs at 150 MHz and the DCO starts, started by a 50 fC current pulse
-on the tank where silicon would start from noise. Cycle n counts reference edges from HOLD_EDGE.
-The tail preset loads in reset only; level control trims it in HOLD and ACQUIRE (one step at
-most every 8 cycles, the first at cycle 8), so the tail must be right before the run.
+Start of every run: the logic's reset is released before the first reference edge, and the
+reference runs at 300 MHz for three edges: ft_refrx lets the first go by and passes the next two,
+which the logic's two-flop reset synchroniser needs (no block but the logic uses the reference
+while the DCO is off). The next edge, HOLD_EDGE, moves the logic to HOLD, its open-loop mode, in
+which band and fine follow their presets on every edge; from then on the reference runs at 150 MHz
+and the DCO starts, started by a 50 fC current pulse on the tank where silicon would start from
+noise. Cycle n counts reference edges from HOLD_EDGE. The tail preset loads in reset only; level
+control trims it in HOLD and ACQUIRE (one step at most every 8 cycles, the first at cycle 8), so
+the tail must be right before the run.
 
-Runs:
-  edges  HOLD at band 32, fine 128 and tail 16; the deck stops once, in cycle 2, and moves to
-         the band nearest 32 f_ref by the nominal band step. That band's swing at fine 128 in
-         cycle 5, f(fine 0) in cycle 6 and f(fine 255) in cycle 7, before level control's first
-         step. Gives the band
-         to use (the target nearest mid-range; a nominal band step when it lies outside 15-85%),
-         a first fine code, the fine LSB (scaled to another band as f^3), and the tail code (swing
-         proportional to the tail current above the pair's threshold I_ON).
-  loop   HOLD at those codes for PREFIX cycles, then hold released: ACQUIRE (high gear) ->
-         SETTLE (medium) -> TRACK (low gear, P unit) for CYCLES reference cycles. The deck stops
-         its own transient twice in HOLD (ngspice's stop and resume) and sets the presets from what
-         it measured so far:
-           cycle PREFIX-3: the DCO's frequency and swing over the last two cycles; the fine
-             preset that brings it to 32 f_ref (the logic takes it at the next edge);
-           cycle PREFIX-1: the frequency at that code and the divider's phase; the fine preset
-             for the release (within a code or two), and the reference's phase step that makes
-             the divider 20 ps late at the release edge. The step is split between the last high
-             phase and the last low phase before the release, so the receiver's AC-coupled input
-             keeps its mean and its delay.
-         When the first stop finds that the band can't reach 32 f_ref inside 15-85% of its fine
-         range, or that the swing is more than 7% off its target (level control might then step
-         the tail during the closed loop), the deck ends at the second stop without releasing the
-         loop; the bench picks the band (from the two bands measured) and the tail (from the
-         swing it measured) again and runs the loop again, twice at most.
+One run, normally: HOLD from band BAND0, fine FINE0 and tail TAIL0 for PREFIX cycles, then hold
+released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low gear, P unit) for CYCLES reference
+cycles. The deck stops its own transient four times in HOLD (ngspice's stop and resume) and sets
+the presets from what it measured so far (the arithmetic with the nominal fine LSB LSB_NOM, each
+correction measured again at the next stop):
+  A, cycle 2: the frequency and swing at the first codes, once the tank has grown. A swing more
+    than 12% off its target, scaled to 4.8 GHz (SWING_BAND_EXP), ends the run here. Otherwise the band (by
+    the nominal band step, when the fine code needed lies outside 15-85% of its range) and the
+    fine code that bring the DCO to 32 f_ref, taken at edge 3.
+  B, cycle 4: the frequency at those codes; the band step measured by that move (the nominal
+    one when the band stayed); the band moved again if the fine code needed still lies outside
+    15-85%, and the fine code, taken at edge 5.
+  C, cycle PREFIX-3: the frequency and swing over the cycles before level control's first
+    decision; the fine preset that brings the DCO to 32 f_ref.
+  D, cycle PREFIX-1: the frequency at that code (after any level-control step at cycle
+    PREFIX-2) and the divider's phase; the fine preset for the release (within a code or two),
+    and the reference's phase step that makes the divider 20 ps late at the release edge. The
+    step is split between the last high phase and the last low phase before the release, so the
+    receiver's AC-coupled input keeps its mean and its delay.
+When stop C finds that the band can't reach 32 f_ref inside 15-85% of its fine range, or that the
+swing is further off its target than level control mends with one step at its first decision
+(swing_tolerance; a second step could fall in the closed loop), the deck ends there without releasing the loop; the bench picks the band (with the band
+step measured at B) and the tail (from the swing measured, A's or C's) again and runs the loop
+again, twice at most. Each run tries the shunts of RSHUNTS in turn until its operating point
+converges.
 
 Prints settle_cycles (reference cycles from the release until |phase error| stays within 5 ps),
 hold_pp_ps (peak-to-peak phase error over the last 10 cycles), power_mw (mean power from the
@@ -50,9 +52,9 @@ buffer into 200 fF; the logic's power comes from the flow), start_phase_ps, peak
 tail_steps (level control's steps after the release: 0 when the presets were right), the
 model's agreement with this run (ftpll/agree.py from loop.json: settle_err_pct, peak_err_pct,
 settle_cycles_model, peak_ps_model, peak_ps_transistor; left out, with the reason on stderr, when
-the run can't be compared), the presets, and the CPU time: loop_cpu_min (all runs),
-closed_loop_cpu_min (the last loop run) and cpu_s_per_10ns (its mean CPU for 10 ns of simulated
-time).
+the run can't be compared), the presets, the shunt used (rshunt_gohm), and the CPU time:
+loop_cpu_min (all runs), closed_loop_cpu_min (the last loop run, every shunt tried) and
+cpu_s_per_10ns (its mean CPU for 10 ns of simulated time).
 The phase error is t(div_clk rising) - t(ref_clk rising) at the detector's inputs, each at half
 of the measured vclk rail; positive: the divider is late.
 
@@ -67,19 +69,18 @@ loop.json (beside the runs), for the loop model's comparison (ftpll/agree.py) an
   state, gear      the logic's state (ft_pkg's codes: 1 HOLD, 2 ACQUIRE, 3 SETTLE, 4 TRACK) and
                    gear (0 off, 1 high, 2 medium, 3 low) after each edge; lock: its lock flag
   pp, pn           the P unit's requests during each cycle (1: requested)
-  presets          band, tail; fine_prefix (the code through most of HOLD), fine_check (the
-                   code measured at the second stop), fine_release (the integrator's start)
+  presets          band, tail; fine_prefix (the code from stop B to C), fine_check (the code
+                   measured at stop D), fine_release (the integrator's start)
   start            phase_s (measured at cycle 0), df_hz and df_lsb (frequency error of the code
-                   at the release: measured at fine_check over the cycle before the second stop,
-                   plus (fine_release - fine_check) fine LSB), ref_step_s (the reference's step)
-  dco              f_start_hz (band 32, fine 128, the edges run's first cycles), edges_band,
-                   f_fine0_hz, f_fine255_hz, lsb_edges_hz (that band, edges run), lsb_hz (at the
-                   loop's band), band_step_hz (nominal, or measured when a retry measured two
-                   bands), f_prefix_hz (at fine_prefix), f_check_hz (at fine_check),
-                   swing_prefix_v (differential peak before the first stop)
+                   at the release: measured at fine_check over the cycle before stop D, plus
+                   (fine_release - fine_check) nominal LSB), ref_step_s (the reference's step)
+  dco              f_start_hz (the run's first codes, stop A), lsb_hz (LSB_NOM: the presets'
+                   arithmetic; agree.py fits the run's own), band_step_hz (measured at stop B,
+                   or nominal), f_prefix_hz (at fine_prefix), f_check_hz (at fine_check),
+                   swing_prefix_v (differential peak before stop C)
   logic            the registers as built (ftpll.model.registers_as_built of the build's -G
                    flags): gains, gear timers, pipeline and the rest, by the loop model's names
-  figures          the printed figures; notes: one line a run
+  figures          the printed figures; notes: one line a run; rshunt_ohm, steps_per_cycle
   agreement        agree.agreement's figures and the model's phase errors (model_phase_s)
 """
 
@@ -119,8 +120,8 @@ PREFIX = 10                      # HOLD cycles before the release: band and fine
                                  # 1-4, checked in 5-9 after level control's first step (cycle 8)
 CYCLES = 34                      # closed-loop cycles: ACQUIRE 6, SETTLE 18, so that the last 10
                                  # cycles (the hold) are all in low gear (logic.mk's near-lock build)
-BAND0, FINE0, TAIL0 = 32, 128, 15   # the first run's codes: the tail that brings typ's swing to
-                                 # target at band 32; other corners retry at the first stop
+BAND0, FINE0, TAIL0 = 32, 128, 13   # the first run's codes: the tail that brings typ's swing to
+                                 # target near 4.8 GHz (loop bench runs: 0.533 V at code 15, band 32)
 LSB_NOM = 250e3                  # ft_dco's fine LSB, nominal: the presets' arithmetic only (each
                                  # correction is measured again); the model takes the run's own
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess of a band only)
@@ -130,12 +131,14 @@ I_ON = 1.0e-3                    # tail current below which the pair does not sw
                                  # and 1.1 mA at slow (band 32: the swing at code 16 and the trimmed
                                  # codes of the dco bench); with none, the slow corner's code came
                                  # out 7 above its trim
-SWING_TOL = 0.07                 # the swing within 7% of target before level control's first
-                                 # decision (cycle 8): with its 6% window, a comparator offset up to
-                                 # 3% and 4.5% a tail step, it then steps once at most, inside HOLD;
-                                 # further off, a second step could fall in the closed loop
-SWING_TOL_START = 0.12           # at the first stop (band 32): further off, no band change brings
-                                 # it within SWING_TOL (the band moves the swing a few %): retry there
+SWING_BAND_EXP = 5.5             # the swing at a fixed tail goes as f^5.5 across the bands (the band
+                                 # bank's switches load the tank less at higher bands; loop bench
+                                 # runs: +26% from 4.60 to 4.80 GHz at slow, +3-4% from 4.77 at typ)
+SWING_TOL_START = 0.12           # at the first stop, the swing scaled to 4.8 GHz that far off: no
+                                 # run from these codes can pass stop C; retry there
+ALC_MARGIN = 0.03                # level control's window is +-6% with a comparator offset up to 3%:
+                                 # a swing within 3% of target needs no step, and one further off
+                                 # than 3% plus one tail step's change may need two (swing_tolerance)
 SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
 PHASE_TOL = 1.5e-12              # the start phase's tolerance about PHASE0
 RSHUNTS = (1e9, 1e10, 3e9)       # shunt from every node to ground, tried in turn until the whole
@@ -367,13 +370,14 @@ def code_alter(source, width, new, old, t_step, vdd):
 STOPS = (2, 4, PREFIX - 3, PREFIX - 1)   # the cycles in which the loop deck stops (0.2 T after the edge)
 
 
-def loop_control(vdd, band0, fine0, corners, table, saved=TABLE):
+def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
     """The loop run's control lines: four stops in HOLD that find the band and fine presets and
     the reference's phase step from what the run measured so far (see the module's docstring).
     The deck ends at the first stop, or at the third, when it must run again with another tail
     or band (it prints retry_stop: 0, or the stop it ended at)."""
     stop_a, stop_b, stop_c, stop_d = (edge(n) + 0.2 * T_REF for n in STOPS)
     low, high = round(MARGIN * 255), round((1 - MARGIN) * 255)
+    below, above = swing_tolerance(tail)
     mask = step_mask(corners, PREFIX)
     base = " ".join(f"{t:.9e} {v:g}" for t, v in corners)
     shift = " ".join(f"{m:g} 0" for m in mask)
@@ -391,7 +395,10 @@ def loop_control(vdd, band0, fine0, corners, table, saved=TABLE):
         *round_code("band_a", "band0 + nb_a", 0, 63),
         "let nb_a = band_a - band0",
         *round_code("fine_a", f"pos_a - nb_a*{BAND_STEP:.6e}/{LSB_NOM:.6e}"),
-        f"if abs(swing_start/{SWING_TARGET} - 1) gt {SWING_TOL_START}",
+        # the swing that these codes would give at 4.8 GHz (the band moves it)
+        f"let swing_scaled = swing_start*exp({SWING_BAND_EXP}*ln({F_OUT:.6e}/f_start))",
+        "print swing_scaled",
+        f"if abs(swing_scaled/{SWING_TARGET} - 1) gt {SWING_TOL_START}",
         # the tail is far off: the bench runs again with a tail for this swing
         "let retry_stop = 1",
         "print retry_stop",
@@ -426,7 +433,7 @@ def loop_control(vdd, band0, fine0, corners, table, saved=TABLE):
         *swing_meas("swing_prefix", edge(PREFIX - 4), edge(PREFIX - 3)),
         *round_code("fine_check", f"fine_b - (f_prefix - {F_OUT:.6e})/{LSB_NOM:.6e}"),
         f"let swing_error = swing_prefix/{SWING_TARGET} - 1",
-        f"if (fine_check lt {low}) or (fine_check gt {high}) or (abs(swing_error) gt {SWING_TOL})",
+        f"if (fine_check lt {low}) or (fine_check gt {high}) or (swing_error lt {-below:.4f}) or (swing_error gt {above:.4f})",
         # the band can't hold 32 f_ref with margin, or the tail is off: no release; the bench
         # picks the band and tail again from what this run measured
         "let retry_stop = 3",
@@ -463,6 +470,18 @@ def loop_control(vdd, band0, fine0, corners, table, saved=TABLE):
         "end",
         "end",
     ]
+
+
+def swing_tolerance(code):
+    """(below, above): how far the swing may lie below and above its target (relative) at stop C
+    so that level control steps the tail once at most, at its first decision (cycle 8, in HOLD),
+    and never in the closed loop: ALC_MARGIN plus the swing's change for one step up (below) or
+    down (above) at this code, by the swing model of tail_for_swing."""
+    def change(a, b):
+        return abs(tail_current(b) - tail_current(a)) / (tail_current(a) - I_ON)
+    up = change(code, min(code + 1, 31)) if code < 31 else 0.0
+    down = change(code, code - 1) if code > 0 else 0.0
+    return ALC_MARGIN + up, ALC_MARGIN + down
 
 
 def tail_for_swing(code, swing, target):
@@ -505,7 +524,7 @@ def loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop):
     point converges. Returns (log, CPU seconds of every attempt, the shunt)."""
     vdd = float(corner["vdd"])
     corners = reference_corners(vdd, tstop)
-    control = loop_control(vdd, band, fine, corners, f"{name}.txt")
+    control = loop_control(vdd, band, fine, tail, corners, f"{name}.txt")
     begin = children_cpu()
     for rshunt in RSHUNTS:
         text = deck(corner, tstop, [(0, band)], [(0, fine)], tail, hold_fall, control, rshunt)
@@ -549,15 +568,18 @@ def main():
         if stops != (retry or len(STOPS)):
             raise MeasureError(f"{name}: {stops} stops reached with retry_stop = {retry}")
         if retry == 1:
-            # the swing at the first codes is far off: that tail, and the band and fine found there
-            swing = printed(log, "swing_start")
+            # the swing at the first codes, scaled to 4.8 GHz, is far off: the tail for it, and the
+            # band and fine found there
+            swing = printed(log, "swing_scaled")
             new = (int(printed(log, "band_a")), int(printed(log, "fine_a")), tail_for_swing(tail, swing, SWING_TARGET))
-            what = f"{printed(log, 'f_start') / 1e9:.6f} GHz with a {swing:.3f} V swing at the first stop"
+            what = (f"{printed(log, 'f_start') / 1e9:.6f} GHz with a {printed(log, 'swing_start'):.3f} V swing "
+                    f"({swing:.3f} V at 4.8 GHz) at the first stop")
         elif retry == 3:
             band_b, fine_b = int(printed(log, "band_b")), int(printed(log, "fine_b"))
             f_prefix, swing = printed(log, "f_prefix"), printed(log, "swing_prefix")
+            below, above = swing_tolerance(tail)
             new_tail = tail
-            if abs(swing / SWING_TARGET - 1) > SWING_TOL:
+            if not -below <= swing / SWING_TARGET - 1 <= above:
                 new_tail = tail_for_swing(tail, swing, SWING_TARGET)
             new = (*start_codes(band_b, fine_b, f_prefix, printed(log, "step_b")), new_tail)
             what = f"{f_prefix / 1e9:.6f} GHz with a {swing:.3f} V swing at band {band_b} fine {fine_b}"

@@ -24,6 +24,7 @@ VDD = 1.2
 LSB = loop.LSB_NOM
 FINE_PREFIX = 150
 BAND = 32
+TAIL = 13          # swing_tolerance: +-9.7% at stop C
 SAVED = "v(refs) " + " ".join(f"v(pf{b}s)" for b in range(8)) + " " + " ".join(f"v(pb{b}s)" for b in range(6))
 T_END = loop.edge(loop.PREFIX + 2)
 
@@ -47,7 +48,7 @@ def stand_in(folder, f_dco, phase, swing=0.5):
              *(f"Rb{b} pb{b} 0 1k" for b in range(6)),
              f".tran 1p {T_END:.9e} 0 {loop.TMAX:.9e}",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             *loop.loop_control(VDD, BAND, FINE_PREFIX, corners, "out.txt", SAVED),
+             *loop.loop_control(VDD, BAND, FINE_PREFIX, TAIL, corners, "out.txt", SAVED),
              ".endc", ".end"]
     deck = folder / "stand_in.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -100,30 +101,45 @@ def test_stops_set_the_fine_code_and_the_reference_step(tmp_path, df_lsb, phase)
     assert last_fall == pytest.approx(loop.edge(loop.PREFIX - 1) + T / 2 + 25e-12 + step / 2, abs=0.1e-12)
 
 
-@pytest.mark.parametrize("swing", [0.43, 0.57])
-def test_a_swing_far_off_ends_the_run_at_the_first_stop(tmp_path, swing):
-    # 14% low or high at the first stop: past SWING_TOL_START (12%)
-    _, log, _ = run_deck(stand_in(tmp_path, loop.F_OUT, 100e-12, swing), stops=(1, 3, 4))
+@pytest.mark.parametrize("swing, f_dco", [(0.43, 4.8e9), (0.57, 4.8e9), (0.5, 4.68e9), (0.5, 4.92e9)])
+def test_a_swing_far_off_ends_the_run_at_the_first_stop(tmp_path, swing, f_dco):
+    # 14% low or high at 4.8 GHz, or on target 2.5% below or above it (12.9% low or 14.5% high
+    # scaled to 4.8 GHz): past SWING_TOL_START (12%)
+    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12, swing), stops=(1, 3, 4))
     assert log.count("simulation interrupted") == 1
     assert printed(log, "retry_stop") == 1
     assert printed(log, "swing_start") == pytest.approx(swing, rel=2e-3)
+    assert printed(log, "swing_scaled") == pytest.approx(swing * (loop.F_OUT / f_dco) ** 5.5, rel=2e-3)
     data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[0]) + 0.2 * T)
     assert data["time"][-1] < loop.edge(loop.STOPS[0] + 1)
     assert fine_code(data, data["time"][-1]) == FINE_PREFIX      # presets untouched
     assert band_code(data, data["time"][-1]) == BAND
 
 
-@pytest.mark.parametrize("df_lsb, swing", [(0, 0.46), (0, 0.54), (-2400, 0.5), (40, 0.5)])
+def at_4g8(swing, f_dco):
+    """The stand-in's swing at f_dco that stop A scales to `swing` at 4.8 GHz."""
+    return swing * (f_dco / loop.F_OUT) ** loop.SWING_BAND_EXP
+
+
+def test_swing_tolerance_is_one_tail_step_past_the_margin():
+    # code 13: 0.1 mA a step either way on 1.5 mA above I_ON: 6.7% + 3%
+    assert loop.swing_tolerance(13) == pytest.approx((0.03 + 0.1 / 1.5, 0.03 + 0.1 / 1.5))
+    # code 16: 0.233 mA up, 0.1 mA down (the segments' joint), on 1.8 mA
+    assert loop.swing_tolerance(16) == pytest.approx((0.03 + 0.7 / 3 / 1.8, 0.03 + 0.1 / 1.8))
+    assert loop.swing_tolerance(31)[0] == pytest.approx(0.03)      # no step up from the top
+
+
+@pytest.mark.parametrize("df_lsb, swing", [(0, 0.45), (0, 0.55), (-2400, 0.5), (40, 0.5)])
 def test_a_band_or_tail_that_misses_ends_the_run_at_the_third_stop(tmp_path, df_lsb, swing):
-    # swing 8% low or high: within 12% at the first stop, outside 7% at the third; +40 LSB: the
-    # stand-in stays off while each stop takes the error off again, so the checked code (150 -
-    # 120 = 30) leaves 15-85% of the range; -2400 LSB (600 MHz slow): band 63 and fine 255 can't
-    # reach it
+    # swing 10% low or high: within 12% at the first stop, outside code 13's 9.7% at the third;
+    # +40 LSB: the stand-in stays off while each stop takes the error off again, so the checked
+    # code (150 - 120 = 30) leaves 15-85% of the range; -2400 LSB (600 MHz slow): band 63 and
+    # fine 255 can't reach it
     f_dco = loop.F_OUT + df_lsb * LSB
-    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12, swing), stops=(1, 3, 4))
+    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12, at_4g8(swing, f_dco)), stops=(1, 3, 4))
     assert log.count("simulation interrupted") == 3
     assert printed(log, "retry_stop") == 3
-    assert printed(log, "swing_prefix") == pytest.approx(swing, rel=2e-3)
+    assert printed(log, "swing_scaled") == pytest.approx(swing, rel=2e-3)
     data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[2]) + 0.2 * T)
     assert data["time"][-1] < loop.edge(loop.STOPS[2] + 1)
     assert fine_code(data, data["time"][-1]) == printed(log, "fine_b")   # the check's code not taken
@@ -133,8 +149,9 @@ def test_a_band_or_tail_that_misses_ends_the_run_at_the_third_stop(tmp_path, df_
 def test_first_stop_moves_to_the_band_nearest_the_target(tmp_path, f_start, band):
     # a higher band runs faster: 210 MHz low is 11.7 nominal band steps up -> 44; the deck's
     # arithmetic is the bench's start_codes
-    _, log, _ = run_deck(stand_in(tmp_path, f_start, 100e-12), stops=(1, 3, 4))
+    _, log, _ = run_deck(stand_in(tmp_path, f_start, 100e-12, at_4g8(0.5, f_start)), stops=(1, 3, 4))
     assert printed(log, "f_start") == pytest.approx(f_start, rel=1e-5)
+    assert printed(log, "swing_scaled") == pytest.approx(0.5, rel=2e-3)
     assert printed(log, "band_a") == band
     assert (printed(log, "band_a"), printed(log, "fine_a")) == loop.start_codes(BAND, FINE_PREFIX, f_start)
     data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[2]) + 0.2 * T)
