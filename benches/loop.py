@@ -141,9 +141,9 @@ ALC_MARGIN = 0.03                # level control's window is +-6% with a compara
                                  # than 3% plus one tail step's change may need two (swing_tolerance)
 SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
 PHASE_TOL = 1.5e-12              # the start phase's tolerance about PHASE0
-RSHUNTS = (1e9, 1e10, 3e9)       # shunt from every node to ground, tried in turn until the whole
-                                 # chip's operating point converges (1 Gohm fails at typ with
-                                 # ft_retime and ft_refrx in, 10 Gohm converges there)
+RSHUNTS = (1e10, 1e9, 3e9)       # shunt from every node to ground, tried in turn until the whole
+                                 # chip's operating point converges: 10 Gohm at typ, slow and fast
+                                 # (1 Gohm fails at typ with ft_retime and ft_refrx in)
 OP_FAILED = re.compile(r"operating point could not|transient op failed", re.IGNORECASE)
 LOGIC = ROOT / "build" / "logic" / "ft_logic_loop.so"
 # in-deck measurements need the tank; the table holds what loopmeas reads
@@ -217,7 +217,7 @@ def step_mask(corners, n_release):
     return mask
 
 
-def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, rshunt=1e9):
+def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, rshunt=RSHUNTS[0]):
     """The closed-loop deck: ft_top, the bench's sources and loads, the logic through d_cosim.
     hold_fall: the time at which hold falls (None: HOLD throughout); control: the .control lines."""
     vdd = float(corner["vdd"])
@@ -555,8 +555,10 @@ def main():
     # ---- one run: band, fine and the reference's step found by its own stops in HOLD, then the
     # ---- closed loop; again from other codes when a stop finds the tail or band off ----
     hold_fall = edge(PREFIX - 1) + 0.3 * T_REF
-    tstop = edge(PREFIX + CYCLES) + 1.05 * T_REF      # the last edge (moved by up to half a period)
-                                                      # and the falling edge that captures its decision
+    tstop = edge(PREFIX + CYCLES) + 1.4 * T_REF       # the last edge (moved by up to half a period)
+                                                      # and the falling edge that captures its decision:
+                                                      # ft_refrx's falls come up to 1.5 ns after the
+                                                      # reference's
     band, fine, tail = BAND0, FINE0, TAIL0
     for attempt in range(RETRIES + 1):
         name = "loop" if attempt == 0 else f"loop{attempt}"

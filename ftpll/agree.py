@@ -34,7 +34,10 @@ What the model takes from the run itself (a noiseless run, as the transistor run
 measurement of the deck's plant and never of the figures compared:
   - the detector's balance point: the threshold that best separates the recorded decisions by
     the recorded phases (the deck's own offset, with its real input edges);
-  - the start phase: phase_s[0];
+  - the start phase: phase_s[1] less the phase that the DCO gains over cycle 0 at the release's
+    code and the fitted frequency (below): the phase that the loop sees once the receiver's delay
+    has recovered from the bench's reference step, over the first cycle (it moved the first
+    increment by 2 ps at typ);
   - the latency in codes: the edges from a decision to the fine code's move, which must be the
     RTL's 1 + PIPE (the logic captures early on ref_clk's falling edge and moves the codes on the
     next rising edge);
@@ -47,8 +50,9 @@ measurement of the deck's plant and never of the figures compared:
     divided path from the DCO to div_clk; c gives the DCO's frequency error at fine_release;
   - the P unit's step: over each cycle with a P request the phase moves by the code's share (a
     and d from that fit), by the DCO's frequency then, and by -p (pp) or +p (pn); a least-squares
-    fit over those cycles gives p, which must have the sign of a unit that raises the frequency
-    on pp. The P unit acts only in TRACK, after the settling and the overshoot compared here.
+    fit over those cycles gives p (and the frequency, when the requests take both signs; the one
+    fitted before them, when they keep one), which must have the sign of a unit that raises the
+    frequency on pp. The P unit acts only in TRACK, after the settling and the overshoot compared here.
 
 Figures: settle_err_pct = |model settle / transistor settle - 1| x 100, settling being the cycles
 until |phi| stays within 5 ps; peak_err_pct the same for the overshoot, the largest error of
@@ -199,20 +203,25 @@ def code_timing(record):
     return float(d), float(c), float(lsb)
 
 
-def p_step(record, d, lsb):
+def p_step(record, d, c, lsb):
     """p: the divider edge's shift for one P pulse (s; a pp pulse moves it p earlier, a pn pulse p
-    later), from the cycles with a P request, given the code's timing and LSB (see the module's
-    docstring). The DCO's frequency over those cycles is fitted with it: in TRACK every cycle
-    carries one request, so only the difference of the two directions can be told from the run,
-    and the unit is taken as symmetric."""
+    later), from the cycles with a P request, given the code's timing and LSB and the DCO's
+    frequency before them (see the module's docstring). In TRACK every cycle carries one request:
+    with requests of both signs the DCO's frequency over those cycles is fitted with p, and only
+    the difference of the two directions can be told, so the unit is taken as symmetric; with
+    requests of one sign only (the loop holding a frequency error with the P unit), the frequency
+    is the one fitted before the first request."""
     t_ref, n_div, phi, fine, pp, pn, first_p = _timing_inputs(record)
     a = t_ref * lsb / (n_div / t_ref)
     k = np.arange(max(first_p, 1), phi.size - 1)
-    if k.size < MIN_FIT_CYCLES or pp[k].sum() < 1 or pn[k].sum() < 1:
-        raise AgreeError(f"{k.size} cycles with P requests ({int(pp[k].sum())} pp, {int(pn[k].sum())} pn): "
-                         "too few for the P step fit")
+    if k.size < MIN_FIT_CYCLES:
+        raise AgreeError(f"{k.size} cycles with P requests: too few for the P step fit")
     y = phi[k + 1] - phi[k] + a * ((1 - d) * fine[k] + d * fine[k - 1])
-    (_, p), *_ = np.linalg.lstsq(np.column_stack([np.ones(k.size), pn[k] - pp[k]]), y, rcond=None)
+    u = pn[k] - pp[k]
+    if np.all(u == u[0]):
+        p = float(np.mean(y - c) / u[0])
+    else:
+        (_, p), *_ = np.linalg.lstsq(np.column_stack([np.ones(k.size), u]), y, rcond=None)
     if not p > 0:
         raise AgreeError(f"P step {p * 1e12:+.3f} ps: a pp pulse must move the divider's edge earlier "
                          "and a pn pulse later")
@@ -260,7 +269,7 @@ def check_record(record):
     return record_registers(record)
 
 
-def model_run(record, regs, offset, code_delay, df, lsb, p_pos, p_neg):
+def model_run(record, regs, offset, code_delay, df, lsb, p_pos, p_neg, phi0):
     """The model's phase errors (s) and gears from the record's start, as many cycles."""
     errors = _series(record, "phase_s")
     t_ref, n_div = _number(record, "t_ref"), _number(record, "n_div")
@@ -269,7 +278,7 @@ def model_run(record, regs, offset, code_delay, df, lsb, p_pos, p_neg):
     try:
         trace = model.simulate(params, regs, cycles=errors.size, f_dco=n_div / t_ref + df,
                                band=int(presets["band"]), fine=int(presets["fine_release"]),
-                               tail=int(presets["tail"]), start="HOLD", phi0=float(errors[0]))
+                               tail=int(presets["tail"]), start="HOLD", phi0=phi0)
     except model.ModelError as error:
         raise AgreeError(f"the model could not run the record's start: {error}") from None
     if trace.phi.size != errors.size:
@@ -291,13 +300,17 @@ def agreement(record):
                          f"(PIPE = {regs['PIPE']}) {1 + regs['PIPE']}")
     offset = balance_point(errors, early)
     d, c, lsb = code_timing(record)
-    p = p_step(record, d, lsb)
+    p = p_step(record, d, c, lsb)
     p_pos, p_neg = -p, p
     t_ref, n_div = _number(record, "t_ref"), _number(record, "n_div")
     f0 = n_div / t_ref
     a = t_ref * lsb / f0
     df = -(c - a * float(record["presets"]["fine_release"])) * f0 / t_ref
-    phi, model_gear = model_run(record, regs, offset, d * t_ref, df, lsb, p_pos, p_neg)
+    # the start: the phase that the DCO, at its fitted frequency and the release's code, carries
+    # into the phase measured at edge 1 (the receiver's delay recovers from the reference's step
+    # over the first cycle, which the model does not hold)
+    phi0 = float(errors[1] - (c - a * fine[0]))
+    phi, model_gear = model_run(record, regs, offset, d * t_ref, df, lsb, p_pos, p_neg, phi0)
     # the gears on the same cycles (the record may read them one edge later): timers and latency agree
     if not any(np.array_equal(model_gear[shift:], gear[:gear.size - shift]) for shift in (0, 1)):
         first = int(np.argmax(model_gear != gear))
@@ -325,5 +338,6 @@ def agreement(record):
         "p_step_ps": 1e12 * p,
         "df_run_hz": df,
         "df_record_hz": _number(record, "start", "df_hz", positive=False),
+        "start_phase_ps": 1e12 * phi0,
         "model_phase_errors_s": phi,
     }

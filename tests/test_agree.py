@@ -71,6 +71,20 @@ def test_p_step_known_answers(scale):
     assert out["p_step_ps"] == pytest.approx(1e12 * scale * nominal, rel=0.03)
 
 
+def test_start_phase_after_the_first_cycle():
+    # a receiver that recovers 2 ps from the reference's step over the first cycle: every phase
+    # after edge 0 is 2 ps lower; the model starts from the phase the loop saw and agrees
+    rec = record()
+    base = agree.agreement(rec)
+    assert base["start_phase_ps"] == pytest.approx(20.0, abs=0.05)
+    phases = np.asarray(rec["phase_s"])
+    phases[1:] -= 2e-12
+    rec["phase_s"] = phases.tolist()
+    out = agree.agreement(rec)
+    assert out["start_phase_ps"] == pytest.approx(18.0, abs=0.05)
+    assert out["peak_err_pct"] < 1 and out["settle_err_pct"] == 0
+
+
 def test_p_step_of_the_wrong_sign_fails():
     rec = record(p_step=-LSB * T_REF / 4 / 4.8e9)             # pp lowers the frequency
     with pytest.raises(agree.AgreeError, match="P step"):
@@ -93,11 +107,12 @@ def test_factor_two_in_settling_caught():
     rec["phase_s"], rec["early"] = slow.tolist(), early.tolist()
     out = agree.agreement(rec)
     assert out["settle_cycles_transistor"] == 2 * settle
-    # the model's LSB and timing are fitted to the altered run too, so its settling moves a little
-    # from the unaltered one's; the figure is the ratio of the two, and far past the row's 20%
-    assert out["settle_cycles_model"] in range(settle - 2, settle + 3)
+    # the model's LSB and timing are fitted to the altered run too, so its settling moves from
+    # the unaltered one's, but not to the altered run's; the figure is the ratio of the two, and
+    # past the row's 20%
+    assert out["settle_cycles_model"] < 2 * settle - 2
     assert out["settle_err_pct"] == pytest.approx(100 * abs(out["settle_cycles_model"] / (2 * settle) - 1))
-    assert out["settle_err_pct"] > 30
+    assert out["settle_err_pct"] > 20
 
 
 def test_factor_two_in_overshoot_caught_both_ways():

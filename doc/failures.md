@@ -319,6 +319,38 @@ unless they say otherwise.
   falling edge on which the logic captures the last cycle's decision came after the run's end
   (loop bench, typ: the record could not be read). Fix: the run ends a whole period after the
   last reference edge.
+- **The logic started three cycles late behind the new receiver.** With ft_refrx built from
+  copies of the divided clock's cells, the reference's first edge from rest goes by, and the two
+  0.75 ns reset pulses did not pass either (receiver alone and whole chip, all corners): the logic
+  took its synchroniser's edges from the 150 MHz reference, entered HOLD three cycles late and the
+  DCO started at cycle 3, so the band-edge run measured a tank that had not started (9.0 GHz of
+  noise at fast, 4.06 GHz at slow) and chose band 0 or 63 (loop bench, slow and fast). Fix: three
+  edges at 300 MHz before HOLD (the receiver passes all but the first, at every corner; 600 MHz
+  it does not follow), HOLD_EDGE at 11 ns; the bench checks that the logic leaves RESET for HOLD
+  on that edge and fails otherwise.
+- **No operating point at typ with 1 Gohm shunts.** With ft_retime and the receiver's copies in,
+  gmin and source stepping failed at typ (the bandgap's bipolar received NaN); 10 Gohm converged
+  there, 3 Gohm did not, and 1 Gohm still converges at slow and fast (hand runs of the deck's
+  operating point). Fix: the loop bench tries 1, 10 and 3 Gohm in turn, as the ldo bench does,
+  and prints the one used; a failed attempt costs its operating point only.
+- **The tail's swing model was the old DAC's.** ft_dco's tail DAC became two segments (1.2 mA +
+  0.1 mA a code, then 2.8 mA + 0.233 mA a code); the bench still mapped codes as 0.5 mA + 0.1125
+  mA a code. Fix: tail_current follows the DAC.
+- **The swing moved with the band, and a 7% check sent every corner round again.** At slow,
+  code 15 gave 0.386 V at band 32 (4.60 GHz) and code 18 0.590 V at band 43 (4.80 GHz): about
+  f^5.5 across the bands at a fixed tail, more than the current's share; at typ the swing rose from
+  0.533 V at the first stop to 0.547-0.556 V at the third (band 33-34), past 7%. Slow ran three
+  times and failed; typ ran twice (loop bench, first one-run form). Fix: the first stop scales the
+  swing to 4.8 GHz by f^5.5 before it judges the tail, and the third stop's tolerance is level
+  control's own: 3% (its window less the comparator's offset) plus one tail step's change of
+  swing at that code, so that level control steps once at most, inside HOLD.
+- **The closed loop on transistors became 1.5 times dearer a time step.** ft_retime, the
+  receiver's copies and the two-segment tail DAC took the chip from 434 to 622 transistors; the
+  first 24 ns of the deck took 167 CPU-s against the earlier chip's 111 on the same loaded
+  machine, and the bench as it stood (a band-edge run and 55 cycles of loop run, 435 ns) came to
+  about 50 CPU-minutes a corner there. Fix: one run a corner (the band-edge run folded into the
+  loop run's first stops), SETTLE 18 cycles instead of 28 with the hand-over averaging its last 8
+  cycles (TRACK at cycle 24, 34 cycles of closed loop), and a coarser time step (below).
 
 
 ## Retimed divider and matched detector inputs
