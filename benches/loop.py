@@ -6,7 +6,9 @@ Every analog block is on transistors (ft_top and its leaf cells from $SIGNOFF_NE
 near-lock start, logic.mk's LOGIC_LOOP_GPARAMS) runs in ngspice through d_cosim.
 The reference comes from a 0..vdd source with 50 ps edges through 50 ohm; clk_out drives 200 fF
 of MIM. One deck and one time step for the presets and the closed loop: the trapezoidal rule at
-no more than 1/STEPS of the DCO period, so the presets found in the run are right for it (DR11).
+no more than 1/STEPS of the DCO period, so the presets found in the run are right for it (the
+trapezoidal rule lowers an LC oscillator's frequency by (wh)^2/12, so presets found at another
+step would miss).
 
 Start of every run: the logic's reset is released before the first reference edge, and the
 reference runs at 300 MHz for three edges: ft_refrx lets the first go by and passes the next two,
@@ -106,7 +108,7 @@ T_REF = 1 / F_REF
 N_DIV = 32
 F_OUT = N_DIV * F_REF
 STEPS = 50                       # time steps a DCO cycle at most (trap): the loop's own step, one
-                                 # run, presets found in it (DR11)
+                                 # run, presets found in it
 TMAX = 1 / (F_OUT * STEPS)
 PHASE0 = 20e-12                  # divider late by 20 ps at the release
 PRE_EDGES = (1.0e-9, 1.0e-9 + T_REF / 2, 1.0e-9 + T_REF)   # 300 MHz before HOLD; rst_n rises at
