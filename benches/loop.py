@@ -229,10 +229,9 @@ def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, 
         f".include {corner['header']}",
         f".include {corner['netlist']}",
         f".include {ROOT / 'cells' / 'ft_top.spice'}",
-        # 1 Gohm from every node to ground lets ngspice find the whole chip's operating point at
-        # the slow and fast corners (without it gmin and source stepping fail there, and 10 Gohm
-        # still fails at slow); it moves vdco about 5 mV (0.5%) at typ (ldo bench, hand runs).
-        # KLU: the same operating point as ngspice's default solver, found by plain gmin stepping
+        # a shunt from every node to ground (RSHUNTS) lets ngspice find the whole chip's operating
+        # point (without one, gmin and source stepping fail); 1 Gohm moves vdco about 5 mV (0.5%)
+        # at typ (ldo bench, hand runs), 10 Gohm about 0.5 mV. KLU: the same operating point as ngspice's default solver, found by plain gmin stepping
         # (6 times fewer iterations), and a quarter of its factor time in the transient.
         f".options method=trap rshunt={rshunt:g} klu",
         # supply: the bench source with its resistance; its current is the IP's
