@@ -24,13 +24,14 @@ LOGIC_DIR     := build/logic
 # about 45 cycles of closed loop; the product's high gear (KP_HIGH 28, 1 LSB a cycle for 130
 # cycles) pulls in a divider release 0.35 ns off and would ring at +-15 ps there. These are the
 # registers as the bench writes them for that start: a gentle high gear for 6 cycles and SETTLE
-# up to cycle 24, so that the last ten of the bench's 34 cycles run in low gear (the P unit), and
-# the hand-over to TRACK loads SETTLE's last 8 cycles' average (the first ones still move). Chosen
-# with the loop model over fine gain 0.85-1.15, +-1 LSB at the release, detector offset
-# -1.8..+0.9 ps, a code delay of 1.6-3 ns and a P step of one and two nominal: settles within 5 ps
-# in 16 cycles at worst and holds within 2.2 ps (T_SET 14-17, 19 and 21 each lose some of those
-# starts; 18, 20 and 22 none).
-LOGIC_LOOP_GPARAMS := -GKP_HIGH=10 -GKI_HIGH=16 -GT_ACQ=6 -GT_SET=18 -GW_LOG2=3
+# up to cycle 30, so that the last ten of the bench's 40 cycles run in low gear (the P unit), and
+# the hand-over to TRACK loads SETTLE's last 8 cycles' average. Chosen with the loop model over
+# fine gain 0.85-1.08, -2.5..+2.5 LSB at the release (the slow corner's run started 2 LSB off),
+# detector offset -1.8..0 ps, a code delay of 1.1-2.3 ns and a P step of half and one LSB over a
+# quarter period: settles within 5 ps in 24 cycles at worst and holds within 2.3 ps. With SETTLE
+# 18 cycles the slow corner's loop entered TRACK before its overshoot had recovered (the
+# integrator's average 1.5 LSB high) and slewed 0.5 ps a cycle in low gear (loop bench, slow).
+LOGIC_LOOP_GPARAMS := -GKP_HIGH=10 -GKI_HIGH=16 -GT_ACQ=6 -GT_SET=24 -GW_LOG2=3
 LOGIC_SRC     := rtl/ft_pkg.sv rtl/ft_regs.sv rtl/ft_sd1.sv rtl/ft_pi.sv rtl/ft_alc.sv \
                  rtl/ft_freqcnt.sv rtl/ft_bandsearch.sv rtl/ft_lockdet.sv rtl/ft_seq.sv \
                  rtl/ft_logic.sv rtl/ft_logic_ng.sv

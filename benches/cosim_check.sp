@@ -13,10 +13,10 @@
 * Timing: rising reference edges at 0.5 ns + k * 6.667 ns; d_cosim's outputs follow the input
 * edge that caused them by its delay (1 ns, set below), plus the dac_bridge's 50 ps edge; each
 * output is read 3 ns after its edge. Registers of the loop bench's near-lock build (logic.mk's
-* LOGIC_LOOP_GPARAMS: KP_HIGH 10, KI_HIGH 1/8 LSB, T_ACQ 6, T_SET 18, W_LOG2 3; the rest at reset values).
+* LOGIC_LOOP_GPARAMS: KP_HIGH 10, KI_HIGH 1/8 LSB, T_ACQ 6, T_SET 24, W_LOG2 3; the rest at reset values).
 * rst_n rises at 20 ns: the synchroniser lets go at edge 4, HOLD from edge 5; hold falls at 75 ns:
-* ACQUIRE from edge 12, SETTLE from 18, TRACK from 36. The lock detector's windows start at edge
-* 16, again at 37 on TRACK's first cycle, and end at 101 and 165: lock at edge 165.
+* ACQUIRE from edge 12, SETTLE from 18, TRACK from 42. The lock detector's windows start at edge
+* 16, again at 43 on TRACK's first cycle, and end at 107 and 171: lock at edge 171.
 
 .options method=trap
 
@@ -141,9 +141,9 @@ meas tran pn_52 find pnv at=350.17n
 meas tran pp_53 find ppv at=356.83n
 meas tran pn_53 find pnv at=356.83n
 meas tran tail_trk find tail at=356.83n
-* lock: not after edge 164, set after edge 165
-meas tran lock_164 find lockv at=1096.83n
-meas tran lock_165 find lockv at=1103.5n
+* lock: not after edge 170, set after edge 171
+meas tran lock_170 find lockv at=1136.83n
+meas tran lock_171 find lockv at=1143.5n
 meas tran state_end find state at=1403.5n
 * delay from the reference edge 12 (HOLD -> ACQUIRE) to state[1] at the dac_bridge's output
 meas tran tdel trig v(ref_clk) val=0.6 rise=13 targ v(s1) val=0.6 rise=1
@@ -175,8 +175,8 @@ echo cosim_pn_edge52 = $&pn_52
 echo cosim_pp_edge53 = $&pp_53
 echo cosim_pn_edge53 = $&pn_53
 echo cosim_tail_track = $&tail_trk
-echo cosim_lock_edge164 = $&lock_164
-echo cosim_lock_edge165 = $&lock_165
+echo cosim_lock_edge170 = $&lock_170
+echo cosim_lock_edge171 = $&lock_171
 echo cosim_state_end = $&state_end
 let tdel_ps = tdel * 1e12
 echo cosim_clk_to_out_ps = $&tdel_ps
@@ -195,7 +195,7 @@ let nfail = nfail + (abs(state_set - 3) gt 0.1) + (abs(gear_set - 2) gt 0.1)
 let nfail = nfail + (abs(state_trk - 4) gt 0.1) + (abs(gear_trk - 3) gt 0.1)
 let nfail = nfail + (pp_52 lt 0.9) + (pn_52 gt 0.1) + (pp_53 gt 0.1) + (pn_53 lt 0.9)
 let nfail = nfail + (abs(tail_trk - 19) gt 0.1)
-let nfail = nfail + (lock_164 gt 0.1) + (lock_165 lt 0.9) + (abs(state_end - 4) gt 0.1)
+let nfail = nfail + (lock_170 gt 0.1) + (lock_171 lt 0.9) + (abs(state_end - 4) gt 0.1)
 let nfail = nfail + (abs(tdel_ps - 1035) gt 30)
 echo cosim_failures = $&nfail
 .endc

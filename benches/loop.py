@@ -120,7 +120,7 @@ HOLD_EDGE = 1.0e-9 + 1.5 * T_REF # the third edge that ft_refrx passes: the rese
 KICK_DELAY = 3.0e-9              # the tank's start pulse after HOLD_EDGE: 1.5-2 ns after dco_en
 PREFIX = 10                      # HOLD cycles before the release: band and fine found in cycles
                                  # 1-4, checked in 5-9 after level control's first step (cycle 8)
-CYCLES = 34                      # closed-loop cycles: ACQUIRE 6, SETTLE 18, so that the last 10
+CYCLES = 40                      # closed-loop cycles: ACQUIRE 6, SETTLE 24, so that the last 10
                                  # cycles (the hold) are all in low gear (logic.mk's near-lock build)
 BAND0, FINE0, TAIL0 = 32, 128, 13   # the first run's codes: the tail that brings typ's swing to
                                  # target near 4.8 GHz (loop bench runs: 0.533 V at code 15, band 32)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Plots a closed-loop run of the loop bench: phase error at the detector and the fine code, a
-reference cycle each. Usage: plot_lock.py RUN_FOLDER OUT.png (the folder holds loop.json, as the
+"""Plots a closed-loop run of the loop bench: phase error at the detector (and the loop model's
+from the same start, when the run was compared) and the fine code, a reference cycle each. Usage: plot_lock.py RUN_FOLDER OUT.png (the folder holds loop.json, as the
 loop bench leaves it)."""
 
 import json
@@ -24,7 +24,10 @@ def main(folder, out):
         sys.exit(f"{folder}/loop.json: {errors.size} phases, {len(codes)} codes, {len(states)} states")
     cycles = np.arange(errors.size)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    top.plot(cycles, 1e12 * errors, "o-", ms=3)
+    top.plot(cycles, 1e12 * errors, "o-", ms=3, label="transistors")
+    model = meta.get("agreement", {}).get("model_phase_s")
+    if model is not None and len(model) == errors.size:
+        top.plot(cycles, 1e12 * np.array(model), "-", color="C1", lw=1, label="model, same start")
     top.axhspan(-5, 5, color="0.9", label="+-5 ps")
     top.set_ylabel("phase error (ps)")
     top.legend(loc="upper right", fontsize=8)
