@@ -348,9 +348,45 @@ unless they say otherwise.
   receiver's copies and the two-segment tail DAC took the chip from 434 to 622 transistors; the
   first 24 ns of the deck took 167 CPU-s against the earlier chip's 111 on the same loaded
   machine, and the bench as it stood (a band-edge run and 55 cycles of loop run, 435 ns) came to
-  about 50 CPU-minutes a corner there. Fix: one run a corner (the band-edge run folded into the
-  loop run's first stops), SETTLE 18 cycles instead of 28 with the hand-over averaging its last 8
-  cycles (TRACK at cycle 24, 34 cycles of closed loop), and a coarser time step (below).
+  about 50 CPU-minutes a corner there. Fix (in part): one run a corner (the band-edge run folded
+  into the loop run's first stops), SETTLE 24 cycles instead of 28 with the hand-over averaging
+  its last 8 cycles (TRACK at cycle 30, 40 cycles of closed loop instead of 45), 10 Gohm shunts
+  tried first (1 Gohm's failed operating point cost every typ run a minute). Still over the
+  bench's budget (datasheet).
+- **SETTLE of 18 cycles was too short at slow.** The slow corner's run overshot to -6.9 ps and
+  was still recovering in medium gear when TRACK began at cycle 24; with the proportional term
+  holding the frequency through SETTLE, the integrator's average stood 1.5 LSB high, and the low
+  gear slewed the phase 0.5 ps a cycle to -4.8 ps by cycle 34 (loop bench, slow; the P unit's
+  0.05 ps a cycle can't hold that). The same run started 2 LSB off in frequency, beyond the
+  +-1 LSB the timers had been chosen for. Fix: SETTLE 24 cycles, chosen with the loop model over
+  +-2.5 LSB at the release.
+- **A coarser time step was tried and not taken.** At 35 steps a DCO cycle the typ run took 25%
+  fewer time points but only about 10% less CPU (more Newton iterations a step), and its presets
+  came out a band apart (the trapezoidal rule's frequency shift differs by 6.6 MHz): overshoot
+  -4.4 ps against -6.8 ps at 50 steps, so settling 5 cycles against 13 (the overshoot on either
+  side of the 5 ps bound), hold 1.24 against 1.20 ps, power 10.49 against 10.38 mW (loop bench,
+  typ, 33 cycles of each). Not a clean comparison for so small a gain: 50 steps kept.
+- **The last cycle's capture fell past the run's end again.** With the reference stepped 2.5 ns
+  later, ft_refrx's falling edge, which comes up to 1.5 ns after the reference's, fell after a run
+  that ended 1.05 periods after the last edge (loop bench, typ). Fix: the run ends 1.4 periods
+  after it.
+- **The model started from a phase the loop never saw.** At typ the transistor run's phase fell
+  2 ps over cycle 0 at a code on which the DCO ran on frequency: the receiver's delay recovering
+  from the bench's reference step (2.9 ns at typ, 0.3 ps of such a fall at slow with a 0.8 ns
+  step). The model from phase_s[0] peaked 35% below the run. Fix: the model starts from the
+  phase at edge 1 less the DCO's own gain over cycle 0 (fitted frequency, release code): peak
+  within 1% at typ and slow (loop bench records).
+- **The model's fine LSB and P step were not the run's.** The record carried the bench's nominal
+  250 kHz (the run's own fit: 227 kHz at slow, 241-261 kHz at typ) and a P step of one LSB over
+  an eighth of a period (ft_retime's window is a quarter). Fix: agree.py fits the LSB with the
+  code's delay and frequency from the phase increments before TRACK, and the P step from TRACK's
+  (0.05 ps at slow, 0.04-0.09 ps at typ; with requests of one sign only the frequency is the one
+  fitted before).
+- **The DCO runs off the frequency measured in HOLD once the loop is closed.** The frequency
+  that the phase increments give at the release code differs from the one stop D measured in
+  HOLD (with the nominal LSB) by 0.5 LSB at typ and 2 LSB at slow (loop bench records), more than
+  the preset arithmetic explains; the code drivers' switching on vdco in the closed loop is one
+  candidate, not yet checked. The model takes the run's own.
 
 
 ## Retimed divider and matched detector inputs
