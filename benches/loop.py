@@ -29,11 +29,11 @@ correction measured again at the next stop):
     than 12% off its target, scaled to 4.8 GHz (SWING_BAND_EXP), ends the run here. Otherwise the band (by
     the nominal band step, when the fine code needed lies outside 15-85% of its range) and the
     fine code that bring the DCO to 32 f_ref, taken at edge 3.
-  B, cycle 4: the frequency at those codes; the band step measured by that move (the nominal
-    one when the band stayed); the band moved again if the fine code needed still lies outside
-    15-85%, and the fine code, taken at edge 5.
-  C, cycle PREFIX-3: the frequency and swing over the cycles before level control's first
-    decision; the fine preset that brings the DCO to 32 f_ref.
+  B, cycle 5: the frequency at those codes, a cycle after the band's switches moved; the band
+    step measured by that move (the nominal one when the band stayed); the band moved again if
+    the fine code needed still lies outside 15-85%, and the fine code, taken at edge 6.
+  C, cycle PREFIX-3: the frequency and swing over the cycle before it, before level control's
+    first decision; the fine preset that brings the DCO to 32 f_ref.
   D, cycle PREFIX-1: the frequency at that code (after any level-control step at cycle
     PREFIX-2) and the divider's phase; the fine preset for the release (within a code or two),
     and the reference's phase step that makes the divider 20 ps late at the release edge. The
@@ -368,7 +368,7 @@ def code_alter(source, width, new, old, t_step, vdd):
     return lines
 
 
-STOPS = (2, 4, PREFIX - 3, PREFIX - 1)   # the cycles in which the loop deck stops (0.2 T after the edge)
+STOPS = (2, 5, PREFIX - 3, PREFIX - 1)   # the cycles in which the loop deck stops (0.2 T after the edge)
 
 
 def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
@@ -408,10 +408,12 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
         *code_alter("pb", 6, "band_a", "band0", stop_a + 0.1e-9, vdd),
         *code_alter("pf", 8, "fine_a", "fine0", stop_a + 0.1e-9, vdd),
         "resume",
-        # B, cycle 4: the frequency at the new codes; the band step measured when the band moved
-        # (the nominal one otherwise); the band moved again if the fine code would lie outside
-        # MARGIN, and the fine code, taken at edge 5
-        *frequency_meas("f_band", edge(3) + 1.5e-9, edge(4) + 1.2e-9),
+        # B, cycle 5: the frequency at the new codes, a cycle after the band's switches moved (their
+        # off nodes take some 9 ns: 1.5 ns after an eight-band move the DCO ran 490 MHz off, at
+        # fast); the band step measured by that move (the nominal one when the band stayed); the
+        # band moved again if the fine code would lie outside MARGIN, and the fine code, taken at
+        # edge 6
+        *frequency_meas("f_band", edge(4) + 1.5e-9, edge(5) + 1.2e-9),
         f"let step_b = {BAND_STEP:.6e}",
         "if nb_a ne 0",
         f"let step_b = (f_band - f_start - (fine_a - fine0)*{LSB_NOM:.6e})/nb_a",
@@ -430,7 +432,7 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
         "resume",
         # C, cycle PREFIX-3: the frequency at fine_b and the swing, before level control's first
         # decision (cycle 8); the fine code that brings it to 32 f_ref, taken at the next edge
-        *frequency_meas("f_prefix", edge(5) + 2.5e-9, edge(PREFIX - 3) + 1.2e-9),
+        *frequency_meas("f_prefix", edge(PREFIX - 4) + 1.5e-9, edge(PREFIX - 3) + 1.2e-9),
         *swing_meas("swing_prefix", edge(PREFIX - 4), edge(PREFIX - 3)),
         *round_code("fine_check", f"fine_b - (f_prefix - {F_OUT:.6e})/{LSB_NOM:.6e}"),
         f"let swing_error = swing_prefix/{SWING_TARGET} - 1",
