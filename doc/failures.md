@@ -353,6 +353,12 @@ unless they say otherwise.
   its last 8 cycles (TRACK at cycle 30, 40 cycles of closed loop instead of 45), 10 Gohm shunts
   tried first (1 Gohm's failed operating point cost every typ run a minute). Still over the
   bench's budget (datasheet).
+- **The second stop read the band's switches still moving.** At fast the first stop moved the
+  band eight down (32 to 24, three bits), and 1.5 ns later the DCO ran at 5.317 GHz, 490 MHz
+  above the band's settled frequency: the second stop read that as a band step out of range,
+  went to band 0, fine 0, and the run went round three times (loop bench, fast). The band bank's
+  off nodes take some 9 ns. Fix: the second stop measures over the cycle after the next (from
+  8 ns after the band moves).
 - **SETTLE of 18 cycles was too short at slow.** The slow corner's run overshot to -6.9 ps and
   was still recovering in medium gear when TRACK began at cycle 24; with the proportional term
   holding the frequency through SETTLE, the integrator's average stood 1.5 LSB high, and the low
