@@ -119,11 +119,13 @@ HOLD_EDGE = 1.0e-9 + 1.5 * T_REF # the third edge that ft_refrx passes: the rese
                                  # before it, RESET -> HOLD on it, dco_en 1 ns later
 KICK_DELAY = 3.0e-9              # the tank's start pulse after HOLD_EDGE: 1.5-2 ns after dco_en
 PREFIX = 10                      # HOLD cycles before the release: band and fine found in cycles
-                                 # 1-4, checked in 5-9 after level control's first step (cycle 8)
+                                 # 1-5 (stops A, B), checked in 6-7 (C) and again in 8-9 (D), after
+                                 # level control's first step (cycle 8)
 CYCLES = 40                      # closed-loop cycles: ACQUIRE 6, SETTLE 24, so that the last 10
                                  # cycles (the hold) are all in low gear (logic.mk's near-lock build)
 BAND0, FINE0, TAIL0 = 32, 128, 13   # the first run's codes: the tail that brings typ's swing to
-                                 # target near 4.8 GHz (loop bench runs: 0.533 V at code 15, band 32)
+                                 # target near 4.8 GHz (loop bench runs: 0.533 V at code 15, band
+                                 # 32; 0.53 V at code 13, band 34: the swing saturates there)
 LSB_NOM = 250e3                  # ft_dco's fine LSB, nominal: the presets' arithmetic only (each
                                  # correction is measured again); the model takes the run's own
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess of a band only)
