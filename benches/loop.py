@@ -26,7 +26,8 @@ cycles. The deck stops its own transient four times in HOLD (ngspice's stop and 
 the presets from what it measured so far (the arithmetic with the nominal fine LSB LSB_NOM, each
 correction measured again at the next stop):
   A, cycle 2: the frequency and swing at the first codes, once the tank has grown. A swing more
-    than 12% off its target, scaled to 4.8 GHz (SWING_BAND_EXP), ends the run here. Otherwise the band (by
+    than 12% off its target, scaled to 4.8 GHz (SWING_BAND_EXP), or a band more than two steps
+    away (the band bank's switches would not settle in the cycles left), ends the run here. Otherwise the band (by
     the nominal band step, when the fine code needed lies outside 15-85% of its range) and the
     fine code that bring the DCO to 32 f_ref, taken at edge 3.
   B, cycle 5: the frequency at those codes, a cycle after the band's switches moved; the band
@@ -143,6 +144,10 @@ SWING_TOL_START = 0.12           # at the first stop, the swing scaled to 4.8 GH
 ALC_MARGIN = 0.03                # level control's window is +-6% with a comparator offset up to 3%:
                                  # a swing within 3% of target needs no step, and one further off
                                  # than 3% plus one tail step's change may need two (swing_tolerance)
+BAND_MOVE_MAX = 2                # bands that the first stop may move in the run: the band bank's
+                                 # off nodes settle with about 8 ns, and eight bands at fast left the
+                                 # DCO 180 MHz off 8 ns later (loop bench); further, the run ends
+                                 # there and starts again at the new band
 SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
 PHASE_TOL = 1.5e-12              # the start phase's tolerance about PHASE0
 RSHUNTS = (1e10, 1e9, 3e9)       # shunt from every node to ground, tried in turn until the whole
@@ -401,8 +406,9 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
         # the swing that these codes would give at 4.8 GHz (the band moves it)
         f"let swing_scaled = swing_start*exp({SWING_BAND_EXP}*ln({F_OUT:.6e}/f_start))",
         "print swing_scaled",
-        f"if abs(swing_scaled/{SWING_TARGET} - 1) gt {SWING_TOL_START}",
-        # the tail is far off: the bench runs again with a tail for this swing
+        f"if (abs(swing_scaled/{SWING_TARGET} - 1) gt {SWING_TOL_START}) or (abs(nb_a) gt {BAND_MOVE_MAX})",
+        # the tail is far off, or the band must move further than its switches settle in the
+        # cycles left: the bench runs again from these codes, with a tail for this swing
         "let retry_stop = 1",
         "print retry_stop",
         write_table(table, saved),
@@ -575,8 +581,8 @@ def main():
         if stops != (retry or len(STOPS)):
             raise MeasureError(f"{name}: {stops} stops reached with retry_stop = {retry}")
         if retry == 1:
-            # the swing at the first codes, scaled to 4.8 GHz, is far off: the tail for it, and the
-            # band and fine found there
+            # the swing at the first codes, scaled to 4.8 GHz, is far off, or the band is: the
+            # band and fine found there, and the tail for that swing
             swing = printed(log, "swing_scaled")
             new = (int(printed(log, "band_a")), int(printed(log, "fine_a")), tail_for_swing(tail, swing, SWING_TARGET))
             what = (f"{printed(log, 'f_start') / 1e9:.6f} GHz with a {printed(log, 'swing_start'):.3f} V swing "

@@ -129,12 +129,12 @@ def test_swing_tolerance_is_one_tail_step_past_the_margin():
     assert loop.swing_tolerance(31)[0] == pytest.approx(0.03)      # no step up from the top
 
 
-@pytest.mark.parametrize("df_lsb, swing", [(0, 0.45), (0, 0.55), (-2400, 0.5), (40, 0.5)])
+@pytest.mark.parametrize("df_lsb, swing", [(0, 0.45), (0, 0.55), (-100, 0.5), (40, 0.5)])
 def test_a_band_or_tail_that_misses_ends_the_run_at_the_third_stop(tmp_path, df_lsb, swing):
     # swing 10% low or high: within 12% at the first stop, outside code 13's 9.7% at the third;
     # +40 LSB: the stand-in stays off while each stop takes the error off again, so the checked
-    # code (150 - 120 = 30) leaves 15-85% of the range; -2400 LSB (600 MHz slow): band 63 and
-    # fine 255 can't reach it
+    # code (150 - 120 = 30) leaves 15-85% of the range; -100 LSB: two bands up at the first stop,
+    # then the checked code (306) past the range
     f_dco = loop.F_OUT + df_lsb * LSB
     _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12, at_4g8(swing, f_dco)), stops=(1, 3, 4))
     assert log.count("simulation interrupted") == 3
@@ -145,14 +145,21 @@ def test_a_band_or_tail_that_misses_ends_the_run_at_the_third_stop(tmp_path, df_
     assert fine_code(data, data["time"][-1]) == printed(log, "fine_b")   # the check's code not taken
 
 
-@pytest.mark.parametrize("f_start, band", [(4.80e9, 32), (4.59e9, 44), (4.95e9, 24), (4.2e9, 63), (5.5e9, 0)])
+@pytest.mark.parametrize("f_start, band", [(4.80e9, 32), (4.836e9, 30), (4.59e9, 44), (4.95e9, 24),
+                                           (4.2e9, 63), (5.5e9, 0)])
 def test_first_stop_moves_to_the_band_nearest_the_target(tmp_path, f_start, band):
     # a higher band runs faster: 210 MHz low is 11.7 nominal band steps up -> 44; the deck's
-    # arithmetic is the bench's start_codes
+    # arithmetic is the bench's start_codes. Two bands or fewer: the band moves in the run; more:
+    # the run ends at the first stop, the presets untouched, and the bench starts again there
     _, log, _ = run_deck(stand_in(tmp_path, f_start, 100e-12, at_4g8(0.5, f_start)), stops=(1, 3, 4))
     assert printed(log, "f_start") == pytest.approx(f_start, rel=1e-5)
     assert printed(log, "swing_scaled") == pytest.approx(0.5, rel=2e-3)
     assert printed(log, "band_a") == band
     assert (printed(log, "band_a"), printed(log, "fine_a")) == loop.start_codes(BAND, FINE_PREFIX, f_start)
-    data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[2]) + 0.2 * T)
-    assert band_code(data, loop.edge(loop.STOPS[0] + 1) + 2e-9) == band
+    if abs(band - BAND) > loop.BAND_MOVE_MAX:
+        assert printed(log, "retry_stop") == 1 and log.count("simulation interrupted") == 1
+        data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[0]) + 0.2 * T)
+        assert band_code(data, data["time"][-1]) == BAND
+    else:
+        data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[2]) + 0.2 * T)
+        assert band_code(data, loop.edge(loop.STOPS[0] + 1) + 2e-9) == band
