@@ -356,9 +356,12 @@ unless they say otherwise.
 - **The second stop read the band's switches still moving.** At fast the first stop moved the
   band eight down (32 to 24, three bits), and 1.5 ns later the DCO ran at 5.317 GHz, 490 MHz
   above the band's settled frequency: the second stop read that as a band step out of range,
-  went to band 0, fine 0, and the run went round three times (loop bench, fast). The band bank's
-  off nodes take some 9 ns. Fix: the second stop measures over the cycle after the next (from
-  8 ns after the band moves).
+  went to band 0, fine 0, and the run went round three times (loop bench, fast). Measured a
+  cycle later it still ran 180 MHz above (5.002 GHz): the bank's off nodes settle with about 8 ns,
+  and eight bands take some 40 ns to come within a band. Fix: a band more than two steps away
+  ends the run at the first stop, and the next run starts at that band (the band settles with the
+  rest of the chip before the DCO starts); the second stop measures a cycle after a move of one
+  or two bands.
 - **SETTLE of 18 cycles was too short at slow.** The slow corner's run overshot to -6.9 ps and
   was still recovering in medium gear when TRACK began at cycle 24; with the proportional term
   holding the frequency through SETTLE, the integrator's average stood 1.5 LSB high, and the low
