@@ -131,7 +131,10 @@ LSB_NOM = 250e3                  # ft_dco's fine LSB, nominal: the presets' arit
                                  # correction is measured again); the model takes the run's own
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess of a band only)
 MARGIN = 0.15                    # the fine code stays within 15-85% of its range
-RETRIES = 2                      # loop runs that may end at a band or swing check
+RETRIES = 3                      # loop runs that may end at a band or swing check: the fast corner
+                                 # took two (band eight steps away, then the swing 15% high at a
+                                 # tail that the swing model had put 9% high: the swing grows by
+                                 # some 6% between the first and third stops there)
 I_ON = 1.0e-3                    # tail current below which the pair does not swing: 0.9 mA at typ
                                  # and 1.1 mA at slow (band 32: the swing at code 16 and the trimmed
                                  # codes of the dco bench); with none, the slow corner's code came
