@@ -44,7 +44,7 @@ When stop C finds that the band can't reach 32 f_ref inside 15-85% of its fine r
 swing is further off its target than level control mends with one step at its first decision
 (swing_tolerance; a second step could fall in the closed loop), the deck ends there without releasing the loop; the bench picks the band (with the band
 step measured at B) and the tail (from the swing measured, A's or C's) again and runs the loop
-again, twice at most. Each run tries the shunts of RSHUNTS in turn until its operating point
+again, three times at most. Each run tries the shunts of RSHUNTS in turn until its operating point
 converges.
 
 Prints settle_cycles (reference cycles from the release until |phase error| stays within 5 ps),
