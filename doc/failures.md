@@ -362,6 +362,11 @@ unless they say otherwise.
   ends the run at the first stop, and the next run starts at that band (the band settles with the
   rest of the chip before the DCO starts); the second stop measures a cycle after a move of one
   or two bands.
+- **At fast the swing hardly follows the tail.** 0.676 V at 2.8 mA and 0.618 V at 2.5 mA (band
+  32), so the swing model (current above I_ON) put code 12 within 9% and the swing then grew some
+  6% between the first and third stops: 15% high there, a third run at code 10 passed at +6%
+  (loop bench, fast: all three runs that RETRIES allowed). Fix, in part: four runs at most; a
+  swing model with the fast corner's saturation is still to make.
 - **SETTLE of 18 cycles was too short at slow.** The slow corner's run overshot to -6.9 ps and
   was still recovering in medium gear when TRACK began at cycle 24; with the proportional term
   holding the frequency through SETTLE, the integrator's average stood 1.5 LSB high, and the low
