@@ -396,6 +396,14 @@ unless they say otherwise.
   code's delay and frequency from the phase increments before TRACK, and the P step from TRACK's
   (0.05 ps at slow, 0.04-0.09 ps at typ; with requests of one sign only the frequency is the one
   fitted before).
+- **One decision at the balance point parted model and transistors (open).** In the typ run the
+  phase crossed zero at -0.42 ps on cycle 6, 0.17 ps above the detector's balance point
+  (-0.59 ps); the model, 0.32 ps ahead there, fell below it, decided the other way and
+  overshot to -5.46 ps against the run's -6.79 ps: back within 5 ps after 9 cycles against 13
+  (settle 31% apart, peak 19.6%). The model's plant fits the run's phase increments within
+  0.1-0.35 ps a cycle, alternating in sign edge by edge (the receiver's two TSPC copies take
+  alternate reference edges), and those residuals add up to the 0.32 ps by cycle 6 (loop bench,
+  typ, final run). Not mended: the model has no alternate-edge term.
 - **The DCO runs off the frequency measured in HOLD once the loop is closed.** The frequency
   that the phase increments give at the release code differs from the one stop D measured in
   HOLD (with the nominal LSB) by 0.5 LSB at typ and 2 LSB at slow (loop bench records), more than
