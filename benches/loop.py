@@ -490,8 +490,12 @@ def swing_tolerance(code):
     """(below, above): how far the swing may lie below and above its target (relative) at stop C
     so that level control steps the tail once at most, at its first decision (cycle 8, in HOLD),
     and never in the closed loop: ALC_MARGIN plus the swing's change for one step up (below) or
-    down (above) at this code, by the swing model of tail_for_swing."""
+    down (above) at this code, by the swing model of tail_for_swing. No step across the DAC's
+    segments (15 to 16 or back): it moves every branch, and at slow it moved the DCO 3.7 MHz
+    and left it drifting by some 6 MHz through the closed loop (loop bench)."""
     def change(a, b):
+        if {a, b} == {15, 16}:
+            return 0.0          # the segments' joint: no step across it (see below)
         return abs(tail_current(b) - tail_current(a)) / (tail_current(a) - I_ON)
     up = change(code, min(code + 1, 31)) if code < 31 else 0.0
     down = change(code, code - 1) if code > 0 else 0.0

@@ -124,8 +124,9 @@ def at_4g8(swing, f_dco):
 def test_swing_tolerance_is_one_tail_step_past_the_margin():
     # code 13: 0.1 mA a step either way on 1.5 mA above I_ON: 6.7% + 3%
     assert loop.swing_tolerance(13) == pytest.approx((0.03 + 0.1 / 1.5, 0.03 + 0.1 / 1.5))
-    # code 16: 0.233 mA up, 0.1 mA down (the segments' joint), on 1.8 mA
-    assert loop.swing_tolerance(16) == pytest.approx((0.03 + 0.7 / 3 / 1.8, 0.03 + 0.1 / 1.8))
+    # code 16: 0.233 mA up on 1.8 mA; no step down across the segments' joint, nor up from 15
+    assert loop.swing_tolerance(16) == pytest.approx((0.03 + 0.7 / 3 / 1.8, 0.03))
+    assert loop.swing_tolerance(15) == pytest.approx((0.03, 0.03 + 0.1 / 1.7))
     assert loop.swing_tolerance(31)[0] == pytest.approx(0.03)      # no step up from the top
 
 

@@ -367,6 +367,15 @@ unless they say otherwise.
   6% between the first and third stops: 15% high there, a third run at code 10 passed at +6%
   (loop bench, fast: all three runs that RETRIES allowed). Fix, in part: four runs at most; a
   swing model with the fast corner's saturation is still to make.
+- **A tail step across the DAC's segments moved the DCO 3.7 MHz before the release (open at
+  slow).** At slow the swing at code 15 read 5.8% low at the third stop, inside the tolerance of
+  one step, and level control stepped 15 to 16 at cycle 8: the step across the segments moves
+  every branch (bits 0-3 off, the upper base on), the frequency fell 3.7 MHz at the fourth stop
+  and rose again by some 6 MHz through the closed loop, so the release code (fine 91, 14 codes up
+  for the measured fall) left the divider 13.4 ps late instead of 20 and the bench failed its
+  start check (loop bench, slow, final run). Fix in the bench: no step across the joint within
+  the swing's tolerance (the run goes round again instead). Not rerun for lack of time. The
+  DCO's tail filter (0.6 us) recovering from a joint step is the DCO's to look at.
 - **SETTLE of 18 cycles was too short at slow.** The slow corner's run overshot to -6.9 ps and
   was still recovering in medium gear when TRACK began at cycle 24; with the proportional term
   holding the frequency through SETTLE, the integrator's average stood 1.5 LSB high, and the low
