@@ -371,9 +371,11 @@ unless they say otherwise.
   slow).** At slow the swing at code 15 read 5.8% low at the third stop, inside the tolerance of
   one step, and level control stepped 15 to 16 at cycle 8: the step across the segments moves
   every branch (bits 0-3 off, the upper base on), the frequency fell 3.7 MHz at the fourth stop
-  and rose again by some 6 MHz through the closed loop, so the release code (fine 91, 14 codes up
-  for the measured fall) left the divider 13.4 ps late instead of 20 and the bench failed its
-  start check (loop bench, slow, final run). Fix in the bench: no step across the joint within
+  and rose again through the closed loop, so the release code (fine 91, 14 codes up for the
+  measured fall) left the divider 13.4 ps late instead of 20 and the bench failed its start
+  check (loop bench, slow, final run). Its table shows worse: the DCO kept rising some 3.5 MHz
+  above what the codes asked, the integrator (high gear, then 0.19 LSB a cycle) did not follow,
+  and the phase ran off 5 ps a cycle to -196 ps at cycle 40: no lock. Fix in the bench: no step across the joint within
   the swing's tolerance (the run goes round again instead). Not rerun for lack of time. The
   DCO's tail filter (0.6 us) recovering from a joint step is the DCO's to look at.
 - **SETTLE of 18 cycles was too short at slow.** The slow corner's run overshot to -6.9 ps and
