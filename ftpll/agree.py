@@ -76,6 +76,7 @@ REQUIRED_REGISTERS = ("FRAC", "PIPE", "KP_HIGH", "KP_MED", "KI_HIGH", "KI_MED", 
                       "T_SET", "W_LOG2")
 MISFIT_SHARE = 0.1     # decisions the balance point may leave unexplained (edges within its noise)
 P_WINDOW = 1 / 4       # the P unit's window, in reference periods (ft_retime's quarter period)
+P_UNIT = 0.5           # the P unit's frequency step, in fine LSB (ft_dco: half an LSB)
 MIN_FIT_CYCLES = 6     # cycles before the first P request that the timing fit needs
 
 
@@ -231,9 +232,9 @@ def p_step(record, d, c, lsb):
 
 def model_params(t_ref, n_div, lsb, offset, code_delay, latency, p_pos=None, p_neg=None):
     """The model's parameters for the transistor deck: its own fine LSB, timing, offset and P
-    steps (by default one fine LSB held for P_WINDOW, in both directions)."""
+    steps (by default P_UNIT fine LSB held for P_WINDOW, in both directions)."""
     f_ref = 1 / t_ref
-    p_step = lsb * P_WINDOW * t_ref / (n_div * f_ref)      # one fine LSB for the P window
+    p_step = P_UNIT * lsb * P_WINDOW * t_ref / (n_div * f_ref)
     return {"f_ref": f_ref, "n_div": int(n_div), "kfine_hz": lsb,
             "band_step_hz": math.nan, "tail_step_hz": math.nan,   # no band or tail step in the run
             "p_step_pos_s": -p_step if p_pos is None else p_pos,

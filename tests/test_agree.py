@@ -14,7 +14,7 @@ T_REF, LSB, DELAY, DF = 1 / 150e6, 259.8e3, 2.3e-9, 90e3
 def record(offset=-1.5e-12, start=20e-12, cycles=46, delay=DELAY, df=DF, flags=FLAGS, p_step=None):
     """A loop record whose 'transistor' run is the model's own from the same start: the DCO
     df off at the presets, its codes arriving `delay` after each reference edge, its P unit
-    moving the divider's edge by p_step (default one LSB for agree.P_WINDOW)."""
+    moving the divider's edge by p_step (default agree.P_UNIT LSB for agree.P_WINDOW)."""
     regs = model.registers_as_built(flags)
     p = (None, None) if p_step is None else (-p_step, p_step)
     params = agree.model_params(T_REF, 32, LSB, offset, delay, 1 + regs["PIPE"], *p)
