@@ -368,6 +368,107 @@ unless they say otherwise.
   falling edge on which the logic captures the last cycle's decision came after the run's end
   (loop bench, typ: the record could not be read). Fix: the run ends a whole period after the
   last reference edge.
+- **The logic started three cycles late behind the new receiver.** With ft_refrx built from
+  copies of the divided clock's cells, the reference's first edge from rest goes by, and the two
+  0.75 ns reset pulses did not pass either (receiver alone and whole chip, all corners): the logic
+  took its synchroniser's edges from the 150 MHz reference, entered HOLD three cycles late and the
+  DCO started at cycle 3, so the band-edge run measured a tank that had not started (9.0 GHz of
+  noise at fast, 4.06 GHz at slow) and chose band 0 or 63 (loop bench, slow and fast). Fix: three
+  edges at 300 MHz before HOLD (the receiver passes all but the first, at every corner; 600 MHz
+  it does not follow), HOLD_EDGE at 11 ns; the bench checks that the logic leaves RESET for HOLD
+  on that edge and fails otherwise.
+- **No operating point at typ with 1 Gohm shunts.** With ft_retime and the receiver's copies in,
+  gmin and source stepping failed at typ (the bandgap's bipolar received NaN); 10 Gohm converged
+  there, 3 Gohm did not, and 1 Gohm still converges at slow and fast (hand runs of the deck's
+  operating point). Fix: the loop bench tries 1, 10 and 3 Gohm in turn, as the ldo bench does,
+  and prints the one used; a failed attempt costs its operating point only.
+- **The tail's swing model was the old DAC's.** ft_dco's tail DAC became two segments (1.2 mA +
+  0.1 mA a code, then 2.8 mA + 0.233 mA a code); the bench still mapped codes as 0.5 mA + 0.1125
+  mA a code. Fix: tail_current follows the DAC.
+- **The swing moved with the band, and a 7% check sent every corner round again.** At slow,
+  code 15 gave 0.386 V at band 32 (4.60 GHz) and code 18 0.590 V at band 43 (4.80 GHz): about
+  f^5.5 across the bands at a fixed tail, more than the current's share; at typ the swing rose from
+  0.533 V at the first stop to 0.547-0.556 V at the third (band 33-34), past 7%. Slow ran three
+  times and failed; typ ran twice (loop bench, first one-run form). Fix: the first stop scales the
+  swing to 4.8 GHz by f^5.5 before it judges the tail, and the third stop's tolerance is level
+  control's own: 3% (its window less the comparator's offset) plus one tail step's change of
+  swing at that code, so that level control steps once at most, inside HOLD.
+- **The closed loop on transistors became 1.5 times dearer a time step.** ft_retime, the
+  receiver's copies and the two-segment tail DAC took the chip from 434 to 622 transistors; the
+  first 24 ns of the deck took 167 CPU-s against the earlier chip's 111 on the same loaded
+  machine, and the bench as it stood (a band-edge run and 55 cycles of loop run, 435 ns) came to
+  about 50 CPU-minutes a corner there. Fix (in part): one run a corner (the band-edge run folded
+  into the loop run's first stops), SETTLE 24 cycles instead of 28 with the hand-over averaging
+  its last 8 cycles (TRACK at cycle 30, 40 cycles of closed loop instead of 45), 10 Gohm shunts
+  tried first (1 Gohm's failed operating point cost every typ run a minute). Still over the
+  bench's budget (datasheet).
+- **The second stop read the band's switches still moving.** At fast the first stop moved the
+  band eight down (32 to 24, three bits), and 1.5 ns later the DCO ran at 5.317 GHz, 490 MHz
+  above the band's settled frequency: the second stop read that as a band step out of range,
+  went to band 0, fine 0, and the run went round three times (loop bench, fast). Measured a
+  cycle later it still ran 180 MHz above (5.002 GHz): the bank's off nodes settle with about 8 ns,
+  and eight bands take some 40 ns to come within a band. Fix: a band more than two steps away
+  ends the run at the first stop, and the next run starts at that band (the band settles with the
+  rest of the chip before the DCO starts); the second stop measures a cycle after a move of one
+  or two bands.
+- **At fast the swing hardly follows the tail.** 0.676 V at 2.8 mA and 0.618 V at 2.5 mA (band
+  32), so the swing model (current above I_ON) put code 12 within 9% and the swing then grew some
+  6% between the first and third stops: 15% high there, a third run at code 10 passed at +6%
+  (loop bench, fast: all three runs that RETRIES allowed). Fix, in part: four runs at most; a
+  swing model with the fast corner's saturation is still to make.
+- **A tail step across the DAC's segments moved the DCO 3.7 MHz before the release (open at
+  slow).** At slow the swing at code 15 read 5.8% low at the third stop, inside the tolerance of
+  one step, and level control stepped 15 to 16 at cycle 8: the step across the segments moves
+  every branch (bits 0-3 off, the upper base on), the frequency fell 3.7 MHz at the fourth stop
+  and rose again through the closed loop, so the release code (fine 91, 14 codes up for the
+  measured fall) left the divider 13.4 ps late instead of 20 and the bench failed its start
+  check (loop bench, slow, final run). Its table shows worse: the DCO kept rising some 3.5 MHz
+  above what the codes asked, the integrator (high gear, then 0.19 LSB a cycle) did not follow,
+  and the phase ran off 5 ps a cycle to -196 ps at cycle 40: no lock. Fix in the bench: no step across the joint within
+  the swing's tolerance (the run goes round again instead). Not rerun for lack of time. The
+  DCO's tail filter (0.6 us) recovering from a joint step is the DCO's to look at.
+- **SETTLE of 18 cycles was too short at slow.** The slow corner's run overshot to -6.9 ps and
+  was still recovering in medium gear when TRACK began at cycle 24; with the proportional term
+  holding the frequency through SETTLE, the integrator's average stood 1.5 LSB high, and the low
+  gear slewed the phase 0.5 ps a cycle to -4.8 ps by cycle 34 (loop bench, slow; the P unit's
+  0.05 ps a cycle can't hold that). The same run started 2 LSB off in frequency, beyond the
+  +-1 LSB the timers had been chosen for. Fix: SETTLE 24 cycles, chosen with the loop model over
+  +-2.5 LSB at the release.
+- **A coarser time step was tried and not taken.** At 35 steps a DCO cycle the typ run took 25%
+  fewer time points but only about 10% less CPU (more Newton iterations a step), and its presets
+  came out a band apart (the trapezoidal rule's frequency shift differs by 6.6 MHz): overshoot
+  -4.4 ps against -6.8 ps at 50 steps, so settling 5 cycles against 13 (the overshoot on either
+  side of the 5 ps bound), hold 1.24 against 1.20 ps, power 10.49 against 10.38 mW (loop bench,
+  typ, 33 cycles of each). Not a clean comparison for so small a gain: 50 steps kept.
+- **The last cycle's capture fell past the run's end again.** With the reference stepped 2.5 ns
+  later, ft_refrx's falling edge, which comes up to 1.5 ns after the reference's, fell after a run
+  that ended 1.05 periods after the last edge (loop bench, typ). Fix: the run ends 1.4 periods
+  after it.
+- **The model started from a phase the loop never saw.** At typ the transistor run's phase fell
+  2 ps over cycle 0 at a code on which the DCO ran on frequency: the receiver's delay recovering
+  from the bench's reference step (2.9 ns at typ, 0.3 ps of such a fall at slow with a 0.8 ns
+  step). The model from phase_s[0] peaked 35% below the run. Fix: the model starts from the
+  phase at edge 1 less the DCO's own gain over cycle 0 (fitted frequency, release code): peak
+  within 1% at typ and slow (loop bench records).
+- **The model's fine LSB and P step were not the run's.** The record carried the bench's nominal
+  250 kHz (the run's own fit: 227 kHz at slow, 241-261 kHz at typ) and a P step of one LSB over
+  an eighth of a period (ft_retime's window is a quarter). Fix: agree.py fits the LSB with the
+  code's delay and frequency from the phase increments before TRACK, and the P step from TRACK's
+  (0.05 ps at slow, 0.04-0.09 ps at typ; with requests of one sign only the frequency is the one
+  fitted before).
+- **One decision at the balance point parted model and transistors (open).** In the typ run the
+  phase crossed zero at -0.42 ps on cycle 6, 0.17 ps above the detector's balance point
+  (-0.59 ps); the model, 0.32 ps ahead there, fell below it, decided the other way and
+  overshot to -5.46 ps against the run's -6.79 ps: back within 5 ps after 9 cycles against 13
+  (settle 31% apart, peak 19.6%). The model's plant fits the run's phase increments within
+  0.1-0.35 ps a cycle, alternating in sign edge by edge (the receiver's two TSPC copies take
+  alternate reference edges), and those residuals add up to the 0.32 ps by cycle 6 (loop bench,
+  typ, final run). Not mended: the model has no alternate-edge term.
+- **The DCO runs off the frequency measured in HOLD once the loop is closed.** The frequency
+  that the phase increments give at the release code differs from the one stop D measured in
+  HOLD (with the nominal LSB) by 0.5 LSB at typ and 2 LSB at slow (loop bench records), more than
+  the preset arithmetic explains; the code drivers' switching on vdco in the closed loop is one
+  candidate, not yet checked. The model takes the run's own.
 
 
 ## Retimed divider and matched detector inputs
