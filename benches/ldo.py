@@ -245,11 +245,21 @@ TOP_CELL = Path(__file__).resolve().parent.parent / "cells" / "ft_top.spice"
 
 
 # Shunts from every node to ground (ngspice's rshunt) tried in turn until the whole chip's operating
-# point converges: none converges at every corner (10 Gohm fails at fast, 100 Gohm at slow; hand
-# runs), and 1 Gohm pulled vref 6% low at fast, so the weakest one that converges is taken.
+# point converges and is the bias block's own: 100 Gohm fails at some corners, and at fast it also
+# converges to a false state with vref 6% below ft_bias's own (10 Gohm there gives ft_bias's value;
+# hand runs), so the weakest shunt whose vref agrees with ft_bias alone is taken.
 RSHUNTS = (1e11, 1e10, 3e9)
+VREF_AGREE = 0.01      # the whole chip's vref within 1% of ft_bias alone at the same trim code
 # how ngspice says that the operating point failed (the runner's reason quotes these lines)
 OP_FAILED = re.compile(r"operating point could not|op failed|timestep too small", re.IGNORECASE)
+
+
+def op_agrees(vref_chip, vref_alone, tol=VREF_AGREE):
+    """True when the whole chip's vref is ft_bias's own within tol (relative): vref drives only
+    gates, so an operating point that pulls it further is a false state of the solver."""
+    if not (math.isfinite(vref_chip) and math.isfinite(vref_alone) and vref_alone > 0):
+        raise BenchError(f"vref not usable: {vref_chip} against {vref_alone}")
+    return abs(vref_chip / vref_alone - 1) <= tol
 
 
 def main_deck(header, netlist, vdd, top=TOP_CELL, rshunt=RSHUNTS[0]):
@@ -272,8 +282,10 @@ def main_deck(header, netlist, vdd, top=TOP_CELL, rshunt=RSHUNTS[0]):
     for name, bit in TOP_INPUTS.items():
         lines += [f"V{name} {name}_s 0 {vdd if bit else 0}", f"R{name} {name}_s {name} 1k"]
     lines += [
-        "* reference input at mid-supply through 50 ohm, static (the receiver is self-biased)",
-        f"Vref refs 0 {vdd / 2:g}", "Rref refs ref 50",
+        "* reference input held low through 50 ohm (the link partner's idle level; the receiver's",
+        "* input is AC-coupled and self-biased, and with the input at mid-supply the whole chip's",
+        "* operating point failed at slow)",
+        "Vref refs 0 0", "Rref refs ref 50",
         "* the forwarded clock's pad load: 200 fF of MIM",
         "XCload clk_out 0 cap_cmim w=11.5u l=11.5u",
         "Xtop ref clk_out ref_clk div_clk early swing_hi win b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 "
@@ -314,17 +326,26 @@ def main():
         vrefs = [trim[f"trimvref{c}"] for c in range(8)]
         code, vref_trim, step = pick_trim(vrefs)
 
-        for rshunt in RSHUNTS:
-            try:
-                log, _ = run(main_deck(header, netlist, vdd, rshunt=rshunt), "ldo_acdc", workdir)
-                break
-            except BenchError as error:
-                if rshunt == RSHUNTS[-1] or not OP_FAILED.search(str(error)):
-                    raise
         names = ["vouta", "voutb", "vrefv", "isup", "peak_a", "peak_b"]
         for _, tag in FREQS:
             names += [f"vin_{tag}"] + [f"vout_{i}_{tag}" for i in "ab"]
-        m = parse_measures(log, names)
+        refused = []
+        for rshunt in RSHUNTS:
+            try:
+                log, _ = run(main_deck(header, netlist, vdd, rshunt=rshunt), "ldo_acdc", workdir)
+            except BenchError as error:
+                if not OP_FAILED.search(str(error)):
+                    raise
+                refused.append(f"{rshunt:g} ohm: no operating point")
+                continue
+            m = parse_measures(log, names)
+            if op_agrees(m["vrefv"], vrefs[4]):
+                break
+            refused.append(f"{rshunt:g} ohm: vref {m['vrefv']:.4f} V against ft_bias's {vrefs[4]:.4f} V")
+        else:
+            raise BenchError("no shunt gave the whole chip's operating point: " + "; ".join(refused))
+        for note in refused:
+            print(f"ldo bench: shunt refused, {note}", file=sys.stderr)
         psrr = {}
         for _, tag in FREQS:
             for i in "ab":

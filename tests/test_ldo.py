@@ -104,7 +104,7 @@ def test_main_deck_instantiates_ft_top_with_the_real_loads():
     assert "ft_ldo" not in d and "ft_bias" not in d and "Iref" not in d
     assert "rshunt=" in d and ".options method=trap" in d
     assert "XCload clk_out 0 cap_cmim w=11.5u l=11.5u" in d
-    assert "Vref refs 0 0.6\nRref refs ref 50" in d
+    assert "Vref refs 0 0\nRref refs ref 50" in d
     assert "Rpkg sup sl 0.1\nLpkg sl vdd 1n" in d
 
 
@@ -243,3 +243,22 @@ def test_run_goes_through_the_runner_and_fails_loudly(tmp_path, monkeypatch):
     with pytest.raises(ldo.BenchError, match="no such model"):
         ldo.run("* deck\n.end\n", "ldo_trim", str(tmp_path))
     assert calls and calls[0][0].name == "ldo_trim.sp" and (tmp_path / "ldo_trim.sp").is_file()
+
+
+def test_op_agrees_within_one_percent_of_the_bias_alone():
+    assert ldo.op_agrees(0.5003, 0.4993)
+    assert ldo.op_agrees(0.4993, 0.5003)
+
+
+def test_op_agrees_refuses_the_false_state_either_way():
+    # the false state seen at fast: vref 6.4% below ft_bias's own
+    assert not ldo.op_agrees(0.4673, 0.4993)
+    assert not ldo.op_agrees(0.4993, 0.4673)
+    assert not ldo.op_agrees(0.5100, 0.4993)
+
+
+def test_op_agrees_fails_on_unusable_input():
+    with pytest.raises(ldo.BenchError):
+        ldo.op_agrees(float("nan"), 0.5)
+    with pytest.raises(ldo.BenchError):
+        ldo.op_agrees(0.5, 0.0)

@@ -7,25 +7,29 @@ the clock path their own 1.0 V rails. A 150 MHz reference and an integer divide 
 4.8 GHz; the output range is 4.68-4.92 GHz.
 
 ```
- ref 150 MHz --> ft_refrx --> ref_clk ------------------------+--------------> logic (clock)
-                                                               v
-   +--> ft_div_cml --> ft_c2c --> ft_div_tspc x4 --> div_clk --> ft_bbpd --> early --> logic:
-   |     (/2, CML)   (CML->CMOS)  (2.4/1.2/0.6/0.3 GHz)         (sense amp)       PI + 3 gears,
-   |                                 300/150 MHz phases --> P window gate <-- pp/pn  sigma-delta,
- ft_coil == ft_dco: PMOS core, tail DAC, band bank, fine bank, P unit <-- codes <-- ALC, sequencer
- (pi, Q 11)  ^ vdco        | tank                                       swing_hi
-   |      ft_ldo A         +--> ft_peakdet --> windowed comparator --------+
-   +--> ft_buf: AC-coupled inverter chain with a duty loop --> clk_out --> 200 fF
+ ref 150 MHz --> ft_refrx --> ref_clk -------------------------------+------------> logic (clock)
+                (receiver, then copies of the divided clock's cells)   v
+   +--> ft_div_cml --> ft_c2c --> ft_div_tspc x4 --> ft_retime --> div_clk --> ft_bbpd --> early
+   |     (/2, CML)   (CML->CMOS)  (2.4/1.2/0.6/0.3 GHz)  (c2's edge + one flop;    (sense amp)   |
+   |                                                    P window, a quarter period)             v
+ ft_coil == ft_dco: PMOS core, tail DAC, band bank, fine bank, P unit <-- codes <-- logic: PI, 3 gears,
+ (pi, Q 11)  ^ vdco        | tank                                        sigma-delta, ALC, search,
+   |      ft_ldo A         +--> ft_peakdet --> windowed comparator --> swing_hi   lock detector,
+   +--> ft_buf: AC-coupled inverter chain with a duty loop --> clk_out --> 200 fF  sequencer, registers
  ft_bias: bandgap, PTAT + constant currents, trimmed vref for both LDOs, swing references
- ft_ldo B --> vclk: CML divider, ft_c2c, TSPC, detector, reference receiver, output buffer
+ ft_ldo B --> vclk: CML divider, ft_c2c, TSPC, retimer, detector, reference receiver, output buffer
 ```
 
 Blocks are hand-written SPICE subcircuits on the kit's devices, one a file in `cells/`, with the
 reasons for their sizes beside the devices; `cells/ft_top.spice` joins them. The logic is
-synthesisable SystemVerilog in `rtl/`, run in ngspice through Verilator (d_cosim). Benches are
-ngspice decks and short Python scripts in `benches/`; shared waveform measurements are in
-`ftpll/` with their tests in `tests/`. Design notes: `doc/datasheet.md`, `doc/design_review.rst`,
-`doc/failures.md`.
+synthesisable SystemVerilog in `rtl/` (sequencer with band search, level control, STEP_CAL and band
+walk; loop filter with three gears; lock detector; registers), run in ngspice through Verilator
+(d_cosim). `ftpll/model.py` is the loop sampled once a reference cycle, written as its equations,
+with the logic's twin; the `model` bench feeds it from block runs on transistors at each corner.
+Benches are ngspice decks and short Python scripts in `benches/`, all through one ngspice runner
+(`ftpll/runner.py`); waveform measurements are in `ftpll/` with their tests in `tests/`; the
+logic's bench (cocotb with Icarus) closes its loops around the model. Design notes:
+`doc/datasheet.md`, `doc/design_review.rst`, `doc/failures.md`.
 
 ## Results
 
@@ -73,8 +77,8 @@ The project needs:
   Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
   that failed is on the pending list.
 - ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, the IHP SG13G2 kit under
-  `$PDK_ROOT` (all on the machine image), Python 3 with numpy, matplotlib and pytest
-  (`requirements.txt`).
+  `$PDK_ROOT` (all on the machine image), Python 3 with numpy, matplotlib, pytest and cocotb
+  (`requirements.txt`, installed by `make setup`).
 
 ## Commands
 
@@ -83,7 +87,10 @@ On a fresh machine, from the project's root:
     make setup && make loop     # the main job: the closed loop on transistors at typical, lock plot in doc/lock_typ.png
     make setup && make test     # the tests (what .ci/run calls): unit tests, signoff run, pending list
 
-Other targets: `make verilate` (the logic's model for ngspice), `make spice` (start-up file and
-corner headers for hand runs of a deck, `SPICE_USERINIT_DIR=$PWD/build/spice ngspice -b DECK`),
-`make -f logic.mk logic-test` (the logic's reset and directed tests), and
+Other targets: `make verilate` and `make verilate-loop` (the logic's models for ngspice: product
+registers, and the loop bench's near-lock registers), `make pn-plot` (the model bench at typical,
+then the phase noise by source in doc/phase_noise_typ.png), `make crossings` (each block bench
+once at the crossings of process, temperature and supply, outside CI), `make spice` (start-up file
+and corner headers for hand runs of a deck, `SPICE_USERINIT_DIR=$PWD/build/spice ngspice -b
+DECK`), `bash benches/logic.sh` (the logic's bench alone), and
 `signoff sim signoff/funnel_tank.toml BENCH --corner typ` for one bench at one corner.

@@ -611,3 +611,11 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   -40 C, 1.14 V: gmin and source stepping fail and the transient operating point fails at each
   of the three shunts (about 15 CPU-minutes each), naming ft_bias's npn Q1; ft_bias alone
   converges (vref 0.5034 V at code 4). signoff sim stopped the bench at its 20 minutes.
+- **A false operating point at fast, and none at slow, in the ldo bench.** With ft_retime and the
+  receiver's copies in, the whole chip's operating point with 100 Gohm shunts came out at fast
+  with vref 0.467 V against ft_bias's own 0.499 V (LDO outputs 0.915 V: row ldo_out missed), while
+  10 Gohm gave 0.499 V; at slow neither 100 nor 10 Gohm converged with the reference input at
+  mid-supply, and the attempts ran the bench past its minutes (whole signoff run and hand runs of
+  its deck). Fix: the reference input held low (the receiver is AC-coupled, so its bias does not
+  move; 100 Gohm then converges at slow in 34 CPU-s), and a shunt's operating point is taken only
+  when the whole chip's vref agrees with ft_bias alone within 1% (vref drives only gates).
