@@ -1,80 +1,219 @@
-# Funnel-Tank datasheet (first loop)
+# Funnel-Tank datasheet
 
-4.8 GHz forwarded-clock bang-bang digital PLL, IHP SG13G2 1.2 V CMOS. Every figure below names
-the run that made it and says what it is: **schematic** (transistor-level SPICE of the cells in
-`cells/`, with junction areas from the kit's models and estimated wire loads; nothing is drawn or
-extracted yet) or **model** (none yet: the loop model is not built). Runs are `signoff sim
-signoff/funnel_tank.toml BENCH --corner C` or the same benches inside `signoff run` unless they
-say "hand run" (a scratch deck with the same cells, outside signoff). Corners: typ = tt, 1.2 V,
-27 C; slow = ss, 1.14 V, 125 C, wcs R/C; fast = ff, 1.26 V, -40 C, bcs R/C.
+4.8 GHz forwarded-clock bang-bang digital PLL, IHP SG13G2 1.2 V CMOS. Every figure names the run
+that made it and says what it is: **schematic** (transistor-level SPICE of the cells in `cells/`,
+with junction areas from the kit's models and estimated wire loads; nothing is drawn or extracted
+yet) or **model** (`ftpll/model.py`, the loop sampled once a reference cycle, with parameters that
+the `model` bench measures on the schematic at the same corner). Unless a table says otherwise,
+figures are from the whole `signoff run` of `.ci/run` on a clean clone of commit 7d071b8 (2026-12-21). Corners: typ = tt, 1.2 V, 27 C; slow = ss, 1.14 V, 125 C, wcs R/C;
+fast = ff, 1.26 V, -40 C, bcs R/C.
 
-Random jitter and phase noise are not given: ngspice's transient runs are noiseless, and the
-estimate from .noise and the impulse sensitivity function belongs to the loop model (pending).
+Random jitter and phase noise are estimates (ngspice has no periodic noise analysis and its
+devices are silent in transient): the DCO's from the impulse sensitivity function and `.noise` at
+the cycle's bias points, the clock path's from `.noise` at each stage's switching point over its
+slew, through the linearised loop. A noiseless transient's phase error is never given as random
+jitter.
 
-## Closed loop (bench `loop`, schematic, every analog block on transistors, logic in Verilator)
+## Loop model (bench `model`: block runs on the schematic, then the model)
 
-Whole `signoff run` (loop bench at every corner):
+| Row (limit) | typ | slow | fast |
+|---|---|---|---|
+| lock time, worst of +-10 MHz preset error x 16 start phases, search and STEP_CAL included (<= 4 us) | 3.05 us | 6.04 | 6.89 |
+| integrated jitter 10 kHz-75 MHz, reference floor -150 dBc/Hz, an estimate (<= 1.5 ps; stretch 1.0) | 0.235 ps | 0.281 | 0.214 |
+| low-gear bandwidth (2-5 MHz) | 2.75 MHz | 2.24 | 3.41 |
+| deterministic jitter, 30 mV sine on vdd, 1-100 MHz, small-signal paths (<= 2 ps) | 1.87 ps pp | 2.96 | 0.88 |
+| reference spur (stretch, <= -45 dBc) | -92.1 dBc | -90.7 | -114.3 |
+
+Misses: lock time at slow and fast, and dj_supply at slow (`signoff/pending` gives the causes
+and the attempts). dj_supply here sums every path on vclk and vdco with its measured
+sensitivity and the LDOs' small-signal PSRR; the LDO-with-DCO transient deck that replaces the
+small-signal figures is later work.
+
+Block figures that feed the model (schematic, the same runs):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| reference cycles until |phase error| stays within 5 ps (row limit 30) | 18 | 17 | 15 |
-| phase error pp over the last 10 cycles (limit 6 ps; noiseless run) | 0.50 ps | 0.38 | 0.62 |
-| power from the 1.2 V supply, last 10 cycles (limit 35 mW) | 10.65 mW | 9.02 | 12.51 |
-| start phase error at the release | 19.2 ps | 20.2 | 19.9 |
-| presets found in the deck: band / fine / tail | 33 / 138 / 18 | 43 / 69 / 21 | 23 / 68 / 15 |
-| CPU: all runs / closed-loop run (minutes) | 23.6 / 12.7 | 21.6 / 10.4 | 22.2 / 11.5 |
+| preset band / tail code found by the bench's probes | 33 / 13 | 42 / 16 | 23 / 12 |
+| fine LSB at the preset band | 252.6 kHz | 235.4 | 269.6 |
+| band step at the preset band | 14.78 MHz | 17.45 | 9.08 |
+| frequency per tail step | 311 kHz | 807 | -599 |
+| supply pushing (vdco) | 11.43 MHz/V | -1.90 | -7.45 |
+| P step per request, pp / pn (divider edge; half-LSB P unit, quarter window) | -0.0436 / 0.0322 ps | -0.0443 / 0.0308 | -0.0474 / 0.0483 |
+| P window width at the P unit, pp / pn | 1.660 / 1.626 ns | 1.649 / 1.639 | 1.661 / 1.651 |
+| retimed divider edge per mV of vclk | -1.057 ps/mV | -1.645 | -0.731 |
+| received reference per mV of vclk | -1.040 ps/mV | -1.570 | -0.666 |
+| detector inputs apart per mV of vclk (S_clk) | -0.017 ps/mV | -0.075 | -0.064 |
+| output buffer per mV of vclk | -0.188 ps/mV | -0.176 | -0.159 |
+| receiver delay | 457 ps | 633 | 332 |
+| detector balance point (t_div - t_ref) | 1.32 ps | 2.90 | 1.71 |
+| detector regeneration time constant | 90 ps | 125 | 51 |
+| detector decision time for 1 ps | 0.45 ns | 0.68 | 0.29 |
+| first divider edge after the release, after the next reference edge / spread | 568 / 417 ps | 705 / 417 | 468 / 417 |
+| code delay, reference edge to the DCO's fine bank | 1.049 ns | 1.055 | 1.045 |
+| clock path jitter, divided + reference paths (estimate) | 345 fs rms | 572 | 217 |
+| DCO phase noise at 1 MHz (estimate) | -114.1 dBc/Hz | -112.6 | -114.9 |
+| of which pair / coil / tail at 1 MHz (estimate) | -117.1 / -120.2 / -119.9 dBc/Hz | -115.7 / -118.9 / -118.2 | -118.0 / -121.3 / -120.4 |
+| PSRR LDO A at 1 / 10 / 100 MHz (small-signal, vdd - 60 mV) | 23.2 / 21.3 / 30.6 dB | 13.6 / 13.9 / 29.7 | 27.5 / 24.0 / 28.5 |
+| PSRR LDO B at 1 / 10 / 100 MHz | 23.3 / 21.6 / 30.1 dB | 13.9 / 13.8 / 29.4 | 27.6 / 24.3 / 28.0 |
+| DCO ripple at f_ref from the code drivers through LDO A | 11.3 Hz | 1.3 | 12.3 |
+| CPU of the block runs | 8.4 min | 8.4 | 9.4 |
 
-The power includes both LDOs, the bias block, the DCO (its current-steered tail DAC draws its full
-current whatever the code), the dividers, detector, receiver and the output buffer into 200 fF;
-not the logic (its power belongs to the flow, not built yet).
+![phase noise by source, typ](phase_noise_typ.png)
 
-The loop bench finds its preset codes in its own deck at its own time step (trapezoidal rule,
-50 steps a DCO cycle): two or three open-loop runs in HOLD (band edges at fine 0 and 255, a tail
-code scaled from the measured swing), a check run that measures the frequency error and the
-divider's phase at the release, then the closed loop from a 20 ps phase error for 50 reference
-cycles: ACQUIRE (high gear, 10 cycles), SETTLE (medium gear, 24 cycles), TRACK (low gear, P unit).
+(`make pn-plot`: `benches/plot_pn.py` from a `signoff sim` run of the model bench at typ; the
+curves are estimates, as above.)
+
+## Closed loop (bench `loop`, schematic, every analog block on transistors, logic in Verilator)
+
+
+The loop bench runs in one transient a corner: HOLD with the deck's own stops (the band, tail and
+fine presets found at the loop's own time step), then ACQUIRE, SETTLE and TRACK for 40 cycles from
+a 20 ps phase error. With ft_retime and the receiver's copies the chip has 622 transistors, and
+the run takes 38 (typ), 42 (slow) and 54 (fast) CPU-minutes on this machine under load (hand runs
+and `signoff sim`; 64-75 CPU-s per 10 ns): past the bench's 40 minutes on CI's machine, which is up
+to half as fast, so in the whole run the loop rows give no value and stand in `signoff/pending`.
+The specification's two-run form (a settling run with behavioural oscillator and dividers fitted
+at the corner, and ten reference cycles on transistors started in lock) is being built.
+
+Last completed runs (schematic; `signoff sim` at typ, hand runs of the same bench at fast, on
+the cells before the P unit was halved):
+
+| Figure | typ | fast |
+|---|---|---|
+| reference cycles until the phase error stays within 5 ps (<= 30) | 13 | 6 |
+| phase error pp over the last 10 cycles (<= 6 ps; noiseless) | 1.02 ps | 0.45 |
+| power from the 1.2 V supply (<= 35 mW) | 10.38 mW | 11.85 |
+| model against transistors: settling / overshoot (<= 20%) | 30.8% / 19.6% | 0% / 6.2% |
+| presets band / fine / tail | 33 / 138 / 13 | 23 / 68 / 10 |
+
+At slow the last run lost lock after level control stepped the tail across the DAC's segment
+joint (15 to 16) at cycle 8; the bench now refuses such a step, and slow has not been rerun. The
+power includes both LDOs, the bias block, the DCO, dividers, retimer, detector, receiver and the
+output buffer into 200 fF; not the logic (its power belongs to the flow, not built yet).
 
 ![lock transient](lock_typ.png)
 
-(Generated by `benches/plot_lock.py` from the typ run of the loop bench in the whole sign-off.)
+(`benches/plot_lock.py` from the loop bench's typ run above, with the model from the same start.)
 
-## Blocks
+## Blocks (schematic)
 
-| Block | Figure | typ | slow | fast | Run |
-|---|---|---|---|---|---|
-| DCO (ft_dco + ft_coil + ft_peakdet) | lowest frequency, all codes | 4.303 GHz | 4.143 | 4.473 | dco bench, schematic (whole signoff run) |
-| | highest frequency, all codes | 5.432 GHz | 5.276 | 5.588 | same |
-| | least band overlap / band step | 228% | 184% | 282% | same |
-| | swing error after trim (bands 0, 32, 63) | 5.94% | 2.81% | 5.57% | same |
-| | fine LSB at band 32 | 252.6 kHz | 216.8 | 295.2 | same |
-| | band step at band 32 | 18.8 MHz | 16.1 | 18.9 | same |
-| | supply pushing | 8.0 MHz/V | -4.7 | -1.2 | same |
-| | frequency per tail step | 196 kHz | 219 | -1013 | same |
-| | DCO power from vdco, band 32 trimmed (steered tail: full DAC current) | 3.91 mW | 3.56 | 4.36 | same |
-| Coil (ft_coil) | L, Q at 4.8 GHz | 1.011 nH, 10.99 | | | hand AC run |
-| Output buffer (ft_buf) | duty, mean +- 3 sigma of 16 mismatch samples | 49.84-51.29% | 49.79-51.73% | 49.30-50.59% | buffer bench, schematic, 16 samples (whole signoff run) |
-| | power from vclk | 2.88-3.06 mW | 2.13-2.38 | 3.46-3.62 | same |
-| | clk_out swing | 1.00 V | 0.69-0.77 V | 1.09 V | same |
-| | delay per mV of vclk | -0.15 ps/mV | -0.12 | -0.13 | same |
-| LDO (ft_ldo, A and B) + ft_bias, real loads (ft_top at its operating point) | LDO A output (row ldo_out) | 1.0001 V | 0.9988 | 0.9998 | ldo bench, schematic (signoff sim, each corner) |
-| | LDO B output | 1.0003 V | 1.0000 | 0.9999 | same |
-| | PSRR worst of A and B at 1, 10, 100 MHz, at vdd - 60 mV, small-signal | 21.1 dB | 13.4 | 24.0 | same |
-| | PSRR A at 1 / 10 / 100 MHz | 23.2 / 21.1 / 30.2 dB | 13.5 / 13.4 / 29.2 | 27.6 / 24.0 / 28.1 | same |
-| | vref trimmed (code) | 0.49998 V (4) | 0.50007 (4) | 0.49935 (4) | same, ft_bias alone |
-| | swing references at code 4, loaded by the level detector | 0.534 / 0.474 V | 0.534 / 0.474 | 0.534 / 0.473 | same |
-| | bias power | 0.163 mW | 0.138 | 0.192 | same |
-| Divider chain (CML /2, ft_c2c, 4 TSPC) | 4.8 GHz in, output | 150.00 MHz | 150.00 | 150.00 | div bench, schematic |
-| | 6.2 GHz in, output | 193.75 MHz | 193.86 | 193.75 | same |
-| | delay, input to div_clk | 848 ps | 1154 | 624 | same |
-| | delay per mV of vclk | -1.94 ps/mV | -2.84 | -1.26 | same |
-| | power from vclk | 1.26 mW | 0.95 | 1.62 | same |
-| Detector and receiver | offset, worse of rising and falling skew sweeps | +0.89 ps | +1.34 | +0.67 | bbpd bench, schematic (div_clk driven with ref_clk's edge) |
-| | hysteresis | -0.07 ps | -0.04 | -0.01 | same |
-| | decision time for +-1 ps | 0.67 ns | 0.99 | 0.45 | same |
-| | receiver delay, per mV of vclk | 95 ps, 0.145 ps/mV | 128, 0.212 | 74, 0.099 | same |
-| | ref_clk edge (20-80%) | 34.5 ps | 48.6 | 25.2 | same |
-| | power, receiver and detector | 0.049 mW | 0.044 | 0.056 | same |
-| Logic | outputs unknown after reset | 0 | | | logic bench (Icarus) |
+### DCO: ft_dco + ft_coil + ft_peakdet (bench `dco`)
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| lowest frequency, all codes (range_low: <= 4.68 GHz) | 4.311 GHz | 4.153 | 4.481 |
+| highest frequency, all codes (range_high: >= 4.92 GHz) | 5.434 GHz | 5.278 | 5.589 |
+| least band overlap (>= 20%) | 241.4 % | 180.0 | 289.4 |
+| swing error: trimmed swings and the window's edges with 3% comparator offset (<= 10%) | 9.51 % | 9.70 | 9.81 |
+| level-control window's edges, % of target | 93.5 / 105.3 | 93.3 / 105.2 | 94.4 / 106.8 |
+| trimmed tail code, bands 0 / 32 / 63 | 18 / 13 / 5 | 21 / 17 / 8 | 15 / 10 / 4 |
+| tail current to spare at band 0 (>= 20%) | 42.7 % | 33.1 | 49.8 |
+| fine LSB at band 32 | 250.8 kHz | 210.8 | 291.9 |
+| band step at band 32 | 18.04 MHz | 15.25 | 18.56 |
+| supply pushing | 4.19 MHz/V | -7.06 | -4.98 |
+| frequency per tail step | 237 kHz | 664 | -913 |
+| DCO power from vdco, band 32 trimmed | 2.92 mW | 3.04 | 3.02 |
+| transients / CPU (min) | 7 | 7 | 7 |
+| CPU | 4.5 min | 4.3 | 4.4 |
+
+### Divider chain and retimer: ft_div_cml, ft_c2c, 4 x ft_div_tspc, ft_retime (bench `div`)
+
+(`signoff sim` of the div bench at each corner on the same cells, 2026-12-21.)
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| 4.8 GHz in, div_clk | 150.00 MHz | 150.01 | 150.00 |
+| 6.2 GHz in, div_clk (0: not divided) | 193.76 MHz | 0.00 | 193.75 |
+| delay, tank to div_clk | 505 ps | 671 | 382 |
+| retimed edge per mV of vclk | -1.067 ps/mV | -1.633 | -0.736 |
+| least flop margin, hold / setup, % of its clock period (>= 30%) | 48.1 / 37.7 | 47.7 / 34.2 | 48.9 / 40.9 |
+| P window width (a quarter period: 1.667 ns) | 1.682 ns | 1.682 | 1.679 |
+| P window runts | 0 | 0 | 0 |
+| power from vclk | 1.46 mW | 1.12 | 1.85 |
+| CPU | 191 s | 184 | 192 |
+
+### Detector and reference receiver: ft_bbpd, ft_refrx (bench `bbpd`)
+
+(`signoff sim` of the bbpd bench at each corner on the same cells, 2026-12-21.)
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| detector offset, worse of the two skew sweeps | 0.14 ps | -0.10 | -0.10 |
+| hysteresis | 0.00 ps | -0.01 | 0.00 |
+| decision time for +-1 ps | 0.69 ns | 0.98 | 0.44 |
+| retimed divider edge per mV of vclk | -1.071 ps/mV | -1.645 | -0.738 |
+| received reference per mV of vclk | -1.059 ps/mV | -1.595 | -0.678 |
+| S_clk, the two apart per mV | -0.012 ps/mV | -0.049 | -0.060 |
+| receiver delay | 440 ps | 611 | 321 |
+| power, receiver / detector | 0.617 / 0.023 mW | 0.445 / 0.020 | 0.860 / 0.026 |
+| CPU | 202 s | 202 | 205 |
+
+### LDO A and B with ft_bias, real loads: ft_top at its operating point (bench `ldo`)
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| LDO A output (ldo_out: 0.95-1.05 V) | 1.0006 V | no value | 0.9998 |
+| LDO B output | 0.9999 V | no value | 0.9993 |
+| PSRR A at 1 / 10 / 100 MHz (vdd - 60 mV, small-signal) | 23.2 / 21.3 / 30.6 dB | no value / no value / no value | 27.5 / 24.0 / 28.5 |
+| PSRR B at 1 / 10 / 100 MHz | 23.3 / 21.6 / 30.1 dB | no value / no value / no value | 27.6 / 24.3 / 28.1 |
+| vref trimmed (code) | 0.5 / 4 V | no value / no value | 0.4993 / 4 |
+| vref trim step | 3.41 mV | no value | 2.72 |
+| swing references at code 4, loaded by the level detector | 0.534 / 0.474 V | no value / no value | 0.534 / 0.473 |
+| bias power | 0.163 mW | no value | 0.192 |
+| current from the 1.2 V supply, whole chip at DC | 8.30 mA | no value | 9.60 |
+| shunt used for the whole chip's operating point | 100 Gohm | no value | 10 |
+| CPU | 72 s | no value | 110 |
+
+slow: no value. The bench's whole-chip operating point did not converge within its 20 minutes
+(100, 10 and 3 Gohm shunts; listed in `signoff/pending`, ldo_out); LDO A's output at slow is
+1.0001 V in a hand run of the same deck with the operating point alone (see the pending row).
+
+### Output buffer: ft_buf (bench `buffer`, 16 mismatch samples a corner)
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| duty into 200 fF, mean +- 3 sigma of the 16 samples (duty: 46-54%) | 49.86-51.27% | 49.82-51.70% | 49.32-50.57% |
+| duty sigma | 0.23% | 0.31% | 0.21% |
+| power from vclk, least-greatest of the samples | 2.88-3.06 mW | 2.13-2.38 mW | 3.46-3.62 mW |
+| clk_out swing, least-greatest | 1.00-1.01 V | 0.69-0.77 V | 1.08-1.10 V |
+| delay per mV of vclk, mean | -0.145 ps/mV | -0.116 ps/mV | -0.128 ps/mV |
+
+### Logic (bench `logic`, RTL; no corner bears on it)
+
+| Figure | Value |
+|---|---|
+| outputs unknown after reset (Icarus reset test) | 0 |
+| failures of the directed tests and the closed-loop cases around the model | 0 |
+| closed-loop cases (cocotb, Icarus, seeded) | 15 |
+| CPU | 64 s |
+
+The cases: cold start to lock; calibration that can't succeed (target above every band, and the
+tail at its rail), ending in CAL_FAIL with the status register's cause; ref_clk withheld until the
+bias, LDO B and receiver are up; +-1 count error in the search; a settled integrator outside the
+middle half that re-acquires; a 200 kHz step in TRACK with no false loss; a 3% reference jump and a
+cycle slip that give loss and a new search; an ALC step and a band walk in TRACK with the fast
+corner's steps; a -40 to 125 C drift ramp held by band walk; the model's twin of the logic
+compared cycle for cycle with the RTL (loop and HOLD paths).
+
+## CPU time
+
+CPU minutes of each bench a corner, from the benches' own figures in the run above (this machine,
+8 cores shared by the whole run):
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| dco | 4.5 | 4.3 | 4.4 |
+| model | 8.4 | 8.4 | 9.4 |
+| div | 3.2 | 3.1 | 3.2 |
+| bbpd | 3.4 | 3.4 | 3.4 |
+| ldo | 1.2 | no value | 1.8 |
+| logic (no corners) | 1.1 | | |
+| loop (one-run form, last runs: `signoff sim` and hand runs under load) | 38.1 | 42.0 | 54.4 |
+
+CI time: the whole `.ci/run` of 7d071b8 had not ended when these notes were written; its wall and
+CPU time are not recorded here. The loop bench alone runs to its 40-minute limit at typ and fast
+(listed in `signoff/pending`, loop_cpu); the CPU of each bench is in the datasheet.
+
 
 ## Crossings (block benches once each, outside CI; schematic)
 
@@ -136,9 +275,35 @@ Misses, said plainly:
 - Fixed: at cold ft_refrx's set node could not be released and ref_clk stayed high (no reference
   clock at all); fixed in the cell, and the bbpd bench passes at typ, slow, fast and cold.
 
+
+## Hand runs of single blocks (schematic, outside signoff; corner headers from `make spice`)
+
+- **Coil (ft_coil)**, AC run of the differential impedance (element values need no corner):
+  L = 1.011 nH and Q = 10.99 at 4.8 GHz; Q = 9.88 at 4.3 GHz and 12.1 at 5.3 GHz (series loss,
+  Q about proportional to f).
+- **Bias (ft_bias)**, start-up on vdd ramps of 1 us, 100 us and 1 ms at typ, slow, fast and at
+  ss -40 C 1.08 V, ff 125 C 1.14 V, ff -40 C 1.08 V, ss 125 C 1.08 V: vref settles in each
+  (untrimmed 0.4950-0.5003 V there). Loop gain at the core's gate node (Middlebrook, voltage and
+  current injection), typ / slow / fast: 24.6 / 21.6 / 27.2 dB, unity gain 0.59 / 0.35 / 0.89 MHz,
+  phase margin 92 / 94 / 91 deg. en = 0: 0.8 / 33 / 0.6 nA from vdd. vdd stepped down 50 mV: vref
+  -1.0 mV (typ). Compliance at slow: iref_buf -1.3% from 0.4 to 0.8 V; iref_dco +3.3% per 100 mV
+  of its node. With the level detector's earlier 1 + 1 Mohm input dividers as the load of the
+  swing references, code 4 read +3.7 / +3.9% high at typ (worst +10.7% at code 0); the references
+  take gate loads only. Not run: mismatch, noise.
+- **LDO (ft_ldo)**, loop gain with the feedback broken by a 0 V injection, typ / slow / fast at 3
+  and 6 mA: phase margin 53-93 deg, unity gain 6-21 MHz. The plan's 30 dB PSRR at 1-10 MHz is not
+  met: near dropout the pass device's gds (34 mS at slow) sets it.
+- **Buffer (ft_buf)**, AC run at the operating point, typ, 4.8 GHz: 12.5 fF of tank load on ta and
+  12.6 fF on tb. With vclk/2 itself as the duty loop's reference, the edges' shapes and the OTA's
+  finite gain put the duty 1.0-1.8% above 50% (one sample a corner); the reference sits 1.2% below
+  vclk/2. No mismatch sample at any corner lost an edge (the bench checks clk_out's period).
+
+
 ## Not met, not built, not run
 
-Everything open is in `signoff/pending`, which CI prints; the main items: the loop model and its
-rows (lock time, jitter, bandwidth, supply-induced jitter, model agreement), the full start-up
-logic (band search, lock detection, band walk, register block), the logic's flow, the drawn DCO,
-the planted faults, the LDO's PSRR (below the plan's 30 dB), the divider's supply sensitivity.
+Everything open is in `signoff/pending`, which CI prints, each with its figure and reason: the
+closed loop on transistors past its minutes (the two-run form is being built), lock time at slow
+and fast and supply-induced jitter at slow (model), the ldo bench's operating point at
+slow, the divider at 6.2 GHz at slow and at the hot crossing, the LDOs' PSRR, the logic's flow, the drawn DCO, the
+LDO-with-DCO deck under ripple, and two of the four planted faults.
+
