@@ -71,7 +71,10 @@ fine presets found at the loop's own time step), then ACQUIRE, SETTLE and TRACK 
 a 20 ps phase error. With ft_retime and the receiver's copies the chip has 622 transistors, and
 the run takes 38 (typ), 42 (slow) and 54 (fast) CPU-minutes on this machine under load (hand runs
 and `signoff sim`; 64-75 CPU-s per 10 ns): past the bench's 40 minutes on CI's machine, which is up
-to half as fast, so in the whole run the loop rows give no value and stand in `signoff/pending`.
+to half as fast. In the whole run of 7d071b8 here, typ finished in 36.7 CPU-minutes (14 cycles,
+3.41 ps pp, 10.35 mW; the model's agreement gave no value: its fitted code delay came out at 1.55
+cycles), fast ran past its minutes and slow found no operating point; the rows stand in
+`signoff/pending`.
 The specification's two-run form (a settling run with behavioural oscillator and dividers fitted
 at the corner, and ten reference cycles on transistors started in lock) is being built.
 
