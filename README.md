@@ -57,10 +57,10 @@ the loop model fed by block runs on the schematic at the same corner):
 | logic_reset: outputs unknown after reset | 0 | 0 |  |  | same |
 
 The closed loop on transistors (rows lock_typ, lock_typ_hold, lock_corners, lock_corners_hold,
-power, agree_settle, agree_peak) gives no value in that run: its one transient a corner takes
-38-54 CPU-minutes on this machine (622 transistors at 50 steps a DCO cycle) and runs past the
-bench's 40 minutes (at slow that run found no operating point for the whole chip with the
-current level detector). Its last completed runs (typ: 13 cycles to settle, 1.02 ps pp in lock,
+power, agree_settle, agree_peak) is listed open: its one transient a corner takes 37-54
+CPU-minutes on this machine (622 transistors at 50 steps a DCO cycle). In that run typ finished
+inside the bench's 40 minutes (14 cycles, 3.41 ps pp, 10.35 mW; no agreement figure), fast ran
+past them, and at slow the deck found no operating point with the current level detector. Its last completed runs (typ: 13 cycles to settle, 1.02 ps pp in lock,
 10.38 mW; fast: 6 cycles, 0.45 ps, 11.85 mW) are in the datasheet; the specification's two-run
 form is being built. The model rows lock_time (slow, fast) and dj_supply (slow), ldo_out at slow
 (the bench's operating point), and the logic's flow are open, with their reasons, in
