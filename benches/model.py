@@ -228,31 +228,24 @@ def logic_sources(vdd, levels):
     return lines
 
 
-def pwl_steps(vdd, points, edge=50e-12):
-    """PWL text of a logic level that takes the values of points [(time, bit), ...] in turn with
-    50 ps edges (time of the first point 0)."""
-    out, last = [], None
-    for when, bit in points:
-        value = vdd * bit
-        if last is None:
-            out.append(f"0 {value:.4g}")
-        elif value != last:
-            out += [f"{when:.6e} {last:.4g}", f"{when + edge:.6e} {value:.4g}"]
-        last = value
-    return " ".join(out)
-
-
-def pwl_text(vdd, steps, edge=40e-12):
-    """PWL text of a logic level whose ramps (edge long) are centred on the step times."""
+def pwl_text(vdd, steps, edge=40e-12, centred=True):
+    """PWL text of a logic level that takes the values of steps [(time, bit), ...] in turn (time
+    of the first 0), its ramps edge long: centred on the step times, or starting at them."""
+    lead = edge / 2 if centred else 0.0
     out, last = [], None
     for when, bit in steps:
         value = vdd * bit
         if last is None:
             out.append(f"0 {value:.4g}")
         elif value != last:
-            out += [f"{when - edge / 2:.6e} {last:.4g}", f"{when + edge / 2:.6e} {value:.4g}"]
+            out += [f"{when - lead:.6e} {last:.4g}", f"{when - lead + edge:.6e} {value:.4g}"]
         last = value
     return " ".join(out)
+
+
+def pwl_steps(vdd, points):
+    """A logic level whose 50 ps ramps start at the step times."""
+    return pwl_text(vdd, points, edge=50e-12, centred=False)
 
 
 def codes(band, fine, tail):
@@ -421,8 +414,11 @@ P_VSTEP = 10.6e-9               # vclk + 10 mV here in both P decks: after the f
                                 # 2.5 ns or more before the second at every corner, so the run
                                 # without requests gives the retimed edge's delay on both sides
 P_WIN_FIRST = 2.0e-9            # the first P window used opens after this (the tank swings by then)
-P_BASE_END = 20.5e-9            # long enough for the requests of the first two windows and the
-                                # second divider edge
+P_TAIL = 1.2e-9                 # the P-step run goes on this long after the second request ends
+# long enough for both requests from a window that opens as late as one reference period after
+# P_WIN_FIRST (the window's phase to the divider is the retimer's, not the bench's), and for the
+# second divider edge
+P_BASE_END = P_WIN_FIRST + T_REF - P_REQ_LEAD + 2 * T_REF + P_TAIL
 def pstep_lines(bench, name, band, tail, *, requests=None, resets=((0, 1), (P_RELEASE, 0))):
     """DCO, divider chain, ft_retime and the P-unit gates as ft_top joins them, codes from logic
     levels (no analysis line). requests: (start, middle, end): pp requested from start to middle,
@@ -474,7 +470,7 @@ def pstep_runs(bench, band, tail, fig):
         raise BenchError("no P window in the run without requests")
     start = windows[0][0] - P_REQ_LEAD
     middle, end = start + T_REF, start + 2 * T_REF
-    p_end = end + 1.2e-9
+    p_end = end + P_TAIL
     if p_end > P_BASE_END:
         raise BenchError(f"the first P window opened at {windows[0][0] * 1e9:.2f} ns: too late for "
                          "both requests within the run without requests")

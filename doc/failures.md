@@ -619,3 +619,11 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   its deck). Fix: the reference input held low (the receiver is AC-coupled, so its bias does not
   move; 100 Gohm then converges at slow in 34 CPU-s), and a shunt's operating point is taken only
   when the whole chip's vref agrees with ft_bias alone within 1% (vref drives only gates).
+- **The planted P-window fault not counted as caught.** On the patched copy (window buffer on the
+  window flop's complement) bandwidth left its row at typ (6.19 MHz) and fast (8.64 MHz), but at
+  slow the model bench stopped: the complement window is high from the release, so the first
+  window opening after 2 ns came at 7.68 ns, and the P-step run's fixed 20.5 ns could not hold
+  both requests; a row with a corner that gives no value is an error, not a failure, so the fault
+  was not caught (whole signoff run of 7d071b8). Fix: the P-step run's length follows from the
+  reference period, so that any window phase within one period fits (a window's phase to the
+  divider is the retimer's, not the bench's).
