@@ -73,8 +73,8 @@ the run takes 38 (typ), 42 (slow) and 54 (fast) CPU-minutes on this machine unde
 and `signoff sim`; 64-75 CPU-s per 10 ns): past the bench's 40 minutes on CI's machine, which is up
 to half as fast. In the whole run of 7d071b8 here, typ finished in 36.7 CPU-minutes (14 cycles,
 3.41 ps pp, 10.35 mW; the model's agreement gave no value: its fitted code delay came out at 1.55
-cycles), fast ran past its minutes and slow found no operating point; the rows stand in
-`signoff/pending`.
+cycles), fast ran past its minutes and slow found no operating point; the rows not met at every
+corner stand in `signoff/pending`.
 The specification's two-run form (a settling run with behavioural oscillator and dividers fitted
 at the corner, and ten reference cycles on transistors started in lock) is being built.
 
@@ -213,9 +213,15 @@ CPU minutes of each bench a corner, from the benches' own figures in the run abo
 | logic (no corners) | 1.1 | | |
 | loop (one-run form, last runs: `signoff sim` and hand runs under load) | 38.1 | 42.0 | 54.4 |
 
-CI time: the whole `.ci/run` of 7d071b8 had not ended when these notes were written; its wall and
-CPU time are not recorded here. The loop bench alone runs to its 40-minute limit at typ and fast
-(listed in `signoff/pending`, loop_cpu); the CPU of each bench is in the datasheet.
+CI time: `.ci/run` on a clean clone of 7d071b8 with an empty HOME took 60 minutes of wall time and
+164 CPU-minutes on 8 cores (shared with other runs), against the budget of 30 minutes and 200 CPU-
+minutes: over on wall time, because the loop bench runs 37 CPU-minutes at typ and to its 40-minute
+limit at fast (loop_cpu in `signoff/pending`). It ended SIGNOFF FAIL (exit 2): the planted fault
+p_window_phase was not counted as caught, since on the patched copy the model bench stopped at slow
+(the complement window opened later than the P-step run's fixed length allowed) while bandwidth left
+its row at typ (6.19 MHz) and fast (8.64 MHz). The P-step run's length now follows from the
+reference period; that fix has not been through a whole run. The CPU of each bench is in the
+datasheet.
 
 
 ## Crossings (block benches once each, outside CI; schematic)
