@@ -12,7 +12,8 @@
 *   en    1 = on (0/1.2 V logic level); 0 pulls the pass gate to vin and stops the amplifier
 *   vout  regulated 1.00 V      vss   ground
 * Budget: quiescent about 0.1 mW at 6 mA load (driver current is 1/50 of the load);
-* pass device drops under 50 mV at 8 mA at ss/125 C with its gate at vss (so that the supply ripple at slow does not reach dropout).
+* pass device drops under 50 mV at 8 mA at ss/125 C with its gate at vss (so that the supply
+* ripple at slow does not reach dropout).
 * Output decoupling inside the cell: 1.5 nF of NMOS capacitors, 120 000 um2 of thin-oxide gate
 * (0.12 mm2), plus the blocks' own decoupling.
 .subckt ft_ldo vin vref en vout vss

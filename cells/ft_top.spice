@@ -49,7 +49,8 @@ Xpk ta tb vsw_hi vsw_lo win ref_clk swing_hi vdco vdco vss ft_peakdet
 Cwta ta vss 8f   $ tank to divider and buffer taps: about 60 um of top metal a side
 Cwtb tb vss 8f   $ the same on tb, so the tank stays symmetric
 
-* ---- feedback divider: CML /2, CML-to-CMOS (the CML swing alone leaves the first TSPC on at slow), four TSPC /2: 4.8 GHz / 32 = 150 MHz ----
+* ---- feedback divider: CML /2, CML-to-CMOS (the CML swing alone leaves the first TSPC on at
+* slow), four TSPC /2: 4.8 GHz / 32 = 150 MHz ----
 * div_rst holds the TSPC stages and the retimer; the CML /2 and its converter keep running, so c2
 * is whole when they are released (a converter restarted with them gave short first pulses, and
 * the first stage took the first one or not as vclk moved by 10 mV)
