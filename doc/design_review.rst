@@ -147,8 +147,8 @@ yet, the row says so and ``signoff/pending`` lists the part.
      - A +-8% window with 3% comparator offset allows 11% swing error.
      - moderate
      - Window at +-6% (vsw_hi = 1.06, vsw_lo = 0.94 of the target).
-     - ``cells/ft_bias.spice`` ladder and the ``dco`` bench's swing_err_pct; the swing at the
-       window's edges with the offset applied is pending.
+     - ``cells/ft_bias.spice`` ladder; the ``dco`` bench's swing_err_pct (row swing) is the worse of
+       the trimmed swings and the window's edges with the 3% offset budget applied, every corner.
    * - R3-1
      - (Architecture change, after the first cut.) A CML stage, ft_c2c and a taper of inverters
        could not carry 4.8 GHz to 200 fF on 1.0 V: each stage skewed the duty by 4-5% and the
