@@ -12,19 +12,26 @@ transistors:
    trim step and the chosen code; and, at the chosen code, pbias_mw (ft_bias's own power, the
    sourced bias currents included) and the bias currents into the diodes: iref_dco_ua (sunk),
    iref_div_ua and iref_buf_ua (sourced).
-2. dc + ac: the whole analog level, ft_top (cells/ft_top.spice), on the supply through the
+2. dc, then ac: the whole analog level, ft_top (cells/ft_top.spice), on the supply through the
    package (0.1 ohm, 1 nH to the die's vdd). Inside it ft_bias, LDO A feeding the DCO with its
    coil and the level detector, and LDO B feeding the CML divider, ft_c2c, the four TSPCs, the
    reference receiver, the detector and the output buffer. ft_top ties the vref trim code and the
-   swing code to 4 with kit tie cells, so this run is at trim code 4 whatever run 1 chose. Logic
+   swing code to 4 with kit tie cells, so these runs are at trim code 4 whatever run 1 chose. Logic
    inputs at 0 / vdd through 1 kohm: band 32, fine 128, tail 18, no P-unit request, win 0,
-   dco_en 1, div_rst 0; ref at vdd/2 through 50 ohm (static: the receiver is self-biased);
-   clk_out into 200 fF of MIM. DC at the corner's vdd: vout_v (A, v(xtop.vdco)), vout_b_v
-   (B, v(xtop.vclk)), vref_v and isup_ma, the total supply current. AC at the corner's vdd
-   minus 60 mV (the 30 mV sine's dip, with margin): PSRR of A and B at 1, 10 and 100 MHz as
+   dco_en 1, div_rst 0; ref held low through 50 ohm (static: the receiver is AC-coupled and
+   self-biased); clk_out into 200 fF of MIM. The dc run sweeps the supply from the corner's vdd
+   down to vdd minus 60 mV (the 30 mV sine's dip, with margin) in 10 mV steps: at vdd it gives
+   vout_v (A, v(xtop.vdco)), vout_b_v (B, v(xtop.vclk)), vref_v and isup_ma, the total supply
+   current; each later point starts from the one before, and the node voltages at the last are
+   written out. The ac run, a second deck at vdd minus 60 mV, starts its operating point from
+   those node voltages (.nodeset on every node), must land on the sweep's state (vout_ac_a_v,
+   vout_ac_b_v), and gives PSRR of A and B at 1, 10 and 100 MHz as
    20 log10(|ripple at the die's vdd| / |ripple at the LDO output|); psrr_db is the worst of
    the six, ac_peak_a_db and ac_peak_b_db the highest supply-to-output gain from 100 kHz to
-   1 GHz. The oscillator and the clock path sit at their operating point in this run, not
+   1 GHz. (An AC analysis finds its own operating point afresh: started cold at vdd minus 60 mV
+   it fails at slow, where gmin and source stepping fail and the transient start runs on with
+   the oscillator enabled, while the same state is reached by stepping down from vdd.) The
+   oscillator and the clock path sit at their operating point in these runs, not
    switching: the loads are their DC currents and small-signal impedances (the DCO at its
    balanced point, not oscillating), not the switching currents of a running chip.
 3. vsw: ft_bias alone on the corner's vdd at the chosen trim code, the swing references at each of
@@ -262,25 +269,25 @@ def op_agrees(vref_chip, vref_alone, tol=VREF_AGREE):
     return abs(vref_chip / vref_alone - 1) <= tol
 
 
-def main_deck(header, netlist, vdd, top=TOP_CELL, rshunt=RSHUNTS[0]):
-    """ft_top (every analog block, both LDOs with their real loads) on the packaged supply.
+AC_DIP = 0.06          # the AC run's supply: the corner's vdd less the 30 mV sine's dip, with margin
+SWEEP_STEP = 0.01      # the DC run steps the supply down to the AC run's level in 10 mV steps
+STATE_AGREE = 1e-3     # volts: the AC run's operating point against the DC run's at the same supply
+NODESETS = "ldo_nodes.txt"     # node voltages at the sweep's end, as ngspice's wrnodev writes them
+NODESET_INC = "ldo_nodeset.inc"
 
-    DC at the corner's vdd: the LDO outputs, vref and the total supply current. AC at vdd minus
-    60 mV: the ripple at vdco and vclk for 1 V of ripple at the die's vdd node.
-    """
-    ac_dc = round(vdd - 0.06, 4)
-    lines = [f"* ldo bench: ft_top with LDO A (vdco) and B (vclk) on their real loads, "
-             f"vdd = {vdd} V",
-             f".include {header}", f".include {netlist}", f".include {top}",
+
+def top_circuit(header, netlist, vsup, top, rshunt):
+    """The netlist part of the whole-chip decks: ft_top on the packaged supply at vsup volts."""
+    lines = [f".include {header}", f".include {netlist}", f".include {top}",
              f"* rshunt: {rshunt:g} ohm from each node to ground, the weakest of RSHUNTS with which the",
              "* whole chip's operating point converges at this corner",
              f".options method=trap rshunt={rshunt:g}",
-             f"Vsup sup 0 dc {vdd} ac 1",
+             f"Vsup sup 0 dc {vsup} ac 1",
              "* package and bench source: 0.1 ohm and 1 nH to the die's vdd",
              "Rpkg sup sl 0.1", "Lpkg sl vdd 1n",
              "* logic inputs from the logic's levels (0 / vdd) through 1 kohm"]
     for name, bit in TOP_INPUTS.items():
-        lines += [f"V{name} {name}_s 0 {vdd if bit else 0}", f"R{name} {name}_s {name} 1k"]
+        lines += [f"V{name} {name}_s 0 {vsup if bit else 0}", f"R{name} {name}_s {name} 1k"]
     lines += [
         "* reference input held low through 50 ohm (the link partner's idle level; the receiver's",
         "* input is AC-coupled and self-biased, and with the input at mid-supply the whole chip's",
@@ -290,16 +297,82 @@ def main_deck(header, netlist, vdd, top=TOP_CELL, rshunt=RSHUNTS[0]):
         "XCload clk_out 0 cap_cmim w=11.5u l=11.5u",
         "Xtop ref clk_out ref_clk div_clk early swing_hi win b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 "
         "f1 f0",
-        "+ ppreq pnreq t4 t3 t2 t1 t0 dco_en div_rst ta tb vdd 0 ft_top",
-        ".control",
-        "op",
-        "let vouta = v(xtop.vdco)", "let voutb = v(xtop.vclk)", "let vrefv = v(xtop.vref)",
-        "let isup = -i(Vsup)*1e3",
-        "echo vouta = $&vouta", "echo voutb = $&voutb", "echo vrefv = $&vrefv",
-        "echo isup = $&isup",
-        f"alter Vsup dc = {ac_dc}",
-        "ac dec 20 100k 1g",
-    ]
+        "+ ppreq pnreq t4 t3 t2 t1 t0 dco_en div_rst ta tb vdd 0 ft_top"]
+    return lines
+
+
+def ac_supply(vdd):
+    """The AC run's supply level and the DC sweep's point count from vdd down to it."""
+    ac_dc = round(vdd - AC_DIP, 4)
+    return ac_dc, int(round(AC_DIP / SWEEP_STEP)) + 1
+
+
+def dc_deck(header, netlist, vdd, top=TOP_CELL, rshunt=RSHUNTS[0]):
+    """ft_top (every analog block, both LDOs with their real loads) on the packaged supply: DC.
+
+    The supply is swept from the corner's vdd down to the AC run's level: the sweep's first point
+    is the whole chip's operating point at vdd (the LDO outputs, vref, the total supply current),
+    and each later point starts from the one before, so the state at the AC run's level is the
+    one continued from vdd. Its node voltages are written to NODESETS for the AC run.
+    """
+    ac_dc, points = ac_supply(vdd)
+    last = points - 1
+    lines = [f"* ldo bench: ft_top with LDO A (vdco) and B (vclk) on their real loads, "
+             f"vdd = {vdd} V stepped down to {ac_dc} V",
+             *top_circuit(header, netlist, vdd, top, rshunt),
+             ".control",
+             f"dc Vsup {vdd} {ac_dc} {-SWEEP_STEP:g}",
+             "let nsw = length(v(sup))", "echo nsweep = $&nsw",
+             "let vouta = v(xtop.vdco)[0]", "let voutb = v(xtop.vclk)[0]",
+             "let vrefv = v(xtop.vref)[0]", "let isup = -i(Vsup)[0]*1e3",
+             "echo vouta = $&vouta", "echo voutb = $&voutb", "echo vrefv = $&vrefv",
+             "echo isup = $&isup",
+             f"let vsend = v(sup)[{last}]", "echo vsup_end = $&vsend",
+             f"let vaend = v(xtop.vdco)[{last}]", "echo vouta_end = $&vaend",
+             f"let vbend = v(xtop.vclk)[{last}]", "echo voutb_end = $&vbend",
+             f"let vrend = v(xtop.vref)[{last}]", "echo vref_end = $&vrend",
+             f"wrnodev {NODESETS}",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def nodesets(text):
+    """ngspice's wrnodev file (".ic v(node) = value" lines) as .nodeset lines for the AC deck.
+
+    Comment lines are skipped; any other line that is not such a statement with a finite value,
+    or a file with no node at all, raises BenchError.
+    """
+    pat = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(" + NUMBER + r")\s*$", re.IGNORECASE)
+    out = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        m = pat.match(line.strip())
+        if not m or not math.isfinite(float(m.group(2))):
+            raise BenchError(f"node voltage line not understood: {line.strip()!r}")
+        out.append(f".nodeset v({m.group(1)})={m.group(2)}")
+    if not out:
+        raise BenchError("no node voltages in the DC run's nodeset file")
+    return "\n".join(out) + "\n"
+
+
+def ac_deck(header, netlist, vdd, top=TOP_CELL, rshunt=RSHUNTS[0], nodeset=NODESET_INC):
+    """ft_top on the packaged supply at vdd minus AC_DIP: its operating point, from the DC run's
+    nodesets (every node at the sweep's end), then the ripple at vdco and vclk for 1 V of
+    ripple at the die's vdd node.
+    """
+    ac_dc, _ = ac_supply(vdd)
+    lines = [f"* ldo bench: ft_top with LDO A (vdco) and B (vclk) on their real loads, AC at "
+             f"{ac_dc} V",
+             *top_circuit(header, netlist, ac_dc, top, rshunt),
+             "* every node's starting value from the DC run's sweep at this supply: a bench aid",
+             "* only, checked against that run (a cold start at this supply fails at slow)",
+             f".include {nodeset}",
+             ".control",
+             "op",
+             "let vaop = v(xtop.vdco)", "let vbop = v(xtop.vclk)", "let vrop = v(xtop.vref)",
+             "echo vouta_op = $&vaop", "echo voutb_op = $&vbop", "echo vref_op = $&vrop",
+             "ac dec 20 100k 1g"]
     for f, tag in FREQS:
         lines += [f"meas ac vin_{tag} find vm(vdd) at={f:g}"]
         for inst, node in (("a", "xtop.vdco"), ("b", "xtop.vclk")):
@@ -307,6 +380,16 @@ def main_deck(header, netlist, vdd, top=TOP_CELL, rshunt=RSHUNTS[0]):
     lines += ["meas ac peak_a max vdb(xtop.vdco)", "meas ac peak_b max vdb(xtop.vclk)",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def same_state(dc_end, ac_op, tol=STATE_AGREE):
+    """True when the AC run's operating point is the DC sweep's end state: each of vdco, vclk and
+    vref (dicts keyed 'a', 'b', 'ref', volts) within tol volts."""
+    for key in ("a", "b", "ref"):
+        for v in (dc_end[key], ac_op[key]):
+            if not (isinstance(v, (int, float)) and math.isfinite(v)):
+                raise BenchError(f"operating point {key} not usable: {v!r}")
+    return all(abs(dc_end[k] - ac_op[k]) <= tol for k in ("a", "b", "ref"))
 
 
 def main():
@@ -326,19 +409,25 @@ def main():
         vrefs = [trim[f"trimvref{c}"] for c in range(8)]
         code, vref_trim, step = pick_trim(vrefs)
 
-        names = ["vouta", "voutb", "vrefv", "isup", "peak_a", "peak_b"]
+        dc_names = ["nsweep", "vouta", "voutb", "vrefv", "isup", "vsup_end", "vouta_end",
+                    "voutb_end", "vref_end"]
+        ac_names = ["vouta_op", "voutb_op", "vref_op", "peak_a", "peak_b"]
         for _, tag in FREQS:
-            names += [f"vin_{tag}"] + [f"vout_{i}_{tag}" for i in "ab"]
+            ac_names += [f"vin_{tag}"] + [f"vout_{i}_{tag}" for i in "ab"]
+        ac_dc, points = ac_supply(vdd)
         refused = []
         for rshunt in RSHUNTS:
+            stale = Path(workdir) / NODESETS       # a file from an earlier run must not serve
+            if stale.is_file():
+                stale.unlink()
             try:
-                log, _ = run(main_deck(header, netlist, vdd, rshunt=rshunt), "ldo_acdc", workdir)
+                log, _ = run(dc_deck(header, netlist, vdd, rshunt=rshunt), "ldo_dc", workdir)
             except BenchError as error:
                 if not OP_FAILED.search(str(error)):
                     raise
                 refused.append(f"{rshunt:g} ohm: no operating point")
                 continue
-            m = parse_measures(log, names)
+            m = parse_measures(log, dc_names)
             if op_agrees(m["vrefv"], vrefs[4]):
                 break
             refused.append(f"{rshunt:g} ohm: vref {m['vrefv']:.4f} V against ft_bias's {vrefs[4]:.4f} V")
@@ -346,6 +435,17 @@ def main():
             raise BenchError("no shunt gave the whole chip's operating point: " + "; ".join(refused))
         for note in refused:
             print(f"ldo bench: shunt refused, {note}", file=sys.stderr)
+        if int(m["nsweep"]) != points or abs(m["vsup_end"] - ac_dc) > 1e-6:
+            raise BenchError(f"the DC sweep ended at {m['vsup_end']} V after {m['nsweep']} points, "
+                             f"not at {ac_dc} V after {points}")
+        (Path(workdir) / NODESET_INC).write_text(nodesets((Path(workdir) / NODESETS).read_text()))
+        log, _ = run(ac_deck(header, netlist, vdd, rshunt=rshunt), "ldo_ac", workdir)
+        m.update(parse_measures(log, ac_names))
+        dc_end = {"a": m["vouta_end"], "b": m["voutb_end"], "ref": m["vref_end"]}
+        ac_op = {"a": m["vouta_op"], "b": m["voutb_op"], "ref": m["vref_op"]}
+        if not same_state(dc_end, ac_op):
+            raise BenchError(f"the AC run's operating point {ac_op} is not the DC sweep's "
+                             f"{dc_end} at {ac_dc} V")
         psrr = {}
         for _, tag in FREQS:
             for i in "ab":
@@ -365,6 +465,7 @@ def main():
 
     out = [("vout_v", m["vouta"]), ("vout_b_v", m["voutb"]), ("psrr_db", worst_db)]
     out.append(("rshunt_gohm", rshunt / 1e9))
+    out += [("vout_ac_a_v", m["vouta_op"]), ("vout_ac_b_v", m["voutb_op"])]
     out += [(k, psrr[k]) for k in sorted(psrr)]
     out += [("vref_v", m["vrefv"]), ("isup_ma", m["isup"]),
             ("ac_peak_a_db", m["peak_a"]), ("ac_peak_b_db", m["peak_b"]),

@@ -78,12 +78,12 @@ def test_pick_trim_rejects_reversed_short_or_flat_trim():
 
 
 def test_decks_hold_the_signoff_includes_and_the_cells():
-    d = ldo.main_deck("H.spice", "N.spice", 1.14, top="/p/cells/ft_top.spice")
-    assert d.startswith("*")
-    # ft_top after the header and the leaf cells it uses
-    assert d.index(".include H.spice") < d.index(".include N.spice") \
-        < d.index(".include /p/cells/ft_top.spice")
-    assert "alter Vsup dc = 1.08\n" in d          # AC at the corner's vdd minus 60 mV
+    for deck in (ldo.dc_deck, ldo.ac_deck):
+        d = deck("H.spice", "N.spice", 1.14, top="/p/cells/ft_top.spice")
+        assert d.startswith("*")
+        # ft_top after the header and the leaf cells it uses
+        assert d.index(".include H.spice") < d.index(".include N.spice") \
+            < d.index(".include /p/cells/ft_top.spice")
     t = ldo.trim_deck("H.spice", "N.spice", 1.2)
     assert all(f"trimvref{c}" in t for c in range(8))
 
@@ -92,11 +92,13 @@ def test_main_deck_default_top_is_the_project_cell():
     assert ldo.TOP_CELL.is_absolute()
     assert ldo.TOP_CELL.parts[-2:] == ("cells", "ft_top.spice")
     assert ldo.TOP_CELL.is_file()
-    assert f".include {ldo.TOP_CELL}\n" in ldo.main_deck("H", "N", 1.2)
+    assert f".include {ldo.TOP_CELL}\n" in ldo.dc_deck("H", "N", 1.2)
+    assert f".include {ldo.TOP_CELL}\n" in ldo.ac_deck("H", "N", 1.2)
 
 
-def test_main_deck_instantiates_ft_top_with_the_real_loads():
-    d = ldo.main_deck("H.spice", "N.spice", 1.2)
+@pytest.mark.parametrize("deck", ["dc_deck", "ac_deck"])
+def test_main_deck_instantiates_ft_top_with_the_real_loads(deck):
+    d = getattr(ldo, deck)("H.spice", "N.spice", 1.2)
     assert ("Xtop ref clk_out ref_clk div_clk early swing_hi win b5 b4 b3 b2 b1 b0 "
             "f7 f6 f5 f4 f3 f2 f1 f0\n+ ppreq pnreq t4 t3 t2 t1 t0 dco_en div_rst ta tb vdd 0 "
             "ft_top\n") in d
@@ -108,27 +110,84 @@ def test_main_deck_instantiates_ft_top_with_the_real_loads():
     assert "Rpkg sup sl 0.1\nLpkg sl vdd 1n" in d
 
 
-def test_main_deck_codes_band32_fine128_tail18():
-    d = ldo.main_deck("H.spice", "N.spice", 1.2)
+@pytest.mark.parametrize("deck, level_hi", [("dc_deck", "1.2"), ("ac_deck", "1.14")])
+def test_main_deck_codes_band32_fine128_tail18(deck, level_hi):
+    # logic levels at the deck's own supply: the AC deck runs at vdd minus 60 mV
+    d = getattr(ldo, deck)("H.spice", "N.spice", 1.2)
     high = {"b5", "f7", "t4", "t1", "dco_en"}
     for name in ["b5", "b4", "b3", "b2", "b1", "b0", "f7", "f6", "f5", "f4", "f3", "f2", "f1",
                  "f0", "t4", "t3", "t2", "t1", "t0", "ppreq", "pnreq", "win", "dco_en",
                  "div_rst"]:
-        level = "1.2" if name in high else "0"
+        level = level_hi if name in high else "0"
         assert f"V{name} {name}_s 0 {level}\nR{name} {name}_s {name} 1k" in d, name
 
 
-def test_main_deck_measures_both_rails_against_the_die_supply():
-    d = ldo.main_deck("H.spice", "N.spice", 1.2)
-    assert "let vouta = v(xtop.vdco)" in d and "let voutb = v(xtop.vclk)" in d
-    assert "let vrefv = v(xtop.vref)" in d
-    assert "let isup = -i(Vsup)*1e3" in d          # supply current drawn counted positive
+def test_dc_deck_steps_the_supply_down_to_the_ac_level_and_writes_the_nodes():
+    d = ldo.dc_deck("H.spice", "N.spice", 1.14)
+    assert "Vsup sup 0 dc 1.14 ac 1" in d
+    assert "dc Vsup 1.14 1.08 -0.01\n" in d          # 7 points, 1.14 down to 1.08 V
+    assert ldo.ac_supply(1.14) == (1.08, 7) and ldo.ac_supply(1.26) == (1.2, 7)
+    # figures at vdd are the sweep's first point; the state handed on is its last
+    assert "let vouta = v(xtop.vdco)[0]" in d and "let voutb = v(xtop.vclk)[0]" in d
+    assert "let vrefv = v(xtop.vref)[0]" in d
+    assert "let isup = -i(Vsup)[0]*1e3" in d        # supply current drawn counted positive
+    assert "let vsend = v(sup)[6]" in d and "let vaend = v(xtop.vdco)[6]" in d
+    assert "let vbend = v(xtop.vclk)[6]" in d and "let vrend = v(xtop.vref)[6]" in d
+    assert d.index("dc Vsup") < d.index("echo vouta") < d.index(f"wrnodev {ldo.NODESETS}")
+    assert "ac dec" not in d and "\nop\n" not in d
+
+
+def test_ac_deck_starts_from_the_nodesets_and_measures_both_rails():
+    d = ldo.ac_deck("H.spice", "N.spice", 1.2, nodeset="ns.inc")
+    assert "Vsup sup 0 dc 1.14 ac 1" in d              # the corner's vdd minus 60 mV
+    assert ".include ns.inc\n.control\nop\n" in d
+    assert "let vaop = v(xtop.vdco)" in d and "let vbop = v(xtop.vclk)" in d
+    assert "let vrop = v(xtop.vref)" in d
     for f, tag in ldo.FREQS:
         assert f"meas ac vin_{tag} find vm(vdd) at={f:g}" in d
         assert f"meas ac vout_a_{tag} find vm(xtop.vdco) at={f:g}" in d
         assert f"meas ac vout_b_{tag} find vm(xtop.vclk) at={f:g}" in d
-    # the DC run comes before the supply is lowered for the AC run
-    assert d.index("echo vouta") < d.index("alter Vsup") < d.index("ac dec")
+    assert d.index("echo vouta_op") < d.index("ac dec")
+    assert "alter" not in d and "wrnodev" not in d
+
+
+def test_nodesets_from_wrnodev_lines():
+    text = ("* Intermediate Transient Solution\n* Circuit: * deck\n"
+            "* Recorded at simulation time: 1.08\n"
+            ".ic v(sup) = 1.08\n.ic v(xtop.vdco) = 0.991899\n.ic v(xtop.xbias.su) = 2.81698e-03\n"
+            ".ic v(xtop.x1.n) = -1.5e-06\n")
+    assert ldo.nodesets(text) == (".nodeset v(sup)=1.08\n.nodeset v(xtop.vdco)=0.991899\n"
+                                  ".nodeset v(xtop.xbias.su)=2.81698e-03\n"
+                                  ".nodeset v(xtop.x1.n)=-1.5e-06\n")
+
+
+def test_nodesets_refuses_an_empty_or_garbled_file():
+    with pytest.raises(ldo.BenchError, match="no node voltages"):
+        ldo.nodesets("* Intermediate Transient Solution\n\n")
+    with pytest.raises(ldo.BenchError, match="not understood"):
+        ldo.nodesets(".ic v(a) = 1.0\n.ic v(b) = \n")
+    with pytest.raises(ldo.BenchError, match="not understood"):
+        ldo.nodesets(".ic v(a) = nan\n")
+    with pytest.raises(ldo.BenchError, match="not understood"):
+        ldo.nodesets(".ic i(vsup) = 1e-3\n")
+
+
+def test_same_state_within_a_millivolt_either_way():
+    dc = {"a": 0.9919, "b": 0.9911, "ref": 0.4975}
+    assert ldo.same_state(dc, {"a": 0.9925, "b": 0.9905, "ref": 0.4975})
+    # the zero-current state, or one rail 2 mV off, in either argument order
+    low = {"a": 0.0, "b": 0.0, "ref": 0.0}
+    assert not ldo.same_state(dc, low) and not ldo.same_state(low, dc)
+    off = {"a": 0.9919, "b": 0.9931, "ref": 0.4975}
+    assert not ldo.same_state(dc, off) and not ldo.same_state(off, dc)
+
+
+def test_same_state_fails_on_unusable_input():
+    dc = {"a": 0.9919, "b": 0.9911, "ref": 0.4975}
+    with pytest.raises(ldo.BenchError):
+        ldo.same_state(dc, {"a": float("nan"), "b": 0.99, "ref": 0.5})
+    with pytest.raises(KeyError):
+        ldo.same_state(dc, {"a": 0.99, "b": 0.99})
 
 
 def _ideal_levels(scale_hi=1.0, scale_lo=1.0):
@@ -223,11 +282,11 @@ def test_trim_deck_senses_the_bias_currents_and_power():
 
 def test_op_failure_is_told_from_other_failures():
     # what the runner quotes when the whole chip's operating point fails (ldo bench, slow, 100 Gohm)
-    failed = ("ngspice run ldo_acdc: ldo_acdc.sp: ['Error: Transient op failed, timestep too small', "
+    failed = ("ngspice run ldo_dc: ldo_dc.sp: ['Error: Transient op failed, timestep too small', "
               "'Error: The operating point could not be simulated successfully.']")
     assert ldo.OP_FAILED.search(failed)
-    for other in ("ngspice run ldo_acdc: ldo_acdc.sp: ngspice exited 1; ['Error: unknown subckt: ft_top']",
-                  "ngspice run ldo_acdc: out.txt: ends at 1e-09, short of the run's end 2e-09"):
+    for other in ("ngspice run ldo_dc: ldo_dc.sp: ngspice exited 1; ['Error: unknown subckt: ft_top']",
+                  "ngspice run ldo_dc: out.txt: ends at 1e-09, short of the run's end 2e-09"):
         assert not ldo.OP_FAILED.search(other)
 
 

@@ -619,6 +619,18 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   its deck). Fix: the reference input held low (the receiver is AC-coupled, so its bias does not
   move; 100 Gohm then converges at slow in 34 CPU-s), and a shunt's operating point is taken only
   when the whole chip's vref agrees with ft_bias alone within 1% (vref drives only gates).
+- **The ldo bench's AC run found no operating point at slow.** The whole chip's operating point at
+  the corner's vdd converged (LDO A 1.0001 V, vref 0.5000 V), but the AC analysis that followed,
+  at vdd minus 60 mV, computes its own operating point from a cold start: at 1.08 V, ss, 125 C
+  gmin and source stepping failed there and the transient start ran on with the oscillator
+  enabled (hand runs of the bench's deck: op alone at 1.14 V converges in 34 CPU-s, op alone at
+  1.08 V fails). The state exists: stepping the supply down from 1.14 V in a DC sweep reaches
+  1.08 V smoothly (vref 0.4975 V, LDO A 0.9919 V, B 0.9911 V) and on to 1.04 V. Not a second
+  state of the circuit but the solver's cold start. Fix: the bench's DC run sweeps the supply
+  from vdd to vdd minus 60 mV, writes every node's voltage at the last point, and the AC deck
+  starts its operating point from them (.nodeset, a bench aid only); the bench fails unless the
+  AC run's vdco, vclk and vref are the sweep's within 1 mV, and still takes a shunt only when
+  the whole chip's vref agrees with ft_bias alone.
 - **The planted P-window fault not counted as caught.** On the patched copy (window buffer on the
   window flop's complement) bandwidth left its row at typ (6.19 MHz) and fast (8.64 MHz), but at
   slow the model bench stopped: the complement window is high from the release, so the first
