@@ -252,9 +252,11 @@ TOP_CELL = Path(__file__).resolve().parent.parent / "cells" / "ft_top.spice"
 
 
 # Shunts from every node to ground (ngspice's rshunt) tried in turn until the whole chip's operating
-# point converges and is the bias block's own: 100 Gohm fails at some corners, and at fast it also
-# converges to a false state with vref 6% below ft_bias's own (10 Gohm there gives ft_bias's value;
-# hand runs), so the weakest shunt whose vref agrees with ft_bias alone is taken.
+# point converges and is the bias block's own: 100 Gohm may fail, and where gmin and source stepping
+# fail ngspice falls back on a transient start, which can stop before vref's RC filters (ft_bias's
+# and each LDO's, microseconds) have settled and return that as the operating point (seen at fast
+# with vref 6% below ft_bias's own while R3 sat 24 mV above vref, so no DC state), so the weakest
+# shunt whose vref agrees with ft_bias alone is taken.
 RSHUNTS = (1e11, 1e10, 3e9)
 VREF_AGREE = 0.01      # the whole chip's vref within 1% of ft_bias alone at the same trim code
 # how ngspice says that the operating point failed (the runner's reason quotes these lines)
@@ -263,7 +265,8 @@ OP_FAILED = re.compile(r"operating point could not|op failed|timestep too small"
 
 def op_agrees(vref_chip, vref_alone, tol=VREF_AGREE):
     """True when the whole chip's vref is ft_bias's own within tol (relative): vref drives only
-    gates, so an operating point that pulls it further is a false state of the solver."""
+    gates, so an operating point that pulls it further is not a DC state (a transient start
+    stopped before vref's filters settled)."""
     if not (math.isfinite(vref_chip) and math.isfinite(vref_alone) and vref_alone > 0):
         raise BenchError(f"vref not usable: {vref_chip} against {vref_alone}")
     return abs(vref_chip / vref_alone - 1) <= tol

@@ -631,6 +631,14 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   starts its operating point from them (.nodeset, a bench aid only); the bench fails unless the
   AC run's vdco, vclk and vref are the sweep's within 1 mV, and still takes a shunt only when
   the whole chip's vref agrees with ft_bias alone.
+- **The false operating point at fast explained.** Run alone with 100 Gohm shunts at fast, the
+  whole chip's operating point fails gmin and source stepping and ngspice's transient start
+  "finishes" with vref 0.4673 V while R3's top (node r) is at 0.4917 V and each LDO's filtered
+  vref at 0.4562 V: a DC current through rhigh resistors that carry none, so the chain of vref
+  filters (324 kohm with ft_bias's 1.35 pF, then each LDO's 300 kohm and 5 pF) was still charging
+  when the transient start stopped. Not a second state of the circuit. In the bench's DC sweep at
+  fast the first point converged by source stepping with no transient start (vref 0.4993 V,
+  ldo bench, signoff sim), and the bench still refuses a vref that disagrees with ft_bias alone.
 - **The planted P-window fault not counted as caught.** On the patched copy (window buffer on the
   window flop's complement) bandwidth left its row at typ (6.19 MHz) and fast (8.64 MHz), but at
   slow the model bench stopped: the complement window is high from the release, so the first
