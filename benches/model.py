@@ -11,9 +11,10 @@ input load of the blocks left out as estimated capacitors and loss.
 Runs (trapezoidal rule throughout):
   dco      the DCO with its coil and the next stages' load: probes pick the preset band (the one
            nearest 4.8 GHz at fine 128) and the tail code for a 0.50 V swing; then one run each
-           at fine 0 and 255 (kfine), band + 1 (band step), tail + 1 (tail step), vdco + 25 mV
-           (pushing) and 50 uA into the tail node (the frequency per ampere there, which weighs
-           the tail's slow noise in the phase-noise estimate). T/50 a step: the model takes
+           at fine 0 and 255 (kfine), the band's bit 0 flipped (band step, as STEP_CAL's trial),
+           tail + 1 (tail step), vdco + 25 mV (pushing) and 50 uA into the tail node (the
+           frequency per ampere there, which weighs the tail's slow noise in the phase-noise
+           estimate). T/50 a step: the model takes
            differences of frequencies, which T/200 (DR11) changes by 0.4% (fine step, typ);
   isf      16 differential charge kicks of 5 fC at spread phases of the cycle, against the same
            run without them (T/50): the impulse sensitivity
@@ -361,8 +362,8 @@ def tail_for_swing(code, swing):
 def dco_runs(bench, fig):
     """Preset band from probes at fine 128 (band 32, then the band its frequency points to, once
     corrected; the trapezoidal rule's shift taken off), tail code from that probe's swing; then at the
-    preset, each run from its own operating point: fine 0 and 255, band + 1, tail + 1, vdco +
-    25 mV, and 50 uA into the tail node. Separate runs, since
+    preset, each run from its own operating point: fine 0 and 255, the band's bit 0 flipped,
+    tail + 1, vdco + 25 mV, and 50 uA into the tail node. Separate runs, since
     a tail step that switches several branches collapsed the swing for about 5 ns at fast, and a
     band or vdco change moves the band switches' bias over tens of ns. The DCO's frequency
     settles about 3 ns after its start; each is taken over 3.2-4.2 ns (five periods)."""
@@ -388,7 +389,10 @@ def dco_runs(bench, fig):
     fig["dco_swing_v"] = amplitude(base["time"], tank_diff(base), *window)
     fig["kfine_hz"] = (f_at("dco_fine", band, 255, tail) - f_a) / 255
     fig["dco_f_preset_ghz"] = TRAP * (f_a + 128 * fig["kfine_hz"]) / 1e9
-    fig["band_step_hz"] = f_at("dco_band", band + 1, 0, tail) - f_a
+    # the band's lowest bit, as STEP_CAL's trial flips it: the bank's one step that the nominal
+    # describes (a step across a carry, 23 to 24 at fast, is about half of it)
+    lsb = band ^ 1
+    fig["band_step_hz"] = (f_at("dco_band", lsb, 0, tail) - f_a) / (lsb - band)
     other = tail + 1 if tail < 31 else tail - 1
     fig["tail_step_hz"] = (f_at("dco_tail", band, 0, other) - f_a) * (other - tail)
     fig["kpush_hz_per_v"] = (f_at("dco_push", band, 0, tail, vdco=f"{bench.vreg + 0.025:.6g}") - f_a) / 0.025

@@ -11,7 +11,9 @@ function here raises ModelError on a key it needs and does not find; nothing is 
   f_ref               reference frequency (Hz)
   n_div               feedback division
   kfine_hz            DCO frequency per fine LSB at the preset band (signed; > 0: higher code, higher f)
-  band_step_hz        DCO frequency per band LSB near the preset band (signed)
+  band_step_hz        DCO frequency per band code at the preset band, for the band's lowest bit
+                      (the step of STEP_CAL's trial; signed, per code up); the plant applies it to
+                      every band move, though the bank's steps across a carry differ from it
   tail_step_hz        DCO frequency per tail DAC step at the trimmed code (signed)
   kpush_hz_per_v      DCO frequency per volt of vdco (signed)
   p_step_pos_s        shift of the divider edge after one pp pulse (signed, > 0: edge later; about -0.09 ps)
@@ -518,12 +520,14 @@ class Logic:
             fine <= clamp(int(acc') + carry + e KP[gear], 0, 255); low gear: KP = 0 and
             pp/pn = e > 0 / e < 0.  ft_sd1: carry = (r + frac(acc')) >> FRAC, r <= its remainder.
     ft_seq: RESET -> BIAS_WAIT -> ALC_MID -> SEARCH -> ALC_BAND -> ACQUIRE (div_rst D_RST cycles,
-            gear off one more, T_ACQ of high gear) -> SETTLE (T_SET of medium gear; a settled
+            gear off one more, T_ACQ of high gear; the first run of equal decisions after the
+            release ends with acc <= its value before high gear) -> SETTLE (T_SET of medium gear; a settled
             integer part in the outer quarter steps the band and re-acquires, twice at most) ->
             STEP_CAL -> TRACK; CAL_FAIL when a trim or the search runs out of codes; HOLD (strap)
             released into ACQUIRE (high gear at once, no divider reset) -> SETTLE -> TRACK.
-    STEP_CAL (medium gear): A0 = the integrator averaged over 2^W_LOG2 cycles; band + 1 (- 1 at
-            63) with acc <= A0 - BSTEP; T_CAL cycles; A1; S_band = A0 - A1 (kept if 0..2 BSTEP);
+    STEP_CAL (medium gear): A0 = the integrator averaged over 2^W_LOG2 cycles; the band's bit 0
+            flipped (+ 1 from even, - 1 from odd) with acc <= A0 -+ BSTEP; T_CAL cycles; A1;
+            S_band = A0 - A1 as a step up (kept if 0..2 BSTEP);
             band back and tail + 1 (- 1 at 31) with acc <= A0 - TSTEP; T_CAL cycles; A1; S_tail;
             tail back with acc <= A0; TRACK.
     TRACK:  past WALK_HI (below WALK_LO) the band steps up (down) with acc - S_band (+ S_band) in
@@ -570,6 +574,7 @@ class Logic:
                                "TRACK": "TRACK"}[start], 0
         self.from_hold = int(start in ("HOLD", "TRACK"))
         self.rq, self.asum, self.a0, self.dir_b, self.dir_t = 0, 0, 0, 0, 0
+        self.pull, self.e_pull = 0, 0
         self.sp_n, self.sp_ref, self.run_sp = 0, 0, 0
         self.trk_first = int(start == "TRACK")
         self.dco_en = int(start != "RESET")
@@ -690,13 +695,16 @@ class Logic:
         requalify = (settle_end and not self.from_hold and qstep != 0 and self.rq != MAXRQ
                      and not (qstep > 0 and band == BAND_MAX) and not (qstep < 0 and band == 0))
         to_track = settle_end and (self.from_hold or (self.cal_byp and not requalify))
-        if requalify:
+        pull_end = s == "ACQUIRE" and self.pull and early_f != self.e_pull
+        if pull_end:                                  # the pull-in's integral excess taken back
+            set_val = self.a0
+        elif requalify:
             adj = -self.nom_b if qstep > 0 else self.nom_b
         elif to_track and r["T_SET"] >= w:            # straight to TRACK: SETTLE's own average
             set_val = avg
         elif s == "STEP_CAL":
             if tm == c_a0:
-                set_val = avg + self.nom_b if band == BAND_MAX else avg - self.nom_b
+                set_val = avg + self.nom_b if band & 1 else avg - self.nom_b
             elif tm == c_b:
                 set_val = self.a0 + self.nom_t if tail == TAIL_MAX else self.a0 - self.nom_t
             elif tm == c_t:
@@ -784,7 +792,8 @@ class Logic:
 
         # -- ft_seq --
         ns = dict(state=s, tm=tm + 1, from_hold=self.from_hold, rq=self.rq, asum=self.asum,
-                  a0=self.a0, dir_b=self.dir_b, dir_t=self.dir_t, sp_n=self.sp_n,
+                  a0=self.a0, dir_b=self.dir_b, dir_t=self.dir_t, pull=self.pull,
+                  e_pull=self.e_pull, sp_n=self.sp_n,
                   sp_ref=self.sp_ref, run_sp=self.run_sp, trk_first=0, dco_en=self.dco_en,
                   div_rst=self.div_rst, bs_start=0, sband=self.sband, stail=self.stail,
                   cause=self.cause)
@@ -829,8 +838,12 @@ class Logic:
         elif s == "ACQUIRE":
             if not self.from_hold and tm == self.d_eff - 1:
                 ns["div_rst"] = 0                                  # the release edge
+            if not self.from_hold and tm == self.d_eff + 1:        # high gear's first edge
+                ns.update(a0=acc, e_pull=early_f, pull=1)
+            elif pull_end:
+                ns["pull"] = 0
             if (tm + 1 >= r["T_ACQ"]) if self.from_hold else (tm >= self.d_eff + r["T_ACQ"]):
-                ns.update(state="SETTLE", tm=0)
+                ns.update(state="SETTLE", tm=0, pull=0)
         elif s == "SETTLE":
             if tm + w >= r["T_SET"]:
                 ns["asum"] = asum_all
@@ -846,15 +859,15 @@ class Logic:
         elif s == "STEP_CAL":
             if tm < w or w + t_cal <= tm < 2 * w + t_cal or tm >= 2 * w + 2 * t_cal:
                 ns["asum"] = asum_all
-            if tm == c_a0:
-                ns.update(a0=avg, asum=0, dir_b=int(band == BAND_MAX))
-                new_band = band - 1 if band == BAND_MAX else band + 1
+            if tm == c_a0:                            # the trial flips the band's lowest bit
+                ns.update(a0=avg, asum=0, dir_b=band & 1)
+                new_band = band ^ 1
             elif tm == c_b:
                 ns.update(asum=0, dir_t=int(tail == TAIL_MAX))
                 s_meas = measured(self.dir_b)
                 if 0 < s_meas < 2 * self.nom_b:
                     ns["sband"] = s_meas
-                new_band = band + 1 if self.dir_b else band - 1
+                new_band = band ^ 1
             elif tm == c_t:
                 ns.update(asum=0, stail=measured(self.dir_t), state="TRACK", trk_first=1, tm=0)
         elif s == "TRACK":

@@ -148,6 +148,7 @@ module ft_logic #(
   logic signed [16:0] adj;
   logic [5:0]  band_s;
   logic [4:0]  tail_s;
+  logic        e_bit;        // the captured detector bit (ft_pi's), for ACQUIRE's pull-in
 
   ft_seq #(.FRAC(FRAC)) u_seq (
     .clk(ref_clk), .rst_n(rst_s_n), .hold(hold), .pre_band(pre_band), .pre_fine(pre_fine),
@@ -159,14 +160,14 @@ module ft_logic #(
     .alc_restart(alc_restart), .alc_force_up(alc_force_up), .alc_force_dn(alc_force_dn),
     .alc_done(alc_done), .alc_fail_top(alc_fail_top), .alc_fail_bot(alc_fail_bot),
     .alc_step_up(alc_step_up), .alc_step_dn(alc_step_dn), .tail(tail_s), .acc(acc),
-    .gear(gear), .load(load), .load_fine(load_fine), .adj_en(adj_en), .adj(adj), .set(set),
-    .set_val(set_val), .loss(loss), .run_hit(run_hit), .ld_run(ld_run), .ld_restart(ld_restart),
-    .ld_wstart(ld_wstart), .walk(walk), .run_sp(run_sp), .state(state), .band(band_s),
+    .e_bit(e_bit), .gear(gear), .load(load), .load_fine(load_fine), .adj_en(adj_en), .adj(adj),
+    .set(set), .set_val(set_val), .loss(loss), .run_hit(run_hit), .ld_run(ld_run),
+    .ld_restart(ld_restart), .ld_wstart(ld_wstart), .walk(walk), .run_sp(run_sp), .state(state),
+    .band(band_s),
     .dco_en(dco_en), .div_rst(div_rst), .sband(sband), .stail(stail), .cause(cause)
   );
 
   // ---- PI filter ----
-  logic e_bit;
   ft_pi #(.FRAC(FRAC), .PIPE(PIPE)) u_pi (
     .clk(ref_clk), .rst_n(rst_s_n), .early(early), .gear(gear), .kp_high(kp_high),
     .kp_med(kp_med), .ki_high(ki_high), .ki_med(ki_med), .ki_low(ki_low), .load(load),

@@ -4,8 +4,10 @@
 // (STEP_CAL) and tracks, its gears shifted on timers and never on lock; loss of lock returns to the
 // search, and a search or trim that runs out of codes ends in CAL_FAIL. HOLD (strap) is the
 // open-loop test mode from presets, released straight into ACQUIRE, SETTLE and TRACK with the
-// nominal steps. In TRACK a spell of medium gear follows a band walk (past 85% of the fine range),
-// a level-control tail step, or a run of equal signs, and ends by loading its settled average.
+// nominal steps. After a divider release, ACQUIRE's first run of equal decisions (the phase
+// pull-in) ends by putting back the integrator it started from. In TRACK a spell of medium gear
+// follows a band walk (past 85% of the fine range), a level-control tail step, or a run of equal
+// signs, and ends by loading its settled average.
 module ft_seq #(
   parameter int FRAC = ft_pkg::FRAC     // integrator fraction bits
 ) (
@@ -51,6 +53,7 @@ module ft_seq #(
   input  logic [4:0]  tail,
   // PI filter
   input  logic [8+FRAC-1:0] acc,
+  input  logic        e_bit,        // the detector bit the PI filter uses at this edge (1: early)
   output logic [1:0]  gear,
   output logic        load,         // load the integrator's integer part from load_fine
   output logic [7:0]  load_fine,
@@ -85,8 +88,11 @@ module ft_seq #(
   logic                 from_hold; // ACQUIRE entered from HOLD: no divider reset, no STEP_CAL
   logic [1:0]           rq;        // re-acquisitions after the settled-integrator check
   logic [SUMW-1:0]      asum;      // running sum for the averages
-  logic [AW-1:0]        a0;        // STEP_CAL's first average, or the integrator at a walk
-  logic                 dir_b;     // STEP_CAL: the band trial goes down (band 63); walk: down
+  logic [AW-1:0]        a0;        // STEP_CAL's first average, the integrator at a walk, or
+                                   // ACQUIRE's integrator before its high gear
+  logic                 dir_b;     // STEP_CAL: the band trial goes down (odd band); walk: down
+  logic                 pull;      // ACQUIRE: the first run of equal decisions is under way
+  logic                 e_pull;    // ... its decision
   logic                 dir_t;     // STEP_CAL: the tail trial goes down (tail 31)
   logic [8:0]           sp_n;      // TRACK: cycles left in a spell of medium gear (0: none)
   logic                 sp_ref;    // ... a walk's spell, which refreshes S_band at its end
@@ -178,6 +184,7 @@ module ft_seq #(
   endfunction
 
   logic walk_up, walk_dn, at_edge_hi, at_edge_lo, tail_stepped, sp_end, settle_end, requal, to_track;
+  logic pull_end;
   assign tail_stepped = alc_step_up || alc_step_dn;
   assign at_edge_hi   = (acc_int > 8'(WALK_HI)) && (band == 6'd63);
   assign at_edge_lo   = (acc_int < 8'(WALK_LO)) && (band == 6'd0);
@@ -193,6 +200,9 @@ module ft_seq #(
   assign requal       = settle_end && !from_hold && bs_qstep != 2'sd0 && rq != 2'(MAXRQ) &&
                         !((bs_qstep > 0) && band == 6'd63) && !((bs_qstep < 0) && band == 6'd0);
   assign to_track     = settle_end && (from_hold || (cal_byp && !requal));
+  // ACQUIRE after a release: the first decision that differs from the run's first one (the phase
+  // has crossed the reference edge)
+  assign pull_end     = (state == ST_ACQUIRE) && pull && (e_bit != e_pull);
 
   // STEP_CAL's tail trial and its return, forced on the level control
   always_comb begin
@@ -214,6 +224,11 @@ module ft_seq #(
     set     = 1'b0;
     set_val = acc;
     case (state)
+      ST_ACQUIRE:
+        if (pull_end) begin                         // the pull-in's integral excess taken back
+          set     = 1'b1;
+          set_val = a0;
+        end
       ST_SETTLE:
         if (requal) begin
           adj_en = 1'b1;
@@ -225,7 +240,7 @@ module ft_seq #(
       ST_STEP_CAL: begin
         if (tm == c_a0) begin                       // band trial from A0, nominal step off
           set     = 1'b1;
-          set_val = sat_acc((band == 6'd63) ? 18'(avg) + nom_b : 18'(avg) - nom_b);
+          set_val = sat_acc(band[0] ? 18'(avg) + nom_b : 18'(avg) - nom_b);
         end else if (tm == c_b) begin               // band back; tail trial from A0
           set     = 1'b1;
           set_val = sat_acc((tail == 5'd31) ? 18'(a0) + nom_t : 18'(a0) - nom_t);
@@ -262,6 +277,8 @@ module ft_seq #(
       a0        <= '0;
       dir_b     <= 1'b0;
       dir_t     <= 1'b0;
+      pull      <= 1'b0;
+      e_pull    <= 1'b0;
       sp_n      <= '0;
       sp_ref    <= 1'b0;
       run_sp    <= 1'b0;
@@ -279,6 +296,7 @@ module ft_seq #(
       if (restart) begin
         state   <= ST_BIAS_WAIT;
         tm      <= '0;
+        pull    <= 1'b0;
         sp_n    <= '0;
         sp_ref  <= 1'b0;
         run_sp  <= 1'b0;
@@ -364,11 +382,28 @@ module ft_seq #(
           // first edge comes near the next one; the PI off for one more cycle (no divided edge
           // reached the detector yet), then T_ACQ cycles of high gear. From HOLD the divider runs
           // on and high gear starts at once.
+          // After a release the first divided edge lands a good fraction of a nanosecond from the
+          // reference edge (the divider's release delay against the logic's clock to output), and
+          // high gear first pulls that phase in: one run of equal decisions, through which the
+          // integral ramps KI_HIGH a cycle. When the phase crosses, that ramp is frequency the
+          // DCO does not need (tens of LSB for a nanosecond), and carried on it rings through
+          // ACQUIRE and SETTLE at several hundred ps. So the run's end puts the integrator back
+          // where high gear started it: what is left is the preset's own frequency error, which
+          // high gear then takes from a phase near zero. Once per release; from HOLD the divider
+          // runs on and there is no pull-in.
           ST_ACQUIRE: begin
             if (!from_hold && tm == 16'(d_eff) - 16'd1) div_rst <= 1'b0;   // release edge
+            if (!from_hold && tm == 16'(d_eff) + 16'd1) begin              // high gear's first edge
+              a0     <= acc;
+              e_pull <= e_bit;
+              pull   <= 1'b1;
+            end else if (pull_end) begin
+              pull   <= 1'b0;
+            end
             if (from_hold ? ends(tm, 16'(t_acq)) : (tm >= 16'(d_eff) + 16'(t_acq))) begin
               state <= ST_SETTLE;
               tm    <= '0;
+              pull  <= 1'b0;
             end
           end
 
@@ -397,20 +432,27 @@ module ft_seq #(
             end
           end
 
-          // STEP_CAL in medium gear: A0, the integrator averaged over 2^W cycles; band + 1 (- 1
-          // at 63) with the integrator loaded from A0 less the nominal step; T_CAL cycles; A1 and
+          // STEP_CAL in medium gear: A0, the integrator averaged over 2^W cycles; the band's
+          // lowest bit flipped (band + 1 from an even band, - 1 from an odd one) with the
+          // integrator loaded from A0 less the nominal step; T_CAL cycles; A1 and
           // S_band = A0 - A1; band back and tail + 1 (- 1 at 31) with the integrator loaded from
           // A0 less the nominal tail step; T_CAL cycles; A1 and S_tail; tail back with the
           // integrator at A0, and TRACK. Every trial starts from the settled average, not from
           // the running integrator, which rides the medium gear's limit cycle (a few KI_MED): the
           // low gear's P step could not hold that much at the shift. A band step outside 0..2
           // nominal is not taken (the nominal stays).
+          // The trial flips bit 0 alone, never across a carry: the binary bank's step across a
+          // carry is the difference of several capacitors and their switches' parasitics, up to
+          // half the LSB's off at a corner, and a trial loaded with the nominal step there left
+          // the medium gear tens of LSB to slew, hundreds of ps of phase that TRACK then had to
+          // pull in. The lowest bit's step is the one capacitor the nominal describes, so the
+          // trial starts within a few LSB of its frequency and settles within T_CAL.
           ST_STEP_CAL: begin
             if (cal_avg) asum <= asum_all;
             if (tm == c_a0) begin
               a0    <= avg;
               asum  <= '0;
-              dir_b <= (band == 6'd63);
+              dir_b <= band[0];
             end else if (tm == c_b) begin
               asum  <= '0;
               dir_t <= (tail == 5'd31);
@@ -486,8 +528,7 @@ module ft_seq #(
         ST_SEARCH:    band <= bs_band;
         ST_SETTLE:    if (requal)  band <= (bs_qstep > 0) ? band + 6'd1 : band - 6'd1;
         ST_STEP_CAL:
-          if (tm == c_a0)     band <= (band == 6'd63) ? band - 6'd1 : band + 6'd1;
-          else if (tm == c_b) band <= dir_b ? band + 6'd1 : band - 6'd1;
+          if (tm == c_a0 || tm == c_b) band <= {band[5:1], ~band[0]};   // the trial and back
         ST_TRACK:
           if (walk_up)      band <= band + 6'd1;
           else if (walk_dn) band <= band - 6'd1;
