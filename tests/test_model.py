@@ -477,3 +477,53 @@ def test_run_starts_a_spell_and_a_longer_run_is_a_loss(outlast):
         assert logic.loss_reason == "run" and logic.state == "SEARCH"
         first = next(i for i, (_, s) in enumerate(out) if s == "SEARCH")
         assert first == run + m.REGISTERS["T_WALK"]
+
+
+# ---- ACQUIRE's pull-in after a release, and STEP_CAL's trial on the band's lowest bit ----
+
+def test_pull_in_ends_with_the_integrator_put_back():
+    regs = m.REGISTERS
+    first_high = max(regs["D_RST"], 1) + 1                 # edges of divider reset and gear off
+    logic = m.Logic(regs, band=32, fine=128, tail=16, start="ACQUIRE")
+    out, count = feed(logic, [0] * (first_high + 20), 0)   # 21 late decisions: the ramp
+    assert out[first_high][0] == m.GEAR_HIGH and logic.acc >= (128 + 20) << regs["FRAC"]
+    o = logic.edge(1, 0, count)                            # the first early one: the crossing
+    assert logic.acc == 128 << regs["FRAC"] and o.fine == 128 - regs["KP_HIGH"]
+    _, count = feed(logic, [0] * 12, count + 1)            # once only: a second crossing keeps it
+    o = logic.edge(1, 0, count)
+    assert logic.state == "ACQUIRE" and logic.acc == (128 + 11) << regs["FRAC"]
+    # from HOLD the divider runs on: no pull-in, the same decisions leave the ramp
+    logic = m.Logic(regs, band=32, fine=128, tail=16, start="HOLD")
+    out, count = feed(logic, [0] * 21, 0)                 # HOLD's edge, then 20 of high gear
+    assert out[0][0] == m.GEAR_HIGH
+    logic.edge(1, 0, count)
+    assert logic.acc == (128 + 19) << regs["FRAC"]
+
+
+@pytest.mark.parametrize("band, trial", [(32, 33), (33, 32), (0, 1), (63, 62)])
+def test_step_cal_flips_the_lowest_band_bit(band, trial):
+    logic = m.Logic(m.REGISTERS, band=band, fine=128, tail=16, start="ACQUIRE")
+    seen, count = [], 0
+    while logic.state != "TRACK" and count < 2000:
+        o = logic.edge(count % 2, 0, count)
+        if o.state == "STEP_CAL":
+            seen.append(o.band)
+        count += 1
+    assert logic.state == "TRACK" and set(seen) == {band, trial}
+    assert seen[0] == band and seen[-1] == band
+
+
+@pytest.mark.parametrize("phase, kf, err, fraction", [(0.7e-9, 0.93, 10e6, 0.97), (0.9e-9, 0.93, 10e6, 0.5),
+                                                      (0.9e-9, 1.0, 10e6, 0.97), (0.9e-9, 1.0, -10e6, 0.97)])
+def test_registers_lock_a_late_release(phase, kf, err, fraction):
+    # the first divider edge 0.7-1.3 ns after the reference edge (as the release runs found it at
+    # slow), fine gain down to slow's: the pull-in ends with the integrator put back, and the loop
+    # locks within the specification's 4 us (without it, the first three rang for 5.6 us or more)
+    params = typ()
+    params["div_release_phase_s"] = phase
+    for key in ("kfine_hz", "band_step_hz", "p_step_pos_s", "p_step_neg_s"):
+        params[key] *= kf
+    trace = m.simulate(params, m.REGISTERS, cycles=m.LOCK_HORIZON, f_dco=4.8e9 + err, **m.PRESET,
+                       start="ACQUIRE", rng=np.random.default_rng(2), release_fraction=fraction,
+                       stop_at_lock=True)
+    assert 0 < trace.lock_cycle / 150e6 < 4e-6

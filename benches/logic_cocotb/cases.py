@@ -676,6 +676,45 @@ async def twin_cycle_for_cycle(dut):
 
 
 @cocotb.test()
+async def twin_odd_band_late_release(dut):
+    """The side-by-side comparison from reset to lock on the paths the first case leaves out:
+    fast's steps, the target 0.2 band steps above band 23's centre (an odd band: STEP_CAL's trial
+    flips bit 0 down to 22), and the divider's first edge after its release 0.6-1.0 ns late (as
+    the release runs found it with d_cosim's clock to output), so that ACQUIRE's pull-in runs some
+    thirty cycles before the integrator is put back. Every cycle's codes compared; the first
+    difference fails the case."""
+    ch = Checks(dut._log)
+    params, seed, band = dict(PARAMS_FAST, div_release_phase_s=0.6e-9), 23, 23
+    lp = Loop(dut, params, fc=centred(params, band, 0.2), seed=seed)
+    twin_rng = np.random.default_rng(seed)
+    twin_swing = Swing(**vars(lp.swing))
+    twin = model.ClosedLoop(
+        model.Logic(model.REGISTERS, band=32, fine=128, tail=16, start="RESET"),
+        make_plant=lambda o: Plant(params, f_dco=lp.f_of(o.band, o.fine, o.tail), band=o.band,
+                                   fine=o.fine, tail=o.tail, phi0=None, rng=twin_rng, swing=twin_swing))
+    first_diff = []
+    await lp.reset()
+    for _ in range(12000):
+        rtl = lp._outs()
+        mine = twin.step()
+        theirs = dict(vars(mine), state=model.STATES[mine.state])
+        wrong = [f"{n} rtl {rtl[n]} model {theirs[n]}" for n in TWIN_FIELDS if rtl[n] != theirs[n]]
+        await lp.cycle()
+        if wrong:
+            first_diff.append(f"cycle {lp.k}: " + ", ".join(wrong))
+            break
+        if lp.now("lock") == 1:
+            break
+    ch(not first_diff, "model and RTL equal to lock: " + (first_diff[0] if first_diff else "all cycles"))
+    cal = [b for b, s in zip(lp.hist["band"], lp.hist["state"]) if s == K["ST_STEP_CAL"]]
+    ch(sorted(set(cal)) == [band - 1, band], f"STEP_CAL's bands {sorted(set(cal))}, expected {band - 1} and {band}")
+    ch(lp.now("lock") == 1, f"lock (states {' '.join(lp.states_seen())})")
+    report(lp, "twin_odd_band_late_release", cycles_compared=lp.k, lock_cycle=lp.first("lock", 1),
+           first_difference=first_diff[0] if first_diff else "none")
+    ch.done()
+
+
+@cocotb.test()
 async def twin_hold_path(dut):
     """The same side-by-side comparison on the HOLD path that the transistor loop bench uses: reset
     with hold strapped and the presets of a band whose fine code 150 holds the target, 20 cycles

@@ -10,8 +10,10 @@
 // search; a run of equal signs starting a spell of medium gear, and a run outlasting the spell
 // giving loss; a slip ignored after a tail step and caught after the ignore period; band walk up
 // with the nominal step and a refreshed one, the walk at band 63; STEP_CAL's schedule and the
-// steps it measures (both signs); the settled-integrator check re-acquiring a band up, twice at
-// most. Timings follow the register reset values (ft_pkg's DEF_*).
+// steps it measures (both signs), from an even band (bit 0 flipped up) and an odd one (down); the
+// settled-integrator check re-acquiring a band up, twice at most; ACQUIRE's pull-in after a
+// release ending with the integrator put back, once. Timings follow the register reset values
+// (ft_pkg's DEF_*).
 // Prints "FAIL ..." for each failed check and "DIRECTED_FAILURES <n>" at the end.
 `timescale 1ns/1fs
 module seq_tb;
@@ -438,6 +440,56 @@ module seq_tb;
     check(state == ST_STEP_CAL, $sformatf("then STEP_CAL: state %0d", state));
     check(n == 2 && band == 6'd42, $sformatf("re-acquisitions %0d, band %0d at STEP_CAL, expected 2 and 42",
                                              n, band));
+
+    // 10. STEP_CAL from an odd band: the trial flips bit 0, so the band steps down (41 to 40) and
+    //     back, the integrator starts from A0 plus the nominal step, and the step is read as a
+    //     step up: the signs driven as in 8 (16 KI_MED up in the wait) read 16 KI_MED larger
+    k = 1 << DEF_W_LOG2;                                  // W
+    n = 8 * DEF_T_CAL8;                                   // T
+    do_reset(1'b0, 6'd41, 8'd128, 5'd9, 0, 1);
+    reg_write(A_CTRL, CTRL_DEF | 8'h01);
+    reg_write(A_CTRL, CTRL_DEF | 8'h21);                  // restart with the bypass
+    wait_state(ST_STEP_CAL, 800, e1);
+    b_a = band;
+    check(e1 > 0 && b_a == 41, $sformatf("odd band: STEP_CAL at %0d, band %0d", e1, b_a));
+    to_edge(e1 + k);
+    check(band == b_a - 1, $sformatf("odd band: band - 1 at STEP_CAL + W: %0d", band));
+    e_mode = 1;                                           // + 16 KI_MED in the wait
+    to_edge(e1 + k + 16);
+    e_mode = 0;
+    to_edge(e1 + 2 * k + n - 1);
+    check(band == b_a - 1, "odd band: the trial held through its average");
+    to_edge(e1 + 2 * k + n);
+    check(band == b_a, $sformatf("odd band: band back at + 2W + T: %0d", band));
+    wait_state(ST_TRACK, 2 * k + n, e2);
+    reg_rd(A_SBAND, v);
+    f_a = DEF_BSTEP + 16 * DEF_KI_MED / (1 << FRAC);
+    check(e2 > 0 && v == 8'(f_a), $sformatf("odd band: measured band step %0d, expected %0d", v, f_a));
+
+    // 11. ACQUIRE after a release: high gear's first run of equal decisions (here late: the
+    //     integrator ramps up KI_HIGH a cycle) ends at the first early decision with the
+    //     integrator back at its value before high gear (fine 128 less KP_HIGH); only once, so a
+    //     second change of sign finds the integrator where the run left it
+    do_reset(1'b0, 6'd40, 8'd128, 5'd9, 0, 1);
+    reg_write(A_CTRL, CTRL_DEF | 8'h01);
+    e_mode = 1;
+    reg_write(A_CTRL, CTRL_DEF | 8'h21);
+    wait_state(ST_ACQUIRE, 800, e1);
+    to_edge(e1 + DEF_D_RST + 1 + 20);                     // 21 edges of high gear, all late
+    check(state == ST_ACQUIRE && fine > 8'(128 + DEF_KP_HIGH + 15),
+          $sformatf("pull-in: fine %0d after 21 late decisions", fine));
+    e_mode = 2;                                           // early from the edge after next
+    to_edge(edge_n + 1);
+    f_a = fine;
+    to_edge(edge_n + 1);
+    check(f_a > 8'(128 + DEF_KP_HIGH + 15) && fine == 8'(128 - DEF_KP_HIGH),
+          $sformatf("pull-in's end: fine %0d -> %0d, expected %0d", f_a, fine, 128 - DEF_KP_HIGH));
+    e_mode = 1;
+    to_edge(edge_n + 12);
+    e_mode = 2;
+    to_edge(edge_n + 2);
+    check(state == ST_ACQUIRE && fine > 8'(128 - DEF_KP_HIGH + 5),
+          $sformatf("a second change of sign keeps the integrator: fine %0d", fine));
 
     $display("DIRECTED_CHECKS %0d", checks);
     $display("DIRECTED_FAILURES %0d", failures);
