@@ -133,7 +133,8 @@ REGISTERS = {
     "KI_MED": 24,         # 3/16 LSB a cycle: KP_MED / KI_MED well above 2 (the loop delay) damps it
     "KI_LOW": 1,          # low gear (TRACK): its proportional path is the P unit
     "D_RST": 2,           # cycles of divider reset in ACQUIRE
-    "T_ACQ": 160,         # cycles of high gear: it rings after a release 0.6-1 ns late
+    "T_ACQ": 160,         # cycles of high gear: the pull-in of a release 0.5-1.1 ns late, then
+                          # the preset's frequency error
     "T_SET": 87,          # cycles of medium gear in SETTLE
     "T_WALK": 128,        # cycles of medium gear in a spell of TRACK, before its average
     "T_CAL8": 2,          # STEP_CAL's settling after each trial step, units of 8 cycles

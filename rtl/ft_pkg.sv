@@ -74,7 +74,8 @@ package ft_pkg;
   localparam int         DEF_SLIP    = 0;    // divider minus reference edges allowed in a window
   localparam int         DEF_T_ACQ   = 160;  // cycles of high gear: the divider's first edge
                                              // after its release lands well after the reference
-                                             // edge, and the high gear rings that out in this
+                                             // edge; the pull-in of that phase, then the
+                                             // preset's frequency error, settle in this
   localparam int         DEF_T_SET   = 87;   // cycles of medium gear in SETTLE
   localparam int         DEF_T_WALK  = 128;  // cycles of medium gear in a spell (walk, tail step,
                                              // run of equal signs), before its average: with the
