@@ -578,22 +578,22 @@ unless they say otherwise.
   of phase for the medium spells in TRACK; register retunes (nominal step, medium gain, settling
   times) brought the worst to 4.7 us at both but broke the logic's directed and agreement tests
   and were not taken.
-  Two causes in the logic, one a corner (lock sweep on the block runs' parameters of each
-  corner): at fast the band trial crossed the carry from 23 to 24, where the bank's step is
+  Two causes in the logic, one at each corner (lock sweep on the block runs' parameters of
+  each corner): at fast the band trial crossed the carry from 23 to 24, where the bank's step is
   34 LSB, so with the nominal 69 loaded the medium gear had 35 LSB to slew in the trial (0.19 LSB
   a cycle) and TRACK began 330 ps off; at slow the first divider edge lands 0.70-1.12 ns late,
   high gear's integral ramps through the pull-in of that phase (38 LSB for the worst start), and
   that excess rang on through ACQUIRE and SETTLE (+-530 ps, 320 ps at STEP_CAL). The release
   itself can't be moved by the logic: it falls on a reference edge plus the clock to output, and
-  the divider takes some 6.2 ns to its first edge. Fix: the band trial flips the band's lowest
-  bit only (22 from 23: 64.4 LSB at fast, 74.5 at typ, 74.1 at slow, hand runs of the dco decks),
-  and the model bench's band step is that bit's; after a release, the end of high gear's first run
-  of equal decisions (the phase has crossed) puts the integrator back where high gear started, so
-  only the preset's frequency error is left, taken from a phase near zero. Worst lock 3.91 us at
-  slow, 3.05 at typ and fast (model bench, signoff sim at each corner); over four more noise seeds
-  the worst is 3.91 at slow and 3.05 at fast (hand sweeps on the same parameters). The slow figure is one window late: the
-  low gear's wander at slow's P step puts 49 of 64 decisions one way in TRACK's second window,
-  past the balance of 30, with the phase within 4 ps.
+  the divider takes some 6.2 ns to its first edge. Fix: the band trial flips the band's lowest bit
+  only (23 to 22 at fast: 64.4 LSB; 74.5 at typ and 74.1 at slow, hand runs of the dco decks), and
+  the model bench's band step is that bit's; after a release, the end of high gear's first run of
+  equal decisions (the phase has crossed) puts the integrator back where high gear started, so only
+  the preset's frequency error is left, taken from a phase near zero. Worst lock 3.91 us at slow,
+  3.05 at typ and fast (model bench, signoff sim at each corner); over four more noise seeds the
+  worst is 3.91 at slow and 3.05 at fast (hand sweeps on the same parameters). The slow figure is
+  one window late: the low gear's wander at slow's P step puts 49 of 64 decisions one way in
+  TRACK's second window, past the balance of 30, with the phase within 4 ps.
 
 ## Crossings
 
