@@ -124,7 +124,7 @@ SPUR_KEYS = ("f_ref", "n_div", "p_step_pos_s", "p_step_neg_s", "p_window_s", "dc
 # and the frequency error, a medium gear weak enough that the low gear takes over from its
 # settled averages, and a low-gear integral small enough for a 2-5 MHz bandwidth.
 REGISTERS = {
-    "CTRL": 0x9C,         # T_BIAS 256 cycles; band walk, level control in TRACK, relock on
+    "CTRL": 0x9C,         # BIAS_WAIT 6144 cycles (select 2); band walk, level control in TRACK, relock on
     "FRAC": 7,            # integrator fraction bits: KI_LOW = 1 is 1/128 LSB a cycle
     "PIPE": 0,            # one more register stage on the codes
     "KP_HIGH": 28,        # high gear (ACQUIRE), fine LSB: pulls in +-200 ps of release phase
@@ -151,6 +151,7 @@ LOCK_WINDOW = 64          # cycles a lock-detector window
 WALK_HI, WALK_LO = 217, 38      # band walk beyond 85% of the fine range
 QUART_HI, QUART_LO = 191, 64    # SETTLE: a settled integer part in the outer quarter steps the band
 FINE_MID = 128            # fine code during the search and at each acquisition start
+T_BIAS_UNIT = 1536        # BIAS_WAIT lasts T_BIAS_UNIT << CTRL[7:6] cycles (10.2-81.9 us)
 T_BS = 16                 # cycles for the DCO to start or a band to settle before a trim or count
 MAXRQ = 2                 # re-acquisitions at most after SETTLE's settled-integrator check
 NREF = 1024               # reference cycles of a frequency count (1024 edges at 32 f_ref)
@@ -568,7 +569,7 @@ class Logic:
         ctrl = r["CTRL"]
         self.search_byp, self.cal_byp, self.walk_en = ctrl & 1, (ctrl >> 1) & 1, (ctrl >> 2) & 1
         self.alc_trk_en, self.relock_en = (ctrl >> 3) & 1, (ctrl >> 4) & 1
-        self.t_bias = 64 << (ctrl >> 6)
+        self.t_bias = T_BIAS_UNIT << (ctrl >> 6)
         self.pre_band, self.pre_fine, self.pre_tail, self.hold = band, fine, tail, hold
         # ft_seq
         self.state, self.tm = {"RESET": "RESET", "ACQUIRE": "ACQUIRE", "HOLD": "HOLD",

@@ -9,7 +9,7 @@ package ft_pkg;
   localparam logic [3:0] ST_ACQUIRE   = 4'd2;   // divider reset and release, then high gear
   localparam logic [3:0] ST_SETTLE    = 4'd3;   // medium gear on a timer
   localparam logic [3:0] ST_TRACK     = 4'd4;   // low gear, band walk, level control in its window
-  localparam logic [3:0] ST_BIAS_WAIT = 4'd5;   // bias and LDO A settle, DCO off
+  localparam logic [3:0] ST_BIAS_WAIT = 4'd5;   // vref and both LDOs settle, DCO off
   localparam logic [3:0] ST_ALC_MID   = 4'd6;   // level-control trim at band 32
   localparam logic [3:0] ST_SEARCH    = 4'd7;   // binary band search on the frequency count
   localparam logic [3:0] ST_ALC_BAND  = 4'd8;   // level-control trim at the chosen band
@@ -41,7 +41,9 @@ package ft_pkg;
   localparam logic [3:0] A_CTRL    = 4'h0;  // [0] search bypass (band from pre_band), [1] STEP_CAL
                                             // bypass (nominal steps), [2] band walk on, [3] level
                                             // control in TRACK on, [4] relock on loss on,
-                                            // [5] restart (write 1; reads 0), [7:6] T_BIAS select
+                                            // [5] restart (write 1; reads 0), [7:6] T_BIAS
+                                            // select: BIAS_WAIT lasts T_BIAS_UNIT << select
+                                            // cycles, 0..3 = 10.2, 20.5, 41.0, 81.9 us
   localparam logic [3:0] A_KP      = 4'h1;  // [4:0] KP_HIGH, [7:5] KP_MED (fine LSB)
   localparam logic [3:0] A_KI_HIGH = 4'h2;  // KI_HIGH (2^-FRAC LSB)
   localparam logic [3:0] A_KI_MED  = 4'h3;  // KI_MED  (2^-FRAC LSB)
@@ -63,7 +65,13 @@ package ft_pkg;
   // step 64-75 LSB): a strong high gear pulls in the release's phase spread and the frequency
   // error, a medium gear weak enough that the low gear takes over from its settled average, and a
   // low-gear integral small enough for the 2-5 MHz bandwidth.
-  localparam logic [7:0] DEF_CTRL    = 8'b10_0_111_00; // T_BIAS 256 cycles; walk, ALC, relock on
+  localparam logic [7:0] DEF_CTRL    = 8'b10_0_111_00; // T_BIAS 6144 cycles; walk, ALC, relock on
+  // BIAS_WAIT: from a 2 us supply ramp, vref (ft_bias's output filter loaded by both LDOs'
+  // reference filters) and so vdco and vclk come within 1% of their final values only tens of
+  // microseconds after the ramp starts (slowest at slow), and level control and the band search
+  // must not start on rising rails. The default (select 2) covers the slowest corner's settling
+  // with margin; select 3 doubles it, 0 and 1 are for a supply that was up long before reset.
+  localparam int         T_BIAS_UNIT = 1536; // cycles of the shortest BIAS_WAIT (10.2 us)
   localparam int         DEF_KP_HIGH = 28;   // fine LSB: 10 ps a cycle pulls in the release phase
   localparam int         DEF_KP_MED  = 3;    // fine LSB: about 1 ps a cycle
   localparam int         DEF_KI_HIGH = 128;  // 1 LSB a cycle: +-10 MHz (40-53 LSB) in about 50

@@ -46,7 +46,7 @@ module ft_regs #(
   output logic              alc_trk_en,
   output logic              relock_en,
   output logic              restart,     // one-cycle pulse
-  output logic [9:0]        t_bias,      // cycles
+  output logic [13:0]       t_bias,      // cycles of BIAS_WAIT
   output logic [4:0]        kp_high,
   output logic [2:0]        kp_med,
   output logic [7:0]        ki_high,
@@ -67,6 +67,7 @@ module ft_regs #(
   output logic [2:0]        vref_trim,
   output logic [2:0]        swing_sel
 );
+  import ft_pkg::T_BIAS_UNIT;
   import ft_pkg::A_CTRL, ft_pkg::A_KP, ft_pkg::A_KI_HIGH, ft_pkg::A_KI_MED, ft_pkg::A_MISC,
          ft_pkg::A_T_ACQ, ft_pkg::A_T_SET, ft_pkg::A_T_WALK, ft_pkg::A_CAL, ft_pkg::A_BSTEP,
          ft_pkg::A_TSTEP, ft_pkg::A_LOCK, ft_pkg::A_ANALOG, ft_pkg::A_STATUS, ft_pkg::A_SBAND,
@@ -130,7 +131,7 @@ module ft_regs #(
   assign alc_trk_en = r[A_CTRL][3];
   assign relock_en  = r[A_CTRL][4];
   assign restart    = restart_q;
-  assign t_bias     = 10'd64 << r[A_CTRL][7:6];
+  assign t_bias     = 14'(T_BIAS_UNIT) << r[A_CTRL][7:6];   // 10, 20, 41 or 82 us (ft_pkg)
   assign kp_high    = r[A_KP][4:0];
   assign kp_med     = r[A_KP][7:5];
   assign ki_high    = r[A_KI_HIGH];

@@ -53,7 +53,7 @@ def package_constants(path=ROOT / "rtl" / "ft_pkg.sv"):
     needed = ["ST_RESET", "ST_HOLD", "ST_ACQUIRE", "ST_SETTLE", "ST_TRACK", "ST_BIAS_WAIT", "ST_ALC_MID",
               "ST_SEARCH", "ST_ALC_BAND", "ST_STEP_CAL", "ST_CAL_FAIL", "A_CTRL", "A_KP", "A_KI_HIGH", "A_T_ACQ", "A_T_SET",
               "A_STATUS", "A_SBAND", "A_STAIL", "DEF_CTRL", "CAUSE_ABOVE", "CAUSE_BELOW",
-              "CAUSE_TAIL_TOP", "CAUSE_TAIL_BOT", "CAUSE_NONE", "GEAR_LOW", "WALK_HI", "WALK_LO"]
+              "CAUSE_TAIL_TOP", "CAUSE_TAIL_BOT", "CAUSE_NONE", "GEAR_LOW", "WALK_HI", "WALK_LO", "T_BIAS_UNIT"]
     missing = [n for n in needed if n not in found]
     if missing:
         raise RuntimeError(f"ft_pkg.sv: no value read for {missing}")
@@ -61,6 +61,9 @@ def package_constants(path=ROOT / "rtl" / "ft_pkg.sv"):
 
 
 K = package_constants()
+# BIAS_WAIT at the reset values (CTRL[7:6] selects T_BIAS_UNIT << select cycles): every case from
+# reset first waits this long with the DCO off, and its cycle limits count it
+T_BW = K["T_BIAS_UNIT"] << (K["DEF_CTRL"] >> 6)
 STATE_NAMES = {K[n]: n[3:] for n in K if n.startswith("ST_")}
 
 # ---- plant parameters: the dco bench's typ and fast figures (datasheet), the detector's offset
@@ -297,7 +300,7 @@ def centred(params, band, share):
     return f_target(params) - (band - 32 + share) * params["band_step_hz"]
 
 
-async def lock_from_cold(lp, checks, what, n=12000):
+async def lock_from_cold(lp, checks, what, n=T_BW + 12000):
     """Reset, start-up to lock; returns the cycle of the last ACQUIRE entry and of lock."""
     await lp.reset()
     await lp.to_lock(n)
@@ -357,7 +360,7 @@ async def cal_fail_out_of_bands(dut):
     ch = Checks(dut._log)
     lp = Loop(dut, PARAMS_TYP, fc=f_target(PARAMS_TYP) - 40e6 - 31 * PARAMS_TYP["band_step_hz"], seed=2)
     await lp.reset()
-    await lp.run(9500, until=lambda l: l.now("state") == K["ST_CAL_FAIL"])
+    await lp.run(T_BW + 9500, until=lambda l: l.now("state") == K["ST_CAL_FAIL"])
     status = await lp.read_reg(K["A_STATUS"])
     ch(lp.now("state") == K["ST_CAL_FAIL"], f"state {STATE_NAMES.get(lp.now('state'))}")
     ch(status >> 5 == K["CAUSE_ABOVE"] and status & 15 == K["ST_CAL_FAIL"],
@@ -374,7 +377,7 @@ async def cal_fail_tail_rail(dut):
     ch = Checks(dut._log)
     lp = Loop(dut, PARAMS_TYP, fc=centred(PARAMS_TYP, 32, 0.0), seed=3, tail_trim=40)
     await lp.reset()
-    await lp.run(2000, until=lambda l: l.now("state") == K["ST_CAL_FAIL"])
+    await lp.run(T_BW + 2000, until=lambda l: l.now("state") == K["ST_CAL_FAIL"])
     status = await lp.read_reg(K["A_STATUS"])
     ch(lp.now("state") == K["ST_CAL_FAIL"], f"state {STATE_NAMES.get(lp.now('state'))}")
     ch(status >> 5 == K["CAUSE_TAIL_TOP"], f"STATUS {status:02x}: cause {status >> 5}, expected {K['CAUSE_TAIL_TOP']}")
@@ -402,7 +405,7 @@ async def ref_clock_withheld(dut):
     d.ref_run.value = 1
     await RisingEdge(d.ref_clk)
     await Timer(LEAD_FS, "fs")
-    await lp.to_lock(12000)
+    await lp.to_lock(T_BW + 12000)
     ch(lp.first("lock", 1) > 0, f"lock after the clock starts (states {' '.join(lp.states_seen())})")
     ch(lp.now("band") == 25, f"band {lp.now('band')}, expected 25")
     report(lp, "ref_clock_withheld", lock_us_after_clock=f"{lp.first('lock', 1) / 150:.2f}")
@@ -419,7 +422,7 @@ async def count_error(dut, n, share, seed):
     lp = Loop(dut, PARAMS_TYP, fc=centred(PARAMS_TYP, 30, share), seed=seed)
     await lp.reset()
     # a slip in the middle of every count (the counts start 18 cycles after each band change)
-    await lp.run(400, until=lambda l: l.now("state") == K["ST_SEARCH"])
+    await lp.run(T_BW + 400, until=lambda l: l.now("state") == K["ST_SEARCH"])
     s0 = lp.k
     for j in range(7):
         lp.slip_at[s0 + 2 + j * 1042 + 500] = n
@@ -454,7 +457,7 @@ async def settled_check_reacquires(dut):
     ch = Checks(dut._log)
     lp = Loop(dut, PARAMS_TYP, fc=centred(PARAMS_TYP, 34, 0.1), seed=13)
     await lp.reset()
-    await lp.run(400, until=lambda l: l.plant is not None)
+    await lp.run(T_BW + 400, until=lambda l: l.plant is not None)
     lp.plant.f_dco += PARAMS_TYP["band_step_hz"]
     await lp.run(8000, until=lambda l: l.now("state") == K["ST_ALC_BAND"])
     found = lp.now("band")
@@ -473,7 +476,7 @@ async def preset_lock(dut, params, *, band, share, seed, tail_trim=16):
     ACQUIRE, SETTLE, STEP_CAL, TRACK, to lock."""
     lp = Loop(dut, params, fc=centred(params, band, share), seed=seed, tail_trim=tail_trim)
     await lp.reset(pre=(band, 128, 16), ctrl=K["DEF_CTRL"] | 1)
-    await lp.to_lock(3000)
+    await lp.to_lock(T_BW + 3000)
     return lp
 
 
@@ -654,7 +657,7 @@ async def twin_cycle_for_cycle(dut):
                 return
 
     await lp.reset()
-    await both(12000, until=lambda: lp.now("lock") == 1)
+    await both(T_BW + 12000, until=lambda: lp.now("lock") == 1)
     ch(not first_diff, "model and RTL equal to lock: " + (first_diff[0] if first_diff else "all cycles"))
     locked = lp.first("lock", 1)
     ch(locked > 0, f"lock (states {' '.join(lp.states_seen())})")
@@ -694,7 +697,7 @@ async def twin_odd_band_late_release(dut):
                                    fine=o.fine, tail=o.tail, phi0=None, rng=twin_rng, swing=twin_swing))
     first_diff = []
     await lp.reset()
-    for _ in range(12000):
+    for _ in range(T_BW + 12000):
         rtl = lp._outs()
         mine = twin.step()
         theirs = dict(vars(mine), state=model.STATES[mine.state])

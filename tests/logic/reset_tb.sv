@@ -12,7 +12,8 @@
 module reset_tb;
   parameter bit PIPE = 1'b0;
   parameter bit HOLD = 1'b0;
-  parameter int NCYC = 2000;
+  // BIAS_WAIT at its reset length, then 2000 cycles of level-control trim and search
+  parameter int NCYC = (ft_pkg::T_BIAS_UNIT << ft_pkg::DEF_CTRL[7:6]) + 2000;
 
   logic       ref_clk = 1'b0;
   logic       div_clk = 1'b0;

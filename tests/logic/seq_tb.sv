@@ -4,8 +4,8 @@
 // a straight line in band and fine (for the frequency counts), or from a copy of ref_clk 0.3 ns
 // late from which single edges can be dropped (a divider in lock, and a slip).
 // Cases: register reset values, write and read back, read-only addresses, restart; start-up
-// order, BIAS_WAIT length, dco_en, search result and counts, divider reset width and release on
-// a reference edge; CAL_FAIL with its cause for a target above and below the bands and for the
+// order, BIAS_WAIT length (at reset and at both ends of its select), dco_en, search result and
+// counts, divider reset width and release on a reference edge; CAL_FAIL with its cause for a target above and below the bands and for the
 // tail at either rail; lock after two good windows in TRACK, loss on a slip returning to the
 // search; a run of equal signs starting a spell of medium gear, and a run outlasting the spell
 // giving loss; a slip ignored after a tail step and caught after the ignore period; band walk up
@@ -25,6 +25,7 @@ module seq_tb;
   localparam real BS_HZ  = 18.8e6;           // band step of the behavioural DCO
   localparam real FL_HZ  = 252.6e3;          // fine LSB
   localparam logic [7:0] CTRL_DEF = ft_pkg::DEF_CTRL;
+  localparam integer T_BW = T_BIAS_UNIT << CTRL_DEF[7:6];   // BIAS_WAIT at reset, cycles
 
   logic       ref_clk = 1'b0;
   logic       rst_n = 1'b1, hold = 1'b1, early = 1'b0, swing_hi = 1'b0;
@@ -222,14 +223,14 @@ module seq_tb;
     to_edge(edge_n + 1);
     check(state == ST_BIAS_WAIT && dco_en == 1'b0, $sformatf("restart: state %0d", state));
 
-    // 2. start-up: BIAS_WAIT 256 cycles, ALC_MID at band 32, search to band 20, ALC_BAND,
+    // 2. start-up: BIAS_WAIT T_BW cycles, ALC_MID at band 32, search to band 20, ALC_BAND,
     //    ACQUIRE with the divider held two cycles and released on a reference edge
     do_reset(1'b0, 6'd5, 8'd128, 5'd9, 0, 0);
     to_edge(3);
     check(state == ST_BIAS_WAIT && dco_en == 1'b0, $sformatf("edge 3: state %0d dco_en %0d",
                                                         state, dco_en));
-    wait_state(ST_ALC_MID, 300, e1);
-    check(e1 == 3 + 256, $sformatf("ALC_MID from edge %0d, expected %0d", e1, 3 + 256));
+    wait_state(ST_ALC_MID, T_BW + 40, e1);
+    check(e1 == 3 + T_BW, $sformatf("ALC_MID from edge %0d, expected %0d", e1, 3 + T_BW));
     check(dco_en && band == 6'd32 && fine == 8'd128, $sformatf("ALC_MID: dco_en %0d band %0d fine %0d",
                                                           dco_en, band, fine));
     wait_state(ST_SEARCH, 300, e2);
@@ -245,28 +246,44 @@ module seq_tb;
     check(edge_n == e1 + 2, $sformatf("div_rst released at edge %0d, expected %0d", edge_n, e1 + 2));
     check($realtime - t_rise < 0.001 && ref_clk == 1'b1, "div_rst falls on a rising reference edge");
 
+    // 2b. BIAS_WAIT lasts what CTRL[7:6] selects, T_BIAS_UNIT << select cycles: the register
+    //     map's 6144 cycles (41.0 us) at reset, measured in case 2, and both ends of the select,
+    //     1536 (10.2 us) and 12288 (81.9 us), each entered by a restart written with the select
+    check(T_BW == 6144, $sformatf("BIAS_WAIT at reset is %0d cycles, the map says 6144", T_BW));
+    for (k = 0; k < 2; k = k + 1) begin
+      n = (k == 0) ? 1536 : 12288;
+      reg_write(A_CTRL, {(k == 0) ? 2'd0 : 2'd3, CTRL_DEF[5:0]} | 8'h20);
+      wait_state(ST_BIAS_WAIT, 4, e1);
+      check(e1 > 0 && dco_en == 1'b0, $sformatf("select %0d: BIAS_WAIT at %0d, dco_en %0d",
+                                              3 * k, e1, dco_en));
+      wait_state(ST_ALC_MID, n + 40, e2);
+      check(e2 - e1 == n, $sformatf("select %0d: BIAS_WAIT lasted %0d cycles, expected %0d",
+                                    3 * k, e2 - e1, n));
+      check(dco_en == 1'b1, $sformatf("select %0d: dco_en %0d after BIAS_WAIT", 3 * k, dco_en));
+    end
+
     // 3. CAL_FAIL: target above band 63 (band 63 at fine 128 is 30 MHz low), below band 0, and
     //    the tail at either rail; STATUS shows the cause
     f0 = F_TGT - 30.0e6 - 63.0 * BS_HZ;
     do_reset(1'b0, 6'd5, 8'd128, 5'd9, 0, 0);
-    wait_state(ST_CAL_FAIL, 9000, e1);
+    wait_state(ST_CAL_FAIL, T_BW + 9000, e1);
     reg_rd(A_STATUS, v);
     check(e1 > 0 && band == 6'd63 && v == {CAUSE_ABOVE, 1'b0, ST_CAL_FAIL},
           $sformatf("above: CAL_FAIL at %0d, band %0d, STATUS %02h", e1, band, v));
     f0 = F_TGT + 30.0e6;
     do_reset(1'b0, 6'd5, 8'd128, 5'd9, 0, 0);
-    wait_state(ST_CAL_FAIL, 9000, e1);
+    wait_state(ST_CAL_FAIL, T_BW + 9000, e1);
     reg_rd(A_STATUS, v);
     check(e1 > 0 && band == 6'd0 && v == {CAUSE_BELOW, 1'b0, ST_CAL_FAIL},
           $sformatf("below: CAL_FAIL at %0d, band %0d, STATUS %02h", e1, band, v));
     f0 = F_TGT - 20.3 * BS_HZ;
     do_reset(1'b0, 6'd5, 8'd128, 5'd13, -200, 0);
-    wait_state(ST_CAL_FAIL, 1000, e1);
+    wait_state(ST_CAL_FAIL, T_BW + 1000, e1);
     reg_rd(A_STATUS, v);
     check(e1 > 0 && tail == 5'd31 && v == {CAUSE_TAIL_TOP, 1'b0, ST_CAL_FAIL},
           $sformatf("swing low: CAL_FAIL at %0d, tail %0d, STATUS %02h", e1, tail, v));
     do_reset(1'b0, 6'd5, 8'd128, 5'd3, 200, 0);
-    wait_state(ST_CAL_FAIL, 1000, e1);
+    wait_state(ST_CAL_FAIL, T_BW + 1000, e1);
     reg_rd(A_STATUS, v);
     check(e1 > 0 && tail == 5'd0 && v == {CAUSE_TAIL_BOT, 1'b0, ST_CAL_FAIL},
           $sformatf("swing high: CAL_FAIL at %0d, tail %0d, STATUS %02h", e1, tail, v));
@@ -390,7 +407,7 @@ module seq_tb;
     do_reset(1'b0, 6'd40, 8'd128, 5'd9, 0, 1);
     reg_write(A_CTRL, CTRL_DEF | 8'h01);
     reg_write(A_CTRL, CTRL_DEF | 8'h21);                  // restart with the bypass
-    wait_state(ST_STEP_CAL, 800, e1);
+    wait_state(ST_STEP_CAL, T_BW + 800, e1);
     b_a = band;  t_a = tail;
     check(e1 > 0 && b_a == 40, $sformatf("STEP_CAL at %0d, band %0d", e1, b_a));
     to_edge(e1 + k - 1);
@@ -426,7 +443,7 @@ module seq_tb;
     reg_write(A_KI_HIGH, 8'd255);
     reg_write(A_KI_MED, 8'd200);
     reg_write(A_CTRL, CTRL_DEF | 8'h21);
-    wait_state(ST_ACQUIRE, 800, e1);
+    wait_state(ST_ACQUIRE, T_BW + 800, e1);
     e_mode = 1;                                           // drive the integrator up
     n = 0;
     f_a = 1;                                              // div_rst of the last edge
@@ -449,7 +466,7 @@ module seq_tb;
     do_reset(1'b0, 6'd41, 8'd128, 5'd9, 0, 1);
     reg_write(A_CTRL, CTRL_DEF | 8'h01);
     reg_write(A_CTRL, CTRL_DEF | 8'h21);                  // restart with the bypass
-    wait_state(ST_STEP_CAL, 800, e1);
+    wait_state(ST_STEP_CAL, T_BW + 800, e1);
     b_a = band;
     check(e1 > 0 && b_a == 41, $sformatf("odd band: STEP_CAL at %0d, band %0d", e1, b_a));
     to_edge(e1 + k);
@@ -474,7 +491,7 @@ module seq_tb;
     reg_write(A_CTRL, CTRL_DEF | 8'h01);
     e_mode = 1;
     reg_write(A_CTRL, CTRL_DEF | 8'h21);
-    wait_state(ST_ACQUIRE, 800, e1);
+    wait_state(ST_ACQUIRE, T_BW + 800, e1);
     to_edge(e1 + DEF_D_RST + 1 + 20);                     // 21 edges of high gear, all late
     check(state == ST_ACQUIRE && fine > 8'(128 + DEF_KP_HIGH + 15),
           $sformatf("pull-in: fine %0d after 21 late decisions", fine));
