@@ -131,6 +131,33 @@ def settle_cycles(errors, bound):
     return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
+def settle_time(t, v, tol, hold):
+    """When v comes to stay within tol (relative) of its final value, the mean of v over the
+    run's last `hold` seconds. Returns (time in the run's scale, final value).
+
+    The first sample after the last one outside the band is the answer (0 when never outside).
+    A run whose last `hold` seconds move by more than tol / 4 of the final value has not settled,
+    and a final value at or below zero can't carry a relative band: both are errors.
+    """
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)) \
+            or not np.all(np.isfinite(v)):
+        raise MeasureError("settling time needs two equal, finite 1-D arrays of 2 or more points")
+    if not tol > 0 or not hold > 0:
+        raise MeasureError(f"settling time needs tol > 0 and hold > 0 (got {tol}, {hold})")
+    tail = v[t >= t[-1] - hold]
+    if tail.size < 2:
+        raise MeasureError(f"fewer than 2 points in the run's last {hold:g} s")
+    final = float(np.mean(tail))
+    if final <= 0:
+        raise MeasureError(f"final value {final:g}: no relative band around it")
+    if tail.max() - tail.min() > tol / 4 * final:
+        raise MeasureError(f"still moving by {tail.max() - tail.min():.3g} over the last {hold:g} s: "
+                           "not settled within the run")
+    n = settle_cycles(v - final, tol * final)
+    return float(t[n]), final
+
+
 def peak_to_peak(values):
     values = np.asarray(values, float)
     if values.size == 0 or not np.all(np.isfinite(values)):

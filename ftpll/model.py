@@ -124,7 +124,7 @@ SPUR_KEYS = ("f_ref", "n_div", "p_step_pos_s", "p_step_neg_s", "p_window_s", "dc
 # and the frequency error, a medium gear weak enough that the low gear takes over from its
 # settled averages, and a low-gear integral small enough for a 2-5 MHz bandwidth.
 REGISTERS = {
-    "CTRL": 0x9C,         # BIAS_WAIT 6144 cycles (select 2); band walk, level control in TRACK, relock on
+    "CTRL": 0x9C,         # BIAS_WAIT 8192 cycles (select 2); band walk, level control in TRACK, relock on
     "FRAC": 7,            # integrator fraction bits: KI_LOW = 1 is 1/128 LSB a cycle
     "PIPE": 0,            # one more register stage on the codes
     "KP_HIGH": 28,        # high gear (ACQUIRE), fine LSB: pulls in +-200 ps of release phase
@@ -151,7 +151,7 @@ LOCK_WINDOW = 64          # cycles a lock-detector window
 WALK_HI, WALK_LO = 217, 38      # band walk beyond 85% of the fine range
 QUART_HI, QUART_LO = 191, 64    # SETTLE: a settled integer part in the outer quarter steps the band
 FINE_MID = 128            # fine code during the search and at each acquisition start
-T_BIAS_UNIT = 1536        # BIAS_WAIT lasts T_BIAS_UNIT << CTRL[7:6] cycles (10.2-81.9 us)
+T_BIAS_UNIT = 2048        # BIAS_WAIT lasts T_BIAS_UNIT << CTRL[7:6] cycles (13.7-109 us)
 T_BS = 16                 # cycles for the DCO to start or a band to settle before a trim or count
 MAXRQ = 2                 # re-acquisitions at most after SETTLE's settled-integrator check
 NREF = 1024               # reference cycles of a frequency count (1024 edges at 32 f_ref)

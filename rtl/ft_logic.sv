@@ -89,7 +89,7 @@ module ft_logic #(
 
   // ---- register block ----
   logic        search_byp, cal_byp, walk_en, alc_trk_en, relock_en, restart;
-  logic [13:0] t_bias;
+  logic [14:0] t_bias;
   logic [4:0]  kp_high;
   logic [2:0]  kp_med;
   logic [7:0]  ki_high, ki_med;

@@ -43,7 +43,7 @@ package ft_pkg;
                                             // control in TRACK on, [4] relock on loss on,
                                             // [5] restart (write 1; reads 0), [7:6] T_BIAS
                                             // select: BIAS_WAIT lasts T_BIAS_UNIT << select
-                                            // cycles, 0..3 = 10.2, 20.5, 41.0, 81.9 us
+                                            // cycles, 0..3 = 13.7, 27.3, 54.6, 109 us
   localparam logic [3:0] A_KP      = 4'h1;  // [4:0] KP_HIGH, [7:5] KP_MED (fine LSB)
   localparam logic [3:0] A_KI_HIGH = 4'h2;  // KI_HIGH (2^-FRAC LSB)
   localparam logic [3:0] A_KI_MED  = 4'h3;  // KI_MED  (2^-FRAC LSB)
@@ -65,13 +65,14 @@ package ft_pkg;
   // step 64-75 LSB): a strong high gear pulls in the release's phase spread and the frequency
   // error, a medium gear weak enough that the low gear takes over from its settled average, and a
   // low-gear integral small enough for the 2-5 MHz bandwidth.
-  localparam logic [7:0] DEF_CTRL    = 8'b10_0_111_00; // T_BIAS 6144 cycles; walk, ALC, relock on
+  localparam logic [7:0] DEF_CTRL    = 8'b10_0_111_00; // T_BIAS 8192 cycles; walk, ALC, relock on
   // BIAS_WAIT: from a 2 us supply ramp, vref (ft_bias's output filter loaded by both LDOs'
   // reference filters) and so vdco and vclk come within 1% of their final values only tens of
   // microseconds after the ramp starts (slowest at slow), and level control and the band search
-  // must not start on rising rails. The default (select 2) covers the slowest corner's settling
-  // with margin; select 3 doubles it, 0 and 1 are for a supply that was up long before reset.
-  localparam int         T_BIAS_UNIT = 1536; // cycles of the shortest BIAS_WAIT (10.2 us)
+  // must not start on rising rails. The default (select 2) is half as long again as the slowest
+  // corner's settling counted from the start of the ramp (ref_clk itself starts later, once vclk
+  // runs the receiver); select 3 doubles it, 0 and 1 serve a supply that was up before reset.
+  localparam int         T_BIAS_UNIT = 2048; // cycles of the shortest BIAS_WAIT (13.7 us)
   localparam int         DEF_KP_HIGH = 28;   // fine LSB: 10 ps a cycle pulls in the release phase
   localparam int         DEF_KP_MED  = 3;    // fine LSB: about 1 ps a cycle
   localparam int         DEF_KI_HIGH = 128;  // 1 LSB a cycle: +-10 MHz (40-53 LSB) in about 50

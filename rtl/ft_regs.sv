@@ -46,7 +46,7 @@ module ft_regs #(
   output logic              alc_trk_en,
   output logic              relock_en,
   output logic              restart,     // one-cycle pulse
-  output logic [13:0]       t_bias,      // cycles of BIAS_WAIT
+  output logic [14:0]       t_bias,      // cycles of BIAS_WAIT
   output logic [4:0]        kp_high,
   output logic [2:0]        kp_med,
   output logic [7:0]        ki_high,
@@ -131,7 +131,7 @@ module ft_regs #(
   assign alc_trk_en = r[A_CTRL][3];
   assign relock_en  = r[A_CTRL][4];
   assign restart    = restart_q;
-  assign t_bias     = 14'(T_BIAS_UNIT) << r[A_CTRL][7:6];   // 10, 20, 41 or 82 us (ft_pkg)
+  assign t_bias     = 15'(T_BIAS_UNIT) << r[A_CTRL][7:6];   // 13.7, 27.3, 54.6 or 109 us
   assign kp_high    = r[A_KP][4:0];
   assign kp_med     = r[A_KP][7:5];
   assign ki_high    = r[A_KI_HIGH];

@@ -24,7 +24,7 @@ module ft_seq #(
   input  logic        alc_trk_en,
   input  logic        relock_en,
   input  logic        restart,
-  input  logic [13:0] t_bias,       // cycles of BIAS_WAIT
+  input  logic [14:0] t_bias,       // cycles of BIAS_WAIT
   input  logic [2:0]  d_rst,
   input  logic [7:0]  t_acq,
   input  logic [7:0]  t_set,

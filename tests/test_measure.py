@@ -1,10 +1,12 @@
 """Known answers for the shared waveform measurements, and failures on bad input."""
 
+import math
+
 import numpy as np
 import pytest
 
 from ftpll.measure import (MeasureError, crossings, duty, frequency, mean_power, peak_to_peak,
-                           phase_errors, read_wrdata, settle_cycles, worst_abs)
+                           phase_errors, read_wrdata, settle_cycles, settle_time, worst_abs)
 
 
 def square(f, duty_cycle, t_end, dt=1e-12, delay=0.0):
@@ -113,3 +115,51 @@ def test_amplitude_refuses_a_flat_line():
     t = np.linspace(0, 5e-9, 1001)
     with pytest.raises(MeasureError):
         amplitude(t, np.zeros_like(t))
+
+
+# ---- settle_time: when a rising rail comes to stay within a relative band of its final value ----
+
+def _rc_rise(tau=7e-6, t0=2e-6, final=0.5, stop=80e-6, n=80001):
+    t = np.linspace(0.0, stop, n)
+    v = np.where(t < t0, 0.0, final * (1.0 - np.exp(-(t - t0) / tau)))
+    return t, v
+
+
+def test_settle_time_of_an_rc_rise():
+    t, v = _rc_rise()
+    ts, final = settle_time(t, v, 0.01, 1e-6)
+    assert final == pytest.approx(0.5, rel=1e-4)
+    assert ts == pytest.approx(2e-6 + 7e-6 * math.log(100), abs=2e-8)       # 34.2 us
+    # a band twice as wide settles one tau times ln 2 earlier
+    ts2, _ = settle_time(t, v, 0.02, 1e-6)
+    assert ts - ts2 == pytest.approx(7e-6 * math.log(2), abs=2e-8)
+
+
+def test_settle_time_counts_an_overshoot_and_a_falling_approach():
+    t = np.linspace(0.0, 40e-6, 40001)
+    ring = 1.0 + 0.05 * np.exp(-t / 3e-6) * np.cos(2 * np.pi * t / 2e-6)    # starts 5% high
+    ts, _ = settle_time(t, ring, 0.01, 1e-6)
+    assert 3e-6 * math.log(5) - 2e-6 < ts <= 3e-6 * math.log(5)             # last peak above 1.01
+    fall = 1.0 + 0.2 * np.exp(-t / 2e-6)                                     # from above
+    ts, final = settle_time(t, fall, 0.01, 1e-6)
+    assert final == pytest.approx(1.0, rel=1e-5)
+    assert ts == pytest.approx(2e-6 * math.log(20), abs=2e-9)
+
+
+def test_settle_time_refuses_a_rail_still_moving_or_bad_input():
+    t, v = _rc_rise(stop=20e-6, n=20001)             # stopped at 2.6 tau: still rising
+    with pytest.raises(MeasureError, match="not settled"):
+        settle_time(t, v, 0.01, 1e-6)
+    t, v = _rc_rise()
+    with pytest.raises(MeasureError):
+        settle_time(t, v[:-1], 0.01, 1e-6)
+    bad = v.copy()
+    bad[100] = math.nan
+    with pytest.raises(MeasureError):
+        settle_time(t, bad, 0.01, 1e-6)
+    with pytest.raises(MeasureError):
+        settle_time(t, -v, 0.01, 1e-6)               # no relative band about a negative value
+    with pytest.raises(MeasureError):
+        settle_time(t, v, 0.0, 1e-6)
+    with pytest.raises(MeasureError):
+        settle_time(t[:1], v[:1], 0.01, 1e-6)

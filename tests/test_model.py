@@ -390,17 +390,17 @@ def test_registers_are_the_rtl_defaults():
     assert not wrong, "model and rtl/ differ: " + "; ".join(wrong)
 
 
-@pytest.mark.parametrize("select, cycles", [(0, 1536), (2, 6144), (3, 12288)])
+@pytest.mark.parametrize("select, cycles", [(0, 2048), (2, 8192), (3, 16384)])
 def test_bias_wait_lasts_what_the_select_says(select, cycles):
     # from reset: one edge in RESET, then BIAS_WAIT for T_BIAS_UNIT << CTRL[7:6] edges with the
-    # DCO off, then level control at band 32 with the DCO on (the register map: 10.2-81.9 us)
+    # DCO off, then level control at band 32 with the DCO on (the register map: 13.7-109 us)
     regs = m.registers(CTRL=(m.REGISTERS["CTRL"] & 0x3F) | (select << 6))
     logic = m.Logic(regs, band=20, fine=128, tail=16, start="RESET")
     states = [logic.edge(0, 0).state for _ in range(cycles + 3)]
     waited = [k for k, st in enumerate(states) if st == "BIAS_WAIT"]
     assert len(waited) == cycles and waited == list(range(waited[0], waited[0] + cycles))
     assert states[waited[-1] + 1] == "ALC_MID" and logic.dco_en == 1
-    assert m.Logic(m.REGISTERS, band=20, fine=128, tail=16).t_bias == 6144       # the reset value
+    assert m.Logic(m.REGISTERS, band=20, fine=128, tail=16).t_bias == 8192       # the reset value
 
 
 # ---- the registers lock the sequence from the preset band ----

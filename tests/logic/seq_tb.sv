@@ -247,11 +247,11 @@ module seq_tb;
     check($realtime - t_rise < 0.001 && ref_clk == 1'b1, "div_rst falls on a rising reference edge");
 
     // 2b. BIAS_WAIT lasts what CTRL[7:6] selects, T_BIAS_UNIT << select cycles: the register
-    //     map's 6144 cycles (41.0 us) at reset, measured in case 2, and both ends of the select,
-    //     1536 (10.2 us) and 12288 (81.9 us), each entered by a restart written with the select
-    check(T_BW == 6144, $sformatf("BIAS_WAIT at reset is %0d cycles, the map says 6144", T_BW));
+    //     map's 8192 cycles (54.6 us) at reset, measured in case 2, and both ends of the select,
+    //     2048 (13.7 us) and 16384 (109 us), each entered by a restart written with the select
+    check(T_BW == 8192, $sformatf("BIAS_WAIT at reset is %0d cycles, the map says 8192", T_BW));
     for (k = 0; k < 2; k = k + 1) begin
-      n = (k == 0) ? 1536 : 12288;
+      n = (k == 0) ? 2048 : 16384;
       reg_write(A_CTRL, {(k == 0) ? 2'd0 : 2'd3, CTRL_DEF[5:0]} | 8'h20);
       wait_state(ST_BIAS_WAIT, 4, e1);
       check(e1 > 0 && dco_en == 1'b0, $sformatf("select %0d: BIAS_WAIT at %0d, dco_en %0d",
