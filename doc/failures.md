@@ -81,6 +81,13 @@ unless they say otherwise.
   and the divided path), not 1 ns: model and transistors differed by 27% in settling. Fix:
   agree.py fits the code's delay and the frequency at the presets from the run's phase increments
   before the first P request (0% and 5% on the first loop's typ record).
+- **The bias wait ended long before the rails were up.** BIAS_WAIT lasted 64 << select reference
+  cycles (1.7 us at reset, 3.4 us at most), but after a 2 us supply ramp vref, ft_bias's 324 kohm
+  filter loaded by both LDOs' 300 kohm / 5 pF reference filters, rises with a time constant of
+  several microseconds and vdco and vclk follow it: within 1% of their final values only about
+  36 us after the ramp starts at slow (powerup hand run of ft_top). Level control and the band
+  search started on rising rails. Fix: BIAS_WAIT lasts 2048 << select cycles, 13.7 / 27.3 / 54.6 /
+  109 us, 54.6 us at reset.
 
 ## CML-to-CMOS converter and output buffer
 
