@@ -1,8 +1,8 @@
 # Funnel-Tank: build, hand runs, tests and sign-off.
 #   make setup      installs what the project uses (same as .ci/run's first half)
 #   make loop       the main job: the closed loop on transistors at typical, with its lock plot
-#   make verilate   the logic for ngspice with the product's registers; verilate-loop the same
-#                   with the loop bench's near-lock registers (logic.mk)
+#   make verilate   the logic for ngspice with the product's registers; verilate-loop and
+#                   verilate-lock the same with the loop bench's two runs' registers (logic.mk)
 #   make pn-plot    the model bench at typical, then the phase noise by source (doc/phase_noise_typ.png)
 #   make test       the project's tests (what .ci/run calls), then signoff run, then the pending list
 #   make spice      start-up file and corner headers for hand runs of a deck (build/spice/)
@@ -25,14 +25,14 @@ tools:
 
 # ---- tests: unit tests of the measurement code and model, then the sign-off, then what is open ----
 # the pending list is printed whatever the sign-off's verdict; the verdict is the exit status
-test: unit verilate verilate-loop
+test: unit verilate verilate-loop verilate-lock
 	@status=0; signoff run signoff/funnel_tank.toml || status=$$?; \
 	  echo "---- signoff/pending: open items ----"; cat signoff/pending; exit $$status
 
 unit:
 	$(PY) -m pytest -q tests
 
-signoff: verilate verilate-loop
+signoff: verilate verilate-loop verilate-lock
 	signoff run signoff/funnel_tank.toml
 
 pending:
@@ -40,7 +40,7 @@ pending:
 	@cat signoff/pending
 
 # ---- the main job: the closed loop at typical, with its lock plot ----
-loop: verilate verilate-loop
+loop: verilate verilate-loop verilate-lock
 	signoff sim signoff/funnel_tank.toml loop --corner typ
 	$(PY) benches/plot_lock.py build/signoff/funnel_tank.sim.loop/spec/loop/typ doc/lock_typ.png
 

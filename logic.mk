@@ -3,6 +3,8 @@
 #   make -f logic.mk verilate      build/logic/ft_logic_ng.so (about 10 s): the product's registers
 #   make -f logic.mk verilate-loop build/logic/ft_logic_loop.so: the registers of the transistor
 #                                  loop bench's near-lock start (LOGIC_LOOP_GPARAMS below)
+#   make -f logic.mk verilate-lock build/logic/ft_logic_lock.so: the registers of the loop bench's
+#                                  in-lock run (LOGIC_LOCK_GPARAMS below)
 #   make -f logic.mk logic-lint    Verilator lint of the RTL, all warnings
 #   make -f logic.mk logic-test    the logic bench (benches/logic.sh): lint, Icarus reset test,
 #                                  directed tests, closed-loop cases around the loop model (cocotb)
@@ -32,6 +34,11 @@ LOGIC_DIR     := build/logic
 # 18 cycles the slow corner's loop entered TRACK before its overshoot had recovered (the
 # integrator's average 1.5 LSB high) and slewed 0.5 ps a cycle in low gear (loop bench, slow).
 LOGIC_LOOP_GPARAMS := -GKP_HIGH=10 -GKI_HIGH=16 -GT_ACQ=6 -GT_SET=24 -GW_LOG2=3
+# The loop bench's in-lock run on transistors starts at the divider's balance point and must reach
+# TRACK at once; the RTL has no HOLD-to-TRACK release, so HOLD releases to ACQUIRE with the
+# shortest timers it allows (one cycle of high gear, one of medium), the near-lock build's gains
+# otherwise. SETTLE is shorter than its 2^W average, so TRACK keeps the running integrator.
+LOGIC_LOCK_GPARAMS := -GKP_HIGH=10 -GKI_HIGH=16 -GT_ACQ=1 -GT_SET=1 -GW_LOG2=3
 LOGIC_SRC     := rtl/ft_pkg.sv rtl/ft_regs.sv rtl/ft_sd1.sv rtl/ft_pi.sv rtl/ft_alc.sv \
                  rtl/ft_freqcnt.sv rtl/ft_bandsearch.sv rtl/ft_lockdet.sv rtl/ft_seq.sv \
                  rtl/ft_logic.sv rtl/ft_logic_ng.sv
@@ -40,12 +47,15 @@ LOGIC_NAME    ?= ft_logic_ng
 LOGIC_SO      := $(LOGIC_DIR)/$(LOGIC_NAME).so
 LOGIC_STAMP   := $(LOGIC_DIR)/$(LOGIC_NAME).gparams
 
-.PHONY: verilate verilate-loop logic-lint logic-test logic-synth cosim-check
+.PHONY: verilate verilate-loop verilate-lock logic-lint logic-test logic-synth cosim-check
 
 verilate: $(LOGIC_SO)
 
 verilate-loop:
 	$(MAKE) -f logic.mk verilate LOGIC_NAME=ft_logic_loop LOGIC_GPARAMS="$(LOGIC_LOOP_GPARAMS)"
+
+verilate-lock:
+	$(MAKE) -f logic.mk verilate LOGIC_NAME=ft_logic_lock LOGIC_GPARAMS="$(LOGIC_LOCK_GPARAMS)"
 
 # vlnggen names its output after the first argument ending in ".v": a link with that name to the
 # wrapper gives $(LOGIC_NAME).so (Verilator reads every file as SystemVerilog). The parameters are
