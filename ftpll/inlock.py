@@ -49,7 +49,9 @@ def correction_sign(records):
     pp, pn, a cycle from the release; gear[k] is the gear after edge k); a decision on edge k
     moves the codes on edge k + 1, in the gear that edge k left:
       - a proportional move of the fine code in high or medium gear (|step| >= 2: the sigma-delta's
-        carry moves it by 1 either way) goes down after early = 1 and up after early = 0;
+        carry moves it by 1 either way) goes down after early = 1 and up after early = 0; a move
+        counts when the code before it came from the same gear or from the integrator alone
+        (HOLD, before cycle 0), not across a change of gear, which swaps the proportional term;
       - in low gear pn follows early = 1 and pp early = 0, never both.
     Returns fine_moves, p_requests, sign_errors and in_lock_sign_ok (1 when at least one fine move
     and one P request were seen and none went the wrong way)."""
@@ -65,7 +67,8 @@ def correction_sign(records):
     for k in range(size - 1):
         want = -1 if early[k] else 1
         step = fine[k + 1] - fine[k]
-        if gear[k] in (GEAR_HIGH, GEAR_MED) and abs(step) >= 2:
+        before = gear[k - 1] if k > 0 else 0
+        if gear[k] in (GEAR_HIGH, GEAR_MED) and before in (0, gear[k]) and abs(step) >= 2:
             moves += 1
             errors += int(np.sign(step) != want)
         if gear[k] == GEAR_LOW:
@@ -75,14 +78,23 @@ def correction_sign(records):
             "in_lock_sign_ok": int(moves > 0 and requests > 0 and errors == 0)}
 
 
+def _period(zeros, a, b):
+    """The mean period of the crossings in [a, b]: the slope of a straight line through them."""
+    inside = zeros[(zeros >= a) & (zeros <= b)]
+    if inside.size < 4:
+        raise MeasureError(f"{inside.size} DCO cycles in a span from {a:.6g} s")
+    return float(np.polyfit(np.arange(inside.size), inside, 1)[0])
+
+
 def p_step_tank(t, vd, pwin, level, cycles, guard=0.15e-9):
-    """The P unit's step from the tank itself: in each reference cycle (t_from, t_to, sign; sign
-    +1 for a pp request, -1 for pn) the DCO's mean period inside the P window (pwin above level,
-    less guard at each end) against the same length of time right after it (from guard after the
-    window's end), with the same codes. The frequency step df_k = 1/period_in - 1/period_after,
-    times the sign, averaged over the cycles, gives kp_hz (the P unit's frequency step while the
-    window is open: positive for a unit that raises the frequency on pp), and window_s (the mean
-    window). p_pos_s = -kp window / f and p_neg_s = +kp window / f: the divider edge's shift."""
+    """The P unit's frequency step from the tank itself. In each reference cycle (t_from, t_to,
+    sign; sign +1 for a pp request, -1 for pn, 0 for none) the DCO's frequency inside the P window
+    (pwin above level, less guard at each end) less its frequency over the same length right after
+    the window, with the same codes: df_k. The cycles without a request give the part of df_k that
+    the window's place in the cycle brings by itself (the divider's and the logic's activity); the
+    P unit's step is the mean of sign (df_k - that part) over the cycles with one: kp_hz (positive
+    for a unit that raises the frequency on pp). window_s: the mean window; p_pos_s = -kp window / f
+    and p_neg_s = +kp window / f, the divider edge's shift for one request."""
     t, vd, pwin = (np.asarray(x, float) for x in (t, vd, pwin))
     if not (t.size == vd.size == pwin.size) or t.size < 2 or not cycles:
         raise MeasureError("the tank's or the window's table is empty or ragged")
@@ -91,9 +103,9 @@ def p_step_tank(t, vd, pwin, level, cycles, guard=0.15e-9):
     up = np.nonzero((pwin[:-1] < level) & (pwin[1:] >= level))[0]
     down = np.nonzero((pwin[:-1] >= level) & (pwin[1:] < level))[0]
     t_up, t_down = t[up + 1], t[down + 1]
-    steps, widths = [], []
+    base, signed, widths = [], [], []
     for t_from, t_to, sign in cycles:
-        if sign not in (-1, 1):
+        if sign not in (-1, 0, 1):
             raise MeasureError(f"a P request's sign {sign}")
         opens = t_up[(t_up >= t_from) & (t_up < t_to)]
         if opens.size != 1:
@@ -102,18 +114,19 @@ def p_step_tank(t, vd, pwin, level, cycles, guard=0.15e-9):
         if closes.size == 0 or closes[0] > t_to:
             raise MeasureError(f"the P window from {opens[0]:.6g} s does not close in its cycle")
         width = closes[0] - opens[0]
-        spans = ((opens[0] + guard, closes[0] - guard), (closes[0] + guard, closes[0] + width - guard))
-        periods = []
-        for a, b in spans:
-            inside = zeros[(zeros >= a) & (zeros <= b)]
-            if inside.size < 3:
-                raise MeasureError(f"{inside.size} DCO cycles in a span of the P window's cycle")
-            periods.append((inside[-1] - inside[0]) / (inside.size - 1))
-        steps.append(sign * (1 / periods[0] - 1 / periods[1]))
+        inside = _period(zeros, opens[0] + guard, closes[0] - guard)
+        after = _period(zeros, closes[0] + guard, closes[0] + width - guard)
+        step = 1 / inside - 1 / after
+        (signed.append((sign, step)) if sign else base.append(step))
         widths.append(width)
-    kp, window = float(np.mean(steps)), float(np.mean(widths))
+    if not base or not signed:
+        raise MeasureError(f"{len(base)} cycles without a P request and {len(signed)} with one: "
+                           "both are needed")
+    kp = float(np.mean([sign * (step - np.mean(base)) for sign, step in signed]))
+    window = float(np.mean(widths))
     f_dco = 1 / float(np.median(np.diff(zeros)))
-    return {"kp_hz": kp, "window_s": window, "p_pos_s": -kp * window / f_dco, "p_neg_s": kp * window / f_dco}
+    return {"kp_hz": kp, "window_s": window, "p_pos_s": -kp * window / f_dco, "p_neg_s": kp * window / f_dco,
+            "base_hz": float(np.mean(base))}
 
 
 def plant_fit(records, t_ref, n_div, lsb_nom, p_pos_s):
@@ -165,3 +178,19 @@ def rise_time(t, v, high, t_from=None, t_to=None):
     if len(times) < 2:
         raise MeasureError(f"{len(times)} whole rising edges between 20% and 80% of {high:.3f} V")
     return float(np.median(times))
+
+
+def window_start(div_edges, opens, t_ref):
+    """Where the P window opens in the divider's period: the median of (window's rising edge -
+    the divider edge before it) / t_ref over the cycles. Fails when a window has no divider edge
+    within a period before it."""
+    div_edges, opens = np.asarray(div_edges, float), np.asarray(opens, float)
+    if div_edges.size == 0 or opens.size == 0:
+        raise MeasureError("no divider edge or no P window")
+    shares = []
+    for t_open in opens:
+        before = div_edges[div_edges < t_open]
+        if before.size == 0 or t_open - before[-1] > t_ref:
+            raise MeasureError(f"no divider edge within a period before the P window at {t_open:.6g} s")
+        shares.append((t_open - before[-1]) / t_ref)
+    return float(np.median(shares))

@@ -63,13 +63,17 @@ def lock_records(early):
 def test_correction_sign_right_and_swapped():
     early = [1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1]
     right = correction_sign(lock_records(early))
-    assert right["in_lock_sign_ok"] == 1 and right["fine_moves"] == 2 and right["p_requests"] == 9
+    assert right["in_lock_sign_ok"] == 1 and right["fine_moves"] == 1 and right["p_requests"] == 9
+    # a move across the change of gear swaps the proportional term: never counted
+    across = lock_records(early)
+    across["fine"][2] = across["fine"][1] - 7
+    assert correction_sign(across)["sign_errors"] == 0
     # the logic's sign swapped: the fine moves and the requests go the other way
     swapped = lock_records(early)
     swapped["fine"] = [260 - f for f in swapped["fine"]]
     swapped["pp"], swapped["pn"] = swapped["pn"], swapped["pp"]
     result = correction_sign(swapped)
-    assert result["in_lock_sign_ok"] == 0 and result["sign_errors"] == 11
+    assert result["in_lock_sign_ok"] == 0 and result["sign_errors"] == 10
     # one wrong request alone fails it
     one = lock_records(early)
     one["pp"][6], one["pn"][6] = one["pn"][6], one["pp"][6]
@@ -132,12 +136,13 @@ def test_plant_fit_factor_of_two_and_garbled():
         plant_fit(still, T_REF, N_DIV, 250e3, -0.09e-12)
 
 
-def tank(kp, signs, width=1.68e-9, start=2.3e-9, f=F_OUT + 50e3):
-    """A tank at f whose frequency rises by kp x sign while a window is open in each cycle."""
+def tank(kp, signs, width=1.68e-9, start=2.3e-9, f=F_OUT + 50e3, own=300e3):
+    """A tank at f whose frequency rises by kp x sign while a window is open in each cycle, and by
+    own in every window whatever the request (the window's place in the cycle)."""
     t = np.arange(0, len(signs) * T_REF, 2e-12)
     cycle = np.minimum((t // T_REF).astype(int), len(signs) - 1)
     inside = ((t % T_REF) >= start) & ((t % T_REF) < start + width)
-    freq = f + kp * np.array(signs)[cycle] * inside
+    freq = f + (kp * np.array(signs)[cycle] + own) * inside
     phase = 2 * np.pi * np.concatenate([[0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(t))])
     pwin = np.where(inside, 1.0, 0.0)
     cycles = [(n * T_REF, (n + 1) * T_REF, sign) for n, sign in enumerate(signs)]
@@ -145,23 +150,29 @@ def tank(kp, signs, width=1.68e-9, start=2.3e-9, f=F_OUT + 50e3):
 
 
 def test_p_step_tank_known_answer():
-    t, vd, pwin, cycles = tank(2e6, [1, -1, -1, 1])
+    t, vd, pwin, cycles = tank(2e6, [0, 1, -1, -1, -1, 0])
     fit = p_step_tank(t, vd, pwin, 0.5, cycles)
+    assert fit["base_hz"] == pytest.approx(300e3, rel=0.1)
     assert fit["kp_hz"] == pytest.approx(2e6, rel=0.05)
     assert fit["window_s"] == pytest.approx(1.68e-9, abs=4e-12)
     assert fit["p_pos_s"] == pytest.approx(-2e6 * 1.68e-9 / (F_OUT + 50e3), rel=0.05)
     # a unit that lowers the frequency on pp shows a negative kp; a request's sign swapped too
-    assert p_step_tank(*tank(-2e6, [1, -1])[:3], 0.5, tank(-2e6, [1, -1])[3])["kp_hz"] < -1.8e6
-    t, vd, pwin, cycles = tank(2e6, [1, -1])
+    assert p_step_tank(*tank(-2e6, [0, -1, -1])[:3], 0.5, tank(-2e6, [0, -1, -1])[3])["kp_hz"] < -1.8e6
+    t, vd, pwin, cycles = tank(2e6, [0, 1, -1])
     assert p_step_tank(t, vd, pwin, 0.5, [(a, b, -s) for a, b, s in cycles])["kp_hz"] < -1.8e6
+    # requests of one sign alone: the window's own part does not pass for the P step
+    t, vd, pwin, cycles = tank(0.0, [0, -1, -1, -1])
+    assert abs(p_step_tank(t, vd, pwin, 0.5, cycles)["kp_hz"]) < 0.1e6
 
 
 def test_p_step_tank_garbled():
-    t, vd, pwin, cycles = tank(2e6, [1, -1])
+    t, vd, pwin, cycles = tank(2e6, [0, 1, -1])
     with pytest.raises(MeasureError):
         p_step_tank(t, vd, np.zeros_like(pwin), 0.5, cycles)     # no window
     with pytest.raises(MeasureError):
-        p_step_tank(t, vd, pwin, 0.5, [(0, T_REF, 0)])          # no request
+        p_step_tank(t, vd, pwin, 0.5, cycles[1:])                # no cycle without a request
+    with pytest.raises(MeasureError):
+        p_step_tank(t, vd, pwin, 0.5, [(0, T_REF, 2)])          # a sign that is no request
     with pytest.raises(MeasureError):
         p_step_tank(t[:-5], vd, pwin, 0.5, cycles)
     with pytest.raises(MeasureError):
@@ -180,3 +191,14 @@ def test_rise_time():
         rise_time(t, np.zeros_like(t), 1.0)
     with pytest.raises(MeasureError):
         rise_time(t, v, 1.0, t_from=0, t_to=5e-9)   # one edge alone
+
+
+def test_window_start():
+    from ftpll.inlock import window_start
+    div = np.arange(5) * T_REF + 0.4e-9
+    assert window_start(div, div[:4] + 2.25e-9, T_REF) == pytest.approx(2.25e-9 / T_REF)
+    assert window_start(div, div[:4] + 0.8 * T_REF, T_REF) == pytest.approx(0.8)
+    with pytest.raises(MeasureError):
+        window_start(div, [0.1e-9], T_REF)              # a window before any divider edge
+    with pytest.raises(MeasureError):
+        window_start([], [1e-9], T_REF)
