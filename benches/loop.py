@@ -1,16 +1,43 @@
 #!/usr/bin/env python3
-"""loop: the closed loop on transistors, at one corner (signoff command bench).
+"""loop: the closed loop at one corner, in two runs (signoff command bench).
 
-Every analog block is on transistors (ft_top and its leaf cells from $SIGNOFF_NETLIST); the logic
-(rtl/, built by `make verilate-loop` into build/logic/ft_logic_loop.so with the registers of this
-near-lock start, logic.mk's LOGIC_LOOP_GPARAMS) runs in ngspice through d_cosim.
-The reference comes from a 0..vdd source with 50 ps edges through 50 ohm; clk_out drives 200 fF
-of MIM. One deck and one time step for the presets and the closed loop: the trapezoidal rule at
-no more than 1/STEPS of the DCO period, so the presets found in the run are right for it (the
-trapezoidal rule lowers an LC oscillator's frequency by (wh)^2/12, so presets found at another
-step would miss).
+The whole chip on transistors (622 devices with ft_retime and the receiver's copies) through a
+settling of some 30 reference cycles takes over 30 CPU-minutes a corner, so two runs serve in its
+place, as the specification's section How it is checked allows; each figure names its run.
 
-Start of every run: the logic's reset is released before the first reference edge, and the
+In-lock run (transistors). Every analog block is on transistors (ft_top and its leaf cells from
+$SIGNOFF_NETLIST); the logic (rtl/, built by `make verilate-lock` into build/logic/ft_logic_lock.so,
+logic.mk's LOGIC_LOCK_GPARAMS) runs in ngspice through d_cosim. The RTL has no release from HOLD
+straight into TRACK, so the lock build releases HOLD into ACQUIRE with the shortest timers it
+allows: one cycle of high gear, one of medium, then TRACK. Presets are found by the deck's own
+stops in HOLD (below), the divider released PHASE0 (5 ps) late so that the two cycles' code moves
+bring TRACK's start near the detector's balance point, and CYCLES (12) closed-loop cycles follow,
+the last ten in TRACK. The reference comes from a 0..vdd source with 50 ps edges through 50 ohm;
+clk_out drives 200 fF of MIM. One deck and one time step for the presets and the closed loop: the
+trapezoidal rule at no more than 1/STEPS of the DCO period, so the presets found in the run are
+right for it (the trapezoidal rule lowers an LC oscillator's frequency by (wh)^2/12, so presets
+found at another step would miss). It shows the right count (one divider edge a reference edge,
+32 tank cycles between divider edges) and a correction of the right sign (the fine code's
+proportional moves and the P unit's requests follow the detector), and measures the hold, the
+power and the plant that the settling run takes: the DCO's frequency at the release's code (stop
+D's tank count), the fine LSB and the code's delay (a fit of the phase's steps to the code's
+moves), the P unit's step (the tank's period inside the P window against after it), where the P
+window opens, the band step (stop B) and div_clk's 20-80% edge time.
+
+Settling run (behavioural DCO and dividers). The logic's near-lock build (`make verilate-loop`,
+LOGIC_LOOP_GPARAMS: ACQUIRE 6 cycles, SETTLE 24) through d_cosim; ft_refrx with its two ft_c2c
+copies and ft_bbpd on transistors on a vclk from the corner's vreg, with ft_top's wires and dummy
+gates about them; the DCO's phase integrated from a frequency that follows band, fine, tail and the
+P unit (pp, pn gated by a quarter-period window where the in-lock run found ft_retime's), with the
+in-lock run's gains; div_clk from a copy of ft_retime's driver (6/12 um), its set node a tanh
+edge whose constant the deck's stops in HOLD fit so that div_clk's 20-80% time is the in-lock
+run's within EDGE_TOL (the detector's balance point moves with the difference of its two inputs'
+edges). The level detector is behavioural (the swing in its window: no tail step). The same
+reference edges, HOLD for S_PREFIX cycles, the divider moved at a stop so that it is 20 ps late
+at the release edge, then S_CYCLES (40) cycles: ACQUIRE, SETTLE, TRACK. Its step limit is
+S_TMAX, set by the detector's and receiver's edges, not by the tank.
+
+Start of every run (both runs): the logic's reset is released before the first reference edge, and the
 reference runs at 300 MHz for three edges: ft_refrx lets the first go by and passes the next two,
 which the logic's two-flop reset synchroniser needs (no block but the logic uses the reference
 while the DCO is off). The next edge, HOLD_EDGE, moves the logic to HOLD, its open-loop mode, in
@@ -20,9 +47,9 @@ noise. Cycle n counts reference edges from HOLD_EDGE. The tail preset loads in r
 control trims it in HOLD and ACQUIRE (one step at most every 8 cycles, the first at cycle 8), so
 the tail must be right before the run.
 
-One run, normally: HOLD from band BAND0, fine FINE0 and tail TAIL0 for PREFIX cycles, then hold
-released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low gear, P unit) for CYCLES reference
-cycles. The deck stops its own transient four times in HOLD (ngspice's stop and resume) and sets
+The in-lock run, normally one: HOLD from band BAND0, fine FINE0 and tail TAIL0 for PREFIX cycles,
+then hold released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low gear, P unit), CYCLES
+reference cycles in all. The deck stops its own transient four times in HOLD (ngspice's stop and resume) and sets
 the presets from what it measured so far (the arithmetic with the nominal fine LSB LSB_NOM, each
 correction measured again at the next stop):
   A, cycle 2: the frequency and swing at the first codes, once the tank has grown. A swing more
@@ -47,21 +74,28 @@ step measured at B) and the tail (from the swing measured, A's or C's) again and
 again, three times at most. Each run tries the shunts of RSHUNTS in turn until its operating point
 converges.
 
-Prints settle_cycles (reference cycles from the release until |phase error| stays within 5 ps),
-hold_pp_ps (peak-to-peak phase error over the last 10 cycles), power_mw (mean power from the
-1.2 V bench supply over the last 10 cycles: both LDOs, bias, DCO, dividers, detector, receiver,
-buffer into 200 fF; the logic's power comes from the flow), start_phase_ps, peak_phase_ps
-(largest error, with its sign), start_df_lsb (frequency error at the release, fine LSB),
-tail_steps (level control's steps after the release: 0 when the presets were right), the
-model's agreement with this run (ftpll/agree.py from loop.json: settle_err_pct, peak_err_pct,
-settle_cycles_model, peak_ps_model, peak_ps_transistor; left out, with the reason on stderr, when
-the run can't be compared), the presets, the shunt used (rshunt_gohm), and the CPU time:
-loop_cpu_min (all runs), closed_loop_cpu_min (the last loop run, every shunt tried) and
-cpu_s_per_10ns (its mean CPU for 10 ns of simulated time).
+Prints, from the settling run: settle_cycles (reference cycles from the release until |phase
+error| stays within 5 ps), start_phase_ps, peak_phase_ps (largest error, with its sign),
+settle_hold_pp_ps (its last 10 cycles), settle_tail_steps, settle_div_edge_ps (div_clk's edge as
+fitted), the model's agreement with this run (ftpll/agree.py: settle_err_pct, peak_err_pct,
+settle_cycles_model, peak_ps_model, peak_ps_settle; left out, with the reason on stderr, when the
+run can't be compared) and settle_cpu_min.
+From the in-lock run: hold_pp_ps (peak-to-peak phase error over the ten TRACK cycles), power_mw
+(mean power from the 1.2 V bench supply over those cycles: both LDOs, bias, DCO, dividers,
+detector, receiver, buffer into 200 fF; the logic's power comes from the flow),
+in_lock_count_ok with in_lock_ref_cycles, in_lock_div_edges, in_lock_dco_min and in_lock_dco_max,
+in_lock_sign_ok with in_lock_fine_moves, in_lock_p_requests and in_lock_sign_errors,
+in_lock_start_phase_ps, in_lock_peak_phase_ps, in_lock_start_df_lsb, in_lock_tail_steps; the plant
+for the settling run (fit_lsb_khz, fit_code_delay_ns, fit_kp_khz and fit_p_step_ps, the P step of
+one pp request, fit_win_start, fit_rms_ps, div_edge_ps, band_step_mhz); the presets, the shunt
+used (rshunt_gohm), in_lock_cpu_min (every in-lock run), closed_loop_cpu_min (the last one) and
+cpu_s_per_10ns (its mean CPU for 10 ns of simulated time). loop_cpu_min is both runs' CPU.
 The phase error is t(div_clk rising) - t(ref_clk rising) at the detector's inputs, each at half
 of the measured vclk rail; positive: the divider is late.
 
-loop.json (beside the runs), for the loop model's comparison (ftpll/agree.py) and the lock plot:
+loop.json (beside the runs): the settling run, for the loop model's comparison (ftpll/agree.py)
+and the lock plot:
+  run              which run this is
   corner, t_ref (s), n_div, f_out (Hz), cycles, release (s: hold's fall; the first reference edge
     after it is cycle 0 of the closed loop), edges (s: reference edges at the detector, cycles
     0..cycles)
@@ -72,19 +106,16 @@ loop.json (beside the runs), for the loop model's comparison (ftpll/agree.py) an
   state, gear      the logic's state (ft_pkg's codes: 1 HOLD, 2 ACQUIRE, 3 SETTLE, 4 TRACK) and
                    gear (0 off, 1 high, 2 medium, 3 low) after each edge; lock: its lock flag
   pp, pn           the P unit's requests during each cycle (1: requested)
-  presets          band, tail; fine_prefix (the code from stop B to C), fine_check (the code
-                   measured at stop D), fine_release (the integrator's start)
-  start            phase_s (measured at cycle 0), df_hz and df_lsb (frequency error of the code
-                   at the release: measured at fine_check over the cycle before stop D, plus
-                   (fine_release - fine_check) nominal LSB), ref_step_s (the reference's step)
-  dco              f_start_hz (the run's first codes, stop A), lsb_hz (LSB_NOM: the presets'
-                   arithmetic; agree.py fits the run's own), band_step_hz (measured at stop B,
-                   or nominal), f_prefix_hz (at fine_prefix), f_check_hz (at fine_check),
-                   swing_prefix_v (differential peak before stop C)
-  logic            the registers as built (ftpll.model.registers_as_built of the build's -G
-                   flags): gains, gear timers, pipeline and the rest, by the loop model's names
-  figures          the printed figures; notes: one line a run; rshunt_ohm, steps_per_cycle
+  presets          band, tail, fine_release (the integrator's start)
+  start            phase_s (measured at cycle 0), df_hz and df_lsb (the behavioural DCO's error at
+                   the release's code)
+  dco              lsb_hz: LSB_NOM (agree.py fits the run's own)
+  plant            the behavioural DCO's and dividers' parameters, from the in-lock run
+  logic            the near-lock build's registers (ftpll.model.registers_as_built of its -G flags)
+  figures          the settling run's figures; notes: one line a run
   agreement        agree.agreement's figures and the model's phase errors (model_phase_s)
+lock.json: the in-lock run's record, the same keys (presets also fine_prefix and fine_check;
+start also ref_step_s; dco the stops' measurements), with its figures, shunt and steps a cycle.
 """
 
 import json
@@ -99,19 +130,22 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ftpll import agree, model  # noqa: E402
+from ftpll import agree, inlock, model  # noqa: E402
 from ftpll.loopmeas import STATE_BITS, codes_at, cycle_records, loop_figures  # noqa: E402
-from ftpll.measure import MeasureError  # noqa: E402
+from ftpll.measure import MeasureError, crossings  # noqa: E402
 from ftpll.runner import RunError, check_table, printed, run_deck  # noqa: E402
 
 F_REF = 150e6
 T_REF = 1 / F_REF
 N_DIV = 32
 F_OUT = N_DIV * F_REF
-STEPS = 50                       # time steps a DCO cycle at most (trap): the loop's own step, one
-                                 # run, presets found in it
+STEPS = 30                       # time steps a DCO cycle at most (trap): the in-lock run's own
+                                 # step, presets found in it (the rule's lowering of the tank's
+                                 # frequency, (wh)^2/12, is the same at the stops and in the loop)
 TMAX = 1 / (F_OUT * STEPS)
-PHASE0 = 20e-12                  # divider late by 20 ps at the release
+PHASE0 = 5e-12                   # the in-lock run's divider late by 5 ps at the release: the lock
+                                 # build's one cycle of high gear (10 LSB) and one of medium (3 LSB)
+                                 # take about 5 ps off, so that TRACK starts near the balance point
 PRE_EDGES = (1.0e-9, 1.0e-9 + T_REF / 2, 1.0e-9 + T_REF)   # 300 MHz before HOLD; rst_n rises at
                                  # 0.5 ns. ft_refrx lets its first edge from rest go by (a TSPC
                                  # copy's select opens in a low phase) and follows from the second
@@ -122,8 +156,8 @@ KICK_DELAY = 3.0e-9              # the tank's start pulse after HOLD_EDGE: 1.5-2
 PREFIX = 10                      # HOLD cycles before the release: band and fine found in cycles
                                  # 1-5 (stops A, B), checked in 6-7 (C) and again in 8-9 (D), after
                                  # level control's first step (cycle 8)
-CYCLES = 40                      # closed-loop cycles: ACQUIRE 6, SETTLE 24, so that the last 10
-                                 # cycles (the hold) are all in low gear (logic.mk's near-lock build)
+CYCLES = 12                      # the in-lock run's closed-loop cycles: ACQUIRE 1, SETTLE 1, then
+                                 # the ten of the hold in low gear (logic.mk's lock build)
 BAND0, FINE0, TAIL0 = 32, 128, 13   # the first run's codes: the tail that brings typ's swing to
                                  # target near 4.8 GHz (loop bench runs: 0.533 V at code 15, band
                                  # 32; 0.53 V at code 13, band 34: the swing saturates there)
@@ -157,14 +191,17 @@ RSHUNTS = (1e10, 1e9, 3e9)       # shunt from every node to ground, tried in tur
                                  # chip's operating point converges: 10 Gohm at typ, slow and fast
                                  # (1 Gohm fails at typ with ft_retime and ft_refrx in)
 OP_FAILED = re.compile(r"operating point could not|transient op failed", re.IGNORECASE)
-LOGIC = ROOT / "build" / "logic" / "ft_logic_loop.so"
-# in-deck measurements need the tank; the table holds what loopmeas reads
+LOGIC = ROOT / "build" / "logic" / "ft_logic_lock.so"
+LOGIC_DELAY = 1.02e-9            # the logic's codes after ref_clk's edge: d_cosim's 1 ns and half of
+                                 # the output bridges' 40 ps edge
+# in-deck measurements need the tank; the table holds what loopmeas and inlock read (the tank for
+# the count and the P step, the P window for its place)
 SAVED = ("v(ref_clk) v(div_clk) v(xtop.vclk) v(ta) v(tb) i(vsup) v(early)"
          " v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
-         " v(s3) v(s2) v(s1) v(s0) v(g1) v(g0) v(lock) v(ppreq) v(pnreq)")
+         " v(s3) v(s2) v(s1) v(s0) v(g1) v(g0) v(lock) v(ppreq) v(pnreq) v(xtop.pwin)")
 TABLE = ("v(ref_clk) v(div_clk) v(xtop.vclk) i(vsup) v(early)"
          " v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(t4) v(t3) v(t2) v(t1) v(t0)"
-         " v(s3) v(s2) v(s1) v(s0) v(g1) v(g0) v(lock) v(ppreq) v(pnreq)")
+         " v(s3) v(s2) v(s1) v(s0) v(g1) v(g0) v(lock) v(ppreq) v(pnreq) v(xtop.pwin) v(ta) v(tb)")
 
 
 def tail_current(code):
@@ -229,6 +266,29 @@ def step_mask(corners, n_release):
     return mask
 
 
+def logic_lines(vdd, library):
+    """The logic through d_cosim (library: the Verilator build), with its input and output bridges."""
+    return [
+        # logic inputs: mid-rail thresholds of the 1.0 V (vclk, vdco) and 1.2 V signals
+        ".model adcl adc_bridge(in_low=0.5 in_high=0.5 rise_delay=5p fall_delay=5p)",
+        "Ain [ref_clk rst_n hold early swing_hi div_clk pb0 pb1 pb2 pb3 pb4 pb5 pf0 pf1 pf2 pf3 pf4 pf5"
+        " pf6 pf7 pt0 pt1 pt2 pt3 pt4]"
+        " [d_ref d_rst d_hold d_early d_swing d_div d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
+        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0] adcl",
+        f".model ftlogic d_cosim(simulation=\"{library}\" delay=1n)",
+        "Alogic [d_ref d_rst d_hold d_early d_swing d_div d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
+        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]"
+        " [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_pp d_pn"
+        " d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s3 d_s2 d_s1 d_s0 d_g1 d_g0 d_lock] ftlogic",
+        # logic outputs: 0/1.2 V with 40 ps edges, the logic's output drivers
+        f".model dacl dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=40p t_fall=40p)",
+        "Aout [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_pp d_pn"
+        " d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s3 d_s2 d_s1 d_s0 d_g1 d_g0 d_lock]"
+        " [b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 ppreq pnreq t4 t3 t2 t1 t0 win dco_en div_rst"
+        " s3 s2 s1 s0 g1 g0 lock] dacl",
+    ]
+
+
 def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, rshunt=RSHUNTS[0]):
     """The closed-loop deck: ft_top, the bench's sources and loads, the logic through d_cosim.
     hold_fall: the time at which hold falls (None: HOLD throughout); control: the .control lines."""
@@ -272,23 +332,7 @@ def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, 
     lines += pwl_code("pf", 8, fine_segments, vdd)
     lines += pwl_code("pt", 5, [(0, tail)], vdd)
     lines += [
-        # logic inputs: mid-rail thresholds of the 1.0 V (vclk, vdco) and 1.2 V signals
-        ".model adcl adc_bridge(in_low=0.5 in_high=0.5 rise_delay=5p fall_delay=5p)",
-        "Ain [ref_clk rst_n hold early swing_hi div_clk pb0 pb1 pb2 pb3 pb4 pb5 pf0 pf1 pf2 pf3 pf4 pf5"
-        " pf6 pf7 pt0 pt1 pt2 pt3 pt4]"
-        " [d_ref d_rst d_hold d_early d_swing d_div d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
-        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0] adcl",
-        f".model ftlogic d_cosim(simulation=\"{LOGIC}\" delay=1n)",
-        "Alogic [d_ref d_rst d_hold d_early d_swing d_div d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
-        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]"
-        " [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_pp d_pn"
-        " d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s3 d_s2 d_s1 d_s0 d_g1 d_g0 d_lock] ftlogic",
-        # logic outputs: 0/1.2 V with 40 ps edges, the logic's output drivers
-        f".model dacl dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=40p t_fall=40p)",
-        "Aout [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_pp d_pn"
-        " d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s3 d_s2 d_s1 d_s0 d_g1 d_g0 d_lock]"
-        " [b5 b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 ppreq pnreq t4 t3 t2 t1 t0 win dco_en div_rst"
-        " s3 s2 s1 s0 g1 g0 lock] dacl",
+        *logic_lines(vdd, LOGIC),
         # the unused status outputs each drive a wire of about 5 fF
         *(f"Cw{n} {n} 0 5f" for n in ("s3", "s2", "s1", "s0", "g1", "g0", "lock")),
         f".tran 1p {tstop:.6e} 0 {TMAX:.6e}",
@@ -486,6 +530,195 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
     ]
 
 
+# ---- the settling run: the logic through d_cosim, ft_refrx and ft_bbpd on transistors on vclk,
+# ---- the DCO and the dividers behavioural, fitted to the in-lock run ----
+S_PREFIX = 10                    # HOLD cycles before the release: the receiver's AC-coupled input
+                                 # settles as in the in-lock run (the reference runs unstepped)
+S_CYCLES = 40                    # closed-loop cycles: ACQUIRE 6, SETTLE 24, TRACK 10 (near-lock build)
+S_PHASE0 = 20e-12                # divider late by 20 ps at the release
+S_TMAX = 20e-12                  # the step limit: the set node's edge (tens of ps) is never stepped
+                                 # over; the receiver's and detector's edges set the rest
+S_LOGIC = ROOT / "build" / "logic" / "ft_logic_loop.so"
+TAIL_STEP_NOM = 196e3            # ft_dco's tail step at the trimmed code (dco bench, typ): the
+                                 # behavioural level detector keeps the swing in its window, so the
+                                 # tail holds and this enters only if level control steps (tail_steps)
+TE_START = 60.0                  # ps: the behavioural set node's first edge constant
+TE_SLOPE = 0.3                   # div_clk's 20-80% time moves about 0.3 ps a ps of that constant (typ
+                                 # hand runs, 25-45 ps): the secant's first guess
+EDGE_TOL = 1.5e-12               # div_clk's 20-80% time within this of the in-lock run's: the detector's
+                                 # balance moves about 0.4 ps a ps of edge difference (ft_bbpd)
+S_TABLE = TABLE.replace("v(xtop.vclk)", "v(vclk)").replace(" v(xtop.pwin) v(ta) v(tb)", "")
+
+
+def behavioural_plant(plant, vdd, t0):
+    """The behavioural DCO and dividers. The DCO's frequency error from 32 f_ref follows the codes
+    (fitted gains about the release's codes), through a lag that makes the code's delay the
+    in-lock run's, and the P unit's step while a quarter-period window is open, placed where
+    ft_retime puts it; its integral is the divider edge's delay tau (ps). The divided clock's set
+    node dd falls at each whole divider period (t - t0 - tau) / t_ref and rises a third of a period
+    later, with a tanh edge whose constant (vte, ps) the deck's own stops fit; a copy of ft_retime's
+    driver (6/12 um) drives div_clk from it. div_clk is held low while dco_en is low or div_rst high,
+    as ft_retime holds it."""
+    fine = "+".join(f"{2 ** k}*v(f{k})" for k in range(8))
+    band = "+".join(f"{2 ** k}*v(b{k})" for k in range(6))
+    tail = "+".join(f"{2 ** k}*v(t{k})" for k in range(5))
+    lag = max(plant["code_lag_s"], 1e-12)
+    return [
+        f".param t_ref={T_REF:.9e} f_out={F_OUT:.6e} vlog={vdd} df_pre={plant['f_pre_hz'] - F_OUT:.6e}",
+        f".param lsb={plant['lsb_hz']:.6e} bstep={plant['band_step_hz']:.6e} tstep={plant['tail_step_hz']:.6e}"
+        f" kp={plant['kp_hz']:.6e} uw={plant['win_start']:.4f}",
+        f".param fine0={plant['fine']} band0={plant['band']} tail0={plant['tail']}",
+        # code part of the frequency error (MHz), and its lag (1 kohm into C: the in-lock run's
+        # code delay beyond the logic's 1 ns)
+        f"Bcode fc 0 V=1e-6*(lsb*(({fine})/vlog - fine0) + bstep*(({band})/vlog - band0)"
+        f" + tstep*(({tail})/vlog - tail0))",
+        "Rcode fc fcl 1k",
+        f"Ccode fcl 0 {lag / 1e3:.4e}",
+        # the divider's phase: th in divider periods; u about each edge, w from each edge
+        f"Vt0 t0n 0 {t0 * 1e9:.6f}",
+        "Bth th 0 V=(time - v(t0n)*1e-9 - v(tau)*1e-12)/t_ref",
+        "Bu u 0 V=v(th) - floor(v(th) + 0.5)",
+        "Bw w 0 V=v(th) - floor(v(th))",
+        # the P window: a quarter period from uw, 30 ps edges
+        "Bwin pw 0 V=0.25*(1 + tanh((v(w) - uw)*t_ref/30e-12))*(1 + tanh((uw + 0.25 - v(w))*t_ref/30e-12))",
+        # tau (ps): the divider edge's delay, the integral of -df/f from dco_en
+        "Bdf 0 tau I=-(df_pre + 1e6*v(fcl) + kp*v(pw)*(v(ppreq) - v(pnreq))/vlog)/f_out*v(dco_en)/vlog",
+        "Ctau tau 0 1p",
+        ".ic v(tau)=0",
+        f"Vte ten 0 {TE_START}",
+        "Bdd dd 0 V=v(vclk)*(1 - 0.25*(1 + tanh(v(u)*t_ref/(v(ten)*1e-12)))"
+        "*(1 + tanh((0.3333 - v(u))*t_ref/(v(ten)*1e-12)))*(v(dco_en)/vlog)*(1 - v(div_rst)/vlog))",
+        # ft_retime's driver, as drawn there
+        "XNo div_clk dd 0 0 sg13_lv_nmos w=6u l=0.13u ng=3",
+        "XPo div_clk dd vclk vclk sg13_lv_pmos w=12u l=0.13u ng=6",
+    ]
+
+
+def settle_deck(corner, plant, tstop, hold_fall, control, t0):
+    """The settling run's deck: ft_refrx with its two ft_c2c copies and ft_bbpd on transistors,
+    with ft_top's wires and dummies about them; vclk from the corner's vreg through 0.5 ohm; the
+    behavioural DCO and dividers; the level detector behavioural (swing_hi says the swing lies in
+    its window); the logic through d_cosim as in the in-lock run."""
+    vdd = float(corner["vdd"])
+    ref = " ".join(f"{t:.9e} {v:g}" for t, v in reference_corners(vdd, tstop))
+    lines = [
+        "* Funnel-Tank settling run: behavioural DCO and dividers, receiver and detector on transistors",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        ".options method=trap",
+        f"Vsup vsup 0 {vdd}",
+        "Rsup vsup vdd 0.1",
+        "Vclk vclks 0 vreg",
+        "Rclk vclks vclk 0.5",
+        f"Vrf refs 0 pwl({ref})",
+        "Rrf refs ref 50",
+        "Xrx ref rp rn ra rb ref_clk vclk 0 ft_refrx",
+        "Xcra rp rn ra vclk 0 ft_c2c lf=74u",
+        "Xcrb rp rn rb vclk 0 ft_c2c lf=74u",
+        "Cwra ra 0 8f", "Cwrb rb 0 8f", "Cwrp rp 0 2f", "Cwrn rn 0 2f",
+        "Cwdc div_clk 0 30f", "Cwrc2 ref_clk 0 30f",
+        # the level detector's clock gate on ref_clk, and its dummy on div_clk, as in ft_top
+        "Xpkl pk_y ref_clk vclk vclk 0 sg13g2_nand2_1",
+        "Xdl dl_y div_clk vclk vclk 0 sg13g2_nand2_1",
+        "Xpd ref_clk div_clk early vclk vclk 0 ft_bbpd",
+        *behavioural_plant(plant, vdd, t0),
+        f"Bsw swh 0 V=v(vclk)*(1 - v(win)/{vdd})",
+        "Rsw swh swing_hi 100",
+        f"Vrst rsts 0 pwl(0 0 0.5e-9 0 0.55e-9 {vdd})",
+        "Rrst rsts rst_n 100",
+        f"Vhold holds 0 pwl(0 {vdd} {hold_fall:.6e} {vdd} {hold_fall + 50e-12:.6e} 0)",
+        "Rhold holds hold 100",
+        *pwl_code("pb", 6, [(0, plant["band"])], vdd),
+        *pwl_code("pf", 8, [(0, plant["fine"])], vdd),
+        *pwl_code("pt", 5, [(0, plant["tail"])], vdd),
+        *logic_lines(vdd, S_LOGIC),
+        *(f"Cw{n} {n} 0 5f" for n in ("s3", "s2", "s1", "s0", "g1", "g0", "lock")),
+        f".tran 1p {tstop:.6e} 0 {S_TMAX:.6e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edge_meas(name, n):
+    """Control lines: div_clk's 20-80% rise time at reference edge n into `name` (s)."""
+    return [
+        f"meas tran vclk_{name} avg v(vclk) from={edge(n - 1):.9e} to={edge(n):.9e}",
+        f"let l20 = 0.2*vclk_{name}",
+        f"let l80 = 0.8*vclk_{name}",
+        f"meas tran {name}_a when v(div_clk)=$&l20 rise=1 td={edge(n) - 0.3e-9:.9e}",
+        f"meas tran {name}_b when v(div_clk)=$&l80 rise=1 td={edge(n) - 0.3e-9:.9e}",
+        f"let {name} = {name}_b - {name}_a",
+        f"print {name}",
+    ]
+
+
+def settle_control(plant, t0, table):
+    """The settling run's stops in HOLD: at cycles 3, 5 and 7 the set node's edge constant moves
+    (secant) so that div_clk's 20-80% time is the in-lock run's (div_edge_s), checked at cycle
+    S_PREFIX-2; there the divider's phase moves so that it is S_PHASE0 late at the release edge
+    (the DCO runs at f_pre in HOLD, so its drift over the two cycles is known)."""
+    target = plant["div_edge_s"]
+    drift = 2 * T_REF * (plant["f_pre_hz"] - F_OUT) / F_OUT
+    secant = []
+    for k, n in enumerate((5, 7), start=1):
+        secant += [
+            "resume",
+            *edge_meas(f"r{k}", n),
+            f"let te{k + 1} = te{k}",
+            f"if abs(r{k} - r{k - 1}) gt 0.05e-12",
+            f"let te{k + 1} = te{k} + ({target:.6e} - r{k})*(te{k} - te{k - 1})/(r{k} - r{k - 1})",
+            "end",
+            f"print te{k + 1}",
+            f"alter @vte[dc] = te{k + 1}",
+        ]
+    return [
+        *(f"stop when time = {edge(n) + 0.5 * T_REF:.9e}" for n in (3, 5, 7, S_PREFIX - 2)),
+        "run",
+        *edge_meas("r0", 3),
+        f"let te0 = {TE_START}",
+        f"let te1 = te0 + ({target:.6e} - r0)*1e12/{TE_SLOPE}",
+        "alter @vte[dc] = te1",
+        *secant,
+        "resume",
+        *edge_meas("div_edge", S_PREFIX - 2),
+        f"meas tran vclk_mean avg v(vclk) from={edge(S_PREFIX - 3):.9e} to={edge(S_PREFIX - 2):.9e}",
+        "let level = 0.5*vclk_mean",
+        f"meas tran t_ref when v(ref_clk)=$&level rise=1 td={edge(S_PREFIX - 2) - 0.3e-9:.9e}",
+        "meas tran t_div when v(div_clk)=$&level rise=last",
+        f"let ph = t_div - t_ref - {T_REF:.9e}*floor((t_div - t_ref)/{T_REF:.9e} + 0.5)",
+        f"let shift = {S_PHASE0:.6e} - (ph - {drift:.6e})",
+        f"let shift = shift - {T_REF:.9e}*floor(shift/{T_REF:.9e} + 0.5)",
+        "print shift",
+        f"let t0new = {t0 * 1e9:.9f} + shift*1e9",
+        "alter @vt0[dc] = t0new",
+        "resume",
+        f"wrdata {table} {S_TABLE}",
+    ]
+
+
+def settle_run(corner, folder, plant):
+    """The settling run from the in-lock run's presets and fitted plant. Returns (table, log,
+    CPU seconds, release time)."""
+    hold_fall = edge(S_PREFIX - 1) + 0.3 * T_REF
+    tstop = edge(S_PREFIX + S_CYCLES) + 1.4 * T_REF
+    t0 = edge(S_PREFIX) + 0.45e-9 + S_PHASE0      # ft_refrx's delay about 0.45 ns: the stop mends it
+    text = settle_deck(corner, plant, tstop, hold_fall, settle_control(plant, t0, "settle.txt"), t0)
+    path = folder / "settle.sp"
+    path.write_text(text)
+    try:
+        tables, log, cpu = run_deck(path, cwd=folder, tables={"settle.txt": tstop}, stops=4)
+    except RunError as error:
+        sys.exit(f"loop bench: the settling run failed: {error}")
+    data = tables["settle.txt"]
+    data["v(xtop.vclk)"] = data["v(vclk)"]          # loopmeas reads the clock rail by ft_top's name
+    return data, log, cpu, hold_fall
+
+
 def swing_tolerance(code):
     """(below, above): how far the swing may lie below and above its target (relative) at stop C
     so that level control steps the tail once at most, at its first decision (cycle 8, in HOLD),
@@ -556,22 +789,99 @@ def loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop):
     raise AssertionError("unreachable")
 
 
+def lock_analysis(data, log, release, vdd):
+    """The in-lock run's figures and the plant that the settling run takes from it."""
+    figures = loop_figures(data, release, T_REF, CYCLES, vdd=vdd)
+    records = cycle_records(data, release, T_REF, CYCLES, vdd)
+    t = data["time"]
+    vclk = float(np.median(data["v(xtop.vclk)"]))
+    edges = np.array(records["edges"])
+    divs = crossings(t, data["v(div_clk)"], 0.5 * vclk, "rise", edges[0] - T_REF / 2, edges[-1] + T_REF / 2)
+    vd = data["v(ta)"] - data["v(tb)"]
+    figures.update(inlock.count_check(edges, divs, inlock.dco_counts(t, vd, divs), N_DIV))
+    sign = inlock.correction_sign(records)
+    figures.update({"in_lock_sign_ok": sign["in_lock_sign_ok"], "in_lock_fine_moves": sign["fine_moves"],
+                    "in_lock_p_requests": sign["p_requests"], "in_lock_sign_errors": sign["sign_errors"]})
+    # the P unit's step on the tank: every closed-loop cycle, and HOLD's last divider periods (no
+    # request; there the divider's phase to the reference is still the presets')
+    hold_edges = crossings(t, data["v(div_clk)"], 0.5 * vclk, "rise", edge(PREFIX - 4), release)
+    spans = [(a, b, 0) for a, b in zip(hold_edges, hold_edges[1:])]
+    spans += [(edges[k], edges[k + 1], records["pp"][k] - records["pn"][k]) for k in range(len(edges) - 1)]
+    p_unit = inlock.p_step_tank(t, vd, data["v(xtop.pwin)"], 0.5 * vclk, spans)
+    fit = inlock.plant_fit(records, T_REF, N_DIV, LSB_NOM, p_unit["p_pos_s"])
+    opens = crossings(t, data["v(xtop.pwin)"], 0.5 * vclk, "rise", edges[0], edges[-1])
+    fine_check, fine_release = int(printed(log, "fine_check")), int(printed(log, "fine_release"))
+    plant = {
+        "band": int(printed(log, "band_b")), "fine": fine_release, "tail": None,
+        # the DCO's frequency at the release's code: measured on the tank at stop D, moved by
+        # the fitted LSB to the release's code
+        "f_pre_hz": printed(log, "f_check") + (fine_release - fine_check) * fit["lsb_hz"],
+        "lsb_hz": fit["lsb_hz"], "band_step_hz": printed(log, "step_b"), "tail_step_hz": TAIL_STEP_NOM,
+        # the same phase step from the behavioural quarter-period window
+        "kp_hz": p_unit["kp_hz"] * p_unit["window_s"] / (T_REF / 4),
+        "win_start": inlock.window_start(divs, opens, T_REF),
+        "code_delay_s": fit["code_delay_s"],
+        "code_lag_s": fit["code_delay_s"] - LOGIC_DELAY,
+        "div_edge_s": inlock.rise_time(t, data["v(div_clk)"], vclk, edges[0], edges[-1]),
+        "p_pos_s": p_unit["p_pos_s"], "fit_rms_s": fit["fit_rms_s"], "df_loop_hz": fit["df_hz"],
+        "window_own_hz": p_unit["base_hz"],
+    }
+    return figures, records, plant
+
+
+def settle_analysis(data, release, vdd, plant, lock_start, logic):
+    """The settling run's figures, its record (loop.json) and the model's agreement with it."""
+    figures = loop_figures(data, release, T_REF, S_CYCLES, vdd=vdd)
+    records = cycle_records(data, release, T_REF, S_CYCLES, vdd)
+    if abs(figures["start_phase_ps"] * 1e-12 - S_PHASE0) > PHASE_TOL:
+        raise MeasureError(f"the settling run's start phase is {figures['start_phase_ps']:.2f} ps, not "
+                           f"{S_PHASE0 * 1e12:.0f} +- {PHASE_TOL * 1e12:.1f} ps")
+    df_hz = plant["f_pre_hz"] - F_OUT
+    record = {
+        "run": "settling run: behavioural DCO and dividers fitted to the in-lock run at this corner; "
+               "receiver and detector on transistors; logic through d_cosim",
+        "corner": lock_start["corner"], "t_ref": T_REF, "n_div": N_DIV, "f_out": F_OUT, "cycles": S_CYCLES,
+        "release": release, **records,
+        "presets": {"band": plant["band"], "tail": plant["tail"], "fine_release": plant["fine"]},
+        "start": {"phase_s": figures["start_phase_ps"] * 1e-12, "df_hz": df_hz, "df_lsb": df_hz / plant["lsb_hz"]},
+        "dco": {"lsb_hz": LSB_NOM}, "plant": plant, "logic": logic}
+    out = {"settle_cycles": figures["settle_cycles"], "start_phase_ps": figures["start_phase_ps"],
+           "peak_phase_ps": figures["peak_phase_ps"], "settle_hold_pp_ps": figures["hold_pp_ps"],
+           "settle_tail_steps": sum(a != b for a, b in zip(records["tail"], records["tail"][1:]))}
+    try:
+        agreed = agree.agreement(record)
+    except agree.AgreeError as error:
+        agreed = None
+        print(f"loop bench: no model agreement: {error}", file=sys.stderr)
+    if agreed is not None:
+        record["agreement"] = {key: value for key, value in agreed.items() if key != "model_phase_errors_s"}
+        record["agreement"]["model_phase_s"] = [float(x) for x in agreed["model_phase_errors_s"]]
+        for key in ("settle_err_pct", "peak_err_pct", "settle_cycles_model", "peak_ps_model"):
+            out[key] = float(agreed[key])
+        out["peak_ps_settle"] = float(agreed["peak_ps_transistor"])
+    record["figures"] = out
+    return out, record
+
+
 def main():
     corner = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
               "vdd": os.environ["SIGNOFF_VDD"], "name": os.environ.get("SIGNOFF_CORNER", "?")}
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if not LOGIC.is_file():
-        sys.exit(f"loop bench: no logic model {LOGIC}: run `make verilate-loop` first")
-    stamp = LOGIC.with_suffix(".gparams")
-    try:
-        logic = model.registers_as_built(stamp.read_text() if stamp.is_file() else "")
-    except model.ModelError as error:
-        raise MeasureError(f"the logic's build flags {stamp}: {error}") from None
+    registers = {}
+    for library, target in ((LOGIC, "verilate-lock"), (S_LOGIC, "verilate-loop")):
+        if not library.is_file():
+            sys.exit(f"loop bench: no logic model {library}: run `make {target}` first")
+        stamp = library.with_suffix(".gparams")
+        try:
+            registers[library] = model.registers_as_built(stamp.read_text() if stamp.is_file() else "")
+        except model.ModelError as error:
+            raise MeasureError(f"the logic's build flags {stamp}: {error}") from None
+    logic = registers[S_LOGIC]
     vdd = float(corner["vdd"])
     notes, cpu_total = [], 0.0
 
-    # ---- one run: band, fine and the reference's step found by its own stops in HOLD, then the
-    # ---- closed loop; again from other codes when a stop finds the tail or band off ----
+    # ---- the in-lock run: band, fine and the reference's step found by its own stops in HOLD,
+    # ---- then the closed loop; again from other codes when a stop finds the tail or band off ----
     hold_fall = edge(PREFIX - 1) + 0.3 * T_REF
     tstop = edge(PREFIX + CYCLES) + 1.4 * T_REF       # the last edge (moved by up to half a period)
                                                       # and the falling edge that captures its decision:
@@ -625,52 +935,66 @@ def main():
     if list(states) != [0, 1]:
         raise MeasureError(f"the logic's state is {list(states)} around edge 0, not RESET then HOLD: "
                            f"ft_refrx passed another count of the first reference edges")
-    figures = loop_figures(data, release, T_REF, CYCLES, vdd=vdd)
-    records = cycle_records(data, release, T_REF, CYCLES, vdd)
-    df_hz = f_check + (fine_release - fine_check) * LSB_NOM - F_OUT
-    figures["start_df_lsb"] = df_hz / LSB_NOM
-    figures["tail_steps"] = sum(a != b for a, b in zip(records["tail"], records["tail"][1:]))
+    figures, records, plant = lock_analysis(data, log, release, vdd)
+    plant["tail"] = tail
+    df_hz = f_check + (fine_release - fine_check) * plant["lsb_hz"] - F_OUT
+    lock_figures = {
+        "hold_pp_ps": figures["hold_pp_ps"], "power_mw": figures["power_mw"],
+        **{key: value for key, value in figures.items() if key.startswith("in_lock_")},
+        "in_lock_start_phase_ps": figures["start_phase_ps"],
+        "in_lock_peak_phase_ps": figures["peak_phase_ps"],
+        "in_lock_start_df_lsb": df_hz / plant["lsb_hz"],
+        "in_lock_tail_steps": sum(a != b for a, b in zip(records["tail"], records["tail"][1:])),
+        "fit_lsb_khz": plant["lsb_hz"] / 1e3, "fit_code_delay_ns": plant["code_delay_s"] * 1e9,
+        "fit_kp_khz": plant["kp_hz"] / 1e3, "fit_p_step_ps": plant["p_pos_s"] * 1e12,
+        "fit_win_start": plant["win_start"], "fit_rms_ps": plant["fit_rms_s"] * 1e12,
+        "div_edge_ps": plant["div_edge_s"] * 1e12, "band_step_mhz": plant["band_step_hz"] / 1e6,
+    }
     if abs(figures["start_phase_ps"] * 1e-12 - PHASE0) > PHASE_TOL:
-        raise MeasureError(f"the start phase is {figures['start_phase_ps']:.2f} ps, not "
+        raise MeasureError(f"the in-lock run's start phase is {figures['start_phase_ps']:.2f} ps, not "
                            f"{PHASE0 * 1e12:.0f} +- {PHASE_TOL * 1e12:.1f} ps")
     notes.append(f"{name}: band {band} tail {tail}: fine {fine_prefix} at {f_prefix / 1e9:.6f} GHz, swing "
                  f"{swing_prefix:.3f} V, checked {fine_check} at {f_check / 1e9:.6f} GHz, released at "
                  f"{fine_release}; reference step {ref_step * 1e12:+.1f} ps; shunts {rshunt:g} ohm; "
                  f"wall {time.time() - begin:.0f} s, {cpu / 60:.2f} CPU-min")
-    (folder / "notes.txt").write_text("\n".join(notes) + "\n")
-    record = {
+    lock_record = {
+        "run": "in-lock run: every analog block on transistors, the logic's lock build through d_cosim",
         "corner": corner["name"], "t_ref": T_REF, "n_div": N_DIV, "f_out": F_OUT, "cycles": CYCLES,
         "release": release, **records,
         "presets": {"band": band, "tail": tail, "fine_prefix": fine_prefix, "fine_check": fine_check,
                     "fine_release": fine_release},
-        "start": {"phase_s": figures["start_phase_ps"] * 1e-12, "df_hz": df_hz, "df_lsb": df_hz / LSB_NOM,
-                  "ref_step_s": ref_step},
-        "dco": {"f_start_hz": printed(log, "f_start"),
-                "lsb_hz": LSB_NOM, "band_step_hz": printed(log, "step_b"), "f_prefix_hz": f_prefix,
-                "f_check_hz": f_check, "swing_prefix_v": swing_prefix},
-        "logic": logic, "figures": figures, "notes": notes, "rshunt_ohm": rshunt, "steps_per_cycle": STEPS}
-    # the loop model from this run's start, with its registers (rows agree_settle, agree_peak); a
-    # record that can't be compared leaves those figures out, and their rows fail unmeasured
-    try:
-        agreed = agree.agreement(record)
-    except agree.AgreeError as error:
-        agreed = None
-        print(f"loop bench: no model agreement: {error}", file=sys.stderr)
-    if agreed is not None:
-        record["agreement"] = {key: value for key, value in agreed.items() if key != "model_phase_errors_s"}
-        record["agreement"]["model_phase_s"] = [float(x) for x in agreed["model_phase_errors_s"]]
-        for key in ("settle_err_pct", "peak_err_pct", "settle_cycles_model", "peak_ps_model", "peak_ps_transistor"):
-            figures[key] = float(agreed[key])
+        "start": {"phase_s": figures["start_phase_ps"] * 1e-12, "df_hz": df_hz, "ref_step_s": ref_step},
+        "dco": {"f_start_hz": printed(log, "f_start"), "band_step_hz": printed(log, "step_b"),
+                "f_prefix_hz": f_prefix, "f_check_hz": f_check, "swing_prefix_v": swing_prefix},
+        "plant": plant, "logic": registers[LOGIC],
+        "figures": lock_figures, "rshunt_ohm": rshunt, "steps_per_cycle": STEPS}
+    (folder / "lock.json").write_text(json.dumps(lock_record, indent=1))
+
+    # ---- the settling run: behavioural DCO and dividers with the in-lock run's plant ----
+    begin = time.time()
+    data, log, cpu_settle, release = settle_run(corner, folder, plant)
+    div_edge = printed(log, "div_edge")
+    if abs(div_edge - plant["div_edge_s"]) > EDGE_TOL:
+        raise MeasureError(f"the settling run's div_clk edge is {div_edge * 1e12:.1f} ps (20-80%), the "
+                           f"in-lock run's {plant['div_edge_s'] * 1e12:.1f} ps")
+    settle_figures, record = settle_analysis(data, release, vdd, plant, {"corner": corner["name"]}, logic)
+    record["notes"] = notes
+    notes.append(f"settle: div_clk edge {div_edge * 1e12:.1f} ps, wall {time.time() - begin:.0f} s, "
+                 f"{cpu_settle / 60:.2f} CPU-min")
+    (folder / "notes.txt").write_text("\n".join(notes) + "\n")
     (folder / "loop.json").write_text(json.dumps(record, indent=1))
-    for key, value in figures.items():
+    for key, value in {**settle_figures, **lock_figures}.items():
         print(f"{key} = {value:.4g}")
+    print(f"settle_div_edge_ps = {div_edge * 1e12:.4g}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine_release}")
     print(f"preset_tail = {tail}")
     print(f"rshunt_gohm = {rshunt / 1e9:g}")
-    print(f"loop_cpu_min = {cpu_total / 60:.2f}")
+    print(f"loop_cpu_min = {(cpu_total + cpu_settle) / 60:.2f}")
+    print(f"in_lock_cpu_min = {cpu_total / 60:.2f}")
     print(f"closed_loop_cpu_min = {cpu / 60:.2f}")
-    print(f"cpu_s_per_10ns = {cpu / (tstop * 1e8):.2f}")   # the closed-loop run's mean CPU for 10 ns
+    print(f"settle_cpu_min = {cpu_settle / 60:.2f}")
+    print(f"cpu_s_per_10ns = {cpu / (tstop * 1e8):.2f}")   # the in-lock run's mean CPU for 10 ns
 
 
 if __name__ == "__main__":
