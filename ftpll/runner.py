@@ -22,7 +22,10 @@ from .measure import MeasureError, read_wrdata
 
 # Log lines that void a run, matched case-blind at the start of a line or anywhere as given.
 _BAD_START = ("error", "fatal", "abort")
-_BAD_ANYWHERE = ("timestep too small", "simulation(s) aborted", "simulation aborted", "doanalyses:")
+# a code model that could not load its library (d_cosim's Verilator build) says so in a message
+# line and the run goes on without it: that is a failed run
+_BAD_ANYWHERE = ("failed to load", "timestep too small", "simulation(s) aborted", "simulation aborted",
+                 "doanalyses:")
 _STOPPED = "simulation interrupted"          # ngspice's line for an analysis paused by `stop`
 
 

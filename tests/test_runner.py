@@ -41,6 +41,7 @@ def test_clean_run_passes(tmp_path):
     "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"ta\"",
     "tran simulation(s) aborted",
     "  Aborted",
+    "Instance: alogic   Message: d_cosim failed to load simulation binary /x/ft_logic_loop.so.",
 ])
 def test_bad_log_fails(tmp_path, log):
     ngspice, deck = fake_ngspice(tmp_path, log, table=table_text(20))
