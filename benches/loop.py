@@ -19,9 +19,9 @@ right for it (the trapezoidal rule lowers an LC oscillator's frequency by (wh)^2
 found at another step would miss). It shows the right count (one divider edge a reference edge,
 32 tank cycles between divider edges) and a correction of the right sign (the fine code's
 proportional moves and the P unit's requests follow the detector), and measures the hold, the
-power and the plant that the settling run takes: the DCO's frequency at the release's code (stop
-D's tank count), the fine LSB and the code's delay (a fit of the phase's steps to the code's
-moves), the P unit's step (the tank's period inside the P window against after it), where the P
+power and the plant that the settling run takes: the DCO's frequency at the release's code, the
+fine LSB and the code's delay (a fit of the closed loop's phase steps to the code's moves, the
+P unit's step taken out), the P unit's step (the tank's period inside the P window against after it), where the P
 window opens, the band step (stop B) and div_clk's 20-80% edge time.
 
 Settling run (behavioural DCO and dividers). The logic's near-lock build (`make verilate-loop`,
@@ -86,8 +86,9 @@ detector, receiver, buffer into 200 fF; the logic's power comes from the flow),
 in_lock_count_ok with in_lock_ref_cycles, in_lock_div_edges, in_lock_dco_min and in_lock_dco_max,
 in_lock_sign_ok with in_lock_fine_moves, in_lock_p_requests and in_lock_sign_errors,
 in_lock_start_phase_ps, in_lock_peak_phase_ps, in_lock_start_df_lsb, in_lock_tail_steps; the plant
-for the settling run (fit_lsb_khz, fit_code_delay_ns, fit_kp_khz and fit_p_step_ps, the P step of
-one pp request, fit_win_start, fit_rms_ps, div_edge_ps, band_step_mhz); the presets, the shunt
+for the settling run (fit_lsb_khz, fit_code_delay_ns, fit_df_khz, fit_kp_khz and fit_p_step_ps, the
+P step of one pp request, fit_win_start, fit_rms_ps, div_edge_ps, band_step_mhz) and hold_df_khz
+(the frequency error at the release's code by stop D's tank count in HOLD, beside fit_df_khz); the presets, the shunt
 used (rshunt_gohm), in_lock_cpu_min (every in-lock run), closed_loop_cpu_min (the last one) and
 cpu_s_per_10ns (its mean CPU for 10 ns of simulated time). loop_cpu_min is both runs' CPU.
 The phase error is t(div_clk rising) - t(ref_clk rising) at the detector's inputs, each at half
@@ -813,9 +814,11 @@ def lock_analysis(data, log, release, vdd):
     fine_check, fine_release = int(printed(log, "fine_check")), int(printed(log, "fine_release"))
     plant = {
         "band": int(printed(log, "band_b")), "fine": fine_release, "tail": None,
-        # the DCO's frequency at the release's code: measured on the tank at stop D, moved by
-        # the fitted LSB to the release's code
-        "f_pre_hz": printed(log, "f_check") + (fine_release - fine_check) * fit["lsb_hz"],
+        # the DCO's frequency at the release's code as the closed loop saw it (the fit's c): the
+        # tank's count at stop D in HOLD differs from it by 0.5-2 LSB (code drivers switching in
+        # the closed loop, failures), and the settling run is a closed loop
+        "f_pre_hz": F_OUT + fit["df_hz"],
+        "f_hold_hz": printed(log, "f_check") + (fine_release - fine_check) * fit["lsb_hz"],
         "lsb_hz": fit["lsb_hz"], "band_step_hz": printed(log, "step_b"), "tail_step_hz": TAIL_STEP_NOM,
         # the same phase step from the behavioural quarter-period window
         "kp_hz": p_unit["kp_hz"] * p_unit["window_s"] / (T_REF / 4),
@@ -823,7 +826,7 @@ def lock_analysis(data, log, release, vdd):
         "code_delay_s": fit["code_delay_s"],
         "code_lag_s": fit["code_delay_s"] - LOGIC_DELAY,
         "div_edge_s": inlock.rise_time(t, data["v(div_clk)"], vclk, edges[0], edges[-1]),
-        "p_pos_s": p_unit["p_pos_s"], "fit_rms_s": fit["fit_rms_s"], "df_loop_hz": fit["df_hz"],
+        "p_pos_s": p_unit["p_pos_s"], "fit_rms_s": fit["fit_rms_s"],
         "window_own_hz": p_unit["base_hz"],
     }
     return figures, records, plant
@@ -948,6 +951,7 @@ def main():
         "fit_lsb_khz": plant["lsb_hz"] / 1e3, "fit_code_delay_ns": plant["code_delay_s"] * 1e9,
         "fit_kp_khz": plant["kp_hz"] / 1e3, "fit_p_step_ps": plant["p_pos_s"] * 1e12,
         "fit_win_start": plant["win_start"], "fit_rms_ps": plant["fit_rms_s"] * 1e12,
+        "fit_df_khz": (plant["f_pre_hz"] - F_OUT) / 1e3, "hold_df_khz": (plant["f_hold_hz"] - F_OUT) / 1e3,
         "div_edge_ps": plant["div_edge_s"] * 1e12, "band_step_mhz": plant["band_step_hz"] / 1e6,
     }
     if abs(figures["start_phase_ps"] * 1e-12 - PHASE0) > PHASE_TOL:
