@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Plots a closed-loop run of the loop bench: phase error at the detector (and the loop model's
-from the same start, when the run was compared) and the fine code, a reference cycle each. Usage: plot_lock.py RUN_FOLDER OUT.png (the folder holds loop.json, as the
-loop bench leaves it)."""
+"""Plots the loop bench's settling run: phase error at the detector (and the loop model's from
+the same start, when the run was compared) and the fine code, a reference cycle each.
+Usage: plot_lock.py RUN_FOLDER OUT.png (the folder holds loop.json, as the loop bench leaves it)."""
 
 import json
 import sys
@@ -24,15 +24,15 @@ def main(folder, out):
         sys.exit(f"{folder}/loop.json: {errors.size} phases, {len(codes)} codes, {len(states)} states")
     cycles = np.arange(errors.size)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    top.plot(cycles, 1e12 * errors, "o-", ms=3, label="transistors")
+    top.plot(cycles, 1e12 * errors, "o-", ms=3, label="settling run")
     model = meta.get("agreement", {}).get("model_phase_s")
     if model is not None and len(model) == errors.size:
         top.plot(cycles, 1e12 * np.array(model), "-", color="C1", lw=1, label="model, same start")
     top.axhspan(-5, 5, color="0.9", label="+-5 ps")
     top.set_ylabel("phase error (ps)")
     top.legend(loc="upper right", fontsize=8)
-    top.set_title(f"Closed loop on transistors, {meta['corner']}: settle {meta['figures']['settle_cycles']:.0f} cycles, "
-                  f"hold {meta['figures']['hold_pp_ps']:.2f} ps pp", fontsize=9)
+    top.set_title(f"Settling run, {meta['corner']}: settle {meta['figures']['settle_cycles']:.0f} cycles, "
+                  f"last 10 cycles {meta['figures']['settle_hold_pp_ps']:.2f} ps pp", fontsize=9)
     bottom.step(cycles, codes, where="post")
     for k in range(1, len(states)):
         if states[k] != states[k - 1] and states[k] in STATES:
@@ -41,8 +41,8 @@ def main(folder, out):
             top.text(k, top.get_ylim()[1], STATES[states[k]], fontsize=7, va="top")
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("reference cycle after release (150 MHz)")
-    fig.text(0.01, 0.01, "loop bench, schematic: divider edge minus reference edge at the detector inputs; "
-             "fine code after each edge", fontsize=7)
+    fig.text(0.01, 0.01, "loop bench, settling run: behavioural DCO and dividers fitted to the in-lock run, "
+             "receiver and detector schematic; divider minus reference edge at the detector", fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(out, dpi=90)
 
