@@ -42,7 +42,7 @@ def main(folder, out):
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("reference cycle after release (150 MHz)")
     fig.text(0.01, 0.01, "loop bench, settling run: behavioural DCO and dividers fitted to the in-lock run, "
-             "receiver and detector schematic; divider minus reference edge at the detector", fontsize=6)
+             "receiver and detector schematic", fontsize=7)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(out, dpi=90)
 
