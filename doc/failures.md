@@ -579,3 +579,47 @@ unless they say otherwise.
   times) brought the worst to 4.7 us at both but broke the logic's directed and agreement tests
   and were not taken. A trial that flips only the band's lowest bit, and a release that puts the
   first divider edge at the reference edge, are the fixes in the logic.
+
+## Loop bench in two runs (in-lock run on transistors, settling run with behavioural DCO)
+
+- **The whole chip through a settling is too long for CI.** With ft_retime and the receiver's
+  copies the one-run form took 38 CPU-minutes at typ on this machine under load (64 CPU-s per
+  10 ns), past the bench's 40 minutes on CI's slower machine. Fix: the specification's two runs:
+  twelve closed-loop cycles on transistors from the presets (the last ten in TRACK), and the
+  settling run with behavioural DCO and dividers fitted to it.
+- **No release from HOLD into TRACK.** The RTL has none, so the in-lock run needs a build of its
+  own: the near-lock gains with the shortest timers (T_ACQ 1, T_SET 1), HOLD releasing into one
+  cycle each of high and medium gear. Released at the divider's balance point, the high gear's
+  10-LSB move left TRACK starting at -5.5 ps with every decision of one sign (in-lock run, typ,
+  first cut). Fix: released 5 ps late, so that the two cycles' moves bring TRACK's start near
+  the balance point.
+- **Settling deck crawled.** The phase integrator (a B-source current into 1 pF with 1e15 ohm to
+  ground) sat at 1e14 V in the operating point (the logic's codes are 0 before its reset), and
+  80 ns took 10 CPU-minutes. Fix: .ic on the integrator, its current gated by dco_en, the code
+  part of the frequency in MHz.
+- **The settling run's detector balance 5 ps off.** The behavioural set node with a 15 ps tanh
+  edge gave div_clk a 32 ps 20-80% edge through the retimer's driver, against 46.5 ps on
+  transistors (ref_clk 45 ps both); the loop settled about +5.3 ps (settling run, typ, first
+  cut), as the detector's 0.4 ps a ps of edge difference says. Fix: the edge constant fitted by
+  the deck's own stops in HOLD (secant, three steps) to the in-lock run's 20-80% time, checked
+  within 1.5 ps before the release.
+- **P step from the phase record.** The in-lock run's requests kept one sign, so the P step and
+  the frequency error were one column of the fit: it came out +0.34 ps for pp (the wrong sign);
+  and the phase steps alternate by about 0.2 ps edge to edge (the receiver's two copies), more
+  than the 0.09 ps step. Fix: the P step measured on the tank (its period inside the window
+  against right after it, less the same difference in cycles without a request, which the
+  window's place in the cycle gives by itself: 430 kHz at typ).
+- **A gear change counted as a wrong correction.** The sign check first counted the fine code's
+  move from high to medium gear (the proportional term swapped: -7 LSB after early = 0). Fix:
+  moves are counted within one gear, or from HOLD.
+- **The settling run's DCO at HOLD's frequency.** With the DCO at stop D's tank count
+  (-49 kHz at typ) the settling run's overshoot was 0.87 ps against the model's 1.17 (peak 34%
+  apart); the closed loop saw +84 kHz at the same code (the fit's constant), as the failure
+  above on the one-run form found (0.5-2 LSB). Fix: the behavioural DCO at the closed loop's
+  frequency (peak 16% apart, settling run and model, typ, old ft_dco).
+- **A logic library that did not load passed.** d_cosim reported that it could not load the
+  Verilator build in a message line and the run went on with the logic's outputs at 0: nothing
+  failed until the measurements found no divider edges. Fix: the runner fails on "failed to load".
+- **Time step.** The trapezoidal rule at T/30 in place of T/50 cut the in-lock run from 71 to
+  59 CPU-s per 10 ns (typ, under load), with hold 1.52 against 1.60 ps pp and the same power
+  (10.43 mW) and count (old ft_dco, releases 5 and 0 ps apart).
