@@ -37,8 +37,8 @@ reference edges, HOLD for S_PREFIX cycles, the divider moved at a stop so that i
 at the release edge, then S_CYCLES (40) cycles: ACQUIRE, SETTLE, TRACK. Its step limit is
 S_TMAX, set by the detector's and receiver's edges, not by the tank.
 
-Start of every run (both runs): the logic's reset is released before the first reference edge, and the
-reference runs at 300 MHz for three edges: ft_refrx lets the first go by and passes the next two,
+Start of every run (both runs): the logic's reset is released before the first reference edge, and
+the reference runs at 300 MHz for three edges: ft_refrx lets the first go by and passes the next two,
 which the logic's two-flop reset synchroniser needs (no block but the logic uses the reference
 while the DCO is off). The next edge, HOLD_EDGE, moves the logic to HOLD, its open-loop mode, in
 which band and fine follow their presets on every edge; from then on the reference runs at 150 MHz
@@ -71,7 +71,7 @@ When stop C finds that the band can't reach 32 f_ref inside 15-85% of its fine r
 swing is further off its target than level control mends with one step at its first decision
 (swing_tolerance; a second step could fall in the closed loop), the deck ends there without releasing the loop; the bench picks the band (with the band
 step measured at B) and the tail (from the swing measured, A's or C's) again and runs the loop
-again, three times at most. Each run tries the shunts of RSHUNTS in turn until its operating point
+again, three times at most. Each run tries the shunts and solvers of ATTEMPTS in turn until its operating point
 converges.
 
 Prints, from the settling run: settle_cycles (reference cycles from the release until |phase
@@ -89,7 +89,7 @@ in_lock_start_phase_ps, in_lock_peak_phase_ps, in_lock_start_df_lsb, in_lock_tai
 for the settling run (fit_lsb_khz, fit_code_delay_ns, fit_df_khz, fit_kp_khz and fit_p_step_ps, the
 P step of one pp request, fit_win_start, fit_rms_ps, div_edge_ps, band_step_mhz) and hold_df_khz
 (the frequency error at the release's code by stop D's tank count in HOLD, beside fit_df_khz); the presets, the shunt
-used (rshunt_gohm), in_lock_cpu_min (every in-lock run), closed_loop_cpu_min (the last one) and
+used (rshunt_gohm) and the solver (klu: 1 KLU, 0 ngspice's default), in_lock_cpu_min (every in-lock run), closed_loop_cpu_min (the last one) and
 cpu_s_per_10ns (its mean CPU for 10 ns of simulated time). loop_cpu_min is both runs' CPU.
 The phase error is t(div_clk rising) - t(ref_clk rising) at the detector's inputs, each at half
 of the measured vclk rail; positive: the divider is late.
@@ -188,9 +188,13 @@ BAND_MOVE_MAX = 2                # bands that the first stop may move in the run
                                  # there and starts again at the new band
 SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
 PHASE_TOL = 1.5e-12              # the start phase's tolerance about PHASE0
-RSHUNTS = (1e10, 1e9, 3e9)       # shunt from every node to ground, tried in turn until the whole
-                                 # chip's operating point converges: 10 Gohm at typ, slow and fast
-                                 # (1 Gohm fails at typ with ft_retime and ft_refrx in)
+ATTEMPTS = ((1e10, True), (1e10, False), (1e9, True))
+                                 # (shunt from every node to ground, KLU) tried in turn until the
+                                 # whole chip's operating point converges: 10 Gohm and KLU at typ
+                                 # and fast; at slow KLU's gmin and source stepping fail with the
+                                 # level detector's 40 kohm bias (failures) and the default solver
+                                 # converges at 10 Gohm; 1 Gohm fails at typ with ft_retime and
+                                 # ft_refrx in. A later run starts from the attempt that worked.
 OP_FAILED = re.compile(r"operating point could not|transient op failed", re.IGNORECASE)
 LOGIC = ROOT / "build" / "logic" / "ft_logic_lock.so"
 LOGIC_DELAY = 1.02e-9            # the logic's codes after ref_clk's edge: d_cosim's 1 ns and half of
@@ -290,7 +294,7 @@ def logic_lines(vdd, library):
     ]
 
 
-def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, rshunt=RSHUNTS[0]):
+def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, attempt=ATTEMPTS[0]):
     """The closed-loop deck: ft_top, the bench's sources and loads, the logic through d_cosim.
     hold_fall: the time at which hold falls (None: HOLD throughout); control: the .control lines."""
     vdd = float(corner["vdd"])
@@ -300,11 +304,12 @@ def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, 
         f".include {corner['header']}",
         f".include {corner['netlist']}",
         f".include {ROOT / 'cells' / 'ft_top.spice'}",
-        # a shunt from every node to ground (RSHUNTS) lets ngspice find the whole chip's operating
+        # a shunt from every node to ground (ATTEMPTS) lets ngspice find the whole chip's operating
         # point (without one, gmin and source stepping fail); 1 Gohm moves vdco about 5 mV (0.5%)
-        # at typ (ldo bench, hand runs), 10 Gohm about 0.5 mV. KLU: the same operating point as ngspice's default solver, found by plain gmin stepping
-        # (6 times fewer iterations), and a quarter of its factor time in the transient.
-        f".options method=trap rshunt={rshunt:g} klu",
+        # at typ (ldo bench, hand runs), 10 Gohm about 0.5 mV. KLU: the same operating point as
+        # ngspice's default solver, found by plain gmin stepping (6 times fewer iterations), and a
+        # quarter of its factor time in the transient, where it converges.
+        f".options method=trap rshunt={attempt[0]:g}" + (" klu" if attempt[1] else ""),
         # supply: the bench source with its resistance; its current is the IP's
         f"Vsup vsup 0 {vdd}",
         "Rsup vsup vdd 0.1",
@@ -771,22 +776,24 @@ def children_cpu():
     return use.ru_utime + use.ru_stime
 
 
-def loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop):
-    """One loop run from (band, fine, tail), with the weakest shunt (RSHUNTS) whose operating
-    point converges. Returns (log, CPU seconds of every attempt, the shunt)."""
+def loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop, first=0):
+    """One loop run from (band, fine, tail), with the first of ATTEMPTS from `first` on whose
+    operating point converges. Returns (log, CPU seconds of every attempt, the attempt's index)."""
     vdd = float(corner["vdd"])
     corners = reference_corners(vdd, tstop)
     control = loop_control(vdd, band, fine, tail, corners, f"{name}.txt")
     begin = children_cpu()
-    for rshunt in RSHUNTS:
-        text = deck(corner, tstop, [(0, band)], [(0, fine)], tail, hold_fall, control, rshunt)
+    for index in range(first, len(ATTEMPTS)):
+        text = deck(corner, tstop, [(0, band)], [(0, fine)], tail, hold_fall, control, ATTEMPTS[index])
         try:
             _, log, _ = run(name, text, folder, stops=(1, 3, 4))
-            return log, children_cpu() - begin, rshunt
+            return log, children_cpu() - begin, index
         except RunError as error:
-            if rshunt == RSHUNTS[-1] or not OP_FAILED.search(str(error)):
+            if index == len(ATTEMPTS) - 1 or not OP_FAILED.search(str(error)):
                 sys.exit(f"loop bench: ngspice run {name} failed: {error}")
-            print(f"loop bench: {name}: no operating point with {rshunt:g} ohm shunts", file=sys.stderr)
+            rshunt, klu = ATTEMPTS[index]
+            print(f"loop bench: {name}: no operating point with {rshunt:g} ohm shunts"
+                  f"{' and KLU' if klu else ''}", file=sys.stderr)
     raise AssertionError("unreachable")
 
 
@@ -881,7 +888,7 @@ def main():
             raise MeasureError(f"the logic's build flags {stamp}: {error}") from None
     logic = registers[S_LOGIC]
     vdd = float(corner["vdd"])
-    notes, cpu_total = [], 0.0
+    notes, cpu_total, first = [], 0.0, 0
 
     # ---- the in-lock run: band, fine and the reference's step found by its own stops in HOLD,
     # ---- then the closed loop; again from other codes when a stop finds the tail or band off ----
@@ -894,7 +901,8 @@ def main():
     for attempt in range(RETRIES + 1):
         name = "loop" if attempt == 0 else f"loop{attempt}"
         begin = time.time()
-        log, cpu, rshunt = loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop)
+        log, cpu, first = loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop, first)
+        rshunt, klu = ATTEMPTS[first]
         cpu_total += cpu
         retry = int(printed(log, "retry_stop"))
         stops = log.lower().count("simulation interrupted")
@@ -971,7 +979,7 @@ def main():
         "dco": {"f_start_hz": printed(log, "f_start"), "band_step_hz": printed(log, "step_b"),
                 "f_prefix_hz": f_prefix, "f_check_hz": f_check, "swing_prefix_v": swing_prefix},
         "plant": plant, "logic": registers[LOGIC],
-        "figures": lock_figures, "rshunt_ohm": rshunt, "steps_per_cycle": STEPS}
+        "figures": lock_figures, "rshunt_ohm": rshunt, "klu": klu, "steps_per_cycle": STEPS}
     (folder / "lock.json").write_text(json.dumps(lock_record, indent=1))
 
     # ---- the settling run: behavioural DCO and dividers with the in-lock run's plant ----
@@ -994,6 +1002,7 @@ def main():
     print(f"preset_fine = {fine_release}")
     print(f"preset_tail = {tail}")
     print(f"rshunt_gohm = {rshunt / 1e9:g}")
+    print(f"klu = {int(klu)}")
     print(f"loop_cpu_min = {(cpu_total + cpu_settle) / 60:.2f}")
     print(f"in_lock_cpu_min = {cpu_total / 60:.2f}")
     print(f"closed_loop_cpu_min = {cpu / 60:.2f}")
