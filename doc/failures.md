@@ -623,3 +623,18 @@ unless they say otherwise.
 - **Time step.** The trapezoidal rule at T/30 in place of T/50 cut the in-lock run from 71 to
   59 CPU-s per 10 ns (typ, under load), with hold 1.52 against 1.60 ps pp and the same power
   (10.43 mW) and count (old ft_dco, releases 5 and 0 ps apart).
+- **No operating point at slow with KLU.** With the level detector's 40 kohm bias (merged from
+  the dco work) the whole chip's operating point failed at slow with KLU at every shunt (10, 1
+  and 3 Gohm: dynamic and true gmin stepping and source stepping all failed), after 5.6
+  CPU-minutes of tries (loop bench, slow). ngspice's default solver converged at 10 Gohm with
+  dynamic gmin stepping (hand run of the same deck). Fix: the default solver is the second
+  attempt, and a retry starts from the attempt that worked.
+- **The in-lock run's start phase.** Stop D's arithmetic put the divider 2.65 ps late at typ and
+  6.51 ps at fast against the 5 ps asked (loop bench), outside the settling run's 1.5 ps
+  tolerance that the first cut applied to it. The in-lock run needs only to start near lock.
+  Fix: 4 ps about its release phase, and the start printed (in_lock_start_phase_ps).
+- **Retries at slow and fast.** From band 32, fine 128, tail 13 the fast corner took two retries
+  (band 25 and then the swing 12% high at band 23) and the slow one one (the swing scaled to
+  4.8 GHz 13% low at band 43): 26.5 CPU-minutes at fast under load. Fix: each corner's first
+  codes (band, fine, tail) from its runs: typ 34/104/13, slow 43/152/15, fast 23/86/10; the
+  stops and retries stay for a corner that moves.
