@@ -49,7 +49,10 @@ measurement of the deck's plant and never of the figures compared:
     them. a gives the LSB at the run's own band and codes; d t_ref is the logic's clock to output
     in the d_cosim deck (about 1.05 ns after ref_clk's rising edge), the code drivers, and the
     divided path from the DCO to div_clk; c gives the DCO's frequency error at fine_release;
-  - the P unit's step: over each cycle with a P request the phase moves by the code's share (a
+  - the P unit's step: the record's plant.p_pos_s when it has one (the settling run's behavioural
+    P unit, measured on the in-lock run's tank: the P step of the half-size unit, 0.02 ps, is far
+    below the receiver's 0.2 ps edge-to-edge alternation, which a fit over ten cycles cannot
+    separate from it); otherwise, over each cycle with a P request the phase moves by the code's share (a
     and d from that fit), by the DCO's frequency then, and by -p (pp) or +p (pn); a least-squares
     fit over those cycles gives p (and the frequency, when the requests take both signs; the one
     fitted before them, when they keep one), which must have the sign of a unit that raises the
@@ -230,6 +233,22 @@ def p_step(record, d, c, lsb):
     return float(p)
 
 
+def measured_p_step(record):
+    """The P step that the record's plant states (plant.p_pos_s: a pp pulse's shift, measured on the
+    tank by the loop bench's in-lock run and taken by its settling run's behavioural P unit), as p
+    (s, positive: pp earlier); None when the record has none. A step of the wrong sign fails."""
+    plant = record.get("plant")
+    if not isinstance(plant, dict) or "p_pos_s" not in plant:
+        return None
+    try:
+        p = -float(plant["p_pos_s"])
+    except (TypeError, ValueError):
+        raise AgreeError(f"the record's plant.p_pos_s is {plant['p_pos_s']!r}, not a number") from None
+    if not p > 0 or not math.isfinite(p):
+        raise AgreeError(f"plant.p_pos_s {-p * 1e12:+.3f} ps: a pp pulse must move the divider's edge earlier")
+    return p
+
+
 def model_params(t_ref, n_div, lsb, offset, code_delay, latency, p_pos=None, p_neg=None):
     """The model's parameters for the transistor deck: its own fine LSB, timing, offset and P
     steps (by default P_UNIT fine LSB held for P_WINDOW, in both directions)."""
@@ -302,7 +321,9 @@ def agreement(record):
                          f"(PIPE = {regs['PIPE']}) {1 + regs['PIPE']}")
     offset = balance_point(errors, early)
     d, c, lsb = code_timing(record)
-    p = p_step(record, d, c, lsb)
+    p = measured_p_step(record)
+    if p is None:
+        p = p_step(record, d, c, lsb)
     p_pos, p_neg = -p, p
     t_ref, n_div = _number(record, "t_ref"), _number(record, "n_div")
     f0 = n_div / t_ref

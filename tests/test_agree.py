@@ -213,3 +213,14 @@ def test_garbled_record_fails():
             agree.agreement(rec)
     with pytest.raises(agree.AgreeError):
         agree.agreement([1, 2, 3])
+
+
+def test_measured_p_step_from_the_plant():
+    from ftpll.agree import AgreeError, measured_p_step
+    assert measured_p_step({}) is None
+    assert measured_p_step({"plant": {"lsb_hz": 1}}) is None
+    assert measured_p_step({"plant": {"p_pos_s": -0.02e-12}}) == pytest.approx(0.02e-12)
+    with pytest.raises(AgreeError):
+        measured_p_step({"plant": {"p_pos_s": 0.02e-12}})     # pp moving the edge later
+    with pytest.raises(AgreeError):
+        measured_p_step({"plant": {"p_pos_s": "x"}})
