@@ -638,3 +638,10 @@ unless they say otherwise.
   4.8 GHz 13% low at band 43): 26.5 CPU-minutes at fast under load. Fix: each corner's first
   codes (band, fine, tail) from its runs: typ 34/104/13, slow 43/152/15, fast 23/86/10; the
   stops and retries stay for a corner that moves.
+- **No agreement with the half-size P unit.** The agreement's P-step fit over the settling run's
+  TRACK cycles gave -0.112 ps (the wrong sign) at typ: the half-size unit's step, 0.018 ps on the
+  in-lock run's tank, lies far below the receiver's 0.2 ps edge-to-edge alternation, which the
+  settling run keeps (its receiver is on transistors). The rows agree_settle and agree_peak gave
+  no value (loop bench, typ). Fix: the agreement takes the P step that the record's plant states
+  (the behavioural unit's, measured on the tank) where it has one: settle 0%, peak 5.9% apart
+  (the same typ run's loop.json, evaluated again).
