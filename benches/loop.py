@@ -87,7 +87,8 @@ in_lock_count_ok with in_lock_ref_cycles, in_lock_div_edges, in_lock_dco_min and
 in_lock_sign_ok with in_lock_fine_moves, in_lock_p_requests and in_lock_sign_errors,
 in_lock_start_phase_ps, in_lock_peak_phase_ps, in_lock_start_df_lsb, in_lock_tail_steps; the plant
 for the settling run (fit_lsb_khz, fit_code_delay_ns, fit_df_khz, fit_kp_khz and fit_p_step_ps, the
-P step of one pp request, fit_win_start, fit_rms_ps, div_edge_ps, band_step_mhz) and hold_df_khz
+P step of one pp request, fit_win_start, fit_rms_ps, fit_alt_ps (the receiver's alternate-edge term),
+div_edge_ps, band_step_mhz) and hold_df_khz
 (the frequency error at the release's code by stop D's tank count in HOLD, beside fit_df_khz); the presets, the shunt
 used (rshunt_gohm) and the solver (klu: 1 KLU, 0 ngspice's default), in_lock_cpu_min (every in-lock run), closed_loop_cpu_min (the last one) and
 cpu_s_per_10ns (its mean CPU for 10 ns of simulated time). loop_cpu_min is both runs' CPU.
@@ -841,7 +842,7 @@ def lock_analysis(data, log, release, vdd):
         "code_delay_s": fit["code_delay_s"],
         "code_lag_s": fit["code_delay_s"] - LOGIC_DELAY,
         "div_edge_s": inlock.rise_time(t, data["v(div_clk)"], vclk, edges[0], edges[-1]),
-        "p_pos_s": p_unit["p_pos_s"], "fit_rms_s": fit["fit_rms_s"],
+        "p_pos_s": p_unit["p_pos_s"], "fit_rms_s": fit["fit_rms_s"], "alternation_s": fit["alternation_s"],
         "window_own_hz": p_unit["base_hz"],
     }
     return figures, records, plant
@@ -967,6 +968,7 @@ def main():
         "fit_lsb_khz": plant["lsb_hz"] / 1e3, "fit_code_delay_ns": plant["code_delay_s"] * 1e9,
         "fit_kp_khz": plant["kp_hz"] / 1e3, "fit_p_step_ps": plant["p_pos_s"] * 1e12,
         "fit_win_start": plant["win_start"], "fit_rms_ps": plant["fit_rms_s"] * 1e12,
+        "fit_alt_ps": plant["alternation_s"] * 1e12,
         "fit_df_khz": (plant["f_pre_hz"] - F_OUT) / 1e3, "hold_df_khz": (plant["f_hold_hz"] - F_OUT) / 1e3,
         "div_edge_ps": plant["div_edge_s"] * 1e12, "band_step_mhz": plant["band_step_hz"] / 1e6,
     }

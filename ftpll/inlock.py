@@ -133,11 +133,12 @@ def plant_fit(records, t_ref, n_div, lsb_nom, p_pos_s):
     """The fine code's gain and timing as the closed loop saw them (a noiseless run). Over cycle k
     the phase error moves by c - a ((1 - d) x[k] + d x[k-1]) + p (pp[k] - pn[k]), x being the fine
     code less the first one, a the phase that one LSB held a cycle gains, d the code's delay
-    within the cycle, p = p_pos_s the P unit's step (measured on the tank, p_step_tank). A
-    least-squares fit over cycles 1.. (cycle 0 carries the receiver's recovery from the bench's
-    reference step) gives c, a and a d. Returns lsb_hz (a f_out / t_ref), df_hz (the frequency
+    within the cycle, p = p_pos_s the P unit's step (measured on the tank, p_step_tank), plus
+    r (-1)^k: the receiver's two copies take alternate reference edges, and their delays differ by
+    a few tenths of a ps. A least-squares fit over cycles 1.. (cycle 0 carries the receiver's
+    recovery from the bench's reference step) gives c, a, a d and r. Returns lsb_hz (a f_out / t_ref), df_hz (the frequency
     error that the loop saw at the first code, the receiver's drift included), code_delay_s
-    (d t_ref) and fit_rms_s. Fails when the code never moves, the LSB lies outside a factor of two
+    (d t_ref), alternation_s (r) and fit_rms_s. Fails when the code never moves, the LSB lies outside a factor of two
     of lsb_nom, or the fit leaves more than FIT_RMS_MAX unexplained."""
     try:
         phi = np.asarray(records["phase_s"], float)
@@ -150,19 +151,19 @@ def plant_fit(records, t_ref, n_div, lsb_nom, p_pos_s):
     f_out = n_div / t_ref
     x = fine - fine[0]
     k = np.arange(1, phi.size - 1)
-    rows = np.column_stack([np.ones(k.size), -x[k], x[k] - x[k - 1]])
-    if np.ptp(x[:-1]) < 2 or np.linalg.matrix_rank(rows) < 3:
+    rows = np.column_stack([np.ones(k.size), -x[k], x[k] - x[k - 1], (-1.0) ** k])
+    if np.ptp(x[:-1]) < 2 or np.linalg.matrix_rank(rows) < 4:
         raise MeasureError("the fine code never moved: no fit")
     dphi = phi[k + 1] - phi[k] - p_pos_s * p_sign[k]
-    (c, a, ad), *_ = np.linalg.lstsq(rows, dphi, rcond=None)
-    rms = float(np.sqrt(np.mean((rows @ np.array([c, a, ad]) - dphi) ** 2)))
+    (c, a, ad, r), *_ = np.linalg.lstsq(rows, dphi, rcond=None)
+    rms = float(np.sqrt(np.mean((rows @ np.array([c, a, ad, r]) - dphi) ** 2)))
     lsb = a * f_out / t_ref
     if not lsb_nom / LSB_FACTOR <= lsb <= lsb_nom * LSB_FACTOR:
         raise MeasureError(f"fitted fine LSB {lsb / 1e3:.1f} kHz, nominal {lsb_nom / 1e3:.1f} kHz")
     if rms > FIT_RMS_MAX:
         raise MeasureError(f"the plant fit leaves {rms * 1e12:.2f} ps rms unexplained")
     return {"lsb_hz": float(lsb), "df_hz": float(-c * f_out / t_ref), "code_delay_s": float(ad / a * t_ref),
-            "fit_rms_s": rms}
+            "alternation_s": float(r), "fit_rms_s": rms}
 
 
 def rise_time(t, v, high, t_from=None, t_to=None):

@@ -109,6 +109,12 @@ def test_plant_fit_known_answer():
     assert fit["lsb_hz"] == pytest.approx(260e3, rel=1e-6)
     assert fit["df_hz"] == pytest.approx(120e3, rel=1e-6)
     assert fit["code_delay_s"] == pytest.approx(0.18 * T_REF, rel=1e-6)
+    # the receiver's alternate edges: a term of its own
+    alt = synthetic_run()
+    alt["phase_s"] = [v + (0.15e-12 if k % 2 else 0.0) for k, v in enumerate(alt["phase_s"])]
+    fit = plant_fit(alt, T_REF, N_DIV, 250e3, -0.09e-12)
+    assert fit["lsb_hz"] == pytest.approx(260e3, rel=1e-6)
+    assert abs(fit["alternation_s"]) == pytest.approx(0.15e-12, rel=1e-6)
     # a slower DCO, requests of one sign
     fit = plant_fit(synthetic_run(df=-300e3, early=[0] + [1] * 11), T_REF, N_DIV, 250e3, -0.09e-12)
     assert fit["df_hz"] == pytest.approx(-300e3, rel=1e-6)
