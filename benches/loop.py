@@ -192,7 +192,7 @@ PHASE_TOL = 1.5e-12              # the settling run's start phase's tolerance ab
 LOCK_PHASE_TOL = 4e-12           # the in-lock run's about PHASE0: stop D's phase arithmetic lands
                                  # within a few ps (2.35 ps short at typ), and the run need only
                                  # start near lock; its start is printed
-START_CODES = {"typ": (34, 104, 13), "slow": (43, 152, 15), "fast": (23, 86, 10)}
+START_CODES = {"typ": (34, 104, 13), "slow": (43, 118, 16), "fast": (23, 86, 10)}
                                  # (band, fine, tail) of the first run at each corner: what the
                                  # corners' runs found (loop bench, first runs from BAND0, FINE0,
                                  # TAIL0 took one or two retries at slow and fast); the stops

@@ -636,7 +636,7 @@ unless they say otherwise.
 - **Retries at slow and fast.** From band 32, fine 128, tail 13 the fast corner took two retries
   (band 25 and then the swing 12% high at band 23) and the slow one one (the swing scaled to
   4.8 GHz 13% low at band 43): 26.5 CPU-minutes at fast under load. Fix: each corner's first
-  codes (band, fine, tail) from its runs: typ 34/104/13, slow 43/152/15, fast 23/86/10; the
+  codes (band, fine, tail) from its runs: typ 34/104/13, slow 43/118/16, fast 23/86/10; the
   stops and retries stay for a corner that moves.
 - **No agreement with the half-size P unit.** The agreement's P-step fit over the settling run's
   TRACK cycles gave -0.112 ps (the wrong sign) at typ: the half-size unit's step, 0.018 ps on the
