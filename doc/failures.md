@@ -645,3 +645,7 @@ unless they say otherwise.
   no value (loop bench, typ). Fix: the agreement takes the P step that the record's plant states
   (the behavioural unit's, measured on the tank) where it has one: settle 0%, peak 5.9% apart
   (the same typ run's loop.json, evaluated again).
+- **The in-lock fit at slow.** The fit of the phase steps to the code's moves left 0.31 ps rms at
+  slow, past its 0.3 ps bound, and the bench stopped (loop bench, slow): the receiver's two copies
+  alternate by a few tenths of a ps edge to edge, more at slow. Fix: a term of its own,
+  r (-1)^k, in the fit (fit_alt_ps).
