@@ -649,3 +649,11 @@ unless they say otherwise.
   slow, past its 0.3 ps bound, and the bench stopped (loop bench, slow): the receiver's two copies
   alternate by a few tenths of a ps edge to edge, more at slow. Fix: a term of its own,
   r (-1)^k, in the fit (fit_alt_ps).
+- **Open: the in-lock run at slow drifts.** At slow (band 43, tail 16, just past the tail DAC's
+  segment joint) the closed loop saw the DCO 740 kHz (2.8 LSB) fast at the release's code where
+  stop D's tank count in HOLD said 96 kHz; with one cycle each of high and medium gear the
+  integrator kept the preset, and TRACK's P unit (0.02-0.04 ps a request) and 1/128 LSB a cycle
+  could not hold it: -1.2 ps a cycle, hold 11.4 ps pp, and the settling run fitted to it took 38
+  cycles (bench code by hand on the slow bench run's in-lock table). Not mended: the release's
+  code would have to carry the closed loop's offset from HOLD, or the lock build a SETTLE long
+  enough for its average (more cycles on transistors).
