@@ -7,61 +7,73 @@ the clock path their own 1.0 V rails. A 150 MHz reference and an integer divide 
 4.8 GHz; the output range is 4.68-4.92 GHz.
 
 ```
- ref 150 MHz --> ft_refrx --> ref_clk ------------------------+--------------> logic (clock)
-                                                               v
-   +--> ft_div_cml --> ft_c2c --> ft_div_tspc x4 --> div_clk --> ft_bbpd --> early --> logic:
-   |     (/2, CML)   (CML->CMOS)  (2.4/1.2/0.6/0.3 GHz)         (sense amp)       PI + 3 gears,
-   |                                 300/150 MHz phases --> P window gate <-- pp/pn  sigma-delta,
- ft_coil == ft_dco: PMOS core, tail DAC, band bank, fine bank, P unit <-- codes <-- ALC, sequencer
- (pi, Q 11)  ^ vdco        | tank                                       swing_hi
-   |      ft_ldo A         +--> ft_peakdet --> windowed comparator --------+
-   +--> ft_buf: AC-coupled inverter chain with a duty loop --> clk_out --> 200 fF
+ ref 150 MHz --> ft_refrx --> ref_clk -------------------------------+------------> logic (clock)
+                (receiver, then copies of the divided clock's cells)   v
+   +--> ft_div_cml --> ft_c2c --> ft_div_tspc x4 --> ft_retime --> div_clk --> ft_bbpd --> early
+   |     (/2, CML)   (CML->CMOS)  (2.4/1.2/0.6/0.3 GHz)  (c2's edge + one flop;    (sense amp)   |
+   |                                                    P window, a quarter period)             v
+ ft_coil == ft_dco: PMOS core, tail DAC, band bank, fine bank, P unit <-- codes <-- logic: PI, 3 gears,
+ (pi, Q 11)  ^ vdco        | tank                                        sigma-delta, ALC, search,
+   |      ft_ldo A         +--> ft_peakdet --> windowed comparator --> swing_hi   lock detector,
+   +--> ft_buf: AC-coupled inverter chain with a duty loop --> clk_out --> 200 fF  sequencer, registers
  ft_bias: bandgap, PTAT + constant currents, trimmed vref for both LDOs, swing references
- ft_ldo B --> vclk: CML divider, ft_c2c, TSPC, detector, reference receiver, output buffer
+ ft_ldo B --> vclk: CML divider, ft_c2c, TSPC, retimer, detector, reference receiver, output buffer
 ```
 
 Blocks are hand-written SPICE subcircuits on the kit's devices, one a file in `cells/`, with the
 reasons for their sizes beside the devices; `cells/ft_top.spice` joins them. The logic is
-synthesisable SystemVerilog in `rtl/`, run in ngspice through Verilator (d_cosim). Benches are
-ngspice decks and short Python scripts in `benches/`; shared waveform measurements are in
-`ftpll/` with their tests in `tests/`. Design notes: `doc/datasheet.md`, `doc/design_review.rst`,
-`doc/failures.md`.
+synthesisable SystemVerilog in `rtl/` (sequencer with band search, level control, STEP_CAL and band
+walk; loop filter with three gears; lock detector; registers), run in ngspice through Verilator
+(d_cosim). `ftpll/model.py` is the loop sampled once a reference cycle, written as its equations,
+with the logic's twin; the `model` bench feeds it from block runs on transistors at each corner.
+Benches are ngspice decks and short Python scripts in `benches/`, all through one ngspice runner
+(`ftpll/runner.py`); waveform measurements are in `ftpll/` with their tests in `tests/`; the
+logic's bench (cocotb with Icarus) closes its loops around the model. Design notes:
+`doc/datasheet.md`, `doc/design_review.rst`, `doc/failures.md`.
 
 ## Results
 
 See `doc/datasheet.md` for every figure with the run that made it. Only `signoff run`'s last
 line SIGNOFF PASS means signed off; items not met yet are in `signoff/pending`, which CI prints.
 
-Figures of the last whole `signoff run` (all three corners; schematic: transistor-level cells
-with junction areas and estimated wire loads, nothing drawn yet). Rows not met or not built are
-in `signoff/pending`.
+Figures of the whole `signoff run` in `.ci/run` on a clean clone of commit 7d071b8 (2026-12-21) (all three corners; schematic:
+transistor-level cells with junction areas and estimated wire loads, nothing drawn yet; model:
+the loop model fed by block runs on the schematic at the same corner):
 
 | Row | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
-| lock_typ, lock_corners: cycles to stay within 5 ps from a 20 ps start | <= 30 | 18 | 17 | 15 | loop bench, schematic (logic in Verilator) |
-| lock_typ_hold, lock_corners_hold: phase pp, last 10 cycles | <= 6 ps | 0.50 | 0.38 | 0.62 | same (a noiseless run: not random jitter) |
-| power from the 1.2 V supply in lock, LDOs and buffer into 200 fF | <= 35 mW | 10.65 | 9.02 | 12.51 | same (the logic's power is not included) |
-| range_low: lowest DCO frequency | <= 4.68 GHz | 4.303 | 4.143 | 4.473 | dco bench, schematic |
-| range_high: highest DCO frequency | >= 4.92 GHz | 5.432 | 5.276 | 5.588 | same |
-| band_overlap: least overlap of adjacent bands | >= 20% | 228% | 184% | 282% | same |
-| swing: error after level-control trim (bands 0, 32, 63) | <= 10% | 5.94% | 2.81% | 5.57% | same |
-| duty: mean +- 3 sigma, 16 mismatch samples | 46-54% | 49.8-51.3% | 49.8-51.7% | 49.3-50.6% | buffer bench, schematic |
-| ldo_out: LDO A with the DCO and its neighbours as load | 0.95-1.05 V | 1.000 | 0.999 | 1.000 | ldo bench, schematic |
-| logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus (RTL) |
-| lock_time, jitter, bandwidth, dj_supply, agree_settle, agree_peak | | not built | | | the loop model is not built yet |
-| logic_bench, logic_setup/hold_slow/fast, logic_routed | | not built | | | logic bench around the model and the OpenROAD flow not built yet |
+| range_low: lowest DCO frequency | <= 4.68 GHz | 4.311 | 4.153 | 4.481 | dco bench, schematic |
+| range_high: highest DCO frequency | >= 4.92 GHz | 5.434 | 5.278 | 5.589 | same |
+| band_overlap: least overlap of adjacent bands | >= 20% | 241% | 180% | 289% | same |
+| swing: trimmed swings and the window's edges with 3% offset | <= 10% | 9.51% | 9.70% | 9.81% | same |
+| duty: mean +- 3 sigma, 16 mismatch samples | 46-54% | 49.9-51.3% | 49.8-51.7% | 49.3-50.6% | buffer bench, schematic |
+| ldo_out: LDO A with the chip as its load | 0.95-1.05 V | 1.0006 | no value | 0.9998 | ldo bench, schematic |
+| lock_time: worst of +-10 MHz x 16 phases | <= 4 us | 3.05 | 6.04 | 6.89 | model (block runs on the schematic) |
+| jitter: 10 kHz-75 MHz, an estimate | <= 1.5 ps (stretch 1.0) | 0.235 | 0.281 | 0.214 | model |
+| bandwidth: low gear | 2-5 MHz | 2.75 | 2.24 | 3.41 | model |
+| dj_supply: 30 mV sine on vdd, 1-100 MHz | <= 2 ps | 1.87 | 2.96 | 0.88 | model |
+| spur_stretch: reference spur | <= -45 dBc | -92.1 | -90.7 | -114.3 | model |
+| logic_bench: failures of the bench around the model | 0 | 0 |  |  | logic bench (RTL, no corners) |
+| logic_reset: outputs unknown after reset | 0 | 0 |  |  | same |
+
+The closed loop on transistors takes 37-54 CPU-minutes a corner on this machine in its one
+transient (622 transistors at 50 steps a DCO cycle). In the run above, typ finished inside the
+bench's 40 minutes and met lock_typ (14 cycles to settle, limit 30), lock_typ_hold (3.41 ps pp
+over the last 10 cycles, a noiseless run, limit 6) and power (10.35 mW, limit 35); its agreement
+with the model gave no value (the fitted code delay came out at 1.55 cycles). Fast ran past the
+minutes and at slow the deck found no operating point, so lock_corners, lock_corners_hold,
+agree_settle and agree_peak are open; the specification's two-run form is being built. The model
+rows lock_time (slow, fast) and dj_supply (slow), ldo_out at slow (the bench's operating point),
+and the logic's flow are open too, each with its reason in `signoff/pending`.
 
 ![lock transient at typ](doc/lock_typ.png)
 
-(`doc/lock_typ.png` is generated by `benches/plot_lock.py` from the loop bench's typ run of that
-sign-off; `make loop` makes it anew.)
+(`doc/lock_typ.png` is generated by `benches/plot_lock.py` from the loop bench's last typ run,
+with the model from the same start; `make loop` makes it anew.)
 
-CPU time: the loop bench takes 23.6 CPU-minutes at typ in that run (21.6 slow, 22.2 fast), of
-which the closed-loop run is 12.7 (about 19 CPU-seconds for 10 ns of simulated time); hand runs
-of the same bench on an idle machine took 19.1 (typ) and 18.3 (slow). The plan's budget is 20 a
-corner: over it when the machine is shared (listed in `signoff/pending`). The whole CI (`.ci/run` on a clean
-clone, empty HOME) took 1610 s of wall time on 8 cores and ended SIGNOFF OPEN: every row with a
-bench is met at every corner; what fails is on the pending list.
+The whole CI's wall and CPU time, its verdict and the CPU of each bench are in the datasheet
+(section CPU time): the last whole run was over the 30-minute budget and ended SIGNOFF FAIL on the
+planted P-window fault, whose bench fix has not yet been through a whole run.
 
 ## Tools
 
@@ -73,8 +85,8 @@ The project needs:
   Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
   that failed is on the pending list.
 - ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, the IHP SG13G2 kit under
-  `$PDK_ROOT` (all on the machine image), Python 3 with numpy, matplotlib and pytest
-  (`requirements.txt`).
+  `$PDK_ROOT` (all on the machine image), Python 3 with numpy, matplotlib, pytest and cocotb
+  (`requirements.txt`, installed by `make setup`).
 
 ## Commands
 
@@ -83,7 +95,10 @@ On a fresh machine, from the project's root:
     make setup && make loop     # the main job: the closed loop on transistors at typical, lock plot in doc/lock_typ.png
     make setup && make test     # the tests (what .ci/run calls): unit tests, signoff run, pending list
 
-Other targets: `make verilate` (the logic's model for ngspice), `make spice` (start-up file and
-corner headers for hand runs of a deck, `SPICE_USERINIT_DIR=$PWD/build/spice ngspice -b DECK`),
-`make -f logic.mk logic-test` (the logic's reset and directed tests), and
+Other targets: `make verilate` and `make verilate-loop` (the logic's models for ngspice: product
+registers, and the loop bench's near-lock registers), `make pn-plot` (the model bench at typical,
+then the phase noise by source in doc/phase_noise_typ.png), `make crossings` (each block bench
+once at the crossings of process, temperature and supply, outside CI), `make spice` (start-up file
+and corner headers for hand runs of a deck, `SPICE_USERINIT_DIR=$PWD/build/spice ngspice -b
+DECK`), `bash benches/logic.sh` (the logic's bench alone), and
 `signoff sim signoff/funnel_tank.toml BENCH --corner typ` for one bench at one corner.

@@ -657,3 +657,50 @@ unless they say otherwise.
   cycles (bench code by hand on the slow bench run's in-lock table). Not mended: the release's
   code would have to carry the closed loop's offset from HOLD, or the lock build a SETTLE long
   enough for its average (more cycles on transistors).
+## Crossings
+
+Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; hot: ff, 125 C,
+1.14 V, vreg 0.95 V; ss and ff against the other end's passives), `make crossings`.
+
+- **Reference receiver stuck high at cold.** ft_refrx's set node was released through two 1 um
+  PMOS in series; at ss, -40 C, 0.95 V they lost to the 0.3/0.5 um keeper NMOS: the node rose
+  to about 0.4 V in the reference's low phase, ref_clk stayed high and the bbpd bench found no
+  ref_clk edge. Fix: the lower PMOS 3 um, so that the pair pulls up nearly as the retimer's
+  single 1 um device does; the upper one stays 1 um, so the set node carries the retimer's
+  capacitance.
+- **CML divider settled symmetric at hot and at ss with fast passives (open).** At ff, 125 C,
+  0.95 V and at ss, 125 C, 0.95 V with the fast resistors the /2 ring did not divide 4.8 GHz (div
+  bench: no div_clk edge; 6.2 GHz still divided, and so did 4.8 GHz with 35 uA of bias in place
+  of 50): in the hold half period the 4 um latch pair's gain fell below one (less gm/I at
+  125 C, less load resistance). 6 um latch pairs divided 3.5-7 GHz there (hand runs), but at
+  slow q1's low phase lost 12 ps and 6.2 GHz no longer divided (div bench); 5 um failed at
+  4.2 GHz at ss with fast passives. Reverted to 4 um; a bias that holds gm*R over the passives
+  and temperature (current set against a replica of the load) is the likely fix.
+- **First TSPC stage at cold (open).** At ss, -40 C, 0.95 V the first stage divides c2 at
+  2.5 GHz (5.0 GHz at the tank) but not at 2.7 GHz: y's discharge and z's rise do not finish in
+  c2's high phase, z stops near 0.7 V and the stage takes every second or third edge (6.2 GHz:
+  no division by 32). Wider stage-1 PMOS (3 and 4 um), a 4 um stage-2 stack and a 4 um stage-3
+  PMOS did not move it (hand runs). At slow, 6.2 GHz divides with little to spare: q1's low
+  phase is about 210 ps, and about 10 ps less stopped the second stage (hand runs).
+- **Detector slow at cold (open).** At ss, -40 C, 0.95 V the StrongARM decides in 2.03 ns for
+  1 ps (0.98 ns at slow); the logic reads it on ref_clk's falling edge, 3.33 ns after it rises.
+- **No operating point for the whole chip at cold (open).** The ldo bench's ft_top deck at ss,
+  -40 C, 1.14 V: gmin and source stepping fail and the transient operating point fails at each
+  of the three shunts (about 15 CPU-minutes each), naming ft_bias's npn Q1; ft_bias alone
+  converges (vref 0.5034 V at code 4). signoff sim stopped the bench at its 20 minutes.
+- **A false operating point at fast, and none at slow, in the ldo bench.** With ft_retime and the
+  receiver's copies in, the whole chip's operating point with 100 Gohm shunts came out at fast
+  with vref 0.467 V against ft_bias's own 0.499 V (LDO outputs 0.915 V: row ldo_out missed), while
+  10 Gohm gave 0.499 V; at slow neither 100 nor 10 Gohm converged with the reference input at
+  mid-supply, and the attempts ran the bench past its minutes (whole signoff run and hand runs of
+  its deck). Fix: the reference input held low (the receiver is AC-coupled, so its bias does not
+  move; 100 Gohm then converges at slow in 34 CPU-s), and a shunt's operating point is taken only
+  when the whole chip's vref agrees with ft_bias alone within 1% (vref drives only gates).
+- **The planted P-window fault not counted as caught.** On the patched copy (window buffer on the
+  window flop's complement) bandwidth left its row at typ (6.19 MHz) and fast (8.64 MHz), but at
+  slow the model bench stopped: the complement window is high from the release, so the first
+  window opening after 2 ns came at 7.68 ns, and the P-step run's fixed 20.5 ns could not hold
+  both requests; a row with a corner that gives no value is an error, not a failure, so the fault
+  was not caught (whole signoff run of 7d071b8). Fix: the P-step run's length follows from the
+  reference period, so that any window phase within one period fits (a window's phase to the
+  divider is the retimer's, not the bench's).
