@@ -657,6 +657,7 @@ unless they say otherwise.
   cycles (bench code by hand on the slow bench run's in-lock table). Not mended: the release's
   code would have to carry the closed loop's offset from HOLD, or the lock build a SETTLE long
   enough for its average (more cycles on transistors).
+
 ## Crossings
 
 Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; hot: ff, 125 C,
