@@ -71,8 +71,9 @@ When stop C finds that the band can't reach 32 f_ref inside 15-85% of its fine r
 swing is further off its target than level control mends with one step at its first decision
 (swing_tolerance; a second step could fall in the closed loop), the deck ends there without releasing the loop; the bench picks the band (with the band
 step measured at B) and the tail (from the swing measured, A's or C's) again and runs the loop
-again, three times at most. Each run tries the shunts and solvers of ATTEMPTS in turn until its operating point
-converges.
+again, three times at most. ft_bias alone runs first, and its operating point seeds the whole chip's
+(.nodeset, ftpll/opseed.py); each run tries the shunts and solvers of ATTEMPTS in turn until its
+operating point converges.
 
 Prints, from the settling run: settle_cycles (reference cycles from the release until |phase
 error| stays within 5 ps), start_phase_ps, peak_phase_ps (largest error, with its sign),
@@ -132,7 +133,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ftpll import agree, inlock, model  # noqa: E402
+from ftpll import agree, inlock, model, opseed  # noqa: E402
 from ftpll.loopmeas import STATE_BITS, codes_at, cycle_records, loop_figures  # noqa: E402
 from ftpll.measure import MeasureError, crossings  # noqa: E402
 from ftpll.runner import RunError, check_table, printed, run_deck  # noqa: E402
@@ -192,11 +193,15 @@ PHASE_TOL = 1.5e-12              # the settling run's start phase's tolerance ab
 LOCK_PHASE_TOL = 4e-12           # the in-lock run's about PHASE0: stop D's phase arithmetic lands
                                  # within a few ps (2.35 ps short at typ), and the run need only
                                  # start near lock; its start is printed
-START_CODES = {"typ": (34, 104, 13), "slow": (43, 118, 16), "fast": (23, 86, 10)}
+START_CODES = {"typ": (34, 104, 13), "slow": (43, 104, 17), "fast": (23, 86, 9)}
                                  # (band, fine, tail) of the first run at each corner: what the
                                  # corners' runs found (loop bench, first runs from BAND0, FINE0,
                                  # TAIL0 took one or two retries at slow and fast); the stops
-                                 # still find the codes, and retry from elsewhere
+                                 # still find the codes, and retry from elsewhere. The tails are
+                                 # those level control settled on (slow stepped 16 -> 17 in HOLD,
+                                 # fast 10 -> 9 in TRACK): a tail step moves the DCO for a cycle
+                                 # or more after it (1.3 MHz at slow, its rail and swing settling),
+                                 # which stop D's count would miss
 ATTEMPTS = ((1e10, True), (1e10, False), (1e9, True))
                                  # (shunt from every node to ground, KLU) tried in turn until the
                                  # whole chip's operating point converges: 10 Gohm and KLU at typ
@@ -303,7 +308,8 @@ def logic_lines(vdd, library):
     ]
 
 
-def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, attempt=ATTEMPTS[0]):
+def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, attempt=ATTEMPTS[0],
+         seed=""):
     """The closed-loop deck: ft_top, the bench's sources and loads, the logic through d_cosim.
     hold_fall: the time at which hold falls (None: HOLD throughout); control: the .control lines."""
     vdd = float(corner["vdd"])
@@ -319,6 +325,9 @@ def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, 
         # ngspice's default solver, found by plain gmin stepping (6 times fewer iterations), and a
         # quarter of its factor time in the transient, where it converges.
         f".options method=trap rshunt={attempt[0]:g}" + (" klu" if attempt[1] else ""),
+        # ft_bias's own operating point seeds the whole chip's (ftpll/opseed.py): from a zero
+        # start every stepping failed at slow
+        seed,
         # supply: the bench source with its resistance; its current is the IP's
         f"Vsup vsup 0 {vdd}",
         "Rsup vsup vdd 0.1",
@@ -785,7 +794,14 @@ def children_cpu():
     return use.ru_utime + use.ru_stime
 
 
-def loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop, first=0):
+def bias_seed(corner, folder):
+    """The .nodeset line from ft_bias alone at the corner (ftpll/opseed.py), and its CPU seconds."""
+    text = opseed.bias_deck(corner["header"], corner["netlist"], corner["vdd"])
+    _, log, cpu = run("bias_seed", text, folder)
+    return opseed.nodesets(log), cpu
+
+
+def loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop, first=0, seed=""):
     """One loop run from (band, fine, tail), with the first of ATTEMPTS from `first` on whose
     operating point converges. Returns (log, CPU seconds of every attempt, the attempt's index)."""
     vdd = float(corner["vdd"])
@@ -793,7 +809,8 @@ def loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop, first=0):
     control = loop_control(vdd, band, fine, tail, corners, f"{name}.txt")
     begin = children_cpu()
     for index in range(first, len(ATTEMPTS)):
-        text = deck(corner, tstop, [(0, band)], [(0, fine)], tail, hold_fall, control, ATTEMPTS[index])
+        text = deck(corner, tstop, [(0, band)], [(0, fine)], tail, hold_fall, control, ATTEMPTS[index],
+                    seed)
         try:
             _, log, _ = run(name, text, folder, stops=(1, 3, 4))
             return log, children_cpu() - begin, index
@@ -907,10 +924,12 @@ def main():
                                                       # ft_refrx's falls come up to 1.5 ns after the
                                                       # reference's
     band, fine, tail = START_CODES.get(corner["name"], (BAND0, FINE0, TAIL0))
+    seed, cpu = bias_seed(corner, folder)
+    cpu_total += cpu
     for attempt in range(RETRIES + 1):
         name = "loop" if attempt == 0 else f"loop{attempt}"
         begin = time.time()
-        log, cpu, first = loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop, first)
+        log, cpu, first = loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop, first, seed)
         rshunt, klu = ATTEMPTS[first]
         cpu_total += cpu
         retry = int(printed(log, "retry_stop"))

@@ -657,6 +657,19 @@ unless they say otherwise.
   cycles (bench code by hand on the slow bench run's in-lock table). Not mended: the release's
   code would have to carry the closed loop's offset from HOLD, or the lock build a SETTLE long
   enough for its average (more cycles on transistors).
+  Cause found: level control stepped the tail 16 -> 17 in HOLD at cycle 8, and the DCO kept moving
+  for a cycle after it (its rail and swing settling): at the same fine code the divider's period
+  said 4.7989 GHz over cycle 8-9 and 4.8003 GHz over cycle 9-10, and stop D counted the first
+  (slow run's table, divider periods). Fast met the same in TRACK (tail 10 -> 9 at cycle 20, a
+  1.1 ps move in the hold). Fix: each corner's first tail is the one level control settles on
+  (slow 17, fast 9), so that no step falls in the stops' cycles or the hold.
+- **No operating point at slow with the new start tail.** At tail 17 every attempt failed (KLU and
+  the default solver at 10 Gohm, KLU at 1 Gohm; ngspice's temperature limiter met NaN on the way):
+  at slow the whole chip's operating point is on the edge of what stepping finds, and a digital
+  input's value tips it. Hand runs of the same deck's operating point: with ft_bias's internal
+  nodes given as .nodeset it converged in 19-40 CPU-s, by gmin stepping or ngspice's transient
+  operating point; without, never. Fix: ft_bias alone runs first (0.5 s) and its node voltages
+  seed the whole chip's operating point (ftpll/opseed.py).
 
 ## Crossings
 
