@@ -22,7 +22,8 @@ proportional moves and the P unit's requests follow the detector), and measures 
 power and the plant that the settling run takes: the DCO's frequency at the release's code, the
 fine LSB and the code's delay (a fit of the closed loop's phase steps to the code's moves, the
 P unit's step taken out), the P unit's step (the tank's period inside the P window against after it), where the P
-window opens, the band step (stop B) and div_clk's 20-80% edge time.
+window opens, the band step (nominal: the band does not move in the run) and div_clk's 20-80%
+edge time.
 
 Settling run (behavioural DCO and dividers). The logic's near-lock build (`make verilate-loop`,
 LOGIC_LOOP_GPARAMS: ACQUIRE 6 cycles, SETTLE 24) through d_cosim; ft_refrx with its two ft_c2c
@@ -47,31 +48,28 @@ noise. Cycle n counts reference edges from HOLD_EDGE. The tail preset loads in r
 control trims it in HOLD and ACQUIRE (one step at most every 8 cycles, the first at cycle 8), so
 the tail must be right before the run.
 
-The in-lock run, normally one: HOLD from the corner's START_CODES (BAND0, FINE0, TAIL0 elsewhere) for PREFIX cycles,
-then hold released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low gear, P unit), CYCLES
-reference cycles in all. The deck stops its own transient four times in HOLD (ngspice's stop and resume) and sets
-the presets from what it measured so far (the arithmetic with the nominal fine LSB LSB_NOM, each
-correction measured again at the next stop):
+The in-lock run, normally one: HOLD from the corner's START_CODES (BAND0, FINE0, TAIL0 elsewhere)
+for PREFIX (7) cycles, then hold released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low
+gear, P unit), CYCLES reference cycles in all. The band never moves inside a run (the band bank's
+off nodes take some 9 ns to settle, more than the cycles between stops leave), so the deck stops
+its own transient three times in HOLD (ngspice's stop and resume) and sets the fine preset from
+what it measured so far (the arithmetic with the nominal fine LSB LSB_NOM, each correction
+measured again at the next stop):
   A, cycle 2: the frequency and swing at the first codes, once the tank has grown. A swing more
-    than 12% off its target, scaled to 4.8 GHz (SWING_BAND_EXP), or a band more than two steps
-    away (the band bank's switches would not settle in the cycles left), ends the run here. Otherwise the band (by
-    the nominal band step, when the fine code needed lies outside 15-85% of its range) and the
-    fine code that bring the DCO to 32 f_ref, taken at edge 3.
-  B, cycle 5: the frequency at those codes, a cycle after the band's switches moved; the band
-    step measured by that move (the nominal one when the band stayed); the band moved again if
-    the fine code needed still lies outside 15-85%, and the fine code, taken at edge 6.
-  C, cycle PREFIX-3: the frequency and swing over the cycle before it, before level control's
-    first decision; the fine preset that brings the DCO to 32 f_ref.
-  D, cycle PREFIX-1: the frequency at that code (after any level-control step at cycle
-    PREFIX-2) and the divider's phase; the fine preset for the release (within a code or two),
-    and the reference's phase step that makes the divider 20 ps late at the release edge. The
-    step is split between the last high phase and the last low phase before the release, so the
-    receiver's AC-coupled input keeps its mean and its delay.
-When stop C finds that the band can't reach 32 f_ref inside 15-85% of its fine range, or that the
-swing is further off its target than level control mends with one step at its first decision
-(swing_tolerance; a second step could fall in the closed loop), the deck ends there without releasing the loop; the bench picks the band (with the band
-step measured at B) and the tail (from the swing measured, A's or C's) again and runs the loop
-again, three times at most. ft_bias alone runs first, and its operating point seeds the whole chip's
+    than 12% off its target, scaled to 4.8 GHz (SWING_BAND_EXP), or a fine code needed outside
+    15-85% of its range (the band must move) ends the run here. Otherwise the fine code that
+    brings the DCO to 32 f_ref, taken at edge 3.
+  B, cycle 4: the frequency and swing at that code over the cycle before; the run ends here when
+    the fine code needed has left 15-85%, or the swing is further off its target than level
+    control mends with one step (swing_tolerance). Otherwise the fine code, taken at edge 5.
+  D, cycle PREFIX-1: the frequency at that code and the divider's phase; the fine preset for the
+    release (within a code or two), and the reference's phase step that makes the divider 5 ps
+    late at the release edge. The step is split between the last high phase and the last low
+    phase before the release, so the receiver's AC-coupled input keeps its mean and its delay.
+Level control's first decision (cycle 8) falls after the release: the tail must be the one it
+settles on (START_CODES), or a step lands in the closed loop (in_lock_tail_steps counts them).
+When a stop ends the run, the bench picks the band (by the nominal band step) and the tail (from
+the swing measured) again and runs the loop again, three times at most. ft_bias alone runs first, and its operating point seeds the whole chip's
 (.nodeset, ftpll/opseed.py); each run tries the shunts and solvers of ATTEMPTS in turn until its
 operating point converges.
 
@@ -117,7 +115,8 @@ and the lock plot:
   logic            the near-lock build's registers (ftpll.model.registers_as_built of its -G flags)
   figures          the settling run's figures; notes: one line a run
   agreement        agree.agreement's figures and the model's phase errors (model_phase_s)
-lock.json: the in-lock run's record, the same keys (presets also fine_prefix and fine_check;
+lock.json: the in-lock run's record, the same keys (presets also fine_prefix, the code that stop B
+counted, and fine_check, the code that stop D counted;
 start also ref_step_s; dco the stops' measurements), with its figures, shunt and steps a cycle.
 """
 
@@ -156,9 +155,8 @@ PRE_EDGES = (1.0e-9, 1.0e-9 + T_REF / 2, 1.0e-9 + T_REF)   # 300 MHz before HOLD
 HOLD_EDGE = 1.0e-9 + 1.5 * T_REF # the third edge that ft_refrx passes: the reset synchroniser's two
                                  # before it, RESET -> HOLD on it, dco_en 1 ns later
 KICK_DELAY = 3.0e-9              # the tank's start pulse after HOLD_EDGE: 1.5-2 ns after dco_en
-PREFIX = 10                      # HOLD cycles before the release: band and fine found in cycles
-                                 # 1-5 (stops A, B), checked in 6-7 (C) and again in 8-9 (D), after
-                                 # level control's first step (cycle 8)
+PREFIX = 7                       # HOLD cycles before the release: the fine code found in cycles
+                                 # 1-2 (stop A) and 3-4 (B), checked in 5-6 (D)
 CYCLES = 12                      # the in-lock run's closed-loop cycles: ACQUIRE 1, SETTLE 1, then
                                  # the ten of the hold in low gear (logic.mk's lock build)
 BAND0, FINE0, TAIL0 = 32, 128, 13   # the first run's codes: the tail that brings typ's swing to
@@ -180,14 +178,10 @@ SWING_BAND_EXP = 5.5             # the swing at a fixed tail goes as f^5.5 acros
                                  # bank's switches load the tank less at higher bands; loop bench
                                  # runs: +26% from 4.60 to 4.80 GHz at slow, +3-4% from 4.77 at typ)
 SWING_TOL_START = 0.12           # at the first stop, the swing scaled to 4.8 GHz that far off: no
-                                 # run from these codes can pass stop C; retry there
+                                 # run from these codes can pass stop B; retry there
 ALC_MARGIN = 0.03                # level control's window is +-6% with a comparator offset up to 3%:
                                  # a swing within 3% of target needs no step, and one further off
                                  # than 3% plus one tail step's change may need two (swing_tolerance)
-BAND_MOVE_MAX = 2                # bands that the first stop may move in the run: the band bank's
-                                 # off nodes settle with about 8 ns, and eight bands at fast left the
-                                 # DCO 180 MHz off 8 ns later (loop bench); further, the run ends
-                                 # there and starts again at the new band
 SWING_TARGET = 0.50              # differential peak, V (sw_code 4)
 PHASE_TOL = 1.5e-12              # the settling run's start phase's tolerance about S_PHASE0
 LOCK_PHASE_TOL = 4e-12           # the in-lock run's about PHASE0: stop D's phase arithmetic lands
@@ -446,25 +440,25 @@ def code_alter(source, width, new, old, t_step, vdd):
     return lines
 
 
-STOPS = (2, 5, PREFIX - 3, PREFIX - 1)   # the cycles in which the loop deck stops (0.2 T after the edge)
+STOPS = (2, 4, PREFIX - 1)        # the cycles in which the loop deck stops (0.2 T after the edge)
 
 
 def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
-    """The loop run's control lines: four stops in HOLD that find the band and fine presets and
-    the reference's phase step from what the run measured so far (see the module's docstring).
-    The deck ends at the first stop, or at the third, when it must run again with another tail
-    or band (it prints retry_stop: 0, or the stop it ended at)."""
-    stop_a, stop_b, stop_c, stop_d = (edge(n) + 0.2 * T_REF for n in STOPS)
-    low, high = round(MARGIN * 255), round((1 - MARGIN) * 255)
+    """The loop run's control lines: three stops in HOLD that find the fine presets and the
+    reference's phase step from what the run measured so far (see the module's docstring). The
+    deck ends at the first or second stop when it must run again from other codes (it prints
+    retry_stop: 0, or the stop it ended at)."""
+    stop_a, stop_b, stop_d = (edge(n) + 0.2 * T_REF for n in STOPS)
+    low, high = MARGIN * 255, (1 - MARGIN) * 255
     below, above = swing_tolerance(tail)
     mask = step_mask(corners, PREFIX)
     base = " ".join(f"{t:.9e} {v:g}" for t, v in corners)
     shift = " ".join(f"{m:g} 0" for m in mask)
     return [
-        *(f"stop when time = {t:.9e}" for t in (stop_a, stop_b, stop_c, stop_d)),
+        *(f"stop when time = {t:.9e}" for t in (stop_a, stop_b, stop_d)),
         "run",
-        # A, cycle 2: the frequency and swing at the first codes, once the tank has grown; a band
-        # (by the nominal step) and fine code that bring it to 32 f_ref, taken at edge 3
+        # A, cycle 2: the frequency and swing at the first codes, once the tank has grown; the fine
+        # code that brings it to 32 f_ref, taken at edge 3, or the band it would need
         *frequency_meas("f_start", edge(1) + 1.5e-9, edge(2) + 1.0e-9),
         *swing_meas("swing_start", edge(1) + 1.5e-9, edge(2) + 1.0e-9),
         f"let band0 = {band0}",
@@ -474,60 +468,36 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
         *round_code("band_a", "band0 + nb_a", 0, 63),
         "let nb_a = band_a - band0",
         *round_code("fine_a", f"pos_a - nb_a*{BAND_STEP:.6e}/{LSB_NOM:.6e}"),
-        # the swing that these codes would give at 4.8 GHz (the band moves it)
+        # the swing that these codes would give at 4.8 GHz (a band move changes it)
         f"let swing_scaled = swing_start*exp({SWING_BAND_EXP}*ln({F_OUT:.6e}/f_start))",
         "print swing_scaled",
-        f"if (abs(swing_scaled/{SWING_TARGET} - 1) gt {SWING_TOL_START}) or (abs(nb_a) gt {BAND_MOVE_MAX})",
-        # the tail is far off, or the band must move further than its switches settle in the
-        # cycles left: the bench runs again from these codes, with a tail for this swing
+        f"if (abs(swing_scaled/{SWING_TARGET} - 1) gt {SWING_TOL_START}) or (nb_a ne 0)",
+        # the tail is far off, or the band must move: the bench runs again from these codes, with
+        # a tail for this swing
         "let retry_stop = 1",
         "print retry_stop",
         write_table(table, saved),
         "else",
-        *code_alter("pb", 6, "band_a", "band0", stop_a + 0.1e-9, vdd),
         *code_alter("pf", 8, "fine_a", "fine0", stop_a + 0.1e-9, vdd),
         "resume",
-        # B, cycle 5: the frequency at the new codes, a cycle after the band's switches moved (their
-        # off nodes take some 9 ns: 1.5 ns after an eight-band move the DCO ran 490 MHz off, at
-        # fast); the band step measured by that move (the nominal one when the band stayed); the
-        # band moved again if the fine code would lie outside MARGIN, and the fine code, taken at
-        # edge 6
-        *frequency_meas("f_band", edge(4) + 1.5e-9, edge(5) + 1.2e-9),
-        f"let step_b = {BAND_STEP:.6e}",
-        "if nb_a ne 0",
-        f"let step_b = (f_band - f_start - (fine_a - fine0)*{LSB_NOM:.6e})/nb_a",
-        "end",
-        "if (step_b lt 5e6) or (step_b gt 40e6)",
-        f"let step_b = {BAND_STEP:.6e}",
-        "end",
-        "print step_b",
+        # B, cycle 4: the frequency and swing at fine_a over cycle 3-4; the fine code, taken at
+        # edge 5, or the end of the run when the band or the tail is off
+        *frequency_meas("f_band", edge(3) + 1.5e-9, edge(4) + 1.2e-9),
+        *swing_meas("swing_prefix", edge(3), edge(4)),
         f"let pos_b = fine_a + ({F_OUT:.6e} - f_band)/{LSB_NOM:.6e}",
-        *band_move("nb_b", "pos_b", "step_b"),
-        *round_code("band_b", "band_a + nb_b", 0, 63),
-        "let nb_b = band_b - band_a",
-        *round_code("fine_b", f"pos_b - nb_b*step_b/{LSB_NOM:.6e}"),
-        *code_alter("pb", 6, "band_b", "band_a", stop_b + 0.1e-9, vdd),
-        *code_alter("pf", 8, "fine_b", "fine_a", stop_b + 0.1e-9, vdd),
-        "resume",
-        # C, cycle PREFIX-3: the frequency at fine_b and the swing, before level control's first
-        # decision (cycle 8); the fine code that brings it to 32 f_ref, taken at the next edge
-        *frequency_meas("f_prefix", edge(PREFIX - 4) + 1.5e-9, edge(PREFIX - 3) + 1.2e-9),
-        *swing_meas("swing_prefix", edge(PREFIX - 4), edge(PREFIX - 3)),
-        *round_code("fine_check", f"fine_b - (f_prefix - {F_OUT:.6e})/{LSB_NOM:.6e}"),
+        *round_code("fine_b", "pos_b"),
         f"let swing_error = swing_prefix/{SWING_TARGET} - 1",
-        f"if (fine_check lt {low}) or (fine_check gt {high}) or (swing_error lt {-below:.4f}) or (swing_error gt {above:.4f})",
-        # the band can't hold 32 f_ref with margin, or the tail is off: no release; the bench
-        # picks the band and tail again from what this run measured
-        "let retry_stop = 3",
+        f"if (pos_b lt {low:g}) or (pos_b gt {high:g}) or (swing_error lt {-below:.4f}) or (swing_error gt {above:.4f})",
+        "let retry_stop = 2",
         "print retry_stop",
         write_table(table, saved),
         "else",
         "let retry_stop = 0",
         "print retry_stop",
-        *code_alter("pf", 8, "fine_check", "fine_b", stop_c + 0.1e-9, vdd),
+        *code_alter("pf", 8, "fine_b", "fine_a", stop_b + 0.1e-9, vdd),
         "resume",
-        # D, cycle PREFIX-1: the frequency at the checked code over cycle PREFIX-2..PREFIX-1 (after
-        # any level-control step at cycle PREFIX-2), and the divider's phase at edge PREFIX-1
+        # D, cycle PREFIX-1: the frequency at fine_b over cycle PREFIX-2..PREFIX-1 and the
+        # divider's phase at edge PREFIX-1
         *frequency_meas("f_check", edge(PREFIX - 2) + 1.5e-9, edge(PREFIX - 1) + 1.2e-9),
         f"meas tran vclk_mean avg v(xtop.vclk) from={edge(PREFIX - 2):.9e} to={edge(PREFIX - 1):.9e}",
         "let level = 0.5*vclk_mean",
@@ -541,8 +511,8 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
         f"let ref_step = (phase_next - {PHASE0:.6e}) - {T_REF:.9e}*floor((phase_next - {PHASE0:.6e})/{T_REF:.9e} + 0.5)",
         "print phase_next",
         "print ref_step",
-        *round_code("fine_release", f"fine_check - (f_check - {F_OUT:.6e})/{LSB_NOM:.6e}"),
-        *code_alter("pf", 8, "fine_release", "fine_check", stop_d + 0.1e-9, vdd),
+        *round_code("fine_release", f"fine_b - (f_check - {F_OUT:.6e})/{LSB_NOM:.6e}"),
+        *code_alter("pf", 8, "fine_release", "fine_b", stop_d + 0.1e-9, vdd),
         f"compose ref_base values {base}",
         f"compose ref_mask values {shift}",
         "let ref_new = ref_base + ref_mask*ref_step",
@@ -744,7 +714,7 @@ def settle_run(corner, folder, plant):
 
 
 def swing_tolerance(code):
-    """(below, above): how far the swing may lie below and above its target (relative) at stop C
+    """(below, above): how far the swing may lie below and above its target (relative) at stop B
     so that level control steps the tail once at most, at its first decision (cycle 8, in HOLD),
     and never in the closed loop: ALC_MARGIN plus the swing's change for one step up (below) or
     down (above) at this code, by the swing model of tail_for_swing. No step across the DAC's
@@ -812,7 +782,7 @@ def loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop, first=0, 
         text = deck(corner, tstop, [(0, band)], [(0, fine)], tail, hold_fall, control, ATTEMPTS[index],
                     seed)
         try:
-            _, log, _ = run(name, text, folder, stops=(1, 3, 4))
+            _, log, _ = run(name, text, folder, stops=(1, 2, 3))
             return log, children_cpu() - begin, index
         except RunError as error:
             if index == len(ATTEMPTS) - 1 or not OP_FAILED.search(str(error)):
@@ -838,21 +808,21 @@ def lock_analysis(data, log, release, vdd):
                     "in_lock_p_requests": sign["p_requests"], "in_lock_sign_errors": sign["sign_errors"]})
     # the P unit's step on the tank: every closed-loop cycle, and HOLD's last divider periods (no
     # request; there the divider's phase to the reference is still the presets')
-    hold_edges = crossings(t, data["v(div_clk)"], 0.5 * vclk, "rise", edge(PREFIX - 4), release)
+    hold_edges = crossings(t, data["v(div_clk)"], 0.5 * vclk, "rise", edge(PREFIX - 3), release)
     spans = [(a, b, 0) for a, b in zip(hold_edges, hold_edges[1:])]
     spans += [(edges[k], edges[k + 1], records["pp"][k] - records["pn"][k]) for k in range(len(edges) - 1)]
     p_unit = inlock.p_step_tank(t, vd, data["v(xtop.pwin)"], 0.5 * vclk, spans)
     fit = inlock.plant_fit(records, T_REF, N_DIV, LSB_NOM, p_unit["p_pos_s"])
     opens = crossings(t, data["v(xtop.pwin)"], 0.5 * vclk, "rise", edges[0], edges[-1])
-    fine_check, fine_release = int(printed(log, "fine_check")), int(printed(log, "fine_release"))
+    fine_check, fine_release = int(printed(log, "fine_b")), int(printed(log, "fine_release"))
     plant = {
-        "band": int(printed(log, "band_b")), "fine": fine_release, "tail": None,
+        "band": int(printed(log, "band_a")), "fine": fine_release, "tail": None,
         # the DCO's frequency at the release's code as the closed loop saw it (the fit's c): the
         # tank's count at stop D in HOLD differs from it by 0.5-2 LSB (code drivers switching in
         # the closed loop, failures), and the settling run is a closed loop
         "f_pre_hz": F_OUT + fit["df_hz"],
         "f_hold_hz": printed(log, "f_check") + (fine_release - fine_check) * fit["lsb_hz"],
-        "lsb_hz": fit["lsb_hz"], "band_step_hz": printed(log, "step_b"), "tail_step_hz": TAIL_STEP_NOM,
+        "lsb_hz": fit["lsb_hz"], "band_step_hz": BAND_STEP, "tail_step_hz": TAIL_STEP_NOM,
         # the same phase step from the behavioural quarter-period window
         "kp_hz": p_unit["kp_hz"] * p_unit["window_s"] / (T_REF / 4),
         "win_start": inlock.window_start(divs, opens, T_REF),
@@ -943,14 +913,16 @@ def main():
             new = (int(printed(log, "band_a")), int(printed(log, "fine_a")), tail_for_swing(tail, swing, SWING_TARGET))
             what = (f"{printed(log, 'f_start') / 1e9:.6f} GHz with a {printed(log, 'swing_start'):.3f} V swing "
                     f"({swing:.3f} V at 4.8 GHz) at the first stop")
-        elif retry == 3:
-            band_b, fine_b = int(printed(log, "band_b")), int(printed(log, "fine_b"))
-            f_prefix, swing = printed(log, "f_prefix"), printed(log, "swing_prefix")
+        elif retry == 2:
+            # at the second stop the fine code needed has left 15-85% (the band must move) or the
+            # swing is off: the band and fine for that frequency, and the tail for that swing
+            band_b, fine_b = int(printed(log, "band_a")), int(printed(log, "fine_a"))
+            f_prefix, swing = printed(log, "f_band"), printed(log, "swing_prefix")
             below, above = swing_tolerance(tail)
             new_tail = tail
             if not -below <= swing / SWING_TARGET - 1 <= above:
                 new_tail = tail_for_swing(tail, swing, SWING_TARGET)
-            new = (*start_codes(band_b, fine_b, f_prefix, printed(log, "step_b")), new_tail)
+            new = (*start_codes(band_b, fine_b, f_prefix), new_tail)
             what = f"{f_prefix / 1e9:.6f} GHz with a {swing:.3f} V swing at band {band_b} fine {fine_b}"
         else:
             data = check_table(folder / f"{name}.txt", tstop)
@@ -963,10 +935,10 @@ def main():
         if new == (band, fine, tail):
             raise MeasureError(f"{name}: a retry that changes nothing")
         band, fine, tail = new
-    band = int(printed(log, "band_b"))
-    fine_prefix, fine_check = int(printed(log, "fine_b")), int(printed(log, "fine_check"))
+    band = int(printed(log, "band_a"))
+    fine_prefix, fine_check = int(printed(log, "fine_a")), int(printed(log, "fine_b"))
     fine_release = int(printed(log, "fine_release"))
-    f_prefix, swing_prefix = printed(log, "f_prefix"), printed(log, "swing_prefix")
+    f_prefix, swing_prefix = printed(log, "f_band"), printed(log, "swing_prefix")
     f_check, ref_step = printed(log, "f_check"), printed(log, "ref_step")
     release = hold_fall
     # the logic left RESET for HOLD on the reference's third edge, which every stop assumes
@@ -1005,7 +977,7 @@ def main():
         "presets": {"band": band, "tail": tail, "fine_prefix": fine_prefix, "fine_check": fine_check,
                     "fine_release": fine_release},
         "start": {"phase_s": figures["start_phase_ps"] * 1e-12, "df_hz": df_hz, "ref_step_s": ref_step},
-        "dco": {"f_start_hz": printed(log, "f_start"), "band_step_hz": printed(log, "step_b"),
+        "dco": {"f_start_hz": printed(log, "f_start"), "band_step_hz": BAND_STEP,
                 "f_prefix_hz": f_prefix, "f_check_hz": f_check, "swing_prefix_v": swing_prefix},
         "plant": plant, "logic": registers[LOGIC],
         "figures": lock_figures, "rshunt_ohm": rshunt, "klu": klu, "steps_per_cycle": STEPS}

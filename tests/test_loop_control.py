@@ -24,7 +24,9 @@ VDD = 1.2
 LSB = loop.LSB_NOM
 FINE_PREFIX = 150
 BAND = 32
-TAIL = 13          # swing_tolerance: +-9.7% at stop C
+TAIL = 13          # swing_tolerance: +-9.7% at stop B
+SWING_REL = 6e-3   # the peak of a sine sampled at no more than T/30 of its period reads up to
+                   # 1 - cos(pi/30) = 0.55% low, by where the time steps fall
 SAVED = "v(refs) " + " ".join(f"v(pf{b}s)" for b in range(8)) + " " + " ".join(f"v(pb{b}s)" for b in range(6))
 T_END = loop.edge(loop.PREFIX + 2)
 
@@ -68,17 +70,17 @@ def fine_code(data, t):
 @pytest.mark.parametrize("df_lsb, phase", [(7.0, 300e-12), (-12.0, -2.9e-9), (3.0, 3.1e-9)])
 def test_stops_set_the_fine_code_and_the_reference_step(tmp_path, df_lsb, phase):
     f_dco = loop.F_OUT + df_lsb * LSB
-    _, log, _ = run_deck(stand_in(tmp_path, f_dco, phase), stops=4)
+    _, log, _ = run_deck(stand_in(tmp_path, f_dco, phase), stops=3)
     data = check_table(tmp_path / "out.txt", T_END)
     assert printed(log, "retry_stop") == 0
-    assert printed(log, "swing_start") == pytest.approx(0.5, rel=2e-3)
-    assert printed(log, "swing_prefix") == pytest.approx(0.5, rel=2e-3)
-    for name in ("f_start", "f_band", "f_prefix", "f_check"):
+    assert printed(log, "swing_start") == pytest.approx(0.5, rel=SWING_REL)
+    assert printed(log, "swing_prefix") == pytest.approx(0.5, rel=SWING_REL)
+    for name in ("f_start", "f_band", "f_check"):
         assert printed(log, name) == pytest.approx(f_dco, rel=1e-5)        # a tenth of an LSB
     # each stop takes the whole error off again (the stand-in does not follow the code)
-    codes = [FINE_PREFIX - k * round(df_lsb) for k in range(1, 5)]
-    assert [printed(log, name) for name in ("fine_a", "fine_b", "fine_check", "fine_release")] == codes
-    assert printed(log, "band_a") == printed(log, "band_b") == BAND
+    codes = [FINE_PREFIX - k * round(df_lsb) for k in range(1, 4)]
+    assert [printed(log, name) for name in ("fine_a", "fine_b", "fine_release")] == codes
+    assert printed(log, "band_a") == BAND
     # the divider's edge nearest the release edge (one reference period after edge PREFIX-1),
     # and the step that makes it 20 ps late
     period = loop.N_DIV / f_dco
@@ -105,11 +107,11 @@ def test_stops_set_the_fine_code_and_the_reference_step(tmp_path, df_lsb, phase)
 def test_a_swing_far_off_ends_the_run_at_the_first_stop(tmp_path, swing, f_dco):
     # 14% low or high at 4.8 GHz, or on target 2.5% below or above it (12.9% low or 14.5% high
     # scaled to 4.8 GHz): past SWING_TOL_START (12%)
-    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12, swing), stops=(1, 3, 4))
+    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12, swing), stops=(1, 2, 3))
     assert log.count("simulation interrupted") == 1
     assert printed(log, "retry_stop") == 1
-    assert printed(log, "swing_start") == pytest.approx(swing, rel=2e-3)
-    assert printed(log, "swing_scaled") == pytest.approx(swing * (loop.F_OUT / f_dco) ** 5.5, rel=2e-3)
+    assert printed(log, "swing_start") == pytest.approx(swing, rel=SWING_REL)
+    assert printed(log, "swing_scaled") == pytest.approx(swing * (loop.F_OUT / f_dco) ** 5.5, rel=SWING_REL)
     data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[0]) + 0.2 * T)
     assert data["time"][-1] < loop.edge(loop.STOPS[0] + 1)
     assert fine_code(data, data["time"][-1]) == FINE_PREFIX      # presets untouched
@@ -130,43 +132,44 @@ def test_swing_tolerance_is_one_tail_step_past_the_margin():
     assert loop.swing_tolerance(31)[0] == pytest.approx(0.03)      # no step up from the top
 
 
-@pytest.mark.parametrize("df_lsb, swing", [(0, 0.45), (0, 0.55), (-100, 0.5), (40, 0.5)])
-def test_a_band_or_tail_that_misses_ends_the_run_at_the_third_stop(tmp_path, df_lsb, swing):
-    # swing 10% low or high: within 12% at the first stop, outside code 13's 9.7% at the third;
-    # +40 LSB: the stand-in stays off while each stop takes the error off again, so the checked
-    # code (150 - 120 = 30) leaves 15-85% of the range; -100 LSB: two bands up at the first stop,
-    # then the checked code (306) past the range
+@pytest.mark.parametrize("df_lsb, swing", [(0, 0.45), (0, 0.55), (-50, 0.5), (60, 0.5)])
+def test_a_fine_code_or_tail_that_misses_ends_the_run_at_the_second_stop(tmp_path, df_lsb, swing):
+    # swing 10% low or high: within 12% at the first stop, outside code 13's 9.7% at the second;
+    # -50 / +60 LSB: the first stop's code (200 / 90) lies inside 15-85% of the range, and the
+    # stand-in stays off, so the second stop's (250 / 30) leaves it: the band must move
     f_dco = loop.F_OUT + df_lsb * LSB
-    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12, at_4g8(swing, f_dco)), stops=(1, 3, 4))
-    assert log.count("simulation interrupted") == 3
-    assert printed(log, "retry_stop") == 3
-    assert printed(log, "swing_scaled") == pytest.approx(swing, rel=2e-3)
-    data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[2]) + 0.2 * T)
-    assert data["time"][-1] < loop.edge(loop.STOPS[2] + 1)
-    assert fine_code(data, data["time"][-1]) == printed(log, "fine_b")   # the check's code not taken
+    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 100e-12, at_4g8(swing, f_dco)), stops=(1, 2, 3))
+    assert log.count("simulation interrupted") == 2
+    assert printed(log, "retry_stop") == 2
+    assert printed(log, "swing_scaled") == pytest.approx(swing, rel=SWING_REL)
+    assert printed(log, "fine_a") == FINE_PREFIX - df_lsb
+    data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[1]) + 0.2 * T)
+    assert data["time"][-1] < loop.edge(loop.STOPS[1] + 1)
+    assert fine_code(data, data["time"][-1]) == printed(log, "fine_a")   # the second code not taken
 
 
 # Listed miss: with the loop deck's step at T/30 (it was T/50) the stand-in's 4.59 GHz reads
 # 2.3e-5 low at the first stop (107 kHz: the zero crossings' linear interpolation at 30 points a
 # period), past this test's 1e-5; the band and fine code it picks are still the right ones, and
-# stops B to D measure again near 4.8 GHz.
+# the bench's next run measures again at the new band.
 @pytest.mark.parametrize("f_start, band", [(4.80e9, 32), (4.836e9, 30),
                                            pytest.param(4.59e9, 44, marks=pytest.mark.xfail(
                                                reason="T/30 step: f_start 2.3e-5 low", strict=False)),
                                            (4.95e9, 24), (4.2e9, 63), (5.5e9, 0)])
 def test_first_stop_moves_to_the_band_nearest_the_target(tmp_path, f_start, band):
     # a higher band runs faster: 210 MHz low is 11.7 nominal band steps up -> 44; the deck's
-    # arithmetic is the bench's start_codes. Two bands or fewer: the band moves in the run; more:
-    # the run ends at the first stop, the presets untouched, and the bench starts again there
-    _, log, _ = run_deck(stand_in(tmp_path, f_start, 100e-12, at_4g8(0.5, f_start)), stops=(1, 3, 4))
+    # arithmetic is the bench's start_codes. The band never moves in a run: when it must, the run
+    # ends at the first stop, the presets untouched, and the bench starts again there
+    _, log, _ = run_deck(stand_in(tmp_path, f_start, 100e-12, at_4g8(0.5, f_start)), stops=(1, 2, 3))
     assert printed(log, "f_start") == pytest.approx(f_start, rel=1e-5)
-    assert printed(log, "swing_scaled") == pytest.approx(0.5, rel=2e-3)
+    assert printed(log, "swing_scaled") == pytest.approx(0.5, rel=SWING_REL)
     assert printed(log, "band_a") == band
     assert (printed(log, "band_a"), printed(log, "fine_a")) == loop.start_codes(BAND, FINE_PREFIX, f_start)
-    if abs(band - BAND) > loop.BAND_MOVE_MAX:
+    if band != BAND:
         assert printed(log, "retry_stop") == 1 and log.count("simulation interrupted") == 1
         data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[0]) + 0.2 * T)
         assert band_code(data, data["time"][-1]) == BAND
     else:
-        data = check_table(tmp_path / "out.txt", loop.edge(loop.STOPS[2]) + 0.2 * T)
-        assert band_code(data, loop.edge(loop.STOPS[0] + 1) + 2e-9) == band
+        assert printed(log, "retry_stop") == 0 and log.count("simulation interrupted") == 3
+        data = check_table(tmp_path / "out.txt", T_END)
+        assert band_code(data, T_END - 1e-9) == BAND
