@@ -49,7 +49,7 @@ control trims it in HOLD and ACQUIRE (one step at most every 8 cycles, the first
 the tail must be right before the run.
 
 The in-lock run, normally one: HOLD from the corner's START_CODES (BAND0, FINE0, TAIL0 elsewhere)
-for PREFIX (7) cycles, then hold released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low
+for PREFIX (8) cycles, then hold released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low
 gear, P unit), CYCLES reference cycles in all. The band never moves inside a run (the band bank's
 off nodes take some 9 ns to settle, more than the cycles between stops leave), so the deck stops
 its own transient three times in HOLD (ngspice's stop and resume) and sets the fine preset from
@@ -59,18 +59,20 @@ measured again at the next stop):
     than 12% off its target, scaled to 4.8 GHz (SWING_BAND_EXP), or a fine code needed outside
     15-85% of its range (the band must move) ends the run here. Otherwise the fine code that
     brings the DCO to 32 f_ref, taken at edge 3.
-  B, cycle 4: the frequency and swing at that code over the cycle before; the run ends here when
-    the fine code needed has left 15-85%, or the swing is further off its target than level
-    control mends with one step (swing_tolerance). Otherwise the fine code, taken at edge 5.
-  D, cycle PREFIX-1: the frequency at that code and the divider's phase; the fine preset for the
-    release (within a code or two), and the reference's phase step that makes the divider 5 ps
-    late at the release edge. The step is split between the last high phase and the last low
-    phase before the release, so the receiver's AC-coupled input keeps its mean and its delay.
-Level control's first decision (cycle 8) falls after the release: the tail must be the one it
+  B, cycle 4: the frequency (a divider period's count of the tank) and swing at that code over
+    the cycle before; the run ends here when the fine code needed has left 15-85%, or the swing
+    is further off its target than level control mends with one step (swing_tolerance).
+    Otherwise the fine code, taken at edge 5.
+  D, cycle PREFIX-1: the frequency at that code over the cycle before (a divider period's count,
+    a cycle after the code moved) and the divider's phase; the fine preset for the release
+    (within a code or two), and the reference's phase step that makes the divider 5 ps late at
+    the release edge. The step is split between the last high phase and the last low phase
+    before the release, so the receiver's AC-coupled input keeps its mean and its delay.
+Level control's first decision (cycle 8) comes with the release: the tail must be the one it
 settles on (START_CODES), or a step lands in the closed loop (in_lock_tail_steps counts them).
 When a stop ends the run, the bench picks the band (by the nominal band step) and the tail (from
-the swing measured) again and runs the loop again, three times at most. ft_bias alone runs first, and its operating point seeds the whole chip's
-(.nodeset, ftpll/opseed.py); each run tries the shunts and solvers of ATTEMPTS in turn until its
+the swing measured) again and runs the loop again, three times at most. ft_bias alone runs first,
+and its operating point seeds the whole chip's (.nodeset, ftpll/opseed.py); each run tries the shunts and solvers of ATTEMPTS in turn until its
 operating point converges.
 
 Prints, from the settling run: settle_cycles (reference cycles from the release until |phase
@@ -155,8 +157,11 @@ PRE_EDGES = (1.0e-9, 1.0e-9 + T_REF / 2, 1.0e-9 + T_REF)   # 300 MHz before HOLD
 HOLD_EDGE = 1.0e-9 + 1.5 * T_REF # the third edge that ft_refrx passes: the reset synchroniser's two
                                  # before it, RESET -> HOLD on it, dco_en 1 ns later
 KICK_DELAY = 3.0e-9              # the tank's start pulse after HOLD_EDGE: 1.5-2 ns after dco_en
-PREFIX = 7                       # HOLD cycles before the release: the fine code found in cycles
-                                 # 1-2 (stop A) and 3-4 (B), checked in 5-6 (D)
+PREFIX = 8                       # HOLD cycles before the release: the fine code found in cycles
+                                 # 1-2 (stop A) and 3-4 (B), checked in 6-7 (D) after a cycle to
+                                 # settle: the DCO's start-up still moves it 4 MHz over cycle 1-3
+                                 # and some 0.5 MHz after cycle 4 (in-lock run, typ), and a check
+                                 # in cycle 5-6 missed the release's phase by 6 ps
 CYCLES = 12                      # the in-lock run's closed-loop cycles: ACQUIRE 1, SETTLE 1, then
                                  # the ten of the hold in low gear (logic.mk's lock build)
 BAND0, FINE0, TAIL0 = 32, 128, 13   # the first run's codes: the tail that brings typ's swing to
@@ -369,10 +374,14 @@ def write_table(table, saved=TABLE):
     return f"wrdata {table} {saved}"
 
 
-def frequency_meas(name, t_from, t_to):
-    """Control lines that measure the DCO's mean frequency over the whole cycles from t_from to
-    about t_to into the vector `name` (Hz): rising zero crossings of v(ta) - v(tb)."""
-    cycles = int((t_to - t_from) * F_OUT * 0.85)    # whole cycles that fit down to 0.85 f_out
+def frequency_meas(name, t_from, t_to=None):
+    """Control lines that measure the DCO's mean frequency into the vector `name` (Hz), from the
+    rising zero crossings of v(ta) - v(tb): over the whole cycles from t_from to about t_to that
+    fit down to 0.85 f_out, or, with no t_to, over N_DIV cycles from t_from, one divider period:
+    the code drivers and dividers pull the tank's frequency within each reference cycle, and only a
+    whole period gives the divider's (in-lock run at typ: 4.8011 GHz over 25 cycles, 4.8021 GHz
+    by the divider's period at the same code)."""
+    cycles = N_DIV if t_to is None else int((t_to - t_from) * F_OUT * 0.85)
     return [
         "let vd = v(ta) - v(tb)",
         f"meas tran {name}_a when vd=0 rise=1 td={t_from:.9e}",
@@ -440,7 +449,11 @@ def code_alter(source, width, new, old, t_step, vdd):
     return lines
 
 
-STOPS = (2, 4, PREFIX - 1)        # the cycles in which the loop deck stops (0.2 T after the edge)
+STOPS = (2, 4, PREFIX - 1)        # the cycles in which the loop deck stops (STOP_AT after the edge)
+STOP_AT = 0.25 * T_REF            # after the edge: a divider period's count from 1.2 ns after the
+                                  # edge before ends by then down to 4.5 GHz
+COUNT_AT = 1.2e-9                 # a count starts this long after the edge that set its code: the
+                                  # logic's 1.02 ns and the fine bank's switches
 
 
 def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
@@ -448,7 +461,7 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
     reference's phase step from what the run measured so far (see the module's docstring). The
     deck ends at the first or second stop when it must run again from other codes (it prints
     retry_stop: 0, or the stop it ended at)."""
-    stop_a, stop_b, stop_d = (edge(n) + 0.2 * T_REF for n in STOPS)
+    stop_a, stop_b, stop_d = (edge(n) + STOP_AT for n in STOPS)
     low, high = MARGIN * 255, (1 - MARGIN) * 255
     below, above = swing_tolerance(tail)
     mask = step_mask(corners, PREFIX)
@@ -480,9 +493,9 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
         "else",
         *code_alter("pf", 8, "fine_a", "fine0", stop_a + 0.1e-9, vdd),
         "resume",
-        # B, cycle 4: the frequency and swing at fine_a over cycle 3-4; the fine code, taken at
-        # edge 5, or the end of the run when the band or the tail is off
-        *frequency_meas("f_band", edge(3) + 1.5e-9, edge(4) + 1.2e-9),
+        # B, cycle 4: the frequency (a divider period's count) and swing at fine_a over cycle 3-4;
+        # the fine code, taken at edge 5, or the end of the run when the band or the tail is off
+        *frequency_meas("f_band", edge(3) + COUNT_AT),
         *swing_meas("swing_prefix", edge(3), edge(4)),
         f"let pos_b = fine_a + ({F_OUT:.6e} - f_band)/{LSB_NOM:.6e}",
         *round_code("fine_b", "pos_b"),
@@ -496,9 +509,9 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
         "print retry_stop",
         *code_alter("pf", 8, "fine_b", "fine_a", stop_b + 0.1e-9, vdd),
         "resume",
-        # D, cycle PREFIX-1: the frequency at fine_b over cycle PREFIX-2..PREFIX-1 and the
-        # divider's phase at edge PREFIX-1
-        *frequency_meas("f_check", edge(PREFIX - 2) + 1.5e-9, edge(PREFIX - 1) + 1.2e-9),
+        # D, cycle PREFIX-1: the frequency at fine_b over cycle PREFIX-2..PREFIX-1 (a divider
+        # period's count; the code has held since edge 5) and the divider's phase at edge PREFIX-1
+        *frequency_meas("f_check", edge(PREFIX - 2) + COUNT_AT),
         f"meas tran vclk_mean avg v(xtop.vclk) from={edge(PREFIX - 2):.9e} to={edge(PREFIX - 1):.9e}",
         "let level = 0.5*vclk_mean",
         f"meas tran t_ref when v(ref_clk)=$&level rise=1 td={edge(PREFIX - 1) - 0.5e-9:.9e}",
@@ -927,7 +940,7 @@ def main():
         else:
             data = check_table(folder / f"{name}.txt", tstop)
             break
-        check_table(folder / f"{name}.txt", edge(STOPS[retry - 1]) + 0.2 * T_REF)
+        check_table(folder / f"{name}.txt", edge(STOPS[retry - 1]) + STOP_AT)
         notes.append(f"{name}: band {band} fine {fine} tail {tail}: {what} -> band {new[0]} fine {new[1]} "
                      f"tail {new[2]} ({cpu / 60:.2f} CPU-min)")
         if attempt == RETRIES:
