@@ -670,6 +670,18 @@ unless they say otherwise.
   nodes given as .nodeset it converged in 19-40 CPU-s, by gmin stepping or ngspice's transient
   operating point; without, never. Fix: ft_bias alone runs first (0.5 s) and its node voltages
   seed the whole chip's operating point (ftpll/opseed.py).
+- **The in-lock run's CPU.** 16-20 CPU-minutes a corner under load with ten HOLD cycles and four
+  stops (loop bench, typ and fast), against the half of the bench's 40 minutes that CI's slower
+  machine leaves. Cut: the band never moves inside a run (a band move ends the run at the first
+  stop, as a far one did), so stop B no longer waits for the band bank to settle and stop C goes.
+- **Released too early, counted over part of a cycle.** With the release at cycle 7 and the last
+  count over cycle 5-6, the in-lock run started at -0.98 ps against 5 +- 4 (loop bench, typ): the
+  DCO's start-up still moved it (4.3 MHz between cycles 1-2 and 2-3 at one code, about 0.5 MHz
+  after cycle 4), and the stops counted 25 tank cycles, 5.2 of the 6.67 ns, while the code drivers
+  and dividers pull the tank within each reference cycle (4.8011 GHz by the count, 4.8021 GHz by
+  the divider's period at the same code). Fix: the counts run over one divider period (32 tank
+  cycles from 1.2 ns after the edge), and the last one over cycle 6-7, a cycle after its code
+  moved: release at cycle 8.
 
 ## Crossings
 
