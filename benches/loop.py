@@ -49,7 +49,7 @@ control trims it in HOLD and ACQUIRE (one step at most every 8 cycles, the first
 the tail must be right before the run.
 
 The in-lock run, normally one: HOLD from the corner's START_CODES (BAND0, FINE0, TAIL0 elsewhere)
-for PREFIX (8) cycles, then hold released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low
+for PREFIX (9) cycles, then hold released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low
 gear, P unit), CYCLES reference cycles in all. The band never moves inside a run (the band bank's
 off nodes take some 9 ns to settle, more than the cycles between stops leave), so the deck stops
 its own transient three times in HOLD (ngspice's stop and resume) and sets the fine preset from
@@ -59,17 +59,18 @@ measured again at the next stop):
     than 12% off its target, scaled to 4.8 GHz (SWING_BAND_EXP), or a fine code needed outside
     15-85% of its range (the band must move) ends the run here. Otherwise the fine code that
     brings the DCO to 32 f_ref, taken at edge 3.
-  B, cycle 4: the frequency (a divider period's count of the tank) and swing at that code over
+  B, cycle 5: the frequency (a divider period's count of the tank) and swing at that code over
     the cycle before; the run ends here when the fine code needed has left 15-85%, or the swing
     is further off its target than level control mends with one step (swing_tolerance).
-    Otherwise the fine code, taken at edge 5.
+    Otherwise the fine code, taken at edge 6.
   D, cycle PREFIX-1: the frequency at that code over the cycle before (a divider period's count,
     a cycle after the code moved) and the divider's phase; the fine preset for the release
     (within a code or two), and the reference's phase step that makes the divider 5 ps late at
     the release edge. The step is split between the last high phase and the last low phase
     before the release, so the receiver's AC-coupled input keeps its mean and its delay.
-Level control's first decision (cycle 8) comes with the release: the tail must be the one it
-settles on (START_CODES), or a step lands in the closed loop (in_lock_tail_steps counts them).
+Level control's first decision (cycle 8) comes a cycle before the release: the tail must be the
+one it settles on (START_CODES), or a step moves the DCO after stop D's count (in_lock_tail_steps
+counts steps in the closed loop).
 When a stop ends the run, the bench picks the band (by the nominal band step) and the tail (from
 the swing measured) again and runs the loop again, three times at most. ft_bias alone runs first,
 and its operating point seeds the whole chip's (.nodeset, ftpll/opseed.py); each run tries the shunts and solvers of ATTEMPTS in turn until its
@@ -157,11 +158,12 @@ PRE_EDGES = (1.0e-9, 1.0e-9 + T_REF / 2, 1.0e-9 + T_REF)   # 300 MHz before HOLD
 HOLD_EDGE = 1.0e-9 + 1.5 * T_REF # the third edge that ft_refrx passes: the reset synchroniser's two
                                  # before it, RESET -> HOLD on it, dco_en 1 ns later
 KICK_DELAY = 3.0e-9              # the tank's start pulse after HOLD_EDGE: 1.5-2 ns after dco_en
-PREFIX = 8                       # HOLD cycles before the release: the fine code found in cycles
-                                 # 1-2 (stop A) and 3-4 (B), checked in 6-7 (D) after a cycle to
-                                 # settle: the DCO's start-up still moves it 4 MHz over cycle 1-3
-                                 # and some 0.5 MHz after cycle 4 (in-lock run, typ), and a check
-                                 # in cycle 5-6 missed the release's phase by 6 ps
+PREFIX = 9                       # HOLD cycles before the release: the fine code found in cycles
+                                 # 1-2 (stop A) and 4-5 (B), checked in 7-8 (D) after a cycle to
+                                 # settle: the DCO's start-up moves it 4 MHz over cycle 1-3 and
+                                 # its supply current settles by cycle 6-7 (in-lock runs, typ and
+                                 # slow); a check in cycle 5-6 missed the release's phase by 6 ps,
+                                 # one in 6-7 its frequency by 2.4 LSB at slow
 CYCLES = 12                      # the in-lock run's closed-loop cycles: ACQUIRE 1, SETTLE 1, then
                                  # the ten of the hold in low gear (logic.mk's lock build)
 BAND0, FINE0, TAIL0 = 32, 128, 13   # the first run's codes: the tail that brings typ's swing to
@@ -449,7 +451,7 @@ def code_alter(source, width, new, old, t_step, vdd):
     return lines
 
 
-STOPS = (2, 4, PREFIX - 1)        # the cycles in which the loop deck stops (STOP_AT after the edge)
+STOPS = (2, 5, PREFIX - 1)        # the cycles in which the loop deck stops (STOP_AT after the edge)
 STOP_AT = 0.25 * T_REF            # after the edge: a divider period's count from 1.2 ns after the
                                   # edge before ends by then down to 4.5 GHz
 COUNT_AT = 1.2e-9                 # a count starts this long after the edge that set its code: the
@@ -493,10 +495,10 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
         "else",
         *code_alter("pf", 8, "fine_a", "fine0", stop_a + 0.1e-9, vdd),
         "resume",
-        # B, cycle 4: the frequency (a divider period's count) and swing at fine_a over cycle 3-4;
-        # the fine code, taken at edge 5, or the end of the run when the band or the tail is off
-        *frequency_meas("f_band", edge(3) + COUNT_AT),
-        *swing_meas("swing_prefix", edge(3), edge(4)),
+        # B, cycle 5: the frequency (a divider period's count) and swing at fine_a over cycle 4-5;
+        # the fine code, taken at edge 6, or the end of the run when the band or the tail is off
+        *frequency_meas("f_band", edge(4) + COUNT_AT),
+        *swing_meas("swing_prefix", edge(4), edge(5)),
         f"let pos_b = fine_a + ({F_OUT:.6e} - f_band)/{LSB_NOM:.6e}",
         *round_code("fine_b", "pos_b"),
         f"let swing_error = swing_prefix/{SWING_TARGET} - 1",
@@ -510,7 +512,7 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
         *code_alter("pf", 8, "fine_b", "fine_a", stop_b + 0.1e-9, vdd),
         "resume",
         # D, cycle PREFIX-1: the frequency at fine_b over cycle PREFIX-2..PREFIX-1 (a divider
-        # period's count; the code has held since edge 5) and the divider's phase at edge PREFIX-1
+        # period's count; the code has held since edge 6) and the divider's phase at edge PREFIX-1
         *frequency_meas("f_check", edge(PREFIX - 2) + COUNT_AT),
         f"meas tran vclk_mean avg v(xtop.vclk) from={edge(PREFIX - 2):.9e} to={edge(PREFIX - 1):.9e}",
         "let level = 0.5*vclk_mean",

@@ -197,7 +197,11 @@ def code_timing(record):
     if np.ptp(fine[k]) < 4 or not np.any(dfine != 0):
         raise AgreeError("the fine code hardly moves before the first P request: no timing fit")
     y = phi[k + 1] - phi[k]
-    (c, a, ad), *_ = np.linalg.lstsq(np.column_stack([np.ones(k.size), -fine[k], dfine]), y, rcond=None)
+    # the last column takes a phase that alternates edge to edge (the receiver's two copies pass
+    # alternate reference edges): r (-1)^k in the phase puts -2 r (-1)^k in its increments
+    alt = (-1.0) ** k
+    (c, a, ad, _), *_ = np.linalg.lstsq(np.column_stack([np.ones(k.size), -fine[k], dfine, alt]), y,
+                                        rcond=None)
     lsb = a * (n_div / t_ref) / t_ref
     if not 0.5 * nominal < lsb < 2 * nominal:
         raise AgreeError(f"the run's fine LSB comes out at {lsb / 1e3:.1f} kHz, the bench's is "

@@ -224,3 +224,16 @@ def test_measured_p_step_from_the_plant():
         measured_p_step({"plant": {"p_pos_s": 0.02e-12}})     # pp moving the edge later
     with pytest.raises(AgreeError):
         measured_p_step({"plant": {"p_pos_s": "x"}})
+
+
+@pytest.mark.parametrize("r", [1.5e-12, -2.5e-12])
+def test_timing_fit_takes_an_alternating_phase_out(r):
+    # the receiver's two copies: every other reference edge r later; the fit's delay and LSB
+    # stay those of the run without it
+    plain = agree.code_timing(record(delay=1.05e-9, df=-120e3))
+    rec = record(delay=1.05e-9, df=-120e3)
+    rec["phase_s"] = [phi + r * (-1) ** k for k, phi in enumerate(rec["phase_s"])]
+    d, c, lsb = agree.code_timing(rec)
+    assert d == pytest.approx(plain[0], abs=0.01)
+    assert lsb == pytest.approx(plain[2], rel=0.005)
+    assert c == pytest.approx(plain[1], abs=0.05e-12)

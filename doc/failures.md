@@ -680,8 +680,14 @@ unless they say otherwise.
   after cycle 4), and the stops counted 25 tank cycles, 5.2 of the 6.67 ns, while the code drivers
   and dividers pull the tank within each reference cycle (4.8011 GHz by the count, 4.8021 GHz by
   the divider's period at the same code). Fix: the counts run over one divider period (32 tank
-  cycles from 1.2 ns after the edge), and the last one over cycle 6-7, a cycle after its code
-  moved: release at cycle 8.
+  cycles from 1.2 ns after the edge), stop B's over cycle 4-5 and D's over cycle 7-8, a cycle
+  after B's code: release at cycle 9. With B over 3-4 and D over 6-7 (release at 8) the slow
+  corner released 2.4 LSB off, the supply current still rising into cycle 6-7, and held 10.9 ps
+  pp (loop bench, slow).
+- **The agreement's code delay outside the cycle.** The settling run's phase increments carry the
+  receiver's alternate-edge term (2.8 ps pp at typ in one run), and agree.py's timing fit, which
+  had no term for it, put the code's delay at 1.43 cycles: no agreement (loop bench, typ). Fix:
+  a term r (-1)^k in that fit, as the in-lock fit has.
 
 ## Crossings
 
