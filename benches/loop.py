@@ -54,7 +54,7 @@ gear, P unit), CYCLES reference cycles in all. The band never moves inside a run
 off nodes take some 9 ns to settle, more than the cycles between stops leave), so the deck stops
 its own transient three times in HOLD (ngspice's stop and resume) and sets the fine preset from
 what it measured so far (the arithmetic with the nominal fine LSB LSB_NOM, each correction
-measured again at the next stop):
+measured again at the next stop; the last with the corner's LSB_CORNER):
   A, cycle 2: the frequency and swing at the first codes, once the tank has grown. A swing more
     than 12% off its target, scaled to 4.8 GHz (SWING_BAND_EXP), or a fine code needed outside
     15-85% of its range (the band must move) ends the run here. Otherwise the fine code that
@@ -169,6 +169,11 @@ CYCLES = 12                      # the in-lock run's closed-loop cycles: ACQUIRE
 BAND0, FINE0, TAIL0 = 32, 128, 13   # the first run's codes: the tail that brings typ's swing to
                                  # target near 4.8 GHz (loop bench runs: 0.533 V at code 15, band
                                  # 32; 0.53 V at code 13, band 34: the swing saturates there)
+LSB_CORNER = {"typ": 220e3, "slow": 207e3, "fast": 292e3}
+                                 # the fine LSB near 4.8 GHz at each corner's START_CODES, as the
+                                 # in-lock runs' fits found it: stop D's last correction, which
+                                 # sets the release's code (with the nominal one, five codes at
+                                 # slow came out a code short)
 LSB_NOM = 250e3                  # ft_dco's fine LSB, nominal: the presets' arithmetic only (each
                                  # correction is measured again); the model takes the run's own
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess of a band only)
@@ -458,11 +463,12 @@ COUNT_AT = 1.2e-9                 # a count starts this long after the edge that
                                   # logic's 1.02 ns and the fine bank's switches
 
 
-def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
+def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE, lsb_release=LSB_NOM):
     """The loop run's control lines: three stops in HOLD that find the fine presets and the
     reference's phase step from what the run measured so far (see the module's docstring). The
     deck ends at the first or second stop when it must run again from other codes (it prints
-    retry_stop: 0, or the stop it ended at)."""
+    retry_stop: 0, or the stop it ended at). lsb_release: the fine LSB for stop D's last correction
+    (the corner's, LSB_CORNER)."""
     stop_a, stop_b, stop_d = (edge(n) + STOP_AT for n in STOPS)
     low, high = MARGIN * 255, (1 - MARGIN) * 255
     below, above = swing_tolerance(tail)
@@ -526,7 +532,7 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE):
         f"let ref_step = (phase_next - {PHASE0:.6e}) - {T_REF:.9e}*floor((phase_next - {PHASE0:.6e})/{T_REF:.9e} + 0.5)",
         "print phase_next",
         "print ref_step",
-        *round_code("fine_release", f"fine_b - (f_check - {F_OUT:.6e})/{LSB_NOM:.6e}"),
+        *round_code("fine_release", f"fine_b - (f_check - {F_OUT:.6e})/{lsb_release:.6e}"),
         *code_alter("pf", 8, "fine_release", "fine_b", stop_d + 0.1e-9, vdd),
         f"compose ref_base values {base}",
         f"compose ref_mask values {shift}",
@@ -791,7 +797,8 @@ def loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop, first=0, 
     operating point converges. Returns (log, CPU seconds of every attempt, the attempt's index)."""
     vdd = float(corner["vdd"])
     corners = reference_corners(vdd, tstop)
-    control = loop_control(vdd, band, fine, tail, corners, f"{name}.txt")
+    control = loop_control(vdd, band, fine, tail, corners, f"{name}.txt",
+                           lsb_release=LSB_CORNER.get(corner["name"], LSB_NOM))
     begin = children_cpu()
     for index in range(first, len(ATTEMPTS)):
         text = deck(corner, tstop, [(0, band)], [(0, fine)], tail, hold_fall, control, ATTEMPTS[index],

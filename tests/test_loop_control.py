@@ -31,7 +31,7 @@ SAVED = "v(refs) " + " ".join(f"v(pf{b}s)" for b in range(8)) + " " + " ".join(f
 T_END = loop.edge(loop.PREFIX + 2)
 
 
-def stand_in(folder, f_dco, phase, swing=0.5):
+def stand_in(folder, f_dco, phase, swing=0.5, lsb_release=LSB):
     """Deck: the tank at f_dco, ref_clk 95 ps after each reference edge, the divider's edges
     phase after ref_clk's at edge PREFIX-1 and 32/f_dco apart; vclk 1.0 V inside xtop."""
     t_div = loop.edge(loop.PREFIX - 1) + 95e-12 + phase
@@ -50,7 +50,7 @@ def stand_in(folder, f_dco, phase, swing=0.5):
              *(f"Rb{b} pb{b} 0 1k" for b in range(6)),
              f".tran 1p {T_END:.9e} 0 {loop.TMAX:.9e}",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             *loop.loop_control(VDD, BAND, FINE_PREFIX, TAIL, corners, "out.txt", SAVED),
+             *loop.loop_control(VDD, BAND, FINE_PREFIX, TAIL, corners, "out.txt", SAVED, lsb_release),
              ".endc", ".end"]
     deck = folder / "stand_in.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -173,3 +173,12 @@ def test_first_stop_moves_to_the_band_nearest_the_target(tmp_path, f_start, band
         assert printed(log, "retry_stop") == 0 and log.count("simulation interrupted") == 3
         data = check_table(tmp_path / "out.txt", T_END)
         assert band_code(data, T_END - 1e-9) == BAND
+
+
+def test_last_correction_takes_the_corners_lsb(tmp_path):
+    # 7 nominal LSB off: stops A and B take 7 codes each, stop D 7 x 250 / 200 = 8.75 -> 9 codes
+    # with a 200 kHz LSB (the stand-in does not follow the code)
+    f_dco = loop.F_OUT + 7 * LSB
+    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 300e-12, lsb_release=200e3), stops=3)
+    assert [printed(log, name) for name in ("fine_a", "fine_b")] == [FINE_PREFIX - 7, FINE_PREFIX - 14]
+    assert printed(log, "fine_release") == FINE_PREFIX - 14 - 9
