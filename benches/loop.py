@@ -522,13 +522,15 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE, lsb_relea
         *frequency_meas("f_check", edge(PREFIX - 2) + COUNT_AT),
         f"meas tran vclk_mean avg v(xtop.vclk) from={edge(PREFIX - 2):.9e} to={edge(PREFIX - 1):.9e}",
         "let level = 0.5*vclk_mean",
-        f"meas tran t_ref when v(ref_clk)=$&level rise=1 td={edge(PREFIX - 1) - 0.5e-9:.9e}",
+        # ref_clk's edge two cycles before the release: the receiver's two copies pass alternate
+        # edges, and that one came through the release edge's copy
+        f"meas tran t_ref when v(ref_clk)=$&level rise=1 td={edge(PREFIX - 2) - 0.5e-9:.9e}",
         "meas tran t_div when v(div_clk)=$&level rise=last",
-        # the release edge without a step comes one period after t_ref; the divider's edge nearest
-        # to it is a whole number of its own periods after t_div. The step (wrapped to -T/2..T/2)
-        # moves the reference so that this edge is PHASE0 late.
+        # the release edge without a step comes two periods after t_ref; the divider's edge
+        # nearest to it is a whole number of its own periods after t_div. The step (wrapped to
+        # -T/2..T/2) moves the reference so that this edge is PHASE0 late.
         f"let period = {N_DIV}/f_check",
-        f"let phase_next = t_div - t_ref - {T_REF:.9e} + period*floor((t_ref + {T_REF:.9e} - t_div)/period + 0.5)",
+        f"let phase_next = t_div - t_ref - {2 * T_REF:.9e} + period*floor((t_ref + {2 * T_REF:.9e} - t_div)/period + 0.5)",
         f"let ref_step = (phase_next - {PHASE0:.6e}) - {T_REF:.9e}*floor((phase_next - {PHASE0:.6e})/{T_REF:.9e} + 0.5)",
         "print phase_next",
         "print ref_step",

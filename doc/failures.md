@@ -684,6 +684,11 @@ unless they say otherwise.
   after B's code: release at cycle 9. With B over 3-4 and D over 6-7 (release at 8) the slow
   corner released 2.4 LSB off, the supply current still rising into cycle 6-7, and held 10.9 ps
   pp (loop bench, slow).
+- **The release's phase one copy off.** With the release at cycle 9, stop D's arithmetic from
+  ref_clk's edge at cycle 8 left the in-lock run starting at -0.64 ps (typ) and -0.50 ps (slow)
+  against 5 +- 4 (loop bench): ref_clk's edges alternate between the receiver's two copies (2.8
+  and 3.4 ps pp in those runs), and cycle 8's came through the other copy than the release
+  edge's. Fix: the arithmetic from cycle 7's edge, two periods before the release.
 - **The agreement's code delay outside the cycle.** The settling run's phase increments carry the
   receiver's alternate-edge term (2.8 ps pp at typ in one run), and agree.py's timing fit, which
   had no term for it, put the code's delay at 1.43 cycles: no agreement (loop bench, typ). Fix:
