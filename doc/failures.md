@@ -595,6 +595,120 @@ unless they say otherwise.
   one window late: the low gear's wander at slow's P step puts 49 of 64 decisions one way in
   TRACK's second window, past the balance of 30, with the phase within 4 ps.
 
+## Loop bench in two runs (in-lock run on transistors, settling run with behavioural DCO)
+
+- **The whole chip through a settling is too long for CI.** With ft_retime and the receiver's
+  copies the one-run form took 38 CPU-minutes at typ on this machine under load (64 CPU-s per
+  10 ns), past the bench's 40 minutes on CI's slower machine. Fix: the specification's two runs:
+  twelve closed-loop cycles on transistors from the presets (the last ten in TRACK), and the
+  settling run with behavioural DCO and dividers fitted to it.
+- **No release from HOLD into TRACK.** The RTL has none, so the in-lock run needs a build of its
+  own: the near-lock gains with the shortest timers (T_ACQ 1, T_SET 1), HOLD releasing into one
+  cycle each of high and medium gear. Released at the divider's balance point, the high gear's
+  10-LSB move left TRACK starting at -5.5 ps with every decision of one sign (in-lock run, typ,
+  first cut). Fix: released 5 ps late, so that the two cycles' moves bring TRACK's start near
+  the balance point.
+- **Settling deck crawled.** The phase integrator (a B-source current into 1 pF with 1e15 ohm to
+  ground) sat at 1e14 V in the operating point (the logic's codes are 0 before its reset), and
+  80 ns took 10 CPU-minutes. Fix: .ic on the integrator, its current gated by dco_en, the code
+  part of the frequency in MHz.
+- **The settling run's detector balance 5 ps off.** The behavioural set node with a 15 ps tanh
+  edge gave div_clk a 32 ps 20-80% edge through the retimer's driver, against 46.5 ps on
+  transistors (ref_clk 45 ps both); the loop settled about +5.3 ps (settling run, typ, first
+  cut), as the detector's 0.4 ps a ps of edge difference says. Fix: the edge constant fitted by
+  the deck's own stops in HOLD (secant, three steps) to the in-lock run's 20-80% time, checked
+  within 1.5 ps before the release.
+- **P step from the phase record.** The in-lock run's requests kept one sign, so the P step and
+  the frequency error were one column of the fit: it came out +0.34 ps for pp (the wrong sign);
+  and the phase steps alternate by about 0.2 ps edge to edge (the receiver's two copies), more
+  than the 0.09 ps step. Fix: the P step measured on the tank (its period inside the window
+  against right after it, less the same difference in cycles without a request, which the
+  window's place in the cycle gives by itself: 430 kHz at typ).
+- **A gear change counted as a wrong correction.** The sign check first counted the fine code's
+  move from high to medium gear (the proportional term swapped: -7 LSB after early = 0). Fix:
+  moves are counted within one gear, or from HOLD.
+- **The settling run's DCO at HOLD's frequency.** With the DCO at stop D's tank count
+  (-49 kHz at typ) the settling run's overshoot was 0.87 ps against the model's 1.17 (peak 34%
+  apart); the closed loop saw +84 kHz at the same code (the fit's constant), as the failure
+  above on the one-run form found (0.5-2 LSB). Fix: the behavioural DCO at the closed loop's
+  frequency (peak 16% apart, settling run and model, typ, old ft_dco).
+- **A logic library that did not load passed.** d_cosim reported that it could not load the
+  Verilator build in a message line and the run went on with the logic's outputs at 0: nothing
+  failed until the measurements found no divider edges. Fix: the runner fails on "failed to load".
+- **Time step.** The trapezoidal rule at T/30 in place of T/50 cut the in-lock run from 71 to
+  59 CPU-s per 10 ns (typ, under load), with hold 1.52 against 1.60 ps pp and the same power
+  (10.43 mW) and count (old ft_dco, releases 5 and 0 ps apart).
+- **No operating point at slow with KLU.** With the level detector's 40 kohm bias (merged from
+  the dco work) the whole chip's operating point failed at slow with KLU at every shunt (10, 1
+  and 3 Gohm: dynamic and true gmin stepping and source stepping all failed), after 5.6
+  CPU-minutes of tries (loop bench, slow). ngspice's default solver converged at 10 Gohm with
+  dynamic gmin stepping (hand run of the same deck). Fix: the default solver is the second
+  attempt, and a retry starts from the attempt that worked.
+- **The in-lock run's start phase.** Stop D's arithmetic put the divider 2.65 ps late at typ and
+  6.51 ps at fast against the 5 ps asked (loop bench), outside the settling run's 1.5 ps
+  tolerance that the first cut applied to it. The in-lock run needs only to start near lock.
+  Fix: 4 ps about its release phase, and the start printed (in_lock_start_phase_ps).
+- **Retries at slow and fast.** From band 32, fine 128, tail 13 the fast corner took two retries
+  (band 25 and then the swing 12% high at band 23) and the slow one one (the swing scaled to
+  4.8 GHz 13% low at band 43): 26.5 CPU-minutes at fast under load. Fix: each corner's first
+  codes (band, fine, tail) from its runs: typ 34/104/13, slow 43/118/16, fast 23/86/10; the
+  stops and retries stay for a corner that moves.
+- **No agreement with the half-size P unit.** The agreement's P-step fit over the settling run's
+  TRACK cycles gave -0.112 ps (the wrong sign) at typ: the half-size unit's step, 0.018 ps on the
+  in-lock run's tank, lies far below the receiver's 0.2 ps edge-to-edge alternation, which the
+  settling run keeps (its receiver is on transistors). The rows agree_settle and agree_peak gave
+  no value (loop bench, typ). Fix: the agreement takes the P step that the record's plant states
+  (the behavioural unit's, measured on the tank) where it has one: settle 0%, peak 5.9% apart
+  (the same typ run's loop.json, evaluated again).
+- **The in-lock fit at slow.** The fit of the phase steps to the code's moves left 0.31 ps rms at
+  slow, past its 0.3 ps bound, and the bench stopped (loop bench, slow): the receiver's two copies
+  alternate by a few tenths of a ps edge to edge, more at slow. Fix: a term of its own,
+  r (-1)^k, in the fit (fit_alt_ps).
+- **Open: the in-lock run at slow drifts.** At slow (band 43, tail 16, just past the tail DAC's
+  segment joint) the closed loop saw the DCO 740 kHz (2.8 LSB) fast at the release's code where
+  stop D's tank count in HOLD said 96 kHz; with one cycle each of high and medium gear the
+  integrator kept the preset, and TRACK's P unit (0.02-0.04 ps a request) and 1/128 LSB a cycle
+  could not hold it: -1.2 ps a cycle, hold 11.4 ps pp, and the settling run fitted to it took 38
+  cycles (bench code by hand on the slow bench run's in-lock table). Not mended: the release's
+  code would have to carry the closed loop's offset from HOLD, or the lock build a SETTLE long
+  enough for its average (more cycles on transistors).
+  Cause found: level control stepped the tail 16 -> 17 in HOLD at cycle 8, and the DCO kept moving
+  for a cycle after it (its rail and swing settling): at the same fine code the divider's period
+  said 4.7989 GHz over cycle 8-9 and 4.8003 GHz over cycle 9-10, and stop D counted the first
+  (slow run's table, divider periods). Fast met the same in TRACK (tail 10 -> 9 at cycle 20, a
+  1.1 ps move in the hold). Fix: each corner's first tail is the one level control settles on
+  (slow 17, fast 9), so that no step falls in the stops' cycles or the hold.
+- **No operating point at slow with the new start tail.** At tail 17 every attempt failed (KLU and
+  the default solver at 10 Gohm, KLU at 1 Gohm; ngspice's temperature limiter met NaN on the way):
+  at slow the whole chip's operating point is on the edge of what stepping finds, and a digital
+  input's value tips it. Hand runs of the same deck's operating point: with ft_bias's internal
+  nodes given as .nodeset it converged in 19-40 CPU-s, by gmin stepping or ngspice's transient
+  operating point; without, never. Fix: ft_bias alone runs first (0.5 s) and its node voltages
+  seed the whole chip's operating point (ftpll/opseed.py).
+- **The in-lock run's CPU.** 16-20 CPU-minutes a corner under load with ten HOLD cycles and four
+  stops (loop bench, typ and fast), against the half of the bench's 40 minutes that CI's slower
+  machine leaves. Cut: the band never moves inside a run (a band move ends the run at the first
+  stop, as a far one did), so stop B no longer waits for the band bank to settle and stop C goes.
+- **Released too early, counted over part of a cycle.** With the release at cycle 7 and the last
+  count over cycle 5-6, the in-lock run started at -0.98 ps against 5 +- 4 (loop bench, typ): the
+  DCO's start-up still moved it (4.3 MHz between cycles 1-2 and 2-3 at one code, about 0.5 MHz
+  after cycle 4), and the stops counted 25 tank cycles, 5.2 of the 6.67 ns, while the code drivers
+  and dividers pull the tank within each reference cycle (4.8011 GHz by the count, 4.8021 GHz by
+  the divider's period at the same code). Fix: the counts run over one divider period (32 tank
+  cycles from 1.2 ns after the edge), stop B's over cycle 4-5 and D's over cycle 7-8, a cycle
+  after B's code: release at cycle 9. With B over 3-4 and D over 6-7 (release at 8) the slow
+  corner released 2.4 LSB off, the supply current still rising into cycle 6-7, and held 10.9 ps
+  pp (loop bench, slow).
+- **The release's phase one copy off.** With the release at cycle 9, stop D's arithmetic from
+  ref_clk's edge at cycle 8 left the in-lock run starting at -0.64 ps (typ) and -0.50 ps (slow)
+  against 5 +- 4 (loop bench): ref_clk's edges alternate between the receiver's two copies (2.8
+  and 3.4 ps pp in those runs), and cycle 8's came through the other copy than the release
+  edge's. Fix: the arithmetic from cycle 7's edge, two periods before the release.
+- **The agreement's code delay outside the cycle.** The settling run's phase increments carry the
+  receiver's alternate-edge term (2.8 ps pp at typ in one run), and agree.py's timing fit, which
+  had no term for it, put the code's delay at 1.43 cycles: no agreement (loop bench, typ). Fix:
+  a term r (-1)^k in that fit, as the in-lock fit has.
+
 ## Crossings
 
 Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; hot: ff, 125 C,
