@@ -194,7 +194,8 @@ yet, the row says so and ``signoff/pending`` lists the part.
      - Band walk and the ALC step in TRACK subtracted steps that a healthy start-up never
        measures; a stored typical value at the fast corner leaves a 10 LSB error and fires loss.
      - serious
-     - STEP_CAL after SETTLE, loop closed in medium gear: band +-1 and tail +-1, the settled
+     - STEP_CAL after SETTLE, loop closed in medium gear: a band trial that flips the band's
+       lowest bit (so it never crosses a carry of the binary bank) and tail +-1, the settled
        integrator's differences stored; each walk refreshes the band step.
      - ``rtl/ft_seq.sv``; logic bench cases alc_step_track_fast and band_walk_track_fast (fast
        corner's steps); the ``model`` bench's lock_us includes STEP_CAL.
@@ -210,9 +211,11 @@ yet, the row says so and ``signoff/pending`` lists the part.
        bench ran 72-78 transients a corner; with the model bench CI would pass 200 CPU-minutes
        and 30 minutes on 8 cores.
      - moderate
-     - Presets found by the loop deck's own stops in HOLD with one band-edge run; several bands a
-       dco transient; every bench within half of its minutes on a machine half as fast; CI
-       within 200 CPU-minutes and 30 minutes on 8 cores.
+     - The specification's two-run loop bench: the closed loop on transistors for twelve cycles
+       from presets that the deck's own stops find in HOLD, and the settling run with
+       behavioural oscillator and dividers fitted to it; several bands a dco transient; every
+       bench within half of its minutes on a machine half as fast; CI within 200 CPU-minutes and
+       30 minutes on 8 cores.
      - CPU of each bench and of the whole CI in the datasheet and README.
    * - R4-7
      - Each bench ran ngspice its own way; one accepted an aborted transient's partial table and
