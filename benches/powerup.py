@@ -14,9 +14,10 @@ final value (the mean of the run's last microsecond), as
     python3 benches/powerup.py CORNER [OUT_DIR]      (CORNER: typ, slow, fast or a crossing)
 
 POWERUP_METHOD=gear in the environment integrates with Gear's method instead of trap, and
-POWERUP_MAXSTEP sets the largest time step (s). Where the clock path on the rising vclk starts to
-switch (near 6 us at typ) the kit's VBIC diodes of ft_bias can stop a run with "timestep too
-small"; the step and the method that carried each corner through are printed with its figures.
+POWERUP_MAXSTEP sets the largest time step (s); both are printed with the figures. Runs have
+stopped with "timestep too small", named on ft_bias's npn Q2, at the time the clock path on the
+rising vclk starts to switch, whatever the method and step (the cause is not shown); such a run
+gives no figure.
 
 The header comes from benches/corner_header.sh (`make spice` writes build/spice/CORNER.spice and
 the .spiceinit beside it). Exits non-zero when the run or a measurement fails: a node that has not
@@ -33,7 +34,7 @@ from ftpll.measure import MeasureError, settle_time  # noqa: E402
 from ftpll.runner import RunError, run_deck  # noqa: E402
 
 RAMP_S = 2e-6          # supply ramp from 0 V
-STOP_S = 60e-6         # run length: vref's slowest filter settles within about 35 us at slow
+STOP_S = 60e-6         # run length: the slow corner's rails settle well inside it, and flat at its end
 HOLD_S = 1e-6          # the final value is the mean over the run's last microsecond
 TOL = 0.01             # settled: within 1% of the final value
 MAXSTEP_S = 50e-9      # largest time step (POWERUP_MAXSTEP overrides it, in seconds)
