@@ -14,10 +14,11 @@ final value (the mean of the run's last microsecond), as
     python3 benches/powerup.py CORNER [OUT_DIR]      (CORNER: typ, slow, fast or a crossing)
 
 POWERUP_METHOD=gear in the environment integrates with Gear's method instead of trap, and
-POWERUP_MAXSTEP sets the largest time step (s); both are printed with the figures. Runs have
-stopped with "timestep too small", named on ft_bias's npn Q2, at the time the clock path on the
-rising vclk starts to switch, whatever the method and step (the cause is not shown); such a run
-gives no figure.
+POWERUP_MAXSTEP sets the largest time step (s); both are printed with the figures. With trap,
+and with Gear's method at steps of 20-100 ns at typ and fast, runs stopped with "timestep too
+small", named on ft_bias's npn Q2, about when the clock path on the rising vclk starts to switch
+(the cause is not shown); Gear's method carried slow through at 50 ns and typ and fast at 1 ns.
+Such a stopped run gives no figure.
 
 The header comes from benches/corner_header.sh (`make spice` writes build/spice/CORNER.spice and
 the .spiceinit beside it). Exits non-zero when the run or a measurement fails: a node that has not
