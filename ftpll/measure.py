@@ -1,5 +1,6 @@
 """Waveform measurements shared by the benches: reading ngspice's wrdata tables, edge crossings,
-frequency, duty cycle, phase error between two clocks, settling and peak-to-peak.
+frequency, duty cycle, phase error between two clocks, settling, peak-to-peak and the alternation
+of a clock's periods.
 
 Every function raises MeasureError when its input is missing, garbled or too short to answer:
 a measurement that can't be made is never returned as a number.
@@ -116,6 +117,25 @@ def phase_errors(ref_edges, div_edges):
             raise MeasureError(f"no divider edge within half a period of the reference edge at {edge:.6g} s")
         errors.append(nearest - edge)
     return np.array(errors)
+
+
+def alternation(edges, first_kind):
+    """Mean of a clock's periods ending on its even edges minus those ending on its odd ones (s).
+
+    edges: rising edge times in order; first_kind: 0 or 1, the parity of the first edge. For a
+    clock whose edges come from two alternating paths (even and odd), a positive result means the
+    even edges come late against the odd ones by half of it. Two periods of each kind at least.
+    """
+    edges = np.asarray(edges, float)
+    if first_kind not in (0, 1):
+        raise MeasureError(f"the first edge's kind must be 0 or 1, not {first_kind!r}")
+    if edges.ndim != 1 or edges.size < 5 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{edges.size} edges: the alternation needs 5 or more finite edge times")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise MeasureError("edge times out of order")
+    kinds = (first_kind + np.arange(1, edges.size)) % 2      # the kind of the edge each period ends on
+    return float(periods[kinds == 0].mean() - periods[kinds == 1].mean())
 
 
 def settle_cycles(errors, bound):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from ftpll.measure import (MeasureError, crossings, duty, frequency, mean_power, peak_to_peak,
+from ftpll.measure import (MeasureError, alternation, crossings, duty, frequency, mean_power, peak_to_peak,
                            phase_errors, read_wrdata, settle_cycles, worst_abs)
 
 
@@ -113,3 +113,19 @@ def test_amplitude_refuses_a_flat_line():
     t = np.linspace(0, 5e-9, 1001)
     with pytest.raises(MeasureError):
         amplitude(t, np.zeros_like(t))
+
+
+def test_alternation_sign_size_and_parity():
+    # even edges 2 ps late: periods ending on them 4 ps longer than the others
+    edges = np.arange(12) * 6.667e-9 + np.where(np.arange(12) % 2 == 0, 2e-12, 0.0)
+    assert alternation(edges, 0) == pytest.approx(4e-12, abs=1e-16)
+    assert alternation(edges, 1) == pytest.approx(-4e-12, abs=1e-16)
+    assert alternation(edges[1:], 1) == pytest.approx(4e-12, abs=1e-16)
+    assert alternation(np.arange(9) * 6.667e-9, 0) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("edges, kind", [([0, 1, 2, 3], 0), ([0, 1, 3, 2, 4], 0),
+                                         ([0, 1, 2, float("nan"), 4], 0), ([0, 1, 2, 3, 4], 2)])
+def test_alternation_refuses_short_disordered_or_garbled(edges, kind):
+    with pytest.raises(MeasureError):
+        alternation(edges, kind)
