@@ -15,11 +15,16 @@ Prints ("name = number"), over the edges after the first SETTLE (the converters'
   ra_alt_ps, rb_alt_ps the same for the two converters' outputs (A's and B's clocks)
   a_delay_ps, b_delay_ps   ra's rising edge to ref_clk's on A's edges, rb's to ref_clk's on B's
   a_q_ps, b_q_ps       ra to qa and rb to qb on their rising edges
+  a_other_qfall_ps, b_other_qfall_ps   on A's edges ra to qb's fall, on B's rb to qa's fall
+  a_set_ps, b_set_ps   qa's rise to the set node's fall on A's edges, qb's to it on B's
   refclk_edge_a_ps, refclk_edge_b_ps, divclk_edge_ps   20-80% rise times (of vclk)
   refclk_minus_divclk_ps   mean ref_clk edge minus the div_clk edge nearest (at vclk/2)
   cpu_s
-Hand run from the project's root, after make spice: python3 benches/refrx.py [typ|slow|fast] [SHIFT_PS]
-(SHIFT_PS moves the reference's edges, to bring ref_clk near div_clk as in lock).
+Hand run from the project's root, after make spice:
+    python3 benches/refrx.py [typ|slow|fast] [SHIFT_PS] [bare]
+SHIFT_PS moves the reference's edges, to bring ref_clk near div_clk as in lock; `bare` leaves out
+the model bench's 10 fF for the logic's clock input on ref_clk (the loop bench's logic, through
+its bridge, loads neither clock).
 
 With `start` in place of SHIFT_PS: the receiver from rest (the divided clock left out), the
 reference as the loop bench starts it: mid-rail, three edges at 300 MHz, each high a quarter of
@@ -44,7 +49,7 @@ from ftpll.retime import rise_time  # noqa: E402
 EDGES = 18                      # reference edges in the run
 SETTLE = 6                      # edges left out while rp's bias and the converters settle
 # the converters' outputs (nets of ft_top) and the two copies' q (inside ft_refrx)
-NODES = {"ra": "xtop.ra", "rb": "xtop.rb", "qa": "xtop.xrx.qa", "qb": "xtop.xrx.qb"}
+NODES = {"ra": "xtop.ra", "rb": "xtop.rb", "qa": "xtop.xrx.qa", "qb": "xtop.xrx.qb", "ddr": "xtop.xrx.ddr"}
 
 
 def last_before(edges, when, within):
@@ -88,15 +93,22 @@ def main():
         bench.dir = ROOT / f"build/refrx/{bench.corner}"
         bench.dir.mkdir(parents=True, exist_ok=True)
         return start_run(bench)
-    shift = float(sys.argv[2]) * 1e-12 if len(sys.argv) > 2 else 0.0
+    words = sys.argv[2:]
+    bare = "bare" in words
+    numbers = [w for w in words if w != "bare"]
+    shift = float(numbers[0]) * 1e-12 if numbers else 0.0
     bench = mb.Bench()
-    bench.dir = ROOT / f"build/refrx/{bench.corner}"
+    bench.dir = ROOT / f"build/refrx/{bench.corner}{'_bare' if bare else ''}"
     bench.dir.mkdir(parents=True, exist_ok=True)
     ref_times = [mb.BB_T0 + shift + k * mb.T_REF for k in range(EDGES)]
     tstop = ref_times[-1] + mb.BB_TAIL
     lines = mb.bbpd_lines(bench, "refrx", ref_times, tstop, divider=True)
     inner = " ".join(f"v({n})" for n in NODES.values())
     lines = [line + " " + inner if line.startswith("wrdata ") else line for line in lines]
+    if bare:
+        if lines.count("Clogic ref_clk 0 10f") != 1:
+            raise mb.BenchError("the detector deck's logic load on ref_clk was not found")
+        lines.remove("Clogic ref_clk 0 10f")
     tables, _ = bench.run("refrx", "refrx", lines, {"refrx.txt": tstop})
     data = tables["refrx.txt"]
     t = data["time"]
@@ -115,7 +127,9 @@ def main():
     if any(a == b for a, b in zip(kinds, kinds[1:])):
         raise MeasureError(f"ref_clk's edges do not alternate between A and B: {kinds}")
     within = 0.5 * mb.T_REF
+    falls = {n: crossings(t, data[f"v({NODES[n]})"], half, "fall", start - 1e-9) for n in ("qa", "qb", "ddr")}
     a_delay, b_delay, a_q, b_q, rise = [], [], [], [], {0: [], 1: []}
+    q_fall, set_fall = {0: [], 1: []}, {0: [], 1: []}
     for e, kind in zip(ref_clk, kinds):
         clock, q = ("ra", "qa") if kind == 0 else ("rb", "qb")
         t_q = last_before(edge[q], e, within)
@@ -123,6 +137,10 @@ def main():
         (a_delay if kind == 0 else b_delay).append(e - t_ck)
         (a_q if kind == 0 else b_q).append(t_q - t_ck)
         rise[kind].append(rise_time(t, data["v(ref_clk)"], 0.2 * vclk, 0.8 * vclk, e - 0.2e-9))
+        # the other copy's q, falling on the same edge, and the set node's fall
+        other = "qb" if kind == 0 else "qa"
+        q_fall[kind].append(last_before(falls[other], e, within) - t_ck)
+        set_fall[kind].append(last_before(falls["ddr"], e, within) - t_q)
     div_rise = [rise_time(t, data["v(div_clk)"], 0.2 * vclk, 0.8 * vclk, d - 0.2e-9) for d in div_clk]
     if not div_rise:
         raise MeasureError("no div_clk edge after the settling edges")
@@ -142,6 +160,10 @@ def main():
         "b_delay_ps": np.mean(b_delay) * 1e12,
         "a_q_ps": np.mean(a_q) * 1e12,
         "b_q_ps": np.mean(b_q) * 1e12,
+        "a_other_qfall_ps": np.mean(q_fall[0]) * 1e12,
+        "b_other_qfall_ps": np.mean(q_fall[1]) * 1e12,
+        "a_set_ps": np.mean(set_fall[0]) * 1e12,
+        "b_set_ps": np.mean(set_fall[1]) * 1e12,
         "refclk_edge_a_ps": np.mean(rise[0]) * 1e12,
         "refclk_edge_b_ps": np.mean(rise[1]) * 1e12,
         "divclk_edge_ps": np.mean(div_rise) * 1e12,

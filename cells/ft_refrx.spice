@@ -7,9 +7,10 @@
 *               divider onto rp, which rests at rn, a bias at the CML divider's common mode;
 *               rp and rn drive two copies of ft_c2c (in ft_top, their input's high-pass set
 *               ten times lower than the divider's for 150 MHz), whose outputs return as ra, rb
-*   A, B        two copies of the first TSPC stage, A clocked by ra, B by rb: A divides by two,
-*               B takes A's q, so their q outputs rise on alternate reference edges, each
-*               through the transistors and loads of the divider's first stage
+*   A, B        two copies of the first TSPC stage, one cell, A clocked by ra, B by rb: A takes
+*               its own qb (it divides by two), B takes A's q, so their q outputs rise on
+*               alternate reference edges, each through the transistors and loads of the
+*               divider's first stage
 *   SA, SB      selects, latches open while the reference is low: SA is high through the period
 *               in which A's q rises (as the retimer's M is through the q1 period it lets through)
 *   set node    two stacks like the retimer's, a keeper and the same driver into ref_clk; the
@@ -28,26 +29,10 @@
 * Start-up: rp settles with ~15 ns (160 kohm x 95 fF); a bench or the loop lets the reference
 * run first, or holds it at vdd/2 until its first edge.
 
-* ---- copy of ft_div_tspc (toggle) ----
-.subckt ft_refrx_tg ck q qb vclk vss
-XM1 a z vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM2 x ck a vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM3 x z vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
-XM4 y ck vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
-XM5 y x b vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM6 b ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM7 z y vclk vclk sg13_lv_pmos w=3u l=0.13u ng=1
-XM8 z ck c vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XM9 c y vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-* the reset device, its gate at vss: the same capacitance on y
-XM10 y vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM11 q z vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
-XM12 q z vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM13 qb q vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
-XM14 qb q vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
-.ends ft_refrx_tg
-
 * ---- ft_div_tspc's transistors as a D flop: q = d on ck's rising edge ----
+* A and B are both this cell, so that their rising q edges are alike: a toggle copy for A (z fed
+* back to its first stage) took the Miller charge of its own first stage on z as z fell, and
+* its q rose later than the D flop's
 .subckt ft_refrx_df ck d q qb vclk vss
 XM1 a d vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
 XM2 x ck a vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
@@ -113,13 +98,20 @@ XCb rn vss cap_cmim w=20u l=20u
 * ---- two copies of the first TSPC stage, on alternate reference edges, each clocked by its own
 * copy of ft_c2c (ra, rb), so that each clock carries what c2 carries: one TSPC stage's clock
 * input, a 0.5/1 um inverter and two 1 um PMOS gates ----
-XA ra qa qba vclk vss ft_refrx_tg
+* A takes its own qb: it divides by two as the divider's first stage does
+XA ra qba qa qba vclk vss ft_refrx_df
 XLa qa vclk vss ft_refrx_qload
 * B takes A's q through an inverter on A's qb, so that qa carries no more than q1 does
 XNd qad qba vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPd qad qba vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
 XB rb qad qb qbb vclk vss ft_refrx_df
 XLb qb vclk vss ft_refrx_qload
+* B's qb and its buffered q carry what A's qb and qad carry: a first stage's input gates each
+* (1.5/0.75 um as A's and B's own), as dummies
+XPqd vclk qbb vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
+XNqd vss qbb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+XPdd vclk qbd vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
+XNdd vss qbd vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 
 * ---- selects, open while the reference is low: SA is high through the period in which A's q
 * rises (it takes A's q, inverted, in the low phase before), SB likewise for B; 0.5/1 um
@@ -138,12 +130,13 @@ XNa1 ddr qa nda vss sg13_lv_nmos w=4u l=0.13u ng=2
 XNa2 nda sa vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XNb1 ddr qb ndb vss sg13_lv_nmos w=4u l=0.13u ng=2
 XNb2 ndb sb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* released while the reference is low, through PMOS gated by ra and rb in series: off before
-* A or B rises, as the retimer's pull-up is at its set, and one 1 um drain on ddr as there. The
-* lower one is 3 um so that the pair pulls up nearly as one 1 um device, as the retimer's does:
-* two of 1 um lost to the keeper at ss, -40 C and 0.95 V, and ref_clk stayed high
-XPdr ddr ra ndr vclk sg13_lv_pmos w=1u l=0.13u ng=1
-XPdr2 ndr rb vclk vclk sg13_lv_pmos w=3u l=0.13u ng=1
+* released while the reference is low, through one 1 um PMOS gated by ra, as the retimer's
+* single pull-up: off before A or B rises (ra and rb rise together, a TSPC stage ahead of either
+* stack), and one 1 um drain on ddr as there. rb carries the same 1 um gate as a dummy, so that the
+* two converters see equal loads and A's and B's edges leave them alike (a 3 um lower device on rb
+* alone made B's edges late, and ref_clk's periods alternated)
+XPdr ddr ra vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
+XPdrd vclk rb vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
 * keeper and driver as the retimer's
 XNkr ddr ref_clk vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XPkr ddr ref_clk vclk vclk sg13_lv_pmos w=0.3u l=0.5u ng=1
