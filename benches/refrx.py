@@ -43,21 +43,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import model as mb  # noqa: E402
-from ftpll.measure import MeasureError, alternation, crossings  # noqa: E402
+from ftpll.measure import MeasureError, alternation, crossings, last_edge_before  # noqa: E402
 from ftpll.retime import rise_time  # noqa: E402
 
 EDGES = 18                      # reference edges in the run
 SETTLE = 6                      # edges left out while rp's bias and the converters settle
 # the converters' outputs (nets of ft_top) and the two copies' q (inside ft_refrx)
 NODES = {"ra": "xtop.ra", "rb": "xtop.rb", "qa": "xtop.xrx.qa", "qb": "xtop.xrx.qb", "ddr": "xtop.xrx.ddr"}
-
-
-def last_before(edges, when, within):
-    """The last edge of `edges` before `when`, no earlier than `within` before it."""
-    found = edges[(edges < when) & (edges > when - within)]
-    if found.size == 0:
-        raise MeasureError(f"no edge within {within * 1e12:.0f} ps before {when:.6g} s")
-    return float(found[-1])
 
 
 START_EDGES = (1.0e-9, 1.0e-9 + mb.T_REF / 2, 1.0e-9 + mb.T_REF)   # as the loop bench
@@ -132,15 +124,15 @@ def main():
     q_fall, set_fall = {0: [], 1: []}, {0: [], 1: []}
     for e, kind in zip(ref_clk, kinds):
         clock, q = ("ra", "qa") if kind == 0 else ("rb", "qb")
-        t_q = last_before(edge[q], e, within)
-        t_ck = last_before(edge[clock], t_q, within)
+        t_q = last_edge_before(edge[q], e, within)
+        t_ck = last_edge_before(edge[clock], t_q, within)
         (a_delay if kind == 0 else b_delay).append(e - t_ck)
         (a_q if kind == 0 else b_q).append(t_q - t_ck)
         rise[kind].append(rise_time(t, data["v(ref_clk)"], 0.2 * vclk, 0.8 * vclk, e - 0.2e-9))
         # the other copy's q, falling on the same edge, and the set node's fall
         other = "qb" if kind == 0 else "qa"
-        q_fall[kind].append(last_before(falls[other], e, within) - t_ck)
-        set_fall[kind].append(last_before(falls["ddr"], e, within) - t_q)
+        q_fall[kind].append(last_edge_before(falls[other], e, within) - t_ck)
+        set_fall[kind].append(last_edge_before(falls["ddr"], e, within) - t_q)
     div_rise = [rise_time(t, data["v(div_clk)"], 0.2 * vclk, 0.8 * vclk, d - 0.2e-9) for d in div_clk]
     if not div_rise:
         raise MeasureError("no div_clk edge after the settling edges")
@@ -149,8 +141,8 @@ def main():
         nearest = div_clk[np.argmin(np.abs(div_clk - e))]
         offsets.append(e - nearest)
     # the converters' edges, each taken as the last before its ref_clk edge
-    ra = [last_before(edge["ra"], e, within) for e in ref_clk]
-    rb = [last_before(edge["rb"], e, within) for e in ref_clk]
+    ra = [last_edge_before(edge["ra"], e, within) for e in ref_clk]
+    rb = [last_edge_before(edge["rb"], e, within) for e in ref_clk]
     first = 1 - kinds[0]          # alternation's even kind is B (kind 1)
     out = {
         "refclk_alt_ps": alternation(ref_clk, first) * 1e12,

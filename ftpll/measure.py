@@ -138,6 +138,18 @@ def alternation(edges, first_kind):
     return float(periods[kinds == 0].mean() - periods[kinds == 1].mean())
 
 
+def last_edge_before(edges, when, within):
+    """The last of `edges` before `when` and no earlier than `within` before it (s): the edge
+    of an earlier stage that made the one at `when`."""
+    edges = np.asarray(edges, float)
+    if not (np.isfinite(when) and within > 0) or not np.all(np.isfinite(edges)):
+        raise MeasureError("last edge before: garbled edges, time or window")
+    found = edges[(edges < when) & (edges > when - within)]
+    if found.size == 0:
+        raise MeasureError(f"no edge within {within * 1e12:.0f} ps before {when:.6g} s")
+    return float(found.max())
+
+
 def settle_cycles(errors, bound):
     """The number of leading samples before |error| stays within bound for the rest of the run.
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from ftpll.measure import (MeasureError, alternation, crossings, duty, frequency, mean_power, peak_to_peak,
+from ftpll.measure import (MeasureError, alternation, crossings, last_edge_before, duty, frequency, mean_power, peak_to_peak,
                            phase_errors, read_wrdata, settle_cycles, worst_abs)
 
 
@@ -129,3 +129,16 @@ def test_alternation_sign_size_and_parity():
 def test_alternation_refuses_short_disordered_or_garbled(edges, kind):
     with pytest.raises(MeasureError):
         alternation(edges, kind)
+
+
+def test_last_edge_before_takes_the_latest_in_its_window():
+    edges = [1e-9, 2e-9, 2.9e-9, 3.5e-9]
+    assert last_edge_before(edges, 3.0e-9, 1.5e-9) == pytest.approx(2.9e-9)
+    assert last_edge_before(edges[::-1], 3.0e-9, 1.5e-9) == pytest.approx(2.9e-9)
+    assert last_edge_before(edges, 2.5e-9, 1.0e-9) == pytest.approx(2e-9)
+    with pytest.raises(MeasureError):
+        last_edge_before(edges, 0.5e-9, 1e-9)          # none before
+    with pytest.raises(MeasureError):
+        last_edge_before(edges, 5e-9, 1e-9)            # none within the window
+    with pytest.raises(MeasureError):
+        last_edge_before([1e-9, float("nan")], 2e-9, 1e-9)

@@ -627,3 +627,23 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   was not caught (whole signoff run of 7d071b8). Fix: the P-step run's length follows from the
   reference period, so that any window phase within one period fits (a window's phase to the
   divider is the retimer's, not the bench's).
+
+## Reference receiver's alternate edges
+
+- **ref_clk's periods alternated.** The edges that came through copy B were late against copy
+  A's: in the loop bench's in-lock and settling runs successive ref_clk periods differed by about
+  +-3.5 ps at slow, +-2.1 ps at fast and +-0.3 ps at typ, a pattern at half the reference rate on
+  the detector's input, which the hold and settling rows carried (slow: the settled phase
+  alternated 3.0/6.6 ps). The receiver edge bench (benches/refrx.py, schematic, ideal vclk) gave
+  a period difference of 5.6 ps at typ, 7.4 at slow and 4.0 at fast. Cause: the set node's
+  lower pull-up, made 3 um on rb to beat the keeper at cold, loaded B's converter with 2 um more
+  PMOS gate than A's: rb rose about 2 ps later than ra at typ, and its slower slope lengthened B's
+  clock-to-q. Fix: one 1 um pull-up gated by ra, as the retimer's single device, and a 1 um dummy
+  gate on rb, so that ra, rb and c2 carry equal loads.
+- **The toggle copy rose later than the D-flop copy.** With the converters' loads equal, B's
+  edges still came early (period difference -0.45 ps at typ, -0.85 ps at slow, same bench): A was
+  a toggle, whose z drives its own first stage; as z fell, the first stage's PMOS drain rose from
+  a low floating level and its Miller charge slowed z, while B's z carries the same gates as
+  dummies with their drains at the rails (A's clock-to-q 0.2-0.4 ps longer). Fix: A is the same
+  D-flop cell as B, taking its own qb; B's qb and its buffered q carry dummies of the first-stage
+  gates that A's qb and qad drive.
