@@ -577,8 +577,23 @@ unless they say otherwise.
   across a carry, 74 at slow's band 42) against the nominal 69, so the trial leaves 150-360 ps
   of phase for the medium spells in TRACK; register retunes (nominal step, medium gain, settling
   times) brought the worst to 4.7 us at both but broke the logic's directed and agreement tests
-  and were not taken. A trial that flips only the band's lowest bit, and a release that puts the
-  first divider edge at the reference edge, are the fixes in the logic.
+  and were not taken.
+  Two causes in the logic, one at each corner (lock sweep on the block runs' parameters of
+  each corner): at fast the band trial crossed the carry from 23 to 24, where the bank's step is
+  34 LSB, so with the nominal 69 loaded the medium gear had 35 LSB to slew in the trial (0.19 LSB
+  a cycle) and TRACK began 330 ps off; at slow the first divider edge lands 0.70-1.12 ns late,
+  high gear's integral ramps through the pull-in of that phase (38 LSB for the worst start), and
+  that excess rang on through ACQUIRE and SETTLE (+-530 ps, 320 ps at STEP_CAL). The release
+  itself can't be moved by the logic: it falls on a reference edge plus the clock to output, and
+  the divider takes some 6.2 ns to its first edge. Fix: the band trial flips the band's lowest bit
+  only (23 to 22 at fast: 64.4 LSB; 74.5 at typ and 74.1 at slow, hand runs of the dco decks), and
+  the model bench's band step is that bit's; after a release, the end of high gear's first run of
+  equal decisions (the phase has crossed) puts the integrator back where high gear started, so only
+  the preset's frequency error is left, taken from a phase near zero. Worst lock 3.91 us at slow,
+  3.05 at typ and fast (model bench, signoff sim at each corner); over four more noise seeds the
+  worst is 3.91 at slow and 3.05 at fast (hand sweeps on the same parameters). The slow figure is
+  one window late: the low gear's wander at slow's P step puts 49 of 64 decisions one way in
+  TRACK's second window, past the balance of 30, with the phase within 4 ps.
 
 ## Crossings
 
@@ -619,6 +634,26 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   its deck). Fix: the reference input held low (the receiver is AC-coupled, so its bias does not
   move; 100 Gohm then converges at slow in 34 CPU-s), and a shunt's operating point is taken only
   when the whole chip's vref agrees with ft_bias alone within 1% (vref drives only gates).
+- **The ldo bench's AC run found no operating point at slow.** The whole chip's operating point at
+  the corner's vdd converged (LDO A 1.0001 V, vref 0.5000 V), but the AC analysis that followed,
+  at vdd minus 60 mV, computes its own operating point from a cold start: at 1.08 V, ss, 125 C
+  gmin and source stepping failed there and the transient start ran on with the oscillator
+  enabled (hand runs of the bench's deck: op alone at 1.14 V converges in 34 CPU-s, op alone at
+  1.08 V fails). The state exists: stepping the supply down from 1.14 V in a DC sweep reaches
+  1.08 V smoothly (vref 0.4975 V, LDO A 0.9919 V, B 0.9911 V) and on to 1.04 V. Not a second
+  state of the circuit but the solver's cold start. Fix: the bench's DC run sweeps the supply
+  from vdd to vdd minus 60 mV, writes every node's voltage at the last point, and the AC deck
+  starts its operating point from them (.nodeset, a bench aid only); the bench fails unless the
+  AC run's vdco, vclk and vref are the sweep's within 1 mV, and still takes a shunt only when
+  the whole chip's vref agrees with ft_bias alone.
+- **The false operating point at fast explained.** Run alone with 100 Gohm shunts at fast, the
+  whole chip's operating point fails gmin and source stepping and ngspice's transient start
+  "finishes" with vref 0.4673 V while R3's top (node r) is at 0.4917 V and each LDO's filtered
+  vref at 0.4562 V: a DC current through rhigh resistors that carry none, so the chain of vref
+  filters (324 kohm with ft_bias's 1.35 pF, then each LDO's 300 kohm and 5 pF) was still charging
+  when the transient start stopped. Not a second state of the circuit. In the bench's DC sweep at
+  fast the first point converged by source stepping with no transient start (vref 0.4993 V,
+  ldo bench, signoff sim), and the bench still refuses a vref that disagrees with ft_bias alone.
 - **The planted P-window fault not counted as caught.** On the patched copy (window buffer on the
   window flop's complement) bandwidth left its row at typ (6.19 MHz) and fast (8.64 MHz), but at
   slow the model bench stopped: the complement window is high from the release, so the first
