@@ -22,16 +22,17 @@ Prints ("name = number"), over the edges after the first SETTLE (the converters'
   cpu_s
 Hand run from the project's root, after make spice:
     python3 benches/refrx.py [typ|slow|fast] [SHIFT_PS] [bare]
-SHIFT_PS moves the reference's edges, to bring ref_clk near div_clk as in lock; `bare` leaves out
+SHIFT_PS moves the reference's edges, to bring ref_clk near div_clk as in lock (4800, 4757 and
+4830 put it within 4 ps of div_clk at typ, slow and fast); `bare` leaves out
 the model bench's 10 fF for the logic's clock input on ref_clk (the loop bench's logic, through
 its bridge, loads neither clock).
 
 With `start` in place of SHIFT_PS: the receiver from rest (the divided clock left out), the
 reference as the loop bench starts it: mid-rail, three edges at 300 MHz, each high a quarter of
 the reference period, then 150 MHz from the fourth. Prints start_passed_<n> = 1 or 0 for each
-reference edge n (1 = a ref_clk edge within 1.2 ns after it, twice slow's delay), and
-the count of ref_clk's edges; the logic's reset
-synchroniser needs the second and third, the logic's HOLD the fourth.
+reference edge n (1 = a ref_clk edge within 1.2 ns after it, twice slow's delay), and the count
+of ref_clk's edges; the logic's reset synchroniser needs the second and third, its HOLD the
+fourth.
 """
 
 import sys
