@@ -681,4 +681,6 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   a low floating level and its Miller charge slowed z, while B's z carries the same gates as
   dummies with their drains at the rails (A's clock-to-q 0.2-0.4 ps longer). Fix: A is the same
   D-flop cell as B, taking its own qb; B's qb and its buffered q carry dummies of the first-stage
-  gates that A's qb and qad drive.
+  gates that A's qb and qad drive. Giving each copy's z the toggle's Miller charge instead, by
+  the same two devices as an inverter with its output open, added 5-7 ps of clock-to-q (typ,
+  slow), far more than the toggle's own 0.2-0.4 ps: the dummies stay.
