@@ -87,7 +87,9 @@ From the in-lock run: hold_pp_ps (peak-to-peak phase error over the ten TRACK cy
 detector, receiver, buffer into 200 fF; the logic's power comes from the flow),
 in_lock_count_ok with in_lock_ref_cycles, in_lock_div_edges, in_lock_dco_min and in_lock_dco_max,
 in_lock_sign_ok with in_lock_fine_moves, in_lock_p_requests and in_lock_sign_errors,
-in_lock_start_phase_ps, in_lock_peak_phase_ps, in_lock_start_df_lsb, in_lock_tail_steps; the plant
+in_lock_start_phase_ps, in_lock_peak_phase_ps, in_lock_start_df_lsb, in_lock_tail_steps,
+in_lock_p_step_tank_ps and in_lock_p_step_measured (1: the tank's step taken, 0: the unit's design step,
+where the tank's count came out with the wrong sign); the plant
 for the settling run (fit_lsb_khz, fit_code_delay_ns, fit_df_khz, fit_kp_khz and fit_p_step_ps, the
 P step of one pp request, fit_win_start, fit_rms_ps, fit_alt_ps (the receiver's alternate-edge term),
 div_edge_ps, band_step_mhz) and hold_df_khz
@@ -817,8 +819,9 @@ def loop_run(name, corner, folder, band, fine, tail, hold_fall, tstop, first=0, 
     raise AssertionError("unreachable")
 
 
-def lock_analysis(data, log, release, vdd):
-    """The in-lock run's figures and the plant that the settling run takes from it."""
+def lock_analysis(data, log, release, vdd, lsb=LSB_NOM):
+    """The in-lock run's figures and the plant that the settling run takes from it (lsb: the
+    corner's fine LSB, for the P unit's design step where the tank's count can't resolve it)."""
     figures = loop_figures(data, release, T_REF, CYCLES, vdd=vdd)
     records = cycle_records(data, release, T_REF, CYCLES, vdd)
     t = data["time"]
@@ -835,7 +838,9 @@ def lock_analysis(data, log, release, vdd):
     hold_edges = crossings(t, data["v(div_clk)"], 0.5 * vclk, "rise", edge(PREFIX - 3), release)
     spans = [(a, b, 0) for a, b in zip(hold_edges, hold_edges[1:])]
     spans += [(edges[k], edges[k + 1], records["pp"][k] - records["pn"][k]) for k in range(len(edges) - 1)]
-    p_unit = inlock.p_step_tank(t, vd, data["v(xtop.pwin)"], 0.5 * vclk, spans)
+    tank = inlock.p_step_tank(t, vd, data["v(xtop.pwin)"], 0.5 * vclk, spans)
+    p_unit, measured = inlock.usable_p_step(tank, lsb, F_OUT)
+    figures.update({"in_lock_p_step_tank_ps": tank["p_pos_s"] * 1e12, "in_lock_p_step_measured": measured})
     fit = inlock.plant_fit(records, T_REF, N_DIV, LSB_NOM, p_unit["p_pos_s"])
     opens = crossings(t, data["v(xtop.pwin)"], 0.5 * vclk, "rise", edges[0], edges[-1])
     fine_check, fine_release = int(printed(log, "fine_b")), int(printed(log, "fine_release"))
@@ -970,7 +975,7 @@ def main():
     if list(states) != [0, 1]:
         raise MeasureError(f"the logic's state is {list(states)} around edge 0, not RESET then HOLD: "
                            f"ft_refrx passed another count of the first reference edges")
-    figures, records, plant = lock_analysis(data, log, release, vdd)
+    figures, records, plant = lock_analysis(data, log, release, vdd, LSB_CORNER.get(corner["name"], LSB_NOM))
     plant["tail"] = tail
     df_hz = f_check + (fine_release - fine_check) * plant["lsb_hz"] - F_OUT
     lock_figures = {

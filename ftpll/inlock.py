@@ -195,3 +195,25 @@ def window_start(div_edges, opens, t_ref):
             raise MeasureError(f"no divider edge within a period before the P window at {t_open:.6g} s")
         shares.append((t_open - before[-1]) / t_ref)
     return float(np.median(shares))
+
+
+P_UNIT_LSB = 0.5        # ft_dco's P unit: half a fine LSB while its window is open
+
+
+def usable_p_step(p_unit, lsb_hz, f_dco):
+    """The P step that the settling run and the model take: p_step_tank's own when it has the
+    sign of the unit (a pp request raises the frequency), else the unit's design step (P_UNIT_LSB
+    fine LSB over the measured window). The tank's count resolves some tens of kHz over a 1.4 ns
+    window, the same order as the half-LSB unit's step, and one in-lock run at typ came out at
+    -58 kHz (loop bench). Returns (the step as p_step_tank gives it, 1 when measured or 0 when the
+    design's). A step that is not a finite number fails."""
+    kp = p_unit.get("kp_hz")
+    window = p_unit.get("window_s")
+    if kp is None or window is None or not np.isfinite(kp) or not np.isfinite(window) or window <= 0:
+        raise MeasureError(f"the P step's measurement is not usable: kp {kp}, window {window}")
+    if kp > 0:
+        return dict(p_unit), 1
+    kp = P_UNIT_LSB * lsb_hz
+    out = dict(p_unit)
+    out.update({"kp_hz": kp, "p_pos_s": -kp * window / f_dco, "p_neg_s": kp * window / f_dco})
+    return out, 0

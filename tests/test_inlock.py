@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from ftpll import inlock
 from ftpll.inlock import correction_sign, count_check, dco_counts, p_step_tank, plant_fit
 from ftpll.measure import MeasureError
 
@@ -208,3 +209,29 @@ def test_window_start():
         window_start(div, [0.1e-9], T_REF)              # a window before any divider edge
     with pytest.raises(MeasureError):
         window_start([], [1e-9], T_REF)
+
+
+def test_p_step_of_the_right_sign_is_taken_as_measured():
+    tank = {"kp_hz": 80e3, "window_s": 1.6e-9, "p_pos_s": -80e3 * 1.6e-9 / 4.8e9,
+            "p_neg_s": 80e3 * 1.6e-9 / 4.8e9, "base_hz": 1e3}
+    out, measured = inlock.usable_p_step(tank, 220e3, 4.8e9)
+    assert measured == 1 and out == tank
+
+
+@pytest.mark.parametrize("kp", [-58e3, 0.0])
+def test_p_step_of_the_wrong_sign_gives_the_units_design_step(kp):
+    tank = {"kp_hz": kp, "window_s": 1.6e-9, "p_pos_s": -kp * 1.6e-9 / 4.8e9,
+            "p_neg_s": kp * 1.6e-9 / 4.8e9, "base_hz": 1e3}
+    out, measured = inlock.usable_p_step(tank, 220e3, 4.8e9)
+    assert measured == 0
+    assert out["kp_hz"] == pytest.approx(110e3)                       # half of a 220 kHz LSB
+    assert out["p_pos_s"] == pytest.approx(-110e3 * 1.6e-9 / 4.8e9)   # pp: the edge earlier
+    assert out["p_neg_s"] == pytest.approx(110e3 * 1.6e-9 / 4.8e9)
+    assert out["window_s"] == 1.6e-9
+
+
+@pytest.mark.parametrize("bad", [{"kp_hz": float("nan"), "window_s": 1.6e-9},
+                                 {"kp_hz": 50e3, "window_s": 0.0}, {"window_s": 1.6e-9}])
+def test_p_step_unusable_fails(bad):
+    with pytest.raises(MeasureError):
+        inlock.usable_p_step(bad, 220e3, 4.8e9)

@@ -704,6 +704,13 @@ unless they say otherwise.
   against 5 +- 4 (loop bench): ref_clk's edges alternate between the receiver's two copies (2.8
   and 3.4 ps pp in those runs), and cycle 8's came through the other copy than the release
   edge's. Fix: the arithmetic from cycle 7's edge, two periods before the release.
+- **The P step below the tank's resolution.** With the receiver's copies matched, one in-lock
+  run at typ measured the half-LSB P unit's step on the tank at -58 kHz (+0.020 ps: the wrong
+  sign; 52-103 kHz in earlier runs), and the settling run and the agreement took it: no agreement
+  (loop bench, typ). The count over the 1.4 ns window resolves some tens of kHz, the order of the
+  step itself. Fix: where the tank's step has the wrong sign, the unit's design step (half a fine
+  LSB over the measured window, 111 kHz at typ; the model bench's P-step run gives 126 kHz) is
+  taken, and the bench prints which (in_lock_p_step_measured).
 - **The agreement's code delay outside the cycle.** The settling run's phase increments carry the
   receiver's alternate-edge term (2.8 ps pp at typ in one run), and agree.py's timing fit, which
   had no term for it, put the code's delay at 1.43 cycles: no agreement (loop bench, typ). Fix:
