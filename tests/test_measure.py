@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from ftpll.measure import (MeasureError, crossings, duty, frequency, mean_power, peak_to_peak,
+from ftpll.measure import (MeasureError, alternation, crossings, last_edge_before, duty, frequency, mean_power, peak_to_peak,
                            phase_errors, read_wrdata, settle_cycles, settle_time, worst_abs)
 
 
@@ -163,3 +163,31 @@ def test_settle_time_refuses_a_rail_still_moving_or_bad_input():
         settle_time(t, v, 0.0, 1e-6)
     with pytest.raises(MeasureError):
         settle_time(t[:1], v[:1], 0.01, 1e-6)
+
+def test_alternation_sign_size_and_parity():
+    # even edges 2 ps late: periods ending on them 4 ps longer than the others
+    edges = np.arange(12) * 6.667e-9 + np.where(np.arange(12) % 2 == 0, 2e-12, 0.0)
+    assert alternation(edges, 0) == pytest.approx(4e-12, abs=1e-16)
+    assert alternation(edges, 1) == pytest.approx(-4e-12, abs=1e-16)
+    assert alternation(edges[1:], 1) == pytest.approx(4e-12, abs=1e-16)
+    assert alternation(np.arange(9) * 6.667e-9, 0) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("edges, kind", [([0, 1, 2, 3], 0), ([0, 1, 3, 2, 4], 0),
+                                         ([0, 1, 2, float("nan"), 4], 0), ([0, 1, 2, 3, 4], 2)])
+def test_alternation_refuses_short_disordered_or_garbled(edges, kind):
+    with pytest.raises(MeasureError):
+        alternation(edges, kind)
+
+
+def test_last_edge_before_takes_the_latest_in_its_window():
+    edges = [1e-9, 2e-9, 2.9e-9, 3.5e-9]
+    assert last_edge_before(edges, 3.0e-9, 1.5e-9) == pytest.approx(2.9e-9)
+    assert last_edge_before(edges[::-1], 3.0e-9, 1.5e-9) == pytest.approx(2.9e-9)
+    assert last_edge_before(edges, 2.5e-9, 1.0e-9) == pytest.approx(2e-9)
+    with pytest.raises(MeasureError):
+        last_edge_before(edges, 0.5e-9, 1e-9)          # none before
+    with pytest.raises(MeasureError):
+        last_edge_before(edges, 5e-9, 1e-9)            # none within the window
+    with pytest.raises(MeasureError):
+        last_edge_before([1e-9, float("nan")], 2e-9, 1e-9)

@@ -711,6 +711,13 @@ unless they say otherwise.
   against 5 +- 4 (loop bench): ref_clk's edges alternate between the receiver's two copies (2.8
   and 3.4 ps pp in those runs), and cycle 8's came through the other copy than the release
   edge's. Fix: the arithmetic from cycle 7's edge, two periods before the release.
+- **The P step below the tank's resolution.** With the receiver's copies matched, one in-lock
+  run at typ measured the half-LSB P unit's step on the tank at -58 kHz (+0.020 ps: the wrong
+  sign; 52-103 kHz in earlier runs), and the settling run and the agreement took it: no agreement
+  (loop bench, typ). The count over the 1.4 ns window resolves some tens of kHz, the order of the
+  step itself. Fix: where the tank's step has the wrong sign, the unit's design step (half a fine
+  LSB over the measured window, 111 kHz at typ; the model bench's P-step run gives 126 kHz) is
+  taken, and the bench prints which (in_lock_p_step_measured).
 - **The agreement's code delay outside the cycle.** The settling run's phase increments carry the
   receiver's alternate-edge term (2.8 ps pp at typ in one run), and agree.py's timing fit, which
   had no term for it, put the code's delay at 1.43 cycles: no agreement (loop bench, typ). Fix:
@@ -783,3 +790,25 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   was not caught (whole signoff run of 7d071b8). Fix: the P-step run's length follows from the
   reference period, so that any window phase within one period fits (a window's phase to the
   divider is the retimer's, not the bench's).
+
+## Reference receiver's alternate edges
+
+- **ref_clk's periods alternated.** The edges that came through copy B were late against copy
+  A's: in the loop bench's in-lock and settling runs successive ref_clk periods differed by about
+  +-3.5 ps at slow, +-2.1 ps at fast and +-0.3 ps at typ, a pattern at half the reference rate on
+  the detector's input, which the hold and settling rows carried (slow: the settled phase
+  alternated 3.0/6.6 ps). The receiver edge bench (benches/refrx.py, schematic, ideal vclk) gave
+  a period difference of 5.6 ps at typ, 7.4 at slow and 4.0 at fast. Cause: the set node's
+  lower pull-up, made 3 um on rb to beat the keeper at cold, loaded B's converter with 2 um more
+  PMOS gate than A's: rb rose about 2 ps later than ra at typ, and its slower slope lengthened B's
+  clock-to-q. Fix: one 1 um pull-up gated by ra, as the retimer's single device, and a 1 um dummy
+  gate on rb, so that ra, rb and c2 carry equal loads.
+- **The toggle copy rose later than the D-flop copy.** With the converters' loads equal, B's
+  edges still came early (period difference -0.45 ps at typ, -0.85 ps at slow, same bench): A was
+  a toggle, whose z drives its own first stage; as z fell, the first stage's PMOS drain rose from
+  a low floating level and its Miller charge slowed z, while B's z carries the same gates as
+  dummies with their drains at the rails (A's clock-to-q 0.2-0.4 ps longer). Fix: A is the same
+  D-flop cell as B, taking its own qb; B's qb and its buffered q carry dummies of the first-stage
+  gates that A's qb and qad drive. Giving each copy's z the toggle's Miller charge instead, by
+  the same two devices as an inverter with its output open, added 5-7 ps of clock-to-q (typ,
+  slow), far more than the toggle's own 0.2-0.4 ps: the dummies stay.
