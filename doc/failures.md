@@ -812,3 +812,13 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   gates that A's qb and qad drive. Giving each copy's z the toggle's Miller charge instead, by
   the same two devices as an inverter with its output open, added 5-7 ps of clock-to-q (typ,
   slow), far more than the toggle's own 0.2-0.4 ps: the dummies stay.
+
+## Planted faults
+
+- **The LDO fault left slow without an operating point.** The first circuit fault drew the LDO's
+  lower feedback resistor at half its length: the loop asked for 1.5 V and both LDOs sat in
+  dropout. typ and fast missed ldo_out (1.19 and 1.25 V), but at slow the patched chip's
+  operating point was not found with any shunt, and a run with no value is not a caught fault
+  (whole CI run: faults FAIL). Fix: the slip on the upper resistor (72 um for 96 um), which keeps
+  the LDOs regulating, at 0.877 V (ldo bench on a patched copy, slow and typ).
+
