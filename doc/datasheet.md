@@ -284,7 +284,10 @@ Misses, said plainly:
   simulator can't reach or no good state at all is not known. Open.
 - The LDOs' PSRR is 13-24 dB at the crossings against the plan's 30 dB (as at the corners).
 - Fixed: at cold ft_refrx's set node could not be released and ref_clk stayed high (no reference
-  clock at all); fixed in the cell, and the bbpd bench passes at typ, slow, fast and cold.
+  clock at all); fixed in the cell, and the bbpd bench passes at typ, slow, fast and cold. The
+  receiver has changed since (both copies one D-flop cell, a single 1 um pull-up on ra with a
+  dummy on rb): the bbpd bench at cold, run by hand once more, finds ref_clk, with S_clk -0.093
+  ps/mV; the cold figures in the table are from before that change.
 
 
 ## Hand runs of single blocks (schematic, outside signoff; corner headers from `make spice`)
