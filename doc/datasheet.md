@@ -220,9 +220,11 @@ and 200 CPU-minutes: the spec group took 24 minutes and the planted faults 26 mo
 `signoff/pending`, ci_time). It ended SIGNOFF FAIL (exit 2): every failing row was on the pending
 list (spec OPEN, 18 of 24 rows met), but the planted LDO fault of that commit (the lower feedback
 resistor at half length) left the slow corner's patched chip without an operating point, so that
-fault counted as not caught (faults 2 of 3). The fault now shortens the upper resistor and the LDOs
-regulate at 0.877 V, caught at every corner by the ldo bench on a patched copy; the faults group
-alone was run again on the commit with it: its result had not come when this was written. No whole
+fault counted as not caught (faults 2 of 3). Moved to the upper resistor it was caught at slow and
+typ, but at fast the patched chip's operating point ran on for over 10 CPU-minutes. The second
+circuit fault is now in the DCO's band bank (bit 4's capacitors at bit 5's size, row band_overlap):
+the dco bench on a patched copy misses band_overlap at every corner (-81.8 / -85.1 / -77.8 % at typ
+/ slow / fast, signoff sim), and the faults group alone was started on the commit with it. No whole
 `.ci/run` has been made on that commit.
 
 

@@ -819,6 +819,10 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   lower feedback resistor at half its length: the loop asked for 1.5 V and both LDOs sat in
   dropout. typ and fast missed ldo_out (1.19 and 1.25 V), but at slow the patched chip's
   operating point was not found with any shunt, and a run with no value is not a caught fault
-  (whole CI run: faults FAIL). Fix: the slip on the upper resistor (72 um for 96 um), which keeps
-  the LDOs regulating, at 0.877 V (ldo bench on a patched copy, slow and typ).
+  (whole CI run: faults FAIL). The slip moved to the upper resistor (72 um for 96 um), which keeps
+  the LDOs regulating, at 0.877 V at slow and typ; but at fast the patched chip's DC operating
+  point ran for over 10 CPU-minutes without an answer (ldo bench on a patched copy; the unpatched
+  chip needs three rounds of stepping there too). Fix: the circuit fault is in a block whose bench
+  finds its operating point at once: the DCO's band bank, bit 4's capacitors drawn at bit 5's
+  size (dco bench, band_overlap).
 
