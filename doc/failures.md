@@ -815,7 +815,7 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
 
 ## Planted faults
 
-- **The LDO fault left slow without an operating point.** The first circuit fault drew the LDO's
+- **The LDO fault left slow without an operating point.** The second circuit fault drew the LDO's
   lower feedback resistor at half its length: the loop asked for 1.5 V and both LDOs sat in
   dropout. typ and fast missed ldo_out (1.19 and 1.25 V), but at slow the patched chip's
   operating point was not found with any shunt, and a run with no value is not a caught fault
