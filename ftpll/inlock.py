@@ -3,6 +3,7 @@ that the settling run's behavioural oscillator takes from it."""
 
 import numpy as np
 
+from .agree import P_UNIT as P_UNIT_LSB   # ft_dco's P unit, in fine LSB while its window is open
 from .measure import MeasureError, crossings
 
 GEAR_HIGH, GEAR_MED, GEAR_LOW = 1, 2, 3
@@ -196,8 +197,6 @@ def window_start(div_edges, opens, t_ref):
         shares.append((t_open - before[-1]) / t_ref)
     return float(np.median(shares))
 
-
-P_UNIT_LSB = 0.5        # ft_dco's P unit: half a fine LSB while its window is open
 
 
 def usable_p_step(p_unit, lsb_hz, f_dco):

@@ -405,16 +405,21 @@ def test_bias_wait_lasts_what_the_select_says(select, cycles):
 
 # ---- the registers lock the sequence from the preset band ----
 
+def hard_start(params, kf, err, fraction, seed):
+    """The model from ACQUIRE at the preset band, fine gain (and the band and P steps with it)
+    scaled by kf, the DCO err off, the divider released at `fraction` of its spread; to lock."""
+    for key in ("kfine_hz", "band_step_hz", "p_step_pos_s", "p_step_neg_s"):
+        params[key] *= kf
+    return m.simulate(params, m.REGISTERS, cycles=m.LOCK_HORIZON, f_dco=4.8e9 + err, **m.PRESET,
+                      start="ACQUIRE", rng=np.random.default_rng(seed), release_fraction=fraction,
+                      stop_at_lock=True)
+
+
 @pytest.mark.parametrize("kf, err, fraction", [(0.75, -10e6, 0.03), (1.0, 10e6, 0.97), (1.25, -10e6, 0.5)])
 def test_registers_lock_a_hard_start(kf, err, fraction):
     # the release phase spread's ends, the frequency error's ends, fine gain 0.75-1.25 of typ
     # (the band step with it: STEP_CAL's nominal band step holds to about +-8% in fine LSB)
-    params = typ()
-    for key in ("kfine_hz", "band_step_hz", "p_step_pos_s", "p_step_neg_s"):
-        params[key] *= kf
-    trace = m.simulate(params, m.REGISTERS, cycles=m.LOCK_HORIZON, f_dco=4.8e9 + err, **m.PRESET,
-                       start="ACQUIRE", rng=np.random.default_rng(1), release_fraction=fraction,
-                       stop_at_lock=True)
+    trace = hard_start(typ(), kf, err, fraction, seed=1)
     assert 0 < trace.lock_cycle / 150e6 < 3.5e-6
     assert trace.state[-1] == "TRACK"
 
@@ -533,11 +538,5 @@ def test_registers_lock_a_late_release(phase, kf, err, fraction):
     # the first divider edge 0.7-1.3 ns after the reference edge (as the release runs found it at
     # slow), fine gain down to slow's: the pull-in ends with the integrator put back, and the loop
     # locks within the specification's 4 us (without it, the first three rang for 5.6 us or more)
-    params = typ()
-    params["div_release_phase_s"] = phase
-    for key in ("kfine_hz", "band_step_hz", "p_step_pos_s", "p_step_neg_s"):
-        params[key] *= kf
-    trace = m.simulate(params, m.REGISTERS, cycles=m.LOCK_HORIZON, f_dco=4.8e9 + err, **m.PRESET,
-                       start="ACQUIRE", rng=np.random.default_rng(2), release_fraction=fraction,
-                       stop_at_lock=True)
+    trace = hard_start(dict(typ(), div_release_phase_s=phase), kf, err, fraction, seed=2)
     assert 0 < trace.lock_cycle / 150e6 < 4e-6

@@ -619,6 +619,16 @@ async def drift_ramp_temperature(dut):
 TWIN_FIELDS = ("band", "fine", "tail", "pp", "pn", "win", "dco_en", "div_rst", "gear", "state", "lock")
 
 
+def twin_of(lp, params, seed, logic):
+    """The model's closed loop beside the RTL's: the logic's twin on a plant with the RTL loop's
+    parameters, seed, tank and swing, so that the two see the same tank from the same start."""
+    rng = np.random.default_rng(seed)
+    swing = Swing(**vars(lp.swing))
+    return model.ClosedLoop(
+        logic, make_plant=lambda o: Plant(params, f_dco=lp.f_of(o.band, o.fine, o.tail), band=o.band,
+                                          fine=o.fine, tail=o.tail, phi0=None, rng=rng, swing=swing))
+
+
 @cocotb.test()
 async def twin_cycle_for_cycle(dut):
     """The RTL and the loop model's twin of it (ftpll.model.Logic) side by side from reset, each
@@ -631,12 +641,7 @@ async def twin_cycle_for_cycle(dut):
     ch = Checks(dut._log)
     params, seed, share, drift = PARAMS_TYP, 21, 0.2, -1e6 / 1e-6
     lp = Loop(dut, params, fc=centred(params, 38, share), seed=seed)
-    twin_rng = np.random.default_rng(seed)
-    twin_swing = Swing(**vars(lp.swing))
-    twin = model.ClosedLoop(
-        model.Logic(model.REGISTERS, band=32, fine=128, tail=16, start="RESET"),
-        make_plant=lambda o: Plant(params, f_dco=lp.f_of(o.band, o.fine, o.tail), band=o.band,
-                                   fine=o.fine, tail=o.tail, phi0=None, rng=twin_rng, swing=twin_swing))
+    twin = twin_of(lp, params, seed, model.Logic(model.REGISTERS, band=32, fine=128, tail=16, start="RESET"))
     codes = {v: k for k, v in model.STATES.items()}
     first_diff = []
 
@@ -689,12 +694,7 @@ async def twin_odd_band_late_release(dut):
     ch = Checks(dut._log)
     params, seed, band = dict(PARAMS_FAST, div_release_phase_s=0.6e-9), 23, 23
     lp = Loop(dut, params, fc=centred(params, band, 0.2), seed=seed)
-    twin_rng = np.random.default_rng(seed)
-    twin_swing = Swing(**vars(lp.swing))
-    twin = model.ClosedLoop(
-        model.Logic(model.REGISTERS, band=32, fine=128, tail=16, start="RESET"),
-        make_plant=lambda o: Plant(params, f_dco=lp.f_of(o.band, o.fine, o.tail), band=o.band,
-                                   fine=o.fine, tail=o.tail, phi0=None, rng=twin_rng, swing=twin_swing))
+    twin = twin_of(lp, params, seed, model.Logic(model.REGISTERS, band=32, fine=128, tail=16, start="RESET"))
     first_diff = []
     await lp.reset()
     for _ in range(T_BW + 12000):
@@ -727,12 +727,8 @@ async def twin_hold_path(dut):
     params, seed, pre = PARAMS_TYP, 22, (36, 150, 16)
     fc = centred(params, pre[0], (pre[1] - 128) * params["kfine_hz"] / params["band_step_hz"])
     lp = Loop(dut, params, fc=fc, seed=seed)
-    twin_rng = np.random.default_rng(seed)
-    twin_swing = Swing(**vars(lp.swing))
-    twin = model.ClosedLoop(
-        model.Logic(model.REGISTERS, band=pre[0], fine=pre[1], tail=pre[2], start="RESET", hold=1),
-        make_plant=lambda o: Plant(params, f_dco=lp.f_of(o.band, o.fine, o.tail), band=o.band,
-                                   fine=o.fine, tail=o.tail, phi0=None, rng=twin_rng, swing=twin_swing))
+    twin = twin_of(lp, params, seed, model.Logic(model.REGISTERS, band=pre[0], fine=pre[1], tail=pre[2],
+                                                 start="RESET", hold=1))
     first_diff = []
 
     async def step():
