@@ -7,11 +7,12 @@
 #   make test       the project's tests (what .ci/run calls), then signoff run, then the pending list
 #   make spice      start-up file and corner headers for hand runs of a deck (build/spice/)
 #   make crossings  each block bench once at the specification's crossings (build/crossings/)
+#   make layout     the drawn DCO core (build/gds/ft_dco.gds); layout-png its picture (doc/layout_dco.png)
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 PY ?= python3
 
-.PHONY: setup tools spice loop pn-plot test unit signoff pending crossings clean
+.PHONY: setup tools spice loop pn-plot test unit signoff pending crossings clean layout layout-png
 
 include logic.mk
 
@@ -51,6 +52,17 @@ loop: verilate verilate-loop verilate-lock
 pn-plot:
 	-signoff sim signoff/funnel_tank.toml model --corner typ
 	$(PY) benches/plot_pn.py build/signoff/funnel_tank.sim.model/spec/model/typ doc/phase_noise_typ.png
+
+# ---- the drawn DCO core: its GDS from the kit's PCells and standard cells (build/, not committed),
+# ---- checked with: signoff run signoff/dco_core.toml --only drc,lvs,pex
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/ft_dco.py
+
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/plot_layout.py -rd gds=build/gds/ft_dco.gds -rd png=doc/layout_dco.png
 
 # Hand runs: SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b DECK, with the deck including
 # build/spice/typ.spice (or slow, fast): the same model sections and parameters as the limits file.

@@ -1,0 +1,449 @@
+# ft_dco.py: the layout of the DCO core ft_dco from the kit's PCells and standard cells (KLayout, batch).
+# Symmetric about x = 0: the a side (ta) is drawn at x < 0 and mirrored for the b side (tb).
+# From the bottom edge up: coil ports, tank (fixed MIMs, band bank, fine bank, P unit), pair, tail DAC.
+import os
+import pya
+
+OUT = os.environ.get('FT_DCO_GDS', 'build/gds/ft_dco.gds')
+LAYERS = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'M1': (8, 0), 'M2': (10, 0), 'pSD': (14, 0),
+          'V1': (19, 0), 'V2': (29, 0), 'M3': (30, 0), 'NWell': (31, 0), 'V3': (49, 0), 'M4': (50, 0),
+          'V4': (66, 0), 'M5': (67, 0), 'TV1': (125, 0), 'TM1': (126, 0), 'TV2': (133, 0), 'TM2': (134, 0)}
+METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1', 'TM2']
+# the cut above each metal: size, space (the array rule), enclosure by the metals below and above
+CUTS = [('V1', .19, .29, .05, .05), ('V2', .19, .29, .05, .05), ('V3', .19, .29, .05, .05),
+        ('V4', .19, .29, .05, .05), ('TV1', .42, .42, .10, .42), ('TV2', .90, 1.06, .50, .50)]
+
+
+def sn(v):
+    """onto the kit's 5 nm grid"""
+    return round(round(v / 0.005) * 0.005, 3)
+
+
+class Lay:
+    """the top cell; everything drawn goes through the transform T (identity, or M90 for the b side)"""
+
+    def __init__(self, name):
+        self.ly = pya.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(name)
+        self.lib = pya.Library.library_by_name('SG13_dev')
+        self.std, self.stdcells = None, {}
+        self.T = pya.DTrans()
+
+    def box(self, layer, x1, y1, x2, y2):
+        b = self.T * pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.ly.layer(*LAYERS[layer])).insert(pya.DBox(sn(b.left), sn(b.bottom), sn(b.right), sn(b.top)))
+
+    def label(self, metal, text, x, y):
+        p = self.T * pya.DPoint(x, y)
+        self.top.shapes(self.ly.layer(LAYERS[metal][0], 25)).insert(pya.DText(text, pya.DTrans(pya.DVector(sn(p.x), sn(p.y)))))
+
+    def pcell(self, name, t, **params):
+        ci = self.ly.add_pcell_variant(self.lib, self.lib.layout().pcell_id(name), params)
+        self.top.insert(pya.DCellInstArray(ci, self.T * t))
+        return self.ly.cell(ci)
+
+    def stdcell(self, name, x, y):
+        if self.std is None:
+            self.std = pya.Layout()
+            self.std.read(os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds')
+        if name not in self.stdcells:
+            c = self.ly.create_cell(name)
+            c.copy_tree(self.std.cell(name))
+            self.stdcells[name] = c.cell_index()
+        self.top.insert(pya.DCellInstArray(self.stdcells[name], self.T * pya.DTrans(sn(x), sn(y))))
+
+    def cuts(self, cut, size, space, x1, y1, x2, y2):
+        """as many cuts as fit in the box, centred"""
+        nx = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
+        ny = max(1, int((y2 - y1 + space) / (size + space) + 1e-6))
+        ox = (x1 + x2 - nx * size - (nx - 1) * space) / 2
+        oy = (y1 + y2 - ny * size - (ny - 1) * space) / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.box(cut, ox + i * (size + space), oy + j * (size + space),
+                         ox + i * (size + space) + size, oy + j * (size + space) + size)
+
+    def stack(self, x1, y1, x2, y2, lo, hi):
+        """a via stack: the metals lo..hi over the box, with the cuts between them"""
+        a, b = METALS.index(lo), METALS.index(hi)
+        for i in range(a, b + 1):
+            self.box(METALS[i], x1, y1, x2, y2)
+        for i in range(a, b):
+            cut, size, space, e1, e2 = CUTS[i]
+            e = max(e1, e2)
+            self.cuts(cut, size, space, x1 + e, y1 + e, x2 - e, y2 - e)
+
+    def via(self, x, y, lo, hi, w=0.42):
+        """single cuts centred at (x, y) from lo up to hi, with a w square of every metal above lo"""
+        a, b = METALS.index(lo), METALS.index(hi)
+        for i in range(a, b):
+            self.box(CUTS[i][0], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            self.box(METALS[i + 1], x - w / 2, y - w / 2, x + w / 2, y + w / 2)
+
+    def wire(self, metal, w, *pts):
+        """a Manhattan path of width w through the points"""
+        for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
+            self.box(metal, min(xa, xb) - w / 2, min(ya, yb) - w / 2, max(xa, xb) + w / 2, max(ya, yb) + w / 2)
+
+
+class Mos:
+    """a kit MOS PCell placed with its diffusion's lower left corner at (x, y) after the rotation rot;
+    straps are drawn in the device's own frame: fingers along y, the even strips sources, the odd drains"""
+
+    def __init__(self, lay, kind, x, y, w, l, ng, rot=0):
+        self.lay = lay
+        c = lay.ly.cell(lay.ly.add_pcell_variant(lay.lib, lay.lib.layout().pcell_id(kind), {'w': w, 'l': l, 'ng': ng}))
+        reg = lambda n: pya.Region(c.begin_shapes_rec(lay.ly.layer(*LAYERS[n]))).merged()
+        um = lambda b: (b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
+        act, poly, m1 = reg('Activ'), reg('GatPoly'), reg('M1')
+        ax1, ay1, ax2, ay2 = um(act.bbox())
+        self.act_bot, self.act_top, self.width = ay1, ay2, ax2
+        self.poly_bot, self.poly_top = um(poly.bbox())[1], um(poly.bbox())[3]
+        self.gates = sorted(um(p.bbox())[0:3:2] for p in poly.each())
+        self.strips = sorted(um(p.bbox())[0:3:2] for p in m1.each())
+        self.m1_bot, self.m1_top = um(m1.bbox())[1], um(m1.bbox())[3]
+        r = pya.DTrans(rot, False, 0, 0)
+        b = r * pya.DBox(ax1, ay1, ax2, ay2)
+        self.t = pya.DTrans(rot, False, sn(x - b.left), sn(y - b.bottom))
+        lay.pcell(kind, self.t, w=w, l=l, ng=ng)
+
+    def box(self, layer, x1, y1, x2, y2):
+        b = self.t * pya.DBox(x1, y1, x2, y2)
+        self.lay.box(layer, b.left, b.bottom, b.right, b.top)
+        return (b.left, b.bottom, b.right, b.top)
+
+    def gate_bar(self, side='top', h=0.26):
+        """a poly strap over every gate beyond the diffusion, one contact a gate, and a Metal1 bar h high"""
+        if side == 'top':
+            m1a = max(self.act_top + 0.09, self.m1_top + 0.18)
+            c1 = m1a + 0.05
+            m1b = m1a + max(h, 0.26)
+            ext = (self.poly_top - 0.01, c1 - 0.06)
+        else:
+            m1b = min(self.act_bot - 0.09, self.m1_bot - 0.18)
+            c1 = m1b - 0.21
+            m1a = m1b - max(h, 0.26)
+            ext = (c1 + 0.22, self.poly_bot + 0.01)
+        gx1, gx2 = self.gates[0][0] - 0.1, self.gates[-1][1] + 0.1
+        self.box('GatPoly', gx1, c1 - 0.07, gx2, c1 + 0.23)
+        for a, b in self.gates:
+            if max(ext) > min(ext) + 0.001:
+                self.box('GatPoly', a, min(ext), b, max(ext))
+            n = max(1, int((b - a - 0.16) / 0.34) + 1)
+            for k in range(n):
+                xc = (a + b) / 2 + (k - (n - 1) / 2) * 0.34
+                self.box('Cont', xc - 0.08, c1, xc + 0.08, c1 + 0.16)
+        return self.box('M1', gx1, m1a, gx2, m1b)
+
+    def sd(self, which):
+        return [s for i, s in enumerate(self.strips) if which == 'SD' or i % 2 == (0 if which == 'S' else 1)]
+
+    def sd_bar(self, which, side='bottom', h=0.3):
+        """a Metal1 bar beyond the diffusion joining the sources, the drains or both"""
+        st = self.sd(which)
+        if side == 'bottom':
+            y2 = self.m1_bot - 0.18
+            y1, ys = y2 - h, (y2 - h, self.m1_bot + 0.01)
+        else:
+            y1 = self.m1_top + 0.18
+            y2, ys = y1 + h, (self.m1_top - 0.01, y1 + h)
+        for a, b in st:
+            self.box('M1', a, ys[0], b, ys[1])
+        return self.box('M1', st[0][0], y1, st[-1][1], y2)
+
+    def sd_strap(self, which, y1, y2):
+        """a Metal2 strap across the device between y1 and y2 (device frame), one via column a strip"""
+        st = self.sd(which)
+        for a, b in st:
+            c = (a + b) / 2
+            self.box('M1', c - 0.105, y1, c + 0.105, y2)
+            p = self.t * pya.DBox(c - 0.095, y1 + 0.05, c + 0.095, y2 - 0.05)
+            self.lay.cuts('V1', .19, .29, p.left, p.bottom, p.right, p.top)
+        return self.box('M2', st[0][0] - 0.05, y1, st[-1][1] + 0.05, y2)
+
+
+def mirrored(lay, fn):
+    """draw fn for the a side, then again mirrored about x = 0 for the b side"""
+    for side, t in (('a', pya.DTrans()), ('b', pya.DTrans.M90)):
+        lay.T = t
+        fn(side)
+    lay.T = pya.DTrans()
+
+
+L = Lay('ft_dco')
+other = {'a': 'b', 'b': 'a'}
+tank = {'a': 'ta', 'b': 'tb'}
+
+# ---------------------------------------------------------------- tank: x plan (a side, |x|)
+XI = 17.6                 # inner edge of the MIMs' bottom plates (the switch column lies inside)
+XO = XI + 25.4            # outer edge of the widest plate (the fixed capacitor)
+XB = XO - 1.8             # outer edge of the bus (5 um from the fine bank's strip)
+XF = 45.0                 # inner edge of the fine bank's column
+# fine column: a2 (gate bar inside), a shared ta stack column, a1 (gate bar outside)
+XA2 = XF + 0.74           # a2's diffusion, outer edge
+XA1 = XA2 + 0.68 + 1.2 + 0.68 + 0.3 - 0.3   # a1's diffusion, inner edge
+XP = XA1 + 0.3 + 0.9 + 1.1  # substrate tap column (vss), inner edge
+XSS, XDD = XP + 1.5, XP + 2.7  # vss and vdco straps (Metal2, 0.8 wide), inner edges
+XC = XDD + 1.2            # driver cells, inner edge
+YMIM = 4.6                # bottom of the fixed capacitor
+
+# rows of the band bank: (bit, Cs side, Cp side or 0, switch w, ng, finger)
+ROWS = [(5, 19.7, 0, '260u', 52, 5.0), (4, 13.97, 0, '130u', 26, 5.0), (3, 9.86, 0, '65u', 13, 5.0),
+        (2, 7.0, 0, '32u', 8, 4.0), (1, 7.0, 7.85, '16u', 4, 4.0), (0, 7.0, 11.4, '8u', 2, 4.0)]
+GAP = 3.0
+mims = [('x', 24.2, 0, YMIM)]
+y = YMIM + 24.2 + GAP
+for bit, s, p, *_ in ROWS:
+    h = max(s, p)
+    mims.append((bit, s, p, y + (h - s) / 2))
+    y += h + GAP
+YTANK = y - GAP           # top of the last MIM row
+
+m4_busy = []              # y ranges where Metal4 is taken near x = 0 or at the switch stacks
+m3_lines_a = []           # y of the band bank's Metal3 lines on the a side
+
+
+def band_row(bit, s, p, w, ng, wf, ymc):
+    """one bit of the band bank centred on ymc: the switch, its substrate tap and the two resistors"""
+    n = 'b%d' % bit
+    ng_w = ng * 0.51 + 0.3
+    yb = ymc - (1.7 + wf + 3.0) / 2 - 0.2
+    L.pcell('ptap1', pya.DTrans(sn(-max(ng_w, 1.6) / 2), sn(yb)), w='%gu' % max(ng_w, 1.6), l='1u')
+    L.stack(-0.5, yb + 0.2, 0.5, yb + 0.8, 'M1', 'M5')          # to the vss trunk
+    m4_busy.append((yb, yb + 1.0))
+    yd = yb + 1.7
+    m = Mos(L, 'nmos', -ng_w / 2, yd, w, '0.13u', ng)
+    g = m.gate_bar('top')
+    ya = (0.3, wf / 2 - 0.2)
+    yb_ = (wf / 2 + 0.2, wf - 0.3)
+    sa = m.sd_strap('D', *ya)         # drain: node a (lower strap, leaves to the left)
+    sb = m.sd_strap('S', *yb_)        # source: node b (upper strap, leaves to the right)
+    m4_busy.extend([(sa[1], sa[3]), (sb[1], sb[3])])
+    xr = ng_w / 2 + 1.3
+    ygate = None
+    for side, st in (('a', sa), ('b', sb)):
+        L.T = pya.DTrans() if side == 'a' else pya.DTrans.M90
+        # strap out to the stack onto the MIM's bottom plate
+        x_end = -st[2] if side == 'b' else st[0]
+        L.box('M2', -(XI - 0.4), st[1], x_end, st[3])
+        L.stack(-(XI + 0.3), st[1], -(XI - 1.9), st[3], 'M2', 'M5')
+        ym = (st[1] + st[3]) / 2
+        L.pcell('rhigh', pya.DTrans(sn(-xr - 0.25), sn(ym + 0.28)), w='0.5u', l='3.4u', b=0)
+        L.cuts('V1', .19, .29, -xr - 0.095, ym - 0.095, -xr + 0.095, ym + 0.095)
+        ytop = ym + 0.28 + 3.68
+        L.stack(-xr - 0.23, ytop - 0.2, -xr + 0.23, ytop + 0.2, 'M1', 'M3')
+        if side == 'a':
+            ykp = ytop
+        else:
+            L.wire('M3', 0.3, (-xr, ytop), (-xr, ykp))      # the b resistor sits one strap higher
+    L.T = pya.DTrans()
+    # b_p line across both resistors (drawn in full from the a side's point of view)
+    L.wire('M3', 0.3, (-(XC + 1.44) + 0.97, ykp), (xr, ykp))
+    ykn = ykp + 1.0
+    xg = g[0] + 0.25
+    L.box('M1', xg - 0.2, g[1], xg + 0.2, ykn + 0.2)
+    L.stack(xg - 0.2, ykn - 0.2, xg + 0.2, ykn + 0.2, 'M1', 'M3')
+    L.wire('M3', 0.3, (-(XC + 2.88) + 0.97, ykn), (xg, ykn))
+    m3_lines_a.extend([ykp, ykn])
+    # drivers at the left edge: band -> bn (switch gate) -> bp (resistors' far ends)
+    yc = ykp - 1.0
+    x1, x2 = -(XC + 2.88), -(XC + 1.44)
+    L.stdcell('sg13g2_inv_1', x1, yc)
+    L.stdcell('sg13g2_inv_1', x2, yc)
+    L.box('M1', x1 + 0.855, yc + 1.52, x2 + 0.625, yc + 1.85)     # Y of the first to A of the second
+    L.via(x1 + 0.97, ykn, 'M1', 'M3')
+    L.via(x2 + 0.97, ykp, 'M1', 'M3')
+    L.label('M1', 'band%d' % bit, x1 + 0.47, yc + 1.68)
+    driver_rails(x1, yc, 2.88)
+
+
+driver_rows = []
+
+
+def driver_rails(x, yc, wd):
+    """a driver row's rails out to the vdco and vss straps (Metal1, then a via onto the strap), a side frame"""
+    driver_rows.append(yc)
+    L.box('M1', x + wd - 0.1, yc + 3.56, -XDD + 0.1, yc + 4.0)
+    L.cuts('V1', .19, .29, -(XDD + 0.75), yc + 3.6, -(XDD + 0.05), yc + 3.96)
+    L.box('M1', x + wd - 0.1, yc - 0.22, -XSS + 0.1, yc + 0.22)
+    L.cuts('V1', .19, .29, -(XSS + 0.75), yc - 0.18, -(XSS + 0.05), yc + 0.18)
+
+
+# ---------------------------------------------------------------- tank: capacitors and buses
+def tank_side(side):
+    t = tank[side]
+    for bit, s, p, y0 in mims:
+        L.pcell('cmim', pya.DTrans(sn(-XI - 0.6 - s), sn(y0)), w='%gu' % s, l='%gu' % s)
+        # top plate onto the bus: TopVia2 over the plate
+        L.cuts('TV2', .9, 1.06, max(-XI - 0.6 - s + 0.9, -XB + 0.5), y0 + 0.9, -XI - 0.6 - 0.9, y0 + s - 0.9)
+        if p:
+            # Cp to vss at the column's outer edge, its top plate joined to the Cs bottom plate by TopMetal1
+            yp = y0 + s / 2 - p / 2
+            L.pcell('cmim', pya.DTrans(sn(-XO + 0.6), sn(yp)), w='%gu' % p, l='%gu' % p)
+            xt = -XI - 0.6 - s - 1.9
+            L.box('TM1', -XO + 0.6 + p / 2, y0 + s / 2 - 1.0, xt + 0.42, y0 + s / 2 + 1.0)
+            L.box('M5', xt - 0.62, y0 + s / 2 - 1.0, -XI - 0.6 - s, y0 + s / 2 + 1.0)
+            L.cuts('TV1', .42, .42, xt - 0.52, y0 + s / 2 - 0.6, xt, y0 + s / 2 + 0.6)
+            L.box('M5', -XO, yp, -XO + 1.0, YMIM - 0.6)     # Cp's bottom plate down to the fixed one's (vss)
+    # bus: full width up to the band rows' smaller bits, then over the Cs column
+    wide_top = mims[4][3] + mims[4][1] + 1.5
+    L.box('TM2', -XB, 0, -XI, wide_top)
+    L.box('TM2', -XI - 8.2, 0, -XI, YPAIR + 6.0)
+    L.label('TM2', t, -(XB + XI) / 2, 1.0)
+    # the fixed capacitor's bottom plate down to the vss bar
+    L.box('M5', -XO, 0.8, -XI, YMIM)
+    for x in range(6):
+        L.stack(-XO + 0.5 + 4.1 * x, 0.8, -XO + 3.5 + 4.1 * x, 2.6, 'M2', 'M5')
+
+
+def switch_rows():
+    for (bit, s, p, w, ng, wf), (_, _, _, y0) in zip(ROWS, mims[1:]):
+        band_row(bit, s, p, w, ng, wf, y0 + s / 2)
+
+
+# ---------------------------------------------------------------- fine bank and P unit
+# each sub-column from the bottom up: (bit, bottom of the device, height of its gate line); 'p' is the
+# P unit (pp on the a side; pn on the b side, one line higher so that the two lines stay apart)
+FINE_A2 = [(0, 6.155, 6.6), (2, 23.67, 25.0), (3, 27.09, 29.6), (4, 32.8, 34.2), (5, 44.5, 50.6), (6, 65.2, 68.9)]
+FINE_A1 = [(1, 10.46, 11.2), ('p', 15.355, 15.8), (7, 23.0, 55.2)]
+PN = ('p', 20.655, 21.1)
+LINES = sorted({yl for _, _, yl in FINE_A2 + FINE_A1 + [PN]})
+fine_lines = {}
+
+
+def fine_col(side):
+    rails = {}
+    for col, devs, rot, x in (('a2', FINE_A2, 3, -XA2), ('a1', FINE_A1, 1, -XA1 - 0.3)):
+        ylo, yhi = [], []
+        for bit, y0, yl in devs:
+            if bit == 'p' and side == 'b':
+                bit, y0, yl = PN
+            ng = 1 if bit == 'p' else 2 ** bit
+            m = Mos(L, 'nmos', x, y0, '%gu' % (0.2 * ng), '0.15u', ng, rot)
+            g = m.gate_bar('top')
+            sdb = m.sd_bar('SD', 'bottom', h=0.5)
+            ylo.append(sdb[1])
+            yhi.append(sdb[3])
+            # the gate line (Metal4) lands on the gate bar
+            xg = (g[0] + g[2]) / 2
+            L.box('M1', g[0], min(g[1], yl - 0.25), g[2], max(g[3], yl + 0.25))
+            L.via(xg, yl, 'M1', 'M4')
+            fine_lines[(side, bit)] = (yl, xg if side == 'a' else -xg)
+        rails[col] = (sdb[0], sdb[2])
+        L.box("M1", sdb[0], min(ylo), sdb[2], max(yhi))
+    # ta stacks joining the two rails up to the TopMetal2 strip, clear of the lines
+    x1, x2 = rails['a1'][0], rails['a2'][1]
+    busy = LINES + m3_lines_a
+    y = 4.0
+    while y < 99:
+        if all(abs(y - b) > 1.6 for b in busy):
+            L.stack(x1, y - 1.0, x2, y + 1.0, 'M1', 'M5')
+            L.stack(x1 - 0.35, y - 1.0, x1 + 1.65, y + 1.0, 'M5', 'TM2')
+            y += 4.0
+        else:
+            y += 0.5
+    L.box('TM2', x1 - 0.35, 0, x1 + 1.65, 100)
+    L.box('TM2', -XB, 0, x1 - 0.35, 3.0)   # joined to the bus at the bottom
+    # substrate taps, onto the vss strap
+    L.pcell('ptap1', pya.DTrans(sn(-XP - 1.0), sn(4.0)), w='1u', l='96u')
+    rows = driver_rows + [yl - (2.5 if yl == PN[2] else 1.8) for yl in LINES]
+    rails = rows + [yc + 3.78 for yc in rows]
+    for y in range(6, 100, 4):
+        if any(abs(y + 0.2 - r) < 1.0 for r in rails):
+            continue
+        L.box('M1', -XP - 0.2, y, -XSS - 0.75, y + 0.4)
+        L.cuts('V1', .19, .29, -XSS - 0.75, y + 0.05, -XSS - 0.05, y + 0.35)
+    # supply straps of the drivers' column
+    L.box('M2', -XSS - 0.8, 0.8, -XSS, YPAIR - 2.0)
+    L.box('M2', -XDD - 0.8, 0.8, -XDD, YPAIR - 2.0)
+
+
+def fine_drivers():
+    """the fine bank's and the P unit's drivers at the right edge, each on its own Metal4 line"""
+    ends = {}
+    for (side, bit), (yl, xg) in fine_lines.items():
+        name = ('pp' if side == 'a' else 'pn') if bit == 'p' else 'fine%d' % bit
+        ends.setdefault(name, [yl, []])[1].append(xg)
+    for name, (yl, xs) in ends.items():
+        cell, wd, pin, yv = ('sg13g2_buf_1', 1.92, (0.48, 2.1, 1.45), 2.5) if name == 'pn' else ('sg13g2_inv_1', 1.44, (0.47, 1.68, 0.97), 1.8)
+        yc = yl - yv
+        L.stdcell(cell, XC, yc)
+        L.via(XC + pin[2], yl, 'M1', 'M4')
+        L.wire('M4', 0.3, (XC + pin[2], yl), (min(xs), yl))
+        L.label('M1', name, XC + pin[0], yc + pin[1])
+        L.T = pya.DTrans.M90
+        driver_rails(-XC - wd, yc, wd)
+        L.T = pya.DTrans()
+
+
+# ---------------------------------------------------------------- the cross-coupled pair
+YPAIR = YTANK + 4.5
+PW = 16 * 0.51 + 0.3      # one quarter of the pair: 16 fingers of 5 um
+
+
+def pair():
+    """A B B A: XMca (drains ta, gates tb) outside, XMcb (drains tb, gates ta) inside; sources up to cs"""
+    yp = YPAIR
+    xs = [-1.3 - 2 * PW - 1.0, -1.3 - PW, 1.3, 1.3 + PW + 1.0]
+    who = ['A', 'B', 'B', 'A']
+    for x, k in zip(xs, who):
+        m = Mos(L, 'pmos', x, yp, '80u', '0.13u', 16)
+        g = m.gate_bar('bottom', h=0.5)
+        L.box('M2', g[0], g[1], g[2], g[1] + 0.29)
+        L.cuts('V1', .19, .29, g[0] + 0.1, g[1] + 0.05, g[2] - 0.1, g[1] + 0.24)
+        d = m.sd_strap('D', 1.5, 3.5)
+        m.sd_bar('S', 'top', h=0.6)
+        up, down = ('D', 'G') if k == 'A' else ('G', 'D')   # which terminal goes to the ta strap (up)
+        for i in range(8):
+            xc = x + 0.9 + i * 0.95
+            kind = 'D' if i % 2 == 0 else 'G'
+            ystart = yp + 2.5 if kind == 'D' else g[1] + 0.145
+            if kind == up:
+                L.box('M3', xc - 0.2, min(ystart - 0.15, yp + 4.0), xc + 0.2, yp + 5.6)
+                L.stack(xc - 0.31, yp + 4.0, xc + 0.31, yp + 5.6, 'M3', 'M5')
+                L.cuts('TV1', .42, .42, xc - 0.21, yp + 4.59, xc + 0.21, yp + 5.01)
+            else:
+                L.box('M3', xc - 0.2, yp - 1.05, xc + 0.2, max(ystart + 0.15, yp - 0.2))
+                L.stack(xc - 0.31, yp - 1.05, xc + 0.31, yp - 0.2, 'M3', 'M5')
+                L.cuts('TV1', .42, .42, xc - 0.21, yp - 0.835, xc + 0.21, yp - 0.415)
+            L.cuts('V2', .19, .29, xc - 0.095, ystart - 0.095, xc + 0.095, ystart + 0.095)
+    # straps: ta high, tb low; each out to its bus
+    x1, x2 = xs[0] - 0.2, xs[-1] + PW + 0.2
+    L.box('TM1', -XI - 8.2, yp + 3.6, x2, yp + 6.0)
+    L.box('TM1', x1, yp - 1.5, XI + 8.2, yp + 0.9)
+    L.cuts('TV2', .9, 1.06, -XI - 8.2 + 0.5, yp + 4.1, -XI - 0.5, yp + 5.5)
+    L.cuts('TV2', .9, 1.06, XI + 0.5, yp - 1.0, XI + 8.2 - 0.5, yp + 0.4)
+    # well (cs) with its taps at both ends and in the middle, joined to the source bar
+    for xt in (xs[0] - 1.8, -0.5, xs[-1] + PW + 0.8):
+        L.pcell('ntap1', pya.DTrans(sn(xt), sn(yp)), w='1u', l='5u')
+        L.box('M1', xt + 0.08, yp + 4.5, xt + 0.92, yp + 5.78)
+    L.box('NWell', xs[0] - 2.2, yp - 0.45, xs[-1] + PW + 2.2, yp + 5.45)
+    L.box('M1', xs[0] - 1.8, yp + 5.18, xs[-1] + PW + 1.8, yp + 5.78)
+    L.box('M2', xs[0] - 1.8, yp + 5.18, xs[-1] + PW + 1.8, yp + 5.78)
+    L.cuts('V1', .19, .29, xs[0] - 1.7, yp + 5.23, xs[-1] + PW + 1.7, yp + 5.73)
+    return yp + 5.78
+
+
+# ---------------------------------------------------------------- build
+mirrored(L, tank_side)
+switch_rows()
+mirrored(L, fine_col)
+fine_drivers()
+# vss: bar along the bottom edge, the trunk up the switch column, the port between ta and tb
+L.box('M2', -XSS - 0.8, 0.8, XSS + 0.8, 2.6)
+L.box('M5', -0.6, 0.8, 0.6, YTANK)
+L.stack(-0.6, 0.8, 0.6, 2.6, 'M2', 'M5')
+L.stack(-2.5, 0.0, 2.5, 2.6, 'M5', 'TM2')
+L.label('TM2', 'vss', 0, 1.3)
+L.label('M2', 'vss', -XSS - 0.4, 1.7)
+# vdco: the two straps joined above the tank
+L.box('M4', -XDD - 0.8, YTANK + 0.6, XDD + 0.8, YTANK + 1.4)
+for sx in (-1, 1):
+    L.stack(min(sx * XDD, sx * (XDD + 0.8)), YTANK + 0.6, max(sx * XDD, sx * (XDD + 0.8)), YTANK + 1.4, 'M2', 'M4')
+L.label('M2', 'vdco', -XDD - 0.4, YTANK)
+ycs = pair()
+L.label('M2', 'cs', 0, ycs - 0.3)
+
+os.makedirs(os.path.dirname(OUT) or '.', exist_ok=True)
+L.ly.write(OUT)
