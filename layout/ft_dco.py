@@ -425,6 +425,226 @@ def pair():
     return yp + 5.78
 
 
+# ---------------------------------------------------------------- bias and tail DAC
+# branches: tail and dummy fingers (2 um each), dummy switch w and ng, and the nets of the two gates
+BRANCH = {'f': (108, 36, '54u', 14, 'ten', 'enb'), 'fh': (144, 48, '72u', 18, 'tkh', 'dkh'),
+          '0': (9, 3, '4.5u', 2, 'tk0', 'dk0'), 'h0': (12, 4, '6u', 2, 'tkh0', 'dkh0'),
+          '1': (18, 6, '9u', 3, 'tk1', 'dk1'), 'h1': (24, 8, '12u', 3, 'tkh1', 'dkh1'),
+          '2': (36, 12, '18u', 5, 'tk2', 'dk2'), 'h2': (48, 16, '24u', 6, 'tkh2', 'dkh2'),
+          '3': (72, 24, '36u', 9, 'tk3', 'dk3'), 'h3': (96, 32, '48u', 12, 'tkh3', 'dkh3')}
+# rows from the pair up: tail devices under their switches, then dummies under their switches;
+# 'r' is the reference diode XMr, in the tail rows so that it matches the tail fingers
+TS_ROWS = [['fh'], ['f', '2'], ['h3', 'h1', '1'], ['3', 'h2', 'h0', '0', 'r']]
+UD_ROWS = [['fh', 'h2'], ['f', '3'], ['h3', '2', 'h1', '1', 'h0', '0']]
+XV = 54.9                 # vbf trunks (Metal3), |x|
+XCS = (-20.5, 0.0, 20.5)  # cs trunks (Metal5) from the pair up through the switch rows
+XIREF = 47.8              # iref line (Metal3) from XMr down to Rf
+gate_lines = {}           # net: (x, y) where its Metal4 line leaves a switch's gate
+gate_bars = []            # (net, x1, x2, y) of every switch's gate bar
+used_x = []
+
+
+def track_x(x1, x2):
+    """a free x for a Metal4 gate line within [x1, x2], clear of the others and of the cs trunks"""
+    c = (x1 + x2) / 2
+    for k in range(2000):
+        for x in (c + 0.05 * k, c - 0.05 * k):
+            x = sn(x)
+            if x1 <= x <= x2 and all(abs(x - u) > 0.75 for u in used_x) and all(abs(x - t) > 1.7 for t in XCS):
+                used_x.append(x)
+                return x
+    raise RuntimeError("no track for a gate line in [%g, %g] (taken: %s)" % (x1, x2, sorted(u for u in used_x if abs(u - x1) < 3)))
+
+
+def dac_pair(row, y0, lower):
+    """one pair of device rows at y0: tails (or dummies) below, their switches above; returns the top"""
+    yl, yu = y0 + 1.6, y0 + 4.7
+    l_lo, pitch = ('0.26u', 0.64) if lower == 'T' else ('1.1u', 1.48)
+    widths = []
+    for k in row:
+        n = 9 if k == 'r' else BRANCH[k][0 if lower == 'T' else 1]
+        widths.append(n * pitch + 0.3)
+    x = -(sum(widths) + 1.0 * (len(row) - 1)) / 2
+    L.pcell('ntap1', pya.DTrans(sn(x), sn(y0)), w='%gu' % sn(sum(widths) + len(row) - 1), l='1u')
+    xs_row, gates_lo, straps_up = [], [], []
+    for k, wd in zip(row, widths):
+        t, u, dw, dn, tk, dk = BRANCH.get(k, (9, 0, 0, 0, 0, 0))
+        n = t if lower == 'T' else u
+        lo = Mos(L, 'pmos', x, yl, '%gu' % (2 * n), l_lo, n)
+        gates_lo.append(lo.gate_bar('top'))
+        lo.sd_bar('S', 'bottom')
+        dlo = lo.sd_strap('D', 0.5, 1.5)
+        L.box('M2', x - 0.05, yl + 0.5, x + wd + 0.05, yl + 1.5)
+        if k == 'r':
+            # the diode: gate and drain joined, then the iref line down the right side
+            g = gates_lo.pop()
+            L.box('M2', x + 1.0, yl + 0.5, x + 1.6, g[3])
+            L.cuts('V1', .19, .29, x + 1.0, g[1], x + 1.6, g[3])
+            L.box('M2', x + 1.0, yl + 0.5, XIREF + 0.3, yl + 1.5)
+            L.box('M3', XIREF - 0.3, YRF + 31.1, XIREF + 0.3, yl + 1.5)
+            L.via(XIREF, yl + 1.0, 'M2', 'M3', w=0.6)
+            xs_row.append((x, wd))
+            x += wd + 1.0
+            continue
+        if lower == 'T':
+            hi = Mos(L, 'pmos', x, yu, '%gu' % (2 * t), '0.13u', t)
+            whi = t * 0.51 + 0.3
+        else:
+            hi = Mos(L, 'pmos', x, yu, dw, '0.13u', dn)
+            whi = dn * 0.51 + 0.3
+        shi = hi.sd_bar('S', 'bottom')
+        ghi = hi.gate_bar('top')
+        wf = hi.act_top
+        straps_up.append(hi.sd_strap('D', 0.5, min(1.5, wf - 0.5) if lower == 'T' else 1.2))
+        # the node between them: Metal3 links from the lower drain strap to the upper source bar
+        xa, xb = max(x, shi[0]) + 0.3, min(x + wd, shi[2]) - 0.3
+        nl = max(1, int((xb - xa) / 4.0) + 1)
+        for i in range(nl):
+            xc = (xa + xb) / 2 if nl == 1 else xa + i * (xb - xa) / (nl - 1)
+            L.box('M3', xc - 0.2, yl + 0.85, xc + 0.2, yu - 0.13)
+            L.cuts('V2', .19, .29, xc - 0.095, yl + 0.905, xc + 0.095, yl + 1.095)
+            L.box('M2', xc - 0.25, yu - 0.48, xc + 0.25, yu - 0.18)
+            L.cuts('V1', .19, .29, xc - 0.095, yu - 0.425, xc + 0.095, yu - 0.235)
+            L.cuts('V2', .19, .29, xc - 0.095, yu - 0.425, xc + 0.095, yu - 0.235)
+        # the switch's gate line
+        gate_bars.append((tk if lower == 'T' else dk, ghi[0] + 0.2, ghi[2] - 0.2, (ghi[1] + ghi[3]) / 2))
+        xs_row.append((x, wd))
+        x += wd + 1.0
+    # row-wide bars: sources (vdco) with the well tap, gates (vbf), switch straps (cs or vss)
+    x1 = xs_row[0][0]
+    x2 = xs_row[-1][0] + xs_row[-1][1]
+    L.box('M1', -XDD - 0.8, yl - 0.48, XDD + 0.8, yl - 0.18)
+    L.box('M1', x1 + 0.07, y0 + 0.17, x2 - 0.07, yl - 0.3)
+    for sx in (-1, 1):
+        L.cuts('V1', .19, .29, min(sx * (XDD + 0.05), sx * (XDD + 0.75)), yl - 0.43, max(sx * (XDD + 0.05), sx * (XDD + 0.75)), yl - 0.23)
+    gy = (gates_lo[0][1], gates_lo[0][3])
+    right = XV + 0.3 if 'r' not in row else gates_lo[-1][2]
+    L.box('M1', -XV - 0.3, gy[0], right, gy[1])
+    for sx in ((-1, 1) if 'r' not in row else (-1,)):
+        L.stack(sx * XV - 0.3, gy[0] - 0.07, sx * XV + 0.3, gy[1] + 0.07, 'M1', 'M3')
+    sy = (straps_up[0][1], straps_up[-1][3])
+    if lower == 'T':
+        L.box('M2', straps_up[0][0], sy[0], straps_up[-1][2], sy[1])
+        for xt in XCS:
+            L.stack(xt - 1.0, sy[0], xt + 1.0, sy[1], 'M2', 'M5')
+    else:
+        L.box('M2', -XSS - 0.4, yu + 0.5, XSS + 0.4, yu + 1.2)
+    return yu + max(h for h in [4.0]) + 0.44 + 0.5 if lower == 'U' else yu + 2.44 + 0.5
+
+
+YRF = YTANK + 3.0         # bottom of Rf (its far end, vbf)
+YDAC = YTANK + 36.0       # bottom of the tail DAC
+TOP_VBF = YDAC + 54.2     # top of the vbf trunks (the last dummy row's gates)
+XRIGHT = XC + 1.92        # right edge of the block
+
+
+def bias():
+    """Cf (vbf over vdco) beside the pair on the left, Rf on the right with the iref port"""
+    yc = YTANK + 2.6
+    L.pcell('cmim', pya.DTrans(sn(-58.4), sn(yc)), w='30u', l='30u')
+    for y in range(4, 30, 5):
+        L.stack(-XDD - 0.8, yc + y, -XDD, yc + y + 1.0, 'M2', 'M5')
+    # top plate out above the plate to the left vbf trunk
+    L.box('TM1', -XV - 1.0, yc + 28.0, -XV + 1.0, yc + 33.4)
+    L.stack(-XV - 0.5, yc + 31.2, -XV + 0.5, yc + 32.8, 'M3', 'M5')
+    L.cuts('TV1', .42, .42, -XV - 0.21, yc + 31.79, -XV + 0.21, yc + 32.21)
+    L.box('M3', -XV - 0.3, yc + 31.2, -XV + 0.3, TOP_VBF)
+    # Rf: its near end (iref) at the top, its far end (vbf) to the right trunk
+    L.pcell('rhigh', pya.DTrans(sn(XIREF - 0.25), sn(YRF)), w='0.5u', l='31u', b=0)
+    L.via(XIREF, YRF + 31.28, 'M1', 'M3')
+    L.via(XIREF, YRF - 0.28, 'M1', 'M3')
+    L.wire('M3', 0.4, (XIREF, YRF - 0.28), (XV, YRF - 0.28), (XV, TOP_VBF))
+    # iref to the right edge
+    L.via(XIREF, YRF + 32.4, 'M3', 'M4', w=0.6)
+    L.box('M4', XIREF - 0.3, YRF + 32.1, XRIGHT, YRF + 32.7)
+    L.label('M4', 'iref', XRIGHT - 0.3, YRF + 32.4)
+    # cs trunks from the pair's source strap up to the switch rows
+    for xt in XCS:
+        L.stack(xt - 1.0, YPAIR + 5.18, xt + 1.0, YPAIR + 5.78, 'M2', 'M5')
+        L.box('M5', xt - 1.0, YPAIR + 5.18, xt + 1.0, YDAC + 4 * 7.64)
+
+
+# ---------------------------------------------------------------- tail drivers at the top edge
+CELLS = [('XIen', 'inv'), ('XIenb', 'inv'), ('XIh', 'nand'), ('XIhd', 'inv')]
+for k in range(4):
+    CELLS += [('XIt%d' % k, 'nand'), ('XId%d' % k, 'inv'), ('XIht%d' % k, 'nand'), ('XIhd%d' % k, 'inv')]
+CONN = {'XIen': {'A': 'en', 'Y': 'ten'}, 'XIenb': {'A': 'ten', 'Y': 'enb'},
+        'XIh': {'A': 'tail4', 'B': 'en', 'Y': 'tkh'}, 'XIhd': {'A': 'tkh', 'Y': 'dkh'}}
+for k in range(4):
+    CONN.update({'XIt%d' % k: {'A': 'tail%d' % k, 'B': 'en', 'Y': 'tk%d' % k}, 'XId%d' % k: {'A': 'tk%d' % k, 'Y': 'dk%d' % k},
+                 'XIht%d' % k: {'A': 'tail%d' % k, 'B': 'dkh', 'Y': 'tkh%d' % k}, 'XIhd%d' % k: {'A': 'tkh%d' % k, 'Y': 'dkh%d' % k}})
+PINS = {'inv': {'A': 0.47, 'Y': 0.97}, 'nand': {'B': 0.475, 'Y': 0.96, 'A': 1.435}}
+WIDTH = {'inv': 1.44, 'nand': 1.92}
+
+
+def tail_drivers(ybot):
+    """the driver row above a channel: every pin drops on Metal2 to its net's Metal3 track, every
+    switch gate rises on Metal4 to it; returns the top of the block"""
+    pins, x = {}, -sum(WIDTH[c] for _, c in CELLS) / 2
+    places = []
+    for name, kind in CELLS:
+        places.append((name, kind, x))
+        for pin, px in PINS[kind].items():
+            pins.setdefault(CONN[name][pin], []).append(x + px)
+        x += WIDTH[kind]
+    nets = {n: sorted(xs + ([gate_lines[n][0]] if n in gate_lines else [])) for n, xs in pins.items()}
+    tracks, ends = {}, []
+    for n in sorted((n for n in nets if len(nets[n]) > 1), key=lambda n: nets[n][0]):
+        lo, hi = nets[n][0] - 0.2, nets[n][-1] + 0.2
+        t = next((i for i, e in enumerate(ends) if e < lo - 0.5), len(ends))
+        if t == len(ends):
+            ends.append(hi)
+        ends[t] = hi
+        tracks[n] = ybot + 0.6 + 0.6 * t
+    ycell = ybot + 0.6 * len(ends) + 1.8
+    for n, yt in tracks.items():
+        L.box('M3', nets[n][0] - 0.2, yt - 0.15, nets[n][-1] + 0.2, yt + 0.15)
+        if n in gate_lines:
+            xg, yg = gate_lines[n]
+            L.box('M4', xg - 0.15, yg, xg + 0.15, yt + 0.15)
+            L.box('V3', xg - 0.095, yt - 0.095, xg + 0.095, yt + 0.095)
+    for name, kind, x in places:
+        L.stdcell('sg13g2_%s' % ('inv_1' if kind == 'inv' else 'nand2_1'), x, ycell)
+        for pin, px in PINS[kind].items():
+            n = CONN[name][pin]
+            yp = ycell + 1.68
+            if n in tracks:
+                L.box('V1', x + px - 0.095, yp - 0.095, x + px + 0.095, yp + 0.095)
+                L.box('M2', x + px - 0.13, tracks[n] - 0.15, x + px + 0.13, yp + 0.15)
+                L.box('V2', x + px - 0.095, tracks[n] - 0.095, x + px + 0.095, tracks[n] + 0.095)
+            if n.startswith('tail') or n == 'en':
+                L.label('M1', n, x + px, yp)
+                pins[n] = []            # one label a net
+    # the row's rails out to the supply straps
+    x1, x2 = places[0][2], places[-1][2] + WIDTH[places[-1][1]]
+    for sx, xe in ((-1, x1), (1, x2)):
+        L.box('M1', min(sx * (XDD + 0.8), xe), ycell + 3.56, max(sx * (XDD + 0.8), xe), ycell + 4.0)
+        L.cuts('V1', .19, .29, min(sx * (XDD + 0.05), sx * (XDD + 0.75)), ycell + 3.6, max(sx * (XDD + 0.05), sx * (XDD + 0.75)), ycell + 3.96)
+        L.box('M1', min(sx * (XSS + 0.8), xe), ycell - 0.22, max(sx * (XSS + 0.8), xe), ycell + 0.22)
+        L.cuts('V1', .19, .29, min(sx * (XSS + 0.05), sx * (XSS + 0.75)), ycell - 0.18, max(sx * (XSS + 0.05), sx * (XSS + 0.75)), ycell + 0.18)
+    return ycell + 4.0
+
+
+def dac():
+    y = YDAC
+    for row in TS_ROWS:
+        y = dac_pair(row, y, 'T')
+    for row in UD_ROWS:
+        y = dac_pair(row, y, 'U')
+    L.box('NWell', -51.9, YDAC - 0.4, 51.9, y - 0.2)
+    # gate lines: the narrowest switches choose first
+    for net, x1, x2, yg in sorted(gate_bars, key=lambda g: g[2] - g[1]):
+        xg = track_x(x1, x2)
+        L.via(xg, yg, 'M1', 'M4')
+        gate_lines[net] = (xg, yg)
+    top = tail_drivers(y)
+    # supply straps up the sides to the driver row
+    for sx in (-1, 1):
+        for xs in (XSS, XDD):
+            L.box('M2', sx * xs, YPAIR - 2.5, sx * (xs + 0.8), top)
+    return top
+
+
 # ---------------------------------------------------------------- build
 mirrored(L, tank_side)
 switch_rows()
@@ -442,8 +662,9 @@ L.box('M4', -XDD - 0.8, YTANK + 0.6, XDD + 0.8, YTANK + 1.4)
 for sx in (-1, 1):
     L.stack(min(sx * XDD, sx * (XDD + 0.8)), YTANK + 0.6, max(sx * XDD, sx * (XDD + 0.8)), YTANK + 1.4, 'M2', 'M4')
 L.label('M2', 'vdco', -XDD - 0.4, YTANK)
-ycs = pair()
-L.label('M2', 'cs', 0, ycs - 0.3)
+pair()
+bias()
+dac()
 
 os.makedirs(os.path.dirname(OUT) or '.', exist_ok=True)
 L.ly.write(OUT)
