@@ -152,6 +152,18 @@ class Mos:
             self.box('M1', a, ys[0], b, ys[1])
         return self.box('M1', st[0][0], y1, st[-1][1], y2)
 
+    def sd_pads(self, which):
+        """a via on every contact pad of a narrow device and a Metal2 rail over them: the node keeps
+        no Metal1 beyond the pads (Magic counts a node's Metal1 as the source area of a device whose
+        source and drain are that node)"""
+        st = self.sd(which)
+        for a, b in st:
+            c = (a + b) / 2
+            self.box('M1', c - 0.105, -0.175, c + 0.105, 0.255)
+            p = self.t * pya.DBox(c - 0.095, 0.015, c + 0.095, 0.205)
+            self.lay.box('V1', p.left, p.bottom, p.right, p.top)
+        return self.box('M2', st[0][0] - 0.07, -0.4, st[-1][1] + 0.07, 0.27)
+
     def sd_strap(self, which, y1, y2):
         """a Metal2 strap across the device between y1 and y2 (device frame), one via column a strip"""
         st = self.sd(which)
@@ -178,12 +190,13 @@ tank = {'a': 'ta', 'b': 'tb'}
 # ---------------------------------------------------------------- tank: x plan (a side, |x|)
 XI = 17.6                 # inner edge of the MIMs' bottom plates (the switch column lies inside)
 XO = XI + 25.4            # outer edge of the widest plate (the fixed capacitor)
-XB = XO - 1.8             # outer edge of the bus (5 um from the fine bank's strip)
 XF = 45.0                 # inner edge of the fine bank's column
 # fine column: a2 (gate bar inside), a shared ta stack column, a1 (gate bar outside)
 XA2 = XF + 0.74           # a2's diffusion, outer edge
 XA1 = XA2 + 0.68 + 1.2 + 0.68 + 0.3 - 0.3   # a1's diffusion, inner edge
 XP = XA1 + 0.3 + 0.9 + 1.1  # substrate tap column (vss), inner edge
+XB = XA1 + 0.62           # outer edge of the tank bus (over the fine bank's stacks)
+XBI = XB - 29.7           # its inner edge: under 30 um wide, the widest TopMetal2 without slits
 XSS, XDD = XP + 1.5, XP + 2.7  # vss and vdco straps (Metal2, 0.8 wide), inner edges
 XC = XDD + 1.2            # driver cells, inner edge
 YMIM = 4.6                # bottom of the fixed capacitor
@@ -276,7 +289,8 @@ def tank_side(side):
     for bit, s, p, y0 in mims:
         L.pcell('cmim', pya.DTrans(sn(-XI - 0.6 - s), sn(y0)), w='%gu' % s, l='%gu' % s)
         # top plate onto the bus: TopVia2 over the plate
-        L.cuts('TV2', .9, 1.06, max(-XI - 0.6 - s + 0.9, -XB + 0.5), y0 + 0.9, -XI - 0.6 - 0.9, y0 + s - 0.9)
+        xr = -XI - 1.5 if bit in (1, 0) else -XBI - 0.5     # the bus's inner edge over this row
+        L.cuts('TV2', .9, 1.06, -XI - 0.6 - s + 0.9, y0 + 0.9, min(-XI - 1.5, xr), y0 + s - 0.9)
         if p:
             # Cp to vss at the column's outer edge, its top plate joined to the Cs bottom plate by TopMetal1
             yp = y0 + s / 2 - p / 2
@@ -287,10 +301,11 @@ def tank_side(side):
             L.cuts('TV1', .42, .42, xt - 0.52, y0 + s / 2 - 0.6, xt, y0 + s / 2 + 0.6)
             L.box('M5', -XO, yp, -XO + 1.0, YMIM - 0.6)     # Cp's bottom plate down to the fixed one's (vss)
     # bus: full width up to the band rows' smaller bits, then over the Cs column
+    # bus: over the column and the fine bank up to the band bank's smaller bits, then over the Cs column
     wide_top = mims[4][3] + mims[4][1] + 1.5
-    L.box('TM2', -XB, 0, -XI, wide_top)
-    L.box('TM2', -XI - 8.2, 0, -XI, YPAIR + 6.0)
-    L.label('TM2', t, -(XB + XI) / 2, 1.0)
+    L.box('TM2', -XB, 0, -XBI, wide_top)
+    L.box('TM2', -XI - 8.2, wide_top - 2.0, -XI, YPAIR + 6.0)
+    L.label('TM2', t, -(XB + XBI) / 2, 1.0)
     # the fixed capacitor's bottom plate down to the vss bar
     L.box('M5', -XO, 0.8, -XI, YMIM)
     for x in range(6):
@@ -321,30 +336,28 @@ def fine_col(side):
                 bit, y0, yl = PN
             ng = 1 if bit == 'p' else 2 ** bit
             m = Mos(L, 'nmos', x, y0, '%gu' % (0.2 * ng), '0.15u', ng, rot)
-            g = m.gate_bar('top')
-            sdb = m.sd_bar('SD', 'bottom', h=0.5)
+            g = m.gate_bar('top', h=0.61)
+            sdb = m.sd_pads('SD')
             ylo.append(sdb[1])
             yhi.append(sdb[3])
-            # the gate line (Metal4) lands on the gate bar
+            # the gate line (Metal4) lands on the gate bar, clear of the rail
             xg = (g[0] + g[2]) / 2
             L.box('M1', g[0], min(g[1], yl - 0.25), g[2], max(g[3], yl + 0.25))
-            L.via(xg, yl, 'M1', 'M4')
+            L.via(xg, yl, 'M1', 'M4', w=0.38)
             fine_lines[(side, bit)] = (yl, xg if side == 'a' else -xg)
         rails[col] = (sdb[0], sdb[2])
-        L.box("M1", sdb[0], min(ylo), sdb[2], max(yhi))
+        L.box('M2', sdb[0], min(ylo), sdb[2], max(yhi))
     # ta stacks joining the two rails up to the TopMetal2 strip, clear of the lines
     x1, x2 = rails['a1'][0], rails['a2'][1]
     busy = LINES + m3_lines_a
-    y = 4.0
+    y = 8.0
     while y < 99:
         if all(abs(y - b) > 1.6 for b in busy):
-            L.stack(x1, y - 1.0, x2, y + 1.0, 'M1', 'M5')
+            L.stack(x1, y - 0.5, x2, y + 0.5, 'M2', 'M5')
             L.stack(x1 - 0.35, y - 1.0, x1 + 1.65, y + 1.0, 'M5', 'TM2')
-            y += 4.0
+            y += 15.0
         else:
             y += 0.5
-    L.box('TM2', x1 - 0.35, 0, x1 + 1.65, 100)
-    L.box('TM2', -XB, 0, x1 - 0.35, 3.0)   # joined to the bus at the bottom
     # substrate taps, onto the vss strap
     L.pcell('ptap1', pya.DTrans(sn(-XP - 1.0), sn(4.0)), w='1u', l='96u')
     rows = driver_rows + [yl - (2.5 if yl == PN[2] else 1.8) for yl in LINES]
@@ -400,9 +413,10 @@ def pair():
             kind = 'D' if i % 2 == 0 else 'G'
             ystart = yp + 2.5 if kind == 'D' else g[1] + 0.145
             if kind == up:
-                L.box('M3', xc - 0.2, min(ystart - 0.15, yp + 4.0), xc + 0.2, yp + 5.6)
-                L.stack(xc - 0.31, yp + 4.0, xc + 0.31, yp + 5.6, 'M3', 'M5')
-                L.cuts('TV1', .42, .42, xc - 0.21, yp + 4.59, xc + 0.21, yp + 5.01)
+                # pads kept below the source bar (cs), so that ta does not ride over it
+                L.box('M3', xc - 0.2, min(ystart - 0.15, yp + 4.0), xc + 0.2, yp + 4.62)
+                L.stack(xc - 0.31, yp + 4.0, xc + 0.31, yp + 4.62, 'M3', 'M5')
+                L.cuts('TV1', .42, .42, xc - 0.21, yp + 4.1, xc + 0.21, yp + 4.52)
             else:
                 L.box('M3', xc - 0.2, yp - 1.05, xc + 0.2, max(ystart + 0.15, yp - 0.2))
                 L.stack(xc - 0.31, yp - 1.05, xc + 0.31, yp - 0.2, 'M3', 'M5')
