@@ -184,7 +184,6 @@ def mirrored(lay, fn):
 
 
 L = Lay('ft_dco')
-other = {'a': 'b', 'b': 'a'}
 tank = {'a': 'ta', 'b': 'tb'}
 
 # ---------------------------------------------------------------- tank: x plan (a side, |x|)
@@ -193,7 +192,7 @@ XO = XI + 25.4            # outer edge of the widest plate (the fixed capacitor)
 XF = 45.0                 # inner edge of the fine bank's column
 # fine column: a2 (gate bar inside), a shared ta stack column, a1 (gate bar outside)
 XA2 = XF + 0.74           # a2's diffusion, outer edge
-XA1 = XA2 + 0.68 + 1.2 + 0.68 + 0.3 - 0.3   # a1's diffusion, inner edge
+XA1 = XA2 + 2.56          # a1's diffusion, inner edge (the two rails 1.2 um apart)
 XP = XA1 + 0.3 + 0.9 + 1.1  # substrate tap column (vss), inner edge
 XB = XA1 + 0.62           # outer edge of the tank bus (over the fine bank's stacks)
 XBI = XB - 29.7           # its inner edge: under 30 um wide, the widest TopMetal2 without slits
@@ -213,18 +212,15 @@ for bit, s, p, *_ in ROWS:
     y += h + GAP
 YTANK = y - GAP           # top of the last MIM row
 
-m4_busy = []              # y ranges where Metal4 is taken near x = 0 or at the switch stacks
 m3_lines_a = []           # y of the band bank's Metal3 lines on the a side
 
 
 def band_row(bit, s, p, w, ng, wf, ymc):
     """one bit of the band bank centred on ymc: the switch, its substrate tap and the two resistors"""
-    n = 'b%d' % bit
     ng_w = ng * 0.51 + 0.3
     yb = ymc - (1.7 + wf + 3.0) / 2 - 0.2
     L.pcell('ptap1', pya.DTrans(sn(-max(ng_w, 1.6) / 2), sn(yb)), w='%gu' % max(ng_w, 1.6), l='1u')
     L.stack(-0.5, yb + 0.2, 0.5, yb + 0.8, 'M1', 'M5')          # to the vss trunk
-    m4_busy.append((yb, yb + 1.0))
     yd = yb + 1.7
     m = Mos(L, 'nmos', -ng_w / 2, yd, w, '0.13u', ng)
     g = m.gate_bar('top')
@@ -232,9 +228,7 @@ def band_row(bit, s, p, w, ng, wf, ymc):
     yb_ = (wf / 2 + 0.2, wf - 0.3)
     sa = m.sd_strap('D', *ya)         # drain: node a (lower strap, leaves to the left)
     sb = m.sd_strap('S', *yb_)        # source: node b (upper strap, leaves to the right)
-    m4_busy.extend([(sa[1], sa[3]), (sb[1], sb[3])])
     xr = ng_w / 2 + 1.3
-    ygate = None
     for side, st in (('a', sa), ('b', sb)):
         L.T = pya.DTrans() if side == 'a' else pya.DTrans.M90
         # strap out to the stack onto the MIM's bottom plate
@@ -396,7 +390,9 @@ PW = 16 * 0.51 + 0.3      # one quarter of the pair: 16 fingers of 5 um
 
 
 def pair():
-    """A B B A: XMca (drains ta, gates tb) outside, XMcb (drains tb, gates ta) inside; sources up to cs"""
+    """A B B A, each device as two PCells of 16 fingers: XMca (drains ta, gates tb) outside, XMcb
+    (drains tb, gates ta) inside; gates strapped below, sources up to cs, drains and gates up to the
+    TopMetal1 straps (ta above, tb below) on Metal3 columns"""
     yp = YPAIR
     xs = [-1.3 - 2 * PW - 1.0, -1.3 - PW, 1.3, 1.3 + PW + 1.0]
     who = ['A', 'B', 'B', 'A']
@@ -405,9 +401,9 @@ def pair():
         g = m.gate_bar('bottom', h=0.5)
         L.box('M2', g[0], g[1], g[2], g[1] + 0.29)
         L.cuts('V1', .19, .29, g[0] + 0.1, g[1] + 0.05, g[2] - 0.1, g[1] + 0.24)
-        d = m.sd_strap('D', 1.5, 3.5)
+        m.sd_strap('D', 1.5, 3.5)
         m.sd_bar('S', 'top', h=0.6)
-        up, down = ('D', 'G') if k == 'A' else ('G', 'D')   # which terminal goes to the ta strap (up)
+        up = 'D' if k == 'A' else 'G'      # the terminal that goes up to the ta strap
         for i in range(8):
             xc = x + 0.9 + i * 0.95
             kind = 'D' if i % 2 == 0 else 'G'
@@ -436,7 +432,6 @@ def pair():
     L.box('M1', xs[0] - 1.8, yp + 5.18, xs[-1] + PW + 1.8, yp + 5.78)
     L.box('M2', xs[0] - 1.8, yp + 5.18, xs[-1] + PW + 1.8, yp + 5.78)
     L.cuts('V1', .19, .29, xs[0] - 1.7, yp + 5.23, xs[-1] + PW + 1.7, yp + 5.73)
-    return yp + 5.78
 
 
 # ---------------------------------------------------------------- bias and tail DAC
@@ -487,7 +482,7 @@ def dac_pair(row, y0, lower):
         lo = Mos(L, 'pmos', x, yl, '%gu' % (2 * n), l_lo, n)
         gates_lo.append(lo.gate_bar('top'))
         lo.sd_bar('S', 'bottom')
-        dlo = lo.sd_strap('D', 0.5, 1.5)
+        lo.sd_strap('D', 0.5, 1.5)
         L.box('M2', x - 0.05, yl + 0.5, x + wd + 0.05, yl + 1.5)
         if k == 'r':
             # the diode: gate and drain joined, then the iref line down the right side
@@ -500,12 +495,7 @@ def dac_pair(row, y0, lower):
             xs_row.append((x, wd))
             x += wd + 1.0
             continue
-        if lower == 'T':
-            hi = Mos(L, 'pmos', x, yu, '%gu' % (2 * t), '0.13u', t)
-            whi = t * 0.51 + 0.3
-        else:
-            hi = Mos(L, 'pmos', x, yu, dw, '0.13u', dn)
-            whi = dn * 0.51 + 0.3
+        hi = Mos(L, 'pmos', x, yu, '%gu' % (2 * t), '0.13u', t) if lower == 'T' else Mos(L, 'pmos', x, yu, dw, '0.13u', dn)
         shi = hi.sd_bar('S', 'bottom')
         ghi = hi.gate_bar('top')
         wf = hi.act_top
@@ -543,7 +533,7 @@ def dac_pair(row, y0, lower):
             L.stack(xt - 1.0, sy[0], xt + 1.0, sy[1], 'M2', 'M5')
     else:
         L.box('M2', -XSS - 0.4, yu + 0.5, XSS + 0.4, yu + 1.2)
-    return yu + max(h for h in [4.0]) + 0.44 + 0.5 if lower == 'U' else yu + 2.44 + 0.5
+    return yu + (4.94 if lower == 'U' else 2.94)      # above the switches' gate bars
 
 
 YRF = YTANK + 3.0         # bottom of Rf (its far end, vbf)
@@ -553,9 +543,10 @@ XRIGHT = XC + 1.92        # right edge of the block
 
 
 def bias():
-    """Cf (vbf over vdco) beside the pair on the left, Rf on the right with the iref port"""
+    """Cf (vbf over vdco) beside the pair on the left, its TopMetal1 clear of the pair's ta strap;
+    Rf on the right with the iref port"""
     yc = YTANK + 2.6
-    L.pcell('cmim', pya.DTrans(sn(-58.4), sn(yc)), w='30u', l='30u')
+    L.pcell('cmim', pya.DTrans(sn(-XI - 10.8 - 30), sn(yc)), w='30u', l='30u')
     for y in range(4, 30, 5):
         L.stack(-XDD - 0.8, yc + y, -XDD, yc + y + 1.0, 'M2', 'M5')
     # top plate out above the plate to the left vbf trunk
@@ -575,7 +566,7 @@ def bias():
     # cs trunks from the pair's source strap up to the switch rows
     for xt in XCS:
         L.stack(xt - 1.0, YPAIR + 5.18, xt + 1.0, YPAIR + 5.78, 'M2', 'M5')
-        L.box('M5', xt - 1.0, YPAIR + 5.18, xt + 1.0, YDAC + 4 * 7.64)
+        L.box('M5', xt - 1.0, YPAIR + 5.18, xt + 1.0, YDAC + 7.64 * len(TS_ROWS))
 
 
 # ---------------------------------------------------------------- tail drivers at the top edge

@@ -117,5 +117,8 @@ once at the crossings of process, temperature and supply, outside CI), `make spi
 and corner headers for hand runs of a deck, `SPICE_USERINIT_DIR=$PWD/build/spice ngspice -b
 DECK`), `bash benches/logic.sh` (the logic's bench alone), `benches/refrx.py` and `benches/powerup.py`
 (hand runs outside CI: the receiver's alternate edges against div_clk, and the chip's power-up
-against the sequencer's bias wait; see their first lines), and
+against the sequencer's bias wait; see their first lines), `make layout` (the DCO core's layout,
+build/gds/ft_dco.gds, drawn by layout/ft_dco.py from the kit's PCells and standard cells; checked
+by `signoff run signoff/dco_core.toml --only drc,lvs,pex`) and `make layout-png` (its picture,
+doc/layout_dco.png), and
 `signoff sim signoff/funnel_tank.toml BENCH --corner typ` for one bench at one corner.

@@ -813,6 +813,22 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   the same two devices as an inverter with its output open, added 5-7 ps of clock-to-q (typ,
   slow), far more than the toggle's own 0.2-0.4 ps: the dummies stay.
 
+## DCO core's layout
+
+- **A driver's substrate tie sat in its neighbour's N-well.** The fine bank's drivers, stacked at
+  the right edge one to a line, were 4.5 um apart, and the P unit's buffer 3.9 um above the one
+  below: its tie lay in that cell's N-well (NW.c, NW.f, pSD rules), and the extraction joined vdco
+  to vss through it (LVS). Fix: cells at least 4.6 um apart (a cell and the next one's tie need
+  4.56 um).
+- **Magic counted Metal1 as diffusion.** On a device whose source and drain are one node (the fine
+  bank and the P unit), Magic gives that node's whole Metal1 area and perimeter to one device's
+  source: 232 um^2 of junction on ta and on tb, against some 63 um^2 drawn. Fix: a via on every
+  contact pad and the node on Metal2 from there: 93 um^2 (the pads' own Metal1 still counts).
+- **The fine bank's TopMetal2 strip beside the bus.** A 2.3 um strip 3.2 um from the 25 um bus,
+  side by side for 100 um, broke TM2.bR (5 um beside a line wider than 2.5 um over 50 um). Fix: one
+  bus over the capacitor column and the fine bank, 29.7 um wide (30 um is the widest TopMetal2
+  without slits).
+
 ## Planted faults
 
 - **The LDO fault left slow without an operating point.** The second circuit fault drew the LDO's
