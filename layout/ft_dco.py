@@ -224,8 +224,8 @@ def band_row(bit, s, p, w, ng, wf, ymc):
     yd = yb + 1.7
     m = Mos(L, 'nmos', -ng_w / 2, yd, w, '0.13u', ng)
     g = m.gate_bar('top')
-    ya = (0.3, wf / 2 - 0.2)
-    yb_ = (wf / 2 + 0.2, wf - 0.3)
+    ya = (0.3, 1.5)                   # narrow straps, far apart: the off switch's a-b capacitance
+    yb_ = (wf - 1.5, wf - 0.3)
     sa = m.sd_strap('D', *ya)         # drain: node a (lower strap, leaves to the left)
     sb = m.sd_strap('S', *yb_)        # source: node b (upper strap, leaves to the right)
     xr = ng_w / 2 + 1.3
@@ -293,7 +293,10 @@ def tank_side(side):
             L.box('TM1', -XO + 0.6 + p / 2, y0 + s / 2 - 1.0, xt + 0.42, y0 + s / 2 + 1.0)
             L.box('M5', xt - 0.62, y0 + s / 2 - 1.0, -XI - 0.6 - s, y0 + s / 2 + 1.0)
             L.cuts('TV1', .42, .42, xt - 0.52, y0 + s / 2 - 0.6, xt, y0 + s / 2 + 0.6)
-            L.box('M5', -XO, yp, -XO + 1.0, YMIM - 0.6)     # Cp's bottom plate down to the fixed one's (vss)
+            # Cp's bottom plate (vss) out to the vss strap on Metal3, not under the bus
+            L.stack(-XO + 0.2, y0 + s / 2 - 0.5, -XO + 1.2, y0 + s / 2 + 0.5, 'M3', 'M5')
+            L.box('M3', -XSS - 0.8, y0 + s / 2 - 0.2, -XO + 0.2, y0 + s / 2 + 0.2)
+            L.via(-XSS - 0.4, y0 + s / 2, 'M2', 'M3')
     # bus: full width up to the band rows' smaller bits, then over the Cs column
     # bus: over the column and the fine bank up to the band bank's smaller bits, then over the Cs column
     wide_top = mims[4][3] + mims[4][1] + 1.5
@@ -314,9 +317,11 @@ def switch_rows():
 # ---------------------------------------------------------------- fine bank and P unit
 # each sub-column from the bottom up: (bit, bottom of the device, height of its gate line); 'p' is the
 # P unit (pp on the a side; pn on the b side, one line higher so that the two lines stay apart)
-FINE_A2 = [(0, 6.155, 6.6), (2, 23.67, 25.0), (3, 27.09, 29.6), (4, 32.8, 34.2), (5, 44.5, 50.6), (6, 65.2, 68.9)]
-FINE_A1 = [(1, 10.46, 11.2), ('p', 15.355, 15.8), (7, 23.0, 55.2)]
-PN = ('p', 20.655, 21.1)
+# The lines run under the fixed capacitor (vss) or in the gaps between the band bank's plates, never
+# under a switched plate, and 4.6 um apart (their drivers' rows)
+FINE_A2 = [(0, 4.555, 5.0), (2, 22.07, 23.4), (3, 25.49, 28.0), (5, 44.5, 52.9), (6, 65.2, 82.83)]
+FINE_A1 = [(1, 8.86, 9.6), ('p', 13.755, 14.2), (7, 23.0, 69.97), (4, 100.0, 103.68)]
+PN = ('p', 19.055, 19.5)
 LINES = sorted({yl for _, _, yl in FINE_A2 + FINE_A1 + [PN]})
 fine_lines = {}
 
@@ -349,7 +354,7 @@ def fine_col(side):
         if all(abs(y - b) > 1.6 for b in busy):
             L.stack(x1, y - 0.5, x2, y + 0.5, 'M2', 'M5')
             L.stack(x1 - 0.35, y - 1.0, x1 + 1.65, y + 1.0, 'M5', 'TM2')
-            y += 15.0
+            y += 25.0
         else:
             y += 0.5
     # substrate taps, onto the vss strap
@@ -372,6 +377,9 @@ def fine_drivers():
     for (side, bit), (yl, xg) in fine_lines.items():
         name = ('pp' if side == 'a' else 'pn') if bit == 'p' else 'fine%d' % bit
         ends.setdefault(name, [yl, []])[1].append(xg)
+    rows = sorted(yl - (2.5 if name == 'pn' else 1.8) for name, (yl, _) in ends.items())
+    if min(b - a for a, b in zip(rows, rows[1:])) < 4.56:
+        raise RuntimeError('two fine drivers closer than a row and its neighbour\'s tie allow')
     for name, (yl, xs) in ends.items():
         cell, wd, pin, yv = ('sg13g2_buf_1', 1.92, (0.48, 2.1, 1.45), 2.5) if name == 'pn' else ('sg13g2_inv_1', 1.44, (0.47, 1.68, 0.97), 1.8)
         yc = yl - yv
