@@ -8,11 +8,12 @@
 #   make spice      start-up file and corner headers for hand runs of a deck (build/spice/)
 #   make crossings  each block bench once at the specification's crossings (build/crossings/)
 #   make layout     the drawn DCO core (build/gds/ft_dco.gds); layout-png its picture (doc/layout_dco.png)
+#   make extract    its extraction, folded into multi-finger devices: the netlist every deck simulates
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 PY ?= python3
 
-.PHONY: setup tools spice loop pn-plot test unit signoff pending crossings clean layout layout-png
+.PHONY: setup tools spice loop pn-plot test unit signoff pending crossings clean layout layout-png extract
 
 include logic.mk
 
@@ -21,20 +22,22 @@ setup: tools
 	$(PY) -m pip install -q -r requirements.txt
 
 tools:
-	@for t in ngspice verilator iverilog signoff; do \
+	@for t in ngspice verilator iverilog signoff klayout magic netgen; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d $(KIT) || { echo "missing kit: $(KIT)" >&2; exit 1; }
 
 # ---- tests: unit tests of the measurement code and model, then the sign-off, then what is open ----
 # the pending list is printed whatever the sign-off's verdict; the verdict is the exit status
-test: unit verilate verilate-loop verilate-lock
-	@status=0; signoff run signoff/funnel_tank.toml || status=$$?; \
+test: unit verilate verilate-loop verilate-lock extract
+	@status=0; signoff run signoff/dco_core.toml || status=$$?; \
+	  signoff run signoff/funnel_tank.toml || status=$$?; \
 	  echo "---- signoff/pending: open items ----"; cat signoff/pending; exit $$status
 
 unit:
 	$(PY) -m pytest -q tests
 
-signoff: verilate verilate-loop verilate-lock
+signoff: verilate verilate-loop verilate-lock extract
+	signoff run signoff/dco_core.toml
 	signoff run signoff/funnel_tank.toml
 
 pending:
@@ -42,24 +45,31 @@ pending:
 	@cat signoff/pending
 
 # ---- the main job: the closed loop at typical, with its lock plot ----
-loop: verilate verilate-loop verilate-lock
+loop: verilate verilate-loop verilate-lock extract
 	signoff sim signoff/funnel_tank.toml loop --corner typ
 	$(PY) benches/plot_lock.py build/signoff/funnel_tank.sim.loop/spec/loop/typ doc/lock_typ.png
 
 # ---- the phase noise by source at typical: the model bench's block runs, then the model's plot ----
 # (the plot is drawn from the block runs' parameters even when a row of the sim is missed; it fails
 # by itself when the runs left no params.json)
-pn-plot:
+pn-plot: extract
 	-signoff sim signoff/funnel_tank.toml model --corner typ
 	$(PY) benches/plot_pn.py build/signoff/funnel_tank.sim.model/spec/model/typ doc/phase_noise_typ.png
 
 # ---- the drawn DCO core: its GDS from the kit's PCells and standard cells (build/, not committed),
-# ---- checked with: signoff run signoff/dco_core.toml --only drc,lvs,pex
+# ---- checked by signoff run signoff/dco_core.toml (DRC, LVS, its row)
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/ft_dco.py
+
+# Magic's extraction (signoff extract: it also matches it to the schematic), then the fingers
+# folded (layout/fold_fingers.py says why): build/extracted/ft_dco_folded.spice, the `extracted`
+# netlist of both configurations
+extract: layout
+	signoff extract signoff/dco_core.toml ft_dco
+	$(PY) layout/fold_fingers.py build/extracted/ft_dco.spice build/extracted/ft_dco_folded.spice
 
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/plot_layout.py -rd gds=build/gds/ft_dco.gds -rd png=doc/layout_dco.png
