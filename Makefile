@@ -68,7 +68,7 @@ layout:
 # folded (layout/fold_fingers.py says why): build/extracted/ft_dco_folded.spice, the `extracted`
 # netlist of both configurations
 extract: layout
-	signoff extract signoff/dco_core.toml ft_dco
+	signoff extract -D folded= signoff/dco_core.toml ft_dco
 	$(PY) layout/fold_fingers.py build/extracted/ft_dco.spice build/extracted/ft_dco_folded.spice
 
 layout-png: layout
