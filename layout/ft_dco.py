@@ -399,8 +399,8 @@ PW = 16 * 0.51 + 0.3      # one quarter of the pair: 16 fingers of 5 um
 
 def pair():
     """A B B A, each device as two PCells of 16 fingers: XMca (drains ta, gates tb) outside, XMcb
-    (drains tb, gates ta) inside; gates strapped below, sources up to cs, drains and gates up to the
-    TopMetal1 straps (ta above, tb below) on Metal3 columns"""
+    (drains tb, gates ta) inside; gates strapped below, sources up to cs, drains and gates to the
+    TopMetal1 straps (ta above, tb below) on Metal3"""
     yp = YPAIR
     xs = [-1.3 - 2 * PW - 1.0, -1.3 - PW, 1.3, 1.3 + PW + 1.0]
     who = ['A', 'B', 'B', 'A']
@@ -411,21 +411,35 @@ def pair():
         L.cuts('V1', .19, .29, g[0] + 0.1, g[1] + 0.05, g[2] - 0.1, g[1] + 0.24)
         m.sd_strap('D', 1.5, 3.5)
         m.sd_bar('S', 'top', h=0.6)
-        up = 'D' if k == 'A' else 'G'      # the terminal that goes up to the ta strap
-        for i in range(8):
-            xc = x + 0.9 + i * 0.95
-            kind = 'D' if i % 2 == 0 else 'G'
-            ystart = yp + 2.5 if kind == 'D' else g[1] + 0.145
-            if kind == up:
-                # pads kept below the source bar (cs), so that ta does not ride over it
-                L.box('M3', xc - 0.2, min(ystart - 0.15, yp + 4.0), xc + 0.2, yp + 4.62)
-                L.stack(xc - 0.31, yp + 4.0, xc + 0.31, yp + 4.62, 'M3', 'M5')
-                L.cuts('TV1', .42, .42, xc - 0.21, yp + 4.1, xc + 0.21, yp + 4.52)
-            else:
-                L.box('M3', xc - 0.2, yp - 1.05, xc + 0.2, max(ystart + 0.15, yp - 0.2))
-                L.stack(xc - 0.31, yp - 1.05, xc + 0.31, yp - 0.2, 'M3', 'M5')
-                L.cuts('TV1', .42, .42, xc - 0.21, yp - 0.835, xc + 0.21, yp - 0.415)
-            L.cuts('V2', .19, .29, xc - 0.095, ystart - 0.095, xc + 0.095, ystart + 0.095)
+        if k == 'A':
+            # drains up to the ta strap, gates straight down onto the tb strap: nothing crosses
+            for i in range(8):
+                xc = x + 0.9 + i * 0.95
+                if i % 2 == 0:
+                    L.box('M3', xc - 0.2, yp + 2.35, xc + 0.2, yp + 4.62)
+                    L.stack(xc - 0.31, yp + 4.0, xc + 0.31, yp + 4.62, 'M3', 'M5')
+                    L.cuts('TV1', .42, .42, xc - 0.21, yp + 4.1, xc + 0.21, yp + 4.52)
+                    L.cuts('V2', .19, .29, xc - 0.095, yp + 2.405, xc + 0.095, yp + 2.595)
+                else:
+                    L.stack(xc - 0.31, yp - 1.05, xc + 0.31, yp - 0.2, 'M3', 'M5')
+                    L.cuts('TV1', .42, .42, xc - 0.21, yp - 0.835, xc + 0.21, yp - 0.415)
+                    L.cuts('V2', .19, .29, xc - 0.095, g[1] + 0.05, xc + 0.095, g[1] + 0.24)
+        else:
+            # gate (ta) out into the outer gap and up, drain (tb) out into the middle gap and down,
+            # so that neither crosses the other's strap
+            sg = -1 if x < 0 else 1
+            xg = x - 0.5 if sg < 0 else x + PW + 0.5          # outer gap
+            xd = x + PW + 0.4 if sg < 0 else x - 0.4          # middle gap
+            L.box('M2', min(xg - 0.3, g[0]), g[1], max(xg + 0.3, g[2]), g[1] + 0.29)
+            L.box('M3', xg - 0.3, g[1], xg + 0.3, yp + 4.62)
+            L.cuts('V2', .19, .29, xg - 0.095, g[1] + 0.05, xg + 0.095, g[1] + 0.24)
+            L.stack(xg - 0.31, yp + 4.0, xg + 0.31, yp + 4.62, 'M3', 'M5')
+            L.cuts('TV1', .42, .42, xg - 0.21, yp + 4.1, xg + 0.21, yp + 4.52)
+            L.box('M2', min(xd - 0.3, x), yp + 1.5, max(xd + 0.3, x + PW), yp + 3.5)
+            L.box('M3', xd - 0.3, yp - 1.05, xd + 0.3, yp + 3.5)
+            L.cuts('V2', .19, .29, xd - 0.2, yp + 1.55, xd + 0.2, yp + 3.45)
+            L.stack(xd - 0.31, yp - 1.05, xd + 0.31, yp - 0.2, 'M3', 'M5')
+            L.cuts('TV1', .42, .42, xd - 0.21, yp - 0.835, xd + 0.21, yp - 0.415)
     # straps: ta high, tb low; each out to its bus
     x1, x2 = xs[0] - 0.2, xs[-1] + PW + 0.2
     L.box('TM1', -XI - 8.2, yp + 3.6, x2, yp + 6.0)
