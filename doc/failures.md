@@ -823,7 +823,8 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
 - **Magic counted Metal1 as diffusion.** On a device whose source and drain are one node (the fine
   bank and the P unit), Magic gives that node's whole Metal1 area and perimeter to one device's
   source: 232 um^2 of junction on ta and on tb, against some 63 um^2 drawn. Fix: a via on every
-  contact pad and the node on Metal2 from there: 93 um^2 (the pads' own Metal1 still counts).
+  contact pad and the node on Metal2 from there: 93 um^2 (the pads' own Metal1 still counts); the
+  simulated netlist now leaves junctions to the kit's model (make extract).
 - **The fine bank's TopMetal2 strip beside the bus.** A 2.3 um strip 3.2 um from the 25 um bus,
   side by side for 100 um, broke TM2.bR (5 um beside a line wider than 2.5 um over 50 um). Fix: one
   bus over the capacitor column and the fine bank, 29.7 um wide (30 um is the widest TopMetal2
