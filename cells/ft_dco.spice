@@ -182,34 +182,38 @@ XMb0 b0a b0n b0b vss sg13_lv_nmos w=8u l=0.13u ng=2
 XRb0a b0a b0p vss rhigh w=0.5u l=3.4u b=0
 XRb0b b0b b0p vss rhigh w=0.5u l=3.4u b=0
 
-*** Fine bank. Unit: NMOS 0.2 um / 0.15 um with source and drain on the tank node and the gate
-*** driven by an inverter on vdco. Gate at vdco: channel inverted, about 0.2 fF more than with the
-*** gate at 0 V (the kit's smallest practical switched step; 252.6 kHz measured at typ). Bit = 1 drives the
-*** gate low: less capacitance, higher frequency. Bit k is 2^k unit fingers a side.
+*** Fine bank. Unit: NMOS 0.28 um / 0.15 um with source and drain on the tank node and the gate
+*** driven by an inverter on vdco. Gate at vdco: channel inverted, more capacitance than with the
+*** gate at 0 V. A 0.2 um unit, drawn and extracted, stepped about a quarter less than in the
+*** schematic (dco bench, typ and slow): the post-layout device model (pre_layout=0) drops its own
+*** overlap and fringe estimate, which the extraction does not put back inside the device (the
+*** likely cause; not isolated). 0.28 um brings the drawn bank's LSB back to the 200-250 kHz that
+*** the loop's gains assume. Bit = 1 drives the gate low: less capacitance, higher frequency.
+*** Bit k is 2^k unit fingers a side.
 XIf7 f7g fine7 vdco vss sg13g2_inv_1
-XMf7a ta f7g ta vss sg13_lv_nmos w=25.6u l=0.15u ng=128
-XMf7b tb f7g tb vss sg13_lv_nmos w=25.6u l=0.15u ng=128
+XMf7a ta f7g ta vss sg13_lv_nmos w=35.84u l=0.15u ng=128
+XMf7b tb f7g tb vss sg13_lv_nmos w=35.84u l=0.15u ng=128
 XIf6 f6g fine6 vdco vss sg13g2_inv_1
-XMf6a ta f6g ta vss sg13_lv_nmos w=12.8u l=0.15u ng=64
-XMf6b tb f6g tb vss sg13_lv_nmos w=12.8u l=0.15u ng=64
+XMf6a ta f6g ta vss sg13_lv_nmos w=17.92u l=0.15u ng=64
+XMf6b tb f6g tb vss sg13_lv_nmos w=17.92u l=0.15u ng=64
 XIf5 f5g fine5 vdco vss sg13g2_inv_1
-XMf5a ta f5g ta vss sg13_lv_nmos w=6.4u l=0.15u ng=32
-XMf5b tb f5g tb vss sg13_lv_nmos w=6.4u l=0.15u ng=32
+XMf5a ta f5g ta vss sg13_lv_nmos w=8.96u l=0.15u ng=32
+XMf5b tb f5g tb vss sg13_lv_nmos w=8.96u l=0.15u ng=32
 XIf4 f4g fine4 vdco vss sg13g2_inv_1
-XMf4a ta f4g ta vss sg13_lv_nmos w=3.2u l=0.15u ng=16
-XMf4b tb f4g tb vss sg13_lv_nmos w=3.2u l=0.15u ng=16
+XMf4a ta f4g ta vss sg13_lv_nmos w=4.48u l=0.15u ng=16
+XMf4b tb f4g tb vss sg13_lv_nmos w=4.48u l=0.15u ng=16
 XIf3 f3g fine3 vdco vss sg13g2_inv_1
-XMf3a ta f3g ta vss sg13_lv_nmos w=1.6u l=0.15u ng=8
-XMf3b tb f3g tb vss sg13_lv_nmos w=1.6u l=0.15u ng=8
+XMf3a ta f3g ta vss sg13_lv_nmos w=2.24u l=0.15u ng=8
+XMf3b tb f3g tb vss sg13_lv_nmos w=2.24u l=0.15u ng=8
 XIf2 f2g fine2 vdco vss sg13g2_inv_1
-XMf2a ta f2g ta vss sg13_lv_nmos w=0.8u l=0.15u ng=4
-XMf2b tb f2g tb vss sg13_lv_nmos w=0.8u l=0.15u ng=4
+XMf2a ta f2g ta vss sg13_lv_nmos w=1.12u l=0.15u ng=4
+XMf2b tb f2g tb vss sg13_lv_nmos w=1.12u l=0.15u ng=4
 XIf1 f1g fine1 vdco vss sg13g2_inv_1
-XMf1a ta f1g ta vss sg13_lv_nmos w=0.4u l=0.15u ng=2
-XMf1b tb f1g tb vss sg13_lv_nmos w=0.4u l=0.15u ng=2
+XMf1a ta f1g ta vss sg13_lv_nmos w=0.56u l=0.15u ng=2
+XMf1b tb f1g tb vss sg13_lv_nmos w=0.56u l=0.15u ng=2
 XIf0 f0g fine0 vdco vss sg13g2_inv_1
-XMf0a ta f0g ta vss sg13_lv_nmos w=0.2u l=0.15u ng=1
-XMf0b tb f0g tb vss sg13_lv_nmos w=0.2u l=0.15u ng=1
+XMf0a ta f0g ta vss sg13_lv_nmos w=0.28u l=0.15u ng=1
+XMf0b tb f0g tb vss sg13_lv_nmos w=0.28u l=0.15u ng=1
 
 *** P unit: one fine unit on one side each, half a fine LSB of frequency: with a whole LSB the
 *** quarter-period window made the low gear's step twice what a 2-5 MHz bandwidth allows, and the
@@ -219,7 +223,7 @@ XMf0b tb f0g tb vss sg13_lv_nmos w=0.2u l=0.15u ng=1
 *** 1 pF a side): the zero crossings of ta - tb stay evenly spaced, and the imbalance is constant,
 *** far smaller than the fine bank's own mismatch.
 XIpp ppg pp vdco vss sg13g2_inv_1
-XMppa ta ppg ta vss sg13_lv_nmos w=0.2u l=0.15u ng=1
+XMppa ta ppg ta vss sg13_lv_nmos w=0.28u l=0.15u ng=1
 XIpn png pn vdco vss sg13g2_buf_1
-XMpnb tb png tb vss sg13_lv_nmos w=0.2u l=0.15u ng=1
+XMpnb tb png tb vss sg13_lv_nmos w=0.28u l=0.15u ng=1
 .ends ft_dco

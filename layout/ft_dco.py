@@ -323,6 +323,7 @@ FINE_A2 = [(0, 4.555, 5.0), (2, 22.07, 23.4), (3, 25.49, 28.0), (5, 44.5, 52.9),
 FINE_A1 = [(1, 8.86, 9.6), ('p', 13.755, 14.2), (7, 23.0, 69.97), (4, 100.0, 103.68)]
 PN = ('p', 19.055, 19.5)
 LINES = sorted({yl for _, _, yl in FINE_A2 + FINE_A1 + [PN]})
+FINE_W = 0.28             # the fine unit's finger width (cells/ft_dco.spice)
 fine_lines = {}
 
 
@@ -334,7 +335,7 @@ def fine_col(side):
             if bit == 'p' and side == 'b':
                 bit, y0, yl = PN
             ng = 1 if bit == 'p' else 2 ** bit
-            m = Mos(L, 'nmos', x, y0, '%gu' % (0.2 * ng), '0.15u', ng, rot)
+            m = Mos(L, 'nmos', x, y0, '%gu' % round(FINE_W * ng, 3), '0.15u', ng, rot)
             g = m.gate_bar('top', h=0.61)
             sdb = m.sd_pads('SD')
             ylo.append(sdb[1])
