@@ -679,12 +679,33 @@ def bias_points(base, period):
     return phases, np.interp(when, t, base["v(ta)"]), np.interp(when, t, base["v(tb)"])
 
 
-def tank_side_devices():
-    """ft_dco's own transistors with drain or source on the tank (ta, tb): their noise reaches
-    the tank with one sign over the cycle. Every other device's slow noise reaches it through
-    the tail node, whose transfer changes sign with the cycle."""
-    lines = _logical((ROOT / "cells" / "ft_dco.spice").read_text())
-    start = next(k for k, l in enumerate(lines) if l.lower().startswith(".subckt ft_dco "))
+def netlist_lines(path, seen=None):
+    """The lines of a netlist with its .include files read in place (the cells that signoff gives:
+    in its runs one file, in hand runs a file of .include lines)."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    out = []
+    for line in _logical(path.read_text()):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            out += netlist_lines(Path(path.parent, words[1].strip("'\"")), seen)
+        else:
+            out.append(line)
+    return out
+
+
+def tank_side_devices(netlist):
+    """ft_dco's own transistors with drain or source on the tank (ta, tb), read from the netlist
+    the runs simulate (schematic, or the extracted layout with its own device names): their noise
+    reaches the tank with one sign over the cycle. Every other device's slow noise reaches it
+    through the tail node, whose transfer changes sign with the cycle."""
+    lines = netlist_lines(netlist)
+    start = next((k for k, l in enumerate(lines) if l.lower().startswith(".subckt ft_dco ")), None)
+    if start is None:
+        raise BenchError(f"no subcircuit ft_dco in {netlist}")
     pair, on_tank = set(), set()
     for line in lines[start + 1:]:
         if line.lower().startswith(".ends"):
@@ -747,7 +768,7 @@ def phase_noise_runs(bench, band, tail, isf, base, k_cs, fig):
     phases, ta, tb = bias_points(base, period)
     _, log = bench.run("noise", "dco_noise", noise_lines(bench, band, tail, f0, ta, tb))
     z = np.array([printed(log, f"zcs{j}") for j in range(BIAS_POINTS)])
-    pair, on_tank = tank_side_devices()
+    pair, on_tank = tank_side_devices(bench.netlist)
     h = isf(phases)
     hf, lf, offsets = {}, {}, None
     for j in range(BIAS_POINTS):

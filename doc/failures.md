@@ -829,6 +829,22 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   side by side for 100 um, broke TM2.bR (5 um beside a line wider than 2.5 um over 50 um). Fix: one
   bus over the capacitor column and the fine bank, 29.7 um wide (30 um is the widest TopMetal2
   without slits).
+- **Magic's netlist ran thirty times slower.** It writes every finger as a device (2,191
+  transistors for the schematic's 130 multi-finger devices): the core bench's two transients took
+  6 minutes against 12 s on the schematic, which the loop bench's whole chip could not afford, and
+  it missed range_high at slow (4.89 GHz) with the model's fringe counted once a finger and the
+  Metal1 junctions above. Fix: `make extract` folds the fingers of one model, length and terminals
+  into one device with ng fingers and leaves junctions to the kit's model (layout/fold_fingers.py),
+  keeping all of Magic's capacitors; the two configurations simulate that netlist (`extracted`).
+- **The drawn fine bank stepped a quarter less.** Extracted and folded, the first drawn 0.2 um unit
+  gave a fine LSB of 185 kHz at typ and 155 at slow against the schematic's 251 and 211 (dco
+  bench). The P unit is one fine unit, so the P step would have fallen as much, where the low
+  gear's bandwidth at slow stood at 2.25 MHz against its 2 MHz floor (model, schematic).
+  Likely cause: the post-layout device model drops its own overlap estimate, which the extraction
+  does not replace inside the device (not isolated). Fix: the unit at 0.28 um: 251 / 211 / 295 kHz
+  at typ / slow / fast, extracted.
+
+## Planted faults
 
 ## Planted faults
 
