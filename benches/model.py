@@ -30,7 +30,8 @@ Runs (trapezoidal rule throughout):
            edge's delay from the tank per volt of vclk, and its every node (p_base.raw);
   release  the TSPC stages and ft_retime (div_clk loaded by the detector) on c2 from a 2.4 GHz
            source; div_rst released as the logic releases it: the least delay from the release to
-           the first div_clk edge over c2's phase (bisection on the threshold of a c2 edge), and
+           the first div_clk edge over c2's phase (bisection on the threshold of a c2 edge, each
+           of its runs read on the first TSPC stage's rise, a c2 period after its release), and
            with the logic's delay, the first edge's phase against the next reference edge;
   bbpd     ft_refrx with its two ft_c2c and ft_bbpd, loaded as in ft_top: the reference's delay
            at vclk and vclk + 10 mV (its every node in bb_cal.raw); then with the divided clock
@@ -48,13 +49,16 @@ Runs (trapezoidal rule throughout):
            output as the loop deck models it), and the ripple at f_ref that the drivers and the
            level detector leave on vdco in the pattern of lock; with the pushing, the DCO's
            frequency ripple at f_ref;
-  psrr     ft_top whole at its operating point, supply at vdd - 60 mV (the 30 mV sine's dip with
-           margin), AC: rejection of LDO A (vdco) and LDO B (vclk) at 1, 10 and 100 MHz.
+  psrr     ft_top whole at its operating point (found by source stepping, ft_bias's own operating
+           point as its seed), supply at vdd - 60 mV (the 30 mV sine's dip with margin), AC:
+           rejection of LDO A (vdco) and LDO B (vclk) at 1, 10 and 100 MHz.
 
 The parameters go to ftpll/model.py as one dict (also written to params.json in the run folder)
-and the bench prints the model's lock_us, jitter_ps, bw_mhz, dj_pp_ps and spur_dbc, and every block
-figure it measured. Prints only "name = number" lines; exits non-zero when a run, a measurement or
-the model fails (a figure that can't be made is never printed).
+and the bench prints the model's lock_us, jitter_ps, bw_mhz, dj_pp_ps and spur_dbc, every block
+figure it measured, and its CPU: each run family's (cpu_dco_s ...; failed attempts counted), the
+model's (cpu_model_s) and the whole bench's (cpu_bench_min). Prints only "name = number" lines;
+exits non-zero when a run, a measurement or the model fails (a figure that can't be made is never
+printed).
 Hand run from the project's root: python3 benches/model.py [typ|slow|fast] (after make spice).
 """
 
@@ -62,13 +66,16 @@ import json
 import math
 import os
 import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from ftpll import opseed  # noqa: E402
 from ftpll.bbpd import alternate, flip, regeneration, window  # noqa: E402
 from ftpll.edgeshift import edge_shifts, level, step  # noqa: E402
 from ftpll.measure import MeasureError, amplitude, crossings, frequency  # noqa: E402
@@ -76,7 +83,7 @@ from ftpll.pathnoise import (at, node_voltages, path_jitter, ramp, read_binary_r
                              stage_jitter)
 from ftpll.pnoise import (Isf, corner_hz, dphi_psd, isf_samples, jitter_rms, kick_phases,  # noqa: E402
                           ssb_dbc)
-from ftpll.release import narrow, release_delay  # noqa: E402
+from ftpll.release import divider_edge, narrow, release_delay, release_edges  # noqa: E402
 from ftpll.runner import RunError, printed, run_deck  # noqa: E402
 from ftpll.smallsig import device_noise, psrr_db, read_raw  # noqa: E402
 from ftpll.supply import driver_delays, tone  # noqa: E402
@@ -205,11 +212,15 @@ class Bench:
         try:
             data, log, cpu = run_deck(path, cwd=self.dir, tables=tables, env=self.env)
         except RunError as error:
+            self.count(group, name, error.cpu)     # a failed attempt's CPU is spent all the same
             raise BenchError(f"run {name}: {error}") from None
-        self.cpu[group] = self.cpu.get(group, 0.0) + cpu
-        self.runs[name] = round(cpu, 2)
-        (self.dir / "cpu_runs.json").write_text(json.dumps(self.runs, indent=1))
+        self.count(group, name, cpu)
         return data, log
+
+    def count(self, group, name, cpu):
+        self.cpu[group] = self.cpu.get(group, 0.0) + cpu
+        self.runs[name] = round(self.runs.get(name, 0.0) + cpu, 2)
+        (self.dir / "cpu_runs.json").write_text(json.dumps(self.runs, indent=1))
 
 
 def bits(prefix, value, width):
@@ -536,12 +547,15 @@ def pstep_runs(bench, band, tail, fig):
 
 RT_TMAX = 4e-12                 # as the div bench (2 ps gave the same delays within 0.1 ps)
 T_C2 = 2 * T_OUT                # c2's period: the first TSPC stage's clock resamples the release
-RT_SPAN = 7.6e-9                # each release run's length after its release
+RT_SPAN = 7.6e-9                # the whole release run's length after its release
+RT_STAGE_SPAN = 2 * T_C2 + 0.2e-9   # a bisection run's: the first stage rises on the first or
+                                # second c2 edge after the release, 0.1 ns or less after it
 RT_FIRST = 1.0e-9               # earliest release (the divider held some two c2 periods); the
                                 # detector's sweep releases the divider here too
 RT_STEPS = 3                    # bisection steps: a T_C2 / 8 = 52 ps bracket (+-26 ps)
 # div_clk's and pwin's loads as in ft_top: the detector, the dummy gate, the P gates
 RT_KEEP = {"ft_div_tspc", "ft_retime", "ft_bbpd", "sg13g2_and2_1", "sg13g2_nand2_1"}
+RT_STAGE = "xtop.q1"            # the first TSPC stage's output
 # the logic's clock to output as the loop deck models it (benches/loop.py): the adc_bridge's 5 ps
 # on ref_clk, d_cosim's 1 ns, and half of the dac_bridge's 40 ps edge to its outputs' mid level
 LOGIC_DELAY = 5e-12 + 1e-9 + 20e-12
@@ -567,26 +581,24 @@ def release_lines(bench, name, release, tstop, detector=True):
     lines += rails(bench) + logic_sources(bench.vdd, levels) + c2_source(bench)
     lines += [top_instance("ft_rt_part", ports, RAIL_NETS + ["c2"])]
     lines += loose_ends(ports, set(levels) | {"div_clk", "vdd"}) + ["Cearly early 0 10f"]
-    lines += tran(RT_TMAX, tstop, f"{name}.txt", ["v(div_clk)", "v(div_rst)", "v(c2)", "v(vclk)"])
+    lines += tran(RT_TMAX, tstop, f"{name}.txt",
+                  ["v(div_clk)", f"v({RT_STAGE})", "v(div_rst)", "v(c2)", "v(vclk)"])
     return lines
 
 
-def release_run(bench, name, release, detector=True):
-    """The first div_clk edge after a release at `release` (div_rst through vdd/2); the run
-    ends RT_SPAN after it (the first edge comes some 6.2-6.6 ns after the release at typ)."""
-    tstop = release + RT_SPAN
+def release_run(bench, name, release, detector=True, whole=True):
+    """A release at `release` (div_rst through vdd/2): the first rise of the first stage after it
+    and, whole, the first div_clk edge. A whole run ends RT_SPAN after the release (the first
+    edge comes some 6.2-6.6 ns after it at typ); a run for the first stage alone, RT_STAGE_SPAN
+    after it. Returns (release, first stage's rise, first div_clk edge or None)."""
+    tstop = release + (RT_SPAN if whole else RT_STAGE_SPAN)
     data = bench.run("release", name, release_lines(bench, name, release, tstop, detector),
                      {f"{name}.txt": tstop})[0][f"{name}.txt"]
-    t = data["time"]
-    if np.any(data["v(div_clk)"][t < release] > 0.5 * bench.vreg):
-        raise BenchError(f"{name}: div_clk high under reset")
-    rel = crossings(t, data["v(div_rst)"], 0.5 * bench.vdd, "fall")
-    if rel.size != 1:
-        raise BenchError(f"{name}: div_rst fell {rel.size} times, once expected")
-    first = crossings(t, data["v(div_clk)"], 0.5 * bench.vreg, "rise", rel[0])
-    if first.size == 0:
-        raise BenchError(f"{name}: no div_clk edge within a reference period and 2 ns of the release")
-    return float(rel[0]), float(first[0])
+    try:
+        return release_edges(data["time"], data["v(div_rst)"], data[f"v({RT_STAGE})"], 0.5 * bench.vdd,
+                             0.5 * bench.vreg, data["v(div_clk)"] if whole else None)
+    except MeasureError as error:
+        raise BenchError(f"{name}: {error}") from None
 
 
 def release_runs(bench, fig):
@@ -595,19 +607,20 @@ def release_runs(bench, fig):
     that gives the earliest edge, and its spread over c2's phase. c2 is periodic and the held
     divider static, so a release one c2 period later gives its first edge one period later: the
     releases at RT_FIRST and a period after bracket one threshold (the latest release that a c2
-    edge still takes), and bisection narrows it; each run's first edge must be one of the two."""
-    r_lo, l_lo = release_run(bench, "rt_lo", RT_FIRST)
+    edge still takes), and bisection narrows it, each run read on the first stage's rise (the c2
+    edge that took its release: the same as the whole run's, or the next)."""
+    r_lo, s_lo, l_lo = release_run(bench, "rt_lo", RT_FIRST)
     fig["rt_first_edge_s"] = l_lo         # the detector's sweep takes its divider edges from here
     lag = fig["rt_release_lag_s"] = r_lo - RT_FIRST   # div_rst's node behind its source's ramp
-    bracket = (r_lo, l_lo, r_lo + T_C2, l_lo + T_C2)
+    bracket = (r_lo, s_lo, r_lo + T_C2, s_lo + T_C2)
     for k in range(RT_STEPS):
         mid = 0.5 * (bracket[0] + bracket[2])
-        r_mid, l_mid = release_run(bench, f"rt_b{k}", mid - lag, detector=False)
-        bracket = narrow(bracket, r_mid, l_mid, T_C2)
+        r_mid, s_mid, _ = release_run(bench, f"rt_b{k}", mid - lag, detector=False, whole=False)
+        bracket = narrow(bracket, r_mid, s_mid, T_C2)
     # the bisection's runs leave the detector out: its load delays div_clk's edge by a few ps, so
     # the bracket's first edges are taken from the run with it (rt_lo: the same c2 edge or the next)
-    lo, l_low, hi, _ = bracket
-    first = l_lo if abs(l_low - l_lo) < 0.5 * T_C2 else l_lo + T_C2
+    lo, s_low, hi, _ = bracket
+    first = divider_edge(s_lo, l_lo, s_low, T_C2)
     least, span, resolution = release_delay((lo, first, hi, first + T_C2), T_C2)
     fig["div_release_delay_s"] = least
     fig["div_release_res_s"] = resolution
@@ -824,6 +837,7 @@ BB_DROP_INST = ("xcc",)         # the divider's converter: c2 comes from a sourc
 BB_T0 = 2e-9                    # first reference edge; ref held at vdd/2 until 1 ns before it
 BB_EXPOSE = RAIL_NETS + ["c2"]
 BB_TAIL = 1.2e-9                # a run ends this long after its last reference edge (twice slow's delay)
+BB_CAPTURE_MARGIN = 0.2e-9      # the sweep ends this long after its last capture edge
 # phi = t_div - t_ref swept: wide enough for a balance point a few ps off (it only shifts the
 # lock point, so +-1 ps will do), each cycle's decision time read inside the StrongARM
 SKEWS = np.array([-3.0, -1.0, 1.0, 3.0]) * 1e-12
@@ -897,7 +911,9 @@ def bb_sweep(bench, name, phis, t_div0, trx):
     cycles = len(phis) + 1
     delays = [trx[0]] + list(trx)
     ref_times = [t_div0 + k * T_REF - delays[k] - ([0.0] + list(phis))[k] for k in range(cycles)]
-    tstop = ref_times[-1] + T_REF * 0.75
+    # the run ends once the last cycle's decision has been captured (half a period after its
+    # ref_clk edge)
+    tstop = ref_times[-1] + delays[-1] + T_REF / 2 + BB_CAPTURE_MARGIN
     data = bb_run(bench, name, ref_times, tstop, divider=True)
     ref_clk, div_clk, half = bb_edges(data)
     t, early = data["time"], data["v(early)"]
@@ -1000,18 +1016,21 @@ def buffer_runs(bench, fig):
 RSHUNTS = (1e11, 1e10, 3e9)     # the weakest shunt with which the whole chip's operating point converges
 
 
-def psrr_lines(bench, rshunt):
+def psrr_lines(bench, rshunt, seed):
     """ft_top whole (every block on transistors, both LDOs on their real loads) on the supply
     through the package (0.1 ohm, 1 nH), logic inputs from the logic's levels through 1 kohm
     (band 32, fine 128, tail 18, no request, DCO enabled, dividers running), ref static at
     vdd/2 (the receiver is self-biased), clk_out into 200 fF. AC at vdd - 60 mV: the supply's
-    rejection at 1, 10 and 100 MHz."""
+    rejection at 1, 10 and 100 MHz. seed: the .nodeset line of ft_bias's own operating point."""
     levels = {**codes(32, 128, 18), "dco_en": 1, "div_rst": 0, "ppreq": 0, "pnreq": 0, "win": 0}
     vdd = round(bench.vdd - 0.06, 4)
     _, ports = top_part("unused", keep=set())
     lines = bench.head("model bench: LDO rejection, ft_top whole") + [f".include {ROOT / 'cells' / 'ft_top.spice'}"]
+    # from ngspice's zero start, gmin stepping failed on the whole chip at typ and slow (at slow
+    # after some 3 CPU-minutes, with 100 Gohm) and source stepping found the point: gmin stepping
+    # is left out. ft_bias's own operating point seeds the bias core (ftpll/opseed.py).
     lines += [f"* rshunt: {rshunt:g} ohm from each node to ground, the weakest that converges here",
-              f".options method=trap rshunt={rshunt:g}",
+              f".options method=trap gminsteps=0 rshunt={rshunt:g}", seed,
               f"Vsup sup 0 dc {vdd} ac 1", "Rpkg sup sl 0.1", "Lpkg sl vdd 1n"]
     lines += logic_sources(bench.vdd, levels)
     lines += [f"Vref refs 0 {bench.vdd / 2:.4g}", "Rref refs ref 50", "Xcl clk_out 0 cap_cmim w=11.5u l=11.5u",
@@ -1022,9 +1041,15 @@ def psrr_lines(bench, rshunt):
 
 
 def psrr_runs(bench, fig):
+    deck = opseed.bias_deck(bench.header, bench.netlist, bench.vdd).splitlines()
+    _, log = bench.run("psrr", "bias_seed", [line for line in deck if line.strip().lower() != ".end"])
+    try:
+        seed = opseed.nodesets(log)
+    except MeasureError as error:
+        raise BenchError(f"ft_bias's seed: {error}") from None
     for rshunt in RSHUNTS:
         try:
-            bench.run("psrr", "psrr", psrr_lines(bench, rshunt))
+            bench.run("psrr", "psrr", psrr_lines(bench, rshunt, seed))
             break
         except BenchError:
             if rshunt == RSHUNTS[-1]:
@@ -1384,10 +1409,15 @@ def main():
         print(f"cpu_{group}_s = {cpu:.4g}")
     print(f"cpu_runs_min = {sum(bench.cpu.values()) / 60:.4g}")
     if failure is None:
+        begin = time.process_time()
         try:
             run_model(params)
         except BenchError as error:
             failure = f"model bench: {error}"
+        print(f"cpu_model_s = {time.process_time() - begin:.4g}")
+    # the whole bench: this process (the measurements and the model) and every ngspice run
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_bench_min = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.4g}")
     if failure is not None:
         print(failure, file=sys.stderr)
         return 1

@@ -357,11 +357,16 @@ class Plant:
 
     def _theta(self, t):
         """theta at t within the present step (t >= self.t)."""
-        theta = self.theta + self.freq * (t - self.t)
+        return self.phase_at(t, self.theta, self.t, self.freq)
+
+    def phase_at(self, t, theta, t_step, freq):
+        """theta at t of a step that started at t_step with phase theta and frequency freq (t >=
+        t_step): the present step's, or arrays of steps read after a run (dj_run)."""
+        theta = theta + freq * (t - t_step)
         if self.ripple is not None and self.ripple.vdco_v:
             w = 2 * np.pi * self.ripple.f_hz
             a = self.kpush * self.ripple.vdco_v / w
-            theta -= a * (np.cos(w * t + self.ripple.dco_phase) - np.cos(w * self.t + self.ripple.dco_phase))
+            theta -= a * (np.cos(w * t + self.ripple.dco_phase) - np.cos(w * t_step + self.ripple.dco_phase))
         return theta
 
     def _time_of(self, target, t_lo, t_hi):
@@ -1377,20 +1382,23 @@ def dj_run(params, regs, ripple, *, seed=1, with_buffer=True, settle=DJ_SETTLE, 
     f_ref, n_div, offset = need(params, "f_ref", "n_div", "bbpd_offset_s")
     tbuf = need(params, "tbuf_s_per_v")[0] if with_buffer else 0.0
     cycles = settle + max(read, int(math.ceil(4 * f_ref / ripple.f_hz)))
-    times, errors = [], []
+    steps = []              # each step read: its start and end, the DCO's phase and frequency
 
     def sample(k, plant, out):
         if k >= settle:
-            t = np.linspace(plant.t, plant.t_ref + plant.t_code, DJ_POINTS, endpoint=False)
-            times.append(t)
-            errors.append(plant.dco_time_error(t) + tbuf * ripple.vclk(t))
+            steps.append((plant.t, plant.t_ref + plant.t_code, plant.theta, plant.freq))
 
     rng = np.random.default_rng(seed)
     trace = simulate(params, regs, cycles=cycles, f_dco=n_div * f_ref, **PRESET, start="TRACK",
                      phi0=offset, rng=rng, ripple=ripple, each_cycle=sample)
     if trace.loss or len(trace.phi) < cycles:
         return math.inf
-    t, x = np.concatenate(times), np.concatenate(errors)
+    # the DCO's time error (Plant.dco_time_error) at DJ_POINTS instants of every step read
+    t0, t1, theta, freq = (np.array(column) for column in zip(*steps))
+    t = np.linspace(t0, t1, DJ_POINTS, endpoint=False, axis=1)
+    plant = trace.plant
+    x = t - plant.phase_at(t, theta[:, None], t0[:, None], freq[:, None]) / plant.f_nom + tbuf * ripple.vclk(t)
+    t, x = t.ravel(), x.ravel()
     w = 2 * np.pi * ripple.f_hz
     columns = [np.ones_like(t), t - t.mean()]
     for h in range(1, DJ_HARMONICS + 1):

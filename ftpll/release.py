@@ -7,9 +7,15 @@ within one period of c2, one period later once r passes the threshold of that c2
 period apart bracket a threshold (their first edges differ by one period); bisection narrows it.
 The delay from release to first edge, L(r) - r, is least just before the threshold and spreads
 over one period of c2 (the span).
+
+The c2 edge that takes a release shows first on the first stage's output, which rises on it, a
+fixed count of c2 periods before the divider's first edge: a bisection may read that rise, a
+period of c2 after the release, and take the divider's edge from one whole run (divider_edge).
 """
 
-from .measure import MeasureError
+import numpy as np
+
+from .measure import MeasureError, crossings
 
 
 def same_edge(launch_a, launch_b, period):
@@ -50,3 +56,39 @@ def release_delay(bracket, period):
         raise MeasureError("a later release gave an earlier first edge")
     threshold = 0.5 * (lo + hi)
     return l_lo - threshold, l_hi - l_lo, 0.5 * (hi - lo)
+
+
+def divider_edge(stage_ref, edge_ref, stage, period):
+    """The divider's first edge for a release whose first stage rose at `stage`, from a whole
+    run's first-stage rise stage_ref and first divider edge edge_ref: the same c2 edge gives the
+    same divider edge, the next one the divider edge one period later; anything else fails."""
+    if stage < stage_ref - 0.5 * period:
+        raise MeasureError("the first stage rose a c2 period or more before the whole run's")
+    return edge_ref if same_edge(stage_ref, stage, period) else edge_ref + period
+
+
+def release_edges(t, div_rst, stage, rst_level, level, div_clk=None):
+    """A release run's edges: the release (div_rst's one fall through rst_level), the first
+    stage's first rise after it and, given div_clk, the divider's first rising edge after it
+    (both through level). Fails when div_rst does not fall exactly once, when the first stage or
+    div_clk is high under reset, or when either does not rise after the release.
+    Returns (release, first stage's rise, first divider edge or None)."""
+    t = np.asarray(t, float)
+    for v in (div_rst, stage, div_clk):
+        if v is not None and np.shape(v) != t.shape:
+            raise MeasureError(f"a waveform of {np.shape(v)} points against a time of {t.shape}")
+    rel = crossings(t, div_rst, rst_level, "fall")
+    if rel.size != 1:
+        raise MeasureError(f"div_rst fell {rel.size} times, once expected")
+    found = []
+    for name, v in (("the first stage", stage), ("div_clk", div_clk)):
+        if v is None:
+            found.append(None)
+            continue
+        if np.any(np.asarray(v, float)[t < rel[0]] > level):
+            raise MeasureError(f"{name} high under reset")
+        rises = crossings(t, v, level, "rise", rel[0])
+        if rises.size == 0:
+            raise MeasureError(f"{name} did not rise in the {t[-1] - rel[0]:.3g} s after the release")
+        found.append(float(rises[0]))
+    return float(rel[0]), found[0], found[1]

@@ -30,7 +30,12 @@ _STOPPED = "simulation interrupted"          # ngspice's line for an analysis pa
 
 
 class RunError(RuntimeError):
-    """An ngspice run whose figures can't be used."""
+    """An ngspice run whose figures can't be used. cpu: the CPU seconds the run took before it
+    failed (0 when ngspice did not start), so that a bench counts its failed attempts too."""
+
+    def __init__(self, message, cpu=0.0):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def bad_lines(log_text, stops=0):
@@ -79,7 +84,8 @@ def run_deck(deck, cwd=None, tables=None, min_rows=16, env=None, ngspice="ngspic
     tables: {path: t_end or None} of wrdata tables the deck writes; each is read and checked
     (paths relative to cwd). stops: the number of times the deck pauses its own transient (or the
     counts it may reach, see bad_lines).
-    Returns (tables as {path: data}, log text, CPU seconds of the run).
+    Returns (tables as {path: data}, log text, CPU seconds of the run); a RunError carries the
+    CPU seconds of the failed run.
     """
     deck = Path(deck).resolve()
     cwd = Path(cwd) if cwd is not None else deck.parent
@@ -100,12 +106,15 @@ def run_deck(deck, cwd=None, tables=None, min_rows=16, env=None, ngspice="ngspic
     text = log_path.read_text(errors="replace")
     bad = bad_lines(text, stops)
     if done.returncode != 0:
-        raise RunError(f"{deck.name}: ngspice exited {done.returncode}; {bad[:2]}; see {log_path}")
+        raise RunError(f"{deck.name}: ngspice exited {done.returncode}; {bad[:2]}; see {log_path}", cpu)
     if bad:
-        raise RunError(f"{deck.name}: {bad[:3]}; see {log_path}")
+        raise RunError(f"{deck.name}: {bad[:3]}; see {log_path}", cpu)
     data = {}
     for path, t_end in (tables or {}).items():
-        data[path] = check_table(cwd / path, t_end, min_rows)
+        try:
+            data[path] = check_table(cwd / path, t_end, min_rows)
+        except RunError as error:
+            raise RunError(str(error), cpu) from None
     return data, text, cpu
 
 

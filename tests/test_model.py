@@ -309,6 +309,32 @@ def test_dj_known_paths():
     assert pp == pytest.approx(2 * 0.5e-9 * 1e-3, rel=0.15)
 
 
+def test_dj_reading_after_the_run_is_the_plants():
+    # dj_run reads the DCO's time error after the run from each step's start, phase and
+    # frequency: the same numbers as the plant's own reading during the run, a ripple on vdco
+    # (the phase's cosine term) included
+    params, regs = typ(), m.registers(FRAC=7)
+    ripple = m.Ripple(7e6, vclk_v=1e-3, vdco_v=3e-3, dco_phase=0.4)
+    during, steps = [], []
+
+    def sample(k, plant, out):
+        t = np.linspace(plant.t, plant.t_ref + plant.t_code, m.DJ_POINTS, endpoint=False)
+        during.append(plant.dco_time_error(t))
+        steps.append((plant.t, plant.t_ref + plant.t_code, plant.theta, plant.freq))
+
+    trace = m.simulate(params, regs, cycles=200, f_dco=4.8e9, **m.PRESET, start="TRACK", phi0=0.0,
+                       rng=np.random.default_rng(3), ripple=ripple, each_cycle=sample)
+    t0, t1, theta, freq = (np.array(column) for column in zip(*steps))
+    t = np.linspace(t0, t1, m.DJ_POINTS, endpoint=False, axis=1)
+    after = t - trace.plant.phase_at(t, theta[:, None], t0[:, None], freq[:, None]) / trace.plant.f_nom
+    assert np.array_equal(after, np.array(during))
+    # a step's phase by hand: 100 ps at 4.8 GHz from phase 2, less the ripple's integral
+    w, a = 2 * math.pi * 7e6, params["kpush_hz_per_v"] * 3e-3 / (2 * math.pi * 7e6)
+    t1 = 1e-6 + 100e-12
+    by_hand = 2 + 4.8e9 * 100e-12 - a * (math.cos(w * t1 + 0.4) - math.cos(w * 1e-6 + 0.4))
+    assert trace.plant.phase_at(t1, 2.0, 1e-6, 4.8e9) == pytest.approx(by_hand, rel=1e-9)
+
+
 def test_psrr_interpolation():
     table = {"1e6": 20.0, "1e8": 40.0}
     assert m.psrr_db(table, 1e7) == pytest.approx(30.0)

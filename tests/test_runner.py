@@ -55,6 +55,23 @@ def test_nonzero_exit_fails(tmp_path):
         run_deck(deck, tables={"out.txt": None}, ngspice=ngspice)
 
 
+def test_a_failed_run_reports_its_cpu(tmp_path):
+    # a run that fails still took CPU, and the error carries it for the bench's count
+    ngspice, deck = fake_ngspice(tmp_path, "Error: planted", table=table_text(20))
+    with pytest.raises(RunError) as failed:
+        run_deck(deck, tables={"out.txt": None}, ngspice=ngspice)
+    assert isinstance(failed.value.cpu, float) and failed.value.cpu >= 0
+    # a table that fails its check, after a clean log, as well
+    ngspice, deck = fake_ngspice(tmp_path, "all fine", table=table_text(5))
+    with pytest.raises(RunError, match="rows") as short:
+        run_deck(deck, tables={"out.txt": None}, ngspice=ngspice)
+    assert isinstance(short.value.cpu, float) and short.value.cpu >= 0
+    # ngspice that does not start: nothing spent
+    with pytest.raises(RunError) as missing:
+        run_deck(deck, ngspice=str(tmp_path / "no_such_program"))
+    assert missing.value.cpu == 0.0
+
+
 def test_missing_table_fails(tmp_path):
     ngspice, deck = fake_ngspice(tmp_path, "all fine")
     with pytest.raises(RunError, match="no such table"):
@@ -138,6 +155,27 @@ def test_real_ngspice_rc(tmp_path):
     data, log, _ = run_deck(deck, tables={"rc.txt": 5e-6})
     assert printed(log, "vtau") == pytest.approx(1 - 0.36788, abs=5e-3)
     assert data["rc.txt"]["time"][-1] == pytest.approx(5e-6)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_real_failed_run_counts_its_cpu(tmp_path):
+    # a transient of 20000 steps, then a line that voids the run: its CPU is in the error
+    deck = tmp_path / "rc_fail.sp"
+    deck.write_text(textwrap.dedent("""\
+        * rc run that fails after its transient
+        V1 in 0 sin(0 1 1meg)
+        R1 in out 1k
+        C1 out 0 1n
+        .tran 1n 20u 0 1n
+        .control
+        run
+        echo Error: planted after the transient
+        .endc
+        .end
+        """))
+    with pytest.raises(RunError, match="planted") as failed:
+        run_deck(deck)
+    assert failed.value.cpu > 0
 
 
 def test_a_deck_that_stops_itself(tmp_path):
