@@ -24,7 +24,8 @@ Runs (trapezoidal rule throughout):
   pstep    DCO, CML /2, ft_c2c, the TSPC stages, ft_retime (its window pwin) and ft_top's P-unit
            gates into ft_dco at T/50 (the loop bench's step): a run with a pp request around the
            first window after the release and a pn request around the next, one reference cycle
-           each as the logic makes them, against the same deck with none. The tank's edges give
+           each as the logic makes them, against the same deck with none (which pauses where its
+           first window opens and ends where the requests' run ends). The tank's edges give
            each window's phase shift and the kick of each request change. Both decks step vclk
            10 mV between the first two divider edges: the run without requests gives the retimed
            edge's delay from the tank per volt of vclk, and its every node (p_base.raw);
@@ -205,12 +206,13 @@ class Bench:
     def head(self, title):
         return [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
 
-    def run(self, group, name, lines, tables=None):
-        """Run one deck (the lines, .end added); returns ({table: data}, log). CPU counted by group."""
+    def run(self, group, name, lines, tables=None, stops=0):
+        """Run one deck (the lines, .end added); returns ({table: data}, log). CPU counted by group.
+        stops: the pauses the deck sets (ftpll.runner.run_deck)."""
         path = self.dir / f"{name}.sp"
         path.write_text("\n".join(lines + [".end"]) + "\n")
         try:
-            data, log, cpu = run_deck(path, cwd=self.dir, tables=tables, env=self.env)
+            data, log, cpu = run_deck(path, cwd=self.dir, tables=tables, env=self.env, stops=stops)
         except RunError as error:
             self.count(group, name, error.cpu)     # a failed attempt's CPU is spent all the same
             raise BenchError(f"run {name}: {error}") from None
@@ -430,10 +432,14 @@ P_VSTEP = 10.6e-9               # vclk + 10 mV here in both P decks: after the f
                                 # without requests gives the retimed edge's delay on both sides
 P_WIN_FIRST = 2.0e-9            # the first P window used opens after this (the tank swings by then)
 P_TAIL = 1.2e-9                 # the P-step run goes on this long after the second request ends
-# long enough for both requests from a window that opens as late as one reference period after
-# P_WIN_FIRST (the window's phase to the divider is the retimer's, not the bench's), and for the
-# second divider edge
-P_BASE_END = P_WIN_FIRST + T_REF - P_REQ_LEAD + 2 * T_REF + P_TAIL
+# from the first window's opening to the P-step run's end: both requests and the tail
+P_SPAN = 2 * T_REF - P_REQ_LEAD + P_TAIL
+# the run without requests stops P_SPAN after the first window opens (which also covers the
+# second divider edge); at most, for a window that opens one reference period after P_WIN_FIRST
+# (the window's phase to the divider is the retimer's, not the bench's), it runs this long
+P_BASE_END = P_WIN_FIRST + T_REF + P_SPAN
+
+
 def pstep_lines(bench, name, band, tail, *, requests=None, resets=((0, 1), (P_RELEASE, 0))):
     """DCO, divider chain, ft_retime and the P-unit gates as ft_top joins them, codes from logic
     levels (no analysis line). requests: (start, middle, end): pp requested from start to middle,
@@ -474,10 +480,20 @@ def pstep_runs(bench, band, tail, fig):
     """P step per request for both signs (one window each, on transistors), and the retimed
     divider edge's delay per volt of vclk. The run without requests writes its every node to
     p_base.raw (for the clock path's noise)."""
-    lines = pstep_lines(bench, "p_base", band, tail)
-    lines += tran(P_TMAX, P_BASE_END, "p_base.txt", P_VECTORS, raw="p_base.raw")
-    base = bench.run("pstep", "p_base", lines, {"p_base.txt": P_BASE_END})[0]["p_base.txt"]
     half = 0.5 * bench.vreg
+    lines = pstep_lines(bench, "p_base", band, tail)
+    # the deck pauses where the first window opens and runs on P_SPAN from there (no stop
+    # reached: the window never opened, and the run ends at P_BASE_END). The pause is on pwin
+    # alone: a condition on time would add a breakpoint that the deck with requests lacks, and
+    # the two runs would part before the first request. A window before P_WIN_FIRST (none at
+    # any corner: the divider's first edge comes 6.5 ns or more into the run) leaves the run
+    # too short for the first window after it, and fails below.
+    lines += [f".tran {P_TMAX:.4e} {P_BASE_END:.6e} 0 {P_TMAX:.4e}", ".control", "set wr_singlescale",
+              "set wr_vecnames", f"stop when v(xtop.pwin) > {half:.6g}",
+              "run", "delete all", f"let t_end = time[length(time) - 1] + {P_SPAN:.6e}",
+              "stop when time > $&t_end", "resume",
+              f"wrdata p_base.txt {' '.join(P_VECTORS)}", "write p_base.raw", ".endc"]
+    base = bench.run("pstep", "p_base", lines, {"p_base.txt": None}, stops=(0, 1, 2))[0]["p_base.txt"]
     t = base["time"]
     # the first window once the tank swings (2 ns; its request starts 1.25 ns before)
     windows = [w for w in pulses(base, "v(xtop.pwin)", half) if w[0] > P_WIN_FIRST]
@@ -486,9 +502,9 @@ def pstep_runs(bench, band, tail, fig):
     start = windows[0][0] - P_REQ_LEAD
     middle, end = start + T_REF, start + 2 * T_REF
     p_end = end + P_TAIL
-    if p_end > P_BASE_END:
-        raise BenchError(f"the first P window opened at {windows[0][0] * 1e9:.2f} ns: too late for "
-                         "both requests within the run without requests")
+    if t[-1] < p_end * (1 - 1e-6):
+        raise BenchError(f"the first P window opened at {windows[0][0] * 1e9:.2f} ns and the run without "
+                         f"requests ended at {t[-1] * 1e9:.2f} ns: too soon for both requests")
     lines = pstep_lines(bench, "p_both", band, tail, requests=(start, middle, end))
     lines += tran(P_TMAX, p_end, "p_both.txt", P_VECTORS)
     both = bench.run("pstep", "p_both", lines, {"p_both.txt": p_end})[0]["p_both.txt"]
@@ -525,8 +541,10 @@ def pstep_runs(bench, band, tail, fig):
     fig["p_req_edge_s"] = kick
     fig["p_step_noise_s"] = max(noise_pos, noise_neg, noise_kick)
     # divider path per volt of vclk: the delay from the tank to the retimed divider edge after the
-    # step against before it (tank periods counted over the same 32 cycles)
-    div_base = crossings(t, base["v(div_clk)"], 0.5 * float(np.median(base["v(vclk)"])), "rise")
+    # step against before it (tank periods counted over the same 32 cycles), both edges through
+    # one threshold, half of vclk after the step
+    div_base = crossings(t, base["v(div_clk)"], 0.5 * float(np.median(base["v(vclk)"][t > P_VSTEP + 0.2e-9])),
+                         "rise")
     rises = crossings(t, tank_diff(base), 0.0, "rise")
     before_ = div_base[div_base < P_VSTEP]
     after = div_base[div_base > P_VSTEP + 2.5e-9]
@@ -534,6 +552,8 @@ def pstep_runs(bench, band, tail, fig):
         raise BenchError(f"divider edges at {np.round(div_base * 1e9, 2)} ns: none on one side of the "
                          f"vclk step at {P_VSTEP * 1e9:.1f} ns (2.5 ns after it)")
     e0, e1 = before_[-1], after[0]
+    if t[-1] < e1 + 0.2e-9:
+        raise BenchError("the run without requests ended within 0.2 ns of the divider edge after the vclk step")
     cycles = round((e1 - e0) / T_REF) * N_DIV
     j = int(np.searchsorted(rises, e0 - 1.0e-9))
     tank_span = rises[j + cycles] - rises[j]
@@ -970,7 +990,7 @@ def bbpd_runs(bench, fig):
 
 # ---------------------------------------------------------------- output buffer
 
-BUF_TMAX = 2e-12
+BUF_TMAX = 4e-12                # the delay per volt at 2 ps a step agreed within 0.4% (every corner)
 BUF_STEP, BUF_END = 7e-9, 12e-9
 
 
@@ -1070,7 +1090,8 @@ def ripple_figures(fig):
 
 # ---------------------------------------------------------------- code drivers on vdco
 
-DRV_TMAX = 10e-12               # the drivers' edges take their own shorter steps
+DRV_TMAX = 20e-12               # the drivers' edges take their own shorter steps; at 10 ps the
+                                # delays agreed within 0.8% and the ripple within 0.5% (every corner)
 DRV_BITS = (0.5e-9, 1.5e-9)     # every fine bit up, then down (the kit drivers' delays)
 DRV_T0 = 2.5e-9                 # first reference edge of the pattern of lock
 DRV_PWIN = 2.25e-9              # pwin opens this long after a reference edge (ft_retime, in lock)
