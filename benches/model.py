@@ -6,7 +6,9 @@ made here, at the corner of the environment, through ftpll.runner.run_deck; benc
 results. Each deck takes its blocks from cells/ft_top.spice, cut down to the blocks the run needs
 (`top_part`), so the runs follow ft_top as built; the rails and bias currents of the blocks left
 out come from bench sources through the impedances the other benches use, and the tank keeps the
-input load of the blocks left out as estimated capacitors and loss.
+input load of the blocks left out as estimated capacitors and loss. The runs go in two chains that
+share no result, made side by side (JOBS): dco, isf, noise, pstep, the divided clock's path noise
+and buffer; release, bbpd, the reference's path noise, drivers and psrr.
 
 Runs (trapezoidal rule throughout):
   dco      the DCO with its coil and the next stages' load: probes pick the preset band (the one
@@ -69,7 +71,9 @@ import os
 import re
 import resource
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -202,6 +206,7 @@ class Bench:
         self.dir.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
         self.runs = {}                 # CPU seconds of each run, also in cpu_runs.json
+        self.lock = threading.Lock()
 
     def head(self, title):
         return [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
@@ -220,9 +225,10 @@ class Bench:
         return data, log
 
     def count(self, group, name, cpu):
-        self.cpu[group] = self.cpu.get(group, 0.0) + cpu
-        self.runs[name] = round(self.runs.get(name, 0.0) + cpu, 2)
-        (self.dir / "cpu_runs.json").write_text(json.dumps(self.runs, indent=1))
+        with self.lock:                 # the two chains of runs count side by side
+            self.cpu[group] = self.cpu.get(group, 0.0) + cpu
+            self.runs[name] = round(self.runs.get(name, 0.0) + cpu, 2)
+            (self.dir / "cpu_runs.json").write_text(json.dumps(self.runs, indent=1))
 
 
 def bits(prefix, value, width):
@@ -482,18 +488,20 @@ def pstep_runs(bench, band, tail, fig):
     p_base.raw (for the clock path's noise)."""
     half = 0.5 * bench.vreg
     lines = pstep_lines(bench, "p_base", band, tail)
-    # the deck pauses where the first window opens and runs on P_SPAN from there (no stop
-    # reached: the window never opened, and the run ends at P_BASE_END). The pause is on pwin
-    # alone: a condition on time would add a breakpoint that the deck with requests lacks, and
-    # the two runs would part before the first request. A window before P_WIN_FIRST (none at
-    # any corner: the divider's first edge comes 6.5 ns or more into the run) leaves the run
-    # too short for the first window after it, and fails below.
+    # the deck pauses where the first window after P_WIN_FIRST opens (pwin rising) and runs on
+    # P_SPAN from there, pausing on pwin alone: a condition on time adds a breakpoint that the
+    # deck with requests lacks, and the two runs would part before the first request. A pause at
+    # the run's first point changes its first steps, so the deck with requests pauses there too
+    # when pwin starts high (p_control). A window never opened: the run ends at P_BASE_END.
+    low, high = f"stop when v(xtop.pwin) < {half:.6g}", f"stop when v(xtop.pwin) > {half:.6g}"
     lines += [f".tran {P_TMAX:.4e} {P_BASE_END:.6e} 0 {P_TMAX:.4e}", ".control", "set wr_singlescale",
-              "set wr_vecnames", f"stop when v(xtop.pwin) > {half:.6g}",
-              "run", "delete all", f"let t_end = time[length(time) - 1] + {P_SPAN:.6e}",
-              "stop when time > $&t_end", "resume",
+              "set wr_vecnames", high, "run", "delete all", "let t_win = vecmax(time)",
+              f"while t_win lt {P_WIN_FIRST:.4e}",            # high from the start, or a window before
+              low, "resume", "delete all", high, "resume", "delete all", "let t_win = vecmax(time)", "end",
+              f"let t_end = t_win + {P_SPAN:.6e}", "stop when time > $&t_end", "resume",
               f"wrdata p_base.txt {' '.join(P_VECTORS)}", "write p_base.raw", ".endc"]
-    base = bench.run("pstep", "p_base", lines, {"p_base.txt": None}, stops=(0, 1, 2))[0]["p_base.txt"]
+    # the pauses: one a pwin edge, and the end (no pwin edge: none)
+    base = bench.run("pstep", "p_base", lines, {"p_base.txt": None}, stops=range(16))[0]["p_base.txt"]
     t = base["time"]
     # the first window once the tank swings (2 ns; its request starts 1.25 ns before)
     windows = [w for w in pulses(base, "v(xtop.pwin)", half) if w[0] > P_WIN_FIRST]
@@ -506,8 +514,12 @@ def pstep_runs(bench, band, tail, fig):
         raise BenchError(f"the first P window opened at {windows[0][0] * 1e9:.2f} ns and the run without "
                          f"requests ended at {t[-1] * 1e9:.2f} ns: too soon for both requests")
     lines = pstep_lines(bench, "p_both", band, tail, requests=(start, middle, end))
-    lines += tran(P_TMAX, p_end, "p_both.txt", P_VECTORS)
-    both = bench.run("pstep", "p_both", lines, {"p_both.txt": p_end})[0]["p_both.txt"]
+    # p_base's first pause, where pwin first goes high (after the first request starts, unless
+    # pwin starts high, which pauses both runs at their first point)
+    lines += [f".tran {P_TMAX:.4e} {p_end:.6e} 0 {P_TMAX:.4e}", ".control", "set wr_singlescale",
+              "set wr_vecnames", high, "run", "delete all", "resume",
+              f"wrdata p_both.txt {' '.join(P_VECTORS)}", ".endc"]
+    both = bench.run("pstep", "p_both", lines, {"p_both.txt": p_end}, stops=(0, 1))[0]["p_both.txt"]
     pp = [w for w in pulses(both, "v(xtop.pp)", half) if start < w[0] < middle]
     pn = [w for w in pulses(both, "v(xtop.pn)", half) if middle < w[0] < end]
     if not pp or not pn:
@@ -1277,29 +1289,30 @@ def ref_chain(data):
             (f"{conv}.y", f"{conv}.x")]
 
 
-def path_noise_runs(bench, fig, band, tail):
-    """The clock path's random jitter at the detector's inputs, an estimate: the divided clock's
-    stages (tank to div_clk: the last divider edge before the vclk step in the P-step deck's run
-    without requests) and the reference's (ref to ref_clk: the second edge of the detector's first
-    run), added in power. The CML /2's and converters' resistors count where they load a stage's
-    node; the detector's own noise and the receiver's AC-coupled input (rp, rn, g) are left out."""
+def div_path_noise(bench, fig, band, tail):
+    """The divided clock's random jitter at the detector's input, an estimate: its stages from the
+    tank to div_clk at the last divider edge before the vclk step in the P-step deck's run without
+    requests. The CML /2's and converters' resistors count where they load a stage's node."""
     data = read_binary_raw(bench.dir / "p_base.raw")
     cut = data["time"] <= fig["tdiv_edge_s"] + 0.2e-9
     data = {k: v[cut] for k, v in data.items()}
     stages = path_stages(data, "div_clk", DIV_CHAIN, fig["tdiv_edge_s"] + 0.2e-9)
     circuit = pstep_lines(bench, "p_base", band, tail)
-    sig_div, total_div = path_noise(bench, "nz_div", circuit, data, stages)
+    sigmas, fig["div_path_jitter_s"] = path_noise(bench, "nz_div", circuit, data, stages)
+    fig["div_path_stage_max_s"] = max(sigmas)
+
+
+def ref_path_noise(bench, fig):
+    """The received reference's random jitter at the detector's input, an estimate: its stages
+    from ref to ref_clk at the second edge of the detector's first run. The detector's own noise
+    and the receiver's AC-coupled input (rp, rn, g) are left out."""
     data = read_binary_raw(bench.dir / "bb_cal.raw")
     ref_times = [BB_T0 + k * T_REF for k in range(len(SKEWS) + 1)]
     end = ref_times[-1] + BB_TAIL
     stages = path_stages(data, "ref_clk", ref_chain(data), end)
     circuit = bbpd_lines(bench, "bb_cal", ref_times, end)
-    sig_ref, total_ref = path_noise(bench, "nz_ref", circuit, data, stages)
-    fig["div_path_jitter_s"] = total_div
-    fig["ref_path_jitter_s"] = total_ref
-    fig["clk_path_jitter_s"] = math.hypot(total_div, total_ref)
-    fig["div_path_stage_max_s"] = max(sig_div)
-    fig["ref_path_stage_max_s"] = max(sig_ref)
+    sigmas, fig["ref_path_jitter_s"] = path_noise(bench, "nz_ref", circuit, data, stages)
+    fig["ref_path_stage_max_s"] = max(sigmas)
 
 
 # ---------------------------------------------------------------- the model
@@ -1401,23 +1414,47 @@ def run_model(params):
         raise BenchError("the loop model failed on " + "; ".join(failed))
 
 
+# The block runs in two chains with no result in common, made side by side (JOBS at a time, each
+# ngspice run on one thread): the oscillator's (DCO, ISF and noise, P step, divided clock's noise,
+# buffer) and the clock path's (release, detector, reference's noise, drivers, PSRR).
+JOBS = 2
+
+
+def dco_chain(bench, fig):
+    """The DCO's runs and those that take its preset codes; returns its phase noise (offsets,
+    dBc/Hz)."""
+    band, tail = dco_runs(bench, fig)
+    period = 1 / (fig["dco_f_preset_ghz"] * 1e9)
+    isf, base = isf_runs(bench, band, tail, period, fig)
+    offsets, dbc = phase_noise_runs(bench, band, tail, isf, base, fig["dco_hz_per_a_cs"], fig)
+    pstep_runs(bench, band, tail, fig)
+    div_path_noise(bench, fig, band, tail)
+    buffer_runs(bench, fig)
+    return offsets, dbc
+
+
+def clock_chain(bench, fig):
+    """The divider's release, the detector and receiver, the code drivers and the LDOs' PSRR."""
+    release_runs(bench, fig)
+    bbpd_runs(bench, fig)
+    ref_path_noise(bench, fig)
+    drivers_runs(bench, fig)
+    psrr_runs(bench, fig)
+
+
 def main():
     bench = Bench()
     fig = {}
     failure = None
     try:
-        band, tail = dco_runs(bench, fig)
-        period = 1 / (fig["dco_f_preset_ghz"] * 1e9)
-        isf, base = isf_runs(bench, band, tail, period, fig)
-        offsets, dbc = phase_noise_runs(bench, band, tail, isf, base, fig["dco_hz_per_a_cs"], fig)
-        pstep_runs(bench, band, tail, fig)
-        release_runs(bench, fig)
-        bbpd_runs(bench, fig)
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            chains = [pool.submit(dco_chain, bench, fig), pool.submit(clock_chain, bench, fig)]
+            wait(chains)
+        offsets, dbc = chains[0].result()
+        chains[1].result()
         fig["s_clk_s_per_v"] = fig["tdiv_s_per_v"] - fig["tref_s_per_v"]
-        path_noise_runs(bench, fig, band, tail)
-        buffer_runs(bench, fig)
-        drivers_runs(bench, fig)
-        psrr_runs(bench, fig)
+        # the clock path's random jitter at the detector's inputs: both paths added in power
+        fig["clk_path_jitter_s"] = math.hypot(fig["div_path_jitter_s"], fig["ref_path_jitter_s"])
         ripple_figures(fig)
         params = parameters(fig, offsets, dbc)
         (bench.dir / "params.json").write_text(json.dumps(params, indent=1))

@@ -14,7 +14,6 @@ signoff holds each bench to its minutes.
 
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -94,15 +93,16 @@ def run_deck(deck, cwd=None, tables=None, min_rows=16, env=None, ngspice="ngspic
         stale = cwd / path
         if stale.is_file():
             stale.unlink()
-    begin = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
         try:
-            done = subprocess.run([ngspice, "-b", str(deck)], cwd=cwd, stdout=log,
-                                  stderr=subprocess.STDOUT, env=env if env is not None else dict(os.environ))
+            done = subprocess.Popen([ngspice, "-b", str(deck)], cwd=cwd, stdout=log,
+                                    stderr=subprocess.STDOUT, env=env if env is not None else dict(os.environ))
         except OSError as error:
             raise RunError(f"could not start {ngspice}: {error}") from None
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (end.ru_utime - begin.ru_utime) + (end.ru_stime - begin.ru_stime)
+        # this run's own CPU, from its exit: runs made side by side are counted apart
+        _, status, usage = os.wait4(done.pid, 0)
+        done.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log_path.read_text(errors="replace")
     bad = bad_lines(text, stops)
     if done.returncode != 0:

@@ -72,6 +72,33 @@ def test_a_failed_run_reports_its_cpu(tmp_path):
     assert missing.value.cpu == 0.0
 
 
+def test_runs_side_by_side_are_counted_apart(tmp_path):
+    # a busy run that ends while an idle one waits: each run's CPU is its own
+    import threading
+
+    def program(name, body):
+        script = tmp_path / name
+        script.write_text(f"#!/bin/sh\n{body}\necho done\n")
+        script.chmod(script.stat().st_mode | stat.S_IEXEC)
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text("* test deck\n.end\n")
+        return str(script), deck
+
+    busy = program("busy", "i=0; while [ $i -lt 200000 ]; do i=$((i + 1)); done")
+    idle = program("idle", "sleep 2")
+    cpu = {}
+
+    def run(name, ngspice, deck):
+        cpu[name] = run_deck(deck, ngspice=ngspice)[2]
+
+    waiting = threading.Thread(target=run, args=("idle", *idle))
+    waiting.start()
+    run("busy", *busy)
+    waiting.join()
+    assert cpu["busy"] > 0.1
+    assert cpu["idle"] < 0.05
+
+
 def test_missing_table_fails(tmp_path):
     ngspice, deck = fake_ngspice(tmp_path, "all fine")
     with pytest.raises(RunError, match="no such table"):
