@@ -303,11 +303,18 @@ def rails(bench, vdco=None, vclk=None, ldo_a=False):
 RAIL_NETS = ["vdco", "vclk", "iref_dco", "iref_div", "iref_buf", "vsw_hi", "vsw_lo"]
 
 
-def tran(tmax, tstop, table, vectors, raw=None):
-    """The transient and its table; raw: also every node of the run, as a binary raw file."""
+def tran(tmax, tstop, table, vectors, raw=None, until=None):
+    """The transient and its table; raw: also every node of the run, as a binary raw file.
+    until = (node, level, after): the run ends `after` past the node's first rise through level
+    (a pause there, then a stop; tstop if it never rises): two stops, or none."""
     keep = [f"write {raw}"] if raw else []
+    run = ["run"]
+    if until is not None:
+        node, level_, after = until
+        run = [f"stop when v({node}) > {level_:.6g}", "run", "delete all",
+               f"let t_end = vecmax(time) + {after:.4e}", "stop when time > $&t_end", "resume"]
     return [f".tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}", ".control", "set wr_singlescale",
-            "set wr_vecnames", "run", f"wrdata {table} " + " ".join(vectors), *keep, ".endc"]
+            "set wr_vecnames", *run, f"wrdata {table} " + " ".join(vectors), *keep, ".endc"]
 
 
 def tank_diff(data):
@@ -491,8 +498,8 @@ def pstep_runs(bench, band, tail, fig):
     # the deck pauses where the first window after P_WIN_FIRST opens (pwin rising) and runs on
     # P_SPAN from there, pausing on pwin alone: a condition on time adds a breakpoint that the
     # deck with requests lacks, and the two runs would part before the first request. A pause at
-    # the run's first point changes its first steps, so the deck with requests pauses there too
-    # when pwin starts high (p_control). A window never opened: the run ends at P_BASE_END.
+    # a run's first point changes its first steps, so the deck with requests makes this deck's
+    # first pause too. A window that never opens: the run ends at P_BASE_END.
     low, high = f"stop when v(xtop.pwin) < {half:.6g}", f"stop when v(xtop.pwin) > {half:.6g}"
     lines += [f".tran {P_TMAX:.4e} {P_BASE_END:.6e} 0 {P_TMAX:.4e}", ".control", "set wr_singlescale",
               "set wr_vecnames", high, "run", "delete all", "let t_win = vecmax(time)",
@@ -500,7 +507,7 @@ def pstep_runs(bench, band, tail, fig):
               low, "resume", "delete all", high, "resume", "delete all", "let t_win = vecmax(time)", "end",
               f"let t_end = t_win + {P_SPAN:.6e}", "stop when time > $&t_end", "resume",
               f"wrdata p_base.txt {' '.join(P_VECTORS)}", "write p_base.raw", ".endc"]
-    # the pauses: one a pwin edge, and the end (no pwin edge: none)
+    # stops: one at each pwin edge up to the first window after P_WIN_FIRST, one at the end
     base = bench.run("pstep", "p_base", lines, {"p_base.txt": None}, stops=range(16))[0]["p_base.txt"]
     t = base["time"]
     # the first window once the tank swings (2 ns; its request starts 1.25 ns before)
@@ -588,6 +595,7 @@ RT_STEPS = 3                    # bisection steps: a T_C2 / 8 = 52 ps bracket (+
 # div_clk's and pwin's loads as in ft_top: the detector, the dummy gate, the P gates
 RT_KEEP = {"ft_div_tspc", "ft_retime", "ft_bbpd", "sg13g2_and2_1", "sg13g2_nand2_1"}
 RT_STAGE = "xtop.q1"            # the first TSPC stage's output
+RT_AFTER = 0.1e-9               # a release run ends this long after the edge it is read on
 # the logic's clock to output as the loop deck models it (benches/loop.py): the adc_bridge's 5 ps
 # on ref_clk, d_cosim's 1 ns, and half of the dac_bridge's 40 ps edge to its outputs' mid level
 LOGIC_DELAY = 5e-12 + 1e-9 + 20e-12
@@ -601,11 +609,12 @@ def c2_source(bench, start=0.0):
             "Rc2 c2s c2i 100", "Xc2 c2 c2i vclk 0 sg13g2_inv_4"]
 
 
-def release_lines(bench, name, release, tstop, detector=True):
+def release_lines(bench, name, release, tstop, detector=True, until="div_clk"):
     """ft_top's TSPC stages, ft_retime and its loads (the P gates, div_clk's route, dummy and the
     detector) on c2 from a source; div_rst from the logic's level (40 ps edges) falls at
     `release`. detector = False leaves the detector out (the release's threshold is the first
-    TSPC stage's; the detector's load moves only the edge's last picoseconds)."""
+    TSPC stage's; the detector's load moves only the edge's last picoseconds). The run ends
+    RT_AFTER past until's first rise (held low until the release), or at tstop."""
     keep = RT_KEEP if detector else RT_KEEP - {"ft_bbpd"}
     sub, ports = top_part("ft_rt_part", keep=keep, expose=RAIL_NETS + ["c2"])
     levels = {"div_rst": pwl_text(bench.vdd, [(0, 1), (release, 0)]), "ppreq": 0, "pnreq": 0}
@@ -613,19 +622,20 @@ def release_lines(bench, name, release, tstop, detector=True):
     lines += rails(bench) + logic_sources(bench.vdd, levels) + c2_source(bench)
     lines += [top_instance("ft_rt_part", ports, RAIL_NETS + ["c2"])]
     lines += loose_ends(ports, set(levels) | {"div_clk", "vdd"}) + ["Cearly early 0 10f"]
-    lines += tran(RT_TMAX, tstop, f"{name}.txt",
-                  ["v(div_clk)", f"v({RT_STAGE})", "v(div_rst)", "v(c2)", "v(vclk)"])
+    lines += tran(RT_TMAX, tstop, f"{name}.txt", ["v(div_clk)", f"v({RT_STAGE})", "v(div_rst)", "v(c2)", "v(vclk)"],
+                  until=(until, 0.5 * bench.vreg, RT_AFTER))
     return lines
 
 
 def release_run(bench, name, release, detector=True, whole=True):
     """A release at `release` (div_rst through vdd/2): the first rise of the first stage after it
-    and, whole, the first div_clk edge. A whole run ends RT_SPAN after the release (the first
-    edge comes some 6.2-6.6 ns after it at typ); a run for the first stage alone, RT_STAGE_SPAN
-    after it. Returns (release, first stage's rise, first div_clk edge or None)."""
+    and, whole, the first div_clk edge. A whole run ends just after that edge, or RT_SPAN after
+    the release (the first edge comes some 6.2-6.6 ns after it at typ); a run for the first stage
+    alone, just after its rise, or RT_STAGE_SPAN after the release. Returns (release, first
+    stage's rise, first div_clk edge or None)."""
     tstop = release + (RT_SPAN if whole else RT_STAGE_SPAN)
-    data = bench.run("release", name, release_lines(bench, name, release, tstop, detector),
-                     {f"{name}.txt": tstop})[0][f"{name}.txt"]
+    lines = release_lines(bench, name, release, tstop, detector, "div_clk" if whole else RT_STAGE)
+    data = bench.run("release", name, lines, {f"{name}.txt": None}, stops=(0, 2))[0][f"{name}.txt"]
     try:
         return release_edges(data["time"], data["v(div_rst)"], data[f"v({RT_STAGE})"], 0.5 * bench.vdd,
                              0.5 * bench.vreg, data["v(div_clk)"] if whole else None)
@@ -1058,9 +1068,9 @@ def psrr_lines(bench, rshunt, seed):
     vdd = round(bench.vdd - 0.06, 4)
     _, ports = top_part("unused", keep=set())
     lines = bench.head("model bench: LDO rejection, ft_top whole") + [f".include {ROOT / 'cells' / 'ft_top.spice'}"]
-    # from ngspice's zero start, gmin stepping failed on the whole chip at typ and slow (at slow
-    # after some 3 CPU-minutes, with 100 Gohm) and source stepping found the point: gmin stepping
-    # is left out. ft_bias's own operating point seeds the bias core (ftpll/opseed.py).
+    # gmin stepping fails on the whole chip where source stepping finds its point (at slow it
+    # took minutes to fail): it is left out. ft_bias's own operating point seeds the bias core
+    # (ftpll/opseed.py).
     lines += [f"* rshunt: {rshunt:g} ohm from each node to ground, the weakest that converges here",
               f".options method=trap gminsteps=0 rshunt={rshunt:g}", seed,
               f"Vsup sup 0 dc {vdd} ac 1", "Rpkg sup sl 0.1", "Lpkg sl vdd 1n"]
@@ -1291,7 +1301,7 @@ def ref_chain(data):
 
 def div_path_noise(bench, fig, band, tail):
     """The divided clock's random jitter at the detector's input, an estimate: its stages from the
-    tank to div_clk at the last divider edge before the vclk step in the P-step deck's run without
+    tank to div_clk at the divider edge after the vclk step in the P-step deck's run without
     requests. The CML /2's and converters' resistors count where they load a stage's node."""
     data = read_binary_raw(bench.dir / "p_base.raw")
     cut = data["time"] <= fig["tdiv_edge_s"] + 0.2e-9

@@ -601,6 +601,30 @@ unless they say otherwise.
   worst is 3.91 at slow and 3.05 at fast (hand sweeps on the same parameters). The slow figure is
   one window late: the low gear's wander at slow's P step puts 49 of 64 decisions one way in
   TRACK's second window, past the balance of 30, with the phase within 4 ps.
+- **The whole chip's PSRR operating point failed unseen at slow.** From ngspice's zero start with
+  100 Gohm shunts, gmin stepping ran about 3.3 CPU-minutes at slow and failed; the bench went on
+  with 10 Gohm, and the failed attempt's CPU was missing from the bench's printed figure (8.3
+  CPU-minutes in all against 4.6 printed, signoff sim). Fix: ft_bias's own operating point seeds
+  the deck, gmin stepping is left out (source stepping found the point at every corner, in 9-15
+  CPU-s), and a failed run's CPU is counted. At fast, where gmin stepping had converged, source
+  stepping lands on other static states of the divider's, retimer's and detector's flops: LDO B's
+  PSRR moves 0.3-0.8% at 10-100 MHz, and dj_supply there from 0.87 to 0.93 ps (its worst
+  frequency, 2.4 MHz, moves that much with a 0.07 dB change of the PSRR).
+- **A pause on time moved the P step.** The P-step run without requests now ends where the
+  requests' run ends, which needs a pause where its first window opens. `stop when time > 2n`
+  adds a breakpoint at 2 ns that the deck with requests lacked: at fast, whose first request
+  starts at 1.1 ns, the pp step moved 8% and its noise grew four times (hand runs). A pause at a
+  run's first point also changes its first steps. Fix: the pauses are on pwin alone, and the deck
+  with requests pauses where the other first does (at their first point when pwin starts high,
+  as under the planted P-window fault): the P steps came out the same to six digits. The divider
+  edges' threshold, half of vclk's median over the run, moved with the run's length; it is half
+  of vclk after the step (tdiv within 0.01%).
+- **Coarser steps in the DCO's decks save nothing.** At 25 steps a DCO cycle the ISF runs took
+  46% fewer points and the same CPU (more Newton iterations a step), and the P-step pair gave a
+  pn step 56% larger with thirty times the noise (hand runs, typ). The detector's sweep at 8 and
+  20 ps instead of 4 moved its skews by up to 1 ps and its balance point from 1.33 to 2.87 ps at
+  8 ps: at typ one skew lies 0.04 ps from the fitted balance point, so the bracket's middle jumps
+  by a skew with any numerical change. The 50 steps a cycle and the sweep's 4 ps stay.
 
 ## Loop bench in two runs (in-lock run on transistors, settling run with behavioural DCO)
 
