@@ -58,7 +58,7 @@ Block figures that feed the model (schematic, the same runs):
 | PSRR LDO A at 1 / 10 / 100 MHz (small-signal, vdd - 60 mV) | 23.2 / 21.3 / 30.6 dB | 13.6 / 14.0 / 29.7 | 27.5 / 24.0 / 28.6 |
 | PSRR LDO B at 1 / 10 / 100 MHz | 23.3 / 21.6 / 30.1 dB | 13.9 / 13.9 / 29.3 | 27.6 / 24.3 / 28.2 |
 | DCO ripple at f_ref from the code drivers through LDO A | 11.3 Hz | 1.3 | 12.3 |
-| CPU of the block runs | 9.3 min | 9.0 | 9.2 |
+| CPU of the block runs (in the run above; after the bench's CPU cut, see CPU time) | 9.3 min | 9.0 | 9.2 |
 
 ![phase noise by source, typ](phase_noise_typ.png)
 
@@ -213,6 +213,26 @@ CPU minutes of each bench a corner, from the benches' own figures in the run abo
 | ldo | 4.1 | 0.7 | 2.2 |
 | logic (no corners) | 1.6 | | |
 | loop (in-lock run + settling run) | 16.1 | 12.8 | 18.4 |
+
+The model bench after its CPU cut (branch cpu-model: the PSRR operating point by source stepping
+from ft_bias's seed, shorter release, P-step and sweep runs where their figures are read, the
+drivers' and buffer's runs at twice the step, its two chains of runs side by side), signoff sim one
+corner at a time on this machine with other work running (load 4.5-9 on 8 cores; the bench's
+cpu_bench_min, all of its runs and the model):
+
+| model bench | typ | slow | fast |
+|---|---|---|---|
+| CPU, two runs of each corner (min) | 4.81 / 4.40 | 4.66 / 5.41 | 5.95 / 5.40 |
+| the same at the machine's speed of the unchanged bench's runs beside (min) | 3.80 / 3.85 | 3.82 / 4.18 | 5.13 / 4.94 |
+| unchanged bench and cut bench side by side, one run at a time each (min) | 5.31 / 4.24 | 10.48 / 5.13 | 6.52 / 5.80 |
+| wall time, the two chains side by side (min) | 2.8 / 2.7 | 2.9 / 3.3 | 3.3 / 3.1 |
+| of which the model's own sweeps (CPU-s) | 12.5 / 12.8 | 15.1 / 12.8 | 13.5 / 13.6 |
+
+The second row scales each run by the CPU that the decks kept unchanged (DCO, ISF, noise, the
+P-step run with requests, the receiver, the release's whole run, the path noise) took against
+their CPU in the unchanged bench's first runs of the day: the machine slowed by 10-30% as other
+work came and went. At slow the unchanged bench's first PSRR attempt (100 Gohm) ran 3.3
+CPU-minutes and failed, uncounted in its printed CPU; fast has no such attempt and gains least.
 
 CI time: `.ci/run` on a clean clone of a058cdd with an empty HOME took 51 minutes of wall time and
 190 CPU-minutes on 8 cores (a few other runs going for part of it), against the budget of 30 minutes
