@@ -6,7 +6,9 @@ made here, at the corner of the environment, through ftpll.runner.run_deck; benc
 results. Each deck takes its blocks from cells/ft_top.spice, cut down to the blocks the run needs
 (`top_part`), so the runs follow ft_top as built; the rails and bias currents of the blocks left
 out come from bench sources through the impedances the other benches use, and the tank keeps the
-input load of the blocks left out as estimated capacitors and loss.
+input load of the blocks left out as estimated capacitors and loss. The runs go in two chains that
+share no result, made side by side (JOBS): dco, isf, noise, pstep, the divided clock's path noise
+and buffer; release, bbpd, the reference's path noise, drivers and psrr.
 
 Runs (trapezoidal rule throughout):
   dco      the DCO with its coil and the next stages' load: probes pick the preset band (the one
@@ -24,13 +26,15 @@ Runs (trapezoidal rule throughout):
   pstep    DCO, CML /2, ft_c2c, the TSPC stages, ft_retime (its window pwin) and ft_top's P-unit
            gates into ft_dco at T/50 (the loop bench's step): a run with a pp request around the
            first window after the release and a pn request around the next, one reference cycle
-           each as the logic makes them, against the same deck with none. The tank's edges give
+           each as the logic makes them, against the same deck with none (which pauses where its
+           first window opens and ends where the requests' run ends). The tank's edges give
            each window's phase shift and the kick of each request change. Both decks step vclk
            10 mV between the first two divider edges: the run without requests gives the retimed
            edge's delay from the tank per volt of vclk, and its every node (p_base.raw);
   release  the TSPC stages and ft_retime (div_clk loaded by the detector) on c2 from a 2.4 GHz
            source; div_rst released as the logic releases it: the least delay from the release to
-           the first div_clk edge over c2's phase (bisection on the threshold of a c2 edge), and
+           the first div_clk edge over c2's phase (bisection on the threshold of a c2 edge, each
+           of its runs read on the first TSPC stage's rise, a c2 period after its release), and
            with the logic's delay, the first edge's phase against the next reference edge;
   bbpd     ft_refrx with its two ft_c2c and ft_bbpd, loaded as in ft_top: the reference's delay
            at vclk and vclk + 10 mV (its every node in bb_cal.raw); then with the divided clock
@@ -48,13 +52,16 @@ Runs (trapezoidal rule throughout):
            output as the loop deck models it), and the ripple at f_ref that the drivers and the
            level detector leave on vdco in the pattern of lock; with the pushing, the DCO's
            frequency ripple at f_ref;
-  psrr     ft_top whole at its operating point, supply at vdd - 60 mV (the 30 mV sine's dip with
-           margin), AC: rejection of LDO A (vdco) and LDO B (vclk) at 1, 10 and 100 MHz.
+  psrr     ft_top whole at its operating point (found by source stepping, ft_bias's own operating
+           point as its seed), supply at vdd - 60 mV (the 30 mV sine's dip with margin), AC:
+           rejection of LDO A (vdco) and LDO B (vclk) at 1, 10 and 100 MHz.
 
 The parameters go to ftpll/model.py as one dict (also written to params.json in the run folder)
-and the bench prints the model's lock_us, jitter_ps, bw_mhz, dj_pp_ps and spur_dbc, and every block
-figure it measured. Prints only "name = number" lines; exits non-zero when a run, a measurement or
-the model fails (a figure that can't be made is never printed).
+and the bench prints the model's lock_us, jitter_ps, bw_mhz, dj_pp_ps and spur_dbc, every block
+figure it measured, and its CPU: each run family's (cpu_dco_s ...; failed attempts counted), the
+model's (cpu_model_s) and the whole bench's (cpu_bench_min). Prints only "name = number" lines;
+exits non-zero when a run, a measurement or the model fails (a figure that can't be made is never
+printed).
 Hand run from the project's root: python3 benches/model.py [typ|slow|fast] (after make spice).
 """
 
@@ -62,13 +69,18 @@ import json
 import math
 import os
 import re
+import resource
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from ftpll import opseed  # noqa: E402
 from ftpll.bbpd import alternate, flip, regeneration, window  # noqa: E402
 from ftpll.edgeshift import edge_shifts, level, step  # noqa: E402
 from ftpll.measure import MeasureError, amplitude, crossings, frequency  # noqa: E402
@@ -76,7 +88,7 @@ from ftpll.pathnoise import (at, node_voltages, path_jitter, ramp, read_binary_r
                              stage_jitter)
 from ftpll.pnoise import (Isf, corner_hz, dphi_psd, isf_samples, jitter_rms, kick_phases,  # noqa: E402
                           ssb_dbc)
-from ftpll.release import narrow, release_delay  # noqa: E402
+from ftpll.release import divider_edge, narrow, release_delay, release_edges  # noqa: E402
 from ftpll.runner import RunError, printed, run_deck  # noqa: E402
 from ftpll.smallsig import device_noise, psrr_db, read_raw  # noqa: E402
 from ftpll.supply import driver_delays, tone  # noqa: E402
@@ -194,22 +206,29 @@ class Bench:
         self.dir.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
         self.runs = {}                 # CPU seconds of each run, also in cpu_runs.json
+        self.lock = threading.Lock()
 
     def head(self, title):
         return [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
 
-    def run(self, group, name, lines, tables=None):
-        """Run one deck (the lines, .end added); returns ({table: data}, log). CPU counted by group."""
+    def run(self, group, name, lines, tables=None, stops=0):
+        """Run one deck (the lines, .end added); returns ({table: data}, log). CPU counted by group.
+        stops: the pauses the deck sets (ftpll.runner.run_deck)."""
         path = self.dir / f"{name}.sp"
         path.write_text("\n".join(lines + [".end"]) + "\n")
         try:
-            data, log, cpu = run_deck(path, cwd=self.dir, tables=tables, env=self.env)
+            data, log, cpu = run_deck(path, cwd=self.dir, tables=tables, env=self.env, stops=stops)
         except RunError as error:
+            self.count(group, name, error.cpu)     # a failed attempt's CPU is spent all the same
             raise BenchError(f"run {name}: {error}") from None
-        self.cpu[group] = self.cpu.get(group, 0.0) + cpu
-        self.runs[name] = round(cpu, 2)
-        (self.dir / "cpu_runs.json").write_text(json.dumps(self.runs, indent=1))
+        self.count(group, name, cpu)
         return data, log
+
+    def count(self, group, name, cpu):
+        with self.lock:                 # the two chains of runs count side by side
+            self.cpu[group] = self.cpu.get(group, 0.0) + cpu
+            self.runs[name] = round(self.runs.get(name, 0.0) + cpu, 2)
+            (self.dir / "cpu_runs.json").write_text(json.dumps(self.runs, indent=1))
 
 
 def bits(prefix, value, width):
@@ -284,11 +303,18 @@ def rails(bench, vdco=None, vclk=None, ldo_a=False):
 RAIL_NETS = ["vdco", "vclk", "iref_dco", "iref_div", "iref_buf", "vsw_hi", "vsw_lo"]
 
 
-def tran(tmax, tstop, table, vectors, raw=None):
-    """The transient and its table; raw: also every node of the run, as a binary raw file."""
+def tran(tmax, tstop, table, vectors, raw=None, until=None):
+    """The transient and its table; raw: also every node of the run, as a binary raw file.
+    until = (node, level, after): the run ends `after` past the node's first rise through level
+    (a pause there, then a stop; tstop if it never rises): two stops, or none."""
     keep = [f"write {raw}"] if raw else []
+    run = ["run"]
+    if until is not None:
+        node, level_, after = until
+        run = [f"stop when v({node}) > {level_:.6g}", "run", "delete all",
+               f"let t_end = vecmax(time) + {after:.4e}", "stop when time > $&t_end", "resume"]
     return [f".tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}", ".control", "set wr_singlescale",
-            "set wr_vecnames", "run", f"wrdata {table} " + " ".join(vectors), *keep, ".endc"]
+            "set wr_vecnames", *run, f"wrdata {table} " + " ".join(vectors), *keep, ".endc"]
 
 
 def tank_diff(data):
@@ -419,10 +445,14 @@ P_VSTEP = 10.6e-9               # vclk + 10 mV here in both P decks: after the f
                                 # without requests gives the retimed edge's delay on both sides
 P_WIN_FIRST = 2.0e-9            # the first P window used opens after this (the tank swings by then)
 P_TAIL = 1.2e-9                 # the P-step run goes on this long after the second request ends
-# long enough for both requests from a window that opens as late as one reference period after
-# P_WIN_FIRST (the window's phase to the divider is the retimer's, not the bench's), and for the
-# second divider edge
-P_BASE_END = P_WIN_FIRST + T_REF - P_REQ_LEAD + 2 * T_REF + P_TAIL
+# from the first window's opening to the P-step run's end: both requests and the tail
+P_SPAN = 2 * T_REF - P_REQ_LEAD + P_TAIL
+# the run without requests stops P_SPAN after the first window opens (which also covers the
+# second divider edge); at most, for a window that opens one reference period after P_WIN_FIRST
+# (the window's phase to the divider is the retimer's, not the bench's), it runs this long
+P_BASE_END = P_WIN_FIRST + T_REF + P_SPAN
+
+
 def pstep_lines(bench, name, band, tail, *, requests=None, resets=((0, 1), (P_RELEASE, 0))):
     """DCO, divider chain, ft_retime and the P-unit gates as ft_top joins them, codes from logic
     levels (no analysis line). requests: (start, middle, end): pp requested from start to middle,
@@ -463,10 +493,22 @@ def pstep_runs(bench, band, tail, fig):
     """P step per request for both signs (one window each, on transistors), and the retimed
     divider edge's delay per volt of vclk. The run without requests writes its every node to
     p_base.raw (for the clock path's noise)."""
-    lines = pstep_lines(bench, "p_base", band, tail)
-    lines += tran(P_TMAX, P_BASE_END, "p_base.txt", P_VECTORS, raw="p_base.raw")
-    base = bench.run("pstep", "p_base", lines, {"p_base.txt": P_BASE_END})[0]["p_base.txt"]
     half = 0.5 * bench.vreg
+    lines = pstep_lines(bench, "p_base", band, tail)
+    # the deck pauses where the first window after P_WIN_FIRST opens (pwin rising) and runs on
+    # P_SPAN from there, pausing on pwin alone: a condition on time adds a breakpoint that the
+    # deck with requests lacks, and the two runs would part before the first request. A pause at
+    # a run's first point changes its first steps, so the deck with requests makes this deck's
+    # first pause too. A window that never opens: the run ends at P_BASE_END.
+    low, high = f"stop when v(xtop.pwin) < {half:.6g}", f"stop when v(xtop.pwin) > {half:.6g}"
+    lines += [f".tran {P_TMAX:.4e} {P_BASE_END:.6e} 0 {P_TMAX:.4e}", ".control", "set wr_singlescale",
+              "set wr_vecnames", high, "run", "delete all", "let t_win = vecmax(time)",
+              f"while t_win lt {P_WIN_FIRST:.4e}",            # high from the start, or a window before
+              low, "resume", "delete all", high, "resume", "delete all", "let t_win = vecmax(time)", "end",
+              f"let t_end = t_win + {P_SPAN:.6e}", "stop when time > $&t_end", "resume",
+              f"wrdata p_base.txt {' '.join(P_VECTORS)}", "write p_base.raw", ".endc"]
+    # stops: one at each pwin edge up to the first window after P_WIN_FIRST, one at the end
+    base = bench.run("pstep", "p_base", lines, {"p_base.txt": None}, stops=range(16))[0]["p_base.txt"]
     t = base["time"]
     # the first window once the tank swings (2 ns; its request starts 1.25 ns before)
     windows = [w for w in pulses(base, "v(xtop.pwin)", half) if w[0] > P_WIN_FIRST]
@@ -475,12 +517,16 @@ def pstep_runs(bench, band, tail, fig):
     start = windows[0][0] - P_REQ_LEAD
     middle, end = start + T_REF, start + 2 * T_REF
     p_end = end + P_TAIL
-    if p_end > P_BASE_END:
-        raise BenchError(f"the first P window opened at {windows[0][0] * 1e9:.2f} ns: too late for "
-                         "both requests within the run without requests")
+    if t[-1] < p_end * (1 - 1e-6):
+        raise BenchError(f"the first P window opened at {windows[0][0] * 1e9:.2f} ns and the run without "
+                         f"requests ended at {t[-1] * 1e9:.2f} ns: too soon for both requests")
     lines = pstep_lines(bench, "p_both", band, tail, requests=(start, middle, end))
-    lines += tran(P_TMAX, p_end, "p_both.txt", P_VECTORS)
-    both = bench.run("pstep", "p_both", lines, {"p_both.txt": p_end})[0]["p_both.txt"]
+    # p_base's first pause, where pwin first goes high (after the first request starts, unless
+    # pwin starts high, which pauses both runs at their first point)
+    lines += [f".tran {P_TMAX:.4e} {p_end:.6e} 0 {P_TMAX:.4e}", ".control", "set wr_singlescale",
+              "set wr_vecnames", high, "run", "delete all", "resume",
+              f"wrdata p_both.txt {' '.join(P_VECTORS)}", ".endc"]
+    both = bench.run("pstep", "p_both", lines, {"p_both.txt": p_end}, stops=(0, 1))[0]["p_both.txt"]
     pp = [w for w in pulses(both, "v(xtop.pp)", half) if start < w[0] < middle]
     pn = [w for w in pulses(both, "v(xtop.pn)", half) if middle < w[0] < end]
     if not pp or not pn:
@@ -514,8 +560,10 @@ def pstep_runs(bench, band, tail, fig):
     fig["p_req_edge_s"] = kick
     fig["p_step_noise_s"] = max(noise_pos, noise_neg, noise_kick)
     # divider path per volt of vclk: the delay from the tank to the retimed divider edge after the
-    # step against before it (tank periods counted over the same 32 cycles)
-    div_base = crossings(t, base["v(div_clk)"], 0.5 * float(np.median(base["v(vclk)"])), "rise")
+    # step against before it (tank periods counted over the same 32 cycles), both edges through
+    # one threshold, half of vclk after the step
+    div_base = crossings(t, base["v(div_clk)"], 0.5 * float(np.median(base["v(vclk)"][t > P_VSTEP + 0.2e-9])),
+                         "rise")
     rises = crossings(t, tank_diff(base), 0.0, "rise")
     before_ = div_base[div_base < P_VSTEP]
     after = div_base[div_base > P_VSTEP + 2.5e-9]
@@ -523,6 +571,8 @@ def pstep_runs(bench, band, tail, fig):
         raise BenchError(f"divider edges at {np.round(div_base * 1e9, 2)} ns: none on one side of the "
                          f"vclk step at {P_VSTEP * 1e9:.1f} ns (2.5 ns after it)")
     e0, e1 = before_[-1], after[0]
+    if t[-1] < e1 + 0.2e-9:
+        raise BenchError("the run without requests ended within 0.2 ns of the divider edge after the vclk step")
     cycles = round((e1 - e0) / T_REF) * N_DIV
     j = int(np.searchsorted(rises, e0 - 1.0e-9))
     tank_span = rises[j + cycles] - rises[j]
@@ -536,12 +586,16 @@ def pstep_runs(bench, band, tail, fig):
 
 RT_TMAX = 4e-12                 # as the div bench (2 ps gave the same delays within 0.1 ps)
 T_C2 = 2 * T_OUT                # c2's period: the first TSPC stage's clock resamples the release
-RT_SPAN = 7.6e-9                # each release run's length after its release
+RT_SPAN = 7.6e-9                # the whole release run's length after its release
+RT_STAGE_SPAN = 2 * T_C2 + 0.2e-9   # a bisection run's: the first stage rises on the first or
+                                # second c2 edge after the release, 0.1 ns or less after it
 RT_FIRST = 1.0e-9               # earliest release (the divider held some two c2 periods); the
                                 # detector's sweep releases the divider here too
 RT_STEPS = 3                    # bisection steps: a T_C2 / 8 = 52 ps bracket (+-26 ps)
 # div_clk's and pwin's loads as in ft_top: the detector, the dummy gate, the P gates
 RT_KEEP = {"ft_div_tspc", "ft_retime", "ft_bbpd", "sg13g2_and2_1", "sg13g2_nand2_1"}
+RT_STAGE = "xtop.q1"            # the first TSPC stage's output
+RT_AFTER = 0.1e-9               # a release run ends this long after the edge it is read on
 # the logic's clock to output as the loop deck models it (benches/loop.py): the adc_bridge's 5 ps
 # on ref_clk, d_cosim's 1 ns, and half of the dac_bridge's 40 ps edge to its outputs' mid level
 LOGIC_DELAY = 5e-12 + 1e-9 + 20e-12
@@ -555,11 +609,12 @@ def c2_source(bench, start=0.0):
             "Rc2 c2s c2i 100", "Xc2 c2 c2i vclk 0 sg13g2_inv_4"]
 
 
-def release_lines(bench, name, release, tstop, detector=True):
+def release_lines(bench, name, release, tstop, detector=True, until="div_clk"):
     """ft_top's TSPC stages, ft_retime and its loads (the P gates, div_clk's route, dummy and the
     detector) on c2 from a source; div_rst from the logic's level (40 ps edges) falls at
     `release`. detector = False leaves the detector out (the release's threshold is the first
-    TSPC stage's; the detector's load moves only the edge's last picoseconds)."""
+    TSPC stage's; the detector's load moves only the edge's last picoseconds). The run ends
+    RT_AFTER past until's first rise (held low until the release), or at tstop."""
     keep = RT_KEEP if detector else RT_KEEP - {"ft_bbpd"}
     sub, ports = top_part("ft_rt_part", keep=keep, expose=RAIL_NETS + ["c2"])
     levels = {"div_rst": pwl_text(bench.vdd, [(0, 1), (release, 0)]), "ppreq": 0, "pnreq": 0}
@@ -567,26 +622,25 @@ def release_lines(bench, name, release, tstop, detector=True):
     lines += rails(bench) + logic_sources(bench.vdd, levels) + c2_source(bench)
     lines += [top_instance("ft_rt_part", ports, RAIL_NETS + ["c2"])]
     lines += loose_ends(ports, set(levels) | {"div_clk", "vdd"}) + ["Cearly early 0 10f"]
-    lines += tran(RT_TMAX, tstop, f"{name}.txt", ["v(div_clk)", "v(div_rst)", "v(c2)", "v(vclk)"])
+    lines += tran(RT_TMAX, tstop, f"{name}.txt", ["v(div_clk)", f"v({RT_STAGE})", "v(div_rst)", "v(c2)", "v(vclk)"],
+                  until=(until, 0.5 * bench.vreg, RT_AFTER))
     return lines
 
 
-def release_run(bench, name, release, detector=True):
-    """The first div_clk edge after a release at `release` (div_rst through vdd/2); the run
-    ends RT_SPAN after it (the first edge comes some 6.2-6.6 ns after the release at typ)."""
-    tstop = release + RT_SPAN
-    data = bench.run("release", name, release_lines(bench, name, release, tstop, detector),
-                     {f"{name}.txt": tstop})[0][f"{name}.txt"]
-    t = data["time"]
-    if np.any(data["v(div_clk)"][t < release] > 0.5 * bench.vreg):
-        raise BenchError(f"{name}: div_clk high under reset")
-    rel = crossings(t, data["v(div_rst)"], 0.5 * bench.vdd, "fall")
-    if rel.size != 1:
-        raise BenchError(f"{name}: div_rst fell {rel.size} times, once expected")
-    first = crossings(t, data["v(div_clk)"], 0.5 * bench.vreg, "rise", rel[0])
-    if first.size == 0:
-        raise BenchError(f"{name}: no div_clk edge within a reference period and 2 ns of the release")
-    return float(rel[0]), float(first[0])
+def release_run(bench, name, release, detector=True, whole=True):
+    """A release at `release` (div_rst through vdd/2): the first rise of the first stage after it
+    and, whole, the first div_clk edge. A whole run ends just after that edge, or RT_SPAN after
+    the release (the first edge comes some 6.2-6.6 ns after it at typ); a run for the first stage
+    alone, just after its rise, or RT_STAGE_SPAN after the release. Returns (release, first
+    stage's rise, first div_clk edge or None)."""
+    tstop = release + (RT_SPAN if whole else RT_STAGE_SPAN)
+    lines = release_lines(bench, name, release, tstop, detector, "div_clk" if whole else RT_STAGE)
+    data = bench.run("release", name, lines, {f"{name}.txt": None}, stops=(0, 2))[0][f"{name}.txt"]
+    try:
+        return release_edges(data["time"], data["v(div_rst)"], data[f"v({RT_STAGE})"], 0.5 * bench.vdd,
+                             0.5 * bench.vreg, data["v(div_clk)"] if whole else None)
+    except MeasureError as error:
+        raise BenchError(f"{name}: {error}") from None
 
 
 def release_runs(bench, fig):
@@ -595,19 +649,20 @@ def release_runs(bench, fig):
     that gives the earliest edge, and its spread over c2's phase. c2 is periodic and the held
     divider static, so a release one c2 period later gives its first edge one period later: the
     releases at RT_FIRST and a period after bracket one threshold (the latest release that a c2
-    edge still takes), and bisection narrows it; each run's first edge must be one of the two."""
-    r_lo, l_lo = release_run(bench, "rt_lo", RT_FIRST)
+    edge still takes), and bisection narrows it, each run read on the first stage's rise (the c2
+    edge that took its release: the same as the whole run's, or the next)."""
+    r_lo, s_lo, l_lo = release_run(bench, "rt_lo", RT_FIRST)
     fig["rt_first_edge_s"] = l_lo         # the detector's sweep takes its divider edges from here
     lag = fig["rt_release_lag_s"] = r_lo - RT_FIRST   # div_rst's node behind its source's ramp
-    bracket = (r_lo, l_lo, r_lo + T_C2, l_lo + T_C2)
+    bracket = (r_lo, s_lo, r_lo + T_C2, s_lo + T_C2)
     for k in range(RT_STEPS):
         mid = 0.5 * (bracket[0] + bracket[2])
-        r_mid, l_mid = release_run(bench, f"rt_b{k}", mid - lag, detector=False)
-        bracket = narrow(bracket, r_mid, l_mid, T_C2)
+        r_mid, s_mid, _ = release_run(bench, f"rt_b{k}", mid - lag, detector=False, whole=False)
+        bracket = narrow(bracket, r_mid, s_mid, T_C2)
     # the bisection's runs leave the detector out: its load delays div_clk's edge by a few ps, so
     # the bracket's first edges are taken from the run with it (rt_lo: the same c2 edge or the next)
-    lo, l_low, hi, _ = bracket
-    first = l_lo if abs(l_low - l_lo) < 0.5 * T_C2 else l_lo + T_C2
+    lo, s_low, hi, _ = bracket
+    first = divider_edge(s_lo, l_lo, s_low, T_C2)
     least, span, resolution = release_delay((lo, first, hi, first + T_C2), T_C2)
     fig["div_release_delay_s"] = least
     fig["div_release_res_s"] = resolution
@@ -845,6 +900,7 @@ BB_DROP_INST = ("xcc",)         # the divider's converter: c2 comes from a sourc
 BB_T0 = 2e-9                    # first reference edge; ref held at vdd/2 until 1 ns before it
 BB_EXPOSE = RAIL_NETS + ["c2"]
 BB_TAIL = 1.2e-9                # a run ends this long after its last reference edge (twice slow's delay)
+BB_CAPTURE_MARGIN = 0.2e-9      # the sweep ends this long after its last capture edge
 # phi = t_div - t_ref swept: wide enough for a balance point a few ps off (it only shifts the
 # lock point, so +-1 ps will do), each cycle's decision time read inside the StrongARM
 SKEWS = np.array([-3.0, -1.0, 1.0, 3.0]) * 1e-12
@@ -918,7 +974,9 @@ def bb_sweep(bench, name, phis, t_div0, trx):
     cycles = len(phis) + 1
     delays = [trx[0]] + list(trx)
     ref_times = [t_div0 + k * T_REF - delays[k] - ([0.0] + list(phis))[k] for k in range(cycles)]
-    tstop = ref_times[-1] + T_REF * 0.75
+    # the run ends once the last cycle's decision has been captured (half a period after its
+    # ref_clk edge)
+    tstop = ref_times[-1] + delays[-1] + T_REF / 2 + BB_CAPTURE_MARGIN
     data = bb_run(bench, name, ref_times, tstop, divider=True)
     ref_clk, div_clk, half = bb_edges(data)
     t, early = data["time"], data["v(early)"]
@@ -975,7 +1033,7 @@ def bbpd_runs(bench, fig):
 
 # ---------------------------------------------------------------- output buffer
 
-BUF_TMAX = 2e-12
+BUF_TMAX = 4e-12                # the delay per volt at 2 ps a step agreed within 0.4% (every corner)
 BUF_STEP, BUF_END = 7e-9, 12e-9
 
 
@@ -1021,18 +1079,21 @@ def buffer_runs(bench, fig):
 RSHUNTS = (1e11, 1e10, 3e9)     # the weakest shunt with which the whole chip's operating point converges
 
 
-def psrr_lines(bench, rshunt):
+def psrr_lines(bench, rshunt, seed):
     """ft_top whole (every block on transistors, both LDOs on their real loads) on the supply
     through the package (0.1 ohm, 1 nH), logic inputs from the logic's levels through 1 kohm
     (band 32, fine 128, tail 18, no request, DCO enabled, dividers running), ref static at
     vdd/2 (the receiver is self-biased), clk_out into 200 fF. AC at vdd - 60 mV: the supply's
-    rejection at 1, 10 and 100 MHz."""
+    rejection at 1, 10 and 100 MHz. seed: the .nodeset line of ft_bias's own operating point."""
     levels = {**codes(32, 128, 18), "dco_en": 1, "div_rst": 0, "ppreq": 0, "pnreq": 0, "win": 0}
     vdd = round(bench.vdd - 0.06, 4)
     _, ports = top_part("unused", keep=set())
     lines = bench.head("model bench: LDO rejection, ft_top whole") + [f".include {ROOT / 'cells' / 'ft_top.spice'}"]
+    # gmin stepping fails on the whole chip where source stepping finds its point (at slow it
+    # took minutes to fail): it is left out. ft_bias's own operating point seeds the bias core
+    # (ftpll/opseed.py).
     lines += [f"* rshunt: {rshunt:g} ohm from each node to ground, the weakest that converges here",
-              f".options method=trap rshunt={rshunt:g}",
+              f".options method=trap gminsteps=0 rshunt={rshunt:g}", seed,
               f"Vsup sup 0 dc {vdd} ac 1", "Rpkg sup sl 0.1", "Lpkg sl vdd 1n"]
     lines += logic_sources(bench.vdd, levels)
     lines += [f"Vref refs 0 {bench.vdd / 2:.4g}", "Rref refs ref 50", "Xcl clk_out 0 cap_cmim w=11.5u l=11.5u",
@@ -1043,9 +1104,15 @@ def psrr_lines(bench, rshunt):
 
 
 def psrr_runs(bench, fig):
+    deck = opseed.bias_deck(bench.header, bench.netlist, bench.vdd).splitlines()
+    _, log = bench.run("psrr", "bias_seed", [line for line in deck if line.strip().lower() != ".end"])
+    try:
+        seed = opseed.nodesets(log)
+    except MeasureError as error:
+        raise BenchError(f"ft_bias's seed: {error}") from None
     for rshunt in RSHUNTS:
         try:
-            bench.run("psrr", "psrr", psrr_lines(bench, rshunt))
+            bench.run("psrr", "psrr", psrr_lines(bench, rshunt, seed))
             break
         except BenchError:
             if rshunt == RSHUNTS[-1]:
@@ -1066,7 +1133,8 @@ def ripple_figures(fig):
 
 # ---------------------------------------------------------------- code drivers on vdco
 
-DRV_TMAX = 10e-12               # the drivers' edges take their own shorter steps
+DRV_TMAX = 20e-12               # the drivers' edges take their own shorter steps; at 10 ps the
+                                # delays agreed within 0.8% and the ripple within 0.5% (every corner)
 DRV_BITS = (0.5e-9, 1.5e-9)     # every fine bit up, then down (the kit drivers' delays)
 DRV_T0 = 2.5e-9                 # first reference edge of the pattern of lock
 DRV_PWIN = 2.25e-9              # pwin opens this long after a reference edge (ft_retime, in lock)
@@ -1252,29 +1320,30 @@ def ref_chain(data):
             (f"{conv}.y", f"{conv}.x")]
 
 
-def path_noise_runs(bench, fig, band, tail):
-    """The clock path's random jitter at the detector's inputs, an estimate: the divided clock's
-    stages (tank to div_clk: the last divider edge before the vclk step in the P-step deck's run
-    without requests) and the reference's (ref to ref_clk: the second edge of the detector's first
-    run), added in power. The CML /2's and converters' resistors count where they load a stage's
-    node; the detector's own noise and the receiver's AC-coupled input (rp, rn, g) are left out."""
+def div_path_noise(bench, fig, band, tail):
+    """The divided clock's random jitter at the detector's input, an estimate: its stages from the
+    tank to div_clk at the divider edge after the vclk step in the P-step deck's run without
+    requests. The CML /2's and converters' resistors count where they load a stage's node."""
     data = read_binary_raw(bench.dir / "p_base.raw")
     cut = data["time"] <= fig["tdiv_edge_s"] + 0.2e-9
     data = {k: v[cut] for k, v in data.items()}
     stages = path_stages(data, "div_clk", DIV_CHAIN, fig["tdiv_edge_s"] + 0.2e-9)
     circuit = pstep_lines(bench, "p_base", band, tail)
-    sig_div, total_div = path_noise(bench, "nz_div", circuit, data, stages)
+    sigmas, fig["div_path_jitter_s"] = path_noise(bench, "nz_div", circuit, data, stages)
+    fig["div_path_stage_max_s"] = max(sigmas)
+
+
+def ref_path_noise(bench, fig):
+    """The received reference's random jitter at the detector's input, an estimate: its stages
+    from ref to ref_clk at the second edge of the detector's first run. The detector's own noise
+    and the receiver's AC-coupled input (rp, rn, g) are left out."""
     data = read_binary_raw(bench.dir / "bb_cal.raw")
     ref_times = [BB_T0 + k * T_REF for k in range(len(SKEWS) + 1)]
     end = ref_times[-1] + BB_TAIL
     stages = path_stages(data, "ref_clk", ref_chain(data), end)
     circuit = bbpd_lines(bench, "bb_cal", ref_times, end)
-    sig_ref, total_ref = path_noise(bench, "nz_ref", circuit, data, stages)
-    fig["div_path_jitter_s"] = total_div
-    fig["ref_path_jitter_s"] = total_ref
-    fig["clk_path_jitter_s"] = math.hypot(total_div, total_ref)
-    fig["div_path_stage_max_s"] = max(sig_div)
-    fig["ref_path_stage_max_s"] = max(sig_ref)
+    sigmas, fig["ref_path_jitter_s"] = path_noise(bench, "nz_ref", circuit, data, stages)
+    fig["ref_path_stage_max_s"] = max(sigmas)
 
 
 # ---------------------------------------------------------------- the model
@@ -1376,23 +1445,47 @@ def run_model(params):
         raise BenchError("the loop model failed on " + "; ".join(failed))
 
 
+# The block runs in two chains with no result in common, made side by side (JOBS at a time, each
+# ngspice run on one thread): the oscillator's (DCO, ISF and noise, P step, divided clock's noise,
+# buffer) and the clock path's (release, detector, reference's noise, drivers, PSRR).
+JOBS = 2
+
+
+def dco_chain(bench, fig):
+    """The DCO's runs and those that take its preset codes; returns its phase noise (offsets,
+    dBc/Hz)."""
+    band, tail = dco_runs(bench, fig)
+    period = 1 / (fig["dco_f_preset_ghz"] * 1e9)
+    isf, base = isf_runs(bench, band, tail, period, fig)
+    offsets, dbc = phase_noise_runs(bench, band, tail, isf, base, fig["dco_hz_per_a_cs"], fig)
+    pstep_runs(bench, band, tail, fig)
+    div_path_noise(bench, fig, band, tail)
+    buffer_runs(bench, fig)
+    return offsets, dbc
+
+
+def clock_chain(bench, fig):
+    """The divider's release, the detector and receiver, the code drivers and the LDOs' PSRR."""
+    release_runs(bench, fig)
+    bbpd_runs(bench, fig)
+    ref_path_noise(bench, fig)
+    drivers_runs(bench, fig)
+    psrr_runs(bench, fig)
+
+
 def main():
     bench = Bench()
     fig = {}
     failure = None
     try:
-        band, tail = dco_runs(bench, fig)
-        period = 1 / (fig["dco_f_preset_ghz"] * 1e9)
-        isf, base = isf_runs(bench, band, tail, period, fig)
-        offsets, dbc = phase_noise_runs(bench, band, tail, isf, base, fig["dco_hz_per_a_cs"], fig)
-        pstep_runs(bench, band, tail, fig)
-        release_runs(bench, fig)
-        bbpd_runs(bench, fig)
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            chains = [pool.submit(dco_chain, bench, fig), pool.submit(clock_chain, bench, fig)]
+            wait(chains)
+        offsets, dbc = chains[0].result()
+        chains[1].result()
         fig["s_clk_s_per_v"] = fig["tdiv_s_per_v"] - fig["tref_s_per_v"]
-        path_noise_runs(bench, fig, band, tail)
-        buffer_runs(bench, fig)
-        drivers_runs(bench, fig)
-        psrr_runs(bench, fig)
+        # the clock path's random jitter at the detector's inputs: both paths added in power
+        fig["clk_path_jitter_s"] = math.hypot(fig["div_path_jitter_s"], fig["ref_path_jitter_s"])
         ripple_figures(fig)
         params = parameters(fig, offsets, dbc)
         (bench.dir / "params.json").write_text(json.dumps(params, indent=1))
@@ -1405,10 +1498,15 @@ def main():
         print(f"cpu_{group}_s = {cpu:.4g}")
     print(f"cpu_runs_min = {sum(bench.cpu.values()) / 60:.4g}")
     if failure is None:
+        begin = time.process_time()
         try:
             run_model(params)
         except BenchError as error:
             failure = f"model bench: {error}"
+        print(f"cpu_model_s = {time.process_time() - begin:.4g}")
+    # the whole bench: this process (the measurements and the model) and every ngspice run
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_bench_min = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.4g}")
     if failure is not None:
         print(failure, file=sys.stderr)
         return 1
