@@ -49,7 +49,7 @@ control trims it in HOLD and ACQUIRE (one step at most every 8 cycles, the first
 the tail must be right before the run.
 
 The in-lock run, normally one: HOLD from the corner's START_CODES (BAND0, FINE0, TAIL0 elsewhere)
-for PREFIX (9) cycles, then hold released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low
+for PREFIX (13) cycles, then hold released: ACQUIRE (high gear) -> SETTLE (medium) -> TRACK (low
 gear, P unit), CYCLES reference cycles in all. The band never moves inside a run (the band bank's
 off nodes take some 9 ns to settle, more than the cycles between stops leave), so the deck stops
 its own transient three times in HOLD (ngspice's stop and resume) and sets the fine preset from
@@ -68,9 +68,9 @@ measured again at the next stop; the last with the corner's LSB_CORNER):
     (within a code or two), and the reference's phase step that makes the divider 5 ps late at
     the release edge. The step is split between the last high phase and the last low phase
     before the release, so the receiver's AC-coupled input keeps its mean and its delay.
-Level control's first decision (cycle 8) comes a cycle before the release: the tail must be the
-one it settles on (START_CODES), or a step moves the DCO after stop D's count (in_lock_tail_steps
-counts steps in the closed loop).
+Level control decides at cycles 8 and 16, in HOLD before stop D's count and in the closed loop:
+the tail must be the one it settles on (START_CODES), or a step moves the DCO after stop D's count
+or during the hold (in_lock_tail_steps counts steps in the closed loop).
 When a stop ends the run, the bench picks the band (by the nominal band step) and the tail (from
 the swing measured) again and runs the loop again, three times at most. ft_bias alone runs first,
 and its operating point seeds the whole chip's (.nodeset, ftpll/opseed.py); each run tries the shunts and solvers of ATTEMPTS in turn until its
@@ -160,22 +160,24 @@ PRE_EDGES = (1.0e-9, 1.0e-9 + T_REF / 2, 1.0e-9 + T_REF)   # 300 MHz before HOLD
 HOLD_EDGE = 1.0e-9 + 1.5 * T_REF # the third edge that ft_refrx passes: the reset synchroniser's two
                                  # before it, RESET -> HOLD on it, dco_en 1 ns later
 KICK_DELAY = 3.0e-9              # the tank's start pulse after HOLD_EDGE: 1.5-2 ns after dco_en
-PREFIX = 9                       # HOLD cycles before the release: the fine code found in cycles
-                                 # 1-2 (stop A) and 4-5 (B), checked in 7-8 (D) after a cycle to
-                                 # settle: the DCO's start-up moves it 4 MHz over cycle 1-3 and
-                                 # its supply current settles by cycle 6-7 (in-lock runs, typ and
-                                 # slow); a check in cycle 5-6 missed the release's phase by 6 ps,
-                                 # one in 6-7 its frequency by 2.4 LSB at slow
+PREFIX = 13                      # HOLD cycles before the release: the fine code found in cycles
+                                 # 1-2 (stop A) and 4-5 (B), checked in 11-12 (D). The drawn DCO
+                                 # settles slowly after its start at slow: at one code its
+                                 # frequency still rose some 2.4 MHz from cycle 4 to cycle 13
+                                 # (in-lock run, extracted), so a check in 7-8 released it 7 LSB
+                                 # off (hold 19 ps); on the schematic a check in 7-8 was enough,
+                                 # one in 5-6 missed the release's phase by 6 ps
 CYCLES = 12                      # the in-lock run's closed-loop cycles: ACQUIRE 1, SETTLE 1, then
                                  # the ten of the hold in low gear (logic.mk's lock build)
 BAND0, FINE0, TAIL0 = 32, 128, 13   # the first run's codes: the tail that brings typ's swing to
                                  # target near 4.8 GHz (loop bench runs: 0.533 V at code 15, band
                                  # 32; 0.53 V at code 13, band 34: the swing saturates there)
-LSB_CORNER = {"typ": 220e3, "slow": 207e3, "fast": 292e3}
+LSB_CORNER = {"typ": 220e3, "slow": 224e3, "fast": 292e3}
                                  # the fine LSB near 4.8 GHz at each corner's START_CODES, as the
                                  # in-lock runs' fits found it: stop D's last correction, which
                                  # sets the release's code (with the nominal one, five codes at
-                                 # slow came out a code short)
+                                 # slow came out a code short; slow's is the extracted DCO's fit,
+                                 # 221-224 kHz: 207 left its release 1.1 LSB low)
 LSB_NOM = 250e3                  # ft_dco's fine LSB, nominal: the presets' arithmetic only (each
                                  # correction is measured again); the model takes the run's own
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess of a band only)
@@ -201,14 +203,14 @@ PHASE_TOL = 1.5e-12              # the settling run's start phase's tolerance ab
 LOCK_PHASE_TOL = 4e-12           # the in-lock run's about PHASE0: stop D's phase arithmetic lands
                                  # within a few ps (2.35 ps short at typ), and the run need only
                                  # start near lock; its start is printed
-START_CODES = {"typ": (34, 104, 13), "slow": (43, 104, 17), "fast": (23, 86, 9)}
+START_CODES = {"typ": (35, 113, 13), "slow": (45, 143, 16), "fast": (23, 86, 9)}
                                  # (band, fine, tail) of the first run at each corner: what the
-                                 # corners' runs found (loop bench, first runs from BAND0, FINE0,
-                                 # TAIL0 took one or two retries at slow and fast); the stops
-                                 # still find the codes, and retry from elsewhere. The tails are
-                                 # those level control settled on (slow stepped 16 -> 17 in HOLD,
-                                 # fast 10 -> 9 in TRACK): a tail step moves the DCO for a cycle
-                                 # or more after it (1.3 MHz at slow, its rail and swing settling),
+                                 # corners' runs found on the extracted DCO (loop bench: from
+                                 # the schematic's codes typ released at fine 185 of band 34 and
+                                 # slow took a retry from band 43); the stops still find the
+                                 # codes, and retry from elsewhere. The tails are those level
+                                 # control settled on: a tail step moves the DCO for a cycle or
+                                 # more after it (1.3 MHz at slow, its rail and swing settling),
                                  # which stop D's count would miss
 ATTEMPTS = ((1e10, True), (1e10, False), (1e9, True))
                                  # (shunt from every node to ground, KLU) tried in turn until the
