@@ -1,13 +1,17 @@
 # Funnel-Tank datasheet
 
 4.8 GHz forwarded-clock bang-bang digital PLL, IHP SG13G2 1.2 V CMOS. Every figure names the run
-that made it and says what it is: **schematic** (transistor-level SPICE of the cells in `cells/`,
-with junction areas from the kit's models and estimated wire loads; nothing is drawn or extracted
-yet) or **model** (`ftpll/model.py`, the loop sampled once a reference cycle, with parameters that
-the `model` bench measures on the schematic at the same corner). Unless a table says otherwise,
-figures are from the whole `signoff run` of `.ci/run` on a clean clone of commit a058cdd
-(2026-12-21). Corners: typ = tt, 1.2 V, 27 C; slow = ss, 1.14 V, 125 C, wcs R/C; fast = ff,
-1.26 V, -40 C, bcs R/C.
+that made it and says what it is: **extracted** (ft_dco's drawn layout through `make extract`:
+Magic's extraction with each device's fingers folded into one, every capacitor Magic found),
+**schematic** (transistor-level SPICE of the cells in `cells/`, with junction areas from the kit's
+models and estimated wire loads) or **model** (`ftpll/model.py`, the loop sampled once a reference
+cycle, with parameters that the `model` bench measures at the same corner). Every deck that holds
+ft_dco simulates its extraction; the other cells are schematic. Figures of the DCO, LDO, model
+and loop benches are from `signoff sim signoff/funnel_tank.toml BENCH --corner C` on this machine,
+2026-12-21 (dco and ldo on commit 8d0fa4b, model on 00703ce, loop on f38bb35; no bench's figures
+move between these commits); the divider, detector, buffer and logic figures, whose cells and code
+did not change, are from the whole `signoff run` of `.ci/run` on a clean clone of commit a058cdd.
+Corners: typ = tt, 1.2 V, 27 C; slow = ss, 1.14 V, 125 C, wcs R/C; fast = ff, 1.26 V, -40 C, bcs R/C.
 
 Random jitter and phase noise are estimates (ngspice has no periodic noise analysis and its
 devices are silent in transient): the DCO's from the impulse sensitivity function and `.noise` at
@@ -15,15 +19,15 @@ the cycle's bias points, the clock path's from `.noise` at each stage's switchin
 slew, through the linearised loop. A noiseless transient's phase error is never given as random
 jitter.
 
-## Loop model (bench `model`: block runs on the schematic, then the model)
+## Loop model (bench `model`: block runs with the extracted DCO, then the model)
 
 | Row (limit) | typ | slow | fast |
 |---|---|---|---|
-| lock time, worst of +-10 MHz preset error x 16 start phases, search and STEP_CAL included (<= 4 us) | 3.05 us | 3.05 | 3.05 |
-| integrated jitter 10 kHz-75 MHz, reference floor -150 dBc/Hz, an estimate (<= 1.5 ps; stretch 1.0) | 0.234 ps | 0.280 | 0.214 |
-| low-gear bandwidth (2-5 MHz) | 2.76 MHz | 2.25 | 3.41 |
-| deterministic jitter, 30 mV sine on vdd, 1-100 MHz, small-signal paths (<= 2 ps) | 1.97 ps pp | 2.83 | 0.87 |
-| reference spur (stretch, <= -45 dBc) | -92.1 dBc | -90.7 | -114.3 |
+| lock time, worst of +-10 MHz preset error x 16 start phases, search and STEP_CAL included (<= 4 us) | 3.05 us | 3.48 | 3.05 |
+| integrated jitter 10 kHz-75 MHz, reference floor -150 dBc/Hz, an estimate (<= 1.5 ps; stretch 1.0) | 0.242 ps | 0.284 | 0.214 |
+| low-gear bandwidth (2-5 MHz) | 2.67 MHz | 2.21 | 3.46 |
+| deterministic jitter, 30 mV sine on vdd, 1-100 MHz, small-signal paths (<= 2 ps) | 1.23 ps pp | 4.16 | 0.75 |
+| reference spur (stretch, <= -45 dBc) | -92.5 dBc | -89.6 | -111.8 |
 
 The lock time counts from the preset band code (the bias wait after power-up comes before it).
 The band trial of STEP_CAL flips the band's lowest bit, so the band step it measures is that of
@@ -31,70 +35,76 @@ the bit the walk crosses. dj_supply here sums every path on vclk and vdco with i
 sensitivity and the LDOs' small-signal PSRR; the LDO-with-DCO transient deck that replaces the
 small-signal figures is later work.
 
-Block figures that feed the model (schematic, the same runs):
+Block figures that feed the model (the same runs; the DCO extracted, the other blocks schematic):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| preset band / tail code found by the bench's probes | 33 / 13 | 42 / 16 | 23 / 12 |
-| fine LSB at the preset band | 252.6 kHz | 235.4 | 269.6 |
-| band step at the preset band (its lowest bit) | 18.81 MHz | 17.45 | 17.36 |
-| frequency per tail step | 311 kHz | 807 | -599 |
-| supply pushing (vdco) | 11.43 MHz/V | -1.90 | -7.45 |
-| P step per request, pp / pn (divider edge; half-LSB P unit, quarter window) | -0.0436 / 0.0322 ps | -0.0443 / 0.0308 | -0.0474 / 0.0483 |
-| P window width at the P unit, pp / pn | 1.660 / 1.626 ns | 1.649 / 1.639 | 1.661 / 1.651 |
-| retimed divider edge per mV of vclk | -1.058 ps/mV | -1.647 | -0.731 |
+| preset band / tail code found by the bench's probes | 34 / 14 | 44 / 17 | 23 / 12 |
+| fine LSB at the preset band | 255.1 kHz | 237.1 | 273.7 |
+| band step at the preset band (its lowest bit) | 17.96 MHz | 16.17 | 17.14 |
+| frequency per tail step | 515 kHz | 739 | -15 |
+| supply pushing (vdco) | -1.55 MHz/V | -18.34 | -3.14 |
+| P step per request, pp / pn (divider edge; half-LSB P unit, quarter window) | -0.0393 / 0.0283 ps | -0.0420 / 0.0269 | -0.0494 / 0.0483 |
+| P window width at the P unit, pp / pn | 1.665 / 1.634 ns | 1.651 / 1.636 | 1.662 / 1.653 |
+| retimed divider edge per mV of vclk | -1.051 ps/mV | -1.642 | -0.732 |
 | received reference per mV of vclk | -1.036 ps/mV | -1.562 | -0.667 |
-| detector inputs apart per mV of vclk (S_clk) | -0.021 ps/mV | -0.084 | -0.064 |
-| output buffer per mV of vclk | -0.188 ps/mV | -0.176 | -0.159 |
+| detector inputs apart per mV of vclk (S_clk) | -0.015 ps/mV | -0.080 | -0.065 |
+| output buffer per mV of vclk | -0.188 ps/mV | -0.176 | -0.158 |
 | receiver delay | 452 ps | 627 | 328 |
 | detector balance point (t_div - t_ref) | 1.33 ps | 2.95 | 1.73 |
 | detector regeneration time constant | 93 ps | 125 | 51 |
 | detector decision time for 1 ps | 0.46 ns | 0.68 | 0.29 |
+| DCO phase noise at 1 MHz (estimate) | -113.6 dBc/Hz | -112.9 | -115.3 |
+| of which pair / coil / tail at 1 MHz (estimate) | -117.1 / -120.3 / -118.4 dBc/Hz | -115.9 / -119.2 / -118.5 | -118.1 / -121.4 / -121.9 |
+| PSRR LDO A at 1 / 10 / 100 MHz (small-signal, vdd - 60 mV) | 23.2 / 21.3 / 30.6 dB | 13.6 / 13.9 / 29.7 | 27.5 / 24.0 / 28.5 |
+| PSRR LDO B at 1 / 10 / 100 MHz | 23.3 / 21.6 / 30.1 dB | 13.8 / 13.9 / 29.2 | 27.6 / 24.3 / 28.0 |
 | first divider edge after the release, after the next reference edge / spread | 568 / 417 ps | 705 / 417 | 468 / 417 |
-| code delay, reference edge to the DCO's fine bank | 1.049 ns | 1.055 | 1.045 |
-| clock path jitter, divided + reference paths (estimate) | 344 fs rms | 570 | 216 |
-| DCO phase noise at 1 MHz (estimate) | -114.1 dBc/Hz | -112.6 | -114.9 |
-| of which pair / coil / tail at 1 MHz (estimate) | -117.1 / -120.2 / -119.9 dBc/Hz | -115.7 / -118.9 / -118.2 | -118.0 / -121.3 / -120.4 |
-| PSRR LDO A at 1 / 10 / 100 MHz (small-signal, vdd - 60 mV) | 23.2 / 21.3 / 30.6 dB | 13.6 / 14.0 / 29.7 | 27.5 / 24.0 / 28.6 |
-| PSRR LDO B at 1 / 10 / 100 MHz | 23.3 / 21.6 / 30.1 dB | 13.9 / 13.9 / 29.3 | 27.6 / 24.3 / 28.2 |
-| DCO ripple at f_ref from the code drivers through LDO A | 11.3 Hz | 1.3 | 12.3 |
-| CPU of the block runs (in the run above; after the bench's CPU cut, see CPU time) | 9.3 min | 9.0 | 9.2 |
+| code delay, reference edge to the DCO's fine bank | 1.082 ns | 1.102 | 1.068 |
+| clock path jitter, divided + reference paths (estimate) | 343 fs rms | 566 | 216 |
+| DCO ripple at f_ref from the code drivers through LDO A | 3.2 Hz | 33.0 | 7.7 |
+| CPU of the block runs / the whole bench | 5.7 / 6.0 min | 6.1 / 6.3 | 6.0 / 6.2 |
 
 ![phase noise by source, typ](phase_noise_typ.png)
 
 (`make pn-plot`: `benches/plot_pn.py` from a `signoff sim` run of the model bench at typ; the
 curves are estimates, as above.)
 
-## Closed loop (bench `loop`, schematic, every analog block on transistors, logic in Verilator)
+## Closed loop (bench `loop`, every analog block on transistors with the DCO extracted, logic in Verilator)
 
 The loop bench is the specification's two runs a corner. The **in-lock run** has every analog
-block on transistors (ft_top: 622 devices) and the logic through d_cosim: HOLD for nine cycles, in
-which the deck's own stops find the fine preset and step the reference so that the divider is
-5 ps late at the release, then twelve closed-loop cycles (one of high gear, one of medium, ten of
-TRACK with the P unit). It shows the count and the sign of the correction, and gives the hold,
-the power and the plant. The **settling run** has the receiver, the detector and the logic as
-above and a behavioural DCO and dividers fitted to the in-lock run (LSB, code delay, frequency,
-P step, window, div_clk's edge); it starts 20 ps late and runs 40 cycles. The model's agreement
-is with the settling run, from the same start.
+block on transistors (ft_top, ft_dco from its extraction) and the logic through d_cosim: HOLD for
+thirteen cycles, in which the deck's own stops find the fine preset and step the reference so that
+the divider is 5 ps late at the release, then twelve closed-loop cycles (one of high gear, one of
+medium, ten of TRACK with the P unit). It shows the count and the sign of the correction, and
+gives the hold, the power and the plant. The **settling run** has the receiver, the detector and
+the logic as above and a behavioural DCO and dividers fitted to the in-lock run (LSB, code delay,
+frequency, P step, window, div_clk's edge); it starts 20 ps late and runs 40 cycles. The model's
+agreement is with the settling run, from the same start.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| reference cycles until the phase error stays within +-5 ps (<= 30; settling run) | 6 | 26 | 11 |
-| phase error pp over the last 10 cycles (<= 6 ps; in-lock run, noiseless) | 1.11 ps | 4.20 | 3.92 |
-| power from the 1.2 V supply (<= 35 mW; in-lock run) | 10.43 mW | 9.34 | 11.76 |
-| model against the settling run: settling (<= 20%) | 0.0 % | 0.0 | 0.0 |
-| model against the settling run: overshoot (<= 20%) | 2.5 % | 9.8 | 0.8 |
-| settling run: overshoot / model's | 1.93 / 1.98 ps | 1.66 / 1.50 | 7.35 / 7.29 |
+| reference cycles until the phase error stays within +-5 ps (<= 30; settling run) | 6 | 28 | 7 |
+| phase error pp over the last 10 cycles (<= 6 ps; in-lock run, noiseless) | 1.73 ps | 0.46 | 2.09 |
+| power from the 1.2 V supply (<= 35 mW; in-lock run) | 10.40 mW | 9.28 | 11.72 |
+| model against the settling run: settling (<= 20%) | 0.0 % | no value | 0.0 |
+| model against the settling run: overshoot (<= 20%) | 9.6 % | no value | 4.3 |
+| settling run: overshoot / model's | 2.14 / 1.94 ps | none (no zero crossing) | 2.07 / 1.98 |
 | in-lock run: divider edges / reference cycles, tank cycles a divider period | 13 / 13, 32-32 | 13 / 13, 32-32 | 13 / 13, 32-32 |
-| in-lock run: start phase / start error in LSB | 3.03 / -0.47 ps | 3.11 / 0.41 | 6.03 / 0.46 |
-| in-lock run: fine LSB (kHz) / code delay (ns) / P step (ps) as fitted | 230.1 / 1.622 / -0.03852 | 208.6 / 1.707 / -0.006802 | 294.6 / 1.661 / -0.01691 |
-| presets band / fine / tail | 34 / 103 / 13 | 43 / 106 / 17 | 23 / 86 / 9 |
-| CPU: in-lock run / settling run | 14.3 / 1.7 min | 11.3 / 1.5 | 16.9 / 1.6 |
+| in-lock run: start phase / start error in LSB | 2.65 / 0.24 ps | 3.61 / -0.23 | 1.99 / -0.27 |
+| in-lock run: fine LSB (kHz) / code delay (ns) / P step (ps) as fitted | 226.8 / 1.554 / -0.00646 | 221.2 / 1.747 / -0.06454 | 193.0 / 1.435 / -0.08814 |
+| presets band / fine / tail | 35 / 113 / 13 | 45 / 136 / 16 | 23 / 95 / 9 |
+| CPU: in-lock run / settling run | 10.6 / 1.2 min | 11.3 / 0.9 | 12.7 / 1.1 |
+
+At slow the settling run approaches lock from +20 ps and stays above zero (the detector's balance
+point there is +3.0 ps), settling within 5 ps in 28 cycles; ftpll/agree.py compares the overshoot
+after the first zero crossing, so it prints no agreement for that run (signoff/pending). With nine
+HOLD cycles the drawn DCO at slow was released 7 LSB off (it still settles after its start until
+about cycle 13), which gave a hold of 19.3 ps and 41 settling cycles (doc/failures.md).
 
 The correction's sign is right in every run (in_lock_sign_errors 0) and the count is one divider
 edge a reference cycle with 32 tank cycles each. Where the tank's count gave the half-LSB P
 unit's step with the wrong sign (it resolves some tens of kHz over the 1.4 ns window), the unit's
-design step, half a fine LSB, is taken (in_lock_p_step_measured 0; typ in this run). The power
+design step, half a fine LSB, is taken (in_lock_p_step_measured 0; none in these runs). The power
 includes both LDOs, the bias block, the DCO, dividers, retimer, detector, receiver and the output
 buffer into 200 fF; not the logic (its power belongs to the flow, not built yet).
 
@@ -103,26 +113,66 @@ buffer into 200 fF; not the logic (its power belongs to the flow, not built yet)
 (`benches/plot_lock.py` from the loop bench's typ settling run, with the model from the same
 start; `make loop` draws it anew.)
 
-## Blocks (schematic)
+## Blocks
 
-### DCO: ft_dco + ft_coil + ft_peakdet (bench `dco`)
+### DCO: ft_dco drawn and extracted, + ft_coil + ft_peakdet (bench `dco`)
+
+Each cell: **extracted / schematic (ratio)**. Extracted: ft_dco's layout through `make extract`
+(Magic's extraction, fingers folded, every capacitor of Magic's), the coil and the level detector
+schematic; schematic: cells/ft_dco.spice as it stands (0.28 um fine unit). Both from `signoff
+sim signoff/funnel_tank.toml dco --corner C` (with `--schematic` for the second) on commit
+8d0fa4b, whose DCO is the one here.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| lowest frequency, all codes (range_low: <= 4.68 GHz) | 4.311 GHz | 4.153 | 4.481 |
-| highest frequency, all codes (range_high: >= 4.92 GHz) | 5.434 GHz | 5.278 | 5.589 |
-| least band overlap (>= 20%) | 241.4 % | 180.0 | 289.4 |
-| swing error: trimmed swings and the window's edges with 3% comparator offset (<= 10%) | 9.51 % | 9.70 | 9.81 |
-| level-control window's edges, % of target | 93.5 / 105.3 | 93.3 / 105.2 | 94.4 / 106.8 |
-| trimmed tail code, bands 0 / 32 / 63 | 18 / 13 / 5 | 21 / 17 / 8 | 15 / 10 / 4 |
-| tail current to spare at band 0 (>= 20%) | 42.7 % | 33.1 | 49.8 |
-| fine LSB at band 32 | 250.8 kHz | 210.8 | 291.9 |
-| band step at band 32 | 18.04 MHz | 15.25 | 18.56 |
-| supply pushing | 4.19 MHz/V | -7.06 | -4.98 |
-| frequency per tail step | 237 kHz | 664 | -913 |
-| DCO power from vdco, band 32 trimmed | 2.92 mW | 3.04 | 3.02 |
-| transients / CPU (min) | 7 | 7 | 7 |
-| CPU | 4.7 min | 4.5 | 4.7 |
+| lowest frequency, all codes (range_low: <= 4.68 GHz) | 4.322 / 4.272 GHz (1.012) | 4.159 / 4.119 (1.010) | 4.498 / 4.437 (1.014) |
+| highest frequency, all codes (range_high: >= 4.92 GHz) | 5.356 / 5.392 GHz (0.993) | 5.194 / 5.238 (0.992) | 5.522 / 5.545 (0.996) |
+| least band overlap (>= 20%) | 254 / 373 % | 190 / 286 | 302 / 437 |
+| swing error: trimmed swings and the window's edges with 3% comparator offset (<= 10%) | 9.25 / 9.45 % | 9.55 / 9.79 | 9.68 / 9.45 |
+| fine LSB at band 32 | 250.9 / 335.0 kHz (0.749) | 211.2 / 281.1 (0.751) | 295.4 / 392.0 (0.753) |
+| band step at band 32 | 17.43 / 17.49 MHz (0.997) | 14.56 / 14.75 (0.987) | 18.24 / 18.09 (1.008) |
+| supply pushing, band 32 | 2.98 / -1.01 MHz/V | -9.89 / -16.63 | -0.62 / -3.98 |
+| DCO power from vdco, band 32 trimmed | 2.920 / 3.003 mW (0.972) | 3.041 / 3.225 (0.943) | 3.020 / 3.018 (1.001) |
+| DCO phase noise at 1 MHz, preset band (model bench; an estimate) | -113.6 / -114.3 dBc/Hz | -112.9 / -113.3 | -115.3 / -115.2 |
+| tail current to spare at band 0 (>= 20%) | 42.6 / 42.7 % | 33.0 / 33.1 | 49.7 / 49.8 |
+| trimmed tail code, bands 0 / 32 / 63 (extracted) | 18 / 13 / 6 | 21 / 17 / 8 | 15 / 10 / 4 |
+| CPU (extracted) | 4.1 min | 3.8 | 3.9 |
+
+The drawn tank keeps its range: its wiring adds some 110 fF a side (Magic, ta and tb), and the
+post-layout device model (pre_layout=0) leaves out the fringe and overlap that the schematic's
+devices carry, so the range's ends move by about 1%. The fine bank's step is a quarter smaller
+drawn than in the schematic; its unit was widened from 0.2 to 0.28 um so that the drawn LSB is the
+200-250 kHz the loop was designed with (doc/failures.md). The phase noise's schematic figures
+are from the model bench with `--schematic` on the same commit.
+
+### Drawn DCO core (configuration `dco_core`, kind analog)
+
+ft_dco drawn by `layout/ft_dco.py` (`make layout`) from the kit's PCells and standard cells:
+115.7 x 227.6 um (26,328 um^2). Tank at the bottom with the coil's ports ta and tb on TopMetal2
+at the bottom edge (a vss label between them where the centre tap lands), the band and fine banks
+mirrored about the tank's axis, the cross-coupled pair common-centroid (A B B A) in its own N-well
+on cs, the tail DAC's rows with their dummies above it, the gate filter beside the pair, the code
+drivers at the edges. `signoff run signoff/dco_core.toml` on commit 00703ce (2026-12-21, this
+machine): DRC clean in the kit's deck (antenna rules not run), LVS matched, the extraction
+written, the layout fault caught (LVS), SIGNOFF PASS. Its row, on the extracted core with the
+coil's pi model and the level detector (bench `core`):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| highest frequency, band 63 at fine 255 (core_range_high: >= 4.92 GHz; extracted) | 5.356 GHz | 5.194 | 5.522 |
+| lowest frequency, band 0 at fine 0 (extracted) | 4.322 GHz | 4.159 | 4.498 |
+| CPU | 0.57 min | 0.58 | 0.61 |
+
+The simulated netlist is Magic's with each device's fingers folded into one (layout/fold_fingers.py
+gives the reasons): Magic writes every finger as a device (2,191 of them), which ran the core
+bench thirty times slower, and gives a device whose drain is its source (the fine bank, the P
+unit) its node's Metal1 as junction area; the folded netlist leaves junctions to the kit's model
+and keeps every capacitor Magic found. The fine bank's contact heads, wider than its 0.28 um
+fingers, are left to the model's strips (about 15 um^2 a side of diffusion not counted).
+
+![drawn DCO core](layout_dco.png)
+
+(`make layout-png`, layout/plot_layout.py.)
 
 ### Divider chain and retimer: ft_div_cml, ft_c2c, 4 x ft_div_tspc, ft_retime (bench `div`)
 
@@ -156,21 +206,24 @@ start; `make loop` draws it anew.)
 | power, receiver / detector | 0.617 / 0.023 mW | 0.445 / 0.020 | 0.860 / 0.026 |
 | CPU | 174 s | 192 | 162 |
 
-### LDO A and B with ft_bias, real loads: ft_top at its operating point (bench `ldo`)
+### LDO A and B with ft_bias, real loads: ft_top at its operating point, DCO extracted (bench `ldo`)
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| LDO A output (ldo_out: 0.95-1.05 V) | 1.0006 V | 1.0001 | 1.0002 |
-| LDO B output | 0.9999 V | 0.9993 | 0.9995 |
-| PSRR A at 1 / 10 / 100 MHz (vdd - 60 mV, small-signal) | 23.2 / 21.3 / 30.6 dB | 13.6 / 13.9 / 29.7 | 27.5 / 24.0 / 28.6 |
-| PSRR B at 1 / 10 / 100 MHz | 23.4 / 21.6 / 30.2 dB | 13.8 / 13.8 / 29.3 | 27.6 / 24.3 / 28.2 |
-| vref trimmed (code) | 0.5 / 4 V | 0.5001 / 4 | 0.4993 / 4 |
+| LDO A output (ldo_out: 0.95-1.05 V) | 1.0006 V | 0.9985 | 0.9998 |
+| LDO B output | 0.9999 V | 0.9978 | 0.9992 |
+| PSRR A at 1 / 10 / 100 MHz (vdd - 60 mV, small-signal) | 23.2 / 21.3 / 30.6 dB | 13.8 / 14.1 / 29.8 | 27.6 / 24.0 / 28.5 |
+| PSRR B at 1 / 10 / 100 MHz | 23.4 / 21.6 / 30.2 dB | 14.1 / 14.1 / 29.5 | 27.6 / 24.3 / 28.2 |
+| vref trimmed (code) | 0.5000 / 4 V | 0.5001 / 4 | 0.4994 / 4 |
 | vref trim step | 3.41 mV | 4.33 | 2.72 |
 | swing references at code 4, loaded by the level detector | 0.534 / 0.474 V | 0.534 / 0.474 | 0.534 / 0.473 |
 | bias power | 0.163 mW | 0.138 | 0.192 |
-| current from the 1.2 V supply, whole chip at DC | 8.31 mA | 7.32 | 9.75 |
-| shunt used for the whole chip's operating point | 100 Gohm | 100 | 100 |
-| CPU | 247 s | 45 | 133 |
+| current from the 1.2 V supply, whole chip at DC | 8.31 mA | 7.29 | 9.68 |
+| shunt used for the whole chip's operating point | 100 Gohm | 3 | 10 |
+| CPU | 330 s | 609 | 152 |
+
+At slow the whole chip's operating point with the extracted DCO took the third shunt of the
+bench's list (3 Gohm; 100 on the schematic DCO), which makes most of that corner's CPU.
 
 ### Output buffer: ft_buf (bench `buffer`, 16 mismatch samples a corner)
 
@@ -201,52 +254,33 @@ compared cycle for cycle with the RTL (loop and HOLD paths).
 
 ## CPU time
 
-CPU minutes of each bench a corner, from the benches' own figures in the run above (this machine,
-8 cores shared by the whole run):
+CPU minutes of each bench a corner, from the benches' own figures. The dco, ldo, model and loop
+benches on the extracted DCO are the signoff sim runs named at the top (this machine, with other
+simulations going: load 4-9 on 8 cores); div, bbpd and logic from the whole run of a058cdd:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| dco | 4.7 | 4.5 | 4.7 |
-| model | 9.3 | 9.0 | 9.2 |
+| dco (extracted DCO) | 4.1 | 3.8 | 3.9 |
+| core (dco_core, extracted) | 0.57 | 0.58 | 0.61 |
+| model (extracted DCO; block runs in two chains side by side) | 6.0 | 6.3 | 6.2 |
 | div | 3.2 | 3.1 | 3.2 |
 | bbpd | 2.9 | 3.2 | 2.7 |
-| ldo | 4.1 | 0.7 | 2.2 |
 | logic (no corners) | 1.6 | | |
-| loop (in-lock run + settling run) | 16.1 | 12.8 | 18.4 |
+| loop (in-lock run + settling run, extracted DCO) | 11.8 | 12.2 | 13.7 |
 
-The model bench after its CPU cut (branch cpu-model: the PSRR operating point by source stepping
-from ft_bias's seed, shorter release, P-step and sweep runs where their figures are read, the
-drivers' and buffer's runs at twice the step, its two chains of runs side by side), signoff sim one
-corner at a time on this machine with other work running (load 4.5-9 on 8 cores; the bench's
-cpu_bench_min, all of its runs and the model):
+The model bench's CPU was cut from 9.0-9.3 CPU-minutes a corner (the whole run of a058cdd): the
+PSRR operating point by source stepping from ft_bias's seed, shorter release, P-step and sweep runs
+that end where their figures are read, the drivers' and buffer's runs at twice the step. Side by
+side with the unchanged bench, one corner at a time on the schematic DCO: 5.31 -> 4.24, 10.48 ->
+5.13 and 6.52 -> 5.80 CPU-minutes at typ / slow / fast (signoff sim; at slow the unchanged bench's
+first PSRR attempt ran 3.3 CPU-minutes and failed, uncounted in its printed CPU). The loop bench's
+in-lock run is 25 whole-chip cycles (13 of HOLD for the drawn DCO's presets, 12 closed).
 
-| model bench | typ | slow | fast |
-|---|---|---|---|
-| CPU, two runs of each corner (min) | 4.81 / 4.40 | 4.66 / 5.41 | 5.95 / 5.40 |
-| the same at the machine's speed of the unchanged bench's runs beside (min) | 3.80 / 3.85 | 3.82 / 4.18 | 5.13 / 4.94 |
-| unchanged bench and cut bench side by side, one run at a time each (min) | 5.31 / 4.24 | 10.48 / 5.13 | 6.52 / 5.80 |
-| wall time, the two chains side by side (min) | 2.8 / 2.7 | 2.9 / 3.3 | 3.3 / 3.1 |
-| of which the model's own sweeps (CPU-s) | 12.5 / 12.8 | 15.1 / 12.8 | 13.5 / 13.6 |
+The DCO core's own configuration, `signoff run signoff/dco_core.toml` (DRC, LVS, extraction, its
+row at three corners, the layout fault): 1 minute 40 s of wall time, 2.4 CPU-minutes (commit
+00703ce, this machine).
 
-The second row scales each run by the CPU that the decks kept unchanged (DCO, ISF, noise, the
-P-step run with requests, the receiver, the release's whole run, the path noise) took against
-their CPU in the unchanged bench's first runs of the day: the machine slowed by 10-30% as other
-work came and went. At slow the unchanged bench's first PSRR attempt (100 Gohm) ran 3.3
-CPU-minutes and failed, uncounted in its printed CPU; fast has no such attempt and gains least.
-
-CI time: `.ci/run` on a clean clone of a058cdd with an empty HOME took 51 minutes of wall time and
-190 CPU-minutes on 8 cores (a few other runs going for part of it), against the budget of 30 minutes
-and 200 CPU-minutes: the spec group took 24 minutes and the planted faults 26 more (listed in
-`signoff/pending`, ci_time). It ended SIGNOFF FAIL (exit 2): every failing row was on the pending
-list (spec OPEN, 18 of 24 rows met), but the planted LDO fault of that commit (the lower feedback
-resistor at half length) left the slow corner's patched chip without an operating point, so that
-fault counted as not caught (faults 2 of 3). Moved to the upper resistor it was caught at slow and
-typ, but at fast the patched chip's operating point ran on for over 10 CPU-minutes. The second
-circuit fault is now in the DCO's band bank (bit 4's capacitors at bit 5's size, row band_overlap):
-the dco bench on a patched copy misses band_overlap at every corner (-81.8 / -85.1 / -77.8 % at typ
-/ slow / fast, signoff sim), and the faults group alone was started on the commit with it. No whole
-`.ci/run` has been made on that commit.
-
+CI_DATASHEET_PLACEHOLDER
 
 ## Crossings (block benches once each, outside CI; schematic)
 
@@ -358,8 +392,9 @@ Misses, said plainly:
 ## Not met, not built, not run
 
 Everything open is in `signoff/pending`, which CI prints, each with its figure and reason:
-supply-induced jitter at slow (model; the LDO-with-DCO deck under ripple is later work), the
-logic's flow, the drawn DCO and the layout's planted fault, the LDOs' PSRR and the misses at the
-crossings (hand runs), the logic's clock load on ref_clk, the loop bench's and the model bench's
-CPU against their budgets, and the later quadrature output.
-
+supply-induced jitter at slow (model; the LDO-with-DCO deck under ripple is later work), the model's
+agreement with the settling run at slow (no zero crossing to compare), the logic's flow, the LDOs'
+PSRR and the misses at the crossings (hand runs, schematic DCO), the logic's clock load on ref_clk,
+the loop bench's and the model bench's CPU against their budgets and the whole CI's time, and the
+later quadrature output. The crossings' hand runs were made on the schematic DCO and were not
+repeated on the extracted one.
