@@ -868,7 +868,20 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   does not replace inside the device (not isolated). Fix: the unit at 0.28 um: 251 / 211 / 295 kHz
   at typ / slow / fast, extracted.
 
-## Planted faults
+- **The drawn DCO at slow was released 7 LSB off.** On the extracted DCO at slow the loop bench's
+  in-lock run held 19.3 ps pp and its settling run took 41 cycles: at one fine code the tank's
+  frequency still rose some 2.4 MHz from cycle 4 to cycle 13 after the start (in-lock run, read
+  a reference cycle at a time), so stop D's count in cycles 7-8 set a release code that was 1.5
+  MHz fast by the time the loop closed. Fix: thirteen HOLD cycles (stop D in cycles 11-12), slow's
+  LSB for stop D's last step from the extracted run's fit (224 kHz; 207 left it 1.1 LSB low), and
+  the start codes where the extracted DCO locks: hold 0.46 ps, 28 cycles. Left open: that run
+  settles from above without crossing zero, so the model's agreement has nothing to compare at
+  slow (signoff/pending). The drift's cause in the circuit was not isolated.
+- **The chip's operating point at slow took the third shunt.** With the extracted DCO the ldo
+  bench's whole chip at slow found no operating point with 100 or 10 Gohm shunts and converged
+  with 3 Gohm: 609 CPU-s against 45 on the schematic DCO. The bench's minutes went from 20 to 30
+  so that it stays within half of them; seeding that operating point as the loop bench does is the
+  likely fix, not tried.
 
 ## Planted faults
 
