@@ -880,8 +880,8 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
 - **The chip's operating point at slow took the third shunt.** With the extracted DCO the ldo
   bench's whole chip at slow found no operating point with 100 or 10 Gohm shunts and converged
   with 3 Gohm: 609 CPU-s against 45 on the schematic DCO. The bench's minutes went from 20 to 30
-  so that it stays within half of them; seeding that operating point as the loop bench does is the
-  likely fix, not tried.
+  so that it stays within half of them; seeding it from ft_bias's own operating point, as the loop
+  and model benches do, is the likely fix, not tried.
 
 ## Planted faults
 
