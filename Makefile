@@ -9,11 +9,13 @@
 #   make crossings  each block bench once at the specification's crossings (build/crossings/)
 #   make layout     the drawn DCO core (build/gds/ft_dco.gds); layout-png its picture (doc/layout_dco.png)
 #   make extract    its extraction, folded into multi-finger devices: the netlist every deck simulates
+#   make tuning-plot  the DCO's tuning curves on that extraction at typical (doc/tuning_typ.png)
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 PY ?= python3
 
-.PHONY: setup tools spice loop pn-plot test unit signoff pending crossings clean layout layout-png extract
+.PHONY: setup tools spice loop pn-plot test unit signoff pending crossings clean layout layout-png extract \
+        tuning-plot
 
 include logic.mk
 
@@ -70,6 +72,13 @@ layout:
 extract: layout
 	signoff extract -D folded= signoff/dco_core.toml ft_dco
 	$(PY) layout/fold_fingers.py build/extracted/ft_dco.spice build/extracted/ft_dco_folded.spice
+
+# ---- the DCO's tuning curves on its extracted layout: doc/tuning_typ.png is generated here, by the
+# ---- dco bench's hand run at typ on build/extracted/ft_dco_folded.spice with every band at fine 0
+# ---- and 255 (benches/dco.py typ --all-bands --extracted), drawn by benches/plot_tuning.py
+tuning-plot: spice extract
+	$(PY) benches/dco.py typ --all-bands --extracted
+	$(PY) benches/plot_tuning.py build/dco/run_typ_extracted/all_bands.txt doc/tuning_typ.png
 
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/plot_layout.py -rd gds=build/gds/ft_dco.gds -rd png=doc/layout_dco.png

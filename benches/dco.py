@@ -50,9 +50,11 @@ Decks, all at the corner of the environment (one ngspice at a time, at most six 
      more; frequency over 1.1-2.2 ns (the tail step reads within about 10% of its value in
      a run of 6 ns; hand runs at slow and fast).
 Prints only "name = number" lines; exits non-zero when a simulation or a measurement fails.
-Hand run from the project's root: python3 benches/dco.py [typ|slow|fast] [--all-bands]; a
-crossing with a header of its own in build/spice: python3 benches/dco.py NAME --vreg=0.95
-(--all-bands also runs every band at fine 0 and 255 and prints the least overlap of all pairs).
+Hand run from the project's root: python3 benches/dco.py [typ|slow|fast] [--all-bands] [--extracted];
+a crossing with a header of its own in build/spice: python3 benches/dco.py NAME --vreg=0.95
+(--all-bands also runs every band at fine 0 and 255, writes them to all_bands.txt and prints the
+least overlap of all pairs; --extracted simulates the drawn ft_dco, make extract's
+build/extracted/ft_dco_folded.spice, in place of cells/ft_dco.spice, in build/dco/run_CORNER_extracted).
 """
 
 import math
@@ -381,19 +383,30 @@ class Unit:
 class Bench:
     def __init__(self, corner=None):
         env = os.environ
+        self.corner = corner
+        self.extracted = "--extracted" in sys.argv[1:]
+        if self.extracted and "SIGNOFF_HEADER" in env:
+            raise BenchError("--extracted is for hand runs: signoff gives the netlist it simulates")
         if "SIGNOFF_HEADER" in env:
             self.header = env["SIGNOFF_HEADER"]
             self.netlist = env["SIGNOFF_NETLIST"]
             self.dir = Path(env.get("SIGNOFF_DIR", "."))
             self.vreg = float(env["SIGNOFF_VREG"])
+            self.corner = env.get("SIGNOFF_CORNER", corner)
             self.env = dict(env)
-        else:  # hand run from the project's root: python3 benches/dco.py [corner]
+        else:  # hand run from the project's root: python3 benches/dco.py [corner] [--extracted]
             self.header = str(ROOT / f"build/spice/{corner}.spice")
+            cells = {c: ROOT / f"cells/{c}.spice" for c in ("ft_coil", "ft_dco", "ft_peakdet")}
             self.dir = ROOT / f"build/dco/run_{corner}"
+            if self.extracted:          # the drawn core, as every signoff deck simulates it
+                cells["ft_dco"] = ROOT / "build/extracted/ft_dco_folded.spice"
+                self.dir = ROOT / f"build/dco/run_{corner}_extracted"
+            for path in cells.values():
+                if not path.is_file():
+                    raise BenchError(f"missing {path}" + (": run make extract" if self.extracted else ""))
             self.dir.mkdir(parents=True, exist_ok=True)
             self.netlist = str(self.dir / "cells.spice")
-            Path(self.netlist).write_text("".join(f".include {ROOT}/cells/{c}.spice\n"
-                                                  for c in ("ft_coil", "ft_dco", "ft_peakdet")))
+            Path(self.netlist).write_text("".join(f".include {path}\n" for path in cells.values()))
             self.vreg = HAND_VREG.get(corner)
             for arg in sys.argv[1:]:                  # a crossing: --vreg=0.95 with its own header
                 if arg.startswith("--vreg="):
@@ -685,6 +698,7 @@ def main():
     (bench.dir / "notes.txt").write_text("\n".join(bench.notes) + "\n")
     if "--all-bands" in sys.argv:
         all_bands(bench, tail, figures)
+        (bench.dir / "notes.txt").write_text("\n".join(bench.notes) + "\n")    # with the sweep's decks
     for name in ("fmin_ghz", "fmax_ghz", "overlap_pct", "swing_err_pct", "kfine_khz", "kpush_mhz_per_v",
                  "df_per_tail_khz", "pdco_mw", "i_tail_ma", "band_step_mhz", "tail_code", "tail_code_b0",
                  "tail_code_b32", "tail_code_b63", "tail_spare_pct", "tail_spare_b32_pct", "tail_spare_b63_pct",
@@ -698,7 +712,7 @@ def main():
 def all_bands(bench, tail, figures):
     """Hand check of the pairs: every band at fine 0 and 255, DECK_UNITS units a deck."""
     units = [Unit(b, tail[b], fine=f) for b in range(BANDS) for f in (0, FINES - 1)]
-    f = {}
+    f, cpu = {}, bench.cpu
     for start in range(0, len(units), DECK_UNITS):
         chunk = units[start:start + DECK_UNITS]
         runs = bench.run(chunk, EDGE_WINDOW[1], STEP_F)
@@ -706,12 +720,14 @@ def all_bands(bench, tail, figures):
             f[(unit.band, unit.fine)] = tank_frequency(runs[k]["time"], diff(runs[k]), *EDGE_WINDOW)
     lo = [f[(b, 0)] for b in range(BANDS)]
     hi = [f[(b, FINES - 1)] for b in range(BANDS)]
+    netlist = "extracted" if bench.extracted else "schematic"
     np.savetxt(bench.dir / "all_bands.txt", np.column_stack([np.arange(BANDS), lo, hi]),
-               header="band f_fine0_hz f_fine255_hz")
+               header=f"corner {bench.corner} ft_dco {netlist}\nband f_fine0_hz f_fine255_hz")
     figures["all_overlap_pct"] = overlap_pct(lo, hi)
     figures["all_worst_pair"] = float(np.argmin(pair_overlaps(lo, hi)))
     figures["all_fmin_ghz"] = min(lo + hi) / 1e9
     figures["all_fmax_ghz"] = max(lo + hi) / 1e9
+    figures["all_cpu_min"] = (bench.cpu - cpu) / 60        # the sweep's decks, beyond dco_cpu_min
 
 
 if __name__ == "__main__":
