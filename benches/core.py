@@ -13,7 +13,7 @@ stand-in for ft_bias, the divider's and buffer's input load of 20 fF a side each
      dco bench reads the range's ends), the swing over 0.45-1.45 ns.
 Prints fmax_ghz (the row core_range_high), fmin_ghz, the codes and swings, and core_cpu_min.
 Hand run from the project's root: python3 benches/core.py [typ|slow|fast] (after make spice and
-make extract, which writes build/extracted/ft_dco.spice).
+make extract, which writes build/extracted/ft_dco_folded.spice, the netlist signoff simulates).
 """
 
 import os
@@ -35,7 +35,7 @@ SWING_WINDOW = (EDGE_WINDOW[0], EDGE_WINDOW[0] + 1.0e-9)   # four cycles or more
 def hand_netlist(bench, corner):
     """A hand run simulates the extracted ft_dco with the schematic coil and level detector, in a
     folder of its own."""
-    extracted = ROOT / "build/extracted/ft_dco.spice"
+    extracted = ROOT / "build/extracted/ft_dco_folded.spice"
     if not extracted.is_file():
         raise BenchError(f"missing {extracted}: run make extract")
     bench.dir = ROOT / f"build/core/run_{corner}"
