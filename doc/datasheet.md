@@ -145,6 +145,13 @@ drawn than in the schematic; its unit was widened from 0.2 to 0.28 um so that th
 200-250 kHz the loop was designed with (doc/failures.md). The phase noise's schematic figures
 are from the model bench with `--schematic` on the same commit.
 
+![tuning curves, typ, extracted](tuning_typ.png)
+
+(`make tuning-plot`: the dco bench's hand run at typ with `--all-bands --extracted`, every band at
+fine 0 and 255 on the extracted DCO, drawn by benches/plot_tuning.py; 21 CPU-minutes, outside CI.
+Its least overlap of all 63 pairs is 253.4 % at bands 18/19, 0.3 % below the bench's three
+measured pairs; 4.3215-5.3559 GHz over all codes.)
+
 ### Drawn DCO core (configuration `dco_core`, kind analog)
 
 ft_dco drawn by `layout/ft_dco.py` (`make layout`) from the kit's PCells and standard cells:
