@@ -896,3 +896,10 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   finds its operating point at once: the DCO's band bank, bit 4's capacitors drawn at bit 5's
   size (dco bench, band_overlap).
 
+- **The band-bank fault stopped biting once the DCO was drawn.** It patched cells/ft_dco.spice,
+  but every deck now simulates the DCO's extraction, which must match that schematic: a patched
+  copy has a schematic that its extraction no longer matches, and the run gives no value. Drawn at
+  bit 5's size in the layout script too, bit 4's larger plates overlapped the rows beside them
+  (LVS: plates shorted). Fix: the circuit fault moved to the level detector, which stays a
+  schematic: its replica followers at the rectifier's 4 um (dco bench on a patched copy: swing
+  18.1 / 18.7 / 19.4 % at typ / slow / fast against 10).
