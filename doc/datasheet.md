@@ -236,8 +236,8 @@ bench's list (3 Gohm; 100 on the schematic DCO), which makes most of that corner
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| duty into 200 fF, mean +- 3 sigma of the 16 samples (duty: 46-54%) | 49.86-51.27% | 49.82-51.70% | 49.32-50.57% |
-| duty sigma | 0.23% | 0.31% | 0.21% |
+| duty into 200 fF, mean +- 3 sigma of the 16 samples (duty: 46-54%; whole CI run of 301ec1e) | 49.84-51.29% | 49.79-51.73% | 49.30-50.59% |
+| duty sigma (whole run of a058cdd) | 0.23% | 0.31% | 0.21% |
 | power from vclk, least-greatest of the samples | 2.88-3.06 mW | 2.13-2.38 mW | 3.46-3.62 mW |
 | clk_out swing, least-greatest | 1.00-1.01 V | 0.69-0.77 V | 1.08-1.10 V |
 | delay per mV of vclk, mean | -0.145 ps/mV | -0.116 ps/mV | -0.128 ps/mV |
@@ -261,19 +261,20 @@ compared cycle for cycle with the RTL (loop and HOLD paths).
 
 ## CPU time
 
-CPU minutes of each bench a corner, from the benches' own figures. The dco, ldo, model and loop
-benches on the extracted DCO are the signoff sim runs named at the top (this machine, with other
-simulations going: load 4-9 on 8 cores); div, bbpd and logic from the whole run of a058cdd:
+CPU minutes of each bench a corner, from the benches' own figures in the whole CI run of commit
+301ec1e (this machine, 8 cores shared by the whole run; the DCO extracted):
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| dco (extracted DCO) | 4.1 | 3.8 | 3.9 |
-| core (dco_core, extracted) | 0.57 | 0.58 | 0.61 |
-| model (extracted DCO; block runs in two chains side by side) | 6.0 | 6.3 | 6.2 |
-| div | 3.2 | 3.1 | 3.2 |
-| bbpd | 2.9 | 3.2 | 2.7 |
-| logic (no corners) | 1.6 | | |
-| loop (in-lock run + settling run, extracted DCO) | 11.8 | 12.2 | 13.7 |
+| dco | 3.6 | 3.2 | 3.4 |
+| core (dco_core) | 0.50 | 0.48 | 0.52 |
+| model (block runs in two chains side by side) | 5.9 | 6.1 | 5.7 |
+| ldo | 5.4 | 9.2 | 2.6 |
+| logic (no corners) | 0.9 | | |
+| loop (in-lock run + settling run) | 12.4 | 12.7 | 13.9 |
+
+(div and bbpd feed no row and are not run by signoff; 3.2 / 3.1 / 3.2 and 2.9 / 3.2 / 2.7 in the
+whole run of a058cdd.)
 
 The model bench's CPU was cut from 9.0-9.3 CPU-minutes a corner (the whole run of a058cdd): the
 PSRR operating point by source stepping from ft_bias's seed, shorter release, P-step and sweep runs
@@ -287,7 +288,11 @@ The DCO core's own configuration, `signoff run signoff/dco_core.toml` (DRC, LVS,
 row at three corners, the layout fault): 1 minute 40 s of wall time, 2.4 CPU-minutes (commit
 00703ce, this machine).
 
-CI_DATASHEET_PLACEHOLDER
+CI: `.ci/run` on a clean clone of commit 301ec1e with an empty HOME took 27.8 minutes of wall time
+and 131 CPU-minutes on 8 cores (budget 30 minutes and 200 CPU-minutes) and exited 0: dco_core
+SIGNOFF PASS (drc, lvs, pex, its row, the layout fault); funnel_tank SIGNOFF OPEN, its spec group
+18 minutes (16 of 24 rows met, every miss on `signoff/pending`) and its planted faults 8 minutes
+(3 of 3 caught). Its figures equal those of the signoff sim runs in the tables above.
 
 ## Crossings (block benches once each, outside CI; schematic)
 
