@@ -176,8 +176,10 @@ LSB_CORNER = {"typ": 220e3, "slow": 224e3, "fast": 292e3}
                                  # the fine LSB near 4.8 GHz at each corner's START_CODES, as the
                                  # in-lock runs' fits found it: stop D's last correction, which
                                  # sets the release's code (with the nominal one, five codes at
-                                 # slow came out a code short; slow's is the extracted DCO's fit,
-                                 # 221-224 kHz: 207 left its release 1.1 LSB low)
+                                 # slow came out a code short). slow's is the extracted DCO's fit
+                                 # (221-224 kHz: 207 left its release 1.1 LSB low); typ's and
+                                 # fast's are the schematic DCO's, with which the extracted one
+                                 # still released within 0.3 LSB (its fits: 227 and 193 kHz)
 LSB_NOM = 250e3                  # ft_dco's fine LSB, nominal: the presets' arithmetic only (each
                                  # correction is measured again); the model takes the run's own
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess of a band only)
