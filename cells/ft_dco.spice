@@ -219,7 +219,7 @@ XMf0b tb f0g tb vss sg13_lv_nmos w=0.28u l=0.15u ng=1
 *** quarter-period window made the low gear's step twice what a 2-5 MHz bandwidth allows, and the
 *** kit has no smaller switched unit. pp: gate high at rest, pulled low while pp = 1 (less
 *** capacitance, f up). pn: gate low at rest, driven high while pn = 1 (f down). pp sits on ta and
-*** pn on tb, so at rest the sides differ by one unit's on-off step (about 0.2 fF against some
+*** pn on tb, so at rest the sides differ by one unit's on-off step (a fraction of a fF against some
 *** 1 pF a side): the zero crossings of ta - tb stay evenly spaced, and the imbalance is constant,
 *** far smaller than the fine bank's own mismatch.
 XIpp ppg pp vdco vss sg13g2_inv_1
