@@ -81,12 +81,18 @@ error| stays within 5 ps), start_phase_ps, peak_phase_ps (largest error, with it
 settle_hold_pp_ps (its last 10 cycles), settle_tail_steps, settle_div_edge_ps (div_clk's edge as
 fitted), the model's agreement with this run (ftpll/agree.py: settle_err_pct, peak_err_pct,
 settle_cycles_model, peak_ps_model, peak_ps_settle; left out, with the reason on stderr, when the
-run can't be compared) and settle_cpu_min.
+run can't be compared), settle_track_run_max (the longest run of equal detector decisions in
+TRACK's low gear once the run is within its 5 ps bound: a loop in lock toggles about the
+detector's balance point, a long run is a drift), settle_track_early and settle_track_late (the
+decisions' balance over those cycles) and settle_track_cycles (how many; the four left out, with
+the reason on stderr, when the run is not within its bound by the end) and settle_cpu_min.
 From the in-lock run: hold_pp_ps (peak-to-peak phase error over the ten TRACK cycles), power_mw
 (mean power from the 1.2 V bench supply over those cycles: both LDOs, bias, DCO, dividers,
 detector, receiver, buffer into 200 fF; the logic's power comes from the flow),
 in_lock_count_ok with in_lock_ref_cycles, in_lock_div_edges, in_lock_dco_min and in_lock_dco_max,
 in_lock_sign_ok with in_lock_fine_moves, in_lock_p_requests and in_lock_sign_errors,
+in_lock_track_run_max, in_lock_track_early, in_lock_track_late and in_lock_track_cycles (the
+same over the run's TRACK cycles, ftpll/loopmeas.py's track_decisions),
 in_lock_start_phase_ps, in_lock_peak_phase_ps, in_lock_start_df_lsb, in_lock_tail_steps,
 in_lock_p_step_tank_ps and in_lock_p_step_measured (1: the tank's step taken, 0: the unit's design step,
 where the tank's count came out with the wrong sign); the plant
@@ -138,7 +144,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ftpll import agree, inlock, model, opseed  # noqa: E402
-from ftpll.loopmeas import STATE_BITS, codes_at, cycle_records, loop_figures  # noqa: E402
+from ftpll.loopmeas import (SETTLE_BOUND, STATE_BITS, codes_at, cycle_records, loop_figures,  # noqa: E402
+                             track_decisions)
 from ftpll.measure import MeasureError, crossings  # noqa: E402
 from ftpll.runner import RunError, check_table, printed, run_deck  # noqa: E402
 
@@ -834,6 +841,8 @@ def lock_analysis(data, log, release, vdd, lsb=LSB_NOM):
     divs = crossings(t, data["v(div_clk)"], 0.5 * vclk, "rise", edges[0] - T_REF / 2, edges[-1] + T_REF / 2)
     vd = data["v(ta)"] - data["v(tb)"]
     figures.update(inlock.count_check(edges, divs, inlock.dco_counts(t, vd, divs), N_DIV))
+    track = track_decisions(records)
+    figures.update({f"in_lock_track_{key}": track[key] for key in ("cycles", "run_max", "early", "late")})
     sign = inlock.correction_sign(records)
     figures.update({"in_lock_sign_ok": sign["in_lock_sign_ok"], "in_lock_fine_moves": sign["fine_moves"],
                     "in_lock_p_requests": sign["p_requests"], "in_lock_sign_errors": sign["sign_errors"]})
@@ -887,6 +896,15 @@ def settle_analysis(data, release, vdd, plant, lock_start, logic):
     out = {"settle_cycles": figures["settle_cycles"], "start_phase_ps": figures["start_phase_ps"],
            "peak_phase_ps": figures["peak_phase_ps"], "settle_hold_pp_ps": figures["hold_pp_ps"],
            "settle_tail_steps": sum(a != b for a, b in zip(records["tail"], records["tail"][1:]))}
+    # TRACK's decisions once the run has settled within its bound (the run reaches TRACK on its
+    # timers, so a run without TRACK fails; one that never settles there has no such figures)
+    track = track_decisions(records)
+    if figures["settle_cycles"] <= track["last"]:
+        track = track_decisions(records, figures["settle_cycles"])
+        out.update({f"settle_track_{key}": track[key] for key in ("cycles", "run_max", "early", "late")})
+    else:
+        print(f"loop bench: the settling run is not within {SETTLE_BOUND * 1e12:g} ps by the end of TRACK: "
+              "no settle_track figures", file=sys.stderr)
     try:
         agreed = agree.agreement(record)
     except agree.AgreeError as error:

@@ -99,3 +99,43 @@ def cycle_records(data, t_release, t_ref, cycles, vdd):
                "lock": codes_at(data, ("v(lock)",), after, vdd)}
     return {key: [float(x) if key in ("edges", "phase_s") else int(x) for x in value]
             for key, value in records.items()}
+
+
+ST_TRACK = 4             # ft_pkg's state code for TRACK
+GEAR_LOW = 3             # ft_pkg's low gear: the P unit and KI_LOW; a spell of medium gear in
+                         # TRACK (band walk, tail step) moves the fine code itself and is left out
+
+
+def track_decisions(records, first=0):
+    """The detector's decisions in TRACK's low gear as the logic takes them. records: cycle_records'
+    lists; early[k] is the bit captured after edge k, which the logic uses on edge k + 1 in the
+    state and gear that edge k left (state[k], gear[k]). The cycles taken are k >= first (the
+    settling run: its settle_cycles) with state TRACK and low gear; a run of equal decisions
+    ends at a cycle left out. A bang-bang loop in lock toggles about the detector's balance
+    point, so a long run of one decision is a drift or a frequency error that the P step can't
+    hold.
+    Returns cycles (decisions taken), run_max (the longest run of equal decisions), early and
+    late (how many of each: 1 is early, the divider first). Missing, ragged or non-binary
+    records fail, and so does a run with no such cycle."""
+    try:
+        early, state, gear = ([int(x) if float(x) == int(x) else None for x in records[key]]
+                              for key in ("early", "state", "gear"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"the run's cycle records: {error!r}") from None
+    if not early or len(state) != len(early) or len(gear) != len(early):
+        raise MeasureError("the run's cycle records are empty or of unequal lengths")
+    if any(x not in (0, 1) for x in early) or any(x is None or not 0 <= x <= 15 for x in state) \
+            or any(x is None or not 0 <= x <= 3 for x in gear):
+        raise MeasureError("a decision, state or gear in the cycle records is not a logic code")
+    if isinstance(first, bool) or int(first) != first or first < 0:
+        raise MeasureError(f"first cycle {first!r}")
+    taken = [k for k in range(int(first), len(early)) if state[k] == ST_TRACK and gear[k] == GEAR_LOW]
+    if not taken:
+        raise MeasureError(f"no decision in TRACK's low gear from cycle {first} of {len(early)}")
+    run_max = run = 1
+    for previous, k in zip(taken, taken[1:]):
+        run = run + 1 if k == previous + 1 and early[k] == early[previous] else 1
+        run_max = max(run_max, run)
+    ones = sum(early[k] for k in taken)
+    return {"cycles": len(taken), "run_max": run_max, "early": ones, "late": len(taken) - ones,
+            "first": taken[0], "last": taken[-1]}

@@ -135,3 +135,104 @@ def test_cycle_records_follow_the_logic_a_cycle():
 
 FINE = tuple(f"v(f{k})" for k in range(7, -1, -1))
 TAILS = tuple(f"v(t{k})" for k in range(4, -1, -1))
+
+
+# ---- the detector's decisions in TRACK: longest run of equal decisions and their balance ----
+
+from ftpll.loopmeas import track_decisions  # noqa: E402
+
+TRACK, LOW, MED = 4, 3, 2
+
+
+def records(early, state=None, gear=None):
+    n = len(early)
+    return {"early": list(early), "state": list(state or [TRACK] * n), "gear": list(gear or [LOW] * n)}
+
+
+def test_a_known_pattern():
+    rec = records([1, 1, 0, 1, 0, 0, 0, 1, 1, 0])
+    got = track_decisions(rec)
+    assert (got["cycles"], got["run_max"], got["early"], got["late"]) == (10, 3, 5, 5)
+
+
+def test_a_toggling_loop_has_runs_of_one():
+    got = track_decisions(records([k % 2 for k in range(10)]))
+    assert (got["run_max"], got["early"], got["late"]) == (1, 5, 5)
+
+
+def test_a_drift_is_one_run():
+    got = track_decisions(records([1] * 10))
+    assert (got["run_max"], got["early"], got["late"]) == (10, 10, 0)
+    got = track_decisions(records([0] * 10))
+    assert (got["run_max"], got["early"], got["late"]) == (10, 0, 10)
+
+
+def test_the_longest_run_in_either_order():
+    # 3 early then 5 late, 5 late then 3 early, 5 early then 3 late: the longest is 5 every time
+    for pattern, early in (([1] * 3 + [0] * 5, 3), ([0] * 5 + [1] * 3, 3), ([1] * 5 + [0] * 3, 5)):
+        got = track_decisions(records(pattern))
+        assert (got["run_max"], got["early"], got["late"]) == (5, early, 8 - early)
+
+
+def test_only_track_low_gear_from_first_counts():
+    # a long run of early in SETTLE (state 3, medium gear) and before `first` is left out; a spell
+    # of medium gear inside TRACK breaks a run and its decisions are not counted
+    early = [1] * 8 + [0, 1, 1, 0, 0, 0, 0, 1, 0]
+    state = [3] * 6 + [TRACK] * 11
+    gear = [MED] * 6 + [LOW] * 6 + [MED] + [LOW] * 4
+    got = track_decisions(records(early, state, gear))
+    # cycles 6..11 and 13..16: 1 1 0 1 1 0 | 0 0 1 0 -> run 2 (cycles 13-14 after the spell)
+    assert (got["cycles"], got["run_max"], got["early"], got["late"]) == (10, 2, 5, 5)
+    assert (got["first"], got["last"]) == (6, 16)
+    # without the spell the late decisions of cycles 11-14 are one run of four
+    got = track_decisions(records(early, state, [MED] * 6 + [LOW] * 11))
+    assert got["run_max"] == 4
+    got = track_decisions(records(early, state, gear), first=9)
+    assert (got["cycles"], got["run_max"], got["early"], got["late"]) == (7, 2, 3, 4)
+
+
+def test_missing_or_garbled_records_fail():
+    good = records([1, 0, 1, 0])
+    for key in ("early", "state", "gear"):
+        broken = dict(good)
+        del broken[key]
+        with pytest.raises(MeasureError):
+            track_decisions(broken)
+    for key, value in (("early", [1, 0, 2, 0]), ("early", [1, 0, 0.5, 0]), ("early", [1, None, 1, 0]),
+                       ("early", [1, 0, 1]), ("state", ["TRACK"] * 4), ("gear", [LOW, LOW, 7, LOW]),
+                       ("early", [])):
+        with pytest.raises(MeasureError):
+            track_decisions({**good, key: value})
+    with pytest.raises(MeasureError, match="no decision"):
+        track_decisions(records([1, 0, 1, 0], state=[3] * 4))
+    with pytest.raises(MeasureError, match="no decision"):
+        track_decisions(good, first=4)
+    with pytest.raises(MeasureError):
+        track_decisions(good, first=-1)
+
+
+def test_decisions_read_from_waveforms():
+    # the same path as the bench: the captured early bit on ref_clk's fall after each edge, the
+    # state and gear 1 ns after it; TRACK (low gear) from edge 2, decisions early late late late
+    # early late ... on edges 2..8
+    errors = [5e-12, 2e-12, -1e-12, 1e-12, 1e-12, 1e-12, -1e-12, 1e-12, 0.0]
+    data = clocks(errors)
+    t = data["time"]
+    ref = np.arange(len(errors)) * T + T / 4
+    data.update(zip(FINE, bits(t, [(0, 100)], 8)))
+    data.update(zip(TAILS, bits(t, [(0, 18)], 5)))
+    data.update(zip(("v(s3)", "v(s2)", "v(s1)", "v(s0)"),
+                    bits(t, [(0, 2), (ref[1] + 1e-9, 3), (ref[2] + 1e-9, TRACK)], 4)))
+    data.update(zip(("v(g1)", "v(g0)"), bits(t, [(0, 1), (ref[1] + 1e-9, MED), (ref[2] + 1e-9, LOW)], 2)))
+    for name in ("v(ppreq)", "v(pnreq)", "v(lock)"):
+        data[name] = np.zeros_like(t)
+    # the detector decides early (1) when the divider leads, some 0.5 ns after the edge
+    early = np.zeros_like(t)
+    for k, err in enumerate(errors):
+        if err < 0:
+            early[(t > ref[k] + 0.5e-9) & (t < ref[k] + T - 0.5e-9)] = 1.0
+    data["v(early)"] = early
+    rec = cycle_records(data, 0.0, T, len(errors) - 1, 1.2)
+    assert rec["early"] == [0, 0, 1, 0, 0, 0, 1, 0, 0]
+    got = track_decisions(rec)
+    assert (got["cycles"], got["run_max"], got["early"], got["late"]) == (7, 3, 2, 5)
