@@ -84,8 +84,8 @@ from ftpll import opseed  # noqa: E402
 from ftpll.bbpd import alternate, flip, regeneration, window  # noqa: E402
 from ftpll.edgeshift import edge_shifts, level, step  # noqa: E402
 from ftpll.measure import MeasureError, amplitude, crossings, frequency  # noqa: E402
-from ftpll.pathnoise import (at, node_voltages, path_jitter, ramp, read_binary_raw,  # noqa: E402
-                             stage_jitter)
+from ftpll.pathnoise import (at, edge_psd, node_voltages, path_jitter, ramp,  # noqa: E402
+                             read_binary_raw, stage_jitter)
 from ftpll.pnoise import (Isf, corner_hz, dphi_psd, isf_samples, jitter_rms, kick_phases,  # noqa: E402
                           ssb_dbc)
 from ftpll.release import divider_edge, narrow, release_delay, release_edges  # noqa: E402
@@ -207,6 +207,7 @@ class Bench:
         self.cpu = {}
         self.runs = {}                 # CPU seconds of each run, also in cpu_runs.json
         self.lock = threading.Lock()
+        self.decks = {}                # a run's deck times that a later deck on its circuit needs
 
     def head(self, title):
         return [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
@@ -346,6 +347,8 @@ TRAP = 1 + (2 * math.pi / 50) ** 2 / 12
 DCO_KEEP = {"ft_coil", "ft_dco"}
 BAND_GUESS_HZ = 18e6            # band step used only to pick the preset band from the probe
 I_CS = 50e-6                    # bench current into the tail node for the tail-current check
+I_REF_STEP = 5e-6               # iref_dco's step (5% of its 100 uA): a tail step of about 5%
+VGS_VECTORS = ("v(ta)", "v(tb)", "v(xtop.xdco.vbf)", "v(vdco)")
 
 
 def dco_lines(bench, name, band, fine, tail, tstop, tmax, *, fine_to=None, t_step=None,
@@ -410,7 +413,7 @@ def dco_runs(bench, fig):
     def f_at(name, band_, fine, tail_, **kwargs):
         return f_of(dco_run(bench, name, band_, fine, tail_, tstop, DCO_TMAX, **kwargs), *window)
 
-    base = dco_run(bench, "dco_base", band, 0, tail, tstop, DCO_TMAX)
+    base = dco_run(bench, "dco_base", band, 0, tail, tstop, DCO_TMAX, vectors=VGS_VECTORS)
     f_a = f_of(base, *window)
     fig["dco_swing_v"] = amplitude(base["time"], tank_diff(base), *window)
     fig["kfine_hz"] = (f_at("dco_fine", band, 255, tail) - f_a) / 255
@@ -426,7 +429,25 @@ def dco_runs(bench, fig):
     # noise of the tail and its bias in the phase-noise estimate
     inject = [f"Ics 0 xtop.xdco.cs dc {I_CS:.6g}"]
     fig["dco_hz_per_a_cs"] = (f_at("dco_cs", band, 0, tail, extra=inject) - f_a) / I_CS
+    # iref_dco I_REF_STEP more (ft_bias's output current, as its noise moves it): the frequency per
+    # volt of the tail mirror's gate-source voltage, which weighs ft_bias's noise there
+    more = dco_run(bench, "dco_iref", band, 0, tail, tstop, DCO_TMAX, vectors=VGS_VECTORS,
+                   extra=[f"Iirx iref_dco 0 dc {I_REF_STEP:.6g}"])
+    dv = tail_vgs(more, *window) - tail_vgs(base, *window)
+    if not abs(dv) > 1e-4:
+        raise BenchError(f"iref_dco + {I_REF_STEP * 1e6:.3g} uA moved the tail's gate by {dv * 1e3:.3g} mV only")
+    fig["dco_hz_per_v_vgs"] = (f_of(more, *window) - f_a) / dv
+    fig["dco_vgs_v"] = tail_vgs(base, *window)
     return band, tail
+
+
+def tail_vgs(data, t_from, t_to):
+    """The tail mirror's mean gate-source voltage (vbf against vdco) over t_from..t_to."""
+    t = data["time"]
+    span = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(span) < 2:
+        raise BenchError(f"no points of the DCO run in {t_from:.3g}-{t_to:.3g} s")
+    return float(np.mean(data["v(xtop.xdco.vbf)"][span] - data["v(vdco)"][span]))
 
 
 # ---------------------------------------------------------------- P step, divider delay
@@ -977,7 +998,8 @@ def bb_sweep(bench, name, phis, t_div0, trx):
     # the run ends once the last cycle's decision has been captured (half a period after its
     # ref_clk edge)
     tstop = ref_times[-1] + delays[-1] + T_REF / 2 + BB_CAPTURE_MARGIN
-    data = bb_run(bench, name, ref_times, tstop, divider=True)
+    data = bb_run(bench, name, ref_times, tstop, divider=True, raw=f"{name}.raw")   # for its noise
+    bench.decks[name] = (ref_times, tstop)
     ref_clk, div_clk, half = bb_edges(data)
     t, early = data["time"], data["v(early)"]
     out = []
@@ -1037,7 +1059,7 @@ BUF_TMAX = 4e-12                # the delay per volt at 2 ps a step agreed withi
 BUF_STEP, BUF_END = 7e-9, 12e-9
 
 
-def buffer_lines(bench, name, step_mv):
+def buffer_lines(bench, name, step_mv, raw=None):
     """ft_buf as ft_top joins it, on a tank-like sine (+-0.25 V a side through 165 ohm, half the
     tank's parallel resistance) into 200 fF of MIM; vclk steps by step_mv at BUF_STEP."""
     sub, ports = top_part("ft_buf_part", keep={"ft_buf"}, expose=RAIL_NETS)
@@ -1049,7 +1071,7 @@ def buffer_lines(bench, name, step_mv):
               "Rsa sa ta 165", "Rsb sb tb 165", "Xcl clk_out 0 cap_cmim w=11.5u l=11.5u",
               top_instance("ft_buf_part", ports, RAIL_NETS)]
     lines += loose_ends(ports, {"ta", "tb", "clk_out", "vdd"})
-    lines += tran(BUF_TMAX, BUF_END, f"{name}.txt", ["v(clk_out)", "v(vclk)"])
+    lines += tran(BUF_TMAX, BUF_END, f"{name}.txt", ["v(clk_out)", "v(vclk)"], raw=raw)
     return lines
 
 
@@ -1058,7 +1080,8 @@ def buffer_runs(bench, fig):
     deck without the step (the duty loop's own settling is common to both and drops out)."""
     runs = {}
     for name, mv in (("buf_base", 0.0), ("buf_step", 10.0)):
-        runs[name] = bench.run("buffer", name, buffer_lines(bench, name, mv),
+        raw = "buf_base.raw" if mv == 0 else None       # for the buffer's noise
+        runs[name] = bench.run("buffer", name, buffer_lines(bench, name, mv, raw),
                                {f"{name}.txt": BUF_END})[0][f"{name}.txt"]
     base, moved = runs["buf_base"], runs["buf_step"]
     half = 0.5 * bench.vreg
@@ -1074,21 +1097,111 @@ def buffer_runs(bench, fig):
     fig["tbuf_s_per_v"] = after / dv
 
 
+# clk_out's rising edge, last stage first: the six inverters from the tank's sine
+BUF_CHAIN = ["xtop.xbuf.d5", "xtop.xbuf.d4", "xtop.xbuf.d3", "xtop.xbuf.d2", "xtop.xbuf.d1"]
+BUF_NZ_SWEEP = "dec 4 1e4 1e9"  # the stages' noise from the jitter band's bottom to the white floor
+BUF_NZ_OFFSETS = 21             # the sweep's points up to 1e9 Hz: 1e4 .. 1e9 at four a decade
+
+
+def buffer_noise(bench, fig):
+    """The output buffer's random jitter at clk_out (outside the loop), an estimate: its stages
+    from the tank's sine to clk_out at the last clk_out rise of the run without the vclk step,
+    every node held at each stage's mid-swing instant, `.noise` from 10 kHz to 1 GHz of the
+    current into the stage's node; each stage's slow (flicker) noise moves every edge alike,
+    its white floor (1 GHz) is new at each edge (ftpll.pathnoise.edge_psd). Returns the
+    time-error density at clk_out (offsets, s^2/Hz one-sided)."""
+    data = read_binary_raw(bench.dir / "buf_base.raw")
+    half = 0.5 * bench.vreg
+    rises = crossings(data["time"], data["v(clk_out)"], half, "rise")
+    if rises.size < 2:
+        raise BenchError("output buffer noise: clk_out has no rising edges in the run without the step")
+    end = float(rises[-1]) + 5e-12
+    cut = data["time"] <= end
+    data = {k: v[cut] for k, v in data.items()}
+    stages = path_stages(data, "clk_out", BUF_CHAIN, end)
+    circuit = buffer_lines(bench, "buf_base", 0.0)
+    _, log = bench.run("bufnoise", "nz_buf", noise_deck(bench, "nz_buf", circuit, data, stages,
+                                                       sweep=BUF_NZ_SWEEP))
+    total, sigmas, offsets = None, [], None
+    for j, (stage, _, dt) in enumerate(stages):
+        spectrum = read_raw(bench.dir / f"nz_buf_{j}.raw")
+        f = np.real(spectrum["frequency"])
+        s_i = np.real(spectrum["onoise_spectrum"])
+        if f.size != BUF_NZ_OFFSETS:
+            raise BenchError(f"output buffer noise: stage {stage} has {f.size} noise points, {BUF_NZ_OFFSETS} expected")
+        current = printed(log, f"i{j}a")
+        sigmas.append(stage_jitter(float(s_i[-1]), current, dt))
+        keep = f < 1.5e8                                 # the jitter band and a point past it
+        psd = edge_psd(f[keep], s_i[keep], float(s_i[-1]), current, dt, F_OUT)
+        offsets = f[keep]
+        total = psd if total is None else total + psd
+    fig["buf_edge_jitter_s"] = path_jitter(sigmas)       # each edge's white part
+    fig["buf_stage_max_s"] = max(sigmas)
+    return offsets, total
+
+
+# ---------------------------------------------------------------- the detector's own noise
+
+BBPD_SIDES = (("xtop.xpd.xa", "xtop.xpd.dp", "xtop.xpd.d_n"),   # div_clk's side: pair drain, gate, NAND
+              ("xtop.xpd.xb", "xtop.xpd.rp", "xtop.xpd.r_n"))   # ref_clk's side
+
+
+def bbpd_stages(data, r0):
+    """The detector's own stages in the cycle whose ref_clk edge is at r0, each side: the input
+    pair's drain falling in the race (the last fall before 0.4 of a period after r0: the pair's
+    nodes are held low until ref_clk's reset), its gate's rising edge and the NAND before it.
+    Returns [(node, t_mid, dt)]."""
+    t = data["time"]
+    before = r0 + 0.4 * T_REF
+    stages = []
+    for drain, gate, nand in BBPD_SIDES:
+        try:
+            v = data[f"v({drain})"]
+        except KeyError:
+            raise BenchError(f"detector noise: node {drain} is not in the run") from None
+        span = (t > r0 - 0.5e-9) & (t <= before)
+        try:
+            stages.append((drain, *ramp(t, v, float(np.min(v[span])), float(np.max(v[span])), "fall", before)))
+        except (MeasureError, ValueError) as error:
+            raise BenchError(f"detector noise: {drain} has no race in the cycle at {r0:.4g} s ({error})") from None
+        if stages[-1][1] < r0:
+            raise BenchError(f"detector noise: {drain} fell before ref_clk rose at {r0:.4g} s")
+        stages += path_stages(data, gate, [nand], stages[-1][1] + 0.3e-9)
+    return stages
+
+
+def bbpd_noise(bench, fig, deck):
+    """The detector's own random jitter at its inputs, an estimate: the StrongARM's input pair
+    and the two front ends (NAND and edge driver) in the detector's last sweep cycle, every node
+    held at each stage's mid-swing instant, `.noise` of the current into the stage's node (white,
+    as the clock path's). Both sides' stages add in power: the race compares their timing. The
+    regenerating latch behind the pair is left out (its noise is divided by the pair's gain)."""
+    ref_times, tstop = deck
+    data = read_binary_raw(bench.dir / "bb_sweep.raw")
+    ref_clk, _, _ = bb_edges(data)
+    if ref_clk.size < 2:
+        raise BenchError("detector noise: no ref_clk edges in the sweep")
+    stages = bbpd_stages(data, float(ref_clk[-1]))
+    circuit = bbpd_lines(bench, "bb_sweep", ref_times, tstop, divider=True)
+    sigmas, fig["bbpd_jitter_s"] = path_noise(bench, "nz_bbpd", circuit, data, stages, group="bbpdnoise")
+    fig["bbpd_pair_jitter_s"] = path_jitter(sigmas[0:1] + sigmas[3:4])
+    fig["bbpd_stage_max_s"] = max(sigmas)
+
+
 # ---------------------------------------------------------------- LDO rejection and output impedance
 
 RSHUNTS = (1e11, 1e10, 3e9)     # the weakest shunt with which the whole chip's operating point converges
 
 
-def psrr_lines(bench, rshunt, seed):
+def chip_lines(bench, title, vdd, rshunt, seed):
     """ft_top whole (every block on transistors, both LDOs on their real loads) on the supply
-    through the package (0.1 ohm, 1 nH), logic inputs from the logic's levels through 1 kohm
-    (band 32, fine 128, tail 18, no request, DCO enabled, dividers running), ref static at
-    vdd/2 (the receiver is self-biased), clk_out into 200 fF. AC at vdd - 60 mV: the supply's
-    rejection at 1, 10 and 100 MHz. seed: the .nodeset line of ft_bias's own operating point."""
+    (vdd, with ac 1) through the package (0.1 ohm, 1 nH), logic inputs from the logic's levels
+    through 1 kohm (band 32, fine 128, tail 18, no request, DCO enabled, dividers running), ref
+    static at vdd/2 (the receiver is self-biased), clk_out into 200 fF; no analysis line. seed:
+    the .nodeset line of ft_bias's own operating point."""
     levels = {**codes(32, 128, 18), "dco_en": 1, "div_rst": 0, "ppreq": 0, "pnreq": 0, "win": 0}
-    vdd = round(bench.vdd - 0.06, 4)
     _, ports = top_part("unused", keep=set())
-    lines = bench.head("model bench: LDO rejection, ft_top whole") + [f".include {ROOT / 'cells' / 'ft_top.spice'}"]
+    lines = bench.head(title) + [f".include {ROOT / 'cells' / 'ft_top.spice'}"]
     # gmin stepping fails on the whole chip where source stepping finds its point (at slow it
     # took minutes to fail): it is left out. ft_bias's own operating point seeds the bias core
     # (ftpll/opseed.py).
@@ -1098,31 +1211,96 @@ def psrr_lines(bench, rshunt, seed):
     lines += logic_sources(bench.vdd, levels)
     lines += [f"Vref refs 0 {bench.vdd / 2:.4g}", "Rref refs ref 50", "Xcl clk_out 0 cap_cmim w=11.5u l=11.5u",
               top_instance("ft_top", ports, [])]
+    return lines
+
+
+def psrr_lines(bench, rshunt, seed):
+    """The whole chip (chip_lines) at vdd - 60 mV, AC: the supply's rejection at 1, 10 and
+    100 MHz."""
+    lines = chip_lines(bench, "model bench: LDO rejection, ft_top whole", round(bench.vdd - 0.06, 4), rshunt, seed)
     lines += [".control", "set filetype=ascii", "ac dec 1 1e6 1e8",
               "write psrr.raw v(vdd) v(xtop.vdco) v(xtop.vclk)", ".endc"]
     return lines
 
 
+def chip_run(bench, group, name, make_lines, seed):
+    """A whole-chip deck, each shunt of RSHUNTS in turn until its operating point converges;
+    returns the shunt."""
+    for rshunt in RSHUNTS:
+        try:
+            bench.run(group, name, make_lines(bench, rshunt, seed))
+            return rshunt
+        except BenchError:
+            if rshunt == RSHUNTS[-1]:
+                raise
+    raise BenchError("no shunt to try")
+
+
 def psrr_runs(bench, fig):
+    """The LDOs' rejection; returns ft_bias's seed for the other whole-chip deck."""
     deck = opseed.bias_deck(bench.header, bench.netlist, bench.vdd).splitlines()
     _, log = bench.run("psrr", "bias_seed", [line for line in deck if line.strip().lower() != ".end"])
     try:
         seed = opseed.nodesets(log)
     except MeasureError as error:
         raise BenchError(f"ft_bias's seed: {error}") from None
-    for rshunt in RSHUNTS:
-        try:
-            bench.run("psrr", "psrr", psrr_lines(bench, rshunt, seed))
-            break
-        except BenchError:
-            if rshunt == RSHUNTS[-1]:
-                raise
+    rshunt = chip_run(bench, "psrr", "psrr", psrr_lines, seed)
     data = read_raw(bench.dir / "psrr.raw")
     f = np.real(data["frequency"])
     fig["psrr_rshunt_gohm"] = rshunt / 1e9
     for tag, node in (("a", "v(xtop.vdco)"), ("b", "v(xtop.vclk)")):
         for freq in (1e6, 1e7, 1e8):
             fig[f"psrr_{tag}_{int(freq / 1e6)}mhz_db"] = psrr_db(f, data["v(vdd)"], data[node], freq)
+    return seed
+
+
+# ---------------------------------------------------------------- rail and bias noise (estimate)
+
+RAIL_OFFSETS = "dec 4 10 1e8"   # as the DCO's phase-noise table
+# what each noise output counts: the LDO that makes the rail and ft_bias, whose vref feeds it; and
+# the tail mirror's gate-source voltage, from ft_bias's iref_dco alone (its own diode and filter
+# are the DCO's devices, in the DCO's estimate; vdco's part of it is in the pushing)
+RAIL_NOISE = {"vdco": ("v(xtop.vdco)", ("xldoa", "xbias")),
+              "vclk": ("v(xtop.vclk)", ("xldob", "xbias")),
+              "vgs": ("v(xtop.xdco.vbf, xtop.vdco)", ("xbias",))}
+
+
+def rail_noise_lines(bench, rshunt, seed):
+    """The whole chip (chip_lines) at the corner's supply, `.noise` of vdco, vclk and the DCO's
+    tail gate-source voltage (vbf against vdco) over the offsets, every device's share kept."""
+    lines = chip_lines(bench, "model bench: rail and bias noise, ft_top whole", bench.vdd, rshunt, seed)
+    lines += [".control", "set sqrnoise", "set filetype=ascii"]
+    for name, (out, _) in RAIL_NOISE.items():
+        lines += [f"noise {out} Vsup {RAIL_OFFSETS} 1", "setplot previous", f"write rn_{name}.raw"]
+    return lines + [".endc"]
+
+
+def block_of(device):
+    """The ft_top instance (xldoa, xbias, ...) that a noise contributor of the whole chip is in,
+    or None (a bench element)."""
+    parts = device.split(".")
+    return parts[parts.index("xtop") + 1] if "xtop" in parts[:-1] else None
+
+
+def rail_noise_runs(bench, fig, seed):
+    """Noise densities (V^2/Hz, one-sided) of vdco and vclk from their LDO and ft_bias, and of the
+    tail mirror's gate-source voltage from ft_bias's iref_dco, with the devices at the whole
+    chip's operating point (the DCO, dividers and buffer as DC loads): an estimate from `.noise`.
+    Returns {name: (offsets, density)}."""
+    rshunt = chip_run(bench, "railnoise", "rail_noise", rail_noise_lines, seed)
+    fig["rail_noise_rshunt_gohm"] = rshunt / 1e9
+    out = {}
+    for name, (_, blocks) in RAIL_NOISE.items():
+        data = read_raw(bench.dir / f"rn_{name}.raw")
+        f = np.real(data["frequency"])
+        devices = device_noise(data)
+        mine = [total for device, (total, _) in devices.items() if block_of(device) in blocks]
+        if not mine:
+            raise BenchError(f"rail noise {name}: no contributor in {', '.join(blocks)}")
+        density = np.sum(mine, axis=0)
+        out[name] = (f, density)
+        fig[f"{name}_noise_1mhz_nv"] = 1e9 * math.sqrt(float(np.interp(6.0, np.log10(f), density)))
+    return out
 
 
 def ripple_figures(fig):
@@ -1247,10 +1425,11 @@ def path_stages(data, end_node, chain, before):
     return stages
 
 
-def noise_deck(bench, name, circuit, data, stages):
+def noise_deck(bench, name, circuit, data, stages, sweep=None):
     """The run's circuit with every node held (voltage sources) at its value of each stage's
     instant in turn; the holding sources of each stage's nodes read its noise current (1 ohm
-    current-controlled sources) and its charging current (the operating point)."""
+    current-controlled sources) and its charging current (the operating point). sweep: the
+    noise analysis's frequencies (NZ_F alone unless given)."""
     nodes = node_voltages(data)
     driven = set()
     for line in circuit:
@@ -1280,14 +1459,17 @@ def noise_deck(bench, name, circuit, data, stages):
         lines += ["op"] + [f"let ih = i(vh{index[n]})" for n in pair[:1]] + [f"echo i{j}a = $&ih"]
         if len(pair) == 2:
             lines += [f"let ih = i(vh{index[pair[1]]})", f"echo i{j}b = $&ih"]
-        lines += [f"noise v({out}) Vnzin lin 1 {NZ_F:.3e} {NZ_F:.3e} 1", f"write {name}_{j}.raw"]
+        if sweep is None:
+            lines += [f"noise v({out}) Vnzin lin 1 {NZ_F:.3e} {NZ_F:.3e} 1", f"write {name}_{j}.raw"]
+        else:                           # the spectrum alone (the plot before the integrated one)
+            lines += [f"noise v({out}) Vnzin {sweep}", "setplot previous", f"write {name}_{j}.raw"]
     lines += [".endc"]
     return [f"* model bench: clock path noise {name}"] + lines
 
 
-def path_noise(bench, name, circuit, data, stages):
+def path_noise(bench, name, circuit, data, stages, group="pathnoise"):
     """rms jitter (s) of each stage and of the path: an estimate."""
-    _, log = bench.run("pathnoise", name, noise_deck(bench, name, circuit, data, stages))
+    _, log = bench.run(group, name, noise_deck(bench, name, circuit, data, stages))
     sigmas = []
     for j, (stage, _, dt) in enumerate(stages):
         spectrum = read_raw(bench.dir / f"{name}_{j}.raw")
@@ -1349,6 +1531,11 @@ def ref_path_noise(bench, fig):
 # ---------------------------------------------------------------- the model
 
 MODEL_FIGURES = ("lock_us", "jitter_ps", "bw_mhz", "dj_pp_ps", "spur_dbc")
+# each source's share of the jitter estimate (ftpll.model.phase_noise_estimate's names)
+JITTER_SHARES = {"reference": "jitter_ref_ps", "clock path": "jitter_clkpath_ps",
+                 "detector": "jitter_bbpd_ps", "bang-bang": "jitter_bb_ps", "sigma-delta": "jitter_sd_ps",
+                 "DCO": "jitter_dco_ps", "output buffer": "jitter_buf_ps", "LDO A (vdco)": "jitter_ldo_a_ps",
+                 "LDO B (vclk)": "jitter_ldo_b_ps", "bias (tail)": "jitter_bias_ps"}
 
 
 def latency_cycles():
@@ -1380,7 +1567,18 @@ def parameters(fig, offsets, dbc):
         "psrr_b_db": {k: fig[f"psrr_b_{m}mhz_db"] for k, m in (("1e6", 1), ("1e7", 10), ("1e8", 100))},
         "dco_ripple_hz": fig["dco_ripple_hz"],
         "p_window_s": 0.5e-9 * (fig["p_window_pp_ns"] + fig["p_window_pn_ns"]),
+        "bbpd_jitter_s": fig["bbpd_jitter_s"],
+        "buf_jitter_psd": table(*fig["buf_psd"], "s2_hz"),
+        "vdco_noise": table(*fig["rail_noise"]["vdco"], "v2_hz"),
+        "vclk_noise": table(*fig["rail_noise"]["vclk"], "v2_hz"),
+        "bias_vgs_noise": table(*fig["rail_noise"]["vgs"], "v2_hz"),
+        "kvgs_hz_per_v": fig["dco_hz_per_v_vgs"],
     }
+
+
+def table(offsets, density, unit):
+    """A density table as the model takes it: {"offset_hz": [...], unit: [...]}."""
+    return {"offset_hz": [float(f) for f in offsets], unit: [float(d) for d in density]}
 
 
 # Block figures printed, in print units: (name, key in fig, scale)
@@ -1416,6 +1614,12 @@ PRINTED = [
     ("dco_free_jitter_est_ps", "dco_jitter_10k_75m_s", 1e12),
     *[(f"psrr_{t}_{m}mhz_db", f"psrr_{t}_{m}mhz_db", 1) for t in "ab" for m in (1, 10, 100)],
     ("psrr_rshunt_gohm", "psrr_rshunt_gohm", 1),
+    ("dco_mhz_per_v_vgs", "dco_hz_per_v_vgs", 1e-6), ("dco_vgs_v", "dco_vgs_v", 1),
+    ("buf_edge_jitter_est_fs", "buf_edge_jitter_s", 1e15), ("buf_stage_max_est_fs", "buf_stage_max_s", 1e15),
+    ("bbpd_jitter_est_fs", "bbpd_jitter_s", 1e15), ("bbpd_pair_jitter_est_fs", "bbpd_pair_jitter_s", 1e15),
+    ("vdco_noise_est_1mhz_nv", "vdco_noise_1mhz_nv", 1), ("vclk_noise_est_1mhz_nv", "vclk_noise_1mhz_nv", 1),
+    ("vgs_bias_noise_est_1mhz_nv", "vgs_noise_1mhz_nv", 1),
+    ("rail_noise_rshunt_gohm", "rail_noise_rshunt_gohm", 1),
 ]
 
 
@@ -1441,8 +1645,24 @@ def run_model(params):
             print(f"{name} = {value:.6g}", flush=True)
         else:
             failed.append(f"{name} = {value} (lock_us: a start that does not lock within 10 us)")
+    try:
+        shares(model.phase_noise_estimate(params))
+    except Exception as error:           # the model's own failures, or a source without its name
+        failed.append(f"the jitter's shares: {error}")
     if failed:
         raise BenchError("the loop model failed on " + "; ".join(failed))
+
+
+def shares(pn):
+    """Print each source's share of the jitter estimate, both LDOs' together, and sigma_in."""
+    got = pn["jitter_estimate_ps"]
+    names = set(got) - {"total"}
+    if names != set(JITTER_SHARES):
+        raise BenchError(f"the model's jitter sources {sorted(names)} are not the bench's {sorted(JITTER_SHARES)}")
+    for source, name in JITTER_SHARES.items():
+        print(f"{name} = {got[source]:.6g}", flush=True)
+    print(f"jitter_ldo_ps = {math.hypot(got['LDO A (vdco)'], got['LDO B (vclk)']):.6g}")
+    print(f"sigma_in_ps = {pn['sigma_in_ps']:.6g}", flush=True)
 
 
 # The block runs in two chains with no result in common, made side by side (JOBS at a time, each
@@ -1461,16 +1681,20 @@ def dco_chain(bench, fig):
     pstep_runs(bench, band, tail, fig)
     div_path_noise(bench, fig, band, tail)
     buffer_runs(bench, fig)
+    fig["buf_psd"] = buffer_noise(bench, fig)
     return offsets, dbc
 
 
 def clock_chain(bench, fig):
-    """The divider's release, the detector and receiver, the code drivers and the LDOs' PSRR."""
+    """The divider's release, the detector and receiver (and their noise), the code drivers, the
+    LDOs' PSRR and the rails' and bias's noise."""
     release_runs(bench, fig)
     bbpd_runs(bench, fig)
     ref_path_noise(bench, fig)
+    bbpd_noise(bench, fig, bench.decks["bb_sweep"])
     drivers_runs(bench, fig)
-    psrr_runs(bench, fig)
+    seed = psrr_runs(bench, fig)
+    fig["rail_noise"] = rail_noise_runs(bench, fig, seed)
 
 
 def main():

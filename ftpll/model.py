@@ -40,6 +40,14 @@ function here raises ModelError on a key it needs and does not find; nothing is 
   psrr_b_db           LDO B (vclk): the same
   dco_ripple_hz       DCO frequency ripple at f_ref from the code drivers and logic on vdco (peak)
   p_window_s          the P window's width at the P-unit gates (s), as the P-step run measured it
+  bbpd_jitter_s       rms white jitter of the detector's own devices (StrongARM pair and front ends)
+                      as a timing error at its inputs (from .noise; an estimate)
+  buf_jitter_psd      the output buffer's time-error density at clk_out, outside the loop:
+                      {"offset_hz": [...], "s2_hz": [...]} (one-sided s^2/Hz; from .noise)
+  vdco_noise          vdco's noise from LDO A and ft_bias: {"offset_hz": [...], "v2_hz": [...]}
+  vclk_noise          vclk's noise from LDO B and ft_bias, the same form
+  bias_vgs_noise      the DCO's tail mirror gate-source voltage noise from ft_bias's iref_dco
+  kvgs_hz_per_v       DCO frequency per volt of that gate-source voltage (signed)
 
 The plant (class Plant) is the analog side: DCO, divider with its reset, detector, reference, level
 detector. Another program (the logic bench, around the RTL) can step it one reference cycle at a
@@ -111,8 +119,11 @@ PLANT_KEYS = ("f_ref", "n_div", "kfine_hz", "band_step_hz", "tail_step_hz", "p_s
               "p_step_neg_s", "bbpd_offset_s", "bbpd_window_s", "code_delay_s", "latency_cycles")
 NOISE_KEYS = ("ref_floor_dbc_hz", "dco_pn", "clk_path_jitter_s")
 LOCK_KEYS = PLANT_KEYS + NOISE_KEYS + ("div_release_phase_s", "div_release_span_s")
+# the jitter's sources beyond those the plant draws (the linearised loop's alone)
+RAIL_KEYS = ("bbpd_jitter_s", "buf_jitter_psd", "vdco_noise", "vclk_noise", "bias_vgs_noise",
+             "kpush_hz_per_v", "kvgs_hz_per_v", "tdiv_s_per_v", "tref_s_per_v", "tbuf_s_per_v")
 JITTER_KEYS = ("f_ref", "n_div", "kfine_hz", "p_step_pos_s", "p_step_neg_s", "code_delay_s",
-               "latency_cycles") + NOISE_KEYS
+               "latency_cycles") + NOISE_KEYS + RAIL_KEYS
 DJ_KEYS = PLANT_KEYS + NOISE_KEYS + ("tdiv_s_per_v", "tref_s_per_v", "tbuf_s_per_v",
                                      "kpush_hz_per_v", "psrr_a_db", "psrr_b_db")
 SPUR_KEYS = ("f_ref", "n_div", "p_step_pos_s", "p_step_neg_s", "p_window_s", "dco_ripple_hz")
@@ -1216,6 +1227,59 @@ def _dco_sx_folded(params, f):
     return total
 
 
+def density_at(params, key, unit, f):
+    """A density table's value at offsets f (log-log between its points; inside its range only)."""
+    table = need(params, key)[0]
+    try:
+        x = np.asarray(table["offset_hz"], float)
+        y = np.asarray(table[unit], float)
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"{key} needs offset_hz and {unit} lists of numbers") from None
+    if x.ndim != 1 or x.size < 2 or x.shape != y.shape or np.any(np.diff(x) <= 0) or x[0] <= 0:
+        raise ModelError(f"{key}: offsets must rise from above 0, with one density each")
+    if not (np.all(np.isfinite(y)) and np.all(y > 0)):
+        raise ModelError(f"{key}: a density is not finite or not above 0")
+    f = np.asarray(f, float)
+    if np.any(f < x[0] * (1 - 1e-9)) or np.any(f > x[-1] * (1 + 1e-9)):
+        raise ModelError(f"{key} covers {x[0]:.3g}-{x[-1]:.3g} Hz, not the offsets asked")
+    return 10 ** np.interp(np.log10(f), np.log10(x), np.log10(y))
+
+
+def _fm_sx(params, f, key, k_hz_per_v):
+    """The DCO's time-error PSD (s^2/Hz) from a noise voltage (table key) that moves its frequency
+    by k_hz_per_v: S_f = k^2 S_v, S_phi = S_f / f^2, S_x = S_phi / (2 pi f0)^2."""
+    f_ref, n_div = need(params, "f_ref", "n_div")
+    return k_hz_per_v ** 2 * density_at(params, key, "v2_hz", f) / (f ** 2 * (2 * np.pi * n_div * f_ref) ** 2)
+
+
+def _rail_sources(params, loop, f, output=True):
+    """The sources on the rails and the bias, and the detector's own noise: {name: PSD at the
+    output (output) or at the detector's input}, one-sided s^2/Hz. vdco's noise (LDO A, ft_bias's vref through
+    it) times the DCO's pushing, and ft_bias's noise on the tail mirror's gate times the frequency
+    per volt there, act as the DCO's own noise (unfolded: both fall as 1/f^2 and more). vclk's
+    (LDO B) moves the detector's inputs apart by s_clk = tdiv - tref a volt, which the loop
+    follows, and clk_out by tbuf outside it: (tbuf - H s_clk) v. The buffer's own noise is outside
+    the loop; the detector's is a white timing error at its inputs, as the clock path's."""
+    f_ref, kpush, kvgs, sigma_bb = need(params, "f_ref", "kpush_hz_per_v", "kvgs_hz_per_v", "bbpd_jitter_s")
+    tdiv, tref, tbuf = need(params, "tdiv_s_per_v", "tref_s_per_v", "tbuf_s_per_v")
+    h, e2 = loop.h(f), np.abs(loop.e(f)) ** 2
+    white = 2 / f_ref
+    s_vclk = density_at(params, "vclk_noise", "v2_hz", f)
+    s_clk = tdiv - tref
+    ldo_a = _fm_sx(params, f, "vdco_noise", kpush)
+    bias = _fm_sx(params, f, "bias_vgs_noise", kvgs)
+    if not output:
+        return {"detector": e2 * sigma_bb ** 2 * white, "LDO A (vdco)": e2 * ldo_a,
+                "LDO B (vclk)": e2 * s_clk ** 2 * s_vclk, "bias (tail)": e2 * bias}
+    return {
+        "detector": np.abs(h) ** 2 * sigma_bb ** 2 * white,
+        "output buffer": density_at(params, "buf_jitter_psd", "s2_hz", f),
+        "LDO A (vdco)": e2 * ldo_a,
+        "LDO B (vclk)": np.abs(tbuf - h * s_clk) ** 2 * s_vclk,
+        "bias (tail)": e2 * bias,
+    }
+
+
 JITTER_BAND = (10e3, 75e6)
 
 
@@ -1226,13 +1290,15 @@ def noise_sources(params, regs, loop, f):
     h2, e2 = np.abs(loop.h(f)) ** 2, np.abs(loop.e(f)) ** 2
     hold = np.abs((1 - loop.d) + loop.d / loop.z(f)) ** 2
     white = 2 / f_ref                             # a white sequence of unit variance, one-sided
-    return {
+    sources = {
         "reference": h2 * sigma_ref ** 2 * white,
         "clock path": h2 * sigma_path ** 2 * white,
         "bang-bang": h2 / loop.k_bb ** 2 * (1 - 2 / np.pi) * white,
         "sigma-delta": e2 * hold * loop.a ** 2 / 12 * white,
         "DCO": e2 * _dco_sx(params, f),
     }
+    sources.update(_rail_sources(params, loop, f))
+    return sources
 
 
 def _sigma_in(params, regs, sigma):
@@ -1249,6 +1315,7 @@ def _sigma_in(params, regs, sigma):
     hold = np.abs((1 - loop.d) + loop.d / loop.z(f)) ** 2
     s = (e2 * ((sigma_ref ** 2 + sigma_path ** 2) * white + hold * loop.a ** 2 / 12 * white
                + _dco_sx_folded(params, f)) + hk2 * (1 - 2 / np.pi) * white)
+    s = s + sum(_rail_sources(params, loop, f, output=False).values())
     return math.sqrt(_integrate(f, s)), loop
 
 
@@ -1303,7 +1370,8 @@ def phase_noise_estimate(params, regs=None):
 def jitter_ps(params, regs=None):
     """Integrated output jitter, 10 kHz - 75 MHz (rms ps): an estimate from the linearised loop
     (K_bb from a consistent sigma_in), the reference floor, the DCO's phase noise estimate, the
-    clock path's jitter, the bang-bang detector's quantisation and the sigma-delta's."""
+    clock path's jitter, the detector's own noise, the bang-bang detector's quantisation, the
+    sigma-delta's, the output buffer's noise, the two LDOs' and the bias's (each from .noise)."""
     return phase_noise_estimate(params, regs)["jitter_estimate_ps"]["total"]
 
 

@@ -12,6 +12,14 @@ and the stages of a path add in power. Holding every other node counts only the 
 drive the node (a stack's lower device is held at its transient source voltage): an estimate, as
 is the white-noise window itself.
 
+Over offsets f from a carrier whose edges come f_edge times a second, the white part of S_i is new
+at every edge (a white sequence, folded into 0 .. f_edge/2) and its slow part (flicker, S_i(f)
+above the white floor S_w) moves every edge alike:
+
+    S_t(f) = S_w dt / (I^2 f_edge) + (S_i(f) - S_w) (dt / I)^2      (one-sided, s^2/Hz)
+
+whose white part, over 0 .. f_edge/2, gives back sigma_t^2 (edge_psd).
+
 read_binary_raw reads ngspice's binary raw file (a transient's every node, `write` without
 `set filetype=ascii`). Every function raises MeasureError on input it can't use.
 """
@@ -124,6 +132,26 @@ def stage_jitter(s_i, current, dt):
     if not (abs(current) > 0 and math.isfinite(current)):
         raise MeasureError(f"charging current {current!r}: a node that no current moves has no edge")
     return math.sqrt(s_i * dt / 2) / abs(current)
+
+
+def edge_psd(f, s_i, s_white, current, dt, f_edge):
+    """One-sided time-error density (s^2/Hz) at offsets f (below f_edge / 2) of a node's crossing
+    made f_edge times a second, charged by `current` (A, either sign) for dt (s), with noise
+    current s_i at f (one-sided A^2/Hz) over a white floor s_white (where s_i lies below the
+    floor, no slow part)."""
+    f = np.asarray(f, float)
+    s_i = np.asarray(s_i, float)
+    if f.ndim != 1 or f.size < 1 or s_i.shape != f.shape:
+        raise MeasureError("edge noise: offsets and noise densities must be two lists of one length")
+    if not (np.all(np.isfinite(s_i)) and np.all(s_i >= 0)):
+        raise MeasureError("edge noise: a noise density is negative or not finite")
+    if not (f_edge > 0 and math.isfinite(f_edge)):
+        raise MeasureError(f"edge rate {f_edge!r}: must be finite and positive")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0) or f[-1] >= f_edge / 2:
+        raise MeasureError(f"edge noise: offsets must rise, above 0 and below f_edge/2 = {f_edge / 2:.4g} Hz")
+    sigma = stage_jitter(s_white, current, dt)           # checks the floor, the current and dt
+    slow = np.maximum(s_i - s_white, 0.0)
+    return 2 * sigma ** 2 / f_edge + slow * (dt / current) ** 2
 
 
 def path_jitter(sigmas):

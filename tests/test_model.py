@@ -28,6 +28,11 @@ def typ():
         "psrr_a_db": {"1e6": 23.2, "1e7": 21.1, "1e8": 30.2},
         "psrr_b_db": {"1e6": 23.2, "1e7": 21.1, "1e8": 30.2}, "dco_ripple_hz": 10e3,
         "p_window_s": 1.66e-9,
+        "bbpd_jitter_s": 0.1e-12, "kvgs_hz_per_v": -70e6,
+        "buf_jitter_psd": {"offset_hz": [1e4, 1e6, 1e8], "s2_hz": [4e-33, 5e-35, 7e-36]},
+        "vdco_noise": {"offset_hz": [10, 1e4, 1e6, 1e8], "v2_hz": [2e-9, 2e-12, 5e-15, 1e-17]},
+        "vclk_noise": {"offset_hz": [10, 1e4, 1e6, 1e8], "v2_hz": [2e-9, 2e-12, 5e-15, 1e-17]},
+        "bias_vgs_noise": {"offset_hz": [10, 1e4, 1e6, 1e8], "v2_hz": [6e-11, 6e-14, 1e-16, 1e-19]},
     }
 
 
@@ -90,6 +95,75 @@ def test_phase_noise_known_levels():
     assert pn["dbc_hz"]["DCO"][-1] == pytest.approx(float(m.pn_at(params["dco_pn"], 75e6)), abs=0.5)
     total = math.sqrt(sum(v ** 2 for k, v in pn["jitter_estimate_ps"].items() if k != "total"))
     assert pn["jitter_estimate_ps"]["total"] == pytest.approx(total, rel=1e-6)
+
+
+def flat(level, lo=10.0, hi=1e8):
+    return {"offset_hz": [lo, hi], "v2_hz": [level, level]}
+
+
+def test_rail_and_buffer_sources_known_levels():
+    params = typ()
+    params.update(vdco_noise=flat(1e-14), vclk_noise=flat(1e-14), bias_vgs_noise=flat(1e-16),
+                  tdiv_s_per_v=-0.1e-9, tref_s_per_v=-0.1e-9)     # s_clk = 0: vclk reaches the buffer alone
+    # the DCO's curve from 10 Hz (as the bench's): sigma_in is taken from there, the buffer's
+    # table (from 10 kHz, outside the loop) is not needed below the jitter band
+    params["dco_pn"] = {"offset_hz": [10, 1e4, 1e5, 1e6, 1e7, 1e8], "dbc_hz": [15, -55, -85, -112, -132, -148]}
+    regs = m.registers(FRAC=7)
+    loop, _ = m.consistent_loop(params, regs)
+    f = np.array([1e4, 1e6, 7.5e7])
+    src = m.noise_sources(params, regs, loop, f)
+    e2 = np.abs(loop.e(f)) ** 2
+    f0 = 32 * 150e6
+    # vdco: white 1e-14 V^2/Hz at 8 MHz/V is S_f = 0.64 Hz^2/Hz, S_x = S_f / (f (2 pi f0))^2, through E
+    assert np.allclose(src["LDO A (vdco)"], e2 * 8e6 ** 2 * 1e-14 / (f * 2 * np.pi * f0) ** 2, rtol=1e-9)
+    assert np.allclose(src["bias (tail)"], e2 * 70e6 ** 2 * 1e-16 / (f * 2 * np.pi * f0) ** 2, rtol=1e-9)
+    # far outside the bandwidth the loop leaves the DCO's noise alone
+    assert src["LDO A (vdco)"][-1] == pytest.approx(8e6 ** 2 * 1e-14 / (7.5e7 * 2 * np.pi * f0) ** 2, rel=0.05)
+    # vclk, with the detector's inputs moving together: the buffer's delay alone, 0.15 ps/mV
+    assert np.allclose(src["LDO B (vclk)"], (0.15e-9) ** 2 * 1e-14, rtol=1e-9)
+    # the buffer's table, log-log between its points, outside the loop
+    assert src["output buffer"][1] == pytest.approx(5e-35, rel=1e-9)
+    assert src["output buffer"][0] == pytest.approx(4e-33, rel=1e-9)
+    # vclk moving the divider's path alone: the loop follows inside its band, (tbuf - H s_clk)
+    params.update(tdiv_s_per_v=-0.15e-9, tref_s_per_v=0.0)         # s_clk = tbuf: the two cancel in band
+    loop, _ = m.consistent_loop(params, regs)
+    src = m.noise_sources(params, regs, loop, f)
+    h = loop.h(f)
+    assert np.allclose(src["LDO B (vclk)"], np.abs(-0.15e-9 + h * 0.15e-9) ** 2 * 1e-14, rtol=1e-9)
+    assert src["LDO B (vclk)"][0] < 0.01 * (0.15e-9) ** 2 * 1e-14
+
+
+def test_detector_noise_is_at_the_detectors_input():
+    params = typ()
+    regs = m.registers(FRAC=7)
+    params["bbpd_jitter_s"] = params["clk_path_jitter_s"] = 0.2e-12
+    pn = m.phase_noise_estimate(params, regs)
+    # the same white timing error at the detector's input as the clock path's: the same share
+    assert pn["jitter_estimate_ps"]["detector"] == pytest.approx(pn["jitter_estimate_ps"]["clock path"], rel=1e-9)
+    # and it widens sigma_in, lowering K_bb: sigma_in with it, against the clock path taking both
+    params_both = dict(params, bbpd_jitter_s=1e-30, clk_path_jitter_s=math.hypot(0.2e-12, 0.2e-12))
+    assert m.consistent_loop(params, regs)[1] == pytest.approx(m.consistent_loop(params_both, regs)[1], rel=1e-3)
+    quiet = dict(params, bbpd_jitter_s=1e-30)
+    assert m.consistent_loop(params, regs)[1] > 1.02 * m.consistent_loop(quiet, regs)[1]
+    assert m.bw_mhz(params, regs) < m.bw_mhz(quiet, regs)
+
+
+def test_noise_tables_refuse_garble():
+    for key, unit in (("vdco_noise", "v2_hz"), ("buf_jitter_psd", "s2_hz"), ("bias_vgs_noise", "v2_hz")):
+        good = typ()[key]
+        bad_tables = [
+            {"offset_hz": good["offset_hz"][::-1], unit: good[unit][::-1]},     # offsets falling
+            {"offset_hz": good["offset_hz"], unit: good[unit][:-1]},            # a density short
+            {"offset_hz": good["offset_hz"], "dbc_hz": good[unit]},             # the wrong unit
+            {"offset_hz": good["offset_hz"], unit: [-d for d in good[unit]]},   # negative
+            {"offset_hz": [1e5, 1e8], unit: [1e-15, 1e-17]},                    # not down to 10 kHz
+            "1e-15",
+        ]
+        for bad in bad_tables:
+            params = typ()
+            params[key] = bad
+            with pytest.raises(m.ModelError, match=key):
+                m.jitter_ps(params, m.registers(FRAC=7))
 
 
 def test_phase_noise_plot(tmp_path):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ftpll.measure import MeasureError
-from ftpll.pathnoise import (at, node_voltages, path_jitter, ramp, read_binary_raw,
+from ftpll.pathnoise import (at, edge_psd, node_voltages, path_jitter, ramp, read_binary_raw,
                              stage_jitter)
 
 
@@ -96,3 +96,50 @@ def test_path_jitter_adds_in_power():
     for bad in ([], [1e-15, -1e-15], [float("inf")]):
         with pytest.raises(MeasureError):
             path_jitter(bad)
+
+
+def test_edge_psd_white_part_gives_back_the_edges_jitter():
+    # 1e-23 A^2/Hz white, 100 uA for 20 ps, edges at 4.8 GHz: 2 sigma^2 / f_edge, flat, and its
+    # integral over 0 .. f_edge/2 is sigma^2
+    s_w, f_edge = 1e-23, 4.8e9
+    f = np.geomspace(1e4, 1e8, 9)
+    psd = edge_psd(f, np.full(f.size, s_w), s_w, 100e-6, 20e-12, f_edge)
+    sigma = stage_jitter(s_w, 100e-6, 20e-12)
+    assert np.allclose(psd, 2 * sigma ** 2 / f_edge, rtol=1e-12)
+    assert psd[0] * f_edge / 2 == pytest.approx(sigma ** 2)
+    # edges twice as often spread the same variance over twice the band: half the density
+    assert edge_psd(f, np.full(f.size, s_w), s_w, 100e-6, 20e-12, 2 * f_edge)[0] == pytest.approx(psd[0] / 2)
+
+
+def test_edge_psd_slow_part_moves_every_edge_alike():
+    # flicker 1e-21 (1e4 / f) A^2/Hz over a 1e-23 floor: (dt / I)^2 of it, (0.2 ps/uA)^2 x 1e-21
+    s_w, dt, current = 1e-23, 20e-12, 100e-6
+    f = np.array([1e4, 1e5, 1e6])
+    s_i = s_w + 1e-21 * 1e4 / f
+    psd = edge_psd(f, s_i, s_w, current, dt, 4.8e9)
+    white = 2 * stage_jitter(s_w, current, dt) ** 2 / 4.8e9
+    assert psd[0] - white == pytest.approx(1e-21 * (dt / current) ** 2, rel=1e-9)    # 4e-35 s^2/Hz
+    assert (psd[0] - white) / (psd[1] - white) == pytest.approx(10.0, rel=1e-9)     # the 1/f kept, in order
+    # twice the current quarters both parts; the current's sign does not matter
+    assert np.allclose(edge_psd(f, s_i, s_w, -2 * current, dt, 4.8e9), psd / 4, rtol=1e-12)
+    # a density below the floor adds no slow part
+    assert edge_psd(f, np.full(3, s_w / 2), s_w, current, dt, 4.8e9) == pytest.approx(np.full(3, white))
+
+
+def test_edge_psd_refuses_garble():
+    f = np.array([1e4, 1e5])
+    good = (f, np.array([2e-23, 1e-23]), 1e-23, 1e-4, 20e-12, 4.8e9)
+    edge_psd(*good)
+    bad_cases = [
+        (f[::-1], *good[1:]),                                  # offsets falling
+        (np.array([1e4, 3e9]), *good[1:]),                     # past f_edge / 2
+        (f, np.array([1e-23]), *good[2:]),                     # lengths differ
+        (f, np.array([1e-23, -1e-23]), *good[2:]),             # a negative density
+        (f, np.array([1e-23, float("nan")]), *good[2:]),
+        (*good[:3], 0.0, *good[4:]),                           # no charging current
+        (*good[:4], 0.0, good[5]),                             # no ramp
+        (*good[:5], 0.0),                                      # no edges
+    ]
+    for bad in bad_cases:
+        with pytest.raises(MeasureError):
+            edge_psd(*bad)
