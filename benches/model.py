@@ -8,15 +8,16 @@ results. Each deck takes its blocks from cells/ft_top.spice, cut down to the blo
 out come from bench sources through the impedances the other benches use, and the tank keeps the
 input load of the blocks left out as estimated capacitors and loss. The runs go in two chains that
 share no result, made side by side (JOBS): dco, isf, noise, pstep, the divided clock's path noise
-and buffer; release, bbpd, the reference's path noise, drivers and psrr.
+and buffer; release, bbpd, the reference's and the detector's noise, drivers, psrr and rails.
 
 Runs (trapezoidal rule throughout):
   dco      the DCO with its coil and the next stages' load: probes pick the preset band (the one
            nearest 4.8 GHz at fine 128) and the tail code for a 0.50 V swing; then one run each
            at fine 0 and 255 (kfine), the band's bit 0 flipped (band step, as STEP_CAL's trial),
-           tail + 1 (tail step), vdco + 25 mV (pushing) and 50 uA into the tail node (the
+           tail + 1 (tail step), vdco + 25 mV (pushing), 50 uA into the tail node (the
            frequency per ampere there, which weighs the tail's slow noise in the phase-noise
-           estimate). T/50 a step: the model takes
+           estimate) and iref_dco 5 uA higher (the frequency per volt of the tail mirror's
+           gate-source voltage, which weighs ft_bias's noise there). T/50 a step: the model takes
            differences of frequencies, which T/200 (DR11) changes by 0.4% (fine step, typ);
   isf      16 differential charge kicks of 5 fC at spread phases of the cycle, against the same
            run without them (T/50): the impulse sensitivity
@@ -44,9 +45,13 @@ Runs (trapezoidal rule throughout):
   noise    the clock path's random jitter, an estimate: at each stage's mid-swing instant of one
            divider edge (p_base.raw) and one reference edge (bb_cal.raw), every node held there,
            `.noise` gives the noise current of the devices on the stage's node and the operating
-           point its charging current (ftpll/pathnoise.py);
+           point its charging current (ftpll/pathnoise.py); the same for the detector's own
+           stages (its input pair's drains in the race and the front ends before them) in the
+           sweep's last cycle (bb_sweep.raw);
   buffer   ft_buf on a tank-like sine into 200 fF, vclk stepped 10 mV against the same run
-           without the step: output delay per volt of vclk;
+           without the step: output delay per volt of vclk; and the buffer's random jitter at
+           clk_out, an estimate: its six stages as the clock path's (buf_base.raw), `.noise` from
+           10 kHz to 1 GHz, so that the stages' flicker counts beside their white floor;
   drivers  the DCO stopped, its coil, the level detector and the P-unit gates on vdco from ft_top's
            LDO A: each fine bit's kit driver delay (the code delay adds the logic's clock to
            output as the loop deck models it), and the ripple at f_ref that the drivers and the
@@ -54,10 +59,15 @@ Runs (trapezoidal rule throughout):
            frequency ripple at f_ref;
   psrr     ft_top whole at its operating point (found by source stepping, ft_bias's own operating
            point as its seed), supply at vdd - 60 mV (the 30 mV sine's dip with margin), AC:
-           rejection of LDO A (vdco) and LDO B (vclk) at 1, 10 and 100 MHz.
+           rejection of LDO A (vdco) and LDO B (vclk) at 1, 10 and 100 MHz;
+  rails    the same deck at the corner's supply, `.noise` from 10 Hz to 100 MHz: vdco's noise
+           from LDO A and ft_bias (its vref), vclk's from LDO B and ft_bias, and the DCO's tail
+           mirror gate-source voltage from ft_bias alone (its iref_dco), an estimate (the other
+           blocks at their operating point as the rails' DC loads).
 
 The parameters go to ftpll/model.py as one dict (also written to params.json in the run folder)
-and the bench prints the model's lock_us, jitter_ps, bw_mhz, dj_pp_ps and spur_dbc, every block
+and the bench prints the model's lock_us, jitter_ps, bw_mhz, dj_pp_ps and spur_dbc, each source's
+share of jitter_ps (jitter_ref_ps ... jitter_bias_ps) and the loop's sigma_in_ps, every block
 figure it measured, and its CPU: each run family's (cpu_dco_s ...; failed attempts counted), the
 model's (cpu_model_s) and the whole bench's (cpu_bench_min). Prints only "name = number" lines;
 exits non-zero when a run, a measurement or the model fails (a figure that can't be made is never

@@ -26,7 +26,7 @@ function here raises ModelError on a key it needs and does not find; nothing is 
   dco_pn              DCO phase noise at f_out: {"offset_hz": [...], "dbc_hz": [...]}, from the
                       impulse sensitivity function and .noise (an estimate)
   ref_floor_dbc_hz    reference phase noise floor at f_ref (white, the specification's -150)
-  clk_path_jitter_s   rms white jitter that the divider, retimer, receiver and detector add at the
+  clk_path_jitter_s   rms white jitter that the divider, retimer and receiver add at the
                       detector's inputs (from .noise; an estimate)
   div_release_phase_s phi of the divider's first edge after its reset, against the reference edge
                       after the one on which div_rst falls, at f = n_div f_ref, for the DCO phase
@@ -1252,6 +1252,9 @@ def _fm_sx(params, f, key, k_hz_per_v):
     return k_hz_per_v ** 2 * density_at(params, key, "v2_hz", f) / (f ** 2 * (2 * np.pi * n_div * f_ref) ** 2)
 
 
+RAIL_SOURCES = ("detector", "output buffer", "LDO A (vdco)", "LDO B (vclk)", "bias (tail)")
+
+
 def _rail_sources(params, loop, f, output=True):
     """The sources on the rails and the bias, and the detector's own noise: {name: PSD at the
     output (output) or at the detector's input}, one-sided s^2/Hz. vdco's noise (LDO A, ft_bias's vref through
@@ -1536,7 +1539,9 @@ def plot_phase_noise(params, path, *, source, regs=None):
     pn = phase_noise_estimate(params, regs)
     fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=100)
     for name, level in pn["dbc_hz"].items():
-        ax.semilogx(pn["offset_hz"], level, lw=2.2 if name == "total" else 1.3,
+        # the detector's own, the buffer's, the rails' and the bias's noise dashed
+        style = "--" if name in RAIL_SOURCES else "-"
+        ax.semilogx(pn["offset_hz"], level, style, lw=2.2 if name == "total" else 1.3,
                     color="k" if name == "total" else None, label=f"{name}: {pn['jitter_estimate_ps'][name]:.3f} ps")
     ax.set_xlim(*JITTER_BAND)
     top = max(float(np.max(level)) for level in pn["dbc_hz"].values())
@@ -1546,10 +1551,10 @@ def plot_phase_noise(params, path, *, source, regs=None):
     ax.set_title(f"Output phase noise by source, rms jitter 10 kHz-75 MHz; bandwidth "
                  f"{pn['bw_hz'] / 1e6:.2f} MHz", fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=7, loc="lower left")
-    fig.text(0.01, 0.01, f"loop model estimate (linearised low gear, sigma_in {pn['sigma_in_ps']:.2f} ps); "
-             f"parameters: {source}", fontsize=6.5)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    ax.legend(fontsize=6.5, loc="lower left", ncol=2)
+    fig.text(0.01, 0.01, f"loop model estimate from .noise and the ISF (linearised low gear, sigma_in "
+             f"{pn['sigma_in_ps']:.2f} ps)\nparameters: {source}", fontsize=6.5)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(path)
     plt.close(fig)
     return pn
