@@ -4,8 +4,8 @@
 * of 16 codes, mirrored from a PMOS reference diode that takes iref; the mirror gate is low-passed
 * by an RC referred to vdco so the tail's flicker stays out of the tank (the technique of the cited
 * VCO with automatic level control). Band bank: 6-bit binary MIM capacitors with differential
-* NMOS switches. Fine bank: 8-bit binary switched MOS capacitors. P unit: one fine-bank unit on ta
-* for pp (raises f while high) and one on tb for pn (lowers f while high), half a fine LSB each.
+* NMOS switches. Fine bank: 8-bit binary switched MOS capacitors. P unit: a differential switched
+* MOS capacitor for pp (raises f while high) and one for pn (lowers f while high).
 * Every code bit enters through a kit standard cell on vdco. Higher band/fine/tail code = higher
 * f / higher f / more current.
 * Ports: ta tb band5..band0 fine7..fine0 pp pn tail4..tail0 en iref vdco vss
@@ -215,15 +215,18 @@ XIf0 f0g fine0 vdco vss sg13g2_inv_1
 XMf0a ta f0g ta vss sg13_lv_nmos w=0.28u l=0.15u ng=1
 XMf0b tb f0g tb vss sg13_lv_nmos w=0.28u l=0.15u ng=1
 
-*** P unit: one fine unit on one side each, half a fine LSB of frequency: with a whole LSB the
-*** quarter-period window made the low gear's step twice what a 2-5 MHz bandwidth allows, and the
-*** kit has no smaller switched unit. pp: gate high at rest, pulled low while pp = 1 (less
-*** capacitance, f up). pn: gate low at rest, driven high while pn = 1 (f down). pp sits on ta and
-*** pn on tb, so at rest the sides differ by one unit's on-off step (a fraction of a fF against some
-*** 1 pF a side): the zero crossings of ta - tb stay evenly spaced, and the imbalance is constant,
-*** far smaller than the fine bank's own mismatch.
+*** P unit. A request moves the phase by (df_P / f) x window, and ft_retime's window is a quarter
+*** reference period: a whole fine LSB for that window gives about 0.09 ps, and the low gear
+*** needs 0.11-0.14 ps for each sign, so each sign's unit is about 1.4 fine LSB. Differential, as
+*** the fine bank: each sign switches one device on ta and one on tb together, so the gate edges'
+*** charge kicks are common mode and the tank is symmetric at rest. One finger a side, wider than
+*** the fine unit's 0.28 um; pp and pn set apart by their extracted steps.
+*** pp: gate high at rest, pulled low while pp = 1 (less capacitance, f up).
 XIpp ppg pp vdco vss sg13g2_inv_1
-XMppa ta ppg ta vss sg13_lv_nmos w=0.28u l=0.15u ng=1
+XMppa ta ppg ta vss sg13_lv_nmos w=0.39u l=0.15u ng=1
+XMppb tb ppg tb vss sg13_lv_nmos w=0.39u l=0.15u ng=1
+*** pn: gate low at rest, driven high while pn = 1 (more capacitance, f down).
 XIpn png pn vdco vss sg13g2_buf_1
-XMpnb tb png tb vss sg13_lv_nmos w=0.28u l=0.15u ng=1
+XMpna ta png ta vss sg13_lv_nmos w=0.39u l=0.15u ng=1
+XMpnb tb png tb vss sg13_lv_nmos w=0.39u l=0.15u ng=1
 .ends ft_dco

@@ -315,16 +315,17 @@ def switch_rows():
 
 
 # ---------------------------------------------------------------- fine bank and P unit
-# each sub-column from the bottom up: (bit, bottom of the device, height of its gate line); 'p' is the
-# P unit (pp on the a side; pn on the b side, one line higher so that the two lines stay apart)
+# each sub-column from the bottom up: (bit, bottom of the device, height of its gate line); 'pp' and
+# 'pn' are the P unit's two signs, each on both sides as the fine bits
 # The lines run under the fixed capacitor (vss) or in the gaps between the band bank's plates, never
-# under a switched plate, and 4.6 um apart (their drivers' rows)
+# under a switched plate, and 4.6 um apart (their drivers' rows; pn's buffer sits 0.7 um lower)
 FINE_A2 = [(0, 4.555, 5.0), (2, 22.07, 23.4), (3, 25.49, 28.0), (5, 44.5, 52.9), (6, 65.2, 82.83)]
-FINE_A1 = [(1, 8.86, 9.6), ('p', 13.755, 14.2), (7, 23.0, 69.97), (4, 100.0, 103.68)]
-PN = ('p', 19.055, 19.5)
-LINES = sorted({yl for _, _, yl in FINE_A2 + FINE_A1 + [PN]})
+FINE_A1 = [(1, 8.86, 9.6), ('pp', 13.755, 14.2), ('pn', 19.055, 19.5), (7, 23.0, 69.97), (4, 100.0, 103.68)]
+LINES = sorted({yl for _, _, yl in FINE_A2 + FINE_A1})
 FINE_W = 0.28             # the fine unit's finger width (cells/ft_dco.spice)
+P_W = {'pp': 0.39, 'pn': 0.39}   # the P unit's finger widths, one finger a side (cells/ft_dco.spice)
 fine_lines = {}
+PN_LINE = dict((b, yl) for b, _, yl in FINE_A1)['pn']
 
 
 def fine_col(side):
@@ -332,10 +333,9 @@ def fine_col(side):
     for col, devs, rot, x in (('a2', FINE_A2, 3, -XA2), ('a1', FINE_A1, 1, -XA1 - 0.3)):
         ylo, yhi = [], []
         for bit, y0, yl in devs:
-            if bit == 'p' and side == 'b':
-                bit, y0, yl = PN
-            ng = 1 if bit == 'p' else 2 ** bit
-            m = Mos(L, 'nmos', x, y0, '%gu' % round(FINE_W * ng, 3), '0.15u', ng, rot)
+            ng = 1 if bit in P_W else 2 ** bit
+            w = P_W[bit] if bit in P_W else FINE_W * ng
+            m = Mos(L, 'nmos', x, y0, '%gu' % round(w, 3), '0.15u', ng, rot)
             g = m.gate_bar('top', h=0.61)
             sdb = m.sd_pads('SD')
             ylo.append(sdb[1])
@@ -360,7 +360,7 @@ def fine_col(side):
             y += 0.5
     # substrate taps, onto the vss strap
     L.pcell('ptap1', pya.DTrans(sn(-XP - 1.0), sn(4.0)), w='1u', l='96u')
-    rows = driver_rows + [yl - (2.5 if yl == PN[2] else 1.8) for yl in LINES]
+    rows = driver_rows + [yl - (2.5 if yl == PN_LINE else 1.8) for yl in LINES]
     rails = rows + [yc + 3.78 for yc in rows]
     for y in range(6, 100, 4):
         if any(abs(y + 0.2 - r) < 1.0 for r in rails):
@@ -376,7 +376,7 @@ def fine_drivers():
     """the fine bank's and the P unit's drivers at the right edge, each on its own Metal4 line"""
     ends = {}
     for (side, bit), (yl, xg) in fine_lines.items():
-        name = ('pp' if side == 'a' else 'pn') if bit == 'p' else 'fine%d' % bit
+        name = bit if bit in P_W else 'fine%d' % bit
         ends.setdefault(name, [yl, []])[1].append(xg)
     rows = sorted(yl - (2.5 if name == 'pn' else 1.8) for name, (yl, _) in ends.items())
     if min(b - a for a, b in zip(rows, rows[1:])) < 4.56:
