@@ -50,9 +50,9 @@ measurement of the deck's plant and never of the figures compared:
     in the d_cosim deck (about 1.05 ns after ref_clk's rising edge), the code drivers, and the
     divided path from the DCO to div_clk; c gives the DCO's frequency error at fine_release;
   - the P unit's step: the record's plant.p_pos_s when it has one (the settling run's behavioural
-    P unit, measured on the in-lock run's tank: the P step of the half-size unit, 0.02 ps, is far
-    below the receiver's 0.2 ps edge-to-edge alternation, which a fit over ten cycles cannot
-    separate from it); otherwise, over each cycle with a P request the phase moves by the code's share (a
+    P unit, measured on the in-lock run's tank: a P step of about 0.1 ps is below the receiver's
+    0.2 ps edge-to-edge alternation, which a fit over ten cycles cannot separate from it);
+    otherwise, over each cycle with a P request the phase moves by the code's share (a
     and d from that fit), by the DCO's frequency then, and by -p (pp) or +p (pn); a least-squares
     fit over those cycles gives p (and the frequency, when the requests take both signs; the one
     fitted before them, when they keep one), which must have the sign of a unit that raises the
@@ -79,7 +79,7 @@ REQUIRED_REGISTERS = ("FRAC", "PIPE", "KP_HIGH", "KP_MED", "KI_HIGH", "KI_MED", 
                       "T_SET", "W_LOG2")
 MISFIT_SHARE = 0.1     # decisions the balance point may leave unexplained (edges within its noise)
 P_WINDOW = 1 / 4       # the P unit's window, in reference periods (ft_retime's quarter period)
-P_UNIT = 0.5           # the P unit's frequency step, in fine LSB (ft_dco: half an LSB)
+P_UNIT = 1.4           # the P unit's frequency step, in fine LSB (ft_dco: about 1.4 LSB)
 MIN_FIT_CYCLES = 6     # cycles before the first P request that the timing fit needs
 
 

@@ -203,8 +203,8 @@ def usable_p_step(p_unit, lsb_hz, f_dco):
     """The P step that the settling run and the model take: p_step_tank's own when it has the
     sign of the unit (a pp request raises the frequency), else the unit's design step (P_UNIT_LSB
     fine LSB over the measured window). The tank's count resolves some tens of kHz over a 1.4 ns
-    window, the same order as the half-LSB unit's step, and one in-lock run at typ came out at
-    -58 kHz (loop bench). Returns (the step as p_step_tank gives it, 1 when measured or 0 when the
+    window, and one in-lock run at typ with the earlier half-LSB unit came out at -58 kHz (loop
+    bench). Returns (the step as p_step_tank gives it, 1 when measured or 0 when the
     design's). A step that is not a finite number fails."""
     kp = p_unit.get("kp_hz")
     window = p_unit.get("window_s")
