@@ -221,8 +221,9 @@ XMf0b tb f0g tb vss sg13_lv_nmos w=0.28u l=0.15u ng=1
 *** the fine bank: each sign switches one device on ta and one on tb together, so the gate edges'
 *** charge kicks are common mode and the tank is symmetric at rest. One finger a side, wider than
 *** the fine unit's 0.28 um: 0.39 um gave 0.111-0.132 ps over the corners (extracted), too near
-*** the floor at slow, so 0.40 um centres the spread in the band. pn is 5 nm wider: at equal
-*** widths its step came out about 2% smaller than pp's at every corner.
+*** the floor at slow, so 0.40 um centres the spread in the band. pn is 5 nm wider: its gated
+*** pulse (ft_top's AND gate) is about 2% shorter than pp's at every corner, and at equal widths
+*** so was its step.
 *** pp: gate high at rest, pulled low while pp = 1 (less capacitance, f up).
 XIpp ppg pp vdco vss sg13g2_inv_1
 XMppa ta ppg ta vss sg13_lv_nmos w=0.40u l=0.15u ng=1
