@@ -215,21 +215,22 @@ XIf0 f0g fine0 vdco vss sg13g2_inv_1
 XMf0a ta f0g ta vss sg13_lv_nmos w=0.28u l=0.15u ng=1
 XMf0b tb f0g tb vss sg13_lv_nmos w=0.28u l=0.15u ng=1
 
-*** P unit. A request moves the phase by (df_P / f) x window, and ft_retime's window is a quarter
-*** reference period: a whole fine LSB for that window gives about 0.09 ps, and the low gear
-*** needs 0.11-0.14 ps for each sign, so each sign's unit is about 1.4 fine LSB. Differential, as
-*** the fine bank: each sign switches one device on ta and one on tb together, so the gate edges'
-*** charge kicks are common mode and the tank is symmetric at rest. One finger a side, wider than
-*** the fine unit's 0.28 um: 0.39 um gave 0.111-0.132 ps over the corners (extracted), too near
-*** the floor at slow, so 0.40 um centres the spread in the band. pn is 5 nm wider: its gated
-*** pulse (ft_top's AND gate) is about 2% shorter than pp's at every corner, and at equal widths
-*** so was its step.
+*** P unit. A request moves the phase by (df_P / f) x window, with ft_retime's window a quarter
+*** reference period. The low gear's bandwidth goes as that step over the detector's rms input
+*** jitter, which is lowest at fast, while the step is largest there: the step that keeps the
+*** closed loop's -3 dB bandwidth under 5 MHz at fast and over 2 MHz at slow is about 0.08 ps,
+*** a little under one fine LSB for the window. Differential, as the fine bank: each sign
+*** switches one device on ta and one on tb together, so the gate edges' charge kicks are common
+*** mode and the tank is symmetric at rest. One 0.25 um finger a side (the extracted step is not
+*** proportional to width: a fixed overlap and fringe part stays); pn's gated pulse is about 2%
+*** shorter than pp's, well inside the 20% that the two signs may differ, and 0.25 um is on the
+*** kit's 10 nm grid for fingers under 0.3 um.
 *** pp: gate high at rest, pulled low while pp = 1 (less capacitance, f up).
 XIpp ppg pp vdco vss sg13g2_inv_1
-XMppa ta ppg ta vss sg13_lv_nmos w=0.40u l=0.15u ng=1
-XMppb tb ppg tb vss sg13_lv_nmos w=0.40u l=0.15u ng=1
+XMppa ta ppg ta vss sg13_lv_nmos w=0.25u l=0.15u ng=1
+XMppb tb ppg tb vss sg13_lv_nmos w=0.25u l=0.15u ng=1
 *** pn: gate low at rest, driven high while pn = 1 (more capacitance, f down).
 XIpn png pn vdco vss sg13g2_buf_1
-XMpna ta png ta vss sg13_lv_nmos w=0.405u l=0.15u ng=1
-XMpnb tb png tb vss sg13_lv_nmos w=0.405u l=0.15u ng=1
+XMpna ta png ta vss sg13_lv_nmos w=0.25u l=0.15u ng=1
+XMpnb tb png tb vss sg13_lv_nmos w=0.25u l=0.15u ng=1
 .ends ft_dco

@@ -79,7 +79,7 @@ REQUIRED_REGISTERS = ("FRAC", "PIPE", "KP_HIGH", "KP_MED", "KI_HIGH", "KI_MED", 
                       "T_SET", "W_LOG2")
 MISFIT_SHARE = 0.1     # decisions the balance point may leave unexplained (edges within its noise)
 P_WINDOW = 1 / 4       # the P unit's window, in reference periods (ft_retime's quarter period)
-P_UNIT = 1.4           # the P unit's frequency step, in fine LSB (ft_dco: about 1.4 LSB)
+P_UNIT = 0.9           # the P unit's frequency step, in fine LSB (ft_dco: about 0.9 LSB)
 MIN_FIT_CYCLES = 6     # cycles before the first P request that the timing fit needs
 
 

@@ -323,7 +323,7 @@ FINE_A2 = [(0, 4.555, 5.0), (2, 22.07, 23.4), (3, 25.49, 28.0), (5, 44.5, 52.9),
 FINE_A1 = [(1, 8.86, 9.6), ('pp', 13.755, 14.2), ('pn', 19.055, 19.5), (7, 23.0, 69.97), (4, 100.0, 103.68)]
 LINES = sorted({yl for _, _, yl in FINE_A2 + FINE_A1})
 FINE_W = 0.28             # the fine unit's finger width (cells/ft_dco.spice)
-P_W = {'pp': 0.40, 'pn': 0.405}   # the P unit's finger widths, one finger a side (cells/ft_dco.spice)
+P_W = {'pp': 0.25, 'pn': 0.25}   # the P unit's finger widths, one finger a side (cells/ft_dco.spice)
 fine_lines = {}
 PN_LINE = dict((b, yl) for b, _, yl in FINE_A1)['pn']
 

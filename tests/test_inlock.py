@@ -224,9 +224,9 @@ def test_p_step_of_the_wrong_sign_gives_the_units_design_step(kp):
             "p_neg_s": kp * 1.6e-9 / 4.8e9, "base_hz": 1e3}
     out, measured = inlock.usable_p_step(tank, 220e3, 4.8e9)
     assert measured == 0
-    assert out["kp_hz"] == pytest.approx(308e3)                       # 1.4 of a 220 kHz LSB
-    assert out["p_pos_s"] == pytest.approx(-308e3 * 1.6e-9 / 4.8e9)   # pp: the edge earlier
-    assert out["p_neg_s"] == pytest.approx(308e3 * 1.6e-9 / 4.8e9)
+    assert out["kp_hz"] == pytest.approx(198e3)                       # 0.9 of a 220 kHz LSB
+    assert out["p_pos_s"] == pytest.approx(-198e3 * 1.6e-9 / 4.8e9)   # pp: the edge earlier
+    assert out["p_neg_s"] == pytest.approx(198e3 * 1.6e-9 / 4.8e9)
     assert out["window_s"] == 1.6e-9
 
 
