@@ -57,11 +57,13 @@ Runs (trapezoidal rule throughout):
            rejection of LDO A (vdco) and LDO B (vclk) at 1, 10 and 100 MHz.
 
 The parameters go to ftpll/model.py as one dict (also written to params.json in the run folder)
-and the bench prints the model's lock_us, jitter_ps, bw_mhz, dj_pp_ps and spur_dbc, every block
-figure it measured, and its CPU: each run family's (cpu_dco_s ...; failed attempts counted), the
-model's (cpu_model_s) and the whole bench's (cpu_bench_min). Prints only "name = number" lines;
-exits non-zero when a run, a measurement or the model fails (a figure that can't be made is never
-printed).
+and the bench prints the model's lock_us (with lock_misses, the starts not locked by 10 us, and
+handover_lsb, the worst frequency error handed to TRACK), jitter_ps, bw_mhz, pm_deg, peaking_db,
+dj_pp_ps and spur_dbc, every block figure it measured, and its CPU: each run family's (cpu_dco_s
+...; failed attempts counted), the model's (cpu_model_s) and the whole bench's (cpu_bench_min).
+Prints only "name = number" lines; exits non-zero when a run, a measurement or the model fails (a
+figure that can't be made is never printed). A loop measured with the sign of positive feedback
+has no linearised figures: run_model says so and prints what the loop does (lock_us).
 Hand run from the project's root: python3 benches/model.py [typ|slow|fast] (after make spice).
 """
 
@@ -1348,7 +1350,8 @@ def ref_path_noise(bench, fig):
 
 # ---------------------------------------------------------------- the model
 
-MODEL_FIGURES = ("lock_us", "jitter_ps", "bw_mhz", "dj_pp_ps", "spur_dbc")
+MODEL_FIGURES = ("lock_us", "lock_misses", "handover_lsb", "jitter_ps", "bw_mhz", "pm_deg",
+                 "peaking_db", "dj_pp_ps", "spur_dbc")
 
 
 def latency_cycles():
@@ -1422,7 +1425,10 @@ PRINTED = [
 def run_model(params):
     """The model's figures, each printed as it is made when finite; fails (ModelError,
     ImportError, a missing function, a figure that is not finite) as a bench failure after the
-    others are printed, never with a number made up here."""
+    others are printed, never with a number made up here. A fine gain or P step measured with the
+    sign of positive feedback (model.WrongSign) is a result, not a failure: that loop has no
+    bandwidth, margin or jitter, so those figures are not printed (their rows fail for want of a
+    value), the sign is said on stderr, and lock_us says what the loop does from its starts."""
     try:
         from ftpll import model
     except ImportError as error:
@@ -1434,6 +1440,9 @@ def run_model(params):
     for name in MODEL_FIGURES:
         try:
             value = float(getattr(model, name)(params))
+        except model.WrongSign as error:
+            print(f"model bench: no {name}: {error}", file=sys.stderr)
+            continue
         except Exception as error:       # the model's own failures (ModelError and the like)
             failed.append(f"{name}: {error}")
             continue

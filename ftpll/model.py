@@ -98,6 +98,12 @@ class ModelError(ValueError):
     """A parameter is missing or cannot be used; or a figure cannot be computed."""
 
 
+class WrongSign(ModelError):
+    """The measured fine gain or P steps have the sign of positive feedback: the low gear is no
+    loop, and its linearised figures (bandwidth, margins, jitter, supply jitter) do not exist.
+    What such a loop does from a start is lock_us's to say."""
+
+
 def need(params, *keys):
     """The values of keys in params, in order; ModelError names every key that is missing."""
     missing = [key for key in keys if key not in params or params[key] is None]
@@ -135,7 +141,7 @@ REGISTERS = {
     "D_RST": 2,           # cycles of divider reset in ACQUIRE
     "T_ACQ": 160,         # cycles of high gear: the pull-in of a release 0.5-1.1 ns late, then
                           # the preset's frequency error
-    "T_SET": 87,          # cycles of medium gear in SETTLE
+    "T_SET": 110,         # cycles of medium gear in SETTLE (at least 3 x 2^W_LOG2: A0's window)
     "T_WALK": 128,        # cycles of medium gear in a spell of TRACK, before its average
     "T_CAL8": 2,          # STEP_CAL's settling after each trial step, units of 8 cycles
     "W_LOG2": 4,          # STEP_CAL's and the spells' averages over 2^W_LOG2 cycles
@@ -532,7 +538,8 @@ class Logic:
             integer part in the outer quarter steps the band and re-acquires, twice at most) ->
             STEP_CAL -> TRACK; CAL_FAIL when a trim or the search runs out of codes; HOLD (strap)
             released into ACQUIRE (high gear at once, no divider reset) -> SETTLE -> TRACK.
-    STEP_CAL (medium gear): A0 = the integrator averaged over 2^W_LOG2 cycles; the band's bit 0
+    STEP_CAL (medium gear): A0 = the integrator averaged over 4 x 2^W_LOG2 cycles (SETTLE's last
+            3 x 2^W_LOG2 and STEP_CAL's first 2^W_LOG2); the band's bit 0
             flipped (+ 1 from even, - 1 from odd) with acc <= A0 -+ BSTEP; T_CAL cycles; A1;
             S_band = A0 - A1 as a step up (kept if 0..2 BSTEP);
             band back and tail + 1 (- 1 at 31) with acc <= A0 - TSTEP; T_CAL cycles; A1; S_tail;
@@ -669,8 +676,10 @@ class Logic:
 
         # -- ft_seq: STEP_CAL's schedule and the averages --
         c_a0, c_b, c_t = w - 1, 2 * w + t_cal - 1, 3 * w + 2 * t_cal - 1
+        # STEP_CAL's A0, which TRACK starts from, averages 4 x 2^W_LOG2 cycles
         asum_all = self.asum + acc
-        avg = asum_all >> r["W_LOG2"]
+        long_avg = s == "STEP_CAL" and tm == c_a0
+        avg = asum_all >> (r["W_LOG2"] + (2 if long_avg else 0))
 
         def measured(down):
             return (avg - self.a0) if down else (self.a0 - avg)
@@ -852,7 +861,10 @@ class Logic:
             if (tm + 1 >= r["T_ACQ"]) if self.from_hold else (tm >= self.d_eff + r["T_ACQ"]):
                 ns.update(state="SETTLE", tm=0, pull=0)
         elif s == "SETTLE":
-            if tm + w >= r["T_SET"]:
+            # the last 2^W cycles for TRACK straight on; the last 3 x 2^W for STEP_CAL, whose
+            # first 2^W complete A0's window
+            go_cal = not self.from_hold and not self.cal_byp
+            if tm + (3 * w if go_cal else w) >= r["T_SET"]:
                 ns["asum"] = asum_all
             if settle_end:
                 ns.update(tm=0, asum=0)
@@ -862,7 +874,7 @@ class Logic:
                     ns.update(state="ACQUIRE", div_rst=1, rq=self.rq + 1)
                     new_band = band + qstep
                 else:
-                    ns["state"] = "STEP_CAL"
+                    ns.update(state="STEP_CAL", asum=asum_all)
         elif s == "STEP_CAL":
             if tm < w or w + t_cal <= tm < 2 * w + t_cal or tm >= 2 * w + 2 * t_cal:
                 ns["asum"] = asum_all
@@ -1171,9 +1183,9 @@ def linear_loop(params, regs, k_bb):
     check_latency(params, regs)
     dp = (p_neg - p_pos) / 2
     if not kfine > 0:
-        raise ModelError(f"kfine_hz = {kfine:.4g}: a higher code must raise the frequency")
+        raise WrongSign(f"kfine_hz = {kfine:.4g}: a higher code must raise the frequency")
     if not dp > 0:
-        raise ModelError(f"P steps {p_pos:.3g} / {p_neg:.3g} s: pp must move the divider edge earlier than pn")
+        raise WrongSign(f"P steps {p_pos:.3g} / {p_neg:.3g} s: pp must move the divider edge earlier than pn")
     f0 = n_div * f_ref
     return LinearLoop(f_ref, f0, kfine / (f_ref * f0), dp, regs["KI_LOW"] / 2 ** regs["FRAC"],
                       t_code * f_ref, 1 + regs["PIPE"], k_bb)
@@ -1190,6 +1202,34 @@ def bandwidth_hz(loop):
     x0, x1 = math.log(f[i - 1]), math.log(f[i])
     y0, y1 = mag[i - 1] - 1 / math.sqrt(2), mag[i] - 1 / math.sqrt(2)
     return math.exp(x0 + (x1 - x0) * y0 / (y0 - y1))
+
+
+def loop_margins(loop):
+    """Gain crossover (Hz), phase margin (degrees) and closed-loop peaking (dB) of a linearised
+    loop. The crossover is the lowest frequency at which |G| falls through 1 (interpolated in log f
+    and log |G|); G's phase there is unwrapped from 1 kHz, where the loop is the double
+    integrator's -180 degrees (-90 with no integral path); the margin is 180 degrees plus that
+    phase. The peaking is the largest |H| over 1 kHz .. f_ref/2. ModelError for an unstable closed
+    loop or a |G| that does not cross 1 in that span."""
+    if not loop.stable():
+        raise ModelError("the linearised loop is unstable: no phase margin")
+    f = np.geomspace(1e3, loop.f_ref / 2, 20000)
+    g = loop.gain(f)
+    mag = np.abs(g)
+    if not np.all(np.isfinite(mag)):
+        raise ModelError("the loop gain is not finite")
+    below = np.nonzero(mag < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ModelError("|G| does not fall through 1 between 1 kHz and f_ref/2")
+    phase = np.unwrap(np.angle(g))
+    phase -= 2 * np.pi * round((phase[0] + np.pi) / (2 * np.pi))   # in (-2 pi, 0] at 1 kHz
+    i = below[0]
+    y0, y1 = math.log(mag[i - 1]), math.log(mag[i])
+    share = y0 / (y0 - y1)
+    f_c = math.exp(math.log(f[i - 1]) + share * (math.log(f[i]) - math.log(f[i - 1])))
+    at_c = phase[i - 1] + share * (phase[i] - phase[i - 1])
+    return {"f_c_hz": f_c, "pm_deg": 180 + math.degrees(at_c),
+            "peaking_db": 20 * math.log10(float(np.max(np.abs(loop.h(f)))))}
 
 
 def _integrate(f, s):
@@ -1313,6 +1353,20 @@ def bw_mhz(params, regs=None):
     return bandwidth_hz(consistent_loop(params, regs)[0]) / 1e6
 
 
+def pm_deg(params, regs=None):
+    """The low gear's phase margin (degrees) at its gain crossover: the linearised loop at the
+    consistent sigma_in, the loop's latency (1 + PIPE) and code delay as the RTL and the drivers
+    have them (an estimate)."""
+    regs = REGISTERS if regs is None else regs
+    return loop_margins(consistent_loop(params, regs)[0])["pm_deg"]
+
+
+def peaking_db(params, regs=None):
+    """The low gear's closed-loop peaking (dB, max |H|) of the same linearised loop (an estimate)."""
+    regs = REGISTERS if regs is None else regs
+    return loop_margins(consistent_loop(params, regs)[0])["peaking_db"]
+
+
 # ---- lock time: the sequence from the preset band, over frequency error and start phase ----
 
 LOCK_ERRORS_HZ = tuple(np.linspace(-10e6, 10e6, 9))
@@ -1321,30 +1375,83 @@ LOCK_HORIZON = 1500                    # reference cycles (10 us): a run not loc
 PRESET = {"band": 32, "fine": 128, "tail": 16}
 
 
-def lock_sweep(params, regs=None, *, seed=1, errors_hz=LOCK_ERRORS_HZ, phases=LOCK_PHASES,
-               horizon=LOCK_HORIZON):
-    """Lock time (s) of each start: the DCO off by err at the preset codes (the band search and
+def handover_error_lsb(plant, out, frac):
+    """The frequency error that the integrator holds after an edge (the logic's outputs out), in
+    fine LSB: the DCO at (band, acc / 2^frac, tail), the sigma-delta's mean, against n_div f_ref
+    (> 0: fast)."""
+    code = out.acc / (1 << frac)
+    f = plant.f_dco + (code - plant.fine0) * plant.kfine
+    if out.band != plant.band0:
+        f += (out.band - plant.band0) * plant.band_step
+    if out.tail != plant.tail0:
+        f += (out.tail - plant.tail0) * plant.tail_step
+    return (f - plant.f_nom) / plant.kfine
+
+
+def lock_starts(params, regs=None, *, seed=1, errors_hz=LOCK_ERRORS_HZ, phases=LOCK_PHASES,
+                horizon=LOCK_HORIZON):
+    """Each start of the lock sweep: the DCO off by err at the preset codes (the band search and
     level control done), ACQUIRE with the divider reset, released at phase (j + 1/2)/phases of
     div_release_span_s, SETTLE, STEP_CAL, TRACK, until the lock detector asserts lock. Noise on,
-    from numpy Generators seeded by (seed, i, j). Returns {(err, j): seconds or inf}."""
+    from numpy Generators seeded by (seed, i, j). Returns {(err, j): (lock time in s or inf,
+    hand-over error)}: the hand-over error is handover_error_lsb at TRACK's first edge (nan when
+    the start never reaches TRACK)."""
     regs = REGISTERS if regs is None else regs
     need(params, *LOCK_KEYS)
     f_ref, n_div = need(params, "f_ref", "n_div")
-    times = {}
+    starts = {}
     for i, err in enumerate(errors_hz):
         for j in range(phases):
             rng = np.random.default_rng([seed, i, j])
+            handover = []
+
+            def at_track(k, plant, out):
+                if out.state == "TRACK" and not handover:
+                    handover.append(handover_error_lsb(plant, out, regs["FRAC"]))
+
             trace = simulate(params, regs, cycles=horizon, f_dco=n_div * f_ref + err, **PRESET,
                              start="ACQUIRE", rng=rng, release_fraction=(j + 0.5) / phases,
-                             stop_at_lock=True)
-            times[(err, j)] = trace.lock_cycle / f_ref if trace.lock_cycle >= 0 else math.inf
-    return times
+                             stop_at_lock=True, each_cycle=at_track)
+            starts[(err, j)] = (trace.lock_cycle / f_ref if trace.lock_cycle >= 0 else math.inf,
+                                handover[0] if handover else math.nan)
+    return starts
 
 
-def lock_us(params, regs=None, *, seed=1):
-    """Worst lock time (us) over +-10 MHz of preset error and 16 start phases (model); inf when a
-    start does not lock within 10 us or loses lock on the way."""
-    return 1e6 * max(lock_sweep(params, regs, seed=seed).values())
+def lock_sweep(params, regs=None, *, seed=1, errors_hz=LOCK_ERRORS_HZ, phases=LOCK_PHASES,
+               horizon=LOCK_HORIZON):
+    """Lock time (s) of each start of lock_starts: {(err, j): seconds or inf}."""
+    starts = lock_starts(params, regs, seed=seed, errors_hz=errors_hz, phases=phases, horizon=horizon)
+    return {key: t for key, (t, _) in starts.items()}
+
+
+def lock_us(params, regs=None, *, seed=1, errors_hz=LOCK_ERRORS_HZ, phases=LOCK_PHASES):
+    """Worst lock time (us) over +-10 MHz of preset error and 16 start phases (model). A start
+    that does not lock within the sweep's horizon (LOCK_HORIZON cycles, 10 us), or loses lock on
+    the way, counts as the horizon: the figure then says "not locked by 10 us", a lower bound
+    (lock_misses counts those starts)."""
+    f_ref = need(params, "f_ref")[0]
+    times = lock_sweep(params, regs, seed=seed, errors_hz=errors_hz, phases=phases).values()
+    return 1e6 * max(min(t, LOCK_HORIZON / f_ref) for t in times)
+
+
+def lock_misses(params, regs=None, *, seed=1):
+    """Starts of the lock sweep that do not lock within its horizon (model)."""
+    return sum(1 for t in lock_sweep(params, regs, seed=seed).values() if not math.isfinite(t))
+
+
+def worst_handover(errors):
+    """The largest |hand-over error| (LSB) of a sweep's starts; ModelError when there is none or
+    a start has none (it never reached TRACK) or it is not a number."""
+    values = np.asarray(list(errors), float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ModelError("hand-over: a start without a finite hand-over error (never in TRACK?)")
+    return float(np.max(np.abs(values)))
+
+
+def handover_lsb(params, regs=None, *, seed=1):
+    """Worst frequency error (fine LSB) that STEP_CAL hands over to TRACK, over the lock sweep's
+    starts (model): the integrator's frequency at TRACK's first edge against n_div f_ref."""
+    return worst_handover(e for _, e in lock_starts(params, regs, seed=seed).values())
 
 
 # ---- deterministic jitter from a sine on the 1.2 V supply ----
@@ -1420,6 +1527,7 @@ def dj_sweep(params, regs=None, *, seed=1, freqs=DJ_FREQS):
     Returns {f: (total, vclk part, vdco part)}."""
     regs = REGISTERS if regs is None else regs
     need(params, *DJ_KEYS)
+    linear_loop(params, regs, 1.0)              # WrongSign: a loop of the wrong sign has no dj
     result = {}
     for i, f in enumerate(freqs):
         vclk = DJ_RIPPLE_V * 10 ** (-psrr_db(params["psrr_b_db"], f) / 20)

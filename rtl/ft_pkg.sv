@@ -85,13 +85,15 @@ package ft_pkg;
                                              // after its release lands well after the reference
                                              // edge; the pull-in of that phase, then the
                                              // preset's frequency error, settle in this
-  localparam int         DEF_T_SET   = 87;   // cycles of medium gear in SETTLE
+  localparam int         DEF_T_SET   = 110;  // cycles of medium gear in SETTLE: the last 48 start
+                                             // A0's 64-cycle average well after high gear's end
   localparam int         DEF_T_WALK  = 128;  // cycles of medium gear in a spell (walk, tail step,
                                              // run of equal signs), before its average: with the
                                              // half-LSB P unit the low gear holds only ~0.1 LSB
                                              // of frequency error, so the spell settles fully
   localparam int         DEF_T_CAL8  = 2;    // STEP_CAL's settling after a trial step, units of 8
-  localparam int         DEF_W_LOG2  = 4;    // STEP_CAL and spell averages over 2^4 = 16 cycles
+  localparam int         DEF_W_LOG2  = 4;    // STEP_CAL's trials and the spells average 2^4 = 16
+                                             // cycles; A0, TRACK's start, 4 x 16
   localparam int         DEF_BSTEP   = 69;   // nominal band step, fine LSB: between fast's 64 and
                                              // typ's 74; STEP_CAL measures the true one
   localparam int         DEF_TSTEP   = 12;   // nominal tail step at typ: 196 kHz, 0.78 LSB ~ 12/16

@@ -81,7 +81,7 @@ module ft_seq #(
   import ft_pkg::*;
 
   localparam int AW   = 8 + FRAC;   // integrator width
-  localparam int SUMW = AW + 8;     // sum of up to 2^7 integrator values
+  localparam int SUMW = AW + 9;     // sum of up to 4 x 2^7 integrator values
 
   // ---- registers ----
   logic [15:0]          tm;        // cycles in the present state
@@ -107,14 +107,21 @@ module ft_seq #(
   logic [15:0]          w16;       // 2^W
   logic [15:0]          c_a0, c_b, c_t;   // STEP_CAL: ends of the three averages
   logic                 cal_avg;   // STEP_CAL: this cycle is averaged
+  logic                 long_avg;  // A0: the average is over 4 x 2^W
+  logic                 go_cal;    // SETTLE goes on to STEP_CAL (unless it re-acquires)
   assign acc_int  = acc[AW-1:AW-8];
   assign d_eff    = (d_rst == 3'd0) ? 3'd1 : d_rst;
   assign nom_b    = 18'(bstep_nom) <<< FRAC;                     // fine LSB to 2^-FRAC LSB
   assign nom_t    = 18'(tstep_nom) <<< (FRAC - 4);               // 1/16 LSB to 2^-FRAC LSB
   assign asum_all = asum + SUMW'(acc);
-  assign avg      = AW'(asum_all >> w_log2);
   assign w16      = 16'd1 << w_log2;
   assign c_a0     = w16 - 16'd1;
+  // STEP_CAL's A0, which TRACK starts from, averages 4 x 2^W cycles of medium gear: its limit
+  // cycle and noise leave a 2^W average 0.1-0.2 LSB off, more than the P unit holds at the
+  // hand-over; the trials' own averages stay at 2^W.
+  assign long_avg = (state == ST_STEP_CAL) && (tm == c_a0);
+  assign avg      = AW'(asum_all >> (long_avg ? 4'(w_log2) + 4'd2 : 4'(w_log2)));
+  assign go_cal   = !from_hold && !cal_byp;
   assign c_b      = 16'd2 * w16 + 16'(t_cal) - 16'd1;
   assign c_t      = 16'd3 * w16 + 16'd2 * 16'(t_cal) - 16'd1;
   assign cal_avg  = (tm < w16) || (tm >= w16 + 16'(t_cal) && tm < 16'd2 * w16 + 16'(t_cal)) ||
@@ -413,9 +420,11 @@ module ft_seq #(
           // settled loop needs rather than the search's count, which is one count (4.7 MHz) loose.
           // Straight on to TRACK the integrator takes the average of SETTLE's last 2^W cycles (if
           // T_SET holds them): the running value rides the medium gear's limit cycle, more than
-          // the low gear's P step can hold at the shift.
+          // the low gear's P step can hold at the shift. Toward STEP_CAL the sum runs over
+          // SETTLE's last 3 x 2^W cycles (T_SET must hold them) and on through STEP_CAL's first
+          // 2^W: A0 is the average of those 4 x 2^W, at no cost in time.
           ST_SETTLE: begin
-            if (tm + w16 >= 16'(t_set)) asum <= asum_all;
+            if (tm + (go_cal ? 16'd3 * w16 : w16) >= 16'(t_set)) asum <= asum_all;
             if (settle_end) begin
               tm   <= '0;
               asum <= '0;
@@ -428,12 +437,13 @@ module ft_seq #(
                 rq      <= rq + 2'd1;
               end else begin
                 state <= ST_STEP_CAL;
+                asum  <= asum_all;                       // A0's window goes on
               end
             end
           end
 
-          // STEP_CAL in medium gear: A0, the integrator averaged over 2^W cycles; the band's
-          // lowest bit flipped (band + 1 from an even band, - 1 from an odd one) with the
+          // STEP_CAL in medium gear: A0, the integrator averaged over SETTLE's last 3 x 2^W cycles
+          // and STEP_CAL's first 2^W; the band's lowest bit flipped (band + 1 from an even band, - 1 from an odd one) with the
           // integrator loaded from A0 less the nominal step; T_CAL cycles; A1 and
           // S_band = A0 - A1; band back and tail + 1 (- 1 at 31) with the integrator loaded from
           // A0 less the nominal tail step; T_CAL cycles; A1 and S_tail; tail back with the

@@ -67,15 +67,15 @@ T_BW = K["T_BIAS_UNIT"] << (K["DEF_CTRL"] >> 6)
 STATE_NAMES = {K[n]: n[3:] for n in K if n.startswith("ST_")}
 
 # ---- plant parameters: the dco bench's typ and fast figures (datasheet), the detector's offset
-# (bbpd bench, typ), the P unit's step for an eighth-period window (0.044 ps: the low gear's
-# 2-5 MHz), noise levels of the plan (reference floor -150 dBc/Hz, clock path 0.15 ps rms) and an
+# (bbpd bench, typ), the P unit's step as the unit is redrawn for (0.11-0.14 ps for each sign; its
+# middle, 0.125 ps, here), noise levels of the plan (reference floor -150 dBc/Hz, clock path 0.15 ps rms) and an
 # estimate of the DCO's phase noise (-110 dBc/Hz at 1 MHz). code_delay: the logic's clock to
 # output and the code drivers (silicon, not d_cosim's 1 ns); the divider's first edge after its
 # release lands between -0.07 and +0.35 ns of the next reference edge (one 2.4 GHz period of
 # resampling, at the late end of the +-0.35 ns that the register values tolerate).
 PARAMS_TYP = dict(
     f_ref=150e6, n_div=32, kfine_hz=252.6e3, band_step_hz=18.8e6, tail_step_hz=196e3,
-    kpush_hz_per_v=8.0e6, p_step_pos_s=-0.044e-12, p_step_neg_s=0.044e-12, bbpd_offset_s=0.89e-12,
+    kpush_hz_per_v=8.0e6, p_step_pos_s=-0.125e-12, p_step_neg_s=0.125e-12, bbpd_offset_s=0.89e-12,
     bbpd_window_s=0.0, latency_cycles=1, code_delay_s=0.2e-9,
     dco_pn={"offset_hz": [1e4, 1e6, 1e8], "dbc_hz": [-50.0, -110.0, -150.0]},
     ref_floor_dbc_hz=-150.0, clk_path_jitter_s=0.15e-12,

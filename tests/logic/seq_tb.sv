@@ -434,8 +434,10 @@ module seq_tb;
     reg_rd(A_STAIL, w);
     f_a = DEF_BSTEP - 16 * DEF_KI_MED / (1 << FRAC);      // fine LSB
     f_b = DEF_TSTEP + 8 * DEF_KI_MED * 16 / (1 << FRAC);  // 1/16 LSB
-    check(v == 8'(f_a) && (w == 8'(f_b) || w == 8'(f_b - 1) || w == 8'(f_b + 1)),
-          $sformatf("measured steps: band %0d (%0d), tail %0d (%0d +- 1)", v, f_a, w, f_b));
+    // the alternation's phase at the tail trial's load puts its average half a KI_MED (1.5/16
+    // LSB) either side, which the read-out rounds: f_b - 2 .. f_b + 2
+    check(v == 8'(f_a) && $signed(w) >= f_b - 2 && $signed(w) <= f_b + 2,
+          $sformatf("measured steps: band %0d (%0d), tail %0d (%0d +- 2)", v, f_a, w, f_b));
 
     // 9. settled integrator in the outer quarter: step the band up and re-acquire, twice at most
     do_reset(1'b0, 6'd40, 8'd128, 5'd9, 0, 1);
