@@ -529,10 +529,13 @@ def pstep_runs(bench, band, tail, fig):
               "set wr_vecnames", high, "run", "delete all", "resume",
               f"wrdata p_both.txt {' '.join(P_VECTORS)}", ".endc"]
     both = bench.run("pstep", "p_both", lines, {"p_both.txt": p_end}, stops=(0, 1))[0]["p_both.txt"]
-    pp = [w for w in pulses(both, "v(xtop.pp)", half) if start < w[0] < middle]
-    pn = [w for w in pulses(both, "v(xtop.pn)", half) if middle < w[0] < end]
+    # each request's windows: the pulses of either P-unit input that open within it (ft_top wires
+    # the pp request's gate to pp; a crossed pair shows as steps of the wrong sign, not as none)
+    gated = [w for node in ("v(xtop.pp)", "v(xtop.pn)") for w in pulses(both, node, half)]
+    pp = sorted(w for w in gated if start < w[0] < middle)
+    pn = sorted(w for w in gated if middle < w[0] < end)
     if not pp or not pn:
-        raise BenchError(f"the P gates gave {len(pp)} pp and {len(pn)} pn pulses in their requests")
+        raise BenchError(f"the P gates gave {len(pp)} pulses in the pp request and {len(pn)} in the pn request")
     fig["p_window_pp_ns"] = sum(e - b for b, e in pp) * 1e9     # the gate's time on per request
     fig["p_window_pn_ns"] = sum(e - b for b, e in pn) * 1e9
     fig["p_pulses_per_request"] = max(len(pp), len(pn))          # one, by design
