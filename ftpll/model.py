@@ -147,7 +147,7 @@ REGISTERS = {
     "W_LOG2": 4,          # STEP_CAL's and the spells' averages over 2^W_LOG2 cycles
     "BSTEP": 69,          # nominal band step, fine LSB: between fast's 64 and typ's 74.4
     "TSTEP": 12,          # nominal tail step, 1/16 fine LSB (signed): typ's 0.78 LSB
-    "BAL2": 15,           # lock: |#early - #late| <= 30 in a window (weak P step at low fine gain)
+    "BAL2": 10,           # lock: |#early - #late| <= 20 in a window (the P unit toggles a settled loop)
     "RUN8": 3,            # a run of 24 equal decisions starts a spell; loss if it outlasts it
     "LOCKINT": 2,         # lock: int(acc) steady within this many LSB a window
     "SLIP": 0,            # lock and loss: divider edges 64 +- SLIP a window

@@ -97,9 +97,10 @@ package ft_pkg;
   localparam int         DEF_BSTEP   = 69;   // nominal band step, fine LSB: between fast's 64 and
                                              // typ's 74; STEP_CAL measures the true one
   localparam int         DEF_TSTEP   = 12;   // nominal tail step at typ: 196 kHz, 0.78 LSB ~ 12/16
-  localparam int         DEF_BAL2    = 15;   // sign balance |early - late| <= 30 of 64: at the
-                                             // weakest fine gain the P step is near the DCO's
-                                             // own wander a cycle, and a settled loop walks
+  localparam int         DEF_BAL2    = 10;   // sign balance |early - late| <= 20 of 64: the P
+                                             // unit (0.11-0.14 ps) toggles a settled low gear;
+                                             // a loop parked on one side, or limit-cycling on
+                                             // its integral, is not locked
   localparam int         DEF_RUN8    = 3;    // a run of 24 equal signs starts a spell of medium
                                              // gear, before the phase runs far; loss when the run
                                              // outlasts it (24 + T_WALK)

@@ -31,6 +31,14 @@ def typ():
     }
 
 
+def redrawn():
+    """typ() with the redrawn P unit's middle step, 0.125 ps for each sign (the lock detector's
+    balance is set for a P path that toggles a settled loop)."""
+    params = typ()
+    params.update(p_step_pos_s=-0.125e-12, p_step_neg_s=0.125e-12)
+    return params
+
+
 def p_only(latency=1, offset=0.0):
     """A loop whose low gear is the P unit alone (+-DT a cycle): no integral, no noise."""
     params = typ()
@@ -445,13 +453,13 @@ def hard_start(params, kf, err, fraction, seed):
 def test_registers_lock_a_hard_start(kf, err, fraction):
     # the release phase spread's ends, the frequency error's ends, fine gain 0.75-1.25 of typ
     # (the band step with it: STEP_CAL's nominal band step holds to about +-8% in fine LSB)
-    trace = hard_start(typ(), kf, err, fraction, seed=1)
+    trace = hard_start(redrawn(), kf, err, fraction, seed=1)
     assert 0 < trace.lock_cycle / 150e6 < 3.5e-6
     assert trace.state[-1] == "TRACK"
 
 
 def test_lock_sweep_reports_each_start():
-    params = typ()
+    params = redrawn()
     times = m.lock_sweep(params, errors_hz=(-10e6, 10e6), phases=2)
     assert sorted(times) == [(-10e6, 0), (-10e6, 1), (10e6, 0), (10e6, 1)]
     assert all(2e-6 < t < 4e-6 for t in times.values())
