@@ -491,6 +491,18 @@ def pulses(data, node, level):
     return [(r, falls[falls > r][0]) for r in rises if np.any(falls > r)]
 
 
+def request_windows(data, half, start, middle, end):
+    """The P unit's windows in the pp request (start to middle) and the pn request (middle to
+    end): the pulses of either P-unit input that open within each. ft_top wires the pp request's
+    gate to pp; a crossed pair shows as steps of the wrong sign, not as no window."""
+    gated = [w for node in ("v(xtop.pp)", "v(xtop.pn)") for w in pulses(data, node, half)]
+    pp = sorted(w for w in gated if start < w[0] < middle)
+    pn = sorted(w for w in gated if middle < w[0] < end)
+    if not pp or not pn:
+        raise BenchError(f"the P gates gave {len(pp)} pulses in the pp request and {len(pn)} in the pn request")
+    return pp, pn
+
+
 def pstep_runs(bench, band, tail, fig):
     """P step per request for both signs (one window each, on transistors), and the retimed
     divider edge's delay per volt of vclk. The run without requests writes its every node to
@@ -529,13 +541,7 @@ def pstep_runs(bench, band, tail, fig):
               "set wr_vecnames", high, "run", "delete all", "resume",
               f"wrdata p_both.txt {' '.join(P_VECTORS)}", ".endc"]
     both = bench.run("pstep", "p_both", lines, {"p_both.txt": p_end}, stops=(0, 1))[0]["p_both.txt"]
-    # each request's windows: the pulses of either P-unit input that open within it (ft_top wires
-    # the pp request's gate to pp; a crossed pair shows as steps of the wrong sign, not as none)
-    gated = [w for node in ("v(xtop.pp)", "v(xtop.pn)") for w in pulses(both, node, half)]
-    pp = sorted(w for w in gated if start < w[0] < middle)
-    pn = sorted(w for w in gated if middle < w[0] < end)
-    if not pp or not pn:
-        raise BenchError(f"the P gates gave {len(pp)} pulses in the pp request and {len(pn)} in the pn request")
+    pp, pn = request_windows(both, half, start, middle, end)
     fig["p_window_pp_ns"] = sum(e - b for b, e in pp) * 1e9     # the gate's time on per request
     fig["p_window_pn_ns"] = sum(e - b for b, e in pn) * 1e9
     fig["p_pulses_per_request"] = max(len(pp), len(pn))          # one, by design

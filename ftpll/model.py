@@ -1211,13 +1211,13 @@ def loop_margins(loop):
     integrator's -180 degrees (-90 with no integral path); the margin is 180 degrees plus that
     phase. The peaking is the largest |H| over 1 kHz .. f_ref/2. ModelError for an unstable closed
     loop or a |G| that does not cross 1 in that span."""
-    if not loop.stable():
-        raise ModelError("the linearised loop is unstable: no phase margin")
     f = np.geomspace(1e3, loop.f_ref / 2, 20000)
     g = loop.gain(f)
     mag = np.abs(g)
     if not np.all(np.isfinite(mag)):
         raise ModelError("the loop gain is not finite")
+    if not loop.stable():
+        raise ModelError("the linearised loop is unstable: no phase margin")
     below = np.nonzero(mag < 1)[0]
     if below.size == 0 or below[0] == 0:
         raise ModelError("|G| does not fall through 1 between 1 kHz and f_ref/2")

@@ -574,3 +574,140 @@ def test_registers_lock_a_late_release(phase, kf, err, fraction):
     # locks within the specification's 4 us (without it, the first three rang for 5.6 us or more)
     trace = hard_start(dict(typ(), div_release_phase_s=phase), kf, err, fraction, seed=2)
     assert 0 < trace.lock_cycle / 150e6 < 4e-6
+
+
+# ---- the low gear's phase margin and peaking against closed forms ----
+# The P path alone (KI = 0), latency L: G = g z^-(L+1) / (1 - z^-1). |1 - e^-jw| = 2 sin(w/2), so
+# |G| = 1 at w_c = 2 asin(g/2), and arg G = -(L+1) w - (pi/2 - w/2): PM = 90 deg - (L + 1/2) w_c.
+# |z^2 - z + g|^2 = 4 g c^2 - 2 (1+g) c + 1 + (1-g)^2 (c = cos w) is least at c = (1+g)/(4g):
+# for L = 1 and g = 0.5, 1/8, so max |H| = 0.5 / sqrt(1/8) = sqrt(2), 3.01 dB; for L = 0,
+# |z - 1 + g| is least at w = 0: no peaking.
+
+def p_loop(g, latency, ki=1e-9):
+    """The P path's loop at g = K_bb dp, with a vanishing integral (a loop with none keeps a pole
+    at z = 1, which stable() counts as unstable)."""
+    dp = 0.1e-12
+    return m.LinearLoop(f_ref=150e6, f0=4.8e9, a=0.35e-12, dp=dp, ki=ki, d=0.0, latency=latency,
+                        k_bb=g / dp)
+
+
+@pytest.mark.parametrize("latency", [0, 1])
+@pytest.mark.parametrize("g", [0.2, 0.5])
+def test_margins_closed_form(latency, g):
+    w_c = 2 * math.asin(g / 2)
+    got = m.loop_margins(p_loop(g, latency))
+    assert got["f_c_hz"] == pytest.approx(w_c * 150e6 / (2 * math.pi), rel=2e-3)
+    assert got["pm_deg"] == pytest.approx(90 - math.degrees((latency + 0.5) * w_c), abs=0.1)
+
+
+def test_peaking_closed_form():
+    assert m.loop_margins(p_loop(0.5, 1))["peaking_db"] == pytest.approx(20 * math.log10(math.sqrt(2)), abs=0.01)
+    assert m.loop_margins(p_loop(0.5, 0))["peaking_db"] == pytest.approx(0.0, abs=0.01)
+    # one more cycle of latency costs margin and adds peaking: the figures follow the latency
+    one, two = m.loop_margins(p_loop(0.4, 1)), m.loop_margins(p_loop(0.4, 2))
+    assert two["pm_deg"] < one["pm_deg"] - 10 and two["peaking_db"] > one["peaking_db"] + 1
+
+
+def test_integral_path_costs_margin():
+    # the integral's zero below the crossover takes phase: the more integral, the less margin
+    ki = [1e-9, 0.01, 0.04]
+    pm = [m.loop_margins(p_loop(0.15, 1, ki=k))["pm_deg"] for k in ki]
+    assert pm[0] > pm[1] > pm[2]
+    assert m.loop_margins(p_loop(0.15, 1, ki=0.04))["peaking_db"] > m.loop_margins(p_loop(0.15, 1, ki=0.01))["peaking_db"]
+
+
+def test_margins_of_a_broken_loop_fail():
+    with pytest.raises(m.ModelError, match="unstable"):
+        m.loop_margins(p_loop(3.0, 1))                    # past its stability limit
+    with pytest.raises(m.ModelError):
+        m.loop_margins(p_loop(float("nan"), 1))
+
+
+def test_pm_and_peaking_from_parameters():
+    params = redrawn()
+    pm, peak = m.pm_deg(params), m.peaking_db(params)
+    loop, _ = m.consistent_loop(params)
+    assert pm == pytest.approx(m.loop_margins(loop)["pm_deg"]) and 60 < pm < 80
+    assert 0 < peak < 2
+    # the first loop's P step (0.044 ps) leaves the crossover to the integral path
+    assert m.pm_deg(typ()) < pm - 10 and m.peaking_db(typ()) > peak + 1
+
+
+# ---- the hand-over error and the worst of a sweep ----
+
+def test_handover_error_known_answer():
+    params = typ()
+    kfine = params["kfine_hz"]
+    plant = m.Plant(params, f_dco=4.8e9 + 0.3 * kfine, band=32, fine=128, tail=16, phi0=0.0)
+    out = m.Outputs(band=32, fine=128, tail=16, pp=0, pn=0, win=0, dco_en=1, div_rst=0,
+                    state="TRACK", gear=m.GEAR_LOW, lock=0, acc=128 << 7)
+    assert m.handover_error_lsb(plant, out, 7) == pytest.approx(0.3)           # fast: > 0
+    out.acc = (128 << 7) - 64                                                    # half an LSB less
+    assert m.handover_error_lsb(plant, out, 7) == pytest.approx(-0.2)
+    out.acc, out.band = 128 << 7, 33                                             # a band up
+    assert m.handover_error_lsb(plant, out, 7) == pytest.approx(0.3 + params["band_step_hz"] / kfine)
+
+
+def test_worst_handover_picks_the_largest_magnitude():
+    assert m.worst_handover([0.05, -0.2, 0.1]) == pytest.approx(0.2)
+    assert m.worst_handover([0.1, -0.2, 0.05][::-1]) == pytest.approx(0.2)
+    assert m.worst_handover([0.2, -0.05]) == pytest.approx(0.2)
+    assert m.worst_handover([-0.05, 0.2]) == pytest.approx(0.2)
+    for garbled in ([], [0.1, math.nan], [math.inf]):
+        with pytest.raises(m.ModelError):
+            m.worst_handover(garbled)
+    with pytest.raises((m.ModelError, ValueError)):
+        m.worst_handover(["x"])
+
+
+def test_handover_of_the_lock_sweep():
+    params = redrawn()
+    starts = m.lock_starts(params, errors_hz=(-10e6, 10e6), phases=2)
+    errors = [e for _, e in starts.values()]
+    assert len(errors) == 4 and all(math.isfinite(e) for e in errors)
+    # the 64-cycle A0 hands TRACK well within 0.1 LSB; not exactly 0 (noise, limit cycle)
+    assert 0 < max(abs(e) for e in errors) < 0.1
+
+
+def test_longer_a0_hands_over_closer():
+    # the same starts with A0 over SETTLE's last 48 and STEP_CAL's first 16 cycles, against
+    # STEP_CAL's first 16 alone (W_LOG2 2 makes 4 x 4 = 16 cycles)
+    params = redrawn()
+    kw = dict(errors_hz=(-10e6, 0.0, 10e6), phases=4)
+    long = m.worst_handover(e for _, e in m.lock_starts(params, **kw).values())
+    short = m.worst_handover(e for _, e in m.lock_starts(params, m.registers(W_LOG2=2), **kw).values())
+    assert long < 0.6 * short
+
+
+# ---- a loop of the wrong sign: what it does, and no linearised figures ----
+
+def swapped(params):
+    params["p_step_pos_s"], params["p_step_neg_s"] = -params["p_step_pos_s"], -params["p_step_neg_s"]
+    return params
+
+
+def test_wrong_sign_has_no_linear_figures():
+    params = swapped(redrawn())
+    for figure in (m.bw_mhz, m.pm_deg, m.peaking_db, m.jitter_ps, m.dj_pp_ps):
+        with pytest.raises(m.WrongSign):
+            figure(params)
+    params = redrawn()
+    params["kfine_hz"] = -params["kfine_hz"]
+    with pytest.raises(m.WrongSign):
+        m.bw_mhz(params)
+
+
+def test_swapped_p_path_locks_late():
+    # the P path the wrong way: the low gear limit-cycles on its integral and its windows do not
+    # balance, so lock comes windows late; the right way round the same starts lock in time
+    kw = dict(errors_hz=(-10e6, 10e6), phases=2)
+    good = m.lock_us(redrawn(), **kw)
+    bad = m.lock_us(swapped(redrawn()), **kw)
+    assert good < 3.5 and bad > 4.0
+
+
+def test_lock_us_reads_the_horizon_when_a_start_never_locks():
+    params = redrawn()
+    params["kfine_hz"] = -params["kfine_hz"]              # runs away: never locks
+    assert m.lock_us(params, errors_hz=(0.0,), phases=1) == pytest.approx(1e6 * m.LOCK_HORIZON / 150e6)
+    assert m.lock_us(params, errors_hz=(0.0,), phases=1) > 4
