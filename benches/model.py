@@ -63,7 +63,7 @@ dj_pp_ps and spur_dbc, every block figure it measured, and its CPU: each run fam
 ...; failed attempts counted), the model's (cpu_model_s) and the whole bench's (cpu_bench_min).
 Prints only "name = number" lines; exits non-zero when a run, a measurement or the model fails (a
 figure that can't be made is never printed). A loop measured with the sign of positive feedback
-has no linearised figures: run_model says so and prints what the loop does (lock_us).
+has no linearised figures: run_model says so and prints what the loop does (lock_us, dj_pp_ps).
 Hand run from the project's root: python3 benches/model.py [typ|slow|fast] (after make spice).
 """
 
@@ -1436,8 +1436,9 @@ def run_model(params):
     ImportError, a missing function, a figure that is not finite) as a bench failure after the
     others are printed, never with a number made up here. A fine gain or P step measured with the
     sign of positive feedback (model.WrongSign) is a result, not a failure: that loop has no
-    bandwidth, margin or jitter, so those figures are not printed (their rows fail for want of a
-    value), the sign is said on stderr, and lock_us says what the loop does from its starts."""
+    linearised bandwidth, margin or jitter estimate, so those figures are not printed (their rows
+    fail for want of a value) and the sign is said on stderr; the time-domain figures (lock_us,
+    dj_pp_ps) say what the loop does."""
     try:
         from ftpll import model
     except ImportError as error:

@@ -99,9 +99,9 @@ class ModelError(ValueError):
 
 
 class WrongSign(ModelError):
-    """The measured fine gain or P steps have the sign of positive feedback: the low gear is no
-    loop, and its linearised figures (bandwidth, margins, jitter, supply jitter) do not exist.
-    What such a loop does from a start is lock_us's to say."""
+    """The measured fine gain or P steps have the sign of positive feedback: the low gear's
+    linearised loop does not exist, nor its figures (bandwidth, margins, the jitter estimate).
+    What such a loop does is for the time-domain figures to say (lock_us, dj_pp_ps)."""
 
 
 def need(params, *keys):
@@ -1527,7 +1527,6 @@ def dj_sweep(params, regs=None, *, seed=1, freqs=DJ_FREQS):
     Returns {f: (total, vclk part, vdco part)}."""
     regs = REGISTERS if regs is None else regs
     need(params, *DJ_KEYS)
-    linear_loop(params, regs, 1.0)              # WrongSign: a loop of the wrong sign has no dj
     result = {}
     for i, f in enumerate(freqs):
         vclk = DJ_RIPPLE_V * 10 ** (-psrr_db(params["psrr_b_db"], f) / 20)

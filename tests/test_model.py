@@ -688,7 +688,7 @@ def swapped(params):
 
 def test_wrong_sign_has_no_linear_figures():
     params = swapped(redrawn())
-    for figure in (m.bw_mhz, m.pm_deg, m.peaking_db, m.jitter_ps, m.dj_pp_ps):
+    for figure in (m.bw_mhz, m.pm_deg, m.peaking_db, m.jitter_ps):
         with pytest.raises(m.WrongSign):
             figure(params)
     params = redrawn()
