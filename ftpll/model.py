@@ -141,7 +141,7 @@ REGISTERS = {
     "D_RST": 2,           # cycles of divider reset in ACQUIRE
     "T_ACQ": 160,         # cycles of high gear: the pull-in of a release 0.5-1.1 ns late, then
                           # the preset's frequency error
-    "T_SET": 110,         # cycles of medium gear in SETTLE (at least 3 x 2^W_LOG2: A0's window)
+    "T_SET": 120,         # cycles of medium gear in SETTLE (at least 3 x 2^W_LOG2: A0's window)
     "T_WALK": 128,        # cycles of medium gear in a spell of TRACK, before its average
     "T_CAL8": 2,          # STEP_CAL's settling after each trial step, units of 8 cycles
     "W_LOG2": 4,          # STEP_CAL's and the spells' averages over 2^W_LOG2 cycles

@@ -85,7 +85,7 @@ package ft_pkg;
                                              // after its release lands well after the reference
                                              // edge; the pull-in of that phase, then the
                                              // preset's frequency error, settle in this
-  localparam int         DEF_T_SET   = 110;  // cycles of medium gear in SETTLE: the last 48 start
+  localparam int         DEF_T_SET   = 120;  // cycles of medium gear in SETTLE: the last 48 start
                                              // A0's 64-cycle average well after high gear's end
   localparam int         DEF_T_WALK  = 128;  // cycles of medium gear in a spell (walk, tail step,
                                              // run of equal signs), before its average: with the
