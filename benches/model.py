@@ -66,12 +66,14 @@ Runs (trapezoidal rule throughout):
            blocks at their operating point as the rails' DC loads).
 
 The parameters go to ftpll/model.py as one dict (also written to params.json in the run folder)
-and the bench prints the model's lock_us, jitter_ps, bw_mhz, dj_pp_ps and spur_dbc, each source's
-share of jitter_ps (jitter_ref_ps ... jitter_bias_ps) and the loop's sigma_in_ps, every block
-figure it measured, and its CPU: each run family's (cpu_dco_s ...; failed attempts counted), the
-model's (cpu_model_s) and the whole bench's (cpu_bench_min). Prints only "name = number" lines;
-exits non-zero when a run, a measurement or the model fails (a figure that can't be made is never
-printed).
+and the bench prints the model's lock_us (with lock_misses, the starts not locked by 10 us, and
+handover_lsb, the worst frequency error handed to TRACK), jitter_ps, bw_mhz, pm_deg, peaking_db,
+dj_pp_ps and spur_dbc, each source's share of jitter_ps (jitter_ref_ps ... jitter_bias_ps) and the
+loop's sigma_in_ps, every block figure it measured, and its CPU: each run family's (cpu_dco_s ...;
+failed attempts counted), the model's (cpu_model_s) and the whole bench's (cpu_bench_min). Prints
+only "name = number" lines; exits non-zero when a run, a measurement or the model fails (a figure
+that can't be made is never printed). A loop measured with the sign of positive feedback has no
+linearised figures: run_model says so and prints what the loop does (lock_us, dj_pp_ps).
 Hand run from the project's root: python3 benches/model.py [typ|slow|fast] (after make spice).
 """
 
@@ -520,6 +522,18 @@ def pulses(data, node, level):
     return [(r, falls[falls > r][0]) for r in rises if np.any(falls > r)]
 
 
+def request_windows(data, half, start, middle, end):
+    """The P unit's windows in the pp request (start to middle) and the pn request (middle to
+    end): the pulses of either P-unit input that open within each. ft_top wires the pp request's
+    gate to pp; a crossed pair shows as steps of the wrong sign, not as no window."""
+    gated = [w for node in ("v(xtop.pp)", "v(xtop.pn)") for w in pulses(data, node, half)]
+    pp = sorted(w for w in gated if start < w[0] < middle)
+    pn = sorted(w for w in gated if middle < w[0] < end)
+    if not pp or not pn:
+        raise BenchError(f"the P gates gave {len(pp)} pulses in the pp request and {len(pn)} in the pn request")
+    return pp, pn
+
+
 def pstep_runs(bench, band, tail, fig):
     """P step per request for both signs (one window each, on transistors), and the retimed
     divider edge's delay per volt of vclk. The run without requests writes its every node to
@@ -558,10 +572,7 @@ def pstep_runs(bench, band, tail, fig):
               "set wr_vecnames", high, "run", "delete all", "resume",
               f"wrdata p_both.txt {' '.join(P_VECTORS)}", ".endc"]
     both = bench.run("pstep", "p_both", lines, {"p_both.txt": p_end}, stops=(0, 1))[0]["p_both.txt"]
-    pp = [w for w in pulses(both, "v(xtop.pp)", half) if start < w[0] < middle]
-    pn = [w for w in pulses(both, "v(xtop.pn)", half) if middle < w[0] < end]
-    if not pp or not pn:
-        raise BenchError(f"the P gates gave {len(pp)} pp and {len(pn)} pn pulses in their requests")
+    pp, pn = request_windows(both, half, start, middle, end)
     fig["p_window_pp_ns"] = sum(e - b for b, e in pp) * 1e9     # the gate's time on per request
     fig["p_window_pn_ns"] = sum(e - b for b, e in pn) * 1e9
     fig["p_pulses_per_request"] = max(len(pp), len(pn))          # one, by design
@@ -1540,7 +1551,8 @@ def ref_path_noise(bench, fig):
 
 # ---------------------------------------------------------------- the model
 
-MODEL_FIGURES = ("lock_us", "jitter_ps", "bw_mhz", "dj_pp_ps", "spur_dbc")
+MODEL_FIGURES = ("lock_us", "lock_misses", "handover_lsb", "jitter_ps", "bw_mhz", "pm_deg",
+                 "peaking_db", "dj_pp_ps", "spur_dbc")
 # each source's share of the jitter estimate (ftpll.model.phase_noise_estimate's names)
 JITTER_SHARES = {"reference": "jitter_ref_ps", "clock path": "jitter_clkpath_ps",
                  "detector": "jitter_bbpd_ps", "bang-bang": "jitter_bb_ps", "sigma-delta": "jitter_sd_ps",
@@ -1636,7 +1648,11 @@ PRINTED = [
 def run_model(params):
     """The model's figures, each printed as it is made when finite; fails (ModelError,
     ImportError, a missing function, a figure that is not finite) as a bench failure after the
-    others are printed, never with a number made up here."""
+    others are printed, never with a number made up here. A fine gain or P step measured with the
+    sign of positive feedback (model.WrongSign) is a result, not a failure: that loop has no
+    linearised bandwidth, margin or jitter estimate, so those figures are not printed (their rows
+    fail for want of a value) and the sign is said on stderr; the time-domain figures (lock_us,
+    dj_pp_ps) say what the loop does."""
     try:
         from ftpll import model
     except ImportError as error:
@@ -1648,6 +1664,9 @@ def run_model(params):
     for name in MODEL_FIGURES:
         try:
             value = float(getattr(model, name)(params))
+        except model.WrongSign as error:
+            print(f"model bench: no {name}: {error}", file=sys.stderr)
+            continue
         except Exception as error:       # the model's own failures (ModelError and the like)
             failed.append(f"{name}: {error}")
             continue
@@ -1657,6 +1676,8 @@ def run_model(params):
             failed.append(f"{name} = {value} (lock_us: a start that does not lock within 10 us)")
     try:
         shares(model.phase_noise_estimate(params))
+    except model.WrongSign as error:
+        print(f"model bench: no jitter shares: {error}", file=sys.stderr)
     except Exception as error:           # the model's own failures, or a source without its name
         failed.append(f"the jitter's shares: {error}")
     if failed:
