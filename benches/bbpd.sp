@@ -5,7 +5,7 @@
 * Both ports are driven alike: a bench pulse 0..vreg (30 ps edges, 100 ohm) into a copy of the
 * last cells of ref_clk's and div_clk's paths (a set node pulled down like ft_retime's by ~2 um of
 * NMOS against 1 um of PMOS, its keeper, the 6/12 um driver), loaded as in ft_top (~150 um of
-* route, the level detector's clock gate or its dummy, a stand-in for the logic's clock input).
+* route, the level detector's clock gate or its dummy, the logic's clock root or its twin).
 * Both ports thus have the same edge at every corner, and the offset is the detector's own.
 * Skew = t(ref_clk) - t(div_clk), both rising through vclk/2 at the detector's ports: positive =
 * div_clk first = early should be 1. It is measured at the ports in every cycle that is judged.
@@ -68,8 +68,12 @@ Cwr ref_clk 0 30f
 Cwd div_clk 0 30f
 Xpk pk_y ref_clk vdrv vdrv 0 sg13g2_nand2_1
 Xdl dl_y div_clk vdrv vdrv 0 sg13g2_nand2_1
-Xlr lr_y ref_clk vdd 0 sg13g2_buf_2
-Xld ld_y div_clk vdd 0 sg13g2_buf_2
+Xlr lr_y ref_clk vdd 0 sg13g2_buf_8
+Xld ld_y div_clk vdd 0 sg13g2_buf_8
+Cwlr ref_clk 0 5f
+Cwld div_clk 0 5f
+Clr lr_y 0 96f
+Cld ld_y 0 96f
 Cea early 0 10f
 .options method=trap
 .control

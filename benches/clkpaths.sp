@@ -11,8 +11,8 @@
 * vdd/2 until 1 ns before its first edge (the receiver's AC coupling then starts where a running
 * clock leaves it), into ft_refrx and its two ft_c2c (lf = 74u).
 * Both outputs drive ft_bbpd and the loads of ft_top: ~150 um of route each, the level
-* detector's clock gate on ref_clk and its dummy on div_clk, the logic's clock on ref_clk and
-* its stand-in on div_clk (a kit buffer each).
+* detector's clock gate on ref_clk and its dummy on div_clk, the logic's clock root on ref_clk
+* and its twin on div_clk (a kit buffer each, its route and its tree's trunk).
 * vclk from vreg + dv through 1 ohm (the reference path from its own source of the same level, so
 * that its power is read apart); the reference and the tank are the same in both runs, so a
 * change of an output's edge time between the runs is the change of its path's delay.
@@ -68,8 +68,12 @@ Cwdc div_clk 0 30f
 Cwrc2 ref_clk 0 30f
 Xpk pk_y ref_clk vclk vclk 0 sg13g2_nand2_1
 Xdl dl_y div_clk vclk vclk 0 sg13g2_nand2_1
-Xlr lr_y ref_clk vdd 0 sg13g2_buf_2
-Xld ld_y div_clk vdd 0 sg13g2_buf_2
+Xlr lr_y ref_clk vdd 0 sg13g2_buf_8
+Xld ld_y div_clk vdd 0 sg13g2_buf_8
+Cwlr ref_clk 0 5f
+Cwld div_clk 0 5f
+Clr lr_y 0 96f
+Cld ld_y 0 96f
 
 .save v(ckp) v(ckn) v(div_clk) v(ref) v(ref_clk) v(vclk) i(vvclkr)
 .control

@@ -11,7 +11,8 @@
 * trel and then released, so every run starts from the same state; as in ft_top it holds the
 * TSPC stages and the retimer, not the CML /2 and ft_c2c, which start with the run.
 * Loads as in ft_top: the estimated routes, the detector's input (ft_bbpd, its reference input
-* held low) and the level detector's dummy gate on div_clk, the two P-unit gates on pwin.
+* held low), the level detector's dummy gate and the logic's clock root's twin on div_clk, the
+* two P-unit gates on pwin.
 
 Vvclk vclks 0 {vreg+dv}
 Rvclk vclks vclk 1
@@ -48,6 +49,9 @@ Cwq4 q4 0 3f
 * ---- loads as in ft_top ----
 Cwdc div_clk 0 30f
 Xdl dl_y div_clk vclk vclk 0 sg13g2_nand2_1
+Xlckd lclkd div_clk vdd 0 sg13g2_buf_8
+Cwld div_clk 0 5f
+Cwlkd lclkd 0 96f
 Xpd 0 div_clk early vclk vclk 0 ft_bbpd
 Cwpw pwin 0 20f
 Xgp pp vdd pwin vclk 0 sg13g2_and2_1

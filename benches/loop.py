@@ -643,6 +643,9 @@ def settle_deck(corner, plant, tstop, hold_fall, control, t0):
         # the level detector's clock gate on ref_clk, and its dummy on div_clk, as in ft_top
         "Xpkl pk_y ref_clk vclk vclk 0 sg13g2_nand2_1",
         "Xdl dl_y div_clk vclk vclk 0 sg13g2_nand2_1",
+        # the logic's clock root on ref_clk with its route and trunk, and its twin on div_clk
+        "Xlck lclk ref_clk vdd 0 sg13g2_buf_8", "Cwlr ref_clk 0 5f", "Cwlk lclk 0 96f",
+        "Xlckd lclkd div_clk vdd 0 sg13g2_buf_8", "Cwld div_clk 0 5f", "Cwlkd lclkd 0 96f",
         "Xpd ref_clk div_clk early vclk vclk 0 ft_bbpd",
         *behavioural_plant(plant, vdd, t0),
         f"Bsw swh 0 V=v(vclk)*(1 - v(win)/{vdd})",

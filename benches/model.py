@@ -436,7 +436,7 @@ P_TMAX = T_OUT / 50             # the loop bench's step; the same runs at T/200 
 # reference's receiver and converters, the detector and the rails' blocks go
 P_DROP = {"ft_bias", "ft_ldo", "ft_buf", "ft_peakdet", "ft_bbpd", "ft_refrx", "sg13g2_tiehi",
           "sg13g2_tielo"}
-P_DROP_INST = ("xcra", "xcrb")  # the reference's two ft_c2c copies
+P_DROP_INST = ("xcra", "xcrb", "xlck")   # the reference's two ft_c2c copies, the logic's clock root
 P_RELEASE = 0.6e-9              # divider reset released (the tank swings by then)
 P_REQ_LEAD = 1.25e-9            # a request starts this long before its window opens (in lock: the
                                 # logic's ~1 ns after a reference edge, the window ~2.25 ns after it)
@@ -592,8 +592,8 @@ RT_STAGE_SPAN = 2 * T_C2 + 0.2e-9   # a bisection run's: the first stage rises o
 RT_FIRST = 1.0e-9               # earliest release (the divider held some two c2 periods); the
                                 # detector's sweep releases the divider here too
 RT_STEPS = 3                    # bisection steps: a T_C2 / 8 = 52 ps bracket (+-26 ps)
-# div_clk's and pwin's loads as in ft_top: the detector, the dummy gate, the P gates
-RT_KEEP = {"ft_div_tspc", "ft_retime", "ft_bbpd", "sg13g2_and2_1", "sg13g2_nand2_1"}
+# div_clk's and pwin's loads as in ft_top: the detector, the dummy gate and clock root, the P gates
+RT_KEEP = {"ft_div_tspc", "ft_retime", "ft_bbpd", "sg13g2_and2_1", "sg13g2_nand2_1", "sg13g2_buf_8"}
 RT_STAGE = "xtop.q1"            # the first TSPC stage's output
 RT_AFTER = 0.1e-9               # a release run ends this long after the edge it is read on
 # the logic's clock to output as the loop deck models it (benches/loop.py): the adc_bridge's 5 ps
@@ -894,7 +894,9 @@ def phase_noise_runs(bench, band, tail, isf, base, k_cs, fig):
 
 BB_TMAX = 4e-12                 # the detector's sweep: 4 ps at most (the edges take shorter steps)
 BB_CAL_TMAX = 8e-12             # the receiver's delays alone
-BB_KEEP = {"ft_refrx", "ft_c2c", "ft_bbpd", "sg13g2_nand2_1"}   # receiver, its converters, detector
+# receiver, its converters, detector, and both inputs' loads: the level detector's clock gate's
+# dummy and the logic's clock root with its twin
+BB_KEEP = {"ft_refrx", "ft_c2c", "ft_bbpd", "sg13g2_nand2_1", "sg13g2_buf_8"}
 BB_DIVIDER = {"ft_div_tspc", "ft_retime", "sg13g2_and2_1"}      # and the divided clock's cells
 BB_DROP_INST = ("xcc",)         # the divider's converter: c2 comes from a source here
 BB_T0 = 2e-9                    # first reference edge; ref held at vdd/2 until 1 ns before it
@@ -926,8 +928,8 @@ def bbpd_lines(bench, name, ref_times, tstop, *, vclk=None, divider=False, raw=N
     lines += rails(bench, vclk=vclk) + logic_sources(bench.vdd, levels)
     lines += c2_source(bench) if divider else []
     lines += [f"Vref refs 0 pwl({' '.join(ref)})", "Rref refs ref 50",
-              "* ref_clk's other loads: the level detector's clock gate and the logic's clock input",
-              "Xpkl pkl_y ref_clk vdco vdco 0 sg13g2_nand2_1", "Clogic ref_clk 0 10f",
+              "* ref_clk's load in ft_peakdet, left out here: the level detector's clock gate",
+              "Xpkl pkl_y ref_clk vdco vdco 0 sg13g2_nand2_1",
               top_instance("ft_bb_part", ports, expose)]
     lines += loose_ends(ports, set(levels) | {"ref", "ref_clk", "div_clk", "early", "vdd"})
     lines += ["Cearly early 0 10f"]
@@ -1139,7 +1141,8 @@ DRV_BITS = (0.5e-9, 1.5e-9)     # every fine bit up, then down (the kit drivers'
 DRV_T0 = 2.5e-9                 # first reference edge of the pattern of lock
 DRV_PWIN = 2.25e-9              # pwin opens this long after a reference edge (ft_retime, in lock)
 DRV_CYCLES = 3                  # the pattern's first cycle settles, its whole period after is read
-DRV_KEEP = {"ft_coil", "ft_dco", "ft_peakdet", "sg13g2_and2_1", "ft_ldo"}
+# ref_clk, from a bench inverter here, carries the level detector and the logic's clock root
+DRV_KEEP = {"ft_coil", "ft_dco", "ft_peakdet", "sg13g2_and2_1", "ft_ldo", "sg13g2_buf_8"}
 
 
 def drivers_lines(bench, name):
@@ -1152,7 +1155,7 @@ def drivers_lines(bench, name):
     the sigma-delta's LSB up, then a pn window and the LSB down; the level detector clocked by
     ref_clk every cycle."""
     sub, ports = top_part("ft_drv_part", keep=DRV_KEEP, expose=RAIL_NETS + ["pwin", "vref"],
-                          drop_inst=("xldob",))
+                          drop_inst=("xldob", "xlckd"))
     edges = [DRV_T0 + k * T_REF for k in range(DRV_CYCLES)]
     when = [e + LOGIC_DELAY for e in edges]
     levels = {**codes(32, 0, 16), "dco_en": 0, "div_rst": 1, "win": 0}
@@ -1177,7 +1180,7 @@ def drivers_lines(bench, name):
     lines += rails(bench, ldo_a=True) + logic_sources(bench.vdd, levels)
     lines += [f"Vpw pws 0 pwl({' '.join(win)})", "Rpw pws pwi 100", "Xpw pwin pwi vclk 0 sg13g2_inv_2",
               f"Vrc rcs 0 pwl({' '.join(ref)})", "Rrc rcs rci 100", "Xrcb rcb rci vclk 0 sg13g2_inv_2",
-              "Xrc ref_clk rcb vclk 0 sg13g2_inv_4", "Clogic ref_clk 0 10f",
+              "Xrc ref_clk rcb vclk 0 sg13g2_inv_4",
               top_instance("ft_drv_part", ports, RAIL_NETS + ["pwin", "vref"])]
     lines += loose_ends(ports, set(levels) | {"ta", "tb", "ref_clk", "swing_hi", "vdd"})
     vectors = ["v(vdco)"] + [f"v(fine{b})" for b in range(8)]

@@ -21,11 +21,10 @@ Prints ("name = number"), over the edges after the first SETTLE (the converters'
   refclk_minus_divclk_ps   mean ref_clk edge minus the div_clk edge nearest (at vclk/2)
   cpu_s
 Hand run from the project's root, after make spice:
-    python3 benches/refrx.py [typ|slow|fast] [SHIFT_PS] [bare]
+    python3 benches/refrx.py [typ|slow|fast] [SHIFT_PS]
 SHIFT_PS moves the reference's edges, to bring ref_clk near div_clk as in lock (4800, 4757 and
-4830 put it within 4 ps of div_clk at typ, slow and fast); `bare` leaves out
-the model bench's 10 fF for the logic's clock input on ref_clk (the loop bench's logic, through
-its bridge, loads neither clock).
+4830 put it within 4 ps of div_clk at typ, slow and fast). Both clocks carry ft_top's loads, the
+logic's clock root on ref_clk and its twin on div_clk among them.
 
 With `start` in place of SHIFT_PS: the receiver from rest (the divided clock left out), the
 reference as the loop bench starts it: mid-rail, three edges at 300 MHz, each high a quarter of
@@ -86,22 +85,16 @@ def main():
         bench.dir = ROOT / f"build/refrx/{bench.corner}"
         bench.dir.mkdir(parents=True, exist_ok=True)
         return start_run(bench)
-    words = sys.argv[2:]
-    bare = "bare" in words
-    numbers = [w for w in words if w != "bare"]
+    numbers = sys.argv[2:]
     shift = float(numbers[0]) * 1e-12 if numbers else 0.0
     bench = mb.Bench()
-    bench.dir = ROOT / f"build/refrx/{bench.corner}{'_bare' if bare else ''}"
+    bench.dir = ROOT / f"build/refrx/{bench.corner}"
     bench.dir.mkdir(parents=True, exist_ok=True)
     ref_times = [mb.BB_T0 + shift + k * mb.T_REF for k in range(EDGES)]
     tstop = ref_times[-1] + mb.BB_TAIL
     lines = mb.bbpd_lines(bench, "refrx", ref_times, tstop, divider=True)
     inner = " ".join(f"v({n})" for n in NODES.values())
     lines = [line + " " + inner if line.startswith("wrdata ") else line for line in lines]
-    if bare:
-        if lines.count("Clogic ref_clk 0 10f") != 1:
-            raise mb.BenchError("the detector deck's logic load on ref_clk was not found")
-        lines.remove("Clogic ref_clk 0 10f")
     tables, _ = bench.run("refrx", "refrx", lines, {"refrx.txt": tstop})
     data = tables["refrx.txt"]
     t = data["time"]

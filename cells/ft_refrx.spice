@@ -63,12 +63,20 @@ XMn2 q ckb n2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMn1 n2 d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends ft_refrx_sel
 
-* ---- q1's loads in the divider other than its set stack, as gate capacitance ----
-* the second TSPC stage's clock gates (1.5 + 2 um PMOS, 2 + 1.5 um NMOS) and the retimer's
-* select-clock inverter (0.75/1.5 um), and q1's ~20 um route to the retimer
+* ---- q1's loads in the divider other than its set stack, as switching copies ----
+* On the edge that times div_clk the second TSPC stage evaluates (q2 falls: its y discharges) and
+* the retimer's select-clock inverter (0.75/1.5 um) switches: their Miller charge slows q1's edge.
+* Plain gate capacitance here left the copies' q edges, their set node's fall and so ref_clk's
+* edge faster than the divider's, and the detector's balance point moved with the difference.
+* S: the second stage's transistors (ft_div_tspc's sizes, as ft_refrx_df), d held low so that y
+* discharges on every q edge; i: the select-clock inverter, into the select flop's clock gates
+* (3 + 2 um PMOS, 4 + 1.5 um NMOS, ft_retime_sel) as dummies; and q1's ~20 um route
 .subckt ft_refrx_qload q vclk vss
-XL1 vclk q vclk vclk sg13_lv_pmos w=5u l=0.13u ng=2
-XL2 vss q vss vss sg13_lv_nmos w=4.25u l=0.13u ng=2
+XS q vss sq sqb vclk vss ft_refrx_df
+XNi qi q vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+XPi qi q vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
+XLp vclk qi vclk vclk sg13_lv_pmos w=5u l=0.13u ng=2
+XLn vss qi vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2
 Cw q vss 4f
 .ends ft_refrx_qload
 

@@ -139,7 +139,8 @@ XPd dd rn vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
 * keeper: 0.3/0.5 um each way, weak against the 4 um stack and the 1 um pull-up
 XNk dd div_clk vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XPk dd div_clk vclk vclk sg13_lv_pmos w=0.3u l=0.5u ng=1
-* driver 6/12 um: the detector's port, its replica loads and ~150 um of route (~60 fF)
+* driver 6/12 um: the detector's port, the level detector's and the logic's clock inputs as
+* dummies (ft_top) and ~150 um of route (~70 fF)
 XNo div_clk dd vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 XPo div_clk dd vclk vclk sg13_lv_pmos w=12u l=0.13u ng=6
 

@@ -84,10 +84,25 @@ Cwrb rb vss 8f
 Cwrp rp vss 2f   $ receiver to converter, ~10 um each
 Cwrn rn vss 2f
 * the detector's two inputs: each ~150 um of Metal2 (~30 fF) from the retimer; ref_clk also clocks
-* the level detector and the logic, so div_clk carries a copy of the level detector's clock gate
+* the level detector and the logic, so div_clk carries a copy of each: the level detector's clock
+* gate, and the logic's clock root with its tree behind it
 Cwdc div_clk vss 30f
 Cwrc2 ref_clk vss 30f
 Xdl dl_y div_clk vclk vclk vss sg13g2_nand2_1   $ dummy: the level detector's clock gate on ref_clk
+* the logic's clock tree starts at a kit buffer beside the detector, ~25 um of Metal2 (~5 fF) from
+* ref_clk. buf_8: a 7,600-cell block has ~1,000 flops, at most 8 a leaf buffer (the flow's cluster
+* size), so ~4 levels; the root drives the trunk, ~400 um of Metal2 (~80 fF), and four branch
+* buffers (~4 fF each), ~100 fF that its 5.9/9.0 um output stage drives as the branch buffers
+* drive theirs; its 2.2/3.4 um input is ~7 fF on ref_clk. On vdd, as the logic it clocks: its
+* first stage takes the vclk-level clock to 1.2 V.
+Xlck lclk ref_clk vdd vss sg13g2_buf_8
+Cwlr ref_clk vss 5f
+Cwlk lclk vss 96f   $ the trunk and four branch buffers' inputs
+* its twin on div_clk, so that both detector inputs carry the same load with the same Miller
+* charge (a load on ref_clk alone slows its edge, and the balance point follows, ft_bbpd)
+Xlckd lclkd div_clk vdd vss sg13g2_buf_8
+Cwld div_clk vss 5f
+Cwlkd lclkd vss 96f
 
 * ---- P window: the P unit acts only while pwin is high, one quarter reference period
 * (ft_retime); pwin leaves a flop, so the gates cannot pass a runt. Route to the DCO ~100 um. ----
