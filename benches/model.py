@@ -38,7 +38,7 @@ Runs (trapezoidal rule throughout):
            with the logic's delay, the first edge's phase against the next reference edge;
   bbpd     ft_refrx with its two ft_c2c and ft_bbpd, loaded as in ft_top: the reference's delay
            at vclk and vclk + 10 mV (its every node in bb_cal.raw); then with the divided clock
-           through the TSPC stages and ft_retime's driver, released as in the release runs, four
+           through the TSPC stages and ft_retime's driver, released as in the release runs, six
            skews: the detector's balance point and, from the decision times, its regeneration
            time constant and metastability window;
   noise    the clock path's random jitter, an estimate: at each stage's mid-swing instant of one
@@ -903,9 +903,11 @@ BB_T0 = 2e-9                    # first reference edge; ref held at vdd/2 until 
 BB_EXPOSE = RAIL_NETS + ["c2"]
 BB_TAIL = 1.2e-9                # a run ends this long after its last reference edge (twice slow's delay)
 BB_CAPTURE_MARGIN = 0.2e-9      # the sweep ends this long after its last capture edge
-# phi = t_div - t_ref swept: wide enough for a balance point a few ps off (it only shifts the
-# lock point, so +-1 ps will do), each cycle's decision time read inside the StrongARM
-SKEWS = np.array([-3.0, -1.0, 1.0, 3.0]) * 1e-12
+# phi = t_div - t_ref swept, each cycle's decision time read inside the StrongARM: wide enough
+# for a balance point a few ps off, and 1 ps apart about zero, so that the bracket tells a
+# balance point within +-1 ps (the edges are placed from runs of the divider alone and the
+# receiver alone, and land up to ~1 ps off; the measured skews are used)
+SKEWS = np.array([-3.0, -1.5, -0.5, 0.5, 1.5, 3.0]) * 1e-12
 
 
 def bbpd_lines(bench, name, ref_times, tstop, *, vclk=None, divider=False, raw=None):
@@ -1401,6 +1403,7 @@ PRINTED = [
     ("s_clk_ps_per_mv", "s_clk_s_per_v", 1e9), ("tbuf_ps_per_mv", "tbuf_s_per_v", 1e9),
     ("trx_ps", "trx_s", 1e12),
     ("bbpd_offset_ps", "bbpd_offset_s", 1e12), ("bbpd_offset_res_ps", "bbpd_offset_res_s", 1e12),
+    ("bbpd_skew_miss_ps", "bbpd_skew_miss_s", 1e12),
     ("bbpd_tau_ps", "bbpd_tau_s", 1e12), ("bbpd_decide_1ps_ns", "bbpd_decide_1ps_s", 1e9),
     ("bbpd_window_s", "bbpd_window_s", 1),
     ("div_release_delay_ns", "div_release_delay_s", 1e9), ("div_release_res_ps", "div_release_res_s", 1e12),
