@@ -3,7 +3,7 @@
 * benches/bbpd.py runs this deck after the corner's header and the cells; the detector's inputs'
 * delays and their supply sensitivity come from benches/clkpaths.sp in the same bench.
 * Both ports are driven alike: a bench pulse 0..vreg (30 ps edges, 100 ohm) into a copy of the
-* last cells of ref_clk's and div_clk's paths (a set node pulled down like ft_retime's by ~2.7 um of
+* last cells of ref_clk's and div_clk's paths (a set node pulled down like ft_retime's by ~2 um of
 * NMOS against 1 um of PMOS, its keeper, the 6/12 um driver), loaded as in ft_top (~150 um of
 * route, the level detector's clock gate or its dummy, the logic's clock root or its twin).
 * Both ports thus have the same edge at every corner, and the offset is the detector's own.
@@ -48,15 +48,15 @@ Rref rs rsrc 100
 Vda na nb PULSE(0 {vreg} {t0+dcal-sa} 30p 30p {tref/2-30p} {pera})
 Vdb nb 0 PULSE(0 {ampb} {t0+tref+dcal-sb} 30p 30p {tref/2-30p} {2*tref})
 Rd na dsrc 100
-* copies of the paths' last cells: set node (2.7 um NMOS, 1 um PMOS: the strength of the stacks'
-* 4 um over 8 um in series and of the pull-up), keeper 0.3/0.5 um, driver 6/12 um
-XNr ddr rsrc 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=1
+* copies of the paths' last cells: set node (2 um NMOS, 1 um PMOS: the stacks' and the pull-up's
+* strength), keeper 0.3/0.5 um, driver 6/12 um
+XNr ddr rsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 XPr ddr rsrc vdrv vdrv sg13_lv_pmos w=1u l=0.13u ng=1
 XNkr ddr ref_clk 0 0 sg13_lv_nmos w=0.3u l=0.5u ng=1
 XPkr ddr ref_clk vdrv vdrv sg13_lv_pmos w=0.3u l=0.5u ng=1
 XNor ref_clk ddr 0 0 sg13_lv_nmos w=6u l=0.13u ng=3
 XPor ref_clk ddr vdrv vdrv sg13_lv_pmos w=12u l=0.13u ng=6
-XNd ddd dsrc 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=1
+XNd ddd dsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 XPd ddd dsrc vdrv vdrv sg13_lv_pmos w=1u l=0.13u ng=1
 XNkd ddd div_clk 0 0 sg13_lv_nmos w=0.3u l=0.5u ng=1
 XPkd ddd div_clk vdrv vdrv sg13_lv_pmos w=0.3u l=0.5u ng=1

@@ -55,7 +55,7 @@ XM14 qb q vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 
 * ---- select: q = not d while ck is low (a clocked inverter), held while ck is high ----
 * 1 um PMOS, 0.5 um NMOS: it has half a reference period to settle; its output, the stack's
-* bottom gate (~10 fF), holds its charge through the 3.3 ns high phase
+* bottom gate (~5 fF), holds its charge through the 3.3 ns high phase
 .subckt ft_refrx_sel ck ckb d q vclk vss
 XMp1 n1 d vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
 XMp2 q ck n1 vclk sg13_lv_pmos w=1u l=0.13u ng=1
@@ -133,11 +133,11 @@ XPe qbd qbb vclk vclk sg13_lv_pmos w=1u l=0.13u ng=1
 XSA ra rab qad sa vclk vss ft_refrx_sel
 XSB rb rbb qbd sb vclk vss ft_refrx_sel
 
-* ---- set node: two stacks as the retimer's (the copy's q on top, 4 um; the select below, 8 um) ----
+* ---- set node: two stacks as the retimer's (the copy's q on top) ----
 XNa1 ddr qa nda vss sg13_lv_nmos w=4u l=0.13u ng=2
-XNa2 nda sa vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XNa2 nda sa vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XNb1 ddr qb ndb vss sg13_lv_nmos w=4u l=0.13u ng=2
-XNb2 ndb sb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XNb2 ndb sb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * released while the reference is low, through one 1 um PMOS gated by ra, as the retimer's
 * single pull-up: off before A or B rises (ra and rb rise together, a TSPC stage ahead of either
 * stack), and one 1 um drain on ddr as there. rb carries the same 1 um gate as a dummy, so that the

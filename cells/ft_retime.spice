@@ -75,8 +75,8 @@ XM3b x bn vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 XM4 y ck vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1
 XM5 y x b2 vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM6 b2 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* stage 3: 9 um PMOS lifts m (the set stack's 8 um gate and wiring, ~12 fF) in the second half
-XM7 m y vclk vclk sg13_lv_pmos w=9u l=0.13u ng=3
+* stage 3: 6 um PMOS lifts m (the set stack's 4 um gate and wiring, ~7 fF) in the second half
+XM7 m y vclk vclk sg13_lv_pmos w=6u l=0.13u ng=3
 XM8 m ck c vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XM9 c y vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 * reset: y held high (M7 off), m pulled low
@@ -122,18 +122,13 @@ XPs cks q1 vclk vclk sg13_lv_pmos w=1.5u l=0.13u ng=1
 * ---- M: q2 & Y, read from z2 (one gate earlier than q2) and from Y's complement yq ----
 XM cks z2 yq m div_rst rstb vclk vss ft_retime_sel
 
-* ---- set node: q1 on top (the late input, next to dd), M below; pulls dd (the driver's 18 um
-* of gate, ~25 fF) down in well under 0.1 ns at typ ----
-* q1's device 4 um: its edge times div_clk
+* ---- set node: q1 on top (the late input, next to dd), M below; 4 um each pulls dd (the
+* driver's 18 um of gate, ~25 fF) down in well under 0.1 ns at typ ----
 XNd1 dd q1 nd vss sg13_lv_nmos w=4u l=0.13u ng=2
-* M's device 8 um: at slow M is still rising as q1 rises (its select settles just before), and at
-* 4 um it throttled the stack: dd fell slower than the receiver's copy, whose select settled half a
-* reference period earlier, div_clk's edge was slower than ref_clk's and the detector's balance
-* point moved with it. Twice q1's width leaves q1's device in charge of the fall.
-XNd2 nd m vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XNd2 nd m vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * dummy stack: the reference's copy of this node carries two stacks
 XNd3 dd vss nd2 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XNd4 nd2 vss vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XNd4 nd2 vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * reset: dd pulled up while W or div_rst is high (rn = NOR(W, div_rst), small: it acts once
 * a period, ~2 ns after the set)
 XNr1 rn w vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

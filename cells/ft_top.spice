@@ -6,7 +6,8 @@
 * Ports (logic side at 0/1.2 V from the logic on vdd; analog outputs on their own rails):
 *   ref        reference input, 150 MHz from the link partner (0..vdd through 50 ohm)
 *   clk_out    forwarded 4.8 GHz clock into the pad load (200 fF)
-*   ref_clk    received reference (vclk levels): the logic's clock
+*   ref_clk    received reference (vclk levels): the logic's clock, whose tree starts at Xlck
+*              here (the closed-loop deck's bridge takes ref_clk itself)
 *   div_clk    retimed divided clock (vclk levels), brought out for the bench's phase measurement
 *   early      bang-bang decision (vclk levels): 1 = divider edge first, lower the frequency
 *   swing_hi   level detector decision (vdco levels): 1 = swing above the selected reference
