@@ -38,7 +38,7 @@ Runs (trapezoidal rule throughout):
            with the logic's delay, the first edge's phase against the next reference edge;
   bbpd     ft_refrx with its two ft_c2c and ft_bbpd, loaded as in ft_top: the reference's delay
            at vclk and vclk + 10 mV (its every node in bb_cal.raw); then with the divided clock
-           through the TSPC stages and ft_retime's driver, released as in the release runs, six
+           through the TSPC stages and ft_retime's driver, released as in the release runs, nine
            skews: the detector's balance point and, from the decision times, its regeneration
            time constant and metastability window;
   noise    the clock path's random jitter, an estimate: at each stage's mid-swing instant of one
@@ -904,10 +904,12 @@ BB_EXPOSE = RAIL_NETS + ["c2"]
 BB_TAIL = 1.2e-9                # a run ends this long after its last reference edge (twice slow's delay)
 BB_CAPTURE_MARGIN = 0.2e-9      # the sweep ends this long after its last capture edge
 # phi = t_div - t_ref swept, each cycle's decision time read inside the StrongARM: wide enough
-# for a balance point a few ps off, and 1 ps apart about zero, so that the bracket tells a
-# balance point within +-1 ps (the edges are placed from runs of the divider alone and the
-# receiver alone, and land up to ~1 ps off; the measured skews are used)
-SKEWS = np.array([-3.0, -1.5, -0.5, 0.5, 1.5, 3.0]) * 1e-12
+# for a balance point a few ps off, and 0.5 ps apart where the bracket falls, so that it tells a
+# balance point within +-1 ps. The edges are placed from runs of the divider alone and the
+# receiver alone and land 1-2 ps later than placed (bbpd_skew_miss_ps; the release run's vclk
+# carries no receiver current through its 1 ohm), so the dense part is placed below zero; the
+# measured skews are used
+SKEWS = np.array([-3.0, -2.5, -2.0, -1.5, -1.0, -0.5, 0.0, 1.0, 3.0]) * 1e-12
 
 
 def bbpd_lines(bench, name, ref_times, tstop, *, vclk=None, divider=False, raw=None):
