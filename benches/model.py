@@ -39,7 +39,7 @@ Runs (trapezoidal rule throughout):
            with the logic's delay, the first edge's phase against the next reference edge;
   bbpd     ft_refrx with its two ft_c2c and ft_bbpd, loaded as in ft_top: the reference's delay
            at vclk and vclk + 10 mV (its every node in bb_cal.raw); then with the divided clock
-           through the TSPC stages and ft_retime's driver, released as in the release runs, four
+           through the TSPC stages and ft_retime's driver, released as in the release runs, nine
            skews: the detector's balance point and, from the decision times, its regeneration
            time constant and metastability window;
   noise    the clock path's random jitter, an estimate: at each stage's mid-swing instant of one
@@ -469,7 +469,7 @@ P_TMAX = T_OUT / 50             # the loop bench's step; the same runs at T/200 
 # reference's receiver and converters, the detector and the rails' blocks go
 P_DROP = {"ft_bias", "ft_ldo", "ft_buf", "ft_peakdet", "ft_bbpd", "ft_refrx", "sg13g2_tiehi",
           "sg13g2_tielo"}
-P_DROP_INST = ("xcra", "xcrb")  # the reference's two ft_c2c copies
+P_DROP_INST = ("xcra", "xcrb", "xlck")   # the reference's two ft_c2c copies, the logic's clock root
 P_RELEASE = 0.6e-9              # divider reset released (the tank swings by then)
 P_REQ_LEAD = 1.25e-9            # a request starts this long before its window opens (in lock: the
                                 # logic's ~1 ns after a reference edge, the window ~2.25 ns after it)
@@ -634,8 +634,8 @@ RT_STAGE_SPAN = 2 * T_C2 + 0.2e-9   # a bisection run's: the first stage rises o
 RT_FIRST = 1.0e-9               # earliest release (the divider held some two c2 periods); the
                                 # detector's sweep releases the divider here too
 RT_STEPS = 3                    # bisection steps: a T_C2 / 8 = 52 ps bracket (+-26 ps)
-# div_clk's and pwin's loads as in ft_top: the detector, the dummy gate, the P gates
-RT_KEEP = {"ft_div_tspc", "ft_retime", "ft_bbpd", "sg13g2_and2_1", "sg13g2_nand2_1"}
+# div_clk's and pwin's loads as in ft_top: the detector, the dummy gate and clock root, the P gates
+RT_KEEP = {"ft_div_tspc", "ft_retime", "ft_bbpd", "sg13g2_and2_1", "sg13g2_nand2_1", "sg13g2_buf_8"}
 RT_STAGE = "xtop.q1"            # the first TSPC stage's output
 RT_AFTER = 0.1e-9               # a release run ends this long after the edge it is read on
 # the logic's clock to output as the loop deck models it (benches/loop.py): the adc_bridge's 5 ps
@@ -936,16 +936,22 @@ def phase_noise_runs(bench, band, tail, isf, base, k_cs, fig):
 
 BB_TMAX = 4e-12                 # the detector's sweep: 4 ps at most (the edges take shorter steps)
 BB_CAL_TMAX = 8e-12             # the receiver's delays alone
-BB_KEEP = {"ft_refrx", "ft_c2c", "ft_bbpd", "sg13g2_nand2_1"}   # receiver, its converters, detector
+# receiver, its converters, detector, and both inputs' loads: the level detector's clock gate's
+# dummy and the logic's clock root with its twin
+BB_KEEP = {"ft_refrx", "ft_c2c", "ft_bbpd", "sg13g2_nand2_1", "sg13g2_buf_8"}
 BB_DIVIDER = {"ft_div_tspc", "ft_retime", "sg13g2_and2_1"}      # and the divided clock's cells
 BB_DROP_INST = ("xcc",)         # the divider's converter: c2 comes from a source here
 BB_T0 = 2e-9                    # first reference edge; ref held at vdd/2 until 1 ns before it
 BB_EXPOSE = RAIL_NETS + ["c2"]
 BB_TAIL = 1.2e-9                # a run ends this long after its last reference edge (twice slow's delay)
 BB_CAPTURE_MARGIN = 0.2e-9      # the sweep ends this long after its last capture edge
-# phi = t_div - t_ref swept: wide enough for a balance point a few ps off (it only shifts the
-# lock point, so +-1 ps will do), each cycle's decision time read inside the StrongARM
-SKEWS = np.array([-3.0, -1.0, 1.0, 3.0]) * 1e-12
+# phi = t_div - t_ref swept, each cycle's decision time read inside the StrongARM: wide enough
+# for a balance point a few ps off, and 0.5 ps apart where the bracket falls, so that it tells a
+# balance point within +-1 ps. The edges are placed from runs of the divider alone and the
+# receiver alone and land 1-2 ps later than placed (bbpd_skew_miss_ps; the release run's vclk
+# carries no receiver current through its 1 ohm), so the dense part is placed below zero; the
+# measured skews are used
+SKEWS = np.array([-3.0, -2.5, -2.0, -1.5, -1.0, -0.5, 0.0, 1.0, 3.0]) * 1e-12
 
 
 def bbpd_lines(bench, name, ref_times, tstop, *, vclk=None, divider=False, raw=None):
@@ -968,8 +974,8 @@ def bbpd_lines(bench, name, ref_times, tstop, *, vclk=None, divider=False, raw=N
     lines += rails(bench, vclk=vclk) + logic_sources(bench.vdd, levels)
     lines += c2_source(bench) if divider else []
     lines += [f"Vref refs 0 pwl({' '.join(ref)})", "Rref refs ref 50",
-              "* ref_clk's other loads: the level detector's clock gate and the logic's clock input",
-              "Xpkl pkl_y ref_clk vdco vdco 0 sg13g2_nand2_1", "Clogic ref_clk 0 10f",
+              "* ref_clk's load in ft_peakdet, left out here: the level detector's clock gate",
+              "Xpkl pkl_y ref_clk vdco vdco 0 sg13g2_nand2_1",
               top_instance("ft_bb_part", ports, expose)]
     lines += loose_ends(ports, set(levels) | {"ref", "ref_clk", "div_clk", "early", "vdd"})
     lines += ["Cearly early 0 10f"]
@@ -1338,7 +1344,8 @@ DRV_BITS = (0.5e-9, 1.5e-9)     # every fine bit up, then down (the kit drivers'
 DRV_T0 = 2.5e-9                 # first reference edge of the pattern of lock
 DRV_PWIN = 2.25e-9              # pwin opens this long after a reference edge (ft_retime, in lock)
 DRV_CYCLES = 3                  # the pattern's first cycle settles, its whole period after is read
-DRV_KEEP = {"ft_coil", "ft_dco", "ft_peakdet", "sg13g2_and2_1", "ft_ldo"}
+# ref_clk, from a bench inverter here, carries the level detector and the logic's clock root
+DRV_KEEP = {"ft_coil", "ft_dco", "ft_peakdet", "sg13g2_and2_1", "ft_ldo", "sg13g2_buf_8"}
 
 
 def drivers_lines(bench, name):
@@ -1351,7 +1358,7 @@ def drivers_lines(bench, name):
     the sigma-delta's LSB up, then a pn window and the LSB down; the level detector clocked by
     ref_clk every cycle."""
     sub, ports = top_part("ft_drv_part", keep=DRV_KEEP, expose=RAIL_NETS + ["pwin", "vref"],
-                          drop_inst=("xldob",))
+                          drop_inst=("xldob", "xlckd"))
     edges = [DRV_T0 + k * T_REF for k in range(DRV_CYCLES)]
     when = [e + LOGIC_DELAY for e in edges]
     levels = {**codes(32, 0, 16), "dco_en": 0, "div_rst": 1, "win": 0}
@@ -1376,7 +1383,7 @@ def drivers_lines(bench, name):
     lines += rails(bench, ldo_a=True) + logic_sources(bench.vdd, levels)
     lines += [f"Vpw pws 0 pwl({' '.join(win)})", "Rpw pws pwi 100", "Xpw pwin pwi vclk 0 sg13g2_inv_2",
               f"Vrc rcs 0 pwl({' '.join(ref)})", "Rrc rcs rci 100", "Xrcb rcb rci vclk 0 sg13g2_inv_2",
-              "Xrc ref_clk rcb vclk 0 sg13g2_inv_4", "Clogic ref_clk 0 10f",
+              "Xrc ref_clk rcb vclk 0 sg13g2_inv_4",
               top_instance("ft_drv_part", ports, RAIL_NETS + ["pwin", "vref"])]
     lines += loose_ends(ports, set(levels) | {"ta", "tb", "ref_clk", "swing_hi", "vdd"})
     vectors = ["v(vdco)"] + [f"v(fine{b})" for b in range(8)]
@@ -1618,6 +1625,7 @@ PRINTED = [
     ("s_clk_ps_per_mv", "s_clk_s_per_v", 1e9), ("tbuf_ps_per_mv", "tbuf_s_per_v", 1e9),
     ("trx_ps", "trx_s", 1e12),
     ("bbpd_offset_ps", "bbpd_offset_s", 1e12), ("bbpd_offset_res_ps", "bbpd_offset_res_s", 1e12),
+    ("bbpd_skew_miss_ps", "bbpd_skew_miss_s", 1e12),
     ("bbpd_tau_ps", "bbpd_tau_s", 1e12), ("bbpd_decide_1ps_ns", "bbpd_decide_1ps_s", 1e9),
     ("bbpd_window_s", "bbpd_window_s", 1),
     ("div_release_delay_ns", "div_release_delay_s", 1e9), ("div_release_res_ps", "div_release_res_s", 1e12),
