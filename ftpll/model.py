@@ -142,12 +142,12 @@ SPUR_KEYS = ("f_ref", "n_div", "p_step_pos_s", "p_step_neg_s", "p_window_s", "dc
 # settled averages, and a low-gear integral small enough for a 2-5 MHz bandwidth.
 REGISTERS = {
     "CTRL": 0x9C,         # BIAS_WAIT 8192 cycles (select 2); band walk, level control in TRACK, relock on
-    "FRAC": 7,            # integrator fraction bits: KI_LOW = 1 is 1/128 LSB a cycle
+    "FRAC": 8,            # integrator fraction bits: KI_LOW = 1 is 1/256 LSB a cycle
     "PIPE": 0,            # one more register stage on the codes
     "KP_HIGH": 28,        # high gear (ACQUIRE), fine LSB: pulls in +-200 ps of release phase
     "KP_MED": 3,          # medium gear (SETTLE, STEP_CAL, spells in TRACK): 1 ps a cycle
-    "KI_HIGH": 128,       # 1 LSB a cycle: +-10 MHz (40-53 LSB) in about 50 cycles
-    "KI_MED": 24,         # 3/16 LSB a cycle: KP_MED / KI_MED well above 2 (the loop delay) damps it
+    "KI_HIGH": 255,       # 255/256 LSB a cycle (the field's top): +-10 MHz (40-53 LSB) in about 50 cycles
+    "KI_MED": 48,         # 3/16 LSB a cycle: KP_MED / KI_MED well above 2 (the loop delay) damps it
     "KI_LOW": 1,          # low gear (TRACK): its proportional path is the P unit
     "D_RST": 2,           # cycles of divider reset in ACQUIRE
     "T_ACQ": 160,         # cycles of high gear: the pull-in of a release 0.5-1.1 ns late, then
@@ -158,7 +158,7 @@ REGISTERS = {
     "W_LOG2": 4,          # STEP_CAL's and the spells' averages over 2^W_LOG2 cycles
     "BSTEP": 69,          # nominal band step, fine LSB: between fast's 64 and typ's 74.4
     "TSTEP": 12,          # nominal tail step, 1/16 fine LSB (signed): typ's 0.78 LSB
-    "BAL2": 10,           # lock: |#early - #late| <= 20 in a window (the P unit toggles a settled loop)
+    "BAL2": 14,           # lock: |#early - #late| <= 28 in a window (a residual of 0.09 LSB at the P step)
     "RUN8": 3,            # a run of 24 equal decisions starts a spell; loss if it outlasts it
     "LOCKINT": 2,         # lock: int(acc) steady within this many LSB a window
     "SLIP": 0,            # lock and loss: divider edges 64 +- SLIP a window

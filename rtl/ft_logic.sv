@@ -99,7 +99,7 @@ module ft_logic #(
   logic signed [7:0] tstep_nom;
   logic [5:0]  lock_bal;
   logic [6:0]  run_len;
-  logic signed [15:0] sband, stail;
+  logic signed [AW:0] sband, stail;   // 2^-FRAC LSB
   logic [2:0]  cause;
 
   ft_regs #(
@@ -145,7 +145,7 @@ module ft_logic #(
   logic        load, adj_en, set, ld_run, ld_restart, ld_wstart, walk, run_sp, loss, run_hit;
   logic [AW-1:0] set_val;
   logic [7:0]  load_fine;
-  logic signed [16:0] adj;
+  logic signed [AW:0] adj;
   logic [5:0]  band_s;
   logic [4:0]  tail_s;
   logic        e_bit;        // the captured detector bit (ft_pi's), for ACQUIRE's pull-in

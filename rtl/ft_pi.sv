@@ -6,8 +6,8 @@
 //   pp/pn  <= e > 0 / e < 0 in low gear only: one reference cycle of P-unit request
 //
 // c_sd is the carry of a first-order sigma-delta on the fraction (ft_sd1), so the mean of the
-// fine code carries the integrator's fraction. KI is in units of 2^-FRAC fine LSB: with FRAC = 7,
-// KI = 32 is 1/4 LSB a cycle, KI = 1 is 1/128. The gains come from the register block.
+// fine code carries the integrator's fraction. KI is in units of 2^-FRAC fine LSB: with FRAC = 8,
+// KI = 64 is 1/4 LSB a cycle, KI = 1 is 1/256. The gains come from the register block.
 // adj (signed, 2^-FRAC LSB, with adj_en) moves the integrator in the same cycle as a band or
 // tail step, so that the fine code takes over the step's frequency at once (band walk, level
 // control in TRACK); it acts in every gear, GEAR_OFF included. set puts set_val, fraction and
@@ -35,7 +35,7 @@ module ft_pi #(
   input  logic              load,       // load the integrator from load_fine
   input  logic [7:0]        load_fine,
   input  logic              adj_en,     // add adj to the integrator this cycle
-  input  logic signed [16:0] adj,       // 2^-FRAC LSB
+  input  logic signed [8+FRAC:0] adj,   // 2^-FRAC LSB
   input  logic              set,        // the integrator takes set_val this cycle
   input  logic [8+FRAC-1:0] set_val,    // 2^-FRAC LSB
   output logic [7:0]        fine,       // fine bank code, higher = higher frequency

@@ -75,10 +75,13 @@ package ft_pkg;
   localparam int         T_BIAS_UNIT = 2048; // cycles of the shortest BIAS_WAIT (13.7 us)
   localparam int         DEF_KP_HIGH = 28;   // fine LSB: 10 ps a cycle pulls in the release phase
   localparam int         DEF_KP_MED  = 3;    // fine LSB: about 1 ps a cycle
-  localparam int         DEF_KI_HIGH = 128;  // 1 LSB a cycle: +-10 MHz (40-53 LSB) in about 50
-  localparam int         DEF_KI_MED  = 24;   // 3/16 LSB a cycle: KP_MED / KI_MED well above the
+  localparam int         DEF_KI_HIGH = 255;  // 255/256 LSB a cycle (the field's top): +-10 MHz
+                                             // (40-53 LSB) in about 50
+  localparam int         DEF_KI_MED  = 48;   // 3/16 LSB a cycle: KP_MED / KI_MED well above the
                                              // loop delay's 2 cycles, so the medium gear is damped
-  localparam int         DEF_KI_LOW  = 1;    // 1/128 LSB a cycle: bandwidth 2-5 MHz with the P unit
+  localparam int         DEF_KI_LOW  = 1;    // 1/256 LSB a cycle: with the P unit's 0.08 ps step
+                                             // its zero stays far enough below the crossover for
+                                             // 60 degrees of margin and 2 dB of peaking at slow
   localparam int         DEF_D_RST   = 2;    // cycles of divider reset in ACQUIRE
   localparam int         DEF_SLIP    = 0;    // divider minus reference edges allowed in a window
   localparam int         DEF_T_ACQ   = 160;  // cycles of high gear: the divider's first edge
@@ -88,19 +91,21 @@ package ft_pkg;
   localparam int         DEF_T_SET   = 120;  // cycles of medium gear in SETTLE: the last 48 start
                                              // A0's 64-cycle average well after high gear's end
   localparam int         DEF_T_WALK  = 128;  // cycles of medium gear in a spell (walk, tail step,
-                                             // run of equal signs), before its average: with the
-                                             // half-LSB P unit the low gear holds only ~0.1 LSB
-                                             // of frequency error, so the spell settles fully
+                                             // run of equal signs), before its average: the low
+                                             // gear's P step (about 0.08 ps) holds at most about
+                                             // 0.2 LSB of frequency error, so the spell settles fully
   localparam int         DEF_T_CAL8  = 2;    // STEP_CAL's settling after a trial step, units of 8
   localparam int         DEF_W_LOG2  = 4;    // STEP_CAL's trials and the spells average 2^4 = 16
                                              // cycles; A0, TRACK's start, 4 x 16
   localparam int         DEF_BSTEP   = 69;   // nominal band step, fine LSB: between fast's 64 and
                                              // typ's 74; STEP_CAL measures the true one
   localparam int         DEF_TSTEP   = 12;   // nominal tail step at typ: 196 kHz, 0.78 LSB ~ 12/16
-  localparam int         DEF_BAL2    = 10;   // sign balance |early - late| <= 20 of 64: the P
-                                             // unit (0.11-0.14 ps) toggles a settled low gear;
-                                             // a loop parked on one side, or limit-cycling on
-                                             // its integral, is not locked
+  localparam int         DEF_BAL2    = 14;   // sign balance |early - late| <= 28 of 64: a low
+                                             // gear left r ps a cycle off balances at a mean
+                                             // decision r / p (p, the P step: 0.07-0.09 ps),
+                                             // so 28 of 64 accepts about 0.09 LSB, the hand-
+                                             // over's budget; a loop parked on one side is not
+                                             // locked
   localparam int         DEF_RUN8    = 3;    // a run of 24 equal signs starts a spell of medium
                                              // gear, before the phase runs far; loss when the run
                                              // outlasts it (24 + T_WALK)
@@ -110,7 +115,8 @@ package ft_pkg;
   localparam int         ALC_PERIOD  = 8;    // cycles per level-control measurement (not a register)
 
   // Fixed by the frequency plan and the fine bank, not registers.
-  localparam int FRAC       = 7;     // integrator fraction bits (a build parameter of ft_logic)
+  localparam int FRAC       = 8;     // integrator fraction bits (a build parameter of ft_logic):
+                                     // KI_LOW's least step, 1/256 LSB a cycle, is the low gear's
   localparam int WIN        = 64;    // lock-detector window, reference cycles
   localparam int WALK_HI    = 217;   // band walk above this integer part (85% of the range)
   localparam int WALK_LO    = 38;    // band walk below this integer part

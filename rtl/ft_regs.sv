@@ -37,8 +37,8 @@ module ft_regs #(
   input  logic [3:0]        st_state,
   input  logic              st_lock,
   input  logic [2:0]        st_cause,
-  input  logic signed [15:0] st_sband,   // band step in use, 2^-FRAC LSB
-  input  logic signed [15:0] st_stail,   // tail step in use, 2^-FRAC LSB
+  input  logic signed [8+FRAC:0] st_sband, // band step in use, 2^-FRAC LSB
+  input  logic signed [8+FRAC:0] st_stail, // tail step in use, 2^-FRAC LSB
   // fields out
   output logic              search_byp,
   output logic              cal_byp,
@@ -99,17 +99,18 @@ module ft_regs #(
   end
 
   // ---- read mux ----
+  localparam int RW = 10 + FRAC;   // a step in use, signed, with room for the rounding's add
   logic [7:0] sband_rd, stail_rd;
   always_comb begin
     // band step: fine LSB, rounded, 0..255
-    logic signed [15:0] b;
-    logic signed [15:0] t;
-    b = (st_sband + 16'(1 << (FRAC - 1))) >>> FRAC;
+    logic signed [RW-1:0] b;
+    logic signed [RW-1:0] t;
+    b = (RW'(st_sband) + RW'(1 << (FRAC - 1))) >>> FRAC;
     if (b < 0)        sband_rd = 8'd0;
     else if (b > 255) sband_rd = 8'd255;
     else              sband_rd = b[7:0];
     // tail step: 1/16 LSB, rounded, -128..127
-    t = (st_stail + 16'(1 << (FRAC - 5))) >>> (FRAC - 4);
+    t = (RW'(st_stail) + RW'(1 << (FRAC - 5))) >>> (FRAC - 4);
     if (t < -128)     stail_rd = 8'h80;
     else if (t > 127) stail_rd = 8'h7F;
     else              stail_rd = t[7:0];

@@ -58,7 +58,7 @@ module ft_seq #(
   output logic        load,         // load the integrator's integer part from load_fine
   output logic [7:0]  load_fine,
   output logic        adj_en,       // move the integrator by adj
-  output logic signed [16:0] adj,
+  output logic signed [8+FRAC:0] adj,  // 2^-FRAC LSB
   output logic        set,          // put set_val in the integrator
   output logic [8+FRAC-1:0] set_val,
   // lock detector
@@ -74,14 +74,16 @@ module ft_seq #(
   output logic [5:0]  band,
   output logic        dco_en,
   output logic        div_rst,
-  output logic signed [15:0] sband,
-  output logic signed [15:0] stail,
+  output logic signed [8+FRAC:0] sband,  // band step in use, 2^-FRAC LSB
+  output logic signed [8+FRAC:0] stail,  // tail step in use, 2^-FRAC LSB
   output logic [2:0]  cause
 );
   import ft_pkg::*;
 
   localparam int AW   = 8 + FRAC;   // integrator width
   localparam int SUMW = AW + 9;     // sum of up to 4 x 2^7 integrator values
+  localparam int SW   = AW + 1;     // a step in the integrator's units, signed (adj, S_band, S_tail)
+  localparam int NW   = AW + 2;     // the integrator plus or minus a nominal step, signed
 
   // ---- registers ----
   logic [15:0]          tm;        // cycles in the present state
@@ -101,7 +103,7 @@ module ft_seq #(
   // ---- decoded values ----
   logic [7:0]           acc_int;
   logic [2:0]           d_eff;
-  logic signed [17:0]   nom_b, nom_t;
+  logic signed [NW-1:0] nom_b, nom_t;
   logic [SUMW-1:0]      asum_all;
   logic [AW-1:0]        avg;
   logic [15:0]          w16;       // 2^W
@@ -111,8 +113,8 @@ module ft_seq #(
   logic                 go_cal;    // SETTLE goes on to STEP_CAL (unless it re-acquires)
   assign acc_int  = acc[AW-1:AW-8];
   assign d_eff    = (d_rst == 3'd0) ? 3'd1 : d_rst;
-  assign nom_b    = 18'(bstep_nom) <<< FRAC;                     // fine LSB to 2^-FRAC LSB
-  assign nom_t    = 18'(tstep_nom) <<< (FRAC - 4);               // 1/16 LSB to 2^-FRAC LSB
+  assign nom_b    = NW'(bstep_nom) <<< FRAC;                     // fine LSB to 2^-FRAC LSB
+  assign nom_t    = NW'(tstep_nom) <<< (FRAC - 4);               // 1/16 LSB to 2^-FRAC LSB
   assign asum_all = asum + SUMW'(acc);
   assign w16      = 16'd1 << w_log2;
   assign c_a0     = w16 - 16'd1;
@@ -134,9 +136,9 @@ module ft_seq #(
   assign s_tail_meas = dir_t ? $signed({1'b0, avg}) - $signed({1'b0, a0}) : $signed({1'b0, a0}) - $signed({1'b0, avg});
 
   // a value for the integrator, saturated to its range
-  function automatic logic [AW-1:0] sat_acc(input logic signed [17:0] v);
+  function automatic logic [AW-1:0] sat_acc(input logic signed [NW-1:0] v);
     if (v < 0)                        return '0;
-    else if (v > 18'((1 << AW) - 1))  return AW'((1 << AW) - 1);
+    else if (v > NW'((1 << AW) - 1))  return AW'((1 << AW) - 1);
     else                              return v[AW-1:0];
   endfunction
 
@@ -239,7 +241,7 @@ module ft_seq #(
       ST_SETTLE:
         if (requal) begin
           adj_en = 1'b1;
-          adj    = (bs_qstep > 0) ? 17'(-nom_b) : 17'(nom_b);
+          adj    = (bs_qstep > 0) ? SW'(-nom_b) : SW'(nom_b);
         end else if (to_track && 16'(t_set) >= w16) begin
           set     = 1'b1;
           set_val = avg;
@@ -247,10 +249,10 @@ module ft_seq #(
       ST_STEP_CAL: begin
         if (tm == c_a0) begin                       // band trial from A0, nominal step off
           set     = 1'b1;
-          set_val = sat_acc(band[0] ? 18'(avg) + nom_b : 18'(avg) - nom_b);
+          set_val = sat_acc(band[0] ? NW'(avg) + nom_b : NW'(avg) - nom_b);
         end else if (tm == c_b) begin               // band back; tail trial from A0
           set     = 1'b1;
-          set_val = sat_acc((tail == 5'd31) ? 18'(a0) + nom_t : 18'(a0) - nom_t);
+          set_val = sat_acc((tail == 5'd31) ? NW'(a0) + nom_t : NW'(a0) - nom_t);
         end else if (tm == c_t) begin               // tail back: A0
           set     = 1'b1;
           set_val = a0;
@@ -262,13 +264,13 @@ module ft_seq #(
           set_val = avg;
         end else if (sp_n == 9'd0 && tail_stepped) begin
           adj_en = 1'b1;
-          adj    = alc_step_up ? -17'(stail) : 17'(stail);
+          adj    = alc_step_up ? -SW'(stail) : SW'(stail);
         end else if (walk_up) begin
           adj_en = 1'b1;
-          adj    = -17'(sband);
+          adj    = -SW'(sband);
         end else if (walk_dn) begin
           adj_en = 1'b1;
-          adj    = 17'(sband);
+          adj    = SW'(sband);
         end
       default: ;
     endcase
@@ -314,8 +316,8 @@ module ft_seq #(
         case (state)
           ST_RESET: begin
             tm    <= '0;
-            sband <= 16'(nom_b);
-            stail <= 16'(nom_t);
+            sband <= SW'(nom_b);
+            stail <= SW'(nom_t);
             if (hold) begin
               state  <= ST_HOLD;
               dco_en <= 1'b1;
@@ -326,8 +328,8 @@ module ft_seq #(
 
           ST_HOLD: begin
             tm    <= '0;
-            sband <= 16'(nom_b);
-            stail <= 16'(nom_t);
+            sband <= SW'(nom_b);
+            stail <= SW'(nom_t);
             if (!hold) begin
               state     <= ST_ACQUIRE;
               from_hold <= 1'b1;
@@ -335,8 +337,8 @@ module ft_seq #(
           end
 
           ST_BIAS_WAIT: begin
-            sband <= 16'(nom_b);
-            stail <= 16'(nom_t);
+            sband <= SW'(nom_b);
+            stail <= SW'(nom_t);
             if (ends(tm, 16'(t_bias))) begin
               state  <= search_byp ? ST_ALC_BAND : ST_ALC_MID;
               tm     <= '0;
@@ -368,8 +370,8 @@ module ft_seq #(
           end
 
           ST_SEARCH: begin
-            sband <= 16'(nom_b);
-            stail <= 16'(nom_t);
+            sband <= SW'(nom_b);
+            stail <= SW'(nom_t);
             rq    <= '0;
             tm    <= '0;
             if (bs_done) begin
@@ -466,10 +468,10 @@ module ft_seq #(
             end else if (tm == c_b) begin
               asum  <= '0;
               dir_t <= (tail == 5'd31);
-              if (s_band_meas > 0 && 18'(s_band_meas) < (nom_b <<< 1)) sband <= 16'(s_band_meas);
+              if (s_band_meas > 0 && NW'(s_band_meas) < (nom_b <<< 1)) sband <= SW'(s_band_meas);
             end else if (tm == c_t) begin
               asum      <= '0;
-              stail     <= 16'(s_tail_meas);
+              stail     <= SW'(s_tail_meas);
               state     <= ST_TRACK;
               trk_first <= 1'b1;
               tm        <= '0;
@@ -511,8 +513,8 @@ module ft_seq #(
                 asum   <= '0;
                 sp_ref <= 1'b0;
                 run_sp <= 1'b0;
-                if (sp_ref && s_band_meas > 0 && 18'(s_band_meas) < (nom_b <<< 1))
-                  sband <= 16'(s_band_meas);
+                if (sp_ref && s_band_meas > 0 && NW'(s_band_meas) < (nom_b <<< 1))
+                  sband <= SW'(s_band_meas);
               end
             end
           end

@@ -7,7 +7,7 @@ import pytest
 
 from ftpll import agree, model
 
-FLAGS = "-GKP_HIGH=10 -GKI_HIGH=16 -GT_ACQ=6 -GT_SET=28"   # a near-lock build's registers
+FLAGS = "-GKP_HIGH=10 -GKI_HIGH=32 -GT_ACQ=6 -GT_SET=28"   # a near-lock build's registers
 T_REF, LSB, DELAY, DF = 1 / 150e6, 259.8e3, 2.3e-9, 90e3
 
 
@@ -188,7 +188,7 @@ def test_latency_must_be_the_rtls():
 def test_registers_come_from_the_record():
     rec = record()
     regs = agree.record_registers(rec)
-    assert (regs["KP_HIGH"], regs["KI_HIGH"], regs["T_ACQ"], regs["T_SET"]) == (10, 16, 6, 28)
+    assert (regs["KP_HIGH"], regs["KI_HIGH"], regs["T_ACQ"], regs["T_SET"]) == (10, 32, 6, 28)
     assert regs["KP_MED"] == model.REGISTERS["KP_MED"]
     rec["logic"]["KP_HIGH"] = 40                               # wider than its field
     with pytest.raises(agree.AgreeError):

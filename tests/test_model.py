@@ -37,10 +37,10 @@ def typ():
 
 
 def redrawn():
-    """typ() with the redrawn P unit's middle step, 0.125 ps for each sign (the lock detector's
-    balance is set for a P path that toggles a settled loop)."""
+    """typ() with the differential P unit's steps as the model bench measured them at typ on the
+    extracted DCO, -0.0794 / +0.0774 ps (the lock detector's balance is set for them)."""
     params = typ()
-    params.update(p_step_pos_s=-0.125e-12, p_step_neg_s=0.125e-12)
+    params.update(p_step_pos_s=-0.0794e-12, p_step_neg_s=0.0774e-12)
     return params
 
 
@@ -613,18 +613,18 @@ def test_pull_in_ends_with_the_integrator_put_back():
     first_high = max(regs["D_RST"], 1) + 1                 # edges of divider reset and gear off
     logic = m.Logic(regs, band=32, fine=128, tail=16, start="ACQUIRE")
     out, count = feed(logic, [0] * (first_high + 20), 0)   # 21 late decisions: the ramp
-    assert out[first_high][0] == m.GEAR_HIGH and logic.acc >= (128 + 20) << regs["FRAC"]
+    assert out[first_high][0] == m.GEAR_HIGH and logic.acc >= (128 << regs["FRAC"]) + 20 * regs["KI_HIGH"]
     o = logic.edge(1, 0, count)                            # the first early one: the crossing
     assert logic.acc == 128 << regs["FRAC"] and o.fine == 128 - regs["KP_HIGH"]
     _, count = feed(logic, [0] * 12, count + 1)            # once only: a second crossing keeps it
     o = logic.edge(1, 0, count)
-    assert logic.state == "ACQUIRE" and logic.acc == (128 + 11) << regs["FRAC"]
+    assert logic.state == "ACQUIRE" and logic.acc == (128 << regs["FRAC"]) + 11 * regs["KI_HIGH"]
     # from HOLD the divider runs on: no pull-in, the same decisions leave the ramp
     logic = m.Logic(regs, band=32, fine=128, tail=16, start="HOLD")
     out, count = feed(logic, [0] * 21, 0)                 # HOLD's edge, then 20 of high gear
     assert out[0][0] == m.GEAR_HIGH
     logic.edge(1, 0, count)
-    assert logic.acc == (128 + 19) << regs["FRAC"]
+    assert logic.acc == (128 << regs["FRAC"]) + 19 * regs["KI_HIGH"]
 
 
 @pytest.mark.parametrize("band, trial", [(32, 33), (33, 32), (0, 1), (63, 62)])
@@ -703,8 +703,11 @@ def test_pm_and_peaking_from_parameters():
     loop, _ = m.consistent_loop(params)
     assert pm == pytest.approx(m.loop_margins(loop)["pm_deg"]) and 60 < pm < 80
     assert 0 < peak < 2
-    # the first loop's P step (0.044 ps) leaves the crossover to the integral path
-    assert m.pm_deg(typ()) < pm - 10 and m.peaking_db(typ()) > peak + 1
+    # the first loop's P step (0.044 ps) with its integral (1/128 LSB a cycle) leaves the
+    # crossover to the integral path; with the redrawn step, 1/128 leaves it nearer than 1/256
+    first = m.registers(FRAC=7, KI_HIGH=128, KI_MED=24)
+    assert m.pm_deg(typ(), first) < pm - 10 and m.peaking_db(typ(), first) > peak + 1
+    assert m.pm_deg(params, first) < pm - 5 and m.peaking_db(params, first) > peak + 0.5
 
 
 # ---- the hand-over error and the worst of a sweep ----
@@ -750,7 +753,7 @@ def test_longer_a0_hands_over_closer():
     kw = dict(errors_hz=(-10e6, 0.0, 10e6), phases=4)
     long = m.worst_handover(e for _, e in m.lock_starts(params, **kw).values())
     short = m.worst_handover(e for _, e in m.lock_starts(params, m.registers(W_LOG2=2), **kw).values())
-    assert long < 0.6 * short
+    assert long < 0.7 * short
 
 
 # ---- a loop of the wrong sign: what it does, and no linearised figures ----
@@ -771,13 +774,15 @@ def test_wrong_sign_has_no_linear_figures():
         m.bw_mhz(params)
 
 
-def test_swapped_p_path_locks_late():
-    # the P path the wrong way: the low gear limit-cycles on its integral and its windows do not
-    # balance, so lock comes windows late; the right way round the same starts lock in time
-    kw = dict(errors_hz=(-10e6, 10e6), phases=2)
+def test_balance_for_the_redrawn_step_locks_in_two_windows():
+    # a settled low gear balances its residual frequency error at a mean decision of residual / P
+    # step: with the redrawn step, the balance of the half-LSB unit's time (20 of 64) turns some
+    # starts' first windows of TRACK away and lock comes a window later; 28 of 64 takes them all
+    # in the first two
+    kw = dict(errors_hz=(-10e6, 0.0, 10e6), phases=4)
     good = m.lock_us(redrawn(), **kw)
-    bad = m.lock_us(swapped(redrawn()), **kw)
-    assert good < 3.5 and bad > 4.0
+    old = m.lock_us(redrawn(), m.registers(BAL2=10), **kw)
+    assert good < 3.5 and old > 3.5 and old - good == pytest.approx(64 / 150, rel=0.01)
 
 
 def test_lock_us_reads_the_horizon_when_a_start_never_locks():

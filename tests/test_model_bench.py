@@ -158,7 +158,7 @@ def test_request_without_a_window_fails():
 def loop_params():
     return {
         "f_ref": 150e6, "n_div": 32, "kfine_hz": 252.6e3, "band_step_hz": 18.8e6,
-        "tail_step_hz": 196e3, "p_step_pos_s": -0.125e-12, "p_step_neg_s": 0.125e-12,
+        "tail_step_hz": 196e3, "p_step_pos_s": -0.0794e-12, "p_step_neg_s": 0.0774e-12,
         "bbpd_offset_s": 0.89e-12, "bbpd_window_s": 0.05e-12, "latency_cycles": 1,
         "code_delay_s": 1.0e-9,
         "dco_pn": {"offset_hz": [1e4, 1e5, 1e6, 1e7, 1e8], "dbc_hz": [-55, -85, -112, -132, -148]},
@@ -179,11 +179,11 @@ def test_run_model_prints_what_a_wrong_sign_loop_does(monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "lock_us = " in out and "bw_mhz = " in out and "pm_deg = " in out
     params = loop_params()
-    params["p_step_pos_s"], params["p_step_neg_s"] = 0.125e-12, -0.125e-12
+    params["p_step_pos_s"], params["p_step_neg_s"] = 0.0794e-12, -0.0774e-12
     mb.run_model(params)                                  # no failure: the sign is a result
     captured = capsys.readouterr()
     lock = [float(line.split("=")[1]) for line in captured.out.splitlines() if line.startswith("lock_us")]
-    assert len(lock) == 1 and lock[0] > 4
+    assert len(lock) == 1 and 3 < lock[0] < 11           # what the loop does: TRACK, two windows on
     assert "bw_mhz" not in captured.out and "no bw_mhz" in captured.err and "no pm_deg" in captured.err
 
 
