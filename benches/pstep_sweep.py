@@ -18,7 +18,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ftpll import model  # noqa: E402
 
-STEPS_PS = (0.11, 0.125, 0.14)       # the P unit's step for each sign, as it is redrawn
+STEPS_PS = (0.07, 0.08, 0.09)        # the P unit's step for each sign, around the differential unit's
 UNEQUAL = 1.2                        # pp and pn apart by up to 20%, in both orders
 SIGMA_MARGIN = 1.25
 

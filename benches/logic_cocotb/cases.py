@@ -67,20 +67,21 @@ T_BW = K["T_BIAS_UNIT"] << (K["DEF_CTRL"] >> 6)
 STATE_NAMES = {K[n]: n[3:] for n in K if n.startswith("ST_")}
 
 # ---- plant parameters: the dco bench's typ and fast figures (datasheet), the detector's offset
-# (bbpd bench, typ), the P unit's step as the unit is redrawn for (0.11-0.14 ps for each sign; its
-# middle, 0.125 ps, here), noise levels of the plan (reference floor -150 dBc/Hz, clock path 0.15 ps rms) and an
+# (bbpd bench, typ), the P unit's step for each sign as the model bench measures it at typ and at fast
+# on the extracted DCO, noise levels of the plan (reference floor -150 dBc/Hz, clock path 0.15 ps rms) and an
 # estimate of the DCO's phase noise (-110 dBc/Hz at 1 MHz). code_delay: the logic's clock to
 # output and the code drivers (silicon, not d_cosim's 1 ns); the divider's first edge after its
 # release lands between -0.07 and +0.35 ns of the next reference edge (one 2.4 GHz period of
 # resampling, at the late end of the +-0.35 ns that the register values tolerate).
 PARAMS_TYP = dict(
     f_ref=150e6, n_div=32, kfine_hz=252.6e3, band_step_hz=18.8e6, tail_step_hz=196e3,
-    kpush_hz_per_v=8.0e6, p_step_pos_s=-0.125e-12, p_step_neg_s=0.125e-12, bbpd_offset_s=0.89e-12,
+    kpush_hz_per_v=8.0e6, p_step_pos_s=-0.0794e-12, p_step_neg_s=0.0774e-12, bbpd_offset_s=0.89e-12,
     bbpd_window_s=0.0, latency_cycles=1, code_delay_s=0.2e-9,
     dco_pn={"offset_hz": [1e4, 1e6, 1e8], "dbc_hz": [-50.0, -110.0, -150.0]},
     ref_floor_dbc_hz=-150.0, clk_path_jitter_s=0.15e-12,
     div_release_phase_s=-0.07e-9, div_release_span_s=1 / 2.4e9)
-PARAMS_FAST = dict(PARAMS_TYP, kfine_hz=295.2e3, band_step_hz=18.9e6, tail_step_hz=-1013e3)
+PARAMS_FAST = dict(PARAMS_TYP, kfine_hz=295.2e3, band_step_hz=18.9e6, tail_step_hz=-1013e3,
+                   p_step_pos_s=-0.0862e-12, p_step_neg_s=0.0853e-12)
 
 I0_LSB = 0.5e-3 / 0.1125e-3      # ft_dco's tail DAC: fixed branch over LSB
 
@@ -594,15 +595,15 @@ async def band_walk_track_fast(dut):
 @cocotb.test()
 async def drift_ramp_temperature(dut):
     """A -40 to 125 C ramp of the tank (-60 ppm/K: -47.5 MHz, two and a half band steps), pressed
-    into 300 us: 0.16 MHz/us, about half the low gear's slew (0.30 MHz/us at typ with 1/128 LSB a
-    cycle); band walks hold lock throughout."""
+    into 600 us: 0.08 MHz/us, about half the low gear's slew (0.15 MHz/us at typ with 1/256 LSB a
+    cycle); band walks hold lock throughout, the low gear between them."""
     ch = Checks(dut._log)
     lp = await preset_lock(dut, PARAMS_TYP, band=28, share=-0.1, seed=12)
     ch(lp.now("lock") == 1, f"locked at -40 C (states {' '.join(lp.states_seen())})")
     k0, b0 = lp.k, lp.now("band")
     span = -60e-6 * 165 * f_target(PARAMS_TYP)
-    lp.set_drift(span / 300e-6)
-    await lp.run(45000)
+    lp.set_drift(span / 600e-6)
+    await lp.run(90000)
     lp.set_drift(0.0)
     await lp.run(500)
     walks = lp.now("band") - b0
@@ -611,7 +612,10 @@ async def drift_ramp_temperature(dut):
        f"lock held through the ramp: states {lp.states_seen(k0)}")
     peak = lp.phi_max(k0, lp.k)
     ch(peak < 30e-12, f"peak phase error {peak * 1e12:.1f} ps over the ramp")
-    report(lp, "drift_ramp", walks=walks, peak_phase_ps=f"{peak * 1e12:.2f}")
+    gears = lp.hist["gear"][k0:]
+    low = sum(1 for g in gears if g == K["GEAR_LOW"]) / len(gears)
+    ch(low > 0.8, f"low gear {100 * low:.0f}% of the ramp (spells of medium gear the rest)")
+    report(lp, "drift_ramp", walks=walks, peak_phase_ps=f"{peak * 1e12:.2f}", low_gear_pct=f"{100 * low:.1f}")
     ch.done()
 
 
