@@ -33,6 +33,7 @@ LOGIC_DIR     := build/logic
 # quarter period: settles within 5 ps in 24 cycles at worst and holds within 2.3 ps. With SETTLE
 # 18 cycles the slow corner's loop entered TRACK before its overshoot had recovered (the
 # integrator's average 1.5 LSB high) and slewed 0.5 ps a cycle in low gear (loop bench, slow).
+# KI values are in 2^-FRAC LSB: KI_HIGH 32 is 1/8 LSB a cycle at FRAC 8.
 LOGIC_LOOP_GPARAMS := -GKP_HIGH=10 -GKI_HIGH=32 -GT_ACQ=6 -GT_SET=24 -GW_LOG2=3
 # The loop bench's in-lock run on transistors starts at the divider's balance point and must reach
 # TRACK at once; the RTL has no HOLD-to-TRACK release, so HOLD releases to ACQUIRE with the
