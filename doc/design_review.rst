@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit by reviewers who had no part in it and read only the
 requirements and the plan. Findings DR1-DR11 come from that round; R2-1 to R2-6 from a second
-reading of the plan; R4-1 to R4-8 from a review after the first loop had locked on transistors. Each row names the test or run that covers it; where that part is not built
-yet, the row says so and ``signoff/pending`` lists the part.
+reading of the plan; R4-1 to R4-8 from a review after the first loop had locked on transistors;
+R5-1 to R5-16 from a review after the DCO was drawn (R5-12 to R5-16 from one more reading of the
+plan revised after it). Each row names the test or run that covers it; where that part is not
+built yet, the row says so and ``signoff/pending`` lists the part.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +232,113 @@ yet, the row says so and ``signoff/pending`` lists the part.
      - moderate
      - At least 20% of the tail current to spare at band 0 at slow, kept after extraction.
      - ``dco`` bench: the trimmed code and spare current at each band it trims, every corner.
+   * - R5-1
+     - The low gear did not hold lock: a P step of 0.028-0.049 ps against 0.1-0.3 LSB of drift left
+       by the medium gear; the crossover was the integral path's (34-49 degrees, 5.5 dB), and TRACK
+       made ten equal decisions in a row in the transistor runs.
+     - serious
+     - Differential P unit (one device a side for each sign) at 0.25 um: about 0.08 ps a request,
+       pp and pn within 3%; the integrator's fraction at 8 bits, low-gear integral 1/256 LSB a
+       cycle, so the P path sets the crossover; SETTLE's hand-over averaged over 64 cycles.
+     - ``model`` bench: p_step_pos_ps and p_step_neg_ps from the block runs, pm_deg, peaking_db,
+       bw_mhz (row bandwidth) at every corner; ``loop`` bench: the longest run of equal decisions
+       in TRACK for both runs (in_lock_track_run_max, settle_track_run_max) at every corner.
+   * - R5-2
+     - Row agree_* could not catch a wrong model: agree.py refits offset, LSB, delay and frequency
+       from the settling run, whose DCO is fitted to the in-lock run.
+     - serious
+     - The loop bench makes its own block runs and feeds both the model and the settling run's
+       behavioural DCO from them; nothing refitted from the run compared.
+     - Not built yet (the loop bench still fits the settling run's plant to the in-lock run); rows
+       agree_settle and agree_peak as they stand.
+   * - R5-3
+     - Row lock_corners_hold measured a drift: the in-lock run's TRACK started 0.24-0.55 LSB off.
+     - serious
+     - The in-lock run starts in lock: the integrator preset to a sixteenth of an LSB (pre_frac)
+       from the run's own frequency measurement, and the lock build keeps it through its one cycle
+       each of high and medium gear. Hold over the settling run's last ten cycles: not built yet.
+     - ``loop`` bench in_lock_start_df_lsb and the in-lock run's TRACK decisions; the hold's move
+       to the settling run is later work.
+   * - R5-4
+     - Half-period logic paths from the falling-edge capture through the filter: about 9-10 ns at
+       slow against 3.1 ns.
+     - serious
+     - Both next states from the rising-edge state, the captured bit picking one.
+     - Not built yet; flow rows logic_setup_slow and logic_setup_fast (pending).
+   * - R5-5
+     - At the hot crossing the CML /2 does not divide; at the cold crossing the first TSPC stage
+       stops between 5.0 and 5.4 GHz, the detector takes 2.03 ns for 1 ps, the swing reads 12%.
+     - serious
+     - CML bias against a replica of its load; TSPC and detector sized for the cold crossing; the
+       crossings as rows.
+     - Rows range, swing and divide at cold, hot, ss_bcs and ff_wcs (locked); the misses are on the
+       pending list with their figures; the fixes are not built yet.
+   * - R5-6
+     - Row dj_supply at slow was blamed on LDO A and the pushing, but the model's own split is 2.26
+       ps from vclk and 1.92 ps from vdco, magnitudes added without phases.
+     - serious
+     - A ripple deck on transistors with each path's amplitude and phase.
+     - Not built yet; row dj_supply at slow is on the pending list.
+   * - R5-7
+     - The detector's balance point was +3.0 ps at slow (the logic's clock input missing from
+       ft_top).
+     - moderate
+     - The logic's clock-tree root on ref_clk in ft_top and its twin on div_clk; the receiver's
+       copies of q1 carry copies of q1's switching loads.
+     - ``model`` bench bbpd_offset_ps (the balance point) at every corner, within +-1 ps; the
+       agreement's phase from the balance point is later work (R5-2).
+   * - R5-8
+     - Calibration that never ends or ends wrong without a cause.
+     - moderate
+     - Time-outs into CAL_FAIL with a cause; STEP_CAL's trial towards the fine range's middle.
+     - Not built yet.
+   * - R5-9
+     - Slips unseen for three windows after a step; a restart during the search dropped;
+       count-error cases that cannot fail.
+     - moderate
+     - Slips counted in every window; restart clears the search; cases at the threshold.
+     - Not built yet.
+   * - R5-10
+     - The P unit's sign was never shown on transistors, and a pp/pn swap in ft_top passed.
+     - moderate
+     - The model bench measures each request's step with its sign on transistors (each request's
+       windows read on either P input), and a planted fault crosses the two P gates' outputs.
+     - ``model`` bench p_step_pos_ps and p_step_neg_ps; fault ``tests/faults/pp_pn_swap.patch``.
+   * - R5-11
+     - The lock-time row said 'search included'.
+     - minor
+     - Datasheet: lock from a preset band; the cold start as its own figure.
+     - Datasheet wording; the cold-start model figure is not built yet.
+   * - R5-12
+     - A P-step floor of 0.08 ps gives too little bandwidth at slow and holds only 0.23 LSB.
+     - serious
+     - Planned: 0.11-0.14 ps for each sign. Built: about 0.08 ps (0.072-0.086 over the corners),
+       since 0.11-0.14 ps put the model's -3 dB bandwidth at 6.3 and 8.2 MHz at typ and fast
+       against the 2-5 MHz row (the plan's formula gives the crossover, not the -3 dB point); the
+       hand-over is held within 0.1 LSB instead, and the integral halved for the margin.
+     - ``model`` bench bw_mhz, pm_deg, peaking_db, handover_lsb; ``loop`` bench equal-decision
+       runs; doc/failures.md (Low gear at the redrawn P unit).
+   * - R5-13
+     - Both next states from the rising edge still leave a 9-10 ns path at slow.
+     - serious
+     - The pipeline stage inside the path.
+     - Not built yet; flow rows (pending).
+   * - R5-14
+     - LDO B at 30 dB still leaves the buffer at 0.33 ps pp; the vdco path 1.1-1.5 ps.
+     - serious
+     - Buffer <= 0.025 ps/mV or LDO B >= 36 dB; DCO path <= 0.8 ps pp.
+     - Not built yet; row dj_supply (pending at slow).
+   * - R5-15
+     - Ten in-lock cycles started off the balance point show one P sign, and nothing compares step
+       sizes.
+     - serious
+     - The in-lock run starts in lock (R5-3); the fixed pattern of pp, pn and fine steps compared
+       with the block runs is later work.
+     - ``loop`` bench in-lock TRACK decisions; the pattern is not built yet.
+   * - R5-16
+     - Passives paired with transistors of the same corner only; the CML latch's gain is lowest at
+       ss with bcs resistors.
+     - serious
+     - Passive crossings ss_bcs and ff_wcs as corners holding the DCO's and divider's rows.
+     - Rows range_*_passives, swing_passives, divide_passives (locked); their misses are on the
+       pending list.

@@ -883,6 +883,58 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   so that it stays within half of them; seeding it from ft_bias's own operating point, as the loop
   and model benches do, is the likely fix, not tried.
 
+## Low gear at the redrawn P unit
+
+- **A P step of 0.11-0.14 ps put the low gear's bandwidth over its row.** The half-LSB unit
+  (0.028-0.049 ps a request, model bench) left the crossover to the integral path (34-49 degrees,
+  5.5 dB), so the unit was redrawn differential at about 1.4 fine LSB: 0.40 um a side gave
+  -0.126 / 0.125, -0.116 / 0.115 and -0.135 / 0.134 ps (pp / pn at typ, slow, fast; model bench
+  on the extracted DCO). The model's -3 dB bandwidth was then 6.28 / 4.29 / 8.17 MHz against
+  2-5: the plan's sqrt(2/pi) (dt_p / sigma_in) f_ref / 2 pi is the open loop's crossover, and
+  with some 68 degrees of margin and a cycle of latency the closed loop's -3 dB point lies about
+  1.55 times above it; sigma_in is also lowest at fast (0.53 ps), where the step is largest.
+  No step of 0.11-0.14 ps meets the row at fast. Fix: 0.25 um a side, about 0.08 ps a request
+  (-0.079 / 0.077, -0.075 / 0.072, -0.086 / 0.085 ps), and the low gear's integral halved
+  (next item). The plan's step range is a budget the row shows wrong; the row is the limit.
+- **At 0.08 ps and 1/128 LSB a cycle the peaking at slow was 2.3 dB.** The integral path's zero
+  sat too near the smaller step's crossover (margin 59 degrees at slow, model's linearised loop
+  on the three corners' block runs). Fix: the integrator's fraction from 7 to 8 bits, KI_LOW 1 =
+  1/256 LSB a cycle, KI_HIGH 255 and KI_MED 48 to keep their LSB a cycle: margin 70-72 degrees,
+  peaking 0.85-1.33 dB, bandwidth 2.38-4.46 MHz (model bench at the three corners). The band and
+  tail step registers and their sums widen with FRAC (16 bits would have wrapped on a band step of
+  128 LSB at FRAC 8).
+- **The pn unit's step came out about 2% under pp's** at equal widths: ft_top's AND gate makes
+  pn's gated pulse about 2% shorter at every corner. At 0.25 um the two stay within 3%, far inside
+  the 20% they may differ; the kit's 10 nm finger grid under 0.3 um leaves no finer trim.
+- **SETTLE handed TRACK up to 0.3 LSB.** The medium gear's 16-cycle average of its limit cycle
+  left 0.1-0.3 LSB, more than the low gear can hold. Averaging the fine code with its
+  proportional term was worse (0.8 LSB). Fix: A0, the average TRACK starts from, over SETTLE's last
+  48 cycles and STEP_CAL's first 16 (four times the window at no added time), SETTLE 120 cycles so
+  that the window opens after the slowest starts have settled (at 110 one start in 144 handed over
+  0.106 LSB at slow): worst hand-over 0.046 / 0.075 / 0.046 LSB (model bench).
+- **The lock balance let a swapped P unit through, then blocked the right one.** With pp and pn
+  crossed the model's low gear still locks on its integral path in a limit cycle some 9 ps peak
+  to peak, and the balance of 30 of 64 passed it; at 20 of 64, set for the 0.125 ps step, the
+  0.08 ps step left 2-5 of 144 starts a window late (worst 3.70 us). A settled low gear with a
+  residual error r balances at a mean decision r / dt_p, so the balance must grow as the step
+  shrinks. Fix: 28 of 64 (BAL2 14), every start locked within two windows (3.27 us at every
+  corner, model bench); the swapped unit is caught on a row of its own (section Planted faults).
+- **The detector's balance point was +1.3 / +3.0 / +1.7 ps.** ft_top had no load for the logic's
+  clock input while the model bench hung 10 fF on ref_clk alone, and the receiver's copies of the
+  divider's q1 carried plain gate load where q1 drives switching gates (the second stage and the
+  retimer's clock inverter). Fix: the logic's clock-tree root (a kit buf_8 and its trunk) on
+  ref_clk with its twin on div_clk, and transistor copies of q1's switching loads in the receiver:
+  +0.15 / -0.76 / +0.04 ps (model bench). An 8 um select device in ft_retime took slow to about
+  -0.2 ps but cut the select's settling margin before q1 at the cold crossing from 52 to 10 ps;
+  it was put back.
+- **The model bench's detector sweep read where its edges landed.** Its edges arrive 1.2-1.9 ps
+  later than placed (vclk differs by about 0.5 mV between the release run and the sweep at slow),
+  and with skews at +-1 and +-3 ps the bracket was wider than the +-1 ps the balance must meet.
+  Fix: nine skews, 0.5 ps apart where the bracket falls, and the placement's miss printed.
+- **The jitter estimate's buffer table had no value below 10 kHz.** sigma_in's integral asked the
+  output buffer's noise for offsets down to the DCO table's 10 Hz and failed. Fix: the table's
+  range is the model's integration range, with a test whose DCO curve starts at 10 Hz.
+
 ## Planted faults
 
 - **The LDO fault left slow without an operating point.** The second circuit fault drew the LDO's
