@@ -42,18 +42,20 @@ Cearly early 0 5f
 * ---- analog to digital: thresholds at mid rail, 10 ps bridge delay ----
 .model adc12 adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
 Actl [ref_clk rst_n hold early div_clk] [d_ref d_rst d_hold d_early d_div] adc12
-* presets: band 45 (101101), fine 100 (01100100), tail 19 (10011)
+* presets: band 45 (101101), fine 100 (01100100), fraction 10/16 (1010), tail 19 (10011)
 Apb [hi lo hi hi lo hi] [d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0] adc12
 Apf [lo hi hi lo lo hi lo lo] [d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0] adc12
+Apq [hi lo hi lo] [d_pq3 d_pq2 d_pq1 d_pq0] adc12
 Apt [hi lo lo hi hi] [d_pt4 d_pt3 d_pt2 d_pt1 d_pt0] adc12
 * the level detector inside its window: above vsw_lo (win = 0), below vsw_hi (win = 1)
 .model inv1 d_inverter(rise_delay=10p fall_delay=10p)
 Ainv d_win d_swing inv1
 
-* ---- the logic: in_vec[24:0] and out_vec[30:0], first node = most significant bit ----
+* ---- the logic: in_vec[28:0] and out_vec[30:0], first node = most significant bit ----
 .model ftlogic d_cosim(simulation="build/logic/ft_logic_loop.so" delay=1n)
 Alogic [d_ref d_rst d_hold d_early d_swing d_div d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0
-+ d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]
++ d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pq3 d_pq2 d_pq1 d_pq0
++ d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]
 + [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_pp d_pn
 + d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s3 d_s2 d_s1 d_s0 d_g1 d_g0 d_lock] ftlogic
 
@@ -123,7 +125,7 @@ meas tran fine_hold find fine at=56.83n
 meas tran tail_hold find tail at=56.83n
 meas tran en_hold find env at=56.83n
 meas tran dr_hold find drv at=56.83n
-* ACQUIRE, high gear from the preset 100: early = 0 for the updates at edges 13-15, 1 from 16
+* ACQUIRE, high gear from the preset 100 + 10/16: early = 0 for the updates at edges 13-15, 1 from 16
 meas tran state_acq find state at=90.17n
 meas tran gear_acq find gear at=90.17n
 meas tran fine_13 find fine at=90.17n
@@ -187,9 +189,11 @@ let nfail = nfail + (abs(state_hold - 1) gt 0.1) + (abs(gear_hold) gt 0.1) + (ab
 let nfail = nfail + (abs(fine_hold - 100) gt 0.1) + (abs(tail_hold - 19) gt 0.1)
 let nfail = nfail + (en_hold lt 0.9) + (dr_hold gt 0.1)
 let nfail = nfail + (abs(state_acq - 2) gt 0.1) + (abs(gear_acq - 1) gt 0.1)
-* high gear (KP 10, 1/8 LSB a cycle, sigma-delta carry) from 100: 110 after one and three rises,
-* then 91 at the first fall (the carry of 100.25) and 90 after three falls
-let nfail = nfail + (abs(fine_13 - 110) gt 0.1) + (abs(fine_15 - 110) gt 0.1)
+* high gear (KP 10, 1/8 LSB a cycle, sigma-delta carry) from 100.625: 110 after one rise (residue
+* 0.75), 111 after three (the carries of 100.875 and 101.0), then 91 at the first fall (the carry of
+* 100.875) and 90 after three falls (100.625 without a carry); a fraction's bits in reverse order
+* (5/16) would give 110 after three rises
+let nfail = nfail + (abs(fine_13 - 110) gt 0.1) + (abs(fine_15 - 111) gt 0.1)
 let nfail = nfail + (abs(fine_16 - 91) gt 0.1) + (abs(fine_18 - 90) gt 0.1) + (dr_acq gt 0.1)
 let nfail = nfail + (abs(state_set - 3) gt 0.1) + (abs(gear_set - 2) gt 0.1)
 let nfail = nfail + (abs(state_trk - 4) gt 0.1) + (abs(gear_trk - 3) gt 0.1)

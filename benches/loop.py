@@ -310,12 +310,14 @@ def logic_lines(vdd, library):
         # logic inputs: mid-rail thresholds of the 1.0 V (vclk, vdco) and 1.2 V signals
         ".model adcl adc_bridge(in_low=0.5 in_high=0.5 rise_delay=5p fall_delay=5p)",
         "Ain [ref_clk rst_n hold early swing_hi div_clk pb0 pb1 pb2 pb3 pb4 pb5 pf0 pf1 pf2 pf3 pf4 pf5"
-        " pf6 pf7 pt0 pt1 pt2 pt3 pt4]"
+        " pf6 pf7 pq0 pq1 pq2 pq3 pt0 pt1 pt2 pt3 pt4]"
         " [d_ref d_rst d_hold d_early d_swing d_div d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
-        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0] adcl",
+        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pq3 d_pq2 d_pq1 d_pq0"
+        " d_pt4 d_pt3 d_pt2 d_pt1 d_pt0] adcl",
         f".model ftlogic d_cosim(simulation=\"{library}\" delay=1n)",
         "Alogic [d_ref d_rst d_hold d_early d_swing d_div d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
-        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]"
+        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pq3 d_pq2 d_pq1 d_pq0"
+        " d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]"
         " [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_pp d_pn"
         " d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s3 d_s2 d_s1 d_s0 d_g1 d_g0 d_lock] ftlogic",
         # logic outputs: 0/1.2 V with 40 ps edges, the logic's output drivers
@@ -373,6 +375,7 @@ def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, 
     lines.append("Rhold holds hold 100")
     lines += pwl_code("pb", 6, band_segments, vdd)
     lines += pwl_code("pf", 8, fine_segments, vdd)
+    lines += pwl_code("pq", 4, [(0, 0)], vdd)        # pre_frac
     lines += pwl_code("pt", 5, [(0, tail)], vdd)
     lines += [
         *logic_lines(vdd, LOGIC),
@@ -660,6 +663,7 @@ def settle_deck(corner, plant, tstop, hold_fall, control, t0):
         "Rhold holds hold 100",
         *pwl_code("pb", 6, [(0, plant["band"])], vdd),
         *pwl_code("pf", 8, [(0, plant["fine"])], vdd),
+        *pwl_code("pq", 4, [(0, 0)], vdd),           # no fraction: ACQUIRE and SETTLE find it
         *pwl_code("pt", 5, [(0, plant["tail"])], vdd),
         *logic_lines(vdd, S_LOGIC),
         *(f"Cw{n} {n} 0 5f" for n in ("s3", "s2", "s1", "s0", "g1", "g0", "lock")),

@@ -567,13 +567,17 @@ class Logic:
             decisions past 8 RUN8 + T_WALK, int(acc) at 0 or 255, or a window's slip; ignored
             through the window of an event (gear shift other than a run's spell, tail step, band
             walk) and the two windows after it. Loss returns to SEARCH (relock on).
-    start: "RESET" (the whole start-up from reset, straps pre_band/fine/tail and hold), "ACQUIRE"
+    Presets: RESET and HOLD load acc with fine and frac (pre_fine, and pre_frac: the fraction's top
+            four bits, the rest zero whatever FRAC) and show fine; the carry works on the fraction
+            from the release.
+    start: "RESET" (the whole start-up from reset, straps pre_band/fine/frac/tail and hold), "ACQUIRE"
     (preset codes after the search and the trim: ACQUIRE's first cycle), "HOLD" (the transistor
     deck's open-loop start, hold released before the first edge), "TRACK" (locked: supply and
     spur runs; the windows start at the first edge).
     """
 
-    def __init__(self, regs, *, band, fine, tail, start="ACQUIRE", hold=0, s_band=None, s_tail=None):
+    def __init__(self, regs, *, band, fine, tail, frac=0, start="ACQUIRE", hold=0, s_band=None,
+                 s_tail=None):
         self.r = r = dict(regs)
         missing = set(REGISTERS) - set(r)
         if missing:
@@ -593,7 +597,10 @@ class Logic:
         self.search_byp, self.cal_byp, self.walk_en = ctrl & 1, (ctrl >> 1) & 1, (ctrl >> 2) & 1
         self.alc_trk_en, self.relock_en = (ctrl >> 3) & 1, (ctrl >> 4) & 1
         self.t_bias = T_BIAS_UNIT << (ctrl >> 6)
-        self.pre_band, self.pre_fine, self.pre_tail, self.hold = band, fine, tail, hold
+        if not 0 <= frac <= 15 or f < 4:
+            raise ModelError(f"pre_frac {frac}: four bits (0..15) of a fraction of FRAC >= 4 bits")
+        self.pre_band, self.pre_fine, self.pre_frac, self.pre_tail = band, fine, frac, tail
+        self.hold = hold
         # ft_seq
         self.state, self.tm = {"RESET": "RESET", "ACQUIRE": "ACQUIRE", "HOLD": "HOLD",
                                "TRACK": "TRACK"}[start], 0
@@ -615,7 +622,7 @@ class Logic:
         self.fail_top = self.fail_bot = 0
         self.tail = tail
         # ft_pi and ft_sd1, and the pipeline stage
-        self.acc, self.res, self.fine_q, self.pp_q, self.pn_q = fine << f, 0, fine, 0, 0
+        self.acc, self.res, self.fine_q, self.pp_q, self.pn_q = (fine << f) + (frac << (f - 4)), 0, fine, 0, 0
         self.fine_p, self.pp_p, self.pn_p, self.band_p, self.tail_p = fine, 0, 0, band, tail
         # ft_freqcnt (counts modulo CNT_MOD; a divider that already runs gave an edge a cycle,
         # the count at the falling edge before the first one being 0) and ft_bandsearch
@@ -950,7 +957,9 @@ class Logic:
 
         # -- ft_pi, ft_sd1, and the pipeline stage --
         if load:
-            new_acc, new_fine, new_res = load_fine << f, load_fine, 0
+            # RESET and HOLD load pre_frac as the fraction's top four bits; the other loads none
+            new_acc = (load_fine << f) + (self.pre_frac << (f - 4) if s in ("RESET", "HOLD") else 0)
+            new_fine, new_res = load_fine, 0
         else:
             new_acc = acc_next if (pi_on or adj or set_val is not None) else acc
             new_fine = fine_d if pi_on else acc_next >> f

@@ -9,7 +9,9 @@
 // withheld until the bias, LDO B and the receiver are up). Presets load on every edge while reset
 // is held and on the two edges of its release. early and swing_hi are sampled on ref_clk's falling
 // edge (a fixed latency, away from the detector's decision), div_clk's count on its falling edge too (ft_freqcnt); all else on the rising edge.
-// hold and pre_* are straps.
+// hold and pre_* are straps: pre_fine and pre_frac (the integrator's top four fraction bits) load
+// the integrator in RESET and HOLD, where fine shows pre_fine; the sigma-delta dithers the
+// fraction from the release on.
 //
 // Outputs (registered, except gear and state's decode, which are status):
 //   band[5:0]  band bank code, higher = higher frequency
@@ -54,6 +56,7 @@ module ft_logic #(
   input  logic       div_clk,
   input  logic [5:0] pre_band,
   input  logic [7:0] pre_fine,
+  input  logic [3:0] pre_frac,
   input  logic [4:0] pre_tail,
   input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
@@ -145,6 +148,7 @@ module ft_logic #(
   logic        load, adj_en, set, ld_run, ld_restart, ld_wstart, walk, run_sp, loss, run_hit;
   logic [AW-1:0] set_val;
   logic [7:0]  load_fine;
+  logic [3:0]  load_frac;
   logic signed [16:0] adj;
   logic [5:0]  band_s;
   logic [4:0]  tail_s;
@@ -152,6 +156,7 @@ module ft_logic #(
 
   ft_seq #(.FRAC(FRAC)) u_seq (
     .clk(ref_clk), .rst_n(rst_s_n), .hold(hold), .pre_band(pre_band), .pre_fine(pre_fine),
+    .pre_frac(pre_frac),
     .search_byp(search_byp), .cal_byp(cal_byp), .walk_en(walk_en), .alc_trk_en(alc_trk_en),
     .relock_en(relock_en), .restart(restart), .t_bias(t_bias), .d_rst(d_rst), .t_acq(t_acq),
     .t_set(t_set), .t_walk(t_walk), .t_cal(t_cal), .w_log2(w_log2), .bstep_nom(bstep_nom),
@@ -161,6 +166,7 @@ module ft_logic #(
     .alc_done(alc_done), .alc_fail_top(alc_fail_top), .alc_fail_bot(alc_fail_bot),
     .alc_step_up(alc_step_up), .alc_step_dn(alc_step_dn), .tail(tail_s), .acc(acc),
     .e_bit(e_bit), .gear(gear), .load(load), .load_fine(load_fine), .adj_en(adj_en), .adj(adj),
+    .load_frac(load_frac),
     .set(set), .set_val(set_val), .loss(loss), .run_hit(run_hit), .ld_run(ld_run),
     .ld_restart(ld_restart), .ld_wstart(ld_wstart), .walk(walk), .run_sp(run_sp), .state(state),
     .band(band_s),
@@ -172,7 +178,7 @@ module ft_logic #(
     .clk(ref_clk), .rst_n(rst_s_n), .early(early), .gear(gear), .kp_high(kp_high),
     .kp_med(kp_med), .ki_high(ki_high), .ki_med(ki_med), .ki_low(ki_low), .load(load),
     .load_fine(load_fine), .adj_en(adj_en), .adj(adj), .set(set), .set_val(set_val), .fine(fine),
-    .pp(pp), .pn(pn),
+    .load_frac(load_frac), .pp(pp), .pn(pn),
     .acc(acc), .e_bit(e_bit)
   );
 

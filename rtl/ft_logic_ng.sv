@@ -5,9 +5,9 @@
 // an int per bit). The register bus is not brought out: the registers keep their reset values
 // (set at build time through the parameters below), and ft_bias's trims stay tied in ft_top.
 //
-// in_vec[24:0], nodes in this order (first = in_vec[24]):
-//   24 ref_clk   23 rst_n   22 hold   21 early   20 swing_hi   19 div_clk
-//   18..13 pre_band[5:0]   12..5 pre_fine[7:0]   4..0 pre_tail[4:0]
+// in_vec[28:0], nodes in this order (first = in_vec[28]):
+//   28 ref_clk   27 rst_n   26 hold   25 early   24 swing_hi   23 div_clk
+//   22..17 pre_band[5:0]   16..9 pre_fine[7:0]   8..5 pre_frac[3:0]   4..0 pre_tail[4:0]
 // out_vec[30:0], nodes in this order (first = out_vec[30]):
 //   30..25 band[5:0]   24..17 fine[7:0]   16 pp   15 pn   14..10 tail[4:0]
 //   9 win   8 dco_en   7 div_rst   6..3 state[3:0]   2..1 gear[1:0]   0 lock
@@ -35,7 +35,7 @@ module ft_logic_ng #(
   parameter int         ALC_PERIOD = ft_pkg::ALC_PERIOD,
   parameter bit         PIPE     = 1'b0
 ) (
-  input  logic [24:0] in_vec,
+  input  logic [28:0] in_vec,
   output logic [30:0] out_vec
 );
   /* verilator lint_off UNUSEDSIGNAL */
@@ -49,14 +49,15 @@ module ft_logic_ng #(
     .T_WALK(T_WALK), .T_CAL8(T_CAL8), .W_LOG2(W_LOG2), .BSTEP(BSTEP), .TSTEP(TSTEP),
     .BAL2(BAL2), .RUN8(RUN8), .LOCKINT(LOCKINT), .ALC_PERIOD(ALC_PERIOD), .PIPE(PIPE)
   ) u_logic (
-    .ref_clk   (in_vec[24]),
-    .rst_n     (in_vec[23]),
-    .hold      (in_vec[22]),
-    .early     (in_vec[21]),
-    .swing_hi  (in_vec[20]),
-    .div_clk   (in_vec[19]),
-    .pre_band  (in_vec[18:13]),
-    .pre_fine  (in_vec[12:5]),
+    .ref_clk   (in_vec[28]),
+    .rst_n     (in_vec[27]),
+    .hold      (in_vec[26]),
+    .early     (in_vec[25]),
+    .swing_hi  (in_vec[24]),
+    .div_clk   (in_vec[23]),
+    .pre_band  (in_vec[22:17]),
+    .pre_fine  (in_vec[16:9]),
+    .pre_frac  (in_vec[8:5]),
     .pre_tail  (in_vec[4:0]),
     .reg_addr  (4'h0),
     .reg_wdata (8'h00),

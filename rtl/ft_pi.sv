@@ -18,7 +18,9 @@
 // on the rising edge, so the latency is fixed), and used at the next rising edge; every other
 // flop is on the rising edge. A decision at rising edge k therefore moves fine at rising edge
 // k+1 (k+2 with PIPE = 1). In GEAR_OFF the integrator holds and fine shows its integer part.
-// load puts load_fine into the integer part with a zero fraction.
+// load puts load_fine in the integer part and load_frac in the fraction's top four bits (the rest
+// zero, whatever FRAC); fine shows load_fine while load is held, and from the first cycle after it
+// the sigma-delta dithers the fraction.
 module ft_pi #(
   parameter int FRAC    = ft_pkg::FRAC,  // fractional bits of the integrator
   parameter bit PIPE    = 1'b0           // one more stage on fine/pp/pn: one more cycle of latency
@@ -34,6 +36,7 @@ module ft_pi #(
   input  logic [2:0]        ki_low,
   input  logic              load,       // load the integrator from load_fine
   input  logic [7:0]        load_fine,
+  input  logic [3:0]        load_frac,  // the fraction's top four bits
   input  logic              adj_en,     // add adj to the integrator this cycle
   input  logic signed [16:0] adj,       // 2^-FRAC LSB
   input  logic              set,        // the integrator takes set_val this cycle
@@ -87,7 +90,7 @@ module ft_pi #(
 
   // Data register: no asynchronous reset, loaded on every edge while load is held (reset).
   always_ff @(posedge clk) begin
-    if (load)                         acc <= {load_fine, {FRAC{1'b0}}};
+    if (load)                         acc <= AW'({load_fine, load_frac}) << (FRAC - 4);
     else if (pi_on || adj_en || set)  acc <= acc_next;
   end
 

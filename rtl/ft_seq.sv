@@ -17,6 +17,7 @@ module ft_seq #(
   input  logic        hold,         // 1 at reset: stop in HOLD
   input  logic [5:0]  pre_band,
   input  logic [7:0]  pre_fine,
+  input  logic [3:0]  pre_frac,     // the integrator's top four fraction bits with pre_fine
   // registers
   input  logic        search_byp,
   input  logic        cal_byp,
@@ -55,8 +56,9 @@ module ft_seq #(
   input  logic [8+FRAC-1:0] acc,
   input  logic        e_bit,        // the detector bit the PI filter uses at this edge (1: early)
   output logic [1:0]  gear,
-  output logic        load,         // load the integrator's integer part from load_fine
+  output logic        load,         // load the integrator from load_fine and load_frac
   output logic [7:0]  load_fine,
+  output logic [3:0]  load_frac,    // top four fraction bits (the rest zero)
   output logic        adj_en,       // move the integrator by adj
   output logic signed [16:0] adj,
   output logic        set,          // put set_val in the integrator
@@ -147,11 +149,14 @@ module ft_seq #(
     alc_restart  = 1'b0;
     load         = 1'b0;
     load_fine    = 8'(FINE_MID);
+    load_frac    = 4'd0;
     ld_run       = 1'b0;
     ld_restart   = 1'b0;
     case (state)
-      ST_RESET:     begin load = 1'b1; load_fine = pre_fine; end
-      ST_HOLD:      begin load = 1'b1; load_fine = pre_fine; alc_mode = ALC_TRIM; end
+      ST_RESET:     begin load = 1'b1; load_fine = pre_fine; load_frac = pre_frac; end
+      ST_HOLD:      begin
+        load = 1'b1; load_fine = pre_fine; load_frac = pre_frac; alc_mode = ALC_TRIM;
+      end
       ST_BIAS_WAIT: load = 1'b1;
       ST_ALC_MID, ST_ALC_BAND: begin
         load = 1'b1;

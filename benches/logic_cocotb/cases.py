@@ -160,11 +160,12 @@ class Loop:
         return (self.fc + (band - 32) * p["band_step_hz"] + (fine - 128) * p["kfine_hz"]
                 + (tail - 16) * p["tail_step_hz"])
 
-    async def reset(self, *, hold=0, pre=(32, 128, 16), ctrl=None):
+    async def reset(self, *, hold=0, pre=(32, 128, 16), frac=0, ctrl=None):
         """rst_n low for four cycles with the clock running, then released; a CTRL write (a test
-        mode's set-up) queued for the first cycle."""
+        mode's set-up) queued for the first cycle. frac: the pre_frac strap (sixteenths of an LSB)."""
         d = self.dut
         d.hold.value, d.pre_band.value, d.pre_fine.value, d.pre_tail.value = hold, *pre
+        d.pre_frac.value = frac
         d.rst_n.value = 0
         d.reg_we.value = 0
         d.es.value = 0
@@ -720,15 +721,16 @@ async def twin_odd_band_late_release(dut):
 @cocotb.test()
 async def twin_hold_path(dut):
     """The same side-by-side comparison on the HOLD path that the transistor loop bench uses: reset
-    with hold strapped and the presets of a band whose fine code 150 holds the target, 20 cycles
-    of HOLD, hold released: ACQUIRE without a divider reset, SETTLE, TRACK from SETTLE's own
-    average, to lock; every cycle's codes compared, the first difference a failure."""
+    with hold strapped and the presets of a band whose fine code 150 and a fraction of 9/16 hold
+    the target (pre_frac, as the in-lock run's presets), 20 cycles of HOLD, hold released:
+    ACQUIRE without a divider reset, SETTLE, TRACK from SETTLE's own average, to lock; every
+    cycle's codes compared, the first difference a failure."""
     ch = Checks(dut._log)
-    params, seed, pre = PARAMS_TYP, 22, (36, 150, 16)
-    fc = centred(params, pre[0], (pre[1] - 128) * params["kfine_hz"] / params["band_step_hz"])
+    params, seed, pre, frac = PARAMS_TYP, 22, (36, 150, 16), 9
+    fc = centred(params, pre[0], (pre[1] + frac / 16 - 128) * params["kfine_hz"] / params["band_step_hz"])
     lp = Loop(dut, params, fc=fc, seed=seed)
     twin = twin_of(lp, params, seed, model.Logic(model.REGISTERS, band=pre[0], fine=pre[1], tail=pre[2],
-                                                 start="RESET", hold=1))
+                                                 frac=frac, start="RESET", hold=1))
     first_diff = []
 
     async def step():
@@ -740,7 +742,7 @@ async def twin_hold_path(dut):
             first_diff.append(f"cycle {lp.k}: " + ", ".join(wrong))
         await lp.cycle()
 
-    await lp.reset(hold=1, pre=pre)
+    await lp.reset(hold=1, pre=pre, frac=frac)
     for _ in range(20):
         await step()
     dut.hold.value = 0                  # the RTL takes it at the next edge but one, the twin then

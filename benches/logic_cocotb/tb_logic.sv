@@ -16,6 +16,7 @@ module tb_logic;
   logic [1:0] es = 2'b00;
   logic [5:0] pre_band = 6'd32;
   logic [7:0] pre_fine = 8'd128;
+  logic [3:0] pre_frac = 4'd0;
   logic [4:0] pre_tail = 5'd16;
   logic [3:0] reg_addr = 4'h0;
   logic [7:0] reg_wdata = 8'h00;
@@ -54,7 +55,8 @@ module tb_logic;
 
   ft_logic dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .hold(hold), .early(es[1]), .swing_hi(es[0]),
-    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_tail(pre_tail),
+    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_frac(pre_frac),
+    .pre_tail(pre_tail),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .band(band), .fine(fine), .pp(pp), .pn(pn), .tail(tail), .win(win), .dco_en(dco_en),
     .div_rst(div_rst), .state(state), .gear(gear), .lock(lock), .vref_trim(vref_trim),

@@ -10,10 +10,10 @@
 // Relock is off (CTRL[4] = 0), so that the lock detector's loss, which these open stimuli give,
 // leaves the state alone; div_clk runs at the reference's rate.
 // Cases: gear timers (ACQUIRE, SETTLE, TRACK at the right edges), sign of the fine code and of
-// pp/pn, sigma-delta mean (ft_sd1 alone and inside ft_pi), hold and its release, level-control
-// trim up and down (step edges, win pattern, done), tracking after SETTLE with the tail step's
-// nominal integrator move and its spell of medium gear ending on its average (and SETTLE's own
-// average loaded at TRACK's entry), the fail flags at both rails,
+// pp/pn, sigma-delta mean (ft_sd1 alone and inside ft_pi), hold and its release (pre_frac loaded
+// with pre_fine), level-control trim up and down (step edges, win pattern, done), tracking after
+// SETTLE with the tail step's nominal integrator move and its spell of medium gear ending on its
+// average (and SETTLE's own average loaded at TRACK's entry), the fail flags at both rails,
 // saturation of the integrator and the fine code at both ends.
 // Prints "FAIL ..." for each failed check and "DIRECTED_FAILURES <n>" at the end.
 `timescale 1ns/1ps
@@ -38,6 +38,7 @@ module pi_tb;
   logic       rst_n = 1'b1, hold = 1'b1, early = 1'b0, swing_hi = 1'b0;
   logic [5:0] pre_band = 6'd0;
   logic [7:0] pre_fine = 8'd128;
+  logic [3:0] pre_frac = 4'd0;
   logic [4:0] pre_tail = 5'd9;
 
   always #3.3333 ref_clk = ~ref_clk;   // 150 MHz
@@ -58,7 +59,8 @@ module pi_tb;
              .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED), .KI_LOW(KI_LOW),
              .T_WALK(T_WALK), .RUN8(RUN8), .CTRL(CTRL)) dut0 (
     .ref_clk(ref_clk), .rst_n(rst_n), .hold(hold), .early(early), .swing_hi(swing_hi),
-    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_tail(pre_tail),
+    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_frac(pre_frac),
+    .pre_tail(pre_tail),
     .reg_addr(4'h0), .reg_wdata(8'h00), .reg_we(1'b0), .reg_rdata(rdata0),
     .band(band0), .fine(fine0), .pp(pp0), .pn(pn0), .tail(tail0), .win(win0), .dco_en(en0),
     .div_rst(dr0), .state(state0), .gear(gear0), .lock(lock0), .vref_trim(trim0),
@@ -68,7 +70,8 @@ module pi_tb;
              .KP_HIGH(KP_HIGH), .KP_MED(KP_MED), .KI_HIGH(KI_HIGH), .KI_MED(KI_MED), .KI_LOW(KI_LOW),
              .T_WALK(T_WALK), .RUN8(RUN8), .CTRL(CTRL)) dut1 (
     .ref_clk(ref_clk), .rst_n(rst_n), .hold(hold), .early(early), .swing_hi(swing_hi),
-    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_tail(pre_tail),
+    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_frac(pre_frac),
+    .pre_tail(pre_tail),
     .reg_addr(4'h0), .reg_wdata(8'h00), .reg_we(1'b0), .reg_rdata(rdata1),
     .band(band1), .fine(fine1), .pp(pp1), .pn(pn1), .tail(tail1), .win(win1), .dco_en(en1),
     .div_rst(dr1), .state(state1), .gear(gear1), .lock(lock1), .vref_trim(trim1),
@@ -131,7 +134,7 @@ module pi_tb;
     m_pn_d   = (!rst_n) ? 0 : m_pn;
     // filter update with the gear of the cycle that ends at this edge
     if (!rst_n || m_state == 0 || m_state == 1) begin   // RESET loads, HOLD follows the presets
-      m_acc = pre_fine * ONE;  m_r = 0;  m_fine = pre_fine;  m_pp = 0;  m_pn = 0;
+      m_acc = pre_fine * ONE + pre_frac * (ONE / 16);  m_r = 0;  m_fine = pre_fine;  m_pp = 0;  m_pn = 0;
     end else begin
       g = gear_of(m_state, m_sp);
       if (g == 0) begin
@@ -212,7 +215,8 @@ module pi_tb;
                           input logic [4:0] t, input integer off);
     @(posedge ref_clk);
     #3 rst_n = 1'b0;
-    hold = 1'b1;  pre_band = b;  pre_fine = f;  pre_tail = t;  s_off = off;  early = 1'b0;
+    hold = 1'b1;  pre_band = b;  pre_fine = f;  pre_frac = 4'd0;  pre_tail = t;  s_off = off;
+    early = 1'b0;
     repeat (3) @(posedge ref_clk);
     #3 rst_n = 1'b1;
     if (!h) fork
@@ -396,6 +400,14 @@ module pi_tb;
     to_edge(edge_n + 1);
     #2;
     check(band0 == 6'd20 && fine0 == 8'd200, $sformatf("HOLD follows presets back: band %0d fine %0d", band0, fine0));
+    //    pre_frac: the integrator's top four fraction bits, loaded with pre_fine; fine stays
+    //    pre_fine in HOLD, and the release (compared with the model edge by edge) starts from it
+    pre_frac = 4'd11;
+    to_edge(edge_n + 1);
+    #2;
+    check(dut0.u_pi.acc == 200 * ONE + 11 * (ONE / 16) && fine0 == 8'd200,
+          $sformatf("HOLD loads pre_frac: integrator %0d fine %0d, expected %0d 200",
+                    dut0.u_pi.acc, fine0, 200 * ONE + 11 * (ONE / 16)));
     k = edge_n;
     @(posedge ref_clk); #3 hold = 1'b0;
     to_edge(k + 2);

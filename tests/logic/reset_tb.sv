@@ -23,6 +23,7 @@ module reset_tb;
   logic       swing_hi = 1'b0;
   logic [5:0] pre_band = 6'd37;
   logic [7:0] pre_fine = 8'd141;
+  logic [3:0] pre_frac = 4'd9;
   logic [4:0] pre_tail = 5'd13;
   logic [3:0] reg_addr = 4'h0;
 
@@ -41,7 +42,8 @@ module reset_tb;
 
   ft_logic #(.PIPE(PIPE)) dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .hold(hold), .early(early), .swing_hi(swing_hi),
-    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_tail(pre_tail),
+    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_frac(pre_frac),
+    .pre_tail(pre_tail),
     .reg_addr(reg_addr), .reg_wdata(8'h00), .reg_we(1'b0), .reg_rdata(reg_rdata),
     .band(band), .fine(fine), .pp(pp), .pn(pn), .tail(tail), .win(win), .dco_en(dco_en),
     .div_rst(div_rst), .state(state), .gear(gear), .lock(lock), .vref_trim(vref_trim),

@@ -31,6 +31,7 @@ module seq_tb;
   logic       rst_n = 1'b1, hold = 1'b1, early = 1'b0, swing_hi = 1'b0;
   logic [5:0] pre_band = 6'd20;
   logic [7:0] pre_fine = 8'd128;
+  logic [3:0] pre_frac = 4'd0;
   logic [4:0] pre_tail = 5'd9;
   logic [3:0] reg_addr = 4'h0;
   logic [7:0] reg_wdata = 8'h00;
@@ -94,7 +95,8 @@ module seq_tb;
 
   ft_logic dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .hold(hold), .early(early), .swing_hi(swing_hi),
-    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_tail(pre_tail),
+    .div_clk(div_clk), .pre_band(pre_band), .pre_fine(pre_fine), .pre_frac(pre_frac),
+    .pre_tail(pre_tail),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(rdata),
     .band(band), .fine(fine), .pp(pp), .pn(pn), .tail(tail), .win(win), .dco_en(dco_en),
     .div_rst(div_rst), .state(state), .gear(gear), .lock(lock), .vref_trim(vref_trim),
