@@ -34,11 +34,15 @@ LOGIC_DIR     := build/logic
 # 18 cycles the slow corner's loop entered TRACK before its overshoot had recovered (the
 # integrator's average 1.5 LSB high) and slewed 0.5 ps a cycle in low gear (loop bench, slow).
 LOGIC_LOOP_GPARAMS := -GKP_HIGH=10 -GKI_HIGH=16 -GT_ACQ=6 -GT_SET=24 -GW_LOG2=3
-# The loop bench's in-lock run on transistors starts at the divider's balance point and must reach
-# TRACK at once; the RTL has no HOLD-to-TRACK release, so HOLD releases to ACQUIRE with the
-# shortest timers it allows (one cycle of high gear, one of medium), the near-lock build's gains
-# otherwise. SETTLE is shorter than its 2^W average, so TRACK keeps the running integrator.
-LOGIC_LOCK_GPARAMS := -GKP_HIGH=10 -GKI_HIGH=16 -GT_ACQ=1 -GT_SET=1 -GW_LOG2=3
+# The loop bench's in-lock run on transistors starts in lock: at the divider's balance point, with
+# the integrator preset (pre_fine and pre_frac) to the frequency that the deck's own stops
+# measured, and must reach TRACK at once; the RTL has no HOLD-to-TRACK release, so HOLD releases
+# to ACQUIRE with the shortest timers it allows (one cycle of high gear, one of medium). No
+# integral gain in those two cycles: one cycle of high gear (1/8 LSB) and one of medium (3/16)
+# moved the integrator up to 0.3 LSB off the preset, more than the P unit holds in TRACK; their
+# proportional terms act on the phase alone (KP_HIGH 10, KP_MED at reset). SETTLE is shorter than
+# its 2^W average, so TRACK keeps the running integrator: the preset.
+LOGIC_LOCK_GPARAMS := -GKP_HIGH=10 -GKI_HIGH=0 -GKI_MED=0 -GT_ACQ=1 -GT_SET=1 -GW_LOG2=3
 LOGIC_SRC     := rtl/ft_pkg.sv rtl/ft_regs.sv rtl/ft_sd1.sv rtl/ft_pi.sv rtl/ft_alc.sv \
                  rtl/ft_freqcnt.sv rtl/ft_bandsearch.sv rtl/ft_lockdet.sv rtl/ft_seq.sv \
                  rtl/ft_logic.sv rtl/ft_logic_ng.sv

@@ -9,8 +9,10 @@ In-lock run (transistors). Every analog block is on transistors (ft_top and its 
 $SIGNOFF_NETLIST); the logic (rtl/, built by `make verilate-lock` into build/logic/ft_logic_lock.so,
 logic.mk's LOGIC_LOCK_GPARAMS) runs in ngspice through d_cosim. The RTL has no release from HOLD
 straight into TRACK, so the lock build releases HOLD into ACQUIRE with the shortest timers it
-allows: one cycle of high gear, one of medium, then TRACK. Presets are found by the deck's own
-stops in HOLD (below), the divider released PHASE0 (5 ps) late so that the two cycles' code moves
+allows: one cycle of high gear, one of medium, then TRACK, with no integral gain in those two
+(their proportional terms act on the phase alone), so that TRACK starts from the integrator's
+preset. Presets, the fine code and the integrator's fraction (pre_fine, pre_frac), are found by
+the deck's own stops in HOLD (below), the divider released PHASE0 (5 ps) late so that the two cycles' code moves
 bring TRACK's start near the detector's balance point, and CYCLES (12) closed-loop cycles follow,
 the last ten in TRACK. The reference comes from a 0..vdd source with 50 ps edges through 50 ohm;
 clk_out drives 200 fF of MIM. One deck and one time step for the presets and the closed loop: the
@@ -65,8 +67,9 @@ measured again at the next stop; the last with the corner's LSB_CORNER):
     Otherwise the fine code, taken at edge 6.
   D, cycle PREFIX-1: the frequency at that code over the cycle before (a divider period's count,
     a cycle after the code moved) and the divider's phase; the fine preset for the release
-    (within a code or two), and the reference's phase step that makes the divider 5 ps late at
-    the release edge. The step is split between the last high phase and the last low phase
+    (within a code or two) and the fraction's top four bits (pre_frac: the preset in sixteenths of
+    an LSB, from this count and LSB_CORNER), and the reference's phase step that makes the
+    divider 5 ps late at the release edge. The step is split between the last high phase and the last low phase
     before the release, so the receiver's AC-coupled input keeps its mean and its delay.
 Level control decides at cycles 8 and 16, in HOLD before stop D's count and in the closed loop:
 the tail must be the one it settles on (START_CODES), or a step moves the DCO after stop D's count
@@ -93,7 +96,8 @@ in_lock_count_ok with in_lock_ref_cycles, in_lock_div_edges, in_lock_dco_min and
 in_lock_sign_ok with in_lock_fine_moves, in_lock_p_requests and in_lock_sign_errors,
 in_lock_track_run_max, in_lock_track_early, in_lock_track_late and in_lock_track_cycles (the
 same over the run's TRACK cycles, ftpll/loopmeas.py's track_decisions),
-in_lock_start_phase_ps, in_lock_peak_phase_ps, in_lock_start_df_lsb, in_lock_tail_steps,
+in_lock_start_phase_ps, in_lock_peak_phase_ps, in_lock_start_df_lsb (the frequency error at the
+integrator's preset, fine and fraction, by stop D's count and the fitted LSB), in_lock_tail_steps,
 in_lock_p_step_tank_ps and in_lock_p_step_measured (1: the tank's step taken, 0: the unit's design step,
 where the tank's count came out with the wrong sign); the plant
 for the settling run (fit_lsb_khz, fit_code_delay_ns, fit_df_khz, fit_kp_khz and fit_p_step_ps, the
@@ -118,7 +122,8 @@ and the lock plot:
   state, gear      the logic's state (ft_pkg's codes: 1 HOLD, 2 ACQUIRE, 3 SETTLE, 4 TRACK) and
                    gear (0 off, 1 high, 2 medium, 3 low) after each edge; lock: its lock flag
   pp, pn           the P unit's requests during each cycle (1: requested)
-  presets          band, tail, fine_release (the integrator's start)
+  presets          band, tail, fine_release (the integrator's start; the in-lock run's also
+                   frac_release, its fraction in sixteenths)
   start            phase_s (measured at cycle 0), df_hz and df_lsb (the behavioural DCO's error at
                    the release's code)
   dco              lsb_hz: LSB_NOM (agree.py fits the run's own)
@@ -375,7 +380,7 @@ def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, 
     lines.append("Rhold holds hold 100")
     lines += pwl_code("pb", 6, band_segments, vdd)
     lines += pwl_code("pf", 8, fine_segments, vdd)
-    lines += pwl_code("pq", 4, [(0, 0)], vdd)        # pre_frac
+    lines += pwl_code("pq", 4, [(0, 0)], vdd)        # pre_frac: set at stop D
     lines += pwl_code("pt", 5, [(0, tail)], vdd)
     lines += [
         *logic_lines(vdd, LOGIC),
@@ -550,8 +555,15 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE, lsb_relea
         f"let ref_step = (phase_next - {PHASE0:.6e}) - {T_REF:.9e}*floor((phase_next - {PHASE0:.6e})/{T_REF:.9e} + 0.5)",
         "print phase_next",
         "print ref_step",
-        *round_code("fine_release", f"fine_b - (f_check - {F_OUT:.6e})/{lsb_release:.6e}"),
+        # the integrator's preset for the release in sixteenths of an LSB: pre_fine and pre_frac
+        *round_code("q_release", f"16*(fine_b - (f_check - {F_OUT:.6e})/{lsb_release:.6e})", 0, 4095),
+        "let fine_release = floor(q_release/16)",
+        "let frac_release = q_release - 16*fine_release",
+        "print fine_release",
+        "print frac_release",
+        "let frac_zero = 0",
         *code_alter("pf", 8, "fine_release", "fine_b", stop_d + 0.1e-9, vdd),
+        *code_alter("pq", 4, "frac_release", "frac_zero", stop_d + 0.1e-9, vdd),
         f"compose ref_base values {base}",
         f"compose ref_mask values {shift}",
         "let ref_new = ref_base + ref_mask*ref_step",
@@ -861,13 +873,14 @@ def lock_analysis(data, log, release, vdd, lsb=LSB_NOM):
     fit = inlock.plant_fit(records, T_REF, N_DIV, LSB_NOM, p_unit["p_pos_s"])
     opens = crossings(t, data["v(xtop.pwin)"], 0.5 * vclk, "rise", edges[0], edges[-1])
     fine_check, fine_release = int(printed(log, "fine_b")), int(printed(log, "fine_release"))
+    frac_release = int(printed(log, "frac_release"))
     plant = {
         "band": int(printed(log, "band_a")), "fine": fine_release, "tail": None,
         # the DCO's frequency at the release's code as the closed loop saw it (the fit's c): the
         # tank's count at stop D in HOLD differs from it by 0.5-2 LSB (code drivers switching in
         # the closed loop, failures), and the settling run is a closed loop
         "f_pre_hz": F_OUT + fit["df_hz"],
-        "f_hold_hz": printed(log, "f_check") + (fine_release - fine_check) * fit["lsb_hz"],
+        "f_hold_hz": printed(log, "f_check") + (fine_release + frac_release / 16 - fine_check) * fit["lsb_hz"],
         "lsb_hz": fit["lsb_hz"], "band_step_hz": BAND_STEP, "tail_step_hz": TAIL_STEP_NOM,
         # the same phase step from the behavioural quarter-period window
         "kp_hz": p_unit["kp_hz"] * p_unit["window_s"] / (T_REF / 4),
@@ -992,7 +1005,7 @@ def main():
         band, fine, tail = new
     band = int(printed(log, "band_a"))
     fine_prefix, fine_check = int(printed(log, "fine_a")), int(printed(log, "fine_b"))
-    fine_release = int(printed(log, "fine_release"))
+    fine_release, frac_release = int(printed(log, "fine_release")), int(printed(log, "frac_release"))
     f_prefix, swing_prefix = printed(log, "f_band"), printed(log, "swing_prefix")
     f_check, ref_step = printed(log, "f_check"), printed(log, "ref_step")
     release = hold_fall
@@ -1003,7 +1016,9 @@ def main():
                            f"ft_refrx passed another count of the first reference edges")
     figures, records, plant = lock_analysis(data, log, release, vdd, LSB_CORNER.get(corner["name"], LSB_NOM))
     plant["tail"] = tail
-    df_hz = f_check + (fine_release - fine_check) * plant["lsb_hz"] - F_OUT
+    # the frequency error at the integrator's preset (fine and fraction), by stop D's count and
+    # the run's fitted LSB
+    df_hz = f_check + (fine_release + frac_release / 16 - fine_check) * plant["lsb_hz"] - F_OUT
     lock_figures = {
         "hold_pp_ps": figures["hold_pp_ps"], "power_mw": figures["power_mw"],
         **{key: value for key, value in figures.items() if key.startswith("in_lock_")},
@@ -1023,14 +1038,14 @@ def main():
                            f"{PHASE0 * 1e12:.0f} +- {LOCK_PHASE_TOL * 1e12:.1f} ps")
     notes.append(f"{name}: band {band} tail {tail}: fine {fine_prefix} at {f_prefix / 1e9:.6f} GHz, swing "
                  f"{swing_prefix:.3f} V, checked {fine_check} at {f_check / 1e9:.6f} GHz, released at "
-                 f"{fine_release}; reference step {ref_step * 1e12:+.1f} ps; shunts {rshunt:g} ohm; "
+                 f"{fine_release} + {frac_release}/16; reference step {ref_step * 1e12:+.1f} ps; shunts {rshunt:g} ohm; "
                  f"wall {time.time() - begin:.0f} s, {cpu / 60:.2f} CPU-min")
     lock_record = {
         "run": "in-lock run: every analog block on transistors, the logic's lock build through d_cosim",
         "corner": corner["name"], "t_ref": T_REF, "n_div": N_DIV, "f_out": F_OUT, "cycles": CYCLES,
         "release": release, **records,
         "presets": {"band": band, "tail": tail, "fine_prefix": fine_prefix, "fine_check": fine_check,
-                    "fine_release": fine_release},
+                    "fine_release": fine_release, "frac_release": frac_release},
         "start": {"phase_s": figures["start_phase_ps"] * 1e-12, "df_hz": df_hz, "ref_step_s": ref_step},
         "dco": {"f_start_hz": printed(log, "f_start"), "band_step_hz": BAND_STEP,
                 "f_prefix_hz": f_prefix, "f_check_hz": f_check, "swing_prefix_v": swing_prefix},
@@ -1056,6 +1071,7 @@ def main():
     print(f"settle_div_edge_ps = {div_edge * 1e12:.4g}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine_release}")
+    print(f"preset_frac = {frac_release}")
     print(f"preset_tail = {tail}")
     print(f"rshunt_gohm = {rshunt / 1e9:g}")
     print(f"klu = {int(klu)}")

@@ -27,7 +27,8 @@ BAND = 32
 TAIL = 13          # swing_tolerance: +-9.7% at stop B
 SWING_REL = 6e-3   # the peak of a sine sampled at no more than T/30 of its period reads up to
                    # 1 - cos(pi/30) = 0.55% low, by where the time steps fall
-SAVED = "v(refs) " + " ".join(f"v(pf{b}s)" for b in range(8)) + " " + " ".join(f"v(pb{b}s)" for b in range(6))
+SAVED = ("v(refs) " + " ".join(f"v(pf{b}s)" for b in range(8)) + " " + " ".join(f"v(pb{b}s)" for b in range(6))
+         + " " + " ".join(f"v(pq{b}s)" for b in range(4)))
 T_END = loop.edge(loop.PREFIX + 2)
 
 
@@ -46,6 +47,8 @@ def stand_in(folder, f_dco, phase, swing=0.5, lsb_release=LSB):
              f"Vrf refs 0 pwl({' '.join(f'{t:.9e} {v:g}' for t, v in corners)})", "Rrf refs 0 1k",
              *loop.pwl_code("pf", 8, [(0, FINE_PREFIX)], VDD),
              *(f"Rl{b} pf{b} 0 1k" for b in range(8)),
+             *loop.pwl_code("pq", 4, [(0, 0)], VDD),
+             *(f"Rq{b} pq{b} 0 1k" for b in range(4)),
              *loop.pwl_code("pb", 6, [(0, BAND)], VDD),
              *(f"Rb{b} pb{b} 0 1k" for b in range(6)),
              f".tran 1p {T_END:.9e} 0 {loop.TMAX:.9e}",
@@ -67,6 +70,11 @@ def fine_code(data, t):
     return sum((data[f"v(pf{b}s)"][index] > VDD / 2) << (7 - b) for b in range(8))
 
 
+def frac_code(data, t):
+    index = np.searchsorted(data["time"], t)
+    return sum((data[f"v(pq{b}s)"][index] > VDD / 2) << (3 - b) for b in range(4))
+
+
 @pytest.mark.parametrize("df_lsb, phase", [(7.0, 300e-12), (-12.0, -2.9e-9), (3.0, 3.1e-9)])
 def test_stops_set_the_fine_code_and_the_reference_step(tmp_path, df_lsb, phase):
     f_dco = loop.F_OUT + df_lsb * LSB
@@ -80,6 +88,7 @@ def test_stops_set_the_fine_code_and_the_reference_step(tmp_path, df_lsb, phase)
     # each stop takes the whole error off again (the stand-in does not follow the code)
     codes = [FINE_PREFIX - k * round(df_lsb) for k in range(1, 4)]
     assert [printed(log, name) for name in ("fine_a", "fine_b", "fine_release")] == codes
+    assert printed(log, "frac_release") == 0
     assert printed(log, "band_a") == BAND
     # the divider's edge nearest the release edge (one reference period after edge PREFIX-1),
     # and the step that makes it 20 ps late
@@ -176,9 +185,26 @@ def test_first_stop_moves_to_the_band_nearest_the_target(tmp_path, f_start, band
 
 
 def test_last_correction_takes_the_corners_lsb(tmp_path):
-    # 7 nominal LSB off: stops A and B take 7 codes each, stop D 7 x 250 / 200 = 8.75 -> 9 codes
-    # with a 200 kHz LSB (the stand-in does not follow the code)
+    # 7 nominal LSB off: stops A and B take 7 codes each, stop D 7 x 250 / 200 = 8.75 codes with a
+    # 200 kHz LSB (the stand-in does not follow the code): 136 - 8.75 = 127 + 4/16
     f_dco = loop.F_OUT + 7 * LSB
     _, log, _ = run_deck(stand_in(tmp_path, f_dco, 300e-12, lsb_release=200e3), stops=3)
     assert [printed(log, name) for name in ("fine_a", "fine_b")] == [FINE_PREFIX - 7, FINE_PREFIX - 14]
-    assert printed(log, "fine_release") == FINE_PREFIX - 14 - 9
+    assert (printed(log, "fine_release"), printed(log, "frac_release")) == (FINE_PREFIX - 23, 4)
+
+
+@pytest.mark.parametrize("df_lsb, fine, frac", [(2.3, 143, 11), (-1.6, 155, 10)])
+def test_last_stop_sets_the_fraction_in_sixteenths(tmp_path, df_lsb, fine, frac):
+    # 2.3 LSB high: stops A and B take 2 codes each (148, 146), stop D 2.3: 143.7 = 143 + 11.2/16;
+    # 1.6 LSB low: 152, 154, then 155.6 = 155 + 9.6/16, rounded to sixteenths 155 + 10/16
+    f_dco = loop.F_OUT + df_lsb * LSB
+    _, log, _ = run_deck(stand_in(tmp_path, f_dco, 300e-12), stops=3)
+    data = check_table(tmp_path / "out.txt", T_END)
+    q = 16 * printed(log, "fine_release") + printed(log, "frac_release")
+    # from stop D's own count, exactly; from the stand-in's frequency, within its count's error
+    assert q == round(16 * (printed(log, "fine_b") - (printed(log, "f_check") - loop.F_OUT) / LSB))
+    assert abs(q - (16 * fine + frac)) <= 1
+    # both presets in their sources after stop D, the fraction's before it still 0
+    d_at = loop.edge(loop.STOPS[2])
+    assert 16 * fine_code(data, d_at + 0.5 * T) + frac_code(data, d_at + 0.5 * T) == q
+    assert frac_code(data, d_at - 0.5 * T) == 0
