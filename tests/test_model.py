@@ -785,3 +785,31 @@ def test_lock_us_reads_the_horizon_when_a_start_never_locks():
     params["kfine_hz"] = -params["kfine_hz"]              # runs away: never locks
     assert m.lock_us(params, errors_hz=(0.0,), phases=1) == pytest.approx(1e6 * m.LOCK_HORIZON / 150e6)
     assert m.lock_us(params, errors_hz=(0.0,), phases=1) > 4
+
+
+@pytest.mark.parametrize("frac", [0, 5, 12])
+def test_pre_frac_loads_the_fractions_top_four_bits(frac):
+    # HOLD: the integrator holds pre_fine + pre_frac/16, the fine code pre_fine; released into
+    # ACQUIRE, SETTLE and TRACK without integral gain and with decisions that alternate, the
+    # integrator stays there and the sigma-delta's carries make up the fraction, frac of every 16
+    regs = dict(m.REGISTERS, KI_HIGH=0, KI_MED=0, KI_LOW=0, T_ACQ=1, T_SET=1)
+    one = 1 << regs["FRAC"]
+    logic = m.Logic(regs, band=32, fine=100, tail=16, frac=frac, start="HOLD", hold=1)
+    for _ in range(3):
+        out = logic.edge(0, 1 - logic.win)           # the swing inside the level window
+        assert (out.acc, out.fine, out.state) == (100 * one + frac * one // 16, 100, "HOLD")
+    logic.hold = 0
+    fines = []
+    for k in range(4 + 64):
+        out = logic.edge(k % 2, 1 - logic.win)
+        if out.state == "TRACK":
+            fines.append(out.fine)
+    assert out.acc == 100 * one + frac * one // 16
+    assert sum(f - 100 for f in fines[-64:]) == 4 * frac       # carries: frac in each 16 cycles
+
+
+def test_pre_frac_out_of_range_fails():
+    with pytest.raises(m.ModelError):
+        m.Logic(m.REGISTERS, band=32, fine=100, tail=16, frac=16, start="HOLD")
+    with pytest.raises(m.ModelError):
+        m.Logic(m.REGISTERS, band=32, fine=100, tail=16, frac=-1, start="HOLD")
