@@ -97,7 +97,8 @@ in_lock_sign_ok with in_lock_fine_moves, in_lock_p_requests and in_lock_sign_err
 in_lock_track_run_max, in_lock_track_early, in_lock_track_late and in_lock_track_cycles (the
 same over the run's TRACK cycles, ftpll/loopmeas.py's track_decisions),
 in_lock_start_phase_ps, in_lock_peak_phase_ps, in_lock_start_df_lsb (the frequency error at the
-integrator's preset, fine and fraction, by stop D's count and the fitted LSB), in_lock_tail_steps,
+integrator's preset, fine and fraction, by stop D's count and the fitted LSB; in_lock_fit_df_lsb
+the same as the closed loop saw it, by the plant fit), in_lock_tail_steps,
 in_lock_p_step_tank_ps and in_lock_p_step_measured (1: the tank's step taken, 0: the unit's design step,
 where the tank's count came out with the wrong sign); the plant
 for the settling run (fit_lsb_khz, fit_code_delay_ns, fit_df_khz, fit_kp_khz and fit_p_step_ps, the
@@ -184,14 +185,15 @@ CYCLES = 12                      # the in-lock run's closed-loop cycles: ACQUIRE
 BAND0, FINE0, TAIL0 = 32, 128, 13   # the first run's codes: the tail that brings typ's swing to
                                  # target near 4.8 GHz (loop bench runs: 0.533 V at code 15, band
                                  # 32; 0.53 V at code 13, band 34: the swing saturates there)
-LSB_CORNER = {"typ": 220e3, "slow": 224e3, "fast": 292e3}
+LSB_CORNER = {"typ": 226e3, "slow": 222e3, "fast": 200e3}
                                  # the fine LSB near 4.8 GHz at each corner's START_CODES, as the
-                                 # in-lock runs' fits found it: stop D's last correction, which
-                                 # sets the release's code (with the nominal one, five codes at
-                                 # slow came out a code short). slow's is the extracted DCO's fit
-                                 # (221-224 kHz: 207 left its release 1.1 LSB low); typ's and
-                                 # fast's are the schematic DCO's, with which the extracted one
-                                 # still released within 0.3 LSB (its fits: 227 and 193 kHz)
+                                 # in-lock runs' fits on the extracted DCO found it (typ 226-227,
+                                 # slow 221-224, fast 193-206 kHz): stop D's last correction, which
+                                 # sets the release's preset to a sixteenth of an LSB. Its error is
+                                 # the correction times the LSB's: the correction is a code or two
+                                 # at typ and fast and about ten at slow, where the DCO still rises
+                                 # after stop B (with the schematic DCO's 292 kHz at fast the preset
+                                 # came out 0.13 LSB off, with 224 at slow 0.11)
 LSB_NOM = 250e3                  # ft_dco's fine LSB, nominal: the presets' arithmetic only (each
                                  # correction is measured again); the model takes the run's own
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess of a band only)
@@ -1025,6 +1027,8 @@ def main():
         "in_lock_start_phase_ps": figures["start_phase_ps"],
         "in_lock_peak_phase_ps": figures["peak_phase_ps"],
         "in_lock_start_df_lsb": df_hz / plant["lsb_hz"],
+        # the same error as the closed loop saw it: the plant fit's, at the preset's code and fraction
+        "in_lock_fit_df_lsb": (plant["f_pre_hz"] - F_OUT) / plant["lsb_hz"] + frac_release / 16,
         "in_lock_tail_steps": sum(a != b for a, b in zip(records["tail"], records["tail"][1:])),
         "fit_lsb_khz": plant["lsb_hz"] / 1e3, "fit_code_delay_ns": plant["code_delay_s"] * 1e9,
         "fit_kp_khz": plant["kp_hz"] / 1e3, "fit_p_step_ps": plant["p_pos_s"] * 1e12,
