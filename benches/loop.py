@@ -219,7 +219,7 @@ PHASE_TOL = 1.5e-12              # the settling run's start phase's tolerance ab
 LOCK_PHASE_TOL = 4e-12           # the in-lock run's about PHASE0: stop D's phase arithmetic lands
                                  # within a few ps (2.35 ps short at typ), and the run need only
                                  # start near lock; its start is printed
-START_CODES = {"typ": (35, 113, 13), "slow": (45, 143, 16), "fast": (23, 86, 9)}
+START_CODES = {"typ": (35, 113, 13), "slow": (45, 140, 17), "fast": (23, 86, 9)}
                                  # (band, fine, tail) of the first run at each corner: what the
                                  # corners' runs found on the extracted DCO (loop bench: from
                                  # the schematic's codes typ released at fine 185 of band 34 and
@@ -227,7 +227,9 @@ START_CODES = {"typ": (35, 113, 13), "slow": (45, 143, 16), "fast": (23, 86, 9)}
                                  # codes, and retry from elsewhere. The tails are those level
                                  # control settled on: a tail step moves the DCO for a cycle or
                                  # more after it (1.3 MHz at slow, its rail and swing settling),
-                                 # which stop D's count would miss
+                                 # which stop D's count would miss (slow's 16 stepped to 17 at
+                                 # cycle 8 with the redrawn P unit: +1.4 MHz, ten codes for stop
+                                 # D's last correction, whose LSB then set the preset's error)
 ATTEMPTS = ((1e10, True), (1e10, False), (1e9, True))
                                  # (shunt from every node to ground, KLU) tried in turn until the
                                  # whole chip's operating point converges: 10 Gohm and KLU at typ
