@@ -9,8 +9,10 @@ In-lock run (transistors). Every analog block is on transistors (ft_top and its 
 $SIGNOFF_NETLIST); the logic (rtl/, built by `make verilate-lock` into build/logic/ft_logic_lock.so,
 logic.mk's LOGIC_LOCK_GPARAMS) runs in ngspice through d_cosim. The RTL has no release from HOLD
 straight into TRACK, so the lock build releases HOLD into ACQUIRE with the shortest timers it
-allows: one cycle of high gear, one of medium, then TRACK. Presets are found by the deck's own
-stops in HOLD (below), the divider released PHASE0 (5 ps) late so that the two cycles' code moves
+allows: one cycle of high gear, one of medium, then TRACK, with no integral gain in those two
+(their proportional terms act on the phase alone), so that TRACK starts from the integrator's
+preset. Presets, the fine code and the integrator's fraction (pre_fine, pre_frac), are found by
+the deck's own stops in HOLD (below), the divider released PHASE0 (5 ps) late so that the two cycles' code moves
 bring TRACK's start near the detector's balance point, and CYCLES (12) closed-loop cycles follow,
 the last ten in TRACK. The reference comes from a 0..vdd source with 50 ps edges through 50 ohm;
 clk_out drives 200 fF of MIM. One deck and one time step for the presets and the closed loop: the
@@ -65,8 +67,9 @@ measured again at the next stop; the last with the corner's LSB_CORNER):
     Otherwise the fine code, taken at edge 6.
   D, cycle PREFIX-1: the frequency at that code over the cycle before (a divider period's count,
     a cycle after the code moved) and the divider's phase; the fine preset for the release
-    (within a code or two), and the reference's phase step that makes the divider 5 ps late at
-    the release edge. The step is split between the last high phase and the last low phase
+    (within a code or two) and the fraction's top four bits (pre_frac: the preset in sixteenths of
+    an LSB, from this count and LSB_CORNER), and the reference's phase step that makes the
+    divider 5 ps late at the release edge. The step is split between the last high phase and the last low phase
     before the release, so the receiver's AC-coupled input keeps its mean and its delay.
 Level control decides at cycles 8 and 16, in HOLD before stop D's count and in the closed loop:
 the tail must be the one it settles on (START_CODES), or a step moves the DCO after stop D's count
@@ -93,7 +96,9 @@ in_lock_count_ok with in_lock_ref_cycles, in_lock_div_edges, in_lock_dco_min and
 in_lock_sign_ok with in_lock_fine_moves, in_lock_p_requests and in_lock_sign_errors,
 in_lock_track_run_max, in_lock_track_early, in_lock_track_late and in_lock_track_cycles (the
 same over the run's TRACK cycles, ftpll/loopmeas.py's track_decisions),
-in_lock_start_phase_ps, in_lock_peak_phase_ps, in_lock_start_df_lsb, in_lock_tail_steps,
+in_lock_start_phase_ps, in_lock_peak_phase_ps, in_lock_start_df_lsb (the frequency error at the
+integrator's preset, fine and fraction, by stop D's count and the fitted LSB; in_lock_fit_df_lsb
+the same as the closed loop saw it, by the plant fit), in_lock_tail_steps,
 in_lock_p_step_tank_ps and in_lock_p_step_measured (1: the tank's step taken, 0: the unit's design step,
 where the tank's count came out with the wrong sign); the plant
 for the settling run (fit_lsb_khz, fit_code_delay_ns, fit_df_khz, fit_kp_khz and fit_p_step_ps, the
@@ -118,7 +123,8 @@ and the lock plot:
   state, gear      the logic's state (ft_pkg's codes: 1 HOLD, 2 ACQUIRE, 3 SETTLE, 4 TRACK) and
                    gear (0 off, 1 high, 2 medium, 3 low) after each edge; lock: its lock flag
   pp, pn           the P unit's requests during each cycle (1: requested)
-  presets          band, tail, fine_release (the integrator's start)
+  presets          band, tail, fine_release (the integrator's start; the in-lock run's also
+                   frac_release, its fraction in sixteenths)
   start            phase_s (measured at cycle 0), df_hz and df_lsb (the behavioural DCO's error at
                    the release's code)
   dco              lsb_hz: LSB_NOM (agree.py fits the run's own)
@@ -179,14 +185,15 @@ CYCLES = 12                      # the in-lock run's closed-loop cycles: ACQUIRE
 BAND0, FINE0, TAIL0 = 32, 128, 13   # the first run's codes: the tail that brings typ's swing to
                                  # target near 4.8 GHz (loop bench runs: 0.533 V at code 15, band
                                  # 32; 0.53 V at code 13, band 34: the swing saturates there)
-LSB_CORNER = {"typ": 220e3, "slow": 224e3, "fast": 292e3}
+LSB_CORNER = {"typ": 226e3, "slow": 222e3, "fast": 200e3}
                                  # the fine LSB near 4.8 GHz at each corner's START_CODES, as the
-                                 # in-lock runs' fits found it: stop D's last correction, which
-                                 # sets the release's code (with the nominal one, five codes at
-                                 # slow came out a code short). slow's is the extracted DCO's fit
-                                 # (221-224 kHz: 207 left its release 1.1 LSB low); typ's and
-                                 # fast's are the schematic DCO's, with which the extracted one
-                                 # still released within 0.3 LSB (its fits: 227 and 193 kHz)
+                                 # in-lock runs' fits on the extracted DCO found it (typ 226-227,
+                                 # slow 221-224, fast 193-206 kHz): stop D's last correction, which
+                                 # sets the release's preset to a sixteenth of an LSB. Its error is
+                                 # the correction times the LSB's: the correction is a code or two
+                                 # at typ and fast and about ten at slow, where the DCO still rises
+                                 # after stop B (with the schematic DCO's 292 kHz at fast the preset
+                                 # came out 0.13 LSB off, with 224 at slow 0.11)
 LSB_NOM = 250e3                  # ft_dco's fine LSB, nominal: the presets' arithmetic only (each
                                  # correction is measured again); the model takes the run's own
 BAND_STEP = 18e6                 # ft_dco's mean band step at typ (first guess of a band only)
@@ -212,7 +219,7 @@ PHASE_TOL = 1.5e-12              # the settling run's start phase's tolerance ab
 LOCK_PHASE_TOL = 4e-12           # the in-lock run's about PHASE0: stop D's phase arithmetic lands
                                  # within a few ps (2.35 ps short at typ), and the run need only
                                  # start near lock; its start is printed
-START_CODES = {"typ": (35, 113, 13), "slow": (45, 143, 16), "fast": (23, 86, 9)}
+START_CODES = {"typ": (35, 113, 13), "slow": (45, 140, 17), "fast": (23, 86, 9)}
                                  # (band, fine, tail) of the first run at each corner: what the
                                  # corners' runs found on the extracted DCO (loop bench: from
                                  # the schematic's codes typ released at fine 185 of band 34 and
@@ -220,7 +227,9 @@ START_CODES = {"typ": (35, 113, 13), "slow": (45, 143, 16), "fast": (23, 86, 9)}
                                  # codes, and retry from elsewhere. The tails are those level
                                  # control settled on: a tail step moves the DCO for a cycle or
                                  # more after it (1.3 MHz at slow, its rail and swing settling),
-                                 # which stop D's count would miss
+                                 # which stop D's count would miss (slow's 16 stepped to 17 at
+                                 # cycle 8 with the redrawn P unit: +1.4 MHz, ten codes for stop
+                                 # D's last correction, whose LSB then set the preset's error)
 ATTEMPTS = ((1e10, True), (1e10, False), (1e9, True))
                                  # (shunt from every node to ground, KLU) tried in turn until the
                                  # whole chip's operating point converges: 10 Gohm and KLU at typ
@@ -310,12 +319,14 @@ def logic_lines(vdd, library):
         # logic inputs: mid-rail thresholds of the 1.0 V (vclk, vdco) and 1.2 V signals
         ".model adcl adc_bridge(in_low=0.5 in_high=0.5 rise_delay=5p fall_delay=5p)",
         "Ain [ref_clk rst_n hold early swing_hi div_clk pb0 pb1 pb2 pb3 pb4 pb5 pf0 pf1 pf2 pf3 pf4 pf5"
-        " pf6 pf7 pt0 pt1 pt2 pt3 pt4]"
+        " pf6 pf7 pq0 pq1 pq2 pq3 pt0 pt1 pt2 pt3 pt4]"
         " [d_ref d_rst d_hold d_early d_swing d_div d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
-        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0] adcl",
+        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pq3 d_pq2 d_pq1 d_pq0"
+        " d_pt4 d_pt3 d_pt2 d_pt1 d_pt0] adcl",
         f".model ftlogic d_cosim(simulation=\"{library}\" delay=1n)",
         "Alogic [d_ref d_rst d_hold d_early d_swing d_div d_pb5 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0"
-        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]"
+        " d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pq3 d_pq2 d_pq1 d_pq0"
+        " d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]"
         " [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_pp d_pn"
         " d_t4 d_t3 d_t2 d_t1 d_t0 d_win d_en d_drst d_s3 d_s2 d_s1 d_s0 d_g1 d_g0 d_lock] ftlogic",
         # logic outputs: 0/1.2 V with 40 ps edges, the logic's output drivers
@@ -373,6 +384,7 @@ def deck(corner, tstop, band_segments, fine_segments, tail, hold_fall, control, 
     lines.append("Rhold holds hold 100")
     lines += pwl_code("pb", 6, band_segments, vdd)
     lines += pwl_code("pf", 8, fine_segments, vdd)
+    lines += pwl_code("pq", 4, [(0, 0)], vdd)        # pre_frac: set at stop D
     lines += pwl_code("pt", 5, [(0, tail)], vdd)
     lines += [
         *logic_lines(vdd, LOGIC),
@@ -547,8 +559,15 @@ def loop_control(vdd, band0, fine0, tail, corners, table, saved=TABLE, lsb_relea
         f"let ref_step = (phase_next - {PHASE0:.6e}) - {T_REF:.9e}*floor((phase_next - {PHASE0:.6e})/{T_REF:.9e} + 0.5)",
         "print phase_next",
         "print ref_step",
-        *round_code("fine_release", f"fine_b - (f_check - {F_OUT:.6e})/{lsb_release:.6e}"),
+        # the integrator's preset for the release in sixteenths of an LSB: pre_fine and pre_frac
+        *round_code("q_release", f"16*(fine_b - (f_check - {F_OUT:.6e})/{lsb_release:.6e})", 0, 4095),
+        "let fine_release = floor(q_release/16)",
+        "let frac_release = q_release - 16*fine_release",
+        "print fine_release",
+        "print frac_release",
+        "let frac_zero = 0",
         *code_alter("pf", 8, "fine_release", "fine_b", stop_d + 0.1e-9, vdd),
+        *code_alter("pq", 4, "frac_release", "frac_zero", stop_d + 0.1e-9, vdd),
         f"compose ref_base values {base}",
         f"compose ref_mask values {shift}",
         "let ref_new = ref_base + ref_mask*ref_step",
@@ -663,6 +682,7 @@ def settle_deck(corner, plant, tstop, hold_fall, control, t0):
         "Rhold holds hold 100",
         *pwl_code("pb", 6, [(0, plant["band"])], vdd),
         *pwl_code("pf", 8, [(0, plant["fine"])], vdd),
+        *pwl_code("pq", 4, [(0, 0)], vdd),           # no fraction: ACQUIRE and SETTLE find it
         *pwl_code("pt", 5, [(0, plant["tail"])], vdd),
         *logic_lines(vdd, S_LOGIC),
         *(f"Cw{n} {n} 0 5f" for n in ("s3", "s2", "s1", "s0", "g1", "g0", "lock")),
@@ -860,13 +880,14 @@ def lock_analysis(data, log, release, vdd, lsb=LSB_NOM):
     fit = inlock.plant_fit(records, T_REF, N_DIV, LSB_NOM, p_unit["p_pos_s"])
     opens = crossings(t, data["v(xtop.pwin)"], 0.5 * vclk, "rise", edges[0], edges[-1])
     fine_check, fine_release = int(printed(log, "fine_b")), int(printed(log, "fine_release"))
+    frac_release = int(printed(log, "frac_release"))
     plant = {
         "band": int(printed(log, "band_a")), "fine": fine_release, "tail": None,
         # the DCO's frequency at the release's code as the closed loop saw it (the fit's c): the
         # tank's count at stop D in HOLD differs from it by 0.5-2 LSB (code drivers switching in
         # the closed loop, failures), and the settling run is a closed loop
         "f_pre_hz": F_OUT + fit["df_hz"],
-        "f_hold_hz": printed(log, "f_check") + (fine_release - fine_check) * fit["lsb_hz"],
+        "f_hold_hz": printed(log, "f_check") + (fine_release + frac_release / 16 - fine_check) * fit["lsb_hz"],
         "lsb_hz": fit["lsb_hz"], "band_step_hz": BAND_STEP, "tail_step_hz": TAIL_STEP_NOM,
         # the same phase step from the behavioural quarter-period window
         "kp_hz": p_unit["kp_hz"] * p_unit["window_s"] / (T_REF / 4),
@@ -991,7 +1012,7 @@ def main():
         band, fine, tail = new
     band = int(printed(log, "band_a"))
     fine_prefix, fine_check = int(printed(log, "fine_a")), int(printed(log, "fine_b"))
-    fine_release = int(printed(log, "fine_release"))
+    fine_release, frac_release = int(printed(log, "fine_release")), int(printed(log, "frac_release"))
     f_prefix, swing_prefix = printed(log, "f_band"), printed(log, "swing_prefix")
     f_check, ref_step = printed(log, "f_check"), printed(log, "ref_step")
     release = hold_fall
@@ -1002,13 +1023,17 @@ def main():
                            f"ft_refrx passed another count of the first reference edges")
     figures, records, plant = lock_analysis(data, log, release, vdd, LSB_CORNER.get(corner["name"], LSB_NOM))
     plant["tail"] = tail
-    df_hz = f_check + (fine_release - fine_check) * plant["lsb_hz"] - F_OUT
+    # the frequency error at the integrator's preset (fine and fraction), by stop D's count and
+    # the run's fitted LSB
+    df_hz = f_check + (fine_release + frac_release / 16 - fine_check) * plant["lsb_hz"] - F_OUT
     lock_figures = {
         "hold_pp_ps": figures["hold_pp_ps"], "power_mw": figures["power_mw"],
         **{key: value for key, value in figures.items() if key.startswith("in_lock_")},
         "in_lock_start_phase_ps": figures["start_phase_ps"],
         "in_lock_peak_phase_ps": figures["peak_phase_ps"],
         "in_lock_start_df_lsb": df_hz / plant["lsb_hz"],
+        # the same error as the closed loop saw it: the plant fit's, at the preset's code and fraction
+        "in_lock_fit_df_lsb": (plant["f_pre_hz"] - F_OUT) / plant["lsb_hz"] + frac_release / 16,
         "in_lock_tail_steps": sum(a != b for a, b in zip(records["tail"], records["tail"][1:])),
         "fit_lsb_khz": plant["lsb_hz"] / 1e3, "fit_code_delay_ns": plant["code_delay_s"] * 1e9,
         "fit_kp_khz": plant["kp_hz"] / 1e3, "fit_p_step_ps": plant["p_pos_s"] * 1e12,
@@ -1022,14 +1047,14 @@ def main():
                            f"{PHASE0 * 1e12:.0f} +- {LOCK_PHASE_TOL * 1e12:.1f} ps")
     notes.append(f"{name}: band {band} tail {tail}: fine {fine_prefix} at {f_prefix / 1e9:.6f} GHz, swing "
                  f"{swing_prefix:.3f} V, checked {fine_check} at {f_check / 1e9:.6f} GHz, released at "
-                 f"{fine_release}; reference step {ref_step * 1e12:+.1f} ps; shunts {rshunt:g} ohm; "
+                 f"{fine_release} + {frac_release}/16; reference step {ref_step * 1e12:+.1f} ps; shunts {rshunt:g} ohm; "
                  f"wall {time.time() - begin:.0f} s, {cpu / 60:.2f} CPU-min")
     lock_record = {
         "run": "in-lock run: every analog block on transistors, the logic's lock build through d_cosim",
         "corner": corner["name"], "t_ref": T_REF, "n_div": N_DIV, "f_out": F_OUT, "cycles": CYCLES,
         "release": release, **records,
         "presets": {"band": band, "tail": tail, "fine_prefix": fine_prefix, "fine_check": fine_check,
-                    "fine_release": fine_release},
+                    "fine_release": fine_release, "frac_release": frac_release},
         "start": {"phase_s": figures["start_phase_ps"] * 1e-12, "df_hz": df_hz, "ref_step_s": ref_step},
         "dco": {"f_start_hz": printed(log, "f_start"), "band_step_hz": BAND_STEP,
                 "f_prefix_hz": f_prefix, "f_check_hz": f_check, "swing_prefix_v": swing_prefix},
@@ -1055,6 +1080,7 @@ def main():
     print(f"settle_div_edge_ps = {div_edge * 1e12:.4g}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine_release}")
+    print(f"preset_frac = {frac_release}")
     print(f"preset_tail = {tail}")
     print(f"rshunt_gohm = {rshunt / 1e9:g}")
     print(f"klu = {int(klu)}")
