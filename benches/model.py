@@ -67,13 +67,15 @@ Runs (trapezoidal rule throughout):
 
 The parameters go to ftpll/model.py as one dict (also written to params.json in the run folder)
 and the bench prints the model's lock_us (with lock_misses, the starts not locked by 10 us, and
-handover_lsb, the worst frequency error handed to TRACK), jitter_ps, bw_mhz, pm_deg, peaking_db,
-dj_pp_ps and spur_dbc, each source's share of jitter_ps (jitter_ref_ps ... jitter_bias_ps) and the
-loop's sigma_in_ps, every block figure it measured, and its CPU: each run family's (cpu_dco_s ...;
+handover_lsb, the worst frequency error handed to TRACK), jitter_ps, jitter_td_ps (the integrated
+jitter of the loop's own noisy run in TRACK: the cross-check of jitter_ps's linearised estimate),
+bw_mhz, pm_deg, peaking_db, dj_pp_ps and spur_dbc, each source's share of jitter_ps (jitter_ref_ps
+... jitter_bias_ps) and the loop's sigma_in_ps, every block figure it measured, and its CPU: each run family's (cpu_dco_s ...;
 failed attempts counted), the model's (cpu_model_s) and the whole bench's (cpu_bench_min). Prints
 only "name = number" lines; exits non-zero when a run, a measurement or the model fails (a figure
 that can't be made is never printed). A loop measured with the sign of positive feedback has no
-linearised figures: run_model says so and prints what the loop does (lock_us, dj_pp_ps).
+linearised figures: run_model says so and prints what the loop does (lock_us, dj_pp_ps, and
+jitter_ps from its time-domain run, jitter_td_ps).
 Hand run from the project's root: python3 benches/model.py [typ|slow|fast] (after make spice).
 """
 
@@ -1558,8 +1560,8 @@ def ref_path_noise(bench, fig):
 
 # ---------------------------------------------------------------- the model
 
-MODEL_FIGURES = ("lock_us", "lock_misses", "handover_lsb", "jitter_ps", "bw_mhz", "pm_deg",
-                 "peaking_db", "dj_pp_ps", "spur_dbc")
+MODEL_FIGURES = ("lock_us", "lock_misses", "handover_lsb", "jitter_ps", "jitter_td_ps", "bw_mhz",
+                 "pm_deg", "peaking_db", "dj_pp_ps", "spur_dbc")
 # each source's share of the jitter estimate (ftpll.model.phase_noise_estimate's names)
 JITTER_SHARES = {"reference": "jitter_ref_ps", "clock path": "jitter_clkpath_ps",
                  "detector": "jitter_bbpd_ps", "bang-bang": "jitter_bb_ps", "sigma-delta": "jitter_sd_ps",
@@ -1660,7 +1662,9 @@ def run_model(params):
     sign of positive feedback (model.WrongSign) is a result, not a failure: that loop has no
     linearised bandwidth, margin or jitter estimate, so those figures are not printed (their rows
     fail for want of a value) and the sign is said on stderr; the time-domain figures (lock_us,
-    dj_pp_ps) say what the loop does."""
+    jitter_td_ps, dj_pp_ps) say what the loop does, and jitter_ps is then the time-domain figure
+    (said on stderr). Otherwise jitter_ps is the linearised estimate and jitter_td_ps, from the
+    loop's own noisy run, its cross-check."""
     try:
         from ftpll import model
     except ImportError as error:
@@ -1671,6 +1675,10 @@ def run_model(params):
     failed = []
     for name in MODEL_FIGURES:
         try:
+            why = model.wrong_sign(params) if name == "jitter_ps" else ""
+            if why:
+                print(f"model bench: jitter_ps is the time-domain figure (jitter_td_ps): the low gear "
+                      f"has no linearised loop: {why}", file=sys.stderr)
             value = float(getattr(model, name)(params))
         except model.WrongSign as error:
             print(f"model bench: no {name}: {error}", file=sys.stderr)

@@ -91,8 +91,10 @@ and field widths by tests/test_model.py); registers_as_built() gives a build's.
 Figures, each a function of the parameter dict (and optionally the registers): lock_us (the
 sequence from the preset band, worst over +-10 MHz and 16 start phases), jitter_ps and bw_mhz (the
 linearised low-gear loop, an estimate; phase_noise_estimate gives the noise by source and
-plot_phase_noise draws it), dj_pp_ps (a 30 mV sine on the supply, 1-100 MHz; dj_sweep per
-frequency), spur_dbc (the reference spur).
+plot_phase_noise draws it), jitter_td_ps (the integrated jitter of the loop's own noisy run in
+TRACK, an estimate that needs no linearisation: jitter_ps where the low gear has the sign of
+positive feedback, a cross-check of it elsewhere), dj_pp_ps (a 30 mV sine on the supply,
+1-100 MHz; dj_sweep per frequency), spur_dbc (the reference spur).
 """
 
 import math
@@ -109,7 +111,8 @@ class ModelError(ValueError):
 class WrongSign(ModelError):
     """The measured fine gain or P steps have the sign of positive feedback: the low gear's
     linearised loop does not exist, nor its figures (bandwidth, margins, the jitter estimate).
-    What such a loop does is for the time-domain figures to say (lock_us, dj_pp_ps)."""
+    What such a loop does is for the time-domain figures to say (lock_us, jitter_td_ps, which
+    jitter_ps then gives, dj_pp_ps)."""
 
 
 def need(params, *keys):
@@ -1411,11 +1414,27 @@ def phase_noise_estimate(params, regs=None):
 
 
 def jitter_ps(params, regs=None):
-    """Integrated output jitter, 10 kHz - 75 MHz (rms ps): an estimate from the linearised loop
-    (K_bb from a consistent sigma_in), the reference floor, the DCO's phase noise estimate, the
-    clock path's jitter, the detector's own noise, the bang-bang detector's quantisation, the
-    sigma-delta's, the output buffer's noise, the two LDOs' and the bias's (each from .noise)."""
-    return phase_noise_estimate(params, regs)["jitter_estimate_ps"]["total"]
+    """Integrated output jitter, 10 kHz - 75 MHz (rms ps), an estimate. Where the low gear has a
+    linearised loop: from that loop (K_bb from a consistent sigma_in), the reference floor, the
+    DCO's phase noise estimate, the clock path's jitter, the detector's own noise, the bang-bang
+    detector's quantisation, the sigma-delta's, the output buffer's noise, the two LDOs' and the
+    bias's (each from .noise). Where it has none (a fine gain or P steps of the sign of positive
+    feedback, WrongSign): the time-domain figure of the loop's own run, jitter_td_ps (without
+    the rails' and the bias's noise, which the plant does not draw)."""
+    try:
+        return phase_noise_estimate(params, regs)["jitter_estimate_ps"]["total"]
+    except WrongSign:
+        return jitter_td_ps(params, regs)
+
+
+def wrong_sign(params, regs=None):
+    """Why the low gear has no linearised loop (WrongSign's text), or "" when it has one."""
+    regs = REGISTERS if regs is None else regs
+    try:
+        linear_loop(params, regs, 1.0)
+    except WrongSign as error:
+        return str(error)
+    return ""
 
 
 def bw_mhz(params, regs=None):
@@ -1436,6 +1455,104 @@ def peaking_db(params, regs=None):
     """The low gear's closed-loop peaking (dB, max |H|) of the same linearised loop (an estimate)."""
     regs = REGISTERS if regs is None else regs
     return loop_margins(consistent_loop(params, regs)[0])["peaking_db"]
+
+
+# ---- the integrated jitter from the loop's own time-domain run ----
+
+TD_SETTLE = 4096          # reference cycles in TRACK before the record (27 us: the low gear settled)
+TD_RECORD = 65536         # reference cycles recorded (437 us): bins of 1.5 kHz, 10 kHz at the 7th
+TD_POINTS = 4             # output samples a reference cycle: the band's top at a quarter of Nyquist
+TD_BINS_BELOW = 4         # the band's bottom at least this many bins up (the window's main lobe)
+
+
+def band_jitter_s(x, fs, band=JITTER_BAND):
+    """rms (s) of a time-error record x, sampled uniformly at fs, over the band (f_lo, f_hi):
+
+        x_d[n] = x[n] - (c0 + c1 n)                  least-squares line removed (the mean and
+                                                     a frequency offset, below the band)
+        w[n]   = sin^2(pi n / N)                     Hann window, n = 0 .. N-1
+        X[k]   = sum_n w[n] x_d[n] exp(-2 pi j k n / N)
+        S[k]   = 2 |X[k]|^2 / (fs sum_n w[n]^2)      one-sided PSD (s^2/Hz) at f_k = k fs / N
+        sigma^2 = sum over f_lo <= f_k <= f_hi of S[k] fs / N
+
+    A sine of amplitude A inside the band gives A / sqrt(2); white noise of variance s^2 gives
+    s sqrt(2 (f_hi - f_lo) / fs). The record must be finite, one-dimensional, reach f_hi below
+    fs/2 and f_lo at least TD_BINS_BELOW bins up (else ModelError)."""
+    x = np.asarray(x, float)
+    f_lo, f_hi = band
+    if x.ndim != 1 or x.size < 16 or not np.all(np.isfinite(x)):
+        raise ModelError("band jitter: the record is not a finite 1-D series of 16 samples or more")
+    if not (math.isfinite(fs) and fs > 0 and 0 < f_lo < f_hi):
+        raise ModelError(f"band jitter: sample rate {fs!r} or band {band!r} cannot be used")
+    n = x.size
+    if f_hi > fs / 2:
+        raise ModelError(f"band jitter: {f_hi:.3g} Hz is beyond half the sample rate {fs:.3g} Hz")
+    if f_lo < TD_BINS_BELOW * fs / n:
+        raise ModelError(f"band jitter: a record of {n / fs:.3g} s is too short for {f_lo:.3g} Hz")
+    k = np.arange(n)
+    x_d = x - np.polyval(np.polyfit(k, x, 1), k)
+    w = np.sin(np.pi * k / n) ** 2
+    spectrum = np.fft.rfft(w * x_d)
+    s = 2 * np.abs(spectrum) ** 2 / (fs * np.sum(w ** 2))
+    f = np.arange(spectrum.size) * fs / n
+    inside = (f >= f_lo) & (f <= f_hi)
+    return math.sqrt(float(np.sum(s[inside])) * fs / n)
+
+
+def td_record(params, regs=None, *, seed=1, settle=TD_SETTLE, record=TD_RECORD, points=TD_POINTS):
+    """The output's time error from the loop's own run: the plant and the logic's twin from TRACK
+    at the detector's balance point (DCO at n_div f_ref, the preset codes), noise on from a numpy
+    Generator seeded by seed, settle cycles and then record cycles read. Each step read gives the
+    DCO's phase at its start theta (after the P step and the DCO's noise) and its frequency f;
+    between samples the phase is the plant's, theta + f (t - t0), and the time error at points
+    instants of each step (t0 + j T / points) is
+
+        x(t) = t - theta(t) / (n_div f_ref)          (> 0: the output late)
+
+    The detector's own noise joins the clock path's as one white timing error at its inputs, as
+    in the linearised loop. Returns (x, fs = points f_ref). ModelError when the lock detector
+    sends the logic out of TRACK: a loop that loses lock has no jitter figure."""
+    regs = REGISTERS if regs is None else regs
+    need(params, *PLANT_KEYS, *NOISE_KEYS, "bbpd_jitter_s")
+    f_ref, n_div, offset, path, detector = need(params, "f_ref", "n_div", "bbpd_offset_s",
+                                                "clk_path_jitter_s", "bbpd_jitter_s")
+    run_params = dict(params, clk_path_jitter_s=math.hypot(path, detector))
+    steps = []
+
+    def sample(k, plant, out):
+        if k >= settle:
+            steps.append((plant.t, plant.t_ref + plant.t_code, plant.theta, plant.freq))
+
+    cycles = settle + record
+    trace = simulate(run_params, regs, cycles=cycles, f_dco=n_div * f_ref, **PRESET, start="TRACK",
+                     phi0=offset, rng=np.random.default_rng(seed), each_cycle=sample)
+    if trace.loss or len(trace.phi) < cycles or any(state != "TRACK" for state in trace.state):
+        raise ModelError(f"the time-domain run left TRACK ({trace.loss or 'state'}) after "
+                         f"{len(trace.phi)} cycles: no jitter figure for a loop that loses lock")
+    t0, t1, theta, freq = (np.array(column) for column in zip(*steps))
+    t = np.linspace(t0, t1, points, endpoint=False, axis=1)
+    x = t - (theta[:, None] + freq[:, None] * (t - t0[:, None])) / (n_div * f_ref)
+    return x.ravel(), points * f_ref
+
+
+def jitter_td_ps(params, regs=None, *, seed=1, settle=TD_SETTLE, record=TD_RECORD):
+    """Integrated output jitter, 10 kHz - 75 MHz (rms ps), from the loop's own time-domain run
+    (model; an estimate, its noise from .noise and the impulse sensitivity function): the time
+    error of td_record integrated over the band by band_jitter_s, and the output buffer's noise
+    (outside the loop) added in power,
+
+        jitter^2 = sigma_run^2 + integral over the band of S_buf(f) df.
+
+    The run draws the reference floor, the DCO's noise (white FM fitted at 1 MHz), the clock
+    path's and the detector's jitter, and holds the bang-bang detector's quantisation, the
+    sigma-delta's and any limit cycle as the loop makes them; the LDOs' and the bias's noise are
+    the linearised estimate's alone. It needs no linearisation: for a loop of either sign it
+    says what the loop does, and for a healthy one it checks jitter_ps's linearised figure."""
+    x, fs = td_record(params, regs, seed=seed, settle=settle, record=record)
+    sigma = band_jitter_s(x, fs)
+    f = np.geomspace(*JITTER_BAND, 600)
+    buffer = _integrate(f, density_at(params, "buf_jitter_psd", "s2_hz", f))
+    return 1e12 * math.sqrt(sigma ** 2 + buffer)
 
 
 # ---- lock time: the sequence from the preset band, over frequency error and start phase ----
