@@ -765,7 +765,7 @@ def swapped(params):
 
 def test_wrong_sign_has_no_linear_figures():
     params = swapped(redrawn())
-    for figure in (m.bw_mhz, m.pm_deg, m.peaking_db, m.jitter_ps):
+    for figure in (m.bw_mhz, m.pm_deg, m.peaking_db, m.phase_noise_estimate):
         with pytest.raises(m.WrongSign):
             figure(params)
     params = redrawn()
@@ -790,3 +790,88 @@ def test_lock_us_reads_the_horizon_when_a_start_never_locks():
     params["kfine_hz"] = -params["kfine_hz"]              # runs away: never locks
     assert m.lock_us(params, errors_hz=(0.0,), phases=1) == pytest.approx(1e6 * m.LOCK_HORIZON / 150e6)
     assert m.lock_us(params, errors_hz=(0.0,), phases=1) > 4
+
+
+# ---- the integrated jitter of the loop's own time-domain run ----
+
+FS = 600e6                       # four samples a reference cycle, as the model's run reads them
+N_REC = 4 * 65536
+
+
+def sine(amplitude, f, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * f * np.arange(N_REC) / FS + phase)
+
+
+@pytest.mark.parametrize("f", [1e6, 1.234567e6, 30e6, 74e6])
+def test_band_jitter_of_a_sine_inside_the_band(f):
+    assert m.band_jitter_s(sine(1e-12, f), FS) == pytest.approx(1e-12 / math.sqrt(2), rel=1e-3)
+    # twice the amplitude, twice the figure (and a mean and a ramp are not jitter)
+    ramp = 5e-12 + 1e-18 * np.arange(N_REC)
+    assert m.band_jitter_s(sine(2e-12, f) + ramp, FS) == pytest.approx(2e-12 / math.sqrt(2), rel=1e-3)
+
+
+@pytest.mark.parametrize("f", [300.0, 2e3, 80e6, 150e6, 250e6])
+def test_band_jitter_leaves_out_a_sine_outside_the_band(f):
+    assert m.band_jitter_s(sine(1e-12, f), FS) < 0.005e-12
+    inside = m.band_jitter_s(sine(1e-12, f) + sine(0.5e-12, 3e6), FS)
+    assert inside == pytest.approx(0.5e-12 / math.sqrt(2), rel=0.01)
+
+
+def test_band_jitter_of_white_noise():
+    # variance s^2 at fs: one-sided density 2 s^2 / fs, over 10 kHz - 75 MHz
+    x = 1e-12 * np.random.default_rng(5).normal(size=N_REC)
+    expect = 1e-12 * math.sqrt(2 * (75e6 - 10e3) / FS)
+    assert m.band_jitter_s(x, FS) == pytest.approx(expect, rel=0.02)
+    # the same noise read at half the rate spreads over half the band: its figure is sqrt(2) higher
+    assert m.band_jitter_s(x[: N_REC // 2], FS / 2) == pytest.approx(expect * math.sqrt(2), rel=0.02)
+
+
+@pytest.mark.parametrize("x, fs", [
+    (np.array([]), FS),                                  # empty
+    (np.full(N_REC, np.nan), FS),                        # garbled
+    (np.where(np.arange(N_REC) == 7, np.inf, 0.0), FS),
+    (np.zeros((2, N_REC // 2)), FS),                     # not a series
+    (np.zeros(16384), FS),                               # too short for 10 kHz
+    (np.zeros(N_REC), 100e6),                            # 75 MHz beyond Nyquist
+    (np.zeros(N_REC), -FS),
+    (np.zeros(N_REC), math.nan),
+])
+def test_band_jitter_refuses_what_it_cannot_read(x, fs):
+    with pytest.raises(m.ModelError):
+        m.band_jitter_s(x, fs)
+
+
+def test_time_domain_jitter_checks_the_linearised_estimate():
+    # the healthy loop: the run holds every source but the rails and the bias, which the
+    # linearised estimate adds; the two agree well within a factor 1.5
+    params = redrawn()
+    linear, run = m.jitter_ps(params), m.jitter_td_ps(params)
+    assert 1 / 1.5 < run / linear < 1.5
+    assert 0.1 < run < 0.5
+
+
+def test_wrong_sign_jitter_is_the_time_domain_figure():
+    # the P steps of the sign of positive feedback: no linearised loop; the loop locks on its
+    # integral path and limit-cycles, several times the healthy loop's jitter
+    params = swapped(redrawn())
+    assert m.wrong_sign(params) and not m.wrong_sign(redrawn())
+    with pytest.raises(m.WrongSign):
+        m.phase_noise_estimate(params)
+    figure = m.jitter_ps(params)
+    assert figure == pytest.approx(m.jitter_td_ps(params), rel=1e-12)
+    assert figure > 4 * m.jitter_td_ps(redrawn())
+    # a wrong step half again as large (0.12 ps) leaves the row's 1.5 ps
+    stronger = redrawn()
+    stronger.update(p_step_pos_s=0.12e-12, p_step_neg_s=-0.12e-12)
+    assert m.jitter_ps(stronger) > 1.5
+
+
+def test_time_domain_jitter_of_a_loop_that_loses_lock_fails():
+    params = redrawn()
+    params["kfine_hz"] = -params["kfine_hz"]              # runs away: the lock detector leaves TRACK
+    with pytest.raises(m.ModelError, match="left TRACK"):
+        m.jitter_td_ps(params)
+    params = redrawn()
+    del params["bbpd_jitter_s"]
+    with pytest.raises(m.ModelError, match="bbpd_jitter_s"):
+        m.jitter_td_ps(params)

@@ -193,3 +193,19 @@ def test_run_model_fails_on_a_missing_parameter(monkeypatch):
     del params["kfine_hz"]
     with pytest.raises(mb.BenchError, match="kfine_hz"):
         mb.run_model(params)
+
+
+def test_run_model_gives_a_wrong_sign_loop_its_time_domain_jitter(monkeypatch, capsys):
+    monkeypatch.setattr(mb, "MODEL_FIGURES", ("jitter_ps", "jitter_td_ps"))
+    mb.run_model(loop_params())
+    healthy = capsys.readouterr()
+    assert "time-domain" not in healthy.err
+    params = loop_params()
+    params["p_step_pos_s"], params["p_step_neg_s"] = 0.0794e-12, -0.0774e-12
+    mb.run_model(params)
+    captured = capsys.readouterr()
+    got = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in captured.out.splitlines()}
+    assert got["jitter_ps"] == pytest.approx(got["jitter_td_ps"])
+    assert "jitter_ps is the time-domain figure" in captured.err
+    ok = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in healthy.out.splitlines()}
+    assert got["jitter_ps"] > 4 * ok["jitter_td_ps"]
