@@ -69,9 +69,9 @@ The parameters go to ftpll/model.py as one dict (also written to params.json in 
 and the bench prints the model's lock_us (with lock_misses, the starts not locked by 10 us, and
 handover_lsb, the worst frequency error handed to TRACK), jitter_ps, jitter_td_ps (the integrated
 jitter of the loop's own noisy run in TRACK: the cross-check of jitter_ps's linearised estimate),
-bw_mhz, pm_deg, peaking_db, dj_pp_ps and spur_dbc, each source's share of jitter_ps (jitter_ref_ps
-... jitter_bias_ps) and the loop's sigma_in_ps, every block figure it measured, and its CPU: each run family's (cpu_dco_s ...;
-failed attempts counted), the model's (cpu_model_s) and the whole bench's (cpu_bench_min). Prints
+bw_mhz, pm_deg, peaking_db, dj_pp_ps and spur_dbc, each source's share of jitter_ps
+(jitter_ref_ps ... jitter_bias_ps) and the loop's sigma_in_ps, every block figure it measured, and
+its CPU: each run family's (cpu_dco_s ...; failed attempts counted), the model's (cpu_model_s) and the whole bench's (cpu_bench_min). Prints
 only "name = number" lines; exits non-zero when a run, a measurement or the model fails (a figure
 that can't be made is never printed). A loop measured with the sign of positive feedback has no
 linearised figures: run_model says so and prints what the loop does (lock_us, dj_pp_ps, and
