@@ -40,9 +40,10 @@ LOGIC_LOOP_GPARAMS := -GKP_HIGH=10 -GKI_HIGH=32 -GT_ACQ=6 -GT_SET=24 -GW_LOG2=3
 # measured, and must reach TRACK at once; the RTL has no HOLD-to-TRACK release, so HOLD releases
 # to ACQUIRE with the shortest timers it allows (one cycle of high gear, one of medium). No
 # integral gain in those two cycles: one cycle of high gear (1/8 LSB) and one of medium (3/16)
-# moved the integrator up to 0.3 LSB off the preset, more than the P unit holds in TRACK; their
-# proportional terms act on the phase alone (KP_HIGH 10, KP_MED at reset). SETTLE is shorter than
-# its 2^W average, so TRACK keeps the running integrator: the preset.
+# moved the integrator up to 0.3 LSB off the preset, more than the P unit holds in TRACK. Their
+# proportional terms stay (KP_HIGH 10, KP_MED at reset): the plant's fit of the fine LSB and the
+# code's delay reads those two moves (without them the fine code never moves). SETTLE is shorter
+# than its 2^W average, so TRACK keeps the running integrator: the preset.
 LOGIC_LOCK_GPARAMS := -GKP_HIGH=10 -GKI_HIGH=0 -GKI_MED=0 -GT_ACQ=1 -GT_SET=1 -GW_LOG2=3
 LOGIC_SRC     := rtl/ft_pkg.sv rtl/ft_regs.sv rtl/ft_sd1.sv rtl/ft_pi.sv rtl/ft_alc.sv \
                  rtl/ft_freqcnt.sv rtl/ft_bandsearch.sv rtl/ft_lockdet.sv rtl/ft_seq.sv \

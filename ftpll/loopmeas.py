@@ -115,7 +115,10 @@ def track_decisions(records, first=0):
     point, so a long run of one decision is a drift or a frequency error that the P step can't
     hold.
     Returns cycles (decisions taken), run_max (the longest run of equal decisions), early and
-    late (how many of each: 1 is early, the divider first). Missing, ragged or non-binary
+    late (how many of each: 1 is early, the divider first), opening (the first run: the low gear
+    slewing from where the gear before it left the phase to the balance point, at one P step a
+    cycle) and run_after (the longest run after it, 0 when the decision never changes: once at
+    the balance point a loop in lock toggles, and a long run there is a drift). Missing, ragged or non-binary
     records fail, and so does a run with no such cycle."""
     try:
         early, state, gear = ([int(x) if float(x) == int(x) else None for x in records[key]]
@@ -132,10 +135,15 @@ def track_decisions(records, first=0):
     taken = [k for k in range(int(first), len(early)) if state[k] == ST_TRACK and gear[k] == GEAR_LOW]
     if not taken:
         raise MeasureError(f"no decision in TRACK's low gear from cycle {first} of {len(early)}")
-    run_max = run = 1
+    runs, run = [], 1
     for previous, k in zip(taken, taken[1:]):
-        run = run + 1 if k == previous + 1 and early[k] == early[previous] else 1
-        run_max = max(run_max, run)
+        if k == previous + 1 and early[k] == early[previous]:
+            run += 1
+        else:
+            runs.append(run)
+            run = 1
+    runs.append(run)
     ones = sum(early[k] for k in taken)
-    return {"cycles": len(taken), "run_max": run_max, "early": ones, "late": len(taken) - ones,
+    return {"cycles": len(taken), "run_max": max(runs), "early": ones, "late": len(taken) - ones,
+            "opening": runs[0], "run_after": max(runs[1:], default=0),
             "first": taken[0], "last": taken[-1]}

@@ -236,3 +236,15 @@ def test_decisions_read_from_waveforms():
     assert rec["early"] == [0, 0, 1, 0, 0, 0, 1, 0, 0]
     got = track_decisions(rec)
     assert (got["cycles"], got["run_max"], got["early"], got["late"]) == (7, 3, 2, 5)
+
+
+def test_track_opening_run_and_the_runs_after_it():
+    # a slew of six equal decisions, then toggling with one pair: opening 6, after it 2
+    got = track_decisions(records([1] * 6 + [0, 1, 0, 0, 1, 0]))
+    assert (got["opening"], got["run_after"], got["run_max"]) == (6, 2, 6)
+    # the other order: toggling first, then a drift of five
+    got = track_decisions(records([0, 1, 0, 1, 1, 1, 1, 1]))
+    assert (got["opening"], got["run_after"], got["run_max"]) == (1, 5, 5)
+    # a decision that never changes: no run after the opening one
+    got = track_decisions(records([0] * 7))
+    assert (got["opening"], got["run_after"]) == (7, 0)
