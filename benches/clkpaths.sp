@@ -68,8 +68,8 @@ Cwdc div_clk 0 30f
 Cwrc2 ref_clk 0 30f
 Xpk pk_y ref_clk vclk vclk 0 sg13g2_nand2_1
 Xdl dl_y div_clk vclk vclk 0 sg13g2_nand2_1
-Xlr lr_y ref_clk vdd 0 sg13g2_buf_8
-Xld ld_y div_clk vdd 0 sg13g2_buf_8
+Xlr lr_y ref_clk vclk 0 sg13g2_buf_8
+Xld ld_y div_clk vclk 0 sg13g2_buf_8
 Cwlr ref_clk 0 5f
 Cwld div_clk 0 5f
 Clr lr_y 0 96f

@@ -49,7 +49,7 @@ Cwq4 q4 0 3f
 * ---- loads as in ft_top ----
 Cwdc div_clk 0 30f
 Xdl dl_y div_clk vclk vclk 0 sg13g2_nand2_1
-Xlckd lclkd div_clk vdd 0 sg13g2_buf_8
+Xlckd lclkd div_clk vclk 0 sg13g2_buf_8
 Cwld div_clk 0 5f
 Cwlkd lclkd 0 96f
 Xpd 0 div_clk early vclk vclk 0 ft_bbpd

@@ -13,8 +13,8 @@ allows: one cycle of high gear, one of medium, then TRACK, with no integral gain
 (their proportional terms act on the phase alone), so that TRACK starts from the integrator's
 preset. Presets, the fine code and the integrator's fraction (pre_fine, pre_frac), are found by
 the deck's own stops in HOLD (below), the divider released PHASE0 (5 ps) late so that the two
-cycles' code moves bring TRACK's start near the detector's balance point, and CYCLES (20)
-closed-loop cycles follow, the last 18 in TRACK. The reference comes from a 0..vdd source with 50 ps edges through 50 ohm;
+cycles' code moves bring TRACK's start near the detector's balance point, and CYCLES (12)
+closed-loop cycles follow, the last ten in TRACK. The reference comes from a 0..vdd source with 50 ps edges through 50 ohm;
 clk_out drives 200 fF of MIM. One deck and one time step for the presets and the closed loop: the
 trapezoidal rule at no more than 1/STEPS of the DCO period, so the presets found in the run are
 right for it (the trapezoidal rule lowers an LC oscillator's frequency by (wh)^2/12, so presets
@@ -89,7 +89,7 @@ TRACK's low gear once the run is within its 5 ps bound: a loop in lock toggles a
 detector's balance point, a long run is a drift), settle_track_early and settle_track_late (the
 decisions' balance over those cycles) and settle_track_cycles (how many; the four left out, with
 the reason on stderr, when the run is not within its bound by the end) and settle_cpu_min.
-From the in-lock run: hold_pp_ps (peak-to-peak phase error over the last ten TRACK cycles), power_mw
+From the in-lock run: hold_pp_ps (peak-to-peak phase error over the ten TRACK cycles), power_mw
 (mean power from the 1.2 V bench supply over those cycles: both LDOs, bias, DCO, dividers,
 detector, receiver, buffer into 200 fF; the logic's power comes from the flow),
 in_lock_count_ok with in_lock_ref_cycles, in_lock_div_edges, in_lock_dco_min and in_lock_dco_max,
@@ -180,10 +180,8 @@ PREFIX = 13                      # HOLD cycles before the release: the fine code
                                  # (in-lock run, extracted), so a check in 7-8 released it 7 LSB
                                  # off (hold 19 ps); on the schematic a check in 7-8 was enough,
                                  # one in 5-6 missed the release's phase by 6 ps
-CYCLES = 20                      # the in-lock run's closed-loop cycles: ACQUIRE 1, SETTLE 1, then
-                                 # 18 in low gear (logic.mk's lock build), of which the hold reads
-                                 # the last ten: the P unit's 0.08 ps a cycle takes up to some ten
-                                 # cycles to reach the balance point from a ps away
+CYCLES = 12                      # the in-lock run's closed-loop cycles: ACQUIRE 1, SETTLE 1, then
+                                 # the ten of the hold in low gear (logic.mk's lock build)
 BAND0, FINE0, TAIL0 = 32, 128, 13   # the first run's codes: the tail that brings typ's swing to
                                  # target near 4.8 GHz (loop bench runs: 0.533 V at code 15, band
                                  # 32; 0.53 V at code 13, band 34: the swing saturates there)
@@ -672,8 +670,8 @@ def settle_deck(corner, plant, tstop, hold_fall, control, t0):
         "Xpkl pk_y ref_clk vclk vclk 0 sg13g2_nand2_1",
         "Xdl dl_y div_clk vclk vclk 0 sg13g2_nand2_1",
         # the logic's clock root on ref_clk with its route and trunk, and its twin on div_clk
-        "Xlck lclk ref_clk vdd 0 sg13g2_buf_8", "Cwlr ref_clk 0 5f", "Cwlk lclk 0 96f",
-        "Xlckd lclkd div_clk vdd 0 sg13g2_buf_8", "Cwld div_clk 0 5f", "Cwlkd lclkd 0 96f",
+        "Xlck lclk ref_clk vclk 0 sg13g2_buf_8", "Cwlr ref_clk 0 5f", "Cwlk lclk 0 96f",
+        "Xlckd lclkd div_clk vclk 0 sg13g2_buf_8", "Cwld div_clk 0 5f", "Cwlkd lclkd 0 96f",
         "Xpd ref_clk div_clk early vclk vclk 0 ft_bbpd",
         *behavioural_plant(plant, vdd, t0),
         f"Bsw swh 0 V=v(vclk)*(1 - v(win)/{vdd})",

@@ -94,14 +94,15 @@ Xdl dl_y div_clk vclk vclk vss sg13g2_nand2_1   $ dummy: the level detector's cl
 * ref_clk. buf_8: a 7,600-cell block has ~1,000 flops, at most 8 a leaf buffer (the flow's cluster
 * size), so ~4 levels; the root drives the trunk, ~400 um of Metal2 (~80 fF), and four branch
 * buffers (~4 fF each), ~100 fF that its 5.9/9.0 um output stage drives as the branch buffers
-* drive theirs; its 2.2/3.4 um input is ~7 fF on ref_clk. On vdd, as the logic it clocks: its
-* first stage takes the vclk-level clock to 1.2 V.
-Xlck lclk ref_clk vdd vss sg13g2_buf_8
+* drive theirs; its 2.2/3.4 um input is ~7 fF on ref_clk. On vclk, as the clock it takes: a
+* vclk-level input on a 1.2 V buffer leaves its input PMOS near its threshold (and the whole chip's DC
+* operating point at slow was not found with it there); the shift to the logic's 1.2 V follows it.
+Xlck lclk ref_clk vclk vss sg13g2_buf_8
 Cwlr ref_clk vss 5f
 Cwlk lclk vss 96f   $ the trunk and four branch buffers' inputs
 * its twin on div_clk, so that both detector inputs carry the same load with the same Miller
 * charge (a load on ref_clk alone slows its edge, and the balance point follows, ft_bbpd)
-Xlckd lclkd div_clk vdd vss sg13g2_buf_8
+Xlckd lclkd div_clk vclk vss sg13g2_buf_8
 Cwld div_clk vss 5f
 Cwlkd lclkd vss 96f
 

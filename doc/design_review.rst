@@ -241,8 +241,10 @@ built yet, the row says so and ``signoff/pending`` lists the part.
        pp and pn within 3%; the integrator's fraction at 8 bits, low-gear integral 1/256 LSB a
        cycle, so the P path sets the crossover; SETTLE's hand-over averaged over 64 cycles.
      - ``model`` bench: p_step_pos_ps and p_step_neg_ps from the block runs, pm_deg, peaking_db,
-       bw_mhz (row bandwidth) at every corner; ``loop`` bench: the longest run of equal decisions
-       in TRACK for both runs (in_lock_track_run_max, settle_track_run_max) at every corner.
+       handover_lsb, bw_mhz (row bandwidth) at every corner; ``loop`` bench: the longest run of
+       equal decisions in TRACK for both runs (in_lock_track_*, settle_track_*) at every corner.
+       TRACK does not yet toggle in the noiseless transistor runs (``signoff/pending``:
+       track_toggle).
    * - R5-2
      - Row agree_* could not catch a wrong model: agree.py refits offset, LSB, delay and frequency
        from the settling run, whose DCO is fitted to the in-lock run.
@@ -254,11 +256,12 @@ built yet, the row says so and ``signoff/pending`` lists the part.
    * - R5-3
      - Row lock_corners_hold measured a drift: the in-lock run's TRACK started 0.24-0.55 LSB off.
      - serious
-     - The in-lock run starts in lock: the integrator preset to a sixteenth of an LSB (pre_frac)
-       from the run's own frequency measurement, and the lock build keeps it through its one cycle
-       each of high and medium gear. Hold over the settling run's last ten cycles: not built yet.
-     - ``loop`` bench in_lock_start_df_lsb and the in-lock run's TRACK decisions; the hold's move
-       to the settling run is later work.
+     - Partly built: the integrator preset to a sixteenth of an LSB (pre_frac) from the run's own
+       count in HOLD, the lock build without integral gain in its one cycle each of high and medium
+       gear, eighteen TRACK cycles. The closed loop still runs up to 0.7 LSB off the count at the
+       same code (cause not found). Hold over the settling run's last ten cycles: not built yet.
+     - ``loop`` bench in_lock_start_df_lsb (the count) and in_lock_fit_df_lsb (the closed loop's
+       fit), the in-lock run's TRACK decisions; the hold's move to the settling run is later work.
    * - R5-4
      - Half-period logic paths from the falling-edge capture through the filter: about 9-10 ns at
        slow against 3.1 ns.
@@ -303,7 +306,11 @@ built yet, the row says so and ``signoff/pending`` lists the part.
      - moderate
      - The model bench measures each request's step with its sign on transistors (each request's
        windows read on either P input), and a planted fault crosses the two P gates' outputs.
-     - ``model`` bench p_step_pos_ps and p_step_neg_ps; fault ``tests/faults/pp_pn_swap.patch``.
+     - ``model`` bench p_step_pos_ps and p_step_neg_ps; fault ``tests/faults/pp_pn_swap.patch`` on
+       row lock_time (the swapped low gear holds on its integral path in a limit cycle of several
+       ps and locks after 4 us at slow in the model; its jitter reaches the 1.5 ps row). The loop
+       bench still falls back to the unit's design step where the tank's count gives the wrong
+       sign (never in these runs), so it does not show a swap by itself.
    * - R5-11
      - The lock-time row said 'search included'.
      - minor

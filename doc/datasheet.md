@@ -159,16 +159,21 @@ ft_dco drawn by `layout/ft_dco.py` (`make layout`) from the kit's PCells and sta
 at the bottom edge (a vss label between them where the centre tap lands), the band and fine banks
 mirrored about the tank's axis, the cross-coupled pair common-centroid (A B B A) in its own N-well
 on cs, the tail DAC's rows with their dummies above it, the gate filter beside the pair, the code
-drivers at the edges. `signoff run signoff/dco_core.toml` on commit 00703ce (2026-12-21, this
-machine): DRC clean in the kit's deck (antenna rules not run), LVS matched, the extraction
-written, the layout fault caught (LVS), SIGNOFF PASS. Its row, on the extracted core with the
-coil's pi model and the level detector (bench `core`):
+drivers at the edges. `signoff run signoff/dco_core.toml` in the whole `.ci/run` on a clean clone of
+commit fe6e80e (2026-12-22, this machine): DRC clean in the kit's deck (antenna rules not run), LVS
+matched, the extraction written, the layout fault caught (LVS), SIGNOFF PASS. Its row, on the
+extracted core with the coil's pi model and the level detector (bench `core`):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| highest frequency, band 63 at fine 255 (core_range_high: >= 4.92 GHz; extracted) | 5.356 GHz | 5.194 | 5.522 |
-| lowest frequency, band 0 at fine 0 (extracted) | 4.322 GHz | 4.159 | 4.498 |
-| CPU | 0.57 min | 0.58 | 0.61 |
+| highest frequency, band 63 at fine 255 (core_range_high: >= 4.92 GHz; extracted) | 5.354 GHz | 5.193 | 5.521 |
+| lowest frequency, band 0 at fine 0 (extracted) | 4.321 GHz | 4.158 | 4.498 |
+| CPU | 0.28 min | 0.29 | 0.30 |
+
+The P unit is differential: for each sign one 0.25 um finger on ta and one on tb, switched
+together (pp's gate high at rest, pn's low), so that the gates' charge kicks are common mode and
+the tank is symmetric at rest; each sign's pair is drawn in the fine bank's column with its own
+Metal4 line, and the ends of the block did not move.
 
 The simulated netlist is Magic's with each device's fingers folded into one (layout/fold_fingers.py
 gives the reasons): Magic writes every finger as a device (2,191 of them), which ran the core
@@ -256,8 +261,16 @@ tail at its rail), ending in CAL_FAIL with the status register's cause; ref_clk 
 bias, LDO B and receiver are up; +-1 count error in the search; a settled integrator outside the
 middle half that re-acquires; a 200 kHz step in TRACK with no false loss; a 3% reference jump and a
 cycle slip that give loss and a new search; an ALC step and a band walk in TRACK with the fast
-corner's steps; a -40 to 125 C drift ramp held by band walk; the model's twin of the logic
-compared cycle for cycle with the RTL (loop and HOLD paths).
+corner's steps; a -40 to 125 C drift ramp over 600 us (the low gear holds more than 80% of it, the
+rest in band walks and their spells); the model's twin of the logic compared cycle for cycle with
+the RTL (loop and HOLD paths, the HOLD path with a fraction preset), the plant's P step at the
+measured steps of the 0.25 um unit.
+
+Registers at reset (rtl/ft_pkg.sv): the integrator's fraction 8 bits; KP_HIGH 28 and KP_MED 3
+fine LSB; KI_HIGH 255 (0.996 LSB a cycle), KI_MED 48 (3/16), KI_LOW 1 (1/256: the low gear's
+integral); SETTLE 120 cycles, whose last 48 cycles with STEP_CAL's first 16 give the average that
+TRACK starts from; lock when the signs balance within 28 of 64 with the integrator steady. The
+presets are pre_band, pre_fine, pre_frac (the integrator's top four fraction bits) and pre_tail.
 
 ## CPU time
 
@@ -404,9 +417,11 @@ Misses, said plainly:
 ## Not met, not built, not run
 
 Everything open is in `signoff/pending`, which CI prints, each with its figure and reason:
-supply-induced jitter at slow (model; the LDO-with-DCO deck under ripple is later work), the model's
-agreement with the settling run at slow (no zero crossing to compare), the logic's flow, the LDOs'
-PSRR and the misses at the crossings (hand runs, schematic DCO), the logic's clock load on ref_clk,
-the loop bench's and the model bench's CPU against their budgets and the whole CI's time, and the
-later quadrature output. The crossings' hand runs were made on the schematic DCO and were not
-repeated on the extracted one.
+supply-induced jitter at slow (model; the LDO-with-DCO deck under ripple is later work); the
+closed loop's settling and the model's agreement at slow, where the settling run's behavioural
+divider edge puts the detector's balance point some 5 ps from the chip's; TRACK's toggling in the
+noiseless transistor runs; the plan's 0.11-0.14 ps P step, not built because of the bandwidth row;
+the crossings' swing and division (rows of the lock); the logic's flow; the LDOs' PSRR and the
+other misses at the crossings (hand runs); the loop bench's CPU against its budget; and the later
+quadrature output. The crossings' hand runs other than the dco and div benches were made on the
+schematic DCO and were not repeated on the extracted one.

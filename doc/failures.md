@@ -927,6 +927,15 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   +0.15 / -0.76 / +0.04 ps (model bench). An 8 um select device in ft_retime took slow to about
   -0.2 ps but cut the select's settling margin before q1 at the cold crossing from 52 to 10 ps;
   it was put back.
+- **The clock-tree root on vdd lost the whole chip's operating point at slow.** The balance's
+  buf_8 root and its twin first sat on vdd, as the 1.2 V logic they clock, with vclk-level inputs:
+  the ldo bench found no operating point at slow with any of its three shunts (whole CI run on a
+  clean clone of fe6e80e, and a signoff sim of the ldo bench at slow). Fix: both on vclk, as the
+  clock they take; the shift to 1.2 V belongs to the logic's input.
+- **Twenty in-lock cycles moved the typ agreement.** Eighteen TRACK cycles in the in-lock run
+  (for TRACK to reach the balance point) changed the plant that the settling run is fitted to, and
+  agree_peak at typ read 31.6% (whole CI run of fe6e80e) against 1.7% with ten. Put back to ten
+  TRACK cycles; the fit from the block runs is the next work.
 - **The model bench's detector sweep read where its edges landed.** Its edges arrive 1.2-1.9 ps
   later than placed (vclk differs by about 0.5 mV between the release run and the sweep at slow),
   and with skews at +-1 and +-3 ps the bracket was wider than the +-1 ps the balance must meet.
