@@ -258,8 +258,8 @@ built yet, the row says so and ``signoff/pending`` lists the part.
      - serious
      - Partly built: the integrator preset to a sixteenth of an LSB (pre_frac) from the run's own
        count in HOLD, the lock build without integral gain in its one cycle each of high and medium
-       gear, eighteen TRACK cycles. The closed loop still runs up to 0.7 LSB off the count at the
-       same code (cause not found). Hold over the settling run's last ten cycles: not built yet.
+       gear. The closed loop still runs up to 0.7 LSB off the count at the same code (cause not
+       found). Hold over the settling run's last ten cycles: not built yet.
      - ``loop`` bench in_lock_start_df_lsb (the count) and in_lock_fit_df_lsb (the closed loop's
        fit), the in-lock run's TRACK decisions; the hold's move to the settling run is later work.
    * - R5-4

@@ -36,58 +36,73 @@ logic's bench (cocotb with Icarus) closes its loops around the model. Design not
 See `doc/datasheet.md` for every figure with the run that made it. Only `signoff run`'s last
 line SIGNOFF PASS means signed off; items not met yet are in `signoff/pending`, which CI prints.
 
-Figures of the whole `signoff run` in `.ci/run` on a clean clone of commit 301ec1e (2026-12-21),
+Figures of the whole `signoff run` in `.ci/run` on a clean clone of commit 257b357 (2026-12-22),
 on the drawn DCO (extracted: ft_dco's layout through `make extract`, in every deck that uses it;
 schematic: the other transistor-level cells; model: the loop model fed by block runs at the same
-corner). The same figures came from `signoff sim` runs of each bench before it.
+corner).
 
 | Row | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
-| range_low: lowest DCO frequency | <= 4.68 GHz | 4.322 | 4.159 | 4.498 | dco bench, extracted DCO |
-| range_high: highest DCO frequency | >= 4.92 GHz | 5.356 | 5.194 | 5.522 | same |
-| band_overlap: least overlap of adjacent bands | >= 20% | 254% | 190% | 302% | same |
-| swing: trimmed swings and the window's edges with 3% offset | <= 10% | 9.25% | 9.55% | 9.68% | same |
-| core_range_high (dco_core): highest frequency of the drawn core | >= 4.92 GHz | 5.356 | 5.194 | 5.522 | core bench, extracted |
+| range_low: lowest DCO frequency | <= 4.68 GHz | 4.321 | 4.158 | 4.498 | dco bench, extracted DCO |
+| range_high: highest DCO frequency | >= 4.92 GHz | 5.355 | 5.193 | 5.521 | same |
+| band_overlap: least overlap of adjacent bands | >= 20% | 254.2% | 188.5% | 302% | same |
+| swing: trimmed swings and the window's edges with 3% offset | <= 10% | 9.259% | 9.549% | 9.648% | same |
+| core_range_high (dco_core): highest frequency of the drawn core | >= 4.92 GHz | 5.354 | 5.193 | 5.521 | core bench, extracted |
 | duty: mean +- 3 sigma, 16 mismatch samples | 46-54% | 49.8-51.3% | 49.8-51.7% | 49.3-50.6% | buffer bench, schematic |
-| ldo_out: LDO A with the chip as its load | 0.95-1.05 V | 1.0006 | 0.9985 | 0.9998 | ldo bench, extracted DCO |
-| lock_time: worst of +-10 MHz x 16 phases | <= 4 us | 3.05 | 3.48 | 3.05 | model (block runs on the extracted DCO) |
-| jitter: 10 kHz-75 MHz, an estimate | <= 1.5 ps (stretch 1.0) | 0.242 | 0.284 | 0.214 | model |
-| bandwidth: low gear | 2-5 MHz | 2.67 | 2.21 | 3.46 | model |
-| dj_supply: 30 mV sine on vdd, 1-100 MHz | <= 2 ps | 1.23 | 4.16 (not met) | 0.75 | model |
-| spur_stretch: reference spur | <= -45 dBc | -92.5 | -89.6 | -111.8 | model |
-| lock_typ / lock_corners: cycles until within 5 ps | <= 30 | 6 | 28 | 7 | loop bench, settling run (behavioural DCO and dividers fitted to the in-lock run) |
-| lock_typ_hold / lock_corners_hold: pp over the last 10 cycles | <= 6 ps | 1.73 | 0.46 | 2.09 | loop bench, in-lock run, extracted DCO (noiseless) |
-| power: from the 1.2 V supply in lock | <= 35 mW | 10.40 | 9.28 | 11.72 | same |
-| agree_settle: model against the settling run | <= 20% | 0.0% | no value | 0.0% | model and settling run |
-| agree_peak: model against the settling run | <= 20% | 9.6% | no value | 4.3% | same |
+| ldo_out: LDO A with the chip as its load | 0.95-1.05 V | 1.001 | 0.9996 | 1 | ldo bench, extracted DCO |
+| lock_time: worst of +-10 MHz x 16 phases | <= 4 us | 3.273 | 3.273 | 3.273 | model (block runs on the extracted DCO) |
+| jitter: 10 kHz-75 MHz, an estimate | <= 1.5 ps (stretch 1.0) | 0.245 | 0.2796 | 0.2302 | model |
+| bandwidth: low gear, -3 dB | 2-5 MHz | 3.379 | 2.355 | 4.448 | model |
+| dj_supply: 30 mV sine on vdd, 1-100 MHz | <= 2 ps | 1.002 | 4.398 (not met) | 0.6223 | model |
+| spur_stretch: reference spur | <= -45 dBc | -107.1 | -105.5 | -113.9 | model |
+| lock_typ / lock_corners: cycles until within 5 ps | <= 30 | 7 | 30 | 9 | loop bench, settling run (behavioural DCO and dividers fitted to the in-lock run) |
+| lock_typ_hold / lock_corners_hold: pp over the last 10 cycles | <= 6 ps | 1.044 | 1.432 | 2.316 | loop bench, in-lock run, extracted DCO (noiseless) |
+| power: from the 1.2 V supply in lock | <= 35 mW | 10.46 | 9.337 | 11.79 | same |
+| agree_settle: model against the settling run | <= 20% | 0% | no value | 0% | model and settling run |
+| agree_peak: model against the settling run | <= 20% | 6.366% | no value | 0.6454% | same |
 | logic_bench: failures of the bench around the model | 0 | 0 |  |  | logic bench (RTL, no corners) |
 | logic_reset: outputs unknown after reset | 0 | 0 |  |  | same |
 
-The closed loop on transistors is the specification's two runs a corner: ten cycles of TRACK (and
-one each of high and medium gear) with every analog block on transistors, the DCO extracted, from
-presets that the deck's own stops find in thirteen HOLD cycles, which give the count, the sign of
-the correction, the hold, the power and the plant; and the settling run from a 20 ps phase error,
-with the receiver, detector and logic as in the chip and a behavioural DCO and dividers fitted to
-the in-lock run. The model's agreement is with the settling run; at slow that run settles from
-above without crossing zero, so there is no overshoot to compare and the agreement rows have no
-value there. Open, each with its reason in `signoff/pending`: dj_supply at slow (the LDOs' PSRR
-near dropout times the drawn DCO's pushing; the LDO-with-DCO deck is later work), the agreement
-at slow, the logic's flow, and the CPU budgets of the loop and model benches and of the whole CI.
+At the crossings (rows of the lock with their own corners; the same run): the range holds at
+all four, 4.16-5.51 GHz; the swing reads 11.76% cold, 10.62% hot, 11.52% at ss_bcs and 10.54% at ff_wcs, against 10% (not met, listed); the
+divider divides at cold and at ff_wcs and gives no edge at hot and at ss_bcs (not met, listed).
+
+The low gear now has a differential P unit of about 0.08 ps a request for each sign and an integral
+of 1/256 LSB a cycle, so that its P path sets the crossover (margin 71.49 / 70.36
+/ 71.27 degrees, peaking at most 1.33 dB), and the detector's two inputs carry
+matched loads (the logic's clock-tree root on ref_clk and its twin on div_clk), which brings its
+balance point within +-1 ps at every corner (-0.3276 / -0.7427
+/ 0.0575 ps). The plan's 0.11-0.14 ps step would have put the low gear's -3 dB
+bandwidth over its 5 MHz row at typ and fast, so the row's limit holds and the step is smaller
+(doc/failures.md). A swapped pp/pn pair in ft_top is a planted fault on row lock_time.
+
+The closed loop on transistors is the specification's two runs a corner: ten cycles of TRACK
+(after one each of high and medium gear) with every analog block on transistors, the DCO
+extracted, from presets that the deck's own stops find in thirteen HOLD cycles (the fine code and
+its fraction), which give the count, the sign of the correction, the hold, the power and the
+plant; and the settling run from a 20 ps phase error, with the receiver, detector and logic as in
+the chip and a behavioural DCO and dividers fitted to the in-lock run. Both print the longest run
+of equal decisions in TRACK: TRACK does not yet toggle about the balance point in these noiseless
+runs, and at slow the settling run's behavioural divider edge puts the detector's balance point
+some 5 ps from the chip's, so that run settles only at cycle 30, on the row's bound, without
+crossing zero, and the agreement has no value there. Open, each with its reason in
+`signoff/pending`: TRACK's toggling, the agreement at slow, dj_supply at slow, the plan's P-step
+budget, the crossings' swing and division, the logic's flow, and the CPU budget of the loop bench.
 
 The DCO core is drawn (`layout/ft_dco.py`, picture in `doc/layout_dco.png`) and signed off alone
 by `signoff run signoff/dco_core.toml`: DRC clean in the kit's deck, LVS matched, its row met at
-every corner on the extracted core, the layout fault caught; SIGNOFF PASS on commit 00703ce.
+every corner on the extracted core, the layout fault caught; SIGNOFF PASS in the CI run below.
 
 ![lock transient at typ](doc/lock_typ.png)
 
 (`doc/lock_typ.png` is generated by `benches/plot_lock.py` from the loop bench's typ settling
 run on the extracted DCO, with the model from the same start; `make loop` makes it anew.)
 
-CI: `.ci/run` on a clean clone of commit 301ec1e with an empty HOME, on this machine (8 cores),
-took 27.8 minutes of wall time and 131 CPU-minutes (budget 30 minutes and 200 CPU-minutes) and
-exited 0: `signoff run signoff/dco_core.toml` SIGNOFF PASS; `signoff run signoff/funnel_tank.toml`
-SIGNOFF OPEN (spec 16 of 24 rows met, every miss on the pending list, in 18 minutes; the planted
-faults 3 of 3 caught, in 8 minutes). Its figures equal the table's.
+CI: `.ci/run` on a clean clone of commit 257b357 with an empty HOME, on this machine (8 cores),
+took 25.6 minutes of wall time and 143 CPU-minutes of user time and exited 0:
+`signoff run signoff/dco_core.toml` SIGNOFF PASS; `signoff run signoff/funnel_tank.toml` SIGNOFF
+OPEN (23 of 36 row items met, every miss on the pending list, in 16 minutes; the planted faults 4 of 4
+caught, in 7.4 minutes). Its figures equal the table's.
 
 ## Tools
 

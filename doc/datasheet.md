@@ -6,63 +6,88 @@ Magic's extraction with each device's fingers folded into one, every capacitor M
 **schematic** (transistor-level SPICE of the cells in `cells/`, with junction areas from the kit's
 models and estimated wire loads) or **model** (`ftpll/model.py`, the loop sampled once a reference
 cycle, with parameters that the `model` bench measures at the same corner). Every deck that holds
-ft_dco simulates its extraction; the other cells are schematic. Figures of the DCO, LDO, model
-and loop benches are from `signoff sim signoff/funnel_tank.toml BENCH --corner C` on this machine,
-2026-12-21 (dco and ldo on commit 8d0fa4b, model on 00703ce, loop on f38bb35; no bench's figures
-move between these commits); the divider, detector, buffer and logic figures, whose cells and code
-did not change, are from the whole `signoff run` of `.ci/run` on a clean clone of commit a058cdd.
+ft_dco simulates its extraction; the other cells are schematic. Unless a table says otherwise, its
+figures are from the whole `signoff run` of `.ci/run` on a clean clone of commit 257b357
+(2026-12-22, this machine, 8 cores); the divider and detector block benches, which feed no row,
+are from `signoff sim signoff/funnel_tank.toml BENCH --corner C` where their tables say so.
 Corners: typ = tt, 1.2 V, 27 C; slow = ss, 1.14 V, 125 C, wcs R/C; fast = ff, 1.26 V, -40 C, bcs R/C.
 
 Random jitter and phase noise are estimates (ngspice has no periodic noise analysis and its
 devices are silent in transient): the DCO's from the impulse sensitivity function and `.noise` at
-the cycle's bias points, the clock path's from `.noise` at each stage's switching point over its
-slew, through the linearised loop. A noiseless transient's phase error is never given as random
-jitter.
+the cycle's bias points, the clock path's, the detector's and the output buffer's from `.noise` at
+each stage's switching point over its slew, the LDOs' and the bias's from `.noise` of the whole
+chip at its operating point, all through the linearised loop. A noiseless transient's phase error
+is never given as random jitter.
 
 ## Loop model (bench `model`: block runs with the extracted DCO, then the model)
 
 | Row (limit) | typ | slow | fast |
 |---|---|---|---|
-| lock time, worst of +-10 MHz preset error x 16 start phases, search and STEP_CAL included (<= 4 us) | 3.05 us | 3.48 | 3.05 |
-| integrated jitter 10 kHz-75 MHz, reference floor -150 dBc/Hz, an estimate (<= 1.5 ps; stretch 1.0) | 0.242 ps | 0.284 | 0.214 |
-| low-gear bandwidth (2-5 MHz) | 2.67 MHz | 2.21 | 3.46 |
-| deterministic jitter, 30 mV sine on vdd, 1-100 MHz, small-signal paths (<= 2 ps) | 1.23 ps pp | 4.16 | 0.75 |
-| reference spur (stretch, <= -45 dBc) | -92.5 dBc | -89.6 | -111.8 |
+| lock time, worst of +-10 MHz preset error x 16 start phases, gear shifting and STEP_CAL included (<= 4 us) | 3.273 us | 3.273 | 3.273 |
+| integrated jitter 10 kHz-75 MHz, reference floor -150 dBc/Hz, an estimate (<= 1.5 ps; stretch 1.0) | 0.245 ps | 0.2796 | 0.2302 |
+| low-gear bandwidth, the closed loop's -3 dB point (2-5 MHz) | 3.379 MHz | 2.355 | 4.448 |
+| deterministic jitter, 30 mV sine on vdd, 1-100 MHz, small-signal paths (<= 2 ps) | 1.002 ps pp | 4.398 | 0.6223 |
+| reference spur (stretch, <= -45 dBc) | -107.1 dBc | -105.5 | -113.9 |
+| low gear's phase margin / peaking (plan: >= 60 degrees, <= 2 dB) | 71.49 deg / 1.037 dB | 70.36 / 1.337 | 71.27 / 0.8482 |
+| worst frequency error handed to TRACK over the lock sweep (plan: <= 0.1 LSB) | 0.05121 LSB | 0.08647 | 0.04591 |
+| starts of the lock sweep not locked by 10 us | 0 | 0 | 0 |
+| rms phase error at the detector, sigma_in (consistent with the loop) | 0.6194 ps | 0.8306 | 0.5301 |
+| integrated jitter from the model's own noisy time-domain run, a cross-check (the rails and bias left out) | 0.2304 ps | 0.2684 | 0.2265 |
 
-The lock time counts from the preset band code (the bias wait after power-up comes before it).
-The band trial of STEP_CAL flips the band's lowest bit, so the band step it measures is that of
-the bit the walk crosses. dj_supply here sums every path on vclk and vdco with its measured
-sensitivity and the LDOs' small-signal PSRR; the LDO-with-DCO transient deck that replaces the
-small-signal figures is later work.
+The lock time counts from the preset band code (the bias wait after power-up, the trims and the
+band search come before it). The low gear's proportional path is the P unit (about 0.08 ps a
+request) and its integral 1/256 LSB a cycle (the integrator's fraction is 8 bits), so the P path
+sets the crossover: the plan's 0.11-0.14 ps step gave 6.28 / 4.29 / 8.17 MHz of -3 dB bandwidth
+(a 0.40 um unit, model bench on 2026-12-22), over the row at typ and fast, because the plan's
+sqrt(2/pi) (dt_p / sigma_in) f_ref / 2 pi is the open loop's crossover, about 1.55 times below the
+closed loop's -3 dB point (doc/failures.md, Low gear at the redrawn P unit). TRACK starts from the
+average of SETTLE's last 48 and STEP_CAL's first 16 cycles. dj_supply sums every path on vclk and
+vdco with its measured sensitivity and the LDOs' small-signal PSRR; the LDO-with-DCO transient deck
+that replaces the small-signal figures is later work.
+
+Each source's share of the integrated jitter (an estimate, ps rms, 10 kHz-75 MHz; the same runs):
+
+| Source | typ | slow | fast |
+|---|---|---|---|
+| reference (-150 dBc/Hz floor) | 0.1085 | 0.09139 | 0.1233 |
+| DCO (impulse sensitivity function and .noise) | 0.08248 | 0.1085 | 0.06316 |
+| bang-bang dither | 0.1236 | 0.1396 | 0.1201 |
+| sigma-delta | 0.09126 | 0.08352 | 0.09925 |
+| clock path (divided and reference paths) | 0.09185 | 0.1276 | 0.06547 |
+| detector's own noise (also in sigma_in) | 0.05257 | 0.07652 | 0.03658 |
+| output buffer (outside the loop) | 0.02957 | 0.04233 | 0.022 |
+| LDO A (vdco, through the pushing) | 0.002867 | 0.05093 | 0.004349 |
+| LDO B (vclk, into the buffer and the detector's inputs) | 0.07097 | 0.05906 | 0.05824 |
+| bias (ft_bias into the tail mirror) | 0.02675 | 0.03954 | 9.151e-05 |
+
+ft_bias's vref reaches both the vdco term and the tail-gate term, so it is counted twice there
+(small, on the high side); the rails' and the bias's frequency noise is not folded into sigma_in.
 
 Block figures that feed the model (the same runs; the DCO extracted, the other blocks schematic):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | preset band / tail code found by the bench's probes | 34 / 14 | 44 / 17 | 23 / 12 |
-| fine LSB at the preset band | 255.1 kHz | 237.1 | 273.7 |
-| band step at the preset band (its lowest bit) | 17.96 MHz | 16.17 | 17.14 |
-| frequency per tail step | 515 kHz | 739 | -15 |
-| supply pushing (vdco) | -1.55 MHz/V | -18.34 | -3.14 |
-| P step per request, pp / pn (divider edge; half-LSB P unit, quarter window) | -0.0393 / 0.0283 ps | -0.0420 / 0.0269 | -0.0494 / 0.0483 |
+| fine LSB at the preset band | 255 kHz | 237 | 273.6 |
+| band step at the preset band (its lowest bit) | 17.96 MHz | 16.17 | 17.13 |
+| frequency per tail step | 514 kHz | 739.1 | -13.21 |
+| supply pushing (vdco) | -1.501 MHz/V | -18.24 | -3.115 |
+| P step per request, pp / pn (divider edge; differential 0.25 um P unit, quarter window) | -0.07938 / 0.07735 ps | -0.07479 / 0.07241 | -0.08622 / 0.0853 |
 | P window width at the P unit, pp / pn | 1.665 / 1.634 ns | 1.651 / 1.636 | 1.662 / 1.653 |
-| retimed divider edge per mV of vclk | -1.051 ps/mV | -1.642 | -0.732 |
-| received reference per mV of vclk | -1.036 ps/mV | -1.562 | -0.667 |
-| detector inputs apart per mV of vclk (S_clk) | -0.015 ps/mV | -0.080 | -0.065 |
-| output buffer per mV of vclk | -0.188 ps/mV | -0.176 | -0.158 |
-| receiver delay | 452 ps | 627 | 328 |
-| detector balance point (t_div - t_ref) | 1.33 ps | 2.95 | 1.73 |
-| detector regeneration time constant | 93 ps | 125 | 51 |
-| detector decision time for 1 ps | 0.46 ns | 0.68 | 0.29 |
-| DCO phase noise at 1 MHz (estimate) | -113.6 dBc/Hz | -112.9 | -115.3 |
-| of which pair / coil / tail at 1 MHz (estimate) | -117.1 / -120.3 / -118.4 dBc/Hz | -115.9 / -119.2 / -118.5 | -118.1 / -121.4 / -121.9 |
-| PSRR LDO A at 1 / 10 / 100 MHz (small-signal, vdd - 60 mV) | 23.2 / 21.3 / 30.6 dB | 13.6 / 13.9 / 29.7 | 27.5 / 24.0 / 28.5 |
-| PSRR LDO B at 1 / 10 / 100 MHz | 23.3 / 21.6 / 30.1 dB | 13.8 / 13.9 / 29.2 | 27.6 / 24.3 / 28.0 |
-| first divider edge after the release, after the next reference edge / spread | 568 / 417 ps | 705 / 417 | 468 / 417 |
-| code delay, reference edge to the DCO's fine bank | 1.082 ns | 1.102 | 1.068 |
-| clock path jitter, divided + reference paths (estimate) | 343 fs rms | 566 | 216 |
-| DCO ripple at f_ref from the code drivers through LDO A | 3.2 Hz | 33.0 | 7.7 |
-| CPU of the block runs / the whole bench | 5.7 / 6.0 min | 6.1 / 6.3 | 6.0 / 6.2 |
+| retimed divider edge per mV of vclk | -1.065 ps/mV | -1.663 | -0.7403 |
+| received reference per mV of vclk | -1.061 ps/mV | -1.597 | -0.687 |
+| detector inputs apart per mV of vclk (S_clk) | -0.004471 ps/mV | -0.06564 | -0.05331 |
+| output buffer per mV of vclk | -0.1877 ps/mV | -0.176 | -0.1583 |
+| receiver delay | 467.8 ps | 650.3 | 337.7 |
+| detector balance point (t_div - t_ref; plan +-1 ps) +- the sweep's half step | -0.3276 +- 0.2496 ps | -0.7427 +- 0.2579 | 0.0575 +- 0.2481 |
+| detector regeneration time constant | 81.69 ps | 117.5 | 50.31 |
+| detector decision time for 1 ps | 0.4513 ns | 0.6769 | 0.2943 |
+| CPU of the block runs / the whole bench | 5.059 / 5.43 min | 5.116 / 5.518 | 9.738 / 10.09 |
+
+The balance point is matched by loads, not trimmed: the logic's clock tree starts at a kit buf_8
+on ref_clk in ft_top, with its twin on div_clk, and the receiver's copies of the divider's first
+stage carry copies of q1's switching loads; the rest at slow is ft_retime's select still rising as
+q1 rises (doc/failures.md).
 
 ![phase noise by source, typ](phase_noise_typ.png)
 
@@ -73,40 +98,52 @@ curves are estimates, as above.)
 
 The loop bench is the specification's two runs a corner. The **in-lock run** has every analog
 block on transistors (ft_top, ft_dco from its extraction) and the logic through d_cosim: HOLD for
-thirteen cycles, in which the deck's own stops find the fine preset and step the reference so that
-the divider is 5 ps late at the release, then twelve closed-loop cycles (one of high gear, one of
-medium, ten of TRACK with the P unit). It shows the count and the sign of the correction, and
-gives the hold, the power and the plant. The **settling run** has the receiver, the detector and
-the logic as above and a behavioural DCO and dividers fitted to the in-lock run (LSB, code delay,
-frequency, P step, window, div_clk's edge); it starts 20 ps late and runs 40 cycles. The model's
-agreement is with the settling run, from the same start.
+thirteen cycles, in which the deck's own stops find the fine preset and its fraction (pre_fine and
+pre_frac, to a sixteenth of an LSB) and step the reference so that the divider is 5 ps late at the
+release, then twelve closed-loop cycles (one of high gear, one of medium, both without integral
+gain so that TRACK starts from the preset, and ten of TRACK with the P unit). It shows the
+count and the sign of the correction, and gives the hold, the power and the plant. The **settling
+run** has the receiver, the detector and the logic as in the chip and a behavioural DCO and
+dividers fitted to the in-lock run (LSB, code delay, frequency, P step, window, div_clk's edge);
+it starts 20 ps late and runs 40 cycles. The model's agreement is with the settling run, from the
+same start.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| reference cycles until the phase error stays within +-5 ps (<= 30; settling run) | 6 | 28 | 7 |
-| phase error pp over the last 10 cycles (<= 6 ps; in-lock run, noiseless) | 1.73 ps | 0.46 | 2.09 |
-| power from the 1.2 V supply (<= 35 mW; in-lock run) | 10.40 mW | 9.28 | 11.72 |
-| model against the settling run: settling (<= 20%) | 0.0 % | no value | 0.0 |
-| model against the settling run: overshoot (<= 20%) | 9.6 % | no value | 4.3 |
-| settling run: overshoot / model's | 2.14 / 1.94 ps | none (no zero crossing) | 2.07 / 1.98 |
-| in-lock run: divider edges / reference cycles, tank cycles a divider period | 13 / 13, 32-32 | 13 / 13, 32-32 | 13 / 13, 32-32 |
-| in-lock run: start phase / start error in LSB | 2.65 / 0.24 ps | 3.61 / -0.23 | 1.99 / -0.27 |
-| in-lock run: fine LSB (kHz) / code delay (ns) / P step (ps) as fitted | 226.8 / 1.554 / -0.00646 | 221.2 / 1.747 / -0.06454 | 193.0 / 1.435 / -0.08814 |
-| presets band / fine / tail | 35 / 113 / 13 | 45 / 136 / 16 | 23 / 95 / 9 |
-| CPU: in-lock run / settling run | 10.6 / 1.2 min | 11.3 / 0.9 | 12.7 / 1.1 |
+| reference cycles until the phase error stays within +-5 ps (<= 30; settling run) | 7 | 30 | 9 |
+| phase error pp over the last 10 cycles (<= 6 ps; in-lock run, noiseless) | 1.044 ps | 1.432 | 2.316 |
+| power from the 1.2 V supply (<= 35 mW; in-lock run) | 10.46 mW | 9.337 | 11.79 |
+| model against the settling run: settling (<= 20%) | 0 % | no value (no zero crossing) | 0 |
+| model against the settling run: overshoot (<= 20%) | 6.366 % | no value | 0.6454 |
+| in-lock run's TRACK: decisions, longest run of equal ones, its opening run, early / late | 11, 7, 1, 8 / 3 | 11, 7, 7, 4 / 7 | 11, 9, 2, 9 / 2 |
+| settling run's TRACK once within 5 ps: the same | 11, 11, 11, 11 / 0 | 11, 8, 8, 8 / 3 | 11, 11, 11, 0 / 11 |
+| in-lock run: start error by the deck's count / by the closed loop's own fit | 0.1365 / -0.2098 LSB | 0.125 / 0.3124 | 0.1481 / 0.6974 |
+| in-lock run: P step on the tank (taken: 1) | -0.06765 ps (1) | -0.08324 (1) | -0.06447 (1) |
+| in-lock run: fine LSB as fitted / code delay | 214.7 kHz / 1.522 ns | 215.7 / 1.696 | 293.3 / 1.454 |
+| presets band / fine + fraction (sixteenths) / tail | 35 / 116 + 1 / 13 | 45 / 140 + 9 / 17 | 23 / 98 + 8 / 9 |
+| CPU: in-lock run / settling run / bench | 8.42 / 1.07 / 9.49 min | 10.15 / 1.02 / 11.17 | 10.82 / 1.09 / 11.91 |
 
-At slow the settling run approaches lock from +20 ps and stays above zero (the detector's balance
-point there is +3.0 ps), settling within 5 ps in 28 cycles; ftpll/agree.py compares the overshoot
-after the first zero crossing, so it prints no agreement for that run (signoff/pending). With nine
-HOLD cycles the drawn DCO at slow was released 7 LSB off (it still settles after its start until
-about cycle 13), which gave a hold of 19.3 ps and 41 settling cycles (doc/failures.md).
+TRACK does not yet toggle about the balance point in these noiseless runs (signoff/pending:
+track_toggle). In the in-lock run the deck's count puts TRACK's start within 0.15 LSB, but the
+closed loop's own fit finds the DCO up to 0.7 LSB off the count at the same code (largest at fast,
+cause not found), more than the 0.08 ps P step holds (about 0.2 LSB); its phase then slews at a few
+hundredths of a ps a cycle with one decision. Eighteen TRACK cycles (the whole CI run of commit
+fe6e80e) still showed runs of 9-13 equal decisions, and moved the typ agreement (doc/failures.md).
+In the settling run TRACK opens with the slew from where SETTLE's 8-cycle average left the phase;
+at slow it reaches the balance point after eight cycles and toggles. That run's behavioural divider
+edge puts the detector's balance point at about +4.1 ps at slow (the decisions flip between 3.9 and
+4.5 ps), against -0.6 ps in the in-lock run on transistors and -0.74 ps in the model bench's
+detector runs: its medium gear swings between 2.8 and 5.8 ps, past the 5 ps bound from zero, so
+slow settles only once TRACK starts, at cycle 30, on the row's bound, and without crossing zero,
+so the agreement has no overshoot to compare there (pending). The settling run fed by the block
+runs, its divider edge from the chip's cells, is the next work.
 
-The correction's sign is right in every run (in_lock_sign_errors 0) and the count is one divider
-edge a reference cycle with 32 tank cycles each. Where the tank's count gave the half-LSB P
-unit's step with the wrong sign (it resolves some tens of kHz over the 1.4 ns window), the unit's
-design step, half a fine LSB, is taken (in_lock_p_step_measured 0; none in these runs). The power
-includes both LDOs, the bias block, the DCO, dividers, retimer, detector, receiver and the output
-buffer into 200 fF; not the logic (its power belongs to the flow, not built yet).
+The correction's sign is right in every run (in_lock_sign_ok) and the count is one divider edge a
+reference cycle with 32 tank cycles each. The P unit's step is read on the tank in every run
+(in_lock_p_step_measured 1); the design step (0.9 fine LSB over the window) stands in only where
+the tank's count gives the wrong sign. The power includes both LDOs, the bias block, the DCO,
+dividers, retimer, detector, receiver, the logic's clock-root buffers and the output buffer into
+200 fF; not the logic itself (its power belongs to the flow, not built yet).
 
 ![lock transient](lock_typ.png)
 
@@ -121,7 +158,10 @@ Each cell: **extracted / schematic (ratio)**. Extracted: ft_dco's layout through
 (Magic's extraction, fingers folded, every capacitor of Magic's), the coil and the level detector
 schematic; schematic: cells/ft_dco.spice as it stands (0.28 um fine unit). Both from `signoff
 sim signoff/funnel_tank.toml dco --corner C` (with `--schematic` for the second) on commit
-8d0fa4b, whose DCO is the one here.
+8d0fa4b, whose DCO had the earlier half-LSB P unit on one side each; the differential 0.25 um
+unit since then moved the range's ends by about 1-2 MHz (the whole CI run of 257b357, extracted:
+4.321 / 4.158 / 4.498 to 5.355 / 5.193 / 5.521 GHz, overlap 254 / 188 / 302 %, swing 9.26 / 9.55 /
+9.65 % at typ / slow / fast), and the other figures were not rerun.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -188,7 +228,9 @@ fingers, are left to the model's strips (about 15 um^2 a side of diffusion not c
 
 ### Divider chain and retimer: ft_div_cml, ft_c2c, 4 x ft_div_tspc, ft_retime (bench `div`)
 
-(`signoff sim` of the div bench at each corner on the same cells, 2026-12-21.)
+(`signoff sim` of the div bench at each corner, 2026-12-21, before the detector's inputs were given
+matched loads (ft_top's clock-tree root and its twin, the receiver copies' switching loads); not
+rerun since.)
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -204,7 +246,9 @@ fingers, are left to the model's strips (about 15 um^2 a side of diffusion not c
 
 ### Detector and reference receiver: ft_bbpd, ft_refrx (bench `bbpd`)
 
-(`signoff sim` of the bbpd bench at each corner on the same cells, 2026-12-21.)
+(`signoff sim` of the bbpd bench at each corner, 2026-12-21, before the detector's inputs were given
+matched loads; not rerun since: the balance point on the present cells is the model bench's, in the
+loop model's block figures above.)
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -275,37 +319,34 @@ presets are pre_band, pre_fine, pre_frac (the integrator's top four fraction bit
 ## CPU time
 
 CPU minutes of each bench a corner, from the benches' own figures in the whole CI run of commit
-301ec1e (this machine, 8 cores shared by the whole run; the DCO extracted):
+257b357 (this machine, 8 cores shared by the whole run; the DCO extracted):
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| dco | 3.6 | 3.2 | 3.4 |
-| core (dco_core) | 0.50 | 0.48 | 0.52 |
-| model (block runs in two chains side by side) | 5.9 | 6.1 | 5.7 |
-| ldo | 5.4 | 9.2 | 2.6 |
-| logic (no corners) | 0.9 | | |
-| loop (in-lock run + settling run) | 12.4 | 12.7 | 13.9 |
+| dco | 2.5 | 2.6 | 2.6 |
+| dco at the crossings: cold / hot / ss_bcs / ff_wcs | 6.1 / 2.5 / 3.4 / 3.1 | | |
+| core (dco_core) | 0.38 | 0.37 | 0.37 |
+| model (block runs in two chains side by side) | 5.5 | 5.5 | 10.1 |
+| ldo | 0.7 | 4.0 | 2.1 |
+| div at the crossings: cold / ff_wcs (hot and ss_bcs stop: no division) | 1.2 / 1.4 | | |
+| logic (no corners) | 0.8 | | |
+| loop (in-lock run + settling run) | 9.5 | 11.2 | 11.9 |
 
-(div and bbpd feed no row and are not run by signoff; 3.2 / 3.1 / 3.2 and 2.9 / 3.2 / 2.7 in the
-whole run of a058cdd.)
-
-The model bench's CPU was cut from 9.0-9.3 CPU-minutes a corner (the whole run of a058cdd): the
-PSRR operating point by source stepping from ft_bias's seed, shorter release, P-step and sweep runs
-that end where their figures are read, the drivers' and buffer's runs at twice the step. Side by
-side with the unchanged bench, one corner at a time on the schematic DCO: 5.31 -> 4.24, 10.48 ->
-5.13 and 6.52 -> 5.80 CPU-minutes at typ / slow / fast (signoff sim; at slow the unchanged bench's
-first PSRR attempt ran 3.3 CPU-minutes and failed, uncounted in its printed CPU). The loop bench's
-in-lock run is 25 whole-chip cycles (13 of HOLD for the drawn DCO's presets, 12 closed).
+The model bench's rail-noise run (the whole chip's `.noise` for the LDOs' and the bias's noise)
+took 289 CPU-seconds at fast against 18-23 at typ and slow, most of that corner's 10.1 minutes
+(within half of the bench's 30). The loop bench's in-lock run is 25 whole-chip cycles (13 of HOLD
+for the drawn DCO's presets, 12 closed); it stays over its 10 CPU-minute budget at slow and fast
+(signoff/pending, loop_cpu).
 
 The DCO core's own configuration, `signoff run signoff/dco_core.toml` (DRC, LVS, extraction, its
-row at three corners, the layout fault): 1 minute 40 s of wall time, 2.4 CPU-minutes (commit
-00703ce, this machine).
+row at three corners, the layout fault), is part of the same CI run.
 
-CI: `.ci/run` on a clean clone of commit 301ec1e with an empty HOME took 27.8 minutes of wall time
-and 131 CPU-minutes on 8 cores (budget 30 minutes and 200 CPU-minutes) and exited 0: dco_core
-SIGNOFF PASS (drc, lvs, pex, its row, the layout fault); funnel_tank SIGNOFF OPEN, its spec group
-18 minutes (16 of 24 rows met, every miss on `signoff/pending`) and its planted faults 8 minutes
-(3 of 3 caught). Its figures equal those of the signoff sim runs in the tables above.
+CI: `.ci/run` on a clean clone of commit 257b357 with an empty HOME took 25.6 minutes of wall time
+and 143 CPU-minutes of user time on 8 cores (budget 30 minutes and 170 CPU-minutes) and exited 0:
+dco_core SIGNOFF PASS (drc, lvs, pex, its row, the layout fault); funnel_tank SIGNOFF OPEN, its
+spec group 16 minutes (every miss on `signoff/pending`) and its planted faults 7.4 minutes (4 of 4
+caught: the band walk's sign, the P window's phase, the level detector's replica width, the P
+unit's pp and pn crossed in ft_top). Its figures are the tables' above.
 
 ## Crossings (block benches once each, outside CI; schematic)
 

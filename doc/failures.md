@@ -899,8 +899,8 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
 - **At 0.08 ps and 1/128 LSB a cycle the peaking at slow was 2.3 dB.** The integral path's zero
   sat too near the smaller step's crossover (margin 59 degrees at slow, model's linearised loop
   on the three corners' block runs). Fix: the integrator's fraction from 7 to 8 bits, KI_LOW 1 =
-  1/256 LSB a cycle, KI_HIGH 255 and KI_MED 48 to keep their LSB a cycle: margin 70-72 degrees,
-  peaking 0.85-1.33 dB, bandwidth 2.38-4.46 MHz (model bench at the three corners). The band and
+  1/256 LSB a cycle, KI_HIGH 255 and KI_MED 48 to keep their LSB a cycle: margin 70-71 degrees,
+  peaking 0.85-1.34 dB, bandwidth 2.35-4.45 MHz (model bench, whole CI run of 257b357). The band and
   tail step registers and their sums widen with FRAC (16 bits would have wrapped on a band step of
   128 LSB at FRAC 8).
 - **The pn unit's step came out about 2% under pp's** at equal widths: ft_top's AND gate makes
@@ -911,7 +911,8 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   proportional term was worse (0.8 LSB). Fix: A0, the average TRACK starts from, over SETTLE's last
   48 cycles and STEP_CAL's first 16 (four times the window at no added time), SETTLE 120 cycles so
   that the window opens after the slowest starts have settled (at 110 one start in 144 handed over
-  0.106 LSB at slow): worst hand-over 0.046 / 0.075 / 0.046 LSB (model bench).
+  0.106 LSB at slow): worst hand-over 0.051 / 0.086 / 0.046 LSB (model bench, whole CI run of
+  257b357).
 - **The lock balance let a swapped P unit through, then blocked the right one.** With pp and pn
   crossed the model's low gear still locks on its integral path in a limit cycle some 9 ps peak
   to peak, and the balance of 30 of 64 passed it; at 20 of 64, set for the 0.125 ps step, the
@@ -924,7 +925,7 @@ Each block bench once at the crossings (cold: ss, -40 C, 1.14 V, vreg 0.95 V; ho
   divider's q1 carried plain gate load where q1 drives switching gates (the second stage and the
   retimer's clock inverter). Fix: the logic's clock-tree root (a kit buf_8 and its trunk) on
   ref_clk with its twin on div_clk, and transistor copies of q1's switching loads in the receiver:
-  +0.15 / -0.76 / +0.04 ps (model bench). An 8 um select device in ft_retime took slow to about
+  -0.33 / -0.74 / +0.06 ps (model bench, whole CI run of 257b357, the root buffers on vclk). An 8 um select device in ft_retime took slow to about
   -0.2 ps but cut the select's settling margin before q1 at the cold crossing from 52 to 10 ps;
   it was put back.
 - **The clock-tree root on vdd lost the whole chip's operating point at slow.** The balance's
