@@ -97,6 +97,7 @@ positive feedback, a cross-check of it elsewhere), dj_pp_ps (a 30 mV sine on the
 1-100 MHz; dj_sweep per frequency), spur_dbc (the reference spur).
 """
 
+import json
 import math
 import re
 from dataclasses import dataclass, field
@@ -1585,6 +1586,9 @@ def handover_error_lsb(plant, out, frac):
     return (f - plant.f_nom) / plant.kfine
 
 
+_SWEEPS = {}                           # the last lock sweep, by its inputs
+
+
 def lock_starts(params, regs=None, *, seed=1, errors_hz=LOCK_ERRORS_HZ, phases=LOCK_PHASES,
                 horizon=LOCK_HORIZON):
     """Each start of the lock sweep: the DCO off by err at the preset codes (the band search and
@@ -1596,6 +1600,11 @@ def lock_starts(params, regs=None, *, seed=1, errors_hz=LOCK_ERRORS_HZ, phases=L
     regs = REGISTERS if regs is None else regs
     need(params, *LOCK_KEYS)
     f_ref, n_div = need(params, "f_ref", "n_div")
+    # lock_us, lock_misses and handover_lsb read the same sweep: it is made once for its inputs
+    key = json.dumps([params, regs, seed, list(errors_hz), phases, horizon], sort_keys=True,
+                     default=lambda o: o.tolist() if hasattr(o, "tolist") else repr(o))
+    if key in _SWEEPS:
+        return dict(_SWEEPS[key])
     starts = {}
     for i, err in enumerate(errors_hz):
         for j in range(phases):
@@ -1611,7 +1620,9 @@ def lock_starts(params, regs=None, *, seed=1, errors_hz=LOCK_ERRORS_HZ, phases=L
                              stop_at_lock=True, each_cycle=at_track)
             starts[(err, j)] = (trace.lock_cycle / f_ref if trace.lock_cycle >= 0 else math.inf,
                                 handover[0] if handover else math.nan)
-    return starts
+    _SWEEPS.clear()
+    _SWEEPS[key] = starts
+    return dict(starts)
 
 
 def lock_sweep(params, regs=None, *, seed=1, errors_hz=LOCK_ERRORS_HZ, phases=LOCK_PHASES,

@@ -903,3 +903,18 @@ def test_time_domain_jitter_of_a_loop_that_loses_lock_fails():
     del params["bbpd_jitter_s"]
     with pytest.raises(m.ModelError, match="bbpd_jitter_s"):
         m.jitter_td_ps(params)
+
+
+def test_lock_sweep_made_once_for_its_inputs_and_anew_for_others(monkeypatch):
+    params = redrawn()
+    calls = []
+    real = m.simulate
+    monkeypatch.setattr(m, "simulate", lambda *a, **k: calls.append(1) or real(*a, **k))
+    m._SWEEPS.clear()
+    first = m.lock_starts(params, errors_hz=(0.0,), phases=2)
+    again = m.lock_starts(dict(params), errors_hz=(0.0,), phases=2)
+    assert again == first and len(calls) == 2                  # the second call ran nothing
+    other = m.lock_starts(dict(params, kfine_hz=params["kfine_hz"] * 0.9), errors_hz=(0.0,), phases=2)
+    assert len(calls) == 4 and set(other) == set(first)        # another fine gain: run anew
+    again[(0.0, 0)] = None                                     # a caller's change stays its own
+    assert m.lock_starts(params, errors_hz=(0.0,), phases=2)[(0.0, 0)] is not None
