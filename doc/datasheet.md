@@ -264,10 +264,14 @@ loop model's block figures above.)
 
 ### LDO A and B with ft_bias, real loads: ft_top at its operating point, DCO extracted (bench `ldo`)
 
+(The two output rows, the shunt and the CPU are from the whole CI run of 257b357, with the logic's
+clock-root buffers on vclk; the other rows from `signoff sim` of the ldo bench on commit 8d0fa4b,
+2026-12-21, before those buffers and the P unit's redraw, not rerun since.)
+
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| LDO A output (ldo_out: 0.95-1.05 V) | 1.0006 V | 0.9985 | 0.9998 |
-| LDO B output | 0.9999 V | 0.9978 | 0.9992 |
+| LDO A output (ldo_out: 0.95-1.05 V) | 1.0006 V | 0.9996 | 1.0002 |
+| LDO B output | 0.9999 V | 0.9989 | 0.9995 |
 | PSRR A at 1 / 10 / 100 MHz (vdd - 60 mV, small-signal) | 23.2 / 21.3 / 30.6 dB | 13.8 / 14.1 / 29.8 | 27.6 / 24.0 / 28.5 |
 | PSRR B at 1 / 10 / 100 MHz | 23.4 / 21.6 / 30.2 dB | 14.1 / 14.1 / 29.5 | 27.6 / 24.3 / 28.2 |
 | vref trimmed (code) | 0.5000 / 4 V | 0.5001 / 4 | 0.4994 / 4 |
@@ -275,11 +279,11 @@ loop model's block figures above.)
 | swing references at code 4, loaded by the level detector | 0.534 / 0.474 V | 0.534 / 0.474 | 0.534 / 0.473 |
 | bias power | 0.163 mW | 0.138 | 0.192 |
 | current from the 1.2 V supply, whole chip at DC | 8.31 mA | 7.29 | 9.68 |
-| shunt used for the whole chip's operating point | 100 Gohm | 3 | 10 |
-| CPU | 330 s | 609 | 152 |
+| shunt used for the whole chip's operating point | 100 Gohm | 10 | 100 |
+| CPU | 42 s | 243 | 123 |
 
-At slow the whole chip's operating point with the extracted DCO took the third shunt of the
-bench's list (3 Gohm; 100 on the schematic DCO), which makes most of that corner's CPU.
+At slow the whole chip's operating point takes the second shunt of the bench's list (10 Gohm in
+the run of 257b357; the third, 3 Gohm, on 8d0fa4b), which makes most of that corner's CPU.
 
 ### Output buffer: ft_buf (bench `buffer`, 16 mismatch samples a corner)
 
@@ -296,9 +300,9 @@ bench's list (3 Gohm; 100 on the schematic DCO), which makes most of that corner
 | Figure | Value |
 |---|---|
 | outputs unknown after reset (Icarus reset test) | 0 |
-| failures of the directed tests and the closed-loop cases around the model | 0 |
+| failures of the directed tests and the closed-loop cases around the model (the same run) | 0 |
 | closed-loop cases (cocotb, Icarus, seeded) | 16 |
-| CPU | 94 s |
+| CPU (the whole CI run of 257b357) | 46 s |
 
 The cases: cold start to lock; calibration that can't succeed (target above every band, and the
 tail at its rail), ending in CAL_FAIL with the status register's cause; ref_clk withheld until the
