@@ -12,8 +12,14 @@ function here raises ModelError on a key it needs and does not find; nothing is 
   n_div               feedback division
   kfine_hz            DCO frequency per fine LSB at the preset band (signed; > 0: higher code, higher f)
   band_step_hz        DCO frequency per band code at the preset band, for the band's lowest bit
-                      (the step of STEP_CAL's trial; signed, per code up); the plant applies it to
-                      every band move, though the bank's steps across a carry differ from it
+                      (the step of STEP_CAL's trial; signed, per code up); without band_table_hz
+                      the plant applies it to every band move, though the bank's steps across a
+                      carry differ from it
+  band_table_hz       optional: the DCO's frequency at every band code, fine 0 and fine 255, at
+                      the trimmed tail ({"fine0": [64 values], "fine255": [64 values]}, Hz; the
+                      dco bench's sweep of every band): with it the plant's band and fine moves
+                      follow the table, fine linear between its ends, so a walk meets the bank's
+                      own step across each carry
   tail_step_hz        DCO frequency per tail DAC step at the trimmed code (signed)
   kpush_hz_per_v      DCO frequency per volt of vdco (signed)
   p_step_pos_s        shift of the divider edge after one pp pulse (signed, > 0: edge later; about -0.09 ps)
@@ -321,6 +327,7 @@ class Plant:
 
         f(t)     = f_dco + (band - band0) band_step + (fine - fine0) kfine + (tail - tail0) tail_step
                    + kpush vdco(t) + drift
+                   (with band_table_hz, F(band, fine) - F(band0, fine0) for the first two terms)
         theta    jumps by -p_step f at the start of a step with pp (p_step_pos) or pn (p_step_neg):
                  the P unit's quarter-period window lands on the next divider edge
         divider  rising edge where theta - theta0 = m n_div (m = 1, 2, ...), high for half a period
@@ -335,6 +342,14 @@ class Plant:
             params, "f_ref", "n_div", "kfine_hz", "band_step_hz", "tail_step_hz", "p_step_pos_s",
             "p_step_neg_s", "bbpd_offset_s", "bbpd_window_s", "code_delay_s")
         self.params = params
+        self.table = params.get("band_table_hz")
+        if self.table is not None:
+            lo, hi = (np.asarray(self.table.get(k, ()), float) for k in ("fine0", "fine255"))
+            if lo.shape != (64,) or hi.shape != (64,) or not np.all(np.isfinite(lo) & np.isfinite(hi)):
+                raise ModelError("band_table_hz needs 64 finite frequencies at fine 0 and at fine 255")
+            if not np.all(hi > lo):
+                raise ModelError("band_table_hz: every band must rise from fine 0 to fine 255")
+            self.table = (lo, hi)
         self.f_nom = self.n_div * self.f_ref
         self.f_dco, self.band0, self.fine0, self.tail0 = float(f_dco), band, fine, tail
         self.rng = rng
@@ -448,9 +463,13 @@ class Plant:
         self.theta = self._theta(t0) if self.dco_on else self.theta
         self.t = t0
         self.dco_on = bool(dco_en)
-        self.freq = self.f_dco + (fine - self.fine0) * self.kfine + self.drift_hz_per_s * t0
-        if band != self.band0:                  # (a step whose size the parameters lack raises)
-            self.freq += (band - self.band0) * self.band_step
+        self.freq = self.f_dco + self.drift_hz_per_s * t0
+        if self.table is not None:              # the bank's own steps, each band's fine gain
+            self.freq += self.table_hz(band, fine) - self.table_hz(self.band0, self.fine0)
+        else:
+            self.freq += (fine - self.fine0) * self.kfine
+            if band != self.band0:              # (a step whose size the parameters lack raises)
+                self.freq += (band - self.band0) * self.band_step
         if tail != self.tail0:
             self.freq += (tail - self.tail0) * self.tail_step
         if not self.dco_on:
@@ -498,6 +517,11 @@ class Plant:
         self.early, self.swing_hi = self._decide(band, tail, win)
         self.phi = self._phase_now()
         return Cycle(self.early, self.swing_hi, self.phi, self.t_ref, edges)
+
+    def table_hz(self, band, fine):
+        """band_table_hz's frequency at (band, fine): linear in fine between the band's ends."""
+        lo, hi = self.table
+        return float(lo[band] + (hi[band] - lo[band]) * fine / 255.0)
 
     def slip(self, n=1):
         """The divider gains n whole cycles (n < 0: loses): n more (fewer) edges, the same phase."""

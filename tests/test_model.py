@@ -337,6 +337,42 @@ def test_slip_reference_jump_and_decision():
     assert plant.step(32, 128, 16).t_ref - t0 == pytest.approx(1 / (150e6 * 1.03))
 
 
+def bank_table():
+    """A made-up bank: bands 17.5 MHz apart with 250 kHz a fine LSB, but the carry into bit 5
+    (31 -> 32) only 7 MHz."""
+    lo = [4.3e9 + 17.5e6 * b - (10.5e6 if b >= 32 else 0.0) for b in range(64)]
+    return {"fine0": lo, "fine255": [f + 255 * 250e3 for f in lo]}
+
+
+def test_band_table_gives_each_carry_its_own_step():
+    params = dict(typ(), band_table_hz=bank_table())
+    plant = m.Plant(params, f_dco=4.8e9, band=31, fine=150, tail=16, phi0=0.0)
+    plant.step(31, 150, 16)
+    assert plant.freq == pytest.approx(4.8e9, abs=1.0)
+    plant.step(31, 151, 16)                               # fine follows the band's own gain
+    assert plant.freq - 4.8e9 == pytest.approx(250e3, rel=1e-9)
+    plant.step(32, 150, 16)                               # the carry: 7 MHz, not 17.5
+    assert plant.freq - 4.8e9 == pytest.approx(7.0e6, rel=1e-9)
+    plant.step(30, 150, 16)                               # bit 0 alone, down
+    assert plant.freq - 4.8e9 == pytest.approx(-17.5e6, rel=1e-9)
+    plain = m.Plant(typ(), f_dco=4.8e9, band=31, fine=150, tail=16, phi0=0.0)
+    plain.step(32, 150, 16)                               # without the table: band_step_hz
+    assert plain.freq - 4.8e9 == pytest.approx(18.8e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "falling"])
+def test_band_table_refuses_garble(garble):
+    table = bank_table()
+    if garble == "short":
+        table["fine0"] = table["fine0"][:63]
+    elif garble == "nan":
+        table["fine255"][5] = math.nan
+    else:
+        table["fine255"][7] = table["fine0"][7] - 1.0
+    with pytest.raises(m.ModelError):
+        m.Plant(dict(typ(), band_table_hz=table), f_dco=4.8e9, band=31, fine=150, tail=16)
+
+
 def test_lock_detector_locks_a_steady_loop_and_a_slip_loses_it():
     params = typ()
     plant = m.Plant(params, f_dco=4.8e9, band=32, fine=128, tail=16, phi0=0.89e-12,

@@ -8,7 +8,10 @@ generator per case, so every run is the same.
 
 The plant's DCO is a straight line in the codes, F = fc + (band - 32) band_step + (fine - 128)
 kfine + (tail - 16) tail_step, with the steps of one corner (typ or fast, from the dco bench's
-figures in the datasheet), and its tank swing follows the tail current. The plant is made when
+figures in the datasheet), and its tank swing follows the tail current. The band-walk cases across
+the bank's carries take the extracted DCO's own bands instead (tests/cases/dco_bands_CORNER.txt:
+every band at fine 0 and 255, from the dco bench's sweep of every band), so that each walk meets
+the bank's step across its carry: F = F_table(band, fine) + (tail - 16) tail_step. The plant is made when
 the logic first enables the DCO (and again after each restart), with the divider held in reset
 until then, as the silicon's divider has no edges before its oscillator runs.
 
@@ -85,6 +88,68 @@ PARAMS_FAST = dict(PARAMS_TYP, kfine_hz=295.2e3, band_step_hz=18.9e6, tail_step_
 
 I0_LSB = 0.5e-3 / 0.1125e-3      # ft_dco's tail DAC: fixed branch over LSB
 
+# The extracted DCO's bands at each corner, for the walks across the bank's carries: the tail step,
+# the P unit's steps and the detector's balance point are the model bench's figures on the extracted
+# DCO at the same corner (datasheet); the bands and the fine gain are the table's.
+BANK_PARAMS = {
+    "typ": dict(PARAMS_TYP, tail_step_hz=514e3, p_step_pos_s=-0.07938e-12, p_step_neg_s=0.07735e-12,
+                bbpd_offset_s=-0.33e-12),
+    "slow": dict(PARAMS_TYP, tail_step_hz=739.1e3, p_step_pos_s=-0.07479e-12, p_step_neg_s=0.07241e-12,
+                 bbpd_offset_s=-0.74e-12),
+    "fast": dict(PARAMS_TYP, tail_step_hz=-13.21e3, p_step_pos_s=-0.08622e-12, p_step_neg_s=0.0853e-12,
+                 bbpd_offset_s=0.06e-12),
+}
+OUT_RANGE_HZ = (4.68e9, 4.92e9)  # the specification's output range
+
+
+def bank_table(corner, path=None):
+    """{"fine0": [64], "fine255": [64]} (Hz) from tests/cases/dco_bands_CORNER.txt: lines
+    'band f_fine0_hz f_fine255_hz', '#' comments; ValueError unless bands 0..63 each appear once
+    with finite frequencies that rise with fine."""
+    path = Path(path) if path is not None else ROOT / "tests" / "cases" / f"dco_bands_{corner}.txt"
+    rows = {}
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        parts = line.split()
+        try:
+            band, lo, hi = int(float(parts[0])), float(parts[1]), float(parts[2])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}:{n}: not 'band f_fine0_hz f_fine255_hz': {line!r}") from None
+        if len(parts) != 3 or band in rows or not 0 <= band < 64:
+            raise ValueError(f"{path}:{n}: a band out of 0..63, repeated, or extra fields: {line!r}")
+        if not (math.isfinite(lo) and math.isfinite(hi) and 1e9 < lo < hi):
+            raise ValueError(f"{path}:{n}: frequencies must be finite and rise with fine: {line!r}")
+        rows[band] = (lo, hi)
+    if sorted(rows) != list(range(64)):
+        raise ValueError(f"{path}: bands {sorted(set(range(64)) - set(rows))} missing")
+    return {"fine0": [rows[b][0] for b in range(64)], "fine255": [rows[b][1] for b in range(64)]}
+
+
+def table_f(table, band, fine):
+    """The table's frequency at (band, fine), linear in fine between the band's ends."""
+    lo, hi = table["fine0"][band], table["fine255"][band]
+    return lo + (hi - lo) * fine / 255.0
+
+
+def carry_length(band):
+    """Bits below the one that the step from band to band + 1 sets, all of which it clears (0: a
+    step of bit 0 alone)."""
+    n = 0
+    while n < 5 and (band >> n) & 1:
+        n += 1
+    return n
+
+
+def carries_in_range(table, walk_hi, walk_lo, out_range=OUT_RANGE_HZ):
+    """The carries (lower band b of b -> b + 1, carry length >= 1) that a loop locked in the output
+    range crosses: the walk up leaves band b at fine walk_hi, or the walk down leaves b + 1 at fine
+    walk_lo, inside the range."""
+    lo, hi = out_range
+    return [b for b in range(63) if carry_length(b) >= 1 and
+            (lo <= table_f(table, b, walk_hi) <= hi or lo <= table_f(table, b + 1, walk_lo) <= hi)]
+
 
 def peak_abs(values):
     """Largest |value| over the finite values (nan while the divider is held); ValueError if none."""
@@ -140,7 +205,8 @@ class Loop:
 
     def __init__(self, dut, params, *, fc, seed, tail_trim=16, rel_per_band=-0.004):
         self.dut, self.p = dut, dict(params)
-        self.fc = fc                                    # DCO frequency at band 32, fine 128, tail 16
+        # DCO frequency at band 32, fine 128, tail 16; with a band table, an offset added to it
+        self.fc = fc
         self.rng = np.random.default_rng(seed)
         self.swing = Swing(target_v=0.5, tail_trim=tail_trim, band_trim=32, i0_lsb=I0_LSB,
                            rel_per_band=rel_per_band)
@@ -158,6 +224,8 @@ class Loop:
 
     def f_of(self, band, fine, tail):
         p = self.p
+        if "band_table_hz" in p:
+            return self.fc + table_f(p["band_table_hz"], band, fine) + (tail - 16) * p["tail_step_hz"]
         return (self.fc + (band - 32) * p["band_step_hz"] + (fine - 128) * p["kfine_hz"]
                 + (tail - 16) * p["tail_step_hz"])
 
@@ -762,3 +830,145 @@ async def twin_hold_path(dut):
     report(lp, "twin_hold_path", cycles_compared=lp.k, lock_cycle=lp.first("lock", 1),
            first_difference=first_diff[0] if first_diff else "none")
     ch.done()
+
+
+# ------------------------------------------------------------------------------------------------
+# Band walks across the bank's carries, on the extracted DCO's own bands. After lock the tank
+# drifts (temperature) until the integrator passes WALK_HI (or WALK_LO) and the band walks; the
+# drift then stops and the loop must hold lock in TRACK. A walk across a carry moves the
+# integrator by the step of that carry, which the bank gives as the difference of several
+# capacitors and their switches, not the lowest bit's step.
+# CTRL for these: the reset value with the search bypassed (band from pre_band) and the shortest
+# bias wait (a supply that was up before reset), 0x1D.
+CTRL_BANK = (K["DEF_CTRL"] & 0x3F) | 1
+HOLD_CYCLES = 1200               # cycles in lock after a walk (the spell and some windows after)
+
+
+def bank_params(corner, band, fine):
+    """The corner's plant on its band table, with the reference set so that the target (32 f_ref)
+    lies at (band, fine) of the table."""
+    table = bank_table(corner)
+    f = table_f(table, band, fine)
+    lo, hi = table["fine0"], table["fine255"]
+    params = dict(BANK_PARAMS[corner], band_table_hz=table, f_ref=f / 32,
+                  kfine_hz=(hi[band] - lo[band]) / 255, band_step_hz=lo[band + 1] - lo[band])
+    return params
+
+
+async def walk_once(lp, rate_hz_per_s, limit):
+    """Drift the tank at rate until the band changes (at most limit cycles), then stop the drift
+    and hold HOLD_CYCLES. Returns (band before, band after, walk cycle)."""
+    b0 = lp.now("band")
+    lp.set_drift(rate_hz_per_s)
+    await lp.run(limit, until=lambda l: l.now("band") != b0)
+    kw = lp.k
+    lp.set_drift(0.0)
+    await lp.run(HOLD_CYCLES)
+    return b0, lp.hist["band"][kw - 1], kw
+
+
+def judge_walk(lp, ch, what, k0, b0, b1, expect, kw, peak_max):
+    """Lock and TRACK held from k0, the band stepped as expected, the peak phase error from just
+    before the walk; returns the peak (ps)."""
+    ch(b1 == expect, f"{what}: band {b0} -> {b1}, expected {expect}")
+    ch(min(lp.hist["lock"][k0:]) == 1 and lp.states_seen(k0) == ["TRACK"],
+       f"{what}: lock held through the walk (states {' '.join(lp.states_seen(k0))})")
+    peak = lp.phi_max(kw - 10, lp.k)
+    ch(peak < peak_max, f"{what}: peak phase error {peak * 1e12:.1f} ps after the walk (< {peak_max * 1e12:.0f})")
+    return peak * 1e12
+
+
+async def carry_walks(dut, corner, b, seed, rate=-2e6 / 1e-6):
+    """Carry b -> b + 1 at the corner: a walk up from band b across it (the first since lock), then
+    back down across it (its step measured by the first); and from a new lock in band b + 1, the
+    first walk down across it. The target sits at fine 150 of band b (or 106 of b + 1)."""
+    ch = Checks(dut._log)
+    figs = {}
+    # up: lock in b, the tank drifting down (the fine code rises past WALK_HI)
+    params = bank_params(corner, b, 150)
+    lp = Loop(dut, params, fc=0.0, seed=seed)
+    await lp.reset(pre=(b, 128, 16), ctrl=CTRL_BANK)
+    await lp.to_lock(T_BW + 3000)
+    ch(lp.now("lock") == 1 and lp.now("band") == b, f"{corner} {b}: lock in band {lp.now('band')} "
+       f"(states {' '.join(lp.states_seen())})")
+    if lp.now("lock") == 1:
+        await lp.run(100)
+        k0 = lp.k
+        b0, b1, kw = await walk_once(lp, rate, 20000)
+        figs["up_ps"] = judge_walk(lp, ch, f"{corner} {b} -> {b + 1} first", k0, b0, b1, b + 1, kw, 200e-12)
+        if lp.now("state") == K["ST_TRACK"] and lp.now("band") == b + 1:   # (else nothing to walk back)
+            k0 = lp.k
+            b0, b1, kw = await walk_once(lp, -rate, 30000)
+            figs["back_ps"] = judge_walk(lp, ch, f"{corner} {b + 1} -> {b} measured", k0, b0, b1, b, kw, 30e-12)
+        else:
+            ch(False, f"{corner} {b + 1} -> {b} measured: not run, the loop left band {b + 1} or TRACK")
+    # down: lock in b + 1, the tank drifting up
+    params = bank_params(corner, b + 1, 106)
+    lp = Loop(dut, params, fc=0.0, seed=seed + 1)
+    await lp.reset(pre=(b + 1, 128, 16), ctrl=CTRL_BANK)
+    await lp.to_lock(T_BW + 3000)
+    ch(lp.now("lock") == 1 and lp.now("band") == b + 1, f"{corner} {b + 1}: lock in band {lp.now('band')}")
+    if lp.now("lock") == 1:
+        await lp.run(100)
+        k0 = lp.k
+        b0, b1, kw = await walk_once(lp, -rate, 20000)
+        figs["down_ps"] = judge_walk(lp, ch, f"{corner} {b + 1} -> {b} first", k0, b0, b1, b, kw, 200e-12)
+    return ch, figs
+
+
+async def carries_at(dut, corner, seed):
+    """Every carry that the output range walks across at the corner (carries_in_range)."""
+    ch_all = Checks(dut._log)
+    table = bank_table(corner)
+    found = carries_in_range(table, K["WALK_HI"], K["WALK_LO"])
+    ch_all(len(found) >= 3, f"{corner}: carries in the output range {found}")
+    figures = {}
+    for i, b in enumerate(found):
+        ch, figs = await carry_walks(dut, corner, b, seed + 10 * i)
+        ch_all.failed += ch.failed
+        figures[f"c{b}"] = "/".join(f"{figs.get(k, math.nan):.1f}" for k in ("up_ps", "back_ps", "down_ps"))
+    dut._log.info("figures band_walk_carries_%s (peak ps, first up / measured back / first down): %s",
+                  corner, ", ".join(f"{k} = {v}" for k, v in figures.items()))
+    ch_all.done()
+
+
+@cocotb.test()
+async def band_walk_carry_31_32_typ(dut):
+    """The extracted DCO at typ, locked in band 31 with the target at fine 150 (4.757 GHz), the tank
+    drifting down at 2 MHz/us and then at 0.1 MHz/us: the walk up across the carry into bit 5
+    (6.9 MHz, some 40% of the lowest bit's step) holds lock, and so does the walk back."""
+    ch = Checks(dut._log)
+    figs = {}
+    for rate, seed in ((-2e6 / 1e-6, 31), (-0.1e6 / 1e-6, 32)):
+        params = bank_params("typ", 31, 150)
+        lp = Loop(dut, params, fc=0.0, seed=seed)
+        await lp.reset(pre=(31, 128, 16), ctrl=CTRL_BANK)
+        await lp.to_lock(T_BW + 3000)
+        ch(lp.now("lock") == 1 and lp.now("band") == 31, f"lock in band {lp.now('band')}")
+        if lp.now("lock") != 1:
+            continue
+        await lp.run(100)
+        k0 = lp.k
+        b0, b1, kw = await walk_once(lp, rate, 40000)
+        tag = f"{-rate * 1e-12:.1f} MHz/us"
+        figs[tag] = judge_walk(lp, ch, f"31 -> 32 at {tag}", k0, b0, b1, 32, kw, 200e-12)
+        report(lp, f"band_walk_carry_31_32_{seed}", peak_phase_ps=f"{figs[tag]:.1f}")
+    ch.done()
+
+
+@cocotb.test()
+async def band_walk_carries_typ(dut):
+    """Every carry of the output range at typ, each way (carry_walks)."""
+    await carries_at(dut, "typ", 100)
+
+
+@cocotb.test()
+async def band_walk_carries_slow(dut):
+    """Every carry of the output range at slow, each way (carry_walks)."""
+    await carries_at(dut, "slow", 200)
+
+
+@cocotb.test()
+async def band_walk_carries_fast(dut):
+    """Every carry of the output range at fast, each way (carry_walks)."""
+    await carries_at(dut, "fast", 300)
