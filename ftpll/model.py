@@ -176,6 +176,7 @@ REGISTERS = {
 }
 LOCK_WINDOW = 64          # cycles a lock-detector window
 WALK_HI, WALK_LO = 217, 38      # band walk beyond 85% of the fine range
+T_LEARN = 64              # cycles of high gear opening a walk's spell across an unmeasured carry
 QUART_HI, QUART_LO = 191, 64    # SETTLE: a settled integer part in the outer quarter steps the band
 FINE_MID = 128            # fine code during the search and at each acquisition start
 T_BIAS_UNIT = 2048        # BIAS_WAIT lasts T_BIAS_UNIT << CTRL[7:6] cycles (13.7-109 us)
@@ -553,6 +554,15 @@ class Outputs:
     acc: int           # integrator, 2^-FRAC LSB
 
 
+def carry_len(b):
+    """The carry length of the band step from b to b + 1: the ones below b's lowest zero, at most
+    5 (31 to 32: 5; 0 is bit 0 alone), as ft_seq's carry_len."""
+    n = 0
+    while n < 5 and (b >> n) & 1:
+        n += 1
+    return n
+
+
 def _clamp(value, lo, hi):
     return lo if value < lo else hi if value > hi else value
 
@@ -583,11 +593,14 @@ class Logic:
             S_band = A0 - A1 as a step up (kept if 0..2 BSTEP);
             band back and tail + 1 (- 1 at 31) with acc <= A0 - TSTEP; T_CAL cycles; A1; S_tail;
             tail back with acc <= A0; TRACK.
-    TRACK:  past WALK_HI (below WALK_LO) the band steps up (down) with acc - S_band (+ S_band) in
-            the same cycle; a level-control tail step moves acc by -+S_tail the same way; a run
-            of 8 RUN8 equal decisions does nothing at once. Each starts T_WALK + 2^W_LOG2 cycles
-            of medium gear whose last 2^W_LOG2 are averaged and loaded into acc at its end (and
-            refresh S_band after a walk).
+    TRACK:  past WALK_HI (below WALK_LO) the band steps up (down) with acc - S (+ S) in the same
+            cycle, S the step of the bits it changes: S_band for bit 0 alone, else S_carry[c] for
+            the carry's length c (carry_len of the lower band), measured by the first walk across
+            such a carry since the search and until then S_band; a level-control tail step moves
+            acc by -+S_tail the same way; a run of 8 RUN8 equal decisions does nothing at once.
+            Each starts T_WALK + 2^W_LOG2 cycles of medium gear whose last 2^W_LOG2 are averaged
+            and loaded into acc at its end (and refresh the walk's S after a walk); a walk across
+            an unmeasured carry opens with T_LEARN cycles of high gear before them.
     Lock detector: 64-cycle windows from three cycles after the divider's release, again from
             TRACK's first cycle; good when |#early - #late| <= 2 BAL2, int(acc) moved <= LOCKINT
             since the last window's end, the divider count moved 64 +- SLIP, and TRACK at each of
@@ -635,7 +648,8 @@ class Logic:
         self.from_hold = int(start in ("HOLD", "TRACK"))
         self.rq, self.asum, self.a0, self.dir_b, self.dir_t = 0, 0, 0, 0, 0
         self.pull, self.e_pull = 0, 0
-        self.sp_n, self.sp_ref, self.run_sp = 0, 0, 0
+        self.sp_n, self.sp_ref, self.run_sp, self.sp_hg, self.sp_c = 0, 0, 0, 0, 0
+        self.scar, self.scar_ok = [0] * 6, [0] * 6        # S_carry[c] and measured, c = 1..5
         self.trk_first = int(start == "TRACK")
         self.dco_en = int(start != "RESET")
         self.div_rst = int(start == "ACQUIRE")
@@ -674,7 +688,9 @@ class Logic:
         if s in ("SETTLE", "STEP_CAL"):
             return GEAR_MED
         if s == "TRACK":
-            return GEAR_MED if self.sp_n else GEAR_LOW
+            if not self.sp_n:
+                return GEAR_LOW
+            return GEAR_HIGH if self.sp_hg and self.sp_n > self.r["T_WALK"] + self.w else GEAR_MED
         return GEAR_OFF
 
     def _modes(self):
@@ -751,6 +767,9 @@ class Logic:
         walk_up = free and self.walk_en and not tail_stepped and acc_int > WALK_HI and band != BAND_MAX
         walk_dn = free and self.walk_en and not tail_stepped and acc_int < WALK_LO and band != 0
         walk = walk_up or walk_dn
+        wc = carry_len(band - 1 if walk_dn else band)
+        wknown = wc == 0 or self.scar_ok[wc]
+        wstep = self.scar[wc] if wc and self.scar_ok[wc] else self.sband
         sp_end = in_track and self.sp_n == 1
         settle_end = s == "SETTLE" and tm + 1 >= r["T_SET"]
         adj, set_val = 0, None
@@ -777,9 +796,9 @@ class Logic:
             elif self.sp_n == 0 and tail_stepped:
                 adj = -self.stail if step_up else self.stail
             elif walk_up:
-                adj = -self.sband
+                adj = -wstep
             elif walk_dn:
-                adj = self.sband
+                adj = wstep
 
         # -- ft_pi and ft_sd1 --
         kp, ki = {GEAR_HIGH: (r["KP_HIGH"], r["KI_HIGH"]), GEAR_MED: (r["KP_MED"], r["KI_MED"]),
@@ -855,24 +874,25 @@ class Logic:
         # -- ft_seq --
         ns = dict(state=s, tm=tm + 1, from_hold=self.from_hold, rq=self.rq, asum=self.asum,
                   a0=self.a0, dir_b=self.dir_b, dir_t=self.dir_t, pull=self.pull,
-                  e_pull=self.e_pull, sp_n=self.sp_n,
+                  e_pull=self.e_pull, sp_n=self.sp_n, sp_hg=self.sp_hg, sp_c=self.sp_c,
+                  scar=self.scar, scar_ok=self.scar_ok,
                   sp_ref=self.sp_ref, run_sp=self.run_sp, trk_first=0, dco_en=self.dco_en,
                   div_rst=self.div_rst, bs_start=0, sband=self.sband, stail=self.stail,
                   cause=self.cause)
         new_band = band
         lost = False
         if s == "RESET":
-            ns.update(tm=0, sband=self.nom_b, stail=self.nom_t)
+            ns.update(tm=0, sband=self.nom_b, stail=self.nom_t, scar_ok=[0] * 6)
             if self.hold:
                 ns.update(state="HOLD", dco_en=1)
             else:
                 ns["state"] = "BIAS_WAIT"
         elif s == "HOLD":
-            ns.update(tm=0, sband=self.nom_b, stail=self.nom_t)
+            ns.update(tm=0, sband=self.nom_b, stail=self.nom_t, scar_ok=[0] * 6)
             if not self.hold:
                 ns.update(state="ACQUIRE", from_hold=1)
         elif s == "BIAS_WAIT":
-            ns.update(sband=self.nom_b, stail=self.nom_t)
+            ns.update(sband=self.nom_b, stail=self.nom_t, scar_ok=[0] * 6)
             if tm + 1 >= self.t_bias:
                 ns.update(state="ALC_BAND" if self.search_byp else "ALC_MID", tm=0, dco_en=1, rq=0)
                 new_band = self.pre_band if self.search_byp else 32
@@ -888,7 +908,7 @@ class Logic:
                     else:
                         ns.update(state="ACQUIRE", from_hold=0, div_rst=1)
         elif s == "SEARCH":
-            ns.update(sband=self.nom_b, stail=self.nom_t, rq=0, tm=0)
+            ns.update(sband=self.nom_b, stail=self.nom_t, scar_ok=[0] * 6, rq=0, tm=0)
             new_band = self.bs_band
             if self.bs_done:
                 if self.oob_lo:
@@ -941,11 +961,13 @@ class Logic:
                     or (acc_int < WALK_LO and band == 0)) and self.cause == 0:
                 ns["cause"] = 6 if (self.fail_top or self.fail_bot) else 5
             if self.loss and self.relock_en:
-                ns.update(state="SEARCH", sp_n=0, sp_ref=0, run_sp=0, asum=0, bs_start=1)
+                ns.update(state="SEARCH", sp_n=0, sp_ref=0, run_sp=0, sp_hg=0, asum=0, bs_start=1)
                 lost = True
             elif self.sp_n == 0:
                 if tail_stepped or walk or self.run_hit:
-                    ns.update(sp_n=r["T_WALK"] + w, sp_ref=int(not tail_stepped and walk),
+                    learn = int(not tail_stepped and walk and not wknown)
+                    ns.update(sp_n=r["T_WALK"] + w + (T_LEARN if learn else 0), sp_hg=learn,
+                              sp_ref=int(not tail_stepped and walk), sp_c=wc,
                               run_sp=int(not tail_stepped and not walk), dir_b=int(walk_dn),
                               a0=acc, asum=0)
             else:
@@ -953,10 +975,15 @@ class Logic:
                 if self.sp_n <= w:
                     ns["asum"] = asum_all
                 if self.sp_n == 1:
-                    ns.update(asum=0, sp_ref=0, run_sp=0)
+                    ns.update(asum=0, sp_ref=0, run_sp=0, sp_hg=0)
                     s_meas = measured(self.dir_b)
                     if self.sp_ref and 0 < s_meas < 2 * self.nom_b:
-                        ns["sband"] = s_meas
+                        if self.sp_c == 0:
+                            ns["sband"] = s_meas
+                        else:
+                            scar, ok = list(self.scar), list(self.scar_ok)
+                            scar[self.sp_c], ok[self.sp_c] = s_meas, 1
+                            ns.update(scar=scar, scar_ok=ok)
         elif s == "CAL_FAIL":
             ns["tm"] = 0
         if walk:                                      # the band walks whatever else happens

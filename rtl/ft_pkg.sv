@@ -57,7 +57,7 @@ package ft_pkg;
   localparam logic [3:0] A_LOCK    = 4'hB;  // [3:0] LOCK_BAL / 2, [7:4] RUN / 8
   localparam logic [3:0] A_ANALOG  = 4'hC;  // [1:0] LOCK_INT, [4:2] vref trim, [7:5] swing target
   localparam logic [3:0] A_STATUS  = 4'hD;  // [3:0] state, [4] lock, [7:5] cause
-  localparam logic [3:0] A_SBAND   = 4'hE;  // band step in use (fine LSB, rounded, saturated)
+  localparam logic [3:0] A_SBAND   = 4'hE;  // band bit 0's step (fine LSB, rounded, saturated)
   localparam logic [3:0] A_STAIL   = 4'hF;  // tail step in use (signed, 1/16 fine LSB, saturated)
 
   // Register reset values: the one place each default is set. Chosen with the loop model's lock
@@ -120,6 +120,11 @@ package ft_pkg;
   localparam int WIN        = 64;    // lock-detector window, reference cycles
   localparam int WALK_HI    = 217;   // band walk above this integer part (85% of the range)
   localparam int WALK_LO    = 38;    // band walk below this integer part
+  localparam int T_LEARN    = 64;    // cycles of high gear that open the spell of a walk across a
+                                     // carry whose step is not measured yet: the bank's step there
+                                     // may be a third to four fifths of its lowest bit's, tens of
+                                     // LSB that the medium gear's 3/16 LSB a cycle would slew for
+                                     // some 200 cycles while the phase ran off by nanoseconds
   localparam int QUART_HI   = 191;   // settled integrator above: outer quarter, step the band up
   localparam int QUART_LO   = 64;    // settled integrator below: outer quarter, step the band down
   localparam int FINE_MID   = 128;   // fine code during the search and at each acquisition start

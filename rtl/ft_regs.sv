@@ -37,7 +37,7 @@ module ft_regs #(
   input  logic [3:0]        st_state,
   input  logic              st_lock,
   input  logic [2:0]        st_cause,
-  input  logic signed [8+FRAC:0] st_sband, // band step in use, 2^-FRAC LSB
+  input  logic signed [8+FRAC:0] st_sband, // the band's lowest bit's step, 2^-FRAC LSB
   input  logic signed [8+FRAC:0] st_stail, // tail step in use, 2^-FRAC LSB
   // fields out
   output logic              search_byp,

@@ -7,7 +7,10 @@
 // nominal steps. After a divider release, ACQUIRE's first run of equal decisions (the phase
 // pull-in) ends by putting back the integrator it started from. In TRACK a spell of medium gear
 // follows a band walk (past 85% of the fine range), a level-control tail step, or a run of equal
-// signs, and ends by loading its settled average.
+// signs, and ends by loading its settled average. A walk moves the integrator by the step of the
+// bits it changes: the binary bank's step across a carry is not its lowest bit's, so the steps
+// are kept by carry length (how many bits below the changed high bit flip), each measured by the
+// first walk across such a carry, whose spell opens in high gear to take up the unknown step.
 module ft_seq #(
   parameter int FRAC = ft_pkg::FRAC     // integrator fraction bits
 ) (
@@ -76,7 +79,7 @@ module ft_seq #(
   output logic [5:0]  band,
   output logic        dco_en,
   output logic        div_rst,
-  output logic signed [8+FRAC:0] sband,  // band step in use, 2^-FRAC LSB
+  output logic signed [8+FRAC:0] sband,  // the band's lowest bit's step, 2^-FRAC LSB
   output logic signed [8+FRAC:0] stail,  // tail step in use, 2^-FRAC LSB
   output logic [2:0]  cause
 );
@@ -98,8 +101,12 @@ module ft_seq #(
   logic                 pull;      // ACQUIRE: the first run of equal decisions is under way
   logic                 e_pull;    // ... its decision
   logic                 dir_t;     // STEP_CAL: the tail trial goes down (tail 31)
-  logic [8:0]           sp_n;      // TRACK: cycles left in a spell of medium gear (0: none)
-  logic                 sp_ref;    // ... a walk's spell, which refreshes S_band at its end
+  logic [8:0]           sp_n;      // TRACK: cycles left in a spell (0: none)
+  logic                 sp_ref;    // ... a walk's spell, which refreshes its step at its end
+  logic                 sp_hg;     // ... opened in high gear (a walk across an unmeasured carry)
+  logic [2:0]           sp_c;      // ... the carry length of its walk
+  logic [5:1][SW-1:0]   scar;      // the band step across a carry of length 1..5, 2^-FRAC LSB
+  logic [5:1]           scar_ok;   // ... measured since the last search (or HOLD)
   logic                 trk_first; // first cycle of TRACK
 
   // ---- decoded values ----
@@ -128,6 +135,8 @@ module ft_seq #(
   assign go_cal   = !from_hold && !cal_byp;
   assign c_b      = 16'd2 * w16 + 16'(t_cal) - 16'd1;
   assign c_t      = 16'd3 * w16 + 16'd2 * 16'(t_cal) - 16'd1;
+  logic [8:0]           sp_med;    // a spell's cycles of medium gear, its average included
+  assign sp_med   = 9'(t_walk) + 9'(w16);
   assign cal_avg  = (tm < w16) || (tm >= w16 + 16'(t_cal) && tm < 16'd2 * w16 + 16'(t_cal)) ||
                     (tm >= 16'd2 * w16 + 16'd2 * 16'(t_cal));
 
@@ -142,6 +151,20 @@ module ft_seq #(
     if (v < 0)                        return '0;
     else if (v > NW'((1 << AW) - 1))  return AW'((1 << AW) - 1);
     else                              return v[AW-1:0];
+  endfunction
+
+  // the carry length of the step between bands b and b + 1: the ones below b's lowest zero (b =
+  // 31 to 32 flips six bits: length 5); 0 is a step of bit 0 alone
+  function automatic logic [2:0] carry_len(input logic [5:0] b);
+    logic [2:0] n;
+    logic       run;
+    n   = 3'd0;
+    run = 1'b1;
+    for (int i = 0; i < 5; i++) begin
+      run = run & b[i];
+      if (run) n = n + 3'd1;
+    end
+    return n;
   endfunction
 
   // ---- outputs decoded from the state ----
@@ -182,7 +205,7 @@ module ft_seq #(
       ST_STEP_CAL:  begin gear = GEAR_MED; alc_mode = ALC_FREEZE; ld_run = 1'b1; end
       ST_TRACK: begin
         ld_run   = 1'b1;
-        gear     = (sp_n != 9'd0) ? GEAR_MED : GEAR_LOW;
+        gear     = (sp_n == 9'd0) ? GEAR_LOW : (sp_hg && sp_n > sp_med) ? GEAR_HIGH : GEAR_MED;
         alc_mode = (sp_n != 9'd0 || !alc_trk_en) ? ALC_FREEZE : ALC_TRACK;
       end
       ST_CAL_FAIL:  alc_mode = ALC_FREEZE;
@@ -207,6 +230,17 @@ module ft_seq #(
   assign walk_dn      = (state == ST_TRACK) && (sp_n == 9'd0) && walk_en && !tail_stepped &&
                         (acc_int < 8'(WALK_LO)) && (band != 6'd0);
   assign walk         = walk_up || walk_dn;
+
+  // the step of a walk from the present band (up, or down with walk_dn) and whether it is known:
+  // bit 0's is (STEP_CAL's, or the nominal), a carry's once a walk across it has measured it;
+  // until then bit 0's stands for it, the step that an ideal binary bank would give
+  logic [2:0]           wc;
+  logic signed [SW-1:0] wstep;
+  logic                 wknown;
+  assign wc     = walk_dn ? carry_len(band - 6'd1) : carry_len(band);
+  assign wknown = (wc == 3'd0) || scar_ok[wc];
+  assign wstep  = (wc != 3'd0 && scar_ok[wc]) ? $signed(scar[wc]) : sband;
+
   assign sp_end       = (state == ST_TRACK) && (sp_n == 9'd1);
   // SETTLE's end: re-acquire a band over (requal), or go straight on to TRACK (from HOLD, or
   // STEP_CAL bypassed) with SETTLE's own average of its last 2^W cycles in the integrator
@@ -272,10 +306,10 @@ module ft_seq #(
           adj    = alc_step_up ? -SW'(stail) : SW'(stail);
         end else if (walk_up) begin
           adj_en = 1'b1;
-          adj    = -SW'(sband);
+          adj    = -SW'(wstep);
         end else if (walk_dn) begin
           adj_en = 1'b1;
-          adj    = SW'(sband);
+          adj    = SW'(wstep);
         end
       default: ;
     endcase
@@ -295,6 +329,10 @@ module ft_seq #(
       e_pull    <= 1'b0;
       sp_n      <= '0;
       sp_ref    <= 1'b0;
+      sp_hg     <= 1'b0;
+      sp_c      <= 3'd0;
+      scar      <= '0;
+      scar_ok   <= '0;
       run_sp    <= 1'b0;
       trk_first <= 1'b0;
       dco_en    <= 1'b0;
@@ -313,6 +351,7 @@ module ft_seq #(
         pull    <= 1'b0;
         sp_n    <= '0;
         sp_ref  <= 1'b0;
+        sp_hg   <= 1'b0;
         run_sp  <= 1'b0;
         dco_en  <= 1'b0;
         div_rst <= 1'b0;
@@ -320,9 +359,10 @@ module ft_seq #(
       end else begin
         case (state)
           ST_RESET: begin
-            tm    <= '0;
-            sband <= SW'(nom_b);
-            stail <= SW'(nom_t);
+            tm      <= '0;
+            sband   <= SW'(nom_b);
+            stail   <= SW'(nom_t);
+            scar_ok <= '0;
             if (hold) begin
               state  <= ST_HOLD;
               dco_en <= 1'b1;
@@ -332,9 +372,10 @@ module ft_seq #(
           end
 
           ST_HOLD: begin
-            tm    <= '0;
-            sband <= SW'(nom_b);
-            stail <= SW'(nom_t);
+            tm      <= '0;
+            sband   <= SW'(nom_b);
+            stail   <= SW'(nom_t);
+            scar_ok <= '0;
             if (!hold) begin
               state     <= ST_ACQUIRE;
               from_hold <= 1'b1;
@@ -342,8 +383,9 @@ module ft_seq #(
           end
 
           ST_BIAS_WAIT: begin
-            sband <= SW'(nom_b);
-            stail <= SW'(nom_t);
+            sband   <= SW'(nom_b);
+            stail   <= SW'(nom_t);
+            scar_ok <= '0;
             if (ends(tm, 16'(t_bias))) begin
               state  <= search_byp ? ST_ALC_BAND : ST_ALC_MID;
               tm     <= '0;
@@ -375,10 +417,11 @@ module ft_seq #(
           end
 
           ST_SEARCH: begin
-            sband <= SW'(nom_b);
-            stail <= SW'(nom_t);
-            rq    <= '0;
-            tm    <= '0;
+            sband   <= SW'(nom_b);
+            stail   <= SW'(nom_t);
+            scar_ok <= '0;
+            rq      <= '0;
+            tm      <= '0;
             if (bs_done) begin
               if (bs_oob_lo) begin
                 state <= ST_CAL_FAIL;
@@ -483,12 +526,16 @@ module ft_seq #(
             end
           end
 
-          // TRACK: past WALK_HI (below WALK_LO) the band steps up (down) and S_band leaves (joins)
-          // the integrator in the same cycle; a tail step of the level control moves it by S_tail
-          // the same way; a run of RUN equal signs (the loop is slewing: a frequency step the low
-          // gear's integral follows too slowly) changes nothing at once. Each starts T_WALK + 2^W
-          // cycles of medium gear, whose last 2^W are averaged and loaded into the integrator at
-          // the shift back to low gear (after a walk, S_band is refreshed from that average).
+          // TRACK: past WALK_HI (below WALK_LO) the band steps up (down) and the step of the bits
+          // it changes leaves (joins) the integrator in the same cycle: S_band for bit 0 alone,
+          // the step kept for the carry's length otherwise; a tail step of the level control
+          // moves it by S_tail the same way; a run of RUN equal signs (the loop is slewing: a
+          // frequency step the low gear's integral follows too slowly) changes nothing at once.
+          // Each starts T_WALK + 2^W cycles of medium gear, whose last 2^W are averaged and
+          // loaded into the integrator at the shift back to low gear; after a walk that average
+          // refreshes the step it used. A walk across a carry not measured since the search or HOLD
+          // (its step a guess: bit 0's, which an ideal binary bank would give) opens with T_LEARN
+          // cycles of high gear, which take up the guess's error before the phase runs far.
           ST_TRACK: begin
             tm <= '0;
             if (alc_fail_top || alc_fail_bot || at_edge_hi || at_edge_lo) begin
@@ -499,13 +546,16 @@ module ft_seq #(
               state    <= ST_SEARCH;
               sp_n     <= '0;
               sp_ref   <= 1'b0;
+              sp_hg    <= 1'b0;
               run_sp   <= 1'b0;
               asum     <= '0;
               bs_start <= 1'b1;
             end else if (sp_n == 9'd0) begin
               if (tail_stepped || walk || run_hit) begin
-                sp_n   <= 9'(t_walk) + 9'(w16);
+                sp_hg  <= !tail_stepped && walk && !wknown;
+                sp_n   <= sp_med + ((!tail_stepped && walk && !wknown) ? 9'(T_LEARN) : 9'd0);
                 sp_ref <= !tail_stepped && walk;
+                sp_c   <= wc;
                 run_sp <= !tail_stepped && !walk;
                 dir_b  <= walk_dn;
                 a0     <= acc;
@@ -517,9 +567,15 @@ module ft_seq #(
               if (sp_n == 9'd1) begin
                 asum   <= '0;
                 sp_ref <= 1'b0;
+                sp_hg  <= 1'b0;
                 run_sp <= 1'b0;
-                if (sp_ref && s_band_meas > 0 && NW'(s_band_meas) < (nom_b <<< 1))
-                  sband <= SW'(s_band_meas);
+                if (sp_ref && s_band_meas > 0 && NW'(s_band_meas) < (nom_b <<< 1)) begin
+                  if (sp_c == 3'd0) sband <= SW'(s_band_meas);
+                  else begin
+                    scar[sp_c]    <= SW'(s_band_meas);
+                    scar_ok[sp_c] <= 1'b1;
+                  end
+                end
               end
             end
           end

@@ -494,7 +494,7 @@ DECLARATION = re.compile(r"\b(?:parameter|localparam)\s+(?:int|integer|bit|logic
 CONSTANTS = {"WALK_HI": m.WALK_HI, "WALK_LO": m.WALK_LO, "QUART_HI": m.QUART_HI,
              "QUART_LO": m.QUART_LO, "WIN": m.LOCK_WINDOW, "FINE_MID": m.FINE_MID,
              "T_BS": m.T_BS, "MAXRQ": m.MAXRQ, "NREF": m.NREF, "HALF": m.HALF, "C_OOB": m.C_OOB,
-             "T_BIAS_UNIT": m.T_BIAS_UNIT,
+             "T_BIAS_UNIT": m.T_BIAS_UNIT, "T_LEARN": m.T_LEARN,
              **{f"ST_{name}": code for name, code in m.STATES.items()}}
 
 
@@ -640,6 +640,41 @@ def test_run_starts_a_spell_and_a_longer_run_is_a_loss(outlast):
         assert logic.loss_reason == "run" and logic.state == "SEARCH"
         first = next(i for i, (_, s) in enumerate(out) if s == "SEARCH")
         assert first == run + m.REGISTERS["T_WALK"]
+
+
+@pytest.mark.parametrize("band, carry", [(0, 0), (1, 1), (30, 0), (31, 5), (39, 3), (47, 4), (62, 0)])
+def test_carry_len_counts_the_ones_below_the_lowest_zero(band, carry):
+    assert m.carry_len(band) == carry
+
+
+def test_walk_across_a_carry_learns_its_step():
+    regs = m.REGISTERS
+    f, w, one = regs["FRAC"], 1 << regs["W_LOG2"], 1 << regs["FRAC"]
+    spell = regs["T_WALK"] + w
+    logic = m.Logic(regs, band=31, fine=230, tail=16, start="TRACK")
+    logic.sband = 70 * one                                 # the lowest bit's step (STEP_CAL's)
+    out, count = feed(logic, [k % 2 for k in range(m.T_LEARN + spell + 20)], 0)
+    # first walk across the carry into bit 5: the lowest bit's step is the guess, and the spell
+    # opens with T_LEARN cycles of high gear
+    assert logic.band == 32
+    assert [g for g, _ in out[:m.T_LEARN + spell + 1]] == (
+        [m.GEAR_HIGH] * m.T_LEARN + [m.GEAR_MED] * spell + [m.GEAR_LOW])
+    # the alternating signs leave the integrator where the walk put it: the step measured is the
+    # guess, kept for carry length 5, and the lowest bit's is untouched
+    assert logic.scar_ok[5] == 1 and abs(logic.scar[5] - 70 * one) <= regs["KI_HIGH"]
+    assert logic.sband == 70 * one and not any(logic.scar_ok[c] for c in (1, 2, 3, 4))
+    # the next walk across it (down from 32) takes the measured step, and its spell is medium
+    # gear at once (the walk's own edge still in low gear: KI_LOW)
+    logic.scar[5] = 44 * one
+    logic.acc = 30 * one
+    before = logic.acc
+    o = logic.edge(0, 0, count)
+    assert logic.band == 31 and o.gear == m.GEAR_MED and logic.acc - before == 44 * one + regs["KI_LOW"]
+    # a walk of bit 0 alone (30 to 31: carry length 0) takes the lowest bit's step
+    logic = m.Logic(regs, band=30, fine=230, tail=16, start="TRACK")
+    before = logic.acc
+    o = logic.edge(0, 0, 0)
+    assert logic.band == 31 and o.gear == m.GEAR_MED and before - logic.acc == logic.sband - regs["KI_LOW"]
 
 
 # ---- ACQUIRE's pull-in after a release, and STEP_CAL's trial on the band's lowest bit ----

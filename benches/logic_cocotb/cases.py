@@ -56,7 +56,8 @@ def package_constants(path=ROOT / "rtl" / "ft_pkg.sv"):
     needed = ["ST_RESET", "ST_HOLD", "ST_ACQUIRE", "ST_SETTLE", "ST_TRACK", "ST_BIAS_WAIT", "ST_ALC_MID",
               "ST_SEARCH", "ST_ALC_BAND", "ST_STEP_CAL", "ST_CAL_FAIL", "A_CTRL", "A_KP", "A_KI_HIGH", "A_T_ACQ", "A_T_SET",
               "A_STATUS", "A_SBAND", "A_STAIL", "DEF_CTRL", "CAUSE_ABOVE", "CAUSE_BELOW",
-              "CAUSE_TAIL_TOP", "CAUSE_TAIL_BOT", "CAUSE_NONE", "GEAR_LOW", "WALK_HI", "WALK_LO", "T_BIAS_UNIT"]
+              "CAUSE_TAIL_TOP", "CAUSE_TAIL_BOT", "CAUSE_NONE", "GEAR_LOW", "GEAR_HIGH", "WALK_HI", "WALK_LO", "T_BIAS_UNIT",
+              "T_LEARN"]
     missing = [n for n in needed if n not in found]
     if missing:
         raise RuntimeError(f"ft_pkg.sv: no value read for {missing}")
@@ -842,6 +843,9 @@ async def twin_hold_path(dut):
 # bias wait (a supply that was up before reset), 0x1D.
 CTRL_BANK = (K["DEF_CTRL"] & 0x3F) | 1
 HOLD_CYCLES = 1200               # cycles in lock after a walk (the spell and some windows after)
+# Peak phase error after a walk: the first across a carry, whose step is a guess until its spell
+# has measured it, and one across a measured carry (as the linear plant's walk cases).
+FIRST_MAX, MEASURED_MAX = 150e-12, 30e-12
 
 
 def bank_params(corner, band, fine):
@@ -895,13 +899,14 @@ async def carry_walks(dut, corner, b, seed, rate=-2e6 / 1e-6):
         await lp.run(100)
         k0 = lp.k
         b0, b1, kw = await walk_once(lp, rate, 20000)
-        figs["up_ps"] = judge_walk(lp, ch, f"{corner} {b} -> {b + 1} first", k0, b0, b1, b + 1, kw, 200e-12)
+        figs["up_ps"] = judge_walk(lp, ch, f"{corner} {b} -> {b + 1} first", k0, b0, b1, b + 1, kw, FIRST_MAX)
         if lp.now("state") == K["ST_TRACK"] and lp.now("band") == b + 1:   # (else nothing to walk back)
             k0 = lp.k
             b0, b1, kw = await walk_once(lp, -rate, 30000)
-            figs["back_ps"] = judge_walk(lp, ch, f"{corner} {b + 1} -> {b} measured", k0, b0, b1, b, kw, 30e-12)
+            figs["back_ps"] = judge_walk(lp, ch, f"{corner} {b + 1} -> {b} measured", k0, b0, b1, b, kw, MEASURED_MAX)
         else:
             ch(False, f"{corner} {b + 1} -> {b} measured: not run, the loop left band {b + 1} or TRACK")
+        report(lp, f"carry_{corner}_{b}_up", **{k: f"{v:.1f}" for k, v in figs.items()})
     # down: lock in b + 1, the tank drifting up
     params = bank_params(corner, b + 1, 106)
     lp = Loop(dut, params, fc=0.0, seed=seed + 1)
@@ -912,7 +917,8 @@ async def carry_walks(dut, corner, b, seed, rate=-2e6 / 1e-6):
         await lp.run(100)
         k0 = lp.k
         b0, b1, kw = await walk_once(lp, -rate, 20000)
-        figs["down_ps"] = judge_walk(lp, ch, f"{corner} {b + 1} -> {b} first", k0, b0, b1, b, kw, 200e-12)
+        figs["down_ps"] = judge_walk(lp, ch, f"{corner} {b + 1} -> {b} first", k0, b0, b1, b, kw, FIRST_MAX)
+        report(lp, f"carry_{corner}_{b}_down", down_ps=f"{figs['down_ps']:.1f}")
     return ch, figs
 
 
@@ -951,7 +957,7 @@ async def band_walk_carry_31_32_typ(dut):
         k0 = lp.k
         b0, b1, kw = await walk_once(lp, rate, 40000)
         tag = f"{-rate * 1e-12:.1f} MHz/us"
-        figs[tag] = judge_walk(lp, ch, f"31 -> 32 at {tag}", k0, b0, b1, 32, kw, 200e-12)
+        figs[tag] = judge_walk(lp, ch, f"31 -> 32 at {tag}", k0, b0, b1, 32, kw, FIRST_MAX)
         report(lp, f"band_walk_carry_31_32_{seed}", peak_phase_ps=f"{figs[tag]:.1f}")
     ch.done()
 
@@ -972,3 +978,64 @@ async def band_walk_carries_slow(dut):
 async def band_walk_carries_fast(dut):
     """Every carry of the output range at fast, each way (carry_walks)."""
     await carries_at(dut, "fast", 300)
+
+
+
+@cocotb.test()
+async def twin_carry_walk(dut):
+    """The side-by-side comparison through walks across a carry, on the extracted DCO's bands at
+    typ: from reset with the search bypassed (band 31) to lock, the tank drifting down at 2 MHz/us
+    until the band walks to 32 (the first walk across the carry into bit 5: its spell opens in high
+    gear and measures the step) and on through its spell, then up until it walks back (the
+    measured step). Every cycle's codes compared; the first difference fails the case."""
+    ch = Checks(dut._log)
+    params, seed = bank_params("typ", 31, 150), 41
+    lp = Loop(dut, params, fc=0.0, seed=seed)
+    regs = model.registers(CTRL=CTRL_BANK)
+    twin = twin_of(lp, params, seed, model.Logic(regs, band=31, fine=128, tail=16, start="RESET"))
+    first_diff = []
+
+    async def both(n, until=None):
+        for _ in range(n):
+            rtl = lp._outs()
+            mine = twin.step()
+            theirs = dict(vars(mine), state=model.STATES[mine.state])
+            wrong = [f"{f} rtl {rtl[f]} model {theirs[f]}" for f in TWIN_FIELDS if rtl[f] != theirs[f]]
+            await lp.cycle()
+            if wrong and not first_diff:
+                first_diff.append(f"cycle {lp.k}: " + ", ".join(wrong))
+            if first_diff or (until is not None and until()):
+                return
+
+    def drift(rate):
+        for plant in (lp.plant, twin.plant):
+            t_now = plant.t_ref + plant.t_code
+            plant.f_dco -= (rate - plant.drift_hz_per_s) * t_now
+            plant.drift_hz_per_s = rate
+
+    await lp.reset(pre=(31, 128, 16), ctrl=CTRL_BANK)
+    await both(T_BW + 3000, until=lambda: lp.now("lock") == 1)
+    ch(lp.now("lock") == 1 and lp.now("band") == 31, f"lock in band {lp.now('band')} (states {' '.join(lp.states_seen())})")
+    walks = []
+    for rate, to in ((-2e6 / 1e-6, 32), (2e6 / 1e-6, 31)):
+        if first_diff or lp.now("lock") != 1:
+            break
+        b0 = lp.now("band")
+        drift(rate)
+        await both(30000, until=lambda: lp.now("band") != b0)
+        drift(0.0)
+        walks.append(lp.now("band"))
+        gears = []
+        for _ in range(HOLD_CYCLES):
+            await both(1)
+            gears.append(lp.now("gear"))
+            if first_diff:
+                break
+        ch(lp.now("band") == to, f"walk {b0} -> {lp.now('band')}, expected {to}")
+        high = sum(g == K["GEAR_HIGH"] for g in gears)
+        ch(high == (K["T_LEARN"] - 1 if to == 32 else 0),
+           f"walk to {to}: {high} cycles of high gear after the walk's own")
+    ch(not first_diff, "model and RTL equal through the walks: " + (first_diff[0] if first_diff else "all cycles"))
+    report(lp, "twin_carry_walk", cycles_compared=lp.k, walks=walks,
+           first_difference=first_diff[0] if first_diff else "none")
+    ch.done()

@@ -9,7 +9,8 @@
 // tail at either rail; lock after two good windows in TRACK, loss on a slip returning to the
 // search; a run of equal signs starting a spell of medium gear, and a run outlasting the spell
 // giving loss; a slip ignored after a tail step and caught after the ignore period; band walk up
-// with the nominal step and a refreshed one, the walk at band 63; STEP_CAL's schedule and the
+// with the nominal step and a refreshed one, the walk at band 63, a walk across an unmeasured carry
+// opening its spell in high gear; STEP_CAL's schedule and the
 // steps it measures (both signs), from an even band (bit 0 flipped up) and an odd one (down); the
 // settled-integrator check re-acquiring a band up, twice at most; ACQUIRE's pull-in after a
 // release ending with the integrator put back, once. Timings follow the register reset values
@@ -397,6 +398,26 @@ module seq_tb;
     to_edge(e1 + 3);
     reg_rd(A_STATUS, v);
     check(band == 6'd63 && v[7:5] == CAUSE_WALK_EDGE, $sformatf("walk at band 63: STATUS %02h", v));
+    //    across a carry (23 to 24 flips four bits), whose step no walk has measured yet: the
+    //    integrator loses the lowest bit's step as the guess, the spell opens with T_LEARN cycles
+    //    of high gear before its T_WALK + 2^W of medium gear, and its measurement is the carry's,
+    //    not the lowest bit's (the band step register keeps the nominal)
+    hold_start(6'd23, 8'd230);
+    wait_state(ST_TRACK, e_trk + 10, e1);
+    f_a = fine;
+    to_edge(e1 + 1);
+    check(band == 6'd24 && gear == GEAR_HIGH && f_a - $signed({1'b0, fine}) >= DEF_BSTEP - DEF_KP_HIGH - 2,
+          $sformatf("walk across a carry: band %0d fine %0d -> %0d gear %0d", band, f_a, fine, gear));
+    to_edge(e1 + T_LEARN);
+    check(gear == GEAR_HIGH, $sformatf("high gear through T_LEARN: gear %0d", gear));
+    to_edge(e1 + T_LEARN + 1);
+    check(gear == GEAR_MED, $sformatf("medium gear after T_LEARN: gear %0d", gear));
+    to_edge(e1 + T_LEARN + DEF_T_WALK + (1 << DEF_W_LOG2));
+    check(gear == GEAR_MED, "medium gear through the spell and its average");
+    to_edge(e1 + 1 + T_LEARN + DEF_T_WALK + (1 << DEF_W_LOG2));
+    reg_rd(A_SBAND, v);
+    check(gear == GEAR_LOW && v == 8'(DEF_BSTEP),
+          $sformatf("after the walk across the carry: gear %0d, band step %0d", gear, v));
 
     // 8. STEP_CAL on the normal path with the search bypassed: schedule and measured steps.
     //    W = 2^W_LOG2 cycles of each average, T = T_CAL cycles of each wait: A0 over W; band + 1
