@@ -5,8 +5,9 @@ The plan was reviewed before any circuit by reviewers who had no part in it and 
 requirements and the plan. Findings DR1-DR11 come from that round; R2-1 to R2-6 from a second
 reading of the plan; R4-1 to R4-8 from a review after the first loop had locked on transistors;
 R5-1 to R5-16 from a review after the DCO was drawn (R5-12 to R5-16 from one more reading of the
-plan revised after it). Each row names the test or run that covers it; where that part is not
-built yet, the row says so and ``signoff/pending`` lists the part.
+plan revised after it); LB-1 from the logic bench on the extracted DCO's bands. Each row names
+the test or run that covers it; where that part is not built yet, the row says so and
+``signoff/pending`` lists the part.
 
 .. list-table::
    :header-rows: 1
@@ -349,3 +350,9 @@ built yet, the row says so and ``signoff/pending`` lists the part.
      - Passive crossings ss_bcs and ff_wcs as corners holding the DCO's and divider's rows.
      - Rows range_*_passives, swing_passives, divide_passives (locked); their misses are on the
        pending list.
+   * - LB-1
+     - A walk across a bank carry moved the integrator by bit 0's step (carries step 0.37-1.36
+       of it): lock lost.
+     - serious
+     - A step per carry length, measured by its first walk, which opens in high gear.
+     - Logic bench carry-walk cases.

@@ -23,12 +23,14 @@ the clock path their own 1.0 V rails. A 150 MHz reference and an integer divide 
 Blocks are hand-written SPICE subcircuits on the kit's devices, one a file in `cells/`, with the
 reasons for their sizes beside the devices; `cells/ft_top.spice` joins them. The logic is
 synthesisable SystemVerilog in `rtl/` (sequencer with band search, level control, STEP_CAL and band
-walk; loop filter with three gears; lock detector; registers), run in ngspice through Verilator
+walk, each carry of the band bank with its own measured step; loop filter with three gears; lock
+detector; registers), run in ngspice through Verilator
 (d_cosim). `ftpll/model.py` is the loop sampled once a reference cycle, written as its equations,
 with the logic's twin; the `model` bench feeds it from block runs on transistors at each corner.
 Benches are ngspice decks and short Python scripts in `benches/`, all through one ngspice runner
 (`ftpll/runner.py`); waveform measurements are in `ftpll/` with their tests in `tests/`; the
-logic's bench (cocotb with Icarus) closes its loops around the model. Design notes:
+logic's bench (cocotb with Icarus) closes its loops around the model, its band walks on the
+extracted DCO's own bands (`make bank-tables`). Design notes:
 `doc/datasheet.md`, `doc/design_review.rst`, `doc/failures.md`.
 
 ## Results
@@ -137,5 +139,7 @@ against the sequencer's bias wait; see their first lines), `make layout` (the DC
 build/gds/ft_dco.gds, drawn by layout/ft_dco.py from the kit's PCells and standard cells; signed
 off by `signoff run signoff/dco_core.toml`), `make extract` (its extraction with the fingers folded,
 build/extracted/ft_dco_folded.spice, the netlist that both configurations simulate for ft_dco)
-and `make layout-png` (its picture, doc/layout_dco.png), and
+`make layout-png` (its picture, doc/layout_dco.png), `make bank-tables` (every band of that
+extraction at fine 0 and 255 at typ, slow and fast, the logic bench's plant for its band walks,
+tests/cases/dco_bands_*.txt; about 25 CPU-minutes a corner, outside CI), and
 `signoff sim signoff/funnel_tank.toml BENCH --corner typ` for one bench at one corner.

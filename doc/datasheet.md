@@ -297,12 +297,14 @@ the run of 257b357; the third, 3 Gohm, on 8d0fa4b), which makes most of that cor
 
 ### Logic (bench `logic`, RTL; no corner bears on it)
 
+Figures of `signoff sim signoff/funnel_tank.toml logic --corner typ` on commit a332749.
+
 | Figure | Value |
 |---|---|
 | outputs unknown after reset (Icarus reset test) | 0 |
 | failures of the directed tests and the closed-loop cases around the model (the same run) | 0 |
-| closed-loop cases (cocotb, Icarus, seeded) | 16 |
-| CPU (the whole CI run of 257b357) | 46 s |
+| closed-loop cases (cocotb, Icarus, seeded) | 21 |
+| CPU | 78 s |
 
 The cases: cold start to lock; calibration that can't succeed (target above every band, and the
 tail at its rail), ending in CAL_FAIL with the status register's cause; ref_clk withheld until the
@@ -310,9 +312,31 @@ bias, LDO B and receiver are up; +-1 count error in the search; a settled integr
 middle half that re-acquires; a 200 kHz step in TRACK with no false loss; a 3% reference jump and a
 cycle slip that give loss and a new search; an ALC step and a band walk in TRACK with the fast
 corner's steps; a -40 to 125 C drift ramp over 600 us (the low gear holds more than 80% of it, the
-rest in band walks and their spells); the model's twin of the logic compared cycle for cycle with
-the RTL (loop and HOLD paths, the HOLD path with a fraction preset), the plant's P step at the
+rest in band walks and their spells); band walks across every carry of the band bank that the
+output range uses, on the extracted DCO's own bands at typ, slow and fast; the model's twin of the
+logic compared cycle for cycle with the RTL (loop and HOLD paths, the HOLD path with a fraction
+preset, and walks across the carry from band 31 to 32 on the typ bands), the plant's P step at the
 measured steps of the 0.25 um unit.
+
+Band walks across the bank's carries (the same run; model plant on the extracted DCO's bands,
+every band at fine 0 and 255 from the dco bench's sweep of every band, tests/cases/dco_bands_*.txt;
+noise on). A walk moves the integrator by the step of the bits it changes: the lowest bit's from
+STEP_CAL, or the step kept for the carry's length, which the first walk across such a carry
+measures in a spell that opens with 64 cycles of high gear from the lowest bit's step as its guess.
+Each carry is crossed up and back from a lock below it, and down from a lock above it; the tank
+drifts at 2 MHz/us until the walk and then stops. Peak phase error from just before the walk to
+1200 cycles after it; lock held in TRACK through every walk.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| carries that the output range walks across (lower band) | 9 (25-41) | 8 (37-51) | 11 (11-31) |
+| carry's step over the lowest bit's at fine 128 | 0.53-0.84 | 1.01-1.36 | 0.37-0.73 |
+| first walk across a carry, up and down: peak phase error | 22.8-37.5 ps | 16.7-26.2 | 26.1-84.2 |
+| walk across a measured carry: peak phase error | 3.4-4.2 ps | 3.2-4.4 | 2.9-15.1 |
+| walks that lost lock | 0 of 27 | 0 of 24 | 0 of 33 |
+
+From 31 to 32 at typ (4.757 GHz, the carry 43 fine LSB against the lowest bit's 71) the first walk
+peaks at 28.0 ps with the tank drifting at 2 MHz/us and 29.1 ps at 0.1 MHz/us.
 
 Registers at reset (rtl/ft_pkg.sv): the integrator's fraction 8 bits; KP_HIGH 28 and KP_MED 3
 fine LSB; KI_HIGH 255 (0.996 LSB a cycle), KI_MED 48 (3/16), KI_LOW 1 (1/256: the low gear's
