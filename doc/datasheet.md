@@ -376,6 +376,13 @@ spec group 16 minutes (every miss on `signoff/pending`) and its planted faults 7
 caught: the band walk's sign, the P window's phase, the level detector's replica width, the P
 unit's pp and pn crossed in ft_top). Its figures are the tables' above.
 
+The same on a clean clone of commit c080363 (the band walk by each carry's own step; the circuits
+unchanged), with nothing beside it, took 18.9 minutes of wall time and 108.5 CPU-minutes and
+exited 0: dco_core SIGNOFF PASS; funnel_tank SIGNOFF OPEN, 23 of 36 row items met with the same
+row figures as 257b357's run, its spec group 11.4 minutes and its planted faults 5.9 minutes (4 of
+4 caught); the logic bench's 21 cases took 81 CPU-seconds there. Only the row figures and the
+logic bench's were compared with the tables; the block tables above are from 257b357's run.
+
 ## Crossings (block benches once each, outside CI; schematic)
 
 Hand runs of each block's bench at the crossings that the ranges allow: **cold** ss, -40 C,
