@@ -34,12 +34,15 @@ COLUMNS = "# band f_fine0_hz f_fine255_hz"
 
 
 def read_bands(path):
-    """(corner, netlist, f_fine0, f_fine255) from a bench's all_bands.txt: every band 0..63 once,
-    in order, each at fine 0 below fine 255 (Hz). Anything else is a MeasureError."""
+    """(corner, netlist, f_fine0, f_fine255) from a bench's all_bands.txt (or a copy of it with
+    comment lines before its header): every band 0..63 once, in order, each at fine 0 below fine
+    255 (Hz). Anything else is a MeasureError."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"missing {path}: run the dco bench with --all-bands")
     lines = path.read_text().splitlines()
+    while lines and lines[0].startswith("#") and not HEADER.fullmatch(lines[0]):
+        lines = lines[1:]              # a note before the sweep's own header (a copy's generator)
     head = HEADER.fullmatch(lines[0]) if lines else None
     if head is None or len(lines) < 2 or lines[1].split() != COLUMNS.split():
         raise MeasureError(f"{path}: not a dco bench band sweep (its first lines name the corner, the "

@@ -351,8 +351,8 @@ the test or run that covers it; where that part is not built yet, the row says s
      - Rows range_*_passives, swing_passives, divide_passives (locked); their misses are on the
        pending list.
    * - LB-1
-     - A walk across a bank carry moved the integrator by bit 0's step (carries step 0.37-1.36
-       of it): lock lost.
+     - A walk across a bank carry moved the integrator by bit 0's step, tens of LSB off: lock
+       lost.
      - serious
      - A step per carry length, measured by its first walk, which opens in high gear.
      - Logic bench carry-walk cases.

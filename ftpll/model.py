@@ -350,7 +350,6 @@ class Plant:
                 raise ModelError("band_table_hz needs 64 finite frequencies at fine 0 and at fine 255")
             if not np.all(hi > lo):
                 raise ModelError("band_table_hz: every band must rise from fine 0 to fine 255")
-            self.table = (lo, hi)
         self.f_nom = self.n_div * self.f_ref
         self.f_dco, self.band0, self.fine0, self.tail0 = float(f_dco), band, fine, tail
         self.rng = rng
@@ -466,7 +465,7 @@ class Plant:
         self.dco_on = bool(dco_en)
         self.freq = self.f_dco + self.drift_hz_per_s * t0
         if self.table is not None:              # the bank's own steps, each band's fine gain
-            self.freq += self.table_hz(band, fine) - self.table_hz(self.band0, self.fine0)
+            self.freq += table_hz(self.table, band, fine) - table_hz(self.table, self.band0, self.fine0)
         else:
             self.freq += (fine - self.fine0) * self.kfine
             if band != self.band0:              # (a step whose size the parameters lack raises)
@@ -519,11 +518,6 @@ class Plant:
         self.phi = self._phase_now()
         return Cycle(self.early, self.swing_hi, self.phi, self.t_ref, edges)
 
-    def table_hz(self, band, fine):
-        """band_table_hz's frequency at (band, fine): linear in fine between the band's ends."""
-        lo, hi = self.table
-        return float(lo[band] + (hi[band] - lo[band]) * fine / 255.0)
-
     def slip(self, n=1):
         """The divider gains n whole cycles (n < 0: loses): n more (fewer) edges, the same phase."""
         self.theta0 -= n * self.n_div
@@ -552,6 +546,12 @@ class Outputs:
     gear: int          # of the state after the edge (the RTL decodes it from the state register)
     lock: int
     acc: int           # integrator, 2^-FRAC LSB
+
+
+def table_hz(table, band, fine):
+    """A band_table_hz's frequency at (band, fine): linear in fine between the band's ends."""
+    lo, hi = table["fine0"][band], table["fine255"][band]
+    return float(lo + (hi - lo) * fine / 255.0)
 
 
 def carry_len(b):
@@ -648,7 +648,7 @@ class Logic:
         self.from_hold = int(start in ("HOLD", "TRACK"))
         self.rq, self.asum, self.a0, self.dir_b, self.dir_t = 0, 0, 0, 0, 0
         self.pull, self.e_pull = 0, 0
-        self.sp_n, self.sp_ref, self.run_sp, self.sp_hg, self.sp_c = 0, 0, 0, 0, 0
+        self.sp_n, self.sp_ref, self.run_sp, self.sp_c = 0, 0, 0, 0
         self.scar, self.scar_ok = [0] * 6, [0] * 6        # S_carry[c] and measured, c = 1..5
         self.trk_first = int(start == "TRACK")
         self.dco_en = int(start != "RESET")
@@ -690,7 +690,8 @@ class Logic:
         if s == "TRACK":
             if not self.sp_n:
                 return GEAR_LOW
-            return GEAR_HIGH if self.sp_hg and self.sp_n > self.r["T_WALK"] + self.w else GEAR_MED
+            learning = self.sp_ref and self.sp_c and not self.scar_ok[self.sp_c]   # an unmeasured carry's
+            return GEAR_HIGH if learning and self.sp_n > self.r["T_WALK"] + self.w else GEAR_MED
         return GEAR_OFF
 
     def _modes(self):
@@ -874,7 +875,7 @@ class Logic:
         # -- ft_seq --
         ns = dict(state=s, tm=tm + 1, from_hold=self.from_hold, rq=self.rq, asum=self.asum,
                   a0=self.a0, dir_b=self.dir_b, dir_t=self.dir_t, pull=self.pull,
-                  e_pull=self.e_pull, sp_n=self.sp_n, sp_hg=self.sp_hg, sp_c=self.sp_c,
+                  e_pull=self.e_pull, sp_n=self.sp_n, sp_c=self.sp_c,
                   scar=self.scar, scar_ok=self.scar_ok,
                   sp_ref=self.sp_ref, run_sp=self.run_sp, trk_first=0, dco_en=self.dco_en,
                   div_rst=self.div_rst, bs_start=0, sband=self.sband, stail=self.stail,
@@ -961,12 +962,12 @@ class Logic:
                     or (acc_int < WALK_LO and band == 0)) and self.cause == 0:
                 ns["cause"] = 6 if (self.fail_top or self.fail_bot) else 5
             if self.loss and self.relock_en:
-                ns.update(state="SEARCH", sp_n=0, sp_ref=0, run_sp=0, sp_hg=0, asum=0, bs_start=1)
+                ns.update(state="SEARCH", sp_n=0, sp_ref=0, run_sp=0, asum=0, bs_start=1)
                 lost = True
             elif self.sp_n == 0:
                 if tail_stepped or walk or self.run_hit:
                     learn = int(not tail_stepped and walk and not wknown)
-                    ns.update(sp_n=r["T_WALK"] + w + (T_LEARN if learn else 0), sp_hg=learn,
+                    ns.update(sp_n=r["T_WALK"] + w + (T_LEARN if learn else 0),
                               sp_ref=int(not tail_stepped and walk), sp_c=wc,
                               run_sp=int(not tail_stepped and not walk), dir_b=int(walk_dn),
                               a0=acc, asum=0)
@@ -975,7 +976,7 @@ class Logic:
                 if self.sp_n <= w:
                     ns["asum"] = asum_all
                 if self.sp_n == 1:
-                    ns.update(asum=0, sp_ref=0, run_sp=0, sp_hg=0)
+                    ns.update(asum=0, sp_ref=0, run_sp=0)
                     s_meas = measured(self.dir_b)
                     if self.sp_ref and 0 < s_meas < 2 * self.nom_b:
                         if self.sp_c == 0:

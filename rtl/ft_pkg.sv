@@ -122,9 +122,9 @@ package ft_pkg;
   localparam int WALK_LO    = 38;    // band walk below this integer part
   localparam int T_LEARN    = 64;    // cycles of high gear that open the spell of a walk across a
                                      // carry whose step is not measured yet: the bank's step there
-                                     // may be a third to four fifths of its lowest bit's, tens of
-                                     // LSB that the medium gear's 3/16 LSB a cycle would slew for
-                                     // some 200 cycles while the phase ran off by nanoseconds
+                                     // can miss its lowest bit's by tens of LSB, which the medium
+                                     // gear's 3/16 LSB a cycle would slew for some 200 cycles while
+                                     // the phase ran off; KI_HIGH takes them up in this many
   localparam int QUART_HI   = 191;   // settled integrator above: outer quarter, step the band up
   localparam int QUART_LO   = 64;    // settled integrator below: outer quarter, step the band down
   localparam int FINE_MID   = 128;   // fine code during the search and at each acquisition start

@@ -103,7 +103,6 @@ module ft_seq #(
   logic                 dir_t;     // STEP_CAL: the tail trial goes down (tail 31)
   logic [8:0]           sp_n;      // TRACK: cycles left in a spell (0: none)
   logic                 sp_ref;    // ... a walk's spell, which refreshes its step at its end
-  logic                 sp_hg;     // ... opened in high gear (a walk across an unmeasured carry)
   logic [2:0]           sp_c;      // ... the carry length of its walk
   logic [5:1][SW-1:0]   scar;      // the band step across a carry of length 1..5, 2^-FRAC LSB
   logic [5:1]           scar_ok;   // ... measured since the last search (or HOLD)
@@ -136,7 +135,9 @@ module ft_seq #(
   assign c_b      = 16'd2 * w16 + 16'(t_cal) - 16'd1;
   assign c_t      = 16'd3 * w16 + 16'd2 * 16'(t_cal) - 16'd1;
   logic [8:0]           sp_med;    // a spell's cycles of medium gear, its average included
+  logic                 sp_learn;  // the spell is a walk's across a carry it has yet to measure
   assign sp_med   = 9'(t_walk) + 9'(w16);
+  assign sp_learn = sp_ref && (sp_c != 3'd0) && !scar_ok[sp_c];
   assign cal_avg  = (tm < w16) || (tm >= w16 + 16'(t_cal) && tm < 16'd2 * w16 + 16'(t_cal)) ||
                     (tm >= 16'd2 * w16 + 16'd2 * 16'(t_cal));
 
@@ -205,7 +206,7 @@ module ft_seq #(
       ST_STEP_CAL:  begin gear = GEAR_MED; alc_mode = ALC_FREEZE; ld_run = 1'b1; end
       ST_TRACK: begin
         ld_run   = 1'b1;
-        gear     = (sp_n == 9'd0) ? GEAR_LOW : (sp_hg && sp_n > sp_med) ? GEAR_HIGH : GEAR_MED;
+        gear     = (sp_n == 9'd0) ? GEAR_LOW : (sp_learn && sp_n > sp_med) ? GEAR_HIGH : GEAR_MED;
         alc_mode = (sp_n != 9'd0 || !alc_trk_en) ? ALC_FREEZE : ALC_TRACK;
       end
       ST_CAL_FAIL:  alc_mode = ALC_FREEZE;
@@ -329,7 +330,6 @@ module ft_seq #(
       e_pull    <= 1'b0;
       sp_n      <= '0;
       sp_ref    <= 1'b0;
-      sp_hg     <= 1'b0;
       sp_c      <= 3'd0;
       scar      <= '0;
       scar_ok   <= '0;
@@ -351,7 +351,6 @@ module ft_seq #(
         pull    <= 1'b0;
         sp_n    <= '0;
         sp_ref  <= 1'b0;
-        sp_hg   <= 1'b0;
         run_sp  <= 1'b0;
         dco_en  <= 1'b0;
         div_rst <= 1'b0;
@@ -546,13 +545,11 @@ module ft_seq #(
               state    <= ST_SEARCH;
               sp_n     <= '0;
               sp_ref   <= 1'b0;
-              sp_hg    <= 1'b0;
               run_sp   <= 1'b0;
               asum     <= '0;
               bs_start <= 1'b1;
             end else if (sp_n == 9'd0) begin
               if (tail_stepped || walk || run_hit) begin
-                sp_hg  <= !tail_stepped && walk && !wknown;
                 sp_n   <= sp_med + ((!tail_stepped && walk && !wknown) ? 9'(T_LEARN) : 9'd0);
                 sp_ref <= !tail_stepped && walk;
                 sp_c   <= wc;
@@ -567,7 +564,6 @@ module ft_seq #(
               if (sp_n == 9'd1) begin
                 asum   <= '0;
                 sp_ref <= 1'b0;
-                sp_hg  <= 1'b0;
                 run_sp <= 1'b0;
                 if (sp_ref && s_band_meas > 0 && NW'(s_band_meas) < (nom_b <<< 1)) begin
                   if (sp_c == 3'd0) sband <= SW'(s_band_meas);

@@ -27,6 +27,7 @@ start-up.
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -35,9 +36,13 @@ import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
 from ftpll import model
+from ftpll.measure import MeasureError
 from ftpll.model import Plant, Swing
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+from plot_tuning import output_range, read_bands  # noqa: E402  (the band sweep's reader)
+
 T_FS = 6_666_666                 # the bench's reference period in fs (tb_logic.sv)
 LEAD_FS = 100_000                # the bench acts 0.1 ns after each rising edge
 
@@ -100,56 +105,25 @@ BANK_PARAMS = {
     "fast": dict(PARAMS_TYP, tail_step_hz=-13.21e3, p_step_pos_s=-0.08622e-12, p_step_neg_s=0.0853e-12,
                  bbpd_offset_s=0.06e-12),
 }
-OUT_RANGE_HZ = (4.68e9, 4.92e9)  # the specification's output range
-
 
 def bank_table(corner, path=None):
-    """{"fine0": [64], "fine255": [64]} (Hz) from tests/cases/dco_bands_CORNER.txt: lines
-    'band f_fine0_hz f_fine255_hz', '#' comments; ValueError unless bands 0..63 each appear once
-    with finite frequencies that rise with fine."""
+    """{"fine0": [64], "fine255": [64]} (Hz) from tests/cases/dco_bands_CORNER.txt, the dco bench's
+    sweep of every band on the extracted DCO at that corner, read as the tuning plot reads it
+    (read_bands); MeasureError unless the file is such a sweep, of that corner, extracted."""
     path = Path(path) if path is not None else ROOT / "tests" / "cases" / f"dco_bands_{corner}.txt"
-    rows = {}
-    for n, line in enumerate(path.read_text().splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        parts = line.split()
-        try:
-            band, lo, hi = int(float(parts[0])), float(parts[1]), float(parts[2])
-        except (IndexError, ValueError):
-            raise ValueError(f"{path}:{n}: not 'band f_fine0_hz f_fine255_hz': {line!r}") from None
-        if len(parts) != 3 or band in rows or not 0 <= band < 64:
-            raise ValueError(f"{path}:{n}: a band out of 0..63, repeated, or extra fields: {line!r}")
-        if not (math.isfinite(lo) and math.isfinite(hi) and 1e9 < lo < hi):
-            raise ValueError(f"{path}:{n}: frequencies must be finite and rise with fine: {line!r}")
-        rows[band] = (lo, hi)
-    if sorted(rows) != list(range(64)):
-        raise ValueError(f"{path}: bands {sorted(set(range(64)) - set(rows))} missing")
-    return {"fine0": [rows[b][0] for b in range(64)], "fine255": [rows[b][1] for b in range(64)]}
+    got, netlist, f0, f255 = read_bands(path)
+    if (got, netlist) != (corner, "extracted"):
+        raise MeasureError(f"{path}: a sweep of the {netlist} ft_dco at {got}, not the extracted one at {corner}")
+    return {"fine0": [float(f) for f in f0], "fine255": [float(f) for f in f255]}
 
 
-def table_f(table, band, fine):
-    """The table's frequency at (band, fine), linear in fine between the band's ends."""
-    lo, hi = table["fine0"][band], table["fine255"][band]
-    return lo + (hi - lo) * fine / 255.0
-
-
-def carry_length(band):
-    """Bits below the one that the step from band to band + 1 sets, all of which it clears (0: a
-    step of bit 0 alone)."""
-    n = 0
-    while n < 5 and (band >> n) & 1:
-        n += 1
-    return n
-
-
-def carries_in_range(table, walk_hi, walk_lo, out_range=OUT_RANGE_HZ):
+def carries_in_range(table, walk_hi, walk_lo, out_range=None):
     """The carries (lower band b of b -> b + 1, carry length >= 1) that a loop locked in the output
-    range crosses: the walk up leaves band b at fine walk_hi, or the walk down leaves b + 1 at fine
-    walk_lo, inside the range."""
-    lo, hi = out_range
-    return [b for b in range(63) if carry_length(b) >= 1 and
-            (lo <= table_f(table, b, walk_hi) <= hi or lo <= table_f(table, b + 1, walk_lo) <= hi)]
+    range (Hz; the specification's, from the limits file, unless given) crosses: the walk up leaves
+    band b at fine walk_hi, or the walk down leaves b + 1 at fine walk_lo, inside the range."""
+    lo, hi = out_range if out_range is not None else (1e9 * f for f in output_range())
+    return [b for b in range(63) if model.carry_len(b) >= 1 and
+            (lo <= model.table_hz(table, b, walk_hi) <= hi or lo <= model.table_hz(table, b + 1, walk_lo) <= hi)]
 
 
 def peak_abs(values):
@@ -226,7 +200,7 @@ class Loop:
     def f_of(self, band, fine, tail):
         p = self.p
         if "band_table_hz" in p:
-            return self.fc + table_f(p["band_table_hz"], band, fine) + (tail - 16) * p["tail_step_hz"]
+            return self.fc + model.table_hz(p["band_table_hz"], band, fine) + (tail - 16) * p["tail_step_hz"]
         return (self.fc + (band - 32) * p["band_step_hz"] + (fine - 128) * p["kfine_hz"]
                 + (tail - 16) * p["tail_step_hz"])
 
@@ -852,7 +826,7 @@ def bank_params(corner, band, fine):
     """The corner's plant on its band table, with the reference set so that the target (32 f_ref)
     lies at (band, fine) of the table."""
     table = bank_table(corner)
-    f = table_f(table, band, fine)
+    f = model.table_hz(table, band, fine)
     lo, hi = table["fine0"], table["fine255"]
     params = dict(BANK_PARAMS[corner], band_table_hz=table, f_ref=f / 32,
                   kfine_hz=(hi[band] - lo[band]) / 255, band_step_hz=lo[band + 1] - lo[band])
@@ -941,8 +915,8 @@ async def carries_at(dut, corner, seed):
 @cocotb.test()
 async def band_walk_carry_31_32_typ(dut):
     """The extracted DCO at typ, locked in band 31 with the target at fine 150 (4.757 GHz), the tank
-    drifting down at 2 MHz/us and then at 0.1 MHz/us: the walk up across the carry into bit 5
-    (6.9 MHz, some 40% of the lowest bit's step) holds lock, and so does the walk back."""
+    drifting down at 2 MHz/us, and from a new lock at 0.1 MHz/us: the first walk up across the
+    carry into bit 5, whose step the table gives well short of the lowest bit's, holds lock."""
     ch = Checks(dut._log)
     figs = {}
     for rate, seed in ((-2e6 / 1e-6, 31), (-0.1e6 / 1e-6, 32)):

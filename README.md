@@ -142,5 +142,6 @@ off by `signoff run signoff/dco_core.toml`), `make extract` (its extraction with
 build/extracted/ft_dco_folded.spice, the netlist that both configurations simulate for ft_dco)
 `make layout-png` (its picture, doc/layout_dco.png), `make bank-tables` (every band of that
 extraction at fine 0 and 255 at typ, slow and fast, the logic bench's plant for its band walks,
-tests/cases/dco_bands_*.txt; about 25 CPU-minutes a corner, outside CI), and
+tests/cases/dco_bands_*.txt; about 12 CPU-minutes a corner by the bench's own count in the
+hand runs of 2026-12-23, outside CI), and
 `signoff sim signoff/funnel_tank.toml BENCH --corner typ` for one bench at one corner.

@@ -90,18 +90,17 @@ unless they say otherwise.
   109 us, 54.6 us at reset.
 
 - **A band walk across a carry lost lock.** TRACK's walk took the lowest band bit's step off the
-  integrator whatever bits it changed, but the binary bank's step across a carry is the
-  difference of several capacitors and their switches: on the extracted DCO's bands (the dco
-  bench's sweep of every band) 0.53-0.84 of the lowest bit's at typ, 0.37-0.73 at fast and
-  1.01-1.36 at slow over the output range, up to 40 fine LSB off. The spell's medium gear slewed
-  the rest for some 200 cycles, the phase ran to 3.3 ns and lock was lost (logic bench, walks
-  from 31 to 32 at typ and every carry of the range). The bench had not seen it because its
-  plant had one band step for every band. Fix: a step for each carry length, measured by the
-  first walk across it, whose spell opens with 64 cycles of high gear from the lowest bit's step
-  as its guess; the next walk across it takes the measured step. A first version read the empty
-  carry register (0) as the guess, and the high gear then slewed a whole band step: 300-700 ps at
-  slow and two losses (logic bench hand run), mended by the guess. A walk's refresh also
-  overwrote the lowest bit's step with a carry's; it now goes to the step the walk used.
+  integrator whatever bits it changed, but the binary bank's step across a carry is the difference
+  of several capacitors and their switches: on the extracted DCO's bands (the dco bench's sweep of
+  every band; the ratios are in the datasheet's logic section) up to 40 fine LSB off it. The
+  spell's medium gear slewed the rest for some 200 cycles, the phase ran to 3.3 ns and lock was
+  lost (logic bench, walks from 31 to 32 at typ and every carry of the range). The bench had not
+  seen it because its plant had one band step for every band. Fix: a step for each carry length,
+  measured by the first walk across it, whose spell opens with 64 cycles of high gear from the
+  lowest bit's step as its guess; the next walk across it takes the measured step. A first version
+  read the empty carry register (0) as the guess, and the high gear then slewed a whole band step:
+  300-700 ps at slow and two losses (logic bench hand run), mended by the guess. A walk's refresh
+  also overwrote the lowest bit's step with a carry's; it now goes to the step the walk used.
 
 ## CML-to-CMOS converter and output buffer
 
